@@ -1,0 +1,125 @@
+"""Run environment of the sanquadclock benches.
+
+Inside `signoff run` / `signoff sim` a command bench gets the corner's model header
+($SIGNOFF_HEADER), the listed cells ($SIGNOFF_NETLIST) and a run folder ($SIGNOFF_DIR).
+Run by hand (make loop, a designer at one corner), the same script builds the
+header for the corner named in $SQC_CORNER (tt, ss, ff; the corners of the
+specification) and concatenates spice/<cell>.spice itself.  Every ngspice run is
+single-threaded, in its own folder.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+# The specification's corners: process, supply, temperature, resistor and capacitor sets.
+CORNERS = {
+    "tt": ("tt", 1.80, 27, "nom", "nom"),
+    "ss": ("ss", 1.71, 125, "high", "high"),
+    "ff": ("ff", 1.89, -40, "low", "low"),
+}
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("SQC_CORNER", "tt")
+
+
+def vdd():
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return CORNERS[corner()][1]
+
+
+def temp():
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return CORNERS[corner()][2]
+
+
+def run_dir(name):
+    """The folder a run works in: $SIGNOFF_DIR under signoff, else build/run/<name>/<corner>."""
+    d = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "run" / name / corner()
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text(SPICEINIT)
+    return d
+
+
+def _own_header(c, seed=None):
+    proc, v, t, res, cap = CORNERS[c]
+    rc = {"nom": "typical", "high": "high", "low": "low"}
+    mm = 0 if seed is None else 1
+    lines = [f"* corner {c}: {proc}, {v} V, {t} C, res {res}, cap {cap}" + ("" if seed is None else f", mismatch seed {seed}"),
+             f".param MC_MM_SWITCH={mm}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    inc = [f"continuous/parameters_fet_{proc}.spice", f"continuous/parameters_res_{res}.spice",
+           f"continuous/parameters_cap_{cap}.spice"]
+    inc += [f"continuous/models_{m}.spice" for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    inc += [f"corners/{proc}.spice", f"corners/{proc}/specialized_cells.spice",
+            f"rescap/res_{rc[res]}__cap_{rc[cap]}.spice", f"rescap/res_{rc[res]}__cap_{rc[cap]}__lin.spice"]
+    lines += [f".include {KIT / i}" for i in inc]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {t}", f".param vdd={v}"]
+    return "\n".join(lines) + "\n"
+
+
+def header(d, seed=None):
+    """Path of the corner's model header, for `.include`.  Under signoff its own header
+    (with its sample's mismatch and seed); by hand, seed=N turns on the kit's device
+    mismatch with that fixed seed (a project bench's own mismatch sample)."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"])
+    p = Path(d) / ("header.spice" if seed is None else f"header_mm{int(seed)}.spice")
+    p.write_text(_own_header(corner(), seed))
+    return p
+
+
+def netlist(d, cells):
+    """Path of a file holding the cells' subcircuits, for `.include`."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    p = Path(d) / "cells.spice"
+    p.write_text("".join((ROOT / "spice" / f"{c}.spice").read_text() + "\n" for c in cells))
+    return p
+
+
+def ngspice(d, deck_name, text, timeout=1800):
+    """Write a deck into folder d, run ngspice in batch mode there, return its stdout.
+    A failed run (exit code, time-out, 'Error' in the log) raises: it is never a figure."""
+    d = Path(d)
+    (d / deck_name).write_text(text)
+    try:
+        p = subprocess.run(["ngspice", "-b", deck_name], cwd=d, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice {deck_name}: time-out after {timeout} s")
+    log = p.stdout + p.stderr
+    (d / (deck_name + ".log")).write_text(log)
+    bad = [l for l in log.splitlines() if re.search(r"\berror\b|no such vector|singular matrix|timestep too small", l, re.I)
+           and "no error" not in l.lower()]
+    if p.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice {deck_name} failed (exit {p.returncode}): " + "; ".join(bad[:5]))
+    return log
+
+
+def values(log):
+    """'name = number' lines of an ngspice log, as floats; a name printed twice keeps the last."""
+    out = {}
+    for l in log.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", l)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+def fail(msg):
+    print(f"error: {msg}", file=sys.stderr)
+    sys.exit(1)
