@@ -80,12 +80,27 @@ def header(d, seed=None):
     return p
 
 
+PARENTS = ("sqc_qvco", "sqc_divider", "sqc_top")
+
+
 def netlist(d, cells):
-    """Path of a file holding the cells' subcircuits, for `.include`."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return Path(os.environ["SIGNOFF_NETLIST"])
+    """Path of a file holding the cells' subcircuits, for `.include`.
+    Under signoff the leaf cells come from $SIGNOFF_NETLIST (the bench's listed cells, as the
+    sign-off run has them, extracted where drawn); the parents (sqc_qvco, sqc_divider, sqc_top)
+    are the project's own files, never listed.  A leaf that the bench does not list is an error."""
     p = Path(d) / "cells.spice"
-    p.write_text("".join((ROOT / "spice" / f"{c}.spice").read_text() + "\n" for c in cells))
+    text, have = "", set()
+    if os.environ.get("SIGNOFF_NETLIST"):
+        sn = Path(os.environ["SIGNOFF_NETLIST"])
+        have = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", sn.read_text(), re.M | re.I)}
+        text = f".include {sn}\n"
+    for c in cells:
+        if c.lower() in have:
+            continue
+        if have and c not in PARENTS:
+            raise RuntimeError(f"cell {c} is not in the bench's cell list")
+        text += (ROOT / "spice" / f"{c}.spice").read_text() + "\n"
+    p.write_text(text)
     return p
 
 

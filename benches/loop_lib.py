@@ -1,0 +1,199 @@
+"""Shared steps of the loop benches (lock, settle): the pump's window, the band a search would
+pick, a band's tuning curve, and the whole transistor top open and closed loop.
+
+Every step simulates at the bench's corner, in its own subfolder of the bench's run folder;
+nothing is cached or read from another bench's results.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import sqc_env as E  # noqa: E402
+import qvco_lib as Q  # noqa: E402
+import osc as OSC  # noqa: E402
+import pfdcp  # noqa: E402
+import sqc_measure as sm  # noqa: E402
+
+F_TARGET = 4.0e9
+F_REF = 125e6
+STEP = 5e-12            # 50 steps a 4 GHz cycle
+LEAVES = ["sqc_qvco_core", "sqc_varactor", "sqc_tail_bank", "sqc_coil",
+          "sqc_buf", "sqc_iqdet", "sqc_qsense",
+          "sqc_div2_cml", "sqc_cml2cmos", "sqc_div8_tspc",
+          "sqc_pfd", "sqc_cp", "sqc_lpf", "sqc_bias"]
+TOP_CELLS = LEAVES + ["sqc_qvco", "sqc_divider", "sqc_top"]
+C_SER = 50e-15          # the serialisers' clock input and its wire on each output (datasheet)
+T_OPEN = 40e-9          # open-loop top runs: start-up, divider settling, a few feedback edges
+TRIM_MID = Q.TRIM_MID
+
+
+def sub(d, name):
+    p = Path(d) / name
+    p.mkdir(parents=True, exist_ok=True)
+    (p / ".spiceinit").write_text(E.SPICEINIT)
+    return p
+
+
+def window(d):
+    """The pump's 2 %-match window (V) at the corner."""
+    return pfdcp.cp_window(sub(d, "window"))
+
+
+def mid_window(d):
+    lo, hi = window(d)
+    return 0.5 * (lo + hi)
+
+
+def osc_curve(d, band, vcs):
+    """Frequencies (Hz) of the oscillator (tank loads as the osc bench has them) at band, vcs."""
+    s = sub(d, f"osc_b{band}")
+    log = E.ngspice(s, "band.sp", OSC.band_deck(E.header(s), E.netlist(s, Q.CELLS), E.vdd(), band, list(vcs)))
+    v = E.values(log)
+    try:
+        return np.array([v[f"f_p{i}"] for i in range(len(vcs))])
+    except KeyError as e:
+        raise RuntimeError(f"oscillator band {band}: frequency {e} not measured")
+
+
+def pick_band(d, vc):
+    """The band whose frequency at vc is nearest 4.0 GHz (what the band search picks)."""
+    f = Q.run_parallel([lambda b=b: osc_curve(d, b, [vc])[0] for b in range(16)])
+    b = int(np.argmin(np.abs(np.array(f) - F_TARGET)))
+    return b, f[b], f
+
+
+# ---------------------------------------------------------------- the whole transistor top
+def _ic_top(sense):
+    """The oscillator's start in one rotation sense, on the top's tank nodes."""
+    line = Q.ic_line(sense, inst="xtop.xvco")
+    for a, b in (("ip", "tip"), ("in", "tin"), ("qp", "tqp"), ("qn", "tqn")):
+        line = line.replace(f"v({a})", f"v(xtop.{b})")
+    return line
+
+
+def top_deck(d, band, trim, qflip, tstop, vc_hold=None, vc_ic=None, t_ref=None, t_en=None, sense="lag"):
+    """Deck text of sqc_top: codes from the logic as ideal sources; vc held by a source
+    (vc_hold, pump off) or started at vc_ic with the reference's first edge at t_ref and the
+    pump enabled at t_en."""
+    vdd = E.vdd()
+    tail = Q.tail_map()[band]
+    T = 1 / F_REF
+    L = [f"* sqc_top, corner {E.corner()}, band {band}, tail {tail}, trim {trim}, qflip {qflip}",
+         f".include {E.header(d)}",
+         f".include {E.netlist(d, TOP_CELLS)}",
+         ".options method=trap",
+         f"Vdd vdd 0 {vdd}",
+         Q.code_sources("b", band, 4, vdd, "b"),
+         Q.code_sources("tb", tail, 4, vdd, "tb"),
+         Q.code_sources("t", trim, 6, vdd, "t"),
+         f"Vqflip qflip 0 {vdd if qflip else 0}",
+         "Vforce force 0 0",
+         "* pump code 4 (nominal): ic2 ic1 ic0 = 1 0 0; detector chop 0",
+         f"Vic2 ic2 0 {vdd}", "Vic1 ic1 0 0", "Vic0 ic0 0 0", "Vchop chop 0 0"]
+    if t_ref is None:
+        L.append("Vref ref 0 0")
+    else:
+        L.append(f"Vref ref 0 pulse(0 {vdd} {t_ref:.6e} 30p 30p {T / 2 - 30e-12:.6e} {T:.6e})")
+    if t_en is None:
+        L.append("Ven cp_en 0 0")
+    else:
+        L.append(f"Ven cp_en 0 pwl(0 0 {t_en:.6e} 0 {t_en + 0.1e-9:.6e} {vdd})")
+    L += ["Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 qflip force cp_en",
+          "+ ic2 ic1 ic0 chop dec sense nlo nhi d16 fb vc vdd 0 sqc_top",
+          *[f"Cser_{n} {n} 0 {C_SER:.3g} ; serialiser clock input and wire" for n in ("i", "ib", "q", "qb")]]
+    ic = _ic_top(sense)
+    if vc_hold is not None:
+        L.append(f"Vvc vc 0 {vc_hold:.5f}")
+    else:
+        ic += f" v(vc)={vc_ic:.5f} v(xtop.xlpf.vz)={vc_ic:.5f}"
+    L += [ic,
+          ".save v(i) v(ib) v(q) v(qb) v(fb) v(ref) v(vc) v(sense) i(vdd)",
+          f".tran {STEP:.3g} {tstop:.6e} 0 {STEP:.3g}",
+          ".control", "run",
+          "wrdata top.txt v(i) v(ib) v(q) v(qb) v(fb) v(ref) v(vc) v(sense) i(vdd)",
+          ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def _read_top(s):
+    raw = np.loadtxt(Path(s) / "top.txt")
+    names = ["i", "ib", "q", "qb", "fb", "ref", "vc", "sense", "idd"]
+    w = {"time": raw[:, 0]}
+    for k, n in enumerate(names):
+        w[n] = raw[:, 2 * k + 1]
+    return w
+
+
+def open_loop(d, band, vc, tag, trim=TRIM_MID, qflip=0):
+    """The whole top, pump off, vc held: frequency over the last half, feedback edges, sense."""
+    s = sub(d, f"open_{tag}")
+    E.ngspice(s, "top.sp", top_deck(s, band, trim, qflip, T_OPEN, vc_hold=vc))
+    w = _read_top(s)
+    t = w["time"]
+    m = t > T_OPEN / 2
+    vdd = E.vdd()
+    f = sm.frequency(t[m], w["i"][m], w["ib"][m], min_cycles=40)
+    tf = sm.crossings(t, w["fb"] - vdd / 2, "rise")
+    return {"f": f, "fb_edges": tf, "sense": int(w["sense"][-1] > vdd / 2)}
+
+
+def open_loop_lock_point(d, band, vmid, dv=0.1):
+    """vc for 4.0 GHz in this band with the whole top's loads: secant over two open-loop runs
+    about vmid, then a run at the result (its feedback edges and sense start the closed loop)."""
+    a, b = Q.run_parallel([lambda: open_loop(d, band, vmid - dv, f"b{band}_a"),
+                           lambda: open_loop(d, band, vmid + dv, f"b{band}_b")])
+    k = (b["f"] - a["f"]) / (2 * dv)
+    if abs(k) < 1e6:
+        raise RuntimeError(f"band {band}: the oscillator does not tune ({k / 1e6:.2f} MHz/V)")
+    vc = vmid - dv + (F_TARGET - a["f"]) / k
+    pre = open_loop(d, band, vc, f"b{band}_lock")
+    pre["kvco"] = k
+    pre["vc"] = vc
+    return vc, pre
+
+
+def closed_loop(d, band, vc, pre, n_cycles, trim=TRIM_MID):
+    """The whole top closed loop from the open-loop start at vc: the reference's first edge
+    on the first feedback edge after 12 ns, the pump enabled two reference cycles later (both
+    PFD outputs low then), n_cycles reference cycles from the first edge."""
+    tf = pre["fb_edges"]
+    tf = tf[tf > 12e-9]
+    if len(tf) < 2:
+        raise RuntimeError("open loop: no feedback edge after 12 ns to place the reference on")
+    t_ref = tf[0]
+    t_en = t_ref + 2 / F_REF + 1e-9
+    t_end = t_ref + n_cycles / F_REF
+    qflip = 1 - pre["sense"]
+    s = sub(d, "closed")
+    E.ngspice(s, "top.sp", top_deck(s, band, trim, qflip, t_end + 0.5e-9, vc_ic=vc, t_ref=t_ref, t_en=t_en),
+              timeout=3600)
+    w = _read_top(s)
+    t = w["time"]
+    m = t >= t_end - 16 / F_REF
+    vdd = E.vdd()
+    w["t_end"] = t_end
+    w["power_w"] = -np.trapezoid(w["idd"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd
+    w["vc_end"] = float(np.mean(w["vc"][m]))
+    w["qflip"] = qflip
+    return w
+
+
+def plot_lock(png, t, vc, tr, off, t_rel, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=90)
+    ax[0].plot(t * 1e6, vc, lw=0.8)
+    ax[0].set_ylabel("vc (V)")
+    ax[0].axvline(t_rel * 1e6, color="grey", ls=":", lw=0.8)
+    ax[1].plot(tr * 1e6, off, ".", ms=2)
+    ax[1].set_ylabel("fb - ref edge (ps)")
+    ax[1].set_xlabel("time (us)")
+    ax[1].set_ylim(-1000, 1000)
+    ax[1].axhspan(-100, 100, color="green", alpha=0.15)
+    ax[0].set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png)

@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""pfdcp: the phase-frequency detector, charge pump and loop filter of sanquadclock.
+
+Imported by other benches:
+  cp_currents(d, code=4) -> (v, i_up, i_dn): the pump's up and down currents (A) over
+      a DC sweep of its output from 0.2 to 1.6 V, at the current corner.
+  cp_window(d, code=4) -> (v_lo, v_hi): the ends of the largest interval of that sweep in
+      which |I_up - I_dn| <= 2 % of their mean (the control window).  Raises on failure.
+  CELLS: the leaf cells those two need.
+
+Run as a script (corner from $SIGNOFF_CORNER or $SQC_CORNER), it prints
+  window_lo_v, window_hi_v        the window at the nominal code 4
+  window0_lo_v ... window7_hi_v   the window at codes 0 and 7
+  icp_ua                          the mean of I_up and I_dn at mid-window, code 4
+  r1_kohm, icp_r1_v               R1 of sqc_lpf (real part of its admittance at
+                                  100 MHz, C1 shorted) and I_cp*R1
+  mismatch_mid_pct                (I_up - I_dn)/mean at mid-window, code 4
+  reset_ps                        the up and dn pulse width in lock, ref and fb aligned
+  power_mw                        PFD + pump from vdd in that lock transient
+  charge_fc                       charge into the filter per reference cycle with ref
+                                  leading fb by 100 ps (mean of 4 cycles)
+  cpu_s                           CPU seconds of the ngspice runs
+"""
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sqc_env  # noqa: E402
+
+CELLS = ["sqc_cp"]                          # what cp_currents / cp_window need
+ALL_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
+NOMINAL_CODE = 4
+MATCH = 0.02                                # |I_up - I_dn| <= 2 % of their mean
+VSTEP = 0.005
+
+
+def _sub(d, name):
+    p = Path(d) / name
+    p.mkdir(parents=True, exist_ok=True)
+    (p / ".spiceinit").write_text(sqc_env.SPICEINIT)
+    return p
+
+
+def _bits(code):
+    return [(code >> b) & 1 for b in (2, 1, 0)]
+
+
+def _sweep(d, codes):
+    """DC sweep of the pump output, one pump per (code, direction); returns
+    v and {code: (i_up, i_dn)}."""
+    vdd = sqc_env.vdd()
+    hdr = sqc_env.header(d)
+    net = sqc_env.netlist(d, CELLS)
+    lines = [f"* sqc_cp up/down current against vc, corner {sqc_env.corner()}",
+             f".include {hdr}", f".include {net}",
+             f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0", "Vo vo 0 0.9"]
+    vecs = []
+    for c in codes:
+        b = ["hi" if x else "lo" for x in _bits(c)]
+        # up on: up = 1, upb = 0, dn = 0, dnb = 1
+        lines.append(f"Xu{c} hi lo lo hi ou{c} hi {b[0]} {b[1]} {b[2]} vdd 0 sqc_cp")
+        lines.append(f"Vpu{c} vo ou{c} 0")
+        # down on: up = 0, upb = 1, dn = 1, dnb = 0
+        lines.append(f"Xd{c} lo hi hi lo od{c} hi {b[0]} {b[1]} {b[2]} vdd 0 sqc_cp")
+        lines.append(f"Vpd{c} vo od{c} 0")
+        vecs += [f"iu{c}", f"id{c}"]
+    lets = [f"let iu{c} = 0 - i(vpu{c})" for c in codes] + [f"let id{c} = i(vpd{c})" for c in codes]
+    lines += [".control", f"dc vo 0.2 1.6 {VSTEP}"] + lets + \
+             ["wrdata cpdc.txt " + " ".join(vecs), ".endc", ".end"]
+    (Path(d) / "cpdc.txt").unlink(missing_ok=True)
+    sqc_env.ngspice(d, "cpdc.sp", "\n".join(lines) + "\n")
+    raw = np.loadtxt(Path(d) / "cpdc.txt")
+    v = raw[:, 0]
+    out = {}
+    for k, c in enumerate(codes):
+        out[c] = (raw[:, 4 * k + 1], raw[:, 4 * k + 3])
+    if len(v) < int(1.4 / VSTEP) or not np.all(np.isfinite(raw)):
+        raise RuntimeError("cp sweep: incomplete data")
+    return v, out
+
+
+def window_of(v, iu, idn):
+    """Largest interval where |iu - idn| <= MATCH * mean, ends interpolated."""
+    mean = 0.5 * (iu + idn)
+    err = np.abs(iu - idn) - MATCH * np.abs(mean)
+    ok = (err <= 0) & (mean > 0)
+    best, start = None, None
+    for k in range(len(v) + 1):
+        if k < len(v) and ok[k]:
+            if start is None:
+                start = k
+        elif start is not None:
+            if best is None or (k - 1 - start) > (best[1] - best[0]):
+                best = (start, k - 1)
+            start = None
+    if best is None or best[1] == best[0]:
+        raise RuntimeError("cp window: no interval where up and down match within 2 %")
+    a, b = best
+
+    def edge(i, j):  # crossing of err between grid points i (outside) and j (inside)
+        return v[i] + (v[j] - v[i]) * err[i] / (err[i] - err[j])
+    lo = edge(a - 1, a) if a > 0 else v[a]
+    hi = edge(b + 1, b) if b < len(v) - 1 else v[b]
+    return float(lo), float(hi)
+
+
+def cp_currents(d, code=NOMINAL_CODE):
+    """vc grid (V), I_up and I_dn (A, both positive) of the pump at the current corner."""
+    sub = _sub(d, f"cp_currents_c{code}")
+    v, out = _sweep(sub, [code])
+    return v, out[code][0], out[code][1]
+
+
+def cp_window(d, code=NOMINAL_CODE):
+    """(v_lo, v_hi) of the pump's 2 %-match window at the current corner."""
+    sub = _sub(d, f"cp_window_c{code}")
+    v, out = _sweep(sub, [code])
+    return window_of(v, *out[code])
+
+
+def _r1(d):
+    """R1 of sqc_lpf: 1/Re(Y) at the vc port at 100 MHz (C1 is 0.1 kOhm there)."""
+    sub = _sub(d, "r1")
+    vdd = sqc_env.vdd()
+    deck = "\n".join([
+        f"* R1 of sqc_lpf, corner {sqc_env.corner()}",
+        f".include {sqc_env.header(sub)}", f".include {sqc_env.netlist(sub, ['sqc_lpf'])}",
+        f"Vdd vdd 0 {vdd}", "Vf force 0 0",
+        "Vt vt 0 dc 0.85 ac 1", "Vm vt vc 0",
+        "Xf vc force nlo nhi vdd 0 sqc_lpf",
+        ".control", "ac lin 1 100meg 100meg",
+        "let y = i(vm)", "let g = real(y)", "print g", ".endc", ".end"]) + "\n"
+    log = sqc_env.ngspice(sub, "r1.sp", deck)
+    g = sqc_env.values(log).get("g")
+    if g is None or g <= 0:
+        raise RuntimeError("R1 measurement missing")
+    return 1.0 / g
+
+
+def _transient(d, vmid):
+    """Two PFD+CP+LPF loops: A with ref and fb aligned, B with ref 100 ps ahead."""
+    sub = _sub(d, "tran")
+    vdd = sqc_env.vdd()
+    T = 8e-9
+    ncyc = 5                      # one to settle the dynamic nodes, four measured
+    tstop = 2e-9 + ncyc * T
+    lines = [f"* PFD + CP + LPF, corner {sqc_env.corner()}",
+             f".include {sqc_env.header(sub)}", f".include {sqc_env.netlist(sub, ALL_CELLS)}",
+             ".options method=trap",
+             f"Vdd vdd 0 {vdd}", f"Vpa vdd vpa 0", f"Vca vdd vca 0", f"Vpb vdd vpb 0", f"Vcb vdd vcb 0",
+             f"Vhi hi 0 {vdd}", "Vlo lo 0 0",
+             f"Vref ref 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)",
+             f"Vfba fba 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)",
+             f"Vfbb fbb 0 pulse(0 {vdd} 2.1n 50p 50p 3.95n 8n)"]
+    for s, fb in (("a", "fba"), ("b", "fbb")):
+        lines += [f"Xp{s} ref {fb} up{s} upb{s} dn{s} dnb{s} vp{s} 0 sqc_pfd",
+                  f"Xc{s} up{s} upb{s} dn{s} dnb{s} o{s} hi hi lo lo vc{s} 0 sqc_cp",
+                  f"Vq{s} o{s} f{s} 0",
+                  f"Xl{s} f{s} lo nlo{s} nhi{s} vdd 0 sqc_lpf"]
+    ic = " ".join(f"v(f{s})={vmid:.4f} v(xl{s}.vz)={vmid:.4f}" for s in "ab")
+    lines.append(f".ic {ic}")
+    t0, t1 = 2e-9 + T - 1e-9, 2e-9 + ncyc * T - 1e-9      # four whole cycles
+    h = vdd / 2
+    meas = []
+    for s in ("a",):
+        for k in range(2, ncyc + 1):
+            meas.append(f"meas tran wu{k} trig v(up{s}) val={h} rise={k} targ v(up{s}) val={h} fall={k}")
+            meas.append(f"meas tran wd{k} trig v(dn{s}) val={h} rise={k} targ v(dn{s}) val={h} fall={k}")
+    meas += [f"meas tran ipfd avg i(vpa) from={t0} to={t1}",
+             f"meas tran icp avg i(vca) from={t0} to={t1}",
+             f"meas tran qb integ i(vqb) from={t0} to={t1}",
+             f"meas tran qa integ i(vqa) from={t0} to={t1}"]
+    names = [m.split()[2] for m in meas]
+    lines += [f".tran 1p {tstop}", ".control", "run"] + meas + \
+             [f"print {n}" for n in names] + [".endc", ".end"]
+    log = sqc_env.ngspice(sub, "tran.sp", "\n".join(lines) + "\n")
+    val = sqc_env.values(log)
+    need = [f"w{x}{k}" for x in "ud" for k in range(2, ncyc + 1)] + ["ipfd", "icp", "qa", "qb"]
+    # a failed meas prints "failed" and keeps no value here: check every one
+    missing = [n for n in need if n not in val]
+    if missing:
+        raise RuntimeError(f"transient measurements missing: {missing}")
+    widths = [val[f"w{x}{k}"] for x in "ud" for k in range(2, ncyc + 1)]
+    return {
+        "reset_ps": 1e12 * float(np.mean(widths)),
+        "reset_spread_ps": 1e12 * float(np.max(widths) - np.min(widths)),
+        "power_mw": 1e3 * vdd * (val["ipfd"] + val["icp"]),
+        "pfd_power_mw": 1e3 * vdd * val["ipfd"],
+        "charge_fc": 1e15 * val["qb"] / (ncyc - 1),
+        "charge_aligned_fc": 1e15 * val["qa"] / (ncyc - 1),
+    }
+
+
+def main():
+    d = sqc_env.run_dir("pfdcp")
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        sub = _sub(d, "cp_codes")
+        v, cur = _sweep(sub, [0, NOMINAL_CODE, 7])
+        win = {c: window_of(v, *cur[c]) for c in cur}
+        lo, hi = win[NOMINAL_CODE]
+        vmid = 0.5 * (lo + hi)
+        iu, idn = cur[NOMINAL_CODE]
+        icp = float(np.interp(vmid, v, 0.5 * (iu + idn)))
+        mm = float(np.interp(vmid, v, (iu - idn) / (0.5 * (iu + idn))))
+        r1 = _r1(d)
+        tr = _transient(d, vmid)
+    except RuntimeError as e:
+        sqc_env.fail(str(e))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
+    print(f"window_lo_v = {lo:.4f}")
+    print(f"window_hi_v = {hi:.4f}")
+    for c in (0, 7):
+        print(f"window{c}_lo_v = {win[c][0]:.4f}")
+        print(f"window{c}_hi_v = {win[c][1]:.4f}")
+    for c in (0, 7):
+        a, b = cur[c]
+        print(f"icp{c}_ua = {1e6 * float(np.interp(vmid, v, 0.5 * (a + b))):.2f}")
+    print(f"icp_ua = {1e6 * icp:.2f}")
+    print(f"mismatch_mid_pct = {100 * mm:.3f}")
+    print(f"r1_kohm = {r1 / 1e3:.3f}")
+    print(f"icp_r1_v = {icp * r1:.4f}")
+    for k, x in tr.items():
+        print(f"{k} = {x:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

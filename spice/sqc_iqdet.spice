@@ -1,0 +1,140 @@
+* sqc_iqdet: I/Q phase detector. A port-symmetric CML Gilbert multiplier (cell 1: I on the lower
+* pair, Q on the quad; cell 2: Q on the lower pair, I on the quad; both into one load), an RC
+* average (tau ~1.5 ns), a clocked StrongARM comparator deciding on each rising edge of clk,
+* and an SR latch holding dec between decisions.
+* ip/in, qp/qn: the I and Q buffer outputs (op/on), AC-coupled to one shared bias pair.
+* chop (CMOS): 1 swaps Q and Qb. The swap is made by selecting, in each cell, a crossed copy of
+*   the lower pair (cell 2: Q crossed; cell 1: I crossed, which flips the product I x Q the same
+*   way): both inputs pass identical selectable pairs, so the swap adds no skew of its own.
+* dec (CMOS): with chop=0, dec=1 when I and Q are further apart than 90 deg (the error
+*   |phase| - 90 is positive), dec=0 when closer; chop=1 inverts this. Offsets after the
+*   multiplier (load, comparator) shift the flip the same way in both chop phases, so the
+*   midpoint of the two flip codes cancels them (design review R3).
+* vbn: bias gate of the unit nfet_01v8 w=4 l=0.5 carrying 50 uA (sqc_bias).
+.subckt sqc_iqdet ip in qp qn chop clk dec vbn vdd vss
+
+*--- shared input bias: vbh = 0.78 vdd for the quads, vbl = 0.56 vdd for the lower pairs;
+*    I and Q see the same two nodes (design review R4). 18 uA chain of xhigh_po.
+XRb1 vdd vbh vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4 ; 22 kOhm
+XRb2 vbh vbl vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4 ; 22 kOhm
+XRb3 vbl vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.6 ; 56 kOhm
+* decaps: the common-mode 8 GHz ripple coupled back through the gates stays off the bias
+XCbh vbh vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCbl vbl vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+*--- AC coupling: each input side reaches a quad node (h) and a lower-pair node (l) through
+*    18 fF, ~0.75 of the swing at ~5 fF of gates; ~8 fF seen by each input side.
+*    80 kOhm xhigh_po bias resistors: high-pass corner 80 MHz, 50x below the clock.
+XCih ip ihp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCihn in ihn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCil ip ilp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCiln in iln sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCqh qp qhp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCqhn qn qhn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCql qp qlp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCqln qn qln sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRih ihp vbh vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 ; 80 kOhm
+XRihn ihn vbh vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 ; 80 kOhm
+XRil ilp vbl vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 ; 80 kOhm
+XRiln iln vbl vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 ; 80 kOhm
+XRqh qhp vbh vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 ; 80 kOhm
+XRqhn qhn vbh vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 ; 80 kOhm
+XRql qlp vbl vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 ; 80 kOhm
+XRqln qln vbl vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 ; 80 kOhm
+
+*--- cell 1: I on the lower pair, Q on the quad. Small lvt devices (w=2): 25 uA a device at
+*    balance, Vgs ~0.68 V; their offsets move the null only in second order (the product of a
+*    shifted switching point with a quadrature signal averages out).
+* lower pair, straight (chop=0) and crossed (chop=1)
+XM1a a1 ilp t1s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM1b b1 iln t1s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM1c b1 ilp t1c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM1d a1 iln t1c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+* quad: I+ Q+ and I- Q- pull outp down
+XM1e outp qhp a1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM1f outn qhn a1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM1g outn qhp b1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM1h outp qhn b1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+* tails: 50 uA each (unit device), gate switched by chop
+XMT1s t1s g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XMT1c t1c g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+
+*--- cell 2: Q on the lower pair, I on the quad; the mirror image of cell 1
+XM2a a2 qlp t2s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM2b b2 qln t2s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM2c b2 qlp t2c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM2d a2 qln t2c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM2e outp ihp a2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM2f outn ihn a2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM2g outn ihp b2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM2h outp ihn b2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XMT2s t2s g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XMT2c t2c g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+
+*--- chop: g0 = vbn for chop=0 (straight pairs), g1 = vbn for chop=1 (crossed); the other at vss
+XMI1 chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; inverter: complementary chop
+XMI2 chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; inverter: complementary chop
+XMS01 vbn chopb g0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; passes vbn for chop=0
+XMS02 vbn chop g0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; passes vbn for chop=0
+XMS03 g0 chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; holds g0 off for chop=1
+XMS11 vbn chop g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; passes vbn for chop=1
+XMS12 vbn chopb g1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; passes vbn for chop=1
+XMS13 g1 chopb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; holds g1 off for chop=0
+
+*--- load and average: 6 kOhm x 100 uA = 0.6 V full scale (~6.5 mV a degree near 90 deg);
+*    tau = 6k x (50 f + 2 x 100 f + comparator) ~ 1.6 ns: settles in a 8 ns decision, 8 GHz
+*    ripple down 80x
+XRLp vdd outp vss sky130_fd_pr__res_high_po w=1 l=17 ; 6 kOhm, 1 um wide for 1.5 % matching
+XRLn vdd outn vss sky130_fd_pr__res_high_po w=1 l=17 ; 6 kOhm
+XCLp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF: common-mode ripple
+XCLn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF: common-mode ripple
+XCLd outp outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF differential: the average
+* second pole (tau2 ~0.3 ns): the clock is locked to the 4 GHz, so the comparator samples the
+*   8 GHz ripple at a fixed phase; its sign follows the order and the chop phase, so the
+*   midpoint can't cancel it. One pole leaves ~3 mV (0.8 deg); two poles leave ~0.3 mV.
+XRFp outp cp vss sky130_fd_pr__res_high_po w=0.35 l=10.5 ; 10 kOhm
+XRFn outn cn vss sky130_fd_pr__res_high_po w=0.35 l=10.5 ; 10 kOhm
+XCFd cp cn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12.5 fF differential
+
+*--- StrongARM comparator: precharge while clk=0, decide on its rising edge
+XMC0 cs clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; clocked tail
+XMC1 x1 cp cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; input pair: w=2, its offset is chopped
+XMC2 x2 cn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; input pair
+XMC3 o1 o2 x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; regeneration
+XMC4 o2 o1 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; regeneration
+XMC5 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; regeneration
+XMC6 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; regeneration
+XMC7 o1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; precharge
+XMC8 o2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; precharge
+XMC9 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; precharge
+XMC10 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; precharge
+
+*--- SR latch (NAND): o1 low (cp > cn) sets dec=1, o2 low resets; both high holds
+XMN1 dec o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; NAND1, minimum
+XMN2 dec decb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; NAND1
+XMN3 dec o1 n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; NAND1
+XMN4 n1 decb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; NAND1
+XMN5 decb o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; NAND2, minimum
+XMN6 decb dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; NAND2
+XMN7 decb o2 n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; NAND2
+XMN8 n2 dec vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; NAND2
+
+*--- estimated wire loads
+Cw_ihp ihp vss 1.5f ; estimated wire: 10 um met1 to two gates
+Cw_ihn ihn vss 1.5f ; estimated wire: 10 um met1 to two gates
+Cw_ilp ilp vss 1.5f ; estimated wire: 10 um met1 to two gates
+Cw_iln iln vss 1.5f ; estimated wire: 10 um met1 to two gates
+Cw_qhp qhp vss 1.5f ; estimated wire: 10 um met1 to two gates
+Cw_qhn qhn vss 1.5f ; estimated wire: 10 um met1 to two gates
+Cw_qlp qlp vss 1.5f ; estimated wire: 10 um met1 to two gates
+Cw_qln qln vss 1.5f ; estimated wire: 10 um met1 to two gates
+Cw_a1 a1 vss 1f ; estimated wire: junctions and 5 um met1
+Cw_b1 b1 vss 1f ; estimated wire: junctions and 5 um met1
+Cw_a2 a2 vss 1f ; estimated wire: junctions and 5 um met1
+Cw_b2 b2 vss 1f ; estimated wire: junctions and 5 um met1
+Cw_outp outp vss 2f ; estimated wire: 10 um met2 to the filter
+Cw_outn outn vss 2f ; estimated wire: 10 um met2 to the filter
+Cw_cp cp vss 2f ; estimated wire: 10 um met2 to the comparator
+Cw_cn cn vss 2f ; estimated wire: 10 um met2 to the comparator
+Cw_dec dec vss 2f ; estimated wire: inside the cell (the logic's input is outside)
+.ends sqc_iqdet
