@@ -16,6 +16,7 @@ Runs (one ngspice process at a time):
   sweep  nominal swing: the highest input frequency that divides (bisection from 5 GHz to
          12 GHz, 0.25 GHz resolution), and 3 GHz (below the oscillator's range)
   cin    AC at 4 GHz: the clock input capacitance of one sqc_div2_cml side
+About 13 transients of ~6 s CPU each: ~55-85 s CPU a corner.
 Prints `name = number`; exits non-zero when a run fails, a figure is missing, or the
 divider misses a division check (nom, half, f5g, cm0/1, 3 GHz).
 """
@@ -128,7 +129,8 @@ def crossings(t, x, level, rising=True):
 def divides(t, d16, fb, f, vdd):
     """True when each of the last 3 fb periods is 32 input periods and each of the last 5 d16
     periods 16 (within TOL of one input period: a missed or extra input cycle is a whole one,
-    while the AC-coupled bias points may still move the delay by a few ps in a short run).
+    while the CML-to-CMOS stage's AC-coupled bias point may still move the delay by a few
+    ps in a short run).
     Successive periods differ by a few ps (each TSPC stage's clock load depends on its
     state), so the periods printed are means over whole fb cycles."""
     tf = crossings(t, fb, vdd / 2)
@@ -166,6 +168,44 @@ def sweep_ok(d, hdr, net, vdd, f_ghz):
     return divides(w["time"], w["v(d16)"], w["v(fb)"], f_ghz * 1e9, vdd)[0]
 
 
+def trace_delay(w, tf, td, vdd):
+    """Trace the last fb rising edge back through each stage to the input crossing that
+    caused it (each stage's cause is its clock's last triggering edge before it).
+    Returns the times of that input crossing, of the h2 and ck1 edges, and of the fb edge."""
+    t = w["time"]
+    vin = w["v(ip)"] - w["v(in)"]
+    h1 = w["v(xdiv.h1p)"] - w["v(xdiv.h1n)"]
+    h2 = w["v(xdiv.h2p)"] - w["v(xdiv.h2n)"]
+    t_fb = tf[-1]
+    t_d16 = last_before(td, t_fb)                                         # stage 3 clock: d16 rising
+    t_c2 = last_before(crossings(t, w["v(xdiv.x4.c2)"], vdd / 2), t_d16)  # stage 2 clock: c2 rising
+    t_ck1 = last_before(crossings(t, w["v(xdiv.ck1)"], vdd / 2), t_c2)    # stage 1 clock: ck1 rising
+    t_h2 = last_before(crossings(t, h2, 0.0), t_ck1)                      # ck1 follows h2p rising
+    t_h2any = np.sort(np.concatenate([crossings(t, h2, 0.0), crossings(t, h2, 0.0, False)]))
+    assert abs(last_before(t_h2any, t_ck1) - t_h2) < 1e-15, "ck1 rising not after an h2 rising crossing"
+    t_h1 = last_before(crossings(t, h1, 0.0), t_h2)                       # CML /2 toggles on rising crossings
+    t_in = last_before(crossings(t, vin, 0.0), t_h1)
+    return t_in, t_h2, t_ck1, t_fb
+
+
+def nominal_delay(d):
+    """The divider's delay (s) from the input's rising crossing to the fb edge it causes, at
+    4 GHz and nominal swing, at the current corner: the settle bench's behavioural divider.
+    Raises when the run does not divide by 32 or the trace fails."""
+    vdd = env.vdd()
+    hdr = env.header(d)
+    net = env.netlist(d, LEAVES)
+    w, _ = run_tran(d, hdr, net, vdd, "nom", F0, AMP, SEEDS["nom"])
+    ok, tf, td = divides(w["time"], w["v(d16)"], w["v(fb)"], F0, vdd)
+    if not ok:
+        raise RuntimeError("divider: does not divide by 32 at 4 GHz")
+    try:
+        t_in, _, _, t_fb = trace_delay(w, tf, td, vdd)
+    except (ValueError, AssertionError) as e:
+        raise RuntimeError(f"divider: delay trace failed: {e}")
+    return t_fb - t_in
+
+
 def main():
     c = env.corner()
     vdd = env.vdd()
@@ -188,21 +228,9 @@ def main():
     out["divides_nom"] = int(ok)
     if not ok:
         bad.append("does not divide by 32 at 4 GHz, nominal swing")
-    # delay: trace the last fb rising edge back through each stage to the input crossing
-    # that caused it (each stage's cause is its clock's last triggering edge before it)
-    vin = w["v(ip)"] - w["v(in)"]
-    h1 = w["v(xdiv.h1p)"] - w["v(xdiv.h1n)"]
-    h2 = w["v(xdiv.h2p)"] - w["v(xdiv.h2n)"]
     try:
-        t_fb = tf[-1]
-        t_d16 = last_before(td, t_fb)                                         # stage 3 clock: d16 rising
-        t_c2 = last_before(crossings(t, w["v(xdiv.x4.c2)"], vdd / 2), t_d16)  # stage 2 clock: c2 rising
-        t_ck1 = last_before(crossings(t, w["v(xdiv.ck1)"], vdd / 2), t_c2)    # stage 1 clock: ck1 rising
-        t_h2 = last_before(crossings(t, h2, 0.0), t_ck1)                      # ck1 follows h2p rising
-        t_h2any = np.sort(np.concatenate([crossings(t, h2, 0.0), crossings(t, h2, 0.0, False)]))
-        assert abs(last_before(t_h2any, t_ck1) - t_h2) < 1e-15, "ck1 rising not after an h2 rising crossing"
-        t_h1 = last_before(crossings(t, h1, 0.0), t_h2)                       # CML /2 toggles on rising crossings
-        t_in = last_before(crossings(t, vin, 0.0), t_h1)
+        t_in, t_h2, t_ck1, t_fb = trace_delay(w, tf, td, vdd)
+        t_d16 = last_before(td, t_fb)
     except (ValueError, AssertionError) as e:
         env.fail(f"nom: delay trace failed: {e}")
     out["delay_ps"] = (t_fb - t_in) * 1e12
@@ -213,13 +241,19 @@ def main():
     k = t_in * F0
     if abs(k - round(k)) > 0.01:
         env.fail(f"nom: traced input edge at {t_in:.4e} s is not a rising crossing of the source")
-    # fb edge: 10-90 % rise time of the last fb rising edge (into the 15 fF wire)
+    # fb and d16 edges: 10-90 % rise times of the traced edges (into the 15 fF wires)
     r10 = last_before(crossings(t, w["v(fb)"], 0.1 * vdd), t_fb)
     r90 = crossings(t, w["v(fb)"], 0.9 * vdd)
     r90 = r90[r90 > t_fb]
     if not len(r90):
         env.fail("nom: fb does not reach 90 % after its last rising edge")
     out["fb_rise_ps"] = (r90[0] - r10) * 1e12
+    r10 = last_before(crossings(t, w["v(d16)"], 0.1 * vdd), t_d16)
+    r90 = crossings(t, w["v(d16)"], 0.9 * vdd)
+    r90 = r90[r90 > t_d16]
+    if not len(r90):
+        env.fail("nom: d16 does not reach 90 % after its rising edge")
+    out["d16_rise_ps"] = (r90[0] - r10) * 1e12
     # fb duty over the last period; cml2cmos output duty over the last 4 periods
     tff = crossings(t, w["v(fb)"], vdd / 2, False)
     t_fall = tff[tff > tf[-2]]

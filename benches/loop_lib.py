@@ -197,3 +197,52 @@ def plot_lock(png, t, vc, tr, off, t_rel, title):
     ax[0].set_title(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(png)
+
+
+# ---------------------------------------------------------------- oscillator with its real loads
+def quad_deck(d, band, vc, sense, tstop, step, dummy=True, t_read=None, qflip=0, trim=TRIM_MID):
+    """The oscillator with the loads it has in the top: both buffers (50 fF serialiser loads),
+    the divider's first stage on the I predriver and (dummy=True) its identical dummy on the Q
+    predriver, the rotation-sense flip-flop on the tanks.  qflip is fixed, or (t_read given)
+    set by a stand-in of the sequencer: qflip = not sense from t_read on."""
+    vdd = E.vdd()
+    cells = Q.CELLS + ["sqc_buf", "sqc_qsense", "sqc_div2_cml"]
+    L = [f"* oscillator with its loads, corner {E.corner()}, band {band}, vc {vc:.3f}, start '{sense}',"
+         f" dummy {'on' if dummy else 'off'}",
+         f".include {E.header(d)}", f".include {E.netlist(d, cells)}",
+         ".options method=trap",
+         f"Vdd vdd 0 {vdd}",
+         Q.qvco_block(vdd, band, trim=trim, vc=vc, loads=False),
+         "Xbi ip in i ib ipp ipn 0 vbn vdd 0 sqc_buf",
+         "Xbq qp qn q qb qpp qpn qflip vbn vdd 0 sqc_buf",
+         "Xdiv ipp ipn d1p d1n vbn vdd 0 sqc_div2_cml"]
+    if dummy:
+        L.append("Xdummy qpp qpn d2p d2n vbn vdd 0 sqc_div2_cml")
+    L += ["Xsense ip in qp qn sense vbn vdd 0 sqc_qsense",
+          *[f"Cser_{n} {n} 0 {C_SER:.3g} ; serialiser clock input and wire" for n in ("i", "ib", "q", "qb")]]
+    if t_read is None:
+        L.append(f"Vqflip qflip 0 {vdd if qflip else 0}")
+    else:
+        L += ["* sequencer stand-in: reads sense at t_read and sets qflip = not sense",
+              f"Bqflip qflip 0 V = u(time-{t_read:.4e}) * {vdd} * (1 - u(v(sense)-{vdd / 2}))"]
+    L += [Q.ic_line(sense),
+          ".save v(i) v(ib) v(q) v(qb) v(sense) v(qflip)",
+          f".tran {step:.3g} {tstop:.4e} 0 {step:.3g}",
+          ".control", "run", "wrdata quad.txt v(i) v(ib) v(q) v(qb) v(sense) v(qflip)", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def run_quad(d, tag, **kw):
+    s = sub(d, tag)
+    E.ngspice(s, "quad.sp", quad_deck(s, **kw))
+    raw = np.loadtxt(Path(s) / "quad.txt")
+    w = {"time": raw[:, 0]}
+    for k, n in enumerate(["i", "ib", "q", "qb", "sense", "qflip"]):
+        w[n] = raw[:, 2 * k + 1]
+    return w
+
+
+def divider_delay(d):
+    """The transistor divider's delay (s), input rising crossing to fb, at the corner."""
+    import divider
+    return divider.nominal_delay(sub(d, "divider"))

@@ -11,12 +11,19 @@ the bench fails rather than invent a window.
 
 Each band (main code 0..15, tail code from the fixed map, trim 32) is one ngspice run: a
 transient per vc point (lo, lo+d, mid-d/2, mid+d/2, hi-d, hi; d = 0.1 V), started from the
-"lag" initial condition, 8 ns of start-up, then the frequency of v(ip)-v(in) from its rising
+"lag" start (qvco_lib.ic_line), 8 ns of start-up, then the frequency of v(ip)-v(in) from its rising
 zero crossings over 32 whole cycles; 5 ps step bound (50 steps a 4 GHz cycle), trap.
 At band 8 (mid window) the bench also reports f_o, the tail nodes' frequency (2 f_o), the
 bare resonances of the main and tail tanks (coil L and the operating point's capacitance,
 coils opened), the tank common mode and swing, the qvco's power, and the rotation sense from
-three starts (lag, lead, near in-phase): Q's phase behind I, 90 = Q lags, 270 = Q leads.
+starts at bands 0, 8 and 15 in each sense (lag, lead: qvco_lib.ic_line's kick) and a start near
+in-phase at band 8: Q's phase behind I after 24 ns, 90 = Q lags, 270 = Q leads.
+Trim: Q's phase behind I at trim codes 0, 16, 32, 48, 63 (band 8, mid window, 'lag' start,
+mean of four 8-cycle windows at 12-24 ns): trim_step_deg (mean step a code), trim_range_lo/hi_deg
+(codes 0 and 63 against 32).
+fine_over_step_min: the smallest ratio of a band's fine range over the window to its larger
+neighbouring band step (>= 2 wanted); kvco_spread_max: the largest (max-min)/(max+min) of the
+three local K_VCO figures of a band (<= 0.25 wanted).
 """
 import argparse
 import math
@@ -42,7 +49,9 @@ def band_deck(h, net, v, band, pts):
     tstop = T_START + (NCYC + 3) / 3.3e9
     ctl = []
     for i, vc in enumerate(pts):
-        ctl += [f"alter vvc dc={vc:.4f}", f"tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}", Q.freq_meas(f"p{i}", T_START, NCYC)]
+        # reset first: a second tran after alter alone inherits state from the first run
+        # (docs/notes/osc-alter-carryover.md)
+        ctl += ["reset", f"alter vvc dc={vc:.4f}", f"tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}", Q.freq_meas(f"p{i}", T_START, NCYC)]
     return f"""* osc: band {band}, vc points {' '.join(f'{p:.3f}' for p in pts)}
 .include {h}
 .include {net}
@@ -104,6 +113,29 @@ Vdd vdd 0 {v}
 .control
 tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}
 {Q.freq_meas('s', 24e-9, 16)}
+.endc
+.end
+"""
+
+
+TRIM_CODES = (0, 16, 32, 48, 63)
+
+
+def trim_deck(h, net, v, band, vc, trim):
+    """Q's phase behind I at trim code `trim`, averaged over four windows of 8 cycles (12-24 ns)."""
+    m = "\n".join(Q.freq_meas(f"w{k}", t, 8) for k, t in enumerate((12e-9, 15e-9, 18e-9, 21e-9)))
+    return f"""* osc: I/Q phase at trim {trim}, band {band}, vc {vc}
+.include {h}
+.include {net}
+Vdd vdd 0 {v}
+{Q.qvco_block(v, band, trim=trim, vc=vc)}
+{Q.ic_line('lag')}
+.options method=trap
+.control
+tran {STEP:.3g} 24.5n 0 {STEP:.3g}
+{m}
+let ph_trim = (ph_w0+ph_w1+ph_w2+ph_w3)/4
+print ph_trim
 .endc
 .end
 """
@@ -197,14 +229,19 @@ def main():
     jobs = [lambda b=b: run_band(b) for b in bands]
     jobs.append(lambda: E.values(E.ngspice(d, "detail.sp", detail_deck(h, net, v, 8, mid))))
     jobs.append(lambda: E.values(E.ngspice(d, "bare.sp", bare_deck(h, Q.netlist_open_coils(d), v, 8, mid))))
-    for s in ("lag", "lead", "near"):
-        jobs.append(lambda s=s: E.values(E.ngspice(d, f"sense_{s}.sp", sense_deck(h, net, v, 8, mid, s))))
+    starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")] + [(8, "near")]
+    for b, s in starts:
+        jobs.append(lambda b=b, s=s: E.values(E.ngspice(d, f"sense_b{b:02d}_{s}.sp", sense_deck(h, net, v, b, mid, s))))
+    for t in TRIM_CODES:
+        jobs.append(lambda t=t: E.values(E.ngspice(d, f"trim{t:02d}.sp", trim_deck(h, net, v, 8, mid, t))))
     try:
         res = Q.run_parallel(jobs)
     except RuntimeError as e:
         E.fail(str(e))
     fb = dict(zip(bands, res[:len(bands)]))
-    det, bare, sl, sd, sn = res[len(bands):]
+    det, bare = res[len(bands):len(bands) + 2]
+    sens = dict(zip(starts, res[len(bands) + 2:len(bands) + 2 + len(starts)]))
+    trims = dict(zip(TRIM_CODES, res[len(bands) + 2 + len(starts):]))
 
     out = {"window_lo_v": lo, "window_hi_v": hi, "window_source": src}
     allf = [x for b in bands for x in fb[b]]
@@ -252,10 +289,28 @@ def main():
     out["fbare_tailn_ghz"] = 1 / (2 * math.pi * math.sqrt(lt * bare["ctn_diff"])) / 1e9
     out["fbare_tailp_ghz"] = 1 / (2 * math.pi * math.sqrt(lt * bare["ctp_diff"])) / 1e9
     out["fo_over_fbare"] = out["fo_ghz"] / out["fbare_main_ghz"]
-    for name, s in (("lag", sl), ("lead", sd), ("near", sn)):
+    for (b, name), s in sens.items():
         if "ph_s" not in s:
-            E.fail(f"sense run {name}: no phase")
-        out[f"sense_{name}_deg"] = s["ph_s"] % 360
+            E.fail(f"sense run {name}, band {b}: no phase")
+        out[f"sense_b{b:02d}_{name}_deg"] = s["ph_s"] % 360
+    # trim: Q's phase behind I (lag start) against the trim code, band 8, mid window
+    for t, val in trims.items():
+        if "ph_trim" not in val:
+            E.fail(f"trim run {t}: no phase")
+        out[f"trim_ph_t{t:02d}_deg"] = val["ph_trim"]
+    out["trim_step_deg"] = (trims[63]["ph_trim"] - trims[0]["ph_trim"]) / 63
+    out["trim_range_lo_deg"] = trims[0]["ph_trim"] - trims[32]["ph_trim"]
+    out["trim_range_hi_deg"] = trims[63]["ph_trim"] - trims[32]["ph_trim"]
+    # fine range against the band steps: the smallest ratio of a band's fine range to the larger
+    # of its two neighbouring steps (>= 2 wanted), and K_VCO's spread at the worst band
+    ratios = []
+    for b in bands:
+        st = [abs(out[k]) for k in (f"step_b{b - 1:02d}_mhz", f"step_b{b:02d}_mhz") if k in out]
+        if st:
+            ratios.append(out[f"fine_b{b:02d}_mhz"] / max(st))
+    if ratios:
+        out["fine_over_step_min"] = min(ratios)
+    out["kvco_spread_max"] = max(out[f"kvco_b{b:02d}_spread"] for b in bands)
     out["cpu_s"] = time.time() - t0
     for k, x in out.items():
         print(f"{k} = {x:.6g}")

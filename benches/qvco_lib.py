@@ -4,7 +4,7 @@
 - tail_map(): the 16-entry main-to-tail code map (spice/sqc_tail_map.txt).
 - qvco_block(...): a sqc_qvco instance with its code sources, the bias stand-in and the
   named tank loads, as deck text.
-- ic_line(sense): initial conditions that start the oscillator in one rotation sense.
+- ic_line(sense): the start-up kick that starts the oscillator in one rotation sense.
 - freq_meas(...)/freq_from(...): frequency from the differential zero crossings of ip-in over
   a window of whole cycles after start-up.
 - open_coils(text): the parent's text with every coil's inductance made an open circuit at
@@ -68,21 +68,37 @@ def qvco_block(vdd, band, tail=None, trim=TRIM_MID, vc=None, inst="XQ", vss="0",
     return "\n".join(s) + "\n"
 
 
-# Initial conditions. The sense follows the phase of the n tails' 2 f_o swing at the start:
-# cm1 above cm2 starts Q lagging I by 90 deg, cm1 below cm2 starts Q leading (I at its
-# positive peak, Q at its crossing in both). "near" starts I and Q nearly in phase with quiet
-# tails: the tail network must pull it into quadrature (the in-phase mode is rejected).
-# Found by the osc bench's sense runs (settled within ~5 ns at tt).
-IC = {
-    "lag": ".ic v(ip)=1.3 v(in)=0.5 v(qp)=0.9 v(qn)=0.9 v({i}.cm1)=0.4 v({i}.cm2)=0",
-    "lead": ".ic v(ip)=1.3 v(in)=0.5 v(qp)=0.9 v(qn)=0.9 v({i}.cm1)=0 v({i}.cm2)=0.4",
-    "near": ".ic v(ip)=1.1 v(in)=0.7 v(qp)=1.05 v(qn)=0.75",
-}
+# Start in a chosen rotation sense. A tank's coil is a DC short, so an .ic line can only start a
+# tank near its zero crossing (v = i_L R, i.e. 5 deg from it); it cannot set one tank at its peak
+# and the other at its crossing. The start therefore is a kick: a current source across each main
+# tank carries KICK_I through the coil in the operating point and steps to zero, I's at t = 0 and
+# Q's a quarter period (T_KICK) later. Each tank then rings from its zero crossing with the coil's
+# current, so Q starts a quarter period behind I ('lag': same sign) or ahead of it ('lead':
+# opposite sign, i.e. a quarter period behind Ib). The coupling pulls the small error of T_KICK
+# (62.5 ps = T/4 at 4 GHz; 53-71 ps over the bands and corners, +-15 deg) into quadrature.
+# The sources are open circuits after T_KICK + 2 ps; a bench keeps them (harmless) or leaves them
+# out with kick=False. "near" starts I and Q nearly in phase (both kicks at t = 0): the tail
+# network must pull it into quadrature (the in-phase mode is rejected).
+# Sense convention: Q's rising zero crossing a quarter period after I's = 'lag' (ph = 90).
+KICK_I = 10e-3          # ~0.7 of the coil's steady-state peak current: the start is near full swing
+T_KICK = 62.5e-12
+IC = {"lag": (1, T_KICK), "lead": (-1, T_KICK), "near": (1, 0.0)}
 
 
-def ic_line(sense, inst="xq"):
-    """.ic line for a sqc_qvco instance `inst` whose tanks are the deck's ip in qp qn."""
-    return IC[sense].format(i=inst.lower())
+def ic_line(sense, inst="xq", tanks=("ip", "in", "qp", "qn"), kick=True):
+    """Deck lines that start a sqc_qvco instance in rotation sense `sense`: the two kick sources
+    across the tanks `tanks` (ip in qp qn as the deck names them). No .ic: a node held by .ic
+    would take the kick's current away from the coil. `inst` is kept for the callers; the start
+    needs no node inside the instance."""
+    sq, tq = IC[sense]
+    ip, in_, qp, qn = tanks
+    lines = [f"* start of the oscillator in the '{sense}' sense (qvco_lib.ic_line)"]
+    if kick:
+        a, b = (in_, ip), ((qn, qp) if sq > 0 else (qp, qn))
+        lines += [f"Ikick_i {a[0]} {a[1]} pwl(0 {KICK_I:.4g} 2p 0)  ; start: I's coil current, released at t = 0",
+                  f"Ikick_q {b[0]} {b[1]} pwl(0 {KICK_I:.4g} {tq:.4g} {KICK_I:.4g} {tq + 2e-12:.4g} 0)"
+                  f"  ; start: Q's, released {tq * 1e12:.1f} ps later ('{sense}')"]
+    return "\n".join(lines)
 
 
 def freq_meas(tag, t_start, ncyc):

@@ -4,7 +4,8 @@
 At the bench's corner, in one script:
  1. the transistor oscillator (sqc_qvco with its tank loads) is run at mid-window for every
     band; the band nearest 4.0 GHz is the one a band search picks;
- 2. that band's tuning curve f(vc) is measured from 0.2 to 1.6 V and fitted (cubic);
+ 2. that band's tuning curve f(vc) is measured from 0.2 to 1.6 V in 0.1 V steps (the behavioural
+    oscillator interpolates it linearly);
  3. the transistor divider is run once for its delay from the oscillator edge to fb;
  4. the loop runs: behavioural oscillator (phase integrator of f(vc)/32, the divider's delay
     as a phase lag) into the transistor sqc_pfd, sqc_cp and sqc_lpf; vc forced to mid-window
@@ -35,11 +36,11 @@ LOCK_PS = 100.0         # the lock rows' edge-offset threshold
 CELLS_LOOP = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
 
 
-def loop_deck(d, coef, delay, phase0):
+def loop_deck(d, vcs, f, delay, phase0):
     vdd = sqc_env.vdd()
     T = 1 / F_REF
     tstop = T_FORCE + T_ACQ
-    poly = "+".join(f"({c:.9e})*pow(v(vc),{k})" for k, c in enumerate(coef[::-1]))
+    poly = "pwl(v(vc), " + ", ".join(f"{a:.4f}, {b:.6e}" for a, b in zip(vcs, f)) + ")"
     return "\n".join([
         f"* settle: behavioural oscillator and divider, transistor PFD, pump, filter; corner {sqc_env.corner()}",
         f".include {sqc_env.header(d)}",
@@ -55,7 +56,7 @@ def loop_deck(d, coef, delay, phase0):
         "* pump at the nominal code 4 (i2 i1 i0 = 1 0 0)",
         "Xcp up upb dn dnb vc en hi lo lo vdd 0 sqc_cp",
         "Xlpf vc force nlo nhi vdd 0 sqc_lpf",
-        "* behavioural oscillator: f(vc) of the transistor oscillator's band (cubic fit), divided by 32",
+        "* behavioural oscillator: f(vc) of the transistor oscillator's band (measured table), divided by 32",
         f"Bosc 0 ph I = ({poly})/{N_DIV}",
         "Cph ph 0 1",
         "Rph ph 0 1e15",
@@ -86,12 +87,10 @@ def main():
     try:
         vmid = loop_lib.mid_window(d)
         band, f_mid, _ = loop_lib.pick_band(d, vmid)
-        vcs = np.linspace(0.2, 1.6, 8)
+        vcs = np.round(np.linspace(0.2, 1.6, 15), 3)
         f = loop_lib.osc_curve(d, band, vcs)
-        coef = np.polyfit(vcs, f, 3)
-        fit_err = np.max(np.abs(np.polyval(coef, vcs) - f))
         delay = loop_lib.divider_delay(d)
-        log = sqc_env.ngspice(d, "loop.sp", loop_deck(d, coef, delay, 0.5))
+        sqc_env.ngspice(d, "loop.sp", loop_deck(d, vcs, f, delay, 0.25))
         data = np.loadtxt(Path(d) / "loop.txt")
     except (RuntimeError, sm.MeasureError, OSError, ValueError) as e:
         sqc_env.fail(f"settle: {e}")
@@ -116,11 +115,12 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
     print(f"band = {band}")
     print(f"f_mid_ghz = {f_mid / 1e9:.4f}")
-    print(f"fit_err_mhz = {fit_err / 1e6:.3f}")
     print(f"div_delay_ps = {delay * 1e12:.1f}")
     print(f"lock_us = {(t_lock - T_FORCE) * 1e6:.3f}")
     print(f"f_err_ppm = {abs(f_out / (N_DIV * F_REF) - 1) * 1e6:.2f}")
-    print(f"vc_lock_v = {float(np.mean(vc[t > t[-1] - 16 / F_REF])):.4f}")
+    vcl = float(np.mean(vc[t > t[-1] - 16 / F_REF]))
+    print(f"vc_lock_v = {vcl:.4f}")
+    print(f"kvco_lock_mhz_v = {np.interp(vcl, vcs[1:] - 0.05, np.diff(f) / np.diff(vcs)) / 1e6:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     if args.plot:
         loop_lib.plot_lock(args.plot, t, vc, tr, off, T_FORCE,

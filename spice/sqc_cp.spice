@@ -68,14 +68,14 @@ XNoc nd nref no1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=8 ; down cascode
 * transmission gates: Ron stays low at any vc (a lone PMOS switch with its source
 * at 0.4 V, or a lone NMOS at 1.4 V, would not turn on), and each PFD output sees
 * one PMOS and one NMOS gate of the same sizes: equal loads, equal edges.
-XSup out upb pu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ; up to out, p side
-XSun out up pu vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; up to out, n side
-XSdp dum up pu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ; up to dummy, p side
-XSdn dum upb pu vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; up to dummy, n side
-XTdp out dnb nd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ; down from out, p side
-XTdn out dn nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; down from out, n side
-XTmp dum dn nd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ; down from dummy, p side
-XTmn dum dnb nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; down from dummy, n side
+XSup out upb pu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ; up to out, p side
+XSun out up pu vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ; up to out, n side
+XSdp dum up pu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ; up to dummy, p side
+XSdn dum upb pu vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ; up to dummy, n side
+XTdp out dnb nd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ; down from out, p side
+XTdn out dn nd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ; down from out, n side
+XTmp dum dn nd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ; down from dummy, p side
+XTmn dum dnb nd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ; down from dummy, n side
 
 * --- unity-gain amplifier: dum follows out -----------------------------------
 XB1 ba out bt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ; lvt input: follows vc down to ~0.5 V

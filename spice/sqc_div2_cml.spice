@@ -5,7 +5,7 @@
 * Master tracks while ckn is high, slave while ckp is high: op/on change just after each
 * rising differential crossing of ckp-ckn.
 * Tails: the unit bias device (nfet_01v8 w=4 l=0.5, 50 uA at vbn) with m=3: 150 uA a latch,
-* 300 uA a cell (~0.5 mW), so the Q-side dummy stays small.
+* 300 uA a cell (0.53 mW at tt, divider bench), so the Q-side dummy stays small.
 .subckt sqc_div2_cml ckp ckn op on vbn vdd vss
 * --- master latch: outputs mp/mn, tracks (on, op) while ckn is high
 * load 3.7 kohm (w=0.69 l=6.8) * 150 uA = 0.56 V a side: gm*R of the cross pair 1.8 with

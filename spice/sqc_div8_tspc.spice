@@ -3,7 +3,8 @@
 * its own output fed back as d, so it toggles on every rising clock edge; no state is
 * illegal, so no reset is needed.  An inverter after each stage gives the next stage a
 * static clock (the flip-flop's output node is dynamic while its clock is low):
-* fb rises when qb3 falls, on the rising edge of c3 = not qb2, and so on back to ck.
+* fb = qb3 through two inverters, and qb3 toggles on the rising edge of d16 = not qb2,
+* which toggles on the rising edge of c2 = not qb1, which toggles on the rising edge of ck.
 * Stage k:  P1 (g qb) P2 (g clk) in series pull up node n1, N1 (g qb) pulls it down:
 *           n1 = not qb while clk is low;  n2 precharged high while clk is low, pulled
 *           low through N2 (g n1) and N3 (g clk) when clk rises;  qb = not n2 while clk is high.
@@ -31,10 +32,11 @@ XP24 qb2 n22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; as stage 1
 XN24 qb2 c2 m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; as stage 1
 XN25 m4 n22 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; as stage 1
 * output buffer: d16 and stage 3's clock; 2.5x minimum drives ~10 fF wire + the counter's
-* input + stage 3's clock gates (~30 fF in all) with edges ~60 ps at ss
+* input + stage 3's clock gates (~30 fF in all): 10-90 % rise 142 ps at tt, 179 ps at ss
+* (divider bench), ample at 250 MHz; larger would load the dynamic qb2 more
 XP25 d16 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; d16 driver, ~30 fF load
 XN26 d16 qb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; d16 driver
-* --- stage 3: d16 (250 MHz) -> qb3 (125 MHz); minimum sizes
+* --- stage 3: d16 (250 MHz) -> qb3 (125 MHz), the clock of stage 3 being d16; minimum sizes
 XP31 p3 qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; as stage 1
 XP32 n13 d16 p3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; as stage 1
 XN31 n13 qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; as stage 1
@@ -44,14 +46,19 @@ XN33 m5 d16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; as stage 1
 XP34 qb3 n23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; as stage 1
 XN34 qb3 d16 m6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; as stage 1
 XN35 m6 n23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; as stage 1
-* output buffer: fb to the PFD, ~10 fF wire + its input (~25 fF in all)
-XP35 fb qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; fb driver, ~25 fF load
-XN36 fb qb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; fb driver
+* output buffer: fb to the PFD, two inverters (a fast edge for the PFD: its timing noise
+* scales with the edge time); a one-inverter w=2/1 buffer gave a 122 ps 10-90 % rise into
+* 15 fF (divider bench, tt); these two give 69 ps at tt, 90 ps at ss
+XP35 qf qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; first buffer, small: light load on the dynamic qb3
+XN36 qf qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; first buffer
+XP36 fb qf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ; fb driver, fan-out ~4 from qf, 15-25 fF load
+XN37 fb qf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; fb driver
 * --- estimated wire loads
 Cw_c2 c2 vss 2f ; estimated wire: 15 um of met1, buffer to stage 2
 Cw_q1 qb1 vss 1f ; estimated wire: 8 um of met1, feedback and buffer
 Cw_q2 qb2 vss 1f ; estimated wire: 8 um of met1, feedback and buffer
 Cw_q3 qb3 vss 1f ; estimated wire: 8 um of met1, feedback and buffer
 Cw_d16 d16 vss 2f ; estimated wire inside the cell: 15 um of met1 to stage 3 (the route to the counter is the parent's)
+Cw_qf qf vss 1f ; estimated wire: 5 um of met1 between the two fb inverters
 Cw_fb fb vss 1f ; estimated wire inside the cell: 5 um of met1 to the cell edge
 .ends sqc_div8_tspc

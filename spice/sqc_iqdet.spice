@@ -81,25 +81,28 @@ XMS11 vbn chop g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; passes vbn for cho
 XMS12 vbn chopb g1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; passes vbn for chop=1
 XMS13 g1 chopb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; holds g1 off for chop=0
 
-*--- load and average: 6 kOhm x 100 uA = 0.6 V full scale (~6.5 mV a degree near 90 deg);
-*    tau = 6k x (50 f + 2 x 100 f + comparator) ~ 1.6 ns: settles in a 8 ns decision, 8 GHz
-*    ripple down 80x
-XRLp vdd outp vss sky130_fd_pr__res_high_po w=1 l=17 ; 6 kOhm, 1 um wide for 1.5 % matching
-XRLn vdd outn vss sky130_fd_pr__res_high_po w=1 l=17 ; 6 kOhm
+*--- load and average: 8 kOhm x 100 uA = 0.8 V full scale (~5 mV a degree near 90 deg with
+*    these inputs); tau = 8k x (50 f + 2 x 75 f + filter) ~ 1.7 ns: settles in a 8 ns decision,
+*    8 GHz ripple down 85x
+XRLp vdd outp vss sky130_fd_pr__res_high_po w=1 l=23 ; 8 kOhm, 1 um wide for 0.4 % matching
+XRLn vdd outn vss sky130_fd_pr__res_high_po w=1 l=23 ; 8 kOhm
 XCLp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF: common-mode ripple
 XCLn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF: common-mode ripple
-XCLd outp outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF differential: the average
+XCLd outp outn sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 ; 75 fF differential: the average
 * second pole (tau2 ~0.3 ns): the clock is locked to the 4 GHz, so the comparator samples the
 *   8 GHz ripple at a fixed phase; its sign follows the order and the chop phase, so the
 *   midpoint can't cancel it. One pole leaves ~3 mV (0.8 deg); two poles leave ~0.3 mV.
-XRFp outp cp vss sky130_fd_pr__res_high_po w=0.35 l=10.5 ; 10 kOhm
-XRFn outn cn vss sky130_fd_pr__res_high_po w=0.35 l=10.5 ; 10 kOhm
-XCFd cp cn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12.5 fF differential
+*   The caps are 10x the comparator's input capacitance, so its kickback stays small.
+XRFp outp cp vss sky130_fd_pr__res_high_po w=0.35 l=1.7 ; 2 kOhm
+XRFn outn cn vss sky130_fd_pr__res_high_po w=0.35 l=1.7 ; 2 kOhm
+XCFd cp cn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; 60 fF differential
+XCFp cp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF: common-mode kickback
+XCFn cn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF: common-mode kickback
 
 *--- StrongARM comparator: precharge while clk=0, decide on its rising edge
-XMC0 cs clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; clocked tail
-XMC1 x1 cp cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; input pair: w=2, its offset is chopped
-XMC2 x2 cn cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; input pair
+XMC0 cs clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ; clocked tail
+XMC1 x1 cp cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ; input pair: 4.3 mV sigma (~1 deg), chopped
+XMC2 x2 cn cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ; input pair
 XMC3 o1 o2 x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; regeneration
 XMC4 o2 o1 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; regeneration
 XMC5 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; regeneration
@@ -109,15 +112,21 @@ XMC8 o2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; precharge
 XMC9 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; precharge
 XMC10 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; precharge
 
-*--- SR latch (NAND): o1 low (cp > cn) sets dec=1, o2 low resets; both high holds
-XMN1 dec o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; NAND1, minimum
-XMN2 dec decb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; NAND1
-XMN3 dec o1 n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; NAND1
-XMN4 n1 decb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; NAND1
-XMN5 decb o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; NAND2, minimum
-XMN6 decb dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; NAND2
-XMN7 decb o2 n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; NAND2
-XMN8 n2 dec vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; NAND2
+*--- output: o1 and o2 each drive one equal inverter (the latch's state must not load one side
+*    more than the other, which made a 9 deg hysteresis), then a NOR SR latch:
+*    o1 low (cp > cn) sets dec=1, o2 low resets it; both high (precharge) holds.
+XMV1 s1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; buffer of o1, minimum
+XMV2 s1 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; buffer of o1, minimum
+XMV3 r1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; buffer of o2, minimum
+XMV4 r1 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; buffer of o2, minimum
+XMN1 n1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ; NOR1 (dec = r1 nor decb), series p x2
+XMN2 dec decb n1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ; NOR1
+XMN3 dec r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; NOR1
+XMN4 dec decb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; NOR1
+XMN5 n2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ; NOR2 (decb = s1 nor dec)
+XMN6 decb dec n2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ; NOR2
+XMN7 decb s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; NOR2
+XMN8 decb dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; NOR2
 
 *--- estimated wire loads
 Cw_ihp ihp vss 1.5f ; estimated wire: 10 um met1 to two gates
