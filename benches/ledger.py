@@ -21,9 +21,9 @@ osc bench's detail run (band 8, mid window, at the corner; default 0.98 if not g
 
 Tail map. The same deck reads C_m at every band code (vc mid) and C_tn, C_tp at every tail code;
 the map takes, for each band, the tail code whose mean tail capacitance (C_tn + C_tp)/2 is
-nearest C_m/2 (L_t = L_m/2, so C_t = C_m/2 puts the tail tanks' bare resonance at twice the
-main tanks'). It is printed (map_b<k>) with its error at each corner; spice/sqc_tail_map.txt
-holds the tt map.
+nearest L_m C_m / (4 L_t) (C_m/2 when L_t = L_m/2), which puts the tail tanks' bare resonance at
+twice the main tanks'. It is printed (map_b<k>) with the error of spice/sqc_tail_map.txt's map
+(tail_err_b<k>) at each corner.
 """
 import argparse
 import math
@@ -141,9 +141,15 @@ def run_corner(c, ratio):
     return r
 
 
+def tail_target(cm):
+    """The tail capacitance that puts the tail tanks at twice the main tanks' bare resonance:
+    L_t C_t = L_m C_m / 4 (C_m/2 when L_t = L_m/2)."""
+    return cm * coil_l("Xli") / (4 * coil_l("Xltn"))
+
+
 def tail_map_from(r):
     ct = [(n + p) / 2 for n, p in zip(r["ctn"], r["ctp"])]
-    return [min(range(16), key=lambda t: abs(ct[t] - cm / 2)) for cm in r["cm"]]
+    return [min(range(16), key=lambda t: abs(ct[t] - tail_target(cm))) for cm in r["cm"]]
 
 
 def main():
@@ -182,13 +188,14 @@ def main():
               f"{r['total_b00_lo'] * ff:.1f} fF: margin {r['margin'] * ff:.1f} fF "
               f"({100 * r['margin'] / r['c_allow']:.1f} %).", ""]
         m = tail_map_from(r)
-        L += ["Tail tanks against C_m/2 (vc mid, fF): band code, C_m/2, tail code of the map in",
-              "spice/sqc_tail_map.txt, C_tn and C_tp at that code.", "",
-              "| band | C_m/2 | tail | C_tn | C_tp | best tail here |", "|---|---|---|---|---|---|"]
+        L += [f"Tail tanks against their target L_m C_m / (4 L_t) (L_t {coil_l('Xltn') * 1e9:.2f} nH; vc mid, fF):",
+              "band code, target, tail code of the map in spice/sqc_tail_map.txt, C_tn and C_tp at that",
+              "code, and the code nearest the target here.", "",
+              "| band | target | tail | C_tn | C_tp | best tail here |", "|---|---|---|---|---|---|"]
         tm = Q.tail_map()
         for b in range(16):
             t = tm[b]
-            L.append(f"| {b} | {r['cm'][b] / 2 * ff:.1f} | {t} | {r['ctn'][t] * ff:.1f} | {r['ctp'][t] * ff:.1f} | {m[b]} |")
+            L.append(f"| {b} | {tail_target(r['cm'][b]) * ff:.1f} | {t} | {r['ctn'][t] * ff:.1f} | {r['ctp'][t] * ff:.1f} | {m[b]} |")
         L.append("")
         for n, _ in rows:
             for t in ("b00_lo", "b00_hi", "b15_lo", "b15_hi"):
@@ -198,7 +205,7 @@ def main():
         for b in range(16):
             print(f"{c}_map_b{b:02d} = {m[b]}")
             t = tm[b]
-            print(f"{c}_tail_err_b{b:02d}_ff = {((r['ctn'][t] + r['ctp'][t]) / 2 - r['cm'][b] / 2) * ff:.4g}")
+            print(f"{c}_tail_err_b{b:02d}_ff = {((r['ctn'][t] + r['ctp'][t]) / 2 - tail_target(r['cm'][b])) * ff:.4g}")
     L.append(f"Run time {time.time() - t0:.0f} s (benches/ledger.py, corners {', '.join(corners)}).")
     (Q.ROOT / "docs" / "ledger.md").write_text("\n".join(L) + "\n")
     print(f"cpu_s = {time.time() - t0:.4g}")

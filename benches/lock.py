@@ -4,13 +4,14 @@
 At the bench's corner, in one script:
  1. the pump's 2 %-match window is measured and its middle taken (pfdcp.cp_window);
  2. the oscillator alone is run at mid-window in every band; the band nearest 4.0 GHz is taken;
- 3. the whole top runs open loop (pump off, vc held by a source) for 32 ns at two vc values
-    about mid-window: the loaded frequency, interpolated to 4.0 GHz, gives the lock vc; a third
-    open-loop run at that vc gives the feedback edges, the rotation sense and the frequency
-    (if the lock vc falls outside the window the next band is taken);
+ 3. that band's tuning curve (oscillator alone) is scaled to the whole top's loads by one
+    open-loop run of the top at mid-window (pump off, vc held by a source, 30 ns), and solved
+    for 4.0 GHz; an open-loop run at that vc checks it (one Newton step if it is more than
+    300 ppm off) and gives the feedback edges and the rotation sense (if the lock vc falls
+    outside the window the next band is taken);
  4. the top runs closed loop from the same start: vc and the filter's C1 node start at the lock
-    vc, qflip = not sense, the reference's edges are placed on the feedback edges of step 3, the
-    pump is enabled 2 ns before the first of them; 66 reference cycles are run.
+    vc, qflip = not sense, the pump is on from t = 0, the reference's first edge is placed on
+    the first feedback edge of step 3; 65 reference cycles are run.
 Over the last 16 reference cycles it prints f_err_ppm (output frequency from the I - Ib
 crossings against 32 x 125 MHz), pfd_err_ps (largest reference-to-feedback rising-edge offset)
 and power_mw (mean supply current times vdd), then band, vc_lock_v, sense, the open-loop figures
@@ -31,7 +32,7 @@ import sqc_measure as sm  # noqa: E402
 F_REF = 125e6
 N_DIV = 32
 F_OUT = N_DIV * F_REF
-N_CYCLES = 66           # reference cycles of the closed-loop run (>= 64)
+N_CYCLES = 65           # reference cycles of the closed-loop run (>= 64)
 N_LAST = 16             # the lock rows judge the last 16
 
 
@@ -44,21 +45,19 @@ def main():
         vmid = 0.5 * (lo + hi)
         band, f_mid, f_bands = loop_lib.pick_band(d, vmid)
         tried = []
-        for _ in range(3):
+        while True:
             tried.append(band)
-            vc_lock, pre = loop_lib.open_loop_lock_point(d, band, vmid)
+            vc_lock, pre = loop_lib.lock_point(d, band, vmid)
             if lo + 0.05 <= vc_lock <= hi - 0.05:
                 break
-            # 4.0 GHz needs vc beyond the window here: take the band whose mid-window
-            # frequency is next on the side of the error (the top's loads shift every band alike)
-            need_higher = (vc_lock > hi - 0.05) == (pre["kvco"] > 0)
+            # 4.0 GHz needs vc beyond the window in this band: take the band whose mid-window
+            # frequency is next on the side of the error (frequency rises with vc)
+            need_higher = vc_lock > hi - 0.05
             cands = [b for b in range(16) if b not in tried and
                      ((f_bands[b] > f_bands[band]) if need_higher else (f_bands[b] < f_bands[band]))]
-            if not cands:
-                raise RuntimeError("no band puts 4.0 GHz inside the window")
+            if not cands or len(tried) == 3:
+                raise RuntimeError(f"no band puts 4.0 GHz inside the window (tried {tried})")
             band = min(cands, key=lambda b: abs(f_bands[b] - f_bands[band]))
-        else:
-            raise RuntimeError(f"no band puts 4.0 GHz inside the window (tried {tried})")
         run = loop_lib.closed_loop(d, band, vc_lock, pre, N_CYCLES)
     except (RuntimeError, sm.MeasureError, OSError, ValueError) as e:
         sqc_env.fail(f"lock: {e}")
@@ -90,6 +89,8 @@ def main():
     print(f"vc_lock_v = {vc_lock:.4f}")
     print(f"vc_end_v = {run['vc_end']:.4f}")
     print(f"f_open_ghz = {pre['f'] / 1e9:.5f}")
+    print(f"kvco_mhz_v = {pre['kvco'] / 1e6:.1f}")
+    print(f"load_ratio = {pre['load_ratio']:.5f}")
     print(f"sense = {pre['sense']}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -26,7 +26,7 @@ LEAVES = ["sqc_qvco_core", "sqc_varactor", "sqc_tail_bank", "sqc_coil",
           "sqc_pfd", "sqc_cp", "sqc_lpf", "sqc_bias"]
 TOP_CELLS = LEAVES + ["sqc_qvco", "sqc_divider", "sqc_top"]
 C_SER = 50e-15          # the serialisers' clock input and its wire on each output (datasheet)
-T_OPEN = 40e-9          # open-loop top runs: start-up, divider settling, a few feedback edges
+T_OPEN = 30e-9          # open-loop top runs: start-up, divider settling, a few feedback edges
 TRIM_MID = Q.TRIM_MID
 
 
@@ -67,17 +67,14 @@ def pick_band(d, vc):
 
 # ---------------------------------------------------------------- the whole transistor top
 def _ic_top(sense):
-    """The oscillator's start in one rotation sense, on the top's tank nodes."""
-    line = Q.ic_line(sense, inst="xtop.xvco")
-    for a, b in (("ip", "tip"), ("in", "tin"), ("qp", "tqp"), ("qn", "tqn")):
-        line = line.replace(f"v({a})", f"v(xtop.{b})")
-    return line
+    """The oscillator's start in one rotation sense (qvco_lib's kick), on the top's tank nodes."""
+    return Q.ic_line(sense, tanks=("xtop.tip", "xtop.tin", "xtop.tqp", "xtop.tqn"))
 
 
 def top_deck(d, band, trim, qflip, tstop, vc_hold=None, vc_ic=None, t_ref=None, t_en=None, sense="lag"):
     """Deck text of sqc_top: codes from the logic as ideal sources; vc held by a source
     (vc_hold, pump off) or started at vc_ic with the reference's first edge at t_ref and the
-    pump enabled at t_en."""
+    pump on (t_en given: from t = 0)."""
     vdd = E.vdd()
     tail = Q.tail_map()[band]
     T = 1 / F_REF
@@ -97,19 +94,16 @@ def top_deck(d, band, trim, qflip, tstop, vc_hold=None, vc_ic=None, t_ref=None, 
         L.append("Vref ref 0 0")
     else:
         L.append(f"Vref ref 0 pulse(0 {vdd} {t_ref:.6e} 30p 30p {T / 2 - 30e-12:.6e} {T:.6e})")
-    if t_en is None:
-        L.append("Ven cp_en 0 0")
-    else:
-        L.append(f"Ven cp_en 0 pwl(0 0 {t_en:.6e} 0 {t_en + 0.1e-9:.6e} {vdd})")
+    L.append(f"Ven cp_en 0 {vdd if t_en is not None else 0}")
     L += ["Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 qflip force cp_en",
           "+ ic2 ic1 ic0 chop dec sense nlo nhi d16 fb vc vdd 0 sqc_top",
           *[f"Cser_{n} {n} 0 {C_SER:.3g} ; serialiser clock input and wire" for n in ("i", "ib", "q", "qb")]]
-    ic = _ic_top(sense)
+    L.append(_ic_top(sense))
     if vc_hold is not None:
         L.append(f"Vvc vc 0 {vc_hold:.5f}")
     else:
-        ic += f" v(vc)={vc_ic:.5f} v(xtop.xlpf.vz)={vc_ic:.5f}"
-    L += [ic,
+        L.append(f".ic v(vc)={vc_ic:.5f} v(xtop.xlpf.vz)={vc_ic:.5f}")
+    L += [
           ".save v(i) v(ib) v(q) v(qb) v(fb) v(ref) v(vc) v(sense) i(vdd)",
           f".tran {STEP:.3g} {tstop:.6e} 0 {STEP:.3g}",
           ".control", "run",
@@ -140,35 +134,46 @@ def open_loop(d, band, vc, tag, trim=TRIM_MID, qflip=0):
     return {"f": f, "fb_edges": tf, "sense": int(w["sense"][-1] > vdd / 2)}
 
 
-def open_loop_lock_point(d, band, vmid, dv=0.1):
-    """vc for 4.0 GHz in this band with the whole top's loads: secant over two open-loop runs
-    about vmid, then a run at the result (its feedback edges and sense start the closed loop)."""
-    a, b = Q.run_parallel([lambda: open_loop(d, band, vmid - dv, f"b{band}_a"),
-                           lambda: open_loop(d, band, vmid + dv, f"b{band}_b")])
-    k = (b["f"] - a["f"]) / (2 * dv)
-    if abs(k) < 1e6:
-        raise RuntimeError(f"band {band}: the oscillator does not tune ({k / 1e6:.2f} MHz/V)")
-    vc = vmid - dv + (F_TARGET - a["f"]) / k
-    pre = open_loop(d, band, vc, f"b{band}_lock")
-    pre["kvco"] = k
-    pre["vc"] = vc
-    return vc, pre
+VCS = np.round(np.linspace(0.2, 1.6, 15), 3)   # tuning-curve points (0.1 V apart)
+
+
+def lock_point(d, band, vmid, tol_ppm=300.0):
+    """vc for 4.0 GHz in this band with the whole top's loads.  The oscillator's own tuning
+    curve (osc bench style) gives the shape; one open-loop top run at vmid scales it to the
+    top's loads; a run at the solved vc checks it (and one Newton step corrects it if it is
+    off by more than tol_ppm).  Returns vc and that last run (feedback edges, sense, f)."""
+    f_osc = osc_curve(d, band, VCS)
+    if np.any(np.diff(f_osc) <= 0):
+        raise RuntimeError(f"band {band}: tuning curve not monotonic in vc")
+    mid = open_loop(d, band, vmid, f"b{band}_mid")
+    r = mid["f"] / np.interp(vmid, VCS, f_osc)
+    f_top = r * f_osc
+    if not f_top[0] <= F_TARGET <= f_top[-1]:
+        raise RuntimeError(f"band {band}: 4.0 GHz outside its range {f_top[0] / 1e9:.3f}-{f_top[-1] / 1e9:.3f} GHz")
+    vc = float(np.interp(F_TARGET, f_top, VCS))
+    run = open_loop(d, band, vc, f"b{band}_lock")
+    k = float(np.interp(vc, 0.5 * (VCS[1:] + VCS[:-1]), np.diff(f_top) / np.diff(VCS)))
+    if abs(run["f"] / F_TARGET - 1) * 1e6 > tol_ppm:
+        vc += (F_TARGET - run["f"]) / k
+        run = open_loop(d, band, vc, f"b{band}_lock2")
+    run.update(vc=vc, kvco=k, f_mid=mid["f"], load_ratio=r)
+    return vc, run
 
 
 def closed_loop(d, band, vc, pre, n_cycles, trim=TRIM_MID):
-    """The whole top closed loop from the open-loop start at vc: the reference's first edge
-    on the first feedback edge after 12 ns, the pump enabled two reference cycles later (both
-    PFD outputs low then), n_cycles reference cycles from the first edge."""
+    """The whole top closed loop from the open-loop start at vc: the pump on from t = 0 (its
+    reference wakes up in tens of ns), the reference's first edge on the first feedback edge
+    of the open-loop run at this vc, so the PFD sees aligned edges from its first comparison;
+    n_cycles reference cycles from that edge."""
     tf = pre["fb_edges"]
-    tf = tf[tf > 12e-9]
+    tf = tf[tf > 1e-9]
     if len(tf) < 2:
-        raise RuntimeError("open loop: no feedback edge after 12 ns to place the reference on")
+        raise RuntimeError("open loop: no feedback edge to place the reference on")
     t_ref = tf[0]
-    t_en = t_ref + 2 / F_REF + 1e-9
     t_end = t_ref + n_cycles / F_REF
     qflip = 1 - pre["sense"]
     s = sub(d, "closed")
-    E.ngspice(s, "top.sp", top_deck(s, band, trim, qflip, t_end + 0.5e-9, vc_ic=vc, t_ref=t_ref, t_en=t_en),
+    E.ngspice(s, "top.sp", top_deck(s, band, trim, qflip, t_end + 0.5e-9, vc_ic=vc, t_ref=t_ref, t_en=0.0),
               timeout=3600)
     w = _read_top(s)
     t = w["time"]

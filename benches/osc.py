@@ -17,7 +17,7 @@ At band 8 (mid window) the bench also reports f_o, the tail nodes' frequency (2 
 bare resonances of the main and tail tanks (coil L and the operating point's capacitance,
 coils opened), the tank common mode and swing, the qvco's power, and the rotation sense from
 starts at bands 0, 8 and 15 in each sense (lag, lead: qvco_lib.ic_line's kick) and a start near
-in-phase at band 8: Q's phase behind I after 24 ns, 90 = Q lags, 270 = Q leads.
+in-phase at band 8: Q's phase behind I after 24 ns (54 ns from near in-phase), 90 = Q lags, 270 = Q leads.
 Trim: Q's phase behind I at trim codes 0, 16, 32, 48, 63 (band 8, mid window, 'lag' start,
 mean of four 8-cycle windows at 12-24 ns): trim_step_deg (mean step a code), trim_range_lo/hi_deg
 (codes 0 and 63 against 32).
@@ -102,7 +102,8 @@ print p_mw
 
 
 def sense_deck(h, net, v, band, vc, sense):
-    tstop = 30e-9
+    # the kick starts settle within 5 ns; from near in-phase the tails need 15-30 ns (tt)
+    tstop = 60e-9 if sense == "near" else 30e-9
     return f"""* osc: rotation sense from the '{sense}' start, band {band}, vc {vc}
 .include {h}
 .include {net}
@@ -112,7 +113,7 @@ Vdd vdd 0 {v}
 .options method=trap
 .control
 tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}
-{Q.freq_meas('s', 24e-9, 16)}
+{Q.freq_meas('s', tstop - 6e-9, 16)}
 .endc
 .end
 """

@@ -19,6 +19,10 @@ Run as a script (corner from $SIGNOFF_CORNER or $SQC_CORNER), it prints
   power_mw                        PFD + pump from vdd in that lock transient
   charge_fc                       charge into the filter per reference cycle with ref
                                   leading fb by 100 ps (mean of 4 cycles)
+  near_lo_v, near_hi_v            vc at which the filter's comparators trip
+  lpf_static_ua                   the filter's static supply current (force off)
+  force_v, force_err_1us_mv       vc held by force (3 us), and how far C1's node
+                                  still is from it 1 us after force rises from 0 V
   cpu_s                           CPU seconds of the ngspice runs
 """
 import os
@@ -57,6 +61,9 @@ def _sweep(d, codes):
     net = sqc_env.netlist(d, CELLS)
     lines = [f"* sqc_cp up/down current against vc, corner {sqc_env.corner()}",
              f".include {hdr}", f".include {net}",
+             # 1 TOhm from every node to ground (1.6 pA at most, 1e-8 of I_cp): without it the
+             # one-sided DC states (a rail-bound dummy node) need gmin stepping at each point
+             ".options rshunt=1e12",
              f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0", "Vo vo 0 0.9"]
     vecs = []
     for c in codes:
@@ -141,6 +148,43 @@ def _r1(d):
     return 1.0 / g
 
 
+def _lpf_check(d):
+    """sqc_lpf alone: the comparators' trip points (DC sweep of vc) and the force
+    (vc and C1 from 0 V, force raised at 10 ns, pump absent)."""
+    sub = _sub(d, "lpf")
+    vdd = sqc_env.vdd()
+    inc = [f".include {sqc_env.header(sub)}", f".include {sqc_env.netlist(sub, ['sqc_lpf'])}"]
+    deck = "\n".join([f"* sqc_lpf comparators, corner {sqc_env.corner()}"] + inc + [
+        f"Vdd vdd 0 {vdd}", "Vf force 0 0", "Vt vc 0 0.9",
+        "Xf vc force nlo nhi vdd 0 sqc_lpf",
+        ".control", f"dc vt 0 {vdd} 0.001",
+        f"meas dc near_lo_v when v(nlo)={vdd / 2} fall=1",
+        f"meas dc near_hi_v when v(nhi)={vdd / 2} rise=1",
+        "print near_lo_v near_hi_v", "op", "let iq = 0 - i(vdd)", "print iq",
+        ".endc", ".end"]) + "\n"
+    val = sqc_env.values(sqc_env.ngspice(sub, "cmp.sp", deck))
+    deck = "\n".join([f"* sqc_lpf force, corner {sqc_env.corner()}"] + inc + [
+        ".options method=trap",
+        f"Vdd vdd 0 {vdd}", f"Vf force 0 pwl(0 0 10n 0 10.1n {vdd})",
+        "Xf vc force nlo nhi vdd 0 sqc_lpf",
+        ".ic v(vc)=0 v(xf.vz)=0",
+        ".tran 1n 3.01u 0 1n",
+        ".control", "run",
+        "meas tran vz1 find v(xf.vz) at=1.01u",
+        "meas tran vc3 find v(vc) at=3.01u",
+        "meas tran vz3 find v(xf.vz) at=3.01u",
+        "print vz1 vc3 vz3", ".endc", ".end"]) + "\n"
+    val.update(sqc_env.values(sqc_env.ngspice(sub, "force.sp", deck)))
+    need = ["near_lo_v", "near_hi_v", "iq", "vz1", "vc3", "vz3"]
+    missing = [n for n in need if n not in val]
+    if missing:
+        raise RuntimeError(f"lpf measurements missing: {missing}")
+    return {"near_lo_v": val["near_lo_v"], "near_hi_v": val["near_hi_v"],
+            "lpf_static_ua": 1e6 * val["iq"],
+            "force_v": val["vc3"],
+            "force_err_1us_mv": 1e3 * abs(val["vz3"] - val["vz1"])}
+
+
 def _transient(d, vmid):
     """Two PFD+CP+LPF loops: A with ref and fb aligned, B with ref 100 ps ahead."""
     sub = _sub(d, "tran")
@@ -208,6 +252,7 @@ def main():
         icp = float(np.interp(vmid, v, 0.5 * (iu + idn)))
         mm = float(np.interp(vmid, v, (iu - idn) / (0.5 * (iu + idn))))
         r1 = _r1(d)
+        lp = _lpf_check(d)
         tr = _transient(d, vmid)
     except RuntimeError as e:
         sqc_env.fail(str(e))
@@ -224,7 +269,7 @@ def main():
     print(f"mismatch_mid_pct = {100 * mm:.3f}")
     print(f"r1_kohm = {r1 / 1e3:.3f}")
     print(f"icp_r1_v = {icp * r1:.4f}")
-    for k, x in tr.items():
+    for k, x in list(lp.items()) + list(tr.items()):
         print(f"{k} = {x:.4f}")
     print(f"cpu_s = {cpu:.1f}")
 

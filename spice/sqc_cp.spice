@@ -18,9 +18,9 @@
 * the dummy node dum, which a unity-gain amplifier holds at out, so the cascode
 * drains sit at vc at every switching instant (small charge sharing).
 * Cascode gates come from wide-swing mirrors: a resistor in each reference
-* branch (I*R ~ 0.2 V) sets the bottom devices' Vds.
+* branch (I*R ~ 0.17 V) sets the bottom devices' Vds.
 * en = 0 pulls the reference gate vg to vdd: every mirror is off, out floats.
-* The 1/8-scale reference branches keep the static power near 0.7 mW at tt.
+* The 1/8-scale reference branches keep PFD + pump at 0.47 mW at tt (pfdcp bench).
 .subckt sqc_cp up upb dn dnb out en i2 i1 i0 vdd vss
 
 * --- reference: k*VDD over the replica of R1 --------------------------------
@@ -49,19 +49,19 @@ XS2 nref i1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ; code switch
 XS4 nref i2 s4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ; code switch
 
 * --- wide-swing NMOS reference (1/8 of I_cp) ---------------------------------
-XRcn nref nb vss sky130_fd_pr__res_high_po w=0.35 l=9 ; I*R ~ 0.2 V: Vds of the bottom devices
+XRcn nref nb vss sky130_fd_pr__res_high_po w=0.35 l=9 ; I*R ~ 0.17 V at code 4 (I*Rcn tracks VDD, not the corner): Vds of the bottom devices
 XNdc nb nref nd1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ; cascode of the reference
 XNd nd1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ; unit: Vov ~ 0.1 V at 19 uA
 * copy that feeds the PMOS reference
 XNmc pcg nref nm1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ; cascode
 XNm nm1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ; unit copy
 * --- wide-swing PMOS reference ----------------------------------------------
-XRcp pb pcg vss sky130_fd_pr__res_high_po w=0.35 l=9 ; I*R ~ 0.2 V: Vsd of the bottom devices
+XRcp pb pcg vss sky130_fd_pr__res_high_po w=0.35 l=9 ; I*R ~ 0.17 V at code 4: Vsd of the bottom devices
 XPdc pb pcg pd1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ; cascode of the reference
 XPd pd1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ; unit: Vov ~ 0.15 V at 19 uA
 
 * --- output: x8 cascoded source and sink, steering switches ------------------
-XPo po1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=20.15 l=0.5 m=8 ; up source, 8 units (+0.75 %: centres the match)
+XPo po1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=20.05 l=0.5 m=8 ; up source, 8 units (+0.25 %: centres the match window)
 XPoc pu pcg po1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=8 ; up cascode
 XNo no1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=8 ; down sink, 8 units
 XNoc nd nref no1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=8 ; down cascode

@@ -33,48 +33,51 @@ XIbn3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIbp3 bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 *** main banks: plate - MIM - [switch] - MIM - plate, bit k = 2^k units of 19.8 fF a side
-* (9.9 fF across the tank per unit when on). Bottom plates on the switch side. The floating
+* (9.9 fF across the tank per unit when on). Bottom plates on the switch side. Each bit's MIMs
+* are 3 x (3 + 0.435/2^k) um: the extra 1.3 um^2 a bit (0.145 unit) makes up for a fixed loss of
+* ~0.6 fF a bit (the floating plate's bias resistor and wiring, the same for every bit), which
+* made the carries into bits 2 and 3 up to 1.5 LSB (docs/notes/osc-bank-dnl.md). The floating
 * plates sit at vdd through 200 kOhm when off (switch Vgs = -VDD, junctions reverse biased),
 * at 0 when on. Switch lvt 6 um per unit: Ron ~13 Ohm x unit C keeps the bank's Q > 40 at 4 GHz.
 * 200 kOhm (res_high_po 0.35 x 200) costs < 1 % of the tank's Q; tau = 40 ns at the MSB.
-XCi0a ip xi0a sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1
-XCi0b in xi0b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1
+XCi0a ip xi0a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
+XCi0b in xi0b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
 XSi0 xi0a b0 xi0b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XRi0a xi0a bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRi0b xi0b bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCi1a ip xi1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2
-XCi1b in xi1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2
+XCi1a ip xi1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
+XCi1b in xi1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
 XSi1 xi1a b1 xi1b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XRi1a xi1a bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRi1b xi1b bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCi2a ip xi2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=4
-XCi2b in xi2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=4
+XCi2a ip xi2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
+XCi2b in xi2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
 XSi2 xi2a b2 xi2b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 XRi2a xi2a bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRi2b xi2b bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCi3a ip xi3a sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8
-XCi3b in xi3b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8
+XCi3a ip xi3a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.055 m=8
+XCi3b in xi3b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.055 m=8
 XSi3 xi3a b3 xi3b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 XRi3a xi3a bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRi3b xi3b bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 * Q bank: the same
-XCq0a qp xq0a sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1
-XCq0b qn xq0b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1
+XCq0a qp xq0a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
+XCq0b qn xq0b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
 XSq0 xq0a b0 xq0b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XRq0a xq0a bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRq0b xq0b bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCq1a qp xq1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2
-XCq1b qn xq1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2
+XCq1a qp xq1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
+XCq1b qn xq1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
 XSq1 xq1a b1 xq1b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XRq1a xq1a bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRq1b xq1b bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCq2a qp xq2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=4
-XCq2b qn xq2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=4
+XCq2a qp xq2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
+XCq2b qn xq2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
 XSq2 xq2a b2 xq2b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 XRq2a xq2a bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRq2b xq2b bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCq3a qp xq3a sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8
-XCq3b qn xq3b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8
+XCq3a qp xq3a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.055 m=8
+XCq3b qn xq3b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.055 m=8
 XSq3 xq3a b3 xq3b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 XRq3a xq3a bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -82,7 +85,8 @@ XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 *** differential trim bank: switched MOS capacitors, gate on the tank node, source/drain on
 * the control. Control 0: channel inverted over the swing (high C); control vdd: depleted (low C).
 * Core I's units take t_k inverted (t=1 adds C to I), core Q's take t_k (t=1 removes C from Q).
-* Unit nfet_01v8 1 x 0.15 um: C_u (across the tank) from the ledger, ~0.3 deg of I/Q a step.
+* Unit nfet_01v8 0.42 x 0.15 um (the kit's smallest): 1 x 0.15 um gave 1.0 deg a step and lost
+* quadrature at codes 0 and 63 (docs/notes/osc-trim-step.md); I/Q phase a step from the osc bench.
 XItn0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XItp0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XItn1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -95,30 +99,30 @@ XItn4 tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XItp4 tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XItn5 tb5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XItp5 tb5 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XTip0 tb0 ip tb0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
-XTin0 tb0 in tb0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
-XTqp0 t0 qp t0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
-XTqn0 t0 qn t0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
-XTip1 tb1 ip tb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-XTin1 tb1 in tb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-XTqp1 t1 qp t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-XTqn1 t1 qn t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-XTip2 tb2 ip tb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4
-XTin2 tb2 in tb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4
-XTqp2 t2 qp t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4
-XTqn2 t2 qn t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4
-XTip3 tb3 ip tb3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8
-XTin3 tb3 in tb3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8
-XTqp3 t3 qp t3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8
-XTqn3 t3 qn t3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8
-XTip4 tb4 ip tb4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16
-XTin4 tb4 in tb4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16
-XTqp4 t4 qp t4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16
-XTqn4 t4 qn t4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16
-XTip5 tb5 ip tb5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=32
-XTin5 tb5 in tb5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=32
-XTqp5 t5 qp t5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=32
-XTqn5 t5 qn t5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=32
+XTip0 tb0 ip tb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XTin0 tb0 in tb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XTqp0 t0 qp t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XTqn0 t0 qn t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XTip1 tb1 ip tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
+XTin1 tb1 in tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
+XTqp1 t1 qp t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
+XTqn1 t1 qn t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
+XTip2 tb2 ip tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
+XTin2 tb2 in tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
+XTqp2 t2 qp t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
+XTqn2 t2 qn t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
+XTip3 tb3 ip tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
+XTin3 tb3 in tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
+XTqp3 t3 qp t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
+XTqn3 t3 qn t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
+XTip4 tb4 ip tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
+XTin4 tb4 in tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
+XTqp4 t4 qp t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
+XTqn4 t4 qn t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
+XTip5 tb5 ip tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
+XTin5 tb5 in tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
+XTqp5 t5 qp t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
+XTqn5 t5 qn t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
 
 *** estimated wire loads inside the drawn core (until extraction replaces them)
 Cw_ip ip vss 10f   ; estimated wire: 100 um of met4/met5 tank bus, pairs to banks and coil pad

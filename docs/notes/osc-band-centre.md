@@ -15,3 +15,7 @@ bands at tt (benches/osc.py, tt, window 0.5-1.2 V by hand).
 **Still open.** Band overlap: -23 MHz at the 7/8 step (tt); the varactors give 42-71 MHz of
 fine range over the window against band steps of 40-75 MHz. Next: varactors ~2.5x stronger
 (K_VCO is 45-117 MHz/V now against the 150-200 target), then re-centre L_m.
+
+**Later.** Closed by the stronger varactors (docs/notes/osc-fine-range.md); with them and the
+smaller trim unit (docs/notes/osc-trim-step.md) the bands moved again, and L_m went from 4.7 to
+5.0 nH to centre them on 4.0 GHz at tt.

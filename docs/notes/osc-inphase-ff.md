@@ -1,0 +1,20 @@
+# osc: at ff the in-phase mode is stable again
+
+**What failed.** Started near in-phase (both kicks at t = 0), the oscillator stays in phase at
+ff: Q 359.6-359.8 deg behind I from 30 ns to 140 ns at bands 8 and 15, vc 0.85 V, at 3.94 GHz
+(band 8) instead of the quadrature mode's ~4.13 GHz (dev deck of the osc bench's sense run,
+build/run/dev_nff/ff; the osc bench's sense_b08_near_deg reads 359.6 at ff). At tt the same
+start reaches quadrature, slowly (353 deg at 30 ns, 270 deg at 55 ns). The kick starts reach
+quadrature in both senses at every corner (sense_b00/b08/b15_lag/lead rows).
+
+**Cause (not settled).** The n centre tap is not it: 0.3, 0.45, 1.0 and 1.5 nH instead of
+0.66 nH all stay in phase at ff, band 8 (build/run/dev_x30 ... dev_x150/ff). At ff the tail
+tanks' bare resonances are 7.81 (n) and 7.54 GHz (p) against 2 f_o = 8.27 GHz (osc, ff:
+fbare_tailn_ghz, fbare_tailp_ghz), while at tt they straddle it (8.36, 7.74 against 7.98): with
+both tails below 2 f_o the tail network no longer rejects the in-phase mode. The likely fix is a
+tail tuning that tracks over corners (the n tail's capacitance grows 15 % from tt to ff while
+the main tank's falls), or a p tail coil of its own (the p tail sits 28 fF above the n tail).
+
+**Still open.** Until then a start without the kick can lock I and Q in phase at ff; the chip
+needs a start-up kick of its own (or the tail fix) before the sense flip-flop can rely on
+quadrature.
