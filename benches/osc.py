@@ -294,6 +294,9 @@ def main():
         if "ph_s" not in s:
             E.fail(f"sense run {name}, band {b}: no phase")
         out[f"sense_b{b:02d}_{name}_deg"] = s["ph_s"] % 360
+    # from a start near in-phase the tails must pull the cores into quadrature (either sense)
+    ph = out["sense_b08_near_deg"]
+    out["near_quad_err_deg"] = min(abs(ph - 90), abs(ph - 270))
     # trim: Q's phase behind I (lag start) against the trim code, band 8, mid window
     for t, val in trims.items():
         if "ph_trim" not in val:

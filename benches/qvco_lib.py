@@ -89,7 +89,9 @@ def ic_line(sense, inst="xq", tanks=("ip", "in", "qp", "qn"), kick=True):
     """Deck lines that start a sqc_qvco instance in rotation sense `sense`: the two kick sources
     across the tanks `tanks` (ip in qp qn as the deck names them). No .ic: a node held by .ic
     would take the kick's current away from the coil. `inst` is kept for the callers; the start
-    needs no node inside the instance."""
+    needs no node inside the instance. Tank nodes inside a hierarchy are named as ngspice
+    flattens them (a top-level source reaches them), e.g. tanks=("xtop.tip", "xtop.tin",
+    "xtop.tqp", "xtop.tqn")."""
     sq, tq = IC[sense]
     ip, in_, qp, qn = tanks
     lines = [f"* start of the oscillator in the '{sense}' sense (qvco_lib.ic_line)"]

@@ -19,7 +19,7 @@ ground in the differential mode. Window: the pump's 2 %-match window at the corn
 | estimated wires of the main tank | 7.0 | 7.0 | 7.0 | 7.0 |
 | whole tank | 259.6 | 221.6 | 391.1 | 353.2 |
 
-Budget: band 0 stays above 4.1 GHz while the tank holds at most 294.2 fF (L_m 5.00 nH, f_o/f_bare 0.988); at the window's bottom it holds 259.6 fF: margin 34.6 fF (11.8 %).
+Budget: band 0 stays above 4.1 GHz while the tank holds at most 288.3 fF (L_m 5.00 nH, f_o/f_bare 0.978); at the window's bottom it holds 259.6 fF: margin 28.7 fF (10.0 %).
 
 Tail tanks against their target L_m C_m / (4 L_t) (L_t 2.20 nH; vc mid, fF):
 band code, target, tail code of the map in spice/sqc_tail_map.txt, C_tn and C_tp at that
@@ -44,4 +44,80 @@ code, and the code nearest the target here.
 | 14 | 207.2 | 14 | 192.8 | 221.2 | 14 |
 | 15 | 212.2 | 15 | 197.1 | 225.5 | 15 |
 
-Run time 39 s (benches/ledger.py, corners tt).
+## ss (window 0.30-1.36 V)
+
+| share | band 0, vc lo | band 0, vc hi | band 15, vc lo | band 15, vc hi |
+|---|---|---|---|---|
+| switching pairs (what is left with every other share out) | 126.3 | 126.3 | 126.3 | 126.3 |
+| main bank (band 0: all off; band 15: all on) | 25.2 | 25.2 | 181.7 | 181.7 |
+| varactors | 68.2 | 34.6 | 68.2 | 34.6 |
+| trim bank at code 32 | 13.9 | 13.9 | 13.9 | 13.9 |
+| tank loads (buffer, sense inputs) | 12.5 | 12.5 | 12.5 | 12.5 |
+| main coil's oxide (shunt C) | 10.5 | 10.5 | 10.5 | 10.5 |
+| estimated wires of the main tank | 7.0 | 7.0 | 7.0 | 7.0 |
+| whole tank | 261.6 | 228.0 | 418.1 | 384.5 |
+
+Budget: band 0 stays above 4.1 GHz while the tank holds at most 288.3 fF (L_m 5.00 nH, f_o/f_bare 0.978); at the window's bottom it holds 261.6 fF: margin 26.7 fF (9.2 %).
+
+Tail tanks against their target L_m C_m / (4 L_t) (L_t 2.20 nH; vc mid, fF):
+band code, target, tail code of the map in spice/sqc_tail_map.txt, C_tn and C_tp at that
+code, and the code nearest the target here.
+
+| band | target | tail | C_tn | C_tp | best tail here |
+|---|---|---|---|---|---|
+| 0 | 139.5 | 0 | 106.6 | 144.6 | 3 |
+| 1 | 145.4 | 1 | 111.5 | 149.4 | 4 |
+| 2 | 151.3 | 2 | 117.2 | 155.1 | 5 |
+| 3 | 157.2 | 3 | 122.1 | 159.9 | 6 |
+| 4 | 163.2 | 4 | 129.7 | 167.5 | 7 |
+| 5 | 169.1 | 5 | 134.6 | 172.4 | 8 |
+| 6 | 175.0 | 6 | 140.4 | 178.2 | 8 |
+| 7 | 180.9 | 7 | 145.3 | 183.0 | 9 |
+| 8 | 187.1 | 8 | 154.5 | 192.2 | 11 |
+| 9 | 192.9 | 9 | 159.4 | 197.1 | 12 |
+| 10 | 198.9 | 10 | 165.3 | 202.9 | 12 |
+| 11 | 204.7 | 11 | 170.2 | 207.8 | 14 |
+| 12 | 210.8 | 12 | 177.9 | 215.5 | 15 |
+| 13 | 216.6 | 13 | 182.9 | 220.4 | 15 |
+| 14 | 222.6 | 14 | 188.7 | 226.2 | 15 |
+| 15 | 228.4 | 15 | 193.7 | 231.2 | 15 |
+
+## ff (window 0.23-1.58 V)
+
+| share | band 0, vc lo | band 0, vc hi | band 15, vc lo | band 15, vc hi |
+|---|---|---|---|---|
+| switching pairs (what is left with every other share out) | 126.2 | 126.2 | 126.2 | 126.2 |
+| main bank (band 0: all off; band 15: all on) | 20.1 | 20.1 | 129.3 | 129.3 |
+| varactors | 67.0 | 27.1 | 67.0 | 27.1 |
+| trim bank at code 32 | 14.7 | 14.7 | 14.7 | 14.7 |
+| tank loads (buffer, sense inputs) | 12.5 | 12.5 | 12.5 | 12.5 |
+| main coil's oxide (shunt C) | 10.5 | 10.5 | 10.5 | 10.5 |
+| estimated wires of the main tank | 7.0 | 7.0 | 7.0 | 7.0 |
+| whole tank | 255.9 | 216.1 | 365.2 | 325.3 |
+
+Budget: band 0 stays above 4.1 GHz while the tank holds at most 288.3 fF (L_m 5.00 nH, f_o/f_bare 0.978); at the window's bottom it holds 255.9 fF: margin 32.3 fF (11.2 %).
+
+Tail tanks against their target L_m C_m / (4 L_t) (L_t 2.20 nH; vc mid, fF):
+band code, target, tail code of the map in spice/sqc_tail_map.txt, C_tn and C_tp at that
+code, and the code nearest the target here.
+
+| band | target | tail | C_tn | C_tp | best tail here |
+|---|---|---|---|---|---|
+| 0 | 134.9 | 0 | 157.1 | 169.7 | 0 |
+| 1 | 139.1 | 1 | 160.4 | 173.2 | 0 |
+| 2 | 143.2 | 2 | 164.3 | 177.3 | 0 |
+| 3 | 147.3 | 3 | 167.6 | 180.8 | 0 |
+| 4 | 151.4 | 4 | 172.2 | 185.6 | 0 |
+| 5 | 155.6 | 5 | 175.5 | 189.1 | 0 |
+| 6 | 159.7 | 6 | 179.4 | 193.2 | 0 |
+| 7 | 163.9 | 7 | 182.8 | 196.7 | 0 |
+| 8 | 167.9 | 8 | 188.2 | 202.3 | 1 |
+| 9 | 172.1 | 9 | 191.5 | 205.8 | 2 |
+| 10 | 176.2 | 10 | 195.5 | 209.9 | 3 |
+| 11 | 180.4 | 11 | 198.9 | 213.3 | 4 |
+| 12 | 184.5 | 12 | 203.6 | 218.2 | 6 |
+| 13 | 188.6 | 13 | 207.0 | 221.6 | 7 |
+| 14 | 192.8 | 14 | 211.0 | 225.8 | 8 |
+| 15 | 196.9 | 15 | 214.4 | 229.2 | 9 |
+
+Run time 99 s (benches/ledger.py, corners tt, ss, ff).

@@ -11,7 +11,11 @@ quadrature in both senses at every corner (sense_b00/b08/b15_lag/lead rows).
 0.66 nH all stay in phase at ff, band 8 (build/run/dev_x30 ... dev_x150/ff). At ff the tail
 tanks' bare resonances are 7.81 (n) and 7.54 GHz (p) against 2 f_o = 8.27 GHz (osc, ff:
 fbare_tailn_ghz, fbare_tailp_ghz), while at tt they straddle it (8.36, 7.74 against 7.98): with
-both tails below 2 f_o the tail network no longer rejects the in-phase mode. The likely fix is a
+both tails below 2 f_o the tail network no longer rejects the in-phase mode. The ledger says
+the same from operating points: the mean tail capacitance is within 1.6 fF of L_m C_m/(4 L_t)
+at every code at tt, 14-17 fF below it at ss and 25-29 fF above it at ff (benches/ledger.py,
+tail_err_b<k> at each corner): the tail nodes' capacitance (pair junctions and overlaps) moves
+with the corner against the main tank's (MIM-dominated) one. The likely fix is a
 tail tuning that tracks over corners (the n tail's capacitance grows 15 % from tt to ff while
 the main tank's falls), or a p tail coil of its own (the p tail sits 28 fF above the n tail).
 
