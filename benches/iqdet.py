@@ -17,6 +17,10 @@ the four coarse points check.  Done for both orders and both chop phases; the nu
 midpoint of the two chop phases' flips.  At tt, three mismatch samples (fixed seeds 1, 2, 3)
 with Q lagging, both chop phases.
 
+With --sweep it runs instead the whole stepped sweep (81 points, both orders, both chop
+phases, ideal devices, four processes) and prints each flip and the number of decision
+changes (one expected), to check the search against.
+
 Prints: flip_<order>_c<chop>_deg, mid_<order>_deg, null_err_deg (worst |midpoint - 90|),
 flip_err_deg (worst |flip - 90| of a single chop phase, ideal devices: the R4 row),
 offset_deg (half the chop phases' difference), gain_mv_deg (multiplier average at 88 vs 92),
@@ -122,8 +126,36 @@ def run_pair(d, hdr, cells, order, tag):
     return ss, f
 
 
+def full_sweep(d, hdr, cells, workers=4):
+    """The stepped sweep of design review R3: every 0.25 deg from 80 to 100 deg, both orders,
+    both chop phases, ideal devices.  Each (order, chop) must flip exactly once; prints where,
+    so the bisection's flips can be compared with it."""
+    grid = [GRID0 + STEP * k for k in range(int(round((GRID1 - GRID0) / STEP)) + 1)]
+    out = {}
+    for order, oname in ((1, "lag"), (-1, "lead")):
+        for chop in (0, 1):
+            srch = Search(d, hdr, cells, order, chop, "sweep")
+            with ThreadPoolExecutor(max_workers=workers) as ex:
+                dec = list(ex.map(srch.eval, grid))
+            changes = [k for k in range(len(grid) - 1) if dec[k] != dec[k + 1]]
+            out[f"sweep_changes_{oname}_c{chop}"] = len(changes)
+            if len(changes) != 1:
+                raise RuntimeError(f"sweep {oname} chop {chop}: {len(changes)} decision changes over the grid")
+            out[f"sweep_flip_{oname}_c{chop}_deg"] = 0.5 * (grid[changes[0]] + grid[changes[0] + 1])
+        out[f"sweep_mid_{oname}_deg"] = 0.5 * (out[f"sweep_flip_{oname}_c0_deg"] + out[f"sweep_flip_{oname}_c1_deg"])
+    return out
+
+
 def main():
     d = env.run_dir("iqdet")
+    if "--sweep" in sys.argv:
+        try:
+            out = full_sweep(d, env.header(d), env.netlist(d, ["sqc_iqdet"]))
+        except RuntimeError as e:
+            env.fail(str(e))
+        for k, v in out.items():
+            print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
+        return
     cells = env.netlist(d, ["sqc_iqdet"])
     hdr = env.header(d)
     out = {}

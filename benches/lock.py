@@ -5,7 +5,7 @@ At the bench's corner, in one script:
  1. the pump's 2 %-match window is measured and its middle taken (pfdcp.cp_window);
  2. the oscillator alone is run at mid-window in every band; the band nearest 4.0 GHz is taken;
  3. that band's tuning curve (oscillator alone) is scaled to the whole top's loads by one
-    open-loop run of the top at mid-window (pump off, vc held by a source, 30 ns), and solved
+    open-loop run of the top at mid-window (pump off, vc starting there on the filter, 30 ns), and solved
     for 4.0 GHz; an open-loop run at that vc checks it (one Newton step if it is more than
     300 ppm off) and gives the feedback edges and the rotation sense (if the lock vc falls
     outside the window the next band is taken);

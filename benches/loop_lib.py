@@ -73,8 +73,8 @@ def _ic_top(sense):
 
 def top_deck(d, band, trim, qflip, tstop, vc_hold=None, vc_ic=None, t_ref=None, t_en=None, sense="lag"):
     """Deck text of sqc_top: codes from the logic as ideal sources; vc held by a source
-    (vc_hold, pump off) or started at vc_ic with the reference's first edge at t_ref and the
-    pump on (t_en given: from t = 0)."""
+    (vc_hold, pump off) or started at vc_ic on the filter, with the reference's first edge at
+    t_ref and the pump on (t_en given: from t = 0), or with the pump off (open loop)."""
     vdd = E.vdd()
     tail = Q.tail_map()[band]
     T = 1 / F_REF
@@ -103,6 +103,8 @@ def top_deck(d, band, trim, qflip, tstop, vc_hold=None, vc_ic=None, t_ref=None, 
         L.append(f"Vvc vc 0 {vc_hold:.5f}")
     else:
         L.append(f".ic v(vc)={vc_ic:.5f} v(xtop.xlpf.vz)={vc_ic:.5f}")
+    if t_ref is None and vc_hold is None:
+        L.append("* pump off, filter floating: no reference edges, so the PFD stays quiet")
     L += [
           ".save v(i) v(ib) v(q) v(qb) v(fb) v(ref) v(vc) v(sense) i(vdd)",
           f".tran {STEP:.3g} {tstop:.6e} 0 {STEP:.3g}",
@@ -122,9 +124,11 @@ def _read_top(s):
 
 
 def open_loop(d, band, vc, tag, trim=TRIM_MID, qflip=0):
-    """The whole top, pump off, vc held: frequency over the last half, feedback edges, sense."""
+    """The whole top, pump off, vc starting at vc on the filter (as the closed loop starts,
+    so that the varactors' ripple on vc is the same): frequency over the last half, feedback
+    edges, sense."""
     s = sub(d, f"open_{tag}")
-    E.ngspice(s, "top.sp", top_deck(s, band, trim, qflip, T_OPEN, vc_hold=vc))
+    E.ngspice(s, "top.sp", top_deck(s, band, trim, qflip, T_OPEN, vc_ic=vc))
     w = _read_top(s)
     t = w["time"]
     m = t > T_OPEN / 2

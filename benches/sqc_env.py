@@ -115,8 +115,14 @@ def ngspice(d, deck_name, text, timeout=1800):
         raise RuntimeError(f"ngspice {deck_name}: time-out after {timeout} s")
     log = p.stdout + p.stderr
     (d / (deck_name + ".log")).write_text(log)
-    bad = [l for l in log.splitlines() if re.search(r"\berror\b|no such vector|singular matrix|timestep too small", l, re.I)
+    # A singular matrix met inside gmin or source stepping is no failure when the operating
+    # point is then found; a run that stops is (aborted, time step too small, an error line).
+    bad = [l for l in log.splitlines()
+           if re.search(r"\berror\b|no such vector|timestep too small|aborted|iteration limit", l, re.I)
            and "no error" not in l.lower()]
+    if re.search(r"singular matrix", log, re.I) and not re.search(
+            r"stepping completed|op finished successfully|Transient op finished", log, re.I):
+        bad.append("singular matrix, no operating point")
     if p.returncode != 0 or bad:
         raise RuntimeError(f"ngspice {deck_name} failed (exit {p.returncode}): " + "; ".join(bad[:5]))
     return log
