@@ -49,7 +49,6 @@ def deck(hdr, cells, p, order, chop, name):
     cm = vdd - 0.37
     a = SWING / 4
     ph = -order * p * 3.141592653589793 / 180.0
-    ramp = "min(1, time/1n)"
     return f"""* iqdet bench: {name}, phase {p} deg, order {order}, chop {chop}
 .include {hdr}
 .include {cells}
@@ -58,10 +57,7 @@ Vdd vdd 0 {vdd}
 Vdd2 vdds 0 {vdd}
 Ib vdds vbn 50u
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
-Bip ip 0 V = {cm} + {a}*{ramp}*sin(2*pi*{F}*time)
-Bin in 0 V = {cm} - {a}*{ramp}*sin(2*pi*{F}*time)
-Bqp qp 0 V = {cm} + {a}*{ramp}*sin(2*pi*{F}*time + {ph:.12f})
-Bqn qn 0 V = {cm} - {a}*{ramp}*sin(2*pi*{F}*time + {ph:.12f})
+{env.quad_sources(cm, a, f"{ph:.12f}")}
 Vchop chop 0 {vdd * chop}
 Vclk clk 0 PULSE(0 {vdd} 2n 20p 20p 3.98n 8n)
 X1 ip in qp qn chop clk dec vbn vdd 0 sqc_iqdet

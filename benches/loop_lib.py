@@ -30,11 +30,7 @@ T_OPEN = 30e-9          # open-loop top runs: start-up, divider settling, a few 
 TRIM_MID = Q.TRIM_MID
 
 
-def sub(d, name):
-    p = Path(d) / name
-    p.mkdir(parents=True, exist_ok=True)
-    (p / ".spiceinit").write_text(E.SPICEINIT)
-    return p
+sub = E.subdir
 
 
 def window(d):

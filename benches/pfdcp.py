@@ -42,11 +42,7 @@ MATCH = 0.02                                # |I_up - I_dn| <= 2 % of their mean
 VSTEP = 0.005
 
 
-def _sub(d, name):
-    p = Path(d) / name
-    p.mkdir(parents=True, exist_ok=True)
-    (p / ".spiceinit").write_text(sqc_env.SPICEINIT)
-    return p
+_sub = sqc_env.subdir
 
 
 def _bits(code):

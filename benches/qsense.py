@@ -31,7 +31,6 @@ CASES = {"nom": (0.9, 1.0), "low": (0.7, 0.8), "high": (1.1, 1.2)}
 def deck(hdr, cells, cm, swing, name):
     vdd = env.vdd()
     a = swing / 4
-    ramp = "min(1, time/1n)"
     ph = f"(time < {T_REV} ? -pi/2 : pi/2)"
     return f"""* qsense bench: {name}
 .include {hdr}
@@ -41,10 +40,7 @@ Vdd vdd 0 {vdd}
 Vdd2 vdds 0 {vdd}
 Ib vdds vbn 50u
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
-Bip ip 0 V = {cm} + {a}*{ramp}*sin(2*pi*{F}*time)
-Bin in 0 V = {cm} - {a}*{ramp}*sin(2*pi*{F}*time)
-Bqp qp 0 V = {cm} + {a}*{ramp}*sin(2*pi*{F}*time + {ph})
-Bqn qn 0 V = {cm} - {a}*{ramp}*sin(2*pi*{F}*time + {ph})
+{env.quad_sources(cm, a, ph)}
 X1 ip in qp qn sense vbn vdd 0 sqc_qsense
 Cs sense 0 5f
 .tran {TSTEP} {TSTOP} 0 {TSTEP}

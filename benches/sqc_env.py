@@ -50,6 +50,26 @@ def run_dir(name):
     return d
 
 
+def subdir(d, name):
+    """A sub-folder of run folder d for one step of a bench, with its own .spiceinit."""
+    p = Path(d) / name
+    p.mkdir(parents=True, exist_ok=True)
+    (p / ".spiceinit").write_text(SPICEINIT)
+    return p
+
+
+def quad_sources(cm, amp, q_phase):
+    """Ideal differential 4 GHz sources on ip/in and qp/qn: common mode cm, amplitude amp a
+    side, ramped in over 1 ns; q_phase (radians, a number or an expression of time) is added
+    to Q's phase."""
+    ramp = "min(1, time/1n)"
+    return "\n".join([
+        f"Bip ip 0 V = {cm} + {amp}*{ramp}*sin(2*pi*4e9*time)",
+        f"Bin in 0 V = {cm} - {amp}*{ramp}*sin(2*pi*4e9*time)",
+        f"Bqp qp 0 V = {cm} + {amp}*{ramp}*sin(2*pi*4e9*time + {q_phase})",
+        f"Bqn qn 0 V = {cm} - {amp}*{ramp}*sin(2*pi*4e9*time + {q_phase})"])
+
+
 def _own_header(c, seed=None):
     proc, v, t, res, cap = CORNERS[c]
     rc = {"nom": "typical", "high": "high", "low": "low"}
@@ -88,7 +108,7 @@ def netlist(d, cells):
     Under signoff the leaf cells come from $SIGNOFF_NETLIST (the bench's listed cells, as the
     sign-off run has them, extracted where drawn); the parents (sqc_qvco, sqc_divider, sqc_top)
     are the project's own files, never listed.  A leaf that the bench does not list is an error."""
-    p = Path(d) / "cells.spice"
+    p = Path(d) / "bench_cells.spice"          # never the sign-off run's own cells.spice
     text, have = "", set()
     if os.environ.get("SIGNOFF_NETLIST"):
         sn = Path(os.environ["SIGNOFF_NETLIST"])
