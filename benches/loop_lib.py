@@ -98,7 +98,14 @@ def top_deck(d, band, trim, qflip, tstop, vc_hold=None, vc_ic=None, t_ref=None, 
     if vc_hold is not None:
         L.append(f"Vvc vc 0 {vc_hold:.5f}")
     else:
-        L.append(f".ic v(vc)={vc_ic:.5f} v(xtop.xlpf.vz)={vc_ic:.5f}")
+        # vc starts at vc_ic: an ideal source holds it through a switch for the operating point
+        # and the first 50 ps, then lets go (an .ic on vc alone left the operating point of the
+        # whole top unsolved at ff: docs/notes/lock-start.md); C1's node starts there too
+        L += [f"Vkeep vkeep 0 {vc_ic:.5f}",
+              "Vkeepc keepc 0 pwl(0 1 50p 1 60p 0)",
+              "Skeep vkeep vc keepc 0 swkeep",
+              ".model swkeep sw vt=0.5 vh=0 ron=1 roff=1e13",
+              f".ic v(xtop.xlpf.vz)={vc_ic:.5f}"]
     if t_ref is None and vc_hold is None:
         L.append("* pump off, filter floating: no reference edges, so the PFD stays quiet")
     L += [

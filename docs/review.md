@@ -15,7 +15,7 @@ signoff/sanquadclock.toml named in the README's table of results.
 | R6 | lock detection blind or flaky at its thresholds | RTL bench (fb off by 0.3, 1, 2 %, jittered edges); transistor PFD with static offsets 0, 50, 150 ps at ss and ff | PFD reset pulse 139 / 181 / 111 ps (benches/pfdcp.py, tt / ss / ff) | the logic is the next issue's: pending (review-R6) |
 | R7 | the pairs' capacitance leaves no room for the tuning range | benches/ron.py at each corner; benches/ledger.py (docs/ledger.md, generated) | ron.f_ghz 11.8 (tt), 8.55 (ss), 13.2 (ff) against >= 8 (plan: >= 8.5 at ss); top band's tank margin against 4.1 GHz: 28.7 fF (tt), 26.7 fF = 9.2 % (ss), 32.3 fF (ff); pairs take 127 fF of a 222-391 fF tank at tt | met; the tail tanks' capacitance tracks the main tank's at tt only (14-17 fF low at ss, 25-29 fF high at ff): see quadrature_from_inphase |
 | R8 | the sign-off run overruns its time budget | CPU time of each bench run (below) and the whole CI's time in each closing note | see the table below | recorded |
-| P1 | the rotation sense is not fixed at start-up | benches/p1_sense.py (sign-off bench p1, row rotation_sense) at tt, ss, ff | XXP1 | met where the row holds (signoff run) |
+| P1 | the rotation sense is not fixed at start-up | benches/p1_sense.py (sign-off bench p1, row rotation_sense) at tt, ss, ff | sense reads 1 (Q lagging) and 0 (Q leading), the re-read after qflip equals the first read, and the outputs run I, Q, Ib, Qb from both starts at tt and ss (benches/p1_sense.py, by hand, and the signoff run); at ff the start with Q leading reads 0, but switching qflip pushes the marginal quadrature toward in-phase (phase -91 to -143 deg) and the re-read changes | met at tt and ss; fails at ff: pending (rotation_sense), the same cause as the in-phase mode at ff |
 | P2 | the divider loads one core only | benches/p2_dummy.py at tt | untrimmed I/Q error at the buffer outputs -1.18 deg with the dummy, -2.87 deg without (shift 1.69 deg) | dummy built; the remaining -1.18 deg is the trim's |
 | case 1 | the rotation sense has no defined tap point, so re-reading can reverse the order | sqc_qsense taps the tanks, before the Q polarity selector (spice/sqc_top.spice); qflip = not sense; benches/p1_sense.py reads the sense, sets qflip, reads again, in both start senses | as P1: the second read equals the first and the outputs run I, Q, Ib, Qb | held for the plan; fixed in the transistors; the check through the sequencer's repeated reads waits for the logic: pending (review-case1-logic) |
 | case 2 | loop bandwidth judged at one lock point while K_VCO varies over the window | the model bench, at each corner, at the lowest and highest local K_VCO over the whole lock window, printing the bandwidth and phase margin nearest to or furthest beyond their limits | the osc bench gives the local K at the window's ends and middle for every band: at ff the lock band's ends are 35 % below its middle (106 and 103 against 160 MHz/V), beyond the plan's +-25 % | held for the plan; the model is the next issue's, with this rule in its pending rows |
@@ -39,9 +39,9 @@ signoff/sanquadclock.toml named in the README's table of results.
 |---|---|---|---|
 | osc | 16 bands x 6 vc points, detail, bare resonances, 7 starts, trim points | 385-436 s wall with two ngspice processes (about 13-14 CPU-minutes) | benches/osc.py at tt, ss, ff |
 | ron | operating points of the pairs | 2.5 s | benches/ron.py, tt |
-| lock | band scan, tuning curve, 2-3 open-loop top runs of 30 ns, closed loop of 65 reference cycles (about 110,000 time points of the whole top) | XXLOCK | benches/lock.py |
-| settle | band scan, tuning curve, divider run, 7 us of behavioural loop | XXSETTLE | benches/settle.py |
-| p1 | two 30 ns runs of the loaded oscillator | XXP1CPU | benches/p1_sense.py |
+| lock | band scan, tuning curve, 2-3 open-loop top runs of 30 ns, closed loop of 65 reference cycles (about 110,000 time points of the whole top) | 1533 s of CPU at tt on a quiet machine, of which the closed loop is about 20 minutes (11 ms a time point); 1575-1880 s at the other corners with the machine shared | benches/lock.py |
+| settle | band scan, tuning curve, divider run, 7 us of behavioural loop | 385-420 s of CPU (tt, ss, ff) | benches/settle.py |
+| p1 | two 30 ns runs of the loaded oscillator | 55 s wall, 108 s CPU (two processes), tt | benches/p1_sense.py |
 | iqdet | 2 orders x 2 chop phases by bisection (plus 3 mismatch samples at tt) | 303-347 s (ss, ff); 757 s at tt with the mismatch samples | benches/iqdet.py |
 | buf | 4 cases + 8 mismatch samples | 41-45 s | benches/buf.py |
 | divider | 13 transients and one AC | 53-83 s | benches/divider.py |

@@ -20,3 +20,15 @@ aligned edges from its first comparison while the pump wakes up.
 
 **Runs.** build/run/lock/tt (benches/lock.py, tt, first version): vc 0.964 V, open loop
 4.01591 GHz, 2243 s of CPU.
+
+## The operating point at ff
+
+**What failed.** In the first CI run of the sign-off configuration, the lock bench at ff timed
+out in its first open-loop run of the top (30 ns, vc started by `.ic` on the floating filter):
+ngspice's gmin and source stepping both failed (singular matrix at a bias node of the sense
+flip-flop) and its transient operating point had not finished after 30 minutes; tt and ss ran.
+**Cause.** The whole top's operating point at ff converged only with vc held by a source (as in
+the earlier runs with vc on an ideal source); an `.ic` on vc alone did not give it that help.
+**Fix.** vc starts from an ideal source through a switch that is on for the operating point and
+the first 50 ps, then open (1e13 Ohm): the same ff deck with the switch completed source
+stepping and ran its 30 ns in 85 s of CPU (a development copy of the CI run's deck).
