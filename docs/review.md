@@ -37,14 +37,14 @@ signoff/sanquadclock.toml named in the README's table of results.
 
 | bench | what one run holds | time of one run | run |
 |---|---|---|---|
-| osc | 16 bands x 6 vc points, detail, bare resonances, 7 starts, trim points | 385-436 s wall with two ngspice processes (about 13-14 CPU-minutes) | benches/osc.py at tt, ss, ff |
+| osc | 16 bands x 6 vc points, detail, bare resonances, 7 starts, trim points | 539-582 s wall with two ngspice processes in the CI run of b460b66 | benches/osc.py at tt, ss, ff |
 | ron | operating points of the pairs | 2.5 s | benches/ron.py, tt |
-| lock | band scan, tuning curve, 2-3 open-loop top runs of 30 ns, closed loop of 65 reference cycles (about 110,000 time points of the whole top) | 1533 s of CPU at tt on a quiet machine, of which the closed loop is about 20 minutes (11 ms a time point); 1575-1880 s at the other corners with the machine shared | benches/lock.py |
-| settle | band scan, tuning curve, divider run, 7 us of behavioural loop | 385-420 s of CPU (tt, ss, ff) | benches/settle.py |
+| lock | band scan, tuning curve, 2-3 open-loop top runs of 30 ns, closed loop of 65 reference cycles (about 110,000 time points of the whole top) | 1739-1931 s of CPU a corner in the CI run of b460b66 (benches sharing the 8 cores); its closed-loop ngspice run took 23.0-23.5 minutes at each corner, inside the 25-minute budget with little margin (about 11 ms a time point alone, more when shared) | benches/lock.py |
+| settle | band scan, tuning curve, divider run, 7 us of behavioural loop | 371-403 s of CPU (tt, ss, ff; CI run of b460b66) | benches/settle.py |
 | p1 | two 30 ns runs of the loaded oscillator | 55 s wall, 108 s CPU (two processes), tt | benches/p1_sense.py |
 | iqdet | 2 orders x 2 chop phases by bisection (plus 3 mismatch samples at tt) | 303-347 s (ss, ff); 757 s at tt with the mismatch samples | benches/iqdet.py |
 | buf | 4 cases + 8 mismatch samples | 41-45 s | benches/buf.py |
 | divider | 13 transients and one AC | 53-83 s | benches/divider.py |
 | pfdcp | DC sweeps, R1, transient | 114-133 s | benches/pfdcp.py |
 
-The whole CI's wall time is in each closing note.
+The whole CI run of b460b66 on a clean clone took 2141 s of wall time on 8 cores; each closing note gives its CI's time.

@@ -22,3 +22,12 @@ the main tank's falls), or a p tail coil of its own (the p tail sits 28 fF above
 **Still open.** Until then a start without the kick can lock I and Q in phase at ff; the chip
 needs a start-up kick of its own (or the tail fix) before the sense flip-flop can rely on
 quadrature.
+
+**Also seen at ff: switching qflip leaves quadrature.** benches/p1_sense.py at ff: started with
+Q leading, the oscillator holds -91 deg and the sense flip-flop reads 0; when the sequencer
+stand-in sets qflip = 1 at 15 ns, the Q buffer's first stage moves its tail current to the other
+pair, the Q tank's load changes for a moment, and the phase drifts from -91 to -143 deg by
+28 ns while the sense output sits between the rails (1.1-1.5 V); the re-read no longer agrees
+(row rotation_sense, ok = 0 at ff; 1 at tt and ss). Same cause: the quadrature mode is only
+weakly held at ff. Fix with the tail tuning above; the buffer's polarity switch should also be
+checked for the size of the load step it puts on the tank.
