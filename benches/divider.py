@@ -242,18 +242,15 @@ def main():
     if abs(k - round(k)) > 0.01:
         env.fail(f"nom: traced input edge at {t_in:.4e} s is not a rising crossing of the source")
     # fb and d16 edges: 10-90 % rise times of the traced edges (into the 15 fF wires)
-    r10 = last_before(crossings(t, w["v(fb)"], 0.1 * vdd), t_fb)
-    r90 = crossings(t, w["v(fb)"], 0.9 * vdd)
-    r90 = r90[r90 > t_fb]
-    if not len(r90):
-        env.fail("nom: fb does not reach 90 % after its last rising edge")
-    out["fb_rise_ps"] = (r90[0] - r10) * 1e12
-    r10 = last_before(crossings(t, w["v(d16)"], 0.1 * vdd), t_d16)
-    r90 = crossings(t, w["v(d16)"], 0.9 * vdd)
-    r90 = r90[r90 > t_d16]
-    if not len(r90):
-        env.fail("nom: d16 does not reach 90 % after its rising edge")
-    out["d16_rise_ps"] = (r90[0] - r10) * 1e12
+    def rise_ps(sig, t_edge):
+        r10 = last_before(crossings(t, w[sig], 0.1 * vdd), t_edge)
+        r90 = crossings(t, w[sig], 0.9 * vdd)
+        r90 = r90[r90 > t_edge]
+        if not len(r90):
+            env.fail(f"nom: {sig} does not reach 90 % after its traced rising edge")
+        return (r90[0] - r10) * 1e12
+    out["fb_rise_ps"] = rise_ps("v(fb)", t_fb)
+    out["d16_rise_ps"] = rise_ps("v(d16)", t_d16)
     # fb duty over the last period; cml2cmos output duty over the last 4 periods
     tff = crossings(t, w["v(fb)"], vdd / 2, False)
     t_fall = tff[tff > tf[-2]]

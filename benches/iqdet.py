@@ -54,9 +54,7 @@ def deck(hdr, cells, p, order, chop, name):
 .include {cells}
 .options method=trap
 Vdd vdd 0 {vdd}
-Vdd2 vdds 0 {vdd}
-Ib vdds vbn 50u
-XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
+{env.bias_standin()}
 {env.quad_sources(cm, a, f"{ph:.12f}")}
 Vchop chop 0 {vdd * chop}
 Vclk clk 0 PULSE(0 {vdd} 2n 20p 20p 3.98n 8n)

@@ -37,9 +37,7 @@ def deck(hdr, cells, cm, swing, name):
 .include {cells}
 .options method=trap
 Vdd vdd 0 {vdd}
-Vdd2 vdds 0 {vdd}
-Ib vdds vbn 50u
-XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
+{env.bias_standin()}
 {env.quad_sources(cm, a, ph)}
 X1 ip in qp qn sense vbn vdd 0 sqc_qsense
 Cs sense 0 5f

@@ -58,6 +58,13 @@ def subdir(d, name):
     return p
 
 
+def bias_standin(supply="vdds"):
+    """Deck lines standing in for sqc_bias: 50 uA from its own supply into the diode-connected
+    unit nfet (the project's bias convention), on node vbn."""
+    return "\n".join([f"Vdd2 {supply} 0 {vdd()}", f"Ib {supply} vbn 50u",
+                      "XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5"])
+
+
 def quad_sources(cm, amp, q_phase):
     """Ideal differential 4 GHz sources on ip/in and qp/qn: common mode cm, amplitude amp a
     side, ramped in over 1 ns; q_phase (radians, a number or an expression of time) is added
