@@ -23,7 +23,7 @@ signoff:
 
 test: unit signoff
 
-# The design-review runs that are no sign-off row (docs/review.md): detector sweeps (R3, R4),
+# The design-review runs that are no sign-off row (doc/design_review.rst): detector sweeps (R3, R4),
 # rotation sense (P1), divider dummy (P2), tank ledger (R7), at the named corner.
 review:
 	SQC_CORNER=$(CORNER) $(PYTHON) benches/iqdet.py

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """ledger: the main and tail tanks' capacitance from operating points, at tt, ss and ff.
 
-Writes docs/ledger.md (design review R7) and prints `name = number` rows.
+Writes doc/ledger.md (design review R7) and prints `name = number` rows.
 
 Method. The parent's coils are opened at RF (qvco_lib.open_coils: 1 H, same series
 resistance); at the operating point an AC current into ip-in reads the differential capacitance
@@ -207,7 +207,7 @@ def main():
             t = tm[b]
             print(f"{c}_tail_err_b{b:02d}_ff = {((r['ctn'][t] + r['ctp'][t]) / 2 - tail_target(r['cm'][b])) * ff:.4g}")
     L.append(f"Run time {time.time() - t0:.0f} s (benches/ledger.py, corners {', '.join(corners)}).")
-    (Q.ROOT / "docs" / "ledger.md").write_text("\n".join(L) + "\n")
+    (Q.ROOT / "doc" / "ledger.md").write_text("\n".join(L) + "\n")
     print(f"cpu_s = {time.time() - t0:.4g}")
 
 

@@ -100,7 +100,7 @@ def top_deck(d, band, trim, qflip, tstop, vc_hold=None, vc_ic=None, t_ref=None, 
     else:
         # vc starts at vc_ic: an ideal source holds it through a switch for the operating point
         # and the first 50 ps, then lets go (an .ic on vc alone left the operating point of the
-        # whole top unsolved at ff: docs/notes/lock-start.md); C1's node starts there too
+        # whole top unsolved at ff: doc/notes/lock-start.md); C1's node starts there too
         L += [f"Vkeep vkeep 0 {vc_ic:.5f}",
               "Vkeepc keepc 0 pwl(0 1 50p 1 60p 0)",
               "Skeep vkeep vc keepc 0 swkeep",

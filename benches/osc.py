@@ -50,7 +50,7 @@ def band_deck(h, net, v, band, pts):
     ctl = []
     for i, vc in enumerate(pts):
         # reset first: a second tran after alter alone inherits state from the first run
-        # (docs/notes/osc-alter-carryover.md)
+        # (doc/notes/osc-alter-carryover.md)
         ctl += ["reset", f"alter vvc dc={vc:.4f}", f"tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}", Q.freq_meas(f"p{i}", T_START, NCYC)]
     return f"""* osc: band {band}, vc points {' '.join(f'{p:.3f}' for p in pts)}
 .include {h}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """plot_tuning: the QVCO's 16 tuning curves at the bench's corner (tt by default), with the
-pump's 2 %-match window (pfdcp.cp_window at the corner) marked. Writes docs/img/tuning_<corner>.png.
+pump's 2 %-match window (pfdcp.cp_window at the corner) marked. Writes doc/img/tuning_<corner>.png.
 
 Each band is osc.band_deck (the osc bench's own deck: 'lag' start, 8 ns of start-up, frequency
 over 32 cycles) at vc 0.1 ... 1.7 V in 0.2 V steps. Prints the frequencies as
@@ -55,7 +55,7 @@ def main():
     ax.legend(fontsize=7, loc="lower right")
     ax.grid(lw=0.3)
     fig.tight_layout()
-    out = Q.ROOT / "docs" / "img" / f"tuning_{c}.png"
+    out = Q.ROOT / "doc" / "img" / f"tuning_{c}.png"
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
     print(f"png_kb = {out.stat().st_size / 1024:.4g}")

@@ -171,3 +171,46 @@ def values(log):
 def fail(msg):
     print(f"error: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+# Plain decks: benches/<name>.sp holds the circuit and its analyses, with its parameters as
+# `.param NAME=default` lines and two includes resolved in the run folder:
+#   .include bench_header.spice   (the corner's models, written by write_includes)
+#   .include bench_cells.spice    (the listed cells, written by netlist)
+# The driver copies the deck with some defaults changed and runs it there.
+BENCH_DIR = ROOT / "benches"
+
+
+def write_includes(d, cells, seed=None):
+    """bench_header.spice (an include of the corner's header) and bench_cells.spice in folder d."""
+    d = Path(d)
+    (d / "bench_header.spice").write_text(f".include {header(d, seed)}\n")
+    netlist(d, cells)
+
+
+def set_params(text, params):
+    """The deck's text with the defaults of the named `.param` entries replaced; a name that
+    the deck does not define is an error (a typo is never a silent default)."""
+    lines = text.splitlines()
+    for name, value in params.items():
+        pat = re.compile(rf"(?i)(\b{re.escape(name)}\s*=\s*)(\{{[^}}]*\}}|\S+)")
+        for i, l in enumerate(lines):
+            if l.lstrip().lower().startswith(".param") and pat.search(l):
+                lines[i] = pat.sub(lambda m: m.group(1) + (f"{value:.6g}" if isinstance(value, float) else str(value)), l, count=1)
+                break
+        else:
+            raise KeyError(f"the deck defines no .param {name}")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(d, name, cells=None, timeout=1800, out=None, extra="", **params):
+    """Copy benches/<name>.sp into folder d (as `out`, default <name>.sp) with the given
+    parameters, add `extra` deck lines before .end (a driver's own measures or sources), write
+    the includes when `cells` is given, run it, return its log."""
+    d = Path(d)
+    if cells is not None:
+        write_includes(d, cells)
+    text = set_params((BENCH_DIR / f"{name}.sp").read_text(), params)
+    if extra:
+        text = re.sub(r"(?im)^\.end\s*$", extra.rstrip() + "\n.end", text, count=1)
+    return ngspice(d, out or f"{name}.sp", text, timeout)

@@ -22,7 +22,7 @@ Xltp cm3 cm4 ctp vss sqc_coil l=2.2n q=11 fq=8g k=0.5 cox=25f rsub=400
 * n centre tap: 0.66 nH (0.3 L_t), Q 10 at 8 GHz: with the n tail nodes' common-mode capacitance it
 * resonates near 2 f_o, so the 2 f_o currents of the two cores cannot close in common mode and
 * are forced anti-phase (quadrature). A choke >= 3 L_t locks I and Q in phase here
-* (docs/notes/osc-inphase-mode.md).
+* (doc/notes/osc-inphase-mode.md).
 Xchn ctn nbot chnct vss sqc_coil l=0.66n q=10 fq=8g k=0.5 cox=10f rsub=400
 * p centre-tap choke: 7.7 nH = 3.5 L_t, Q 10 at 8 GHz (48 Ohm), ~280 um: 50 fF to substrate
 Xchp ctp vdd chpct vss sqc_coil l=7.7n q=10 fq=8g k=0.5 cox=50f rsub=400

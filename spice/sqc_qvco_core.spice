@@ -36,7 +36,7 @@ XIbp3 bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * (9.9 fF across the tank per unit when on). Bottom plates on the switch side. Each bit's MIMs
 * are 3 x (3 + 0.435/2^k) um: the extra 1.3 um^2 a bit (0.145 unit) makes up for a fixed loss of
 * ~0.6 fF a bit (the floating plate's bias resistor and wiring, the same for every bit), which
-* made the carries into bits 2 and 3 up to 1.5 LSB (docs/notes/osc-bank-dnl.md). The floating
+* made the carries into bits 2 and 3 up to 1.5 LSB (doc/notes/osc-bank-dnl.md). The floating
 * plates sit at vdd through 200 kOhm when off (switch Vgs = -VDD, junctions reverse biased),
 * at 0 when on. Switch lvt 6 um per unit: Ron ~13 Ohm x unit C keeps the bank's Q > 40 at 4 GHz.
 * 200 kOhm (res_high_po 0.35 x 200) costs < 1 % of the tank's Q; tau = 40 ns at the MSB.
@@ -86,7 +86,7 @@ XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 * the control. Control 0: channel inverted over the swing (high C); control vdd: depleted (low C).
 * Core I's units take t_k inverted (t=1 adds C to I), core Q's take t_k (t=1 removes C from Q).
 * Unit nfet_01v8 0.42 x 0.15 um (the kit's smallest): 1 x 0.15 um gave 1.0 deg a step and lost
-* quadrature at codes 0 and 63 (docs/notes/osc-trim-step.md); I/Q phase a step from the osc bench.
+* quadrature at codes 0 and 63 (doc/notes/osc-trim-step.md); I/Q phase a step from the osc bench.
 XItn0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XItp0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XItn1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

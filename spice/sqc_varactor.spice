@@ -8,7 +8,7 @@
 * The end staggers are wide and the middle ones narrow: the swing-widened steps overlap in the
 * middle of the window, while each end has one stagger alone (the top one's gate is at VDD, no
 * higher). Widths 18/5/5/13 um: local K_VCO within +-20 % over 0.27-1.49 V at band 8, tt.
-* Sizes from the osc bench's vc sweeps at band 8 (docs/notes/osc-fine-range.md).
+* Sizes from the osc bench's vc sweeps at band 8 (doc/notes/osc-fine-range.md).
 .subckt sqc_varactor p n vc vdd vss
 * bias ladder, ~100 kOhm (18 uA) from vdd: taps g1 = 0.8, g2 = 0.6, g3 = 0.4 VDD (lengths as the drops)
 XRl1 vdd g1 vss sky130_fd_pr__res_high_po w=0.35 l=20

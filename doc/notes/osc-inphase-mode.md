@@ -29,7 +29,7 @@ band, start and choke in the deck name); the check that stays is the osc bench's
 `sense_near_deg` (start near in-phase, band 8, mid window): 89.5 deg at tt
 (benches/osc.py, tt, window 0.5-1.2 V by hand).
 
-**Later.** With L_t 2.2 nH (docs/notes/osc-tail-unit.md) the n centre tap is 0.66 nH (0.3 L_t).
+**Later.** With L_t 2.2 nH (doc/notes/osc-tail-unit.md) the n centre tap is 0.66 nH (0.3 L_t).
 The start near in-phase still ends in quadrature, but more slowly: Q at 353 deg at 30 ns and
 270 deg at 55 ns at band 8, tt (build/run/dev_n2/tt); the osc bench reads it at 54 ns
 (sense_b08_near_deg).

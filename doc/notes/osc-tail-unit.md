@@ -13,6 +13,6 @@ map between 4-bit codes.
 
 **Fix.** Tail unit 14 fF a side (switch 4.2 um): 4.9 fF a code, and the mean tail C is then
 1.13-1.14 x C_m/2 at every code; L_t 2.2 nH (instead of L_m/2) absorbs that ratio, and the
-identity map holds L_t C_t = L_m C_m / 4 (tail_err_b<k> in benches/ledger.py; docs/ledger.md).
+identity map holds L_t C_t = L_m C_m / 4 (tail_err_b<k> in benches/ledger.py; doc/ledger.md).
 Cost: the p tail node carries more capacitance at the top code; the tail-drive row (ron at ss)
 is checked again (see the report of this change).

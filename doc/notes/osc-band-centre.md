@@ -16,6 +16,6 @@ bands at tt (benches/osc.py, tt, window 0.5-1.2 V by hand).
 fine range over the window against band steps of 40-75 MHz. Next: varactors ~2.5x stronger
 (K_VCO is 45-117 MHz/V now against the 150-200 target), then re-centre L_m.
 
-**Later.** Closed by the stronger varactors (docs/notes/osc-fine-range.md); with them and the
-smaller trim unit (docs/notes/osc-trim-step.md) the bands moved again, and L_m went from 4.7 to
+**Later.** Closed by the stronger varactors (doc/notes/osc-fine-range.md); with them and the
+smaller trim unit (doc/notes/osc-trim-step.md) the bands moved again, and L_m went from 4.7 to
 5.0 nH to centre them on 4.0 GHz at tt.

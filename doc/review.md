@@ -13,7 +13,7 @@ signoff/sanquadclock.toml named in the README's table of results.
 | R4 | the multiplier's port skew shifts the null | benches/iqdet.py at 88-92 deg, both orders, at tt, ss, ff | single-phase flips at 90.125 (Q lagging) and 89.875 deg (Q leading) at every corner: within +-0.125 deg of 90 (port-symmetric multiplier, matched swap switches) | met |
 | R5 | a 250 MHz tap can't be counted in the 125 MHz domain | RTL bench with the tap at 250 MHz (1 +- 5 %) and random phase | - | the logic is the next issue's: pending (review-R5) |
 | R6 | lock detection blind or flaky at its thresholds | RTL bench (fb off by 0.3, 1, 2 %, jittered edges); transistor PFD with static offsets 0, 50, 150 ps at ss and ff | PFD reset pulse 139 / 181 / 111 ps (benches/pfdcp.py, tt / ss / ff) | the logic is the next issue's: pending (review-R6) |
-| R7 | the pairs' capacitance leaves no room for the tuning range | benches/ron.py at each corner; benches/ledger.py (docs/ledger.md, generated) | ron.f_ghz 11.8 (tt), 8.55 (ss), 13.2 (ff) against >= 8 (plan: >= 8.5 at ss); top band's tank margin against 4.1 GHz: 28.7 fF (tt), 26.7 fF = 9.2 % (ss), 32.3 fF (ff); pairs take 127 fF of a 222-391 fF tank at tt | met; the tail tanks' capacitance tracks the main tank's at tt only (14-17 fF low at ss, 25-29 fF high at ff): see quadrature_from_inphase |
+| R7 | the pairs' capacitance leaves no room for the tuning range | benches/ron.py at each corner; benches/ledger.py (doc/ledger.md, generated) | ron.f_ghz 11.8 (tt), 8.55 (ss), 13.2 (ff) against >= 8 (plan: >= 8.5 at ss); top band's tank margin against 4.1 GHz: 28.7 fF (tt), 26.7 fF = 9.2 % (ss), 32.3 fF (ff); pairs take 127 fF of a 222-391 fF tank at tt | met; the tail tanks' capacitance tracks the main tank's at tt only (14-17 fF low at ss, 25-29 fF high at ff): see quadrature_from_inphase |
 | R8 | the sign-off run overruns its time budget | CPU time of each bench run (below) and the whole CI's time in each closing note | see the table below | recorded |
 | P1 | the rotation sense is not fixed at start-up | benches/p1_sense.py (sign-off bench p1, row rotation_sense) at tt, ss, ff | sense reads 1 (Q lagging) and 0 (Q leading), the re-read after qflip equals the first read, and the outputs run I, Q, Ib, Qb from both starts at tt and ss (benches/p1_sense.py, by hand, and the signoff run); at ff the start with Q leading reads 0, but switching qflip pushes the marginal quadrature toward in-phase (phase -91 to -143 deg) and the re-read changes | met at tt and ss; fails at ff: pending (rotation_sense), the same cause as the in-phase mode at ff |
 | P2 | the divider loads one core only | benches/p2_dummy.py at tt | untrimmed I/Q error at the buffer outputs -1.18 deg with the dummy, -2.87 deg without (shift 1.69 deg) | dummy built; the remaining -1.18 deg is the trim's |
@@ -22,15 +22,15 @@ signoff/sanquadclock.toml named in the README's table of results.
 
 ## Open design faults found while building
 
-- **In-phase mode at ff** (docs/notes/osc-inphase-ff.md): from a start near in-phase the
+- **In-phase mode at ff** (doc/notes/osc-inphase-ff.md): from a start near in-phase the
   oscillator stays with I and Q in phase at ff (benches/osc.py, ff: near_quad_err_deg 89.6);
   the kick starts reach quadrature in both senses at every corner. Row quadrature_from_inphase
   (project row, osc bench) shows it; pending.
-- **Buffer duty across mismatch** (docs/notes/buf-duty-mismatch.md): 0.39-0.43 % rms over eight
+- **Buffer duty across mismatch** (doc/notes/buf-duty-mismatch.md): 0.39-0.43 % rms over eight
   samples (benches/buf.py, tt, ss, ff): about 1.2 % at 3 sigma against the block's 1 % target;
   the specification's duty row (50 +- 2.5 %, oscillator and buffer) is judged by the iq bench,
   not built yet.
-- **Trim step** (docs/notes/osc-trim-step.md): 0.354 / 0.477 / 0.300 deg a code (tt / ss / ff)
+- **Trim step** (doc/notes/osc-trim-step.md): 0.354 / 0.477 / 0.300 deg a code (tt / ss / ff)
   against about 0.3; range +-9.2 deg at ff just covers the plan's +-9 deg.
 
 ## CPU time of the benches (design review R8)
