@@ -1,0 +1,127 @@
+// ==========================================================================
+// sqc_regs.sv: APB register block, overrides and status
+// ==========================================================================
+`timescale 1ns / 1ps
+
+// APB3 slave on the reference clock (pclk = ref), no wait states. Map (byte addresses):
+//   0x00 CTRL   rw  [0] band override  [1] tail-map bypass  [2] trim override  [3] qflip override
+//                   [4] detector off   [8] restart (write 1; reads 0)
+//   0x04 OVR    rw  [3:0] band  [7:4] tail code  [13:8] trim  [16] qflip  [22:20] pump current
+//                   code (reset 4: the middle of the pump's 3-bit code)
+//   0x08 STATUS ro  [0] ready  [1] loss of lock, sticky (write 1 clears)  [2] vc near an end
+//                   while locked, sticky (write 1 clears)  [3] locked  [7:4] sequencer state
+//                   [10:8] failure: 0 none, 1 BAND, 2 LOCK_TIMEOUT, 3 TRIM_RANGE, 4 SENSE
+//                   [11] sense (last first read)  [12] qflip (as driven)
+//   0x0C CODES  ro  [3:0] band  [7:4] tail code  [13:8] trim  [25:16] last band-search count
+//   0x10 TRIMF  ro  [5:0] flip code, chop phase Q  [13:8] flip code, chop phase Qb
+// Any other address answers with PSLVERR and reads 0.
+module sqc_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [ 7:0] paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    // controls
+    output logic        ovr_band_en,
+    output logic        ovr_tail_en,
+    output logic        ovr_trim_en,
+    output logic        ovr_qflip_en,
+    output logic        det_off,
+    output logic        restart,
+    output logic [ 3:0] ovr_band,
+    output logic [ 3:0] ovr_tail,
+    output logic [ 5:0] ovr_trim,
+    output logic        ovr_qflip,
+    output logic [ 2:0] icp,
+    // status
+    input  logic        ready,
+    input  logic        lol_ev,
+    input  logic        warn_ev,
+    input  logic        locked,
+    input  logic [ 3:0] state,
+    input  logic [ 2:0] fail,
+    input  logic        sense,
+    input  logic        qflip,
+    input  logic [ 3:0] band,
+    input  logic [ 3:0] tband,
+    input  logic [ 5:0] trim,
+    input  logic [ 9:0] count,
+    input  logic [ 5:0] flip_q,
+    input  logic [ 5:0] flip_qb
+);
+  localparam logic [7:0] A_CTRL = 8'h00, A_OVR = 8'h04, A_STATUS = 8'h08, A_CODES = 8'h0C,
+      A_TRIMF = 8'h10;
+
+  logic lol_st, warn_st;
+  logic wr, rd, known;
+  logic unused;  // write bits with no register behind them
+
+  assign unused = ^{pwdata[31:23], pwdata[19:17], pwdata[15:14]};
+
+  assign wr      = psel && penable && pwrite;
+  assign rd      = psel && !pwrite;
+  assign pready  = 1'b1;
+  assign known   = (paddr == A_CTRL) || (paddr == A_OVR) || (paddr == A_STATUS)
+                 || (paddr == A_CODES) || (paddr == A_TRIMF);
+  assign pslverr = psel && penable && !known;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ovr_band_en  <= 1'b0;
+      ovr_tail_en  <= 1'b0;
+      ovr_trim_en  <= 1'b0;
+      ovr_qflip_en <= 1'b0;
+      det_off      <= 1'b0;
+      restart      <= 1'b0;
+      ovr_band     <= 4'd0;
+      ovr_tail     <= 4'd0;
+      ovr_trim     <= 6'd32;
+      ovr_qflip    <= 1'b0;
+      icp          <= 3'd4;
+      lol_st       <= 1'b0;
+      warn_st      <= 1'b0;
+    end else begin
+      restart <= 1'b0;
+      if (wr && paddr == A_CTRL) begin
+        ovr_band_en  <= pwdata[0];
+        ovr_tail_en  <= pwdata[1];
+        ovr_trim_en  <= pwdata[2];
+        ovr_qflip_en <= pwdata[3];
+        det_off      <= pwdata[4];
+        restart      <= pwdata[8];
+      end
+      if (wr && paddr == A_OVR) begin
+        ovr_band  <= pwdata[3:0];
+        ovr_tail  <= pwdata[7:4];
+        ovr_trim  <= pwdata[13:8];
+        ovr_qflip <= pwdata[16];
+        icp       <= pwdata[22:20];
+      end
+      // sticky flags: an event sets, a written 1 clears (an event in the same cycle wins)
+      if (lol_ev) lol_st <= 1'b1;
+      else if (wr && paddr == A_STATUS && pwdata[1]) lol_st <= 1'b0;
+      if (warn_ev) warn_st <= 1'b1;
+      else if (wr && paddr == A_STATUS && pwdata[2]) warn_st <= 1'b0;
+    end
+  end
+
+  always_comb begin
+    prdata = 32'd0;
+    if (rd)
+      case (paddr)
+        A_CTRL:
+        prdata = {23'd0, 1'b0, 3'd0, det_off, ovr_qflip_en, ovr_trim_en, ovr_tail_en, ovr_band_en};
+        A_OVR: prdata = {9'd0, icp, 3'd0, ovr_qflip, 2'd0, ovr_trim, ovr_tail, ovr_band};
+        A_STATUS:
+        prdata = {19'd0, qflip, sense, fail, state, locked, warn_st, lol_st, ready};
+        A_CODES: prdata = {6'd0, count, 2'd0, trim, tband, band};
+        A_TRIMF: prdata = {18'd0, flip_qb, 2'd0, flip_q};
+        default: prdata = 32'd0;
+      endcase
+  end
+endmodule
