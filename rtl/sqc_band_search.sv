@@ -4,21 +4,23 @@
 `timescale 1ns / 1ps
 
 // With vc forced to mid-window and the pump off, each step sets a band, waits SETTLE cycles,
-// reads the rotation sense twice (the sense is read again after every band change) and counts
-// the divide-by-16 tap over WIN reference cycles: TARGET counts at 4.0 GHz. The bank adds
-// capacitance with the code, so the count falls as the code rises.
+// then counts the divide-by-16 tap over WIN reference cycles (TARGET counts at 4.0 GHz) while
+// the rotation sense is read twice (the sense is read again after every band change; both
+// must hold before the step counts). The bank adds capacitance with the code, so the count
+// falls as the code rises.
 //   Binary search: try each bit from the top; keep it while count >= TARGET. The result b is
 //   the highest code still at or above the target. The count of b is that of the last kept
 //   trial, and that of b + 1 is that of the last rejected one (the trial at b's lowest zero
 //   bit is b + 1). With no bit kept, band 0 is counted once more.
 //   Nearest-band compare: of b and b + 1, the one whose count is nearer TARGET (ties: b).
 //   BAND: the nearer count is still more than TOL counts away (the target is outside every
-//   band, or the tap does not run).
+//   band), or the tap does not run.
+// Four or five counts of 1.02 us each, with SETTLE and the handshake: within the plan's 6 us.
 module sqc_band_search #(
     parameter int WIN    = 128,
     parameter int TARGET = 256,  // 4.0 GHz / 16 over 128 cycles of 125 MHz
     parameter int TOL    = 4,    // counts (15.6 MHz each): half a band step plus one count
-    parameter int SETTLE = 16,   // reference cycles after a band change
+    parameter int SETTLE = 8,    // reference cycles after a band change (64 ns)
     parameter int CW     = 10
 ) (
     input  logic          clk,
@@ -58,6 +60,7 @@ module sqc_band_search #(
   logic [CW-1:0] c_keep, c_rej;
   logic [4:0] ns;
   logic cnt_start, cnt_to;
+  logic s_done, s_ok;  // this step's sense pair: finished, agreed
   logic [CW-1:0] count;
 
   sqc_freq_cnt #(
@@ -92,6 +95,8 @@ module sqc_band_search #(
       ns         <= '0;
       sense_req  <= 1'b0;
       cnt_start  <= 1'b0;
+      s_done     <= 1'b0;
+      s_ok       <= 1'b0;
       done       <= 1'b0;
       err_band   <= 1'b0;
       err_sense  <= 1'b0;
@@ -122,28 +127,30 @@ module sqc_band_search #(
         S_SETTLE:
         if (ns == 5'(SETTLE - 1)) begin
           sense_req <= 1'b1;
-          state     <= S_SENSE;
+          s_done    <= 1'b0;
+          cnt_start <= (phase != P_LAST);
+          if (phase == P_LAST) state <= S_SENSE;
+          else state <= S_COUNT;
         end else ns <= ns + 1'b1;
-        S_SENSE:
+        S_SENSE:  // the chosen band: its sense pair alone
         if (sense_done) begin
-          if (!sense_ok) begin
-            err_sense <= 1'b1;
-            done      <= 1'b1;
-            state     <= S_IDLE;
-          end else if (phase == P_LAST) begin
-            done  <= 1'b1;
-            state <= S_IDLE;
-          end else begin
-            cnt_start <= 1'b1;
-            state     <= S_COUNT;
-          end
+          err_sense <= !sense_ok;
+          done      <= 1'b1;
+          state     <= S_IDLE;
         end
-        S_COUNT:
-        if (cnt_to) begin
+        S_COUNT:  // the sense pair (GAP cycles) ends long before the count (WIN cycles)
+        if (sense_done) begin
+          s_done <= 1'b1;
+          s_ok   <= sense_ok;
+        end else if (s_done && !s_ok) begin
+          err_sense <= 1'b1;
+          done      <= 1'b1;
+          state     <= S_IDLE;  // the count in flight ends unread
+        end else if (cnt_to) begin
           err_band <= 1'b1;  // the tap does not run: no band can be judged
           done     <= 1'b1;
           state    <= S_IDLE;
-        end else if (cnt_done) begin
+        end else if (cnt_done && s_done) begin
           last_count <= count;
           state      <= S_NEXT;
           if (phase == P_ZERO) begin

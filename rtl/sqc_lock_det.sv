@@ -36,6 +36,7 @@ module sqc_lock_det #(
   logic [CW-1:0] fsync, rcnt, d, base;
   logic [SW-1:0] st;
   logic wide_tog, wide_s, wide_d, wide_ev;
+  logic [CW-1:0] dd, mag;  // d - base (two's complement) and its magnitude
 
   // ---- fb domain ---------------------------------------------------------------------------
   sqc_rst_sync u_frst (
@@ -75,7 +76,9 @@ module sqc_lock_det #(
 
   assign fsync = gray2bin(g_pos);
 
-  assign d = fsync - rcnt;
+  assign d  = fsync - rcnt;
+  assign dd = d - base;
+  assign mag = dd[CW-1] ? -dd : dd;
 
   sqc_pwdet #(
       .DELAY_PS(DELAY_PS)
@@ -118,8 +121,8 @@ module sqc_lock_det #(
         end else if (st == SW'(STEADY - 1)) locked <= 1'b1;
         else st <= st + 1'b1;
       end else begin
-        drift <= d - base;
-        if ((d - base) >= (CW'(TRIP)) || (d - base) <= -(CW'(TRIP))) begin
+        drift <= dd;
+        if (mag >= CW'(TRIP)) begin
           locked <= 1'b0;
           lol    <= 1'b1;
           st     <= '0;

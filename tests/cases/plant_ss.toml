@@ -1,0 +1,38 @@
+# ==========================================================================
+# plant_ss.toml: the logic benches' plant at ss, and its sources
+# ==========================================================================
+# Figures of the transistor benches at ss, read by model/sqc_plant.py. Unless a line says
+# otherwise they are from the sign-off run in CI of commit b460b66 (the README's table of
+# results, and the review table's rows R1, R2, R6 that cite the same scripts and corner).
+corner = "ss"
+
+[osc]
+f_target_ghz = 4.0        # 125 MHz x 32 (specification)
+range_low_ghz = 3.422      # band 15 at the window's low end (benches/osc.py, row range_low)
+range_high_ghz = 4.538     # band 0 at the window's high end (benches/osc.py, row range_high)
+lock_band = 5             # the band the lock bench holds at 4.0 GHz (benches/lock.py)
+lock_vc = 0.64            # its vc there, volts (benches/lock.py)
+# local K_VCO at the lock band, window low / middle / high end, MHz/V (benches/osc.py; review R1)
+kvco_mhz_per_v = [141.0, 190.0, 148.0]
+
+[window]
+# the pump's 2 %-match window at current code 4, volts (benches/pfdcp.py; review R2)
+vc_lo = 0.301
+vc_hi = 1.364
+near_v = 0.05             # bench value (the plan names sqc_lpf's near_lo / near_hi, not their trip points)
+
+[loop]
+icp_r1_v = 2.898          # I_cp x R1 (benches/pfdcp.py; review R1)
+icp_ua = 150.0            # plan value: I_cp 100-200 uA (plan: Frequency plan and loop)
+c1_over_c2 = 20.0         # plan value: b = C1 / C2
+fc_mhz = 2.6              # plan value: the loop's unity-gain frequency, sets C1 = 4.6 / (2 pi f_c R1)
+pfd_reset_ps = 181       # the PFD's reset pulse on up and dn (benches/pfdcp.py; review R6)
+
+[iq]
+# trim step, deg a code (benches/osc.py at ss, row trim_step_deg; design note "osc: trim step
+# three times too large, quadrature lost at the trim's ends" and the review's open faults)
+trim_step_deg = 0.477
+trim_mid = 32             # the code where the untrimmed error is read (plan: 6-bit trim)
+untrimmed_deg = -1.18     # benches/p2_dummy.py at tt (review P2), used at every corner
+det_offset_deg = 1.0      # plan value: the detector's 3-sigma phase offset (I/Q error budget)
+dec_noise_deg = 0.17      # plan value: drift and noise 0.5 deg at 3 sigma, as one sigma a decision
