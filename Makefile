@@ -31,5 +31,16 @@ review:
 	SQC_CORNER=$(CORNER) $(PYTHON) benches/p2_dummy.py
 	$(PYTHON) benches/ledger.py
 
-model bringup layout datasheet rtl flow:
+# The calibration logic: the tail map against spice/sqc_tail_map.txt, a clean Verilator lint,
+# Yosys synthesis (read_slang), then its cocotb benches on Icarus as the sign-off run has them.
+RTL_SRC := rtl/sqc_tail_map_pkg.sv $(filter-out rtl/sqc_tail_map_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+rtl:
+	$(PYTHON) rtl/gen_tail_map.py --check
+	verilator --lint-only -Wall --top-module sqc_logic $(RTL_SRC)
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL_SRC) --top sqc_logic; synth -top sqc_logic; check -assert; stat"
+	@grep -A20 "=== sqc_logic ===" build/rtl/yosys.log | grep -E "cells|DFF" | head -3
+	signoff sim $(CONFIG) rtl
+
+model bringup layout datasheet flow:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1

@@ -147,6 +147,7 @@ class Plant:
         self.f_scale = f_scale        # a band table moved as a whole (target outside every band)
         self.fb_ratio = None          # R6: fb held at f_ref x ratio (vc railed), set by a bench
         self.phi = self.rng.random() if phase0 is None else phase0
+        self.n_edge = math.ceil(self.phi * 4)  # divider edges sit at quarters of an fb cycle
         self.rot_lag = rot_lag        # Q lags I at the tanks: sense reads 1
         self.sense_mode = sense_mode  # steady | flaky (random each cycle) | flip_on_band
         self.k = 0
@@ -188,7 +189,7 @@ class Plant:
         # divider edges over the period: phi advances by f_fb T
         f_fb = self.f_osc(band) / N_DIV
         phi1 = self.phi + f_fb * self.T
-        n = math.ceil(self.phi * 4 - 1e-12)
+        n = self.n_edge  # the next quarter-cycle edge, carried from period to period
         fb_rises = []
         while f_fb > 0 and n / 4 < phi1:
             t = t0 + (n / 4 - self.phi) / f_fb
@@ -204,6 +205,7 @@ class Plant:
             elif m == 2:
                 ev.append((t + j + self.t_os, "fb", 0))
             n += 1
+        self.n_edge = n
         self.phi = phi1
         # detector: one decision a reference edge, out 0.5 ns after it
         self.dec = int(det_en and self.det.decide(trim, chop, self.order_ok(qflip)))
