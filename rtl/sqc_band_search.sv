@@ -27,6 +27,7 @@ module sqc_band_search #(
     input  logic          rst_n,
     input  logic          tap,         // divide-by-16 tap
     input  logic          start,       // pulse
+    input  logic          abort,       // pulse: back to idle (a restart); a count in flight ends unread
     input  logic          ovr_en,      // band override: no search, the band is set and sensed
     input  logic [   3:0] ovr_band,
     output logic [   3:0] band,
@@ -59,7 +60,7 @@ module sqc_band_search #(
   logic kept, rej;
   logic [CW-1:0] c_keep, c_rej;
   logic [4:0] ns;
-  logic cnt_start, cnt_to;
+  logic cnt_start, cnt_to, cnt_busy;
   logic s_done, s_ok;  // this step's sense pair: finished, agreed
   logic [CW-1:0] count;
 
@@ -71,6 +72,7 @@ module sqc_band_search #(
       .rst_n(rst_n),
       .tap(tap),
       .start(cnt_start),
+      .busy(cnt_busy),
       .done(cnt_done),
       .timeout(cnt_to),
       .count(count)
@@ -105,88 +107,90 @@ module sqc_band_search #(
       sense_req <= 1'b0;
       cnt_start <= 1'b0;
       done      <= 1'b0;
-      case (state)
-        S_IDLE:
-        if (start) begin
-          err_band  <= 1'b0;
-          err_sense <= 1'b0;
-          b         <= 4'd0;
-          bit_i     <= 2'd3;
-          kept      <= 1'b0;
-          rej       <= 1'b0;
-          ns        <= '0;
-          state     <= S_SETTLE;
-          if (ovr_en) begin
-            phase <= P_LAST;
-            band  <= ovr_band;
-          end else begin
-            phase <= P_BIN;
-            band  <= 4'b1000;  // first trial: the top bit
-          end
-        end
-        S_SETTLE:
-        if (ns == 5'(SETTLE - 1)) begin
-          sense_req <= 1'b1;
-          s_done    <= 1'b0;
-          cnt_start <= (phase != P_LAST);
-          if (phase == P_LAST) state <= S_SENSE;
-          else state <= S_COUNT;
-        end else ns <= ns + 1'b1;
-        S_SENSE:  // the chosen band: its sense pair alone
-        if (sense_done) begin
-          err_sense <= !sense_ok;
-          done      <= 1'b1;
-          state     <= S_IDLE;
-        end
-        S_COUNT:  // the sense pair (GAP cycles) ends long before the count (WIN cycles)
-        if (sense_done) begin
-          s_done <= 1'b1;
-          s_ok   <= sense_ok;
-        end else if (s_done && !s_ok) begin
-          err_sense <= 1'b1;
-          done      <= 1'b1;
-          state     <= S_IDLE;  // the count in flight ends unread
-        end else if (cnt_to) begin
-          err_band <= 1'b1;  // the tap does not run: no band can be judged
-          done     <= 1'b1;
-          state    <= S_IDLE;
-        end else if (cnt_done && s_done) begin
-          last_count <= count;
-          state      <= S_NEXT;
-          if (phase == P_ZERO) begin
-            c_keep <= count;
-          end else if (count >= CW'(TARGET)) begin
-            b      <= band;
-            kept   <= 1'b1;
-            c_keep <= count;
-          end else begin
-            rej   <= 1'b1;
-            c_rej <= count;
-          end
-        end
-        S_NEXT: begin
-          ns    <= '0;
-          state <= S_SETTLE;
-          if (phase == P_BIN && bit_i != 2'd0) begin
-            bit_i <= bit_i - 1'b1;
-            band  <= b | (4'b0001 << (bit_i - 1'b1));
-          end else if (phase == P_BIN && !kept) begin
-            phase <= P_ZERO;
-            band  <= 4'd0;
-          end else begin
-            // nearest-band compare between b and b + 1
-            phase <= P_LAST;
-            if (rej && off_target(c_rej) < off_target(c_keep)) begin
-              band     <= b + 1'b1;
-              err_band <= (off_target(c_rej) > CW'(TOL));
+      if (abort) state <= S_IDLE;
+      else
+        case (state)
+          S_IDLE:
+          if (start) begin
+            err_band  <= 1'b0;
+            err_sense <= 1'b0;
+            b         <= 4'd0;
+            bit_i     <= 2'd3;
+            kept      <= 1'b0;
+            rej       <= 1'b0;
+            ns        <= '0;
+            state     <= S_SETTLE;
+            if (ovr_en) begin
+              phase <= P_LAST;
+              band  <= ovr_band;
             end else begin
-              band     <= b;
-              err_band <= (off_target(c_keep) > CW'(TOL));
+              phase <= P_BIN;
+              band  <= 4'b1000;  // first trial: the top bit
             end
           end
-        end
-        default: state <= S_IDLE;
-      endcase
+          S_SETTLE:  // and until a count left by an abort has ended
+          if (ns == 5'(SETTLE - 1) && !cnt_busy) begin
+            sense_req <= 1'b1;
+            s_done    <= 1'b0;
+            cnt_start <= (phase != P_LAST);
+            if (phase == P_LAST) state <= S_SENSE;
+            else state <= S_COUNT;
+          end else if (ns != 5'(SETTLE - 1)) ns <= ns + 1'b1;
+          S_SENSE:  // the chosen band: its sense pair alone
+          if (sense_done) begin
+            err_sense <= !sense_ok;
+            done      <= 1'b1;
+            state     <= S_IDLE;
+          end
+          S_COUNT:  // the sense pair (GAP cycles) ends long before the count (WIN cycles)
+          if (sense_done) begin
+            s_done <= 1'b1;
+            s_ok   <= sense_ok;
+          end else if (s_done && !s_ok) begin
+            err_sense <= 1'b1;
+            done      <= 1'b1;
+            state     <= S_IDLE;  // the count in flight ends unread
+          end else if (cnt_to) begin
+            err_band <= 1'b1;  // the tap does not run: no band can be judged
+            done     <= 1'b1;
+            state    <= S_IDLE;
+          end else if (cnt_done && s_done) begin
+            last_count <= count;
+            state      <= S_NEXT;
+            if (phase == P_ZERO) begin
+              c_keep <= count;
+            end else if (count >= CW'(TARGET)) begin
+              b      <= band;
+              kept   <= 1'b1;
+              c_keep <= count;
+            end else begin
+              rej   <= 1'b1;
+              c_rej <= count;
+            end
+          end
+          S_NEXT: begin
+            ns    <= '0;
+            state <= S_SETTLE;
+            if (phase == P_BIN && bit_i != 2'd0) begin
+              bit_i <= bit_i - 1'b1;
+              band  <= b | (4'b0001 << (bit_i - 1'b1));
+            end else if (phase == P_BIN && !kept) begin
+              phase <= P_ZERO;
+              band  <= 4'd0;
+            end else begin
+              // nearest-band compare between b and b + 1
+              phase <= P_LAST;
+              if (rej && off_target(c_rej) < off_target(c_keep)) begin
+                band     <= b + 1'b1;
+                err_band <= (off_target(c_rej) > CW'(TOL));
+              end else begin
+                band     <= b;
+                err_band <= (off_target(c_keep) > CW'(TOL));
+              end
+            end
+          end
+          default: state <= S_IDLE;
+        endcase
     end
   end
 endmodule

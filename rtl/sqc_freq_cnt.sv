@@ -17,7 +17,8 @@ module sqc_freq_cnt #(
     input  logic          clk_ref,
     input  logic          rst_n,
     input  logic          tap,      // counted clock (divide-by-16 tap)
-    input  logic          start,    // reference domain: one pulse starts one count
+    input  logic          start,    // reference domain: one pulse starts one count (when idle)
+    output logic          busy,     // a window or its handshake is under way
     output logic          done,     // pulse: count valid
     output logic          timeout,  // pulse: no ack (tap not running)
     output logic [CW-1:0] count
@@ -35,6 +36,8 @@ module sqc_freq_cnt #(
   logic win, ack_s, ack_d;
   logic trst_n, win_s, win_d, ack;  // tap domain
   logic [CW-1:0] cnt;               // tap domain
+
+  assign busy = (state != S_IDLE);
 
   sqc_sync u_ack (
       .clk(clk_ref),

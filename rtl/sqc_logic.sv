@@ -47,7 +47,7 @@ module sqc_logic (
   logic [5:0] ovr_trim, cal_trim, flip_q, flip_qb;
   logic ovr_qflip;
   logic sense_req, sr_seq, sr_bs, sense_done, sense_ok, sense_val, qflip_cal;
-  logic bs_start, bs_done, bs_err_band, bs_err_sense, bs_cnt_done;
+  logic bs_start, bs_abort, bs_done, bs_err_band, bs_err_sense, bs_cnt_done;
   logic [9:0] count;
   logic arm, locked, lol, near, lol_ev, warn_ev;
   logic [1:0] near_s;
@@ -108,6 +108,7 @@ module sqc_logic (
       .sense_done(sense_done),
       .sense_ok(sense_ok),
       .bs_start(bs_start),
+      .bs_abort(bs_abort),
       .bs_done(bs_done),
       .bs_err_band(bs_err_band),
       .bs_err_sense(bs_err_sense),
@@ -145,6 +146,7 @@ module sqc_logic (
       .rst_n(arst_n),
       .tap(d16),
       .start(bs_start),
+      .abort(bs_abort),
       .ovr_en(ovr_band_en),
       .ovr_band(ovr_band),
       .band(bs_band),

@@ -21,6 +21,7 @@ module sqc_seq #(
     input  logic       sense_ok,
     // band search
     output logic       bs_start,
+    output logic       bs_abort,
     input  logic       bs_done,
     input  logic       bs_err_band,
     input  logic       bs_err_sense,
@@ -74,6 +75,7 @@ module sqc_seq #(
       after_trim <= 1'b0;
       sense_req  <= 1'b0;
       bs_start   <= 1'b0;
+      bs_abort   <= 1'b0;
       trim_start <= 1'b0;
       trim_abort <= 1'b0;
       force_vc   <= 1'b1;
@@ -84,6 +86,7 @@ module sqc_seq #(
     end else begin
       sense_req  <= 1'b0;
       bs_start   <= 1'b0;
+      bs_abort   <= 1'b0;
       trim_start <= 1'b0;
       trim_abort <= 1'b0;
       lol_ev     <= 1'b0;
@@ -93,6 +96,7 @@ module sqc_seq #(
         fail       <= F_NONE;
         force_vc   <= 1'b1;
         cp_en      <= 1'b0;
+        bs_abort   <= 1'b1;
         trim_abort <= 1'b1;
       end else if (lol && (state == LOCKED || state == IQ_TRIM || state == READY)) begin
         // loss of lock: drop ready, search again

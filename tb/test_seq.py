@@ -113,3 +113,23 @@ async def sense_disagreement(dut):
         f"state {st['state']}, failure {st['fail']}")
     chk("flaky sense: ready never rose", all(s != "READY" for _, s in tr.states), "")
     h.task.cancel()
+
+
+@cocotb.test()
+async def restart_mid_search(dut):
+    """A restart written while the band search counts: the sequence starts again and ends ready."""
+    from sqc_tb import A_CTRL
+    chk = Checks("seq", dut)
+    for wait in (40, 250):  # into the first count's window, and into a later step
+        h = Harness(dut, new_plant(corner="tt", seed=51 + wait))
+        tr = Trace(h)
+        await h.start()
+        await h.until(lambda: h.state() == "BAND_SEARCH", 400)
+        await h.cycles(wait)
+        await h.write(A_CTRL, 1 << 8)
+        await h.until(lambda: h.state() in ("READY", "FAIL"), READY_BUDGET + 500)
+        st = await h.status()
+        names = [s for _, s in tr.states]
+        chk(f"restart {wait} cycles into the band search: ready again", st["ready"]
+            and names[-len(ORDER) + 1:] == ORDER[1:], " -> ".join(names))
+        h.task.cancel()

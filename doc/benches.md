@@ -53,7 +53,8 @@ run of b460b66, or a plan value). model/tests/test_sqc_plant.py checks it on kno
   review, case 1: from both start senses, the sense read at start, after each band change and
   after trim (7 pairs), every pair agreeing, qflip = not sense after each, never turned by a
   re-read, outputs I, Q, Ib, Qb when ready; a rotation that reverses at each band change is
-  followed; a sense that reads differently twice ends in SENSE.
+  followed; a sense that reads differently twice ends in SENSE; a restart written during the
+  band search (40 and 250 cycles in) starts the sequence again and ends ready.
 - band: the nearest band at each corner (within one count of the nearest by the plant's ideal
   counts), every count within one of f_tap x 128 / f_ref, four or five counts, search within
   6 us, tail code from the map. R5: the tap at 250 MHz x (1 + d) for d = -5, -2.5, 0, +2.5,
