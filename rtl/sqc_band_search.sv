@@ -19,7 +19,9 @@
 module sqc_band_search #(
     parameter int WIN    = 128,
     parameter int TARGET = 256,  // 4.0 GHz / 16 over 128 cycles of 125 MHz
-    parameter int TOL    = 4,    // counts (15.6 MHz each): half a band step plus one count
+    parameter int TOL    = 4,    // counts of 15.6 MHz: over half the widest band step plus one count
+                                 // (3.8 at ss), at most the fine range's half (4.0 at ss; both from
+                                 // the logic benches' plant at ss)
     parameter int SETTLE = 8,    // reference cycles after a band change (64 ns)
     parameter int CW     = 10
 ) (

@@ -11,7 +11,7 @@
 // reads a stable word after ack has crossed. A tap that does not run gives a timeout.
 module sqc_freq_cnt #(
     parameter int WIN = 128,  // reference cycles a count: 256 at 4.0 GHz (plan: Modes)
-    parameter int CW  = 10,   // up to 1023: 8 GHz on the tap, twice the top band
+    parameter int CW  = 10,   // up to 1023: a 1 GHz tap (16 GHz), far above the top band
     parameter int TMO = 64    // reference cycles to wait for ack after the window
 ) (
     input  logic          clk_ref,

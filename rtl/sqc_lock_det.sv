@@ -11,7 +11,8 @@
 //   Loss of lock: once locked, d is held as the base and never cleared; d - base reaching +-TRIP
 //   (a cycle slipped either way, or two counts drifted) drops locked and pulses lol. With fb
 //   0.75 % off, a 32-cycle window differs by 0 or 1 and never trips (design review R6); the
-//   cumulative count trips after 2 / 0.0075 cycles at the latest.
+//   cumulative count trips within 2 / 0.0075 cycles and the
+//   synchronisers' few.
 module sqc_lock_det #(
     parameter int STEADY   = 128,  // reference cycles (plan: Modes)
     parameter int TRIP     = 2,

@@ -1,9 +1,9 @@
 # ==========================================================================
 # plant_ss.toml: the logic benches' plant at ss, and its sources
 # ==========================================================================
-# Figures of the transistor benches at ss, read by model/sqc_plant.py. Unless a line says
-# otherwise they are from the sign-off run in CI of commit b460b66 (the README's table of
-# results, and the review table's rows R1, R2, R6 that cite the same scripts and corner).
+# Figures of the transistor benches at ss, read by model/sqc_plant.py: the README's table of
+# results and its other figures (the sign-off run in CI of commit b460b66), and the review
+# table's rows R1, R2, R6 and P2. Each line names its script; plan and bench values say so.
 corner = "ss"
 
 [osc]
