@@ -3,7 +3,7 @@
 # ==========================================================================
 import cocotb
 
-from sqc_tb import Checks, Harness, new_plant, val
+from sqc_tb import A_CTRL, Checks, Harness, new_plant, val
 
 READY_BUDGET = 2000  # reference cycles: ready within 16 us of reset (plan: Modes)
 ORDER = ["RESET", "BIAS_WAIT", "SENSE", "BAND_SEARCH", "LOOP_ACQ", "LOCKED", "IQ_TRIM", "READY"]
@@ -118,7 +118,6 @@ async def sense_disagreement(dut):
 @cocotb.test()
 async def restart_mid_search(dut):
     """A restart written while the band search counts: the sequence starts again and ends ready."""
-    from sqc_tb import A_CTRL
     chk = Checks("seq", dut)
     for wait in (40, 250):  # into the first count's window, and into a later step
         h = Harness(dut, new_plant(corner="tt", seed=51 + wait))
