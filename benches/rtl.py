@@ -50,9 +50,9 @@ def junit_failures(xml):
 
 
 def main():
-    for tool in ("iverilog", "vvp"):
+    for tool in ("iverilog", "vvp", "verilator", "yosys"):
         if not shutil.which(tool):
-            fail(f"{tool} is not on PATH; the logic's benches need Icarus Verilog")
+            fail(f"{tool} is not on PATH; the logic's benches need Icarus Verilog, Verilator and Yosys")
     try:
         from cocotb_tools.runner import get_runner
     except ImportError:
@@ -67,6 +67,16 @@ def main():
     map_ok = gen.returncode == 0
 
     sys.path[:0] = [str(TB), str(ROOT / "model")]  # the runner hands sys.path to the simulator
+    # a clean lint and a synthesis without problems, as make rtl has them
+    src = [str(p) for p in sources()]
+    lint = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "sqc_logic"] + src,
+                          capture_output=True, text=True)
+    lint_msgs = [l for l in (lint.stdout + lint.stderr).splitlines() if l.startswith(("%Warning", "%Error"))]
+    if lint.returncode and not lint_msgs:
+        fail(f"verilator could not run: {lint.stderr.strip()[:300]}")
+    ys = subprocess.run(["yosys", "-q", "-l", str(d / "yosys.log"), "-p",
+                         f"read_slang {' '.join(src)} --top sqc_logic; synth -top sqc_logic; check -assert"],
+                        capture_output=True, text=True)
     runner = get_runner("icarus")
     build = d / "sim_build"
     try:
@@ -77,6 +87,14 @@ def main():
         fail(f"Icarus build failed ({e}); see {d / 'build.log'}")
 
     total_fail, benches_run, misses = 0, 0, []
+    for m in lint_msgs:
+        misses.append(f"lint: {m}")
+    total_fail += len(lint_msgs)
+    if ys.returncode:
+        total_fail += 1
+        misses.append(f"synthesis: yosys exited {ys.returncode}; see {d / 'yosys.log'}")
+    print(f"lint_warnings = {len(lint_msgs)}")
+    print(f"synth_problems = {int(ys.returncode != 0)}")
     if not map_ok:
         total_fail += 1
         misses.append(f"regs/tail map package: {gen.stdout.strip()} {gen.stderr.strip()}")

@@ -25,9 +25,9 @@ Python driver of the same name that sets their parameters, runs searches and mea
 The calibration logic (rtl/, top sqc_logic) in five cocotb benches on Icarus (tb/test_seq.py,
 test_band.py, test_trim.py, test_lock.py, test_regs.py), driven by benches/rtl.py, a command
 bench with `no_corners`: RTL has no SPICE corner, and the plant's tt, ss and ff tables all run
-in the one run. `make rtl` first checks the tail map, lints with `verilator --lint-only -Wall`
-and synthesises with Yosys (`read_slang`, `synth`, `check -assert`), then runs the bench as
-the sign-off run has it.
+in the one run. Before the benches it lints the RTL (`verilator --lint-only -Wall`), synthesises
+it with Yosys (`read_slang`, `synth`, `check -assert`) and compares the generated tail-map
+package with spice/sqc_tail_map.txt; `make rtl` does the same and prints the cell count.
 
 **The plant.** The benches close the logic's loops around model/sqc_plant.py, stepped once a
 reference period (8 ns) by tb/sqc_tb.py, which turns each period's edges into the DUT's inputs
@@ -76,11 +76,12 @@ run of b460b66, or a plan value). model/tests/test_sqc_plant.py checks it on kno
   spice/sqc_tail_map.txt, tail-map bypass, trim, qflip and pump-code overrides, detector off;
   a failure's code in STATUS, restart, and the sticky loss-of-lock flag with its write-1 clear.
 
-**What it prints.** `checks_<bench>` and `failures_<bench>` for each bench, one `miss:` line
-for each failed check (a case that fails stays listed, never dropped), then `benches` (benches
-that ran: row logic_coverage), `failures` (failed checks and tests that raised, plus a tail map
-that disagrees with spice/sqc_tail_map.txt: row logic_bench), `cpu_s` and `wall_s`. A missing
-Icarus or cocotb, a failed build, or a bench that leaves no results is an error exit.
+**What it prints.** `lint_warnings` and `synth_problems`, then `checks_<bench>` and
+`failures_<bench>` for each bench, one `miss:` line for each failed check (a case that fails
+stays listed, never dropped), then `benches` (benches that ran: row logic_coverage), `failures`
+(failed checks, tests that raised, lint warnings, a synthesis that failed, a tail map that
+disagrees with spice/sqc_tail_map.txt: row logic_bench), `cpu_s` and `wall_s`. A missing Icarus,
+Verilator, Yosys or cocotb, a failed build, or a bench that leaves no results is an error exit.
 
 **Fault.** tests/faults/trim_midpoint_one_phase.patch ends the trim on the Qb phase's flip code
 instead of the midpoint; the trim bench's cases with an offset fail (7 misses).
