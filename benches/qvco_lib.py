@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqc_env as E  # noqa: E402
 
 ROOT = E.ROOT
-LEAVES = ["sqc_coil", "sqc_varactor", "sqc_tail_bank", "sqc_qvco_core"]
+LEAVES = ["sqc_coil", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_qvco_core"]
 CELLS = LEAVES + ["sqc_qvco"]
 PORTS = "ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd vss"
 CLOAD = 25e-15          # per tank node: the buffer's and the rotation-sense flip-flop's inputs

@@ -36,7 +36,8 @@ def ron_deck(h, net, v):
 .include {net}
 Vdd vdd 0 {v}
 {core_codes}
-Xcore ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vdd 0 sqc_qvco_core
+Xcore ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd 0 sqc_qvco_core
+Vpl vpl 0 0.9
 Vqp qp 0 {v / 2}
 Vqn qn 0 {v / 2}
 Vcm2 cm2 0 0

@@ -1,11 +1,14 @@
-* sqc_qvco_core: the drawn core of the energy-circulating quadrature VCO.
+* ==========================================================================
+* sqc_qvco_core: the drawn core of the energy-circulating quadrature VCO
+* ==========================================================================
 * Two complementary cross-coupled cores (I on ip/in, Q on qp/qn); n-pair sources on cm1 (I)
 * and cm2 (Q), p-pair sources on cm3 (I) and cm4 (Q), joined outside by the tail tanks.
 * Each tank carries a 4-bit switched MIM bank (code b3..b0, shared by I and Q) and its half of
-* the differential trim bank (code t5..t0: t*C_u on I, (63-t)*C_u on Q).
+* the differential trim bank (code t5..t0: t*C_u on I, (63-t)*C_u on Q). vpl (0.9 V from
+* sqc_vref) biases the banks' off plates below vdd.
 * Sizes: the pairs meet [2 pi Ron(Vgs=VDD) C_tail]^-1 >= 8.5 GHz at ss with C_tail at the
 * top tail code (ron bench); the bank LSB and the trim unit come from the tank ledger.
-.subckt sqc_qvco_core ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vdd vss
+.subckt sqc_qvco_core ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss
 
 *** switching pairs: multi-finger, even nf so the sources are shared
 * n pairs: nfet_01v8_lvt 36 um (3 um fingers): Ron(Vgs=VDD) 32 Ohm at ss; also sets the n tail C
@@ -22,23 +25,25 @@ XMp3 qp qn cm4 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 p
 XMp4 qn qp cm4 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
 *** band code inverters (shared by both banks): bb_k biases the bank's floating plates
-* minimum inverters: they only drive 200 kOhm bias resistors
+* minimum inverters: they only drive 200 kOhm bias resistors. Their pfets run from vpl (0.9 V),
+* not vdd: an off plate swings ~0.7 V about its bias, and at vdd it reached 2.6-2.7 V against
+* the switch's gate at 0 (design note: Device stress in the rail-limited core).
 XIbn0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIbp0 bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIbp0 bb0 b0 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XIbn1 bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIbp1 bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIbp1 bb1 b1 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XIbn2 bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIbp2 bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIbp2 bb2 b2 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XIbn3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XIbp3 bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIbp3 bb3 b3 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 *** main banks: plate - MIM - [switch] - MIM - plate, bit k = 2^k units of 19.8 fF a side
 * (9.9 fF across the tank per unit when on). Bottom plates on the switch side. Each bit's MIMs
 * are 3 x (3 + 0.435/2^k) um: the extra 1.3 um^2 a bit (0.145 unit) makes up for a fixed loss of
 * ~0.6 fF a bit (the floating plate's bias resistor and wiring, the same for every bit), which
-* made the carries into bits 2 and 3 up to 1.5 LSB (doc/notes/osc-bank-dnl.md). The floating
-* plates sit at vdd through 200 kOhm when off (switch Vgs = -VDD, junctions reverse biased),
-* at 0 when on. Switch lvt 6 um per unit: Ron ~13 Ohm x unit C keeps the bank's Q > 40 at 4 GHz.
+* made the carries into bits 2 and 3 up to 1.5 LSB (design note: The main bank's carries). The
+* floating plates sit at vpl (0.9 V) through 200 kOhm when off (switch Vgs = -0.9 V, junctions
+* reverse biased over the swing), at 0 when on. Switch lvt 6 um per unit: Ron ~13 Ohm x unit C keeps the bank's Q > 40 at 4 GHz.
 * 200 kOhm (res_high_po 0.35 x 200) costs < 1 % of the tank's Q; tau = 40 ns at the MSB.
 XCi0a ip xi0a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
 XCi0b in xi0b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
@@ -86,7 +91,7 @@ XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 * the control. Control 0: channel inverted over the swing (high C); control vdd: depleted (low C).
 * Core I's units take t_k inverted (t=1 adds C to I), core Q's take t_k (t=1 removes C from Q).
 * Unit nfet_01v8 0.42 x 0.15 um (the kit's smallest): 1 x 0.15 um gave 1.0 deg a step and lost
-* quadrature at codes 0 and 63 (doc/notes/osc-trim-step.md); I/Q phase a step from the osc bench.
+* quadrature at codes 0 and 63 (design note: Trim step three times too large); I/Q phase a step from the osc bench.
 XItn0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XItp0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XItn1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
