@@ -1,30 +1,7 @@
 #!/usr/bin/env python3
-"""ledger: the main and tail tanks' capacitance from operating points, at tt, ss and ff.
-
-Writes doc/ledger.md (design review R7) and prints `name = number` rows.
-
-Method. The parent's coils are opened at RF (qvco_lib.open_coils: 1 H, same series
-resistance); at the operating point an AC current into ip-in reads the differential capacitance
-of core I's main tank at 4 GHz, and currents into cm1-cm2 / cm3-cm4 read the n and p tails at
-8 GHz. A share is the difference between the whole cell and the cell with that share taken out
-of the netlist text: varactors (both Xvar instances), main banks, trim bank, estimated wires of
-the main tank, the main coils' oxide (cox -> 1 aF), the tank loads (qvco_lib.CLOAD). What is left
-with all of them out is the switching pairs (and what couples through them from the tails).
-Each share is read at band 0 (bank off) and band 15 (bank on) and at the two ends of the pump's
-window (pfdcp.cp_window at the corner). Figures are differential (across the tank); each
-node carries twice that to ground in the differential mode.
-
-Budget. The top band (band 0, vc at the window's bottom, where C is largest) must stay above
-4.1 GHz at ss with margin: C_allow = 1/(L_m (2 pi 4.1 GHz / r)^2), with r = f_o/f_bare from the
-osc bench's detail run (band 8, mid window, at the corner; default 0.98 if not given with
---ratio). The ledger reports the margin C_allow - C(band 0, vc lo).
-
-Tail map. The same deck reads C_m at every band code (vc mid) and C_tn, C_tp at every tail code;
-the map takes, for each band, the tail code whose mean tail capacitance (C_tn + C_tp)/2 is
-nearest L_m C_m / (4 L_t) (C_m/2 when L_t = L_m/2), which puts the tail tanks' bare resonance at
-twice the main tanks'. It is printed (map_b<k>) with the error of spice/sqc_tail_map.txt's map
-(tail_err_b<k>) at each corner.
-"""
+# ==========================================================================
+# ledger.py: the tanks' capacitance from operating points (doc/ledger.md)
+# ==========================================================================
 import argparse
 import math
 import os

@@ -45,13 +45,8 @@ def mid_window(d):
 
 def osc_curve(d, band, vcs):
     """Frequencies (Hz) of the oscillator (tank loads as the osc bench has them) at band, vcs."""
-    s = sub(d, f"osc_b{band}")
-    log = E.ngspice(s, "band.sp", OSC.band_deck(E.header(s), E.netlist(s, Q.CELLS), E.vdd(), band, list(vcs)))
-    v = E.values(log)
-    try:
-        return np.array([v[f"f_p{i}"] for i in range(len(vcs))])
-    except KeyError as e:
-        raise RuntimeError(f"oscillator band {band}: frequency {e} not measured")
+    f, _ = OSC.osc_freqs(sub(d, f"osc_b{band}"), band, list(vcs))
+    return f
 
 
 def pick_band(d, vc):

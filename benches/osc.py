@@ -1,43 +1,33 @@
 #!/usr/bin/env python3
-"""osc: the QVCO's tuning range, band overlap and K_VCO over the charge pump's window.
-
-Rows: range_low (osc.fmin_ghz <= 3.9), range_high (osc.fmax_ghz >= 4.1),
-band_overlap (osc.overlap_mhz >= 1), at the bench's corner.
-
-The control window (v_lo, v_hi) is where the pump's up and down currents match within 2 %:
-pfdcp.cp_window(d) measures it at this corner. For development runs without the pump,
-`--window LO HI` gives it by hand (the bench prints window_source = 0 then); with neither,
-the bench fails rather than invent a window.
-
-Each band (main code 0..15, tail code from the fixed map, trim 32) is one ngspice run: a
-transient per vc point (lo, lo+d, mid-d/2, mid+d/2, hi-d, hi; d = 0.1 V), started from the
-"lag" start (qvco_lib.ic_line), 8 ns of start-up, then the frequency of v(ip)-v(in) from its rising
-zero crossings over 32 whole cycles; 5 ps step bound (50 steps a 4 GHz cycle), trap.
-At band 8 (mid window) the bench also reports f_o, the tail nodes' frequency (2 f_o), the
-bare resonances of the main and tail tanks (coil L and the operating point's capacitance,
-coils opened), the tank common mode and swing, the qvco's power, and the rotation sense from
-starts at bands 0, 8 and 15 in each sense (lag, lead: qvco_lib.ic_line's kick) and a start near
-in-phase at band 8: Q's phase behind I after 24 ns (54 ns from near in-phase), 90 = Q lags, 270 = Q leads.
-Trim: Q's phase behind I at trim codes 0, 16, 32, 48, 63 (band 8, mid window, 'lag' start,
-mean of four 8-cycle windows at 12-24 ns): trim_step_deg (mean step a code), trim_range_lo/hi_deg
-(codes 0 and 63 against 32).
-fine_over_step_min: the smallest ratio of a band's fine range over the window to its larger
-neighbouring band step (>= 2 wanted); kvco_spread_max: the largest (max-min)/(max+min) of the
-three local K_VCO figures of a band (<= 0.25 wanted).
-"""
+# ==========================================================================
+# osc.py: tuning, stress, pushing and drift of the QVCO
+# ==========================================================================
 import argparse
 import math
 import re
 import sys
 import time
+from pathlib import Path
+
+import numpy as np
 
 import qvco_lib as Q
 import sqc_env as E
 
-T_START = 8e-9
-NCYC = 32
-STEP = 5e-12
-DV = 0.1
+CELLS = Q.CELLS + ["sqc_bias"]
+T_START = 6e-9          # start-up before the frequency window
+NCYC = 24               # cycles in the frequency window
+STEP = 5e-12            # 50 steps a 4 GHz cycle
+DV = 0.1                # vc step of the local K_VCO figures
+PUMP_CODES = range(8)   # the pump current codes the loop may use (L7)
+COUNT_HZ = 4.0e9 / 256  # one count of the band search (128 reference cycles of the /16 tap)
+DT_DRIFT = 40.0         # temperature change after calibration (review R2)
+T_MIN, T_MAX = -40.0, 125.0   # the specification's temperature range
+RIPPLE_V = 10e-3        # stated supply ripple at the reference frequency (datasheet assumption)
+F_RIPPLE = 125e6
+DVDD = 20e-3            # supply step of the pushing figure (+-)
+TRIM_CODES = (0, 16, 32, 48, 63)
+STRESS_BANDS = (0, 15)  # largest and smallest swing
 
 
 def vc_points(lo, hi):
@@ -45,112 +35,146 @@ def vc_points(lo, hi):
     return [lo, lo + DV, mid - DV / 2, mid + DV / 2, hi - DV, hi]
 
 
-def band_deck(h, net, v, band, pts):
-    tstop = T_START + (NCYC + 3) / 3.3e9
-    ctl = []
-    for i, vc in enumerate(pts):
-        # reset first: a second tran after alter alone inherits state from the first run
-        # (doc/notes/osc-alter-carryover.md)
-        ctl += ["reset", f"alter vvc dc={vc:.4f}", f"tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}", Q.freq_meas(f"p{i}", T_START, NCYC)]
-    return f"""* osc: band {band}, vc points {' '.join(f'{p:.3f}' for p in pts)}
-.include {h}
-.include {net}
-Vdd vdd 0 {v}
-{Q.qvco_block(v, band, vc=pts[0])}
-{Q.ic_line('lag')}
-.options method=trap
-.control
-{chr(10).join(ctl)}
-.endc
-.end
-"""
+def _run(d, tag, extra, **params):
+    """benches/osc.sp in its own sub-folder of d, with the corner's supply and the fixed map."""
+    s = E.subdir(d, tag)
+    params.setdefault("VSUP", E.vdd())
+    if "BAND" in params and "TAIL" not in params:
+        params["TAIL"] = Q.tail_map()[params["BAND"]]
+    return E.values(E.run_deck(s, "osc", cells=CELLS, extra=extra, **params)), s
 
 
-def detail_deck(h, net, v, band, vc):
-    """Band `band` at vc: f_o, 2 f_o at the tails, common mode, swing, supply current."""
+def _tran(tstop, tstart=0.0):
+    return f"tran {STEP:.3g} {tstop:.4g} {tstart:.4g} {STEP:.3g}"
+
+
+def osc_freqs(d, band, vcs, tag=None, **params):
+    """Frequencies (Hz) of band `band` (tail code from the map) at the vc points `vcs`: one run,
+    a transient per point from the 'lag' kick, 8 ns of start-up, then 32 cycles."""
     tstop = T_START + (NCYC + 3) / 3.3e9
-    t1 = T_START
-    return f"""* osc: detail at band {band}, vc {vc}
-.include {h}
-.include {net}
-Vdd vdd 0 {v}
-{Q.qvco_block(v, band, vc=vc)}
-{Q.ic_line('lag')}
-.options method=trap
-.control
-tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}
+    ctl = [".control"]
+    for i, vc in enumerate(vcs):
+        # reset first: a second tran after alter alone inherits the first one's state
+        # (design note: Tuning points after the first one inherited the previous run's state)
+        ctl += ["reset", f"alter vvc dc={vc:.4f}", _tran(tstop), Q.freq_meas(f"p{i}", T_START, NCYC)]
+    ctl.append(".endc")
+    val, _ = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
+    f, ph = [], []
+    for i, vc in enumerate(vcs):
+        if not 1e9 < val.get(f"f_p{i}", 0) < 10e9:
+            raise RuntimeError(f"band {band}, vc {vc:.3f}: no frequency")
+        f.append(val[f"f_p{i}"])
+        ph.append(val.get(f"ph_p{i}"))
+    return np.array(f), ph
+
+
+def window(d, args):
+    """The control window: the pump's 2 %-match window at every current code the loop may use,
+    intersected (design review L7)."""
+    if args.window:
+        return tuple(args.window), {}, 0
+    try:
+        import pfdcp
+        w = {c: tuple(float(x) for x in pfdcp.cp_window(E.subdir(d, f"pump_c{c}"), c)) for c in PUMP_CODES}
+    except Exception as e:  # the pump's window cannot be measured: no figure
+        E.fail(f"no control window: pfdcp.cp_window failed ({e}) and no --window given")
+    return (max(a for a, _ in w.values()), min(b for _, b in w.values())), w, 1
+
+
+def detail(d, vc):
+    """Band 8 at vc: f_o, 2 f_o at the tails, tank common mode and swing, qvco power."""
+    tstop = T_START + (NCYC + 3) / 3.3e9
+    ctl = f""".control
+{_tran(tstop)}
 {Q.freq_meas('d', T_START, NCYC)}
-let vt = v(xq.cm1)-v(xq.cm2)
-meas tran tt1 when vt=0 rise=1 td={t1:.4g}
-meas tran tt2 when vt=0 rise={2 * NCYC + 1} td={t1:.4g}
+let vt = v(xq.cm3)-v(xq.cm4)
+meas tran tt1 when vt=0 rise=1 td={T_START:.4g}
+meas tran tt2 when vt=0 rise={2 * NCYC + 1} td={T_START:.4g}
 let f_tail = {2 * NCYC}/(tt2-tt1)
-print f_tail
 let vcm = (v(ip)+v(in))/2
 meas tran cm_avg avg vcm from=$&ta_d to=$&tb_d
 meas tran vd_max max vi_d from=$&ta_d to=$&tb_d
 meas tran vd_min min vi_d from=$&ta_d to=$&tb_d
-meas tran idd avg i(vdd) from=$&ta_d to=$&tb_d
+meas tran idd avg i(vddq) from=$&ta_d to=$&tb_d
 let tank_cm = cm_avg
 let swing_pk = (vd_max-vd_min)/2
-let p_mw = -idd*{v}*1000
-print tank_cm
-print swing_pk
-print p_mw
-.endc
-.end
-"""
+let p_mw = -idd*{E.vdd()}*1000
+print f_tail tank_cm swing_pk p_mw
+.endc"""
+    return _run(d, "detail", ctl, BAND=8, VC=vc)[0]
 
 
-def sense_deck(h, net, v, band, vc, sense):
-    # the kick starts settle within 5 ns; from near in-phase the tails need 15-30 ns (tt)
-    tstop = 60e-9 if sense == "near" else 30e-9
-    return f"""* osc: rotation sense from the '{sense}' start, band {band}, vc {vc}
-.include {h}
-.include {net}
-Vdd vdd 0 {v}
-{Q.qvco_block(v, band, vc=vc)}
-{Q.ic_line(sense)}
-.options method=trap
-.control
-tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}
-{Q.freq_meas('s', tstop - 6e-9, 16)}
-.endc
-.end
-"""
+def stress(d, band, vc):
+    """Worst voltage between two terminals of any kit device in sqc_qvco over the last 2 ns of
+    a 12 ns run, and the core current source's drain against its saturation voltage."""
+    tstop = 12e-9
+    net_text = Path(E.netlist(E.subdir(d, "stress_cells"), CELLS)).read_text()
+    ports = Q.PORTS.split()
+    pmap = {p: p for p in ports}
+    pmap.update({"vdd": "vddq", "vss": "0"})
+    devs = Q.stress_devices(net_text, port_map=pmap)
+    nodes = sorted({n for _, ns in devs for n in ns} - {"0"})
+    ctl = [".control", "save " + " ".join(f"v({n})" for n in nodes), "op",
+           "let cs_vdsat = @m.xq.xmcs.msky130_fd_pr__nfet_01v8[vdsat]", "print cs_vdsat",
+           _tran(tstop, tstop - 2e-9),
+           "meas tran cs_vds_min min v(xq.nbot)", "print cs_vds_min",
+           "wrdata stress.txt " + " ".join(f"v({n})" for n in nodes), ".endc"]
+    val, s = _run(d, f"stress_b{band:02d}_v{vc:.2f}", "\n".join(ctl), BAND=band, VC=vc)
+    raw = np.loadtxt(s / "stress.txt")
+    t = raw[:, 0]
+    wave = {n: raw[:, 2 * k + 1] for k, n in enumerate(nodes)}
+    for k in ("cs_vdsat", "cs_vds_min"):
+        if k not in val:
+            raise RuntimeError(f"stress run band {band}: {k} not measured")
+    return Q.stress_worst(devs, t, wave), val["cs_vds_min"] - val["cs_vdsat"], val
 
 
-TRIM_CODES = (0, 16, 32, 48, 63)
+def pushing(d, band, vc):
+    """df/dVDD (Hz/V) at band, vc: the whole supply (qvco, bias cell, codes) at VDD +- DVDD."""
+    f = []
+    for sgn in (-1, 1):
+        fr, _ = osc_freqs(d, band, [vc], tag=f"push_b{band:02d}_{'m' if sgn < 0 else 'p'}", VSUP=E.vdd() + sgn * DVDD)
+        f.append(fr[0])
+    if f[0] == f[1]:
+        raise RuntimeError(f"pushing at band {band}: the supply step did not reach the circuit")
+    return (f[1] - f[0]) / (2 * DVDD)
 
 
-def trim_deck(h, net, v, band, vc, trim):
-    """Q's phase behind I at trim code `trim`, averaged over four windows of 8 cycles (12-24 ns)."""
+def drift(d, band, vc):
+    """df/dT (Hz/K) at band, vc: the corner's temperature -+ DT_DRIFT, kept inside the
+    specification's -40..125 C (at ss 85 and 125 C, at ff -40 and 0 C)."""
+    tstop = T_START + (NCYC + 3) / 3.3e9
+    temps = (max(E.temp() - DT_DRIFT, T_MIN), min(E.temp() + DT_DRIFT, T_MAX))
+    ctl = [".control"]
+    for k, tc in enumerate(temps):
+        ctl += ["reset", f"set temp = {tc:g}", f"option temp = {tc:g}", _tran(tstop), Q.freq_meas(f"t{k}", T_START, NCYC)]
+    ctl.append(".endc")
+    val, _ = _run(d, f"drift_b{band:02d}", "\n".join(ctl), BAND=band, VC=vc)
+    if "f_t0" not in val or "f_t1" not in val or val["f_t0"] == val["f_t1"]:
+        raise RuntimeError("drift run: frequency at the two temperatures not measured")
+    return (val["f_t1"] - val["f_t0"]) / (temps[1] - temps[0])
+
+
+def sense(d, band, vc, sense_):
+    tstop = 30e-9
+    ctl = f".control\n{_tran(tstop)}\n{Q.freq_meas('s', tstop - 6e-9, 16)}\n.endc"
+    return _run(d, f"sense_b{band:02d}_{sense_}", ctl, BAND=band, VC=vc, KQ=1 if sense_ == "lag" else -1)[0]
+
+
+def trim(d, vc, code):
+    """Q's phase behind I at trim `code`, band 8: mean of four 8-cycle windows at 12-24 ns."""
     m = "\n".join(Q.freq_meas(f"w{k}", t, 8) for k, t in enumerate((12e-9, 15e-9, 18e-9, 21e-9)))
-    return f"""* osc: I/Q phase at trim {trim}, band {band}, vc {vc}
-.include {h}
-.include {net}
-Vdd vdd 0 {v}
-{Q.qvco_block(v, band, trim=trim, vc=vc)}
-{Q.ic_line('lag')}
-.options method=trap
-.control
-tran {STEP:.3g} 24.5n 0 {STEP:.3g}
-{m}
-let ph_trim = (ph_w0+ph_w1+ph_w2+ph_w3)/4
-print ph_trim
-.endc
-.end
-"""
+    ctl = f".control\n{_tran(24.5e-9)}\n{m}\nlet ph_trim = (ph_w0+ph_w1+ph_w2+ph_w3)/4\nprint ph_trim\n.endc"
+    return _run(d, f"trim{code:02d}", ctl, BAND=8, VC=vc, TRIM=code)[0]
 
 
-def bare_deck(h, neto, v, band, vc):
-    """Tank capacitances at the operating point (coils opened): main (core I) at 4 GHz,
-    n and p tails at 8 GHz; differential values."""
-    return f"""* osc: bare resonances, band {band}
-.include {h}
-.include {neto}
-Vdd vdd 0 {v}
-{Q.qvco_block(v, band, vc=vc)}
-Ia in ip dc 0 ac 1
+def bare(d, vc):
+    """Tank capacitances at the operating point (coils opened): main (core I) at 4 GHz, n and p
+    tails at 8 GHz; differential values."""
+    s = E.subdir(d, "bare")
+    E.write_includes(s, CELLS)
+    (s / "bench_cells.spice").write_text(Q.open_coils((s / "bench_cells.spice").read_text()))
+    ctl = """Ia in ip dc 0 ac 1
 Itn xq.cm2 xq.cm1 dc 0 ac 0
 Itp xq.cm4 xq.cm3 dc 0 ac 0
 .control
@@ -168,29 +192,16 @@ alter itp acmag=1
 ac lin 1 8g 8g
 let ctp_diff = imag(1/(v(xq.cm3)-v(xq.cm4)))/(2*pi*8e9)
 print ctp_diff
-.endc
-.end
-"""
+.endc"""
+    return E.values(E.run_deck(s, "osc", extra=ctl, VSUP=E.vdd(), BAND=8, TAIL=Q.tail_map()[8], VC=vc, IKICK=0))
 
 
 def coil_l(inst):
     """Inductance of a coil instance of the parent (spice/sqc_qvco.spice), in H."""
-    txt = (Q.ROOT / "spice" / "sqc_qvco.spice").read_text()
-    m = re.search(rf"^{inst}\s.*\bl=([0-9.]+)n", txt, re.M)
+    m = re.search(rf"^{inst}\s.*\bl=([0-9.]+)n", (Q.ROOT / "spice" / "sqc_qvco.spice").read_text(), re.M)
     if not m:
         E.fail(f"coil {inst} not found in sqc_qvco")
     return float(m.group(1)) * 1e-9
-
-
-def window(d, args):
-    if args.window:
-        return tuple(args.window), 0
-    try:
-        import pfdcp
-        lo, hi = pfdcp.cp_window(d)
-        return (float(lo), float(hi)), 1
-    except Exception as e:  # the pump's window cannot be measured: no figure
-        E.fail(f"no control window: pfdcp.cp_window failed ({e}) and no --window given")
 
 
 def main():
@@ -200,13 +211,12 @@ def main():
     args = ap.parse_args()
     t0 = time.time()
     d = E.run_dir("osc")
-    h = E.header(d)
     v = E.vdd()
-    net = E.netlist(d, Q.CELLS)
-    (lo, hi), src = window(d, args)
+    (lo, hi), wins, src = window(d, args)
     if not (0 < lo < hi < v) or hi - lo < 3 * DV:
         E.fail(f"window {lo}-{hi} V is not usable")
     pts = vc_points(lo, hi)
+    mid = 0.5 * (lo + hi)
     if "-" in args.bands:
         a, b = args.bands.split("-")
         bands = list(range(int(a), int(b) + 1))
@@ -214,37 +224,44 @@ def main():
         bands = [int(x) for x in args.bands.split(",")]
 
     def run_band(b):
-        log = E.ngspice(d, f"band{b:02d}.sp", band_deck(h, net, v, b, pts))
-        val = E.values(log)
-        f = []
-        for i in range(len(pts)):
-            if f"f_p{i}" not in val or not (1e9 < val[f"f_p{i}"] < 10e9):
-                raise RuntimeError(f"band {b}, vc {pts[i]:.3f}: no frequency")
-            ph = val.get(f"ph_p{i}")
-            if ph is None or abs(((ph % 180) - 90)) > 20:
-                raise RuntimeError(f"band {b}, vc {pts[i]:.3f}: not in quadrature (Q at {ph} deg)")
-            f.append(val[f"f_p{i}"])
+        f, ph = osc_freqs(d, b, pts)
+        for vc, p in zip(pts, ph):
+            if p is None or abs((p % 180) - 90) > 20:
+                raise RuntimeError(f"band {b}, vc {vc:.3f}: not in quadrature (Q at {p} deg)")
         return f
 
-    mid = 0.5 * (lo + hi)
     jobs = [lambda b=b: run_band(b) for b in bands]
-    jobs.append(lambda: E.values(E.ngspice(d, "detail.sp", detail_deck(h, net, v, 8, mid))))
-    jobs.append(lambda: E.values(E.ngspice(d, "bare.sp", bare_deck(h, Q.netlist_open_coils(d), v, 8, mid))))
-    starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")] + [(8, "near")]
-    for b, s in starts:
-        jobs.append(lambda b=b, s=s: E.values(E.ngspice(d, f"sense_b{b:02d}_{s}.sp", sense_deck(h, net, v, b, mid, s))))
-    for t in TRIM_CODES:
-        jobs.append(lambda t=t: E.values(E.ngspice(d, f"trim{t:02d}.sp", trim_deck(h, net, v, 8, mid, t))))
+    jobs += [lambda: detail(d, mid), lambda: bare(d, mid)]
+    jobs += [lambda b=b, x=x: stress(d, b, x) for b in STRESS_BANDS for x in (lo, hi)]
+    jobs += [lambda b=b: pushing(d, b, mid) for b in (0, 8, 15)]
+    jobs += [lambda: drift(d, 8, mid)]
+    starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")]
+    jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
+    jobs += [lambda t=t: trim(d, mid, t) for t in TRIM_CODES]
     try:
-        res = Q.run_parallel(jobs)
-    except RuntimeError as e:
+        res = Q.run_parallel(jobs, workers=4)
+    except (RuntimeError, OSError, ValueError, KeyError) as e:
         E.fail(str(e))
-    fb = dict(zip(bands, res[:len(bands)]))
-    det, bare = res[len(bands):len(bands) + 2]
-    sens = dict(zip(starts, res[len(bands) + 2:len(bands) + 2 + len(starts)]))
-    trims = dict(zip(TRIM_CODES, res[len(bands) + 2 + len(starts):]))
+    k = 0
+    fb = dict(zip(bands, res[k:k + len(bands)]))
+    k += len(bands)
+    det, bar = res[k:k + 2]
+    k += 2
+    st = res[k:k + 2 * len(STRESS_BANDS)]
+    k += len(st)
+    push = dict(zip((0, 8, 15), res[k:k + 3]))
+    k += 3
+    kt = res[k]
+    k += 1
+    sens = dict(zip(starts, res[k:k + len(starts)]))
+    k += len(starts)
+    trims = dict(zip(TRIM_CODES, res[k:]))
 
     out = {"window_lo_v": lo, "window_hi_v": hi, "window_source": src}
+    for c, (a, b) in wins.items():
+        out[f"window_c{c}_lo_v"], out[f"window_c{c}_hi_v"] = a, b
+    if wins:
+        out["window_narrowest_code"] = min(wins, key=lambda c: wins[c][1] - wins[c][0])
     allf = [x for b in bands for x in fb[b]]
     out["fmin_ghz"] = min(allf) / 1e9
     out["fmax_ghz"] = max(allf) / 1e9
@@ -260,44 +277,83 @@ def main():
         f = fb[b]
         out[f"f_b{b:02d}_lo_ghz"] = f[0] / 1e9
         out[f"f_b{b:02d}_hi_ghz"] = f[5] / 1e9
-        k = [(f[1] - f[0]) / DV, (f[3] - f[2]) / DV, (f[5] - f[4]) / DV]
-        out[f"kvco_b{b:02d}_lo_mhz_v"] = k[0] / 1e6
-        out[f"kvco_b{b:02d}_mid_mhz_v"] = k[1] / 1e6
-        out[f"kvco_b{b:02d}_hi_mhz_v"] = k[2] / 1e6
-        out[f"kvco_b{b:02d}_spread"] = (max(k) - min(k)) / (max(k) + min(k))
+        kv = [(f[1] - f[0]) / DV, (f[3] - f[2]) / DV, (f[5] - f[4]) / DV]
+        out[f"kvco_b{b:02d}_lo_mhz_v"] = kv[0] / 1e6
+        out[f"kvco_b{b:02d}_mid_mhz_v"] = kv[1] / 1e6
+        out[f"kvco_b{b:02d}_hi_mhz_v"] = kv[2] / 1e6
+        out[f"kvco_b{b:02d}_spread"] = (max(kv) - min(kv)) / (max(kv) + min(kv))
         out[f"fine_b{b:02d}_mhz"] = (f[5] - f[0]) / 1e6
+    steps = {}
     for b in bands:
         if b + 1 in fb:
-            step = 0.5 * (fb[b][2] + fb[b][3]) - 0.5 * (fb[b + 1][2] + fb[b + 1][3])
-            out[f"step_b{b:02d}_mhz"] = step / 1e6
-    # detail at band 8
-    for k in ("f_d", "f_tail", "tank_cm", "swing_pk", "p_mw", "ph_d"):
-        if k not in det:
-            E.fail(f"detail run: missing {k}")
+            steps[b] = 0.5 * (fb[b][2] + fb[b][3]) - 0.5 * (fb[b + 1][2] + fb[b + 1][3])
+            out[f"step_b{b:02d}_mhz"] = steps[b] / 1e6
+    ratios = []
+    for b in bands:
+        s = [abs(steps[x]) for x in (b - 1, b) if x in steps]
+        if s:
+            ratios.append((fb[b][5] - fb[b][0]) / max(s))
+    if ratios:
+        out["fine_over_step_min"] = min(ratios)
+    out["kvco_spread_max"] = max(out[f"kvco_b{b:02d}_spread"] for b in bands)
+
+    # band 8 in detail; bare resonances
+    for key in ("f_d", "f_tail", "tank_cm", "swing_pk", "p_mw", "ph_d"):
+        if key not in det:
+            E.fail(f"detail run: missing {key}")
     out["fo_ghz"] = det["f_d"] / 1e9
     out["ftail_ghz"] = det["f_tail"] / 1e9
     out["tank_cm_v"] = det["tank_cm"]
     out["swing_diff_pk_v"] = det["swing_pk"]
     out["p_qvco_mw"] = det["p_mw"]
-    for k in ("cm_diff", "ctn_diff", "ctp_diff"):
-        if k not in bare:
-            E.fail(f"bare resonance run: missing {k}")
-    lm, lt = coil_l("Xli"), coil_l("Xltn")
-    out["cm_diff_ff"] = bare["cm_diff"] * 1e15
-    out["ctn_diff_ff"] = bare["ctn_diff"] * 1e15
-    out["ctp_diff_ff"] = bare["ctp_diff"] * 1e15
-    out["fbare_main_ghz"] = 1 / (2 * math.pi * math.sqrt(lm * bare["cm_diff"])) / 1e9
-    out["fbare_tailn_ghz"] = 1 / (2 * math.pi * math.sqrt(lt * bare["ctn_diff"])) / 1e9
-    out["fbare_tailp_ghz"] = 1 / (2 * math.pi * math.sqrt(lt * bare["ctp_diff"])) / 1e9
+    for key in ("cm_diff", "ctn_diff", "ctp_diff"):
+        if key not in bar:
+            E.fail(f"bare resonance run: missing {key}")
+    lm, ltn, ltp = coil_l("Xli"), coil_l("Xltn"), coil_l("Xltp")
+    out["cm_diff_ff"] = bar["cm_diff"] * 1e15
+    out["ctn_diff_ff"] = bar["ctn_diff"] * 1e15
+    out["ctp_diff_ff"] = bar["ctp_diff"] * 1e15
+    out["fbare_main_ghz"] = 1 / (2 * math.pi * math.sqrt(lm * bar["cm_diff"])) / 1e9
+    out["fbare_tailn_ghz"] = 1 / (2 * math.pi * math.sqrt(ltn * bar["ctn_diff"])) / 1e9
+    out["fbare_tailp_ghz"] = 1 / (2 * math.pi * math.sqrt(ltp * bar["ctp_diff"])) / 1e9
     out["fo_over_fbare"] = out["fo_ghz"] / out["fbare_main_ghz"]
+
+    # device stress and the current source's headroom (bands 0 and 15, window ends)
+    worst = max(st, key=lambda r: r[0][0])
+    for (b, x), r in zip([(b, x) for b in STRESS_BANDS for x in ("lo", "hi")], st):
+        out[f"stress_b{b:02d}_{x}_v"] = r[0][0]
+        out[f"cs_margin_b{b:02d}_{x}_v"] = r[1]
+    out["stress_v"] = worst[0][0]
+    print(f"# stress_v: {worst[0][1]} between {worst[0][2]}", file=sys.stderr)
+    out["cs_margin_v"] = min(r[1] for r in st)
+    out["cs_vdsat_v"] = st[0][2]["cs_vdsat"]
+
+    # supply pushing and the spur from the stated ripple (narrow-band FM, beta/2 a sideband)
+    for b, kp in push.items():
+        out[f"pushing_b{b:02d}_mhz_v"] = kp / 1e6
+    kmax = max(abs(x) for x in push.values())
+    out["pushing_mhz_v"] = kmax / 1e6
+    beta = kmax * RIPPLE_V / F_RIPPLE
+    out["supply_spur_dbc"] = 20 * math.log10(beta / 2)
+
+    # drift after calibration (review R2): the band search leaves up to half the largest band
+    # step plus one count between 4.0 GHz and the chosen band's mid-window frequency; +-40 C moves
+    # the band by DT_DRIFT |df/dT|. The fine range over the window must still reach: the smallest
+    # margin over the bands between that need and the band's ends.
+    out["drift_mhz_per_c"] = kt / 1e6
+    if len(bands) == 16:
+        need = 0.5 * max(abs(x) for x in steps.values()) + COUNT_HZ + DT_DRIFT * abs(kt)
+        marg = []
+        for b in bands:
+            fm = float(np.interp(mid, pts, fb[b]))
+            marg.append(min(fb[b][5] - fm, fm - fb[b][0]) - need)
+        out["drift_need_mhz"] = need / 1e6
+        out["drift_margin_mhz"] = min(marg) / 1e6
+
     for (b, name), s in sens.items():
         if "ph_s" not in s:
             E.fail(f"sense run {name}, band {b}: no phase")
         out[f"sense_b{b:02d}_{name}_deg"] = s["ph_s"] % 360
-    # from a start near in-phase the tails must pull the cores into quadrature (either sense)
-    ph = out["sense_b08_near_deg"]
-    out["near_quad_err_deg"] = min(abs(ph - 90), abs(ph - 270))
-    # trim: Q's phase behind I (lag start) against the trim code, band 8, mid window
     for t, val in trims.items():
         if "ph_trim" not in val:
             E.fail(f"trim run {t}: no phase")
@@ -305,19 +361,16 @@ def main():
     out["trim_step_deg"] = (trims[63]["ph_trim"] - trims[0]["ph_trim"]) / 63
     out["trim_range_lo_deg"] = trims[0]["ph_trim"] - trims[32]["ph_trim"]
     out["trim_range_hi_deg"] = trims[63]["ph_trim"] - trims[32]["ph_trim"]
-    # fine range against the band steps: the smallest ratio of a band's fine range to the larger
-    # of its two neighbouring steps (>= 2 wanted), and K_VCO's spread at the worst band
-    ratios = []
-    for b in bands:
-        st = [abs(out[k]) for k in (f"step_b{b - 1:02d}_mhz", f"step_b{b:02d}_mhz") if k in out]
-        if st:
-            ratios.append(out[f"fine_b{b:02d}_mhz"] / max(st))
-    if ratios:
-        out["fine_over_step_min"] = min(ratios)
-    out["kvco_spread_max"] = max(out[f"kvco_b{b:02d}_spread"] for b in bands)
-    out["cpu_s"] = time.time() - t0
-    for k, x in out.items():
-        print(f"{k} = {x:.6g}")
+    out["cpu_s"] = time.process_time() + _child_cpu()
+    out["wall_s"] = time.time() - t0
+    for key, x in out.items():
+        print(f"{key} = {x:.6g}")
+
+
+def _child_cpu():
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 if __name__ == "__main__":

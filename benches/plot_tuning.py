@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""plot_tuning: the QVCO's 16 tuning curves at the bench's corner (tt by default), with the
-pump's 2 %-match window (pfdcp.cp_window at the corner) marked. Writes doc/img/tuning_<corner>.png.
-
-Each band is osc.band_deck (the osc bench's own deck: 'lag' start, 8 ns of start-up, frequency
-over 32 cycles) at vc 0.1 ... 1.7 V in 0.2 V steps. Prints the frequencies as
-f_b<band>_v<k>_ghz and fails on a missing point.
-"""
+# ==========================================================================
+# plot_tuning.py: the QVCO's tuning curves at one corner (PNG)
+# ==========================================================================
 import sys
 
 import matplotlib
@@ -22,22 +18,18 @@ VC = [0.1 + 0.2 * k for k in range(9)]
 def main():
     c = E.corner()
     d = E.run_dir("plot_tuning")
-    h = E.header(d)
     v = E.vdd()
-    net = E.netlist(d, Q.CELLS)
-    import pfdcp
-    lo, hi = (float(x) for x in pfdcp.cp_window(d))
+
+    class A:  # the osc bench's window: the pump's 2 %-match window at every current code, intersected
+        window = None
+    (lo, hi), _, _ = osc.window(d, A)
     pts = [x for x in VC if x < v]
 
     def run(b):
-        val = E.values(E.ngspice(d, f"band{b:02d}.sp", osc.band_deck(h, net, v, b, pts)))
-        f = [val.get(f"f_p{i}") for i in range(len(pts))]
-        if any(x is None or not 1e9 < x < 10e9 for x in f):
-            raise RuntimeError(f"band {b}: a point has no frequency")
-        return f
+        return list(osc.osc_freqs(d, b, pts)[0])
 
     try:
-        res = Q.run_parallel([lambda b=b: run(b) for b in range(16)])
+        res = Q.run_parallel([lambda b=b: run(b) for b in range(16)], workers=4)
     except RuntimeError as e:
         E.fail(str(e))
     fig, ax = plt.subplots(figsize=(6, 4.2), dpi=90)

@@ -1,19 +1,9 @@
-"""Helpers for benches that hold the oscillator (sqc_qvco and its leaves).
-
-- CELLS: the leaf cells and the parent, in the order a deck includes them.
-- tail_map(): the 16-entry main-to-tail code map (spice/sqc_tail_map.txt).
-- qvco_block(...): a sqc_qvco instance with its code sources, the bias stand-in and the
-  named tank loads, as deck text.
-- ic_line(sense): the start-up kick that starts the oscillator in one rotation sense.
-- freq_meas(...)/freq_from(...): frequency from the differential zero crossings of ip-in over
-  a window of whole cycles after start-up.
-- open_coils(text): the parent's text with every coil's inductance made an open circuit at
-  RF (1 H, same series resistance), so that an AC run at the operating point reads the
-  capacitance on a node, the coils' shunt capacitance included.
-- run_parallel(jobs): runs deck jobs two at a time (the project's limit per helper).
-"""
+# ==========================================================================
+# qvco_lib.py: shared helpers of the benches that hold the QVCO
+# ==========================================================================
 import re
 import sys
+import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -151,3 +141,98 @@ def run_parallel(jobs, workers=2):
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = [ex.submit(j) for j in jobs]
         return [f.result() for f in futs]
+
+
+# Device stress (design review L2): every kit device inside sqc_qvco, with its terminals as
+# ngspice names them once flattened under instance `inst`. The kit's 1.8 V devices are valid
+# up to 1.95 V between any two terminals (SKY130 device details, 1.8V NMOS FET, operating
+# voltages); MOS have d g s b, MIM capacitors their two plates, res_high_po its ends and body.
+STRESS_LIMIT = 1.95
+
+
+def _subckts(text):
+    subs, cur = {}, None
+    lines = []
+    for raw in text.splitlines():  # join continuation lines
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        s = line.split(";", 1)[0].strip()
+        if not s or s.startswith("*"):
+            continue
+        tok = s.split()
+        if tok[0].lower() == ".subckt":
+            cur = tok[1].lower()
+            subs[cur] = {"ports": [t.lower() for t in tok[2:] if "=" not in t], "body": []}
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and tok[0][0] in "xX":
+            nodes = [t.lower() for t in tok[1:] if "=" not in t]
+            subs[cur]["body"].append((tok[0].lower(), nodes[:-1], nodes[-1]))
+    return subs
+
+
+def stress_devices(cells_text, top="sqc_qvco", inst="xq", port_map=None):
+    """[(device path, [terminal node names])] of every kit device under the instance."""
+    subs = _subckts(cells_text)
+    out = []
+
+    def walk(name, prefix, nmap):
+        for dev, nodes, model in subs[name]["body"]:
+            mapped = [nmap.get(n, f"{prefix}.{n}") for n in nodes]
+            if model in subs:
+                walk(model, f"{prefix}.{dev}", dict(zip(subs[model]["ports"], mapped)))
+            elif model.startswith("sky130_fd_pr__"):
+                out.append((f"{prefix}.{dev}", mapped))
+
+    ports = subs[top]["ports"]
+    nmap = port_map or {p: p for p in ports}
+    walk(top, inst, nmap)
+    return out
+
+
+def stress_worst(devices, t, wave):
+    """Worst terminal-pair voltage over the samples: (volts, device, pair). `wave` maps a node
+    name to its samples ('0' is ground)."""
+    worst = (0.0, "", "")
+    for dev, nodes in devices:
+        vs = [(n, np.zeros_like(t) if n in ("0", "gnd") else wave[n]) for n in dict.fromkeys(nodes)]
+        for i in range(len(vs)):
+            for j in range(i + 1, len(vs)):
+                m = float(np.max(np.abs(vs[i][1] - vs[j][1])))
+                if m > worst[0]:
+                    worst = (m, dev, f"{vs[i][0]}-{vs[j][0]}")
+    return worst
+
+
+def scale_tail_coils(text, s):
+    """The parent's text with both tail coils' inductance times s (same Q): a detuning of the
+    tail tanks by 1/sqrt(s) in frequency, for the window over which quadrature holds."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"^(Xlt[np]\s.*\bl=)([0-9.]+)n\b(.*)$", line)
+        if m:
+            line = f"{m.group(1)}{float(m.group(2)) * s:.5g}n{m.group(3)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def seeded_noise(seed, amp, t_end, dt, share):
+    """Deck lines: a balanced start with small seeded noise, no kick. One seeded sequence of
+    current steps (amp rms, every dt until t_end, then 0) drives both main tanks alike, so the
+    start is in phase; an independent sequence of `share` times that size on each tank breaks
+    the symmetry as real noise would."""
+    rng = np.random.default_rng(seed)
+    n = int(round(t_end / dt))
+    common, a, b = rng.standard_normal(n), rng.standard_normal(n), rng.standard_normal(n)
+    t = np.arange(n) * dt
+
+    def pwl(x):
+        pts = " ".join(f"{tt:.5g} {amp * v:.4g}" for tt, v in zip(t, x))
+        return f"pwl({pts} {t_end:.5g} 0)"
+
+    return "\n".join([f"* balanced start: seeded noise (seed {seed}, {amp * 1e6:.0f} uA rms, {share:g} independent)",
+                      f"Inz_i in ip {pwl(common + share * a)}",
+                      f"Inz_q qn qp {pwl(common + share * b)}"])

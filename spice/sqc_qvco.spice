@@ -1,40 +1,44 @@
 * ==========================================================================
 * sqc_qvco: the energy-circulating quadrature VCO (parent, instances only)
 * ==========================================================================
-* Main tanks: core I on ip/in, core Q on qp/qn, each with a 5.0 nH coil and a varactor set.
-* Tail tanks: n tails cm1-cm2 (2.2 nH) and p tails cm3-cm4 (1.2 nH), centre-tapped, each with a
+* Main tanks: core I on ip/in, core Q on qp/qn, each with a 5.4 nH coil and a varactor set.
+* Tail tanks: n tails cm1-cm2 (3.1 nH) and p tails cm3-cm4 (1.7 nH), centre-tapped, each with a
 * differential 4-bit bank (one code map). The p centre tap goes to vdd through 1.0 nH, the n
 * centre tap through 0.66 nH to the core's current source, bypassed to vss: the source sets the
-* current (current-limited core, ~1.3 V differential peak), the bypass keeps the n centre tap
+* current (current-limited core, ~1.4 V differential peak at tt), the bypass keeps the n centre tap
 * at RF ground. sqc_vref gives the varactor and bank-plate biases from the bias current.
 .subckt sqc_qvco ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd vss
-Xcore ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vg2 vdd vss sqc_qvco_core
+Xcore ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vg1 vdd vss sqc_qvco_core   ; off plates on vg1 (0.9 V)
 Xvref vbn vg0 vg1 vg2 vg3 vdd vss sqc_vref   ; varactor gate and off-plate biases, from the bias current
 Xvari ip in vc vg0 vg1 vg2 vg3 vss sqc_varactor   ; core I's fine tuning
 Xvarq qp qn vc vg0 vg1 vg2 vg3 vss sqc_varactor   ; core Q's fine tuning
 Xtbn cm1 cm2 tb3 tb2 tb1 tb0 vss sqc_tail_bank   ; n tail tank's bank
 Xtbp cm3 cm4 tb3 tb2 tb1 tb0 vss sqc_tail_bank   ; p tail tank's bank
-* main coils: 5.0 nH, Q 11 at 4 GHz (11.4 Ohm), ~275 um octagon in met5: 44 fF to substrate;
+* main coils: 5.4 nH, Q 11 at 4 GHz (12.3 Ohm), ~285 um octagon in met5: 46 fF to substrate;
 * L_m centres the 16 bands on 4.0 GHz at tt so that ss (-3 %) and ff (+3 %) keep the range
-Xli ip in lict vss sqc_coil l=5.0n q=11 fq=4g k=0.5 cox=44f rsub=400
-Xlq qp qn lqct vss sqc_coil l=5.0n q=11 fq=4g k=0.5 cox=44f rsub=400
-* n tail coil: 2.2 nH, Q 11 at 8 GHz, ~185 um: 25 fF to substrate. The n tails are current-fed
-* (the source sets the pairs' current), so their tuning barely moves the quadrature (osc bench
-* tail_window rows); the coil keeps L_t C_t ~ L_m C_m / 4 through the map
-Xltn cm1 cm2 ctn vss sqc_coil l=2.2n q=11 fq=8g k=0.5 cox=25f rsub=400
-* p tail coil: 1.2 nH, Q 11 at 8 GHz, ~140 um: 18 fF to substrate. The p pairs switch into
-* triode against vdd, so the p tail carries the 2 f_o energy that holds quadrature; its bare
-* resonance sits above 2 f_o, in the middle of the measured window of tail detuning over which
-* quadrature is the only stable mode (design note: In-phase mode in the current-limited core)
-Xltp cm3 cm4 ctp vss sqc_coil l=1.2n q=11 fq=8g k=0.5 cox=18f rsub=400
+Xli ip in lict vss sqc_coil l=5.4n q=11 fq=4g k=0.5 cox=46f rsub=400
+Xlq qp qn lqct vss sqc_coil l=5.4n q=11 fq=4g k=0.5 cox=46f rsub=400
+* n tail coil: 3.1 nH, Q 11 at 8 GHz, ~210 um: 30 fF to substrate. The n tails are current-fed
+* (the source sets the pairs' current), so their tuning moves the quadrature little; the coil
+* scales with the p tail's (the quad bench detunes both together)
+Xltn cm1 cm2 ctn vss sqc_coil l=3.1n q=11 fq=8g k=0.5 cox=30f rsub=400
+* p tail coil: 1.7 nH, Q 11 at 8 GHz, ~160 um: 21 fF to substrate. The p pairs switch into
+* triode against vdd, so the p tail carries the 2 f_o energy that holds quadrature. Both tail
+* coils sit in the middle of the measured window of tail detuning over which quadrature is the
+* only stable mode: scaled by s, band 0 needs s >= 1.4 x 0.7 and band 15 (ss) s <= 1.4 x 1.4
+* (quad bench, tail_window rows; design note: In-phase mode in the current-limited core)
+Xltp cm3 cm4 ctp vss sqc_coil l=1.7n q=11 fq=8g k=0.5 cox=21f rsub=400
 * n centre tap: 0.66 nH, Q 10 at 8 GHz, to the current source
 Xchn ctn nbot chnct vss sqc_coil l=0.66n q=10 fq=8g k=0.5 cox=10f rsub=400
 * p centre tap: 1.0 nH, Q 10 at 8 GHz, ~100 um: 12 fF to substrate. A 7.7 nH choke (3.5 L_t, the
 * reference design's rule) left the in-phase mode stable once the core was current-limited
 Xchp ctp vdd chpct vss sqc_coil l=1.0n q=10 fq=8g k=0.5 cox=12f rsub=400
-* core current source: 40 x the 50 uA unit = 2.0 mA for both cores (~1.3 V differential peak at tt);
-* saturated at every corner (osc bench: cs_margin_v)
-XMcs nbot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40
+* core current source: 36 x the 50 uA unit = 1.8 mA for both cores (~1.4 V differential peak at
+* band 8, tt). Saturated at every corner (osc bench: cs_margin_v). Not more: the tank's top rides
+* ~60 mV above vdd at ff (the p pairs in triode follow the p tail), so at 40 and 38 units band 0
+* put 1.96 and 1.95 V between a pair's drain and body; not less: at 34 units (1.7 mA) quadrature
+* was lost at band 15, ss (design note: In-phase mode in the current-limited core)
+XMcs nbot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=36
 * bypass of the source's drain: 2 pF (8 Ohm at 8 GHz) keeps the n centre tap at RF ground; without
 * it the n tails float in common mode and quadrature weakens (34 deg from it at tt)
 XCbyp nbot vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

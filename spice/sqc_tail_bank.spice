@@ -5,7 +5,7 @@
 * Each unit is a - MIM - [switch] - MIM - b, as in the main banks: the bank adds differential
 * capacitance (C_mim/2 a unit when on) and, whatever the code, the same common-mode load (the
 * MIMs in series with their plates' junctions), so the tail tanks' common-mode impedance at
-* 2 f_o does not move with the band (design note: In-phase mode with grounded tail halves).
+* 2 f_o does not move with the band (design note: In-phase mode in the current-limited core).
 * Bit k = 2^k units; a unit is 14 fF a side. Sized with the map by benches/ledger.py: each code
 * adds ~5 fF across the tail at 8 GHz, the main bank's step times L_m/(2 L_t), so that one map
 * keeps L_t C_t = L_m C_m / 4 at every code.

@@ -1,0 +1,50 @@
+* ==========================================================================
+* p1.sp: rotation sense and qflip with the oscillator's real loads
+* ==========================================================================
+* sqc_qvco with both buffers (50 fF serialiser loads), the divider's first stage on the I
+* predriver and its dummy on the Q predriver, the sense flip-flop on the tanks, and sqc_bias.
+* Started by a kick in one rotation sense (KQ = 1: Q lags I; -1: Q leads). A stand-in of the
+* sequencer latches qflip = not sense at TREAD (the register holds it after). Analyses come
+* from the driver.
+.param VSUP=1.8 BAND=8 TAIL=8 TRIM=32 VC=0.85 IKICK=10m KQ=1 TKQ=62.5p TREAD=15n CSER=50f
+.include bench_header.spice
+.include bench_cells.spice
+.options method=trap
+Vdd vdd 0 {VSUP}
+Vvc vc 0 {VC}
+Vb0 b0 0 {VSUP*(BAND-2*floor(BAND/2))}
+Vb1 b1 0 {VSUP*(floor(BAND/2)-2*floor(BAND/4))}
+Vb2 b2 0 {VSUP*(floor(BAND/4)-2*floor(BAND/8))}
+Vb3 b3 0 {VSUP*(floor(BAND/8)-2*floor(BAND/16))}
+Vtb0 tb0 0 {VSUP*(TAIL-2*floor(TAIL/2))}
+Vtb1 tb1 0 {VSUP*(floor(TAIL/2)-2*floor(TAIL/4))}
+Vtb2 tb2 0 {VSUP*(floor(TAIL/4)-2*floor(TAIL/8))}
+Vtb3 tb3 0 {VSUP*(floor(TAIL/8)-2*floor(TAIL/16))}
+Vt0 t0 0 {VSUP*(TRIM-2*floor(TRIM/2))}
+Vt1 t1 0 {VSUP*(floor(TRIM/2)-2*floor(TRIM/4))}
+Vt2 t2 0 {VSUP*(floor(TRIM/4)-2*floor(TRIM/8))}
+Vt3 t3 0 {VSUP*(floor(TRIM/8)-2*floor(TRIM/16))}
+Vt4 t4 0 {VSUP*(floor(TRIM/16)-2*floor(TRIM/32))}
+Vt5 t5 0 {VSUP*(floor(TRIM/32)-2*floor(TRIM/64))}
+Xbias vbn vbp vdd 0 sqc_bias
+XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd 0 sqc_qvco
+Xbi ip in i ib ipp ipn 0 vbn vdd 0 sqc_buf
+Xbq qp qn q qb qpp qpn qflip vbn vdd 0 sqc_buf
+Xdiv ipp ipn d1p d1n vbn vdd 0 sqc_div2_cml
+Xdummy qpp qpn d2p d2n vbn vdd 0 sqc_div2_cml
+Xsense ip in qp qn sense vbn vdd 0 sqc_qsense
+Cser_i i 0 {CSER}
+Cser_ib ib 0 {CSER}
+Cser_q q 0 {CSER}
+Cser_qb qb 0 {CSER}
+* sequencer stand-in: not-sense tracked into a hold capacitor until TREAD, then held; qflip
+* takes it from TREAD on (0 before)
+Bns ns 0 V = {VSUP}*(1 - u(v(sense) - {VSUP/2}))
+Srd ns hold rdc 0 swrd
+Vrdc rdc 0 pwl(0 1 {TREAD} 1 {TREAD+1p} 0)
+.model swrd sw vt=0.5 vh=0 ron=100 roff=1e13
+Chold hold 0 1p
+Bqflip qflip 0 V = u(time - {TREAD}) * v(hold)
+Ikick_i in ip pwl(0 {IKICK} 2p 0)
+Ikick_q qn qp pwl(0 {KQ*IKICK} {TKQ} {KQ*IKICK} {TKQ+2p} 0)
+.end

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# quad.py: quadrature from a balanced start, and its tail window
+# ==========================================================================
+import sys
+import time
+
+import qvco_lib as Q
+import sqc_env as E
+from osc import CELLS, STEP, _child_cpu
+
+BANDS = (0, 8, 12, 15)
+S_LO, S_HI = 0.5, 2.0   # the tail coils' L times s: the search range of the tail window
+BISECT = 3              # halvings of each edge's interval (in log s): 2^(1/8) resolution
+EDGE_BANDS = {"lo": 0, "hi": 15}   # band 0 (highest 2 f_o) sets the low edge, band 15 the high one
+TSTOP = 60e-9
+SEED = 6
+NOISE_A = 20e-6         # rms of each current step: ~10 mV on the tank, against ~0.65 V in steady state
+NOISE_DT = 25e-12
+NOISE_T = 3e-9
+NOISE_SHARE = 0.1
+LIMIT = 5.0             # the row's limit (deg), also the edge of the tail window
+
+
+def run(d, tag, band, vc, scale=1.0):
+    s = E.subdir(d, tag)
+    E.write_includes(s, CELLS)
+    if scale != 1.0:
+        p = s / "bench_cells.spice"
+        p.write_text(Q.scale_tail_coils(p.read_text(), scale))
+    m = "\n".join(Q.freq_meas(f"w{k}", TSTOP - (6 - k) * 1e-9, 8) for k in range(3))
+    extra = "\n".join([Q.seeded_noise(SEED, NOISE_A, NOISE_T, NOISE_DT, NOISE_SHARE), ".control",
+                       f"tran {STEP:.3g} {TSTOP:.4g} 0 {STEP:.3g}", m, ".endc"])
+    val = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band],
+                              VC=vc, IKICK=0))
+    for k in ("ph_w0", "ph_w2", "f_w2"):
+        if k not in val:
+            raise RuntimeError(f"{tag}: {k} not measured (no oscillation?)")
+    ph = val["ph_w2"] % 360
+    return {"ph": ph, "err": min(abs(ph - 90), abs(ph - 270)), "moving": abs(val["ph_w2"] - val["ph_w0"]),
+            "f": val["f_w2"]}
+
+
+def edge(d, name, vc):
+    """The window's edge on one side of s = 1 at its edge band: (s, open, [(s, err)]). open: the
+    search range's end still holds. A band that fails at s = 1 itself gives s = 1."""
+    b = EDGE_BANDS[name]
+    far = S_LO if name == "lo" else S_HI
+    trail = []
+
+    def ok(s):
+        r = run(d, f"{name}_b{b:02d}_s{s:.3f}", b, vc, s)
+        trail.append((s, r["err"]))
+        return r["err"] <= LIMIT
+
+    if ok(far):
+        return far, True, trail
+    good, bad = 1.0, far
+    for _ in range(BISECT):
+        s = (good * bad) ** 0.5
+        if ok(s):
+            good = s
+        else:
+            bad = s
+    return good, False, trail
+
+
+def vc_mid(d, args):
+    if len(args) == 2:
+        return 0.5 * (float(args[0]) + float(args[1])), 0
+    import osc
+    class A:  # the osc bench's window: every pump code, intersected
+        window = None
+    (lo, hi), _, src = osc.window(d, A)
+    return 0.5 * (lo + hi), src
+
+
+def main():
+    t0 = time.time()
+    d = E.run_dir("quad")
+    vc, src = vc_mid(d, sys.argv[1:])
+    jobs = [lambda b=b: run(d, f"b{b:02d}", b, vc) for b in BANDS]
+    try:
+        res = Q.run_parallel(jobs, workers=4)
+        if all(res[BANDS.index(b)]["err"] <= LIMIT for b in EDGE_BANDS.values()):
+            edges = Q.run_parallel([lambda e=e: edge(d, e, vc) for e in ("lo", "hi")], workers=2)
+        else:  # an edge band fails at s = 1 itself: no window about the design
+            edges = [(1.0, False, []), (1.0, False, [])]
+    except (RuntimeError, OSError, ValueError) as e:
+        E.fail(str(e))
+    out = {"vc_v": vc, "window_source": src}
+    for b, r in zip(BANDS, res):
+        out[f"ph_b{b:02d}_deg"] = r["ph"]
+        out[f"err_b{b:02d}_deg"] = r["err"]
+        out[f"moving_b{b:02d}_deg"] = r["moving"]
+    out["near_quad_err_deg"] = max(r["err"] for r in res[:len(BANDS)])
+    # tail window: the range of s about 1 over which quadrature holds at the edge bands
+    for (name, (s_edge, is_open, trail)) in zip(("lo", "hi"), edges):
+        out[f"tail_window_{name}_s"] = s_edge
+        out[f"tail_window_{name}_open"] = int(is_open)
+        for s, err in trail:
+            out[f"tail_b{EDGE_BANDS[name]:02d}_s{s:.3f}_err_deg"] = err
+    out["tail_window_centre_s"] = (out["tail_window_lo_s"] * out["tail_window_hi_s"]) ** 0.5
+    out["cpu_s"] = time.process_time() + _child_cpu()
+    out["wall_s"] = time.time() - t0
+    for k, x in out.items():
+        print(f"{k} = {x:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -6,9 +6,89 @@ Python driver of the same name that sets their parameters, runs searches and mea
 
 ## osc
 
+Holds sqc_qvco with its tank loads (25 fF a node: the buffer's and the sense flip-flop's inputs)
+and the bias cell sqc_bias (vbn as the chip has it), deck benches/osc.sp; driver benches/osc.py.
+Every run is a transient, trap, 5 ps step (50 a 4 GHz cycle), started by a kick of each tank's
+coil current (Q a quarter period after I), frequency from the rising zero crossings of ip-in over
+24 cycles after 6 ns.
+
+- Control window: the pump's 2 %-match window (pfdcp.cp_window) at each current code 0..7 the
+  loop may use, intersected (design review L7); window_c<k>_lo_v/hi_v and window_narrowest_code.
+- Range and overlap (rows range_low, range_high, band_overlap): each band (tail code from the
+  fixed map, trim 32) at six vc points (the window's ends, 0.1 V inside them, and 0.05 V either
+  side of its middle); fmin_ghz, fmax_ghz, overlap_mhz (smallest overlap of adjacent bands), and
+  per band f_b<k>_lo/hi_ghz, kvco_b<k>_lo/mid/hi_mhz_v, fine_b<k>_mhz, step_b<k>_mhz;
+  fine_over_step_min (smallest fine range over the larger neighbouring step).
+- Device stress (row device_stress, stress_v): bands 0 and 15 (largest and smallest swing) at the
+  window's two ends, 12 ns; over the last 2 ns, every kit device inside sqc_qvco (MOS, MIM,
+  res_high_po, found by flattening the cells the bench holds) and every pair of its terminals:
+  the largest |v_a - v_b|. stress_b<k>_<lo|hi>_v per run; the worst device and pair on stderr.
+- Core source (row core_source_saturated, cs_margin_v): in the same runs, the smallest drain
+  voltage of the core current source over the 2 ns, less its saturation voltage at the operating
+  point (cs_vdsat_v).
+- Detail at band 8, mid-window: f_o, the p tail's frequency (2 f_o), the tank's common mode and
+  differential peak swing, the qvco's own supply power p_qvco_mw (row core_power); bare
+  resonances of the main and both tail tanks from an AC run at the operating point with the coils
+  opened at RF (cm_diff_ff, ctn_diff_ff, ctp_diff_ff, fbare_*_ghz).
+- Pushing (row supply_spur): bands 0, 8 and 15 at mid-window, the whole supply (qvco, bias cell,
+  code levels) at VDD -+ 20 mV; pushing_b<k>_mhz_v and the largest, pushing_mhz_v. The spur is
+  narrow-band FM from a stated 10 mV of ripple at 125 MHz on vdd (the datasheet states the
+  assumption): beta = |df/dVDD| 10 mV / 125 MHz, supply_spur_dbc = 20 log10(beta/2).
+- Drift after calibration (row drift_after_calibration, at ss): df/dT at band 8, mid-window, from
+  runs at the corner's temperature -+ 40 C (drift_mhz_per_c). The band search leaves up to half
+  the largest band step plus one count (4 GHz / 256) between 4.0 GHz and the chosen band's
+  mid-window frequency; with 40 C of drift on top (drift_need_mhz), drift_margin_mhz is the
+  smallest, over the bands, of the fine range left on either side of the mid-window frequency less
+  that need (>= 0: the needed vc stays inside the window).
+- Rotation sense from the kicks (sense_b<k>_<lag|lead>_deg, bands 0, 8, 15), and the trim at
+  codes 0, 16, 32, 48, 63 (band 8, mean of four 8-cycle windows at 12-24 ns): trim_step_deg,
+  trim_range_lo/hi_deg.
+- cpu_s: the bench's own and its ngspice runs' CPU time.
+
+## quad
+
+Quadrature as the only stable mode (row quadrature_from_inphase, near_quad_err_deg); deck
+benches/osc.sp with the kick off, driver benches/quad.py. The start is balanced: the operating
+point, then one seeded sequence of current steps (seed 6, 20 uA rms every 25 ps for 3 ns, about
+10 mV on a tank against ~0.7 V in steady state) into both main tanks alike, so that I and Q
+start in phase, plus an independent sequence of a tenth of that size on each tank. After 60 ns,
+Q's phase behind I from three 8-cycle windows (the last at 52-60 ns; moving_b<k>_deg is the
+change over them); err_b<k>_deg is the distance from 90 or 270 deg, at bands 0, 8, 12 and 15,
+mid-window, tail code from the map, trim 32 (whose one-unit I/Q difference is in the figure).
+
+Tail window: both tail coils' inductance times s (qvco_lib.scale_tail_coils; same Q), a detuning
+of the tail tanks by 1/sqrt(s). Band 0 (highest 2 f_o) sets the low edge and band 15 the high
+edge: s = 0.5 (resp. 2.0) first, then three geometric halvings of the interval from 1;
+tail_window_lo_s/hi_s are the last s that still holds quadrature within 5 deg (tail_window_*_open:
+the search range's end still holds), tail_window_centre_s their geometric mean: the design sits in
+the window's middle when it is near 1.
+
 ## ron
 
+Tail drive (row tail_drive, f_ghz): [2 pi Ron(Vgs = VDD) C_tail]^-1 of the n and p pairs.
+Ron: deck benches/ron.sp, one device of core I in sqc_qvco_core with its nodes forced (gate at
+VDD or 0, source on its rail, drain 50 mV from it), Ron = 50 mV / drain current. C_tail: deck
+benches/osc.sp (kick off) with the coils opened at RF (1 H, same series resistance), at the
+largest tail code of the map; an AC current drives one tail tank's nodes in anti-phase at 8 GHz,
+C_tail = 2 Im(Y_d)/w (bank, pair junctions and overlaps, coil shunt C, wiring). Start-up gain:
+the same deck with real coils, core I's differential admittance swept 2-7 GHz at the operating
+point; at Im Y = 0, gain = g/(Re Y + g) with g the mean gm of the n and p pair devices, at bands
+15 and 0 (startup_gain is the smaller).
+
 ## p1
+
+Rotation sense (row rotation_sense, ok); deck benches/p1.sp, driver benches/p1_sense.py. The
+oscillator with its real loads: both buffers with 50 fF serialiser loads, the divider's first
+stage on the I predriver and its dummy on the Q predriver, the sense flip-flop on the tanks, and
+sqc_bias. At band 8 and vc at the control window's low end, middle and high end (the osc bench's
+window: every pump code, intersected), it is started by a kick in each sense; a stand-in of the
+sequencer latches qflip = not sense at 12 ns (held in a capacitor behind a switch, as the
+register holds it), and the sense is read again at 24 ns. Step 3.125 ps (80 a cycle). For each of
+the six runs: sense_<vc>_<start> (1 from the start with Q lagging, 0 with Q leading),
+reread_<vc>_<start> (1: the second read equals the first), order_<vc>_<start> (+1: I, Q, Ib, Qb
+at the buffer outputs) and lag_deg_<vc>_<start> (Q's lag behind I from the fundamentals of I-Ib
+and Q-Qb over the last 8 ns). ok = 1 only if every run reads right, re-reads the same, runs
+I, Q, Ib, Qb and has |lag - 90 deg| <= 5 deg (design review L6); lag_err_max_deg is the worst.
 
 ## iq
 
