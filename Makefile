@@ -4,7 +4,7 @@
 CORNER ?= tt
 CONFIG := signoff/sanquadclock.toml
 PYTHON ?= python3
-BENCHES := osc ron lock settle
+BENCHES := osc quad ron lock settle
 
 .PHONY: loop test unit signoff $(BENCHES) review model bringup layout datasheet rtl flow
 
@@ -12,7 +12,7 @@ loop:
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
 # One bench at one corner, as the sign-off run has it (make osc CORNER=ss).
-osc ron settle:
+osc quad ron settle:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:

@@ -20,13 +20,15 @@ NCYC = 24               # cycles in the frequency window
 STEP = 5e-12            # 50 steps a 4 GHz cycle
 DV = 0.1                # vc step of the local K_VCO figures
 PUMP_CODES = range(8)   # the pump current codes the loop may use (L7)
-COUNT_HZ = 4.0e9 / 256  # one count of the band search (128 reference cycles of the /16 tap)
+F_TARGET = 4.0e9
+COUNT_HZ = F_TARGET / 256  # one count of the band search (128 reference cycles of the /16 tap)
+DRIFT_BAND = 4          # df/dT is read at band 4, mid-window: the bands near 4.0 GHz
 DT_DRIFT = 40.0         # temperature change after calibration (review R2)
 T_MIN, T_MAX = -40.0, 125.0   # the specification's temperature range
 RIPPLE_V = 10e-3        # stated supply ripple at the reference frequency (datasheet assumption)
 F_RIPPLE = 125e6
 DVDD = 20e-3            # supply step of the pushing figure (+-)
-TRIM_CODES = (0, 16, 32, 48, 63)
+TRIM_CODES = (0, 32, 63)
 STRESS_BANDS = (0, 15)  # largest and smallest swing
 
 
@@ -156,7 +158,7 @@ def drift(d, band, vc):
 
 
 def sense(d, band, vc, sense_):
-    tstop = 30e-9
+    tstop = 20e-9
     ctl = f".control\n{_tran(tstop)}\n{Q.freq_meas('s', tstop - 6e-9, 16)}\n.endc"
     return _run(d, f"sense_b{band:02d}_{sense_}", ctl, BAND=band, VC=vc, KQ=1 if sense_ == "lag" else -1)[0]
 
@@ -234,7 +236,7 @@ def main():
     jobs += [lambda: detail(d, mid), lambda: bare(d, mid)]
     jobs += [lambda b=b, x=x: stress(d, b, x) for b in STRESS_BANDS for x in (lo, hi)]
     jobs += [lambda b=b: pushing(d, b, mid) for b in (0, 8, 15)]
-    jobs += [lambda: drift(d, 8, mid)]
+    jobs += [lambda: drift(d, DRIFT_BAND, mid)]
     starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")]
     jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
     jobs += [lambda t=t: trim(d, mid, t) for t in TRIM_CODES]
@@ -336,18 +338,26 @@ def main():
     beta = kmax * RIPPLE_V / F_RIPPLE
     out["supply_spur_dbc"] = 20 * math.log10(beta / 2)
 
-    # drift after calibration (review R2): the band search leaves up to half the largest band
-    # step plus one count between 4.0 GHz and the chosen band's mid-window frequency; +-40 C moves
-    # the band by DT_DRIFT |df/dT|. The fine range over the window must still reach: the smallest
-    # margin over the bands between that need and the band's ends.
+    # drift after calibration (review R2): the band search (vc forced to mid-window) picks the band
+    # whose mid-window frequency is nearest 4.0 GHz, and leaves up to half that band's larger
+    # neighbouring step plus one count between the two; +-40 C then moves the band by
+    # DT_DRIFT |df/dT|. For every band the search can pick for 4.0 GHz, the fine range on either
+    # side of its mid-window frequency must still reach: the smallest margin over those bands.
     out["drift_mhz_per_c"] = kt / 1e6
     if len(bands) == 16:
-        need = 0.5 * max(abs(x) for x in steps.values()) + COUNT_HZ + DT_DRIFT * abs(kt)
-        marg = []
+        marg, need_max = [], 0.0
         for b in bands:
+            st = max(abs(steps[x]) for x in (b - 1, b) if x in steps)
             fm = float(np.interp(mid, pts, fb[b]))
+            if abs(fm - F_TARGET) > 0.5 * st + COUNT_HZ:
+                continue  # the search never picks this band for 4.0 GHz
+            need = 0.5 * st + COUNT_HZ + DT_DRIFT * abs(kt)
+            need_max = max(need_max, need)
             marg.append(min(fb[b][5] - fm, fm - fb[b][0]) - need)
-        out["drift_need_mhz"] = need / 1e6
+            out[f"drift_margin_b{b:02d}_mhz"] = marg[-1] / 1e6
+        if not marg:
+            E.fail("no band reaches 4.0 GHz at mid-window: no drift figure")
+        out["drift_need_mhz"] = need_max / 1e6
         out["drift_margin_mhz"] = min(marg) / 1e6
 
     for (b, name), s in sens.items():

@@ -33,7 +33,7 @@ def main():
     except RuntimeError as e:
         E.fail(str(e))
     fig, ax = plt.subplots(figsize=(6, 4.2), dpi=90)
-    ax.axvspan(lo, hi, color="0.9", label=f"pump window {lo:.2f}-{hi:.2f} V")
+    ax.axvspan(lo, hi, color="0.9", label=f"control window {lo:.2f}-{hi:.2f} V (pump codes 0-7)")
     for b, f in enumerate(res):
         ax.plot(pts, [x / 1e9 for x in f], lw=1, color=plt.cm.viridis(b / 15))
         ax.text(pts[-1] + 0.02, f[-1] / 1e9, str(b), fontsize=6, va="center")
@@ -43,7 +43,9 @@ def main():
     ax.axhline(4.1, color="r", lw=0.6, ls="--")
     ax.set_xlabel("vc (V)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title(f"sqc_qvco tuning, 16 bands (code 0 top), {c} (benches/plot_tuning.py)", fontsize=8)
+    import subprocess
+    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Q.ROOT, capture_output=True, text=True).stdout.strip()
+    ax.set_title(f"sqc_qvco tuning, 16 bands (code 0 top), {c} (benches/plot_tuning.py, {rev})", fontsize=8)
     ax.legend(fontsize=7, loc="lower right")
     ax.grid(lw=0.3)
     fig.tight_layout()

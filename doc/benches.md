@@ -34,14 +34,17 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
   code levels) at VDD -+ 20 mV; pushing_b<k>_mhz_v and the largest, pushing_mhz_v. The spur is
   narrow-band FM from a stated 10 mV of ripple at 125 MHz on vdd (the datasheet states the
   assumption): beta = |df/dVDD| 10 mV / 125 MHz, supply_spur_dbc = 20 log10(beta/2).
-- Drift after calibration (row drift_after_calibration, at ss): df/dT at band 8, mid-window, from
-  runs at the corner's temperature -+ 40 C (drift_mhz_per_c). The band search leaves up to half
-  the largest band step plus one count (4 GHz / 256) between 4.0 GHz and the chosen band's
-  mid-window frequency; with 40 C of drift on top (drift_need_mhz), drift_margin_mhz is the
-  smallest, over the bands, of the fine range left on either side of the mid-window frequency less
-  that need (>= 0: the needed vc stays inside the window).
-- Rotation sense from the kicks (sense_b<k>_<lag|lead>_deg, bands 0, 8, 15), and the trim at
-  codes 0, 16, 32, 48, 63 (band 8, mean of four 8-cycle windows at 12-24 ns): trim_step_deg,
+- Drift after calibration (row drift_after_calibration, at ss): df/dT at band 4, mid-window, from
+  runs at the corner's temperature -+ 40 C kept inside the specification's -40..125 C (at ss 85
+  and 125 C, at ff -40 and 0 C): drift_mhz_per_c. The band search (vc forced to mid-window) picks
+  the band whose mid-window frequency is nearest 4.0 GHz and leaves up to half that band's larger
+  neighbouring step plus one count (4 GHz / 256) between the two; 40 C of drift adds
+  40 |df/dT|. For every band the search can pick for 4.0 GHz (its mid-window frequency within
+  that residue of 4.0 GHz), drift_margin_b<k>_mhz is the smaller fine range on either side of
+  the mid-window frequency less that need (drift_need_mhz, the largest); drift_margin_mhz is the
+  smallest (>= 0: the vc needed to hold 4.0 GHz stays inside the window).
+- Rotation sense from the kicks (sense_b<k>_<lag|lead>_deg at 14-20 ns, bands 0, 8, 15), and the trim at
+  codes 0, 32, 63 (band 8, mean of four 8-cycle windows at 12-24 ns): trim_step_deg,
   trim_range_lo/hi_deg.
 - cpu_s: the bench's own and its ngspice runs' CPU time.
 

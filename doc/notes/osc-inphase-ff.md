@@ -31,3 +31,13 @@ pair, the Q tank's load changes for a moment, and the phase drifts from -91 to -
 (row rotation_sense, ok = 0 at ff; 1 at tt and ss). Same cause: the quadrature mode is only
 weakly held at ff. Fix with the tail tuning above; the buffer's polarity switch should also be
 checked for the size of the load step it puts on the tank.
+
+**Outcome (issue 6).** The core was redone (design notes: Device stress in the rail-limited
+core; In-phase mode in the current-limited core): current-limited at 1.8 mA, differential tail
+banks (the tails' common-mode load no longer moves with the band), the p centre tap through
+1.0 nH, and tail coils placed in the middle of a window of tail detuning measured at every
+corner. From a balanced start with seeded noise (no kick) the quad bench now reaches quadrature
+at bands 0, 8, 12 and 15 at ff (worst 0.94 deg from it, benches/quad.py ff, commit 0d8cbac), as
+at tt and ss (see signoff/pending's history and the report of issue 6). The p1 bench at ff reads
+both senses, re-reads them unchanged after qflip and holds the outputs within 4.8 deg of 90 at
+the control window's ends and middle (benches/p1_sense.py ff).

@@ -33,3 +33,12 @@ band, start and choke in the deck name); the check that stays is the osc bench's
 The start near in-phase still ends in quadrature, but more slowly: Q at 353 deg at 30 ns and
 270 deg at 55 ns at band 8, tt (build/run/dev_n2/tt); the osc bench reads it at 54 ns
 (sense_b08_near_deg).
+
+**Outcome (issue 6).** With the core current-limited (its source saturated) the n centre tap no
+longer sits at RF ground through a triode source, and the small n coil alone stopped holding
+quadrature; the source's drain is now bypassed (2 pF), the p centre tap goes to vdd through
+1.0 nH, and the tail banks are differential, so the tails' common-mode load is the same at every
+band. What holds quadrature is the p tail's tuning; the tail coils sit in the middle of a window
+of tail detuning measured at every corner by the quad bench (design note: In-phase mode in the
+current-limited core). The check that stays is the quad bench's quadrature_from_inphase row
+(bands 0, 8, 12, 15, balanced start with seeded noise), no longer the osc bench's kicked start.

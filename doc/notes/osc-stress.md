@@ -12,14 +12,19 @@ run build/run/dev_base_near/tt: nbot 0.15 V, ip 0.02-1.69 V).
 swing; the rails clipped it, and the source ran out of drain voltage. The varactor gates and
 the off plates were biased at vdd and took the full swing on top of it.
 
-**Fix.** A current-limited core: 40 units (2.0 mA for both cores), the source's drain bypassed
-by 2 pF so that the n centre tap stays at RF ground; ~1.45 V differential peak at band 8, tt
-(1.75 V at band 0, the highest R_p). The varactor gate biases and the off plates come from a new
+**Fix.** A current-limited core: 36 units (1.8 mA for both cores), the source's drain bypassed
+by 2 pF so that the n centre tap stays at RF ground; 1.35 V differential peak at band 8, tt
+(1.21 V at ss, 1.48 V at ff). 40 and 38 units put 1.96 and 1.95 V between an n pair's drain and
+body at band 0, ff: the tank's top rides ~60 mV above vdd there, since the p pairs in triode
+follow the p tail's swing. The varactor gate biases and the off plates come from a new
 leaf, sqc_vref: the bias current down a res_high_po ladder, taps 1.05, 0.90, 0.75, 0.60 V (vg1
 biases the off plates). A first ladder at 1.40-0.65 V still put 2.07 V on the top varactor's
 gate at band 0, vc at the window's top (its gate swings up to 0.85 V there, the varactor
 depleted), and its 8 um x 2 um output pfet ran out of drain voltage (tap 1.25 V instead of 1.40,
-moving 0.58 V per volt of vdd): the taps went down by 0.35 V and the mirror to 48 um x 2 um.
+moving 0.58 V per volt of vdd): the taps went down to 1.00-0.55 V in two steps (1.05 V still gave
+1.99 V at ss) and the mirror to 48 um x 2 um.
 The osc bench prints the worst terminal-pair voltage of every kit device in sqc_qvco at bands 0
 and 15 and the window's ends (row device_stress) and the source's headroom (core_source_saturated).
-Figures: see the report of this change (benches/osc.py at tt, ss, ff).
+Figures (benches/osc.py, commit 0d8cbac): stress_v 1.856 V at tt, 1.926 V at ss (the top
+varactor's gate, band 0, window's top), 1.942 V at ff (an n pair's drain to body, band 0);
+cs_margin_v 0.18, 0.074 and 0.28 V.
