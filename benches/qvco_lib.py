@@ -150,10 +150,23 @@ def run_parallel(jobs, workers=2):
 STRESS_LIMIT = 1.95
 
 
+def _expand_includes(text, depth=0):
+    """The text with each `.include FILE` line replaced by that file's text (the sign-off run's
+    cells come in through an include)."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if m and depth < 4:
+            out.append(_expand_includes(Path(m.group(1).strip("'\"")).read_text(), depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
 def _subckts(text):
     subs, cur = {}, None
     lines = []
-    for raw in text.splitlines():  # join continuation lines
+    for raw in _expand_includes(text).splitlines():  # join continuation lines
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
@@ -190,6 +203,9 @@ def stress_devices(cells_text, top="sqc_qvco", inst="xq", port_map=None):
     ports = subs[top]["ports"]
     nmap = port_map or {p: p for p in ports}
     walk(top, inst, nmap)
+    missing = {m for s in subs.values() for _, _, m in s["body"] if m.startswith("sqc_") and m not in subs}
+    if missing:
+        raise RuntimeError(f"stress: cells {sorted(missing)} not found in the netlist")
     return out
 
 

@@ -17,8 +17,8 @@ XMn1 ip in cm1 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09
 XMn2 in ip cm1 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
 XMn3 qp qn cm2 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
 XMn4 qn qp cm2 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
-* p pairs: pfet_01v8 100 um (5 um fingers): Ron(Vgs=VDD) 40 Ohm at ss against ~400 fF of p tail
-* node at the top tail code: 9.8 GHz at ss (ron bench); most of that C is their own
+* p pairs: pfet_01v8 100 um (5 um fingers): Ron(Vgs=VDD) 40 Ohm at ss against ~465 fF of p tail
+* node at the top tail code: 8.5 GHz at ss (ron bench, tail_drive >= 8); most of that C is their own
 XMp1 ip in cm3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 XMp2 in ip cm3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 XMp3 qp qn cm4 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4

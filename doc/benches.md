@@ -52,11 +52,11 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
 
 Quadrature as the only stable mode (row quadrature_from_inphase, near_quad_err_deg); deck
 benches/osc.sp with the kick off, driver benches/quad.py. The start is balanced: the operating
-point, then one seeded sequence of current steps (seed 6, 20 uA rms every 25 ps for 3 ns, about
-10 mV on a tank against ~0.7 V in steady state) into both main tanks alike, so that I and Q
+point, then one seeded sequence of current steps (seed 6, 20 uA rms every 25 ps for 3 ns, some
+20 mV on a tank against ~0.7 V in steady state) into both main tanks alike, so that I and Q
 start in phase, plus an independent sequence of a tenth of that size on each tank. After 60 ns,
-Q's phase behind I from three 8-cycle windows (the last at 52-60 ns; moving_b<k>_deg is the
-change over them); err_b<k>_deg is the distance from 90 or 270 deg, at bands 0, 8, 12 and 15,
+Q's phase behind I from three 8-cycle windows starting at 54, 55 and 56 ns (moving_b<k>_deg is
+the change over them); err_b<k>_deg is the distance from 90 or 270 deg, at bands 0, 8, 12 and 15,
 mid-window, tail code from the map, trim 32 (whose one-unit I/Q difference is in the figure).
 
 Tail window: both tail coils' inductance times s (qvco_lib.scale_tail_coils; same Q), a detuning
