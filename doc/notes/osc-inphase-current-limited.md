@@ -27,4 +27,7 @@ measures that window at every corner (tail_window_lo_s, tail_window_hi_s: band 0
 edge, band 15 the high edge) and the row quadrature_from_inphase at bands 0, 8, 12 and 15.
 
 **Still open.** The coupling stays weaker than in the rail-limited core: the trim moves the phase
-~1 deg a code at band 8, tt (osc bench, trim_step_deg), against the plan's ~0.3 deg.
+1.0-1.7 deg a code at band 8 (osc bench, trim_step_deg), against the plan's ~0.3 deg, and at ss
+codes 0 and 63 reverse the rotation. Band 15 at ss is the slowest to settle: an always-on trim
+unit on Q that balances code 32 (tried for the rotation_sense row) left it 10.9 deg from
+quadrature at 60 ns, where the one-unit imbalance of code 32 had pulled it within 1.1 deg.
