@@ -20,7 +20,7 @@ import sqc_measure as sm  # noqa: E402
 F_TARGET = 4.0e9
 F_REF = 125e6
 STEP = 5e-12            # 50 steps a 4 GHz cycle
-LEAVES = ["sqc_qvco_core", "sqc_varactor", "sqc_tail_bank", "sqc_coil",
+LEAVES = ["sqc_qvco_core", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_coil",
           "sqc_buf", "sqc_iqdet", "sqc_qsense",
           "sqc_div2_cml", "sqc_cml2cmos", "sqc_div8_tspc",
           "sqc_pfd", "sqc_cp", "sqc_lpf", "sqc_bias"]
@@ -45,13 +45,8 @@ def mid_window(d):
 
 def osc_curve(d, band, vcs):
     """Frequencies (Hz) of the oscillator (tank loads as the osc bench has them) at band, vcs."""
-    s = sub(d, f"osc_b{band}")
-    log = E.ngspice(s, "band.sp", OSC.band_deck(E.header(s), E.netlist(s, Q.CELLS), E.vdd(), band, list(vcs)))
-    v = E.values(log)
-    try:
-        return np.array([v[f"f_p{i}"] for i in range(len(vcs))])
-    except KeyError as e:
-        raise RuntimeError(f"oscillator band {band}: frequency {e} not measured")
+    f, _ = OSC.osc_freqs(sub(d, f"osc_b{band}"), band, list(vcs))
+    return f
 
 
 def pick_band(d, vc):
