@@ -1,18 +1,19 @@
 # sanquadclock: the project's make targets.
 #   make loop [CORNER=tt|ss|ff]   the whole transistor loop held in lock at one corner (lock bench)
+#   make model [CORNER=tt|ss|ff]  the phase-domain model from the blocks measured at one corner (model bench)
 #   make test                     unit tests, then the whole sign-off run (what CI runs)
 CORNER ?= tt
 CONFIG := signoff/sanquadclock.toml
 PYTHON ?= python3
-BENCHES := osc ron lock settle
+BENCHES := osc ron lock settle model pfdcp
 
-.PHONY: loop test unit signoff $(BENCHES) review model bringup layout datasheet rtl flow
+.PHONY: loop test unit signoff $(BENCHES) review plots bringup layout datasheet rtl flow
 
 loop:
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
 # One bench at one corner, as the sign-off run has it (make osc CORNER=ss).
-osc ron settle:
+osc ron settle model pfdcp:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
@@ -31,5 +32,9 @@ review:
 	SQC_CORNER=$(CORNER) $(PYTHON) benches/p2_dummy.py
 	$(PYTHON) benches/ledger.py
 
-model bringup layout datasheet rtl flow:
+# Phase noise by source at tt (doc/img/phase_noise_tt.png), drawn by the model bench.
+plots:
+	SQC_CORNER=tt $(PYTHON) benches/model.py --plot doc/img/phase_noise_tt.png
+
+bringup layout datasheet rtl flow:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1

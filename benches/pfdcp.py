@@ -49,7 +49,7 @@ def _bits(code):
     return [(code >> b) & 1 for b in (2, 1, 0)]
 
 
-def _sweep(d, codes):
+def _sweep(d, codes, vstep=VSTEP):
     """DC sweep of the pump output, one pump per (code, direction); returns
     v and {code: (i_up, i_dn)}."""
     vdd = sqc_env.vdd()
@@ -72,7 +72,7 @@ def _sweep(d, codes):
         lines.append(f"Vpd{c} vo od{c} 0")
         vecs += [f"iu{c}", f"id{c}"]
     lets = [f"let iu{c} = 0 - i(vpu{c})" for c in codes] + [f"let id{c} = i(vpd{c})" for c in codes]
-    lines += [".control", f"dc vo 0.2 1.6 {VSTEP}"] + lets + \
+    lines += [".control", f"dc vo 0.2 1.6 {vstep}"] + lets + \
              ["wrdata cpdc.txt " + " ".join(vecs), ".endc", ".end"]
     (Path(d) / "cpdc.txt").unlink(missing_ok=True)
     sqc_env.ngspice(d, "cpdc.sp", "\n".join(lines) + "\n")
@@ -81,7 +81,7 @@ def _sweep(d, codes):
     out = {}
     for k, c in enumerate(codes):
         out[c] = (raw[:, 4 * k + 1], raw[:, 4 * k + 3])
-    if len(v) < int(1.4 / VSTEP) or not np.all(np.isfinite(raw)):
+    if len(v) < int(1.4 / vstep) or not np.all(np.isfinite(raw)):
         raise RuntimeError("cp sweep: incomplete data")
     return v, out
 
@@ -111,10 +111,11 @@ def window_of(v, iu, idn):
     return float(lo), float(hi)
 
 
-def cp_currents(d, code=NOMINAL_CODE):
-    """vc grid (V), I_up and I_dn (A, both positive) of the pump at the current corner."""
+def cp_currents(d, code=NOMINAL_CODE, vstep=VSTEP):
+    """vc grid (V), I_up and I_dn (A, both positive) of the pump at the current corner
+    (vstep: the sweep's step, 5 mV unless a bench needs fewer points)."""
     sub = _sub(d, f"cp_currents_c{code}")
-    v, out = _sweep(sub, [code])
+    v, out = _sweep(sub, [code], vstep)
     return v, out[code][0], out[code][1]
 
 

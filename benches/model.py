@@ -1,0 +1,313 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# model.py: the loop's phase-domain model from measured blocks
+# ==========================================================================
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import sqc_env as E  # noqa: E402
+import qvco_lib as Q  # noqa: E402
+import loop_lib  # noqa: E402
+import pfdcp  # noqa: E402
+import sqc_pll as P  # noqa: E402
+import sqc_vco_noise as V  # noqa: E402
+import sqc_lock as LK  # noqa: E402
+
+F_REF = 125e6
+N_DIV = 32
+F_OUT = N_DIV * F_REF
+CELLS = loop_lib.LEAVES                 # every leaf of the loop (the lock bench's list)
+PUMP_VSTEP = 0.02                       # pump sweep step (V): currents against vc
+N_CURVE = 7                             # tuning-curve points across the pump's window
+N_PHASES = 16                           # the oscillator's bias points over a cycle
+KICK_Q = 1e-3 * 4e-12                   # kick_i (kick_w + kick_tr) of model_isf.sp: 4 fC
+KICK_T0, T_ISF = 16e-9, 52e-9
+# Reference: a 125 MHz source with -130 dBc/Hz at 10 kHz and -150 dBc/Hz from 1 MHz (an
+# assumption that the datasheet states), straight on a log axis between.
+REF_PN = [(10e3, -130.0), (1e6, -150.0)]
+# Edge-jitter estimates in stages of the PFD's output inverter (its .noise at the trip point
+# over its edge rate): each PFD path (TSPC catch, w, v, output), the divider's fb path (two CML
+# dividers, CML to CMOS, three TSPC stages, two inverters) and the output buffer (two CML stages).
+STAGES_PFD, STAGES_DIV, STAGES_BUF = 4, 8, 2
+LOCK_DELAY = 100e-12                    # lock detector: up XOR dn narrower than this
+F_LO, F_HI = 10e3, 40e6                 # jitter integration band
+
+
+def _cols(path, n):
+    raw = np.loadtxt(path)
+    return raw[:, 0], [raw[:, 2 * k + 1] for k in range(n)]
+
+
+# ---------------------------------------------------------------- blocks
+def pump(d):
+    v, iu, idn = pfdcp.cp_currents(d, vstep=PUMP_VSTEP)
+    lo, hi = pfdcp.window_of(v, iu, idn)
+    return v, iu, idn, lo, hi
+
+
+def lpf(d, vc):
+    """R1, C1, C2 fitted to the filter's admittance at its vc port."""
+    from scipy.optimize import least_squares
+    s = E.subdir(d, "lpf")
+    E.run_deck(s, "model_lpf", cells=["sqc_lpf"], vcdc=vc)
+    f, (yr, yi) = _cols(s / "lpf_y.txt", 2)
+    w = 2 * np.pi * f
+    y = yr + 1j * yi
+
+    def model(p):
+        r1, c1, c2 = np.exp(p)
+        return 1j * w * c2 + 1.0 / (r1 + 1.0 / (1j * w * c1))
+    p0 = np.log([1.0 / yr[-1], yi[0] / w[0], yi[-1] / w[-1]])
+    fit = least_squares(lambda p: np.concatenate([((model(p) - y) / np.abs(y)).real,
+                                                  ((model(p) - y) / np.abs(y)).imag]), p0)
+    r1, c1, c2 = np.exp(fit.x)
+    if np.max(np.abs(model(fit.x) - y) / np.abs(y)) > 0.05:
+        raise RuntimeError("filter admittance: R1-C1 || C2 fit off by more than 5 %")
+    return r1, c1, c2
+
+
+def band_search(d, vmid):
+    """The logic's search at vc forced mid-window: a binary search over 16 bands (frequency
+    falls with the code) and a last compare of the two final bands.  Returns the band, its
+    frequency at vmid and the step to the other final band (Hz)."""
+    seen = {}
+
+    def f_of(b):
+        if b not in seen:
+            seen[b] = loop_lib.osc_curve(d, b, [vmid])[0]
+        return seen[b]
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if f_of(code | bit) >= F_OUT:         # still at or above target: more capacitance
+            code |= bit
+    other = code + 1 if f_of(code) >= F_OUT else code - 1
+    other = min(max(other, 0), 15)
+    if other == code:
+        other = code - 1 if code == 15 else code + 1
+    fa, fb = f_of(code), f_of(other)
+    if not (min(fa, fb) <= F_OUT <= max(fa, fb)) and abs(fa - F_OUT) > abs(fa - fb):
+        raise RuntimeError(f"band search: 4.0 GHz not between bands {code} and {other} at mid-window")
+    if (other - code) * (fb - fa) > 0:
+        raise RuntimeError("band search: frequency does not fall with the band code")
+    band = code if abs(fa - F_OUT) <= abs(fb - F_OUT) else other
+    return band, seen[band], abs(fa - fb), len(seen)
+
+
+def tuning(d, band, lo, hi):
+    vcs = np.linspace(lo, hi, N_CURVE)
+    f = loop_lib.osc_curve(d, band, vcs)
+    if np.any(np.diff(f) <= 0):
+        raise RuntimeError(f"band {band}: tuning curve not monotonic over the window")
+    k = np.diff(f) / np.diff(vcs)
+    if not f[0] <= F_OUT <= f[-1]:
+        raise RuntimeError(f"band {band}: 4.0 GHz outside {f[0] / 1e9:.4f}-{f[-1] / 1e9:.4f} GHz over the window")
+    vc_lock = float(np.interp(F_OUT, f, vcs))
+    k_lock = float(np.interp(vc_lock, 0.5 * (vcs[1:] + vcs[:-1]), k))
+    return vcs, f, k, vc_lock, k_lock
+
+
+def pfd(d, vc):
+    s = E.subdir(d, "pfd")
+    v = E.values(E.run_deck(s, "model_pfd", cells=["sqc_pfd", "sqc_cp"], vclock=vc))
+    s2 = E.subdir(d, "pfd_noise")
+    vn = E.values(E.run_deck(s2, "model_pfd_noise", cells=["sqc_pfd"]))
+    need = {"wu", "wd", "tu1", "tu2"} - set(v) | {"vtrip", "onoise_total"} - set(vn)
+    if need:
+        raise RuntimeError(f"PFD measurements missing: {sorted(need)}")
+    sr = 0.6 * E.vdd() / (v["tu2"] - v["tu1"])
+    return {"t_rst": 0.5 * (v["wu"] + v["wd"]), "sr": sr, "vn": vn["onoise_total"],
+            "sigma_stage": vn["onoise_total"] / sr}
+
+
+def cp_noise(d, vc):
+    s = E.subdir(d, "cp_noise")
+    E.run_deck(s, "model_cp_noise", cells=["sqc_cp"], vclock=vc)
+    f, (on,) = _cols(s / "cp_on.txt", 1)
+    _, (off,) = _cols(s / "cp_off.txt", 1)
+    return f, on ** 2, off ** 2
+
+
+def pump_noise_eff(f, f_n, s_on, s_off, duty):
+    """Time-averaged pump noise (A^2/Hz) at offsets f: the on-state noise gated by the reset
+    pulse (duty d, Fourier coefficients d sinc(k d)) folds down from every harmonic of f_ref;
+    the off-state noise (output isolated) the rest of the cycle."""
+    lf, ls_on, ls_off = np.log(f_n), np.log(s_on), np.log(s_off)
+    on = lambda x: np.exp(np.interp(np.log(np.maximum(x, f_n[0])), lf, ls_on, right=ls_on[-1]))
+    off = lambda x: np.exp(np.interp(np.log(np.maximum(x, f_n[0])), lf, ls_off, right=ls_off[-1]))
+    kmax = int(np.ceil(4.0 / duty))
+    total = np.zeros_like(f)
+    for k in range(-kmax, kmax + 1):
+        ck = duty * np.sinc(k * duty)
+        total += ck ** 2 * on(np.abs(f + k * F_REF))
+    return total + (1 - duty) ** 2 * off(f)
+
+
+def oscillator(d, band, vc, f_est):
+    """ISF from kicks and the sources at the cycle's bias points; returns the phase noise
+    (function of offset), the power and the pieces."""
+    vdd = E.vdd()
+    period = 1.0 / f_est
+    sep = (6.0 + 1.0 / 24.0) * period
+    s = E.subdir(d, "isf")
+    E.run_deck(s, "model_isf", cells=Q.CELLS, extra=Q.qvco_block(vdd, band, vc=vc) + Q.ic_line("lag"),
+               kick_sep=sep, kick_t0=KICK_T0, kick_dq=period / 4)
+    t, (ip, in_, qp, qn, c1, c2, c3, c4, idd) = _cols(s / "isf.txt", 9)
+    n_k = int((T_ISF - KICK_T0 - 2e-12) / sep) + 1
+    t_k = KICK_T0 + np.arange(n_k) * sep + 1e-12 + 1.5e-12   # centre of each kick's charge
+    x_h, h2 = V.isf_from_kicks(t, [ip - in_, qp - qn], t_k, KICK_Q)
+    h = 0.5 * h2                      # a kick pair: I's and Q's at the same phase
+    cr = V.rising_crossings(t, ip - in_)
+    pre = cr[(cr > KICK_T0 - 12 * period) & (cr < KICK_T0 - period)]
+    if len(pre) < 6:
+        raise RuntimeError("oscillator: too few cycles before the first kick")
+    f0 = (len(pre) - 1) / (pre[-1] - pre[0])
+    m = (t >= pre[0]) & (t <= pre[-1])
+    p_osc = -np.trapezoid(idd[m], t[m]) / (pre[-1] - pre[0]) * vdd
+    # bias points: N_PHASES instants of the last whole cycle before the first kick
+    x_s = np.arange(N_PHASES) / N_PHASES
+    ts = pre[-2] + x_s * (pre[-1] - pre[-2])
+    nodes = {"vip": ip, "vin": in_, "vqp": qp, "vqn": qn, "vcm1": c1, "vcm2": c2, "vcm3": c3, "vcm4": c4}
+    bias = {k: np.interp(ts, t, w) for k, w in nodes.items()}
+    src = {"vip": "vhip", "vin": "vhin", "vqp": "vhqp", "vqn": "vhqn",
+           "vcm1": "vhc1", "vcm2": "vhc2", "vcm3": "vhc3", "vcm4": "vhc4"}
+    ctl = [".control"]
+    for j in range(N_PHASES):
+        ctl += [f"alter {src[k]} dc = {bias[k][j]:.6f}" for k in src]
+        ctl += ["noise v(nd) vin lin 2 1e3 1e6", f"setplot noise{4 * j + 1}",
+                f"let na{j} = onoise_spectrum[0]", f"let nb{j} = onoise_spectrum[1]", f"print na{j} nb{j}",
+                "noise v(nd) vin lin 2 4e9 4.001e9", f"setplot noise{4 * j + 3}",
+                f"let nw{j} = onoise_spectrum[0]", f"print nw{j}"]
+    ctl += [".endc"]
+    s2 = E.subdir(d, "osc_noise")
+    extra = "\n".join([Q.qvco_block(vdd, band, vc=vc)] + ctl)
+    v = E.values(E.run_deck(s2, "model_osc_noise", cells=Q.CELLS, extra=extra))
+    try:
+        s_w = np.array([v[f"nw{j}"] ** 2 for j in range(N_PHASES)])
+        s_a = np.array([v[f"na{j}"] ** 2 for j in range(N_PHASES)])
+        s_b = np.array([v[f"nb{j}"] ** 2 for j in range(N_PHASES)])
+    except KeyError as e:
+        raise RuntimeError(f"oscillator noise at bias point {e} not measured")
+    s_fl = np.maximum(s_a - s_b, 0.0) * 1e3 / (1 - 1e-3)   # 1/f part at 1 Hz: 1 kHz less 1 MHz
+    s_coil = 0.0                       # the coils are in the noise deck: their loss is in s_w
+    pn = lambda f: V.phase_noise(f, x_h, h, x_s, s_w, s_fl, s_coil, cores=2)
+    return {"pn": pn, "f0": f0, "p_osc": p_osc, "x_h": x_h, "h": h, "s_w": s_w, "s_fl": s_fl,
+            "s_coil": s_coil, "n_kicks": n_k}
+
+
+# ---------------------------------------------------------------- the model
+def noise_by_source(loop, osc, pfdm, cpn, f):
+    """Each source's phase-noise density at the output (rad^2/Hz), every one an estimate."""
+    f_n, s_on, s_off = cpn
+    duty = pfdm["t_rst"] / loop.t_ref
+    sig = pfdm["sigma_stage"]
+    out = {}
+    out["reference"] = P.shaped(loop, f, "input", P.dbc_to_sphi(P.loglog_interp(f, REF_PN)))
+    out["pfd"] = P.shaped(loop, f, "input", P.timing_noise_input(loop, np.sqrt(STAGES_PFD) * sig, edges=2))
+    out["pump"] = P.shaped(loop, f, "input", P.pump_noise_input(loop, pump_noise_eff(f, f_n, s_on, s_off, duty)))
+    out["divider"] = P.shaped(loop, f, "input", P.timing_noise_input(loop, np.sqrt(STAGES_DIV) * sig, edges=1))
+    out["r1"] = P.r1_noise_output(loop, f, E.temp())
+    out["vco"] = P.shaped(loop, f, "vco", osc["pn"](f))
+    sb = np.sqrt(STAGES_BUF) * sig
+    out["buffers"] = P.shaped(loop, f, "output", 2 * (2 * np.pi * F_OUT * sb) ** 2 / F_OUT)
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--plot", metavar="PNG", help="draw phase noise by source into PNG")
+    args = ap.parse_args()
+    d = E.run_dir("model")
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        v, iu, idn, lo, hi = pump(d)
+        vmid = 0.5 * (lo + hi)
+        band, f_band_mid, band_step, n_search = band_search(d, vmid)
+        vcs, fc, kc, vc_lock, k_lock = tuning(d, band, lo, hi)
+        r1, c1, c2 = lpf(d, vc_lock)
+        t_div = loop_lib.divider_delay(d)
+        pfdm = pfd(d, vc_lock)
+        cpn = cp_noise(d, vc_lock)
+        osc = oscillator(d, band, vc_lock, F_OUT)
+    except (RuntimeError, ValueError, OSError) as e:
+        E.fail(f"model: {e}")
+    icp = float(np.interp(vc_lock, v, 0.5 * (iu + idn)))
+    loop = P.Loop(icp=icp, r1=r1, c1=c1, c2=c2, kvco=k_lock, n=N_DIV, f_ref=F_REF, t_div=t_div,
+                  t_rst=pfdm["t_rst"])
+    k_min, k_max = float(np.min(kc)), float(np.max(kc))
+    try:
+        bw = {}
+        for tag, k in (("kmin", k_min), ("kmax", k_max), ("klock", k_lock)):
+            bw[tag] = P.unity_gain(P.Loop(**{**loop.__dict__, "kvco": k}))
+    except ValueError as e:
+        E.fail(f"model: {e}")
+    f = np.geomspace(1e3, 1e9, 3000)
+    src = noise_by_source(loop, osc, pfdm, cpn, f)
+    total = sum(src.values())
+    jit = {k: P.jitter_rms(f, s, F_LO, F_HI, F_OUT) for k, s in src.items()}
+    j_tot = P.jitter_rms(f, total, F_LO, F_HI, F_OUT)
+    # lock time: measured oscillator curve (linear beyond the window) and pump currents
+    f_of_vc = lambda x: float(np.interp(x, vcs, fc, left=np.nan, right=np.nan)) if lo <= x <= hi else \
+        float(fc[0] + kc[0] * (x - vcs[0]) if x < lo else fc[-1] + kc[-1] * (x - vcs[-1]))
+    big = P.Loop(**{**loop.__dict__, "f_of_vc": f_of_vc,
+                    "i_up_of_vc": lambda x: float(np.interp(x, v, iu)),
+                    "i_dn_of_vc": lambda x: float(np.interp(x, v, idn))})
+    try:
+        t_lock, parts = LK.cold_start(big, vmid, band_step, LOCK_DELAY)
+    except RuntimeError as e:
+        E.fail(f"model: lock: {e}")
+    l1 = float(P.sphi_to_dbc(osc["pn"](1e6)))
+    l2 = float(P.sphi_to_dbc(osc["pn"](2e6)))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0 + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    out = [("jitter_ps", j_tot * 1e12)]
+    out += [("bw_mhz", bw["kmin"][0] / 1e6), ("bw_mhz", bw["kmax"][0] / 1e6)]
+    out += [("pm_deg", bw["kmin"][1]), ("pm_deg", bw["kmax"][1])]
+    out += [("bw_kmin_mhz", bw["kmin"][0] / 1e6), ("bw_kmax_mhz", bw["kmax"][0] / 1e6),
+            ("bw_lock_mhz", bw["klock"][0] / 1e6),
+            ("pm_kmin_deg", bw["kmin"][1]), ("pm_kmax_deg", bw["kmax"][1]), ("pm_lock_deg", bw["klock"][1]),
+            ("lock_us", t_lock * 1e6)]
+    out += [(f"lock_{k}", x) for k, x in parts.items()]
+    out += [("vco_pn_1mhz_dbc", l1), ("vco_fom_db", float(V.fom_db(l2, 2e6, osc["f0"], osc["p_osc"]))),
+            ("vco_power_mw", osc["p_osc"] * 1e3), ("vco_f_ghz", osc["f0"] / 1e9)]
+    out += [(f"jit_{k}_fs", x * 1e15) for k, x in jit.items()]
+    out += [(f"share_{k}_pct", 100 * x ** 2 / j_tot ** 2) for k, x in jit.items()]
+    out += [("band", band), ("band_step_mhz", band_step / 1e6), ("search_runs", n_search),
+            ("window_lo_v", lo), ("window_hi_v", hi), ("vc_lock_v", vc_lock),
+            ("kvco_lock_mhz_v", k_lock / 1e6), ("kvco_min_mhz_v", k_min / 1e6), ("kvco_max_mhz_v", k_max / 1e6),
+            ("icp_ua", icp * 1e6), ("r1_kohm", r1 / 1e3), ("c1_pf", c1 * 1e12), ("c2_pf", c2 * 1e12),
+            ("icp_r1_v", icp * r1), ("t_div_ps", t_div * 1e12), ("t_rst_ps", pfdm["t_rst"] * 1e12),
+            ("pfd_stage_fs", pfdm["sigma_stage"] * 1e15), ("isf_points", len(osc["h"])),
+            ("cpu_s", cpu)]
+    for k, x in out:
+        print(f"{k} = {x:.6g}")
+    if args.plot:
+        plot(args.plot, f, src, total, j_tot)
+
+
+def plot(png, f, src, total, j_tot):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    m = (f >= 1e3) & (f <= 1e8)
+    for k, s in src.items():
+        ax.semilogx(f[m], P.sphi_to_dbc(s[m]), lw=1, label=k)
+    ax.semilogx(f[m], P.sphi_to_dbc(total[m]), "k", lw=1.8, label=f"total ({j_tot * 1e12:.2f} ps rms)")
+    ax.axvspan(F_LO, F_HI, color="grey", alpha=0.08)
+    ax.set_xlabel("offset from 4.0 GHz (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_ylim(-170, -70)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    ax.set_title(f"phase noise by source (estimates), corner {E.corner()}: benches/model.py --plot", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+if __name__ == "__main__":
+    main()
