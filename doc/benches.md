@@ -14,10 +14,102 @@ Python driver of the same name that sets their parameters, runs searches and mea
 
 ## pfdcp
 
+Holds sqc_pfd, sqc_cp and sqc_lpf, and the oscillator's leaves for its gain; every step at the
+bench's corner, in one script (benches/pfdcp.py, decks built by it and benches/pfdcp_lock.sp).
+
+- **Window.** A DC sweep of the pump's output from 0.2 to 1.6 V (10 mV steps) at codes 0, 4 and 7,
+  one pump steered up and one down: the window is the largest interval in which
+  |I_up - I_dn| <= 2 % of their mean (ends interpolated). Prints `window_lo_v`, `window_hi_v`
+  (code 4), `window0_*`, `window7_*`, `icp_ua`, `icp0_ua`, `icp7_ua`, `mismatch_mid_pct`.
+  Other benches call `cp_window` (5 mV steps) and `cp_currents`.
+- **Filter.** `r1_kohm` (1/Re Y at 100 MHz), `icp_r1_v`; the comparators' trip points
+  `near_lo_v`, `near_hi_v`; the force: `force_v`, `force_err_1us_mv`; `lpf_static_ua`.
+- **Reset pulse.** Two loops with ideal-source edges, aligned and 100 ps apart: `reset_ps`,
+  `reset_spread_ps`, `charge_fc`, `charge_aligned_fc`, `power_mw`, `pfd_power_mw`.
+- **Oscillator gain.** The band search of the logic at mid-window (binary search, last compare;
+  the model bench's helper) and that band's tuning curve at 7 points across the window:
+  `band`, `vc_lock_v` (4.0 GHz), `kvco_lock_mhz_v` (local slope there), `kvco_max_mhz_v` (the
+  largest local slope over the window).
+- **Lock and spur** (benches/pfdcp_lock.sp). Four loops (PFD, pump at code 4, filter floating from
+  the lock point's vc), each fed the reference and its own feedback edge through 50 Ohm into a
+  kit inverter (real edges, a real source impedance), fb offset by off_k. Run 1 at 0, 50, 150
+  and 20 ps: the up XOR dn high time in the last cycle at the three static offsets of design
+  review R6 (`xor_0_ps`, `xor_50_ps`, `xor_150_ps`, which the logic's lock detector judges against
+  its delay), and the charge into the filter at 0 and 20 ps, which gives the offset of zero net
+  charge (the loop's static offset in lock, `lock_offset_ps`). Run 2 at that offset: vc over the
+  last two reference periods, a residual ramp removed; its fundamental A1 (`ripple_mv`, peak)
+  frequency-modulates the output, and each sideband is K_VCO A1 / (2 f_ref) of the carrier:
+  `spur_dbc` with the largest local K_VCO over the window (row ref_spur), `spur_lock_dbc` with
+  the slope at the lock point; `lock_charge_fc` checks that run 2 is in lock.
+- `cpu_s`: CPU seconds of the ngspice runs.
+
 ## lock
 
 ## settle
 
 ## model
+
+A command bench with every leaf of the loop in `cell` (benches/model.py; decks
+benches/model_*.sp). It measures the blocks at its corner through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, then runs the phase-domain model (model/sqc_pll.py, sqc_vco_noise.py,
+sqc_lock.py). Every noise figure is an estimate.
+
+Blocks measured:
+- pump: up and down current against vc (pfdcp.cp_currents, 20 mV steps), its 2 %-match window
+  (`window_lo_v`, `window_hi_v`) and I_cp at the lock point (`icp_ua`);
+- oscillator: the logic's band search at vc forced mid-window (binary search over 16 bands,
+  then the nearer of the two final bands; `band`, `band_step_mhz`), the band's tuning curve at 7
+  points across the window (loop_lib.osc_curve), the lock point (`vc_lock_v`) and the local
+  K_VCO there and its lowest and highest over the window (`kvco_*_mhz_v`);
+- filter: the admittance at vc from 1 kHz to 1 GHz (model_lpf.sp), fitted with
+  j w C2 + 1/(R1 + 1/(j w C1)) (`r1_kohm`, `c1_pf`, `c2_pf`);
+- divider: its delay, oscillator edge to fb (divider.nominal_delay, `t_div_ps`);
+- PFD: the reset pulse with the pump as load and edges through 50 Ohm and a kit inverter
+  (model_pfd.sp, `t_rst_ps`) and its output's edge rate; .noise of the up driver held at its
+  trip point, integrated, over that edge rate: the jitter of one stage (`pfd_stage_fs`);
+- pump: .noise of the output current at the lock point's vc with both switches on the output,
+  and with both on the dummy (model_cp_noise.sp);
+- oscillator: one transient at the lock point (model_isf.sp, 1.25 ps steps) with a kick pair of
+  4 fC every 6 1/24 cycles from 16 ns (I's tank, then Q's a quarter period later, at the same
+  phase of its own cycle, so the pair moves the common phase alone): each kick's phase step,
+  from line fits of I's and Q's crossings before and after it, gives h(x) (`isf_points` of
+  them); the same run gives the power (`vco_power_mw`), f_o and the tank and tail voltages at 16
+  instants of a cycle; at each, .noise of the oscillator with the tank nodes held (the tail
+  nodes held through 1 H, so that they see their own network at 4 GHz) reads the differential
+  noise current into I's tank at 4 GHz (white) and at 1 kHz and 1 MHz (flicker)
+  (model_osc_noise.sp).
+
+Model and figures:
+- G(s) = (I_cp/2 pi) Z(s) (2 pi K_VCO/s)/N exp(-s (t_div + T_ref/2)); the bandwidth is its
+  unity-gain frequency and the margin 180 deg + arg G there, at the lowest and at the highest
+  local K_VCO over the window: `bw_mhz` and `pm_deg` are printed at both (each is judged, so the
+  worse of the two meets both bandwidth rows; second plan review, case 2), and as
+  `bw_kmin_mhz`, `bw_kmax_mhz`, `pm_kmin_deg`, `pm_kmax_deg`, with `bw_lock_mhz`, `pm_lock_deg`
+  at the lock point.
+- Noise at the output by source, each shaped by its transfer: reference (-130 dBc/Hz at 10 kHz,
+  -150 dBc/Hz from 1 MHz at 125 MHz, an assumption the datasheet states, times N); PFD (four
+  stages a path, two paths a cycle, white, sampled at f_ref); pump (the on-state density gated by
+  the reset pulse and folded from every harmonic of f_ref, with the off state); divider (eight
+  stages of the PFD stage's jitter, an estimate); R1 (4kTR1 onto vc); oscillator (ISF and the
+  sources at the cycle's bias points, both cores; through 1/(1+G)); buffers (two stages, white,
+  after the loop). `jitter_ps` is the rms from 10 kHz to 40 MHz at 4.0 GHz; `jit_<source>_fs` and
+  `share_<source>_pct` (of the variance) each source's part.
+- `vco_pn_1mhz_dbc`: the free-running oscillator at 1 MHz; `vco_fom_db`: 20 log(f_o/df) - L(df) -
+  10 log(P/1 mW) at df = 2 MHz, the normalisation of the reference design's comparison table (A
+  Phase-Noise Reduction Technique for Quadrature LC-VCO with Phase-to-Amplitude Noise Conversion,
+  Figure 11.3.6).
+- `lock_us`: cold start to lock through the logic's sequence: BIAS_WAIT 1 us, two sense reads
+  (4 reference cycles each), five search steps (128 reference cycles of counting and 6 of
+  synchronisers and handshake each), then the acquisition: the cycle-by-cycle loop
+  (sqc_pll.simulate: tri-state PFD with the measured reset pulse, the pump's measured currents
+  against vc, the band's measured curve) released from mid-window with the worst residue a search
+  leaves (half a band step plus one count, 15.6 MHz) of either sign and two reference phases,
+  until the lock detector would declare lock (the cumulative fb - ref count, sampled half a
+  reference period after each reference edge, steady over 128 cycles and the edge offset under
+  100 ps). `lock_*_us` give the parts.
+- `cpu_s`: CPU seconds of the ngspice runs and the model.
+
+`python3 benches/model.py --plot PNG` also draws the phase noise by source
+(doc/img/phase_noise_tt.png at tt: `make plots`).
 
 ## rtl
