@@ -99,8 +99,10 @@ def band_search(d, vmid):
     return band, seen[band], abs(fa - fb), len(seen)
 
 
-def tuning(d, band, lo, hi):
-    vcs = np.linspace(lo, hi, N_CURVE)
+def tuning(d, band, lo, hi, n=N_CURVE):
+    """The band's curve at n points across the window: vc points, f, local slopes between
+    them, the lock point's vc (4.0 GHz) and the slope there."""
+    vcs = np.linspace(lo, hi, n)
     f = loop_lib.osc_curve(d, band, vcs)
     if np.any(np.diff(f) <= 0):
         raise RuntimeError(f"band {band}: tuning curve not monotonic over the window")

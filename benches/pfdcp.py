@@ -1,30 +1,10 @@
 #!/usr/bin/env python3
-"""pfdcp: the phase-frequency detector, charge pump and loop filter of sanquadclock.
-
-Imported by other benches:
-  cp_currents(d, code=4) -> (v, i_up, i_dn): the pump's up and down currents (A) over
-      a DC sweep of its output from 0.2 to 1.6 V, at the current corner.
-  cp_window(d, code=4) -> (v_lo, v_hi): the ends of the largest interval of that sweep in
-      which |I_up - I_dn| <= 2 % of their mean (the control window).  Raises on failure.
-  CELLS: the leaf cells those two need.
-
-Run as a script (corner from $SIGNOFF_CORNER or $SQC_CORNER), it prints
-  window_lo_v, window_hi_v        the window at the nominal code 4
-  window0_lo_v ... window7_hi_v   the window at codes 0 and 7
-  icp_ua                          the mean of I_up and I_dn at mid-window, code 4
-  r1_kohm, icp_r1_v               R1 of sqc_lpf (real part of its admittance at
-                                  100 MHz, C1 shorted) and I_cp*R1
-  mismatch_mid_pct                (I_up - I_dn)/mean at mid-window, code 4
-  reset_ps                        the up and dn pulse width in lock, ref and fb aligned
-  power_mw                        PFD + pump from vdd in that lock transient
-  charge_fc                       charge into the filter per reference cycle with ref
-                                  leading fb by 100 ps (mean of 4 cycles)
-  near_lo_v, near_hi_v            vc at which the filter's comparators trip
-  lpf_static_ua                   the filter's static supply current (force off)
-  force_v, force_err_1us_mv       vc held by force (3 us), and how far C1's node
-                                  still is from it 1 us after force rises from 0 V
-  cpu_s                           CPU seconds of the ngspice runs
-"""
+# ==========================================================================
+# pfdcp.py: PFD, charge pump and filter: window, lock, spur
+# ==========================================================================
+"""Imported by other benches: cp_currents(d, code) -> (v, i_up, i_dn), cp_window(d, code) ->
+(v_lo, v_hi) (the 2 %-match window), window_of(v, i_up, i_dn), CELLS (what those two need).
+The bench's method and rows: doc/benches.md, section pfdcp."""
 import os
 import resource
 import sys
@@ -37,6 +17,11 @@ import sqc_env  # noqa: E402
 
 CELLS = ["sqc_cp"]                          # what cp_currents / cp_window need
 ALL_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
+OSC_CELLS = ["sqc_qvco_core", "sqc_varactor", "sqc_tail_bank", "sqc_coil"]
+F_REF = 125e6
+WINDOW_VSTEP = 0.02                         # the bench's own sweep of codes 0, 4, 7 (ends interpolated)
+XOR_OFFSETS = (0.0, 50e-12, 150e-12)        # design review R6: static offsets, fb after ref
+LOCK_Q = 0.05e-15                           # in lock: under 0.05 fC a cycle (0.3 ps of I_cp)
 NOMINAL_CODE = 4
 MATCH = 0.02                                # |I_up - I_dn| <= 2 % of their mean
 VSTEP = 0.005
@@ -236,12 +221,86 @@ def _transient(d, vmid):
     }
 
 
+def _edges(t, x, level, kind):
+    """Crossing times of x through level ('rise' or 'fall'), linearly interpolated."""
+    a, b = (x[:-1] < level) & (x[1:] >= level), (x[:-1] >= level) & (x[1:] < level)
+    idx = np.nonzero(a if kind == "rise" else b)[0]
+    return t[idx] + (level - x[idx]) * (t[idx + 1] - t[idx]) / (x[idx + 1] - x[idx])
+
+
+def _lock_run(d, deck, vclock, offs):
+    """pfdcp_lock.sp (three feedback offsets) or pfdcp_spur.sp (one); per copy: up XOR dn width
+    (s) and charge into the filter (C) in the last whole cycle, and vc over the last two cycles."""
+    sub = _sub(d, deck)
+    T = 1.0 / F_REF
+    sqc_env.run_deck(sub, deck, cells=ALL_CELLS, vclock=vclock, tper=T,
+                     **{f"off{k + 1}": o for k, o in enumerate(offs)})
+    raw = np.loadtxt(Path(sub) / ("lock.txt" if deck == "pfdcp_lock" else "spur.txt"))
+    t = raw[:, 0]
+    h = sqc_env.vdd() / 2
+    out = []
+    n_edges = 3 if deck == "pfdcp_lock" else 4   # the decks run 3.5 and 4.5 reference periods
+    t_end = 1e-9 + n_edges * T                # the last reference edge is at 1 ns + (n_edges - 1) T
+    for c in range(len(offs)):
+        up, dn, vc, iq = (raw[:, 2 * (4 * c + k) + 1] for k in range(4))
+        w0, w1 = t_end - T - 0.5e-9, t_end - 0.5e-9          # the last whole cycle, edges inside
+        ur, uf = _edges(t, up, h, "rise"), _edges(t, up, h, "fall")
+        dr, df = _edges(t, dn, h, "rise"), _edges(t, dn, h, "fall")
+        sel = lambda e: e[(e > w0) & (e < w1)]
+        ur, uf, dr, df = sel(ur), sel(uf), sel(dr), sel(df)
+        if not (len(ur) == len(uf) == len(dr) == len(df) == 1):
+            raise RuntimeError(f"pfdcp {deck}: copy {c + 1} has no single up and dn pulse in its last cycle")
+        xor = abs(ur[0] - dr[0]) + abs(uf[0] - df[0])
+        m = (t >= w0) & (t <= w1)
+        q = np.trapezoid(iq[m], t[m])         # i(vq): from the pump's output into the filter
+        m2 = t >= w1 - 2 * T
+        out.append({"xor": xor, "q": q, "t": t[m2], "vc": vc[m2]})
+    return out
+
+
+def spur_dbc(t, vc, kvco):
+    """Reference spur (dBc) from vc(t) over whole reference periods: the fundamental of the
+    ripple (a residual ramp removed), A1, frequency-modulates the output by K_VCO A1, so each
+    sideband is (K_VCO A1 / 2 f_ref) of the carrier."""
+    T = 1.0 / F_REF
+    n = int(np.floor((t[-1] - t[0]) / T + 1e-9))
+    if n < 1:
+        raise RuntimeError("spur: less than one reference period of vc")
+    tt = np.linspace(t[-1] - n * T, t[-1], 400 * n + 1)
+    v = np.interp(tt, t, vc)
+    v = v - np.polyval(np.polyfit(tt, v, 1), tt)
+    a1 = 2 * abs(np.trapezoid(v * np.exp(-2j * np.pi * F_REF * tt), tt)) / (n * T)
+    return 20 * np.log10(kvco * a1 / (2 * F_REF)), a1
+
+
+def lock_and_spur(d, vclock, kvco_worst, kvco_lock):
+    """Design review R6 offsets, then the loop at its zero-charge offset: spur and ripple."""
+    r1 = _lock_run(d, "pfdcp_lock", vclock, list(XOR_OFFSETS))
+    q0, q50 = r1[0]["q"], r1[1]["q"]
+    if not q50 > q0:
+        raise RuntimeError("pfdcp: the charge a cycle does not rise as fb comes later (up wider)")
+    slope = (q50 - q0) / 50e-12
+    off0 = -q0 / slope                        # linear between the 0 and 50 ps runs
+    for _ in range(3):                        # Newton on the spur run's own charge a cycle
+        r2 = _lock_run(d, "pfdcp_spur", vclock, [off0])
+        if abs(r2[0]["q"]) < LOCK_Q:
+            break
+        off0 -= r2[0]["q"] / slope
+    else:
+        raise RuntimeError(f"pfdcp: no offset with less than {LOCK_Q * 1e15:.2f} fC a cycle (lock)")
+    s_w, a1 = spur_dbc(r2[0]["t"], r2[0]["vc"], kvco_worst)
+    s_l, _ = spur_dbc(r2[0]["t"], r2[0]["vc"], kvco_lock)
+    return {f"xor_{int(round(o * 1e12))}_ps": r["xor"] * 1e12 for o, r in zip(XOR_OFFSETS, r1)} | {
+        "lock_offset_ps": off0 * 1e12, "lock_charge_fc": r2[0]["q"] * 1e15,
+        "ripple_mv": a1 * 1e3, "spur_dbc": s_w, "spur_lock_dbc": s_l}
+
+
 def main():
     d = sqc_env.run_dir("pfdcp")
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         sub = _sub(d, "cp_codes")
-        v, cur = _sweep(sub, [0, NOMINAL_CODE, 7])
+        v, cur = _sweep(sub, [0, NOMINAL_CODE, 7], WINDOW_VSTEP)
         win = {c: window_of(v, *cur[c]) for c in cur}
         lo, hi = win[NOMINAL_CODE]
         vmid = 0.5 * (lo + hi)
@@ -251,7 +310,13 @@ def main():
         r1 = _r1(d)
         lp = _lpf_check(d)
         tr = _transient(d, vmid)
-    except RuntimeError as e:
+        # the oscillator's gain: the band the search picks, its curve over the window
+        import model as M
+        band, _, _, _ = M.band_search(d, vmid)
+        vcs, fc, kc, vc_lock, k_lock = M.tuning(d, band, lo, hi, n=5)
+        k_max = float(np.max(kc))
+        sp = lock_and_spur(d, vc_lock, k_max, k_lock)
+    except (RuntimeError, ValueError, OSError) as e:
         sqc_env.fail(str(e))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
     print(f"window_lo_v = {lo:.4f}")
@@ -268,6 +333,12 @@ def main():
     print(f"icp_r1_v = {icp * r1:.4f}")
     for k, x in list(lp.items()) + list(tr.items()):
         print(f"{k} = {x:.4f}")
+    for k, x in sp.items():
+        print(f"{k} = {x:.4f}")
+    print(f"band = {band}")
+    print(f"vc_lock_v = {vc_lock:.4f}")
+    print(f"kvco_lock_mhz_v = {k_lock / 1e6:.2f}")
+    print(f"kvco_max_mhz_v = {k_max / 1e6:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -17,7 +17,7 @@ Python driver of the same name that sets their parameters, runs searches and mea
 Holds sqc_pfd, sqc_cp and sqc_lpf, and the oscillator's leaves for its gain; every step at the
 bench's corner, in one script (benches/pfdcp.py, decks built by it and benches/pfdcp_lock.sp).
 
-- **Window.** A DC sweep of the pump's output from 0.2 to 1.6 V (10 mV steps) at codes 0, 4 and 7,
+- **Window.** A DC sweep of the pump's output from 0.2 to 1.6 V (20 mV steps) at codes 0, 4 and 7,
   one pump steered up and one down: the window is the largest interval in which
   |I_up - I_dn| <= 2 % of their mean (ends interpolated). Prints `window_lo_v`, `window_hi_v`
   (code 4), `window0_*`, `window7_*`, `icp_ua`, `icp0_ua`, `icp7_ua`, `mismatch_mid_pct`.
@@ -27,7 +27,7 @@ bench's corner, in one script (benches/pfdcp.py, decks built by it and benches/p
 - **Reset pulse.** Two loops with ideal-source edges, aligned and 100 ps apart: `reset_ps`,
   `reset_spread_ps`, `charge_fc`, `charge_aligned_fc`, `power_mw`, `pfd_power_mw`.
 - **Oscillator gain.** The band search of the logic at mid-window (binary search, last compare;
-  the model bench's helper) and that band's tuning curve at 7 points across the window:
+  the model bench's helper) and that band's tuning curve at 5 points across the window:
   `band`, `vc_lock_v` (4.0 GHz), `kvco_lock_mhz_v` (local slope there), `kvco_max_mhz_v` (the
   largest local slope over the window).
 - **Lock and spur** (benches/pfdcp_lock.sp). Four loops (PFD, pump at code 4, filter floating from
