@@ -17,7 +17,6 @@ import sqc_env  # noqa: E402
 
 CELLS = ["sqc_cp"]                          # what cp_currents / cp_window need
 ALL_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
-OSC_CELLS = ["sqc_qvco_core", "sqc_varactor", "sqc_tail_bank", "sqc_coil"]
 F_REF = 125e6
 WINDOW_VSTEP = 0.02                         # the bench's own sweep of codes 0, 4, 7 (ends interpolated)
 XOR_OFFSETS = (0.0, 50e-12, 150e-12)        # design review R6: static offsets, fb after ref
