@@ -281,6 +281,8 @@ def main():
     out += [("band", band), ("band_step_mhz", band_step / 1e6), ("search_runs", n_search),
             ("window_lo_v", lo), ("window_hi_v", hi), ("vc_lock_v", vc_lock),
             ("kvco_lock_mhz_v", k_lock / 1e6), ("kvco_min_mhz_v", k_min / 1e6), ("kvco_max_mhz_v", k_max / 1e6),
+            *[(f"kvco_seg{i}_mhz_v", x / 1e6) for i, x in enumerate(kc)],
+            *[(f"vc_seg{i}_v", 0.5 * (vcs[i] + vcs[i + 1])) for i in range(len(kc))],
             ("icp_ua", icp * 1e6), ("r1_kohm", r1 / 1e3), ("c1_pf", c1 * 1e12), ("c2_pf", c2 * 1e12),
             ("icp_r1_v", icp * r1), ("t_div_ps", t_div * 1e12), ("t_rst_ps", pfdm["t_rst"] * 1e12),
             ("pfd_stage_fs", pfdm["sigma_stage"] * 1e15), ("isf_points", len(osc["h"])),

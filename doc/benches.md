@@ -60,7 +60,8 @@ Blocks measured:
 - oscillator: the logic's band search at vc forced mid-window (binary search over 16 bands,
   then the nearer of the two final bands; `band`, `band_step_mhz`), the band's tuning curve at 7
   points across the window (loop_lib.osc_curve), the lock point (`vc_lock_v`) and the local
-  K_VCO there and its lowest and highest over the window (`kvco_*_mhz_v`);
+  K_VCO there and its lowest and highest over the window (`kvco_lock_mhz_v`, `kvco_min_mhz_v`,
+  `kvco_max_mhz_v`; each segment's slope `kvco_seg<i>_mhz_v` at its middle `vc_seg<i>_v`);
 - filter: the admittance at vc from 1 kHz to 1 GHz (model_lpf.sp), fitted with
   j w C2 + 1/(R1 + 1/(j w C1)) (`r1_kohm`, `c1_pf`, `c2_pf`);
 - divider: its delay, oscillator edge to fb (divider.nominal_delay, `t_div_ps`);
