@@ -200,7 +200,7 @@ def _transient(d, vmid):
              f"meas tran qb integ i(vqb) from={t0} to={t1}",
              f"meas tran qa integ i(vqa) from={t0} to={t1}"]
     names = [m.split()[2] for m in meas]
-    lines += [f".tran 1p {tstop}", ".control", "run"] + meas + \
+    lines += [f".tran 1p {tstop} 0 5p", ".control", "run"] + meas + \
              [f"print {n}" for n in names] + [".endc", ".end"]
     log = sqc_env.ngspice(sub, "tran.sp", "\n".join(lines) + "\n")
     val = sqc_env.values(log)
