@@ -5,7 +5,6 @@
 """Imported by other benches: cp_currents(d, code) -> (v, i_up, i_dn), cp_window(d, code) ->
 (v_lo, v_hi) (the 2 %-match window), window_of(v, i_up, i_dn), CELLS (what those two need).
 The bench's method and rows: doc/benches.md, section pfdcp."""
-import os
 import resource
 import sys
 from pathlib import Path

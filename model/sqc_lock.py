@@ -3,28 +3,30 @@
 # ==========================================================================
 """Cold-start lock time (the plan, section Modes):
 
-    t_lock = t_bias + t_sense + n_steps (N_count + n_sync) T_ref + t_acq + t_detect
+    t_lock = t_bias + t_sense + n_steps (N_settle + N_count + N_sync) T_ref + t_acq
 
-BIAS_WAIT 1 us; SENSE reads the rotation sense twice (n_sense_cycles each); BAND_SEARCH is a
-binary search over 16 bands (4 steps) and a last compare of the two final bands (1 step), each
-step counting the divide-by-16 tap over N_count = 128 reference cycles, plus n_sync reference
-cycles of synchronisers and handshake; LOOP_ACQ releases vc from mid-window with the pump on
-and runs the charge-pump loop (sqc_pll.simulate, nonlinear PFD, measured pump currents and
-oscillator curve) from the worst frequency residue a band search leaves; LOCKED is declared at
-the first reference edge where the cumulative fb - ref edge count has been steady over the last
-128 cycles and the PFD's up XOR dn pulse (the edge offset) is narrower than the detector's delay.
+BIAS_WAIT 1 us; SENSE reads the rotation sense twice, N_SENSE reference cycles in all;
+BAND_SEARCH is a binary search over 16 bands (4 steps) and a last compare of the two final
+bands (1 step), each step N_settle cycles after the band change, then a count of the
+divide-by-16 tap over N_count = 128 reference cycles, plus N_sync cycles of synchronisers and
+handshake; LOOP_ACQ releases vc from mid-window with the pump on and runs the charge-pump loop
+(sqc_pll.simulate: tri-state PFD, the pump's measured currents, the oscillator's measured curve)
+from the worst frequency residue a band search leaves; LOCKED comes at the first reference edge
+after which, for 128 cycles running, the cumulative fb - ref edge count has not changed and no
+up XOR dn pulse (the edge offset) was as wide as the lock detector's delay.  Counts as the
+logic's sequencer, band search and lock detector have them (rtl/).
 """
-import numpy as np
 
 import sqc_pll as P
 
 T_BIAS = 1.0e-6         # BIAS_WAIT
-N_SENSE_CYCLES = 4      # one rotation-sense read: settle and sample (reference cycles)
-N_SENSE_READS = 2       # read twice, must agree
+N_SENSE = 10            # two rotation-sense reads 8 reference cycles apart, and the decision
 N_STEPS = 5             # 4 binary-search steps and the last compare
+N_SETTLE = 8            # reference cycles after a band change
 N_COUNT = 128           # reference cycles a count window
-N_SYNC = 6              # synchronisers into and out of the counter clocks, handshake
-N_STEADY = 128          # lock: cumulative count steady over this many reference cycles
+N_SYNC = 6              # two-flop synchronisers into and out of the counted clock, handshake
+N_STEADY = 128          # lock: count steady and no wide up XOR dn over this many cycles
+LOCK_TMO = 1024         # reference cycles from pump on to lock, else LOCK_TIMEOUT
 COUNT_TARGET = 256      # divide-by-16 tap counts at 4.0 GHz in N_COUNT cycles
 
 
@@ -33,7 +35,7 @@ def worst_residue(band_step_hz, f_target=4.0e9):
     return 0.5 * abs(band_step_hz) + f_target / COUNT_TARGET
 
 
-def acquisition(loop, vc0, residue_hz, delay_s, max_cycles=4000, phase_shift=0.0):
+def acquisition(loop, vc0, residue_hz, delay_s, max_cycles=LOCK_TMO, phase_shift=0.0):
     """Reference cycles from release to lock detection.  The oscillator's curve is
     loop.f_of_vc shifted so that it gives f_target + residue at vc0 (where vc was forced).
     phase_shift: the reference's edges shifted by this (s) against the first feedback edge.
@@ -44,7 +46,7 @@ def acquisition(loop, vc0, residue_hz, delay_s, max_cycles=4000, phase_shift=0.0
     shifted = P.Loop(**{**loop.__dict__,
                         "f_of_vc": lambda v: base(v) - f_at_vc0 + f_target + residue_hz})
     T = loop.t_ref
-    state = {"seen": 0, "nfb": 0, "count": None, "last_change": 0, "lock_at": None}
+    state = {"seen": 0, "nfb": 0, "count": None, "last_bad": 0, "lock_at": None}
 
     def stop(ref, fb):
         # judge each reference cycle j once the next edge has come: the count is sampled half a
@@ -55,17 +57,18 @@ def acquisition(loop, vc0, residue_hz, delay_s, max_cycles=4000, phase_shift=0.0
             while state["nfb"] < len(fb) and fb[state["nfb"]] < t_s:
                 state["nfb"] += 1
             count = state["nfb"] - (j + 1)
-            if count != state["count"]:
-                state["count"], state["last_change"] = count, j
+            wide = j >= len(fb) or abs(fb[j] - ref[j]) >= delay_s
+            if count != state["count"] or wide:
+                state["count"], state["last_bad"] = count, j
             state["seen"] += 1
-            if j < len(fb) and j - state["last_change"] >= N_STEADY and abs(fb[j] - ref[j]) < delay_s:
+            if j - state["last_bad"] >= N_STEADY:
                 state["lock_at"] = j + 1
                 return True
         return False
 
     res = P.simulate(shifted, vc0, max_cycles, shift_of_k=lambda k: phase_shift, stop=stop)
     if state["lock_at"] is None:
-        raise RuntimeError(f"no lock within {max_cycles} reference cycles (residue {residue_hz / 1e6:.1f} MHz)")
+        raise RuntimeError(f"LOCK_TIMEOUT: no lock within {max_cycles} reference cycles (residue {residue_hz / 1e6:.1f} MHz)")
     return state["lock_at"], res
 
 
@@ -82,8 +85,8 @@ def cold_start(loop, vc0, band_step_hz, delay_s):
                 worst = (cyc, sign, ph)
     parts = {
         "bias_us": T_BIAS * 1e6,
-        "sense_us": N_SENSE_READS * N_SENSE_CYCLES * T * 1e6,
-        "search_us": N_STEPS * (N_COUNT + N_SYNC) * T * 1e6,
+        "sense_us": N_SENSE * T * 1e6,
+        "search_us": N_STEPS * (N_SETTLE + N_COUNT + N_SYNC) * T * 1e6,
         "acq_us": worst[0] * T * 1e6,
         "residue_mhz": worst[1] * r / 1e6,
     }

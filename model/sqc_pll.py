@@ -12,7 +12,7 @@ t_div is the divider's delay (the feedback edge is late by it), T_ref/2 the dela
 the phase once a reference period (a zero-order hold).  The bandwidth is the unity-gain
 frequency of G and the phase margin is 180 deg + arg G there.
 """
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 from typing import Callable, Optional
 
 import numpy as np

@@ -99,15 +99,17 @@ Model and figures:
   10 log(P/1 mW) at df = 2 MHz, the normalisation of the reference design's comparison table (A
   Phase-Noise Reduction Technique for Quadrature LC-VCO with Phase-to-Amplitude Noise Conversion,
   Figure 11.3.6).
-- `lock_us`: cold start to lock through the logic's sequence: BIAS_WAIT 1 us, two sense reads
-  (4 reference cycles each), five search steps (128 reference cycles of counting and 6 of
-  synchronisers and handshake each), then the acquisition: the cycle-by-cycle loop
+- `lock_us`: cold start to lock through the logic's sequence (its counts as rtl/ has them):
+  BIAS_WAIT 1 us, two sense reads 8 reference cycles apart (10 cycles), five search steps (8
+  cycles of settling after the band change, 128 of counting and 6 of synchronisers and
+  handshake each), then the acquisition: the cycle-by-cycle loop
   (sqc_pll.simulate: tri-state PFD with the measured reset pulse, the pump's measured currents
   against vc, the band's measured curve) released from mid-window with the worst residue a search
   leaves (half a band step plus one count, 15.6 MHz) of either sign and two reference phases,
-  until the lock detector would declare lock (the cumulative fb - ref count, sampled half a
-  reference period after each reference edge, steady over 128 cycles and the edge offset under
-  100 ps). `lock_*_us` give the parts.
+  until the lock detector would declare lock: for 128 cycles running, the cumulative fb - ref
+  count (sampled half a reference period after each reference edge) unchanged and no up XOR dn
+  pulse (the edge offset) as wide as the detector's 100 ps delay; past 1024 cycles the logic
+  stops with LOCK_TIMEOUT and so does the bench. `lock_*_us` give the parts.
 - `cpu_s`: CPU seconds of the ngspice runs and the model.
 
 `python3 benches/model.py --plot PNG` also draws the phase noise by source
