@@ -28,44 +28,19 @@ VSTEP = 0.005
 _sub = sqc_env.subdir
 
 
-def _bits(code):
-    return [(code >> b) & 1 for b in (2, 1, 0)]
-
-
 def _sweep(d, codes, vstep=VSTEP):
-    """DC sweep of the pump output, one pump per (code, direction); returns
-    v and {code: (i_up, i_dn)}."""
-    vdd = sqc_env.vdd()
-    hdr = sqc_env.header(d)
-    net = sqc_env.netlist(d, CELLS)
-    lines = [f"* sqc_cp up/down current against vc, corner {sqc_env.corner()}",
-             f".include {hdr}", f".include {net}",
-             # 1 TOhm from every node to ground (1.6 pA at most, 1e-8 of I_cp): without it the
-             # one-sided DC states (a rail-bound dummy node) need gmin stepping at each point
-             ".options rshunt=1e12",
-             f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0", "Vo vo 0 0.9"]
-    vecs = []
+    """DC sweep of the pump's output (pfdcp_cp.sp) at each code, one run a code; returns v and
+    {code: (i_up, i_dn)}."""
+    out, v = {}, None
     for c in codes:
-        b = ["hi" if x else "lo" for x in _bits(c)]
-        # up on: up = 1, upb = 0, dn = 0, dnb = 1
-        lines.append(f"Xu{c} hi lo lo hi ou{c} hi {b[0]} {b[1]} {b[2]} vdd 0 sqc_cp")
-        lines.append(f"Vpu{c} vo ou{c} 0")
-        # down on: up = 0, upb = 1, dn = 1, dnb = 0
-        lines.append(f"Xd{c} lo hi hi lo od{c} hi {b[0]} {b[1]} {b[2]} vdd 0 sqc_cp")
-        lines.append(f"Vpd{c} vo od{c} 0")
-        vecs += [f"iu{c}", f"id{c}"]
-    lets = [f"let iu{c} = 0 - i(vpu{c})" for c in codes] + [f"let id{c} = i(vpd{c})" for c in codes]
-    lines += [".control", f"dc vo 0.2 1.6 {vstep}"] + lets + \
-             ["wrdata cpdc.txt " + " ".join(vecs), ".endc", ".end"]
-    (Path(d) / "cpdc.txt").unlink(missing_ok=True)
-    sqc_env.ngspice(d, "cpdc.sp", "\n".join(lines) + "\n")
-    raw = np.loadtxt(Path(d) / "cpdc.txt")
-    v = raw[:, 0]
-    out = {}
-    for k, c in enumerate(codes):
-        out[c] = (raw[:, 4 * k + 1], raw[:, 4 * k + 3])
-    if len(v) < int(1.4 / vstep) or not np.all(np.isfinite(raw)):
-        raise RuntimeError("cp sweep: incomplete data")
+        sub = _sub(d, f"code{c}")
+        (Path(sub) / "cpdc.txt").unlink(missing_ok=True)
+        sqc_env.run_deck(sub, "pfdcp_cp", cells=CELLS, code=c, vstep=vstep)
+        raw = np.loadtxt(Path(sub) / "cpdc.txt")
+        if raw.ndim != 2 or len(raw) < int(1.4 / vstep) or not np.all(np.isfinite(raw)):
+            raise RuntimeError(f"cp sweep, code {c}: incomplete data")
+        v = raw[:, 0]
+        out[c] = (raw[:, 1], raw[:, 3])
     return v, out
 
 
@@ -110,51 +85,20 @@ def cp_window(d, code=NOMINAL_CODE):
 
 
 def _r1(d):
-    """R1 of sqc_lpf: 1/Re(Y) at the vc port at 100 MHz (C1 is 0.1 kOhm there)."""
+    """R1 of sqc_lpf: 1/Re(Y) at the vc port at 100 MHz (pfdcp_r1.sp)."""
     sub = _sub(d, "r1")
-    vdd = sqc_env.vdd()
-    deck = "\n".join([
-        f"* R1 of sqc_lpf, corner {sqc_env.corner()}",
-        f".include {sqc_env.header(sub)}", f".include {sqc_env.netlist(sub, ['sqc_lpf'])}",
-        f"Vdd vdd 0 {vdd}", "Vf force 0 0",
-        "Vt vt 0 dc 0.85 ac 1", "Vm vt vc 0",
-        "Xf vc force nlo nhi vdd 0 sqc_lpf",
-        ".control", "ac lin 1 100meg 100meg",
-        "let y = i(vm)", "let g = real(y)", "print g", ".endc", ".end"]) + "\n"
-    log = sqc_env.ngspice(sub, "r1.sp", deck)
-    g = sqc_env.values(log).get("g")
+    g = sqc_env.values(sqc_env.run_deck(sub, "pfdcp_r1", cells=["sqc_lpf"])).get("g")
     if g is None or g <= 0:
         raise RuntimeError("R1 measurement missing")
     return 1.0 / g
 
 
 def _lpf_check(d):
-    """sqc_lpf alone: the comparators' trip points (DC sweep of vc) and the force
-    (vc and C1 from 0 V, force raised at 10 ns, pump absent)."""
+    """sqc_lpf alone: the comparators' trip points and static current (pfdcp_cmp.sp), the force
+    from 0 V (pfdcp_force.sp)."""
     sub = _sub(d, "lpf")
-    vdd = sqc_env.vdd()
-    inc = [f".include {sqc_env.header(sub)}", f".include {sqc_env.netlist(sub, ['sqc_lpf'])}"]
-    deck = "\n".join([f"* sqc_lpf comparators, corner {sqc_env.corner()}"] + inc + [
-        f"Vdd vdd 0 {vdd}", "Vf force 0 0", "Vt vc 0 0.9",
-        "Xf vc force nlo nhi vdd 0 sqc_lpf",
-        ".control", f"dc vt 0 {vdd} 0.001",
-        f"meas dc near_lo_v when v(nlo)={vdd / 2} fall=1",
-        f"meas dc near_hi_v when v(nhi)={vdd / 2} rise=1",
-        "print near_lo_v near_hi_v", "op", "let iq = 0 - i(vdd)", "print iq",
-        ".endc", ".end"]) + "\n"
-    val = sqc_env.values(sqc_env.ngspice(sub, "cmp.sp", deck))
-    deck = "\n".join([f"* sqc_lpf force, corner {sqc_env.corner()}"] + inc + [
-        ".options method=trap",
-        f"Vdd vdd 0 {vdd}", f"Vf force 0 pwl(0 0 10n 0 10.1n {vdd})",
-        "Xf vc force nlo nhi vdd 0 sqc_lpf",
-        ".ic v(vc)=0 v(xf.vz)=0",
-        ".tran 1n 3.01u 0 1n",
-        ".control", "run",
-        "meas tran vz1 find v(xf.vz) at=1.01u",
-        "meas tran vc3 find v(vc) at=3.01u",
-        "meas tran vz3 find v(xf.vz) at=3.01u",
-        "print vz1 vc3 vz3", ".endc", ".end"]) + "\n"
-    val.update(sqc_env.values(sqc_env.ngspice(sub, "force.sp", deck)))
+    val = sqc_env.values(sqc_env.run_deck(sub, "pfdcp_cmp", cells=["sqc_lpf"]))
+    val.update(sqc_env.values(sqc_env.run_deck(sub, "pfdcp_force")))
     need = ["near_lo_v", "near_hi_v", "iq", "vz1", "vc3", "vz3"]
     missing = [n for n in need if n not in val]
     if missing:
@@ -166,43 +110,11 @@ def _lpf_check(d):
 
 
 def _transient(d, vmid):
-    """Two PFD+CP+LPF loops: A with ref and fb aligned, B with ref 100 ps ahead."""
+    """pfdcp_reset.sp: loop A with ref and fb aligned, B with fb 100 ps after ref."""
     sub = _sub(d, "tran")
     vdd = sqc_env.vdd()
-    T = 8e-9
     ncyc = 5                      # one to settle the dynamic nodes, four measured
-    tstop = 2e-9 + ncyc * T
-    lines = [f"* PFD + CP + LPF, corner {sqc_env.corner()}",
-             f".include {sqc_env.header(sub)}", f".include {sqc_env.netlist(sub, ALL_CELLS)}",
-             ".options method=trap",
-             f"Vdd vdd 0 {vdd}", f"Vpa vdd vpa 0", f"Vca vdd vca 0", f"Vpb vdd vpb 0", f"Vcb vdd vcb 0",
-             f"Vhi hi 0 {vdd}", "Vlo lo 0 0",
-             f"Vref ref 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)",
-             f"Vfba fba 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)",
-             f"Vfbb fbb 0 pulse(0 {vdd} 2.1n 50p 50p 3.95n 8n)"]
-    for s, fb in (("a", "fba"), ("b", "fbb")):
-        lines += [f"Xp{s} ref {fb} up{s} upb{s} dn{s} dnb{s} vp{s} 0 sqc_pfd",
-                  f"Xc{s} up{s} upb{s} dn{s} dnb{s} o{s} hi hi lo lo vc{s} 0 sqc_cp",
-                  f"Vq{s} o{s} f{s} 0",
-                  f"Xl{s} f{s} lo nlo{s} nhi{s} vdd 0 sqc_lpf"]
-    ic = " ".join(f"v(f{s})={vmid:.4f} v(xl{s}.vz)={vmid:.4f}" for s in "ab")
-    lines.append(f".ic {ic}")
-    t0, t1 = 2e-9 + T - 1e-9, 2e-9 + ncyc * T - 1e-9      # four whole cycles
-    h = vdd / 2
-    meas = []
-    for s in ("a",):
-        for k in range(2, ncyc + 1):
-            meas.append(f"meas tran wu{k} trig v(up{s}) val={h} rise={k} targ v(up{s}) val={h} fall={k}")
-            meas.append(f"meas tran wd{k} trig v(dn{s}) val={h} rise={k} targ v(dn{s}) val={h} fall={k}")
-    meas += [f"meas tran ipfd avg i(vpa) from={t0} to={t1}",
-             f"meas tran icp avg i(vca) from={t0} to={t1}",
-             f"meas tran qb integ i(vqb) from={t0} to={t1}",
-             f"meas tran qa integ i(vqa) from={t0} to={t1}"]
-    names = [m.split()[2] for m in meas]
-    lines += [f".tran 1p {tstop} 0 5p", ".control", "run"] + meas + \
-             [f"print {n}" for n in names] + [".endc", ".end"]
-    log = sqc_env.ngspice(sub, "tran.sp", "\n".join(lines) + "\n")
-    val = sqc_env.values(log)
+    val = sqc_env.values(sqc_env.run_deck(sub, "pfdcp_reset", cells=ALL_CELLS, vmid=vmid))
     need = [f"w{x}{k}" for x in "ud" for k in range(2, ncyc + 1)] + ["ipfd", "icp", "qa", "qb"]
     # a failed meas prints "failed" and keeps no value here: check every one
     missing = [n for n in need if n not in val]

@@ -15,32 +15,36 @@ Python driver of the same name that sets their parameters, runs searches and mea
 ## pfdcp
 
 Holds sqc_pfd, sqc_cp and sqc_lpf, and the oscillator's leaves for its gain; every step at the
-bench's corner, in one script (benches/pfdcp.py, decks built by it and benches/pfdcp_lock.sp).
+bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdcp_*.sp).
 
-- **Window.** A DC sweep of the pump's output from 0.2 to 1.6 V (20 mV steps) at codes 0, 4 and 7,
-  one pump steered up and one down: the window is the largest interval in which
+- **Window** (pfdcp_cp.sp). A DC sweep of the pump's output from 0.2 to 1.6 V (20 mV steps) at
+  codes 0, 4 and 7, one pump steered up and one down: the window is the largest interval in which
   |I_up - I_dn| <= 2 % of their mean (ends interpolated). Prints `window_lo_v`, `window_hi_v`
   (code 4), `window0_*`, `window7_*`, `icp_ua`, `icp0_ua`, `icp7_ua`, `mismatch_mid_pct`.
   Other benches call `cp_window` (5 mV steps) and `cp_currents`.
-- **Filter.** `r1_kohm` (1/Re Y at 100 MHz), `icp_r1_v`; the comparators' trip points
-  `near_lo_v`, `near_hi_v`; the force: `force_v`, `force_err_1us_mv`; `lpf_static_ua`.
-- **Reset pulse.** Two loops with ideal-source edges, aligned and 100 ps apart: `reset_ps`,
+- **Filter** (pfdcp_r1.sp, pfdcp_cmp.sp, pfdcp_force.sp). `r1_kohm` (1/Re Y at 100 MHz),
+  `icp_r1_v`; the comparators' trip points `near_lo_v`, `near_hi_v`; the force from 0 V:
+  `force_v`, `force_err_1us_mv`; `lpf_static_ua`.
+- **Reset pulse** (pfdcp_reset.sp). Two loops, every edge through 50 Ohm into a kit inverter,
+  aligned and 100 ps apart: `reset_ps`,
   `reset_spread_ps`, `charge_fc`, `charge_aligned_fc`, `power_mw`, `pfd_power_mw`.
 - **Oscillator gain.** The band search of the logic at mid-window (binary search, last compare;
   the model bench's helper) and that band's tuning curve at 5 points across the window:
   `band`, `vc_lock_v` (4.0 GHz), `kvco_lock_mhz_v` (local slope there), `kvco_max_mhz_v` (the
   largest local slope over the window).
-- **Lock and spur** (benches/pfdcp_lock.sp). Four loops (PFD, pump at code 4, filter floating from
-  the lock point's vc), each fed the reference and its own feedback edge through 50 Ohm into a
-  kit inverter (real edges, a real source impedance), fb offset by off_k. Run 1 at 0, 50, 150
-  and 20 ps: the up XOR dn high time in the last cycle at the three static offsets of design
-  review R6 (`xor_0_ps`, `xor_50_ps`, `xor_150_ps`, which the logic's lock detector judges against
-  its delay), and the charge into the filter at 0 and 20 ps, which gives the offset of zero net
-  charge (the loop's static offset in lock, `lock_offset_ps`). Run 2 at that offset: vc over the
-  last two reference periods, a residual ramp removed; its fundamental A1 (`ripple_mv`, peak)
-  frequency-modulates the output, and each sideband is K_VCO A1 / (2 f_ref) of the carrier:
-  `spur_dbc` with the largest local K_VCO over the window (row ref_spur), `spur_lock_dbc` with
-  the slope at the lock point; `lock_charge_fc` checks that run 2 is in lock.
+- **Lock and spur** (benches/pfdcp_lock.sp, benches/pfdcp_spur.sp). Loops of PFD, pump at code 4
+  and filter floating from the lock point's vc, each fed the reference and its own feedback edge,
+  both through 50 Ohm into a kit inverter (real edges, a real source impedance), fb off_k after
+  the reference. pfdcp_lock.sp holds three at 0, 50 and 150 ps: the up XOR dn high time in the
+  last of 3.5 reference periods at the three static offsets of design review R6 (`xor_0_ps`,
+  `xor_50_ps`, `xor_150_ps`, which the logic's lock detector judges against its delay), and the
+  charge into the filter at 0 and 50 ps, whose line gives the offset of zero net charge.
+  pfdcp_spur.sp holds one loop at that offset for 4.5 periods; its own charge a cycle corrects the
+  offset (Newton, up to three runs) until it is under 0.05 fC (in lock: `lock_offset_ps`,
+  `lock_charge_fc`). vc over its last two periods, a residual ramp removed, has the fundamental
+  A1 (`ripple_mv`, peak), which frequency-modulates the output: each sideband is
+  K_VCO A1 / (2 f_ref) of the carrier. `spur_dbc` uses the largest local K_VCO over the window
+  (row ref_spur), `spur_lock_dbc` the slope at the lock point.
 - `cpu_s`: CPU seconds of the ngspice runs.
 
 ## lock
