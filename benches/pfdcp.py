@@ -178,7 +178,8 @@ def spur_dbc(t, vc, kvco):
         raise RuntimeError("spur: less than one reference period of vc")
     tt = np.linspace(t[-1] - n * T, t[-1], 400 * n + 1)
     v = np.interp(tt, t, vc)
-    v = v - np.polyval(np.polyfit(tt, v, 1), tt)
+    # the ramp from the ends, whole periods apart (a fitted line would take part of the ripple)
+    v = v - (v[-1] - v[0]) * (tt - tt[0]) / (tt[-1] - tt[0])
     a1 = 2 * abs(np.trapezoid(v * np.exp(-2j * np.pi * F_REF * tt), tt)) / (n * T)
     return 20 * np.log10(kvco * a1 / (2 * F_REF)), a1
 

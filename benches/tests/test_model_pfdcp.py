@@ -1,0 +1,38 @@
+# ==========================================================================
+# test_model_pfdcp.py: the model and pfdcp benches' own arithmetic
+# ==========================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import model as M  # noqa: E402
+import pfdcp  # noqa: E402
+
+
+def test_spur_of_a_known_ripple():
+    # 0.2 mV peak at f_ref on a ramp, K_VCO 200 MHz/V: sideband K A / (2 f_ref)
+    T = 1 / 125e6
+    t = np.linspace(0, 2 * T, 2001)
+    vc = 0.9 + 1e3 * t + 0.2e-3 * np.sin(2 * np.pi * 125e6 * t + 0.3)
+    s, a1 = pfdcp.spur_dbc(t, vc, 200e6)
+    assert a1 == pytest.approx(0.2e-3, rel=1e-3)
+    assert s == pytest.approx(20 * np.log10(200e6 * 0.2e-3 / (2 * 125e6)), abs=0.01)
+
+
+def test_gated_white_pump_noise_is_duty_times_density():
+    # a white on-state density gated at duty d averages to d S (Parseval: sum of d^2 sinc^2(kd))
+    f_n = np.geomspace(1e3, 1e12, 50)
+    s_on = 1e-21 * np.ones_like(f_n)
+    f = np.array([1e4, 1e6, 3e7])
+    got = M.pump_noise_eff(f, f_n, s_on, 1e-40 * np.ones_like(f_n), 0.02)
+    assert np.allclose(got, 0.02 * 1e-21, rtol=0.02)
+
+
+def test_edges_of_a_pulse():
+    t = np.linspace(0, 10e-9, 10001)
+    x = ((t > 2e-9) & (t < 2.15e-9)).astype(float) * 1.8
+    assert pfdcp._edges(t, x, 0.9, "rise")[0] == pytest.approx(2e-9, abs=2e-12)
+    assert pfdcp._edges(t, x, 0.9, "fall")[0] == pytest.approx(2.15e-9, abs=2e-12)
