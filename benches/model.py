@@ -261,8 +261,10 @@ def main():
                     "i_dn_of_vc": lambda x: float(np.interp(x, v, idn))})
     try:
         t_lock, parts = LK.cold_start(big, vmid, band_step, LOCK_DELAY)
+        lock_err = None
     except RuntimeError as e:
-        E.fail(f"model: lock: {e}")
+        t_lock, parts, lock_err = None, {}, str(e)
+    f_vmid = float(np.interp(vmid, vcs, fc))
     l1 = float(P.sphi_to_dbc(osc["pn"](1e6)))
     l2 = float(P.sphi_to_dbc(osc["pn"](2e6)))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0 + resource.getrusage(resource.RUSAGE_SELF).ru_utime
@@ -272,7 +274,10 @@ def main():
     out += [("bw_kmin_mhz", bw["kmin"][0] / 1e6), ("bw_kmax_mhz", bw["kmax"][0] / 1e6),
             ("bw_lock_mhz", bw["klock"][0] / 1e6),
             ("pm_kmin_deg", bw["kmin"][1]), ("pm_kmax_deg", bw["kmax"][1]), ("pm_lock_deg", bw["klock"][1]),
-            ("lock_us", t_lock * 1e6)]
+            ("lock_worst_residue_mhz", LK.worst_residue(band_step) / 1e6),
+            ("fine_up_mhz", (fc[-1] - f_vmid) / 1e6), ("fine_down_mhz", (f_vmid - fc[0]) / 1e6)]
+    if t_lock is not None:
+        out += [("lock_us", t_lock * 1e6)]
     out += [(f"lock_{k}", x) for k, x in parts.items()]
     out += [("vco_pn_1mhz_dbc", l1), ("vco_fom_db", float(V.fom_db(l2, 2e6, osc["f0"], osc["p_osc"]))),
             ("vco_power_mw", osc["p_osc"] * 1e3), ("vco_f_ghz", osc["f0"] / 1e9)]
@@ -291,6 +296,12 @@ def main():
         print(f"{k} = {x:.6g}")
     if args.plot:
         plot(args.plot, f, src, total, j_tot)
+    if lock_err is not None:
+        # a cold start that never locks has no lock time: the bench fails (its other figures
+        # are above, in its log)
+        E.fail(f"model: lock: {lock_err}; the band's fine range from mid-window is "
+               f"+{(fc[-1] - f_vmid) / 1e6:.1f} / -{(f_vmid - fc[0]) / 1e6:.1f} MHz against the worst "
+               f"residue of {LK.worst_residue(band_step) / 1e6:.1f} MHz")
 
 
 def plot(png, f, src, total, j_tot):

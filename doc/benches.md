@@ -193,7 +193,9 @@ Model and figures:
   until the lock detector would declare lock: for 128 cycles running, the cumulative fb - ref
   count (sampled half a reference period after each reference edge) unchanged and no up XOR dn
   pulse (the edge offset) as wide as the detector's 100 ps delay; past 1024 cycles the logic
-  stops with LOCK_TIMEOUT and so does the bench. `lock_*_us` give the parts.
+  stops with LOCK_TIMEOUT, the cold start never locks and the bench exits with an error after
+  printing its other figures. `lock_*_us` give the parts; `lock_worst_residue_mhz` the residue
+  and `fine_up_mhz`, `fine_down_mhz` the band's tuning from mid-window to the window's ends.
 - `cpu_s`: CPU seconds of the ngspice runs and the model.
 
 `python3 benches/model.py --plot PNG` also draws the phase noise by source
