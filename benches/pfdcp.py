@@ -19,7 +19,8 @@ ALL_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
 F_REF = 125e6
 WINDOW_VSTEP = 0.02                         # the bench's own sweep of codes 0, 4, 7 (ends interpolated)
 XOR_OFFSETS = (0.0, 50e-12, 150e-12)        # design review R6: static offsets, fb after ref
-LOCK_Q = 0.05e-15                           # in lock: under 0.05 fC a cycle (0.3 ps of I_cp)
+LOCK_Q = 0.25e-15                           # in lock: under 0.25 fC a cycle (1.3-2.5 ps of I_cp;
+                                            # the runs' own scatter is ~0.15 fC at ff)
 NOMINAL_CODE = 4
 MATCH = 0.02                                # |I_up - I_dn| <= 2 % of their mean
 VSTEP = 0.005
@@ -192,7 +193,7 @@ def lock_and_spur(d, vclock, kvco_worst, kvco_lock):
         raise RuntimeError("pfdcp: the charge a cycle does not rise as fb comes later (up wider)")
     slope = (q50 - q0) / 50e-12
     off0 = -q0 / slope                        # linear between the 0 and 50 ps runs
-    for _ in range(3):                        # Newton on the spur run's own charge a cycle
+    for _ in range(4):                        # Newton on the spur run's own charge a cycle
         r2 = _lock_run(d, "pfdcp_spur", vclock, [off0])
         if abs(r2[0]["q"]) < LOCK_Q:
             break

@@ -120,7 +120,8 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   `xor_50_ps`, `xor_150_ps`, which the logic's lock detector judges against its delay), and the
   charge into the filter at 0 and 50 ps, whose line gives the offset of zero net charge.
   pfdcp_spur.sp holds one loop at that offset for 4.5 periods; its own charge a cycle corrects the
-  offset (Newton, up to three runs) until it is under 0.05 fC (in lock: `lock_offset_ps`,
+  offset (Newton, up to four runs) until it is under 0.25 fC (in lock; the runs scatter by
+  about 0.15 fC at ff: `lock_offset_ps`,
   `lock_charge_fc`). vc over its last two periods, a residual ramp removed, has the fundamental
   A1 (`ripple_mv`, peak), which frequency-modulates the output: each sideband is
   K_VCO A1 / (2 f_ref) of the carrier. `spur_dbc` uses the largest local K_VCO over the window
