@@ -19,8 +19,7 @@ ALL_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
 F_REF = 125e6
 WINDOW_VSTEP = 0.02                         # the bench's own sweep of codes 0, 4, 7 (ends interpolated)
 XOR_OFFSETS = (0.0, 50e-12, 150e-12)        # design review R6: static offsets, fb after ref
-LOCK_Q = 0.25e-15                           # in lock: under 0.25 fC a cycle (1.3-2.5 ps of I_cp;
-                                            # the runs' own scatter is ~0.15 fC at ff)
+LOCK_Q = 0.05e-15                           # in lock: under 0.05 fC a cycle (0.3 ps of I_cp)
 NOMINAL_CODE = 4
 MATCH = 0.02                                # |I_up - I_dn| <= 2 % of their mean
 VSTEP = 0.005
@@ -139,9 +138,10 @@ def _edges(t, x, level, kind):
     return t[idx] + (level - x[idx]) * (t[idx + 1] - t[idx]) / (x[idx + 1] - x[idx])
 
 
-def _lock_run(d, deck, vclock, offs):
+def _lock_run(d, deck, vclock, offs, c1, c2):
     """pfdcp_lock.sp (three feedback offsets) or pfdcp_spur.sp (one); per copy: up XOR dn width
-    (s) and charge into the filter (C) in the last whole cycle, and vc over the last two cycles."""
+    (s) and charge into the filter (C) in the last whole cycle (c1, c2: the filter's capacitors),
+    and vc over the last two cycles."""
     sub = _sub(d, deck)
     T = 1.0 / F_REF
     sqc_env.run_deck(sub, deck, cells=ALL_CELLS, vclock=vclock, tper=T,
@@ -153,7 +153,7 @@ def _lock_run(d, deck, vclock, offs):
     n_edges = 3 if deck == "pfdcp_lock" else 4   # the decks run 3.5 and 4.5 reference periods
     t_end = 1e-9 + n_edges * T                # the last reference edge is at 1 ns + (n_edges - 1) T
     for c in range(len(offs)):
-        up, dn, vc, iq = (raw[:, 2 * (4 * c + k) + 1] for k in range(4))
+        up, dn, vc, iq, vz = (raw[:, 2 * (5 * c + k) + 1] for k in range(5))
         w0, w1 = t_end - T - 0.5e-9, t_end - 0.5e-9          # the last whole cycle, edges inside
         ur, uf = _edges(t, up, h, "rise"), _edges(t, up, h, "fall")
         dr, df = _edges(t, dn, h, "rise"), _edges(t, dn, h, "fall")
@@ -162,8 +162,10 @@ def _lock_run(d, deck, vclock, offs):
         if not (len(ur) == len(uf) == len(dr) == len(df) == 1):
             raise RuntimeError(f"pfdcp {deck}: copy {c + 1} has no single up and dn pulse in its last cycle")
         xor = abs(ur[0] - dr[0]) + abs(uf[0] - df[0])
-        m = (t >= w0) & (t <= w1)
-        q = np.trapezoid(iq[m], t[m])         # i(vq): from the pump's output into the filter
+        # charge into the filter over the last cycle, from the charge it holds (C2 vc + C1 vz)
+        # half a nanosecond before one reference edge and before the next: exact where the
+        # integral of the pump's ~100 ps pulses of current scatters by ~0.15 fC
+        q = float(c2 * (np.interp(w1, t, vc) - np.interp(w0, t, vc)) + c1 * (np.interp(w1, t, vz) - np.interp(w0, t, vz)))
         m2 = t >= w1 - 2 * T
         out.append({"xor": xor, "q": q, "t": t[m2], "vc": vc[m2]})
     return out
@@ -187,14 +189,16 @@ def spur_dbc(t, vc, kvco):
 
 def lock_and_spur(d, vclock, kvco_worst, kvco_lock):
     """Design review R6 offsets, then the loop at its zero-charge offset: spur and ripple."""
-    r1 = _lock_run(d, "pfdcp_lock", vclock, list(XOR_OFFSETS))
+    import model as M
+    _, c1, c2 = M.lpf(d, vclock)              # the filter's capacitors (admittance fit)
+    r1 = _lock_run(d, "pfdcp_lock", vclock, list(XOR_OFFSETS), c1, c2)
     q0, q50 = r1[0]["q"], r1[1]["q"]
     if not q50 > q0:
         raise RuntimeError("pfdcp: the charge a cycle does not rise as fb comes later (up wider)")
     slope = (q50 - q0) / 50e-12
     off0 = -q0 / slope                        # linear between the 0 and 50 ps runs
     for _ in range(4):                        # Newton on the spur run's own charge a cycle
-        r2 = _lock_run(d, "pfdcp_spur", vclock, [off0])
+        r2 = _lock_run(d, "pfdcp_spur", vclock, [off0], c1, c2)
         if abs(r2[0]["q"]) < LOCK_Q:
             break
         off0 -= r2[0]["q"] / slope

@@ -40,10 +40,10 @@ X3 ref3 f3 up3 dn3 o3 vc3 vdd 0 hi lo loop
 Vq3 o3 vc3 0 ; charge into the filter
 .ic v(vc1)={vclock} v(x1.xl.vz)={vclock} v(vc2)={vclock} v(x2.xl.vz)={vclock}
 .ic v(vc3)={vclock} v(x3.xl.vz)={vclock}
-.save v(up1) v(dn1) v(vc1) i(vq1) v(up2) v(dn2) v(vc2) i(vq2) v(up3) v(dn3) v(vc3) i(vq3)
+.save v(up1) v(dn1) v(vc1) i(vq1) v(x1.xl.vz) v(up2) v(dn2) v(vc2) i(vq2) v(x2.xl.vz) v(up3) v(dn3) v(vc3) i(vq3) v(x3.xl.vz)
 .tran 1p 25.5n 0 10p
 .control
 run
-wrdata lock.txt v(up1) v(dn1) v(vc1) i(vq1) v(up2) v(dn2) v(vc2) i(vq2) v(up3) v(dn3) v(vc3) i(vq3)
+wrdata lock.txt v(up1) v(dn1) v(vc1) i(vq1) v(x1.xl.vz) v(up2) v(dn2) v(vc2) i(vq2) v(x2.xl.vz) v(up3) v(dn3) v(vc3) i(vq3) v(x3.xl.vz)
 .endc
 .end

@@ -31,10 +31,10 @@ Vf1 f1 0 pulse({vdd} 0 {1n+off1} 50p 50p {tper/2-50p} {tper})
 X1 ref1 f1 up1 dn1 o1 vc1 vdd 0 hi lo loop
 Vq1 o1 vc1 0 ; charge into the filter
 .ic v(vc1)={vclock} v(x1.xl.vz)={vclock}
-.save v(up1) v(dn1) v(vc1) i(vq1)
+.save v(up1) v(dn1) v(vc1) i(vq1) v(x1.xl.vz)
 .tran 1p 33.5n 0 10p
 .control
 run
-wrdata spur.txt v(up1) v(dn1) v(vc1) i(vq1)
+wrdata spur.txt v(up1) v(dn1) v(vc1) i(vq1) v(x1.xl.vz)
 .endc
 .end

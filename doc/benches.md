@@ -118,10 +118,12 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   the reference. pfdcp_lock.sp holds three at 0, 50 and 150 ps: the up XOR dn high time in the
   last of 3.5 reference periods at the three static offsets of design review R6 (`xor_0_ps`,
   `xor_50_ps`, `xor_150_ps`, which the logic's lock detector judges against its delay), and the
-  charge into the filter at 0 and 50 ps, whose line gives the offset of zero net charge.
+  charge into the filter over the last period at 0 and 50 ps, whose line gives the offset of zero
+  net charge. The charge is the change of what the filter holds, C2 vc + C1 vz (C1, C2 from the
+  model bench's admittance fit), from half a nanosecond before one reference edge to the same
+  point a period later; the integral of the pump's current pulses scattered by about 0.15 fC.
   pfdcp_spur.sp holds one loop at that offset for 4.5 periods; its own charge a cycle corrects the
-  offset (Newton, up to four runs) until it is under 0.25 fC (in lock; the runs scatter by
-  about 0.15 fC at ff: `lock_offset_ps`,
+  offset (Newton, up to four runs) until it is under 0.05 fC (in lock: `lock_offset_ps`,
   `lock_charge_fc`). vc over its last two periods, a residual ramp removed, has the fundamental
   A1 (`ripple_mv`, peak), which frequency-modulates the output: each sideband is
   K_VCO A1 / (2 f_ref) of the carrier. `spur_dbc` uses the largest local K_VCO over the window
