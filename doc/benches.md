@@ -124,7 +124,8 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   point a period later; the integral of the pump's current pulses scattered by about 0.15 fC.
   pfdcp_spur.sp holds one loop at that offset for 4.5 periods; its own charge a cycle corrects the
   offset (Newton, up to four runs) until it is under 0.05 fC (in lock: `lock_offset_ps`,
-  `lock_charge_fc`). vc over its last two periods, a residual ramp removed, has the fundamental
+  `lock_charge_fc`). vc over its last two periods, a residual ramp removed (taken from its ends,
+  whole periods apart), has the fundamental
   A1 (`ripple_mv`, peak), which frequency-modulates the output: each sideband is
   K_VCO A1 / (2 f_ref) of the carrier. `spur_dbc` uses the largest local K_VCO over the window
   (row ref_spur), `spur_lock_dbc` the slope at the lock point.
