@@ -197,8 +197,10 @@ def lock_and_spur(d, vclock, kvco_worst, kvco_lock):
         raise RuntimeError("pfdcp: the charge a cycle does not rise as fb comes later (up wider)")
     slope = (q50 - q0) / 50e-12
     off0 = -q0 / slope                        # linear between the 0 and 50 ps runs
+    print(f"pfdcp: charge {q0 * 1e15:.4f} fC at 0 ps, {q50 * 1e15:.4f} fC at 50 ps", file=sys.stderr)
     for _ in range(4):                        # Newton on the spur run's own charge a cycle
         r2 = _lock_run(d, "pfdcp_spur", vclock, [off0], c1, c2)
+        print(f"pfdcp: offset {off0 * 1e12:.3f} ps, charge {r2[0]['q'] * 1e15:.4f} fC a cycle", file=sys.stderr)
         if abs(r2[0]["q"]) < LOCK_Q:
             break
         off0 -= r2[0]["q"] / slope

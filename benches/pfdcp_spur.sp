@@ -32,7 +32,7 @@ X1 ref1 f1 up1 dn1 o1 vc1 vdd 0 hi lo loop
 Vq1 o1 vc1 0 ; charge into the filter
 .ic v(vc1)={vclock} v(x1.xl.vz)={vclock}
 .save v(up1) v(dn1) v(vc1) i(vq1) v(x1.xl.vz)
-.tran 1p 33.5n 0 10p
+.tran 1p 33.5n 0 2p
 .control
 run
 wrdata spur.txt v(up1) v(dn1) v(vc1) i(vq1) v(x1.xl.vz)

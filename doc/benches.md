@@ -122,7 +122,7 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   net charge. The charge is the change of what the filter holds, C2 vc + C1 vz (C1, C2 from the
   model bench's admittance fit), from half a nanosecond before one reference edge to the same
   point a period later; the integral of the pump's current pulses scattered by about 0.15 fC.
-  pfdcp_spur.sp holds one loop at that offset for 4.5 periods; its own charge a cycle corrects the
+  pfdcp_spur.sp (2 ps steps) holds one loop at that offset for 4.5 periods; its own charge a cycle corrects the
   offset (Newton, up to four runs) until it is under 0.05 fC (in lock: `lock_offset_ps`,
   `lock_charge_fc`). vc over its last two periods, a residual ramp removed (taken from its ends,
   whole periods apart), has the fundamental
