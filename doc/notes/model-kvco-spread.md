@@ -11,7 +11,7 @@ tt / ss / ff, with phase margins of 36.1 / 60.8 / 13.2 deg there; at the highest
 
 **Cause.** The merged varactor's slope falls across the window. Local K_VCO of the six
 segments from the window's bottom to its top (0d8cbac): tt, band 7: 262, 258, 200, 128, 63,
-21 MHz/V; ss, band 7: 234, 260, 246, 201, 144, 90; ff, band 10: 266, 217, 139, 63, 15,
+21 MHz/V; ss, band 4: 234, 260, 246, 201, 144, 90; ff, band 10: 266, 217, 139, 63, 15,
 3.2 MHz/V. On b1058d0 (taps 1.40-0.65 V) it was 203 to 52 at tt and 243 to 13 at ff; 0d8cbac's
 taps (1.00-0.55 V) moved the steps lower still. Above the top tap's step no varactor is left
 to tune. The plan asks for the local slope within +-25 % over the window; this is x12 at tt
