@@ -1,31 +1,10 @@
 #!/usr/bin/env python3
-"""pfdcp: the phase-frequency detector, charge pump and loop filter of sanquadclock.
-
-Imported by other benches:
-  cp_currents(d, code=4) -> (v, i_up, i_dn): the pump's up and down currents (A) over
-      a DC sweep of its output from 0.2 to 1.6 V, at the current corner.
-  cp_window(d, code=4) -> (v_lo, v_hi): the ends of the largest interval of that sweep in
-      which |I_up - I_dn| <= 2 % of their mean (the control window).  Raises on failure.
-  CELLS: the leaf cells those two need.
-
-Run as a script (corner from $SIGNOFF_CORNER or $SQC_CORNER), it prints
-  window_lo_v, window_hi_v        the window at the nominal code 4
-  window0_lo_v ... window7_hi_v   the window at codes 0 and 7
-  icp_ua                          the mean of I_up and I_dn at mid-window, code 4
-  r1_kohm, icp_r1_v               R1 of sqc_lpf (real part of its admittance at
-                                  100 MHz, C1 shorted) and I_cp*R1
-  mismatch_mid_pct                (I_up - I_dn)/mean at mid-window, code 4
-  reset_ps                        the up and dn pulse width in lock, ref and fb aligned
-  power_mw                        PFD + pump from vdd in that lock transient
-  charge_fc                       charge into the filter per reference cycle with ref
-                                  leading fb by 100 ps (mean of 4 cycles)
-  near_lo_v, near_hi_v            vc at which the filter's comparators trip
-  lpf_static_ua                   the filter's static supply current (force off)
-  force_v, force_err_1us_mv       vc held by force (3 us), and how far C1's node
-                                  still is from it 1 us after force rises from 0 V
-  cpu_s                           CPU seconds of the ngspice runs
-"""
-import os
+# ==========================================================================
+# pfdcp.py: PFD, charge pump and filter: window, lock, spur
+# ==========================================================================
+"""Imported by other benches: cp_currents(d, code) -> (v, i_up, i_dn), cp_window(d, code) ->
+(v_lo, v_hi) (the 2 %-match window), window_of(v, i_up, i_dn), CELLS (what those two need).
+The bench's method and rows: doc/benches.md, section pfdcp."""
 import resource
 import sys
 from pathlib import Path
@@ -37,6 +16,10 @@ import sqc_env  # noqa: E402
 
 CELLS = ["sqc_cp"]                          # what cp_currents / cp_window need
 ALL_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
+F_REF = 125e6
+WINDOW_VSTEP = 0.02                         # the bench's own sweep of codes 0, 4, 7 (ends interpolated)
+XOR_OFFSETS = (0.0, 50e-12, 150e-12)        # design review R6: static offsets, fb after ref
+LOCK_Q = 0.05e-15                           # in lock: under 0.05 fC a cycle (0.3 ps of I_cp)
 NOMINAL_CODE = 4
 MATCH = 0.02                                # |I_up - I_dn| <= 2 % of their mean
 VSTEP = 0.005
@@ -45,44 +28,19 @@ VSTEP = 0.005
 _sub = sqc_env.subdir
 
 
-def _bits(code):
-    return [(code >> b) & 1 for b in (2, 1, 0)]
-
-
-def _sweep(d, codes):
-    """DC sweep of the pump output, one pump per (code, direction); returns
-    v and {code: (i_up, i_dn)}."""
-    vdd = sqc_env.vdd()
-    hdr = sqc_env.header(d)
-    net = sqc_env.netlist(d, CELLS)
-    lines = [f"* sqc_cp up/down current against vc, corner {sqc_env.corner()}",
-             f".include {hdr}", f".include {net}",
-             # 1 TOhm from every node to ground (1.6 pA at most, 1e-8 of I_cp): without it the
-             # one-sided DC states (a rail-bound dummy node) need gmin stepping at each point
-             ".options rshunt=1e12",
-             f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0", "Vo vo 0 0.9"]
-    vecs = []
+def _sweep(d, codes, vstep=VSTEP):
+    """DC sweep of the pump's output (pfdcp_cp.sp) at each code, one run a code; returns v and
+    {code: (i_up, i_dn)}."""
+    out, v = {}, None
     for c in codes:
-        b = ["hi" if x else "lo" for x in _bits(c)]
-        # up on: up = 1, upb = 0, dn = 0, dnb = 1
-        lines.append(f"Xu{c} hi lo lo hi ou{c} hi {b[0]} {b[1]} {b[2]} vdd 0 sqc_cp")
-        lines.append(f"Vpu{c} vo ou{c} 0")
-        # down on: up = 0, upb = 1, dn = 1, dnb = 0
-        lines.append(f"Xd{c} lo hi hi lo od{c} hi {b[0]} {b[1]} {b[2]} vdd 0 sqc_cp")
-        lines.append(f"Vpd{c} vo od{c} 0")
-        vecs += [f"iu{c}", f"id{c}"]
-    lets = [f"let iu{c} = 0 - i(vpu{c})" for c in codes] + [f"let id{c} = i(vpd{c})" for c in codes]
-    lines += [".control", f"dc vo 0.2 1.6 {VSTEP}"] + lets + \
-             ["wrdata cpdc.txt " + " ".join(vecs), ".endc", ".end"]
-    (Path(d) / "cpdc.txt").unlink(missing_ok=True)
-    sqc_env.ngspice(d, "cpdc.sp", "\n".join(lines) + "\n")
-    raw = np.loadtxt(Path(d) / "cpdc.txt")
-    v = raw[:, 0]
-    out = {}
-    for k, c in enumerate(codes):
-        out[c] = (raw[:, 4 * k + 1], raw[:, 4 * k + 3])
-    if len(v) < int(1.4 / VSTEP) or not np.all(np.isfinite(raw)):
-        raise RuntimeError("cp sweep: incomplete data")
+        sub = _sub(d, f"code{c}")
+        (Path(sub) / "cpdc.txt").unlink(missing_ok=True)
+        sqc_env.run_deck(sub, "pfdcp_cp", cells=CELLS, code=c, vstep=vstep)
+        raw = np.loadtxt(Path(sub) / "cpdc.txt")
+        if raw.ndim != 2 or len(raw) < int(1.4 / vstep) or not np.all(np.isfinite(raw)):
+            raise RuntimeError(f"cp sweep, code {c}: incomplete data")
+        v = raw[:, 0]
+        out[c] = (raw[:, 1], raw[:, 3])
     return v, out
 
 
@@ -111,10 +69,11 @@ def window_of(v, iu, idn):
     return float(lo), float(hi)
 
 
-def cp_currents(d, code=NOMINAL_CODE):
-    """vc grid (V), I_up and I_dn (A, both positive) of the pump at the current corner."""
+def cp_currents(d, code=NOMINAL_CODE, vstep=VSTEP):
+    """vc grid (V), I_up and I_dn (A, both positive) of the pump at the current corner
+    (vstep: the sweep's step, 5 mV unless a bench needs fewer points)."""
     sub = _sub(d, f"cp_currents_c{code}")
-    v, out = _sweep(sub, [code])
+    v, out = _sweep(sub, [code], vstep)
     return v, out[code][0], out[code][1]
 
 
@@ -126,51 +85,20 @@ def cp_window(d, code=NOMINAL_CODE):
 
 
 def _r1(d):
-    """R1 of sqc_lpf: 1/Re(Y) at the vc port at 100 MHz (C1 is 0.1 kOhm there)."""
+    """R1 of sqc_lpf: 1/Re(Y) at the vc port at 100 MHz (pfdcp_r1.sp)."""
     sub = _sub(d, "r1")
-    vdd = sqc_env.vdd()
-    deck = "\n".join([
-        f"* R1 of sqc_lpf, corner {sqc_env.corner()}",
-        f".include {sqc_env.header(sub)}", f".include {sqc_env.netlist(sub, ['sqc_lpf'])}",
-        f"Vdd vdd 0 {vdd}", "Vf force 0 0",
-        "Vt vt 0 dc 0.85 ac 1", "Vm vt vc 0",
-        "Xf vc force nlo nhi vdd 0 sqc_lpf",
-        ".control", "ac lin 1 100meg 100meg",
-        "let y = i(vm)", "let g = real(y)", "print g", ".endc", ".end"]) + "\n"
-    log = sqc_env.ngspice(sub, "r1.sp", deck)
-    g = sqc_env.values(log).get("g")
+    g = sqc_env.values(sqc_env.run_deck(sub, "pfdcp_r1", cells=["sqc_lpf"])).get("g")
     if g is None or g <= 0:
         raise RuntimeError("R1 measurement missing")
     return 1.0 / g
 
 
 def _lpf_check(d):
-    """sqc_lpf alone: the comparators' trip points (DC sweep of vc) and the force
-    (vc and C1 from 0 V, force raised at 10 ns, pump absent)."""
+    """sqc_lpf alone: the comparators' trip points and static current (pfdcp_cmp.sp), the force
+    from 0 V (pfdcp_force.sp)."""
     sub = _sub(d, "lpf")
-    vdd = sqc_env.vdd()
-    inc = [f".include {sqc_env.header(sub)}", f".include {sqc_env.netlist(sub, ['sqc_lpf'])}"]
-    deck = "\n".join([f"* sqc_lpf comparators, corner {sqc_env.corner()}"] + inc + [
-        f"Vdd vdd 0 {vdd}", "Vf force 0 0", "Vt vc 0 0.9",
-        "Xf vc force nlo nhi vdd 0 sqc_lpf",
-        ".control", f"dc vt 0 {vdd} 0.001",
-        f"meas dc near_lo_v when v(nlo)={vdd / 2} fall=1",
-        f"meas dc near_hi_v when v(nhi)={vdd / 2} rise=1",
-        "print near_lo_v near_hi_v", "op", "let iq = 0 - i(vdd)", "print iq",
-        ".endc", ".end"]) + "\n"
-    val = sqc_env.values(sqc_env.ngspice(sub, "cmp.sp", deck))
-    deck = "\n".join([f"* sqc_lpf force, corner {sqc_env.corner()}"] + inc + [
-        ".options method=trap",
-        f"Vdd vdd 0 {vdd}", f"Vf force 0 pwl(0 0 10n 0 10.1n {vdd})",
-        "Xf vc force nlo nhi vdd 0 sqc_lpf",
-        ".ic v(vc)=0 v(xf.vz)=0",
-        ".tran 1n 3.01u 0 1n",
-        ".control", "run",
-        "meas tran vz1 find v(xf.vz) at=1.01u",
-        "meas tran vc3 find v(vc) at=3.01u",
-        "meas tran vz3 find v(xf.vz) at=3.01u",
-        "print vz1 vc3 vz3", ".endc", ".end"]) + "\n"
-    val.update(sqc_env.values(sqc_env.ngspice(sub, "force.sp", deck)))
+    val = sqc_env.values(sqc_env.run_deck(sub, "pfdcp_cmp", cells=["sqc_lpf"]))
+    val.update(sqc_env.values(sqc_env.run_deck(sub, "pfdcp_force")))
     need = ["near_lo_v", "near_hi_v", "iq", "vz1", "vc3", "vz3"]
     missing = [n for n in need if n not in val]
     if missing:
@@ -182,43 +110,11 @@ def _lpf_check(d):
 
 
 def _transient(d, vmid):
-    """Two PFD+CP+LPF loops: A with ref and fb aligned, B with ref 100 ps ahead."""
+    """pfdcp_reset.sp: loop A with ref and fb aligned, B with fb 100 ps after ref."""
     sub = _sub(d, "tran")
     vdd = sqc_env.vdd()
-    T = 8e-9
     ncyc = 5                      # one to settle the dynamic nodes, four measured
-    tstop = 2e-9 + ncyc * T
-    lines = [f"* PFD + CP + LPF, corner {sqc_env.corner()}",
-             f".include {sqc_env.header(sub)}", f".include {sqc_env.netlist(sub, ALL_CELLS)}",
-             ".options method=trap",
-             f"Vdd vdd 0 {vdd}", f"Vpa vdd vpa 0", f"Vca vdd vca 0", f"Vpb vdd vpb 0", f"Vcb vdd vcb 0",
-             f"Vhi hi 0 {vdd}", "Vlo lo 0 0",
-             f"Vref ref 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)",
-             f"Vfba fba 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)",
-             f"Vfbb fbb 0 pulse(0 {vdd} 2.1n 50p 50p 3.95n 8n)"]
-    for s, fb in (("a", "fba"), ("b", "fbb")):
-        lines += [f"Xp{s} ref {fb} up{s} upb{s} dn{s} dnb{s} vp{s} 0 sqc_pfd",
-                  f"Xc{s} up{s} upb{s} dn{s} dnb{s} o{s} hi hi lo lo vc{s} 0 sqc_cp",
-                  f"Vq{s} o{s} f{s} 0",
-                  f"Xl{s} f{s} lo nlo{s} nhi{s} vdd 0 sqc_lpf"]
-    ic = " ".join(f"v(f{s})={vmid:.4f} v(xl{s}.vz)={vmid:.4f}" for s in "ab")
-    lines.append(f".ic {ic}")
-    t0, t1 = 2e-9 + T - 1e-9, 2e-9 + ncyc * T - 1e-9      # four whole cycles
-    h = vdd / 2
-    meas = []
-    for s in ("a",):
-        for k in range(2, ncyc + 1):
-            meas.append(f"meas tran wu{k} trig v(up{s}) val={h} rise={k} targ v(up{s}) val={h} fall={k}")
-            meas.append(f"meas tran wd{k} trig v(dn{s}) val={h} rise={k} targ v(dn{s}) val={h} fall={k}")
-    meas += [f"meas tran ipfd avg i(vpa) from={t0} to={t1}",
-             f"meas tran icp avg i(vca) from={t0} to={t1}",
-             f"meas tran qb integ i(vqb) from={t0} to={t1}",
-             f"meas tran qa integ i(vqa) from={t0} to={t1}"]
-    names = [m.split()[2] for m in meas]
-    lines += [f".tran 1p {tstop}", ".control", "run"] + meas + \
-             [f"print {n}" for n in names] + [".endc", ".end"]
-    log = sqc_env.ngspice(sub, "tran.sp", "\n".join(lines) + "\n")
-    val = sqc_env.values(log)
+    val = sqc_env.values(sqc_env.run_deck(sub, "pfdcp_reset", cells=ALL_CELLS, vmid=vmid))
     need = [f"w{x}{k}" for x in "ud" for k in range(2, ncyc + 1)] + ["ipfd", "icp", "qa", "qb"]
     # a failed meas prints "failed" and keeps no value here: check every one
     missing = [n for n in need if n not in val]
@@ -235,12 +131,94 @@ def _transient(d, vmid):
     }
 
 
+def _edges(t, x, level, kind):
+    """Crossing times of x through level ('rise' or 'fall'), linearly interpolated."""
+    a, b = (x[:-1] < level) & (x[1:] >= level), (x[:-1] >= level) & (x[1:] < level)
+    idx = np.nonzero(a if kind == "rise" else b)[0]
+    return t[idx] + (level - x[idx]) * (t[idx + 1] - t[idx]) / (x[idx + 1] - x[idx])
+
+
+def _lock_run(d, deck, vclock, offs, c1, c2):
+    """pfdcp_lock.sp (three feedback offsets) or pfdcp_spur.sp (one); per copy: up XOR dn width
+    (s) and charge into the filter (C) in the last whole cycle (c1, c2: the filter's capacitors),
+    and vc over the last two cycles."""
+    sub = _sub(d, deck)
+    T = 1.0 / F_REF
+    sqc_env.run_deck(sub, deck, cells=ALL_CELLS, vclock=vclock, tper=T,
+                     **{f"off{k + 1}": o for k, o in enumerate(offs)})
+    raw = np.loadtxt(Path(sub) / ("lock.txt" if deck == "pfdcp_lock" else "spur.txt"))
+    t = raw[:, 0]
+    h = sqc_env.vdd() / 2
+    out = []
+    n_edges = 3 if deck == "pfdcp_lock" else 4   # the decks run 3.5 and 4.5 reference periods
+    t_end = 1e-9 + n_edges * T                # the last reference edge is at 1 ns + (n_edges - 1) T
+    for c in range(len(offs)):
+        up, dn, vc, iq, vz = (raw[:, 2 * (5 * c + k) + 1] for k in range(5))
+        w0, w1 = t_end - T - 0.5e-9, t_end - 0.5e-9          # the last whole cycle, edges inside
+        ur, uf = _edges(t, up, h, "rise"), _edges(t, up, h, "fall")
+        dr, df = _edges(t, dn, h, "rise"), _edges(t, dn, h, "fall")
+        sel = lambda e: e[(e > w0) & (e < w1)]
+        ur, uf, dr, df = sel(ur), sel(uf), sel(dr), sel(df)
+        if not (len(ur) == len(uf) == len(dr) == len(df) == 1):
+            raise RuntimeError(f"pfdcp {deck}: copy {c + 1} has no single up and dn pulse in its last cycle")
+        xor = abs(ur[0] - dr[0]) + abs(uf[0] - df[0])
+        # charge into the filter over the last cycle, from the charge it holds (C2 vc + C1 vz)
+        # half a nanosecond before one reference edge and before the next: exact where the
+        # integral of the pump's ~100 ps pulses of current scatters by ~0.15 fC
+        q = float(c2 * (np.interp(w1, t, vc) - np.interp(w0, t, vc)) + c1 * (np.interp(w1, t, vz) - np.interp(w0, t, vz)))
+        m2 = t >= w1 - 2 * T
+        out.append({"xor": xor, "q": q, "t": t[m2], "vc": vc[m2]})
+    return out
+
+
+def spur_dbc(t, vc, kvco):
+    """Reference spur (dBc) from vc(t) over whole reference periods: the fundamental of the
+    ripple (a residual ramp removed), A1, frequency-modulates the output by K_VCO A1, so each
+    sideband is (K_VCO A1 / 2 f_ref) of the carrier."""
+    T = 1.0 / F_REF
+    n = int(np.floor((t[-1] - t[0]) / T + 1e-9))
+    if n < 1:
+        raise RuntimeError("spur: less than one reference period of vc")
+    tt = np.linspace(t[-1] - n * T, t[-1], 400 * n + 1)
+    v = np.interp(tt, t, vc)
+    # the ramp from the ends, whole periods apart (a fitted line would take part of the ripple)
+    v = v - (v[-1] - v[0]) * (tt - tt[0]) / (tt[-1] - tt[0])
+    a1 = 2 * abs(np.trapezoid(v * np.exp(-2j * np.pi * F_REF * tt), tt)) / (n * T)
+    return 20 * np.log10(kvco * a1 / (2 * F_REF)), a1
+
+
+def lock_and_spur(d, vclock, kvco_worst, kvco_lock):
+    """Design review R6 offsets, then the loop at its zero-charge offset: spur and ripple."""
+    import model as M
+    _, c1, c2 = M.lpf(d, vclock)              # the filter's capacitors (admittance fit)
+    r1 = _lock_run(d, "pfdcp_lock", vclock, list(XOR_OFFSETS), c1, c2)
+    q0, q50 = r1[0]["q"], r1[1]["q"]
+    if not q50 > q0:
+        raise RuntimeError("pfdcp: the charge a cycle does not rise as fb comes later (up wider)")
+    slope = (q50 - q0) / 50e-12
+    off0 = -q0 / slope                        # linear between the 0 and 50 ps runs
+    print(f"pfdcp: charge {q0 * 1e15:.4f} fC at 0 ps, {q50 * 1e15:.4f} fC at 50 ps", file=sys.stderr)
+    for _ in range(4):                        # Newton on the spur run's own charge a cycle
+        r2 = _lock_run(d, "pfdcp_spur", vclock, [off0], c1, c2)
+        print(f"pfdcp: offset {off0 * 1e12:.3f} ps, charge {r2[0]['q'] * 1e15:.4f} fC a cycle", file=sys.stderr)
+        if abs(r2[0]["q"]) < LOCK_Q:
+            break
+        off0 -= r2[0]["q"] / slope
+    else:
+        raise RuntimeError(f"pfdcp: no offset with less than {LOCK_Q * 1e15:.2f} fC a cycle (lock)")
+    s_w, a1 = spur_dbc(r2[0]["t"], r2[0]["vc"], kvco_worst)
+    s_l, _ = spur_dbc(r2[0]["t"], r2[0]["vc"], kvco_lock)
+    return {f"xor_{int(round(o * 1e12))}_ps": r["xor"] * 1e12 for o, r in zip(XOR_OFFSETS, r1)} | {
+        "lock_offset_ps": off0 * 1e12, "lock_charge_fc": r2[0]["q"] * 1e15,
+        "ripple_mv": a1 * 1e3, "spur_dbc": s_w, "spur_lock_dbc": s_l}
+
+
 def main():
     d = sqc_env.run_dir("pfdcp")
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         sub = _sub(d, "cp_codes")
-        v, cur = _sweep(sub, [0, NOMINAL_CODE, 7])
+        v, cur = _sweep(sub, [0, NOMINAL_CODE, 7], WINDOW_VSTEP)
         win = {c: window_of(v, *cur[c]) for c in cur}
         lo, hi = win[NOMINAL_CODE]
         vmid = 0.5 * (lo + hi)
@@ -250,7 +228,13 @@ def main():
         r1 = _r1(d)
         lp = _lpf_check(d)
         tr = _transient(d, vmid)
-    except RuntimeError as e:
+        # the oscillator's gain: the band the search picks, its curve over the window
+        import model as M
+        band, _, _, _ = M.band_search(d, vmid)
+        vcs, fc, kc, vc_lock, k_lock = M.tuning(d, band, lo, hi, n=5)
+        k_max = float(np.max(kc))
+        sp = lock_and_spur(d, vc_lock, k_max, k_lock)
+    except (RuntimeError, ValueError, OSError) as e:
         sqc_env.fail(str(e))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
     print(f"window_lo_v = {lo:.4f}")
@@ -267,6 +251,12 @@ def main():
     print(f"icp_r1_v = {icp * r1:.4f}")
     for k, x in list(lp.items()) + list(tr.items()):
         print(f"{k} = {x:.4f}")
+    for k, x in sp.items():
+        print(f"{k} = {x:.4f}")
+    print(f"band = {band}")
+    print(f"vc_lock_v = {vc_lock:.4f}")
+    print(f"kvco_lock_mhz_v = {k_lock / 1e6:.2f}")
+    print(f"kvco_max_mhz_v = {k_max / 1e6:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
