@@ -26,34 +26,38 @@ XRvb vb vss vss sky130_fd_pr__res_high_po w=0.35 l=69
 XCvb vb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCvb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-*--- predriver (stage 1): two selectable pairs into one load; only the selected pair has tail
-*    current (polarity select, sel = qflip on the Q buffer). The I buffer runs pair A, the Q
-*    buffer with qflip pair B: identical devices, so the two delays match.
+*--- predriver (stage 1): two selectable pairs into one load (polarity select, sel = qflip on the
+*    Q buffer). One tail, always on, is steered to the selected pair by two series switches
+*    driven from the rails: the total current, the bias line vbn and the pairs' operating
+*    points do not depend on sel, so both states present the same load to the tank, also while
+*    sel switches (design note: Polarity switch without a load step). The I buffer runs pair A,
+*    the Q buffer with qflip pair B: identical devices, so the two delays match.
 * pair A (sel=0, straight): w=12 lvt switches 1.5 mA from ~0.8 V differential at the gates; its
 *   offset (4 mV sigma a device) against the tank's slope is stage 1's share of the duty error
 XM1 pn gp sa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3
 XM2 pp gn sa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3
-* pair B (sel=1, crossed): identical to pair A
+* pair B (sel=1, crossed): identical to pair A; off, its gates load gp/gn as pair A's would
 XM3 pp gp sb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3
 XM4 pn gn sb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3
-* tails: 30 x 50 uA = 1.5 mA each (unit device, gate switched below)
-XMTA sa ga vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30
-XMTB sb gb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30
+* series switches: gate at vdd, ~40 Ohm at 1.5 mA (60 mV), so the tail keeps >= 0.25 V at ss;
+*   regular Vt so the off switch leaks < 1 nA with its gate at vss
+XSA sa ona st vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ; selects pair A (sel=0)
+XSB sb onb st vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ; selects pair B (sel=1)
+* tail: 30 x 50 uA = 1.5 mA (unit device, gate on vbn for good: never switched, no charge
+*   taken from the bias line when sel changes; the old gate switching dipped vbn and with it
+*   the oscillator's current)
+XMT st vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30
 * loads: 330 Ohm x 1.5 mA = 0.5 V: predriver common mode ~vdd-0.25 V, ~0.4 V differential peak
 *   for the divider; 6 um wide, 0.4 % matching
 XR1p vdd pp vss sky130_fd_pr__res_high_po w=6 l=4.8
 XR1n vdd pn vss sky130_fd_pr__res_high_po w=6 l=4.8
 
-*--- tail selection (static): the selected tail's gate goes to vbn through a transmission gate,
-*    the other's is held at vss. Minimum devices: they carry no current.
-XMI1 selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; inverter: complementary select
-XMI2 selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; inverter: complementary select
-XMSA1 vbn selb ga vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; passes vbn to tail A for sel=0
-XMSA2 vbn sel ga vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; passes vbn to tail A for sel=0
-XMSA3 ga sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; holds tail A off for sel=1
-XMSB1 vbn sel gb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; passes vbn to tail B for sel=1
-XMSB2 vbn selb gb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; passes vbn to tail B for sel=1
-XMSB3 gb selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; holds tail B off for sel=0
+*--- switch drive (static): two equal minimum inverters in a chain, ona = not sel, onb = sel;
+*    equal edges, so both switches cross over together and the tail is never starved
+XMI1 ona sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; inverter: ona = not sel
+XMI2 ona sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; inverter: ona = not sel
+XMI3 onb ona vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; inverter: onb = sel
+XMI4 onb ona vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; inverter: onb = sel
 
 *--- output stage (stage 2), AC-coupled from the predriver: stage 1's offsets (pair, loads) then
 *    leave no DC shift at stage 2's crossing, only stage 2's own offset sets the output duty.
@@ -81,8 +85,9 @@ Cw_g2p g2p vss 6f ; estimated wire: Cc2's bottom plate and 10 um met1 to stage 2
 Cw_g2n g2n vss 6f ; estimated wire: Cc2's bottom plate and 10 um met1 to stage 2
 Cw_pp pp vss 6f ; estimated wire: 40 um met2 to Cc2 and the divider, plus four drains' junctions
 Cw_pn pn vss 6f ; estimated wire: 40 um met2 to Cc2 and the divider, plus four drains' junctions
-Cw_sa sa vss 4f ; estimated wire: tail junction and 10 um met1
-Cw_sb sb vss 4f ; estimated wire: tail junction and 10 um met1
+Cw_sa sa vss 3f ; estimated wire: switch junction and 8 um met1
+Cw_sb sb vss 3f ; estimated wire: switch junction and 8 um met1
+Cw_st st vss 4f ; estimated wire: tail junction and 10 um met1
 Cw_s2 s2 vss 8f ; estimated wire: tail junction (m=40) and 15 um met1
 Cw_op op vss 5f ; estimated wire: drains and load within the cell (the outside wire is in the 50 fF)
 Cw_on on vss 5f ; estimated wire: drains and load within the cell (the outside wire is in the 50 fF)

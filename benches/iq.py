@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# iq.py: I/Q error, duty and trim search of one sample
+# ==========================================================================
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import sqc_env as E  # noqa: E402
+import qvco_lib as Q  # noqa: E402
+import sqc_measure as sm  # noqa: E402
+
+CELLS = Q.LEAVES + ["sqc_buf", "sqc_div2_cml", "sqc_qsense", "sqc_iqdet", "sqc_qvco"]
+BAND, VC = 8, 0.85          # mid band, mid of the pump's window
+SIGMA_L = 0.003             # coil mismatch: 0.3 % sigma on each main coil's L (the plan)
+T_SENSE = 6e-9             # the sense read and qflip
+T_SEARCH = 24.5e-9          # first trim step; the untrimmed window ends 0.5 ns before it
+NWAIT = 1                   # reference cycles a trim step
+T_FINAL = 14e-9             # at the final code: 4 ns settling, then the window
+T_RANGE = 8e-9              # at codes 0 and 63: 4 ns settling, then a window
+W_RAW = 12e-9               # untrimmed window (48 cycles)
+W_FIN = 10e-9               # window at the final code (40 cycles)
+W_STEP = 4e-9               # window at the end of each trim step and range end (16 cycles)
+NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode"]
+
+
+def coil_mismatch(seed):
+    """Fractional errors of core I's and core Q's main coil L, drawn from the sample's seed."""
+    if seed is None:
+        return 0.0, 0.0
+    d = np.random.default_rng(seed).normal(0.0, SIGMA_L, 2)
+    return float(d[0]), float(d[1])
+
+
+def mismatch_coils(cells_file):
+    """The parent's two main coils (across ip-in and qp-qn) with L scaled by (1 + LMM_I) and
+    (1 + LMM_Q), the deck's parameters."""
+    text = Path(cells_file).read_text()
+    n = 0
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"^\s*X\S+\s+(\S+)\s+(\S+)\s.*\bsqc_coil\b", line, re.I)
+        if m and (m.group(1), m.group(2)) in (("ip", "in"), ("qp", "qn")):
+            par = "LMM_I" if m.group(1) == "ip" else "LMM_Q"
+            line, k = re.subn(r"\bl=(\S+)", lambda x: f"l={{{x.group(1)}*(1+{par})}}", line, count=1)
+            n += k
+        out.append(line)
+    if n != 2:
+        raise RuntimeError(f"found {n} main coils in the oscillator's netlist, 2 expected")
+    Path(cells_file).write_text("\n".join(out) + "\n")
+
+
+def window(w, t0, t1):
+    m = (w["time"] >= t0) & (w["time"] <= t1)
+    return {k: v[m] for k, v in w.items()}
+
+
+def out_lag(x):
+    """Q behind I at the buffer outputs (deg), fundamentals of I - Ib and Q - Qb."""
+    return sm.iq_phase(x["time"], x["i"], x["ib"], x["q"], x["qb"])[0]
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--seed", type=int, default=None, help="mismatch sample by hand (kit and coils)")
+    a = ap.parse_args()
+    seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else a.seed
+    d = E.subdir(E.run_dir("iq"), "nominal" if seed is None else f"s{seed}")
+    vdd = E.vdd()
+    lmi, lmq = coil_mismatch(seed)
+    start = "lag" if seed is None or seed % 2 == 0 else "lead"
+    out = {}
+    try:
+        E.write_includes(d, CELLS, None if os.environ.get("SIGNOFF_HEADER") else seed)
+        mismatch_coils(d / "bench_cells.spice")
+        log = E.run_deck(d, "iq", VDD=vdd, BAND=BAND, TBAND=Q.tail_map()[BAND], VC=VC,
+                         KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
+                         T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=NWAIT, T_FINAL=T_FINAL, T_RANGE=T_RANGE,
+                         timeout=900)
+        v = E.values(log)
+        for k in ("sense_rd", "flip0", "flip1", "final", "t_final", "t_c0", "t_c63", "t_end"):
+            if k not in v:
+                raise RuntimeError(f"{k} not printed by the deck")
+        steps = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+)", log, re.M)
+        if len(steps) != 12:
+            raise RuntimeError(f"{len(steps)} trim steps logged, 12 expected")
+        if any(s[4] != "0" for s in steps):
+            raise RuntimeError("a detector decision was not at a logic level")
+        w = sm.read_wrdata(d / "iq.txt", NAMES)
+        raw = window(w, T_SEARCH - 0.5e-9 - W_RAW, T_SEARCH - 0.5e-9)
+        fin = window(w, v["t_c0"] - W_FIN, v["t_c0"])
+        lag_r = out_lag(raw)
+        lag_f = out_lag(fin)
+        # the trim's reach: the error at each code visited (end of each step) and at the ends
+        codes = [int(s[2]) for s in steps] + [0, 63]
+        ends = [float(s[5]) for s in steps] + [v["t_c63"], v["t_end"]]
+        lags = [out_lag(window(w, t1 - 0.5e-9 - W_STEP, t1 - 0.5e-9)) for t1 in ends]
+        for c, t1 in zip(codes, ends):
+            got = np.median(window(w, t1 - 0.5e-9 - W_STEP, t1 - 0.5e-9)["tcode"])
+            if abs(got - c) > 0.01:
+                raise RuntimeError(f"trim code {got:.2f} in the window where {c} was set")
+        c = np.array(codes[:-2])
+        e = np.array(lags[:-2])
+        near = np.abs(c - v["final"]) <= 8
+        if np.unique(c[near]).size < 2:
+            raise RuntimeError("fewer than two codes within 8 of the final code: no local step")
+        step_local = -np.polyfit(c[near], e[near], 1)[0]
+        tank_r, _, _ = sm.iq_phase(raw["time"], raw["ip"], raw["in"], raw["qp"], raw["qn"])
+        duty_i = 100 * sm.duty(raw["time"], raw["i"], raw["ib"])
+        duty_q = 100 * sm.duty(raw["time"], raw["q"], raw["qb"])
+        f0 = sm.frequency(raw["time"], raw["ip"], raw["in"])
+    except (RuntimeError, sm.MeasureError, OSError, KeyError, ValueError) as e:
+        E.fail(f"iq: {e}")
+    out["seed"] = -1 if seed is None else seed
+    out["lmm_i_pct"] = 100 * lmi
+    out["lmm_q_pct"] = 100 * lmq
+    out["start_lag"] = int(start == "lag")
+    out["sense"] = int(v["sense_rd"])
+    out["f_ghz"] = f0 / 1e9
+    out["tank_lag_deg"] = tank_r
+    out["raw_lag_deg"] = lag_r
+    out["raw_err_signed_deg"] = lag_r - 90.0
+    out["raw_err_deg"] = abs(lag_r - 90.0)
+    out["duty_i_pct"] = duty_i
+    out["duty_q_pct"] = duty_q
+    out["flip_c0"] = int(v["flip0"])
+    out["flip_c1"] = int(v["flip1"])
+    out["code"] = int(v["final"])
+    out["lag_deg"] = lag_f
+    out["err_signed_deg"] = lag_f - 90.0
+    out["err_deg"] = abs(lag_f - 90.0)
+    out["trim_step_deg"] = (lags[-2] - lags[-1]) / 63
+    out["trim_step_local_deg"] = step_local
+    out["trim_range_pos_deg"] = lags[-2] - lag_r
+    out["trim_range_neg_deg"] = lags[-1] - lag_r
+    for k, x in out.items():
+        print(f"{k} = {x:.4f}" if isinstance(x, float) else f"{k} = {x}")
+    print(f"duty_pct = {duty_i:.4f}")
+    print(f"duty_pct = {duty_q:.4f}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
