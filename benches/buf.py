@@ -94,9 +94,9 @@ wrdata {name}.dat {' '.join(f'v({n})' for n in NODES)}
 """
 
 
-def cin_deck(hdr, cells):
+def cin_deck(hdr, cells, sel=0):
     vdd = env.vdd()
-    return f"""* buf bench: input capacitance at the balanced point
+    return f"""* buf bench: tank-side input admittance at the balanced point, sel = {sel}
 .include {hdr}
 .include {cells}
 Vdd vdd 0 {vdd}
@@ -104,7 +104,8 @@ Ib vdd vbn 50u
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
 Vip ip 0 dc 0.9 ac 0.5
 Vin in 0 dc 0.9 ac 0.5 180
-X1 ip in op on pp pn 0 vbn vdd 0 sqc_buf
+Vsel sel 0 {vdd * sel}
+X1 ip in op on pp pn sel vbn vdd 0 sqc_buf
 Cop op 0 {CL_OUT + CL_DET}
 Con on 0 {CL_OUT + CL_DET}
 Cpp pp 0 {CL_DIV}
@@ -113,7 +114,8 @@ Cpn pn 0 {CL_DIV}
 .control
 run
 let cin = -imag(i(Vip))/(2*pi*{F}*0.5)
-print cin
+let gin = -real(i(Vip))/0.5
+print cin gin
 .endc
 .end
 """
@@ -187,10 +189,23 @@ def main():
             hs = env.header(d, seed=s)
             log = env.ngspice(d, f"{name}.sp", deck(hs, cells, cm, sw, order, sel, name))
             mm.append(measure(d, name, log, sel, order))
-        log = env.ngspice(d, "cin.sp", cin_deck(hdr, cells))
-        cv = env.values(log)
-        if "cin" not in cv:
-            raise sm.MeasureError("input capacitance not measured")
+        yin = {}
+        for sel in (0, 1):
+            log = env.ngspice(d, f"cin_sel{sel}.sp", cin_deck(hdr, cells, sel))
+            cv = env.values(log)
+            if "cin" not in cv or "gin" not in cv:
+                raise sm.MeasureError("input admittance not measured")
+            yin[sel] = (cv["cin"], cv["gin"])
+        dy = []
+        for s in SEEDS:
+            hs = env.header(d, seed=s)
+            y = []
+            for sel in (0, 1):
+                cv = env.values(env.ngspice(d, f"cin_mm{s}_sel{sel}.sp", cin_deck(hs, cells, sel)))
+                if "cin" not in cv or "gin" not in cv:
+                    raise sm.MeasureError("input admittance not measured")
+                y.append((cv["cin"], cv["gin"]))
+            dy.append((y[1][0] - y[0][0], y[1][1] - y[0][1]))
     except (RuntimeError, sm.MeasureError) as e:
         env.fail(str(e))
 
@@ -208,7 +223,13 @@ def main():
     print(f"power_mw = {nom['power']:.3f}")
     ok = all(r["order"] == 1 and r["pre_pol_ok"] for r in list(res.values()) + mm)
     print(f"swap_ok = {1 if ok else 0}")
-    print(f"cin_ff = {cv['cin'] * 1e15:.2f}")
+    print(f"cin_ff = {yin[0][0] * 1e15:.2f}")
+    for sel in (0, 1):
+        print(f"cin_sel{sel}_ff = {yin[sel][0] * 1e15:.3f}")
+        print(f"gin_sel{sel}_us = {yin[sel][1] * 1e6:.3f}")
+    print(f"cin_step_ff = {(yin[1][0] - yin[0][0]) * 1e15:.4f}")
+    print(f"cin_step_mm_ff = {max((x[0] for x in dy), key=abs) * 1e15:.4f}")
+    print(f"gin_step_mm_us = {max((x[1] for x in dy), key=abs) * 1e6:.4f}")
     dev = np.array([r["duty_far"] - 50 for r in mm])
     print(f"duty_mm_err_pct = {np.max(np.abs(dev)):.4f}")
     print(f"duty_mm_sigma_pct = {np.sqrt(np.mean(dev ** 2)):.4f}")

@@ -20,15 +20,15 @@ import sqc_measure as sm  # noqa: E402
 CELLS = Q.LEAVES + ["sqc_buf", "sqc_div2_cml", "sqc_qsense", "sqc_iqdet", "sqc_qvco"]
 BAND, VC = 8, 0.85          # mid band, mid of the pump's window
 SIGMA_L = 0.003             # coil mismatch: 0.3 % sigma on each main coil's L (the plan)
-T_SENSE = 6e-9             # the sense read and qflip
-T_SEARCH = 24.5e-9          # first trim step; the untrimmed window ends 0.5 ns before it
-NWAIT = 1                   # reference cycles a trim step
-T_FINAL = 14e-9             # at the final code: 4 ns settling, then the window
-T_RANGE = 8e-9              # at codes 0 and 63: 4 ns settling, then a window
-W_RAW = 12e-9               # untrimmed window (48 cycles)
-W_FIN = 10e-9               # window at the final code (40 cycles)
-W_STEP = 4e-9               # window at the end of each trim step and range end (16 cycles)
-NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode"]
+T_SENSE = 4e-9              # the sense read and qflip (quadrature holds from ~2 ns)
+T_SEARCH = 16.5e-9          # first trim step; the untrimmed window ends 0.5 ns before it
+NWAIT = 1                   # reference cycles a trim step (the phase settles in ~3 ns)
+T_FINAL = 11e-9             # at the final code: 3 ns settling, then the window
+T_RANGE = 6e-9              # at codes 0 and 63: 3.5 ns settling, then a window
+W_RAW = 8e-9                # untrimmed window (32 cycles)
+W_FIN = 8e-9                # window at the final code (32 cycles)
+W_STEP = 2.5e-9             # window at the end of each trim step and range end (10 cycles)
+NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "vbn"]
 
 
 def coil_mismatch(seed):
@@ -62,6 +62,16 @@ def window(w, t0, t1):
     return {k: v[m] for k, v in w.items()}
 
 
+def other_buf(cells_file, buf_file):
+    """Replace the sqc_buf subcircuit in the cells file with the one in buf_file."""
+    text = Path(cells_file).read_text()
+    m = re.search(r"^\.subckt sqc_buf\b.*?^\.ends sqc_buf\s*$", text, re.M | re.S)
+    n = re.search(r"^\.subckt sqc_buf\b.*?^\.ends sqc_buf\s*$", buf_file.read_text(), re.M | re.S)
+    if not m or not n:
+        raise RuntimeError("sqc_buf subcircuit not found")
+    Path(cells_file).write_text(text[:m.start()] + n.group(0) + text[m.end():])
+
+
 def out_lag(x):
     """Q behind I at the buffer outputs (deg), fundamentals of I - Ib and Q - Qb."""
     return sm.iq_phase(x["time"], x["i"], x["ib"], x["q"], x["qb"])[0]
@@ -70,16 +80,26 @@ def out_lag(x):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--seed", type=int, default=None, help="mismatch sample by hand (kit and coils)")
+    ap.add_argument("--buf", default=None, help="a buffer netlist to use instead of spice/sqc_buf.spice "
+                    "(by hand only: the qflip comparison of doc/benches.md)")
+    ap.add_argument("--start", choices=("lag", "lead"), default=None,
+                    help="rotation sense of the start (default: lag for even and nominal seeds, lead for odd)")
     a = ap.parse_args()
     seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else a.seed
-    d = E.subdir(E.run_dir("iq"), "nominal" if seed is None else f"s{seed}")
+    tag = "nominal" if seed is None else f"s{seed}"
+    tag += "" if a.start is None else f"_{a.start}"
+    d = E.subdir(E.run_dir("iq"), tag if a.buf is None else f"{tag}_{Path(a.buf).stem}")
     vdd = E.vdd()
     lmi, lmq = coil_mismatch(seed)
-    start = "lag" if seed is None or seed % 2 == 0 else "lead"
+    start = a.start or ("lag" if seed is None or seed % 2 == 0 else "lead")
     out = {}
     try:
         E.write_includes(d, CELLS, None if os.environ.get("SIGNOFF_HEADER") else seed)
         mismatch_coils(d / "bench_cells.spice")
+        if a.buf:
+            if os.environ.get("SIGNOFF_DIR"):
+                raise RuntimeError("--buf is a by-hand comparison, never a sign-off run")
+            other_buf(d / "bench_cells.spice", Path(a.buf))
         log = E.run_deck(d, "iq", VDD=vdd, BAND=BAND, TBAND=Q.tail_map()[BAND], VC=VC,
                          KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
                          T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=NWAIT, T_FINAL=T_FINAL, T_RANGE=T_RANGE,
@@ -113,6 +133,8 @@ def main():
             raise RuntimeError("fewer than two codes within 8 of the final code: no local step")
         step_local = -np.polyfit(c[near], e[near], 1)[0]
         tank_r, _, _ = sm.iq_phase(raw["time"], raw["ip"], raw["in"], raw["qp"], raw["qn"])
+        pre = window(w, T_SENSE - 2e-9, T_SENSE)
+        tank_pre, _, _ = sm.iq_phase(pre["time"], pre["ip"], pre["in"], pre["qp"], pre["qn"])
         duty_i = 100 * sm.duty(raw["time"], raw["i"], raw["ib"])
         duty_q = 100 * sm.duty(raw["time"], raw["q"], raw["qb"])
         f0 = sm.frequency(raw["time"], raw["ip"], raw["in"])
@@ -124,7 +146,9 @@ def main():
     out["start_lag"] = int(start == "lag")
     out["sense"] = int(v["sense_rd"])
     out["f_ghz"] = f0 / 1e9
+    out["tank_lag_pre_deg"] = tank_pre
     out["tank_lag_deg"] = tank_r
+    out["qflip_step_deg"] = tank_r - tank_pre
     out["raw_lag_deg"] = lag_r
     out["raw_err_signed_deg"] = lag_r - 90.0
     out["raw_err_deg"] = abs(lag_r - 90.0)
@@ -133,6 +157,7 @@ def main():
     out["flip_c0"] = int(v["flip0"])
     out["flip_c1"] = int(v["flip1"])
     out["code"] = int(v["final"])
+    out["trim_end"] = int(any(c in (0, 63) for c in (out["flip_c0"], out["flip_c1"])))
     out["lag_deg"] = lag_f
     out["err_signed_deg"] = lag_f - 90.0
     out["err_deg"] = abs(lag_f - 90.0)

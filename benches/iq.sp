@@ -90,7 +90,7 @@ Vclk clk 0 pulse(0 {VDD} {T_SEARCH-0.5n-8n*floor((T_SEARCH-0.5n)/8n)} 30p 30p 3.
 Vqflip qflip 0 dc 0
 Vchop chop 0 dc 0
 
-.save v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(sense) v(tcode)
+.save v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(sense) v(tcode) v(vbn)
 .tran {TSTEP} {T_SEARCH + 12*NWAIT*8n + T_FINAL + 2*T_RANGE} 0 {TSTEP}
 
 .control
@@ -168,6 +168,6 @@ resume
 print t_c0 t_c63
 let t_end = time[length(time)-1]
 print t_end
-wrdata iq.txt v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(tcode)
+wrdata iq.txt v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(tcode) v(vbn)
 .endc
 .end
