@@ -21,12 +21,13 @@ CELLS = Q.LEAVES + ["sqc_buf", "sqc_div2_cml", "sqc_qsense", "sqc_iqdet", "sqc_q
 BAND, VC = 8, 0.85          # mid band, mid of the pump's window
 SIGMA_L = 0.003             # coil mismatch: 0.3 % sigma on each main coil's L (the plan)
 T_SENSE = 4e-9              # the sense read and qflip (quadrature holds from ~2 ns)
-T_SEARCH = 16.5e-9          # first trim step; the untrimmed window ends 0.5 ns before it
+T_SEARCH = 12.5e-9          # first trim step (trial 32, the untrimmed code)
 NWAIT = 1                   # reference cycles a trim step (the phase settles in ~3 ns)
-T_FINAL = 11e-9             # at the final code: 3 ns settling, then the window
+T_FINAL = 12e-9             # at the final code: 7 ns settling, then the window
+RANGE_AT = ("ss",)          # corners where the trim's ends are visited (the plan's check)
 T_RANGE = 6e-9              # at codes 0 and 63: 3.5 ns settling, then a window
-W_RAW = 8e-9                # untrimmed window (32 cycles)
-W_FIN = 8e-9                # window at the final code (32 cycles)
+W_RAW = 8e-9                # untrimmed window (32 cycles), the end of the first step (trial 32)
+W_FIN = 5e-9                # window at the final code (20 cycles)
 W_STEP = 2.5e-9             # window at the end of each trim step and range end (10 cycles)
 NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "vbn"]
 
@@ -82,12 +83,15 @@ def main():
     ap.add_argument("--seed", type=int, default=None, help="mismatch sample by hand (kit and coils)")
     ap.add_argument("--buf", default=None, help="a buffer netlist to use instead of spice/sqc_buf.spice "
                     "(by hand only: the qflip comparison of doc/benches.md)")
+    ap.add_argument("--fine", action="store_true",
+                    help="200 steps a cycle instead of 50 (by hand: the step's effect on the figures)")
     ap.add_argument("--start", choices=("lag", "lead"), default=None,
                     help="rotation sense of the start (default: lag for even and nominal seeds, lead for odd)")
     a = ap.parse_args()
     seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else a.seed
     tag = "nominal" if seed is None else f"s{seed}"
     tag += "" if a.start is None else f"_{a.start}"
+    tag += "_fine" if a.fine else ""
     d = E.subdir(E.run_dir("iq"), tag if a.buf is None else f"{tag}_{Path(a.buf).stem}")
     vdd = E.vdd()
     lmi, lmq = coil_mismatch(seed)
@@ -103,6 +107,7 @@ def main():
         log = E.run_deck(d, "iq", VDD=vdd, BAND=BAND, TBAND=Q.tail_map()[BAND], VC=VC,
                          KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
                          T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=NWAIT, T_FINAL=T_FINAL, T_RANGE=T_RANGE,
+                         RANGE=int(E.corner() in RANGE_AT), TSTEP=("1.25p" if a.fine else "5p"),
                          timeout=900)
         v = E.values(log)
         for k in ("sense_rd", "flip0", "flip1", "final", "t_final", "t_c0", "t_c63", "t_end"):
@@ -114,20 +119,30 @@ def main():
         if any(s[4] != "0" for s in steps):
             raise RuntimeError("a detector decision was not at a logic level")
         w = sm.read_wrdata(d / "iq.txt", NAMES)
-        raw = window(w, T_SEARCH - 0.5e-9 - W_RAW, T_SEARCH - 0.5e-9)
+        # step 0 tries code 32, the mid code the oscillator started at: its end is untrimmed
+        t_raw = T_SEARCH + NWAIT * 8e-9 - 0.5e-9
+        if int(steps[0][2]) != 32:
+            raise RuntimeError("the first trial code is not the mid code")
+        raw = window(w, t_raw - W_RAW, t_raw)
+        half = [window(w, t_raw - W_RAW, t_raw - W_RAW / 2), window(w, t_raw - W_RAW / 2, t_raw)]
         fin = window(w, v["t_c0"] - W_FIN, v["t_c0"])
         lag_r = out_lag(raw)
+        drift = out_lag(half[1]) - out_lag(half[0])
         lag_f = out_lag(fin)
+        fin_drift = out_lag(window(w, v["t_c0"] - W_FIN / 2, v["t_c0"])) - out_lag(window(w, v["t_c0"] - W_FIN, v["t_c0"] - W_FIN / 2))
         # the trim's reach: the error at each code visited (end of each step) and at the ends
-        codes = [int(s[2]) for s in steps] + [0, 63]
-        ends = [float(s[5]) for s in steps] + [v["t_c63"], v["t_end"]]
+        codes = [int(s[2]) for s in steps]
+        ends = [float(s[5]) for s in steps]
+        if E.corner() in RANGE_AT:
+            codes += [0, 63]
+            ends += [v["t_c63"], v["t_end"]]
         lags = [out_lag(window(w, t1 - 0.5e-9 - W_STEP, t1 - 0.5e-9)) for t1 in ends]
         for c, t1 in zip(codes, ends):
             got = np.median(window(w, t1 - 0.5e-9 - W_STEP, t1 - 0.5e-9)["tcode"])
             if abs(got - c) > 0.01:
                 raise RuntimeError(f"trim code {got:.2f} in the window where {c} was set")
-        c = np.array(codes[:-2])
-        e = np.array(lags[:-2])
+        c = np.array(codes[:12])
+        e = np.array(lags[:12])
         near = np.abs(c - v["final"]) <= 8
         if np.unique(c[near]).size < 2:
             raise RuntimeError("fewer than two codes within 8 of the final code: no local step")
@@ -152,6 +167,7 @@ def main():
     out["raw_lag_deg"] = lag_r
     out["raw_err_signed_deg"] = lag_r - 90.0
     out["raw_err_deg"] = abs(lag_r - 90.0)
+    out["raw_drift_deg"] = drift
     out["duty_i_pct"] = duty_i
     out["duty_q_pct"] = duty_q
     out["flip_c0"] = int(v["flip0"])
@@ -161,10 +177,12 @@ def main():
     out["lag_deg"] = lag_f
     out["err_signed_deg"] = lag_f - 90.0
     out["err_deg"] = abs(lag_f - 90.0)
-    out["trim_step_deg"] = (lags[-2] - lags[-1]) / 63
+    out["drift_deg"] = fin_drift
     out["trim_step_local_deg"] = step_local
-    out["trim_range_pos_deg"] = lags[-2] - lag_r
-    out["trim_range_neg_deg"] = lags[-1] - lag_r
+    if E.corner() in RANGE_AT:
+        out["trim_step_deg"] = (lags[-2] - lags[-1]) / 63
+        out["trim_range_pos_deg"] = lags[-2] - lag_r
+        out["trim_range_neg_deg"] = lags[-1] - lag_r
     for k, x in out.items():
         print(f"{k} = {x:.4f}" if isinstance(x, float) else f"{k} = {x}")
     print(f"duty_pct = {duty_i:.4f}")

@@ -16,11 +16,12 @@
 .param TRIM0=32  ; mid trim code: the untrimmed state
 .param DIR=1  ; 1: the chop-0 decision is 1 below the flip code (trim raises C on I)
 .param TSTEP=5p  ; largest time step: 50 a cycle
-.param T_SENSE=6n  ; the sequencer stand-in reads sense, sets qflip = not sense
-.param T_SEARCH=24.5n  ; first trim step (just after a decision edge of clk)
+.param T_SENSE=4n  ; the sequencer stand-in reads sense, sets qflip = not sense
+.param T_SEARCH=12.5n  ; first trim step (just after a decision edge of clk)
 .param NWAIT=1  ; reference cycles a trim step (a decision at the last edge read)
-.param T_FINAL=14n  ; at the final code: settling and the window
-.param T_RANGE=8n  ; at each end of the trim code (0, 63): settling and a window
+.param T_FINAL=12n  ; at the final code: settling and the window
+.param T_RANGE=6n  ; at each end of the trim code (0, 63): settling and a window
+.param RANGE=1  ; 1: visit the trim code's ends after the final code (the trim's reach)
 .param C_SER=50f  ; serialiser clock input and its wire, each output (datasheet)
 
 .csparam vddv={VDD}
@@ -29,6 +30,7 @@
 .csparam tdec={NWAIT*8n}
 .csparam tfinal={T_FINAL}
 .csparam trange={T_RANGE}
+.csparam do_range={RANGE}
 .csparam trim0={TRIM0}
 .csparam dir={DIR}
 
@@ -91,7 +93,7 @@ Vqflip qflip 0 dc 0
 Vchop chop 0 dc 0
 
 .save v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(sense) v(tcode) v(vbn)
-.tran {TSTEP} {T_SEARCH + 12*NWAIT*8n + T_FINAL + 2*T_RANGE} 0 {TSTEP}
+.tran {TSTEP} {T_SEARCH + 12*NWAIT*8n + T_FINAL + 2*T_RANGE*RANGE} 0 {TSTEP}
 
 .control
 * --- the logic's stand-in; every step pauses the one transient, sets the logic's outputs
@@ -154,15 +156,17 @@ let t_final = tnext
 print flip0 flip1 final t_final
 * the trim range: the codes' ends, T_RANGE each, after the final code's window
 let t_c0 = t_final + tfinal
-delete all
-stop when time > $&t_c0
-resume
-alter vtcode dc = 0
 let t_c63 = t_c0 + trange
-delete all
-stop when time > $&t_c63
-resume
-alter vtcode dc = 63
+if do_range > 0.5
+  delete all
+  stop when time > $&t_c0
+  resume
+  alter vtcode dc = 0
+  delete all
+  stop when time > $&t_c63
+  resume
+  alter vtcode dc = 63
+end
 delete all
 resume
 print t_c0 t_c63

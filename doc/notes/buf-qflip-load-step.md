@@ -1,0 +1,28 @@
+# sqc_buf: polarity switch without a load step
+
+**What failed.** Switching qflip moved the oscillator. The iq bench at tt, nominal devices,
+started with Q leading so that the sequencer stand-in sets qflip = 1 at 4 ns, with the first
+buffer cell (stage 1's two pairs on tails of their own, the selected tail's gate passed to vbn by
+a transmission gate, the other's held at vss): vbn fell 44 mV (846 to 801 mV), core I's peak
+fell from 1.45 to 1.12 V (-23 %), and the tanks moved 2.7 deg further from quadrature than in
+the same run without a switch; 16 ns later vbn was still 14 mV low and the untrimmed error at the
+outputs read 4.06 deg against 2.81 deg with the cell below (`benches/iq.py --start lead --buf`
+on the earlier cell, core of commit b1058d0; doc/img/qflip_step_tt.png). On the core before it
+(commit 0f6554f) the same switch gave a 37 mV dip and 6.5 % of amplitude. This is the load
+change of the note "at ff the in-phase mode is stable again", last paragraph (design review L1).
+
+**Cause.** Not the steady load: with ideal devices the two states are mirror images (each tank
+side sees one on and one off gate of the same size, and the on pair's drain swings the same way
+in either state). The step came from the bias line: the tail that turns on has 30 unit gates
+(about 0.35 pF) at 0 V, and the transmission gate shares their charge with vbn, which also
+biases the oscillator's current source. The core current, and with it both tanks' amplitude and
+phase, then recover with the bias line's time constant (over 10 ns).
+
+**Fix.** One tail for stage 1, its gate on vbn for good, steered to pair A or pair B by two
+series switches (nfet_01v8 w=10, ~40 Ohm, 60 mV at 1.5 mA) whose gates swing between the rails
+from two equal inverters. No gate on vbn is switched, the total current never changes, and the
+pairs' operating points are the same in both states. Same run with this cell: vbn moves 3 mV
+for under 0.5 ns, the amplitude 7 mV, and the tanks stay within 0.18 deg of the run without a
+switch. The I and Q buffers are still the same cell (delay match 0.003 ps, benches/buf.py tt).
+Small-signal, benches/buf.py prints the tank-side admittance at 4 GHz in each state
+(cin_sel0_ff, cin_sel1_ff, and over eight mismatch samples cin_step_mm_ff, gin_step_mm_us).
