@@ -1,25 +1,7 @@
 #!/usr/bin/env python3
-"""Bench of sqc_buf: the I and Q buffers driven by ideal 4 GHz quadrature sinusoids at the
-tank's common mode and swing, with the serialiser load on op/on (50 fF a side, stated in the
-datasheet), a stand-in for the I/Q detector's input (8 fF a side) and for the divider's input
-(15 fF a side on pp/pn, on both buffers: the divider on I, its dummy on Q).
-
-Cases (each one transient of 40 cycles, 1.25 ps steps):
-  nom_lag : cm 0.9 V, 1.0 V differential peak, Q lagging I at the tanks, qflip (Q sel) = 0
-  nom_lead: cm 0.9 V, 1.0 V, Q leading I, qflip = 1 (the swap: outputs must still run I, Q, Ib, Qb)
-  low     : cm 0.7 V, 0.8 V, Q lagging, qflip = 0 (lowest tank common mode and swing)
-  high    : cm 1.1 V, 1.2 V, Q leading, qflip = 1 (highest)
-  mm<k>   : as nom_lag and nom_lead (alternately) with the kit's device mismatch, seeds 1-8
-Duty and phase come from model/sqc_measure (duty at the differential crossings, phase from
-the fundamentals of I - Ib and Q - Qb).  The input capacitance is from an .ac run at the
-balanced operating point, 4 GHz.
-
-Prints: duty_pct (the output furthest from 50 %, ideal sources, all cases), duty_err_pct,
-delay_ps (I buffer, tank crossing to output crossing), delay_match_ps (|I - Q| delay, worst
-case), iq_err_deg (output I/Q error from an exact 90 deg input, worst), swing_mv (smallest
-differential peak at op/on), out_cm_v, pre_swing_mv and pre_cm_v (predriver), power_mw (both
-buffers), swap_ok, cin_ff, duty_mm_err_pct and duty_mm_sigma_pct (mismatch samples), cpu_s.
-"""
+# ==========================================================================
+# buf.py: the I and Q buffers with ideal quadrature sources
+# ==========================================================================
 import os
 import resource
 import sys

@@ -1,31 +1,7 @@
 #!/usr/bin/env python3
-"""Bench of sqc_iqdet: the detector alone with ideal 4 GHz sources.
-
-Inputs: sinusoids at the buffer output's common mode (vdd - 0.37 V) and a 0.55 V differential
-peak (the smallest buffer output over corners, bench buf), I and Q apart by p degrees, Q
-lagging I (order lag) or leading (order lead).  One transient per phase point: the amplitude
-ramps in over 1 ns (the AC coupling starts balanced), clk rises at 2 ns and 10 ns, and dec is
-read after the 10 ns decision.  The multiplier's average starts at zero and settles
-monotonically (tau ~1.6 ns, 5 tau by 10 ns), so the decision at 10 ns equals that of any later
-8 ns decision.
-
-Search (design reviews R3 and R4): the decision at 80, 88, 92 and 100 degrees; exactly one
-sign change must be found, and inside that interval a bisection on the 0.25 deg grid of the
-+-10 deg sweep finds the flip (the midpoint of the two grid points around it: +-0.125 deg).
-This gives the same flip as the stepped sweep of 81 points for a monotonic decision, which
-the four coarse points check.  Done for both orders and both chop phases; the null is the
-midpoint of the two chop phases' flips.  At tt, three mismatch samples (fixed seeds 1, 2, 3)
-with Q lagging, both chop phases.
-
-With --sweep it runs instead the whole stepped sweep (81 points, both orders, both chop
-phases, ideal devices, four processes) and prints each flip and the number of decision
-changes (one expected), to check the search against.
-
-Prints: flip_<order>_c<chop>_deg, mid_<order>_deg, null_err_deg (worst |midpoint - 90|),
-flip_err_deg (worst |flip - 90| of a single chop phase, ideal devices: the R4 row),
-offset_deg (half the chop phases' difference), gain_mv_deg (multiplier average at 88 vs 92),
-power_mw, at tt mm<k>_mid_err_deg, mm<k>_offset_deg, mm_mid_err_deg, and cpu_s.
-"""
+# ==========================================================================
+# iqdet.py: the I/Q detector's null with ideal sources
+# ==========================================================================
 import os
 import resource
 import sys

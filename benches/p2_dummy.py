@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""p2: the divider's dummy load on the Q predriver (design review P2).
-
-The oscillator with its real loads, band 8, mid-window vc, trim at mid code (untrimmed),
-started with Q lagging and qflip = 0, run twice: with the dummy divide-by-2 on the Q
-predriver (as the top has it) and without.  The untrimmed I/Q error at the buffer outputs
-(fundamentals of I - Ib and Q - Qb, 1.25 ps steps, 20 cycles after 15 ns) is printed for
-both: err_dummy_deg, err_nodummy_deg, and their difference shift_deg.
-"""
+# ==========================================================================
+# p2_dummy.py: untrimmed I/Q error with and without the dummy
+# ==========================================================================
 import sys
 from pathlib import Path
 

@@ -1,4 +1,7 @@
-* sqc_buf: two-stage CML clock buffer, 4 GHz, one per oscillator core (I and Q).
+* ==========================================================================
+* sqc_buf: two-stage CML clock buffer with polarity select
+* ==========================================================================
+* Two-stage CML clock buffer, 4 GHz, one per oscillator core (I and Q).
 * ip/in: one core's tank (common mode 0.7-1.1 V, 0.8-1.2 V differential peak), AC-coupled.
 * pp/pn: predriver outputs (also drive the first CML divide-by-2, or its dummy on Q).
 * op/on: output stage; external load 50 fF a side (serialiser clock input and its wire)

@@ -1,4 +1,7 @@
-* sqc_iqdet: I/Q phase detector. A port-symmetric CML Gilbert multiplier (cell 1: I on the lower
+* ==========================================================================
+* sqc_iqdet: I/Q phase detector: multiplier, average, clocked comparator
+* ==========================================================================
+* I/Q phase detector. A port-symmetric CML Gilbert multiplier (cell 1: I on the lower
 * pair, Q on the quad; cell 2: Q on the lower pair, I on the quad; both into one load), an RC
 * average (tau ~1.5 ns), a clocked StrongARM comparator deciding on each rising edge of clk,
 * and an SR latch holding dec between decisions.

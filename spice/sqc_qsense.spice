@@ -1,4 +1,7 @@
-* sqc_qsense: rotation sense of the quadrature oscillator. A CML master-slave flip-flop samples
+* ==========================================================================
+* sqc_qsense: rotation sense flip-flop of the quadrature oscillator
+* ==========================================================================
+* Rotation sense of the quadrature oscillator. A CML master-slave flip-flop samples
 * core Q's tank (qp/qn) on the rising edge of core I's tank (ip - in), and a small comparator
 * turns the held level into a static CMOS output.
 * sense = 1: Q lags I by 90 deg at the raw tanks (order I, Q, Ib, Qb); at I's rising edge

@@ -86,3 +86,37 @@ states over eight mismatch samples (`cin_step_mm_ff`, `gin_step_mm_us`).
 ## model
 
 ## rtl
+
+## Designer benches of the quadrature path (not sign-off rows)
+
+### buf
+The I and Q buffers (benches/buf.py) driven by ideal 4 GHz quadrature sinusoids at the tank's
+common mode and swing, 50 fF plus an 8 fF detector stand-in on each output, a 15 fF divider
+stand-in on each predriver side (the divider on I, its dummy on Q). Cases, each a 10 ns
+transient at 1.25 ps: nom_lag (0.9 V common mode, 1.0 V differential peak, Q lagging, select
+0), nom_lead (Q leading, select 1: the outputs must still run I, Q, Ib, Qb), low (0.7 V, 0.8 V),
+high (1.1 V, 1.2 V, select 1), and eight kit-mismatch samples (seeds 1-8, alternately as nom_lag
+and nom_lead). Duty and phase from model/sqc_measure over the last 24 cycles. An .ac run at the
+balanced point gives the tank-side admittance at 4 GHz in each select state, nominal and for
+each mismatch seed. Prints duty_pct (the output furthest from 50 %), duty_err_pct, delay_ps,
+delay_match_ps, iq_err_deg, swing_mv, out_cm_v, pre_swing_mv, pre_cm_v, power_mw, swap_ok,
+cin_ff, cin_sel0_ff, cin_sel1_ff, gin_sel0_us, gin_sel1_us, cin_step_ff, cin_step_mm_ff,
+gin_step_mm_us, duty_mm_err_pct, duty_mm_sigma_pct, delay_match_mm_ps, cpu_s.
+
+### iqdet
+The detector alone (benches/iqdet.py) with ideal sources at the buffer output's common mode
+(vdd - 0.37 V) and a 0.55 V differential peak, I and Q apart by p degrees in either order. One
+transient a phase point: amplitude ramped in over 1 ns, decisions at 2 and 10 ns, dec read
+after the second. The flip is found from the decisions at 80, 88, 92 and 100 deg (exactly one
+change required) and a bisection on the 0.25 deg grid inside it; both orders, both chop phases;
+the null is the midpoint of the chop phases' flips (design reviews R3, R4). At tt three
+mismatch samples (seeds 1-3). `--sweep` runs the whole 81-point sweep instead, to check the
+bisection. Prints flip_<order>_c<chop>_deg, mid_<order>_deg, null_err_deg, flip_err_deg,
+offset_deg, gain_mv_deg, power_mw, the mismatch samples' mm<k>_mid_err_deg, mm<k>_offset_deg,
+mm_mid_err_deg, and cpu_s.
+
+### p2
+The oscillator with its loads (benches/p2_dummy.py, loop_lib's deck), band 8, mid-window vc,
+mid trim code, Q lagging, qflip 0, run with the divider's dummy on the Q predriver and without
+it (design review P2). The untrimmed I/Q error at the outputs over the last 5 ns of 20 ns
+(1.25 ps steps) for each: err_dummy_deg, err_nodummy_deg, shift_deg.
