@@ -22,7 +22,7 @@ BAND, VC = 8, 0.85          # mid band, mid of the pump's window
 SIGMA_L = 0.003             # coil mismatch: 0.3 % sigma on each main coil's L (the plan)
 T_SENSE = 4e-9              # the sense read and qflip (quadrature holds from ~2 ns)
 T_SEARCH = 12.5e-9          # first trim step (trial 32, the untrimmed code)
-NWAIT = 1                   # reference cycles a trim step (the phase settles in ~3 ns)
+NWAIT = 1                   # reference cycles a trim step (one decision a step)
 T_FINAL = 12e-9             # at the final code: 7 ns settling, then the window
 RANGE_AT = ("ss",)          # corners where the trim's ends are visited (the plan's check)
 T_RANGE = 6e-9              # at codes 0 and 63: 3.5 ns settling, then a window
@@ -85,6 +85,8 @@ def main():
                     "(by hand only: the qflip comparison of doc/benches.md)")
     ap.add_argument("--fine", action="store_true",
                     help="200 steps a cycle instead of 50 (by hand: the step's effect on the figures)")
+    ap.add_argument("--nwait", type=int, default=NWAIT,
+                    help="reference cycles a trim step (by hand: the settling's effect on the search)")
     ap.add_argument("--start", choices=("lag", "lead"), default=None,
                     help="rotation sense of the start (default: lag for even and nominal seeds, lead for odd)")
     a = ap.parse_args()
@@ -92,6 +94,7 @@ def main():
     tag = "nominal" if seed is None else f"s{seed}"
     tag += "" if a.start is None else f"_{a.start}"
     tag += "_fine" if a.fine else ""
+    tag += "" if a.nwait == NWAIT else f"_w{a.nwait}"
     d = E.subdir(E.run_dir("iq"), tag if a.buf is None else f"{tag}_{Path(a.buf).stem}")
     vdd = E.vdd()
     lmi, lmq = coil_mismatch(seed)
@@ -106,7 +109,7 @@ def main():
             other_buf(d / "bench_cells.spice", Path(a.buf))
         log = E.run_deck(d, "iq", VDD=vdd, BAND=BAND, TBAND=Q.tail_map()[BAND], VC=VC,
                          KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
-                         T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=NWAIT, T_FINAL=T_FINAL, T_RANGE=T_RANGE,
+                         T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, T_FINAL=T_FINAL, T_RANGE=T_RANGE,
                          RANGE=int(E.corner() in RANGE_AT), TSTEP=("1.25p" if a.fine else "5p"),
                          timeout=900)
         v = E.values(log)
@@ -120,7 +123,7 @@ def main():
             raise RuntimeError("a detector decision was not at a logic level")
         w = sm.read_wrdata(d / "iq.txt", NAMES)
         # step 0 tries code 32, the mid code the oscillator started at: its end is untrimmed
-        t_raw = T_SEARCH + NWAIT * 8e-9 - 0.5e-9
+        t_raw = T_SEARCH + a.nwait * 8e-9 - 0.5e-9
         if int(steps[0][2]) != 32:
             raise RuntimeError("the first trial code is not the mid code")
         raw = window(w, t_raw - W_RAW, t_raw)

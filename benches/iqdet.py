@@ -91,7 +91,7 @@ class Search:
 def run_pair(d, hdr, cells, order, tag):
     """Both chop phases for one order, two ngspice processes at a time."""
     ss = [Search(d, hdr, cells, order, c, tag) for c in (0, 1)]
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("SQC_WORKERS", "2"))) as ex:
         f = list(ex.map(lambda s: s.flip(), ss))
     return ss, f
 
@@ -151,10 +151,13 @@ def main():
         out["offset_deg"] = max(offs.values(), key=abs)
         out["gain_mv_deg"] = gain
         out["power_mw"] = max(powers)
-        mm_run = env.corner() == "tt" and not os.environ.get("SIGNOFF_HEADER")
+        seeds = (1, 2, 3)
+        if "--mm" in sys.argv:
+            seeds = tuple(range(1, int(sys.argv[sys.argv.index("--mm") + 1]) + 1))
+        mm_run = (env.corner() == "tt" or "--mm" in sys.argv) and not os.environ.get("SIGNOFF_HEADER")
         if mm_run:
             worst = 0.0
-            for seed in (1, 2, 3):
+            for seed in seeds:
                 hs = env.header(d, seed=seed)
                 ss, f = run_pair(d, hs, cells, 1, f"mm{seed}")
                 m = 0.5 * (f[0] + f[1]) - 90

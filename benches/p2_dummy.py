@@ -2,6 +2,7 @@
 # ==========================================================================
 # p2_dummy.py: untrimmed I/Q error with and without the dummy
 # ==========================================================================
+import os
 import sys
 from pathlib import Path
 
@@ -22,7 +23,8 @@ def main():
     try:
         runs = loop_lib.Q.run_parallel([
             lambda dm=dm: loop_lib.run_quad(d, f"dummy_{dm}", band=BAND, vc=VC, sense="lag", tstop=T_END,
-                                            step=1.25e-12, dummy=dm, qflip=0) for dm in (True, False)])
+                                            step=1.25e-12, dummy=dm, qflip=0) for dm in (True, False)],
+            workers=int(os.environ.get("SQC_WORKERS", "2")))
         for dm, w in zip((True, False), runs):
             t = w["time"]
             m = t > T_END - 5e-9

@@ -1,0 +1,30 @@
+# iq: the trim's step and reach against the current-limited core
+
+**What failed.** Row iq_error (2.0 deg) at ss. On the core of commit 0d8cbac (current-limited,
+1.8 mA, 5.4 nH main coils) the iq bench read, at ss, sample 2: 5.01 deg and sample 3: 8.12 deg
+after trim, where sample 3 started 48.8 deg from quadrature (`SQC_CORNER=ss python3
+benches/iq.py --seed N`). One trim code moved the output phase 2.5-2.7 deg near the final code
+(trim_step_local_deg) and 1.05-1.47 deg a code on average over 0-63 (trim_step_deg), against
+the plan's 0.3 deg; the trim's reach from mid code was +48 to +67 deg and -18 to -26 deg
+(trim_range_pos_deg, trim_range_neg_deg), so an untrimmed error above about +20 deg in the
+other direction has no flip (TRIM_RANGE). On the core before it (commit b1058d0) the same
+samples read 1.5-1.8 deg a code near the flip at ss and sample 3 ended 3.7 deg off; on the
+first, rail-limited core (commit 0f6554f) 0.38 deg a code and sample 3 ended 0.97 deg off.
+
+**Cause.** The trim bank is sized in C (the kit's smallest MOS unit), but what the trim has
+to cover and resolve is phase, and the phase per unit of tank mismatch grew as the core became
+current-limited: the untrimmed error of sample 3 (coil mismatch +0.61 % on I, -0.77 % on Q) is
+12.3 deg on the first core at ss, 42 deg on b1058d0 and 49 deg on 0d8cbac: about 9, 31 and 35
+deg per % of difference between the two coils' L, against the 1.3 deg per % of tank mismatch
+of the reference design (the plan, section Quadrature). The same weak coupling makes the
+tanks' phase settle slowly after a code change (a time constant of about 4-5 ns at ss, band 8),
+so the decision one reference cycle after the change sees 10-20 % of the change still to come.
+
+**Fix (open: the oscillator core's).** To meet the plan's budget (trim step +-0.15 deg) at this
+sensitivity, one code must move the phase 0.3 deg: C_u about 0.3 / 2.6 = 0.12 of today's unit
+near the flip (0.2-0.3 of it on average), i.e. about 0.04-0.1 fF against the swing of the 0.42 x 0.15 um unit
+(about 0.35 fF, an estimate from its gate area), which needs a series capacitor or a capacitive divider, and then 8-9
+bits to reach the untrimmed errors (3 sigma of the coils' L difference alone is 1.3 %, about 45 deg
+here). Stronger I/Q coupling in the core reduces all three (step, reach and
+settling) together and is the better fix; with the first core's 9 deg/% the present bank met
+the row.
