@@ -166,7 +166,6 @@ def main():
     out["f_ghz"] = f0 / 1e9
     out["tank_lag_pre_deg"] = tank_pre
     out["tank_lag_deg"] = tank_r
-    out["qflip_step_deg"] = tank_r - tank_pre
     out["raw_lag_deg"] = lag_r
     out["raw_err_signed_deg"] = lag_r - 90.0
     out["raw_err_deg"] = abs(lag_r - 90.0)

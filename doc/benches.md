@@ -122,8 +122,11 @@ the search (the sign-off tool also keeps a run's mismatch across alterparam and 
 | 120.5 ns | at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach) |
 
 Step 0 tries code 32, the code the oscillator started at, so the end of step 0 (12-20 ns) is
-the untrimmed window. The step is one reference cycle: near quadrature the tanks' phase settles
-in 3-4 ns after a code change (measured in the same runs, window by window).
+the untrimmed window. The step is one reference cycle (one decision a step). On the first core
+the tanks' phase settled in 3-4 ns after a code change; on the current-limited core (commit
+0d8cbac) its time constant is about 4-5 ns at ss, so one cycle is too short for some samples
+(design note: the trim's step and reach against the current-limited core); `--nwait 2`
+(two cycles a step) costs about 1.7 times the CPU time.
 
 **Measures** (model/sqc_measure): Q's lag behind I from the fundamentals of I - Ib and Q - Qb
 over whole cycles; duty at the differential crossings of I - Ib and of Q - Qb.
@@ -138,13 +141,15 @@ when a chop phase ends at code 0 or 63 (where the logic sets TRIM_RANGE); `trim_
 (slope of the lag over the codes the search visited within 8 of the final code, 2.5 ns windows at
 each step's end); at ss `trim_step_deg` = (lag(0) - lag(63)) / 63 and `trim_range_pos_deg`,
 `trim_range_neg_deg` = lag at code 0 and at code 63 minus the untrimmed lag; `tank_lag_pre_deg`
-(tanks, 2-4 ns), `tank_lag_deg` (tanks, untrimmed window) and `qflip_step_deg` (their
-difference: the tanks' phase move across the qflip switch, when the sample's start needs one);
+(tanks, 2-4 ns, before the sense read) and `tank_lag_deg` (tanks, untrimmed window): their
+difference holds the start-up's settling as well as any move at the qflip switch, so the switch
+itself is judged against a run without one (below);
 `lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`, `cpu_s`.
 
 By hand: `SQC_CORNER=ss python3 benches/iq.py --seed 3` (one sample), `--start lead` (the
-rotation sense of the start), `--buf FILE` (another sqc_buf netlist, for a comparison only;
-refused under `signoff run`).
+rotation sense of the start), `--nwait N` (reference cycles a trim step), `--fine` (200 steps
+a cycle), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused under
+`signoff run`).
 
 **The Q polarity switch and the tank's load (review L1).** Both select states present the same
 load to the tank: stage 1's two pairs share one always-on tail through two series switches, so

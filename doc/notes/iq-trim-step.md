@@ -1,9 +1,10 @@
 # iq: the trim's step and reach against the current-limited core
 
 **What failed.** Row iq_error (2.0 deg) at ss. On the core of commit 0d8cbac (current-limited,
-1.8 mA, 5.4 nH main coils) the iq bench read, at ss, sample 2: 5.01 deg and sample 3: 8.12 deg
-after trim, where sample 3 started 48.8 deg from quadrature (`SQC_CORNER=ss python3
-benches/iq.py --seed N`). One trim code moved the output phase 2.5-2.7 deg near the final code
+1.8 mA, 5.4 nH main coils) the iq bench read, at ss, 5.01, 8.12, 4.01 and 3.54 deg after trim in
+samples 2, 3, 5 and 10 (the other six 0.29-1.72 deg), where sample 3 started 48.8 deg from
+quadrature (`SQC_CORNER=ss python3 benches/iq.py --seed N`; tt met, 1.22 deg at worst, by
+`signoff sim signoff/sanquadclock.toml iq --corner tt --samples 10`). One trim code moved the output phase 2.5-2.7 deg near the final code
 (trim_step_local_deg) and 1.05-1.47 deg a code on average over 0-63 (trim_step_deg), against
 the plan's 0.3 deg; the trim's reach from mid code was +48 to +67 deg and -18 to -26 deg
 (trim_range_pos_deg, trim_range_neg_deg), so an untrimmed error above about +20 deg in the
@@ -19,6 +20,12 @@ deg per % of difference between the two coils' L, against the 1.3 deg per % of t
 of the reference design (the plan, section Quadrature). The same weak coupling makes the
 tanks' phase settle slowly after a code change (a time constant of about 4-5 ns at ss, band 8),
 so the decision one reference cycle after the change sees 10-20 % of the change still to come.
+In samples 2 and 5 that alone moved the result: code 28 was decided at 89.4 deg while still
+falling from code 24's 97.7 deg toward its settled 85.1 deg, in both chop phases alike, so the
+midpoint could not cancel it. The same sample 2 with two reference cycles a step
+(`--nwait 2`) ends at code 26, 0.18 deg from quadrature, but takes 294 CPU-s against the
+sample's cap of 240. The other part is the step itself: sample 3's flip lies between codes 7
+and 8, which read 98.0 and 90.0 deg, and the midpoint of two equal flip codes can land on either.
 
 **Fix (open: the oscillator core's).** To meet the plan's budget (trim step +-0.15 deg) at this
 sensitivity, one code must move the phase 0.3 deg: C_u about 0.3 / 2.6 = 0.12 of today's unit
