@@ -146,6 +146,20 @@ difference holds the start-up's settling as well as any move at the qflip switch
 itself is judged against a run without one (below);
 `lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`, `cpu_s`.
 
+**Figures** (core of commit 0d8cbac, branch iq at commit f476676; tt by `signoff sim
+signoff/sanquadclock.toml iq --corner tt --samples 10`, ss and ff by `SQC_CORNER=c python3
+benches/iq.py --seed N`, N = 1..10, whose header has the same kit lines and `.option seed=N` as
+the sign-off run's sample N):
+
+| corner | err_deg, samples 1..10 | worst | raw_err_deg worst | duty_pct | trim step near the final code | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 0.79 0.86 0.78 1.22 0.51 0.64 0.13 0.06 0.79 0.88 | 1.22 | 25.3 | 49.61-50.50 | 0.99-1.49 deg | 137-195 |
+| ss | 0.94 5.00 8.12 0.29 4.01 0.71 0.62 0.45 1.72 3.54 | 8.12 | 48.8 | 49.60-50.71 | 1.97-2.90 deg | 141-217 |
+| ff | 0.44 0.32 0.10 0.77 0.49 0.81 0.31 0.22 0.80 0.67 | 0.81 | 18.8 | 49.62-50.47 | 0.80-1.13 deg | 150-202 |
+
+At ss the trim moves 1.00-1.47 deg a code on average over 0-63 and reaches +41..+67 and
+-16..-26 deg from mid code (trim_step_deg, trim_range_pos_deg, trim_range_neg_deg).
+
 By hand: `SQC_CORNER=ss python3 benches/iq.py --seed 3` (one sample), `--start lead` (the
 rotation sense of the start), `--nwait N` (reference cycles a trim step), `--fine` (200 steps
 a cycle), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused under
@@ -155,7 +169,7 @@ a cycle), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused 
 load to the tank: stage 1's two pairs share one always-on tail through two series switches, so
 selecting the other pair changes no bias and no operating point seen from the tank. Figure
 doc/img/qflip_step_tt.png: the tanks through a qflip switch at 4 ns, tt, nominal, start with Q
-leading, this cell against the earlier one that switched its tail gates
+leading, core of commit b1058d0, this cell against the earlier one that switched its tail gates
 (`benches/iq.py --start lead` and the same with `--buf` on the earlier cell, plotted by
 benches/plot_qflip.py); the figures are in the design note "Polarity switch without a load
 step". Small-signal, benches/buf.py prints the tank-side input admittance at 4 GHz in each state
