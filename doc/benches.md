@@ -218,4 +218,6 @@ mm_mid_err_deg, and cpu_s.
 The oscillator with its loads (benches/p2_dummy.py, loop_lib's deck), band 8, mid-window vc,
 mid trim code, Q lagging, qflip 0, run with the divider's dummy on the Q predriver and without
 it (design review P2). The untrimmed I/Q error at the outputs over the last 5 ns of 20 ns
-(1.25 ps steps) for each: err_dummy_deg, err_nodummy_deg, shift_deg.
+(1.25 ps steps) for each: err_dummy_deg, err_nodummy_deg, shift_deg. At tt on the core of commit
+0d8cbac: -3.17 deg with the dummy, -4.97 deg without, so the dummy takes 1.80 deg of I/Q skew
+out of the untrimmed error (`SQC_CORNER=tt python3 benches/p2_dummy.py`).
