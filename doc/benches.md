@@ -158,7 +158,9 @@ the sign-off run's sample N):
 | ff | 0.44 0.32 0.10 0.77 0.49 0.81 0.31 0.22 0.80 0.67 | 0.81 | 18.8 | 49.62-50.47 | 0.80-1.13 deg | 150-202 |
 
 At ss the trim moves 1.00-1.47 deg a code on average over 0-63 and reaches +41..+67 and
--16..-26 deg from mid code (trim_step_deg, trim_range_pos_deg, trim_range_neg_deg).
+-16..-26 deg from mid code (trim_step_deg, trim_range_pos_deg, trim_range_neg_deg). On this core
+the phase has not settled 3.5 ns after a jump to code 0 or 63 (in sample 2 it was still moving
+10 deg a nanosecond at code 63), so these three are lower bounds.
 
 By hand: `SQC_CORNER=ss python3 benches/iq.py --seed 3` (one sample), `--start lead` (the
 rotation sense of the start), `--nwait N` (reference cycles a trim step), `--fine` (200 steps

@@ -4,11 +4,12 @@
 1.8 mA, 5.4 nH main coils) the iq bench read, at ss, 5.01, 8.12, 4.01 and 3.54 deg after trim in
 samples 2, 3, 5 and 10 (the other six 0.29-1.72 deg), where sample 3 started 48.8 deg from
 quadrature (`SQC_CORNER=ss python3 benches/iq.py --seed N`; tt met, 1.22 deg at worst, by
-`signoff sim signoff/sanquadclock.toml iq --corner tt --samples 10`). One trim code moved the output phase 2.5-2.7 deg near the final code
-(trim_step_local_deg) and 1.05-1.47 deg a code on average over 0-63 (trim_step_deg), against
-the plan's 0.3 deg; the trim's reach from mid code was +48 to +67 deg and -18 to -26 deg
-(trim_range_pos_deg, trim_range_neg_deg), so an untrimmed error above about +20 deg in the
-other direction has no flip (TRIM_RANGE). On the core before it (commit b1058d0) the same
+`signoff sim signoff/sanquadclock.toml iq --corner tt --samples 10`). One trim code moved
+the output phase 1.97-2.90 deg near the final code (trim_step_local_deg) and at least
+1.00-1.47 deg a code on average over 0-63 (trim_step_deg), against the plan's 0.3 deg; the
+trim's reach from mid code was at least +41 to +67 deg and -16 to -26 deg (trim_range_pos_deg,
+trim_range_neg_deg; the ends had not settled in the bench's 6 ns), so an untrimmed error of
+more than about +20 deg in the other direction may have no flip (TRIM_RANGE). On the core before it (commit b1058d0) the same
 samples read 1.5-1.8 deg a code near the flip at ss and sample 3 ended 3.7 deg off; on the
 first, rail-limited core (commit 0f6554f) 0.38 deg a code and sample 3 ended 0.97 deg off.
 
