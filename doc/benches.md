@@ -162,6 +162,12 @@ At ss the trim moves 1.00-1.47 deg a code on average over 0-63 and reaches +41..
 the phase has not settled 3.5 ns after a jump to code 0 or 63 (in sample 2 it was still moving
 10 deg a nanosecond at code 63), so these three are lower bounds.
 
+Time step: at tt, nominal devices, 200 steps a cycle (`--fine`, 595 CPU-s) read the untrimmed
+error -3.12 deg against -3.16 deg at the bench's 50; the lag at code 29 sat within 0.1 deg of 90
+in both, and its decision went the other way in one chop phase, so the final code was 29
+(+0.14 deg) instead of 28 (+1.29 deg): the step moves the phases by a few hundredths of a
+degree, and a decision at the null by one code.
+
 By hand: `SQC_CORNER=ss python3 benches/iq.py --seed 3` (one sample), `--start lead` (the
 rotation sense of the start), `--nwait N` (reference cycles a trim step), `--fine` (200 steps
 a cycle), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused under
