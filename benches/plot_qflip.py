@@ -3,7 +3,7 @@
 # plot_qflip.py: the tanks through a qflip switch, two buffer cells
 # ==========================================================================
 # Reads the waveforms of two iq runs (started with Q leading, so the sequencer stand-in sets
-# qflip = 1 at T_SENSE; a run started with Q lagging keeps qflip = 0) and plots, in 0.5 ns
+# qflip = 1 at T_SENSE; a run started with Q lagging keeps qflip = 0) and plots, in 0.75 ns
 # windows, the tanks' distance from quadrature, core I's amplitude and the bias line vbn.  Usage: plot_qflip.py OUT.png LABEL=RUN_DIR LABEL=RUN_DIR
 import sys
 from pathlib import Path
@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import iq  # noqa: E402
 import sqc_measure as sm  # noqa: E402
 
-WIN = 0.5e-9
+WIN = 0.75e-9
 
 
 def track(run_dir, t_end=16e-9):

@@ -177,7 +177,7 @@ a cycle), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused 
 load to the tank: stage 1's two pairs share one always-on tail through two series switches, so
 selecting the other pair changes no bias and no operating point seen from the tank. Figure
 doc/img/qflip_step_tt.png: the tanks through a qflip switch at 4 ns, tt, nominal, start with Q
-leading, core of commit b1058d0, this cell against the earlier one that switched its tail gates
+leading, core of commit 0d8cbac, this cell against the earlier one that switched its tail gates
 (`benches/iq.py --start lead` and the same with `--buf` on the earlier cell, plotted by
 benches/plot_qflip.py); the figures are in the design note "Polarity switch without a load
 step". Small-signal, benches/buf.py prints the tank-side input admittance at 4 GHz in each state

@@ -3,13 +3,15 @@
 **What failed.** Switching qflip moved the oscillator. The iq bench at tt, nominal devices,
 started with Q leading so that the sequencer stand-in sets qflip = 1 at 4 ns, with the first
 buffer cell (stage 1's two pairs on tails of their own, the selected tail's gate passed to vbn by
-a transmission gate, the other's held at vss): vbn fell 44 mV (846 to 801 mV), core I's peak
-fell from 1.45 to 1.12 V (-23 %), and the tanks moved 2.7 deg further from quadrature than in
-the same run without a switch; 16 ns later vbn was still 14 mV low and the untrimmed error at the
-outputs read 4.06 deg against 2.81 deg with the cell below (`benches/iq.py --start lead --buf`
-on the earlier cell, core of commit b1058d0; doc/img/qflip_step_tt.png). On the core before it
-(commit 0f6554f) the same switch gave a 37 mV dip and 6.5 % of amplitude. This is the load
-change of the note "at ff the in-phase mode is stable again", last paragraph (design review L1).
+a transmission gate, the other's held at vss): vbn fell 45 mV (846 to 801 mV), core I's peak
+fell from 1.40 to 1.03 V (-26 %), and the tanks moved up to 7.2 deg further from quadrature than
+in the same run without a switch; 12 ns later vbn was still 14 mV low and the tanks 2.1 deg off,
+and the untrimmed error at the outputs read 7.66 deg against 3.02 deg with the cell below
+(`benches/iq.py --start lead --buf` on the earlier cell, against `--start lead` and the run
+started with Q lagging; core of commit 0d8cbac; doc/img/qflip_step_tt.png, plotted by
+benches/plot_qflip.py). On the two cores before it (commits 0f6554f, b1058d0) the same switch
+dipped vbn by 37 and 44 mV. This is the load change of the note "at ff the in-phase mode is
+stable again", last paragraph (design review L1).
 
 **Cause.** Not the steady load: with ideal devices the two states are mirror images (each tank
 side sees one on and one off gate of the same size, and the on pair's drain swings the same way
@@ -21,8 +23,11 @@ phase, then recover with the bias line's time constant (over 10 ns).
 **Fix.** One tail for stage 1, its gate on vbn for good, steered to pair A or pair B by two
 series switches (nfet_01v8 w=10, ~40 Ohm, 60 mV at 1.5 mA) whose gates swing between the rails
 from two equal inverters. No gate on vbn is switched, the total current never changes, and the
-pairs' operating points are the same in both states. Same run with this cell: vbn moves 3 mV
-for under 0.5 ns, the amplitude 7 mV, and the tanks stay within 0.18 deg of the run without a
+pairs' operating points are the same in both states. Same run with this cell: vbn moves 2 mV
+for under 1 ns, the amplitude 7 mV, and the tanks stay within 0.22 deg of the run without a
 switch. The I and Q buffers are still the same cell (delay match 0.003 ps, benches/buf.py tt).
 Small-signal, benches/buf.py prints the tank-side admittance at 4 GHz in each state
-(cin_sel0_ff, cin_sel1_ff, and over eight mismatch samples cin_step_mm_ff, gin_step_mm_us).
+(cin_sel0_ff, cin_sel1_ff, and over eight mismatch samples cin_step_mm_ff, gin_step_mm_us):
+22.502 fF and 30.16 uS in both states with nominal devices at tt; the largest change between
+the states over the eight samples is 0.11 fF and 1.9 uS at tt, 0.09 fF at ss and 0.14 fF at ff,
+from device mismatch alone.
