@@ -42,10 +42,11 @@ XM2 pp gn sa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3
 * pair B (sel=1, crossed): identical to pair A; off, its gates load gp/gn as pair A's would
 XM3 pp gp sb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3
 XM4 pn gn sb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3
-* series switches: gate at vdd, ~40 Ohm at 1.5 mA (60 mV), so the tail keeps >= 0.25 V at ss;
-*   regular Vt so the off switch leaks < 1 nA with its gate at vss
-XSA sa ona st vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ; selects pair A (sel=0)
-XSB sb onb st vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ; selects pair B (sel=1)
+* series switches: gate at vdd, 45/55/34 mV at tt/ss/ff (operating point, balanced inputs), so the
+*   tail's drain sits at 0.28/0.20/0.40 V; w=10 dropped 0.13 V and left the tail 0.14 V at ss.
+*   Regular Vt: the off switch, gate at vss, leaks next to nothing
+XSA sa ona st vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ; selects pair A (sel=0)
+XSB sb onb st vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ; selects pair B (sel=1)
 * tail: 30 x 50 uA = 1.5 mA (unit device, gate on vbn for good: never switched, no charge
 *   taken from the bias line when sel changes; the old gate switching dipped vbn and with it
 *   the oscillator's current)

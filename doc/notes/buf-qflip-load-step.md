@@ -21,8 +21,9 @@ biases the oscillator's current source. The core current, and with it both tanks
 phase, then recover with the bias line's time constant (over 10 ns).
 
 **Fix.** One tail for stage 1, its gate on vbn for good, steered to pair A or pair B by two
-series switches (nfet_01v8 w=10, ~40 Ohm, 60 mV at 1.5 mA) whose gates swing between the rails
-from two equal inverters. No gate on vbn is switched, the total current never changes, and the
+series switches whose gates swing between the rails from two equal inverters. At w=10 a switch
+dropped 0.13 V and left the tail's drain at 0.14 V at ss (operating point); at w=30 (nf=6) it
+drops 45-55 mV and the tail keeps 0.20 V at ss, 0.28 V at tt. No gate on vbn is switched, the total current never changes, and the
 pairs' operating points are the same in both states. Same run with this cell: vbn moves 2 mV
 for under 1 ns, the amplitude 7 mV, and the tanks stay within 0.22 deg of the run without a
 switch. The I and Q buffers are still the same cell (delay match 0.003 ps, benches/buf.py tt).
