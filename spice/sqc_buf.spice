@@ -56,12 +56,18 @@ XMT st vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30
 XR1p vdd pp vss sky130_fd_pr__res_high_po w=6 l=4.8
 XR1n vdd pn vss sky130_fd_pr__res_high_po w=6 l=4.8
 
-*--- switch drive (static): two equal minimum inverters in a chain, ona = not sel, onb = sel;
-*    equal edges, so both switches cross over together and the tail is never starved
-XMI1 ona sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; inverter: ona = not sel
-XMI2 ona sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; inverter: ona = not sel
-XMI3 onb ona vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; inverter: onb = sel
-XMI4 onb ona vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; inverter: onb = sel
+*--- switch drive (static): ona = not sel, onb = sel, each from sel by its own path (one inverter,
+*    or a fast minimum inverter and a second one). Strong pull-ups, weak long pull-downs: the
+*    incoming switch's gate crosses vdd/2 0.13 ns after sel, the outgoing one's 0.5 ns after it
+*    (tt), so the incoming pair conducts before the outgoing one stops (make before break) and
+*    the tail's drain stays at 0.27 V (with a chain of equal minimum inverters it fell to 0 V at
+*    each switch and the tail's drain kick moved vbn by 25 mV without its hold capacitor)
+XMI1 ona sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ; ona = not sel: fast rise
+XMI2 ona sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ; ona = not sel: slow fall
+XMI5 selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; selb = not sel, minimum: fast
+XMI6 selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; selb = not sel, minimum: fast
+XMI3 onb selb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ; onb = sel: fast rise
+XMI4 onb selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ; onb = sel: slow fall
 
 *--- output stage (stage 2), AC-coupled from the predriver: stage 1's offsets (pair, loads) then
 *    leave no DC shift at stage 2's crossing, only stage 2's own offset sets the output duty.

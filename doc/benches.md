@@ -157,10 +157,12 @@ the sign-off run's sample N):
 | ss | 0.94 5.00 8.12 0.29 4.01 0.71 0.62 0.45 1.72 3.54 | 8.12 | 48.8 | 49.60-50.71 | 1.97-2.90 deg | 141-217 |
 | ff | 0.44 0.32 0.10 0.77 0.49 0.81 0.31 0.22 0.80 0.67 | 0.81 | 18.8 | 49.62-50.47 | 0.80-1.13 deg | 150-202 |
 
-These runs had sqc_buf's series switches at w=10; at w=30 (the cell as committed: more headroom
-for stage 1's tail, design note: polarity switch without a load step) ss samples 1 and 2 read
-0.97 and 4.79 deg (from 0.94 and 5.01), untrimmed 0.65 and 12.10 deg, duty 49.57-50.63 %
-(`SQC_CORNER=ss python3 benches/iq.py --seed 1`, `--seed 2`, 204 CPU-s each).
+These runs had sqc_buf's series switches at w=10, driven by a chain of minimum inverters; with
+the switches at w=30 (more headroom for stage 1's tail) ss samples 1, 2 and 3 read 0.97, 4.79
+and 7.78 deg (from 0.94, 5.01 and 8.12), untrimmed 0.65, 12.10 and 47.8 deg, duty
+49.57-50.63 % (`SQC_CORNER=ss python3 benches/iq.py --seed N`, 196-205 CPU-s). The committed
+cell also drives the switches make-before-break (design note: polarity switch without a load
+step); that changes nothing static, only the qflip transient at 4 ns in odd samples.
 
 At ss the trim moves 1.00-1.47 deg a code on average over 0-63 and reaches +41..+67 and
 -16..-26 deg from mid code (trim_step_deg, trim_range_pos_deg, trim_range_neg_deg). On this core

@@ -21,14 +21,21 @@ biases the oscillator's current source. The core current, and with it both tanks
 phase, then recover with the bias line's time constant (over 10 ns).
 
 **Fix.** One tail for stage 1, its gate on vbn for good, steered to pair A or pair B by two
-series switches whose gates swing between the rails from two equal inverters. At w=10 a switch
-dropped 0.13 V and left the tail's drain at 0.14 V at ss (operating point); at w=30 (nf=6) it
-drops 45-55 mV and the tail keeps 0.20 V at ss, 0.28 V at tt. No gate on vbn is switched, the total current never changes, and the
-pairs' operating points are the same in both states. Same run with this cell: vbn moves 2 mV
-for under 1 ns, the amplitude 7 mV, and the tanks stay within 0.22 deg of the run without a
-switch. The I and Q buffers are still the same cell (delay match 0.003 ps, benches/buf.py tt).
+series switches whose gates swing between the rails. No gate on vbn is switched, the total
+current never changes, and the pairs' operating points are the same in both states. At w=10 a
+switch dropped 0.13 V and left the tail's drain at 0.14 V at ss (operating point); at w=30
+(nf=6) it drops 45-55 mV and the tail keeps 0.20 V at ss, 0.28 V at tt. Driven by a chain of
+equal minimum inverters the switches broke before they made: the tail's drain fell to 0 V at
+each switch and kicked vbn (4 mV with the bias cell's 1 pF, 25 mV without it), and the tanks
+moved 0.4 deg. Each switch now has its own path from sel with a strong pull-up and a weak
+pull-down, so the incoming switch is on (0.13 ns after sel) before the outgoing one is off
+(0.5 ns): the tail's drain stays at 0.27 V. What is left is the pairs' gate capacitance during
+the half nanosecond in which both conduct. Same run with this cell, against the run without a
+switch: vbn within 0.3 mV, core I's amplitude within 1 mV, the tanks within 0.51 deg at the
+switch, 0.21 deg 8 ns later and 0.14 deg 16 ns later, returning at the weakly coupled core's
+own rate (doc/img/qflip_step_tt.png). The I and Q buffers are still the same cell (delay match 0.001 ps, benches/buf.py tt).
 Small-signal, benches/buf.py prints the tank-side admittance at 4 GHz in each state
 (cin_sel0_ff, cin_sel1_ff, and over eight mismatch samples cin_step_mm_ff, gin_step_mm_us):
-22.502 fF and 30.16 uS in both states with nominal devices at tt; the largest change between
-the states over the eight samples is 0.11 fF and 1.9 uS at tt, 0.09 fF at ss and 0.14 fF at ff,
-from device mismatch alone.
+22.52 fF and 30.11 uS in both states with nominal devices at tt (22.87 fF at ss, 22.07 fF at
+ff); the largest change between the states over the eight samples is 0.10 fF and 2.0 uS at tt,
+0.07 fF at ss and 0.14 fF at ff, from device mismatch alone (w=30 switches).
