@@ -2,7 +2,6 @@
 # ==========================================================================
 # buf.py: the I and Q buffers with ideal quadrature sources
 # ==========================================================================
-import os
 import resource
 import sys
 from pathlib import Path

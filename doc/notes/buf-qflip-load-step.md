@@ -33,7 +33,7 @@ pull-down, so the incoming switch is on (0.13 ns after sel) before the outgoing 
 the half nanosecond in which both conduct. Same run with this cell, against the run without a
 switch: vbn within 0.3 mV, core I's amplitude within 1 mV, the tanks within 0.51 deg at the
 switch, 0.21 deg 8 ns later and 0.14 deg 16 ns later, returning at the weakly coupled core's
-own rate (doc/img/qflip_step_tt.png). The I and Q buffers are still the same cell (delay match 0.001 ps, benches/buf.py tt).
+own rate (doc/img/qflip_step_tt.png). The I and Q buffers are still the same cell (delay match 0.0004 ps, benches/buf.py tt).
 Small-signal, benches/buf.py prints the tank-side admittance at 4 GHz in each state
 (cin_sel0_ff, cin_sel1_ff, and over eight mismatch samples cin_step_mm_ff, gin_step_mm_us):
 22.52 fF and 30.11 uS in both states with nominal devices at tt (22.87 fF at ss, 22.07 fF at
