@@ -164,7 +164,9 @@ and 7.78 deg (from 0.94, 5.01 and 8.12), untrimmed 0.65, 12.10 and 47.8 deg, dut
 cell also drives the switches make-before-break (design note: polarity switch without a load
 step); that changes nothing static, only the qflip transient at 4 ns in odd samples. With the
 committed cell, ff sample 6 reads 0.52 deg (from 0.81), untrimmed 0.47 deg, duty 49.40-50.12 %
-(170 CPU-s).
+(170 CPU-s); `signoff sim signoff/sanquadclock.toml iq --corner ss --samples 2` reads 0.67 and
+4.72 deg (row iq_error missed in sample 2), untrimmed 0.84 and 12.01 deg, duty 50.19-50.37 %,
+175-184 CPU-s.
 
 At ss the trim moves 1.00-1.47 deg a code on average over 0-63 and reaches +41..+67 and
 -16..-26 deg from mid code (trim_step_deg, trim_range_pos_deg, trim_range_neg_deg). On this core
