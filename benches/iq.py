@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# iq.py: I/Q error, duty and trim search of one sample
+# ==========================================================================
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import sqc_env as E  # noqa: E402
+import qvco_lib as Q  # noqa: E402
+import sqc_measure as sm  # noqa: E402
+
+CELLS = Q.LEAVES + ["sqc_buf", "sqc_div2_cml", "sqc_qsense", "sqc_iqdet", "sqc_qvco"]
+BAND, VC = 8, 0.85          # mid band, mid of the pump's window
+SIGMA_L = 0.003             # coil mismatch: 0.3 % sigma on each main coil's L (the plan)
+T_SENSE = 4e-9              # the sense read and qflip (quadrature holds from ~2 ns)
+T_SEARCH = 12.5e-9          # first trim step (trial 32, the untrimmed code)
+NWAIT = 1                   # reference cycles a trim step (one decision a step)
+T_FINAL = 12e-9             # at the final code: 7 ns settling, then the window
+RANGE_AT = ("ss",)          # corners where the trim's ends are visited (the plan's check)
+T_RANGE = 6e-9              # at codes 0 and 63: 3.5 ns settling, then a window
+W_RAW = 8e-9                # untrimmed window (32 cycles), the end of the first step (trial 32)
+W_FIN = 5e-9                # window at the final code (20 cycles)
+W_STEP = 2.5e-9             # window at the end of each trim step and range end (10 cycles)
+NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "vbn"]
+
+
+def coil_mismatch(seed):
+    """Fractional errors of core I's and core Q's main coil L, drawn from the sample's seed."""
+    if seed is None:
+        return 0.0, 0.0
+    d = np.random.default_rng(seed).normal(0.0, SIGMA_L, 2)
+    return float(d[0]), float(d[1])
+
+
+def mismatch_coils(cells_file):
+    """The parent's two main coils (across ip-in and qp-qn) with L scaled by (1 + LMM_I) and
+    (1 + LMM_Q), the deck's parameters."""
+    text = Path(cells_file).read_text()
+    n = 0
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"^\s*X\S+\s+(\S+)\s+(\S+)\s.*\bsqc_coil\b", line, re.I)
+        if m and (m.group(1), m.group(2)) in (("ip", "in"), ("qp", "qn")):
+            par = "LMM_I" if m.group(1) == "ip" else "LMM_Q"
+            line, k = re.subn(r"\bl=(\S+)", lambda x: f"l={{{x.group(1)}*(1+{par})}}", line, count=1)
+            n += k
+        out.append(line)
+    if n != 2:
+        raise RuntimeError(f"found {n} main coils in the oscillator's netlist, 2 expected")
+    Path(cells_file).write_text("\n".join(out) + "\n")
+
+
+def window(w, t0, t1):
+    m = (w["time"] >= t0) & (w["time"] <= t1)
+    return {k: v[m] for k, v in w.items()}
+
+
+def other_buf(cells_file, buf_file):
+    """Replace the sqc_buf subcircuit in the cells file with the one in buf_file."""
+    text = Path(cells_file).read_text()
+    m = re.search(r"^\.subckt sqc_buf\b.*?^\.ends sqc_buf\s*$", text, re.M | re.S)
+    n = re.search(r"^\.subckt sqc_buf\b.*?^\.ends sqc_buf\s*$", buf_file.read_text(), re.M | re.S)
+    if not m or not n:
+        raise RuntimeError("sqc_buf subcircuit not found")
+    Path(cells_file).write_text(text[:m.start()] + n.group(0) + text[m.end():])
+
+
+def out_lag(x):
+    """Q behind I at the buffer outputs (deg), fundamentals of I - Ib and Q - Qb."""
+    return sm.iq_phase(x["time"], x["i"], x["ib"], x["q"], x["qb"])[0]
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--seed", type=int, default=None, help="mismatch sample by hand (kit and coils)")
+    ap.add_argument("--buf", default=None, help="a buffer netlist to use instead of spice/sqc_buf.spice "
+                    "(by hand only: the qflip comparison of doc/benches.md)")
+    ap.add_argument("--fine", action="store_true",
+                    help="200 steps a cycle instead of 50 (by hand: the step's effect on the figures)")
+    ap.add_argument("--nwait", type=int, default=NWAIT,
+                    help="reference cycles a trim step (by hand: the settling's effect on the search)")
+    ap.add_argument("--start", choices=("lag", "lead"), default=None,
+                    help="rotation sense of the start (default: lag for even and nominal seeds, lead for odd)")
+    a = ap.parse_args()
+    seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else a.seed
+    tag = "nominal" if seed is None else f"s{seed}"
+    tag += "" if a.start is None else f"_{a.start}"
+    tag += "_fine" if a.fine else ""
+    tag += "" if a.nwait == NWAIT else f"_w{a.nwait}"
+    d = E.subdir(E.run_dir("iq"), tag if a.buf is None else f"{tag}_{Path(a.buf).stem}")
+    vdd = E.vdd()
+    lmi, lmq = coil_mismatch(seed)
+    start = a.start or ("lag" if seed is None or seed % 2 == 0 else "lead")
+    out = {}
+    try:
+        E.write_includes(d, CELLS, None if os.environ.get("SIGNOFF_HEADER") else seed)
+        mismatch_coils(d / "bench_cells.spice")
+        if a.buf:
+            if os.environ.get("SIGNOFF_DIR"):
+                raise RuntimeError("--buf is a by-hand comparison, never a sign-off run")
+            other_buf(d / "bench_cells.spice", Path(a.buf))
+        log = E.run_deck(d, "iq", VDD=vdd, BAND=BAND, TBAND=Q.tail_map()[BAND], VC=VC,
+                         KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
+                         T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, T_FINAL=T_FINAL, T_RANGE=T_RANGE,
+                         RANGE=int(E.corner() in RANGE_AT), TSTEP=("1.25p" if a.fine else "5p"),
+                         timeout=900)
+        v = E.values(log)
+        for k in ("sense_rd", "flip0", "flip1", "final", "t_final", "t_c0", "t_c63", "t_end"):
+            if k not in v:
+                raise RuntimeError(f"{k} not printed by the deck")
+        steps = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+)", log, re.M)
+        if len(steps) != 12:
+            raise RuntimeError(f"{len(steps)} trim steps logged, 12 expected")
+        if any(s[4] != "0" for s in steps):
+            raise RuntimeError("a detector decision was not at a logic level")
+        w = sm.read_wrdata(d / "iq.txt", NAMES)
+        # step 0 tries code 32, the mid code the oscillator started at: its end is untrimmed
+        t_raw = T_SEARCH + a.nwait * 8e-9 - 0.5e-9
+        if int(steps[0][2]) != 32:
+            raise RuntimeError("the first trial code is not the mid code")
+        raw = window(w, t_raw - W_RAW, t_raw)
+        half = [window(w, t_raw - W_RAW, t_raw - W_RAW / 2), window(w, t_raw - W_RAW / 2, t_raw)]
+        fin = window(w, v["t_c0"] - W_FIN, v["t_c0"])
+        lag_r = out_lag(raw)
+        drift = out_lag(half[1]) - out_lag(half[0])
+        lag_f = out_lag(fin)
+        fin_drift = out_lag(window(w, v["t_c0"] - W_FIN / 2, v["t_c0"])) - out_lag(window(w, v["t_c0"] - W_FIN, v["t_c0"] - W_FIN / 2))
+        # the trim's reach: the error at each code visited (end of each step) and at the ends
+        codes = [int(s[2]) for s in steps]
+        ends = [float(s[5]) for s in steps]
+        if E.corner() in RANGE_AT:
+            codes += [0, 63]
+            ends += [v["t_c63"], v["t_end"]]
+        lags = [out_lag(window(w, t1 - 0.5e-9 - W_STEP, t1 - 0.5e-9)) for t1 in ends]
+        for c, t1 in zip(codes, ends):
+            got = np.median(window(w, t1 - 0.5e-9 - W_STEP, t1 - 0.5e-9)["tcode"])
+            if abs(got - c) > 0.01:
+                raise RuntimeError(f"trim code {got:.2f} in the window where {c} was set")
+        c = np.array(codes[:12])
+        e = np.array(lags[:12])
+        near = np.abs(c - v["final"]) <= 8
+        if np.unique(c[near]).size < 2:
+            raise RuntimeError("fewer than two codes within 8 of the final code: no local step")
+        step_local = -np.polyfit(c[near], e[near], 1)[0]
+        tank_r, _, _ = sm.iq_phase(raw["time"], raw["ip"], raw["in"], raw["qp"], raw["qn"])
+        pre = window(w, T_SENSE - 2e-9, T_SENSE)
+        tank_pre, _, _ = sm.iq_phase(pre["time"], pre["ip"], pre["in"], pre["qp"], pre["qn"])
+        duty_i = 100 * sm.duty(raw["time"], raw["i"], raw["ib"])
+        duty_q = 100 * sm.duty(raw["time"], raw["q"], raw["qb"])
+        f0 = sm.frequency(raw["time"], raw["ip"], raw["in"])
+    except (RuntimeError, sm.MeasureError, OSError, KeyError, ValueError) as e:
+        E.fail(f"iq: {e}")
+    out["seed"] = -1 if seed is None else seed
+    out["lmm_i_pct"] = 100 * lmi
+    out["lmm_q_pct"] = 100 * lmq
+    out["start_lag"] = int(start == "lag")
+    out["sense"] = int(v["sense_rd"])
+    out["f_ghz"] = f0 / 1e9
+    out["tank_lag_pre_deg"] = tank_pre
+    out["tank_lag_deg"] = tank_r
+    out["raw_lag_deg"] = lag_r
+    out["raw_err_signed_deg"] = lag_r - 90.0
+    out["raw_err_deg"] = abs(lag_r - 90.0)
+    out["raw_drift_deg"] = drift
+    out["duty_i_pct"] = duty_i
+    out["duty_q_pct"] = duty_q
+    out["flip_c0"] = int(v["flip0"])
+    out["flip_c1"] = int(v["flip1"])
+    out["code"] = int(v["final"])
+    out["trim_end"] = int(any(c in (0, 63) for c in (out["flip_c0"], out["flip_c1"])))
+    out["lag_deg"] = lag_f
+    out["err_signed_deg"] = lag_f - 90.0
+    out["err_deg"] = abs(lag_f - 90.0)
+    out["drift_deg"] = fin_drift
+    out["trim_step_local_deg"] = step_local
+    if E.corner() in RANGE_AT:
+        out["trim_step_deg"] = (lags[-2] - lags[-1]) / 63
+        out["trim_range_pos_deg"] = lags[-2] - lag_r
+        out["trim_range_neg_deg"] = lags[-1] - lag_r
+    for k, x in out.items():
+        print(f"{k} = {x:.4f}" if isinstance(x, float) else f"{k} = {x}")
+    print(f"duty_pct = {duty_i:.4f}")
+    print(f"duty_pct = {duty_q:.4f}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
