@@ -1,22 +1,8 @@
 #!/usr/bin/env python3
-"""lock: the whole transistor top (spice/sqc_top.spice) started in lock, at least 64 reference cycles.
-
-At the bench's corner, in one script:
- 1. the pump's 2 %-match window is measured and its middle taken (pfdcp.cp_window);
- 2. the oscillator alone is run at mid-window in every band; the band nearest 4.0 GHz is taken;
- 3. that band's tuning curve (oscillator alone) is scaled to the whole top's loads by one
-    open-loop run of the top at mid-window (pump off, vc starting there on the filter, 30 ns), and solved
-    for 4.0 GHz; an open-loop run at that vc checks it (one Newton step if it is more than
-    300 ppm off) and gives the feedback edges and the rotation sense (if the lock vc falls
-    outside the window the next band is taken);
- 4. the top runs closed loop from the same start: vc and the filter's C1 node start at the lock
-    vc, qflip = not sense, the pump is on from t = 0, the reference's first edge is placed on
-    the first feedback edge of step 3; 65 reference cycles are run.
-Over the last 16 reference cycles it prints f_err_ppm (output frequency from the I - Ib
-crossings against 32 x 125 MHz), pfd_err_ps (largest reference-to-feedback rising-edge offset)
-and power_mw (mean supply current times vdd), then band, vc_lock_v, sense, the open-loop figures
-and cpu_s.
-"""
+# ==========================================================================
+# lock.py: the loop held in lock after a reference phase step
+# ==========================================================================
+import argparse
 import resource
 import sys
 from pathlib import Path
@@ -26,73 +12,199 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import sqc_env  # noqa: E402
-import loop_lib  # noqa: E402
+import loop_lib as L  # noqa: E402
 import sqc_measure as sm  # noqa: E402
+import sqc_pll  # noqa: E402
 
-F_REF = 125e6
-N_DIV = 32
-F_OUT = N_DIV * F_REF
-N_CYCLES = 65           # reference cycles of the closed-loop run (>= 64)
-N_LAST = 16             # the lock rows judge the last 16
+STEP_PS = 400.0         # the reference phase step (the plan: at least 0.4 ns); + = reference early
+N_TR = 40               # transistor cycles after the step (the agreement row: at least 40)
+K_TR = 2                # transistor reference edges before the step
+N_SET = 200             # settle-form cycles after the step
+K_SET = 24              # settle-form edges before the step (its static offset: the last 16)
+N_LAST = 16             # the lock rows judge the last 16 reference cycles
+TMAX_SET = 50e-12       # settle-form largest time step: edge offsets to about a picosecond
+TD_SET = 4e-9           # settle form: the reference source's first edge
+RUN_TR, RUN_SET = 1, 2  # figure sources: 1 transistor run, 2 settle-form run
+
+
+def freq_err_ppm(tf, t_end, n=N_LAST):
+    """Output frequency error (ppm) from the feedback edges of the last n cycles."""
+    last = tf[tf <= t_end][-(n + 1):]
+    if len(last) < n + 1:
+        raise RuntimeError("too few feedback edges in the last cycles")
+    return (L.N_DIV * n / (last[-1] - last[0]) / (L.N_DIV * L.F_REF) - 1) * 1e6
+
+
+def settle_form(d, vcs, f_top, delay, vc_lock, step):
+    """Run 2: the settle-form loop from the lock point with the step at edge K_SET."""
+    vdd = sqc_env.vdd()
+    # the reference path's delay (source to the PFD's ref pin), to place fb's first edge on ref's
+    w = L.behav_run(d, "set_delay", vcs, f_top, delay, TSTOP=20e-9, FORCED=0, VC0=round(vc_lock, 5),
+                    TD_REF=TD_SET, TMAX=TMAX_SET)
+    d_ref = float(L.rising(w["time"], w["ref"], vdd / 2)[0] - TD_SET)
+    t1 = TD_SET + d_ref
+    ph0 = 1.0 - ((t1 - delay) * L.F_TARGET / L.N_DIV) % 1.0
+    tstop = TD_SET + (K_SET + N_SET) / L.F_REF + 1e-9
+    w = L.behav_run(d, "set_step", vcs, f_top, delay, TSTOP=tstop, FORCED=0, VC0=round(vc_lock, 5),
+                    PH0=ph0, TD_REF=TD_SET, STEP_S=step, KSTEP=K_SET, TMAX=TMAX_SET)
+    t = w["time"]
+    tr = L.rising(t, w["ref"], vdd / 2)
+    tf = L.rising(t, w["fb"], vdd / 2)
+    if len(tr) != K_SET + N_SET + 1:
+        raise RuntimeError(f"settle form: {len(tr)} reference edges, {K_SET + N_SET + 1} expected")
+    off = L.offsets(tr, tf)
+    base = float(np.mean(off[K_SET - 16:K_SET]))
+    resp = off[K_SET:] - base
+    t_end = tr[-1] + 0.5 / L.F_REF
+    # cycles after the step until the 16-cycle frequency error stays within 100 ppm
+    fe = np.array([abs(freq_err_ppm(tf, tr[k] + 0.5 / L.F_REF)) for k in range(K_SET + N_LAST, len(tr))])
+    above = np.nonzero(fe > 100.0)[0]
+    settle_k = (above[-1] + 1 + N_LAST) if len(above) else N_LAST
+    m = t >= tr[-N_LAST]
+    vc0 = float(np.mean(w["vc"][(t > tr[K_SET - 16]) & (t < tr[K_SET])]))
+    # the PFD's reset pulse in lock: the shorter of each up/dn pair over the 16 edges before the step
+    p = (t > tr[K_SET - 16] - 1e-9) & (t < tr[K_SET] - 1e-9)
+    up = L.pulse_widths(t[p], w["up"][p], vdd / 2)
+    dn = L.pulse_widths(t[p], w["dn"][p], vdd / 2)
+    n = min(len(up), len(dn))
+    if n < 8:
+        raise RuntimeError("settle form: PFD pulses in lock not found")
+    return {
+        "f_err": abs(freq_err_ppm(tf, t_end)),
+        "pfd_err": float(np.max(np.abs(off[-N_LAST:]))) * 1e12,
+        "resp": resp, "off": off, "tr": tr, "w": w, "d_ref": d_ref, "settle_k": int(settle_k),
+        "vc_pre": vc0, "vc_exc": float(np.max(np.abs(w["vc"][t > tr[K_SET]] - vc0))),
+        "vc_ripple": float(np.ptp(w["vc"][m])),
+        "t_rst": float(np.mean(np.minimum(up[:n], dn[:n]))),
+        "static": base,
+    }
 
 
 def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--cycles", type=int, default=N_TR, help="transistor cycles after the step")
+    ap.add_argument("--step-ps", type=float, default=STEP_PS)
+    ap.add_argument("--plot", help="write the transistor run against the model to this PNG")
+    args = ap.parse_args()
+    n_tr = args.cycles
+    step = args.step_ps * 1e-12
     d = sqc_env.run_dir("lock")
-    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ru = resource.RUSAGE_CHILDREN
+    c0 = resource.getrusage(ru).ru_utime
     vdd = sqc_env.vdd()
     try:
-        lo, hi = loop_lib.window(d)
-        vmid = 0.5 * (lo + hi)
-        band, f_mid, f_bands = loop_lib.pick_band(d, vmid)
+        v_cp, i_up, i_dn, (lo, hi) = L.pump(d)
+        r1, c1, c2, v_force = L.filter_rc(d, 0.5 * (lo + hi))
+        band, f_bands = L.search_band(d, v_force)
         tried = []
         while True:
             tried.append(band)
-            vc_lock, pre = loop_lib.lock_point(d, band, vmid)
+            vc_lock, pre = L.lock_point(d, band, lo, hi)
             if lo + 0.05 <= vc_lock <= hi - 0.05:
                 break
-            # 4.0 GHz needs vc beyond the window in this band: take the band whose mid-window
-            # frequency is next on the side of the error (frequency rises with vc)
+            # 4.0 GHz needs vc beyond the window in this band: the next band on the error's side
             need_higher = vc_lock > hi - 0.05
-            cands = [b for b in range(16) if b not in tried and
-                     ((f_bands[b] > f_bands[band]) if need_higher else (f_bands[b] < f_bands[band]))]
-            if not cands or len(tried) == 3:
+            nb = band - 1 if need_higher == (f_bands[15] < f_bands[0]) else band + 1
+            if nb in tried or not 0 <= nb <= 15 or len(tried) == 3:
                 raise RuntimeError(f"no band puts 4.0 GHz inside the window (tried {tried})")
-            band = min(cands, key=lambda b: abs(f_bands[b] - f_bands[band]))
-        run = loop_lib.closed_loop(d, band, vc_lock, pre, N_CYCLES)
-    except (RuntimeError, sm.MeasureError, OSError, ValueError) as e:
+            band = nb
+        vcs, f_top = pre["vcs"], pre["f_curve"]
+        sp = L.spline(vcs, f_top)
+        kvco = float(sp(vc_lock, 1))
+        delay = L.divider_delay(d)
+        s2 = settle_form(d, vcs, f_top, delay, vc_lock, step)
+        # run 1: the whole transistor loop, reference on the open-loop run's first feedback edge
+        tf_open = pre["fb_edges"][pre["fb_edges"] > 1e-9]
+        if len(tf_open) < 1:
+            raise RuntimeError("open loop: no feedback edge to place the reference on")
+        td = float(tf_open[0] - s2["d_ref"])
+        tstop = td + (K_TR + n_tr) / L.F_REF + 0.6e-9 + max(step, 0.0)
+        qflip = 1 - pre["sense"]
+        c_tr = resource.getrusage(ru).ru_utime
+        w = L.top_run(d, "closed", band, pre["vc_start"], "lag", tstop, closed=True, qflip=qflip,
+                      td_ref=td, step_s=step, kstep=K_TR)
+        cpu_tr = resource.getrusage(ru).ru_utime - c_tr
+        t = w["time"]
+        tr = L.rising(t, w["ref"], vdd / 2)
+        tf = L.rising(t, w["fb"], vdd / 2)
+        if len(tr) != K_TR + n_tr + 1:
+            raise RuntimeError(f"transistor run: {len(tr)} reference edges, {K_TR + n_tr + 1} expected")
+        off = L.offsets(tr, tf)
+        n_fb = int(np.sum((tf > tr[0] - 0.5 / L.F_REF) & (tf < tr[-1] + 0.5 / L.F_REF)))
+        base = float(np.mean(off[1:K_TR])) if K_TR > 1 else float(off[0])
+        resp_tr = off[K_TR:] - base
+        t_end = tr[-1] + 0.5 / L.F_REF
+        n_last = min(N_LAST, n_tr)                 # fewer only in a short development run
+        f_err_tr = abs(freq_err_ppm(tf, t_end, n_last))
+        m = t >= tr[-n_last - 1]
+        power = -np.trapezoid(w["idd"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd
+        vc_pre_tr = float(np.mean(w["vc"][(t > tr[0]) & (t < tr[K_TR])]))
+        vc_after = w["vc"][t > tr[K_TR]]
+        vc_exc_tr = float(vc_after[np.argmax(np.abs(vc_after - vc_pre_tr))] - vc_pre_tr)
+        # the model, from the blocks measured above
+        loop = sqc_pll.Loop(icp=float(0.5 * (np.interp(vc_lock, v_cp, i_up) + np.interp(vc_lock, v_cp, i_dn))),
+                            r1=r1, c1=c1, c2=c2, kvco=kvco, n=L.N_DIV, f_ref=L.F_REF, t_div=delay,
+                            t_rst=s2["t_rst"],
+                            f_of_vc=lambda v: float(sp(v)),
+                            i_up_of_vc=lambda v: float(np.interp(v, v_cp, i_up)),
+                            i_dn_of_vc=lambda v: float(np.interp(v, v_cp, i_dn)))
+        resp_model = sqc_pll.phase_step_response(loop, step, n_tr + 1, vc0=vc_lock)
+    except (RuntimeError, sm.MeasureError, OSError, ValueError, KeyError) as e:
         sqc_env.fail(f"lock: {e}")
-    t = run["time"]
-    t_end = run["t_end"]
-    t0 = t_end - N_LAST / F_REF
-    w = t >= t0 - 1e-9
-    try:
-        f = sm.frequency(t[w], run["i"][w], run["ib"][w], min_cycles=400)
-        tr = sm.crossings(t, run["ref"] - vdd / 2, "rise")
-        tf = sm.crossings(t, run["fb"] - vdd / 2, "rise")
-    except sm.MeasureError as e:
-        sqc_env.fail(f"lock: {e}")
-    tr = tr[(tr >= t0) & (tr <= t_end)]
-    if len(tr) < N_LAST:
-        sqc_env.fail(f"lock: {len(tr)} reference edges in the last {N_LAST} cycles")
-    k = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
-    near = np.where(np.abs(tf[k] - tr) < np.abs(tf[k - 1] - tr), tf[k], tf[k - 1])
-    off = (near - tr) * 1e12
-    p = run["power_w"]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
-    print(f"f_err_ppm = {abs(f / F_OUT - 1) * 1e6:.3f}")
-    print(f"pfd_err_ps = {np.max(np.abs(off)):.2f}")
-    print(f"power_mw = {p * 1e3:.3f}")
-    print(f"pfd_mean_ps = {np.mean(off):.2f}")
+    step_err = float(np.max(np.abs(resp_model - resp_tr))) / abs(step) * 100
+    form_err = float(np.max(np.abs(s2["resp"][:n_tr + 1] - resp_tr))) / abs(step) * 100
+    # the right sign: the loop moves vc the way the step asks and the offset falls toward 0
+    sign_ok = int(np.sign(vc_exc_tr) == np.sign(step) and abs(np.mean(resp_tr[-10:])) < 0.5 * abs(step))
+    # transistor figures serve the lock rows only where the transistor run covers the settling
+    src = RUN_TR if s2["settle_k"] + N_LAST <= n_tr else RUN_SET
+    f_err = f_err_tr if src == RUN_TR else s2["f_err"]
+    pfd_err = float(np.max(np.abs(off[-N_LAST:]))) * 1e12 if src == RUN_TR else s2["pfd_err"]
+    cpu = resource.getrusage(ru).ru_utime - c0
+    print(f"step_ps = {step * 1e12:.1f}")
+    print(f"f_err_ppm = {f_err:.3f}")
+    print(f"f_err_src = {src}")
+    print(f"pfd_err_ps = {pfd_err:.2f}")
+    print(f"pfd_err_src = {src}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"power_src = {RUN_TR}")
+    print(f"step_err_pct = {step_err:.2f}")
+    print(f"tr_cycles = {n_tr}")
+    print(f"tr_slips = {n_fb - len(tr)}")
+    print(f"tr_sign_ok = {sign_ok}")
+    print(f"tr_f_err_ppm = {f_err_tr:.1f}")
+    print(f"tr_pfd_err_ps = {np.max(np.abs(off[-min(N_LAST, n_tr):])) * 1e12:.2f}")
+    print(f"tr_last_ps = {resp_tr[-1] * 1e12:.2f}")
+    print(f"tr_vc_exc_mv = {vc_exc_tr * 1e3:.2f}")
+    print(f"set_cycles = {N_SET}")
+    print(f"set_settle_cycles = {s2['settle_k']}")
+    print(f"set_vc_exc_mv = {s2['vc_exc'] * 1e3:.2f}")
+    print(f"set_vc_ripple_mv = {s2['vc_ripple'] * 1e3:.3f}")
+    print(f"set_static_ps = {s2['static'] * 1e12:.2f}")
+    print(f"form_err_pct = {form_err:.2f}")
     print(f"band = {band}")
     print(f"window_lo_v = {lo:.4f}")
     print(f"window_hi_v = {hi:.4f}")
     print(f"vc_lock_v = {vc_lock:.4f}")
-    print(f"vc_end_v = {run['vc_end']:.4f}")
+    print(f"vc_start_v = {pre['vc_start']:.4f}")
     print(f"f_open_ghz = {pre['f'] / 1e9:.5f}")
-    print(f"kvco_mhz_v = {pre['kvco'] / 1e6:.1f}")
     print(f"load_ratio = {pre['load_ratio']:.5f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"icp_ua = {loop.icp * 1e6:.2f}")
+    print(f"r1_kohm = {r1 / 1e3:.3f}")
+    print(f"c1_pf = {c1 * 1e12:.3f}")
+    print(f"c2_pf = {c2 * 1e12:.4f}")
+    print(f"div_delay_ps = {delay * 1e12:.1f}")
+    print(f"t_rst_ps = {s2['t_rst'] * 1e12:.1f}")
+    print(f"ref_delay_ps = {s2['d_ref'] * 1e12:.1f}")
+    print(f"tr_pre_ps = {base * 1e12:.2f}")
     print(f"sense = {pre['sense']}")
+    print(f"tr_cpu_s = {cpu_tr:.1f}")
     print(f"cpu_s = {cpu:.1f}")
+    if args.plot:
+        k = np.arange(len(resp_tr))
+        L.plot_lock(args.plot, t - tr[K_TR], w["vc"], tr[K_TR:] - tr[K_TR], resp_tr * 1e12, 0.0,
+                    f"lock bench, corner {sqc_env.corner()}, band {band}, {step * 1e12:.0f} ps step",
+                    model=(k / L.F_REF, resp_model * 1e12))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
-"""Shared steps of the loop benches (lock, settle): the pump's window, the band a search would
-pick, a band's tuning curve, and the whole transistor top open and closed loop.
-
-Every step simulates at the bench's corner, in its own subfolder of the bench's run folder;
-nothing is cached or read from another bench's results.
-"""
+# ==========================================================================
+# loop_lib.py: shared steps of the loop benches (lock, settle)
+# ==========================================================================
+"""Every step simulates at the bench's corner in its own sub-folder of the bench's run folder;
+nothing is cached or read from another bench's results."""
 import sys
 from pathlib import Path
 
@@ -19,30 +18,62 @@ import sqc_measure as sm  # noqa: E402
 
 F_TARGET = 4.0e9
 F_REF = 125e6
-STEP = 5e-12            # 50 steps a 4 GHz cycle
+N_DIV = 32
 LEAVES = ["sqc_qvco_core", "sqc_varactor", "sqc_tail_bank", "sqc_coil",
           "sqc_buf", "sqc_iqdet", "sqc_qsense",
           "sqc_div2_cml", "sqc_cml2cmos", "sqc_div8_tspc",
           "sqc_pfd", "sqc_cp", "sqc_lpf", "sqc_bias"]
 TOP_CELLS = LEAVES + ["sqc_qvco", "sqc_divider", "sqc_top"]
+LOOP_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
+STEP = 5e-12            # 50 steps a 4 GHz cycle
 C_SER = 50e-15          # the serialisers' clock input and its wire on each output (datasheet)
-T_OPEN = 30e-9          # open-loop top runs: start-up, divider settling, a few feedback edges
 TRIM_MID = Q.TRIM_MID
-
+T_OPEN = 20e-9          # open-loop top runs: start-up, then the frequency over the last half
+COUNT = 1 / 256         # the band search's resolution: 256 counts of the /16 tap in 128 reference cycles
+REF_INVERTERS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
+KIT_CELLS = E.KIT.parent.parent / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 sub = E.subdir
 
 
-def window(d):
-    """The pump's 2 %-match window (V) at the corner."""
-    return pfdcp.cp_window(sub(d, "window"))
+# ---------------------------------------------------------------- pump and filter
+def pump(d):
+    """The pump at code 4: vc grid (V), I_up, I_dn (A) and its 2 %-match window (V)."""
+    v, iu, idn = pfdcp.cp_currents(sub(d, "pump"))
+    return v, iu, idn, pfdcp.window_of(v, iu, idn)
 
 
-def mid_window(d):
-    lo, hi = window(d)
-    return 0.5 * (lo + hi)
+def filter_rc(d, vc):
+    """R1, C1, C2 of sqc_lpf: its admittance at vc (10 kHz - 100 MHz, lpf_z.sp) fitted to
+    Y = s C2 + s C1 / (1 + s R1 C1); and the vc its force holds.  Returns r1, c1, c2, v_force."""
+    from scipy.optimize import least_squares
+    s = sub(d, "lpf")
+    log = E.run_deck(s, "lpf_z", cells=["sqc_lpf"], VDDV=E.vdd(), VC0=round(vc, 4))
+    v_force = E.values(log).get("v_force")
+    if v_force is None:
+        raise RuntimeError("loop filter: forced vc not measured")
+    raw = np.loadtxt(Path(s) / "lpfz.txt")
+    f, y = raw[:, 0], raw[:, 1] + 1j * raw[:, 3]
+    w = 2 * np.pi * f
+    c_tot = y[0].imag / w[0]
+    r1_0 = 1 / y[-1].real
+
+    def model(p):
+        r1, c1, c2 = np.exp(p)
+        return 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r1 * c1)
+
+    def res(p):
+        e = (model(p) - y) / np.abs(y)
+        return np.concatenate([e.real, e.imag])
+    fit = least_squares(res, np.log([r1_0, 0.95 * c_tot, 0.05 * c_tot]))
+    r1, c1, c2 = np.exp(fit.x)
+    err = float(np.max(np.abs(model(fit.x) - y) / np.abs(y)))
+    if err > 0.02:
+        raise RuntimeError(f"loop filter: R1-C1 || C2 fits its admittance only within {err:.1%}")
+    return float(r1), float(c1), float(c2), float(v_force)
 
 
+# ---------------------------------------------------------------- the oscillator alone
 def osc_curve(d, band, vcs):
     """Frequencies (Hz) of the oscillator (tank loads as the osc bench has them) at band, vcs."""
     s = sub(d, f"osc_b{band}")
@@ -54,146 +85,186 @@ def osc_curve(d, band, vcs):
         raise RuntimeError(f"oscillator band {band}: frequency {e} not measured")
 
 
-def pick_band(d, vc):
-    """The band whose frequency at vc is nearest 4.0 GHz (what the band search picks)."""
-    f = Q.run_parallel([lambda b=b: osc_curve(d, b, [vc])[0] for b in range(16)])
-    b = int(np.argmin(np.abs(np.array(f) - F_TARGET)))
-    return b, f[b], f
+
+def search_band(d, vc):
+    """The band the logic's search picks with vc forced to vc: a binary search on the count
+    (frequency above or below 4.0 GHz), then the nearer of the two last bands.  Returns the
+    band and the frequencies (Hz) of the bands it ran."""
+    f = {}
+
+    def fb(b):
+        if b not in f:
+            f[b] = float(osc_curve(d, b, [vc])[0])
+        return f[b]
+    lo, hi = 0, 15
+    up = fb(15) > fb(0)                       # the direction of frequency against the code
+    if not min(f.values()) <= F_TARGET <= max(f.values()):
+        raise RuntimeError(f"4.0 GHz outside the bands at vc {vc:.3f} V: "
+                           f"{min(f.values()) / 1e9:.4f}-{max(f.values()) / 1e9:.4f} GHz")
+    while hi - lo > 1:
+        m = (lo + hi) // 2
+        if (fb(m) < F_TARGET) == up:
+            lo = m
+        else:
+            hi = m
+    b = lo if abs(fb(lo) - F_TARGET) <= abs(fb(hi) - F_TARGET) else hi
+    return b, f
+
+
+def band_step(d, band, vc, f):
+    """The larger frequency step (Hz) from band to its neighbours at vc."""
+    steps = []
+    for nb in (band - 1, band + 1):
+        if 0 <= nb <= 15:
+            if nb not in f:
+                f[nb] = float(osc_curve(d, nb, [vc])[0])
+            steps.append(abs(f[nb] - f[band]))
+    return max(steps)
+
+
+def curve_points(lo, hi, dv=0.1):
+    """Tuning-curve points 0.1 V apart from 0.1 V below the window to 0.1 V above it."""
+    a = np.floor((lo - dv) / dv) * dv
+    b = np.ceil((hi + dv) / dv) * dv
+    return np.round(np.arange(a, b + dv / 2, dv), 3)
+
+
+def spline(v, f):
+    from scipy.interpolate import CubicSpline
+    if np.any(np.diff(f) <= 0):
+        raise RuntimeError("tuning curve not monotonic in vc")
+    return CubicSpline(v, f)
+
+
+# ---------------------------------------------------------------- reference driver
+def ref_inverters(d):
+    """bench_refinv.spice in folder d: the kit's inverters that take the reference in."""
+    text = KIT_CELLS.read_text()
+    out = [f"* {', '.join(REF_INVERTERS)}: copied from the kit's standard cells ({KIT_CELLS.name})"]
+    for c in REF_INVERTERS:
+        a = text.find(f".subckt {c} ")
+        if a < 0:
+            raise RuntimeError(f"kit cell {c} not found")
+        b = text.find(".ends", a)
+        out.append(text[a:b + 5])
+    (Path(d) / "bench_refinv.spice").write_text("\n".join(out) + "\n")
 
 
 # ---------------------------------------------------------------- the whole transistor top
-def _ic_top(sense):
-    """The oscillator's start in one rotation sense (qvco_lib's kick), on the top's tank nodes."""
-    return Q.ic_line(sense, tanks=("xtop.tip", "xtop.tin", "xtop.tqp", "xtop.tqn"))
-
-
-def top_deck(d, band, trim, qflip, tstop, vc_hold=None, vc_ic=None, t_ref=None, t_en=None, sense="lag"):
-    """Deck text of sqc_top: codes from the logic as ideal sources; vc held by a source
-    (vc_hold, pump off) or started at vc_ic on the filter, with the reference's first edge at
-    t_ref and the pump on (t_en given: from t = 0), or with the pump off (open loop)."""
-    vdd = E.vdd()
-    tail = Q.tail_map()[band]
-    T = 1 / F_REF
-    L = [f"* sqc_top, corner {E.corner()}, band {band}, tail {tail}, trim {trim}, qflip {qflip}",
-         f".include {E.header(d)}",
-         f".include {E.netlist(d, TOP_CELLS)}",
-         ".options method=trap",
-         f"Vdd vdd 0 {vdd}",
-         Q.code_sources("b", band, 4, vdd, "b"),
-         Q.code_sources("tb", tail, 4, vdd, "tb"),
-         Q.code_sources("t", trim, 6, vdd, "t"),
-         f"Vqflip qflip 0 {vdd if qflip else 0}",
-         "Vforce force 0 0",
-         "* pump code 4 (nominal): ic2 ic1 ic0 = 1 0 0; detector chop 0",
-         f"Vic2 ic2 0 {vdd}", "Vic1 ic1 0 0", "Vic0 ic0 0 0", "Vchop chop 0 0"]
-    if t_ref is None:
-        L.append("Vref ref 0 0")
-    else:
-        L.append(f"Vref ref 0 pulse(0 {vdd} {t_ref:.6e} 30p 30p {T / 2 - 30e-12:.6e} {T:.6e})")
-    L.append(f"Ven cp_en 0 {vdd if t_en is not None else 0}")
-    L += ["Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 qflip force cp_en",
-          "+ ic2 ic1 ic0 chop dec sense nlo nhi d16 fb vc vdd 0 sqc_top",
-          *[f"Cser_{n} {n} 0 {C_SER:.3g} ; serialiser clock input and wire" for n in ("i", "ib", "q", "qb")]]
-    L.append(_ic_top(sense))
-    if vc_hold is not None:
-        L.append(f"Vvc vc 0 {vc_hold:.5f}")
-    else:
-        # vc starts at vc_ic: an ideal source holds it through a switch for the operating point
-        # and the first 50 ps, then lets go (an .ic on vc alone left the operating point of the
-        # whole top unsolved at ff: doc/notes/lock-start.md); C1's node starts there too
-        L += [f"Vkeep vkeep 0 {vc_ic:.5f}",
-              "Vkeepc keepc 0 pwl(0 1 50p 1 60p 0)",
-              "Skeep vkeep vc keepc 0 swkeep",
-              ".model swkeep sw vt=0.5 vh=0 ron=1 roff=1e13",
-              f".ic v(xtop.xlpf.vz)={vc_ic:.5f}"]
-    if t_ref is None and vc_hold is None:
-        L.append("* pump off, filter floating: no reference edges, so the PFD stays quiet")
-    L += [
-          ".save v(i) v(ib) v(q) v(qb) v(fb) v(ref) v(vc) v(sense) i(vdd)",
-          f".tran {STEP:.3g} {tstop:.6e} 0 {STEP:.3g}",
-          ".control", "run",
-          "wrdata top.txt v(i) v(ib) v(q) v(qb) v(fb) v(ref) v(vc) v(sense) i(vdd)",
-          ".endc", ".end"]
-    return "\n".join(L) + "\n"
-
-
-def _read_top(s):
+def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9, step_s=0.0,
+            kstep=1000000, trim=Q.TRIM_MID):
+    """lock.sp in sub-folder tag: open loop (no reference, pump off, vc floating from vc0) or
+    closed (reference from td_ref, step_s from edge kstep).  Returns the waveforms."""
+    s = sub(d, tag)
+    ref_inverters(s)
+    tanks = ("xtop.tip", "xtop.tin", "xtop.tqp", "xtop.tqn")
+    E.run_deck(s, "lock", cells=TOP_CELLS, timeout=1800, extra=Q.ic_line(sense, tanks=tanks),
+               VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, QFLIP=qflip,
+               CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
+               TD_REF=float(td_ref), STEP_S=float(step_s), KSTEP=int(kstep))
     raw = np.loadtxt(Path(s) / "top.txt")
-    names = ["i", "ib", "q", "qb", "fb", "ref", "vc", "sense", "idd"]
     w = {"time": raw[:, 0]}
-    for k, n in enumerate(names):
+    for k, n in enumerate(["src", "ref", "fb", "vc", "i", "ib", "sense", "idd"]):
         w[n] = raw[:, 2 * k + 1]
     return w
 
 
-def open_loop(d, band, vc, tag, trim=TRIM_MID, qflip=0):
-    """The whole top, pump off, vc starting at vc on the filter (as the closed loop starts,
-    so that the varactors' ripple on vc is the same): frequency over the last half, feedback
-    edges, sense."""
-    s = sub(d, f"open_{tag}")
-    E.ngspice(s, "top.sp", top_deck(s, band, trim, qflip, T_OPEN, vc_ic=vc))
-    w = _read_top(s)
+def open_loop(d, band, vc, tag, sense="lag"):
+    """The whole top, pump off, vc starting at vc on the floating filter: frequency over the
+    last half, feedback edges, sense."""
+    w = top_run(d, tag, band, vc, sense, T_OPEN)
     t = w["time"]
     m = t > T_OPEN / 2
     vdd = E.vdd()
-    f = sm.frequency(t[m], w["i"][m], w["ib"][m], min_cycles=40)
+    f = sm.frequency(t[m], w["i"][m], w["ib"][m], min_cycles=30)
     tf = sm.crossings(t, w["fb"] - vdd / 2, "rise")
-    return {"f": f, "fb_edges": tf, "sense": int(w["sense"][-1] > vdd / 2)}
+    vc_mean = float(np.trapezoid(w["vc"][m], t[m]) / (t[m][-1] - t[m][0]))
+    return {"f": f, "fb_edges": tf, "sense": int(w["sense"][-1] > vdd / 2), "vc_mean": vc_mean}
 
 
-VCS = np.round(np.linspace(0.2, 1.6, 15), 3)   # tuning-curve points (0.1 V apart)
-
-
-def lock_point(d, band, vmid, tol_ppm=300.0):
+def lock_point(d, band, lo, hi, tol_ppm=150.0):
     """vc for 4.0 GHz in this band with the whole top's loads.  The oscillator's own tuning
-    curve (osc bench style) gives the shape; one open-loop top run at vmid scales it to the
-    top's loads; a run at the solved vc checks it (and one Newton step corrects it if it is
-    off by more than tol_ppm).  Returns vc and that last run (feedback edges, sense, f)."""
-    f_osc = osc_curve(d, band, VCS)
-    if np.any(np.diff(f_osc) <= 0):
-        raise RuntimeError(f"band {band}: tuning curve not monotonic in vc")
-    mid = open_loop(d, band, vmid, f"b{band}_mid")
-    r = mid["f"] / np.interp(vmid, VCS, f_osc)
-    f_top = r * f_osc
-    if not f_top[0] <= F_TARGET <= f_top[-1]:
-        raise RuntimeError(f"band {band}: 4.0 GHz outside its range {f_top[0] / 1e9:.3f}-{f_top[-1] / 1e9:.3f} GHz")
-    vc = float(np.interp(F_TARGET, f_top, VCS))
-    run = open_loop(d, band, vc, f"b{band}_lock")
-    k = float(np.interp(vc, 0.5 * (VCS[1:] + VCS[:-1]), np.diff(f_top) / np.diff(VCS)))
-    if abs(run["f"] / F_TARGET - 1) * 1e6 > tol_ppm:
-        vc += (F_TARGET - run["f"]) / k
-        run = open_loop(d, band, vc, f"b{band}_lock2")
-    run.update(vc=vc, kvco=k, f_mid=mid["f"], load_ratio=r)
-    return vc, run
+    curve gives the shape; an open-loop top run scales it to the top's loads at the vc where
+    it measured (vc moves a little from its start as the oscillator's swing builds up on the
+    varactors: the run gives that shift too), and (more than tol_ppm off) a run from the
+    corrected start checks it.  Returns the lock vc and the last open-loop run, with the top's
+    curve (vcs, f_curve) and the start (vc_start) that lands on the lock vc; where the band's
+    curve does not reach 4.0 GHz, a vc beyond its end and no run."""
+    vcs = curve_points(lo, hi)
+    f_osc = osc_curve(d, band, vcs)
+    sp = spline(vcs, f_osc)
+    if F_TARGET < f_osc[0]:
+        return float(vcs[0] - 0.1), None
+    if F_TARGET > f_osc[-1]:
+        return float(vcs[-1] + 0.1), None
+    v0 = _solve(sp, vcs, 1.0)
+    runs = []
+    for k in range(3):
+        run = open_loop(d, band, v0, f"open_b{band}_{k}")
+        vm = run["vc_mean"]
+        r = run["f"] / float(sp(vm))
+        runs.append((round(v0, 4), round(vm, 4), run["f"]))
+        run.update(vc=vm, vc_start=v0, load_ratio=r, f_curve=r * f_osc, vcs=vcs, f_osc=f_osc)
+        if abs(run["f"] / F_TARGET - 1) * 1e6 <= tol_ppm:
+            return vm, run
+        v = _solve(sp, vcs, r)
+        if v is None:
+            return float(vcs[0] - 0.1 if r * f_osc[0] > F_TARGET else vcs[-1] + 0.1), None
+        v0 = v - (vm - v0)
+    raise RuntimeError(f"band {band}: no lock point within {tol_ppm} ppm (runs {runs})")
 
 
-def closed_loop(d, band, vc, pre, n_cycles, trim=TRIM_MID):
-    """The whole top closed loop from the open-loop start at vc: the pump on from t = 0 (its
-    reference wakes up in tens of ns), the reference's first edge on the first feedback edge
-    of the open-loop run at this vc, so the PFD sees aligned edges from its first comparison;
-    n_cycles reference cycles from that edge."""
-    tf = pre["fb_edges"]
-    tf = tf[tf > 1e-9]
-    if len(tf) < 2:
-        raise RuntimeError("open loop: no feedback edge to place the reference on")
-    t_ref = tf[0]
-    t_end = t_ref + n_cycles / F_REF
-    qflip = 1 - pre["sense"]
-    s = sub(d, "closed")
-    E.ngspice(s, "top.sp", top_deck(s, band, trim, qflip, t_end + 0.5e-9, vc_ic=vc, t_ref=t_ref, t_en=0.0),
-              timeout=3600)
-    w = _read_top(s)
-    t = w["time"]
-    m = t >= t_end - 16 / F_REF
-    vdd = E.vdd()
-    w["t_end"] = t_end
-    w["power_w"] = -np.trapezoid(w["idd"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd
-    w["vc_end"] = float(np.mean(w["vc"][m]))
-    w["qflip"] = qflip
+def _solve(sp, vcs, r):
+    """vc where r f(vc) = 4.0 GHz, or None outside the curve."""
+    from scipy.optimize import brentq
+    g = lambda v: r * float(sp(v)) - F_TARGET  # noqa: E731
+    if g(vcs[0]) * g(vcs[-1]) > 0:
+        return None
+    return float(brentq(g, vcs[0], vcs[-1], xtol=1e-6))
+
+
+# ---------------------------------------------------------------- behavioural loop (settle.sp)
+def behav_run(d, tag, vcs, f, delay, **params):
+    """settle.sp in sub-folder tag with the oscillator table f(vcs) (Hz) as node fosc.
+    Returns time, src, ref, fb, vc and the PFD's up and dn."""
+    s = sub(d, tag)
+    ref_inverters(s)
+    table = ", ".join(f"{a:.4f}, {b:.7e}" for a, b in zip(vcs, f))
+    extra = ("* the oscillator's measured tuning curve, Hz against vc (driver's table)\n"
+             f"Bfosc fosc 0 V = pwl(v(vc), {table})")
+    E.run_deck(s, "settle", cells=LOOP_CELLS, extra=extra, VDDV=E.vdd(), DELAY=float(delay),
+               **params)
+    raw = np.loadtxt(Path(s) / "loop.txt")
+    w = {"time": raw[:, 0]}
+    for k, n in enumerate(["src", "ref", "fb", "vc", "up", "dn"]):
+        w[n] = raw[:, 2 * k + 1]
     return w
 
 
-def plot_lock(png, t, vc, tr, off, t_rel, title):
+# ---------------------------------------------------------------- edges
+def rising(t, x, level):
+    return sm.crossings(t, x - level, "rise")
+
+
+def offsets(tr, tf):
+    """fb - ref (s) at each reference edge: the nearest feedback edge."""
+    k = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
+    near = np.where(np.abs(tf[k] - tr) < np.abs(tf[k - 1] - tr), tf[k], tf[k - 1])
+    return near - tr
+
+
+def pulse_widths(t, x, level):
+    """Widths (s) of the high pulses of x."""
+    r = rising(t, x, level)
+    f = sm.crossings(t, x - level, "fall")
+    if len(r) == 0 or len(f) == 0:
+        return np.array([])
+    f = f[f > r[0]]
+    n = min(len(r), len(f))
+    return f[:n] - r[:n]
+
+
+def plot_lock(png, t, vc, tr, off, t_rel, title, model=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -201,10 +272,12 @@ def plot_lock(png, t, vc, tr, off, t_rel, title):
     ax[0].plot(t * 1e6, vc, lw=0.8)
     ax[0].set_ylabel("vc (V)")
     ax[0].axvline(t_rel * 1e6, color="grey", ls=":", lw=0.8)
-    ax[1].plot(tr * 1e6, off, ".", ms=2)
+    ax[1].plot(tr * 1e6, off, ".", ms=2, label="transistor")
+    if model is not None:
+        ax[1].plot(model[0] * 1e6, model[1], "-", lw=0.8, label="model")
+        ax[1].legend(fontsize=7)
     ax[1].set_ylabel("fb - ref edge (ps)")
     ax[1].set_xlabel("time (us)")
-    ax[1].set_ylim(-1000, 1000)
     ax[1].axhspan(-100, 100, color="green", alpha=0.15)
     ax[0].set_title(title, fontsize=9)
     fig.tight_layout()
