@@ -23,7 +23,7 @@ N_SET = 200             # settle-form cycles after the step
 K_SET = 24              # settle-form edges before the step (its static offset: the last 16)
 N_LAST = 16             # the lock rows judge the last 16 reference cycles
 TMAX_SET = 50e-12       # settle-form largest time step: edge offsets to about a picosecond
-TD_SET = 4e-9           # settle form: the reference source's first edge
+TD_SET = 1.5e-9         # settle form: the reference source's first edge (fb starts low)
 RUN_TR, RUN_SET = 1, 2  # figure sources: 1 transistor run, 2 settle-form run
 
 
@@ -35,18 +35,18 @@ def freq_err_ppm(tf, t_end, n=N_LAST):
     return (L.N_DIV * n / (last[-1] - last[0]) / (L.N_DIV * L.F_REF) - 1) * 1e6
 
 
-def settle_form(d, vcs, f_top, delay, vc_lock, step):
+def settle_form(d, vcs, f_top, delay, vc_lock, step, c_port):
     """Run 2: the settle-form loop from the lock point with the step at edge K_SET."""
     vdd = sqc_env.vdd()
     # the reference path's delay (source to the PFD's ref pin), to place fb's first edge on ref's
     w = L.behav_run(d, "set_delay", vcs, f_top, delay, TSTOP=20e-9, FORCED=0, VC0=round(vc_lock, 5),
-                    TD_REF=TD_SET, TMAX=TMAX_SET)
+                    TD_REF=TD_SET, TMAX=TMAX_SET, CVC=c_port)
     d_ref = float(L.rising(w["time"], w["ref"], vdd / 2)[0] - TD_SET)
     t1 = TD_SET + d_ref
     ph0 = 1.0 - ((t1 - delay) * L.F_TARGET / L.N_DIV) % 1.0
     tstop = TD_SET + (K_SET + N_SET) / L.F_REF + 1e-9
     w = L.behav_run(d, "set_step", vcs, f_top, delay, TSTOP=tstop, FORCED=0, VC0=round(vc_lock, 5),
-                    PH0=ph0, TD_REF=TD_SET, STEP_S=step, KSTEP=K_SET, TMAX=TMAX_SET)
+                    PH0=ph0, TD_REF=TD_SET, STEP_S=step, KSTEP=K_SET, TMAX=TMAX_SET, CVC=c_port)
     t = w["time"]
     tr = L.rising(t, w["ref"], vdd / 2)
     tf = L.rising(t, w["fb"], vdd / 2)
@@ -112,7 +112,8 @@ def main():
         sp = L.spline(vcs, f_top)
         kvco = float(sp(vc_lock, 1))
         delay = L.divider_delay(d)
-        s2 = settle_form(d, vcs, f_top, delay, vc_lock, step)
+        port = pre["port"]
+        s2 = settle_form(d, vcs, f_top, delay, vc_lock, step, port["c_port"])
         # run 1: the whole transistor loop, reference on the open-loop run's first feedback edge
         tf_open = pre["fb_edges"][pre["fb_edges"] > 1e-9]
         if len(tf_open) < 1:
@@ -122,7 +123,7 @@ def main():
         qflip = 1 - pre["sense"]
         c_tr = resource.getrusage(ru).ru_utime
         w = L.top_run(d, "closed", band, pre["vc_start"], "lag", tstop, closed=True, qflip=qflip,
-                      td_ref=td, step_s=step, kstep=K_TR)
+                      td_ref=td, step_s=step, kstep=K_TR, warm=port["slow"])
         cpu_tr = resource.getrusage(ru).ru_utime - c_tr
         t = w["time"]
         tr = L.rising(t, w["ref"], vdd / 2)
@@ -143,7 +144,7 @@ def main():
         vc_exc_tr = float(vc_after[np.argmax(np.abs(vc_after - vc_pre_tr))] - vc_pre_tr)
         # the model, from the blocks measured above
         loop = sqc_pll.Loop(icp=float(0.5 * (np.interp(vc_lock, v_cp, i_up) + np.interp(vc_lock, v_cp, i_dn))),
-                            r1=r1, c1=c1, c2=c2, kvco=kvco, n=L.N_DIV, f_ref=L.F_REF, t_div=delay,
+                            r1=r1, c1=c1, c2=c2 + port["c_port"], kvco=kvco, n=L.N_DIV, f_ref=L.F_REF, t_div=delay,
                             t_rst=s2["t_rst"],
                             f_of_vc=lambda v: float(sp(v)),
                             i_up_of_vc=lambda v: float(np.interp(v, v_cp, i_up)),
@@ -193,6 +194,9 @@ def main():
     print(f"r1_kohm = {r1 / 1e3:.3f}")
     print(f"c1_pf = {c1 * 1e12:.3f}")
     print(f"c2_pf = {c2 * 1e12:.4f}")
+    print(f"c_port_pf = {port['c_port'] * 1e12:.4f}")
+    print(f"k_step_mhz_v = {port['k_step'] / 1e6:.1f}")
+    print(f"warm_nodes = {len(port['slow'])}")
     print(f"div_delay_ps = {delay * 1e12:.1f}")
     print(f"t_rst_ps = {s2['t_rst'] * 1e12:.1f}")
     print(f"ref_delay_ps = {s2['d_ref'] * 1e12:.1f}")

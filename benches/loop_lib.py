@@ -3,6 +3,7 @@
 # ==========================================================================
 """Every step simulates at the bench's corner in its own sub-folder of the bench's run folder;
 nothing is cached or read from another bench's results."""
+import re
 import sys
 from pathlib import Path
 
@@ -152,13 +153,17 @@ def ref_inverters(d):
 
 # ---------------------------------------------------------------- the whole transistor top
 def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9, step_s=0.0,
-            kstep=1000000, trim=Q.TRIM_MID):
+            kstep=1000000, trim=Q.TRIM_MID, warm=None):
     """lock.sp in sub-folder tag: open loop (no reference, pump off, vc floating from vc0) or
-    closed (reference from td_ref, step_s from edge kstep).  Returns the waveforms."""
+    closed (reference from td_ref, step_s from edge kstep); the oscillator's slow states started
+    from warm (vc_port's, or none).  Returns the waveforms."""
     s = sub(d, tag)
     ref_inverters(s)
     tanks = ("xtop.tip", "xtop.tin", "xtop.tqp", "xtop.tqn")
-    E.run_deck(s, "lock", cells=TOP_CELLS, timeout=1800, extra=Q.ic_line(sense, tanks=tanks),
+    extra = Q.ic_line(sense, tanks=tanks)
+    if warm:
+        extra += "\n* the oscillator's slow states from its own steady-state run (vc_port.sp)\n" + warm_ic(warm)
+    E.run_deck(s, "lock", cells=TOP_CELLS, timeout=1800, extra=extra,
                VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, QFLIP=qflip,
                CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
                TD_REF=float(td_ref), STEP_S=float(step_s), KSTEP=int(kstep))
@@ -169,10 +174,10 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
     return w
 
 
-def open_loop(d, band, vc, tag, sense="lag"):
+def open_loop(d, band, vc, tag, sense="lag", warm=None):
     """The whole top, pump off, vc starting at vc on the floating filter: frequency over the
     last half, feedback edges, sense."""
-    w = top_run(d, tag, band, vc, sense, T_OPEN)
+    w = top_run(d, tag, band, vc, sense, T_OPEN, warm=warm)
     t = w["time"]
     m = t > T_OPEN / 2
     vdd = E.vdd()
@@ -198,13 +203,14 @@ def lock_point(d, band, lo, hi, tol_ppm=150.0):
     if F_TARGET > f_osc[-1]:
         return float(vcs[-1] + 0.1), None
     v0 = _solve(sp, vcs, 1.0)
+    port = vc_port(d, band, v0)
     runs = []
     for k in range(3):
-        run = open_loop(d, band, v0, f"open_b{band}_{k}")
+        run = open_loop(d, band, v0, f"open_b{band}_{k}", warm=port["slow"])
         vm = run["vc_mean"]
         r = run["f"] / float(sp(vm))
         runs.append((round(v0, 4), round(vm, 4), run["f"]))
-        run.update(vc=vm, vc_start=v0, load_ratio=r, f_curve=r * f_osc, vcs=vcs, f_osc=f_osc)
+        run.update(vc=vm, vc_start=v0, load_ratio=r, f_curve=r * f_osc, vcs=vcs, f_osc=f_osc, port=port)
         if abs(run["f"] / F_TARGET - 1) * 1e6 <= tol_ppm:
             return vm, run
         v = _solve(sp, vcs, r)
@@ -325,6 +331,62 @@ def run_quad(d, tag, **kw):
     for k, n in enumerate(["i", "ib", "q", "qb", "sense", "qflip"]):
         w[n] = raw[:, 2 * k + 1]
     return w
+
+
+# ---------------------------------------------------------------- the oscillator's slow states
+def read_ascii_raw(path):
+    """Names and values (points x vectors) of an ngspice ASCII rawfile with one plot."""
+    lines = Path(path).read_text().splitlines()
+    nv = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+    k = lines.index("Variables:")
+    names = [lines[k + 1 + i].split()[1] for i in range(nv)]
+    vals = np.array([float(l.split()[-1]) for l in lines[lines.index("Values:") + 1:] if l.strip()])
+    if vals.size != nv * npts:
+        raise RuntimeError(f"{path}: {vals.size} values, {nv * npts} expected")
+    return names, vals.reshape(npts, nv)
+
+
+def vc_port(d, band, vc, dv=0.02, t1=250e-9, tstop=300e-9, slow_mv=3.0):
+    """The oscillator alone at band and vc, run 250 ns into its steady state, then vc stepped
+    by dv (vc_port.sp).  Returns its slow states (the nodes inside sqc_qvco whose mean moved
+    more than slow_mv from 30-50 ns to the 20 ns before the step: their means then, for a warm
+    start), the vc port's capacitance (charge over the step) and the frequency before and after
+    the step."""
+    s = sub(d, f"port_b{band}")
+    log = E.run_deck(s, "vc_port", cells=Q.CELLS, extra=Q.qvco_block(E.vdd(), band) + Q.ic_line("lag"),
+                     VDDV=E.vdd(), VC0=round(vc, 5), DV=dv, T1=t1, TSTOP=tstop)
+    v = E.values(log)
+    if "f_before" not in v or "f_after" not in v:
+        raise RuntimeError("vc port: frequency across the step not measured")
+    names, x = read_ascii_raw(Path(s) / "port.raw")
+    t = x[:, 0]
+    early = (t > 30e-9) & (t < 50e-9)
+    if t1 < 100e-9:
+        raise ValueError("vc_port: the step comes after the slow states' reference window")
+    late = (t > t1 - 20e-9) & (t < t1)
+    after = (t > t1 + 10e-9) & (t < tstop)
+    slow = {}
+    for j, n in enumerate(names):
+        m = re.fullmatch(r"v\((xq\.[^)]+)\)", n) or re.fullmatch(r"(xq\.[^#()]+)", n)
+        if not m:
+            continue
+        a, b = x[early, j].mean(), x[late, j].mean()
+        if abs(b - a) > slow_mv * 1e-3:
+            slow[m.group(1)] = float(b)
+    q = x[:, names.index("i(qvc)" if "i(qvc)" in names else "qvc")]
+    # the source's current flows into its + node: the port takes -dQ; the charge's trend
+    # before the step (leakage, the last of the settling) is taken out
+    pre = (t > t1 - 40e-9) & (t < t1)
+    a = np.polyfit(t[pre], q[pre], 1)
+    c_port = -float(np.mean(q[after] - np.polyval(a, t[after]))) / dv
+    return {"slow": slow, "c_port": float(c_port), "f_before": v["f_before"], "f_after": v["f_after"],
+            "k_step": (v["f_after"] - v["f_before"]) / dv}
+
+
+def warm_ic(slow, inst="xtop.xvco"):
+    """.ic lines starting the oscillator's slow states (vc_port) inside the top's instance."""
+    return "\n".join(f".ic v({inst}.{n[3:]})={val:.5f}" for n, val in sorted(slow.items()))
 
 
 def divider_delay(d):

@@ -23,13 +23,13 @@ N_HOLD = 32             # the last reference edges must all be inside it
 PH0 = 0.5               # the oscillator's phase at t = 0, in feedback cycles
 
 
-def acquire(d, tag, vcs, f, delay, v_force, df):
+def acquire(d, tag, vcs, f, delay, v_force, df, c_port):
     """One settle.sp run from vc forced to v_force, with the oscillator df off its curve.
     Returns lock time (s, from release), f_err (ppm, last 16 cycles), the waveforms and the
     offsets (ps) at each reference edge after release."""
     vdd = sqc_env.vdd()
     w = L.behav_run(d, tag, vcs, f, delay, TSTOP=T_FORCE + T_ACQ, TFORCE=T_FORCE, FORCED=1,
-                    VC0=round(v_force, 5), PH0=PH0, DF=float(df), TMAX=TMAX)
+                    VC0=round(v_force, 5), PH0=PH0, DF=float(df), TMAX=TMAX, CVC=c_port)
     t = w["time"]
     tr = L.rising(t, w["ref"], vdd / 2)
     tf = L.rising(t, w["fb"], vdd / 2)
@@ -64,11 +64,13 @@ def main():
         L.spline(vcs, f)                                  # monotonic, or an error
         f_force = f_bands[band]
         delay = L.divider_delay(d)
+        # the oscillator's load on vc (its slow states are not needed here: a shorter run)
+        c_port = L.vc_port(d, band, v_force, t1=100e-9, tstop=140e-9)["c_port"]
         runs = {}
         for sign, tag in ((1, "pos"), (-1, "neg")):
             # the oscillator sits residue above (pos) or below (neg) 4.0 GHz at the forced vc
             df = L.F_TARGET + sign * residue - f_force
-            runs[tag] = acquire(d, f"acq_{tag}", vcs, f, delay, v_force, df)
+            runs[tag] = acquire(d, f"acq_{tag}", vcs, f, delay, v_force, df, c_port)
     except (RuntimeError, sm.MeasureError, OSError, ValueError, KeyError) as e:
         sqc_env.fail(f"settle: {e}")
     worse = max(runs, key=lambda k: runs[k][0])
@@ -86,6 +88,7 @@ def main():
     print(f"window_lo_v = {lo:.4f}")
     print(f"window_hi_v = {hi:.4f}")
     print(f"div_delay_ps = {delay * 1e12:.1f}")
+    print(f"c_port_pf = {c_port * 1e12:.4f}")
     for tag in ("pos", "neg"):
         w = runs[tag][2]
         m = w["time"] > w["time"][-1] - 16 / L.F_REF

@@ -8,7 +8,7 @@
 * early (STEP_S < 0: late). FORCED = 1: vc forced by the filter (pump off) until TFORCE,
 * then released; FORCED = 0: pump on and force off from t = 0, vc and C1 start at VC0.
 .param VDDV=1.8 FREF=125meg NDIV=32
-.param TSTOP=2u TFORCE=1u FORCED=1 VC0=0.85 PH0=0.5 DF=0 DELAY=300p
+.param TSTOP=2u TFORCE=1u FORCED=1 VC0=0.85 PH0=0.5 DF=0 DELAY=300p CVC=0.3p
 .param TD_REF=4n STEP_S=0 KSTEP=1000000 TR_SRC=200p CPAD=0.5p
 .param TSTEP={TD_REF + (KSTEP - 0.25)/FREF}
 .include bench_header.spice
@@ -36,6 +36,7 @@ Ven en 0 pwl(0 {VDDV*(1 - FORCED)} {TFORCE} {VDDV*(1 - FORCED)} {TFORCE + 0.1n} 
 Xpfd ref fb up upb dn dnb vdd 0 sqc_pfd
 Xcp up upb dn dnb vc en hi lo lo vdd 0 sqc_cp
 Xlpf vc force nlo nhi vdd 0 sqc_lpf
+Cvco vc 0 {CVC} ; the oscillator's vc port (varactor channels): measured by the driver
 
 * --- behavioural oscillator and divider ------------------------------------------
 * ph counts feedback cycles: d(ph)/dt = (f(vc) + DF)/NDIV; fb rises at whole cycles of ph,
