@@ -18,7 +18,7 @@ import sqc_pll  # noqa: E402
 
 STEP_PS = 400.0         # the reference phase step (the plan: at least 0.4 ns); + = reference early
 N_TR = 40               # transistor cycles after the step (the agreement row: at least 40)
-K_TR = 2                # transistor reference edges before the step
+K_TR = 1                # transistor reference edges before the step (the first, on the first fb edge)
 N_SET = 200             # settle-form cycles after the step
 K_SET = 24              # settle-form edges before the step (its static offset: the last 16)
 N_LAST = 16             # the lock rows judge the last 16 reference cycles
@@ -123,7 +123,7 @@ def main():
         qflip = 1 - pre["sense"]
         c_tr = resource.getrusage(ru).ru_utime
         w = L.top_run(d, "closed", band, pre["vc_start"], "lag", tstop, closed=True, qflip=qflip,
-                      td_ref=td, step_s=step, kstep=K_TR, warm=port["slow"])
+                      td_ref=td, step_s=step, kstep=K_TR)
         cpu_tr = resource.getrusage(ru).ru_utime - c_tr
         t = w["time"]
         tr = L.rising(t, w["ref"], vdd / 2)
@@ -133,6 +133,17 @@ def main():
         off = L.offsets(tr, tf)
         n_fb = int(np.sum((tf > tr[0] - 0.5 / L.F_REF) & (tf < tr[-1] + 0.5 / L.F_REF)))
         base = float(np.mean(off[1:K_TR])) if K_TR > 1 else float(off[0])
+        # the oscillator's free-running frequency against the top's curve, cycle by cycle: what
+        # it drifts by over the run (its bias settling after the start; design note: lock bench:
+        # the oscillator's bias settles for 300 ns)
+        xi = sm.crossings(t, w["i"] - w["ib"], "rise")
+        free = []
+        for a, b in zip(tr[:-1], tr[1:]):
+            c = xi[(xi > a) & (xi <= b)]
+            mm = (t > a) & (t < b)
+            vm = np.trapezoid(w["vc"][mm], t[mm]) / (t[mm][-1] - t[mm][0])
+            free.append((len(c) - 1) / (c[-1] - c[0]) - float(sp(vm)))
+        drift = float(free[-1] - free[0])
         resp_tr = off[K_TR:] - base
         t_end = tr[-1] + 0.5 / L.F_REF
         n_last = min(N_LAST, n_tr)                 # fewer only in a short development run
@@ -176,6 +187,7 @@ def main():
     print(f"tr_pfd_err_ps = {np.max(np.abs(off[-min(N_LAST, n_tr):])) * 1e12:.2f}")
     print(f"tr_last_ps = {resp_tr[-1] * 1e12:.2f}")
     print(f"tr_vc_exc_mv = {vc_exc_tr * 1e3:.2f}")
+    print(f"tr_drift_mhz = {drift / 1e6:.2f}")
     print(f"set_cycles = {N_SET}")
     print(f"set_settle_cycles = {s2['settle_k']}")
     print(f"set_vc_exc_mv = {s2['vc_exc'] * 1e3:.2f}")
@@ -196,7 +208,6 @@ def main():
     print(f"c2_pf = {c2 * 1e12:.4f}")
     print(f"c_port_pf = {port['c_port'] * 1e12:.4f}")
     print(f"k_step_mhz_v = {port['k_step'] / 1e6:.1f}")
-    print(f"warm_nodes = {len(port['slow'])}")
     print(f"div_delay_ps = {delay * 1e12:.1f}")
     print(f"t_rst_ps = {s2['t_rst'] * 1e12:.1f}")
     print(f"ref_delay_ps = {s2['d_ref'] * 1e12:.1f}")

@@ -29,7 +29,7 @@ LOOP_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
 STEP = 5e-12            # 50 steps a 4 GHz cycle
 C_SER = 50e-15          # the serialisers' clock input and its wire on each output (datasheet)
 TRIM_MID = Q.TRIM_MID
-T_OPEN = 20e-9          # open-loop top runs: start-up, then the frequency over the last half
+T_OPEN = 14e-9          # open-loop top runs: start-up, then the frequency over the last half
 COUNT = 1 / 256         # the band search's resolution: 256 counts of the /16 tap in 128 reference cycles
 REF_INVERTERS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 KIT_CELLS = E.KIT.parent.parent / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -124,9 +124,9 @@ def band_step(d, band, vc, f):
 
 
 def curve_points(lo, hi, dv=0.1):
-    """Tuning-curve points 0.1 V apart from 0.1 V below the window to 0.1 V above it."""
-    a = np.floor((lo - dv) / dv) * dv
-    b = np.ceil((hi + dv) / dv) * dv
+    """Tuning-curve points 0.1 V apart over the window."""
+    a = np.ceil(lo / dv - 1e-9) * dv
+    b = np.floor(hi / dv + 1e-9) * dv
     return np.round(np.arange(a, b + dv / 2, dv), 3)
 
 
@@ -153,16 +153,13 @@ def ref_inverters(d):
 
 # ---------------------------------------------------------------- the whole transistor top
 def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9, step_s=0.0,
-            kstep=1000000, trim=Q.TRIM_MID, warm=None):
+            kstep=1000000, trim=Q.TRIM_MID):
     """lock.sp in sub-folder tag: open loop (no reference, pump off, vc floating from vc0) or
-    closed (reference from td_ref, step_s from edge kstep); the oscillator's slow states started
-    from warm (vc_port's, or none).  Returns the waveforms."""
+    closed (reference from td_ref, step_s from edge kstep).  Returns the waveforms."""
     s = sub(d, tag)
     ref_inverters(s)
     tanks = ("xtop.tip", "xtop.tin", "xtop.tqp", "xtop.tqn")
     extra = Q.ic_line(sense, tanks=tanks)
-    if warm:
-        extra += "\n* the oscillator's slow states from its own steady-state run (vc_port.sp)\n" + warm_ic(warm)
     E.run_deck(s, "lock", cells=TOP_CELLS, timeout=1800, extra=extra,
                VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, QFLIP=qflip,
                CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
@@ -174,20 +171,20 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
     return w
 
 
-def open_loop(d, band, vc, tag, sense="lag", warm=None):
+def open_loop(d, band, vc, tag, sense="lag"):
     """The whole top, pump off, vc starting at vc on the floating filter: frequency over the
     last half, feedback edges, sense."""
-    w = top_run(d, tag, band, vc, sense, T_OPEN, warm=warm)
+    w = top_run(d, tag, band, vc, sense, T_OPEN)
     t = w["time"]
     m = t > T_OPEN / 2
     vdd = E.vdd()
-    f = sm.frequency(t[m], w["i"][m], w["ib"][m], min_cycles=30)
+    f = sm.frequency(t[m], w["i"][m], w["ib"][m], min_cycles=24)
     tf = sm.crossings(t, w["fb"] - vdd / 2, "rise")
     vc_mean = float(np.trapezoid(w["vc"][m], t[m]) / (t[m][-1] - t[m][0]))
     return {"f": f, "fb_edges": tf, "sense": int(w["sense"][-1] > vdd / 2), "vc_mean": vc_mean}
 
 
-def lock_point(d, band, lo, hi, tol_ppm=150.0):
+def lock_point(d, band, lo, hi, tol_ppm=400.0):
     """vc for 4.0 GHz in this band with the whole top's loads.  The oscillator's own tuning
     curve gives the shape; an open-loop top run scales it to the top's loads at the vc where
     it measured (vc moves a little from its start as the oscillator's swing builds up on the
@@ -206,7 +203,7 @@ def lock_point(d, band, lo, hi, tol_ppm=150.0):
     port = vc_port(d, band, v0)
     runs = []
     for k in range(3):
-        run = open_loop(d, band, v0, f"open_b{band}_{k}", warm=port["slow"])
+        run = open_loop(d, band, v0, f"open_b{band}_{k}")
         vm = run["vc_mean"]
         r = run["f"] / float(sp(vm))
         runs.append((round(v0, 4), round(vm, 4), run["f"]))
@@ -333,7 +330,7 @@ def run_quad(d, tag, **kw):
     return w
 
 
-# ---------------------------------------------------------------- the oscillator's slow states
+# ---------------------------------------------------------------- the oscillator's vc port
 def read_ascii_raw(path):
     """Names and values (points x vectors) of an ngspice ASCII rawfile with one plot."""
     lines = Path(path).read_text().splitlines()
@@ -347,46 +344,36 @@ def read_ascii_raw(path):
     return names, vals.reshape(npts, nv)
 
 
-def vc_port(d, band, vc, dv=0.02, t1=250e-9, tstop=300e-9, slow_mv=3.0):
-    """The oscillator alone at band and vc, run 250 ns into its steady state, then vc stepped
-    by dv (vc_port.sp).  Returns its slow states (the nodes inside sqc_qvco whose mean moved
-    more than slow_mv from 30-50 ns to the 20 ns before the step: their means then, for a warm
-    start), the vc port's capacitance (charge over the step) and the frequency before and after
-    the step."""
+def qvco_with_bias(band):
+    """qvco_lib's oscillator block with the project's own bias cell (sqc_bias) in place of its
+    stand-in, as the top has it: the slow states depend on the bias current."""
+    lines = Q.qvco_block(E.vdd(), band).splitlines()
+    keep = [l for l in lines if not re.match(r"(?i)^\s*(ibias|xmbias)\b", l)]
+    if len(keep) != len(lines) - 2:
+        raise RuntimeError("qvco_lib's block: its bias stand-in (Ibias, XMbias) not found")
+    return "\n".join(keep + ["Xbias vbn vbp vdd 0 sqc_bias ; the bias cell, as in the top"]) + "\n"
+
+
+def vc_port(d, band, vc, dv=0.02, t1=70e-9, tstop=95e-9):
+    """The oscillator alone (with the bias cell, as in the top) at band and vc, vc stepped by
+    dv at t1 (vc_port.sp): the capacitance its vc port takes (the charge over the step, its
+    trend before the step taken out) and its frequency over 40 cycles before and after."""
     s = sub(d, f"port_b{band}")
-    log = E.run_deck(s, "vc_port", cells=Q.CELLS, extra=Q.qvco_block(E.vdd(), band) + Q.ic_line("lag"),
+    log = E.run_deck(s, "vc_port", cells=Q.CELLS + ["sqc_bias"], extra=qvco_with_bias(band) + Q.ic_line("lag"),
                      VDDV=E.vdd(), VC0=round(vc, 5), DV=dv, T1=t1, TSTOP=tstop)
     v = E.values(log)
     if "f_before" not in v or "f_after" not in v:
         raise RuntimeError("vc port: frequency across the step not measured")
     names, x = read_ascii_raw(Path(s) / "port.raw")
     t = x[:, 0]
-    early = (t > 30e-9) & (t < 50e-9)
-    if t1 < 100e-9:
-        raise ValueError("vc_port: the step comes after the slow states' reference window")
-    late = (t > t1 - 20e-9) & (t < t1)
-    after = (t > t1 + 10e-9) & (t < tstop)
-    slow = {}
-    for j, n in enumerate(names):
-        m = re.fullmatch(r"v\((xq\.[^)]+)\)", n) or re.fullmatch(r"(xq\.[^#()]+)", n)
-        if not m:
-            continue
-        a, b = x[early, j].mean(), x[late, j].mean()
-        if abs(b - a) > slow_mv * 1e-3:
-            slow[m.group(1)] = float(b)
     q = x[:, names.index("i(qvc)" if "i(qvc)" in names else "qvc")]
-    # the source's current flows into its + node: the port takes -dQ; the charge's trend
-    # before the step (leakage, the last of the settling) is taken out
-    pre = (t > t1 - 40e-9) & (t < t1)
+    # the source's current flows into its + node: the port takes -dQ
+    pre = (t > t1 - 30e-9) & (t < t1)
+    after = (t > t1 + 5e-9) & (t < tstop)
     a = np.polyfit(t[pre], q[pre], 1)
     c_port = -float(np.mean(q[after] - np.polyval(a, t[after]))) / dv
-    return {"slow": slow, "c_port": float(c_port), "f_before": v["f_before"], "f_after": v["f_after"],
+    return {"c_port": c_port, "f_before": v["f_before"], "f_after": v["f_after"],
             "k_step": (v["f_after"] - v["f_before"]) / dv}
-
-
-def warm_ic(slow, inst="xtop.xvco"):
-    """.ic lines starting the oscillator's slow states (vc_port) inside the top's instance."""
-    return "\n".join(f".ic v({inst}.{n[3:]})={val:.5f}" for n, val in sorted(slow.items()))
 
 
 def divider_delay(d):

@@ -16,19 +16,20 @@ import loop_lib as L  # noqa: E402
 import sqc_measure as sm  # noqa: E402
 
 T_FORCE = 0.3e-6        # vc forced (C1 and vc start there; the force settles them within 0.1 us)
-T_ACQ = 3.0e-6          # after release
+T_ACQ = 3.0e-6          # after release (a run not locked by then is run again with T_ACQ_LONG)
+T_ACQ_LONG = 8.0e-6
 TMAX = 100e-12          # largest time step: edges to a few ps against the 100 ps threshold
 LOCK_PS = 100.0         # the lock rows' edge-offset threshold
 N_HOLD = 32             # the last reference edges must all be inside it
 PH0 = 0.5               # the oscillator's phase at t = 0, in feedback cycles
 
 
-def acquire(d, tag, vcs, f, delay, v_force, df, c_port):
+def acquire(d, tag, vcs, f, delay, v_force, df, c_port, t_acq=T_ACQ):
     """One settle.sp run from vc forced to v_force, with the oscillator df off its curve.
     Returns lock time (s, from release), f_err (ppm, last 16 cycles), the waveforms and the
-    offsets (ps) at each reference edge after release."""
+    offsets (ps) at each reference edge after release; None when not locked within t_acq."""
     vdd = sqc_env.vdd()
-    w = L.behav_run(d, tag, vcs, f, delay, TSTOP=T_FORCE + T_ACQ, TFORCE=T_FORCE, FORCED=1,
+    w = L.behav_run(d, tag, vcs, f, delay, TSTOP=T_FORCE + t_acq, TFORCE=T_FORCE, FORCED=1,
                     VC0=round(v_force, 5), PH0=PH0, DF=float(df), TMAX=TMAX, CVC=c_port)
     t = w["time"]
     tr = L.rising(t, w["ref"], vdd / 2)
@@ -39,7 +40,9 @@ def acquire(d, tag, vcs, f, delay, v_force, df, c_port):
     off = L.offsets(tr, tf) * 1e12
     bad = np.nonzero(np.abs(off) > LOCK_PS)[0]
     if len(bad) and bad[-1] >= len(tr) - N_HOLD:
-        raise RuntimeError(f"{tag}: no lock within {T_ACQ * 1e6:.1f} us (last offset {off[-1]:.0f} ps)")
+        if t_acq < T_ACQ_LONG:
+            return None
+        raise RuntimeError(f"{tag}: no lock within {t_acq * 1e6:.1f} us (last offset {off[-1]:.0f} ps)")
     t_lock = tr[bad[-1] + 1] if len(bad) else tr[0]
     last = tf[tf > t[-1] - 17 / L.F_REF][-17:]
     f_out = L.N_DIV * 16 / (last[-1] - last[0])
@@ -59,18 +62,21 @@ def main():
         band, f_bands = L.search_band(d, v_force)
         step = L.band_step(d, band, v_force, f_bands)
         residue = 0.5 * step + L.COUNT * L.F_TARGET
-        vcs = L.curve_points(lo, hi)
+        # the curve over all of vc's range: acquisition can take vc past the window
+        vcs = np.round(np.arange(0.1, sqc_env.vdd() - 0.05, 0.1), 3)
         f = L.osc_curve(d, band, vcs)
-        L.spline(vcs, f)                                  # monotonic, or an error
+        w_in = (vcs >= lo) & (vcs <= hi)
+        L.spline(vcs[w_in], f[w_in])                      # monotonic over the window, or an error
         f_force = f_bands[band]
         delay = L.divider_delay(d)
-        # the oscillator's load on vc (its slow states are not needed here: a shorter run)
-        c_port = L.vc_port(d, band, v_force, t1=100e-9, tstop=140e-9)["c_port"]
+        # the oscillator's load on vc
+        c_port = L.vc_port(d, band, v_force)["c_port"]
         runs = {}
         for sign, tag in ((1, "pos"), (-1, "neg")):
             # the oscillator sits residue above (pos) or below (neg) 4.0 GHz at the forced vc
             df = L.F_TARGET + sign * residue - f_force
-            runs[tag] = acquire(d, f"acq_{tag}", vcs, f, delay, v_force, df, c_port)
+            runs[tag] = (acquire(d, f"acq_{tag}", vcs, f, delay, v_force, df, c_port)
+                         or acquire(d, f"acq_{tag}_long", vcs, f, delay, v_force, df, c_port, T_ACQ_LONG))
     except (RuntimeError, sm.MeasureError, OSError, ValueError, KeyError) as e:
         sqc_env.fail(f"settle: {e}")
     worse = max(runs, key=lambda k: runs[k][0])

@@ -1,13 +1,12 @@
 * ==========================================================================
-* vc_port.sp: the oscillator run into its steady state, then a vc step
+* vc_port.sp: the oscillator's vc port across a small step
 * ==========================================================================
-* sqc_qvco alone (its tank loads as the osc bench has them; the driver adds the instance, its
-* codes and its start before .end) with vc from an ideal source: VC0 until T1, then VC0 + DV
-* (50 ps ramp). The driver reads (on a grid of TGRID, not a multiple of the period) the mean of
-* every node of the oscillator before T1: its slow states (varactor gates, bias taps) for a
-* warm start of the loop runs; and the charge into the vc port and the frequency across the
-* step: the port's capacitance and K_VCO at VC0.
-.param VDDV=1.8 VC0=0.9 DV=0.02 T1=250n TSTOP=300n TGRID=0.1013n
+* sqc_qvco alone with the bias cell (the driver adds the instance, its codes, sqc_bias and its
+* start before .end; tank loads as the osc bench has them), vc from an ideal source: VC0 until
+* T1, then VC0 + DV (50 ps ramp). The driver reads the charge into the vc port across the step
+* (the port's capacitance, on a grid of TGRID, not a multiple of the period) and the frequency
+* over 40 cycles before and after it.
+.param VDDV=1.8 VC0=0.9 DV=0.02 T1=70n TSTOP=95n TGRID=0.1013n
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap

@@ -31,24 +31,24 @@ In one script, at the bench's corner:
 2. the filter's admittance (10 kHz-100 MHz) fitted to R1, C1 and C2, and the vc its force holds;
 3. the band search as the logic runs it, with vc forced there: a binary search on the
    oscillator's frequency against 4.0 GHz, then the nearer of the two last bands;
-4. the band's tuning curve (oscillator alone, 0.1 V steps over the window and 0.1 V beyond);
-5. the oscillator alone run 250 ns into its steady state, then vc stepped by 20 mV
-   (vc_port.sp): the nodes inside sqc_qvco that were still moving after 30 ns (bias taps,
-   varactor gates, bank plates) start every top run at their steady values (design note: lock
-   bench: the oscillator's bias settles for 300 ns), and the charge over the step gives the
-   capacitance the oscillator puts on vc (c_port_pf);
+4. the band's tuning curve (oscillator alone, 0.1 V steps over the window);
+5. the oscillator alone (with sqc_bias, as in the top) at that vc, vc stepped by 20 mV after
+   70 ns (vc_port.sp): the charge over the step gives the capacitance the oscillator puts on
+   vc (c_port_pf: the varactors' channels; design note: lock bench: the oscillator loads vc,
+   and the first model left it out), and the frequency across it a K_VCO to compare;
 6. open-loop runs of the whole top (pump off, no reference, vc from a start on the floating
-   filter, 20 ns): the tuning curve is scaled by the top's load ratio at the vc where the run
-   measured, solved for 4.0 GHz and checked (within 150 ppm, at most three runs); the run also
-   gives the rotation sense, the first feedback edge and how far vc moves from its start while
-   the oscillator's swing builds up (the closed run starts that much lower);
+   filter, 14 ns): the tuning curve is scaled by the top's load ratio at the vc where the run
+   measured, solved for 4.0 GHz and checked (within 400 ppm, at most three runs: the
+   oscillator still drifts by more while its bias settles); the run also gives the rotation
+   sense, the first feedback edge and how far vc moves from its start while the oscillator's
+   swing builds up (the closed run starts that much lower);
 7. the divider's delay (divider.nominal_delay);
 8. run 2, the settle form: the top's tuning curve as a behavioural oscillator (with c_port on
    vc), the divider as a delay, transistor PFD, pump and filter, from the lock vc, 24 reference
    cycles in lock, then the step, then 200 cycles;
 9. run 1, the whole transistor top closed loop: vc and C1 from the lock point, qflip = not
    sense, the reference's first edge on the open-loop run's first feedback edge, the step at the
-   third reference edge, then 40 reference cycles (`--cycles`);
+   second reference edge, then 40 reference cycles (`--cycles`);
 10. the model (model/sqc_pll.py, phase_step_response) fed the blocks measured above: I_cp and
     the up and down currents over vc (1), R1, C1 and C2 plus c_port (2, 5), the top's tuning
     curve and its local slope at the lock vc (4, 6), the divider's delay (7) and the PFD's
@@ -72,14 +72,17 @@ Figures (each names its run: 1 the transistor run, 2 the settle-form run):
 - tr_slips (feedback minus reference edges in run 1, 0 when no cycle is lost), tr_sign_ok
   (vc moves the way the step asks and the offset over the last 10 cycles is below half the
   step), tr_f_err_ppm, tr_pfd_err_ps, tr_last_ps, tr_vc_exc_mv (vc's largest excursion from its
-  value before the step): run 1's count and correction.
+  value before the step): run 1's count and correction. tr_drift_mhz: how far the oscillator's
+  frequency against the top's curve (at the vc it had, cycle by cycle) moved over run 1: its
+  bias still settling after the start (design note: lock bench: the oscillator's bias settles
+  for 300 ns), which the comparison with the model includes.
 - set_settle_cycles (cycles after the step until the 16-cycle frequency error stays within
   100 ppm), set_vc_exc_mv, set_vc_ripple_mv (peak to peak over the last 16 cycles),
   set_static_ps (the settle form's offset in lock), form_err_pct (run 2 against run 1 as
   step_err_pct): run 2.
 - The blocks: band, window, vc_lock_v, vc_start_v, f_open_ghz, load_ratio, kvco_mhz_v,
   k_step_mhz_v (from vc_port's step, for comparison), icp_ua, r1_kohm, c1_pf, c2_pf, c_port_pf,
-  div_delay_ps, t_rst_ps, ref_delay_ps (source to PFD), warm_nodes, sense.
+  div_delay_ps, t_rst_ps, ref_delay_ps (source to PFD), tr_pre_ps (run 1 before the step), sense.
 - tr_cpu_s (run 1 alone) and cpu_s (the whole bench).
 
 ## settle
@@ -92,11 +95,13 @@ benches/settle.py (`--plot PNG`).
 In one script, at the bench's corner: the pump's window; the vc that the filter's force holds
 (lpf_z.sp); the band search with vc there (as in the lock bench); the band step (the larger
 step to the picked band's neighbours at that vc); the band's tuning curve; the divider's delay;
-the capacitance the oscillator puts on vc (vc_port.sp). The worst residue is half the band
-step plus one count of the search (4.0 GHz / 256: 128 reference cycles of the /16 tap). The
-behavioural oscillator's curve is shifted so that at the forced vc it runs that residue above
-4.0 GHz (run pos) or below it (run neg). Each run holds vc forced with the pump off for
-0.3 us, then releases it for 3 us; the oscillator's phase starts at half a feedback cycle.
+the capacitance the oscillator puts on vc (vc_port.sp, as in the lock bench). The worst
+residue is half the band step plus one count of the search (4.0 GHz / 256: 128 reference
+cycles of the /16 tap). The behavioural oscillator's curve is shifted so that at the forced vc
+it runs that residue above 4.0 GHz (run pos) or below it (run neg). Each run holds vc forced with the pump off for
+0.3 us, then releases it for 3 us (a run not locked by then is run again for 8 us); the
+oscillator's phase starts at half a feedback cycle. Its tuning curve covers 0.1 V to VDD - 0.1 V,
+since the acquisition can take vc past the window.
 
 Figures: lock_us (row settle_time): the worse of the two runs' lock times, from release to
 the last reference edge whose feedback edge lay more than 100 ps away (the last 32 edges must

@@ -1,24 +1,35 @@
 # lock bench: the oscillator's bias settles for 300 ns after its start
 
-**What failed.** With the current-limited core (osc branch, "Core in:" commit b1058d0), the
-oscillator alone at band 8, vc 0.90 V, tt (a development copy of benches/vc_port.sp, 300 ns)
-rose from 4.0947 GHz at 5 ns to 4.1033 GHz at 145 ns and was still rising by 0.3 MHz every
-10 ns at 290 ns: about 2000 ppm in the time of the lock bench's whole transistor run. A
-frequency ramp of that size gives a type-II loop a tracking error of the order of 100 ps, which
-the lock bench would have read as part of its response to the 400 ps step, and the open-loop
-runs that find the lock vc (10-20 ns after the start) measured a frequency that the oscillator
-leaves within a few cycles.
+**What failed.** The lock bench at tt (current-limited core of the osc branch's "Core in:"
+commit b1058d0, band 10, 400 ps step, 40 transistor cycles; build/run/lock/tt) printed
+step_err_pct = 31.8: the transistor loop followed the settle form within 12 ps for ten cycles
+after the step, then overshot to -194 ps where the settle form reached -56 ps and the model
+-60 ps, and vc ended 88 mV below its value before the step. Measured in the same run, the
+oscillator's frequency against the top's tuning curve at the vc it had rose by 16.3 MHz
+(4000 ppm) over the 42 cycles: the loop was tracking a drifting oscillator, and a frequency
+ramp of that size gives it a tracking error of the order of 100 ps.
 
-**Cause.** The kick that starts the oscillator also moves its slow nodes: the varactor gate
-biases (sqc_vref's taps, 0.5 pF each, fed by a 2 um long mirror), the varactor gates (200 kOhm
-to their tap, 210 fF to the tank) and the off-bank plates. They leave the operating point as the
-swing builds up (vg0 1.30 V at 30 ns) and relax back with time constants of 60-150 ns (vg0
-1.26 V at 240 ns). The open-loop start of the first lock bench (old core) did not show it as
-plainly, but the same mechanism is in any start from the operating point.
+**Cause.** The oscillator's start moves its slow nodes: the varactor gate biases (sqc_vref's
+taps, 0.5 pF each, fed through the ladder), the varactor gates (200 kOhm to their tap, 210 fF to
+the tank) and the off-bank plates. The oscillator alone from its operating point (band 10, tt,
+vc 0.977 V, sqc_bias in place of the stand-in) shows vg0 at 1.251 V, 1.298 V after 30 ns and
+1.256 V after 250 ns, and its frequency rising by about 14 MHz over 290 ns. The lock bench's
+whole-top run starts the oscillator at t = 0 (a run that starts it earlier costs 2.7 s of CPU a
+nanosecond), so its 40 cycles lie inside that settling. In the product the sequencer's 1 us
+bias wait and the band search come first: the drift is a property of the bench's start, not of
+the loop in lock.
 
-**Fix.** The lock bench runs the oscillator alone 250 ns into its steady state
-(benches/vc_port.sp, 80 CPU-seconds at tt); every node inside sqc_qvco whose mean still moved
-by more than 3 mV after 30 ns starts the whole-top runs at its mean of the 20 ns before the vc
-step (`.ic`; about 100 nodes). The open-loop runs and the closed run then start with the
-oscillator's bias in its steady state. Nothing in the oscillator was changed: its start-up in
-the product is part of the sequencer's bias wait, not of the lock rows.
+**Attempts.**
+1. Cold start (the kick of qvco_lib, the operating point for every other node): the drift
+   above.
+2. Warm start: the oscillator alone run 250 ns into its steady state, and every node inside
+   sqc_qvco that still moved after 30 ns (82 nodes) started the top at its mean there (`.ic`).
+   In the top the drift over the run was no smaller (16.3 MHz): the start pumps the taps again.
+3. Warm start less each node's jump in the first 6 ns (oscillator alone): vg0 still rose from
+   1.244 V to 1.278 V in 30 ns and fell back over 100 ns. Removed.
+
+**Open.** Either the oscillator's bias network settles within about 20 ns of a start (for
+example a smaller gate resistor, or the taps driven by a low-impedance buffer), or the bench
+takes the drift out of the comparison by superposition (a second top run without the step,
+2 x 17 CPU-minutes at tt, over the lock bench's 20). The lock bench prints the drift it saw
+(tr_drift_mhz); step_agreement stays pending with its figure.
