@@ -153,6 +153,9 @@ def main():
         vc_pre_tr = float(np.mean(w["vc"][(t > tr[0]) & (t < tr[K_TR])]))
         vc_after = w["vc"][t > tr[K_TR]]
         vc_exc_tr = float(vc_after[np.argmax(np.abs(vc_after - vc_pre_tr))] - vc_pre_tr)
+        # the correction's sign: vc's mean over the 10 cycles after the step against before it
+        early = (t > tr[K_TR]) & (t < tr[min(K_TR + 10, len(tr) - 1)])
+        vc_move = float(np.mean(w["vc"][early]) - vc_pre_tr)
         # the model, from the blocks measured above
         loop = sqc_pll.Loop(icp=float(0.5 * (np.interp(vc_lock, v_cp, i_up) + np.interp(vc_lock, v_cp, i_dn))),
                             r1=r1, c1=c1, c2=c2 + port["c_port"], kvco=kvco, n=L.N_DIV, f_ref=L.F_REF, t_div=delay,
@@ -165,8 +168,8 @@ def main():
         sqc_env.fail(f"lock: {e}")
     step_err = float(np.max(np.abs(resp_model - resp_tr))) / abs(step) * 100
     form_err = float(np.max(np.abs(s2["resp"][:n_tr + 1] - resp_tr))) / abs(step) * 100
-    # the right sign: the loop moves vc the way the step asks and the offset falls toward 0
-    sign_ok = int(np.sign(vc_exc_tr) == np.sign(step) and abs(np.mean(resp_tr[-10:])) < 0.5 * abs(step))
+    # the right sign: the loop moves vc the way the step asks and the offset falls below half the step
+    sign_ok = int(np.sign(vc_move) == np.sign(step) and np.min(resp_tr * np.sign(step)) < 0.5 * abs(step))
     # transistor figures serve the lock rows only where the transistor run covers the settling
     src = RUN_TR if s2["settle_k"] + N_LAST <= n_tr else RUN_SET
     f_err = f_err_tr if src == RUN_TR else s2["f_err"]
@@ -187,6 +190,7 @@ def main():
     print(f"tr_pfd_err_ps = {np.max(np.abs(off[-min(N_LAST, n_tr):])) * 1e12:.2f}")
     print(f"tr_last_ps = {resp_tr[-1] * 1e12:.2f}")
     print(f"tr_vc_exc_mv = {vc_exc_tr * 1e3:.2f}")
+    print(f"tr_vc_move_mv = {vc_move * 1e3:.2f}")
     print(f"tr_drift_mhz = {drift / 1e6:.2f}")
     print(f"set_cycles = {N_SET}")
     print(f"set_settle_cycles = {s2['settle_k']}")

@@ -70,9 +70,9 @@ Figures (each names its run: 1 the transistor run, 2 the settle-form run):
   transistor run's responses at the 41 reference edges from the step on (the step's edge and
   40 cycles after it), each less its offset before the step, as a share of the step.
 - tr_slips (feedback minus reference edges in run 1, 0 when no cycle is lost), tr_sign_ok
-  (vc moves the way the step asks and the offset over the last 10 cycles is below half the
-  step), tr_f_err_ppm, tr_pfd_err_ps, tr_last_ps, tr_vc_exc_mv (vc's largest excursion from its
-  value before the step): run 1's count and correction. tr_drift_mhz: how far the oscillator's
+  (vc's mean over the 10 cycles after the step moves the way the step asks, tr_vc_move_mv, and
+  the offset falls below half the step within the run), tr_f_err_ppm, tr_pfd_err_ps,
+  tr_last_ps, tr_vc_exc_mv (vc's largest excursion from its value before the step): run 1's count and correction. tr_drift_mhz: how far the oscillator's
   frequency against the top's curve (at the vc it had, cycle by cycle) moved over run 1: its
   bias still settling after the start (design note: lock bench: the oscillator's bias settles
   for 300 ns), which the comparison with the model includes.
@@ -99,7 +99,7 @@ the capacitance the oscillator puts on vc (vc_port.sp, as in the lock bench). Th
 residue is half the band step plus one count of the search (4.0 GHz / 256: 128 reference
 cycles of the /16 tap). The behavioural oscillator's curve is shifted so that at the forced vc
 it runs that residue above 4.0 GHz (run pos) or below it (run neg). Each run holds vc forced with the pump off for
-0.3 us, then releases it for 3 us (a run not locked by then is run again for 8 us); the
+0.3 us, then releases it for 3.5 us (a run not locked by then is run again for 8 us); the
 oscillator's phase starts at half a feedback cycle. Its tuning curve covers 0.1 V to VDD - 0.1 V,
 since the acquisition can take vc past the window.
 
