@@ -16,7 +16,7 @@ import loop_lib as L  # noqa: E402
 import sqc_measure as sm  # noqa: E402
 
 T_FORCE = 0.3e-6        # vc forced (C1 and vc start there; the force settles them within 0.1 us)
-T_ACQ = 3.5e-6          # after release (a run not locked by then is run again with T_ACQ_LONG)
+T_ACQ = 4.5e-6          # after release (a run not locked by then is run again with T_ACQ_LONG)
 T_ACQ_LONG = 8.0e-6
 TMAX = 100e-12          # largest time step: edges to a few ps against the 100 ps threshold
 LOCK_PS = 100.0         # the lock rows' edge-offset threshold

@@ -182,7 +182,7 @@ the capacitance the oscillator puts on vc (vc_port.sp, as in the lock bench). Th
 residue is half the band step plus one count of the search (4.0 GHz / 256: 128 reference
 cycles of the /16 tap). The behavioural oscillator's curve is shifted so that at the forced vc
 it runs that residue above 4.0 GHz (run pos) or below it (run neg). Each run holds vc forced with the pump off for
-0.3 us, then releases it for 3.5 us (a run not locked by then is run again for 8 us); the
+0.3 us, then releases it for 4.5 us (a run not locked by then is run again for 8 us); the
 oscillator's phase starts at half a feedback cycle. Its tuning curve covers 0.1 V to VDD - 0.1 V,
 since the acquisition can take vc past the window.
 

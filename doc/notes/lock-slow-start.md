@@ -9,7 +9,10 @@ step. Measured in the same run, the oscillator's frequency against the top's tun
 the vc it had rose by 16.3 MHz (4000 ppm) over the 42 cycles: the loop was tracking a drifting
 oscillator, and a frequency ramp of that size gives it a tracking error of the order of 100 ps.
 With the cold start (attempt 1) the bench prints tr_drift_mhz = 8.1 and step_err_pct = 17.3 at
-ss (band 7), 20.3 and 43.6 at ff (band 13).
+ss (band 7), 20.3 and 43.6 at ff (band 13); with the next core (osc commit 0d8cbac, 1.8 mA,
+taps 1.00-0.55 V) 18.4 and 48.3 at tt (band 7). There the first ten cycles after the step
+follow the model within about 5 % of the step (the lock transient plot at tt), and the error grows with
+the drift.
 
 **Cause.** The oscillator's start moves its slow nodes: the varactor gate biases (sqc_vref's
 taps, 0.5 pF each, fed through the ladder), the varactor gates (200 kOhm to their tap, 210 fF to
