@@ -1,0 +1,31 @@
+* ==========================================================================
+* vc_port.sp: the oscillator's vc port across a small step
+* ==========================================================================
+* sqc_qvco alone with the bias cell (the driver adds the instance, its codes, sqc_bias and its
+* start before .end; tank loads as the osc bench has them), vc from an ideal source: VC0 until
+* T1, then VC0 + DV (50 ps ramp). The driver reads the charge into the vc port across the step
+* (the port's capacitance, on a grid of TGRID, not a multiple of the period) and the frequency
+* over 40 cycles before and after it.
+.param VDDV=1.8 VC0=0.9 DV=0.02 T1=70n TSTOP=95n TGRID=0.1013n
+.include bench_header.spice
+.include bench_cells.spice
+.options method=trap
+Vdd vdd 0 {VDDV}
+Evid vid 0 ip in 1 ; the I tank's differential voltage, for the crossings
+Vvc vc 0 pwl(0 {VC0} {T1} {VC0} {T1 + 50p} {VC0 + DV})
+.tran {TGRID} {TSTOP} 0 5p
+* the frequency over 40 cycles just before the step and 40 cycles from 2 ns after it
+.meas tran ta when v(vid)=0 rise=1 td={T1 - 11n}
+.meas tran tb when v(vid)=0 rise=41 td={T1 - 11n}
+.meas tran tc when v(vid)=0 rise=1 td={T1 + 2n}
+.meas tran td when v(vid)=0 rise=41 td={T1 + 2n}
+.meas tran f_before param='40/(tb - ta)'
+.meas tran f_after param='40/(td - tc)'
+.control
+set filetype=ascii
+run
+let qvc = integ(vvc#branch)
+linearize
+write port.raw
+.endc
+.end
