@@ -231,7 +231,10 @@ def main():
         vmid = 0.5 * (lo + hi)
         band, f_band_mid, band_step, n_search = band_search(d, vmid)
         vcs, fc, kc, vc_lock, k_lock = tuning(d, band, lo, hi)
-        r1, c1, c2 = lpf(d, vc_lock)
+        r1, c1, c2_lpf = lpf(d, vc_lock)
+        # the oscillator's vc port (varactor channels and wiring) sits in parallel with C2
+        c_port = loop_lib.vc_port(d, band, vc_lock)["c_port"]
+        c2 = c2_lpf + c_port
         t_div = loop_lib.divider_delay(d)
         pfdm = pfd(d, vc_lock)
         cpn = cp_noise(d, vc_lock)
@@ -288,7 +291,7 @@ def main():
             ("kvco_lock_mhz_v", k_lock / 1e6), ("kvco_min_mhz_v", k_min / 1e6), ("kvco_max_mhz_v", k_max / 1e6),
             *[(f"kvco_seg{i}_mhz_v", x / 1e6) for i, x in enumerate(kc)],
             *[(f"vc_seg{i}_v", 0.5 * (vcs[i] + vcs[i + 1])) for i in range(len(kc))],
-            ("icp_ua", icp * 1e6), ("r1_kohm", r1 / 1e3), ("c1_pf", c1 * 1e12), ("c2_pf", c2 * 1e12),
+            ("icp_ua", icp * 1e6), ("r1_kohm", r1 / 1e3), ("c1_pf", c1 * 1e12), ("c2_pf", c2_lpf * 1e12), ("c_port_pf", c_port * 1e12),
             ("icp_r1_v", icp * r1), ("t_div_ps", t_div * 1e12), ("t_rst_ps", pfdm["t_rst"] * 1e12),
             ("pfd_stage_fs", pfdm["sigma_stage"] * 1e15), ("isf_points", len(osc["h"])),
             ("cpu_s", cpu)]

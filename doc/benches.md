@@ -348,7 +348,9 @@ Blocks measured:
   K_VCO there and its lowest and highest over the window (`kvco_lock_mhz_v`, `kvco_min_mhz_v`,
   `kvco_max_mhz_v`; each segment's slope `kvco_seg<i>_mhz_v` at its middle `vc_seg<i>_v`);
 - filter: the admittance at vc from 1 kHz to 1 GHz (model_lpf.sp), fitted with
-  j w C2 + 1/(R1 + 1/(j w C1)) (`r1_kohm`, `c1_pf`, `c2_pf`);
+  j w C2 + 1/(R1 + 1/(j w C1)) (`r1_kohm`, `c1_pf`, `c2_pf`); the oscillator's vc port
+  (loop_lib.vc_port, as in the lock bench: vc stepped by 20 mV on the oscillator alone, the
+  charge over the step) adds its capacitance to C2 in the model (`c_port_pf`);
 - divider: its delay, oscillator edge to fb (divider.nominal_delay, `t_div_ps`);
 - PFD: the reset pulse with the pump as load and edges through 50 Ohm and a kit inverter
   (model_pfd.sp, `t_rst_ps`) and its output's edge rate; .noise of the up driver held at its
