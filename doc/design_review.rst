@@ -1,0 +1,173 @@
+sanquadclock: design review table
+=================================
+
+Every finding of the plan's design review (R1-R8, P1, P2), of its second review (cases 1 and
+2) and of the review of the first transistor loop (L1-L8), with the test or run that answers
+it, what that run gave and where it stands. Each figure names the run that made it: a bench
+script at a corner on a named commit of the oscillator core, or the sign-off run named in the
+README's table of results. The oscillator core changed in this issue (the current-limited core
+of commit 0d8cbac, then the varactor of the vcap branch); a figure on an earlier core says so.
+What stays open is in signoff/pending.
+
+.. list-table:: Findings, tests and results
+   :header-rows: 1
+   :widths: 6 18 28 34 14
+
+   * - #
+     - finding
+     - test or run
+     - result
+     - status
+   * - R1
+     - loop gain spreads past 1.5-4.5 MHz
+     - benches/pfdcp.py (I_cp R1 from the pump's reference over a replica of R1); the model
+       bench (benches/model.py) at tt, ss, ff with the local K_VCO at each segment of the
+       window, bandwidth and margin at the lowest and the highest
+     - I_cp R1 held within the supply's +-5 % (pfdcp, previous issue: 3.017 / 2.898 /
+       3.156 V). On core 0d8cbac the local K_VCO fell from about 260 MHz/V at the window's
+       bottom to 21 / 90 / 3.2 MHz/V at its top (tt / ss / ff; model bench), so the bandwidth
+       at the lowest K was 0.46 / 1.27 / 0.19 MHz and the margin 36 / 55 / 13 deg; the
+       varactor was re-staggered (native 3.3 V devices for the window's top; design note:
+       K_VCO spread over the window); the figures of the sign-off run are in the README
+     - see signoff/pending for the rows still missed
+   * - R2
+     - control window narrower than the band plan; search leaves a band step
+     - benches/osc.py: range and overlap over the pump's window at the narrowest current code
+       (codes 0-7 intersected, L7); row drift_after_calibration at ss; settle bench from the
+       worst residue (L5); the band search's last compare in rtl/sqc_band_search.sv (rtl bench)
+     - window 0.28-1.44 (tt), 0.37-1.29 (ss), 0.26-1.54 V (ff) (osc, core 0d8cbac); overlap
+       107.6 / 91.7 / 94.2 MHz; drift margin -63.4 / -33.2 / -89.2 MHz (judged at ss: missed;
+       df/dT -1.56 / -1.30 / -1.71 MHz/C); the nearest-band compare picks band 8 / 5 / 11 in
+       the rtl bench's plant
+     - window and overlap met; drift pending (drift_after_calibration)
+   * - R3
+     - chopped 1-bit decisions leave a dead zone as wide as the offset
+     - benches/iqdet.py (detector alone, ideal sources, previous issue); the trim in
+       rtl/sqc_trim.sv (flip code in each chop phase, then their midpoint) in the rtl bench's
+       trim cases; the iq bench runs the same search on the transistor detector
+     - previous issue: the midpoint within 0.125 deg of the null at every corner. rtl bench
+       (trim): error after trim within one step at every corner and with detector offsets of
+       +-1 and +-2 deg (worst +0.25 deg); the planted fault that takes one chop phase's code
+       fails 7 trim cases
+     - met
+   * - R4
+     - the multiplier's port skew shifts the null
+     - benches/iqdet.py at 88-92 deg, both orders, at tt, ss, ff (previous issue)
+     - single-phase flips at 90.125 and 89.875 deg at every corner
+     - met (detector unchanged)
+   * - R5
+     - a 250 MHz tap can't be counted in the 125 MHz domain
+     - rtl bench (band): the tap at 250 MHz x (1 + delta), delta = -5, -2.5, 0, +2.5, +5 % and
+       three random values, random phase, 5 ps jitter, fixed seed; counter clocked by the tap,
+       window through a two-flop synchroniser, count back by handshake
+     - every count within 256 (1 + delta) +- 1 (e.g. 243 against 243.2, 268-269 against 268.8)
+     - met (the flow's slack for those clocks comes with the flow)
+   * - R6
+     - lock and loss-of-lock detection blind or flaky at its thresholds
+     - rtl bench (lock): fb off by +-0.3, +-1, +-2 % with jittered edges; aligned edges with 10 ps
+       rms jitter; pfdcp bench: the transistor PFD's up XOR dn at static offsets 0, 50, 150 ps
+       at every corner
+     - rtl: aligned jittered edges never flagged over 1500-3000 cycles; 0.3 / 1 / 2 % flagged
+       after 503 / 153 / 78 cycles (limits 682 / 216 / 116). pfdcp (core 0d8cbac): up XOR dn
+       4.3 / 57.8 / 158.5 ps (tt), 4.1 / 59.3 / 161.8 ps (ss), 3.5 / 56.3 / 156.9 ps (ff)
+       against the detector's 100 ps delay: 0 and 50 ps read locked, 150 ps not
+     - met
+   * - R7
+     - the pairs' capacitance leaves no room for the tuning range
+     - benches/ron.py at each corner; benches/ledger.py (doc/ledger.md, generated)
+     - ron.f_ghz 10.72 / 8.49 / 13.22 GHz (core 0d8cbac, ron bench); top band 4.524 / 4.412 /
+       4.604 GHz against 4.1
+     - met
+   * - R8
+     - the sign-off run overruns its time budget
+     - CPU time of each bench (cpu_s printed by each) and the whole CI's time
+     - iq 137-217 CPU-s a sample (cap 240); lock 19-25 CPU-minutes a corner, its transistor run
+       850-1101 s (longest single ngspice run 18.4 minutes); osc + quad 14.7-19.2 CPU-minutes a
+       corner; model 104-189 s; pfdcp 113-134 s; rtl 41-67 s. The CI run's wall time is in
+       the README and the closing note
+     - lock over its 20 CPU-minute share: pending (lock-cpu)
+   * - P1
+     - the rotation sense is not fixed at start-up
+     - benches/p1_sense.py (row rotation_sense): both start senses at the window's low end,
+       middle and high end; sense read, qflip = not sense, order and |lag - 90| after the re-read
+     - core 0d8cbac: senses, re-reads and order right at every corner; worst |lag - 90| 8.93
+       (tt), 16.2 (ss), 4.84 deg (ff), from the start with Q leading at the window's high end:
+       the tanks' own untrimmed error (the current-limited core's weak coupling)
+     - pending (rotation_sense)
+   * - P2
+     - the divider loads one core only
+     - benches/p2_dummy.py at tt
+     - core 0d8cbac: untrimmed error -3.17 deg with the dummy, -4.97 deg without (the dummy
+       takes out 1.80 deg)
+     - dummy built
+   * - case 1
+     - re-reading the sense can reverse the output order
+     - sqc_qsense taps the tanks before the polarity selector; p1 bench; rtl bench (seq): the
+       sequencer's seven read pairs (start, each band change, after trim) from both start
+       states, a rotation that reverses at each band change, a sense that disagrees
+     - rtl: every pair agrees, qflip = not sense after each, a re-read never changes qflip,
+       outputs I, Q, Ib, Qb at ready; a disagreeing read gives SENSE
+     - met in the logic; the transistor half as P1
+   * - case 2
+     - loop bandwidth judged at one lock point while K_VCO varies over the window
+     - model bench: bandwidth and margin at the lowest and the highest local K_VCO over the
+       window, both printed under the rows' names
+     - built as stated; figures under R1 and in the README
+     - built
+   * - L1
+     - quadrature weakly held at every corner
+     - quad bench (row quadrature_from_inphase): bands 0, 8, 12, 15 from a balanced start with
+       seeded noise (no kick), at each corner, and the measured window of tail detuning in
+       which quadrature holds; the Q buffer's polarity switch against a run without one
+       (benches/buf.py, benches/iq.py, doc/img/qflip_step_tt.png)
+     - core 0d8cbac: 1.58 / 2.64 / 0.94 deg worst from quadrature (tt / ss / ff, quad bench);
+       tail window (coil scale) 0.71-1.30, 0.77-2.0, 0.71-1.68: the design at 1.00. Polarity
+       switch: steady tank-side admittance equal in both states (22.52 fF, 30.11 uS at tt);
+       at the switch the tanks move 0.51 deg, 0.14 deg after 16 ns (the old selector: 7.2 deg)
+     - quadrature_from_inphase met; weak coupling left (trim step, P1, iq_error at ss)
+   * - L2
+     - voltage-limited core; devices up to 2.7 V
+     - osc bench: worst terminal-pair voltage over a cycle of every device on the tanks and
+       tails (row device_stress), the core source's saturation margin (row
+       core_source_saturated)
+     - core 0d8cbac: 1.856 / 1.926 / 1.942 V (limit 1.95); source margin 0.181 / 0.074 /
+       0.279 V; differential peak 1.35 / 1.21 / 1.48 V at band 8; core 3.3-3.5 mW
+     - met
+   * - L3
+     - supply pushing as large as K_VCO
+     - osc bench: df/dVDD; row supply_spur from 10 mV of 125 MHz ripple on vdd (an assumption
+       the datasheet states), narrow-band FM
+     - core 0d8cbac: -141 / -150 / -133 MHz/V; spur -45.0 / -44.4 / -45.5 dBc (varactor and
+       plate biases from sqc_vref, a bias current in res_high_po)
+     - met
+   * - L4
+     - the lock run starts aligned, so it cannot show a correction
+     - lock bench: a 400 ps reference phase step at the lock point; 40 transistor cycles after
+       it; the settle form (behavioural oscillator and divider, transistor PFD, pump, filter)
+       for the settling (the specification's two-run form); step_err_pct against the model
+     - lock rows from the settle form (f_err 0.18 / 0.48 / 0.13 ppm, pfd_err 0.6 / 8.5 /
+       33.6 ps); correction of the right sign and no slip on transistors; step_err_pct 48.3
+       (tt) / 15.8 (ss) / 43.6 % (ff, earlier core b1058d0): the oscillator's slow bias nodes
+       drift 8-20 MHz during the 40 cycles after its start
+     - lock rows met; step_agreement pending
+   * - L5
+     - settling from an easy start
+     - settle bench from the worst residue a band search leaves, both signs
+     - core 0d8cbac: 3.30 (tt), 0.88 us (ss); no lock at ff from 39.2 MHz below 4.0 GHz (the
+       band's curve flattened above 1.1 V)
+     - ff pending (settle_time), with the varactor repair
+   * - L6
+     - the sense check reads only the sign of the lag
+     - p1 bench: |lag - 90| <= 5 deg after the re-read, at the window's ends and middle
+     - as P1
+     - pending (rotation_sense)
+   * - L7
+     - range rows over one current code
+     - osc bench: the window intersected over pump codes 0-7
+     - as R2
+     - met
+   * - L8
+     - the same figure differs between README and review table
+     - the README's table comes from one CI run, named there; this table names each run
+     - done in this issue's documents
+     - met
