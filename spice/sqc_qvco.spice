@@ -1,8 +1,8 @@
 * ==========================================================================
 * sqc_qvco: the energy-circulating quadrature VCO (parent, instances only)
 * ==========================================================================
-* Main tanks: core I on ip/in, core Q on qp/qn, each with a 5.4 nH coil and a varactor set.
-* Tail tanks: n tails cm1-cm2 (3.1 nH) and p tails cm3-cm4 (1.7 nH), centre-tapped, each with a
+* Main tanks: core I on ip/in, core Q on qp/qn, each with a 5.0 nH coil and a varactor set.
+* Tail tanks: n tails cm1-cm2 (2.85 nH) and p tails cm3-cm4 (1.56 nH), centre-tapped, each with a
 * differential 4-bit bank (one code map). The p centre tap goes to vdd through 1.0 nH, the n
 * centre tap through 0.66 nH to the core's current source, bypassed to vss: the source sets the
 * current (current-limited core, ~1.4 V differential peak at tt), the bypass keeps the n centre tap
@@ -14,20 +14,24 @@ Xvari ip in vc vg0 vg1 vg2 vg3 vss sqc_varactor   ; core I's fine tuning
 Xvarq qp qn vc vg0 vg1 vg2 vg3 vss sqc_varactor   ; core Q's fine tuning
 Xtbn cm1 cm2 tb3 tb2 tb1 tb0 vss sqc_tail_bank   ; n tail tank's bank
 Xtbp cm3 cm4 tb3 tb2 tb1 tb0 vss sqc_tail_bank   ; p tail tank's bank
-* main coils: 5.4 nH, Q 11 at 4 GHz (12.3 Ohm), ~285 um octagon in met5: 46 fF to substrate;
-* L_m centres the 16 bands on 4.0 GHz at tt so that ss (-3 %) and ff (+3 %) keep the range
-Xli ip in lict vss sqc_coil l=5.4n q=11 fq=4g k=0.5 cox=46f rsub=400
-Xlq qp qn lqct vss sqc_coil l=5.4n q=11 fq=4g k=0.5 cox=46f rsub=400
-* n tail coil: 3.1 nH, Q 11 at 8 GHz, ~210 um: 30 fF to substrate. The n tails are current-fed
+* main coils: 5.0 nH, Q 11 at 4 GHz (11.4 Ohm), ~275 um octagon in met5: 46 fF to substrate (kept);
+* L_m centres the 16 bands on 4.0 GHz at tt so that ss (-3 %) and ff (+3 %) keep the range. 5.4 nH
+* before the native varactor staggers, whose fixed C moved the bands ~4 % down (design note:
+* Loop bandwidth over the window with the merged varactor)
+Xli ip in lict vss sqc_coil l=5.0n q=11 fq=4g k=0.5 cox=46f rsub=400
+Xlq qp qn lqct vss sqc_coil l=5.0n q=11 fq=4g k=0.5 cox=46f rsub=400
+* n tail coil: 2.85 nH, Q 11 at 8 GHz, ~200 um: 30 fF to substrate (kept). The n tails are current-fed
 * (the source sets the pairs' current), so their tuning moves the quadrature little; the coil
 * scales with the p tail's (the quad bench detunes both together)
-Xltn cm1 cm2 ctn vss sqc_coil l=3.1n q=11 fq=8g k=0.5 cox=30f rsub=400
-* p tail coil: 1.7 nH, Q 11 at 8 GHz, ~160 um: 21 fF to substrate. The p pairs switch into
+Xltn cm1 cm2 ctn vss sqc_coil l=2.85n q=11 fq=8g k=0.5 cox=30f rsub=400
+* p tail coil: 1.56 nH, Q 11 at 8 GHz, ~155 um: 21 fF to substrate (kept). The p pairs switch into
 * triode against vdd, so the p tail carries the 2 f_o energy that holds quadrature. Both tail
 * coils sit in the middle of the measured window of tail detuning over which quadrature is the
 * only stable mode: scaled by s, band 0 needs s >= 1.4 x 0.7 and band 15 (ss) s <= 1.4 x 1.4
-* (quad bench, tail_window rows; design note: In-phase mode in the current-limited core)
-Xltp cm3 cm4 ctp vss sqc_coil l=1.7n q=11 fq=8g k=0.5 cox=21f rsub=400
+* (quad bench, tail_window rows; design note: In-phase mode in the current-limited core). Both
+* scaled by 0.92 (from 3.1 and 1.7 nH) with the main coil: the native varactors' channel loss
+* at the window's bottom cost band 15 at ss ~3 deg of quadrature, which the lower tails give back
+Xltp cm3 cm4 ctp vss sqc_coil l=1.56n q=11 fq=8g k=0.5 cox=21f rsub=400
 * n centre tap: 0.66 nH, Q 10 at 8 GHz, to the current source
 Xchn ctn nbot chnct vss sqc_coil l=0.66n q=10 fq=8g k=0.5 cox=10f rsub=400
 * p centre tap: 1.0 nH, Q 10 at 8 GHz, ~100 um: 12 fF to substrate. A 7.7 nH choke (3.5 L_t, the

@@ -5,15 +5,16 @@
 * The unit nfet on vbn sinks the bias current (50 uA, the project's unit) from a pfet diode;
 * its mirror pushes the same current down a res_high_po ladder to vss, so each tap is
 * I_bias x R: not a fraction of vdd (design review L3), and it tracks the bias cell's own
-* res_high_po (I ~ 1/R^2, V ~ 1/R). Taps at tt: vg0 1.00, vg1 0.85, vg2 0.70, vg3 0.55 V; vg1
-* also biases the main banks' off plates. The highest tap is 1.00 V: a varactor gate swings up
-* to ~0.85 V about it (band 0, ff), and gate to body must stay within 1.95 V (design note:
-* Device stress in the rail-limited core).
+* res_high_po (I ~ 1/R^2, V ~ 1/R). Taps at tt: vg0 1.21, vg1 0.84, vg2 0.67, vg3 0.50 V (ff
+* 1.05-0.43, ss 1.41-0.59); vg1 also biases the main banks' off plates. vg0 drives only the
+* native 3.3 V varactors (sqc_varactor), which put their C step near vc = vg + 0.2 V, at the
+* pump window's top; the 1.8 V varactors sit on vg1 and vg3, whose gates with ~0.75 V of swing
+* stay within 1.95 V (design note: Device stress in the rail-limited core).
 .subckt sqc_vref vbn vg0 vg1 vg2 vg3 vdd vss
 XMn sd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5   ; the unit nfet: 50 uA from vbn
 XMd sd sd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2   ; pfet diode: wide for ~0.15 V of saturation voltage, long for output resistance
 XMo vg0 sd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2   ; mirror 1:1 into the ladder, saturated down to vdd = vg0 + ~0.3 V
-XR01 vg0 vg1 vss sky130_fd_pr__res_high_po w=0.35 l=2.6   ; 3 kOhm: 0.15 V at 50 uA
+XR01 vg0 vg1 vss sky130_fd_pr__res_high_po w=0.35 l=6.8   ; ~7.4 kOhm: 0.37 V at 50 uA, vg0 at the natives' top step (3 kOhm put it 0.2 V too low for ff's window top)
 XR12 vg1 vg2 vss sky130_fd_pr__res_high_po w=0.35 l=2.6   ; 3 kOhm: 0.15 V
 XR23 vg2 vg3 vss sky130_fd_pr__res_high_po w=0.35 l=2.6   ; 3 kOhm: 0.15 V
 XR3g vg3 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.6   ; 11 kOhm: 0.55 V
