@@ -115,7 +115,7 @@ def stress(d, band, vc):
     pmap = {p: p for p in ports}
     pmap.update({"vdd": "vddq", "vss": "0"})
     devs = Q.stress_devices(net_text, port_map=pmap)
-    nodes = sorted({n for _, ns in devs for n in ns} - {"0"})
+    nodes = sorted({n for _, ns, _ in devs for n in ns} - {"0"})
     ctl = [".control", "save " + " ".join(f"v({n})" for n in nodes), "op",
            "let cs_vdsat = @m.xq.xmcs.msky130_fd_pr__nfet_01v8[vdsat]", "print cs_vdsat",
            _tran(tstop, tstop - 2e-9),
@@ -128,7 +128,9 @@ def stress(d, band, vc):
     for k in ("cs_vdsat", "cs_vds_min"):
         if k not in val:
             raise RuntimeError(f"stress run band {band}: {k} not measured")
-    return Q.stress_worst(devs, t, wave), val["cs_vds_min"] - val["cs_vdsat"], val
+    low, rated = Q.stress_split(devs)
+    hv = {m: Q.stress_worst([x for x in rated if x[2] == m], t, wave) for m in {x[2] for x in rated}}
+    return Q.stress_worst(low, t, wave), val["cs_vds_min"] - val["cs_vdsat"], val, hv
 
 
 def pushing(d, band, vc):
@@ -327,6 +329,14 @@ def main():
         out[f"cs_margin_b{b:02d}_{x}_v"] = r[1]
     out["stress_v"] = worst[0][0]
     print(f"# stress_v: {worst[0][1]} between {worst[0][2]}", file=sys.stderr)
+    # devices with a rating of their own (qvco_lib.RATED): their worst voltage and the smallest
+    # margin to their rating
+    hv = [(v, m) for r in st for m, v in r[3].items()]
+    if hv:
+        v, m = max(hv, key=lambda x: x[0][0] - Q.RATED[x[1]])
+        out["stress_hv_v"] = max(x[0][0] for x in hv)
+        out["stress_hv_margin_v"] = min(Q.RATED[m2] - x[0][0] for x, m2 in hv)
+        print(f"# stress_hv_v: {v[1]} between {v[2]} (rated {Q.RATED[m]} V)", file=sys.stderr)
     out["cs_margin_v"] = min(r[1] for r in st)
     out["cs_vdsat_v"] = st[0][2]["cs_vdsat"]
 

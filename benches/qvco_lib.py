@@ -148,6 +148,10 @@ def run_parallel(jobs, workers=2):
 # up to 1.95 V between any two terminals (SKY130 device details, 1.8V NMOS FET, operating
 # voltages); MOS have d g s b, MIM capacitors their two plates, res_high_po its ends and body.
 STRESS_LIMIT = 1.95
+# Devices with a rating of their own, checked against it (figure stress_hv_v, not stress_v): the
+# native nfet_03v3_nvt is a 3.3 V device (SKY130 device details, 3.3V native NMOS FET, operating
+# voltages: 3.3 V between any two terminals).
+RATED = {"sky130_fd_pr__nfet_03v3_nvt": 3.3}
 
 
 def _expand_includes(text, depth=0):
@@ -188,7 +192,7 @@ def _subckts(text):
 
 
 def stress_devices(cells_text, top="sqc_qvco", inst="xq", port_map=None):
-    """[(device path, [terminal node names])] of every kit device under the instance."""
+    """[(device path, [terminal node names], model)] of every kit device under the instance."""
     subs = _subckts(cells_text)
     out = []
 
@@ -198,7 +202,7 @@ def stress_devices(cells_text, top="sqc_qvco", inst="xq", port_map=None):
             if model in subs:
                 walk(model, f"{prefix}.{dev}", dict(zip(subs[model]["ports"], mapped)))
             elif model.startswith("sky130_fd_pr__"):
-                out.append((f"{prefix}.{dev}", mapped))
+                out.append((f"{prefix}.{dev}", mapped, model))
 
     ports = subs[top]["ports"]
     nmap = port_map or {p: p for p in ports}
@@ -213,7 +217,7 @@ def stress_worst(devices, t, wave):
     """Worst terminal-pair voltage over the samples: (volts, device, pair). `wave` maps a node
     name to its samples ('0' is ground)."""
     worst = (0.0, "", "")
-    for dev, nodes in devices:
+    for dev, nodes, _ in devices:
         vs = [(n, np.zeros_like(t) if n in ("0", "gnd") else wave[n]) for n in dict.fromkeys(nodes)]
         for i in range(len(vs)):
             for j in range(i + 1, len(vs)):
@@ -221,6 +225,11 @@ def stress_worst(devices, t, wave):
                 if m > worst[0]:
                     worst = (m, dev, f"{vs[i][0]}-{vs[j][0]}")
     return worst
+
+
+def stress_split(devices):
+    """(devices held to STRESS_LIMIT, devices with a rating of their own in RATED)."""
+    return [d for d in devices if d[2] not in RATED], [d for d in devices if d[2] in RATED]
 
 
 def scale_tail_coils(text, s):

@@ -11,7 +11,8 @@
 * - the window's lower half: two nfet_01v8_lvt (Vth ~0.45 V), gates on vg1 and vg3;
 * - its upper half: three native nfet_03v3_nvt (Vth near zero, step near vc = vg + 0.2 V),
 *   gates on vg2, vg1 and vg0. A 1.8 V device on vg0 (1.2 V at tt, 1.4 V at ss) would see
-*   gate to body above 1.95 V with the swing on it; the native is a 3.3 V device.
+*   gate to body above 1.95 V with the swing on it (2.0 V at ss); the native is a 3.3 V device
+*   (the osc bench holds it to its own rating: stress_hv_v).
 * The natives' C ratio is ~2.8 against ~3.7 for the lvt (thicker oxide): they add more fixed C
 * for their slope, and the bands sit ~4 % lower than with the all-lvt set.
 * Sizes from vc sweeps of band 8 at tt, ss and ff (the osc bench's tuning runs).
@@ -47,9 +48,9 @@ XV3n vc v3n vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=4   ; as p
 * stagger 4: native on vg0 (1.21 V at tt, 1.05 ff, 1.41 ss): step at the window's top
 XCc4p p v4p sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; ~210 fF, ~2.5x this varactor's largest C (~85 fF)
 XCc4n n v4n sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; as p
-XRb4p v4p vg0 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; as stagger 0
-XRb4n v4n vg0 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; as stagger 0
-XV4p vc v4p vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=12   ; 48 um, widest: alone at the top (28 um left ff's top segment at 0.46x the middle)
+XRb4p v4p vg0 vg0 sky130_fd_pr__res_high_po w=0.35 l=200   ; as stagger 0, over an nwell on vg0: its end swings ~0.6 V about 1.41 V at ss, 2.0 V to a vss body
+XRb4n v4n vg0 vg0 sky130_fd_pr__res_high_po w=0.35 l=200   ; as p
+XV4p vc v4p vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=12   ; 48 um, widest: alone at the top (36 um left ff's top segment at 0.55x the window's largest)
 XV4n vc v4n vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=12   ; as p
 Cw_p p vss 4f   ; estimated wire: 40 um of met4 from the tank bus to the varactors
 Cw_n n vss 4f   ; estimated wire: as p

@@ -30,3 +30,18 @@ pump's window at every corner (taps spread over the whole window, the top one as
 1.95 V limit allows), which also gives the fine range above mid-window that the worst residue
 needs; failing that, the plan's loop-gain trim in the logic covers the lock point but not the
 drift across the window. The rows stay in signoff/pending with these figures.
+
+**Outcome (oscillator branch vcap).** Five varactor staggers instead of four (sqc_varactor): two
+nfet_01v8_lvt (18 um on vg1, 8 um on vg3) for the window's lower half, and three native
+nfet_03v3_nvt (12, 16 and 48 um on vg2, vg1 and vg0) for its upper half. The native's threshold
+is near zero, so its C step sits near vc = vg + 0.2 V: with the top tap raised to 1.21 V at tt
+(sqc_vref, 1.05 V at ff, 1.41 V at ss) the steps cover the window up to 1.54 V. The natives are
+3.3 V devices; the 1.8 V varactors stay on taps of 0.84 V and below. Their fixed C moved the
+bands ~4 % down; the main and tail coils were scaled by 0.92 to put them back (design note:
+Native varactors moved the bands and cost quadrature at band 15).
+Local K_VCO over the window's six segments, bottom to top (benches/model.py): tt, band 6:
+191, 194, 180, 166, 171, 167 MHz/V (166-194, x1.17); ff, band 9: 191, 182, 165, 170, 160,
+126 MHz/V (x1.51, within +-21 % of the middle). Bandwidth at the lowest / highest local K:
+tt 2.37 / 2.74 MHz, pm 60.7 / 60.1 deg, lock 8.6 us; ff 1.99 / 2.88 MHz, pm 58.4 / 59.8 deg,
+lock 8.4 us (the ff cold start now locks: the band tunes 102 MHz above mid-window against a
+worst residue of 42 MHz). ss: see the report of the branch's last run.
