@@ -335,7 +335,7 @@ def main():
     if hv:
         v, m = max(hv, key=lambda x: x[0][0] - Q.RATED[x[1]])
         out["stress_hv_v"] = max(x[0][0] for x in hv)
-        out["stress_hv_margin_v"] = min(Q.RATED[m2] - x[0][0] for x, m2 in hv)
+        out["stress_hv_margin_v"] = min(Q.RATED[m2] - x[0] for x, m2 in hv)
         print(f"# stress_hv_v: {v[1]} between {v[2]} (rated {Q.RATED[m]} V)", file=sys.stderr)
     out["cs_margin_v"] = min(r[1] for r in st)
     out["cs_vdsat_v"] = st[0][2]["cs_vdsat"]
