@@ -23,6 +23,9 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
   window's two ends, 12 ns; over the last 2 ns, every kit device inside sqc_qvco (MOS, MIM,
   res_high_po, found by flattening the cells the bench holds) and every pair of its terminals:
   the largest |v_a - v_b|. stress_b<k>_<lo|hi>_v per run; the worst device and pair on stderr.
+  stress_v takes the kit's 1.8 V devices only; a device with a rating of its own (qvco_lib.RATED:
+  the native nfet_03v3_nvt varactors, 3.3 V) goes into stress_hv_v (its worst voltage) and
+  stress_hv_margin_v (the smallest margin to its own rating).
 - Core source (row core_source_saturated, cs_margin_v): in the same runs, the smallest drain
   voltage of the core current source over the 2 ns, less its saturation voltage at the operating
   point (cs_vdsat_v).

@@ -26,3 +26,9 @@ step, which is the figure the row now reads.
 **Open.** A tap with a temperature coefficient of its own that cancels the tank's (a PTAT/CTAT
 mix in sqc_vref, or the bias cell's current made constant over temperature), and more K_VCO
 near the window's top within the stress limit (a fourth stagger with a smaller coupling ratio).
+
+**Later (oscillator branch vcap).** With the native varactor staggers the local K_VCO holds over
+the window (design note: Loop bandwidth over the window with the merged varactor), and the
+margin rose from -33.2 to -12.6 MHz at ss, -89.2 to -4.3 at ff and -63.4 to +1.9 at tt
+(benches/osc.py at each corner; df/dT -0.99, -1.56 and -1.32 MHz/C). What is left is the drift
+itself; the tap's temperature coefficient remains the open fix.

@@ -28,3 +28,7 @@ and 15 and the window's ends (row device_stress) and the source's headroom (core
 Figures (benches/osc.py, commit 0d8cbac): stress_v 1.856 V at tt, 1.926 V at ss (the top
 varactor's gate, band 0, window's top), 1.942 V at ff (an n pair's drain to body, band 0);
 cs_margin_v 0.18, 0.074 and 0.28 V.
+With the native varactor staggers (oscillator branch vcap) vg0 drives only natives, which the osc
+bench holds to their own 3.3 V rating (stress_hv_v: 1.87 V at tt, 2.01 at ss, 1.75 at ff); their
+bias resistors sit over an nwell on vg0, since to a vss body they saw 2.006 V at ss. stress_v
+(the 1.8 V devices): 1.836 V at tt, 1.748 at ss, 1.930 at ff (benches/osc.py, branch vcap).
