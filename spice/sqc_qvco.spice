@@ -5,7 +5,7 @@
 * Tail tanks: n tails cm1-cm2 (2.85 nH) and p tails cm3-cm4 (1.56 nH), centre-tapped, each with a
 * differential 4-bit bank (one code map). The p centre tap goes to vdd through 1.0 nH, the n
 * centre tap through 0.66 nH to the core's current source, bypassed to vss: the source sets the
-* current (current-limited core, ~1.4 V differential peak at tt), the bypass keeps the n centre tap
+* current (current-limited core, ~1.3 V differential peak at tt), the bypass keeps the n centre tap
 * at RF ground. sqc_vref gives the varactor and bank-plate biases from the bias current.
 .subckt sqc_qvco ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd vss
 Xcore ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vg1 vdd vss sqc_qvco_core   ; off plates on vg1 (0.9 V)
@@ -37,8 +37,8 @@ Xchn ctn nbot chnct vss sqc_coil l=0.66n q=10 fq=8g k=0.5 cox=10f rsub=400
 * p centre tap: 1.0 nH, Q 10 at 8 GHz, ~100 um: 12 fF to substrate. A 7.7 nH choke (3.5 L_t, the
 * reference design's rule) left the in-phase mode stable once the core was current-limited
 Xchp ctp vdd chpct vss sqc_coil l=1.0n q=10 fq=8g k=0.5 cox=12f rsub=400
-* core current source: 36 x the 50 uA unit = 1.8 mA for both cores (~1.4 V differential peak at
-* band 8, tt). Saturated at every corner (osc bench: cs_margin_v). Not more: the tank's top rides
+* core current source: 36 x the 50 uA unit = 1.8 mA for both cores (~1.3 V differential peak at
+* band 8, tt, with the 5.0 nH coils). Saturated at every corner (osc bench: cs_margin_v). Not more: the tank's top rides
 * ~60 mV above vdd at ff (the p pairs in triode follow the p tail), so at 40 and 38 units band 0
 * put 1.96 and 1.95 V between a pair's drain and body; not less: at 34 units (1.7 mA) quadrature
 * was lost at band 15, ss (design note: In-phase mode in the current-limited core)

@@ -44,4 +44,8 @@ Local K_VCO over the window's six segments, bottom to top (benches/model.py): tt
 126 MHz/V (x1.51, within +-21 % of the middle). Bandwidth at the lowest / highest local K:
 tt 2.37 / 2.74 MHz, pm 60.7 / 60.1 deg, lock 8.6 us; ff 1.99 / 2.88 MHz, pm 58.4 / 59.8 deg,
 lock 8.4 us (the ff cold start now locks: the band tunes 102 MHz above mid-window against a
-worst residue of 42 MHz). ss: see the report of the branch's last run.
+worst residue of 42 MHz); ss, band 4: 171, 191, 188, 174, 162, 160 MHz/V (x1.19), 2.15 / 2.52
+MHz, 60.7 / 59.3 deg, lock 8.9 us. The osc bench (every band, every corner, branch vcap): range
+3.50-4.51 GHz at tt, 3.36-4.35 at ss, 3.66-4.63 at ff; overlap 121 / 72 / 147 MHz; supply_spur
+-47.0 / -47.1 / -45.8 dBc; stress_v 1.836 / 1.748 / 1.930 V. The model figures were made on the
+branch's first commit of this fix, before the top bias resistors' body moved to vg0.
