@@ -2,7 +2,7 @@
 * sqc_qvco: the energy-circulating quadrature VCO (parent, instances only)
 * ==========================================================================
 * Main tanks: core I on ip/in, core Q on qp/qn, each with a 5.0 nH coil and a varactor set.
-* Tail tanks: n tails cm1-cm2 (2.85 nH) and p tails cm3-cm4 (1.56 nH), centre-tapped, each with a
+* Tail tanks: n tails cm1-cm2 (2.57 nH) and p tails cm3-cm4 (1.40 nH), centre-tapped, each with a
 * differential 4-bit bank (one code map). The p centre tap goes to vdd through 1.0 nH, the n
 * centre tap through 0.66 nH to the core's current source, bypassed to vss: the source sets the
 * current (current-limited core, ~1.3 V differential peak at tt), the bypass keeps the n centre tap
@@ -20,18 +20,20 @@ Xtbp cm3 cm4 tb3 tb2 tb1 tb0 vss sqc_tail_bank   ; p tail tank's bank
 * Loop bandwidth over the window with the merged varactor)
 Xli ip in lict vss sqc_coil l=5.0n q=11 fq=4g k=0.5 cox=46f rsub=400
 Xlq qp qn lqct vss sqc_coil l=5.0n q=11 fq=4g k=0.5 cox=46f rsub=400
-* n tail coil: 2.85 nH, Q 11 at 8 GHz, ~200 um: 30 fF to substrate (kept). The n tails are current-fed
+* n tail coil: 2.57 nH, Q 11 at 8 GHz, ~190 um: 30 fF to substrate (kept). The n tails are current-fed
 * (the source sets the pairs' current), so their tuning moves the quadrature little; the coil
 * scales with the p tail's (the quad bench detunes both together)
-Xltn cm1 cm2 ctn vss sqc_coil l=2.85n q=11 fq=8g k=0.5 cox=30f rsub=400
-* p tail coil: 1.56 nH, Q 11 at 8 GHz, ~155 um: 21 fF to substrate (kept). The p pairs switch into
+Xltn cm1 cm2 ctn vss sqc_coil l=2.565n q=11 fq=8g k=0.5 cox=30f rsub=400
+* p tail coil: 1.40 nH, Q 11 at 8 GHz, ~145 um: 21 fF to substrate (kept). The p pairs switch into
 * triode against vdd, so the p tail carries the 2 f_o energy that holds quadrature. Both tail
 * coils sit in the middle of the measured window of tail detuning over which quadrature is the
 * only stable mode: scaled by s, band 0 needs s >= 1.4 x 0.7 and band 15 (ss) s <= 1.4 x 1.4
 * (quad bench, tail_window rows; design note: In-phase mode in the current-limited core). Both
-* scaled by 0.92 (from 3.1 and 1.7 nH) with the main coil: the native varactors' channel loss
-* at the window's bottom cost band 15 at ss ~3 deg of quadrature, which the lower tails give back
-Xltp cm3 cm4 ctp vss sqc_coil l=1.56n q=11 fq=8g k=0.5 cox=21f rsub=400
+* scaled by 0.83 (from 3.1 and 1.7 nH) with the native varactor staggers: at 0.92 band 15 at ss
+* sat 11.5 deg from quadrature after a balanced start, at 0.83 0.7 deg; band 0 held at 0.83 at
+* tt, ss and ff and went in-phase at 0.74 (ss) (design note: Native varactors moved the bands
+* and cost quadrature at band 15)
+Xltp cm3 cm4 ctp vss sqc_coil l=1.404n q=11 fq=8g k=0.5 cox=21f rsub=400
 * n centre tap: 0.66 nH, Q 10 at 8 GHz, to the current source
 Xchn ctn nbot chnct vss sqc_coil l=0.66n q=10 fq=8g k=0.5 cox=10f rsub=400
 * p centre tap: 1.0 nH, Q 10 at 8 GHz, ~100 um: 12 fF to substrate. A 7.7 nH choke (3.5 L_t, the
