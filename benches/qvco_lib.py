@@ -26,8 +26,10 @@ def tail_map(path=MAP_FILE):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
-        a, b = line.split()
-        m[int(a)] = int(b)
+        a, b = (int(x) for x in line.split())
+        if a in m:
+            raise ValueError(f"{path}: main code {a} given twice")
+        m[a] = b
     if sorted(m) != list(range(16)) or not all(0 <= v <= 15 for v in m.values()):
         raise ValueError(f"{path}: the tail map needs 16 entries 0..15 -> 0..15")
     return [m[k] for k in range(16)]

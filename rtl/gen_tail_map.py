@@ -6,25 +6,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SRC = ROOT / "spice" / "sqc_tail_map.txt"
+sys.path.insert(0, str(ROOT / "benches"))
+from qvco_lib import MAP_FILE as SRC, tail_map as read_map  # noqa: E402  the one reader of the map
 OUT = ROOT / "rtl" / "sqc_tail_map_pkg.sv"
 BAR = "// " + "=" * 74
-
-
-def read_map(path=SRC):
-    """The map as a list of 16 tail codes, index = main band code."""
-    pairs = {}
-    for line in Path(path).read_text().splitlines():
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        main, tail = (int(x) for x in line.split())
-        if main in pairs or not (0 <= main <= 15 and 0 <= tail <= 15):
-            raise ValueError(f"{path}: bad or repeated row '{line}'")
-        pairs[main] = tail
-    if sorted(pairs) != list(range(16)):
-        raise ValueError(f"{path}: needs one row for each main code 0-15")
-    return [pairs[k] for k in range(16)]
 
 
 def render(tails):
