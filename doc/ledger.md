@@ -12,37 +12,37 @@ intersected (osc.window). Units fF.
 |---|---|---|---|---|
 | switching pairs (what is left with every other share out) | 125.7 | 125.7 | 125.7 | 125.7 |
 | main bank (band 0: all off; band 15: all on) | 24.5 | 24.5 | 154.2 | 154.2 |
-| varactors | 55.6 | 28.6 | 55.6 | 28.6 |
+| varactors | 84.7 | 49.2 | 84.7 | 49.2 |
 | trim bank at code 32 | 14.6 | 14.6 | 14.6 | 14.6 |
 | tank loads (buffer, sense inputs) | 12.5 | 12.5 | 12.5 | 12.5 |
 | main coil's oxide (shunt C) | 10.9 | 10.9 | 10.9 | 10.9 |
 | estimated wires of the main tank | 7.0 | 7.0 | 7.0 | 7.0 |
-| whole tank | 248.9 | 221.9 | 378.6 | 351.5 |
+| whole tank | 278.0 | 242.5 | 407.6 | 372.1 |
 
-Budget: band 0 stays above 4.1 GHz while the tank holds at most 268.0 fF (L_m 5.40 nH, f_o/f_bare 0.98); at the window's bottom it holds 248.9 fF: margin 19.1 fF (7.1 %).
+Budget: band 0 stays above 4.1 GHz while the tank holds at most 289.4 fF (L_m 5.00 nH, f_o/f_bare 0.98); at the window's bottom it holds 278.0 fF: margin 11.5 fF (4.0 %).
 
-Tail tanks: bare resonance over twice the main tank's (vc mid; L_tn 3.10 nH,
-L_tp 1.70 nH), at each band with the tail code of spice/sqc_tail_map.txt. The
+Tail tanks: bare resonance over twice the main tank's (vc mid; L_tn 2.56 nH,
+L_tp 1.40 nH), at each band with the tail code of spice/sqc_tail_map.txt. The
 coils are placed by the quad bench's window of tail detuning, not by a ratio of 1.
 
 | band | C_m | tail | C_tn | C_tp | n tail ratio | p tail ratio |
 |---|---|---|---|---|---|---|
-| 0 | 223.5 | 0 | 106.5 | 142.0 | 0.956 | 1.118 |
-| 1 | 232.1 | 1 | 110.7 | 146.3 | 0.956 | 1.123 |
-| 2 | 240.8 | 2 | 116.0 | 151.6 | 0.951 | 1.123 |
-| 3 | 249.4 | 3 | 120.2 | 155.8 | 0.951 | 1.127 |
-| 4 | 258.0 | 4 | 126.6 | 162.3 | 0.942 | 1.124 |
-| 5 | 266.7 | 5 | 130.9 | 166.5 | 0.942 | 1.128 |
-| 6 | 275.3 | 6 | 136.2 | 171.8 | 0.938 | 1.128 |
-| 7 | 284.0 | 7 | 140.5 | 176.1 | 0.938 | 1.132 |
-| 8 | 292.7 | 8 | 148.2 | 183.8 | 0.927 | 1.125 |
-| 9 | 301.3 | 9 | 152.5 | 188.1 | 0.928 | 1.128 |
-| 10 | 310.0 | 10 | 157.9 | 193.4 | 0.925 | 1.128 |
-| 11 | 318.6 | 11 | 162.1 | 197.7 | 0.925 | 1.131 |
-| 12 | 327.2 | 12 | 168.7 | 204.2 | 0.919 | 1.128 |
-| 13 | 335.9 | 13 | 173.0 | 208.5 | 0.920 | 1.131 |
-| 14 | 344.5 | 14 | 178.4 | 213.9 | 0.917 | 1.131 |
-| 15 | 353.2 | 15 | 182.7 | 218.2 | 0.918 | 1.134 |
+| 0 | 259.0 | 0 | 103.1 | 141.1 | 1.106 | 1.279 |
+| 1 | 267.7 | 1 | 107.4 | 145.3 | 1.102 | 1.281 |
+| 2 | 276.3 | 2 | 112.8 | 150.7 | 1.093 | 1.278 |
+| 3 | 284.9 | 3 | 117.0 | 155.0 | 1.089 | 1.279 |
+| 4 | 293.6 | 4 | 123.5 | 161.5 | 1.076 | 1.272 |
+| 5 | 302.2 | 5 | 127.8 | 165.8 | 1.074 | 1.274 |
+| 6 | 310.8 | 6 | 133.2 | 171.1 | 1.066 | 1.272 |
+| 7 | 319.5 | 7 | 137.5 | 175.4 | 1.064 | 1.273 |
+| 8 | 328.2 | 8 | 145.3 | 183.2 | 1.049 | 1.263 |
+| 9 | 336.9 | 9 | 149.6 | 187.5 | 1.047 | 1.265 |
+| 10 | 345.5 | 10 | 155.1 | 192.9 | 1.042 | 1.263 |
+| 11 | 354.1 | 11 | 159.4 | 197.2 | 1.041 | 1.264 |
+| 12 | 362.8 | 12 | 166.0 | 203.8 | 1.032 | 1.259 |
+| 13 | 371.4 | 13 | 170.3 | 208.1 | 1.031 | 1.261 |
+| 14 | 380.0 | 14 | 175.7 | 213.5 | 1.027 | 1.259 |
+| 15 | 388.7 | 15 | 180.1 | 217.9 | 1.026 | 1.260 |
 
 ## ss (window 0.37-1.29 V)
 
@@ -50,37 +50,37 @@ coils are placed by the quad bench's window of tail detuning, not by a ratio of 
 |---|---|---|---|---|
 | switching pairs (what is left with every other share out) | 125.1 | 125.1 | 125.1 | 125.1 |
 | main bank (band 0: all off; band 15: all on) | 27.0 | 27.0 | 181.7 | 181.7 |
-| varactors | 59.5 | 30.0 | 59.5 | 30.0 |
+| varactors | 88.2 | 60.7 | 88.2 | 60.7 |
 | trim bank at code 32 | 14.3 | 14.3 | 14.3 | 14.3 |
 | tank loads (buffer, sense inputs) | 12.5 | 12.5 | 12.5 | 12.5 |
 | main coil's oxide (shunt C) | 10.9 | 10.9 | 10.9 | 10.9 |
 | estimated wires of the main tank | 7.0 | 7.0 | 7.0 | 7.0 |
-| whole tank | 254.3 | 224.8 | 409.0 | 379.6 |
+| whole tank | 283.0 | 255.6 | 437.8 | 410.3 |
 
-Budget: band 0 stays above 4.1 GHz while the tank holds at most 268.0 fF (L_m 5.40 nH, f_o/f_bare 0.98); at the window's bottom it holds 254.3 fF: margin 13.7 fF (5.1 %).
+Budget: band 0 stays above 4.1 GHz while the tank holds at most 289.4 fF (L_m 5.00 nH, f_o/f_bare 0.98); at the window's bottom it holds 283.0 fF: margin 6.4 fF (2.2 %).
 
-Tail tanks: bare resonance over twice the main tank's (vc mid; L_tn 3.10 nH,
-L_tp 1.70 nH), at each band with the tail code of spice/sqc_tail_map.txt. The
+Tail tanks: bare resonance over twice the main tank's (vc mid; L_tn 2.56 nH,
+L_tp 1.40 nH), at each band with the tail code of spice/sqc_tail_map.txt. The
 coils are placed by the quad bench's window of tail detuning, not by a ratio of 1.
 
 | band | C_m | tail | C_tn | C_tp | n tail ratio | p tail ratio |
 |---|---|---|---|---|---|---|
-| 0 | 232.9 | 0 | 97.6 | 140.6 | 1.020 | 1.147 |
-| 1 | 243.1 | 1 | 102.6 | 145.6 | 1.016 | 1.151 |
-| 2 | 253.4 | 2 | 109.1 | 152.0 | 1.006 | 1.151 |
-| 3 | 263.7 | 3 | 114.2 | 157.1 | 1.003 | 1.154 |
-| 4 | 274.2 | 4 | 122.1 | 165.0 | 0.989 | 1.149 |
-| 5 | 284.4 | 5 | 127.2 | 170.0 | 0.987 | 1.152 |
-| 6 | 294.7 | 6 | 133.7 | 176.5 | 0.980 | 1.151 |
-| 7 | 304.9 | 7 | 138.8 | 181.6 | 0.978 | 1.155 |
-| 8 | 315.7 | 8 | 148.3 | 191.1 | 0.963 | 1.145 |
-| 9 | 325.9 | 9 | 153.5 | 196.2 | 0.962 | 1.149 |
-| 10 | 336.2 | 10 | 160.0 | 202.7 | 0.957 | 1.148 |
-| 11 | 346.4 | 11 | 165.1 | 207.8 | 0.956 | 1.151 |
-| 12 | 356.9 | 12 | 173.1 | 215.7 | 0.948 | 1.146 |
-| 13 | 367.1 | 13 | 178.2 | 220.8 | 0.947 | 1.149 |
-| 14 | 377.4 | 14 | 184.7 | 227.3 | 0.943 | 1.148 |
-| 15 | 387.7 | 15 | 189.9 | 232.4 | 0.943 | 1.151 |
+| 0 | 266.6 | 0 | 95.4 | 140.1 | 1.167 | 1.302 |
+| 1 | 276.8 | 1 | 100.4 | 145.2 | 1.159 | 1.303 |
+| 2 | 287.1 | 2 | 107.0 | 151.6 | 1.144 | 1.298 |
+| 3 | 297.3 | 3 | 112.1 | 156.7 | 1.137 | 1.300 |
+| 4 | 307.8 | 4 | 120.0 | 164.6 | 1.118 | 1.290 |
+| 5 | 318.0 | 5 | 125.1 | 169.7 | 1.113 | 1.292 |
+| 6 | 328.4 | 6 | 131.6 | 176.2 | 1.102 | 1.288 |
+| 7 | 338.6 | 7 | 136.8 | 181.3 | 1.098 | 1.289 |
+| 8 | 349.3 | 8 | 146.4 | 190.9 | 1.078 | 1.277 |
+| 9 | 359.5 | 9 | 151.5 | 196.0 | 1.075 | 1.278 |
+| 10 | 369.9 | 10 | 158.0 | 202.5 | 1.068 | 1.275 |
+| 11 | 380.1 | 11 | 163.2 | 207.6 | 1.065 | 1.277 |
+| 12 | 390.6 | 12 | 171.2 | 215.6 | 1.055 | 1.270 |
+| 13 | 400.8 | 13 | 176.3 | 220.7 | 1.053 | 1.272 |
+| 14 | 411.1 | 14 | 182.9 | 227.2 | 1.047 | 1.269 |
+| 15 | 421.3 | 15 | 188.0 | 232.4 | 1.045 | 1.271 |
 
 ## ff (window 0.26-1.54 V)
 
@@ -88,36 +88,36 @@ coils are placed by the quad bench's window of tail detuning, not by a ratio of 
 |---|---|---|---|---|
 | switching pairs (what is left with every other share out) | 124.9 | 124.9 | 124.9 | 124.9 |
 | main bank (band 0: all off; band 15: all on) | 22.0 | 22.0 | 129.3 | 129.3 |
-| varactors | 48.0 | 27.8 | 48.0 | 27.8 |
+| varactors | 77.6 | 41.7 | 77.6 | 41.7 |
 | trim bank at code 32 | 15.1 | 15.1 | 15.1 | 15.1 |
 | tank loads (buffer, sense inputs) | 12.5 | 12.5 | 12.5 | 12.5 |
 | main coil's oxide (shunt C) | 10.9 | 10.9 | 10.9 | 10.9 |
 | estimated wires of the main tank | 7.0 | 7.0 | 7.0 | 7.0 |
-| whole tank | 238.5 | 218.2 | 345.8 | 325.6 |
+| whole tank | 268.1 | 232.1 | 375.4 | 339.5 |
 
-Budget: band 0 stays above 4.1 GHz while the tank holds at most 268.0 fF (L_m 5.40 nH, f_o/f_bare 0.98); at the window's bottom it holds 238.5 fF: margin 29.5 fF (11.0 %).
+Budget: band 0 stays above 4.1 GHz while the tank holds at most 289.4 fF (L_m 5.00 nH, f_o/f_bare 0.98); at the window's bottom it holds 268.1 fF: margin 21.4 fF (7.4 %).
 
-Tail tanks: bare resonance over twice the main tank's (vc mid; L_tn 3.10 nH,
-L_tp 1.70 nH), at each band with the tail code of spice/sqc_tail_map.txt. The
+Tail tanks: bare resonance over twice the main tank's (vc mid; L_tn 2.56 nH,
+L_tp 1.40 nH), at each band with the tail code of spice/sqc_tail_map.txt. The
 coils are placed by the quad bench's window of tail detuning, not by a ratio of 1.
 
 | band | C_m | tail | C_tn | C_tp | n tail ratio | p tail ratio |
 |---|---|---|---|---|---|---|
-| 0 | 218.5 | 0 | 120.4 | 148.4 | 0.889 | 1.082 |
-| 1 | 225.8 | 1 | 123.7 | 151.8 | 0.891 | 1.087 |
-| 2 | 232.9 | 2 | 127.9 | 156.1 | 0.890 | 1.088 |
-| 3 | 240.1 | 3 | 131.3 | 159.6 | 0.892 | 1.093 |
-| 4 | 247.1 | 4 | 136.3 | 164.7 | 0.888 | 1.091 |
-| 5 | 254.4 | 5 | 139.7 | 168.2 | 0.890 | 1.096 |
-| 6 | 261.5 | 6 | 144.0 | 172.5 | 0.889 | 1.097 |
-| 7 | 268.7 | 7 | 147.4 | 176.0 | 0.891 | 1.101 |
-| 8 | 275.7 | 8 | 153.4 | 182.0 | 0.885 | 1.097 |
-| 9 | 282.9 | 9 | 156.8 | 185.5 | 0.886 | 1.101 |
-| 10 | 290.0 | 10 | 161.1 | 189.8 | 0.885 | 1.102 |
-| 11 | 297.3 | 11 | 164.5 | 193.3 | 0.887 | 1.105 |
-| 12 | 304.3 | 12 | 169.7 | 198.4 | 0.884 | 1.103 |
-| 13 | 311.5 | 13 | 173.1 | 201.9 | 0.885 | 1.107 |
-| 14 | 318.6 | 14 | 177.4 | 206.2 | 0.884 | 1.108 |
-| 15 | 325.9 | 15 | 180.9 | 209.7 | 0.886 | 1.111 |
+| 0 | 250.4 | 0 | 117.0 | 147.1 | 1.021 | 1.231 |
+| 1 | 257.7 | 1 | 120.4 | 150.6 | 1.021 | 1.234 |
+| 2 | 264.8 | 2 | 124.7 | 155.0 | 1.017 | 1.233 |
+| 3 | 272.0 | 3 | 128.1 | 158.5 | 1.017 | 1.236 |
+| 4 | 279.0 | 4 | 133.2 | 163.7 | 1.010 | 1.232 |
+| 5 | 286.3 | 5 | 136.6 | 167.2 | 1.010 | 1.235 |
+| 6 | 293.4 | 6 | 140.9 | 171.5 | 1.007 | 1.234 |
+| 7 | 300.6 | 7 | 144.4 | 175.0 | 1.007 | 1.237 |
+| 8 | 307.6 | 8 | 150.5 | 181.2 | 0.998 | 1.229 |
+| 9 | 314.8 | 9 | 154.0 | 184.7 | 0.998 | 1.232 |
+| 10 | 321.9 | 10 | 158.3 | 189.0 | 0.996 | 1.231 |
+| 11 | 329.2 | 11 | 161.8 | 192.5 | 0.996 | 1.234 |
+| 12 | 336.2 | 12 | 167.0 | 197.7 | 0.991 | 1.230 |
+| 13 | 343.4 | 13 | 170.5 | 201.2 | 0.991 | 1.233 |
+| 14 | 350.5 | 14 | 174.8 | 205.6 | 0.988 | 1.232 |
+| 15 | 357.8 | 15 | 178.4 | 209.1 | 0.989 | 1.234 |
 
-Run time 285 s (benches/ledger.py, corners tt, ss, ff, commit 54ff831).
+Run time 367 s (benches/ledger.py, corners tt, ss, ff, commit 3076a56).
