@@ -28,8 +28,10 @@ What stays open is in signoff/pending.
        bottom to 21 / 90 / 3.2 MHz/V at its top (tt / ss / ff; model bench), so the bandwidth
        at the lowest K was 0.46 / 1.27 / 0.19 MHz and the margin 36 / 55 / 13 deg; the
        varactor was re-staggered (native 3.3 V devices for the window's top; design note:
-       K_VCO spread over the window); the figures of the sign-off run are in the README
-     - see signoff/pending for the rows still missed
+       K_VCO spread over the window). In the CI rehearsal of cbd1021: bandwidth 2.28-2.61 (tt),
+       2.05-2.38 (ss), 1.93-2.80 MHz (ff) between the lowest and highest local K, margin
+       >= 52.7 / 51.7 / 53.6 deg, with the oscillator's vc port in C2
+     - met
    * - R2
      - control window narrower than the band plan; search leaves a band step
      - benches/osc.py: range and overlap over the pump's window at the narrowest current code
@@ -39,7 +41,8 @@ What stays open is in signoff/pending.
        107.6 / 91.7 / 94.2 MHz; drift margin -63.4 / -33.2 / -89.2 MHz (judged at ss: missed;
        df/dT -1.56 / -1.30 / -1.71 MHz/C); the nearest-band compare picks band 8 / 5 / 11 in
        the rtl bench's plant
-     - window and overlap met; drift pending (drift_after_calibration)
+     - window and overlap met (CI rehearsal of cbd1021: overlap 122.5 / 71.6 / 149.9 MHz); drift
+       margin at ss -10.5 MHz there: pending (drift_after_calibration)
    * - R3
      - chopped 1-bit decisions leave a dead zone as wide as the offset
      - benches/iqdet.py (detector alone, ideal sources, previous issue); the trim in
@@ -124,7 +127,8 @@ What stays open is in signoff/pending.
        tail window (coil scale) 0.71-1.30, 0.77-2.0, 0.71-1.68: the design at 1.00. Polarity
        switch: steady tank-side admittance equal in both states (22.52 fF, 30.11 uS at tt);
        at the switch the tanks move 0.51 deg, 0.14 deg after 16 ns (the old selector: 7.2 deg)
-     - quadrature_from_inphase met; weak coupling left (trim step, P1, iq_error at ss)
+     - quadrature_from_inphase met (CI rehearsal of cbd1021: 1.66 / 2.20 / 1.01 deg); weak coupling
+       left (trim step, P1 at ss, iq_error at ss: 4.94 deg)
    * - L2
      - voltage-limited core; devices up to 2.7 V
      - osc bench: worst terminal-pair voltage over a cycle of every device on the tanks and
@@ -149,13 +153,15 @@ What stays open is in signoff/pending.
        33.6 ps); correction of the right sign and no slip on transistors; step_err_pct 48.3
        (tt) / 15.8 (ss) / 43.6 % (ff, earlier core b1058d0): the oscillator's slow bias nodes
        drift 8-20 MHz during the 40 cycles after its start
-     - lock rows met; step_agreement pending
+     - CI rehearsal of cbd1021: f_err 0.45 / 0.91 ppm and pfd_err 17.7 / 31.2 ps at tt / ss,
+       step_err_pct 43.8 / 21.5 %; at ff the lock point search stopped (now a secant step):
+       lock rows at ff and step_agreement pending
    * - L5
      - settling from an easy start
      - settle bench from the worst residue a band search leaves, both signs
      - core 0d8cbac: 3.30 (tt), 0.88 us (ss); no lock at ff from 39.2 MHz below 4.0 GHz (the
        band's curve flattened above 1.1 V)
-     - ff pending (settle_time), with the varactor repair
+     - CI rehearsal of cbd1021 (native varactor staggers): 0.82 / 0.98 / 0.65 us: met
    * - L6
      - the sense check reads only the sign of the lag
      - p1 bench: |lag - 90| <= 5 deg after the re-read, at the window's ends and middle
