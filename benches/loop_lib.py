@@ -197,7 +197,7 @@ def lock_point(d, band, lo, hi, tol_ppm=400.0):
     v0 = _solve(sp, vcs, 1.0)
     port = vc_port(d, band, v0)
     runs = []
-    for k in range(6):
+    for k in range(3):
         run = open_loop(d, band, v0, f"open_b{band}_{k}")
         vm = run["vc_mean"]
         r = run["f"] / float(sp(vm))
@@ -205,15 +205,6 @@ def lock_point(d, band, lo, hi, tol_ppm=400.0):
         run.update(vc=vm, vc_start=v0, load_ratio=r, f_curve=r * f_osc, vcs=vcs, f_osc=f_osc, port=port)
         if abs(run["f"] / F_TARGET - 1) * 1e6 <= tol_ppm:
             return vm, run
-        lo_f = [x for x in runs if x[2] < F_TARGET]
-        hi_f = [x for x in runs if x[2] > F_TARGET]
-        if k >= 2 and lo_f and hi_f:
-            # the scaled curve's steps circle the point (ff: the top's loads bend the curve):
-            # a secant step in the start vc between the nearest runs below and above 4.0 GHz
-            a = min(lo_f, key=lambda x: F_TARGET - x[2])
-            b = min(hi_f, key=lambda x: x[2] - F_TARGET)
-            v0 = a[0] + (F_TARGET - a[2]) * (b[0] - a[0]) / (b[2] - a[2])
-            continue
         v = _solve(sp, vcs, r)
         if v is None:
             return float(vcs[0] - 0.1 if r * f_osc[0] > F_TARGET else vcs[-1] + 0.1), None

@@ -45,9 +45,9 @@ Figures of the sign-off run inside `.ci/run` on a clean clone of commit cbd1021,
 (the CI rehearsal of this issue's last circuit change; CI wall time 3020 s on 8 cores), schematic
 netlists: no block is drawn yet. Its last line was SIGNOFF FAIL: at ff the lock bench stopped in
 its lock point search (no figure for lock_frequency, lock_phase and step_agreement there); those
-rows are now on the pending list with that cause, and the search takes a secant step where it
-used to stop (not yet run at ff in a sign-off run). Every other failed row was on the pending
-list. SIGNOFF OPEN is not a sign-off.
+rows are now on the pending list with that cause (a secant step tried by hand did not close
+it: design note, the lock point search stopped at ff). Every other failed row was on the
+pending list, so with those rows added the same run's verdict is SIGNOFF OPEN. SIGNOFF OPEN is not a sign-off.
 
 | row | limit | tt | ss | ff | holds |
 |---|---|---|---|---|---|

@@ -11,7 +11,13 @@ solves it again; with the native varactor staggers the top's vc moves from its s
 different amount at each start (32-50 mV), so the steps circle the lock point instead of
 closing on it.
 
-**Fix.** After the third run, with runs on both sides of 4.0 GHz, the search takes a secant
-step in the start vc between the nearest run below and the nearest above (up to six runs). At
-tt and ss the first three runs are unchanged. The ff case is on the pending list until a
-sign-off run shows it (rows lock_frequency and lock_phase).
+**Tried.** A secant step in the start vc after the third run, between the nearest runs
+below and above 4.0 GHz (benches/loop_lib.py, lock_point, by hand at ff): the fourth run,
+started at 0.6986 V, gave 3.99665 GHz, below the third's 3.99778 GHz from 0.6912 V. The
+open-loop frequency over 30 ns is not a function of the start vc alone: the oscillator's slow
+bias nodes are still settling (design note: lock bench, slow start), the same cause as the
+step_agreement miss. The step was taken out again; the search is as it was.
+
+**Still open.** A lock point search that waits out the bias settling (a longer open-loop run
+at ff, or a bias network that settles within ~20 ns), so that 400 ppm is reachable; until then
+lock_frequency and lock_phase at ff are on the pending list.
