@@ -2,6 +2,7 @@
 #   make loop [CORNER=tt|ss|ff]   the whole transistor loop held in lock at one corner (lock bench)
 #   make model [CORNER=tt|ss|ff]  the phase-domain model from the blocks measured at one corner (model bench)
 #   make test                     unit tests, then the whole sign-off run (what CI runs)
+#   make layout                   the drawn core: Magic script, DRC, extraction, netgen LVS
 CORNER ?= tt
 CONFIG := signoff/sanquadclock.toml
 PYTHON ?= python3
@@ -47,5 +48,31 @@ rtl:
 plots:
 	SQC_CORNER=tt $(PYTHON) benches/model.py --plot doc/img/phase_noise_tt.png
 
-bringup layout datasheet flow:
+# The drawn core (layout/): the Magic script writes build/layout/sqc_qvco_core.gds and .mag,
+# then Magic extracts it (capacitance only) and runs its full DRC rules, and netgen matches the
+# extraction against spice/sqc_qvco_core.spice with the kit's setup. Fails on any DRC error,
+# an LVS mismatch or a missing output.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout
+layout:
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)/lvs
+	cd $(LAYOUT) && LAYOUT_DIR=. $(MAGIC) ../../layout/sqc_qvco_core.tcl </dev/null >draw.log 2>&1 \
+		|| { tail -20 draw.log; exit 1; }
+	test -s $(LAYOUT)/sqc_qvco_core.gds && test -s $(LAYOUT)/sqc_qvco_core.mag
+	cd $(LAYOUT) && $(MAGIC) ../../layout/check_layout.tcl </dev/null >check.log 2>&1 \
+		|| { tail -20 check.log; exit 1; }
+	test -s $(LAYOUT)/sqc_qvco_core.spice && test -s $(LAYOUT)/sqc_qvco_core_lvs.spice
+	@grep "^drc" $(LAYOUT)/check.log
+	@grep -q "^drc errors = 0$$" $(LAYOUT)/check.log || { echo "make layout: DRC errors"; exit 1; }
+	cp $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $(LAYOUT)/lvs/
+	cd $(LAYOUT) && netgen -batch lvs "sqc_qvco_core_lvs.spice sqc_qvco_core" \
+		"../../spice/sqc_qvco_core.spice sqc_qvco_core" lvs/sky130A_setup.tcl lvs/report.txt \
+		>lvs/netgen.log 2>&1 || { tail -20 lvs/netgen.log; exit 1; }
+	@grep -q "Circuits match uniquely" $(LAYOUT)/lvs/report.txt \
+		&& ! grep -q "Property errors" $(LAYOUT)/lvs/report.txt \
+		|| { grep -i "mismatch\|property" $(LAYOUT)/lvs/report.txt | head -20; echo "make layout: LVS mismatch"; exit 1; }
+	@echo "lvs = match"
+	@$(PYTHON) layout/wiring_caps.py $(LAYOUT)/sqc_qvco_core.spice
+
+bringup datasheet flow:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1

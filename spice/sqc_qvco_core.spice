@@ -45,47 +45,47 @@ XIbp3 bb3 b3 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * floating plates sit at vpl (0.9 V) through 200 kOhm when off (switch Vgs = -0.9 V, junctions
 * reverse biased over the swing), at 0 when on. Switch lvt 6 um per unit: Ron ~13 Ohm x unit C keeps the bank's Q > 40 at 4 GHz.
 * 200 kOhm (res_high_po 0.35 x 200) costs < 1 % of the tank's Q; tau = 40 ns at the MSB.
-XCi0a ip xi0a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
-XCi0b in xi0b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
+XCi0a ip xi0a sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
+XCi0b in xi0b sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
 XSi0 xi0a b0 xi0b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XRi0a xi0a bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRi0b xi0b bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRi0a xi0a bb0 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRi0b xi0b bb0 vss sky130_fd_pr__res_high_po_0p35 l=200
 XCi1a ip xi1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
 XCi1b in xi1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
 XSi1 xi1a b1 xi1b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XRi1a xi1a bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRi1b xi1b bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRi1a xi1a bb1 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRi1b xi1b bb1 vss sky130_fd_pr__res_high_po_0p35 l=200
 XCi2a ip xi2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
 XCi2b in xi2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
 XSi2 xi2a b2 xi2b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-XRi2a xi2a bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRi2b xi2b bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCi3a ip xi3a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.055 m=8
-XCi3b in xi3b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.055 m=8
+XRi2a xi2a bb2 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRi2b xi2b bb2 vss sky130_fd_pr__res_high_po_0p35 l=200
+XCi3a ip xi3a sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 m=8
+XCi3b in xi3b sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 m=8
 XSi3 xi3a b3 xi3b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
-XRi3a xi3a bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRi3b xi3b bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRi3a xi3a bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRi3b xi3b bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 * Q bank: the same
-XCq0a qp xq0a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
-XCq0b qn xq0b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.435 m=1
+XCq0a qp xq0a sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
+XCq0b qn xq0b sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
 XSq0 xq0a b0 xq0b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XRq0a xq0a bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRq0b xq0b bb0 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRq0a xq0a bb0 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRq0b xq0b bb0 vss sky130_fd_pr__res_high_po_0p35 l=200
 XCq1a qp xq1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
 XCq1b qn xq1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
 XSq1 xq1a b1 xq1b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XRq1a xq1a bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRq1b xq1b bb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRq1a xq1a bb1 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRq1b xq1b bb1 vss sky130_fd_pr__res_high_po_0p35 l=200
 XCq2a qp xq2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
 XCq2b qn xq2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
 XSq2 xq2a b2 xq2b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-XRq2a xq2a bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRq2b xq2b bb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCq3a qp xq3a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.055 m=8
-XCq3b qn xq3b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.055 m=8
+XRq2a xq2a bb2 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRq2b xq2b bb2 vss sky130_fd_pr__res_high_po_0p35 l=200
+XCq3a qp xq3a sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 m=8
+XCq3b qn xq3b sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 m=8
 XSq3 xq3a b3 xq3b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
-XRq3a xq3a bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRq3a xq3a bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 
 *** differential trim bank: switched MOS capacitors, gate on the tank node, source/drain on
 * the control. Control 0: channel inverted over the swing (high C); control vdd: depleted (low C).
@@ -129,13 +129,4 @@ XTin5 tb5 in tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
 XTqp5 t5 qp t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
 XTqn5 t5 qn t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
 
-*** estimated wire loads inside the drawn core (until extraction replaces them)
-Cw_ip ip vss 10f   ; estimated wire: 100 um of met4/met5 tank bus, pairs to banks and coil pad
-Cw_in in vss 10f   ; estimated wire: as ip
-Cw_qp qp vss 10f   ; estimated wire: as ip
-Cw_qn qn vss 10f   ; estimated wire: as ip
-Cw_cm1 cm1 vss 6f  ; estimated wire: 60 um of met3 from the n-pair sources to the tail coil pad
-Cw_cm2 cm2 vss 6f  ; estimated wire: as cm1
-Cw_cm3 cm3 vss 6f  ; estimated wire: as cm1, p-pair sources
-Cw_cm4 cm4 vss 6f  ; estimated wire: as cm3
 .ends sqc_qvco_core

@@ -1,0 +1,395 @@
+# ==========================================================================
+# sqc_qvco_core.tcl: layout of the quadrature VCO's drawn core
+# ==========================================================================
+# Run in Magic (sky130A rc file), batch: magic -dnull -noconsole -rcfile ... this.tcl
+# Writes build/layout/sqc_qvco_core.mag and .gds. Every device is one of the kit's
+# parameterised devices (sky130::*_draw through magic::gencell), named and sized as in
+# spice/sqc_qvco_core.spice; the wiring is straight metal drawn here.
+#
+# Floor plan (x to the right, y up, um; core I left of x = 0, core Q its mirror image):
+#   y  0..6    n pairs (Mn1 under ip, Mn2 under in; sources on cm1)  vss rail below
+#   y  7..15   p pairs in one n-well (Mp1 under ip, Mp2 under in; sources on cm3)
+#   y 15..22   trim bank: in-row, the six code lines (tb on I, t on Q), ip-row; the six
+#              trim inverters on the centre line between the halves
+#   y 22..45   main bank: five MIM columns a side, top plates down to a met4 bar under the
+#              columns, bottom plates up on met3
+#   y 46..64   the four bank switches (bit k in row k) on the core's centre line, the band
+#              inverters on the cell's centre line, b_k lines straight across both cores
+#   y 64..101  bb_k lines, then one res_high_po snake a floating plate
+# Tank buses: met5, vertical, one over each pair device (ip over Mn1/Mp1, in over Mn2/Mp2);
+# every tank connection is a met4 stub at its own height and a via4 under the bus.
+# Layers: met1 inside devices, met2 horizontal lines, met3 vertical lines, met4/met5 tank.
+# Coil pads (pi models outside the cell): the main coil of core I lands on the met5 tank
+# buses ip and in at their top ends (y ~ 23), core Q's on qp and qn; the tail coils land on
+# the met4 pads cm1 (I) and cm2 (Q) between the n-pair devices, cm3 and cm4 between the
+# p-pair devices, so each tail node is one short met2/met3 bar across its pair.
+
+set lib sky130
+snap internal
+drc off
+set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cellname create sqc_qvco_core
+load sqc_qvco_core -silent
+
+# --- drawing helpers (um in, Magic's internal 5 nm grid out) ---------------------------
+set s -1                                 ;# -1 draws core I (left), +1 core Q (mirror image)
+proc i {v} { return [expr {int(round($v * 200.0))}] }
+proc X {u} { return [expr {$::s * $u}] }
+proc rect {layer x0 y0 x1 y1} {
+    box values [i [expr {min($x0,$x1)}]] [i [expr {min($y0,$y1)}]] \
+               [i [expr {max($x0,$x1)}]] [i [expr {max($y0,$y1)}]]
+    paint $layer
+}
+# a square pad of half side h centred at x y
+proc pad {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+# lines: horizontal (y centre, width) and vertical (x centre, width)
+proc hline {layer x0 x1 y w} { rect $layer $x0 [expr {$y-$w/2.0}] $x1 [expr {$y+$w/2.0}] }
+proc vline {layer x y0 y1 w} { rect $layer [expr {$x-$w/2.0}] $y0 [expr {$x+$w/2.0}] $y1 }
+# a via stack at x y from metal a to metal b (1..5), with the kit's enclosures
+proc stack {x y a b} {
+    for {set m $a} {$m < $b} {incr m} {
+        switch $m {
+            1 { pad via1 $x $y 0.13; pad metal1 $x $y 0.18; pad metal2 $x $y 0.18 }
+            2 { pad via2 $x $y 0.14; pad metal2 $x $y 0.19; pad metal3 $x $y 0.25 }
+            3 { pad via3 $x $y 0.16; pad metal3 $x $y 0.25; pad metal4 $x $y 0.25 }
+            4 { pad via4 $x $y 0.59; pad metal4 $x $y 0.80; pad metal5 $x $y 0.90 }
+        }
+    }
+}
+# a kit device, centre at (x, y), mirrored left-right when fl > 0
+proc dev {name type x y fl args} {
+    box values 0 0 0 0
+    magic::gencell ${::lib}::$type $name {*}$args
+    set c [instance list celldef $name]
+    select cell $name
+    delete
+    if {$fl > 0} { getcell $c h child 0 0 parent [i $x] [i $y] } else { getcell $c child 0 0 parent [i $x] [i $y] }
+    select clear
+}
+# MOS helpers: strip k (0..nf) of a device centred at cx, with 0.48 um finger pitch
+proc strip {cx nf k} { return [expr {$cx + ($k - $nf/2.0) * 0.48}] }
+# gate bars above and below the fingers (the kit alternates the contacts at l = 0.15),
+# joined at one end by a met1 column; returns nothing
+# go: the gate contacts' offset from the diffusion edge (0.275 nfet, 0.32 pfet)
+proc gates {cx cy w nf side go} {
+    set hw [expr {$nf * 0.24 + 0.145}]
+    foreach sg {1 -1} {
+        set y [expr {$cy + $sg * ($w/2.0 + $go)}]
+        hline metal1 [expr {$cx-$hw}] [expr {$cx+$hw}] $y 0.23
+    }
+    set xc [expr {$cx + $side * ($hw + 0.255)}]
+    vline metal1 $xc [expr {$cy-$w/2.0-$go-0.115}] [expr {$cy+$w/2.0+$go+0.115}] 0.23
+    hline metal1 $xc [expr {$cx + $side*$hw}] [expr {$cy+$w/2.0+$go}] 0.23
+    hline metal1 $xc [expr {$cx + $side*$hw}] [expr {$cy-$w/2.0-$go}] 0.23
+}
+# via1 on the strips of one parity (0 even, 1 odd) at height y, and a met2 bar across
+proc sdbar {cx nf par y} {
+    for {set k $par} {$k <= $nf} {incr k 2} {
+        set x [strip $cx $nf $k]
+        pad via1 $x $y 0.13
+        rect metal1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    }
+    set x0 [strip $cx $nf $par]
+    set x1 [strip $cx $nf [expr {$nf - (($nf - $par) % 2)}]]
+    hline metal2 [expr {min($x0,$x1) - 0.18}] [expr {max($x0,$x1) + 0.18}] $y 0.36
+}
+# a label on metal; the ports are numbered in the schematic's order
+set ports {ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss}
+# a substrate tap row (psd, li, mcon) centred at x y, length len, on a met1 rail drawn apart
+proc ptap {x y len} {
+    box values [i [expr {$x - $len/2.0}]] [i [expr {$y - 0.085}]] [i [expr {$x + $len/2.0}]] [i [expr {$y + 0.085}]]
+    sky130::subconn_draw
+    for {set t [expr {$x - $len/2.0 + 0.3}]} {$t < $x + $len/2.0 - 0.2} {set t [expr {$t + 1.0}]} {
+        rect mcon [expr {$t - 0.085}] [expr {$y - 0.085}] [expr {$t + 0.085}] [expr {$y + 0.085}]
+    }
+}
+proc label_at {name layer x y} {
+    box values [i [expr {$x-0.1}]] [i [expr {$y-0.1}]] [i [expr {$x+0.1}]] [i [expr {$y+0.1}]]
+    label $name c $layer
+    set n [lsearch $::ports $name]
+    if {$n >= 0} { port make [expr {$n + 1}] }
+}
+
+# --- floor plan (um) ----------------------------------------------------------------------
+set uc  32.0          ;# each core's centre line, |x|
+set dp   6.5          ;# pair devices and tank buses at uc +- dp (ip/qp outer, in/qn inner)
+set yn   3.0          ;# n pairs
+set yp  10.3          ;# p pairs
+set yti 15.0          ;# trim row on in/qn
+set yL0 16.2          ;# trim code line k at yL0 + 0.6 k
+set ytp 20.4          ;# trim row on ip/qp
+set ybar 21.15        ;# met4 tank bars under the MIM columns, via4 to the buses here
+set yb0 22.3          ;# bottom of the MIM columns (their met4 ends)
+set ys0 43.8          ;# bank switch k at ys0 + 4.6 k
+set yin  9.2          ;# trim inverters: nfets
+set yip 11.6          ;#                 pfets
+set ybn 61.0          ;# band inverters: nfets
+set ybp 63.4          ;#                 pfets
+set yvpl 65.4         ;# vpl rail (met2)
+set yB0 66.1          ;# bb_k line at yB0 + 0.6 k
+set yR0 68.8          ;# bottom of the bias resistors
+set pitch 6.05        ;# MIM column pitch: 4.86 um plate, and capm 1.34 um from the next plate
+# MIM units: w x l a bit; grid-exact sizes, the same as the schematic (a unit 19.8 fF + the
+# bit's correction, design note: The main bank's carries)
+set mim {0 {2.97 3.47 1} 1 {3.00 3.22 2} 2 {3.00 3.11 4} 3 {2.90 3.16 4}}
+set wall 62.0         ;# half width of the cell
+
+# a core's columns: bit of column j (j = 0 inner .. 4 outer); bit 3 takes two
+set colbit {0 1 2 3 3}
+proc colu {j m} { return [expr {$::uc + $m * (2.85 + $j * $::pitch)}] }
+
+# --- one core (the global s picks the half) -------------------------------------------------
+proc core {P N CMN CMP XI TL} {
+    global uc dp yn yp yti yL0 ytp ybar yb0 ys0 yR0 pitch mim colbit s
+    # ---- switching pairs: n (nfet_01v8_lvt 12 x 3 um) and p (pfet_01v8 20 x 5 um). Drain
+    # strips (odd) to a met2 bar in the upper half, sources (even, both ends, shared) to a
+    # met2 bar in the lower half that runs on across the pair; the tail node sits between
+    # the two devices, so cm is one short bar. Each drain rises to its tank bus (met5) over
+    # the device centre; the cross-coupled gate leaves at the bar end facing the other
+    # device and crosses on met4 to that device's centre.
+    foreach {row type w nf go yc tag} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn \
+                                           p sky130_fd_pr__pfet_01v8 5 20 0.32 $yp Mp] {
+        set hw [expr {$nf * 0.24 + 0.145}]
+        set yd [expr {$yc + $w * 0.27}]
+        set ysrc [expr {$yc - $w * 0.27}]
+        foreach {m D G} [list 1 $P $N -1 $N $P] {
+            set u [expr {$uc + $m * $dp}]
+            set x [X $u]
+            dev ${tag}_$D $type $x $yc $s guard 1 viagb 100 w $w l 0.15 nf $nf
+            gates $x $yc $w $nf [expr {$s * $m}] $go
+            sdbar $x $nf 1 $yd
+            sdbar $x $nf 0 $ysrc
+            stack $x $yd 2 4
+            vline metal4 $x [expr {$yc - $w/2.0 - $go - 0.15}] [expr {$yc + $w/2.0 + $go + 0.15}] 0.5
+            stack $x $yc 4 5
+            # gate exit: top bar for the outer device, bottom bar for the inner one
+            set yg [expr {$yc + $m * ($w/2.0 + $go)}]
+            set xe [X [expr {$u - $m * ($nf * 0.24 + 0.55)}]]
+            hline metal1 $xe $x $yg 0.23
+            stack $xe $yg 1 4
+            hline metal4 $xe [X [expr {$uc - $m * $dp}]] $yg 0.3
+        }
+        # shared sources: the tail node between the devices
+        hline metal2 [X [expr {$uc - $dp + $nf*0.24}]] [X [expr {$uc + $dp - $nf*0.24}]] $ysrc 0.36
+        stack [X $uc] $ysrc 2 4
+        if {$row == "n"} { set cm $CMN } else { set cm $CMP }
+        label_at $cm metal4 [X $uc] $ysrc
+    }
+    # ---- tank buses (met5) over the pair devices, from the n pair to the MIM bars
+    foreach {m T} [list 1 $P -1 $N] {
+        vline metal5 [X [expr {$uc + $m*$dp}]] 0.2 [expr {$ybar + 0.9}] 1.8
+        label_at $T metal5 [X [expr {$uc + $m*$dp}]] [expr {$ybar + 0.4}]
+    }
+    # ---- trim rows: nfet_01v8 0.42 x 0.15 um units as MOS capacitors, bit k = 2^k fingers
+    # sharing their source/drain strips (all on the code line); gate bars along the row
+    foreach {yr T par} [list $ytp $P ip $yti $N in] {
+        set u0 [expr {$uc - 18.25}]
+        set us {}
+        for {set k 0} {$k < 6} {incr k} {
+            set nf [expr {1 << $k}]
+            set wk [expr {$nf * 0.48 + 0.23}]
+            set u [expr {$u0 + $wk/2.0}]
+            lappend us $u
+            dev T${par}${k}_$T sky130_fd_pr__nfet_01v8 [X $u] $yr $s guard 0 w 0.42 l 0.15 nf $nf
+            sdbar [X $u] $nf 0 $yr
+            sdbar [X $u] $nf 1 $yr
+            set u0 [expr {$u0 + $wk + 0.8}]
+        }
+        set ua [expr {$uc - 18.25 - 0.3}]
+        set ub [expr {$u0 - 0.8 + 0.3}]
+        foreach sg {1 -1} { hline metal1 [X $ua] [X $ub] [expr {$yr + $sg*0.485}] 0.23 }
+        foreach u [list $ua $ub] { vline metal1 [X $u] [expr {$yr - 0.6}] [expr {$yr + 0.6}] 0.23 }
+        if {$par == "ip"} {
+            # up to the tank bar
+            vline metal1 [X [expr {$uc + $dp}]] [expr {$yr + 0.4}] $ybar 0.36
+            stack [X [expr {$uc + $dp}]] $ybar 1 4
+        } else {
+            # down to the in bus over the inner p device
+            vline metal1 [X [expr {$uc - $dp}]] 14.0 [expr {$yr - 0.4}] 0.36
+            stack [X [expr {$uc - $dp}]] 14.0 1 5
+        }
+    }
+    # code line stubs (met3), one a bit, through both rows
+    for {set k 0} {$k < 6} {incr k} {
+        set x [X [lindex $us $k]]
+        set yl [expr {$yL0 + 0.6*$k}]
+        vline metal3 $x $yti $ytp 0.3
+        stack $x $yti 2 3
+        stack $x $ytp 2 3
+        stack $x $yl 2 3
+    }
+    set ::lineend($s) [X [expr {[lindex $us 5] + 0.3}]]
+    # ---- main bank: five MIM columns a side (bit 0, 1, 2, 3, 3 from the core's centre
+    # out), top plates (the tank) down to a met4 bar, bottom plates (the floating plates)
+    # up on met3 to their switch and resistor. Bottom-plate sides face the core's centre.
+    foreach {m T side} [list 1 $P a -1 $N b] {
+        hline metal4 [X [expr {$uc + $m*0.3}]] [X [expr {$uc + $m*(2.85 + 4*$pitch + 1.0)}]] $ybar 0.5
+        stack [X [expr {$uc + $m*$dp}]] $ybar 4 5
+        for {set j 0} {$j < 5} {incr j} {
+            set b [lindex $colbit $j]
+            lassign [dict get $mim $b] mw ml ny
+            set H [expr {$ny * ($ml + 1.6)}]
+            set u [colu $j $m]
+            set ::ptop($b) [expr {$yb0 + $H - 0.6}]
+            set mir [expr {$s * $m}]
+            dev C${side}${b}_${j}_$T sky130_fd_pr__cap_mim_m3_1 [X $u] [expr {$yb0 + $H/2.0}] $mir w $mw l $ml nx 1 ny $ny
+            # top plate strip (0.73 um off the column centre, away from the core's centre)
+            vline metal4 [X [expr {$u + $m*0.73}]] [expr {$ybar}] [expr {$yb0 + 1.2}] 0.52
+            if {$j == 4} {
+                hline metal3 [X [colu 3 $m]] [X $u] [expr {$::ptop(3) - 0.4}] 0.8
+            }
+        }
+    }
+    # ---- bank switches (nfet_01v8_lvt, 3 um fingers, bit k 2^(k+1) fingers) on the core's
+    # centre line, row k; a plates on odd strips (upper bar), b plates on even (lower bar);
+    # the gate leaves toward the cell centre on the b_k line
+    for {set k 0} {$k < 4} {incr k} {
+        set nf [expr {2 << $k}]
+        set hw [expr {$nf * 0.24 + 0.145}]
+        set y [expr {$ys0 + 4.6*$k}]
+        set x [X $uc]
+        dev S${k}_$P sky130_fd_pr__nfet_01v8_lvt $x $y $s guard 0 w 3 l 0.15 nf $nf
+        gates $x $y 3 $nf $s 0.275
+        sdbar $x $nf 1 [expr {$y + 0.8}]
+        sdbar $x $nf 0 [expr {$y - 0.8}]
+        set j [expr {min($k,3)}]
+        foreach {m yy} [list 1 [expr {$y + 0.8}] -1 [expr {$y - 0.8}]] {
+            set xv [X [colu $j $m]]
+            hline metal2 $xv $x $yy 0.36
+            stack $xv $yy 2 3
+        }
+        set xe [X [expr {$uc - $nf * 0.24 - 0.55}]]
+        hline metal1 $xe $x [expr {$y + 1.775}] 0.23
+        stack $xe [expr {$y + 1.775}] 1 2
+        hline metal2 $xe 0 [expr {$y + 1.775}] 0.3
+    }
+    # ---- bias resistors (res_high_po 0.35 um, one snake of six a floating plate) above
+    # the switches; inner contact on the plate's met3 line, outer one down to bb_k
+    for {set k 0} {$k < 4} {incr k} {
+        set j [expr {min($k,3)}]
+        foreach {m side} {1 a -1 b} {
+            set uv [colu $j $m]
+            set xv [X $uv]
+            vline metal3 $xv [expr {$::ptop($k) - 0.5}] [expr {$yR0 + 1.0}] 0.5
+            label_at ${XI}${k}${side} metal3 $xv [expr {$yR0 - 4.0}]
+            dev R${k}${side}_$P sky130_fd_pr__res_high_po_0p35 [X [expr {$uv + $m*2.075}]] [expr {$yR0 + 33.92/2}] $s \
+                guard 0 w 0.35 l 33.92 nx 6 snake 1
+            set xo [X [expr {$uv + $m*4.15}]]
+            # the snake's contacts carry no metal: li, mcon and met1 on both
+            foreach xc [list $xv $xo] {
+                rect locali [expr {$xc - 0.175}] [expr {$yR0 + 0.1}] [expr {$xc + 0.175}] [expr {$yR0 + 2.06}]
+                box values [i [expr {$xc - 0.085}]] [i [expr {$yR0 + 0.915}]] [i [expr {$xc + 0.085}]] [i [expr {$yR0 + 1.085}]]
+                sky130::mcon_draw vert
+            }
+            stack $xv [expr {$yR0 + 1.0}] 1 3
+            vline metal1 $xo [expr {$::yB0 + 0.6*$k}] [expr {$yR0 + 1.0}] 0.3
+            stack $xo [expr {$::yB0 + 0.6*$k}] 1 2
+        }
+    }
+}
+
+# --- the cell ------------------------------------------------------------------------------
+set s -1
+core ip in cm1 cm3 xi tb
+set s 1
+core qp qn cm2 cm4 xq t
+
+# rails: vss on the n pairs' guard rings (met1), vdd on the p pairs' rings (met1)
+hline metal1 -$wall $wall [expr {$yn - 2.285}] 0.3
+hline metal1 -44.5 44.5 [expr {$yp - 3.325}] 0.3
+# substrate taps (latch-up: every n diffusion within 15 um of one), each on a vss rail:
+# between the trim rows (rail down to the n pairs' rail at the cell's sides), under the
+# switch rows and above them (with the band inverters), under the trim inverters
+foreach sg {-1 1} {
+    ptap [expr {$sg * 32.5}] 17.8 38.0
+    hline metal1 [expr {$sg * 13.4}] [expr {$sg * 52.0}] 17.8 0.3
+    vline metal1 [expr {$sg * 52.0}] [expr {$yn - 2.285}] 17.8 0.3
+}
+ptap 0 41.6 [expr {2*$wall - 4.0}]
+hline metal1 [expr {-$wall + 1.5}] [expr {$wall - 1.5}] 41.6 0.3
+stack -0.6 41.6 1 3
+ptap 0 [expr {$ybn - 1.0}] [expr {2*$wall - 4.0}]
+ptap 0 [expr {$yin - 1.0}] 15.6
+# code lines: tb_k (core I, inverter outputs) and t_k (core Q, the code) on met2
+set xinv {-7.4 -5.0 -2.6 2.6 5.0 7.4}
+for {set k 0} {$k < 6} {incr k} {
+    set xk [lindex $xinv $k]
+    set yl [expr {$yL0 + 0.6*$k}]
+    hline metal2 $lineend(-1) [expr {$xk + 0.01}] $yl 0.3
+    hline metal2 [expr {$xk + 0.35}] $lineend(1) $yl 0.3
+    label_at tb$k metal2 [expr {$xk - 1.0}] $yl
+    label_at t$k metal2 [expr {$xk + 1.0}] $yl
+}
+# bb_k lines across both cores
+for {set k 0} {$k < 4} {incr k} {
+    set yl [expr {$yB0 + 0.6*$k}]
+    hline metal2 [expr {-$wall + 3.5}] [expr {$wall - 3.5}] $yl 0.3
+    label_at bb$k metal2 0 $yl
+}
+
+# --- inverters on the cell's centre line: nfet 0.42 / pfet 0.84 um, drains on the left strip
+# (met3 output stub), sources on the right strip, gate column between the devices
+proc inverter {name x yn yp ysrc psrc yout yin} {
+    dev ${name}n sky130_fd_pr__nfet_01v8 $x $yn -1 guard 0 w 0.42 l 0.15 nf 1
+    dev ${name}p sky130_fd_pr__pfet_01v8 $x $yp -1 guard 1 viagt 100 w 0.84 l 0.15 nf 1
+    # gate; the unused pads (nfet bottom, pfet top) grown to met1's minimum area
+    vline metal1 $x [expr {$yn + 0.37}] [expr {$yp - 0.625}] 0.23
+    rect metal1 [expr {$x - 0.145}] [expr {$yn - 0.66}] [expr {$x + 0.145}] [expr {$yn - 0.37}]
+    rect metal1 [expr {$x - 0.145}] [expr {$yp + 0.625}] [expr {$x + 0.145}] [expr {$yp + 0.915}]
+    set yj [expr {($yn + $yp) / 2.0 - 0.13}]
+    hline metal1 $x [expr {$x + 0.6}] $yj 0.23
+    stack [expr {$x + 0.6}] $yj 1 3
+    vline metal3 [expr {$x + 0.6}] $yj $yin 0.3
+    stack [expr {$x + 0.6}] $yin 2 3
+    # output
+    stack [expr {$x - 0.24}] $yn 1 3
+    stack [expr {$x - 0.24}] [expr {$yp - 0.24}] 1 3
+    vline metal3 [expr {$x - 0.24}] $yn $yout 0.3
+    stack [expr {$x - 0.24}] $yout 2 3
+    # nfet source: right strip, right and down to the vss rail
+    hline metal1 [expr {$x + 0.24}] [expr {$x + 0.6}] $yn 0.23
+    vline metal1 [expr {$x + 0.6}] [expr {$yn - 1.0}] $yn 0.23
+    # pfet source: to vdd (the ring's met1, trim) or up on met2 to vpl (band)
+    if {$psrc == "vdd"} {
+        hline metal1 [expr {$x + 0.24}] [expr {$x + 0.6}] [expr {$yp + 0.24}] 0.23
+        vline metal1 [expr {$x + 0.6}] [expr {$yp + 0.24}] [expr {$yp + 1.25}] 0.23
+    } else {
+        stack [expr {$x + 0.24}] [expr {$yp + 0.24}] 1 2
+        vline metal2 [expr {$x + 0.24}] [expr {$yp + 0.24}] $::yvpl 0.3
+    }
+}
+set s -1
+for {set k 0} {$k < 6} {incr k} {
+    set xk [lindex $xinv $k]
+    inverter It$k $xk $yin $yip vdd vdd [expr {$yL0 + 0.6*$k}] [expr {$yL0 + 0.6*$k}]
+}
+set xbinv {-5.0 -2.6 2.6 5.0}
+for {set k 0} {$k < 4} {incr k} {
+    set xk [lindex $xbinv $k]
+    inverter Ib$k $xk $ybn $ybp vpl vpl [expr {$yB0 + 0.6*$k}] [expr {$ys0 + 4.6*$k + 1.775}]
+    label_at b$k metal2 [expr {$xk + 1.2}] [expr {$ys0 + 4.6*$k + 1.775}]
+}
+# inverter rails (met1): vss under the nfets, vdd on the pfets' rings, vpl (met2) above
+hline metal1 -8.0 8.0 [expr {$yin - 1.0}] 0.3
+# one n-well under each inverter row's pfets
+rect nwell -8.5 [expr {$yip - 1.515}] 8.5 [expr {$yip + 1.515}]
+rect nwell -6.1 [expr {$ybp - 1.515}] 6.1 [expr {$ybp + 1.515}]
+hline metal1 -8.0 8.0 [expr {$yip + 1.25}] 0.23
+hline metal1 [expr {-$wall + 1.5}] [expr {$wall - 1.5}] [expr {$ybn - 1.0}] 0.3
+hline metal1 -5.8 5.8 [expr {$ybp + 1.25}] 0.23
+hline metal2 -5.8 5.8 $yvpl 0.3
+label_at vpl metal2 0 $yvpl
+# trunks on met3 up the centre line: vss at x = -0.6, vdd at x = +0.6
+foreach y [list [expr {$yn - 2.285}] [expr {$yin - 1.0}] [expr {$ybn - 1.0}]] { stack -0.6 $y 1 3 }
+vline metal3 -0.6 [expr {$yn - 2.285}] [expr {$ybn - 1.0}] 0.3
+foreach y [list [expr {$yp - 3.325}] [expr {$yip + 1.25}] [expr {$ybp + 1.25}]] { stack 0.6 $y 1 3 }
+vline metal3 0.6 [expr {$yp - 3.325}] [expr {$ybp + 1.25}] 0.3
+label_at vss metal1 -20.0 [expr {$yn - 2.285}]
+label_at vdd metal1 -20.0 [expr {$yp - 3.325}]
+
+cd $out
+writeall force
+gds write sqc_qvco_core.gds
+puts "layout: wrote $out/sqc_qvco_core.mag and .gds"
+quit -noprompt
