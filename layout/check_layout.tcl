@@ -3,7 +3,8 @@
 # ==========================================================================
 # Run in build/layout after sqc_qvco_core.tcl: the extraction (devices and capacitance to
 # substrate and between nets, no resistance) as two SPICE netlists, sqc_qvco_core_lvs.spice
-# (devices only, for netgen) and sqc_qvco_core.spice (with the wiring capacitance), then
+# (devices only, by cell, for netgen) and sqc_qvco_core.spice (flat, with the wiring
+# capacitance inside the device cells too), then
 # full-rule DRC with a count of errors by rule.
 load sqc_qvco_core
 select top cell
@@ -11,6 +12,7 @@ extract all
 ext2spice lvs
 ext2spice -o sqc_qvco_core_lvs.spice
 ext2spice cthresh 0
+ext2spice hierarchy off
 ext2spice -o sqc_qvco_core.spice
 drc euclidean on
 drc style drc(full)

@@ -151,12 +151,12 @@ proc core {P N CMN CMP XI TL} {
     foreach {row type w nf go yc tag} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn \
                                            p sky130_fd_pr__pfet_01v8 5 20 0.32 $yp Mp] {
         set hw [expr {$nf * 0.24 + 0.145}]
-        set yd [expr {$yc + $w * 0.27}]
-        set ysrc [expr {$yc - $w * 0.27}]
+        set yd [expr {$yc + $w * 0.25 - 0.2}]
+        set ysrc [expr {$yc - $w * 0.25 + 0.2}]
         foreach {m D G} [list 1 $P $N -1 $N $P] {
             set u [expr {$uc + $m * $dp}]
             set x [X $u]
-            dev ${tag}_$D $type $x $yc $s guard 1 viagb 100 w $w l 0.15 nf $nf
+            dev ${tag}_$D $type $x $yc $s guard 1 viagb 100 viasrc 50 viadrn 50 w $w l 0.15 nf $nf
             gates $x $yc $w $nf [expr {$s * $m}] $go
             sdbar $x $nf 1 $yd
             sdbar $x $nf 0 $ysrc

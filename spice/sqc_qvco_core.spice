@@ -8,6 +8,8 @@
 * sqc_vref) biases the banks' off plates below vdd.
 * Sizes: the pairs meet [2 pi Ron(Vgs=VDD) C_tail]^-1 >= 8.5 GHz at ss with C_tail at the
 * top tail code (ron bench); the bank LSB and the trim unit come from the tank ledger.
+* Drawn by layout/sqc_qvco_core.tcl: the wiring's capacitance comes from the layout's
+* extraction (make layout, signoff's pex), so this schematic carries no wire estimates.
 .subckt sqc_qvco_core ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss
 
 *** switching pairs: multi-finger, even nf so the sources are shared
@@ -45,6 +47,10 @@ XIbp3 bb3 b3 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * floating plates sit at vpl (0.9 V) through 200 kOhm when off (switch Vgs = -0.9 V, junctions
 * reverse biased over the swing), at 0 when on. Switch lvt 6 um per unit: Ron ~13 Ohm x unit C keeps the bank's Q > 40 at 4 GHz.
 * 200 kOhm (res_high_po 0.35 x 200) costs < 1 % of the tank's Q; tau = 40 ns at the MSB.
+* The resistors are the kit's fixed-width device sky130_fd_pr__res_high_po_0p35 (the name the
+* layout extracts; same model and value as res_high_po w=0.35). Unit sizes are on the kit's
+* 5 nm grid about the unit's centre: bit 0 2.97 x 3.47 (was 3 x 3.435) and bit 3 2.9 x 3.16
+* (was 3 x 3.055), the same area within 0.01 um^2 and perimeter within 0.01 um.
 XCi0a ip xi0a sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
 XCi0b in xi0b sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
 XSi0 xi0a b0 xi0b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
