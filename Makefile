@@ -8,7 +8,7 @@ CONFIG := signoff/sanquadclock.toml
 PYTHON ?= python3
 BENCHES := osc quad ron lock settle model pfdcp
 
-.PHONY: loop test unit signoff $(BENCHES) review plots bringup layout datasheet rtl flow
+.PHONY: loop test unit signoff $(BENCHES) review plots bringup gds layout datasheet rtl flow
 
 loop:
 	signoff sim $(CONFIG) lock --corner $(CORNER)
@@ -54,11 +54,14 @@ plots:
 # an LVS mismatch or a missing output.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
-layout:
+# (make gds: the drawing alone, as the layout fault's build remakes it)
+gds:
 	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)/lvs
 	cd $(LAYOUT) && LAYOUT_DIR=. $(MAGIC) ../../layout/sqc_qvco_core.tcl </dev/null >draw.log 2>&1 \
 		|| { tail -20 draw.log; exit 1; }
 	test -s $(LAYOUT)/sqc_qvco_core.gds && test -s $(LAYOUT)/sqc_qvco_core.mag
+
+layout: gds
 	cd $(LAYOUT) && $(MAGIC) ../../layout/check_layout.tcl </dev/null >check.log 2>&1 \
 		|| { tail -20 check.log; exit 1; }
 	test -s $(LAYOUT)/sqc_qvco_core.spice && test -s $(LAYOUT)/sqc_qvco_core_lvs.spice

@@ -234,7 +234,8 @@ proc core {P N CMN CMP XI TL} {
             set ::ptop($b) [expr {$yb0 + $H - 0.6}]
             set mir [expr {$s * $m}]
             dev C${side}${b}_${j}_$T sky130_fd_pr__cap_mim_m3_1 [X $u] [expr {$yb0 + $H/2.0}] $mir w $mw l $ml nx 1 ny $ny
-            # top plate strip (0.73 um off the column centre, away from the core's centre)
+            # top plate strip (0.73 um off the column centre, away from the core's centre), up
+            # into the first unit's top plate: a one-unit cell (bit 0) has no met4 exit of its own
             vline metal4 [X [expr {$u + $m*0.73}]] [expr {$ybar}] [expr {$yb0 + 1.2}] 0.52
             if {$j == 4} {
                 hline metal3 [X [colu 3 $m]] [X $u] [expr {$::ptop(3) - 0.4}] 0.8
