@@ -148,15 +148,18 @@ proc core {P N CMN CMP XI TL} {
     # the two devices, so cm is one short bar. Each drain rises to its tank bus (met5) over
     # the device centre; the cross-coupled gate leaves at the bar end facing the other
     # device and crosses on met4 to that device's centre.
-    foreach {row type w nf go yc tag} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn \
-                                           p sky130_fd_pr__pfet_01v8 5 20 0.32 $yp Mp] {
+    # Contact metal on the middle part of each strip only (cov %, li beyond): the strips'
+    # side-by-side met1 is most of the tank-to-tail wiring capacitance (design note: Wiring
+    # capacitance of the drawn core); the bars sit within it.
+    foreach {row type w nf go yc tag cov yb} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn 40 0.35 \
+                                                 p sky130_fd_pr__pfet_01v8 5 20 0.32 $yp Mp 30 0.55] {
         set hw [expr {$nf * 0.24 + 0.145}]
-        set yd [expr {$yc + $w * 0.25 - 0.2}]
-        set ysrc [expr {$yc - $w * 0.25 + 0.2}]
+        set yd [expr {$yc + $yb}]
+        set ysrc [expr {$yc - $yb}]
         foreach {m D G} [list 1 $P $N -1 $N $P] {
             set u [expr {$uc + $m * $dp}]
             set x [X $u]
-            dev ${tag}_$D $type $x $yc $s guard 1 viagb 100 viasrc 50 viadrn 50 w $w l 0.15 nf $nf
+            dev ${tag}_$D $type $x $yc $s guard 1 viagb 100 viasrc $cov viadrn $cov w $w l 0.15 nf $nf
             gates $x $yc $w $nf [expr {$s * $m}] $go
             sdbar $x $nf 1 $yd
             sdbar $x $nf 0 $ysrc
@@ -244,18 +247,19 @@ proc core {P N CMN CMP XI TL} {
     }
     # ---- bank switches (nfet_01v8_lvt, 3 um fingers, bit k 2^(k+1) fingers) on the core's
     # centre line, row k; a plates on odd strips (upper bar), b plates on even (lower bar);
-    # the gate leaves toward the cell centre on the b_k line
+    # contact metal on the middle 40 % of the strips (their side-by-side coupling would
+    # bridge the open switch); the gate leaves toward the cell centre on the b_k line
     for {set k 0} {$k < 4} {incr k} {
         set nf [expr {2 << $k}]
         set hw [expr {$nf * 0.24 + 0.145}]
         set y [expr {$ys0 + 4.6*$k}]
         set x [X $uc]
-        dev S${k}_$P sky130_fd_pr__nfet_01v8_lvt $x $y $s guard 0 w 3 l 0.15 nf $nf
+        dev S${k}_$P sky130_fd_pr__nfet_01v8_lvt $x $y $s guard 0 viasrc 40 viadrn 40 w 3 l 0.15 nf $nf
         gates $x $y 3 $nf $s 0.275
-        sdbar $x $nf 1 [expr {$y + 0.8}]
-        sdbar $x $nf 0 [expr {$y - 0.8}]
+        sdbar $x $nf 1 [expr {$y + 0.35}]
+        sdbar $x $nf 0 [expr {$y - 0.35}]
         set j [expr {min($k,3)}]
-        foreach {m yy} [list 1 [expr {$y + 0.8}] -1 [expr {$y - 0.8}]] {
+        foreach {m yy} [list 1 [expr {$y + 0.35}] -1 [expr {$y - 0.35}]] {
             set xv [X [colu $j $m]]
             hline metal2 $xv $x $yy 0.36
             stack $xv $yy 2 3

@@ -508,3 +508,26 @@ it (design review P2). The untrimmed I/Q error at the outputs over the last 5 ns
 (1.25 ps steps) for each: err_dummy_deg, err_nodummy_deg, shift_deg. At tt on the core of commit
 0d8cbac: -3.17 deg with the dummy, -4.97 deg without, so the dummy takes 1.80 deg of I/Q skew
 out of the untrimmed error (`SQC_CORNER=tt python3 benches/p2_dummy.py`).
+
+## make layout (the drawn core)
+
+Not a bench: it builds and checks the layout of sqc_qvco_core that signoff's drawn checks and
+every bench's extraction read. `make gds` runs layout/sqc_qvco_core.tcl in Magic (batch, the
+kit's rc file): the kit's device generators, placed and wired by the script, written to
+build/layout/sqc_qvco_core.gds and .mag (with the device cells). `make layout` then runs
+layout/check_layout.tcl in Magic: extraction (devices and capacitance, no resistance) into
+build/layout/sqc_qvco_core_lvs.spice (by cell, no parasitics) and sqc_qvco_core.spice (flat,
+every capacitor), then full-rule DRC (`drc(full)`, Euclidean), and netgen LVS of the first
+netlist against spice/sqc_qvco_core.spice with the kit's setup file (copied to
+build/layout/lvs/, report there). It prints a `drc: N x RULE` line for each rule broken (with
+the first places in um) and `drc errors = N`, then `lvs = match`, then `wire_NET_ff = X` for
+ip, in, qp, qn, cm1..cm4: the sum of every extracted capacitor on that net, to ground and to
+other nets, with its largest parts (layout/wiring_caps.py). It exits non-zero on any DRC
+error, an LVS mismatch or property error, or a missing output. About 16 s.
+
+signoff checks the same GDS by its own means (`signoff run signoff/sqc_qvco_core.toml --only
+drc,lvs,pex`), and `signoff extract signoff/sanquadclock.toml sqc_qvco_core` writes
+build/extracted/sqc_qvco_core.spice, the netlist the benches simulate in place of the
+schematic (`python3 layout/wiring_caps.py` reads it by default). layout/plot_layout.py draws
+doc/img/layout_qvco_core.png from the GDS (needs the klayout Python module and matplotlib; not
+run in CI).

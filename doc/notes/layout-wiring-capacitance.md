@@ -1,0 +1,24 @@
+# layout: wiring capacitance of the drawn core
+
+**What failed.** The schematic carried estimated wire loads of 10 fF on each tank node and 6 fF
+on each tail node. The first drawing's extraction (`signoff extract`, commit bcf69e3) gave
+91.8 fF on ip and 42.5 fF on cm3 (every capacitor touching the net, to ground and to other
+nets; layout/wiring_caps.py). The p tail node holds about 465 fF at the top tail code, so 36 fF
+more costs about 8 % of tail_drive (8.50 GHz at ss against 8 min); the tank's budget at ss
+(doc/ledger.md) had 6.4 fF of differential margin at band 0.
+
+**Cause.** Most of it is inside the kit's device cells, not in the wires between them
+(Magic's extraction of the drawn core cell by cell, ip, after the fix below): the p pair's 20 fingers of
+5 um put their drain and source strips (local interconnect and met1, 0.25 um apart over the
+whole finger) side by side, 12 fF to cm3; each MIM unit's top plate couples 1.2 fF to its own
+bottom plate and 0.25 fF to substrate (19 fF on ip over 15 units); the 63 MOS-capacitor
+fingers' gate heads 9 fF to substrate; the n pair 7 fF. The wiring drawn by the script adds
+about 25 fF, a third of it the trim row's gate bars beside the code bars.
+
+**Fix (partial).** The pairs and the bank switches carry contact metal on the middle 30 % (p),
+40 % (n, switches) of each strip, local interconnect beyond: ip 91.8 -> 81.2 fF, cm3 42.5 ->
+28.0 fF, cm1 18.1 -> 13.5 fF, and the bit-3 switch's plate-to-plate coupling 7.4 -> 4.8 fF.
+Only capacitance is extracted; the local interconnect adds under 2 % to a finger's Ron (about
+130 Ohm of strip end against 800 Ohm a p finger). What is left is the kit's cells: the rows
+on the extraction (range, tail drive, bank carries) are to be met by the core or the band
+plan, with these figures.
