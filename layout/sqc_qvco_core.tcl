@@ -51,7 +51,7 @@ proc stack {x y a b} {
     for {set m $a} {$m < $b} {incr m} {
         switch $m {
             1 { pad via1 $x $y 0.13; pad metal1 $x $y 0.18; pad metal2 $x $y 0.18 }
-            2 { pad via2 $x $y 0.14; pad metal2 $x $y 0.19; pad metal3 $x $y 0.25 }
+            2 { pad via2 $x $y 0.14; rect metal2 [expr {$x-0.19}] [expr {$y-0.18}] [expr {$x+0.19}] [expr {$y+0.18}]; pad metal3 $x $y 0.25 }
             3 { pad via3 $x $y 0.16; pad metal3 $x $y 0.25; pad metal4 $x $y 0.25 }
             4 { pad via4 $x $y 0.59; pad metal4 $x $y 0.80; pad metal5 $x $y 0.90 }
         }
@@ -150,9 +150,9 @@ proc core {P N CMN CMP XI TL} {
     # device and crosses on met4 to that device's centre.
     # Contact metal on the middle part of each strip only (cov %, li beyond): the strips'
     # side-by-side met1 is most of the tank-to-tail wiring capacitance (design note: Wiring
-    # capacitance of the drawn core); the bars sit within it.
-    foreach {row type w nf go yc tag cov yb} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn 40 0.35 \
-                                                 p sky130_fd_pr__pfet_01v8 5 20 0.32 $yp Mp 30 0.55] {
+    # capacitance of the drawn core); the bars sit within it, yb above and below the centre.
+    foreach {row type w nf go yc tag cov yb} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn 30 0.25 \
+                                                 p sky130_fd_pr__pfet_01v8 5 20 0.32 $yp Mp 20 0.25] {
         set hw [expr {$nf * 0.24 + 0.145}]
         set yd [expr {$yc + $yb}]
         set ysrc [expr {$yc - $yb}]
@@ -247,19 +247,19 @@ proc core {P N CMN CMP XI TL} {
     }
     # ---- bank switches (nfet_01v8_lvt, 3 um fingers, bit k 2^(k+1) fingers) on the core's
     # centre line, row k; a plates on odd strips (upper bar), b plates on even (lower bar);
-    # contact metal on the middle 40 % of the strips (their side-by-side coupling would
+    # contact metal on the middle 30 % of the strips (their side-by-side coupling would
     # bridge the open switch); the gate leaves toward the cell centre on the b_k line
     for {set k 0} {$k < 4} {incr k} {
         set nf [expr {2 << $k}]
         set hw [expr {$nf * 0.24 + 0.145}]
         set y [expr {$ys0 + 4.6*$k}]
         set x [X $uc]
-        dev S${k}_$P sky130_fd_pr__nfet_01v8_lvt $x $y $s guard 0 viasrc 40 viadrn 40 w 3 l 0.15 nf $nf
+        dev S${k}_$P sky130_fd_pr__nfet_01v8_lvt $x $y $s guard 0 viasrc 30 viadrn 30 w 3 l 0.15 nf $nf
         gates $x $y 3 $nf $s 0.275
-        sdbar $x $nf 1 [expr {$y + 0.35}]
-        sdbar $x $nf 0 [expr {$y - 0.35}]
+        sdbar $x $nf 1 [expr {$y + 0.25}]
+        sdbar $x $nf 0 [expr {$y - 0.25}]
         set j [expr {min($k,3)}]
-        foreach {m yy} [list 1 [expr {$y + 0.35}] -1 [expr {$y - 0.35}]] {
+        foreach {m yy} [list 1 [expr {$y + 0.25}] -1 [expr {$y - 0.25}]] {
             set xv [X [colu $j $m]]
             hline metal2 $xv $x $yy 0.36
             stack $xv $yy 2 3
