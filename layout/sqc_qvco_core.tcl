@@ -2,27 +2,30 @@
 # sqc_qvco_core.tcl: layout of the quadrature VCO's drawn core
 # ==========================================================================
 # Run in Magic (sky130A rc file), batch: magic -dnull -noconsole -rcfile ... this.tcl
-# Writes build/layout/sqc_qvco_core.mag and .gds. Every device is one of the kit's
-# parameterised devices (sky130::*_draw through magic::gencell), named and sized as in
-# spice/sqc_qvco_core.spice; the wiring is straight metal drawn here.
+# (make gds). Writes sqc_qvco_core.mag (with its device cells) and .gds into $LAYOUT_DIR,
+# else build/layout. Every device is drawn by the kit's own generators (sky130::*_draw through
+# magic::gencell), sized as in spice/sqc_qvco_core.spice; the wiring is straight metal drawn
+# here; every net carries its schematic name (ports numbered in the .subckt's order).
 #
 # Floor plan (x to the right, y up, um; core I left of x = 0, core Q its mirror image):
-#   y  0..6    n pairs (Mn1 under ip, Mn2 under in; sources on cm1)  vss rail below
-#   y  7..15   p pairs in one n-well (Mp1 under ip, Mp2 under in; sources on cm3)
-#   y 15..22   trim bank: in-row, the six code lines (tb on I, t on Q), ip-row; the six
-#              trim inverters on the centre line between the halves
-#   y 22..45   main bank: five MIM columns a side, top plates down to a met4 bar under the
+#   y  0..6    n pairs (Mn1 under ip, Mn2 under in; sources on cm1), vss rail below
+#   y  7..14   p pairs, each in its guard ring (Mp1 under ip, Mp2 under in; sources on
+#              cm3); on the centre line between the halves, the six trim inverters
+#   y 14..21   trim bank: in-row, the six code lines (tb on I, t on Q), ip-row
+#   y 21..41   main bank: five MIM columns a side, top plates down to a met4 bar under the
 #              columns, bottom plates up on met3
-#   y 46..64   the four bank switches (bit k in row k) on the core's centre line, the band
-#              inverters on the cell's centre line, b_k lines straight across both cores
-#   y 64..101  bb_k lines, then one res_high_po snake a floating plate
+#   y 42..60   the four bank switches (bit k in row k) on the core's centre line, b_k lines
+#              straight across both cores
+#   y 60..68   the band inverters on the cell's centre line, vpl, bb_k lines across
+#   y 69..103  one res_high_po snake a floating plate
 # Tank buses: met5, vertical, one over each pair device (ip over Mn1/Mp1, in over Mn2/Mp2);
 # every tank connection is a met4 stub at its own height and a via4 under the bus.
 # Layers: met1 inside devices, met2 horizontal lines, met3 vertical lines, met4/met5 tank.
 # Coil pads (pi models outside the cell): the main coil of core I lands on the met5 tank
-# buses ip and in at their top ends (y ~ 23), core Q's on qp and qn; the tail coils land on
-# the met4 pads cm1 (I) and cm2 (Q) between the n-pair devices, cm3 and cm4 between the
-# p-pair devices, so each tail node is one short met2/met3 bar across its pair.
+# buses ip and in at their top ends (y ~ 22, over the bank's tank bars), core Q's on qp and
+# qn; the tail coils land on the met4 pads cm1 (I) and cm2 (Q) between the n-pair devices,
+# cm3 and cm4 between the p-pair devices, so each tail node is one short met2 bar across its
+# pair.
 
 set lib sky130
 snap internal
@@ -84,7 +87,7 @@ proc gates {cx cy w nf side go} {
     hline metal1 $xc [expr {$cx + $side*$hw}] [expr {$cy-$w/2.0-$go}] 0.23
 }
 # via1 on the strips of one parity (0 even, 1 odd) at height y, and a met2 bar across
-proc sdbar {cx nf par y} {
+proc sdbar {cx nf par y {bw 0.36}} {
     for {set k $par} {$k <= $nf} {incr k 2} {
         set x [strip $cx $nf $k]
         pad via1 $x $y 0.13
@@ -92,7 +95,7 @@ proc sdbar {cx nf par y} {
     }
     set x0 [strip $cx $nf $par]
     set x1 [strip $cx $nf [expr {$nf - (($nf - $par) % 2)}]]
-    hline metal2 [expr {min($x0,$x1) - 0.18}] [expr {max($x0,$x1) + 0.18}] $y 0.36
+    hline metal2 [expr {min($x0,$x1) - 0.18}] [expr {max($x0,$x1) + 0.18}] $y $bw
 }
 # a label on metal; the ports are numbered in the schematic's order
 set ports {ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss}
@@ -195,8 +198,8 @@ proc core {P N CMN CMP XI TL} {
             set u [expr {$u0 + $wk/2.0}]
             lappend us $u
             dev T${par}${k}_$T sky130_fd_pr__nfet_01v8 [X $u] $yr $s guard 0 w 0.42 l 0.15 nf $nf
-            sdbar [X $u] $nf 0 $yr
-            sdbar [X $u] $nf 1 $yr
+            sdbar [X $u] $nf 0 $yr 0.26
+            sdbar [X $u] $nf 1 $yr 0.26
             set u0 [expr {$u0 + $wk + 0.8}]
         }
         set ua [expr {$uc - 18.25 - 0.3}]
