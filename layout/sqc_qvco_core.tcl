@@ -75,11 +75,13 @@ proc strip {cx nf k} { return [expr {$cx + ($k - $nf/2.0) * 0.48}] }
 # gate bars above and below the fingers (the kit alternates the contacts at l = 0.15),
 # joined at one end by a met1 column; returns nothing
 # go: the gate contacts' offset from the diffusion edge (0.275 nfet, 0.32 pfet)
+# The bars are 0.14 um on the pads' outer half, 0.25 um from the strips' ends (gate-to-drain
+# wiring capacitance, design note: Wiring capacitance of the drawn core).
 proc gates {cx cy w nf side go} {
     set hw [expr {$nf * 0.24 + 0.145}]
     foreach sg {1 -1} {
-        set y [expr {$cy + $sg * ($w/2.0 + $go)}]
-        hline metal1 [expr {$cx-$hw}] [expr {$cx+$hw}] $y 0.23
+        set y [expr {$cy + $sg * ($w/2.0 + $go + 0.045)}]
+        hline metal1 [expr {$cx-$hw}] [expr {$cx+$hw}] $y 0.14
     }
     set xc [expr {$cx + $side * ($hw + 0.255)}]
     vline metal1 $xc [expr {$cy-$w/2.0-$go-0.115}] [expr {$cy+$w/2.0+$go+0.115}] 0.23
@@ -164,27 +166,27 @@ proc core {P N CMN CMP XI TL} {
             set x [X $u]
             dev ${tag}_$D $type $x $yc $s guard 1 viagb 100 viasrc $cov viadrn $cov w $w l 0.15 nf $nf
             gates $x $yc $w $nf [expr {$s * $m}] $go
-            sdbar $x $nf 1 $yd
-            sdbar $x $nf 0 $ysrc
+            sdbar $x $nf 1 $yd 0.26
+            sdbar $x $nf 0 $ysrc 0.26
             stack $x $yd 2 4
             vline metal4 $x [expr {$yc - $w/2.0 - $go - 0.15}] [expr {$yc + $w/2.0 + $go + 0.15}] 0.5
             stack $x $yc 4 5
             # gate exit: top bar for the outer device, bottom bar for the inner one
             set yg [expr {$yc + $m * ($w/2.0 + $go)}]
             set xe [X [expr {$u - $m * ($nf * 0.24 + 0.55)}]]
-            hline metal1 $xe $x $yg 0.23
+            hline metal1 $xe $x [expr {$yg + $m*0.045}] 0.14
             stack $xe $yg 1 4
             hline metal4 $xe [X [expr {$uc - $m * $dp}]] $yg 0.3
         }
         # shared sources: the tail node between the devices
-        hline metal2 [X [expr {$uc - $dp + $nf*0.24}]] [X [expr {$uc + $dp - $nf*0.24}]] $ysrc 0.36
+        hline metal2 [X [expr {$uc - $dp + $nf*0.24}]] [X [expr {$uc + $dp - $nf*0.24}]] $ysrc 0.26
         stack [X $uc] $ysrc 2 4
         if {$row == "n"} { set cm $CMN } else { set cm $CMP }
         label_at $cm metal4 [X $uc] $ysrc
     }
     # ---- tank buses (met5) over the pair devices, from the n pair to the MIM bars
     foreach {m T} [list 1 $P -1 $N] {
-        vline metal5 [X [expr {$uc + $m*$dp}]] 0.2 [expr {$ybar + 0.9}] 1.8
+        vline metal5 [X [expr {$uc + $m*$dp}]] [expr {$yn - 0.9}] [expr {$ybar + 0.9}] 1.6
         label_at $T metal5 [X [expr {$uc + $m*$dp}]] [expr {$ybar + 0.4}]
     }
     # ---- trim rows: nfet_01v8 0.42 x 0.15 um units as MOS capacitors, bit k = 2^k fingers
@@ -204,15 +206,15 @@ proc core {P N CMN CMP XI TL} {
         }
         set ua [expr {$uc - 18.25 - 0.3}]
         set ub [expr {$u0 - 0.8 + 0.3}]
-        foreach sg {1 -1} { hline metal1 [X $ua] [X $ub] [expr {$yr + $sg*0.485}] 0.23 }
+        foreach sg {1 -1} { hline metal1 [X $ua] [X $ub] [expr {$yr + $sg*0.53}] 0.14 }
         foreach u [list $ua $ub] { vline metal1 [X $u] [expr {$yr - 0.6}] [expr {$yr + 0.6}] 0.23 }
         if {$par == "ip"} {
             # up to the tank bar
-            vline metal1 [X [expr {$uc + $dp}]] [expr {$yr + 0.4}] $ybar 0.36
+            vline metal1 [X [expr {$uc + $dp}]] [expr {$yr + 0.46}] $ybar 0.36
             stack [X [expr {$uc + $dp}]] $ybar 1 4
         } else {
             # down to the in bus over the inner p device
-            vline metal1 [X [expr {$uc - $dp}]] 14.0 [expr {$yr - 0.4}] 0.36
+            vline metal1 [X [expr {$uc - $dp}]] 14.0 [expr {$yr - 0.46}] 0.36
             stack [X [expr {$uc - $dp}]] 14.0 1 5
         }
     }
@@ -259,8 +261,8 @@ proc core {P N CMN CMP XI TL} {
         set x [X $uc]
         dev S${k}_$P sky130_fd_pr__nfet_01v8_lvt $x $y $s guard 0 viasrc 30 viadrn 30 w 3 l 0.15 nf $nf
         gates $x $y 3 $nf $s 0.275
-        sdbar $x $nf 1 [expr {$y + 0.25}]
-        sdbar $x $nf 0 [expr {$y - 0.25}]
+        sdbar $x $nf 1 [expr {$y + 0.25}] 0.26
+        sdbar $x $nf 0 [expr {$y - 0.25}] 0.26
         set j [expr {min($k,3)}]
         foreach {m yy} [list 1 [expr {$y + 0.25}] -1 [expr {$y - 0.25}]] {
             set xv [X [colu $j $m]]
@@ -268,7 +270,7 @@ proc core {P N CMN CMP XI TL} {
             stack $xv $yy 2 3
         }
         set xe [X [expr {$uc - $nf * 0.24 - 0.55}]]
-        hline metal1 $xe $x [expr {$y + 1.775}] 0.23
+        hline metal1 $xe $x [expr {$y + 1.82}] 0.14
         stack $xe [expr {$y + 1.775}] 1 2
         hline metal2 $xe 0 [expr {$y + 1.775}] 0.3
     }
