@@ -72,11 +72,11 @@ proc dev {name type x y fl args} {
 }
 # MOS helpers: strip k (0..nf) of a device centred at cx, with 0.48 um finger pitch
 proc strip {cx nf k} { return [expr {$cx + ($k - $nf/2.0) * 0.48}] }
-# gate bars above and below the fingers (the kit alternates the contacts at l = 0.15),
-# joined at one end by a met1 column; returns nothing
-# go: the gate contacts' offset from the diffusion edge (0.275 nfet, 0.32 pfet)
-# The bars are 0.14 um on the pads' outer half, 0.25 um from the strips' ends (gate-to-drain
-# wiring capacitance, design note: Wiring capacitance of the drawn core).
+# gate bars above and below the fingers (at l = 0.15 the kit alternates the contacts between
+# the two ends), joined by a met1 column at one side (side = -1 or +1); go is the contacts'
+# offset from the diffusion edge (0.275 nfet, 0.32 pfet). The bars are 0.14 um on the
+# contacts' outer half, 0.25 um from the strips' ends (design note: Wiring capacitance of
+# the drawn core).
 proc gates {cx cy w nf side go} {
     set hw [expr {$nf * 0.24 + 0.145}]
     foreach sg {1 -1} {
@@ -88,7 +88,7 @@ proc gates {cx cy w nf side go} {
     hline metal1 $xc [expr {$cx + $side*$hw}] [expr {$cy+$w/2.0+$go}] 0.23
     hline metal1 $xc [expr {$cx + $side*$hw}] [expr {$cy-$w/2.0-$go}] 0.23
 }
-# via1 on the strips of one parity (0 even, 1 odd) at height y, and a met2 bar across
+# via1 on the strips of one parity (0 even, 1 odd) at height y, and a met2 bar (bw) across
 proc sdbar {cx nf par y {bw 0.36}} {
     for {set k $par} {$k <= $nf} {incr k 2} {
         set x [strip $cx $nf $k]
@@ -99,9 +99,7 @@ proc sdbar {cx nf par y {bw 0.36}} {
     set x1 [strip $cx $nf [expr {$nf - (($nf - $par) % 2)}]]
     hline metal2 [expr {min($x0,$x1) - 0.18}] [expr {max($x0,$x1) + 0.18}] $y $bw
 }
-# a label on metal; the ports are numbered in the schematic's order
-set ports {ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss}
-# a substrate tap row (psd, li, mcon) centred at x y, length len, on a met1 rail drawn apart
+# a substrate tap row (psd, li, mcon) centred at x y, length len; its met1 rail is drawn apart
 proc ptap {x y len} {
     box values [i [expr {$x - $len/2.0}]] [i [expr {$y - 0.085}]] [i [expr {$x + $len/2.0}]] [i [expr {$y + 0.085}]]
     sky130::subconn_draw
@@ -109,6 +107,8 @@ proc ptap {x y len} {
         rect mcon [expr {$t - 0.085}] [expr {$y - 0.085}] [expr {$t + 0.085}] [expr {$y + 0.085}]
     }
 }
+# a label on metal; the ports are numbered in the schematic's order
+set ports {ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss}
 proc label_at {name layer x y} {
     box values [i [expr {$x-0.1}]] [i [expr {$y-0.1}]] [i [expr {$x+0.1}]] [i [expr {$y+0.1}]]
     label $name c $layer
@@ -135,8 +135,8 @@ set yvpl 65.4         ;# vpl rail (met2)
 set yB0 66.1          ;# bb_k line at yB0 + 0.6 k
 set yR0 68.8          ;# bottom of the bias resistors
 set pitch 6.05        ;# MIM column pitch: 4.86 um plate, and capm 1.34 um from the next plate
-# MIM units: w x l a bit; grid-exact sizes, the same as the schematic (a unit 19.8 fF + the
-# bit's correction, design note: The main bank's carries)
+# MIM units a bit: w, l, units a column; grid-exact sizes, the same as the schematic (a unit
+# 19.8 fF + the bit's correction, design note: The main bank's carries); bit 3 takes two columns
 set mim {0 {2.97 3.47 1} 1 {3.00 3.22 2} 2 {3.00 3.11 4} 3 {2.90 3.16 4}}
 set wall 62.0         ;# half width of the cell
 
@@ -147,12 +147,13 @@ proc colu {j m} { return [expr {$::uc + $m * (2.85 + $j * $::pitch)}] }
 # --- one core (the global s picks the half) -------------------------------------------------
 proc core {P N CMN CMP XI TL} {
     global uc dp yn yp yti yL0 ytp ybar yb0 ys0 yR0 pitch mim colbit s
-    # ---- switching pairs: n (nfet_01v8_lvt 12 x 3 um) and p (pfet_01v8 20 x 5 um). Drain
-    # strips (odd) to a met2 bar in the upper half, sources (even, both ends, shared) to a
-    # met2 bar in the lower half that runs on across the pair; the tail node sits between
-    # the two devices, so cm is one short bar. Each drain rises to its tank bus (met5) over
-    # the device centre; the cross-coupled gate leaves at the bar end facing the other
-    # device and crosses on met4 to that device's centre.
+    # ---- switching pairs: n (nfet_01v8_lvt 12 x 3 um) and p (pfet_01v8 20 x 5 um), each
+    # device one interdigitated generator cell with even nf, so both end strips are sources
+    # and every inner source strip is shared by two fingers. Drain strips (odd) go to a met2
+    # bar just above the centre, sources (even) to one just below that runs on across the
+    # pair: the tail node sits between the two devices, so cm is one short bar. Each drain
+    # rises to its tank bus (met5) over the device centre; the cross-coupled gate leaves at
+    # the bar end facing the other device and crosses on met4 to that device's centre.
     # Contact metal on the middle part of each strip only (cov %, li beyond): the strips'
     # side-by-side met1 is most of the tank-to-tail wiring capacitance (design note: Wiring
     # capacitance of the drawn core); the bars sit within it, yb above and below the centre.
@@ -300,6 +301,9 @@ proc core {P N CMN CMP XI TL} {
 }
 
 # --- the cell ------------------------------------------------------------------------------
+# Core Q is core I's mirror image about x = 0, so both tanks, both tails and both banks carry
+# the same wiring (the I/Q error is set by their match); what they share (band and trim
+# inverters, vss/vdd trunks) sits on the centre line, joined to both by straight lines.
 set s -1
 core ip in cm1 cm3 xi tb
 set s 1
