@@ -21,11 +21,11 @@
 # Tank buses: met5, vertical, one over each pair device (ip over Mn1/Mp1, in over Mn2/Mp2);
 # every tank connection is a met4 stub at its own height and a via4 under the bus.
 # Layers: met1 inside devices, met2 horizontal lines, met3 vertical lines, met4/met5 tank.
-# Coil pads (pi models outside the cell): the main coil of core I lands on the met5 tank
-# buses ip and in at their top ends (y ~ 22, over the bank's tank bars), core Q's on qp and
-# qn; the tail coils land on the met4 pads cm1 (I) and cm2 (Q) between the n-pair devices,
-# cm3 and cm4 between the p-pair devices, so each tail node is one short met2 bar across its
-# pair.
+# Coil pads (pi models outside the cell), all on met5, which the cell leaves free elsewhere:
+# the main coil of core I lands on the tank buses ip and in at their top ends (y ~ 22, the
+# leads come in over the MIM columns), core Q's on qp and qn; the tail coils land on the pads
+# cm1 (I) and cm2 (Q) between the n-pair devices, cm3 and cm4 between the p-pair devices, so
+# each tail node is one short met2 bar across its pair and one via stack.
 
 set lib sky130
 snap internal
@@ -181,9 +181,12 @@ proc core {P N CMN CMP XI TL} {
         }
         # shared sources: the tail node between the devices
         hline metal2 [X [expr {$uc - $dp + $nf*0.24}]] [X [expr {$uc + $dp - $nf*0.24}]] $ysrc 0.26
-        stack [X $uc] $ysrc 2 4
+        # the tail coil's pad: met5 (2 x 2 um, its minimum area) over the tail bar, between
+        # the two tank buses
+        stack [X $uc] $ysrc 2 5
+        pad metal5 [X $uc] $ysrc 1.0
         if {$row == "n"} { set cm $CMN } else { set cm $CMP }
-        label_at $cm metal4 [X $uc] $ysrc
+        label_at $cm metal5 [X $uc] $ysrc
     }
     # ---- tank buses (met5) over the pair devices, from the n pair to the MIM bars
     foreach {m T} [list 1 $P -1 $N] {

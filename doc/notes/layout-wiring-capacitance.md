@@ -20,10 +20,10 @@ beside the code bars.
 or 30 % (n, switches) of each strip, local interconnect beyond; the met2 bars on them are
 0.26 um; every gate bar is 0.14 um on the outer half of the gate contacts, 0.25 um from the
 strips' ends; the tank buses are met5 of the minimum 1.6 um, from the n pair's via up. With
-these, ip 91.8 -> 78.2 fF, cm3 42.5 -> 26.6 fF, cm1 18.1 -> 12.5 fF (`signoff extract`), and
-the bit-3 switch's plate-to-plate coupling 7.4 -> 4.4 fF. Only capacitance is extracted; the
-local interconnect adds about 2 % to a finger's Ron (some 130 Ohm of strip end, carrying part
-of the current, against 800 Ohm a p finger). Below 20 % the two via rows no longer fit; with
-no contact metal at all the strips would still couple 6 fF a p device. What is left is the
-kit's cells: the rows on the extraction (range, tail drive, bank carries) are to be met by the
-core or the band plan, with these figures.
+these, ip 91.8 -> 78.4 fF, cm3 42.5 -> 27.2 fF, cm1 18.1 -> 13.2 fF (`signoff extract`, with
+the tail coils' 2 x 2 um met5 pads), and the bit-3 switch's plate-to-plate coupling 7.4 -> 4.4
+fF. Only capacitance is extracted; the local interconnect adds about 2 % to a finger's Ron
+(some 130 Ohm of strip end, carrying part of the current, against 800 Ohm a p finger). Below
+20 % the two via rows no longer fit; with no contact metal at all the strips would still
+couple 6 fF a p device. What is left is the kit's cells: the rows on the extraction (range,
+tail drive, bank carries) are to be met by the core or the band plan, with these figures.
