@@ -1,10 +1,12 @@
 # sanquadclock: the project's make targets.
 #   make loop [CORNER=tt|ss|ff]   the whole transistor loop held in lock at one corner (lock bench)
 #   make model [CORNER=tt|ss|ff]  the phase-domain model from the blocks measured at one corner (model bench)
-#   make test                     unit tests, then the whole sign-off run (what CI runs)
+#   make test                     unit tests, the drawn core, then both sign-off runs (what CI runs)
 #   make layout                   the drawn core: Magic script, DRC, extraction, netgen LVS
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sanquadclock.toml
+CORE_CONFIG := signoff/sqc_qvco_core.toml
 PYTHON ?= python3
 BENCHES := osc quad ron lock settle model pfdcp
 
@@ -20,8 +22,10 @@ osc quad ron settle model pfdcp:
 unit:
 	$(PYTHON) -m pytest -q model/tests benches/tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations: the drawn core alone (kind analog: DRC, LVS, extraction, its row), then
+# the whole IP with the core's extraction in every bench that holds it. Both always run.
+signoff: layout
+	@status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 test: unit signoff
 
