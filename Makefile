@@ -12,11 +12,12 @@ BENCHES := osc quad ron lock settle model pfdcp
 
 .PHONY: loop test unit signoff $(BENCHES) review plots bringup gds layout datasheet rtl flow
 
-loop:
+loop: gds
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
-# One bench at one corner, as the sign-off run has it (make osc CORNER=ss).
-osc quad ron settle model pfdcp:
+# One bench at one corner, as the sign-off run has it (make osc CORNER=ss), on the drawn core's
+# extraction (make gds draws it first).
+osc quad ron settle model pfdcp: gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
