@@ -204,6 +204,7 @@ def main():
     print(f"vc_lock_v = {vc_lock:.4f}")
     print(f"vc_start_v = {pre['vc_start']:.4f}")
     print(f"f_open_ghz = {pre['f'] / 1e9:.5f}")
+    print(f"open_runs = {pre['runs']}")
     print(f"load_ratio = {pre['load_ratio']:.5f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"icp_ua = {loop.icp * 1e6:.2f}")

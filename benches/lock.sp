@@ -6,8 +6,9 @@
 * point and the first 50 ps). The reference comes from a 50 Ohm source with real edges through
 * the pad and two kit inverters; its first edge at TD_REF (at the source), and from edge KSTEP
 * on its edges come STEP_S early (STEP_S < 0: late). REF_ON = 0 and CP_EN = 0: open loop, no
-* reference edges, the pump off and the filter floating. The driver adds the oscillator's start
-* (the kick of the chosen rotation sense) before .end.
+* reference edges, the pump off (its dummy node held at VC0 with vc for the operating point) and
+* the filter floating. The driver adds the oscillator's start (the kick of the chosen rotation
+* sense) before .end.
 .param VDDV=1.8 FREF=125meg
 .param BAND=8 TAIL=8 TRIM=32 QFLIP=0 CP_EN=1 REF_ON=1 VC0=0.85
 .param TSTOP=30n TD_REF=4n STEP_S=0 KSTEP=1000000 TR_SRC=200p CPAD=0.5p
@@ -69,6 +70,15 @@ Vkeepc keepc 0 pwl(0 1 50p 1 60p 0)
 Skeep vkeep vc keepc 0 swkeep
 .model swkeep sw vt=0.5 vh=0 ron=1 roff=1e13
 .ic v(xtop.xlpf.vz)={VC0}
+
+* --- open loop only (CP_EN = 0): the disabled pump's dummy node held at VC0 like vc ------------
+* With en = 0 every mirror of sqc_cp is off, its dummy buffer too, so its dummy node (and the
+* switch nodes behind it) floats at the operating point's leakage balance, 1.42 V at ff. The
+* first feedback edge latches dn (no reference) and shares that charge onto the floating vc:
+* +-17 mV, +-3 MHz at ff, a kick the closed run (its buffer holds the node at vc) never has.
+* (design note: the lock point search stopped at ff)
+Vkeepd keepd 0 pwl(0 {1-CP_EN} 50p {1-CP_EN} 60p 0)
+Skeepd vkeep xtop.xcp.dum keepd 0 swkeep
 
 .save v(src) v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd)
 .tran 5p {TSTOP} 0 5p

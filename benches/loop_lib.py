@@ -30,6 +30,7 @@ STEP = 5e-12            # 50 steps a 4 GHz cycle
 C_SER = 50e-15          # the serialisers' clock input and its wire on each output (datasheet)
 TRIM_MID = Q.TRIM_MID
 T_OPEN = 14e-9          # open-loop top runs: start-up, then the frequency over the last half
+OPEN_RUNS = 4           # open-loop runs a lock point search may take (a count, never a time)
 COUNT = 1 / 256         # the band search's resolution: 256 counts of the /16 tap in 128 reference cycles
 REF_INVERTERS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 KIT_CELLS = E.KIT.parent.parent / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -179,14 +180,16 @@ def open_loop(d, band, vc, tag, sense="lag"):
     return {"f": f, "fb_edges": tf, "sense": int(w["sense"][-1] > vdd / 2), "vc_mean": vc_mean}
 
 
-def lock_point(d, band, lo, hi, tol_ppm=400.0):
+def lock_point(d, band, lo, hi, tol_ppm=400.0, runs_max=OPEN_RUNS):
     """vc for 4.0 GHz in this band with the whole top's loads.  The oscillator's own tuning
     curve gives the shape; an open-loop top run scales it to the top's loads at the vc where
     it measured (vc moves a little from its start as the oscillator's swing builds up on the
     varactors: the run gives that shift too), and (more than tol_ppm off) a run from the
-    corrected start checks it.  Returns the lock vc and the last open-loop run, with the top's
-    curve (vcs, f_curve) and the start (vc_start) that lands on the lock vc; where the band's
-    curve does not reach 4.0 GHz, a vc beyond its end and no run."""
+    corrected start checks it; after the second run the step is a secant in the start vc
+    through the last two runs (the top's own slope), at most runs_max runs.  Returns the lock
+    vc and the last open-loop run, with the top's curve (vcs, f_curve) and the start (vc_start)
+    that lands on the lock vc; where the band's curve does not reach 4.0 GHz, a vc beyond its
+    end and no run."""
     vcs = curve_points(lo, hi)
     f_osc = osc_curve(d, band, vcs)
     sp = spline(vcs, f_osc)
@@ -197,19 +200,29 @@ def lock_point(d, band, lo, hi, tol_ppm=400.0):
     v0 = _solve(sp, vcs, 1.0)
     port = vc_port(d, band, v0)
     runs = []
-    for k in range(3):
+    for k in range(runs_max):
         run = open_loop(d, band, v0, f"open_b{band}_{k}")
         vm = run["vc_mean"]
         r = run["f"] / float(sp(vm))
         runs.append((round(v0, 4), round(vm, 4), run["f"]))
         run.update(vc=vm, vc_start=v0, load_ratio=r, f_curve=r * f_osc, vcs=vcs, f_osc=f_osc, port=port)
         if abs(run["f"] / F_TARGET - 1) * 1e6 <= tol_ppm:
+            run["runs"] = len(runs)
             return vm, run
         v = _solve(sp, vcs, r)
         if v is None:
             return float(vcs[0] - 0.1 if r * f_osc[0] > F_TARGET else vcs[-1] + 0.1), None
-        v0 = v - (vm - v0)
-    raise RuntimeError(f"band {band}: no lock point within {tol_ppm} ppm (runs {runs})")
+        k_top = r * float(sp(vm, 1))                 # the scaled curve's slope where it measured
+        if k > 0:
+            # the top's own slope against the start vc, from this run and the one before; the
+            # curve's where the two differ by more than a factor of two (the runs' scatter)
+            (va, _, fa), (vb, _, fb) = runs[-2], runs[-1]
+            k_sec = (fb - fa) / (vb - va) if vb != va else 0.0
+            if 0.5 * k_top <= k_sec <= 2.0 * k_top:
+                k_top = k_sec
+        v_sec = v0 + (F_TARGET - run["f"]) / k_top
+        v0 = v_sec if k > 0 and vcs[0] <= v_sec <= vcs[-1] else v0 + (v - vm)
+    raise RuntimeError(f"band {band}: no lock point within {tol_ppm} ppm in {runs_max} runs (runs {runs})")
 
 
 def _solve(sp, vcs, r):
