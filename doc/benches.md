@@ -263,11 +263,18 @@ In one script, at the bench's corner:
    vc (c_port_pf: the varactors' channels; design note: lock bench: the oscillator loads vc,
    and the first model left it out), and the frequency across it a K_VCO to compare;
 6. open-loop runs of the whole top (pump off, no reference, vc from a start on the floating
-   filter, 14 ns): the tuning curve is scaled by the top's load ratio at the vc where the run
-   measured, solved for 4.0 GHz and checked (within 400 ppm, at most three runs: the
-   oscillator still drifts by more while its bias settles); the run also gives the rotation
-   sense, the first feedback edge and how far vc moves from its start while the oscillator's
-   swing builds up (the closed run starts that much lower);
+   filter, 14 ns; the frequency over the last 7 ns): the tuning curve is scaled by the top's
+   load ratio at the vc where the run measured, solved for 4.0 GHz and checked; after the
+   second run the step is a secant in the start vc through the last two runs (the top's own
+   slope; the scaled curve's where the two differ by more than a factor of two). The search
+   stops at the first run within 400 ppm, or with an error after four runs (a count). The
+   disabled pump's dummy node is held at the start vc with vc for the operating point: left
+   floating, it sat at 1.42 V at ff and the first feedback edge (dn latched, no reference)
+   shared its charge onto vc, a kick of up to +-3 MHz that the closed run, with the pump on,
+   never has (design note: the lock point search stopped at ff). The run also gives the
+   rotation sense, the first feedback edge and how far vc moves from its start while the
+   oscillator's swing builds up (the closed run starts that much lower); open_runs counts the
+   runs;
 7. the divider's delay (divider.nominal_delay);
 8. run 2, the settle form: the top's tuning curve as a behavioural oscillator (with c_port on
    vc), the divider as a delay, transistor PFD, pump and filter, from the lock vc, 24 reference
@@ -306,7 +313,7 @@ Figures (each names its run: 1 the transistor run, 2 the settle-form run):
   100 ppm), set_vc_exc_mv, set_vc_ripple_mv (peak to peak over the last 16 cycles),
   set_static_ps (the settle form's offset in lock), form_err_pct (run 2 against run 1 as
   step_err_pct): run 2.
-- The blocks: band, window, vc_lock_v, vc_start_v, f_open_ghz, load_ratio, kvco_mhz_v,
+- The blocks: band, window, vc_lock_v, vc_start_v, f_open_ghz, open_runs, load_ratio, kvco_mhz_v,
   k_step_mhz_v (from vc_port's step, for comparison), icp_ua, r1_kohm, c1_pf, c2_pf, c_port_pf,
   div_delay_ps, t_rst_ps, ref_delay_ps (source to PFD), tr_pre_ps (run 1 before the step), sense.
 - tr_cpu_s (run 1 alone) and cpu_s (the whole bench).

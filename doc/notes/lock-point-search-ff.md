@@ -6,18 +6,35 @@ exited with an error at ff: in band 9 its three open-loop runs of the whole top,
 0.727 V), none within 400 ppm of 4.0 GHz, and the search allowed no fourth run. So lock_frequency,
 lock_phase and step_agreement had no figure at ff, and the sign-off run ended SIGNOFF FAIL.
 
-**Cause.** Each step rescales the oscillator's own tuning curve by the last run's load ratio and
-solves it again; with the native varactor staggers the top's vc moves from its start by a
-different amount at each start (32-50 mV), so the steps circle the lock point instead of
-closing on it.
+**Cause.** A kick of vc at the first feedback edge of each open-loop run, which only the open
+loop has. The open-loop runs disable the pump (cp_en = 0), which turns off every mirror of
+sqc_cp and its dummy buffer too; the dummy node and the switch nodes behind it then float at
+the operating point's leakage balance, 1.42 V at ff (near vc at tt and ss). With no reference
+the first feedback edge latches dn, and the down switch shares that node's charge onto the
+floating vc: +19 mV and +3.0 MHz in one run, -17 mV and -2.0 MHz in another (development copies
+of the CI run's open-loop decks, vc and the pump's nodes every 0.5 ns). Before that edge the
+frequency was a smooth function of the start vc (108-165 MHz/V over four starts); after it, up
+to 750 ppm off, by an amount and sign that differed from run to run (none in one run, where the
+operating point had left dn high). The search
+read the second half of each run, after the kick, so its steps circled 4.0 GHz. In the closed
+run the enabled pump's buffer holds that node at vc, so no closed run has the kick.
 
-**Tried.** A secant step in the start vc after the third run, between the nearest runs
-below and above 4.0 GHz (benches/loop_lib.py, lock_point, by hand at ff): the fourth run,
-started at 0.6986 V, gave 3.99665 GHz, below the third's 3.99778 GHz from 0.6912 V. The
-open-loop frequency over 30 ns is not a function of the start vc alone: the oscillator's slow
-bias nodes are still settling (design note: lock bench, slow start), the same cause as the
-step_agreement miss. The step was taken out again; the search is as it was.
+**Tried.**
+1. A secant step in the start vc after the third run, between the nearest runs below and above
+   4.0 GHz (by hand at ff): the fourth run, started at 0.6986 V, gave 3.99665 GHz, below the
+   third's 3.99778 GHz from 0.6912 V: its kick was down (-17 mV), the second run's up. Taken
+   out.
+2. The dummy node started at vc by `.ic`: the kick went (-0.2 MHz), but the operating point of
+   the whole top at ff then failed gmin and source stepping in one of two starts and its
+   transient operating point had not finished after 6 CPU-minutes. Not kept.
 
-**Still open.** A lock point search that waits out the bias settling (a longer open-loop run
-at ff, or a bias network that settles within ~20 ns), so that 400 ppm is reachable; until then
-lock_frequency and lock_phase at ff are on the pending list.
+**Fix.** The open-loop runs hold the disabled pump's dummy node at the start vc through the
+same switch that holds vc for the operating point and the first 50 ps (benches/lock.sp; off in
+the closed run, where the pump is on). With it the whole top's operating point at ff converged
+without stepping, and the first feedback edge moved the frequency by -0.1 MHz (a development
+run at ff, start 0.708 V). The search also ends with a step that needs no curve: after the second
+run, a secant in the start vc through the last two runs (the top's own slope, the scaled curve's
+where the two differ by more than a factor of two), at most four runs; a search that ends
+without a start still exits with an error. The tolerance stays 400 ppm.
+
+**Runs.** RUNS_PLACEHOLDER
