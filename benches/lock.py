@@ -114,13 +114,16 @@ def main():
         delay = L.divider_delay(d)
         port = pre["port"]
         s2 = settle_form(d, vcs, f_top, delay, vc_lock, step, port["c_port"])
-        # run 1: the whole transistor loop, reference on the open-loop run's first feedback edge
+        # run 1: the whole transistor loop, reference on the first feedback edge of its own deck
+        # (design note: the lock point search stopped at ff)
+        qflip = 1 - pre["sense"]
+        t_first = L.first_fb_edge(d, band, pre["vc_start"], qflip)
         tf_open = pre["fb_edges"][pre["fb_edges"] > 1e-9]
         if len(tf_open) < 1:
-            raise RuntimeError("open loop: no feedback edge to place the reference on")
-        td = float(tf_open[0] - s2["d_ref"])
+            raise RuntimeError("open loop: no feedback edge")
+        open_first = float(tf_open[0])
+        td = float(t_first - s2["d_ref"])
         tstop = td + (K_TR + n_tr) / L.F_REF + 0.6e-9 + max(step, 0.0)
-        qflip = 1 - pre["sense"]
         c_tr = resource.getrusage(ru).ru_utime
         w = L.top_run(d, "closed", band, pre["vc_start"], "lag", tstop, closed=True, qflip=qflip,
                       td_ref=td, step_s=step, kstep=K_TR)
@@ -217,6 +220,8 @@ def main():
     print(f"t_rst_ps = {s2['t_rst'] * 1e12:.1f}")
     print(f"ref_delay_ps = {s2['d_ref'] * 1e12:.1f}")
     print(f"tr_pre_ps = {base * 1e12:.2f}")
+    print(f"fb_first_ns = {t_first * 1e9:.3f}")
+    print(f"fb_open_ns = {open_first * 1e9:.3f}")
     print(f"sense = {pre['sense']}")
     print(f"tr_cpu_s = {cpu_tr:.1f}")
     print(f"cpu_s = {cpu:.1f}")

@@ -31,6 +31,7 @@ C_SER = 50e-15          # the serialisers' clock input and its wire on each outp
 TRIM_MID = Q.TRIM_MID
 T_OPEN = 14e-9          # open-loop top runs: start-up, then the frequency over the last half
 OPEN_RUNS = 4           # open-loop runs a lock point search may take (a count, never a time)
+T_FIRST = 10e-9         # the closed deck's own first feedback edge: within a start and one fb period
 COUNT = 1 / 256         # the band search's resolution: 256 counts of the /16 tap in 128 reference cycles
 REF_INVERTERS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 KIT_CELLS = E.KIT.parent.parent / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -178,6 +179,18 @@ def open_loop(d, band, vc, tag, sense="lag"):
     tf = sm.crossings(t, w["fb"] - vdd / 2, "rise")
     vc_mean = float(np.trapezoid(w["vc"][m], t[m]) / (t[m][-1] - t[m][0]))
     return {"f": f, "fb_edges": tf, "sense": int(w["sense"][-1] > vdd / 2), "vc_mean": vc_mean}
+
+
+def first_fb_edge(d, band, vc0, qflip):
+    """The closed run's first feedback edge after 1 ns: its own deck and operating point (pump
+    on), run to T_FIRST with the reference held back.  The divider's first state comes out of
+    the operating point, and at ff the open-loop deck's (pump off) gave another one."""
+    w = top_run(d, "first", band, vc0, "lag", T_FIRST, closed=True, qflip=qflip, td_ref=T_FIRST + 1e-9)
+    tf = rising(w["time"], w["fb"], E.vdd() / 2)
+    tf = tf[tf > 1e-9]
+    if len(tf) == 0:
+        raise RuntimeError(f"closed deck: no feedback edge between 1 ns and {T_FIRST * 1e9:.0f} ns")
+    return float(tf[0])
 
 
 def lock_point(d, band, lo, hi, tol_ppm=400.0, runs_max=OPEN_RUNS):
