@@ -30,11 +30,35 @@ run the enabled pump's buffer holds that node at vc, so no closed run has the ki
 
 **Fix.** The open-loop runs hold the disabled pump's dummy node at the start vc through the
 same switch that holds vc for the operating point and the first 50 ps (benches/lock.sp; off in
-the closed run, where the pump is on). With it the whole top's operating point at ff converged
-without stepping, and the first feedback edge moved the frequency by -0.1 MHz (a development
-run at ff, start 0.708 V). The search also ends with a step that needs no curve: after the second
-run, a secant in the start vc through the last two runs (the top's own slope, the scaled curve's
-where the two differ by more than a factor of two), at most four runs; a search that ends
-without a start still exits with an error. The tolerance stays 400 ppm.
+the closed run, where the pump is on). The first feedback edge then moved the frequency by
+-0.1 MHz (a development run at ff, start 0.708 V). The search also ends with a step that needs
+no curve: after the second run, a secant in the start vc through the last two runs (the top's
+own slope; the scaled curve's where the two differ by more than a factor of two), at most four
+runs; a search that ends without a start still exits with an error. The tolerance stays
+400 ppm. In the sign-off run at ff of commit 2364afa the second run, started at 0.7032 V, gave
+4.00021 GHz (52 ppm), and the search ended there.
+
+## The closed run's reference at ff
+
+**What failed.** That same run went on to the closed transistor run and printed
+step_err_pct = 1142 and tr_pre_ps = 3467: the reference's first edge, placed on the open-loop
+run's first feedback edge (4.17 ns), met the closed run's first feedback edge 3.5 ns later
+(7.66 ns), so the loop started 3.5 ns out of phase and vc swung 650 mV before it pulled in.
+
+**Cause.** The divider's first state comes out of the whole top's operating point, and at ff
+that operating point is found by gmin or source stepping, or by ngspice's transient operating
+point, along a path that any change of the deck moves: the first feedback edge of the same start
+came at 1.66, 4.17, 6.16, 6.18, 7.66 or 7.68 ns in the open-loop and closed decks of these
+runs. The open-loop deck (pump off) and the closed deck (pump on) are different circuits at
+the operating point. At tt and ss the two gave the same edge (tr_pre_ps -16 and -19 ps in the CI
+rehearsal). Tried: the open-loop runs started with the pump on for the operating point and
+off after 60 ps, so that both decks share one operating point; the pump, slow to turn off,
+then drew vc down by 150 mV after the first feedback edge (a development run at ff); not kept.
+
+**Fix.** The reference is placed on the first feedback edge of the closed deck itself: the
+closed run's deck, at its start vc and codes, run for 10 ns with the reference held back
+(benches/loop_lib.py, first_fb_edge). Until the reference's first edge the closed run repeats
+that run, operating point included. It costs one 10 ns run of the top (about 60 CPU-s). The
+bench prints both edges (fb_first_ns, fb_open_ns).
 
 **Runs.** RUNS_PLACEHOLDER
