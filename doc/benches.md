@@ -280,7 +280,9 @@ In one script, at the bench's corner:
    vc), the divider as a delay, transistor PFD, pump and filter, from the lock vc, 24 reference
    cycles in lock, then the step, then 200 cycles;
 9. run 1, the whole transistor top closed loop: vc and C1 from the lock point, qflip = not
-   sense, the reference's first edge on the open-loop run's first feedback edge, the step at the
+   sense, the reference's first edge on the first feedback edge of the closed deck itself (its
+   first 10 ns run once with the reference held back: the divider's first state comes out of
+   the operating point, and at ff the open-loop deck's gave another one), the step at the
    second reference edge, then 40 reference cycles (`--cycles`);
 10. the model (model/sqc_pll.py, phase_step_response) fed the blocks measured above: I_cp and
     the up and down currents over vc (1), R1, C1 and C2 plus c_port (2, 5), the top's tuning
@@ -315,7 +317,9 @@ Figures (each names its run: 1 the transistor run, 2 the settle-form run):
   step_err_pct): run 2.
 - The blocks: band, window, vc_lock_v, vc_start_v, f_open_ghz, open_runs, load_ratio, kvco_mhz_v,
   k_step_mhz_v (from vc_port's step, for comparison), icp_ua, r1_kohm, c1_pf, c2_pf, c_port_pf,
-  div_delay_ps, t_rst_ps, ref_delay_ps (source to PFD), tr_pre_ps (run 1 before the step), sense.
+  div_delay_ps, t_rst_ps, ref_delay_ps (source to PFD), tr_pre_ps (run 1 before the step),
+  fb_first_ns and fb_open_ns (the first feedback edge of the closed deck and of the last
+  open-loop run), sense.
 - tr_cpu_s (run 1 alone) and cpu_s (the whole bench).
 
 ## settle
