@@ -61,4 +61,20 @@ closed run's deck, at its start vc and codes, run for 10 ns with the reference h
 that run, operating point included. It costs one 10 ns run of the top (about 60 CPU-s). The
 bench prints both edges (fb_first_ns, fb_open_ns).
 
-**Runs.** RUNS_PLACEHOLDER
+**Runs.** `signoff sim signoff/sanquadclock.toml lock` on branch lockff, the bench as of
+57225a4 (ff at d1e72f0, tt at 57225a4, ss at c602fb0; 2026-12-21):
+
+| corner | band | open_runs | f_open_ghz | fb_open_ns | fb_first_ns | tr_pre_ps | f_err_ppm | pfd_err_ps | step_err_pct | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 2 | 4.00019 | 3.854 | 3.854 | -16.2 | 0.453 | 17.7 | 44.2 | 1429 |
+| ss | 4 | 2 | 4.00003 | 4.604 | 4.604 | -19.2 | 0.916 | 31.2 | 20.7 | 1746 |
+| ff | 9 | 2 | 4.00021 | 4.173 | 7.680 | -19.4 | 0.047 | 33.5 | 51.8 | 1510 |
+
+lock_frequency and lock_phase are met at every corner (both from the settle form,
+f_err_src = pfd_err_src = 2); step_agreement is not (design note: lock bench, slow start). At tt
+and ss the figures are those of the CI rehearsal of cbd1021 within the start's scatter
+(f_err 0.452 and 0.914 ppm, pfd_err 17.7 and 31.2 ps, step_err 43.8 and 21.5 %): the held
+dummy node moved the operating point of the open-loop runs a little, and with it the search's
+second start by 1.0 mV (0.7315 against 0.7305 V at tt, 0.9244 against 0.9234 V at ss). CPU
+times are with other jobs on the machine (the rehearsal: 1621 and 1564 s); the run that places
+the reference takes about 50-70 s of them.

@@ -12,7 +12,10 @@ With the cold start (attempt 1) the bench prints tr_drift_mhz = 8.1 and step_err
 ss (band 7), 20.3 and 43.6 at ff (band 13); with the next core (osc commit 0d8cbac, 1.8 mA,
 taps 1.00-0.55 V) 18.4 and 48.3 at tt (band 7). There the first ten cycles after the step
 follow the model within about 5 % of the step (the lock transient plot at tt), and the error grows with
-the drift.
+the drift. With the native varactor staggers and the lock point search mended at ff (design
+note: the lock point search stopped at ff), `signoff sim signoff/sanquadclock.toml lock` prints
+tr_drift_mhz = 17.6 and step_err_pct = 44.2 at tt (band 6, commit 57225a4), 8.8 and 20.7 at ss
+(band 4, commit c602fb0) and 20.4 and 51.8 at ff (band 9, commit d1e72f0).
 
 **Cause.** The oscillator's start moves its slow nodes: the varactor gate biases (sqc_vref's
 taps, 0.5 pF each, fed through the ladder), the varactor gates (200 kOhm to their tap, 210 fF to
