@@ -36,7 +36,8 @@ no curve: after the second run, a secant in the start vc through the last two ru
 own slope; the scaled curve's where the two differ by more than a factor of two), at most four
 runs; a search that ends without a start still exits with an error. The tolerance stays
 400 ppm. In the sign-off run at ff of commit 2364afa the second run, started at 0.7032 V, gave
-4.00021 GHz (52 ppm), and the search ended there.
+4.00021 GHz (52 ppm), and the search ended there; at tt and ss too it ended after the second
+run, so the secant step has not yet been taken in a sign-off run.
 
 ## The closed run's reference at ff
 
