@@ -15,9 +15,9 @@ floating vc: +19 mV and +3.0 MHz in one run, -17 mV and -2.0 MHz in another (dev
 of the CI run's open-loop decks, vc and the pump's nodes every 0.5 ns). Before that edge the
 frequency was a smooth function of the start vc (108-165 MHz/V over four starts); after it, up
 to 750 ppm off, by an amount and sign that differed from run to run (none in one run, where the
-operating point had left dn high). The search
-read the second half of each run, after the kick, so its steps circled 4.0 GHz. In the closed
-run the enabled pump's buffer holds that node at vc, so no closed run has the kick.
+operating point had left dn high). The search read the second half of each run, after the
+kick, so its steps circled 4.0 GHz. In the closed run the enabled pump's buffer holds that node
+at vc, so no closed run has the kick.
 
 **Tried.**
 1. A secant step in the start vc after the third run, between the nearest runs below and above
@@ -48,9 +48,9 @@ run's first feedback edge (4.17 ns), met the closed run's first feedback edge 3.
 
 **Cause.** The divider's first state comes out of the whole top's operating point, and at ff
 that operating point is found by gmin or source stepping, or by ngspice's transient operating
-point, along a path that any change of the deck moves: the first feedback edge of the same start
-came at 1.66, 4.17, 6.16, 6.18, 7.66 or 7.68 ns in the open-loop and closed decks of these
-runs. The open-loop deck (pump off) and the closed deck (pump on) are different circuits at
+point, along a path that any change of the deck moves: from one start (0.708 V) three
+variants of the open-loop deck gave the first feedback edge at 4.17, 6.18 and 7.68 ns, and from
+0.703 V the open-loop deck gave it at 4.17 ns, the closed deck at 7.68 ns. The open-loop deck (pump off) and the closed deck (pump on) are different circuits at
 the operating point. At tt and ss the two gave the same edge (tr_pre_ps -16 and -19 ps in the CI
 rehearsal). Tried: the open-loop runs started with the pump on for the operating point and
 off after 60 ps, so that both decks share one operating point; the pump, slow to turn off,
