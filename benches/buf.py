@@ -156,6 +156,9 @@ def measure(d, name, log, sel, order):
 
 def main():
     d = env.run_dir("buf")
+    # --nominal: the four cases and the admittance without the mismatch samples (the
+    # crossings' short form); the mismatch figures are then not printed
+    seeds = () if "--nominal" in sys.argv else SEEDS
     cells = env.netlist(d, ["sqc_buf"])
     hdr = env.header(d)
     res = {}
@@ -164,7 +167,7 @@ def main():
             log = env.ngspice(d, f"{name}.sp", deck(hdr, cells, cm, sw, order, sel, name))
             res[name] = measure(d, name, log, sel, order)
         mm = []
-        for s in SEEDS:
+        for s in seeds:
             cm, sw, order, sel = CASES["nom_lag" if s % 2 else "nom_lead"]
             name = f"mm{s}"
             hs = env.header(d, seed=s)
@@ -178,7 +181,7 @@ def main():
                 raise sm.MeasureError("input admittance not measured")
             yin[sel] = (cv["cin"], cv["gin"])
         dy = []
-        for s in SEEDS:
+        for s in seeds:
             hs = env.header(d, seed=s)
             y = []
             for sel in (0, 1):
@@ -209,12 +212,13 @@ def main():
         print(f"cin_sel{sel}_ff = {yin[sel][0] * 1e15:.3f}")
         print(f"gin_sel{sel}_us = {yin[sel][1] * 1e6:.3f}")
     print(f"cin_step_ff = {(yin[1][0] - yin[0][0]) * 1e15:.4f}")
-    print(f"cin_step_mm_ff = {max((x[0] for x in dy), key=abs) * 1e15:.4f}")
-    print(f"gin_step_mm_us = {max((x[1] for x in dy), key=abs) * 1e6:.4f}")
-    dev = np.array([r["duty_far"] - 50 for r in mm])
-    print(f"duty_mm_err_pct = {np.max(np.abs(dev)):.4f}")
-    print(f"duty_mm_sigma_pct = {np.sqrt(np.mean(dev ** 2)):.4f}")
-    print(f"delay_match_mm_ps = {max(abs(r['delay_i'] - r['delay_q']) for r in mm) * 1e12:.4f}")
+    if mm:
+        print(f"cin_step_mm_ff = {max((x[0] for x in dy), key=abs) * 1e15:.4f}")
+        print(f"gin_step_mm_us = {max((x[1] for x in dy), key=abs) * 1e6:.4f}")
+        dev = np.array([r["duty_far"] - 50 for r in mm])
+        print(f"duty_mm_err_pct = {np.max(np.abs(dev)):.4f}")
+        print(f"duty_mm_sigma_pct = {np.sqrt(np.mean(dev ** 2)):.4f}")
+        print(f"delay_match_mm_ps = {max(abs(r['delay_i'] - r['delay_q']) for r in mm) * 1e12:.4f}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
     if not ok:

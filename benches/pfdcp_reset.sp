@@ -4,7 +4,9 @@
 * Two loops (PFD, pump at code 4, filter from vmid): A with ref and fb aligned, B with fb 100 ps
 * after ref. Every edge through 50 Ohm into a kit inverter. Five reference periods: one to
 * settle the dynamic nodes, four measured (up and dn widths, PFD and pump supply current,
-* charge into each filter).
+* charge into each filter). The widths count edges from 9 ns: the operating point may leave the
+* reset loop balanced between levels until the first edge (at ss, -40 C it starts with up and dn
+* high; design note: PFD operating point between levels).
 .param vmid=0.85
 .include bench_header.spice
 .include bench_cells.spice
@@ -42,14 +44,14 @@ Xlb fb lo nlob nhib vdd 0 sqc_lpf
 .tran 1p 42n 0 5p
 .control
 run
-meas tran wu2 trig v(upa) val=$&h rise=2 targ v(upa) val=$&h fall=2
-meas tran wu3 trig v(upa) val=$&h rise=3 targ v(upa) val=$&h fall=3
-meas tran wu4 trig v(upa) val=$&h rise=4 targ v(upa) val=$&h fall=4
-meas tran wu5 trig v(upa) val=$&h rise=5 targ v(upa) val=$&h fall=5
-meas tran wd2 trig v(dna) val=$&h rise=2 targ v(dna) val=$&h fall=2
-meas tran wd3 trig v(dna) val=$&h rise=3 targ v(dna) val=$&h fall=3
-meas tran wd4 trig v(dna) val=$&h rise=4 targ v(dna) val=$&h fall=4
-meas tran wd5 trig v(dna) val=$&h rise=5 targ v(dna) val=$&h fall=5
+meas tran wu2 trig v(upa) val=$&h rise=1 td=9n targ v(upa) val=$&h fall=1 td=9n
+meas tran wu3 trig v(upa) val=$&h rise=2 td=9n targ v(upa) val=$&h fall=2 td=9n
+meas tran wu4 trig v(upa) val=$&h rise=3 td=9n targ v(upa) val=$&h fall=3 td=9n
+meas tran wu5 trig v(upa) val=$&h rise=4 td=9n targ v(upa) val=$&h fall=4 td=9n
+meas tran wd2 trig v(dna) val=$&h rise=1 td=9n targ v(dna) val=$&h fall=1 td=9n
+meas tran wd3 trig v(dna) val=$&h rise=2 td=9n targ v(dna) val=$&h fall=2 td=9n
+meas tran wd4 trig v(dna) val=$&h rise=3 td=9n targ v(dna) val=$&h fall=3 td=9n
+meas tran wd5 trig v(dna) val=$&h rise=4 td=9n targ v(dna) val=$&h fall=4 td=9n
 meas tran ipfd avg i(vpa) from=9n to=41n
 meas tran icp avg i(vca) from=9n to=41n
 meas tran qb integ i(vqb) from=9n to=41n

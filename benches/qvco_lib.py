@@ -1,6 +1,7 @@
 # ==========================================================================
 # qvco_lib.py: shared helpers of the benches that hold the QVCO
 # ==========================================================================
+import os
 import re
 import sys
 import numpy as np
@@ -139,7 +140,9 @@ def netlist_open_coils(d):
 
 
 def run_parallel(jobs, workers=2):
-    """jobs: list of callables; runs them at most two at a time, returns their results."""
+    """jobs: list of callables; runs them at most `workers` at a time ($SQC_WORKERS lowers
+    that: a driver that runs benches side by side), returns their results."""
+    workers = max(1, min(workers, int(os.environ.get("SQC_WORKERS", workers))))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = [ex.submit(j) for j in jobs]
         return [f.result() for f in futs]

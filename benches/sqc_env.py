@@ -3,8 +3,8 @@
 Inside `signoff run` / `signoff sim` a command bench gets the corner's model header
 ($SIGNOFF_HEADER), the listed cells ($SIGNOFF_NETLIST) and a run folder ($SIGNOFF_DIR).
 Run by hand (make loop, a designer at one corner), the same script builds the
-header for the corner named in $SQC_CORNER (tt, ss, ff; the corners of the
-specification) and concatenates spice/<cell>.spice itself.  Every ngspice run is
+header for the corner named in $SQC_CORNER (tt, ss, ff: the corners of the
+specification; or one of the crossings below) and concatenates spice/<cell>.spice itself.  Every ngspice run is
 single-threaded, in its own folder.
 """
 import os
@@ -23,6 +23,17 @@ CORNERS = {
     "ff": ("ff", 1.89, -40, "low", "low"),
 }
 
+# Crossings of the specification's ranges (1.8 V +-5 %, -40 to 125 C, res and cap sets) that
+# the three corners do not hold: ss cold, ff hot at the low supply, and the passives against
+# the transistors. By hand only (SQC_CORNER=ss_cold ...; benches/crossings.py runs them all);
+# the sign-off run's corners stay tt, ss and ff.
+CROSSINGS = {
+    "ss_cold": ("ss", 1.71, -40, "high", "high"),
+    "ff_hot": ("ff", 1.71, 125, "low", "low"),
+    "ff_rchigh": ("ff", 1.89, -40, "high", "high"),
+    "ss_rclow": ("ss", 1.71, 125, "low", "low"),
+}
+
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
@@ -30,16 +41,26 @@ def corner():
     return os.environ.get("SIGNOFF_CORNER") or os.environ.get("SQC_CORNER", "tt")
 
 
+def corner_set(c=None):
+    """(process, vdd, temperature, res, cap) of a corner or a crossing, by name."""
+    c = c or corner()
+    if c in CORNERS:
+        return CORNERS[c]
+    if c in CROSSINGS and not os.environ.get("SIGNOFF_CORNER"):
+        return CROSSINGS[c]
+    raise KeyError(f"no corner named {c} (corners: {', '.join(CORNERS)}; by hand also {', '.join(CROSSINGS)})")
+
+
 def vdd():
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
-    return CORNERS[corner()][1]
+    return corner_set()[1]
 
 
 def temp():
     if os.environ.get("SIGNOFF_TEMP"):
         return float(os.environ["SIGNOFF_TEMP"])
-    return CORNERS[corner()][2]
+    return corner_set()[2]
 
 
 def run_dir(name):
@@ -78,7 +99,7 @@ def quad_sources(cm, amp, q_phase):
 
 
 def _own_header(c, seed=None):
-    proc, v, t, res, cap = CORNERS[c]
+    proc, v, t, res, cap = corner_set(c)
     rc = {"nom": "typical", "high": "high", "low": "low"}
     mm = 0 if seed is None else 1
     lines = [f"* corner {c}: {proc}, {v} V, {t} C, res {res}, cap {cap}" + ("" if seed is None else f", mismatch seed {seed}"),

@@ -9,8 +9,9 @@
 * held against temperature because un falls (I up) while res_high_po rises
 * (I down, squared), and against the process because the slow corner's high
 * sheet resistance meets its low mobility.
-* Start-up: Ms1 (a weak always-on PMOS) lifts s; Ms2 then pulls current from
-* vbp into vbn until Ms3 (gate vbn) holds s low once the core runs.
+* Start-up: Ms1 (a weak always-on PMOS) lifts s; Ms2 then pushes current from
+* vdd into vbn until Ms3 (gate vbn) holds s low once the core runs (design
+* note: Bias start-up stalled at ss, -40 C).
 .subckt sqc_bias vbn vbp vdd vss
 XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the unit nfet, diode: vbn
 XM2 vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ; K = 4: (1 - 1/sqrt K)^2 = 1/4
@@ -19,7 +20,7 @@ XM3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet, diode: vb
 XM4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; mirror 1:1 into M1
 * start-up
 XMs1 s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ; always on, ~2 uA: weak against Ms3
-XMs2 vbp s vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; injects from vbp into vbn while s is high
+XMs2 vdd s vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; injects from vdd into vbn while s is high (not from vbp: no diode stack)
 XMs3 s vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ; holds s low once vbn is up
 * decoupling and estimated loads
 XCd vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF: holds vbn against tail kickback (tau ~ 10 ns)
