@@ -48,8 +48,8 @@ def deck(hdr, cells, cm, swing, order, sel, name):
 Vdd vdd 0 {vdd}
 VddI vddi 0 {vdd}
 VddQ vddq 0 {vdd}
-* stand-in for sqc_bias: 50 uA into the diode-connected unit device
-Ib vdd vbn 50u
+* stand-in for sqc_bias: the unit current (50 uA) into the diode-connected unit device
+Ib vdd vbn {env.unit_bias()}
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
 Vsel qsel 0 {vdd * sel}
 {chr(10).join(src)}
@@ -81,7 +81,7 @@ def cin_deck(hdr, cells, sel=0):
 .include {hdr}
 .include {cells}
 Vdd vdd 0 {vdd}
-Ib vdd vbn 50u
+Ib vdd vbn {env.unit_bias()}
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
 Vip ip 0 dc 0.9 ac 0.5
 Vin in 0 dc 0.9 ac 0.5 180

@@ -49,6 +49,7 @@ BLOCKS = {
             ("near_hi_v", None, None, "window comparator, high trip"),
         ]},
     "divider": {
+        "standin": True,
         "cells": "sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc",
         "cmd": ["benches/divider.py"],
         "checks": [
@@ -64,6 +65,7 @@ BLOCKS = {
             ("delay_ps", None, None, "input edge to fb"),
         ]},
     "buf": {
+        "standin": True,
         "cells": "sqc_buf",
         "cmd": ["benches/buf.py", "--nominal"],
         "checks": [
@@ -75,6 +77,7 @@ BLOCKS = {
             ("power_mw", None, 13, "plan: <= 13 mW (both buffers)"),
         ]},
     "iqdet": {
+        "standin": True,
         "cells": "sqc_iqdet",
         "cmd": ["benches/iqdet.py"],
         "checks": [
@@ -84,6 +87,7 @@ BLOCKS = {
             ("power_mw", None, 1.5, "plan: <= 1.5 mW"),
         ]},
     "qsense": {
+        "standin": True,
         "cells": "sqc_qsense",
         "cmd": ["benches/qsense.py"],
         "checks": [
@@ -224,9 +228,12 @@ def core_netlist():
     return "extracted" if os.environ.get("SQC_CORE_NETLIST") else "schematic"
 
 
-def run_one(crossing, block, log_dir):
+def run_one(crossing, block, log_dir, ibias=None):
     spec = BLOCKS[block]
     env = dict(os.environ, SQC_CORNER=crossing, SQC_WORKERS="1")
+    env.pop("SQC_IBIAS_UA", None)
+    if ibias is not None:
+        env["SQC_IBIAS_UA"] = f"{ibias:.4g}"
     env.pop("SIGNOFF_CORNER", None)
     cmd = [PY] + [str(ROOT / spec["cmd"][0])] + spec["cmd"][1:]
     log_dir.mkdir(parents=True, exist_ok=True)
@@ -239,11 +246,14 @@ def run_one(crossing, block, log_dir):
     err = [l for l in (log_dir / f"{block}.err").read_text().splitlines() if l.strip()]
     return {"values": vals, "rc": p.returncode, "err": err[-3:] if p.returncode else [],
             "cpu_s": ru.ru_utime + ru.ru_stime, "wall_s": time.time() - t0,
-            "cmd": f"SQC_CORNER={crossing} python3 {' '.join(spec['cmd'])}",
+            "cmd": f"SQC_CORNER={crossing}" + (f" SQC_IBIAS_UA={ibias:.4g}" if ibias is not None else "")
+                   + f" python3 {' '.join(spec['cmd'])}",
             "commit": git("rev-parse", "--short", "HEAD"),
             "dirty": bool(git("status", "--porcelain", "--untracked-files=no")),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-            "core": core_netlist() if spec.get("core") else "-"}
+            "core": core_netlist() if spec.get("core") else "-",
+            "variant": "biascell" if ibias is not None else (core_netlist() if spec.get("core") else "schematic"),
+            "ibias_ua": ibias}
 
 
 def load():
@@ -313,24 +323,33 @@ def report(store):
         return ks
     L += ["| block | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]
     for b in BLOCKS:
-        row = []
-        for c in cols:
-            ks = pick(b, c)
-            if not ks:
-                row.append("not run")
-                continue
-            ok, why_ = verdict(b, store[ks[0]])
-            tag = store[ks[0]]["core"]
-            row.append(("works" if ok else f"**fails** ({why_})") + (f" [{tag}]" if tag != "-" else ""))
-        L.append(f"| {b} | " + " | ".join(row) + " |")
-    L += ["", "[schematic] / [extracted]: the netlist of sqc_qvco_core in the oscillator's runs.", ""]
+        for tg in sorted({k.split("/")[0] for k in keys(b)}, key=lambda t: ["extracted", "schematic", "biascell"].index(t)):
+            row = []
+            for c in cols:
+                k = f"{tg}/{c}/{b}"
+                if k not in store:
+                    row.append("not run")
+                    continue
+                ok, why_ = verdict(b, store[k])
+                row.append("works" if ok else f"**fails** ({why_})")
+            name = {"extracted": f"{b} (extracted core)", "schematic": f"{b} (schematic core)" if BLOCKS[b].get("core") else b,
+                    "biascell": f"{b} at sqc_bias's current"}[tg]
+            L.append(f"| {name} | " + " | ".join(row) + " |")
+    L += [""]
     cpu = sum(r["cpu_s"] for r in store.values())
     L += [f"CPU time of all stored runs: {cpu / 60:.1f} CPU-minutes.", ""]
     for b, spec in BLOCKS.items():
-        tags = sorted({k.split("/")[0] for k in keys(b)}, key=lambda t: t != "extracted")
+        tags = sorted({k.split("/")[0] for k in keys(b)}, key=lambda t: ["extracted", "schematic", "biascell"].index(t))
         for tg in tags:
             title = f"## {b}" + (f" ({tg} core)" if spec.get("core") else "")
-            L += [title, "", f"Cells: {spec['cells']}. Bench: `SQC_CORNER=<crossing> python3 {' '.join(spec['cmd'])}`.", ""]
+            what = f"Cells: {spec['cells']}. Bench: `SQC_CORNER=<crossing> python3 {' '.join(spec['cmd'])}`."
+            if tg == "biascell":
+                title = f"## {b} at the unit current of sqc_bias"
+                what += (" Its bias stand-in carries the unit current that sqc_bias gives at the crossing "
+                         "(bias table above) instead of the benches' 50 uA (`SQC_IBIAS_UA`).")
+            elif spec.get("standin"):
+                what += " Its bias stand-in carries the benches' ideal 50 uA."
+            L += [title, "", what, ""]
             have = [c for c in cols if f"{tg}/{c}/{b}" in store]
             if not have:
                 continue
@@ -367,6 +386,8 @@ def main():
     ap.add_argument("--blocks", default=",".join(BLOCKS), help="comma list of " + ", ".join(BLOCKS))
     ap.add_argument("--workers", type=int, default=3, help="benches at once (one ngspice each)")
     ap.add_argument("--report", action="store_true", help="only rewrite doc/crossings.md from the stored runs")
+    ap.add_argument("--bias-cell", action="store_true",
+                    help="the blocks fed by a bias stand-in, at the unit current sqc_bias gives at each crossing")
     a = ap.parse_args()
     if a.job:
         run_job(a.job)
@@ -379,20 +400,29 @@ def main():
         for b in bs:
             if b not in BLOCKS:
                 E.fail(f"no block {b}")
-        core = core_netlist()
         # the longest first, so that the three slots stay busy to the end
         order = ["osc", "iqdet", "ron", "buf", "divider", "pump", "qsense", "bias"]
+        ib = {c: None for c in cs}
+        if a.bias_cell:
+            bs = [b for b in bs if BLOCKS[b].get("standin")]
+            for c in cs:
+                r = store.get(f"schematic/{c}/bias") or run_one(c, "bias", ROOT / "build" / "crossings" / "schematic" / c)
+                if r["rc"] or "ibias_ua" not in r["values"]:
+                    E.fail(f"{c}: no unit current from sqc_bias")
+                ib[c] = r["values"]["ibias_ua"]
         todo = [(c, b) for b in sorted(bs, key=order.index) for c in cs]
-
         STORE.parent.mkdir(parents=True, exist_ok=True)
         with ThreadPoolExecutor(max_workers=max(1, min(3, a.workers))) as ex:
-            futs = {ex.submit(run_one, c, b, ROOT / "build" / "crossings" / core / c): (c, b) for c, b in todo}
+            futs = {}
+            for c, b in todo:
+                var = "biascell" if a.bias_cell else (core_netlist() if BLOCKS[b].get("core") else "schematic")
+                futs[ex.submit(run_one, c, b, ROOT / "build" / "crossings" / var / c, ib[c])] = (c, b)
             for f in as_completed(futs):
                 (c, b), r = futs[f], f.result()
                 ok, why = verdict(b, r)
-                print(f"{c:10s} {b:8s} {'works' if ok else 'FAILS ' + why}  ({r['cpu_s']:.0f} CPU-s)", flush=True)
-                tag = r["core"] if r["core"] != "-" else "schematic"
-                store[f"{tag}/{c}/{b}"] = r
+                print(f"{c:10s} {b:8s} {r['variant']:10s} {'works' if ok else 'FAILS ' + why}  ({r['cpu_s']:.0f} CPU-s)",
+                      flush=True)
+                store[f"{r['variant']}/{c}/{b}"] = r
                 STORE.write_text(json.dumps(store, indent=1))   # kept as each bench ends
     report(store)
 

@@ -89,7 +89,7 @@ def tran_deck(hdr, net, vdd, f, amp, seed, split=False, cm_drop=CM_DROP):
                 "v(xdiv.x4.c2) v(d16) v(fb) i(vdd)")
     lines += [
         "* bias stand-in: ideal 50 uA into the diode-connected unit device (sqc_bias's convention)",
-        "Ib 0 vbn 50u",
+        f"Ib 0 vbn {env.unit_bias()}",
         "XMb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5",
         "* the I predriver: differential sinusoid, zero phase (rising crossings at k/f)",
         f"Vip ip 0 sin({vcm:.4f} {amp:.4f} {f:.6g})",
@@ -328,7 +328,7 @@ def main():
     deck = "\n".join([
         "* sqc_div2_cml clock input capacitance",
         f".include {hdr}", f".include {net}",
-        f"Vdd vdd 0 {vdd}", "Ib 0 vbn 50u", "XMb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+        f"Vdd vdd 0 {vdd}", f"Ib 0 vbn {env.unit_bias()}", "XMb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5",
         f"Vip ip 0 dc {vcm:.4f} ac 1", f"Vin in 0 dc {vcm:.4f}",
         "X1 ip in h1p h1n vbn vdd 0 sqc_div2_cml",
         "X2 h1p h1n h2p h2n vbn vdd 0 sqc_div2_cml",

@@ -79,10 +79,18 @@ def subdir(d, name):
     return p
 
 
+def unit_bias():
+    """The stand-in's unit current as a SPICE value: 50 uA (the project's bias convention), or
+    by hand $SQC_IBIAS_UA (the current sqc_bias gives at a crossing: benches/crossings.py)."""
+    if os.environ.get("SQC_IBIAS_UA") and not os.environ.get("SIGNOFF_CORNER"):
+        return f"{float(os.environ['SQC_IBIAS_UA']):.4g}u"
+    return "50u"
+
+
 def bias_standin(supply="vdds"):
-    """Deck lines standing in for sqc_bias: 50 uA from its own supply into the diode-connected
-    unit nfet (the project's bias convention), on node vbn."""
-    return "\n".join([f"Vdd2 {supply} 0 {vdd()}", f"Ib {supply} vbn 50u",
+    """Deck lines standing in for sqc_bias: the unit current (unit_bias) from its own supply into
+    the diode-connected unit nfet (the project's bias convention), on node vbn."""
+    return "\n".join([f"Vdd2 {supply} 0 {vdd()}", f"Ib {supply} vbn {unit_bias()}",
                       "XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5"])
 
 
