@@ -5,10 +5,13 @@
 *   M3 pfet_01v8 w=8 l=0.5, diode: its gate is vbp, 50 uA from vdd
 * so a CML tail of N x 50 uA is that nfet with m=N and its gate on vbn, and a
 * PMOS source likewise on vbp.  M2 = 4 x M1 with Rs in its source:
-*   I = 2 / (un Cox (W/L) Rs^2) * (1 - 1/sqrt(4))^2,
-* held against temperature because un falls (I up) while res_high_po rises
-* (I down, squared), and against the process because the slow corner's high
-* sheet resistance meets its low mobility.
+*   I = 2 / (un Cox (W/L) Rs^2) * (1 - 1/sqrt(4))^2.
+* un falls with temperature (I up) more than res_high_po rises (I down,
+* squared): the current rises ~1.6x from -40 to 125 C, and 1/Rs^2 moves it
+* ~1.6x between the res corners. The specification's corners pair the hot end
+* with res high (ss) and the cold end with res low (ff), which cancel: 49.7-51.1
+* uA at tt, ss, ff; at the crossings 32-82 uA (bias bench; design note: The
+* oscillator at the crossings of the specification's ranges).
 * Start-up: Ms1 (a weak always-on PMOS) lifts s; Ms2 then pushes current from
 * vdd into vbn until Ms3 (gate vbn) holds s low once the core runs (design
 * note: Bias start-up stalled at ss, -40 C).
