@@ -85,7 +85,8 @@ def run_corner(c, ratio):
         window = None
     (lo, hi), _, _ = osc.window(d, A)
     mid = 0.5 * (lo + hi)
-    base = Q.open_coils(Path(E.netlist(d, Q.CELLS)).read_text())
+    # the schematic's shares by device name: the ledger reads the schematic, never an extraction
+    base = Q.open_coils(Path(E.netlist(d, Q.CELLS, schematic=True)).read_text())
     states = [(0, lo), (0, hi), (15, lo), (15, hi)]
     cases = {"all": (set(), True), "var": ({"var"}, True), "bank": ({"bank"}, True), "trim": ({"trim"}, True),
              "wire": ({"wire"}, True), "coil": ({"coil"}, True), "load": (set(), False),

@@ -1,6 +1,7 @@
 # ==========================================================================
 # qvco_lib.py: shared helpers of the benches that hold the QVCO
 # ==========================================================================
+import os
 import re
 import sys
 import numpy as np
@@ -139,7 +140,9 @@ def netlist_open_coils(d):
 
 
 def run_parallel(jobs, workers=2):
-    """jobs: list of callables; runs them at most two at a time, returns their results."""
+    """jobs: list of callables; runs them at most `workers` at a time (fewer where $SQC_WORKERS
+    says so: a shared machine), returns their results."""
+    workers = max(1, min(workers, int(os.environ.get("SQC_WORKERS", workers))))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = [ex.submit(j) for j in jobs]
         return [f.result() for f in futs]
@@ -213,6 +216,22 @@ def stress_devices(cells_text, top="sqc_qvco", inst="xq", port_map=None):
     if missing:
         raise RuntimeError(f"stress: cells {sorted(missing)} not found in the netlist")
     return out
+
+
+def pair_devices(devices, gate, ends, model):
+    """Of stress_devices' list, the MOS devices of kit model `model` whose gate is node `gate`
+    and whose drain and source are the two nodes `ends`, either way round: one drawn device's
+    fingers, found by their terminals, since extraction renames and splits devices."""
+    ends = set(ends)
+    return [p for p, n, m in devices if m == model and len(n) == 4 and n[1] == gate and {n[0], n[2]} == ends]
+
+
+def gm_expr(paths, model):
+    """ngspice expression: the sum of gm over the devices at `paths` (instances of the kit's
+    subcircuit `model`, whose own device is m<model>)."""
+    if not paths:
+        raise RuntimeError(f"no {model} devices found for a gm sum")
+    return " + ".join(f"@m.{p}.m{model}[gm]" for p in paths)
 
 
 def stress_worst(devices, t, wave):

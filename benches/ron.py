@@ -2,6 +2,7 @@
 # ==========================================================================
 # ron.py: tail drive of the switching pairs, and start-up gain
 # ==========================================================================
+import argparse
 import math
 import time
 
@@ -55,20 +56,26 @@ print ctail_p
 
 
 def gain(d, band, tag):
-    """Core I's tank admittance about its resonance and the pairs' gm at the op."""
+    """Core I's tank admittance about its resonance and the pairs' gm at the op. The pair
+    devices are found in the netlist the run holds by their terminals and model (drain ip,
+    gate in, source cm1 or cm3), so that an extraction's split and renamed fingers count too."""
     s = E.subdir(d, f"gain_{tag}")
-    dev = "@m.xq.xcore.{}.m{}[gm]"
-    gms = [dev.format(x, NFET if x.startswith("xmn") else PFET) for x in ("xmn1", "xmp1")]
+    E.write_includes(s, CELLS)
+    pmap = {p: p for p in Q.PORTS.split()}
+    pmap.update({"vdd": "vddq", "vss": "0"})
+    devs = Q.stress_devices((s / "bench_cells.spice").read_text(), port_map=pmap)
+    gn = Q.gm_expr(Q.pair_devices(devs, "in", ("ip", "xq.cm1"), NFET), NFET)
+    gp = Q.gm_expr(Q.pair_devices(devs, "in", ("ip", "xq.cm3"), PFET), PFET)
     extra = f"""Ia in ip dc 0 ac 1
 .control
 op
-let g_{tag} = ({gms[0]} + {gms[1]})/2
+let g_{tag} = ({gn} + {gp})/2
 print g_{tag}
 ac lin 401 2g 7g
 let y = 1/(v(ip)-v(in))
 wrdata y_{tag}.txt real(y) imag(y)
 .endc"""
-    g = E.values(E.run_deck(s, "osc", cells=CELLS, extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band],
+    g = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band],
                             VC=VC, IKICK=0))
     y = np.loadtxt(s / f"y_{tag}.txt")
     f, re_y, im_y = y[:, 0], y[:, 1], y[:, 3] if y.shape[1] > 3 else y[:, 2]
@@ -82,29 +89,36 @@ wrdata y_{tag}.txt real(y) imag(y)
 
 
 def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--drive", action="store_true",
+                    help="tail drive only (Ron and C_tail at the top tail code): the drawn core's own row")
+    args = ap.parse_args()
     t0 = time.time()
     d = E.run_dir("ron")
     tmap = Q.tail_map()
     top_tail = max(tmap)
-    out = {}
+    jobs = [lambda: ron(d), lambda: ctail(d, tmap.index(top_tail), top_tail)]
+    if not args.drive:
+        jobs += [lambda: gain(d, 15, "lo"), lambda: gain(d, 0, "hi")]
     try:
-        r, c, (glo, flo), (ghi, fhi) = Q.run_parallel(
-            [lambda: ron(d), lambda: ctail(d, tmap.index(top_tail), top_tail),
-             lambda: gain(d, 15, "lo"), lambda: gain(d, 0, "hi")], workers=4)
+        res = Q.run_parallel(jobs, workers=4)
     except (RuntimeError, OSError, ValueError) as e:
         E.fail(str(e))
+    r, c = res[0], res[1]
     for k, src in (("ron_n", r), ("ron_p", r), ("ctail_n", c), ("ctail_p", c)):
         if k not in src:
             E.fail(f"missing measurement {k}")
     fn = 1 / (2 * math.pi * r["ron_n"] * c["ctail_n"])
     fp = 1 / (2 * math.pi * r["ron_p"] * c["ctail_p"])
-    out.update({"startup_gain_loband": glo, "f_res_loband_ghz": flo / 1e9,
-                "startup_gain_hiband": ghi, "f_res_hiband_ghz": fhi / 1e9,
-                "ron_n_ohm": r["ron_n"], "ron_p_ohm": r["ron_p"],
-                "ctail_n_ff": c["ctail_n"] * 1e15, "ctail_p_ff": c["ctail_p"] * 1e15,
-                "tail_code": top_tail, "fn_ghz": fn / 1e9, "fp_ghz": fp / 1e9,
-                "f_ghz": min(fn, fp) / 1e9, "startup_gain": min(glo, ghi),
-                "cpu_s": time.process_time() + _child_cpu(), "wall_s": time.time() - t0})
+    out = {"ron_n_ohm": r["ron_n"], "ron_p_ohm": r["ron_p"],
+           "ctail_n_ff": c["ctail_n"] * 1e15, "ctail_p_ff": c["ctail_p"] * 1e15,
+           "tail_code": top_tail, "fn_ghz": fn / 1e9, "fp_ghz": fp / 1e9, "f_ghz": min(fn, fp) / 1e9}
+    if not args.drive:
+        (glo, flo), (ghi, fhi) = res[2], res[3]
+        out.update({"startup_gain_loband": glo, "f_res_loband_ghz": flo / 1e9,
+                    "startup_gain_hiband": ghi, "f_res_hiband_ghz": fhi / 1e9,
+                    "startup_gain": min(glo, ghi)})
+    out.update({"cpu_s": time.process_time() + _child_cpu(), "wall_s": time.time() - t0})
     for k, x in out.items():
         print(f"{k} = {x:.6g}")
 

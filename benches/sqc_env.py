@@ -4,8 +4,9 @@ Inside `signoff run` / `signoff sim` a command bench gets the corner's model hea
 ($SIGNOFF_HEADER), the listed cells ($SIGNOFF_NETLIST) and a run folder ($SIGNOFF_DIR).
 Run by hand (make loop, a designer at one corner), the same script builds the
 header for the corner named in $SQC_CORNER (tt, ss, ff; the corners of the
-specification) and concatenates spice/<cell>.spice itself.  Every ngspice run is
-single-threaded, in its own folder.
+specification) and concatenates the cells itself: a drawn cell's extraction
+(build/extracted/<cell>.spice) where it is built and fresh, else spice/<cell>.spice
+(cell_source).  Every ngspice run is single-threaded, in its own folder.
 """
 import os
 import re
@@ -108,26 +109,132 @@ def header(d, seed=None):
 
 
 PARENTS = ("sqc_qvco", "sqc_divider", "sqc_top")
+EXTRACTED = ROOT / "build" / "extracted"   # `signoff extract` writes CELL.spice here
+LAYOUT = ROOT / "layout"                   # a drawn cell's script: layout/CELL.tcl
+_told = set()
 
 
-def netlist(d, cells):
+def cell_source(c, schematic=False):
+    """The file a leaf cell comes from by hand (no $SIGNOFF_NETLIST): its extraction,
+    build/extracted/CELL.spice, when that file is newer than both the schematic spice/CELL.spice
+    and the layout script layout/CELL.tcl (an extraction older than either is stale and is not
+    used); otherwise the schematic. schematic=True, or SQC_SCHEMATIC=1 in the environment, takes
+    the schematic whatever is built."""
+    sch = ROOT / "spice" / f"{c}.spice"
+    ext = EXTRACTED / f"{c}.spice"
+    if schematic or os.environ.get("SQC_SCHEMATIC") == "1" or not ext.exists():
+        return sch, "schematic"
+    newer = [f for f in (sch, LAYOUT / f"{c}.tcl") if f.exists() and f.stat().st_mtime >= ext.stat().st_mtime]
+    if newer:
+        return sch, f"schematic (the extraction is older than {', '.join(_rel(f) for f in newer)})"
+    return ext, "extraction"
+
+
+def _rel(f):
+    f = Path(f)
+    return str(f.relative_to(ROOT)) if f.is_relative_to(ROOT) else str(f)
+
+
+def _tell(c, what):
+    """One comment line a process on stderr: which netlist a drawn cell came from."""
+    if (c, what) not in _told:
+        _told.add((c, what))
+        print(f"# netlist {c}: {what}", file=sys.stderr)
+
+
+# An extraction gives each finger of a multi-finger device, and each unit of an arrayed one, as a
+# device of its own (4-5 times the schematic's device count in sqc_qvco_core, and 8 times its
+# transient time). Devices of one kind in parallel, with the same terminals and sizes, are one
+# device with m (the kit's subcircuits multiply by m); a MOS finger whose drain and source come
+# swapped is the same device (the kit's 1.8 V models are symmetric) with ad/as and pd/ps swapped.
+_SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+
+
+def merge_parallel(text, cells):
+    """The netlist text with the parallel devices of the subcircuits named in `cells` merged into
+    one line with m (exact: only devices with the same model, terminals and parameters);
+    capacitors, other elements, comments and other subcircuits kept as they are."""
+    lines = []
+    for raw in text.splitlines():                      # join continuation lines
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    out, group, order, inside = [], {}, [], False
+    cells = {c.lower() for c in cells}
+
+    def flush():
+        for key in order:
+            name, nodes, model, params, m = group[key]
+            ps = " ".join(f"{k}={v}" for k, v in params) + (f" m={m:g}" if m != 1 else "")
+            out.append(f"{name} {' '.join(nodes)} {model} {ps}".rstrip())
+        group.clear()
+        order.clear()
+
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() in cells
+        if not inside or not tok or tok[0][0] not in "xX" or ";" in line:
+            if tok and tok[0].lower() == ".ends":
+                flush()
+                inside = False
+            out.append(line)
+            continue
+        nodes = [t for t in tok[1:] if "=" not in t]
+        model = nodes.pop()
+        kv = [t.split("=", 1) for t in tok[1:] if "=" in t]
+        params = {k.lower(): v for k, v in kv}
+        m = float(params.pop("m", "1"))
+        if len(nodes) == 4 and ("fet" in model.lower()) and nodes[0] > nodes[2]:
+            nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
+            params = {_SWAP.get(k, k): v for k, v in params.items()}
+        params = tuple(sorted(params.items()))
+        key = (model.lower(), tuple(n.lower() for n in nodes), params)
+        if key in group:
+            group[key][4] += m
+        else:
+            group[key] = [tok[0], nodes, model, params, m]
+            order.append(key)
+    flush()
+    return "\n".join(out) + "\n"
+
+
+def netlist(d, cells, schematic=False):
     """Path of a file holding the cells' subcircuits, for `.include`.
     Under signoff the leaf cells come from $SIGNOFF_NETLIST (the bench's listed cells, as the
     sign-off run has them, extracted where drawn); the parents (sqc_qvco, sqc_divider, sqc_top)
-    are the project's own files, never listed.  A leaf that the bench does not list is an error."""
+    are the project's own files, never listed.  A leaf that the bench does not list is an error.
+    By hand each leaf comes from cell_source (its extraction where one is built and fresh).
+    The file opens with a comment line a drawn cell saying which netlist it holds."""
     p = Path(d) / "bench_cells.spice"          # never the sign-off run's own cells.spice
-    text, have = "", set()
-    if os.environ.get("SIGNOFF_NETLIST"):
+    text, have, notes, drawn = "", set(), [], []
+    if os.environ.get("SIGNOFF_NETLIST") and not schematic:
         sn = Path(os.environ["SIGNOFF_NETLIST"])
-        have = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", sn.read_text(), re.M | re.I)}
-        text = f".include {sn}\n"
+        st = sn.read_text()
+        have = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", st, re.M | re.I)}
+        drawn = [c for c in cells if c.lower() in have and (LAYOUT / f"{c}.tcl").exists()]
+        for c in drawn:
+            what = f"the sign-off run's, {sn} (extracted where its configuration gives the layout)"
+            notes.append(f"* netlist {c}: {what}; parallel devices merged (sqc_env.merge_parallel)")
+            _tell(c, what)
+        # the drawn cells' parallel fingers merged: the file's text itself, not an include
+        text = (merge_parallel(st, drawn) if drawn else f".include {sn}") + "\n"
     for c in cells:
         if c.lower() in have:
             continue
         if have and c not in PARENTS:
             raise RuntimeError(f"cell {c} is not in the bench's cell list")
-        text += (ROOT / "spice" / f"{c}.spice").read_text() + "\n"
-    p.write_text(text)
+        src, what = (ROOT / "spice" / f"{c}.spice", "schematic") if c in PARENTS else cell_source(c, schematic)
+        body = src.read_text()
+        if what == "extraction":
+            body = merge_parallel(body, [c])
+        if c not in PARENTS and (LAYOUT / f"{c}.tcl").exists() or what == "extraction":
+            notes.append(f"* netlist {c}: {what}, {_rel(src)}"
+                         + ("; parallel devices merged (sqc_env.merge_parallel)" if what == "extraction" else ""))
+            _tell(c, f"{what}, {_rel(src)}")
+        text += body + "\n"
+    p.write_text("".join(n + "\n" for n in notes) + text)
     return p
 
 

@@ -68,3 +68,85 @@ def test_tail_map_shape_and_bad_file(tmp_path):
     bad.write_text("0 0\n1 1\n")
     with pytest.raises(ValueError):
         qvco_lib.tail_map(bad)
+
+
+# A flat extraction as Magic writes it: a device a finger (drain and source swapped on every
+# other one), a MIM unit a device, parasitic capacitors, nets that Magic named itself.
+FLAT = """* flat extraction
+.subckt sqc_qvco_core ip in cm1 cm3 vdd vss
+X0 ip in cm1 vss sky130_fd_pr__nfet_01v8_lvt ad=0.435 pd=3.29 as=0.435 ps=3.29 w=3 l=0.15
+X1 cm1 in ip vss sky130_fd_pr__nfet_01v8_lvt ad=0.435 pd=3.29 as=0.435 ps=3.29 w=3 l=0.15
+X2 ip in cm1 vss sky130_fd_pr__nfet_01v8_lvt
++ ad=0.435 pd=3.29 as=0.435 ps=3.29 w=3 l=0.15
+X3 cm3 in ip vdd sky130_fd_pr__pfet_01v8 ad=0.7 pd=5.6 as=0.8 ps=5.9 w=5 l=0.15
+X4 ip a_12_n40# sky130_fd_pr__cap_mim_m3_1 w=3 l=3.1
+X5 ip a_12_n40# sky130_fd_pr__cap_mim_m3_1 w=3 l=3.1
+X6 a_12_n40# bb0 vss sky130_fd_pr__res_high_po_0p35 l=200
+C0 ip vss 12.5f
+C1 a_12_n40# vss 0.4f
+.ends
+.subckt other a b
+X0 a b a b sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 a b a b sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def test_merge_parallel_is_exact():
+    m = sqc_env.merge_parallel(FLAT, ["sqc_qvco_core"])
+    dev = [l.split() for l in m.splitlines() if l[:1] in "xX"]
+    n = [t for t in dev if "sky130_fd_pr__nfet_01v8_lvt" in t]
+    assert len(n) == 1 and "m=3" in n[0] and n[0][1:5] == ["cm1", "in", "ip", "vss"]
+    mim = [t for t in dev if "sky130_fd_pr__cap_mim_m3_1" in t]
+    assert len(mim) == 1 and "m=2" in mim[0]
+    p = [t for t in dev if "sky130_fd_pr__pfet_01v8" in t]
+    assert len(p) == 1 and "ad=0.7" in p[0] and "as=0.8" in p[0]      # already in order: unchanged
+    assert "C0 ip vss 12.5f" in m and "C1 a_12_n40# vss 0.4f" in m
+    assert sum(1 for t in dev if "sky130_fd_pr__nfet_01v8" in t) == 2  # another subcircuit kept
+
+
+def test_swapped_finger_keeps_its_junctions():
+    text = (".subckt c d s g\nX0 d g s 0 sky130_fd_pr__nfet_01v8 ad=1 as=2 pd=3 ps=4 w=1 l=0.15\n"
+            "X1 s g d 0 sky130_fd_pr__nfet_01v8 ad=2 as=1 pd=4 ps=3 w=1 l=0.15\n.ends\n")
+    dev = [l.split() for l in sqc_env.merge_parallel(text, ["c"]).splitlines() if l[:1] == "X"]
+    assert len(dev) == 1 and "m=2" in dev[0]
+    # canonical order d < s: drain d keeps area 1, source s area 2
+    assert dev[0][1:4] == ["d", "g", "s"] and "ad=1" in dev[0] and "as=2" in dev[0]
+
+
+def test_stress_and_pairs_on_a_flat_extraction():
+    text = FLAT + ".subckt sqc_qvco ip in vdd vss\nXcore ip in cm1 cm3 vdd vss sqc_qvco_core\n.ends\n"
+    devs = qvco_lib.stress_devices(text, port_map={"ip": "ip", "in": "in", "vdd": "vddq", "vss": "0"})
+    assert len(devs) == 7                                   # every kit device, parasitics not
+    assert ("xq.xcore.x6", ["xq.xcore.a_12_n40#", "xq.xcore.bb0", "0"], "sky130_fd_pr__res_high_po_0p35") in devs
+    n = qvco_lib.pair_devices(devs, "in", ("ip", "xq.cm1"), "sky130_fd_pr__nfet_01v8_lvt")
+    assert n == ["xq.xcore.x0", "xq.xcore.x1", "xq.xcore.x2"]
+    assert qvco_lib.gm_expr(n[:1], "sky130_fd_pr__nfet_01v8_lvt") == \
+        "@m.xq.xcore.x0.msky130_fd_pr__nfet_01v8_lvt[gm]"
+    with pytest.raises(RuntimeError):
+        qvco_lib.gm_expr([], "sky130_fd_pr__pfet_01v8")
+
+
+def test_cell_source_takes_a_fresh_extraction_only(tmp_path, monkeypatch):
+    import os
+    monkeypatch.setattr(sqc_env, "EXTRACTED", tmp_path / "extracted")
+    monkeypatch.setattr(sqc_env, "LAYOUT", tmp_path / "layout")
+    monkeypatch.delenv("SQC_SCHEMATIC", raising=False)
+    sch = sqc_env.ROOT / "spice" / "sqc_qvco_core.spice"
+    assert sqc_env.cell_source("sqc_qvco_core") == (sch, "schematic")
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "layout").mkdir()
+    ext = tmp_path / "extracted" / "sqc_qvco_core.spice"
+    ext.write_text(".subckt sqc_qvco_core\n.ends\n")
+    tcl = tmp_path / "layout" / "sqc_qvco_core.tcl"
+    tcl.write_text("# script\n")
+    t = sch.stat().st_mtime
+    os.utime(tcl, (t, t))
+    os.utime(ext, (t + 10, t + 10))
+    assert sqc_env.cell_source("sqc_qvco_core") == (ext, "extraction")
+    monkeypatch.setenv("SQC_SCHEMATIC", "1")
+    assert sqc_env.cell_source("sqc_qvco_core")[0] == sch
+    monkeypatch.delenv("SQC_SCHEMATIC")
+    os.utime(tcl, (t + 20, t + 20))                         # the script edited after extraction
+    src, what = sqc_env.cell_source("sqc_qvco_core")
+    assert src == sch and "older than" in what

@@ -4,6 +4,43 @@ One section a bench: what it holds, how it measures, the figures it prints (BENC
 the sign-off configuration). The decks are plain ngspice decks in benches/*.sp; each has a thin
 Python driver of the same name that sets their parameters, runs searches and measures.
 
+## Netlists: schematic or extraction
+
+Under `signoff run` and `signoff sim` the leaf cells come from $SIGNOFF_NETLIST: the drawn core
+sqc_qvco_core as extracted from its layout (capacitance only; flat, a device a finger and a MIM
+unit, with the schematic's port order and net names), the other leaves as schematics; with
+`--schematic`, all schematics. The parents (sqc_qvco, sqc_divider, sqc_top) always come from
+spice/. By hand (SQC_CORNER=ss python3 benches/X.py) sqc_env.cell_source picks a leaf's file:
+
+- build/extracted/CELL.spice (written by `make layout`, through `signoff extract`) when it exists
+  and is newer than both spice/CELL.spice and layout/CELL.tcl;
+- otherwise spice/CELL.spice, the schematic: never built, or stale (the schematic or the layout
+  script edited after the extraction; rebuild with `make layout`);
+- SQC_SCHEMATIC=1 takes the schematics whatever is built.
+
+Each bench says which netlist a drawn cell came from, on stderr (`# netlist sqc_qvco_core:
+extraction, build/extracted/sqc_qvco_core.spice`) and in the first lines of the run folder's
+bench_cells.spice. The tank ledger (benches/ledger.py) splits the schematic's shares by device
+name and always reads the schematic.
+
+Parallel devices: an extraction gives each finger and each arrayed unit as a device of its own,
+four to five times the schematic's devices in the core, which made a transient eight times
+slower. sqc_env.merge_parallel writes the drawn cells' devices with the same model, terminals and
+parameters as one device with m (the kit's subcircuits multiply by m; a finger with drain and
+source swapped is the same symmetric device, its ad/as and pd/ps swapped with them): the same
+circuit, figures equal to the unmerged run's within the solver's tolerance (device stress at
+band 0: 1.820003622 V both ways), in the schematic's time. Parasitic capacitors and every other
+line are kept.
+
+Name-free probes: extraction renames devices, so no bench reads a device of the core by its
+schematic name. The ron bench finds the pair devices by their terminals and model in the netlist
+it simulates (qvco_lib.pair_devices); the stress check reads every device from the same text
+(qvco_lib.stress_devices); the other benches probe nets only (ports of the core, nets of the
+parents).
+
+$SQC_WORKERS caps the ngspice runs a bench starts at once (qvco_lib.run_parallel; default: the
+bench's own count, 2 to 4).
+
 ## osc
 
 Holds sqc_qvco with its tank loads (25 fF a node: the buffer's and the sense flip-flop's inputs)
@@ -71,15 +108,21 @@ the window's middle when it is near 1.
 
 ## ron
 
-Tail drive (row tail_drive, f_ghz): [2 pi Ron(Vgs = VDD) C_tail]^-1 of the n and p pairs.
-Ron: deck benches/ron.sp, one device of core I in sqc_qvco_core with its nodes forced (gate at
-VDD or 0, source on its rail, drain 50 mV from it), Ron = 50 mV / drain current. C_tail: deck
-benches/osc.sp (kick off) with the coils opened at RF (1 H, same series resistance), at the
-largest tail code of the map; an AC current drives one tail tank's nodes in anti-phase at 8 GHz,
-C_tail = 2 Im(Y_d)/w (bank, pair junctions and overlaps, coil shunt C, wiring). Start-up gain:
-the same deck with real coils, core I's differential admittance swept 2-7 GHz at the operating
-point; at Im Y = 0, gain = g/(Re Y + g) with g the mean gm of the n and p pair devices, at bands
-15 and 0 (startup_gain is the smaller).
+Tail drive (rows tail_drive, and tail_drive_drawn of signoff/sqc_qvco_core.toml; f_ghz):
+[2 pi Ron(Vgs = VDD) C_tail]^-1 of the n and p pairs, the smaller of fn_ghz and fp_ghz.
+Ron: deck benches/ron.sp, sqc_qvco_core alone with its nodes forced so that one device of core
+I's n pair (then, the sources altered, of its p pair) conducts: gate at VDD or 0, source on its
+rail, drain 50 mV from it; Ron = 50 mV / drain current (ron_n_ohm, ron_p_ohm), every finger of
+that device together. C_tail: deck benches/osc.sp (kick off) with the coils opened at RF (1 H,
+same series resistance), at the largest tail code of the map (tail_code); an AC current drives
+one tail tank's nodes in anti-phase at 8 GHz, C_tail = 2 Im(Y_d)/w (ctail_n_ff, ctail_p_ff: bank,
+pair junctions and overlaps, coil shunt C, wiring; on the extraction its wiring as drawn).
+Start-up gain: the same deck with real coils, core I's differential admittance swept 2-7 GHz at
+the operating point; at Im Y = 0, gain = g/(Re Y + g) with g the mean of the n and p pair
+devices' gm, each the sum over the devices found in the simulated netlist by terminals and
+model (drain ip, gate in, source cm1 or cm3: all fingers of XMn1 and XMp1, however extraction
+names them), at bands 15 and 0 (startup_gain is the smaller). `--drive` runs Ron and C_tail only:
+the drawn core's own configuration (signoff/sqc_qvco_core.toml) uses it.
 
 ## p1
 
