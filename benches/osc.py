@@ -7,6 +7,7 @@ import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +23,6 @@ DV = 0.1                # vc step of the local K_VCO figures
 PUMP_CODES = range(8)   # the pump current codes the loop may use (L7)
 F_TARGET = 4.0e9
 COUNT_HZ = F_TARGET / 256  # one count of the band search (128 reference cycles of the /16 tap)
-DRIFT_BAND = 4          # df/dT is read at band 4, mid-window: the bands near 4.0 GHz
 DT_DRIFT = 40.0         # temperature change after calibration (review R2)
 T_MIN, T_MAX = -40.0, 125.0   # the specification's temperature range
 RIPPLE_V = 10e-3        # stated supply ripple at the reference frequency (datasheet assumption)
@@ -234,28 +234,38 @@ def main():
                 raise RuntimeError(f"band {b}, vc {vc:.3f}: not in quadrature (Q at {p} deg)")
         return f
 
-    jobs = [lambda b=b: run_band(b) for b in bands]
-    jobs += [lambda: detail(d, mid), lambda: bare(d, mid)]
+    # df/dT is read at the band the search picks (mid-window frequency nearest 4.0 GHz) in this
+    # run's own band table, once every band has run: its job waits for theirs (queued after them)
+    band_futs = {}
+
+    def drift_at_search_band():
+        fm = {b: 0.5 * (f.result()[2] + f.result()[3]) for b, f in band_futs.items()}
+        b = min(fm, key=lambda x: abs(fm[x] - F_TARGET))
+        return b, drift(d, b, mid)
+
+    jobs = [lambda: detail(d, mid), lambda: bare(d, mid)]
     jobs += [lambda b=b, x=x: stress(d, b, x) for b in STRESS_BANDS for x in (lo, hi)]
     jobs += [lambda b=b: pushing(d, b, mid) for b in (0, 8, 15)]
-    jobs += [lambda: drift(d, DRIFT_BAND, mid)]
+    jobs += [drift_at_search_band]
     starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")]
     jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
     jobs += [lambda t=t: trim(d, mid, t) for t in TRIM_CODES]
     try:
-        res = Q.run_parallel(jobs, workers=4)
+        with ThreadPoolExecutor(max_workers=Q.max_workers(4)) as ex:
+            band_futs.update({b: ex.submit(run_band, b) for b in bands})
+            futs = [ex.submit(j) for j in jobs]
+            fb = {b: f.result() for b, f in band_futs.items()}
+            res = [f.result() for f in futs]
     except (RuntimeError, OSError, ValueError, KeyError) as e:
         E.fail(str(e))
     k = 0
-    fb = dict(zip(bands, res[k:k + len(bands)]))
-    k += len(bands)
     det, bar = res[k:k + 2]
     k += 2
     st = res[k:k + 2 * len(STRESS_BANDS)]
     k += len(st)
     push = dict(zip((0, 8, 15), res[k:k + 3]))
     k += 3
-    kt = res[k]
+    drift_band, kt = res[k]
     k += 1
     sens = dict(zip(starts, res[k:k + len(starts)]))
     k += len(starts)
@@ -353,6 +363,7 @@ def main():
     # neighbouring step plus one count between the two; +-40 C then moves the band by
     # DT_DRIFT |df/dT|. For every band the search can pick for 4.0 GHz, the fine range on either
     # side of its mid-window frequency must still reach: the smallest margin over those bands.
+    out["drift_band"] = drift_band
     out["drift_mhz_per_c"] = kt / 1e6
     if len(bands) == 16:
         marg, need_max = [], 0.0

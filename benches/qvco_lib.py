@@ -139,11 +139,15 @@ def netlist_open_coils(d):
     return p
 
 
+def max_workers(workers):
+    """A bench's count of parallel ngspice runs, capped by $SQC_WORKERS where it is set."""
+    return max(1, min(workers, int(os.environ.get("SQC_WORKERS", workers))))
+
+
 def run_parallel(jobs, workers=2):
     """jobs: list of callables; runs them at most `workers` at a time (fewer where $SQC_WORKERS
     says so: a shared machine), returns their results."""
-    workers = max(1, min(workers, int(os.environ.get("SQC_WORKERS", workers))))
-    with ThreadPoolExecutor(max_workers=workers) as ex:
+    with ThreadPoolExecutor(max_workers=max_workers(workers)) as ex:
         futs = [ex.submit(j) for j in jobs]
         return [f.result() for f in futs]
 

@@ -74,7 +74,8 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
   code levels) at VDD -+ 20 mV; pushing_b<k>_mhz_v and the largest, pushing_mhz_v. The spur is
   narrow-band FM from a stated 10 mV of ripple at 125 MHz on vdd (the datasheet states the
   assumption): beta = |df/dVDD| 10 mV / 125 MHz, supply_spur_dbc = 20 log10(beta/2).
-- Drift after calibration (row drift_after_calibration, at ss): df/dT at band 4, mid-window, from
+- Drift after calibration (row drift_after_calibration, at ss): df/dT at the band the search picks
+  in this run's own band table (mid-window frequency nearest 4.0 GHz; drift_band), mid-window, from
   runs at the corner's temperature -+ 40 C kept inside the specification's -40..125 C (at ss 85
   and 125 C, at ff -40 and 0 C): drift_mhz_per_c. The band search (vc forced to mid-window) picks
   the band whose mid-window frequency is nearest 4.0 GHz and leaves up to half that band's larger
