@@ -223,9 +223,9 @@ def git(*a):
 
 
 def core_netlist():
-    """Which netlist of sqc_qvco_core the benches take by hand: the extraction when the
-    environment names one ($SQC_CORE_NETLIST), else the schematic."""
-    return "extracted" if os.environ.get("SQC_CORE_NETLIST") else "schematic"
+    """Which netlist of sqc_qvco_core the benches take by hand (sqc_env.cell_source): its
+    extraction where one is built and fresh, else the schematic."""
+    return "extracted" if E.cell_source("sqc_qvco_core")[1] == "extraction" else "schematic"
 
 
 def run_one(crossing, block, log_dir, ibias=None):
@@ -258,6 +258,20 @@ def run_one(crossing, block, log_dir, ibias=None):
 
 def load():
     return json.loads(STORE.read_text()) if STORE.exists() else {}
+
+
+def save(key, r):
+    """Add one run to the stored runs (read again first: another driver may have added its own)."""
+    import fcntl
+    STORE.parent.mkdir(parents=True, exist_ok=True)
+    with open(STORE.with_suffix(".lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        store = load()
+        store[key] = r
+        tmp = STORE.with_suffix(".tmp")
+        tmp.write_text(json.dumps(store, indent=1))
+        tmp.replace(STORE)
+    return store
 
 
 def verdict(block, res):
@@ -422,9 +436,8 @@ def main():
                 ok, why = verdict(b, r)
                 print(f"{c:10s} {b:8s} {r['variant']:10s} {'works' if ok else 'FAILS ' + why}  ({r['cpu_s']:.0f} CPU-s)",
                       flush=True)
-                store[f"{r['variant']}/{c}/{b}"] = r
-                STORE.write_text(json.dumps(store, indent=1))   # kept as each bench ends
-    report(store)
+                store = save(f"{r['variant']}/{c}/{b}", r)   # kept as each bench ends
+    report(load())
 
 
 if __name__ == "__main__":
