@@ -8,7 +8,7 @@ CONFIG := signoff/sanquadclock.toml
 PYTHON ?= python3
 BENCHES := osc quad ron lock settle model pfdcp
 
-.PHONY: loop test unit signoff $(BENCHES) review plots bringup gds layout datasheet rtl flow
+.PHONY: loop test unit signoff $(BENCHES) review crossings plots bringup gds layout datasheet rtl flow
 
 loop:
 	signoff sim $(CONFIG) lock --corner $(CORNER)
@@ -24,6 +24,11 @@ signoff:
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# Each block's shortest bench at the crossings of the specification's ranges (by hand, never in
+# CI): doc/crossings.md, generated.
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # The design-review runs that are no sign-off row (doc/design_review.rst): detector sweeps (R3, R4),
 # rotation sense (P1), divider dummy (P2), tank ledger (R7), at the named corner.

@@ -276,7 +276,9 @@ def save(key, r):
 
 def verdict(block, res):
     if res["rc"] != 0:
-        return False, "bench error: " + (res["err"][-1] if res["err"] else f"exit {res['rc']}")
+        e = res["err"][-1] if res["err"] else f"exit {res['rc']}"
+        e = e.removeprefix("error: ")
+        return False, "bench error: " + (e if len(e) <= 90 else e[:87] + "...")
     bad = []
     for fig, lo, hi, _ in BLOCKS[block]["checks"]:
         if lo is None and hi is None:
@@ -368,6 +370,9 @@ def report(store):
             if not have:
                 continue
             L += ["| figure | limit | source | " + " | ".join(have) + " |", "|---|---|---|" + "---|" * len(have)]
+            if tg == "biascell":
+                L.append("| unit current (uA) | | sqc_bias at the crossing (bias bench) | "
+                         + " | ".join(fmt(store[f"{tg}/{c}/{b}"]["ibias_ua"]) for c in have) + " |")
             for fig, lo, hi, src in spec["checks"]:
                 cells = []
                 for c in have:

@@ -531,7 +531,8 @@ balanced point gives the tank-side admittance at 4 GHz in each select state, nom
 each mismatch seed. Prints duty_pct (the output furthest from 50 %), duty_err_pct, delay_ps,
 delay_match_ps, iq_err_deg, swing_mv, out_cm_v, pre_swing_mv, pre_cm_v, power_mw, swap_ok,
 cin_ff, cin_sel0_ff, cin_sel1_ff, gin_sel0_us, gin_sel1_us, cin_step_ff, cin_step_mm_ff,
-gin_step_mm_us, duty_mm_err_pct, duty_mm_sigma_pct, delay_match_mm_ps, cpu_s.
+gin_step_mm_us, duty_mm_err_pct, duty_mm_sigma_pct, delay_match_mm_ps, cpu_s. `--nominal` leaves
+out the mismatch samples and their figures (the crossings' short form, about 20 CPU-s).
 
 ### iqdet
 The detector alone (benches/iqdet.py) with ideal sources at the buffer output's common mode
@@ -552,6 +553,36 @@ it (design review P2). The untrimmed I/Q error at the outputs over the last 5 ns
 (1.25 ps steps) for each: err_dummy_deg, err_nodummy_deg, shift_deg. At tt on the core of commit
 0d8cbac: -3.17 deg with the dummy, -4.97 deg without, so the dummy takes 1.80 deg of I/Q skew
 out of the untrimmed error (`SQC_CORNER=tt python3 benches/p2_dummy.py`).
+
+## crossings
+
+Not a sign-off bench: each block's shortest bench, once, by hand, at the crossings of the
+specification's ranges that its three corners do not hold (issue 7, item 4). The crossings are
+defined next to the corners in benches/sqc_env.py (CROSSINGS) and selected the same way,
+`SQC_CORNER=ss_cold` (ss, 1.71 V, -40 C, res and cap high), `ff_hot` (ff, 1.71 V, 125 C, res and
+cap low), `ff_rchigh` (ff, 1.89 V, -40 C, res and cap high) and `ss_rclow` (ss, 1.71 V, 125 C, res
+and cap low); under `signoff run` only tt, ss and ff exist. `make crossings` (benches/crossings.py)
+runs, at each crossing, each block's short form with `SQC_WORKERS=1`, at most three at once:
+
+| block | short form | judged against |
+|---|---|---|
+| sqc_bias | benches/bias.py | starts from 0 V; power (plan) |
+| sqc_cp, sqc_pfd, sqc_lpf | `crossings.py --job pump`: the pfdcp bench's window sweep at codes 0, 4, 7, R1, the filter's force and comparators, the PFD's reset pulse (no oscillator gain, lock or spur) | window width, I_cp, match at mid-window, reset pulse 100-200 ps, force inside the window (plan) |
+| sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc | benches/divider.py | every division check, cml2cmos duty, power (plan) |
+| sqc_buf | `benches/buf.py --nominal` | polarity, duty, delay match, power (plan) |
+| sqc_iqdet | benches/iqdet.py (no mismatch samples off tt) | null within 0.5 deg, power (plan) |
+| sqc_qsense | benches/qsense.py | both senses, power (plan) |
+| oscillator: tail drive | benches/ron.py | tail_drive (row); start-up gain (plan) |
+| oscillator | `crossings.py --job osc`: the control window (every pump code), bands 0 and 15 at both window ends from the kick, the quad bench's balanced start at bands 0 and 15 mid-window, device stress and the core source's headroom at bands 0 and 15, window ends | range_high, range_low, quadrature_from_inphase, device_stress, core_source_saturated (rows) |
+
+The oscillator's blocks take the core as sqc_env.cell_source gives it (the extraction where one is
+built and fresh). `--bias-cell` runs the blocks fed by a bias stand-in (divider, buf, iqdet,
+qsense) with the unit current sqc_bias gives at that crossing (`SQC_IBIAS_UA`, by hand only)
+instead of the benches' 50 uA. `--crossings tt,ss,ff` runs the same short forms at the corners
+(a mended block's check). Each run is kept in build/crossings/results.json (its command, commit,
+date, CPU time and figures); doc/crossings.md is generated from them (`--report` rewrites it
+alone): a summary of works/fails by block and crossing, then each block's figures against its
+row or plan target, and the run that made each column.
 
 ## make layout (the drawn core)
 

@@ -11,72 +11,301 @@ The specification allows 1.8 V +-5 % and -40 to 125 C, with the kit's resistor a
 | ff_rchigh | ff | 1.89 V | -40 C | high | high | passives high against fast devices |
 | ss_rclow | ss | 1.71 V | 125 C | low | low | passives low against slow devices |
 
+Columns tt, ss and ff, where present, are the same short benches at the sign-off corners, for comparison (and the rerun of a mended block).
+
 Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at once over the whole run. Works: every limit in the block's table holds and the bench ran to its end; a limit is a specification row (row ...) or the block's target in the plan (plan: ...).
 
 ## Summary
 
-| block | ss_cold | ff_hot | ff_rchigh | ss_rclow |
-|---|---|---|---|---|
-| bias | **fails** (bench error: error: bias did not start: unit current 0.426 uA) | not run | not run | not run |
-| pump | **fails** (bench error: error: ngspice pfdcp_reset.sp failed (exit 0): Error: measure  wu5  trig(TRIG) : out of interval; Error: measure  wd5  trig(TRIG) : out of interval) | not run | not run | not run |
-| divider | not run | not run | not run | not run |
-| buf | not run | not run | not run | not run |
-| iqdet | not run | not run | not run | not run |
-| qsense | works | not run | not run | not run |
-| ron | not run | not run | not run | not run |
-| osc | not run | not run | not run | not run |
+| block | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| bias | works | works | works | works | works | works | works |
+| pump | works | works | works | works | works | works | works |
+| divider | works | works | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | not run | not run | not run |
+| divider at sqc_bias's current | **fails** (bench error: nom: too few fb or d16 edges to measure) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | not run | not run | not run |
+| buf | works | works | works | works | not run | not run | not run |
+| buf at sqc_bias's current | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) | not run | not run | not run |
+| iqdet | works | works | works | works | not run | not run | not run |
+| qsense | works | works | works | works | not run | not run | not run |
+| qsense at sqc_bias's current | **fails** (bench error: nom: sense does not settle to 1 (Q lagging) and 0 (Q leading)) | works | works | works | not run | not run | not run |
+| ron (extracted core) | **fails** (startup_gain 1.836) | works | works | works | not run | not run | not run |
+| ron (schematic core) | works | works | works | works | not run | not run | not run |
+| osc (extracted core) | **fails** (kick_quad_err_deg 27.97) | **fails** (fmax_ghz 4.09, err_b00_deg 89.63) | **fails** (stress_v 1.955) | **fails** (fmax_ghz 4.082, err_b00_deg 87.96, cs_margin_v -0.08514) | not run | not run | not run |
+| osc (schematic core) | **fails** (kick_quad_err_deg 20.18, err_b15_deg 83.13) | **fails** (err_b00_deg 89.55, cs_margin_v -0.02876) | **fails** (stress_v 1.952) | **fails** (err_b00_deg 87.76, cs_margin_v -0.1041) | not run | not run | not run |
 
-[schematic] / [extracted]: the netlist of sqc_qvco_core in the oscillator's runs.
-
-CPU time of all stored runs: 0.8 CPU-minutes.
+CPU time of all stored runs: 80.0 CPU-minutes.
 
 ## bias
 
 Cells: sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/bias.py`.
 
-| figure | limit | source | ss_cold |
-|---|---|---|---|
-| ibias_ua | reported | unit nfet current (50 uA at tt by design) | - |
-| ibias_p_ua | reported | unit pfet current | - |
-| start_ns | <= 1800 | starts from 0 V within the 2 us run (plan: starts at every corner) | - |
-| power_mw | <= 0.5 | plan: <= 0.5 mW | - |
-| result | | | **fails** (bench error: error: bias did not start: unit current 0.426 uA) |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|
+| ibias_ua | reported | unit nfet current (50 uA at tt by design) | 31.8 | 77.23 | 32.59 | 81.68 | 49.74 | 51.12 | 49.92 |
+| ibias_p_ua | reported | unit pfet current | 32.86 | 79.33 | 33.06 | 84.51 | 50.79 | 52.2 | 50.91 |
+| start_ns | <= 1800 | starts from 0 V within the 2 us run (plan: starts at every corner) | 300.8 | 268.2 | 225.2 | 288.8 | 260.8 | 313.2 | 214.8 |
+| power_mw | <= 0.5 | plan: <= 0.5 mW | 0.1141 | 0.2723 | 0.1318 | 0.2877 | 0.1861 | 0.1802 | 0.1983 |
+| result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/bias.py`, commit 30a0abc with local changes, 2026-12-21 02:40 UTC, 2 CPU-s, exit 1
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/bias.py`, commit 241c40d with local changes, 2026-12-21 03:11 UTC, 2 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/bias.py`, commit 241c40d with local changes, 2026-12-21 03:11 UTC, 2 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bias.py`, commit 241c40d with local changes, 2026-12-21 03:11 UTC, 2 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bias.py`, commit 241c40d with local changes, 2026-12-21 03:11 UTC, 2 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/bias.py`, commit b085167 with local changes, 2026-12-21 03:24 UTC, 1 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/bias.py`, commit b085167 with local changes, 2026-12-21 03:24 UTC, 2 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/bias.py`, commit b085167 with local changes, 2026-12-21 03:24 UTC, 2 CPU-s
 
 ## pump
 
 Cells: sqc_cp, sqc_pfd, sqc_lpf. Bench: `SQC_CORNER=<crossing> python3 benches/crossings.py --job pump`.
 
-| figure | limit | source | ss_cold |
-|---|---|---|---|
-| window_lo_v | reported | 2 %-match window at code 4, low end | - |
-| window_hi_v | reported | 2 %-match window at code 4, high end | - |
-| window_all_w_v | >= 0.3 | codes 0, 4, 7 intersected: width >= 0.3 V (the osc bench's least) | - |
-| icp_ua | 100 to 200 | plan: I_cp 100-200 uA (code 4, mid-window) | - |
-| mismatch_mid_pct | -2 to 2 | plan: up/dn match within 2 % (mid-window) | - |
-| cp_power_mw | <= 1 | plan: pump <= 1 mW | - |
-| reset_ps | 100 to 200 | plan: PFD reset pulse 100-200 ps | - |
-| force_in_window | >= 1 | filter's force lands inside the code-4 window (1: yes) | - |
-| near_lo_v | reported | window comparator, low trip | - |
-| near_hi_v | reported | window comparator, high trip | - |
-| result | | | **fails** (bench error: error: ngspice pfdcp_reset.sp failed (exit 0): Error: measure  wu5  trig(TRIG) : out of interval; Error: measure  wd5  trig(TRIG) : out of interval) |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|
+| window_lo_v | reported | 2 %-match window at code 4, low end | 0.2027 | 0.3428 | 0.2156 | 0.3404 | 0.2515 | 0.301 | 0.2338 |
+| window_hi_v | reported | 2 %-match window at code 4, high end | 1.415 | 1.34 | 1.6 | 1.29 | 1.479 | 1.364 | 1.581 |
+| window_all_w_v | >= 0.3 | codes 0, 4, 7 intersected: width >= 0.3 V (the osc bench's least) | 1.151 | 0.8254 | 1.344 | 0.8157 | 1.166 | 0.9205 | 1.274 |
+| icp_ua | 100 to 200 | plan: I_cp 100-200 uA (code 4, mid-window) | 125.7 | 157.4 | 141.3 | 159.5 | 150.2 | 119.9 | 188.4 |
+| mismatch_mid_pct | -2 to 2 | plan: up/dn match within 2 % (mid-window) | -0.4317 | 0.06918 | -0.01842 | -0.1966 | -0.09932 | -0.05993 | -0.07706 |
+| cp_power_mw | <= 1 | plan: pump <= 1 mW | 0.3255 | 0.4133 | 0.4076 | 0.4172 | 0.4127 | 0.3141 | 0.5428 |
+| reset_ps | 100 to 200 | plan: PFD reset pulse 100-200 ps | 172.3 | 142.8 | 111.6 | 182.4 | 140.2 | 182.2 | 111.6 |
+| force_in_window | >= 1 | filter's force lands inside the code-4 window (1: yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| near_lo_v | reported | window comparator, low trip | 0.4265 | 0.4288 | 0.4725 | 0.4285 | 0.4505 | 0.429 | 0.4725 |
+| near_hi_v | reported | window comparator, high trip | 1.231 | 1.24 | 1.368 | 1.238 | 1.302 | 1.239 | 1.367 |
+| result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job pump`, commit 30a0abc with local changes, 2026-12-21 02:41 UTC, 41 CPU-s, exit 1
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job pump`, commit 241c40d with local changes, 2026-12-21 03:09 UTC, 38 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job pump`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 39 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job pump`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 63 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job pump`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 41 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/crossings.py --job pump`, commit b085167 with local changes, 2026-12-21 03:23 UTC, 39 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/crossings.py --job pump`, commit b085167 with local changes, 2026-12-21 03:23 UTC, 33 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/crossings.py --job pump`, commit b085167 with local changes, 2026-12-21 03:24 UTC, 38 CPU-s
+
+## divider
+
+Cells: sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc. Bench: `SQC_CORNER=<crossing> python3 benches/divider.py`. Its bias stand-in carries the benches' ideal 50 uA.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| divides_nom | >= 1 | divides by 32 at 4 GHz (1: yes) | 1 | 1 | 1 | 1 |
+| divides_half_swing | >= 1 | plan: 2x input margin (half swing) | 1 | 1 | 1 | 1 |
+| divides_5ghz | >= 1 | 1.25x input frequency | 1 | 1 | 1 | 1 |
+| divides_cm_range | >= 1 | input common mode vdd-0.10..0.55 V | 1 | 1 | 1 | **0** |
+| divides_3ghz | >= 1 | below the oscillator's range | 1 | 1 | 1 | 1 |
+| f_max_ghz | reported | highest input frequency that divides | 5.25 | 10.25 | 12 | 9 |
+| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | 47.88 | 51.59 | 51.1 | 50.67 |
+| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | 0.4882 | 0.4986 | 0.558 | 0.4906 |
+| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | 0.0555 | 0.061 | 0.0701 | 0.0583 |
+| delay_ps | reported | input edge to fb | 1236 | 703.9 | 642.7 | 1039 |
+| result | | | works | works | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/divider.py`, commit 241c40d with local changes, 2026-12-21 03:07 UTC, 127 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/divider.py`, commit 241c40d with local changes, 2026-12-21 03:07 UTC, 126 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/divider.py`, commit 241c40d with local changes, 2026-12-21 03:08 UTC, 81 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/divider.py`, commit 241c40d with local changes, 2026-12-21 03:09 UTC, 128 CPU-s, exit 1
+
+## divider at the unit current of sqc_bias
+
+Cells: sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc. Bench: `SQC_CORNER=<crossing> python3 benches/divider.py`. Its bias stand-in carries the unit current that sqc_bias gives at the crossing (bias table above) instead of the benches' 50 uA (`SQC_IBIAS_UA`).
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 77.23 | 32.59 | 81.68 |
+| divides_nom | >= 1 | divides by 32 at 4 GHz (1: yes) | - | 1 | 1 | 1 |
+| divides_half_swing | >= 1 | plan: 2x input margin (half swing) | - | 1 | 1 | 1 |
+| divides_5ghz | >= 1 | 1.25x input frequency | - | 1 | 1 | 1 |
+| divides_cm_range | >= 1 | input common mode vdd-0.10..0.55 V | - | **0** | 1 | **0** |
+| divides_3ghz | >= 1 | below the oscillator's range | - | 1 | 1 | 1 |
+| f_max_ghz | reported | highest input frequency that divides | - | 10.75 | 10.75 | 9.5 |
+| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | - | 51.04 | 51.08 | 50.51 |
+| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | - | 0.7526 | 0.3673 | 0.7655 |
+| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | - | 0.061 | 0.0699 | 0.0584 |
+| delay_ps | reported | input edge to fb | - | 694.7 | 659 | 1013 |
+| result | | | **fails** (bench error: nom: too few fb or d16 edges to measure) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/divider.py`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 11 CPU-s, exit 1
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/divider.py`, commit b085167 with local changes, 2026-12-21 03:21 UTC, 123 CPU-s, exit 1
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/divider.py`, commit b085167 with local changes, 2026-12-21 03:21 UTC, 123 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/divider.py`, commit b085167 with local changes, 2026-12-21 03:22 UTC, 120 CPU-s, exit 1
+
+## buf
+
+Cells: sqc_buf. Bench: `SQC_CORNER=<crossing> python3 benches/buf.py --nominal`. Its bias stand-in carries the benches' ideal 50 uA.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| swap_ok | >= 1 | outputs run I, Q, Ib, Qb in every case (1: yes) | 1 | 1 | 1 | 1 |
+| duty_err_pct | <= 1 | plan: duty 50 +- 1 % (nominal devices here) | 0.0017 | 0.0008 | 0.0019 | 0.0006 |
+| delay_match_ps | <= 0.3 | plan: delay match I vs Q <= 0.3 ps | 0.0006 | 0.0003 | 0.0004 | 0.0003 |
+| iq_err_deg | reported | I/Q error through the buffers | 0.0053 | 0.0023 | 0.0048 | 0.0023 |
+| swing_mv | reported | smallest output swing | 684.7 | 426.7 | 714.3 | 391.1 |
+| power_mw | <= 13 | plan: <= 13 mW (both buffers) | 11.16 | 11.44 | 12.94 | 10.9 |
+| result | | | works | works | works | works |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/buf.py --nominal`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 20 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/buf.py --nominal`, commit c6ee3b0 with local changes, 2026-12-21 03:05 UTC, 20 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/buf.py --nominal`, commit 241c40d with local changes, 2026-12-21 03:05 UTC, 17 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/buf.py --nominal`, commit 241c40d with local changes, 2026-12-21 03:05 UTC, 21 CPU-s
+
+## buf at the unit current of sqc_bias
+
+Cells: sqc_buf. Bench: `SQC_CORNER=<crossing> python3 benches/buf.py --nominal`. Its bias stand-in carries the unit current that sqc_bias gives at the crossing (bias table above) instead of the benches' 50 uA (`SQC_IBIAS_UA`).
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 77.23 | 32.59 | 81.68 |
+| swap_ok | >= 1 | outputs run I, Q, Ib, Qb in every case (1: yes) | 1 | 1 | 1 | 1 |
+| duty_err_pct | <= 1 | plan: duty 50 +- 1 % (nominal devices here) | 0.0029 | 0.0008 | 0.0029 | 0.0006 |
+| delay_match_ps | <= 0.3 | plan: delay match I vs Q <= 0.3 ps | 0.0019 | 0 | 0.0011 | 0.0001 |
+| iq_err_deg | reported | I/Q error through the buffers | 0.0092 | 0.0005 | 0.0082 | 0.0007 |
+| swing_mv | reported | smallest output swing | 441.7 | 544.2 | 470.2 | 495 |
+| power_mw | <= 13 | plan: <= 13 mW (both buffers) | 7.307 | **16.5** | 8.571 | **15.74** |
+| result | | | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/buf.py --nominal`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 20 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/buf.py --nominal`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 21 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/buf.py --nominal`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 21 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/buf.py --nominal`, commit b085167 with local changes, 2026-12-21 03:20 UTC, 20 CPU-s
+
+## iqdet
+
+Cells: sqc_iqdet. Bench: `SQC_CORNER=<crossing> python3 benches/iqdet.py`. Its bias stand-in carries the benches' ideal 50 uA.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| null_err_deg | -0.5 to 0.5 | plan: null within +-0.5 deg of 90 deg, ideal sources | 0.125 | 0.125 | 0.125 | 0.125 |
+| offset_deg | reported | offset after the multiplier (chop cancels it) | 0 | 0 | 0 | 0 |
+| gain_mv_deg | reported | average's gain about 90 deg | 5.781 | 3.437 | 5.643 | 3.428 |
+| power_mw | <= 1.5 | plan: <= 1.5 mW | 0.1847 | 0.2056 | 0.2201 | 0.1921 |
+| result | | | works | works | works | works |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 02:56 UTC, 399 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 02:57 UTC, 402 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 437 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 448 CPU-s
 
 ## qsense
 
-Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`.
+Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its bias stand-in carries the benches' ideal 50 uA.
 
-| figure | limit | source | ss_cold |
-|---|---|---|---|
-| sense_lag | = 1 | reads 1 with Q lagging | 1 |
-| sense_lead | = 0 | reads 0 with Q leading | 0 |
-| settle_cycles | reported | cycles to a settled read | 3.81 |
-| power_uw | <= 500 | plan: <= 0.5 mW | 182.2 |
-| result | | | works |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| sense_lag | = 1 | reads 1 with Q lagging | 1 | 1 | 1 | 1 |
+| sense_lead | = 0 | reads 0 with Q leading | 0 | 0 | 0 | 0 |
+| settle_cycles | reported | cycles to a settled read | 3.81 | 2.15 | 2.17 | 2.87 |
+| power_uw | <= 500 | plan: <= 0.5 mW | 182.2 | 210.3 | 225.9 | 185.2 |
+| result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/qsense.py`, commit 30a0abc with local changes, 2026-12-21 02:40 UTC, 8 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/qsense.py`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 9 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/qsense.py`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 8 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/qsense.py`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 8 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/qsense.py`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 8 CPU-s
+
+## qsense at the unit current of sqc_bias
+
+Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its bias stand-in carries the unit current that sqc_bias gives at the crossing (bias table above) instead of the benches' 50 uA (`SQC_IBIAS_UA`).
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 77.23 | 32.59 | 81.68 |
+| sense_lag | = 1 | reads 1 with Q lagging | - | 1 | 1 | 1 |
+| sense_lead | = 0 | reads 0 with Q leading | - | 0 | 0 | 0 |
+| settle_cycles | reported | cycles to a settled read | - | 1.97 | 2.75 | 2.57 |
+| power_uw | <= 500 | plan: <= 0.5 mW | - | 284.9 | 163.9 | 237 |
+| result | | | **fails** (bench error: nom: sense does not settle to 1 (Q lagging) and 0 (Q leading)) | works | works | works |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/qsense.py`, commit b085167 with local changes, 2026-12-21 03:21 UTC, 3 CPU-s, exit 1
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/qsense.py`, commit b085167 with local changes, 2026-12-21 03:21 UTC, 8 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/qsense.py`, commit b085167 with local changes, 2026-12-21 03:22 UTC, 7 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/qsense.py`, commit b085167 with local changes, 2026-12-21 03:22 UTC, 7 CPU-s
+
+## ron (extracted core)
+
+Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench: `SQC_CORNER=<crossing> python3 benches/ron.py`.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| f_ghz | >= 8 | row tail_drive: >= 8 GHz (plan 8.5 at ss) | 8.625 | 11.06 | 11.29 | 9.276 |
+| fn_ghz | reported | n pair | 22.68 | 18.14 | 26.75 | 15.03 |
+| fp_ghz | reported | p pair | 8.625 | 11.06 | 11.29 | 9.276 |
+| startup_gain | >= 2 | plan: start-up loop gain >= 2 | **1.836** | 3.032 | 2.59 | 3.45 |
+| result | | | **fails** (startup_gain 1.836) | works | works | works |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 7 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 6 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 13 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 5 CPU-s
+
+## ron (schematic core)
+
+Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench: `SQC_CORNER=<crossing> python3 benches/ron.py`.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| f_ghz | >= 8 | row tail_drive: >= 8 GHz (plan 8.5 at ss) | 9.046 | 11.6 | 11.76 | 9.782 |
+| fn_ghz | reported | n pair | 23.13 | 18.2 | 26.87 | 15.24 |
+| fp_ghz | reported | p pair | 9.046 | 11.6 | 11.76 | 9.782 |
+| startup_gain | >= 2 | plan: start-up loop gain >= 2 | 2.003 | 3.166 | 2.705 | 3.667 |
+| result | | | works | works | works | works |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 5 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 5 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 10 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 4 CPU-s
+
+## osc (extracted core)
+
+Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/crossings.py --job osc`.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| window_lo_v | reported | control window, every pump code intersected: low end | 0.2121 | 0.464 | 0.2459 | 0.3984 |
+| window_hi_v | reported | control window: high end | 1.364 | 1.29 | 1.591 | 1.214 |
+| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 4.253 | **4.09** | 4.258 | **4.082** |
+| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.287 | 3.427 | 3.265 | 3.432 |
+| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | **27.97** | 3.936 | 18.98 | 3.139 |
+| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 0.7101 | **89.63** | 1.092 | **87.96** |
+| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | 2.401 | 0.6029 | 2.496 | 0.5005 |
+| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.797 | 1.796 | **1.955** | 1.778 |
+| cs_margin_v | >= 0 | row core_source_saturated | 0.1485 | 0.01148 | 0.4438 | **-0.08514** |
+| result | | | **fails** (kick_quad_err_deg 27.97) | **fails** (fmax_ghz 4.09, err_b00_deg 89.63) | **fails** (stress_v 1.955) | **fails** (fmax_ghz 4.082, err_b00_deg 87.96, cs_margin_v -0.08514) |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 207 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:14 UTC, 192 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 454 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:17 UTC, 175 CPU-s
+
+## osc (schematic core)
+
+Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/crossings.py --job osc`.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| window_lo_v | reported | control window, every pump code intersected: low end | 0.2121 | 0.464 | 0.2459 | 0.3984 |
+| window_hi_v | reported | control window: high end | 1.364 | 1.29 | 1.591 | 1.214 |
+| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 4.667 | 4.409 | 4.661 | 4.401 |
+| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.453 | 3.592 | 3.407 | 3.6 |
+| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | **20.18** | 2.179 | 13.04 | 1.907 |
+| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 1.383 | **89.55** | 1.352 | **87.76** |
+| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | **83.13** | 0.5853 | 3.207 | 0.562 |
+| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.796 | 1.809 | **1.952** | 1.789 |
+| cs_margin_v | >= 0 | row core_source_saturated | 0.1461 | **-0.02876** | 0.4531 | **-0.1041** |
+| result | | | **fails** (kick_quad_err_deg 20.18, err_b15_deg 83.13) | **fails** (err_b00_deg 89.55, cs_margin_v -0.02876) | **fails** (stress_v 1.952) | **fails** (err_b00_deg 87.76, cs_margin_v -0.1041) |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit d680b3e, 2026-12-21 02:44 UTC, 147 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit d680b3e, 2026-12-21 02:44 UTC, 122 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit d680b3e, 2026-12-21 02:47 UTC, 321 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit d680b3e, 2026-12-21 02:45 UTC, 81 CPU-s
