@@ -351,9 +351,12 @@ def report(store):
             name = {"extracted": f"{b} (extracted core)", "schematic": f"{b} (schematic core)" if BLOCKS[b].get("core") else b,
                     "biascell": f"{b} at sqc_bias's current"}[tg]
             L.append(f"| {name} | " + " | ".join(row) + " |")
-    L += [""]
+    L += ["", "*not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's "
+          "check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit "
+          "current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / "
+          "*schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.", ""]
     cpu = sum(r["cpu_s"] for r in store.values())
-    L += [f"CPU time of all stored runs: {cpu / 60:.1f} CPU-minutes.", ""]
+    L += [f"CPU time of all stored runs: {cpu / 60:.1f} CPU-minutes (each bench's own and its ngspice runs').", ""]
     for b, spec in BLOCKS.items():
         tags = sorted({k.split("/")[0] for k in keys(b)}, key=lambda t: ["extracted", "schematic", "biascell"].index(t))
         for tg in tags:

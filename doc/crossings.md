@@ -26,14 +26,17 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 | buf | works | works | works | works | not run | not run | not run |
 | buf at sqc_bias's current | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) | not run | not run | not run |
 | iqdet | works | works | works | works | not run | not run | not run |
+| iqdet at sqc_bias's current | works | not run | not run | works | not run | not run | not run |
 | qsense | works | works | works | works | not run | not run | not run |
 | qsense at sqc_bias's current | **fails** (bench error: nom: sense does not settle to 1 (Q lagging) and 0 (Q leading)) | works | works | works | not run | not run | not run |
 | ron (extracted core) | **fails** (startup_gain 1.836) | works | works | works | not run | not run | not run |
 | ron (schematic core) | works | works | works | works | not run | not run | not run |
-| osc (extracted core) | **fails** (kick_quad_err_deg 27.97) | **fails** (fmax_ghz 4.09, err_b00_deg 89.63) | **fails** (stress_v 1.955) | **fails** (fmax_ghz 4.082, err_b00_deg 87.96, cs_margin_v -0.08514) | not run | not run | not run |
+| osc (extracted core) | **fails** (kick_quad_err_deg 27.97) | **fails** (fmax_ghz 4.09, err_b00_deg 89.63) | **fails** (stress_v 1.955) | **fails** (fmax_ghz 4.082, err_b00_deg 87.96, cs_margin_v -0.08514) | not run | **fails** (fmax_ghz 4.033, err_b15_deg 5.382) | not run |
 | osc (schematic core) | **fails** (kick_quad_err_deg 20.18, err_b15_deg 83.13) | **fails** (err_b00_deg 89.55, cs_margin_v -0.02876) | **fails** (stress_v 1.952) | **fails** (err_b00_deg 87.76, cs_margin_v -0.1041) | not run | not run | not run |
 
-CPU time of all stored runs: 80.0 CPU-minutes.
+*not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
+
+CPU time of all stored runs: 97.8 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bias
 
@@ -191,6 +194,23 @@ Runs:
 - ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 437 CPU-s
 - ss_rclow: `SQC_CORNER=ss_rclow python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 448 CPU-s
 
+## iqdet at the unit current of sqc_bias
+
+Cells: sqc_iqdet. Bench: `SQC_CORNER=<crossing> python3 benches/iqdet.py`. Its bias stand-in carries the unit current that sqc_bias gives at the crossing (bias table above) instead of the benches' 50 uA (`SQC_IBIAS_UA`).
+
+| figure | limit | source | ss_cold | ss_rclow |
+|---|---|---|---|---|
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 81.68 |
+| null_err_deg | -0.5 to 0.5 | plan: null within +-0.5 deg of 90 deg, ideal sources | 0.125 | 0.125 |
+| offset_deg | reported | offset after the multiplier (chop cancels it) | 0 | 0 |
+| gain_mv_deg | reported | average's gain about 90 deg | 3.917 | 4.432 |
+| power_mw | <= 1.5 | plan: <= 1.5 mW | 0.1333 | 0.2531 |
+| result | | | works | works |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/iqdet.py`, commit d7755cd, 2026-12-21 03:29 UTC, 428 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/iqdet.py`, commit d7755cd, 2026-12-21 03:29 UTC, 438 CPU-s
+
 ## qsense
 
 Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its bias stand-in carries the benches' ideal 50 uA.
@@ -268,24 +288,25 @@ Runs:
 
 Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/crossings.py --job osc`.
 
-| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
-|---|---|---|---|---|---|---|
-| window_lo_v | reported | control window, every pump code intersected: low end | 0.2121 | 0.464 | 0.2459 | 0.3984 |
-| window_hi_v | reported | control window: high end | 1.364 | 1.29 | 1.591 | 1.214 |
-| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 4.253 | **4.09** | 4.258 | **4.082** |
-| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.287 | 3.427 | 3.265 | 3.432 |
-| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | **27.97** | 3.936 | 18.98 | 3.139 |
-| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 0.7101 | **89.63** | 1.092 | **87.96** |
-| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | 2.401 | 0.6029 | 2.496 | 0.5005 |
-| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.797 | 1.796 | **1.955** | 1.778 |
-| cs_margin_v | >= 0 | row core_source_saturated | 0.1485 | 0.01148 | 0.4438 | **-0.08514** |
-| result | | | **fails** (kick_quad_err_deg 27.97) | **fails** (fmax_ghz 4.09, err_b00_deg 89.63) | **fails** (stress_v 1.955) | **fails** (fmax_ghz 4.082, err_b00_deg 87.96, cs_margin_v -0.08514) |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | ss |
+|---|---|---|---|---|---|---|---|
+| window_lo_v | reported | control window, every pump code intersected: low end | 0.2121 | 0.464 | 0.2459 | 0.3984 | 0.3736 |
+| window_hi_v | reported | control window: high end | 1.364 | 1.29 | 1.591 | 1.214 | 1.294 |
+| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 4.253 | **4.09** | 4.258 | **4.082** | **4.033** |
+| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.287 | 3.427 | 3.265 | 3.432 | 3.216 |
+| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | **27.97** | 3.936 | 18.98 | 3.139 | 13.73 |
+| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 0.7101 | **89.63** | 1.092 | **87.96** | 0.4064 |
+| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | 2.401 | 0.6029 | 2.496 | 0.5005 | **5.382** |
+| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.797 | 1.796 | **1.955** | 1.778 | 1.739 |
+| cs_margin_v | >= 0 | row core_source_saturated | 0.1485 | 0.01148 | 0.4438 | **-0.08514** | 0.1536 |
+| result | | | **fails** (kick_quad_err_deg 27.97) | **fails** (fmax_ghz 4.09, err_b00_deg 89.63) | **fails** (stress_v 1.955) | **fails** (fmax_ghz 4.082, err_b00_deg 87.96, cs_margin_v -0.08514) | **fails** (fmax_ghz 4.033, err_b15_deg 5.382) |
 
 Runs:
 - ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 207 CPU-s
 - ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:14 UTC, 192 CPU-s
 - ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 454 CPU-s
 - ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:17 UTC, 175 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/crossings.py --job osc`, commit d7755cd with local changes, 2026-12-21 03:32 UTC, 203 CPU-s
 
 ## osc (schematic core)
 

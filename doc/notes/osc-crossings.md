@@ -13,7 +13,21 @@ start-up mended):
 | ff_rchigh (ff, 1.89 V, -40 C, res/cap high) | 32.6 uA | device stress 1.952 V (tail bank's bit-3 switch, gate to plate, band 15) |
 | ss_rclow (ss, 1.71 V, 125 C, res/cap low) | 81.7 uA | band 0 in phase (357.8 deg); core source 104 mV out of saturation |
 
-Range, overlap of the ends and tail drive held everywhere (fmax 4.40-4.67 GHz, fmin 3.41-3.60
+On the extracted core (commit 241c40d: the drawn core of branch layout, 6a7a71a, through
+`signoff extract`; the same runs):
+
+| crossing | what missed |
+|---|---|
+| ss_cold | the kick start 28.0 deg from quadrature after 14 ns (balanced start now 0.7 and 2.4 deg); start-up gain 1.84 (plan 2) |
+| ff_hot | band 0 in phase (89.6 deg); range_high 4.09 GHz |
+| ff_rchigh | device stress 1.955 V (the same switch) |
+| ss_rclow | band 0 in phase (88.0 deg); core source 85 mV out of saturation; range_high 4.08 GHz |
+
+The extraction's wiring moves every band down about 4 %: at ss itself the same run gives
+range_high 4.03 GHz and band 15 5.4 deg from quadrature, so range_high is the band plan's on
+the extraction (issue 7, item 3), not the crossings'.
+
+On the schematic core, range, overlap of the ends and tail drive held everywhere (fmax 4.40-4.67 GHz, fmin 3.41-3.60
 GHz; tail drive 9.0-11.8 GHz, start-up gain 2.00-3.67).
 
 **Cause.** The core's current is 36 units of sqc_bias's unit current, and the current-limited
