@@ -8,11 +8,13 @@
 * 300 uA a cell (0.53 mW at tt, divider bench), so the Q-side dummy stays small.
 .subckt sqc_div2_cml ckp ckn op on vbn vdd vss
 * --- master latch: outputs mp/mn, tracks (on, op) while ckn is high
-* load 3.7 kohm (w=0.69 l=6.8) * 150 uA = 0.56 V a side: gm*R of the cross pair 1.8 with
-* the clock balanced (tt op), ~3 with the whole tail in it; a 0.4 V swing (2 kohm) did
-* not regenerate at 4 GHz (design note on the latch gain); tau ~3.7k * 20 fF = 75 ps
-XRm1 vdd mp vss sky130_fd_pr__res_high_po w=0.69 l=6.8 ; load, 0.56 V at 150 uA
-XRm2 vdd mn vss sky130_fd_pr__res_high_po w=0.69 l=6.8 ; load, matched
+* load 4.2 kohm (w=0.69 l=7.8) * 150 uA = 0.63 V a side: gm*R of the cross pair ~2 with
+* the clock balanced (tt op), ~3.4 with the whole tail in it; a 0.4 V swing (2 kohm) did
+* not regenerate at 4 GHz (design note on the latch gain), and 3.7 kohm (l=6.8) lost the
+* second stage at half swing with res low at 125 C (design note: Divider latch swing at the
+* crossings); tau ~4.2k * 20 fF = 85 ps
+XRm1 vdd mp vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; load, 0.63 V at 150 uA
+XRm2 vdd mn vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; load, matched
 * data pair: lvt for a low Vgs, so its common source sits high and the clock pair under it
 * keeps some Vds with the clock's common mode as high as the data's
 XMm1 mn on msd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ; data pair, crossed from the slave (toggle)
@@ -27,8 +29,8 @@ XMm5 msd ckn mt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; clock, track
 XMm6 msh ckp mt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; clock, hold
 XMm7 mt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ; tail, 3 x 50 uA from vbn
 * --- slave latch: outputs op/on, tracks (mp, mn) while ckp is high; sizes as the master
-XRs1 vdd op vss sky130_fd_pr__res_high_po w=0.69 l=6.8 ; load, as master
-XRs2 vdd on vss sky130_fd_pr__res_high_po w=0.69 l=6.8 ; load, as master
+XRs1 vdd op vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; load, as master
+XRs2 vdd on vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; load, as master
 XMs1 on mp ssd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ; data pair, as master
 XMs2 op mn ssd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ; data pair, as master
 XMs3 on op ssh vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ; regeneration, as master
