@@ -150,3 +150,27 @@ def test_cell_source_takes_a_fresh_extraction_only(tmp_path, monkeypatch):
     os.utime(tcl, (t + 20, t + 20))                         # the script edited after extraction
     src, what = sqc_env.cell_source("sqc_qvco_core")
     assert src == sch and "older than" in what
+
+
+def test_crossings_select_by_name_and_leave_the_corners(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert sqc_env.CORNERS == {"tt": ("tt", 1.80, 27, "nom", "nom"), "ss": ("ss", 1.71, 125, "high", "high"),
+                               "ff": ("ff", 1.89, -40, "low", "low")}
+    monkeypatch.setenv("SQC_CORNER", "ss_cold")
+    assert (sqc_env.vdd(), sqc_env.temp()) == (1.71, -40)
+    h = sqc_env._own_header("ss_cold")
+    assert "parameters_fet_ss.spice" in h and "res_high__cap_high.spice" in h and ".temp -40" in h
+    h = sqc_env._own_header("ff_hot")
+    assert "parameters_fet_ff.spice" in h and "res_low__cap_low.spice" in h and ".param vdd=1.71" in h
+    monkeypatch.setenv("SQC_CORNER", "nokit_corner")
+    with pytest.raises(KeyError):
+        sqc_env.vdd()
+    # under the sign-off run a crossing is no corner, and the stand-in's current stays 50 uA
+    monkeypatch.setenv("SQC_IBIAS_UA", "31.8")
+    assert sqc_env.unit_bias() == "31.8u"
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    with pytest.raises(KeyError):
+        sqc_env.vdd()
+    assert sqc_env.unit_bias() == "50u"
