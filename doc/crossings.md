@@ -21,8 +21,8 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 |---|---|---|---|---|---|---|---|
 | bias | works | works | works | works | works | works | works |
 | pump | works | works | works | works | works | works | works |
-| divider | works | works | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | not run | not run | not run |
-| divider at sqc_bias's current | **fails** (bench error: nom: too few fb or d16 edges to measure) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | not run | not run | not run |
+| divider | works | works | works | works | works | works | works |
+| divider at sqc_bias's current | **fails** (bench error: split: the split deck does not divide (it must match nom)) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | not run | not run | not run |
 | buf | works | works | works | works | not run | not run | not run |
 | buf at sqc_bias's current | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) | not run | not run | not run |
 | iqdet | works | works | works | works | not run | not run | not run |
@@ -36,7 +36,7 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 97.8 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 105.2 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bias
 
@@ -90,25 +90,28 @@ Runs:
 
 Cells: sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc. Bench: `SQC_CORNER=<crossing> python3 benches/divider.py`. Its bias stand-in carries the benches' ideal 50 uA.
 
-| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
-|---|---|---|---|---|---|---|
-| divides_nom | >= 1 | divides by 32 at 4 GHz (1: yes) | 1 | 1 | 1 | 1 |
-| divides_half_swing | >= 1 | plan: 2x input margin (half swing) | 1 | 1 | 1 | 1 |
-| divides_5ghz | >= 1 | 1.25x input frequency | 1 | 1 | 1 | 1 |
-| divides_cm_range | >= 1 | input common mode vdd-0.10..0.55 V | 1 | 1 | 1 | **0** |
-| divides_3ghz | >= 1 | below the oscillator's range | 1 | 1 | 1 | 1 |
-| f_max_ghz | reported | highest input frequency that divides | 5.25 | 10.25 | 12 | 9 |
-| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | 47.88 | 51.59 | 51.1 | 50.67 |
-| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | 0.4882 | 0.4986 | 0.558 | 0.4906 |
-| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | 0.0555 | 0.061 | 0.0701 | 0.0583 |
-| delay_ps | reported | input edge to fb | 1236 | 703.9 | 642.7 | 1039 |
-| result | | | works | works | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|
+| divides_nom | >= 1 | divides by 32 at 4 GHz (1: yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| divides_half_swing | >= 1 | plan: 2x input margin (half swing) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| divides_5ghz | >= 1 | 1.25x input frequency | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| divides_cm_range | >= 1 | input common mode vdd-0.10..0.55 V | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| divides_3ghz | >= 1 | below the oscillator's range | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| f_max_ghz | reported | highest input frequency that divides | 5.5 | 9.75 | 11 | 9 | 10.25 | 7.5 | 12 |
+| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | 48.99 | 51.4 | 51.06 | 50.69 | 50.48 | 50.23 | 51.27 |
+| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | 0.488 | 0.4984 | 0.5578 | 0.4904 | 0.5249 | 0.4894 | 0.5582 |
+| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | 0.0555 | 0.061 | 0.0701 | 0.0583 | 0.0638 | 0.0584 | 0.07 |
+| delay_ps | reported | input edge to fb | 1209 | 713 | 648.8 | 1046 | 812.5 | 1089 | 611.8 |
+| result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/divider.py`, commit 241c40d with local changes, 2026-12-21 03:07 UTC, 127 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/divider.py`, commit 241c40d with local changes, 2026-12-21 03:07 UTC, 126 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/divider.py`, commit 241c40d with local changes, 2026-12-21 03:08 UTC, 81 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/divider.py`, commit 241c40d with local changes, 2026-12-21 03:09 UTC, 128 CPU-s, exit 1
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:46 UTC, 97 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:46 UTC, 98 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:46 UTC, 100 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:48 UTC, 149 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:48 UTC, 138 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:48 UTC, 151 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:50 UTC, 92 CPU-s
 
 ## divider at the unit current of sqc_bias
 
@@ -122,18 +125,18 @@ Cells: sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc. Bench: `SQC_CORNER=<crossing> 
 | divides_5ghz | >= 1 | 1.25x input frequency | - | 1 | 1 | 1 |
 | divides_cm_range | >= 1 | input common mode vdd-0.10..0.55 V | - | **0** | 1 | **0** |
 | divides_3ghz | >= 1 | below the oscillator's range | - | 1 | 1 | 1 |
-| f_max_ghz | reported | highest input frequency that divides | - | 10.75 | 10.75 | 9.5 |
-| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | - | 51.04 | 51.08 | 50.51 |
-| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | - | 0.7526 | 0.3673 | 0.7655 |
-| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | - | 0.061 | 0.0699 | 0.0584 |
-| delay_ps | reported | input edge to fb | - | 694.7 | 659 | 1013 |
-| result | | | **fails** (bench error: nom: too few fb or d16 edges to measure) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) |
+| f_max_ghz | reported | highest input frequency that divides | - | 9.75 | 10 | 8.5 |
+| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | - | 50.93 | 51.02 | 50.32 |
+| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | - | 0.7513 | 0.3672 | 0.7632 |
+| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | - | 0.061 | 0.07 | 0.0584 |
+| delay_ps | reported | input edge to fb | - | 702.7 | 665.8 | 1020 |
+| result | | | **fails** (bench error: split: the split deck does not divide (it must match nom)) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/divider.py`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 11 CPU-s, exit 1
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/divider.py`, commit b085167 with local changes, 2026-12-21 03:21 UTC, 123 CPU-s, exit 1
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/divider.py`, commit b085167 with local changes, 2026-12-21 03:21 UTC, 123 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/divider.py`, commit b085167 with local changes, 2026-12-21 03:22 UTC, 120 CPU-s, exit 1
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/divider.py`, commit 4b367d0 with local changes, 2026-12-21 03:50 UTC, 25 CPU-s, exit 1
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/divider.py`, commit a8b7bcc with local changes, 2026-12-21 03:53 UTC, 147 CPU-s, exit 1
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/divider.py`, commit a8b7bcc with local changes, 2026-12-21 03:52 UTC, 139 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/divider.py`, commit a8b7bcc with local changes, 2026-12-21 03:53 UTC, 148 CPU-s, exit 1
 
 ## buf
 
