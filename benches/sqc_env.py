@@ -215,7 +215,8 @@ def netlist(d, cells, schematic=False):
         have = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", st, re.M | re.I)}
         drawn = [c for c in cells if c.lower() in have and (LAYOUT / f"{c}.tcl").exists()]
         for c in drawn:
-            what = f"the sign-off run's, {sn} (extracted where its configuration gives the layout)"
+            kind = "extraction" if re.search(rf"^\*\s*{re.escape(c)}, extracted", st, re.M | re.I) else "schematic"
+            what = f"{kind}, the sign-off run's {sn}"
             notes.append(f"* netlist {c}: {what}; parallel devices merged (sqc_env.merge_parallel)")
             _tell(c, what)
         # the drawn cells' parallel fingers merged: the file's text itself, not an include
