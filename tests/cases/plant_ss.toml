@@ -4,16 +4,18 @@
 # Figures of the transistor benches at ss, read by model/sqc_plant.py: the README's table of
 # results and its other figures (the sign-off run in CI of commit b460b66), and the review
 # table's rows R1, R2, R6 and P2. Each line names its script; plan and bench values say so.
+# The oscillator's figures ([osc], trim_step_deg) come from the drawn core's extraction: the osc
+# bench at ss (signoff sim signoff/sanquadclock.toml osc --corner ss, branch xbench at edb17ab).
 corner = "ss"
 
 [osc]
 f_target_ghz = 4.0        # 125 MHz x 32 (specification)
-range_low_ghz = 3.422      # band 15 at the window's low end (benches/osc.py, row range_low)
-range_high_ghz = 4.538     # band 0 at the window's high end (benches/osc.py, row range_high)
-lock_band = 5             # the band the lock bench holds at 4.0 GHz (benches/lock.py)
-lock_vc = 0.64            # its vc there, volts (benches/lock.py)
-# local K_VCO at the lock band, window low / middle / high end, MHz/V (benches/osc.py; review R1)
-kvco_mhz_per_v = [141.0, 190.0, 148.0]
+range_low_ghz = 3.425     # band 15 at the window's low end (benches/osc.py, row range_low; extraction)
+range_high_ghz = 4.268    # band 0 at the window's high end (benches/osc.py, row range_high; extraction)
+lock_band = 3             # the band whose mid-window frequency is nearest 4.0 GHz (benches/osc.py, drift_band; extraction)
+lock_vc = 0.75            # its vc at 4.0 GHz, on its six-point curve (benches/osc.py; extraction)
+# local K_VCO at the lock band, window low / middle / high end, MHz/V (benches/osc.py; review R1; extraction)
+kvco_mhz_per_v = [168.7, 171.1, 149.0]
 
 [window]
 # the pump's 2 %-match window at current code 4, volts (benches/pfdcp.py; review R2)
@@ -29,9 +31,9 @@ fc_mhz = 2.6              # plan value: the loop's unity-gain frequency, sets C1
 pfd_reset_ps = 181       # the PFD's reset pulse on up and dn (benches/pfdcp.py; review R6)
 
 [iq]
-# trim step, deg a code (benches/osc.py at ss, row trim_step_deg; design note "osc: trim step
+# trim step, deg a code (benches/osc.py at ss, row trim_step_deg, extraction; design note "osc: trim step
 # three times too large, quadrature lost at the trim's ends" and the review's open faults)
-trim_step_deg = 0.477
+trim_step_deg = 0.459
 trim_mid = 32             # the code where the untrimmed error is read (plan: 6-bit trim)
 untrimmed_deg = -1.18     # benches/p2_dummy.py at tt (review P2), used at every corner
 det_offset_deg = 1.0      # plan value: the detector's 3-sigma phase offset (I/Q error budget)
