@@ -29,14 +29,14 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 | iqdet at sqc_bias's current | works | not run | not run | works | not run | not run | not run |
 | qsense | works | works | works | works | not run | not run | not run |
 | qsense at sqc_bias's current | **fails** (bench error: nom: sense does not settle to 1 (Q lagging) and 0 (Q leading)) | works | works | works | not run | not run | not run |
-| ron (extracted core) | **fails** (startup_gain 1.836) | works | works | works | not run | not run | not run |
+| ron (extracted core) | **fails** (startup_gain 1.81) | works | works | works | not run | works | not run |
 | ron (schematic core) | works | works | works | works | not run | not run | not run |
-| osc (extracted core) | **fails** (kick_quad_err_deg 27.97) | **fails** (fmax_ghz 4.09, err_b00_deg 89.63) | **fails** (stress_v 1.955) | **fails** (fmax_ghz 4.082, err_b00_deg 87.96, cs_margin_v -0.08514) | not run | **fails** (fmax_ghz 4.033, err_b15_deg 5.382) | not run |
+| osc (extracted core) | works | **fails** (err_b00_deg 89.78) | **fails** (stress_v 1.954) | **fails** (err_b00_deg 89.44, cs_margin_v -0.08048) | not run | works | not run |
 | osc (schematic core) | **fails** (kick_quad_err_deg 20.18, err_b15_deg 83.13) | **fails** (err_b00_deg 89.55, cs_margin_v -0.02876) | **fails** (stress_v 1.952) | **fails** (err_b00_deg 87.76, cs_margin_v -0.1041) | not run | not run | not run |
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 105.2 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 107.6 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bias
 
@@ -255,19 +255,20 @@ Runs:
 
 Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench: `SQC_CORNER=<crossing> python3 benches/ron.py`.
 
-| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
-|---|---|---|---|---|---|---|
-| f_ghz | >= 8 | row tail_drive: >= 8 GHz (plan 8.5 at ss) | 8.625 | 11.06 | 11.29 | 9.276 |
-| fn_ghz | reported | n pair | 22.68 | 18.14 | 26.75 | 15.03 |
-| fp_ghz | reported | p pair | 8.625 | 11.06 | 11.29 | 9.276 |
-| startup_gain | >= 2 | plan: start-up loop gain >= 2 | **1.836** | 3.032 | 2.59 | 3.45 |
-| result | | | **fails** (startup_gain 1.836) | works | works | works |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | ss |
+|---|---|---|---|---|---|---|---|
+| f_ghz | >= 8 | row tail_drive: >= 8 GHz (plan 8.5 at ss) | 8.622 | 11.06 | 11.29 | 9.27 | 8.092 |
+| fn_ghz | reported | n pair | 22.66 | 18.12 | 26.73 | 15.01 | 12.88 |
+| fp_ghz | reported | p pair | 8.622 | 11.06 | 11.29 | 9.27 | 8.092 |
+| startup_gain | >= 2 | plan: start-up loop gain >= 2 | **1.81** | 3.005 | 2.566 | 3.405 | 2.592 |
+| result | | | **fails** (startup_gain 1.81) | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 7 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 6 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 13 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 5 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:02 UTC, 7 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:02 UTC, 5 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:03 UTC, 9 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:03 UTC, 5 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:03 UTC, 5 CPU-s
 
 ## ron (schematic core)
 
@@ -295,21 +296,21 @@ Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bi
 |---|---|---|---|---|---|---|---|
 | window_lo_v | reported | control window, every pump code intersected: low end | 0.2121 | 0.464 | 0.2459 | 0.3984 | 0.3736 |
 | window_hi_v | reported | control window: high end | 1.364 | 1.29 | 1.591 | 1.214 | 1.294 |
-| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 4.253 | **4.09** | 4.258 | **4.082** | **4.033** |
-| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.287 | 3.427 | 3.265 | 3.432 | 3.216 |
-| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | **27.97** | 3.936 | 18.98 | 3.139 | 13.73 |
-| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 0.7101 | **89.63** | 1.092 | **87.96** | 0.4064 |
-| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | 2.401 | 0.6029 | 2.496 | 0.5005 | **5.382** |
-| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.797 | 1.796 | **1.955** | 1.778 | 1.739 |
-| cs_margin_v | >= 0 | row core_source_saturated | 0.1485 | 0.01148 | 0.4438 | **-0.08514** | 0.1536 |
-| result | | | **fails** (kick_quad_err_deg 27.97) | **fails** (fmax_ghz 4.09, err_b00_deg 89.63) | **fails** (stress_v 1.955) | **fails** (fmax_ghz 4.082, err_b00_deg 87.96, cs_margin_v -0.08514) | **fails** (fmax_ghz 4.033, err_b15_deg 5.382) |
+| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 4.548 | 4.371 | 4.554 | 4.364 | 4.311 |
+| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.522 | 3.66 | 3.496 | 3.667 | 3.436 |
+| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | 11.63 | 4.232 | 7.19 | 2.352 | 7.069 |
+| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 0.8209 | **89.78** | 1.036 | **89.44** | 0.3863 |
+| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | 2.613 | 0.8774 | 3.601 | 0.5775 | 0.8797 |
+| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.797 | 1.787 | **1.954** | 1.77 | 1.737 |
+| cs_margin_v | >= 0 | row core_source_saturated | 0.1497 | 0.0243 | 0.4467 | **-0.08048** | 0.1585 |
+| result | | | works | **fails** (err_b00_deg 89.78) | **fails** (stress_v 1.954) | **fails** (err_b00_deg 89.44, cs_margin_v -0.08048) | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:15 UTC, 207 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:14 UTC, 192 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 454 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit b085167 with local changes, 2026-12-21 03:17 UTC, 175 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/crossings.py --job osc`, commit d7755cd with local changes, 2026-12-21 03:32 UTC, 203 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 04:00 UTC, 269 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 03:59 UTC, 223 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 04:04 UTC, 500 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 04:02 UTC, 189 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 04:03 UTC, 194 CPU-s
 
 ## osc (schematic core)
 

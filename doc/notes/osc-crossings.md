@@ -13,19 +13,23 @@ start-up mended):
 | ff_rchigh (ff, 1.89 V, -40 C, res/cap high) | 32.6 uA | device stress 1.952 V (tail bank's bit-3 switch, gate to plate, band 15) |
 | ss_rclow (ss, 1.71 V, 125 C, res/cap low) | 81.7 uA | band 0 in phase (357.8 deg); core source 104 mV out of saturation |
 
-On the extracted core (commit 241c40d: the drawn core of branch layout, 6a7a71a, through
-`signoff extract`; the same runs):
+On the extracted core (commit 92b3b81: the drawn core of branch layout at 1accf03 through
+`signoff extract`, main coils 4.4 nH and tail coils rescaled for its wiring, branch xbench; the
+same runs, and the same runs at ss for reference):
 
-| crossing | what missed |
+| column | what missed |
 |---|---|
-| ss_cold | the kick start 28.0 deg from quadrature after 14 ns (balanced start now 0.7 and 2.4 deg); start-up gain 1.84 (plan 2) |
-| ff_hot | band 0 in phase (89.6 deg); range_high 4.09 GHz |
-| ff_rchigh | device stress 1.955 V (the same switch) |
-| ss_rclow | band 0 in phase (88.0 deg); core source 85 mV out of saturation; range_high 4.08 GHz |
+| ss_cold | nothing of the rows (balanced start 0.8 and 2.6 deg, kick start 11.6 deg); start-up gain 1.81 (plan 2) |
+| ff_hot | band 0 in phase (89.8 deg); core source 24 mV inside saturation |
+| ff_rchigh | device stress 1.954 V (the same switch) |
+| ss_rclow | band 0 in phase (89.4 deg); core source 80 mV out of saturation |
+| ss (reference) | nothing (balanced start 0.4 and 0.9 deg, fmax 4.31, fmin 3.44 GHz, stress 1.74 V, tail drive 8.09 GHz) |
 
-The extraction's wiring moves every band down about 4 %: at ss itself the same run gives
-range_high 4.03 GHz and band 15 5.4 deg from quadrature, so range_high is the band plan's on
-the extraction (issue 7, item 3), not the crossings'.
+With sqc_bias replaced by an ideal unit current on this extraction (development runs of the quad
+bench's balanced start): ss_rclow band 0 at 50 uA 0.39 deg from quadrature; ff_hot band 0 at
+50 uA 88.2 deg (in phase), at 35 uA 0.57 deg. An earlier extraction with the 5.0 nH coils
+(commit 241c40d) also missed range_high at ff_hot and ss_rclow (4.09, 4.08 GHz, and 4.03 GHz at
+ss), which the rescaled coils put right.
 
 On the schematic core, range, overlap of the ends and tail drive held everywhere (fmax 4.40-4.67 GHz, fmin 3.41-3.60
 GHz; tail drive 9.0-11.8 GHz, start-up gain 2.00-3.67).
