@@ -582,7 +582,9 @@ instead of the benches' 50 uA. `--crossings tt,ss,ff` runs the same short forms 
 (a mended block's check). Each run is kept in build/crossings/results.json (its command, commit,
 date, CPU time and figures); doc/crossings.md is generated from them (`--report` rewrites it
 alone): a summary of works/fails by block and crossing, then each block's figures against its
-row or plan target, and the run that made each column.
+row or plan target, and the run that made each column. CPU time (2026-12-21): about 60 CPU-minutes
+for `make crossings` (detector 28, oscillator on the extraction 19, divider 7, pump 3, the rest 2),
+31 more for `--bias-cell` (detector at two crossings only: 14).
 
 ## make layout (the drawn core)
 
