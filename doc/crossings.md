@@ -26,17 +26,17 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 | buf | works | works | works | works | not run | not run | not run |
 | buf at sqc_bias's current | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) | not run | not run | not run |
 | iqdet | works | works | works | works | not run | not run | not run |
-| iqdet at sqc_bias's current | works | not run | not run | works | not run | not run | not run |
+| iqdet at sqc_bias's current | works | works | works | works | not run | not run | not run |
 | qsense | works | works | works | works | not run | not run | not run |
 | qsense at sqc_bias's current | **fails** (bench error: nom: sense does not settle to 1 (Q lagging) and 0 (Q leading)) | works | works | works | not run | not run | not run |
 | ron (extracted core) | **fails** (startup_gain 1.81) | works | works | works | not run | works | not run |
-| ron (schematic core) | works | works | works | works | not run | not run | not run |
+| ron (schematic core) | **fails** (startup_gain 1.983) | works | works | works | not run | not run | not run |
 | osc (extracted core) | works | **fails** (err_b00_deg 89.78) | **fails** (stress_v 1.954) | **fails** (err_b00_deg 89.44, cs_margin_v -0.08048) | not run | works | not run |
-| osc (schematic core) | **fails** (kick_quad_err_deg 20.18, err_b15_deg 83.13) | **fails** (err_b00_deg 89.55, cs_margin_v -0.02876) | **fails** (stress_v 1.952) | **fails** (err_b00_deg 87.76, cs_margin_v -0.1041) | not run | not run | not run |
+| osc (schematic core) | **fails** (err_b15_deg 81.39) | **fails** (err_b00_deg 89.81, cs_margin_v -0.01944) | **fails** (stress_v 1.951) | **fails** (err_b00_deg 89.42, cs_margin_v -0.1003) | not run | not run | not run |
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 107.6 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 125.5 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bias
 
@@ -201,17 +201,19 @@ Runs:
 
 Cells: sqc_iqdet. Bench: `SQC_CORNER=<crossing> python3 benches/iqdet.py`. Its bias stand-in carries the unit current that sqc_bias gives at the crossing (bias table above) instead of the benches' 50 uA (`SQC_IBIAS_UA`).
 
-| figure | limit | source | ss_cold | ss_rclow |
-|---|---|---|---|---|
-| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 81.68 |
-| null_err_deg | -0.5 to 0.5 | plan: null within +-0.5 deg of 90 deg, ideal sources | 0.125 | 0.125 |
-| offset_deg | reported | offset after the multiplier (chop cancels it) | 0 | 0 |
-| gain_mv_deg | reported | average's gain about 90 deg | 3.917 | 4.432 |
-| power_mw | <= 1.5 | plan: <= 1.5 mW | 0.1333 | 0.2531 |
-| result | | | works | works |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 77.23 | 32.59 | 81.68 |
+| null_err_deg | -0.5 to 0.5 | plan: null within +-0.5 deg of 90 deg, ideal sources | 0.125 | 0.125 | 0.125 | 0.125 |
+| offset_deg | reported | offset after the multiplier (chop cancels it) | 0 | 0 | 0 | 0 |
+| gain_mv_deg | reported | average's gain about 90 deg | 3.917 | 4.332 | 3.978 | 4.432 |
+| power_mw | <= 1.5 | plan: <= 1.5 mW | 0.1333 | 0.2826 | 0.1601 | 0.2531 |
+| result | | | works | works | works | works |
 
 Runs:
 - ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/iqdet.py`, commit d7755cd, 2026-12-21 03:29 UTC, 428 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/iqdet.py`, commit ea3d1d9, 2026-12-21 04:16 UTC, 460 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/iqdet.py`, commit ea3d1d9, 2026-12-21 04:17 UTC, 470 CPU-s
 - ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/iqdet.py`, commit d7755cd, 2026-12-21 03:29 UTC, 438 CPU-s
 
 ## qsense
@@ -276,17 +278,17 @@ Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench:
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| f_ghz | >= 8 | row tail_drive: >= 8 GHz (plan 8.5 at ss) | 9.046 | 11.6 | 11.76 | 9.782 |
-| fn_ghz | reported | n pair | 23.13 | 18.2 | 26.87 | 15.24 |
-| fp_ghz | reported | p pair | 9.046 | 11.6 | 11.76 | 9.782 |
-| startup_gain | >= 2 | plan: start-up loop gain >= 2 | 2.003 | 3.166 | 2.705 | 3.667 |
-| result | | | works | works | works | works |
+| f_ghz | >= 8 | row tail_drive: >= 8 GHz (plan 8.5 at ss) | 9.17 | 11.76 | 11.91 | 9.917 |
+| fn_ghz | reported | n pair | 23.51 | 18.46 | 27.24 | 15.48 |
+| fp_ghz | reported | p pair | 9.17 | 11.76 | 11.91 | 9.917 |
+| startup_gain | >= 2 | plan: start-up loop gain >= 2 | **1.983** | 3.146 | 2.688 | 3.632 |
+| result | | | **fails** (startup_gain 1.983) | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 5 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 5 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 10 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 4 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit ea3d1d9 with local changes, 2026-12-21 04:22 UTC, 6 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit ea3d1d9 with local changes, 2026-12-21 04:22 UTC, 5 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit ea3d1d9 with local changes, 2026-12-21 04:23 UTC, 10 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit ea3d1d9 with local changes, 2026-12-21 04:23 UTC, 5 CPU-s
 
 ## osc (extracted core)
 
@@ -320,17 +322,17 @@ Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bi
 |---|---|---|---|---|---|---|
 | window_lo_v | reported | control window, every pump code intersected: low end | 0.2121 | 0.464 | 0.2459 | 0.3984 |
 | window_hi_v | reported | control window: high end | 1.364 | 1.29 | 1.591 | 1.214 |
-| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 4.667 | 4.409 | 4.661 | 4.401 |
-| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.453 | 3.592 | 3.407 | 3.6 |
-| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | **20.18** | 2.179 | 13.04 | 1.907 |
-| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 1.383 | **89.55** | 1.352 | **87.76** |
-| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | **83.13** | 0.5853 | 3.207 | 0.562 |
-| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.796 | 1.809 | **1.952** | 1.789 |
-| cs_margin_v | >= 0 | row core_source_saturated | 0.1461 | **-0.02876** | 0.4531 | **-0.1041** |
-| result | | | **fails** (kick_quad_err_deg 20.18, err_b15_deg 83.13) | **fails** (err_b00_deg 89.55, cs_margin_v -0.02876) | **fails** (stress_v 1.952) | **fails** (err_b00_deg 87.76, cs_margin_v -0.1041) |
+| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 5.035 | 4.752 | 5.029 | 4.744 |
+| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.697 | 3.858 | 3.662 | 3.867 |
+| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | 11.24 | 7.873 | 4.349 | 1.344 |
+| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 1.695 | **89.81** | 1.423 | **89.42** |
+| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | **81.39** | 0.9822 | 2.082 | 0.7653 |
+| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.795 | 1.802 | **1.951** | 1.782 |
+| cs_margin_v | >= 0 | row core_source_saturated | 0.1479 | **-0.01944** | 0.4578 | **-0.1003** |
+| result | | | **fails** (err_b15_deg 81.39) | **fails** (err_b00_deg 89.81, cs_margin_v -0.01944) | **fails** (stress_v 1.951) | **fails** (err_b00_deg 89.42, cs_margin_v -0.1003) |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit d680b3e, 2026-12-21 02:44 UTC, 147 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit d680b3e, 2026-12-21 02:44 UTC, 122 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit d680b3e, 2026-12-21 02:47 UTC, 321 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit d680b3e, 2026-12-21 02:45 UTC, 81 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit ea3d1d9, 2026-12-21 04:12 UTC, 181 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit ea3d1d9, 2026-12-21 04:14 UTC, 154 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit ea3d1d9 with local changes, 2026-12-21 04:20 UTC, 367 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit ea3d1d9 with local changes, 2026-12-21 04:22 UTC, 108 CPU-s

@@ -27,7 +27,10 @@ same runs, and the same runs at ss for reference):
 
 With sqc_bias replaced by an ideal unit current on this extraction (development runs of the quad
 bench's balanced start): ss_rclow band 0 at 50 uA 0.39 deg from quadrature; ff_hot band 0 at
-50 uA 88.2 deg (in phase), at 35 uA 0.57 deg. An earlier extraction with the 5.0 nH coils
+50 uA 88.2 deg (in phase), at 35 uA 0.57 deg. The schematic of the drawn core at the same commit (`SQC_SCHEMATIC=1`: no wire estimates, the
+coils placed for the extraction) misses at every crossing: band 15 81.4 deg from quadrature at
+ss_cold, band 0 in phase at ff_hot (89.8 deg) and ss_rclow (89.4 deg), stress 1.951 V at
+ff_rchigh; the extraction is the design point. An earlier extraction with the 5.0 nH coils
 (commit 241c40d) also missed range_high at ff_hot and ss_rclow (4.09, 4.08 GHz, and 4.03 GHz at
 ss), which the rescaled coils put right.
 
