@@ -584,7 +584,7 @@ date, CPU time and figures); doc/crossings.md is generated from them (`--report`
 alone): a summary of works/fails by block and crossing, then each block's figures against its
 row or plan target, and the run that made each column. CPU time (2026-12-21): about 60 CPU-minutes
 for `make crossings` (detector 28, oscillator on the extraction 19, divider 7, pump 3, the rest 2),
-24 more for `--bias-cell` (the detector at two crossings only: 14).
+39 more for `--bias-cell` (the detector 30 of them).
 
 ## make layout (the drawn core)
 
