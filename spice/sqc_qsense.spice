@@ -58,8 +58,10 @@ XR4 vdd sn vss sky130_fd_pr__res_high_po w=0.35 l=7.3 ; 7 kOhm
 *    Tail w=1 l=0.5 on vbn: ~12 uA; the held level is static, speed is not needed.
 XMO1 oa sp to vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ; input pair
 XMO2 ob sn to vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ; input pair
-XMO3 oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ; mirror load (diode side)
-XMO4 ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ; mirror load (output side)
+*    Mirror load lvt: a regular pfet's diode took 1.14 V at ss, -40 C and left the input pair
+*    in triode (design note: The sense comparator's headroom at ss, -40 C).
+XMO3 oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ; mirror load (diode side), lvt: headroom
+XMO4 ob oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ; mirror load (output side), lvt
 XMO5 to vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ; tail ~12 uA
 XMO6 sense ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; output inverter, minimum
 XMO7 sense ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ; output inverter, minimum
