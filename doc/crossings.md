@@ -27,8 +27,8 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 | buf at sqc_bias's current | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) | not run | not run | not run |
 | iqdet | works | works | works | works | not run | not run | not run |
 | iqdet at sqc_bias's current | works | works | works | works | not run | not run | not run |
-| qsense | works | works | works | works | not run | not run | not run |
-| qsense at sqc_bias's current | **fails** (bench error: nom: sense does not settle to 1 (Q lagging) and 0 (Q leading)) | works | works | works | not run | not run | not run |
+| qsense | works | works | works | works | works | works | works |
+| qsense at sqc_bias's current | works | works | works | works | not run | not run | not run |
 | ron (extracted core) | **fails** (startup_gain 1.81) | works | works | works | not run | works | not run |
 | ron (schematic core) | **fails** (startup_gain 1.983) | works | works | works | not run | not run | not run |
 | osc (extracted core) | works | **fails** (err_b00_deg 89.78) | **fails** (stress_v 1.954) | **fails** (err_b00_deg 89.44, cs_margin_v -0.08048) | not run | works | not run |
@@ -36,7 +36,7 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 125.5 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 125.9 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bias
 
@@ -220,19 +220,22 @@ Runs:
 
 Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its bias stand-in carries the benches' ideal 50 uA.
 
-| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
-|---|---|---|---|---|---|---|
-| sense_lag | = 1 | reads 1 with Q lagging | 1 | 1 | 1 | 1 |
-| sense_lead | = 0 | reads 0 with Q leading | 0 | 0 | 0 | 0 |
-| settle_cycles | reported | cycles to a settled read | 3.81 | 2.15 | 2.17 | 2.87 |
-| power_uw | <= 500 | plan: <= 0.5 mW | 182.2 | 210.3 | 225.9 | 185.2 |
-| result | | | works | works | works | works |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|
+| sense_lag | = 1 | reads 1 with Q lagging | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| sense_lead | = 0 | reads 0 with Q leading | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| settle_cycles | reported | cycles to a settled read | 2.07 | 1.89 | 1.73 | 2.23 | 1.91 | 2.25 | 1.69 |
+| power_uw | <= 500 | plan: <= 0.5 mW | 182.7 | 212.5 | 226.1 | 185.8 | 211.8 | 178.8 | 239.2 |
+| result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/qsense.py`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 9 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/qsense.py`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 8 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/qsense.py`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 8 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/qsense.py`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 8 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 7 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 8 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 7 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 8 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 7 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 8 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 8 CPU-s
 
 ## qsense at the unit current of sqc_bias
 
@@ -241,17 +244,17 @@ Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
 | unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 77.23 | 32.59 | 81.68 |
-| sense_lag | = 1 | reads 1 with Q lagging | - | 1 | 1 | 1 |
-| sense_lead | = 0 | reads 0 with Q leading | - | 0 | 0 | 0 |
-| settle_cycles | reported | cycles to a settled read | - | 1.97 | 2.75 | 2.57 |
-| power_uw | <= 500 | plan: <= 0.5 mW | - | 284.9 | 163.9 | 237 |
-| result | | | **fails** (bench error: nom: sense does not settle to 1 (Q lagging) and 0 (Q leading)) | works | works | works |
+| sense_lag | = 1 | reads 1 with Q lagging | 1 | 1 | 1 | 1 |
+| sense_lead | = 0 | reads 0 with Q leading | 0 | 0 | 0 | 0 |
+| settle_cycles | reported | cycles to a settled read | 2.35 | 1.77 | 1.81 | 2.03 |
+| power_uw | <= 500 | plan: <= 0.5 mW | 131.1 | 285.3 | 168.7 | 237.2 |
+| result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/qsense.py`, commit b085167 with local changes, 2026-12-21 03:21 UTC, 3 CPU-s, exit 1
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/qsense.py`, commit b085167 with local changes, 2026-12-21 03:21 UTC, 8 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/qsense.py`, commit b085167 with local changes, 2026-12-21 03:22 UTC, 7 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/qsense.py`, commit b085167 with local changes, 2026-12-21 03:22 UTC, 7 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/qsense.py`, commit 30d0644 with local changes, 2026-12-21 04:30 UTC, 6 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/qsense.py`, commit 30d0644 with local changes, 2026-12-21 04:30 UTC, 7 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/qsense.py`, commit 30d0644 with local changes, 2026-12-21 04:30 UTC, 6 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/qsense.py`, commit 30d0644 with local changes, 2026-12-21 04:30 UTC, 7 CPU-s
 
 ## ron (extracted core)
 
