@@ -249,7 +249,9 @@ def run_one(crossing, block, log_dir, ibias=None):
             "cmd": f"SQC_CORNER={crossing}" + (f" SQC_IBIAS_UA={ibias:.4g}" if ibias is not None else "")
                    + f" python3 {' '.join(spec['cmd'])}",
             "commit": git("rev-parse", "--short", "HEAD"),
-            "dirty": bool(git("status", "--porcelain", "--untracked-files=no")),
+            # local changes to what a run reads (not the docs, not this table)
+            "dirty": bool(git("status", "--porcelain", "--untracked-files=no", "--",
+                              "benches", "spice", "model", "signoff", "layout", "Makefile")),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "core": core_netlist() if spec.get("core") else "-",
             "variant": "biascell" if ibias is not None else (core_netlist() if spec.get("core") else "schematic"),

@@ -23,7 +23,7 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 | pump | works | works | works | works | works | works | works |
 | divider | works | works | works | works | works | works | works |
 | divider at sqc_bias's current | **fails** (bench error: split: the split deck does not divide (it must match nom)) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | not run | not run | not run |
-| buf | works | works | works | works | not run | not run | not run |
+| buf | works | works | works | works | works | works | works |
 | buf at sqc_bias's current | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) | not run | not run | not run |
 | iqdet | works | works | works | works | not run | not run | not run |
 | iqdet at sqc_bias's current | works | works | works | works | not run | not run | not run |
@@ -36,7 +36,7 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 125.9 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 127.0 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bias
 
@@ -51,13 +51,13 @@ Cells: sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/bias.py`.
 | result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/bias.py`, commit 241c40d with local changes, 2026-12-21 03:11 UTC, 2 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/bias.py`, commit 241c40d with local changes, 2026-12-21 03:11 UTC, 2 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bias.py`, commit 241c40d with local changes, 2026-12-21 03:11 UTC, 2 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bias.py`, commit 241c40d with local changes, 2026-12-21 03:11 UTC, 2 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/bias.py`, commit b085167 with local changes, 2026-12-21 03:24 UTC, 1 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/bias.py`, commit b085167 with local changes, 2026-12-21 03:24 UTC, 2 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/bias.py`, commit b085167 with local changes, 2026-12-21 03:24 UTC, 2 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 1 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 2 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 2 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 1 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 2 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 1 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 2 CPU-s
 
 ## pump
 
@@ -78,13 +78,13 @@ Cells: sqc_cp, sqc_pfd, sqc_lpf. Bench: `SQC_CORNER=<crossing> python3 benches/c
 | result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job pump`, commit 241c40d with local changes, 2026-12-21 03:09 UTC, 38 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job pump`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 39 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job pump`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 63 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job pump`, commit 241c40d with local changes, 2026-12-21 03:10 UTC, 41 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/crossings.py --job pump`, commit b085167 with local changes, 2026-12-21 03:23 UTC, 39 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/crossings.py --job pump`, commit b085167 with local changes, 2026-12-21 03:23 UTC, 33 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/crossings.py --job pump`, commit b085167 with local changes, 2026-12-21 03:24 UTC, 38 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:33 UTC, 46 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:33 UTC, 38 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:33 UTC, 59 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:33 UTC, 38 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:34 UTC, 44 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:34 UTC, 39 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:34 UTC, 42 CPU-s
 
 ## divider
 
@@ -142,21 +142,24 @@ Runs:
 
 Cells: sqc_buf. Bench: `SQC_CORNER=<crossing> python3 benches/buf.py --nominal`. Its bias stand-in carries the benches' ideal 50 uA.
 
-| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
-|---|---|---|---|---|---|---|
-| swap_ok | >= 1 | outputs run I, Q, Ib, Qb in every case (1: yes) | 1 | 1 | 1 | 1 |
-| duty_err_pct | <= 1 | plan: duty 50 +- 1 % (nominal devices here) | 0.0017 | 0.0008 | 0.0019 | 0.0006 |
-| delay_match_ps | <= 0.3 | plan: delay match I vs Q <= 0.3 ps | 0.0006 | 0.0003 | 0.0004 | 0.0003 |
-| iq_err_deg | reported | I/Q error through the buffers | 0.0053 | 0.0023 | 0.0048 | 0.0023 |
-| swing_mv | reported | smallest output swing | 684.7 | 426.7 | 714.3 | 391.1 |
-| power_mw | <= 13 | plan: <= 13 mW (both buffers) | 11.16 | 11.44 | 12.94 | 10.9 |
-| result | | | works | works | works | works |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|
+| swap_ok | >= 1 | outputs run I, Q, Ib, Qb in every case (1: yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| duty_err_pct | <= 1 | plan: duty 50 +- 1 % (nominal devices here) | 0.0017 | 0.0008 | 0.0019 | 0.0006 | 0.0014 | 0.001 | 0.0014 |
+| delay_match_ps | <= 0.3 | plan: delay match I vs Q <= 0.3 ps | 0.0006 | 0.0003 | 0.0004 | 0.0003 | 0.0005 | 0.0004 | 0.0004 |
+| iq_err_deg | reported | I/Q error through the buffers | 0.0053 | 0.0023 | 0.0048 | 0.0023 | 0.0035 | 0.0027 | 0.004 |
+| swing_mv | reported | smallest output swing | 684.7 | 426.7 | 714.3 | 391.1 | 582.6 | 567.7 | 529.8 |
+| power_mw | <= 13 | plan: <= 13 mW (both buffers) | 11.16 | 11.44 | 12.94 | 10.9 | 12.1 | 10.89 | 12.93 |
+| result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/buf.py --nominal`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 20 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/buf.py --nominal`, commit c6ee3b0 with local changes, 2026-12-21 03:05 UTC, 20 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/buf.py --nominal`, commit 241c40d with local changes, 2026-12-21 03:05 UTC, 17 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/buf.py --nominal`, commit 241c40d with local changes, 2026-12-21 03:05 UTC, 21 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 21 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 21 CPU-s
 
 ## buf at the unit current of sqc_bias
 
@@ -174,10 +177,10 @@ Cells: sqc_buf. Bench: `SQC_CORNER=<crossing> python3 benches/buf.py --nominal`.
 | result | | | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/buf.py --nominal`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 20 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/buf.py --nominal`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 21 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/buf.py --nominal`, commit b085167 with local changes, 2026-12-21 03:19 UTC, 21 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/buf.py --nominal`, commit b085167 with local changes, 2026-12-21 03:20 UTC, 20 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/buf.py --nominal`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 18 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/buf.py --nominal`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 17 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/buf.py --nominal`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 22 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/buf.py --nominal`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 15 CPU-s
 
 ## iqdet
 
@@ -251,10 +254,10 @@ Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its
 | result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/qsense.py`, commit 30d0644 with local changes, 2026-12-21 04:30 UTC, 6 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/qsense.py`, commit 30d0644 with local changes, 2026-12-21 04:30 UTC, 7 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/qsense.py`, commit 30d0644 with local changes, 2026-12-21 04:30 UTC, 6 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/qsense.py`, commit 30d0644 with local changes, 2026-12-21 04:30 UTC, 7 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/qsense.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 6 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/qsense.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 8 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/qsense.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 8 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/qsense.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 5 CPU-s
 
 ## ron (extracted core)
 
@@ -269,10 +272,10 @@ Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench:
 | result | | | **fails** (startup_gain 1.81) | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:02 UTC, 7 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:02 UTC, 5 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:03 UTC, 9 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:03 UTC, 5 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:34 UTC, 6 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:34 UTC, 5 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:34 UTC, 12 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:34 UTC, 5 CPU-s
 - ss: `SQC_CORNER=ss python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:03 UTC, 5 CPU-s
 
 ## ron (schematic core)
@@ -288,10 +291,10 @@ Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench:
 | result | | | **fails** (startup_gain 1.983) | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit ea3d1d9 with local changes, 2026-12-21 04:22 UTC, 6 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit ea3d1d9 with local changes, 2026-12-21 04:22 UTC, 5 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit ea3d1d9 with local changes, 2026-12-21 04:23 UTC, 10 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit ea3d1d9 with local changes, 2026-12-21 04:23 UTC, 5 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 5 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 5 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 9 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 3 CPU-s
 
 ## osc (extracted core)
 
