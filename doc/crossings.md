@@ -36,7 +36,7 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 127.0 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 127.4 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bias
 
@@ -177,10 +177,10 @@ Cells: sqc_buf. Bench: `SQC_CORNER=<crossing> python3 benches/buf.py --nominal`.
 | result | | | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/buf.py --nominal`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 18 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/buf.py --nominal`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 17 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/buf.py --nominal`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 22 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/buf.py --nominal`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 15 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/buf.py --nominal`, commit 461d6d4, 2026-12-21 04:36 UTC, 25 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/buf.py --nominal`, commit 461d6d4, 2026-12-21 04:36 UTC, 19 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/buf.py --nominal`, commit 461d6d4, 2026-12-21 04:36 UTC, 21 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/buf.py --nominal`, commit 461d6d4, 2026-12-21 04:36 UTC, 18 CPU-s
 
 ## iqdet
 
@@ -254,10 +254,10 @@ Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its
 | result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/qsense.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 6 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/qsense.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 8 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/qsense.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 8 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/qsense.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 5 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/qsense.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 7 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/qsense.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 9 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/qsense.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 7 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/qsense.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 9 CPU-s
 
 ## ron (extracted core)
 
@@ -272,10 +272,10 @@ Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench:
 | result | | | **fails** (startup_gain 1.81) | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:34 UTC, 6 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:34 UTC, 5 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:34 UTC, 12 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:34 UTC, 5 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:35 UTC, 6 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:35 UTC, 6 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 14 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 6 CPU-s
 - ss: `SQC_CORNER=ss python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:03 UTC, 5 CPU-s
 
 ## ron (schematic core)
@@ -291,10 +291,10 @@ Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench:
 | result | | | **fails** (startup_gain 1.983) | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 5 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 5 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 9 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 999c264 with local changes, 2026-12-21 04:35 UTC, 3 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 6 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 5 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 9 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 4 CPU-s
 
 ## osc (extracted core)
 
