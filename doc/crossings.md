@@ -36,7 +36,7 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 127.4 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 126.1 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bias
 
@@ -133,10 +133,10 @@ Cells: sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc. Bench: `SQC_CORNER=<crossing> 
 | result | | | **fails** (bench error: split: the split deck does not divide (it must match nom)) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/divider.py`, commit 4b367d0 with local changes, 2026-12-21 03:50 UTC, 25 CPU-s, exit 1
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/divider.py`, commit a8b7bcc with local changes, 2026-12-21 03:53 UTC, 147 CPU-s, exit 1
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/divider.py`, commit a8b7bcc with local changes, 2026-12-21 03:52 UTC, 139 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/divider.py`, commit a8b7bcc with local changes, 2026-12-21 03:53 UTC, 148 CPU-s, exit 1
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/divider.py`, commit 8871817, 2026-12-21 04:37 UTC, 14 CPU-s, exit 1
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/divider.py`, commit 8871817, 2026-12-21 04:38 UTC, 100 CPU-s, exit 1
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/divider.py`, commit 8871817, 2026-12-21 04:39 UTC, 98 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/divider.py`, commit 8871817, 2026-12-21 04:41 UTC, 142 CPU-s, exit 1
 
 ## buf
 
@@ -340,5 +340,5 @@ Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bi
 Runs:
 - ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit ea3d1d9, 2026-12-21 04:12 UTC, 181 CPU-s
 - ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit ea3d1d9, 2026-12-21 04:14 UTC, 154 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit ea3d1d9 with local changes, 2026-12-21 04:20 UTC, 367 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit ea3d1d9 with local changes, 2026-12-21 04:22 UTC, 108 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit 8871817, 2026-12-21 04:45 UTC, 391 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit 8871817, 2026-12-21 04:39 UTC, 108 CPU-s
