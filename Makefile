@@ -10,7 +10,7 @@ CORE_CONFIG := signoff/sqc_qvco_core.toml
 PYTHON ?= python3
 BENCHES := osc quad ron lock settle model pfdcp
 
-.PHONY: loop test unit signoff $(BENCHES) review plots bringup gds layout datasheet rtl flow
+.PHONY: loop test unit signoff $(BENCHES) review crossings plots bringup gds layout datasheet rtl flow
 
 loop: gds
 	signoff sim $(CONFIG) lock --corner $(CORNER)
@@ -29,6 +29,11 @@ signoff: layout
 	@status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 test: unit signoff
+
+# Each block's shortest bench at the crossings of the specification's ranges (by hand, never in
+# CI): doc/crossings.md, generated.
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # The design-review runs that are no sign-off row (doc/design_review.rst): detector sweeps (R3, R4),
 # rotation sense (P1), divider dummy (P2), tank ledger (R7), at the named corner.
