@@ -106,9 +106,11 @@ async def static_phase_offsets(dut):
 @cocotb.test()
 async def vc_near_end_warning(dut):
     """A band two steps from the nearest (band override) locks with vc near an end: the host
-    is warned; the flag is sticky and a written 1 clears it."""
+    is warned; the flag is sticky and a written 1 clears it. The bands are the case's lock band
+    +-2 (tests/cases/plant_tt.toml, from the oscillator's measured band table)."""
     chk = Checks("lock", dut)
-    for band in (6, 10):
+    b0 = new_plant(corner="tt", seed=130).tun.b0
+    for band in (b0 - 2, b0 + 2):
         h = Harness(dut, new_plant(corner="tt", seed=130))
         await h.start()
         await h.write(A_OVR, band)

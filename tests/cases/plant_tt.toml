@@ -4,16 +4,18 @@
 # Figures of the transistor benches at tt, read by model/sqc_plant.py: the README's table of
 # results and its other figures (the sign-off run in CI of commit b460b66), and the review
 # table's rows R1, R2, R6 and P2. Each line names its script; plan and bench values say so.
+# The oscillator's figures in [osc] come from the drawn core's extraction: the osc bench at tt
+# (signoff sim signoff/sanquadclock.toml osc --corner tt, branch xbench at 7eb13fd).
 corner = "tt"
 
 [osc]
 f_target_ghz = 4.0        # 125 MHz x 32 (specification)
-range_low_ghz = 3.574      # band 15 at the window's low end (benches/osc.py, row range_low)
-range_high_ghz = 4.652     # band 0 at the window's high end (benches/osc.py, row range_high)
-lock_band = 8             # the band the lock bench holds at 4.0 GHz (benches/lock.py)
-lock_vc = 0.90            # its vc there, volts (benches/lock.py)
-# local K_VCO at the lock band, window low / middle / high end, MHz/V (benches/osc.py; review R1)
-kvco_mhz_per_v = [120.0, 174.0, 120.0]
+range_low_ghz = 3.558     # band 15 at the window's low end (benches/osc.py, row range_low; extraction)
+range_high_ghz = 4.416    # band 0 at the window's high end (benches/osc.py, row range_high; extraction)
+lock_band = 6             # the band whose mid-window frequency is nearest 4.0 GHz (benches/osc.py, drift_band; extraction)
+lock_vc = 0.90            # its vc at 4.0 GHz, on its six-point curve (benches/osc.py; extraction)
+# local K_VCO at the lock band, window low / middle / high end, MHz/V (benches/osc.py; review R1; extraction)
+kvco_mhz_per_v = [178.3, 155.0, 161.0]
 
 [window]
 # the pump's 2 %-match window at current code 4, volts (benches/pfdcp.py; review R2)
