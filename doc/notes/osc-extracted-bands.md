@@ -25,3 +25,18 @@ p 1.155 nH.
 Quad at ss on the extraction then: 0.39 / 0.72 / 1.01 / 0.78 deg at bands 0 / 8 / 12 / 15
 (near_quad_err_deg 1.01, schematic 2.20), tail window s = 0.84-1.09 about the design (centre
 0.96; the schematic's was 0.92-1.0) (`signoff sim signoff/sanquadclock.toml quad --corner ss`).
+
+**Result on the extraction** (`signoff sim signoff/sanquadclock.toml BENCH --corner C`, branch
+xbench at edb17ab-7eb13fd; schematic figures from the issue-6 CI rehearsal in brackets):
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| range_low (GHz) | 3.558 (3.502) | 3.425 (3.357) | 3.712 (3.667) |
+| range_high (GHz) | 4.416 (4.526) | 4.268 (4.364) | 4.542 (4.654) |
+| band_overlap (MHz) | 119.6 (122.5) | 69.6 (71.6) | 148.6 (149.9) |
+| device_stress (V) | 1.826 (1.838) | 1.739 (1.745) | 1.924 (1.932) |
+| quadrature_from_inphase (deg) | 1.49 (1.66) | 1.01 (2.20) | 1.15 (1.01) |
+| tail window (s) | 0.65-1.41 | 0.84-1.09 | 0.71-1.68 |
+
+The band the search picks for 4.0 GHz moved to 6 (tt), 3 (ss) and 9 (ff); the logic's plant
+(tests/cases/plant_*.toml) now takes its range, lock band, lock vc and K_VCO from these runs.
