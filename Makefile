@@ -1,7 +1,7 @@
 # sanquadclock: the project's make targets.
 #   make loop [CORNER=tt|ss|ff]   the whole transistor loop held in lock at one corner (lock bench)
 #   make model [CORNER=tt|ss|ff]  the phase-domain model from the blocks measured at one corner (model bench)
-#   make test                     unit tests, then the whole sign-off run (what CI runs)
+#   make test                     unit tests, the layout, then both sign-off runs (what CI runs)
 #   make layout                   the drawn core: Magic script, DRC, extraction, netgen LVS
 CORNER ?= tt
 CONFIG := signoff/sanquadclock.toml
@@ -10,18 +10,20 @@ BENCHES := osc quad ron lock settle model pfdcp
 
 .PHONY: loop test unit signoff $(BENCHES) review plots bringup gds layout datasheet rtl flow
 
-loop:
+loop: layout
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
 # One bench at one corner, as the sign-off run has it (make osc CORNER=ss).
-osc quad ron settle model pfdcp:
+osc quad ron settle model pfdcp: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q model/tests benches/tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations, on the drawn core's layout (make layout first): the whole IP's rows, then
+# the drawn core's own; the status is the worse of the two.
+signoff: layout
+	st=0; signoff run $(CONFIG) || st=$$?; signoff run signoff/sqc_qvco_core.toml || st=$$?; exit $$st
 
 test: unit signoff
 
@@ -76,6 +78,7 @@ layout: gds
 		|| { grep -i "mismatch\|property" $(LAYOUT)/lvs/report.txt | head -20; echo "make layout: LVS mismatch"; exit 1; }
 	@echo "lvs = match"
 	@$(PYTHON) layout/wiring_caps.py $(LAYOUT)/sqc_qvco_core.spice
+	signoff extract $(CONFIG) sqc_qvco_core   # build/extracted/: the netlist the benches take by hand
 
 bringup datasheet flow:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1

@@ -12,7 +12,7 @@ unit, with the schematic's port order and net names), the other leaves as schema
 `--schematic`, all schematics. The parents (sqc_qvco, sqc_divider, sqc_top) always come from
 spice/. By hand (SQC_CORNER=ss python3 benches/X.py) sqc_env.cell_source picks a leaf's file:
 
-- build/extracted/CELL.spice (written by `make layout`, through `signoff extract`) when it exists
+- build/extracted/CELL.spice (written by `make layout`, whose last step is `signoff extract`) when it exists
   and is newer than both spice/CELL.spice and layout/CELL.tcl;
 - otherwise spice/CELL.spice, the schematic: never built, or stale (the schematic or the layout
   script edited after the extraction; rebuild with `make layout`);
