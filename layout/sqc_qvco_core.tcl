@@ -2,27 +2,30 @@
 # sqc_qvco_core.tcl: layout of the quadrature VCO's drawn core
 # ==========================================================================
 # Run in Magic (sky130A rc file), batch: magic -dnull -noconsole -rcfile ... this.tcl
-# Writes build/layout/sqc_qvco_core.mag and .gds. Every device is one of the kit's
-# parameterised devices (sky130::*_draw through magic::gencell), named and sized as in
-# spice/sqc_qvco_core.spice; the wiring is straight metal drawn here.
+# (make gds). Writes sqc_qvco_core.mag (with its device cells) and .gds into $LAYOUT_DIR,
+# else build/layout. Every device is drawn by the kit's own generators (sky130::*_draw through
+# magic::gencell), sized as in spice/sqc_qvco_core.spice; the wiring is straight metal drawn
+# here; every net carries its schematic name (ports numbered in the .subckt's order).
 #
 # Floor plan (x to the right, y up, um; core I left of x = 0, core Q its mirror image):
-#   y  0..6    n pairs (Mn1 under ip, Mn2 under in; sources on cm1)  vss rail below
-#   y  7..15   p pairs in one n-well (Mp1 under ip, Mp2 under in; sources on cm3)
-#   y 15..22   trim bank: in-row, the six code lines (tb on I, t on Q), ip-row; the six
-#              trim inverters on the centre line between the halves
-#   y 22..45   main bank: five MIM columns a side, top plates down to a met4 bar under the
+#   y  0..6    n pairs (Mn1 under ip, Mn2 under in; sources on cm1), vss rail below
+#   y  7..14   p pairs, each in its guard ring (Mp1 under ip, Mp2 under in; sources on
+#              cm3); on the centre line between the halves, the six trim inverters
+#   y 14..21   trim bank: in-row, the six code lines (tb on I, t on Q), ip-row
+#   y 21..41   main bank: five MIM columns a side, top plates down to a met4 bar under the
 #              columns, bottom plates up on met3
-#   y 46..64   the four bank switches (bit k in row k) on the core's centre line, the band
-#              inverters on the cell's centre line, b_k lines straight across both cores
-#   y 64..101  bb_k lines, then one res_high_po snake a floating plate
+#   y 42..60   the four bank switches (bit k in row k) on the core's centre line, b_k lines
+#              straight across both cores
+#   y 60..68   the band inverters on the cell's centre line, vpl, bb_k lines across
+#   y 69..103  one res_high_po snake a floating plate
 # Tank buses: met5, vertical, one over each pair device (ip over Mn1/Mp1, in over Mn2/Mp2);
 # every tank connection is a met4 stub at its own height and a via4 under the bus.
 # Layers: met1 inside devices, met2 horizontal lines, met3 vertical lines, met4/met5 tank.
-# Coil pads (pi models outside the cell): the main coil of core I lands on the met5 tank
-# buses ip and in at their top ends (y ~ 23), core Q's on qp and qn; the tail coils land on
-# the met4 pads cm1 (I) and cm2 (Q) between the n-pair devices, cm3 and cm4 between the
-# p-pair devices, so each tail node is one short met2/met3 bar across its pair.
+# Coil pads (pi models outside the cell), all on met5, which the cell leaves free elsewhere:
+# the main coil of core I lands on the tank buses ip and in at their top ends (y ~ 22, the
+# leads come in over the MIM columns), core Q's on qp and qn; the tail coils land on the pads
+# cm1 (I) and cm2 (Q) between the n-pair devices, cm3 and cm4 between the p-pair devices, so
+# each tail node is one short met2 bar across its pair and one via stack.
 
 set lib sky130
 snap internal
@@ -51,7 +54,7 @@ proc stack {x y a b} {
     for {set m $a} {$m < $b} {incr m} {
         switch $m {
             1 { pad via1 $x $y 0.13; pad metal1 $x $y 0.18; pad metal2 $x $y 0.18 }
-            2 { pad via2 $x $y 0.14; pad metal2 $x $y 0.19; pad metal3 $x $y 0.25 }
+            2 { pad via2 $x $y 0.14; rect metal2 [expr {$x-0.19}] [expr {$y-0.18}] [expr {$x+0.19}] [expr {$y+0.18}]; pad metal3 $x $y 0.25 }
             3 { pad via3 $x $y 0.16; pad metal3 $x $y 0.25; pad metal4 $x $y 0.25 }
             4 { pad via4 $x $y 0.59; pad metal4 $x $y 0.80; pad metal5 $x $y 0.90 }
         }
@@ -69,22 +72,24 @@ proc dev {name type x y fl args} {
 }
 # MOS helpers: strip k (0..nf) of a device centred at cx, with 0.48 um finger pitch
 proc strip {cx nf k} { return [expr {$cx + ($k - $nf/2.0) * 0.48}] }
-# gate bars above and below the fingers (the kit alternates the contacts at l = 0.15),
-# joined at one end by a met1 column; returns nothing
-# go: the gate contacts' offset from the diffusion edge (0.275 nfet, 0.32 pfet)
+# gate bars above and below the fingers (at l = 0.15 the kit alternates the contacts between
+# the two ends), joined by a met1 column at one side (side = -1 or +1); go is the contacts'
+# offset from the diffusion edge (0.275 nfet, 0.32 pfet). The bars are 0.14 um on the
+# contacts' outer half, 0.25 um from the strips' ends (design note: Wiring capacitance of
+# the drawn core).
 proc gates {cx cy w nf side go} {
     set hw [expr {$nf * 0.24 + 0.145}]
     foreach sg {1 -1} {
-        set y [expr {$cy + $sg * ($w/2.0 + $go)}]
-        hline metal1 [expr {$cx-$hw}] [expr {$cx+$hw}] $y 0.23
+        set y [expr {$cy + $sg * ($w/2.0 + $go + 0.045)}]
+        hline metal1 [expr {$cx-$hw}] [expr {$cx+$hw}] $y 0.14
     }
     set xc [expr {$cx + $side * ($hw + 0.255)}]
     vline metal1 $xc [expr {$cy-$w/2.0-$go-0.115}] [expr {$cy+$w/2.0+$go+0.115}] 0.23
     hline metal1 $xc [expr {$cx + $side*$hw}] [expr {$cy+$w/2.0+$go}] 0.23
     hline metal1 $xc [expr {$cx + $side*$hw}] [expr {$cy-$w/2.0-$go}] 0.23
 }
-# via1 on the strips of one parity (0 even, 1 odd) at height y, and a met2 bar across
-proc sdbar {cx nf par y} {
+# via1 on the strips of one parity (0 even, 1 odd) at height y, and a met2 bar (bw) across
+proc sdbar {cx nf par y {bw 0.36}} {
     for {set k $par} {$k <= $nf} {incr k 2} {
         set x [strip $cx $nf $k]
         pad via1 $x $y 0.13
@@ -92,11 +97,9 @@ proc sdbar {cx nf par y} {
     }
     set x0 [strip $cx $nf $par]
     set x1 [strip $cx $nf [expr {$nf - (($nf - $par) % 2)}]]
-    hline metal2 [expr {min($x0,$x1) - 0.18}] [expr {max($x0,$x1) + 0.18}] $y 0.36
+    hline metal2 [expr {min($x0,$x1) - 0.18}] [expr {max($x0,$x1) + 0.18}] $y $bw
 }
-# a label on metal; the ports are numbered in the schematic's order
-set ports {ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss}
-# a substrate tap row (psd, li, mcon) centred at x y, length len, on a met1 rail drawn apart
+# a substrate tap row (psd, li, mcon) centred at x y, length len; its met1 rail is drawn apart
 proc ptap {x y len} {
     box values [i [expr {$x - $len/2.0}]] [i [expr {$y - 0.085}]] [i [expr {$x + $len/2.0}]] [i [expr {$y + 0.085}]]
     sky130::subconn_draw
@@ -104,6 +107,8 @@ proc ptap {x y len} {
         rect mcon [expr {$t - 0.085}] [expr {$y - 0.085}] [expr {$t + 0.085}] [expr {$y + 0.085}]
     }
 }
+# a label on metal; the ports are numbered in the schematic's order
+set ports {ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss}
 proc label_at {name layer x y} {
     box values [i [expr {$x-0.1}]] [i [expr {$y-0.1}]] [i [expr {$x+0.1}]] [i [expr {$y+0.1}]]
     label $name c $layer
@@ -130,8 +135,8 @@ set yvpl 65.4         ;# vpl rail (met2)
 set yB0 66.1          ;# bb_k line at yB0 + 0.6 k
 set yR0 68.8          ;# bottom of the bias resistors
 set pitch 6.05        ;# MIM column pitch: 4.86 um plate, and capm 1.34 um from the next plate
-# MIM units: w x l a bit; grid-exact sizes, the same as the schematic (a unit 19.8 fF + the
-# bit's correction, design note: The main bank's carries)
+# MIM units a bit: w, l, units a column; grid-exact sizes, the same as the schematic (a unit
+# 19.8 fF + the bit's correction, design note: The main bank's carries); bit 3 takes two columns
 set mim {0 {2.97 3.47 1} 1 {3.00 3.22 2} 2 {3.00 3.11 4} 3 {2.90 3.16 4}}
 set wall 62.0         ;# half width of the cell
 
@@ -142,43 +147,50 @@ proc colu {j m} { return [expr {$::uc + $m * (2.85 + $j * $::pitch)}] }
 # --- one core (the global s picks the half) -------------------------------------------------
 proc core {P N CMN CMP XI TL} {
     global uc dp yn yp yti yL0 ytp ybar yb0 ys0 yR0 pitch mim colbit s
-    # ---- switching pairs: n (nfet_01v8_lvt 12 x 3 um) and p (pfet_01v8 20 x 5 um). Drain
-    # strips (odd) to a met2 bar in the upper half, sources (even, both ends, shared) to a
-    # met2 bar in the lower half that runs on across the pair; the tail node sits between
-    # the two devices, so cm is one short bar. Each drain rises to its tank bus (met5) over
-    # the device centre; the cross-coupled gate leaves at the bar end facing the other
-    # device and crosses on met4 to that device's centre.
-    foreach {row type w nf go yc tag} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn \
-                                           p sky130_fd_pr__pfet_01v8 5 20 0.32 $yp Mp] {
+    # ---- switching pairs: n (nfet_01v8_lvt 12 x 3 um) and p (pfet_01v8 20 x 5 um), each
+    # device one interdigitated generator cell with even nf, so both end strips are sources
+    # and every inner source strip is shared by two fingers. Drain strips (odd) go to a met2
+    # bar just above the centre, sources (even) to one just below that runs on across the
+    # pair: the tail node sits between the two devices, so cm is one short bar. Each drain
+    # rises to its tank bus (met5) over the device centre; the cross-coupled gate leaves at
+    # the bar end facing the other device and crosses on met4 to that device's centre.
+    # Contact metal on the middle part of each strip only (cov %, li beyond): the strips'
+    # side-by-side met1 is most of the tank-to-tail wiring capacitance (design note: Wiring
+    # capacitance of the drawn core); the bars sit within it, yb above and below the centre.
+    foreach {row type w nf go yc tag cov yb} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn 30 0.25 \
+                                                 p sky130_fd_pr__pfet_01v8 5 20 0.32 $yp Mp 20 0.25] {
         set hw [expr {$nf * 0.24 + 0.145}]
-        set yd [expr {$yc + $w * 0.25 - 0.2}]
-        set ysrc [expr {$yc - $w * 0.25 + 0.2}]
+        set yd [expr {$yc + $yb}]
+        set ysrc [expr {$yc - $yb}]
         foreach {m D G} [list 1 $P $N -1 $N $P] {
             set u [expr {$uc + $m * $dp}]
             set x [X $u]
-            dev ${tag}_$D $type $x $yc $s guard 1 viagb 100 viasrc 50 viadrn 50 w $w l 0.15 nf $nf
+            dev ${tag}_$D $type $x $yc $s guard 1 viagb 100 viasrc $cov viadrn $cov w $w l 0.15 nf $nf
             gates $x $yc $w $nf [expr {$s * $m}] $go
-            sdbar $x $nf 1 $yd
-            sdbar $x $nf 0 $ysrc
+            sdbar $x $nf 1 $yd 0.26
+            sdbar $x $nf 0 $ysrc 0.26
             stack $x $yd 2 4
             vline metal4 $x [expr {$yc - $w/2.0 - $go - 0.15}] [expr {$yc + $w/2.0 + $go + 0.15}] 0.5
             stack $x $yc 4 5
             # gate exit: top bar for the outer device, bottom bar for the inner one
             set yg [expr {$yc + $m * ($w/2.0 + $go)}]
             set xe [X [expr {$u - $m * ($nf * 0.24 + 0.55)}]]
-            hline metal1 $xe $x $yg 0.23
+            hline metal1 $xe $x [expr {$yg + $m*0.045}] 0.14
             stack $xe $yg 1 4
             hline metal4 $xe [X [expr {$uc - $m * $dp}]] $yg 0.3
         }
         # shared sources: the tail node between the devices
-        hline metal2 [X [expr {$uc - $dp + $nf*0.24}]] [X [expr {$uc + $dp - $nf*0.24}]] $ysrc 0.36
-        stack [X $uc] $ysrc 2 4
+        hline metal2 [X [expr {$uc - $dp + $nf*0.24}]] [X [expr {$uc + $dp - $nf*0.24}]] $ysrc 0.26
+        # the tail coil's pad: met5 (2 x 2 um, its minimum area) over the tail bar, between
+        # the two tank buses
+        stack [X $uc] $ysrc 2 5
+        pad metal5 [X $uc] $ysrc 1.0
         if {$row == "n"} { set cm $CMN } else { set cm $CMP }
-        label_at $cm metal4 [X $uc] $ysrc
+        label_at $cm metal5 [X $uc] $ysrc
     }
     # ---- tank buses (met5) over the pair devices, from the n pair to the MIM bars
     foreach {m T} [list 1 $P -1 $N] {
-        vline metal5 [X [expr {$uc + $m*$dp}]] 0.2 [expr {$ybar + 0.9}] 1.8
+        vline metal5 [X [expr {$uc + $m*$dp}]] [expr {$yn - 0.9}] [expr {$ybar + 0.9}] 1.6
         label_at $T metal5 [X [expr {$uc + $m*$dp}]] [expr {$ybar + 0.4}]
     }
     # ---- trim rows: nfet_01v8 0.42 x 0.15 um units as MOS capacitors, bit k = 2^k fingers
@@ -192,21 +204,21 @@ proc core {P N CMN CMP XI TL} {
             set u [expr {$u0 + $wk/2.0}]
             lappend us $u
             dev T${par}${k}_$T sky130_fd_pr__nfet_01v8 [X $u] $yr $s guard 0 w 0.42 l 0.15 nf $nf
-            sdbar [X $u] $nf 0 $yr
-            sdbar [X $u] $nf 1 $yr
+            sdbar [X $u] $nf 0 $yr 0.26
+            sdbar [X $u] $nf 1 $yr 0.26
             set u0 [expr {$u0 + $wk + 0.8}]
         }
         set ua [expr {$uc - 18.25 - 0.3}]
         set ub [expr {$u0 - 0.8 + 0.3}]
-        foreach sg {1 -1} { hline metal1 [X $ua] [X $ub] [expr {$yr + $sg*0.485}] 0.23 }
+        foreach sg {1 -1} { hline metal1 [X $ua] [X $ub] [expr {$yr + $sg*0.53}] 0.14 }
         foreach u [list $ua $ub] { vline metal1 [X $u] [expr {$yr - 0.6}] [expr {$yr + 0.6}] 0.23 }
         if {$par == "ip"} {
             # up to the tank bar
-            vline metal1 [X [expr {$uc + $dp}]] [expr {$yr + 0.4}] $ybar 0.36
+            vline metal1 [X [expr {$uc + $dp}]] [expr {$yr + 0.46}] $ybar 0.36
             stack [X [expr {$uc + $dp}]] $ybar 1 4
         } else {
             # down to the in bus over the inner p device
-            vline metal1 [X [expr {$uc - $dp}]] 14.0 [expr {$yr - 0.4}] 0.36
+            vline metal1 [X [expr {$uc - $dp}]] 14.0 [expr {$yr - 0.46}] 0.36
             stack [X [expr {$uc - $dp}]] 14.0 1 5
         }
     }
@@ -244,24 +256,25 @@ proc core {P N CMN CMP XI TL} {
     }
     # ---- bank switches (nfet_01v8_lvt, 3 um fingers, bit k 2^(k+1) fingers) on the core's
     # centre line, row k; a plates on odd strips (upper bar), b plates on even (lower bar);
-    # the gate leaves toward the cell centre on the b_k line
+    # contact metal on the middle 30 % of the strips (their side-by-side coupling would
+    # bridge the open switch); the gate leaves toward the cell centre on the b_k line
     for {set k 0} {$k < 4} {incr k} {
         set nf [expr {2 << $k}]
         set hw [expr {$nf * 0.24 + 0.145}]
         set y [expr {$ys0 + 4.6*$k}]
         set x [X $uc]
-        dev S${k}_$P sky130_fd_pr__nfet_01v8_lvt $x $y $s guard 0 w 3 l 0.15 nf $nf
+        dev S${k}_$P sky130_fd_pr__nfet_01v8_lvt $x $y $s guard 0 viasrc 30 viadrn 30 w 3 l 0.15 nf $nf
         gates $x $y 3 $nf $s 0.275
-        sdbar $x $nf 1 [expr {$y + 0.8}]
-        sdbar $x $nf 0 [expr {$y - 0.8}]
+        sdbar $x $nf 1 [expr {$y + 0.25}] 0.26
+        sdbar $x $nf 0 [expr {$y - 0.25}] 0.26
         set j [expr {min($k,3)}]
-        foreach {m yy} [list 1 [expr {$y + 0.8}] -1 [expr {$y - 0.8}]] {
+        foreach {m yy} [list 1 [expr {$y + 0.25}] -1 [expr {$y - 0.25}]] {
             set xv [X [colu $j $m]]
             hline metal2 $xv $x $yy 0.36
             stack $xv $yy 2 3
         }
         set xe [X [expr {$uc - $nf * 0.24 - 0.55}]]
-        hline metal1 $xe $x [expr {$y + 1.775}] 0.23
+        hline metal1 $xe $x [expr {$y + 1.82}] 0.14
         stack $xe [expr {$y + 1.775}] 1 2
         hline metal2 $xe 0 [expr {$y + 1.775}] 0.3
     }
@@ -291,6 +304,9 @@ proc core {P N CMN CMP XI TL} {
 }
 
 # --- the cell ------------------------------------------------------------------------------
+# Core Q is core I's mirror image about x = 0, so both tanks, both tails and both banks carry
+# the same wiring (the I/Q error is set by their match); what they share (band and trim
+# inverters, vss/vdd trunks) sits on the centre line, joined to both by straight lines.
 set s -1
 core ip in cm1 cm3 xi tb
 set s 1
