@@ -12,12 +12,12 @@ BENCHES := osc quad ron lock settle model pfdcp
 
 .PHONY: loop test unit signoff $(BENCHES) review crossings plots bringup gds layout datasheet rtl flow
 
-loop: gds
+loop: layout
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
 # One bench at one corner, as the sign-off run has it (make osc CORNER=ss), on the drawn core's
-# extraction (make gds draws it first).
-osc quad ron settle model pfdcp: gds
+# extraction (make layout draws, checks and extracts it first).
+osc quad ron settle model pfdcp: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
@@ -86,6 +86,7 @@ layout: gds
 		|| { grep -i "mismatch\|property" $(LAYOUT)/lvs/report.txt | head -20; echo "make layout: LVS mismatch"; exit 1; }
 	@echo "lvs = match"
 	@$(PYTHON) layout/wiring_caps.py $(LAYOUT)/sqc_qvco_core.spice
+	signoff extract $(CONFIG) sqc_qvco_core   # build/extracted/: the netlist the benches take by hand
 
 bringup datasheet flow:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
