@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import sqc_env  # noqa: E402
 import loop_lib as L  # noqa: E402
+import qvco_lib as Q  # noqa: E402
 import sqc_measure as sm  # noqa: E402
 import sqc_pll  # noqa: E402
 
@@ -113,11 +114,12 @@ def main():
         kvco = float(sp(vc_lock, 1))
         delay = L.divider_delay(d)
         port = pre["port"]
-        s2 = settle_form(d, vcs, f_top, delay, vc_lock, step, port["c_port"])
-        # run 1: the whole transistor loop, reference on the first feedback edge of its own deck
-        # (design note: the lock point search stopped at ff)
+        # run 2 (the settle form) beside the closed deck's first feedback edge; then run 1: the
+        # whole transistor loop, reference on that edge (design note: the lock point search
+        # stopped at ff)
         qflip = 1 - pre["sense"]
-        t_first = L.first_fb_edge(d, band, pre["vc_start"], qflip)
+        s2, t_first = Q.run_parallel([lambda: settle_form(d, vcs, f_top, delay, vc_lock, step, port["c_port"]),
+                                      lambda: L.first_fb_edge(d, band, pre["vc_start"], qflip)], workers=2)
         tf_open = pre["fb_edges"][pre["fb_edges"] > 1e-9]
         if len(tf_open) < 1:
             raise RuntimeError("open loop: no feedback edge")

@@ -204,17 +204,25 @@ def lock_point(d, band, lo, hi, tol_ppm=400.0, runs_max=OPEN_RUNS):
     that lands on the lock vc; where the band's curve does not reach 4.0 GHz, a vc beyond its
     end and no run."""
     vcs = curve_points(lo, hi)
-    f_osc = osc_curve(d, band, vcs)
+    # the curve's points in three runs at once (each point starts from its own operating point,
+    # so the split changes no figure): the lock bench ends the sign-off run, on idle cores
+    parts = [p for p in np.array_split(vcs, 3) if len(p)]
+    f_osc = np.concatenate(Q.run_parallel(
+        [lambda i=i, p=p: OSC.osc_freqs(sub(d, f"osc_b{band}_p{i}"), band, list(p))[0]
+         for i, p in enumerate(parts)], workers=3))
     sp = spline(vcs, f_osc)
     if F_TARGET < f_osc[0]:
         return float(vcs[0] - 0.1), None
     if F_TARGET > f_osc[-1]:
         return float(vcs[-1] + 0.1), None
     v0 = _solve(sp, vcs, 1.0)
-    port = vc_port(d, band, v0)
     runs = []
     for k in range(runs_max):
-        run = open_loop(d, band, v0, f"open_b{band}_{k}")
+        if k == 0:                                   # the vc port's run beside the first open loop
+            port, run = Q.run_parallel([lambda: vc_port(d, band, v0),
+                                        lambda: open_loop(d, band, v0, f"open_b{band}_0")], workers=2)
+        else:
+            run = open_loop(d, band, v0, f"open_b{band}_{k}")
         vm = run["vc_mean"]
         r = run["f"] / float(sp(vm))
         runs.append((round(v0, 4), round(vm, 4), run["f"]))
