@@ -9,6 +9,13 @@ README's table of results. The oscillator core changed in this issue (the curren
 of commit 0d8cbac, then the varactor of the vcap branch); a figure on an earlier core says so.
 What stays open is in signoff/pending.
 
+The issue "The drawn oscillator core" drew sqc_qvco_core (layout/sqc_qvco_core.tcl) and put its
+capacitance-only extraction into every bench that holds it. The design review, as read on
+2026-12-21, has no section written after the landing of "Logic, model and corners", so that
+issue adds no finding; it reran every row above that its benches hold on the extraction, in the
+CI run named in the README, and the rows below give both figures where they changed. Rows D1
+and X1 are what the drawing and the crossings of the specification's ranges found.
+
 .. list-table:: Findings, tests and results
    :header-rows: 1
    :widths: 6 18 28 34 14
@@ -92,8 +99,8 @@ What stays open is in signoff/pending.
    * - P1
      - the rotation sense is not fixed at start-up
      - benches/p1_sense.py (row rotation_sense): both start senses at the window's low end,
-       middle and high end; sense read, qflip = not sense, order and |lag - 90| after the re-read
-     - core 0d8cbac: senses, re-reads and order right at every corner; worst |lag - 90| 8.93
+       middle and high end; sense read, qflip = not sense, order and abs(lag - 90) after the re-read
+     - core 0d8cbac: senses, re-reads and order right at every corner; worst abs(lag - 90) 8.93
        (tt), 16.2 (ss), 4.84 deg (ff), from the start with Q leading at the window's high end:
        the tanks' own untrimmed error (the current-limited core's weak coupling)
      - pending (rotation_sense)
@@ -164,7 +171,7 @@ What stays open is in signoff/pending.
      - CI rehearsal of cbd1021 (native varactor staggers): 0.82 / 0.98 / 0.65 us: met
    * - L6
      - the sense check reads only the sign of the lag
-     - p1 bench: |lag - 90| <= 5 deg after the re-read, at the window's ends and middle
+     - p1 bench: abs(lag - 90) <= 5 deg after the re-read, at the window's ends and middle
      - as P1
      - pending (rotation_sense)
    * - L7
@@ -177,3 +184,29 @@ What stays open is in signoff/pending.
      - the README's table comes from one CI run, named there; this table names each run
      - done in this issue's documents
      - met
+   * - D1
+     - the drawn core's wiring against the schematic's estimates (issue "The drawn oscillator
+       core")
+     - make layout: Magic's full DRC, netgen LVS, capacitance-only extraction and the wiring on
+       each port net (layout/wiring_caps.py); signoff/sqc_qvco_core.toml (drc, lvs, pex, the
+       layout fault); every bench that holds the core on its extraction
+     - DRC 0 errors, LVS match; 78-79 fF on each tank node (estimate 10 fF), 13.2 fF on cm1/cm2
+       and 27.8 fF on cm3/cm4 (estimate 6 fF) (make layout, CI run named in the README). On
+       the 5.0 nH coils the extraction put band 0 at 4.000 GHz at ss (range_high at least 4.1)
+       and no band on 4.0 GHz mid-window; main coils 4.4 nH, tail coils 2.208 / 1.155 nH
+       (design note: the extracted core's bands); the planted slip (bit-0 units off the tank)
+       caught by LVS
+     - met on the extraction where the README's table says so; tail_drive_drawn pending (its
+       bench holds undrawn leaves)
+   * - X1
+     - the blocks at the crossings of the specification's ranges
+     - benches/crossings.py (make crossings, by hand): each block's shortest bench at ss -40 C,
+       ff 125 C 1.71 V, ff with res and cap high, ss with res and cap low (doc/crossings.md,
+       generated, each run named there)
+     - mended: sqc_bias start-up at ss -40 C, the PFD reset deck's start, sqc_div2_cml latch
+       loads, sqc_qsense comparator load. Open: sqc_bias's unit current spreads 31.8-81.7 uA
+       over the crossings (49.7-51.1 at tt, ss, ff); with it the core loses quadrature at band 0
+       (ff 125 C, ss res low), stress 1.954 V at ff res high, the divider's margin cases and the
+       buffers' power miss (design notes: the unit current spreads over the crossings;
+       quadrature lost at the crossings)
+     - pending (cross-bias, cross-osc, cross-div, cross-buf)
