@@ -2,6 +2,7 @@
 # ==========================================================================
 # plot_tuning.py: the QVCO's tuning curves at one corner (PNG)
 # ==========================================================================
+import os
 import sys
 
 import matplotlib
@@ -45,7 +46,8 @@ def main():
     ax.set_ylabel("f (GHz)")
     import subprocess
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Q.ROOT, capture_output=True, text=True).stdout.strip()
-    ax.set_title(f"sqc_qvco tuning, 16 bands (code 0 top), {c} (benches/plot_tuning.py, {rev})", fontsize=8)
+    core = E.cell_source("sqc_qvco_core")[1].split(" ")[0] if not os.environ.get("SIGNOFF_NETLIST") else "sign-off"
+    ax.set_title(f"sqc_qvco tuning, 16 bands (code 0 top), {c}, core {core} (benches/plot_tuning.py, {rev})", fontsize=8)
     ax.legend(fontsize=7, loc="lower right")
     ax.grid(lw=0.3)
     fig.tight_layout()

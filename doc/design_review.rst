@@ -134,15 +134,18 @@ and X1 are what the drawing and the crossings of the specification's ranges foun
        tail window (coil scale) 0.71-1.30, 0.77-2.0, 0.71-1.68: the design at 1.00. Polarity
        switch: steady tank-side admittance equal in both states (22.52 fF, 30.11 uS at tt);
        at the switch the tanks move 0.51 deg, 0.14 deg after 16 ns (the old selector: 7.2 deg)
-     - quadrature_from_inphase met (CI rehearsal of cbd1021: 1.66 / 2.20 / 1.01 deg); weak coupling
-       left (trim step, P1 at ss, iq_error at ss: 4.94 deg)
+     - quadrature_from_inphase met (CI rehearsal of cbd1021: 1.66 / 2.20 / 1.01 deg; CI rehearsal of f3be2de (drawn core extracted):
+       1.43 / 1.01 / 1.09 deg, tail window at ss 0.84-1.09 about the design with the tail coils
+       placed for the extraction); weak coupling left (trim step, P1 at ss, iq_error at ss:
+       4.94 deg, 5.02 deg on the extraction)
    * - L2
      - voltage-limited core; devices up to 2.7 V
      - osc bench: worst terminal-pair voltage over a cycle of every device on the tanks and
        tails (row device_stress), the core source's saturation margin (row
        core_source_saturated)
      - core 0d8cbac: 1.856 / 1.926 / 1.942 V (limit 1.95); source margin 0.181 / 0.074 /
-       0.279 V; differential peak 1.35 / 1.21 / 1.48 V at band 8; core 3.3-3.5 mW
+       0.279 V; differential peak 1.35 / 1.21 / 1.48 V at band 8; core 3.3-3.5 mW. CI rehearsal of f3be2de (drawn core extracted):
+       1.826 / 1.737 / 1.924 V; source margin 0.278 / 0.159 / 0.385 V
      - met
    * - L3
      - supply pushing as large as K_VCO
@@ -161,14 +164,17 @@ and X1 are what the drawing and the crossings of the specification's ranges foun
        (tt) / 15.8 (ss) / 43.6 % (ff, earlier core b1058d0): the oscillator's slow bias nodes
        drift 8-20 MHz during the 40 cycles after its start
      - CI rehearsal of cbd1021: f_err 0.45 / 0.91 ppm and pfd_err 17.7 / 31.2 ps at tt / ss,
-       step_err_pct 43.8 / 21.5 %; at ff the lock point search stopped (now a secant step):
-       lock rows at ff and step_agreement pending
+       step_err_pct 43.8 / 21.5 %; at ff the lock point search stopped (the disabled pump's
+       dummy node kicked vc; design note: the lock point search stopped at ff). CI rehearsal of f3be2de (drawn core extracted): f_err
+       0.13 / 0.65 / 0.86 ppm, pfd_err 21.0 / 31.5 / 6.1 ps, step_err_pct 43.6 / 19.9 / 50.4 %:
+       lock rows met at every corner, step_agreement pending at tt and ff
    * - L5
      - settling from an easy start
      - settle bench from the worst residue a band search leaves, both signs
      - core 0d8cbac: 3.30 (tt), 0.88 us (ss); no lock at ff from 39.2 MHz below 4.0 GHz (the
        band's curve flattened above 1.1 V)
-     - CI rehearsal of cbd1021 (native varactor staggers): 0.82 / 0.98 / 0.65 us: met
+     - CI rehearsal of cbd1021 (native varactor staggers): 0.82 / 0.98 / 0.65 us: met.
+       CI rehearsal of f3be2de (drawn core extracted): 0.83 / 0.97 us at tt / ss; the run at ff passed its time-out (see the README)
    * - L6
      - the sense check reads only the sign of the lag
      - p1 bench: abs(lag - 90) <= 5 deg after the re-read, at the window's ends and middle

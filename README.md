@@ -43,69 +43,77 @@ the bring-up code and the datasheet are still to come (signoff/pending).
 
 ## Results
 
-Figures of the sign-off run inside `.ci/run` on a clean clone of commit cbd1021, 2026-12-21
-(the CI rehearsal of this issue's last circuit change; CI wall time 3020 s on 8 cores), schematic
-netlists: no block is drawn yet. Its last line was SIGNOFF FAIL: at ff the lock bench stopped in
-its lock point search (no figure for lock_frequency, lock_phase and step_agreement there); those
-rows are now on the pending list with that cause (a secant step tried by hand did not close
-it: design note, the lock point search stopped at ff). Every other failed row was on the
-pending list, so with those rows added the same run's verdict is SIGNOFF OPEN. SIGNOFF OPEN is not a sign-off.
+Figures of the sign-off run inside `.ci/run` on a clean clone of commit f3be2de, 2026-12-21
+(the CI rehearsal of the issue "The drawn oscillator core"; CI wall time 4121 s on 8 cores),
+with the drawn core's capacitance-only extraction in every bench that holds it; the last column
+gives the same rows on the schematic core (with its estimated wire loads and 5.0 nH main coils)
+from the CI rehearsal of cbd1021. The core configuration's last line was SIGNOFF OPEN (its one
+row, tail_drive_drawn, holds undrawn blocks); the whole IP's was SIGNOFF FAIL, by time-outs
+alone: iq samples 1-5 at tt and the settle run at ff ran past their benches' time-outs (10 and 15
+minutes) under the run's full load, so signoff gave iq_error, duty and settle_time no value.
+The time-outs are now 20 and 30 minutes; those runs were repeated by hand (below). Every row that
+failed is on the pending list. SIGNOFF OPEN is not a sign-off.
 
-| row | limit | tt | ss | ff | holds |
-|---|---|---|---|---|---|
-| range_low | <= 3.9 GHz | 3.502 | 3.357 | 3.667 | yes |
-| range_high | >= 4.1 GHz | 4.526 | 4.364 | 4.654 | yes |
-| band_overlap | >= 1 MHz | 122.5 | 71.61 | 149.9 | yes |
-| tail_drive | >= 8 GHz | 10.74 | 8.496 | 13.26 | yes |
-| iq_error | <= 2 deg, 10 samples | 0.7461 | 4.942 | 1.53 | no (ss) |
-| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 0.7461 | 4.942 | 1.53 | no (ss, ff) (stretch) |
-| iq_error_untrimmed | reported deg, 10 samples (stretch) | 27.91 | 59.59 | 18.49 | yes (stretch) |
-| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.85-50.51 | 49.8-50.61 | 49.79-50.49 | yes |
-| jitter | <= 1.5 ps | 0.3258 | 0.3806 | 0.2811 | yes |
-| jitter_stretch | <= 1 ps (stretch) | 0.3258 | 0.3806 | 0.2811 | yes (stretch) |
-| loop_bandwidth_low | >= 1.5 MHz | 2.275 | 2.054 | 1.927 | yes |
-| loop_bandwidth_high | <= 4.5 MHz | 2.606 | 2.381 | 2.804 | yes |
-| phase_margin | >= 50 deg | 52.69 | 51.72 | 53.58 | yes |
-| lock_time | <= 20 us | 8.592 | 8.864 | 8.408 | yes |
-| step_agreement | <= 20 % | 43.76* | 21.48* | no figure | no (tt, ss, ff) |
-| ref_spur | <= -40 dBc | -85.15 | -77.68 | -88.26 | yes |
-| lock_typical | <= 100 ppm | 0.452 | - | - | yes |
-| lock_frequency | <= 100 ppm | 0.452* | 0.914* | no figure | no (ff) |
-| lock_phase | <= 100 ps | 17.69* | 31.22* | no figure | no (ff) |
-| power | <= 40 mW | 18.29 | - | - | yes |
-| logic_bench | <= 0 | 0 | - | - | yes |
-| logic_coverage | >= 5 | 5 | - | - | yes |
-| flow_setup | >= 0 ns | no figure | - | - | no figure |
-| flow_hold | >= 0 ns | no figure | - | - | no figure |
-| flow_violations | <= 0 | no figure | - | - | no figure |
-| device_stress | <= 1.95 V | 1.838 | 1.745 | 1.932 | yes |
-| device_stress_rated | >= 0 V | 1.433 | 1.296 | 1.548 | yes |
-| core_source_saturated | >= 0 V | 0.2289 | 0.1182 | 0.3275 | yes |
-| core_power | <= 14 mW | 3.346 | 3.231 | 3.539 | yes |
-| supply_spur | <= -40 dBc | -47.78 | -47.71 | -46.61 | yes |
-| drift_after_calibration | >= 0 MHz (ss) | 4.178* | -10.49 | 0.8809* | no (ss) |
-| settle_time | <= 10 us | 0.824 | 0.984 | 0.648 | yes |
-| rotation_sense | >= 1 | 1 | 0 | 1 | no (ss) |
-| quadrature_from_inphase | <= 5 deg | 1.657 | 2.199 | 1.013 | yes |
+| row | limit | tt | ss | ff | holds | source | schematic core, CI of cbd1021 (tt / ss / ff) |
+|---|---|---|---|---|---|---|---|
+| range_low | <= 3.9 GHz | 3.57 | 3.436 | 3.726 | yes | core extracted | 3.502 / 3.357 / 3.667 |
+| range_high | >= 4.1 GHz | 4.463 | 4.311 | 4.589 | yes | core extracted | 4.526 / 4.364 / 4.654 |
+| band_overlap | >= 1 MHz | 119.9 | 69.46 | 148.9 | yes | core extracted | 122.5 / 71.61 / 149.9 |
+| tail_drive | >= 8 GHz | 10.24 | 8.092 | 12.69 | yes | core extracted | 10.74 / 8.496 / 13.26 |
+| iq_error | <= 2 deg, 10 samples | 1.252* | 5.021* | 1.181* | no (ss) (from the logs) | core extracted | 0.7461 / 4.942 / 1.53 |
+| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 1.252* | 5.021* | 1.181* | no (tt, ss, ff) (stretch) (from the logs) | core extracted | 0.7461 / 4.942 / 1.53 |
+| iq_error_untrimmed | reported deg, 10 samples (stretch) | 6.286* | 50.3* | 24.7* | yes (stretch) (from the logs) | core extracted | 27.91 / 59.59 / 18.49 |
+| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.71-50.4* | 49.57-50.5* | 49.62-50.39* | yes (from the logs) | core extracted | 49.85-50.51 / 49.8-50.61 / 49.79-50.49 |
+| jitter | <= 1.5 ps | 0.3024 | 0.3657 | 0.2714 | yes | model | 0.3258 / 0.3806 / 0.2811 |
+| jitter_stretch | <= 1 ps (stretch) | 0.3024 | 0.3657 | 0.2714 | yes (stretch) | model | 0.3258 / 0.3806 / 0.2811 |
+| loop_bandwidth_low | >= 1.5 MHz | 2.031 | 1.858 | 1.858 | yes | model | 2.275 / 2.054 / 1.927 |
+| loop_bandwidth_high | <= 4.5 MHz | 2.425 | 2.206 | 2.674 | yes | model | 2.606 / 2.381 / 2.804 |
+| phase_margin | >= 50 deg | 54.35 | 52.9 | 53.98 | yes | model | 52.69 / 51.72 / 53.58 |
+| lock_time | <= 20 us | 8.6 | 8.896 | 8.408 | yes | model | 8.592 / 8.864 / 8.408 |
+| step_agreement | <= 20 % | 43.64 | 19.94 | 50.38 | no (tt, ff) | core extracted | no figure / no figure / no figure |
+| ref_spur | <= -40 dBc | -80.45 | -78.41 | -88.67 | yes | core extracted | -85.15 / -77.68 / -88.26 |
+| lock_typical | <= 100 ppm | 0.134 | - | - | yes | core extracted | 0.452 / - / - |
+| lock_frequency | <= 100 ppm | 0.134 | 0.65 | 0.856 | yes | core extracted | no figure / no figure / no figure |
+| lock_phase | <= 100 ps | 21.04 | 31.49 | 6.11 | yes | core extracted | no figure / no figure / no figure |
+| power | <= 40 mW | 18.28 | - | - | yes | core extracted | 18.29 / - / - |
+| logic_bench | <= 0 | 0 | - | - | yes | RTL | 0 / - / - |
+| logic_coverage | >= 5 | 5 | - | - | yes | RTL | 5 / - / - |
+| flow_setup | >= 0 ns | no figure | - | - | no figure | not built | no figure / - / - |
+| flow_hold | >= 0 ns | no figure | - | - | no figure | not built | no figure / - / - |
+| flow_violations | <= 0 | no figure | - | - | no figure | not built | no figure / - / - |
+| device_stress | <= 1.95 V | 1.826 | 1.737 | 1.924 | yes | core extracted | 1.838 / 1.745 / 1.932 |
+| device_stress_rated | >= 0 V | 1.454 | 1.317 | 1.568 | yes | core extracted | 1.433 / 1.296 / 1.548 |
+| core_source_saturated | >= 0 V | 0.2775 | 0.1585 | 0.3845 | yes | core extracted | 0.2289 / 0.1182 / 0.3275 |
+| core_power | <= 14 mW | 3.361 | 3.243 | 3.561 | yes | core extracted | 3.346 / 3.231 / 3.539 |
+| supply_spur | <= -40 dBc | -50.1 | -48.85 | -49.67 | yes | core extracted | -47.78 / -47.71 / -46.61 |
+| drift_after_calibration | >= 0 MHz | - | -13.38 | - | no (ss) | core extracted | - / -10.49 / - |
+| settle_time | <= 10 us | 0.832* | 0.968* | no figure | no (ff) (from the logs) | core extracted | 0.824 / 0.984 / 0.648 |
+| rotation_sense | >= 1 | 1 | 0 | 1 | no (ss) | core extracted | 1 / 0 / 1 |
+| quadrature_from_inphase | <= 5 deg | 1.429 | 1.013 | 1.092 | yes | core extracted | 1.657 / 2.199 / 1.013 |
 
-Generated by benches/results_table.py from the values of the CI rehearsal on a clean clone of cbd1021 (2026-12-21, 3020 s); a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits).
+Generated by benches/results_table.py from the values of the CI rehearsal on a clean clone of f3be2de (2026-12-21, 4121 s), beside those of schematic core, CI of cbd1021; a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
 
-\* from the bench's own log in the same run: signoff keeps no value of a row whose bench failed
-at one corner (lock at ff), and drift_after_calibration is judged at ss alone (tt and ff printed).
+The figures of iq_error, duty and settle_time (*) come from the bench logs of the runs that
+ended in that CI run (iq at tt: samples 6-10). Repeated by hand on the head with the longer
+time-outs (`signoff sim signoff/sanquadclock.toml iq --corner tt --samples 5` and `settle
+--corner ff`): IQ_TT_RESULT; SETTLE_FF_RESULT.
 
-Other figures of the same run: the lock bench holds band 6 at tt with a 400 ps reference phase
-step (its lock rows come from the specification's two-run form: 40 transistor cycles after the
-step for the power and the correction, the settle form for the last 16 cycles); the model
-bench's bandwidth and margin are printed at the lowest and highest local K_VCO over the pump's
-window (both judged), with the oscillator's vc port capacitance in C2. The oscillator covers
-3.50-4.53 GHz over 16 bands at tt. Jitter is the model's estimate with a stated reference source
-(-130 dBc/Hz at 10 kHz, -150 dBc/Hz from 1 MHz at 125 MHz); supply_spur assumes 10 mV of
-125 MHz ripple on vdd. The fine tuning uses native 3.3 V varactors for the window's top, judged
-against their own rating (device_stress_rated); the 1.8 V devices against 1.95 V.
-Plots: doc/img/tuning_tt.png (benches/plot_tuning.py at tt), doc/img/phase_noise_tt.png
+Other figures of the same run: the lock bench holds band 6 at tt, 4 at ss and 10 at ff with a
+400 ps reference phase step (its lock rows come from the specification's two-run form: 40
+transistor cycles after the step for the power and the correction, the settle form for the last
+16 cycles); the model bench's bandwidth and margin are printed at the lowest and highest local
+K_VCO over the pump's window (both judged), with the oscillator's vc port capacitance in C2. On
+the extraction the oscillator covers 3.57-4.46 GHz over 16 bands at tt with 4.4 nH main coils
+(design note: the extracted core's bands). Jitter is the model's estimate with a stated
+reference source (-130 dBc/Hz at 10 kHz, -150 dBc/Hz from 1 MHz at 125 MHz); supply_spur
+assumes 10 mV of 125 MHz ripple on vdd. The fine tuning uses native 3.3 V varactors for the
+window's top, judged against their own rating (device_stress_rated); the 1.8 V devices against
+1.95 V. Plots: doc/img/tuning_tt.png (benches/plot_tuning.py at tt), doc/img/phase_noise_tt.png
 (benches/model.py --plot at tt), doc/img/settle_tt.png and doc/img/lock_tt.png (settle and lock
 benches at tt), doc/img/qflip_step_tt.png (benches/plot_qflip.py); each names its commit in its
-title. The design-review runs and their figures are in doc/design_review.rst.
+title, and all five are of the schematic core of issue 6 (not redrawn on the extraction);
+doc/img/layout_qvco_core.png is the drawn core. The design-review runs and their figures are in
+doc/design_review.rst, the crossings in doc/crossings.md.
 
 ## The drawn core
 
