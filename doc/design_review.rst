@@ -174,7 +174,7 @@ and X1 are what the drawing and the crossings of the specification's ranges foun
      - core 0d8cbac: 3.30 (tt), 0.88 us (ss); no lock at ff from 39.2 MHz below 4.0 GHz (the
        band's curve flattened above 1.1 V)
      - CI rehearsal of cbd1021 (native varactor staggers): 0.82 / 0.98 / 0.65 us: met.
-       CI rehearsal of f3be2de (drawn core extracted): 0.83 / 0.97 us at tt / ss; the run at ff passed its time-out (see the README)
+       CI rehearsal of f3be2de (drawn core extracted): 0.83 / 0.97 us at tt / ss; the run at ff passed its time-out, and by hand on the head (signoff sim settle --corner ff) gave 0.68 us
    * - L6
      - the sense check reads only the sign of the lag
      - p1 bench: abs(lag - 90) <= 5 deg after the re-read, at the window's ends and middle
