@@ -111,7 +111,8 @@ window's top, judged against their own rating (device_stress_rated); the 1.8 V d
 1.95 V. Plots: doc/img/tuning_tt.png (benches/plot_tuning.py at tt), doc/img/phase_noise_tt.png
 (benches/model.py --plot at tt), doc/img/settle_tt.png and doc/img/lock_tt.png (settle and lock
 benches at tt), doc/img/qflip_step_tt.png (benches/plot_qflip.py); each names its commit in its
-title, and all five are of the schematic core of issue 6 (not redrawn on the extraction);
+title; tuning_tt.png is redrawn on the extraction (commit 976cd28, the circuits of f3be2de), the
+other four are of the schematic core of issue 6 (not redrawn on the extraction);
 doc/img/layout_qvco_core.png is the drawn core. The design-review runs and their figures are in
 doc/design_review.rst, the crossings in doc/crossings.md.
 
