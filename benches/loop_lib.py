@@ -78,9 +78,13 @@ def filter_rc(d, vc):
 
 # ---------------------------------------------------------------- the oscillator alone
 def osc_curve(d, band, vcs):
-    """Frequencies (Hz) of the oscillator (tank loads as the osc bench has them) at band, vcs."""
-    f, _ = OSC.osc_freqs(sub(d, f"osc_b{band}"), band, list(vcs))
-    return f
+    """Frequencies (Hz) of the oscillator (tank loads as the osc bench has them) at band, vcs:
+    the points in up to three runs at once (each point starts from its own operating point, so
+    the split changes no figure; the loop benches end the sign-off run, on idle cores)."""
+    parts = [list(p) for p in np.array_split(np.asarray(vcs, dtype=float), 3) if len(p)]
+    return np.concatenate(Q.run_parallel(
+        [lambda i=i, p=p: OSC.osc_freqs(sub(d, f"osc_b{band}_p{i}"), band, p)[0]
+         for i, p in enumerate(parts)], workers=3))
 
 
 
@@ -204,12 +208,7 @@ def lock_point(d, band, lo, hi, tol_ppm=400.0, runs_max=OPEN_RUNS):
     that lands on the lock vc; where the band's curve does not reach 4.0 GHz, a vc beyond its
     end and no run."""
     vcs = curve_points(lo, hi)
-    # the curve's points in three runs at once (each point starts from its own operating point,
-    # so the split changes no figure): the lock bench ends the sign-off run, on idle cores
-    parts = [p for p in np.array_split(vcs, 3) if len(p)]
-    f_osc = np.concatenate(Q.run_parallel(
-        [lambda i=i, p=p: OSC.osc_freqs(sub(d, f"osc_b{band}_p{i}"), band, list(p))[0]
-         for i, p in enumerate(parts)], workers=3))
+    f_osc = osc_curve(d, band, vcs)
     sp = spline(vcs, f_osc)
     if F_TARGET < f_osc[0]:
         return float(vcs[0] - 0.1), None
