@@ -36,8 +36,11 @@ crossings:
 	$(PYTHON) benches/crossings.py
 
 # The design-review runs that are no sign-off row (doc/design_review.rst): detector sweeps (R3, R4),
-# rotation sense (P1), divider dummy (P2), tank ledger (R7), at the named corner.
-review:
+# rotation sense (P1), divider dummy (P2), tank ledger (R7), the oscillator's start senses and trim
+# ends, the tail window (L1), at the named corner.
+review: layout
+	SQC_CORNER=$(CORNER) $(PYTHON) benches/osc.py --review
+	SQC_CORNER=$(CORNER) $(PYTHON) benches/quad.py --window
 	SQC_CORNER=$(CORNER) $(PYTHON) benches/iqdet.py
 	SQC_CORNER=$(CORNER) $(PYTHON) benches/p1_sense.py
 	SQC_CORNER=$(CORNER) $(PYTHON) benches/p2_dummy.py

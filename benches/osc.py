@@ -212,6 +212,9 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--window", nargs=2, type=float, metavar=("LO", "HI"))
     ap.add_argument("--bands", default="0-15", help="development: a subset, e.g. 0,8,15")
+    ap.add_argument("--review", action="store_true",
+                    help="also the start-sense runs from the kicks and the trim at codes 0, 32, 63 "
+                         "(design figures with no row: by hand, make review)")
     args = ap.parse_args()
     t0 = time.time()
     d = E.run_dir("osc")
@@ -247,9 +250,9 @@ def main():
     jobs += [lambda b=b, x=x: stress(d, b, x) for b in STRESS_BANDS for x in (lo, hi)]
     jobs += [lambda b=b: pushing(d, b, mid) for b in (0, 8, 15)]
     jobs += [drift_at_search_band]
-    starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")]
+    starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")] if args.review else []
     jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
-    jobs += [lambda t=t: trim(d, mid, t) for t in TRIM_CODES]
+    jobs += [lambda t=t: trim(d, mid, t) for t in (TRIM_CODES if args.review else ())]
     try:
         with ThreadPoolExecutor(max_workers=Q.max_workers(4)) as ex:
             band_futs.update({b: ex.submit(run_band, b) for b in bands})
@@ -389,9 +392,10 @@ def main():
         if "ph_trim" not in val:
             E.fail(f"trim run {t}: no phase")
         out[f"trim_ph_t{t:02d}_deg"] = val["ph_trim"]
-    out["trim_step_deg"] = (trims[63]["ph_trim"] - trims[0]["ph_trim"]) / 63
-    out["trim_range_lo_deg"] = trims[0]["ph_trim"] - trims[32]["ph_trim"]
-    out["trim_range_hi_deg"] = trims[63]["ph_trim"] - trims[32]["ph_trim"]
+    if trims:
+        out["trim_step_deg"] = (trims[63]["ph_trim"] - trims[0]["ph_trim"]) / 63
+        out["trim_range_lo_deg"] = trims[0]["ph_trim"] - trims[32]["ph_trim"]
+        out["trim_range_hi_deg"] = trims[63]["ph_trim"] - trims[32]["ph_trim"]
     out["cpu_s"] = time.process_time() + _child_cpu()
     out["wall_s"] = time.time() - t0
     for key, x in out.items():

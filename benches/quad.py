@@ -77,12 +77,18 @@ def vc_mid(d, args):
 
 def main():
     t0 = time.time()
+    args = [a for a in sys.argv[1:] if a != "--window"]
+    # the tail window (up to eight more 60 ns runs, two thirds of the bench's CPU) is a design
+    # figure with no row: by hand (make review), not in the sign-off run
+    scan = "--window" in sys.argv[1:]
     d = E.run_dir("quad")
-    vc, src = vc_mid(d, sys.argv[1:])
+    vc, src = vc_mid(d, args)
     jobs = [lambda b=b: run(d, f"b{b:02d}", b, vc) for b in BANDS]
     try:
         res = Q.run_parallel(jobs, workers=4)
-        if all(res[BANDS.index(b)]["err"] <= LIMIT for b in EDGE_BANDS.values()):
+        if not scan:
+            edges = None
+        elif all(res[BANDS.index(b)]["err"] <= LIMIT for b in EDGE_BANDS.values()):
             edges = Q.run_parallel([lambda e=e: edge(d, e, vc) for e in ("lo", "hi")], workers=2)
         else:  # an edge band fails at s = 1 itself: no window about the design
             edges = [(1.0, False, []), (1.0, False, [])]
@@ -95,12 +101,13 @@ def main():
         out[f"moving_b{b:02d}_deg"] = r["moving"]
     out["near_quad_err_deg"] = max(r["err"] for r in res[:len(BANDS)])
     # tail window: the range of s about 1 over which quadrature holds at the edge bands
-    for (name, (s_edge, is_open, trail)) in zip(("lo", "hi"), edges):
+    for (name, (s_edge, is_open, trail)) in zip(("lo", "hi"), edges or []):
         out[f"tail_window_{name}_s"] = s_edge
         out[f"tail_window_{name}_open"] = int(is_open)
         for s, err in trail:
             out[f"tail_b{EDGE_BANDS[name]:02d}_s{s:.3f}_err_deg"] = err
-    out["tail_window_centre_s"] = (out["tail_window_lo_s"] * out["tail_window_hi_s"]) ** 0.5
+    if edges:
+        out["tail_window_centre_s"] = (out["tail_window_lo_s"] * out["tail_window_hi_s"]) ** 0.5
     out["cpu_s"] = time.process_time() + _child_cpu()
     out["wall_s"] = time.time() - t0
     for k, x in out.items():

@@ -176,13 +176,24 @@ def _tell(c, what):
 # transient time). Devices of one kind in parallel, with the same terminals and sizes, are one
 # device with m (the kit's subcircuits multiply by m); a MOS finger whose drain and source come
 # swapped is the same device (the kit's 1.8 V models are symmetric) with ad/as and pd/ps swapped.
+# Fingers that differ only in their diffusion (the outer fingers of a row have their own source or
+# drain, the inner ones share theirs) are one device too, with the m-weighted mean of ad, as, pd
+# and ps: m multiplies them back to the fingers' total junction area and perimeter, so the
+# junction charge is the sum of the fingers', and w and l (which pick the model's bin) are
+# unchanged. Tuning points at band 8 moved by under 1 ppm against the equal-diffusion merge, and
+# the run took 22 % less CPU (design note: the extraction's CPU time). The merged line carries
+# mult, the sum of its fingers' own: the kit's subcircuits draw one mismatch sample an instance
+# and scale its sigma by 1/sqrt(area * mult), so m alone would give m fingers one finger's sigma
+# (design note: mismatch of devices written with m).
 _SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+_DIFF = ("ad", "as", "pd", "ps")
 
 
 def merge_parallel(text, cells):
     """The netlist text with the parallel devices of the subcircuits named in `cells` merged into
-    one line with m (exact: only devices with the same model, terminals and parameters);
-    capacitors, other elements, comments and other subcircuits kept as they are."""
+    one line with m: devices with the same model, terminals and parameters, junction areas and
+    perimeters aside (averaged, weighted by m); capacitors, other elements, comments and other
+    subcircuits kept as they are."""
     lines = []
     for raw in text.splitlines():                      # join continuation lines
         if raw.startswith("+") and lines:
@@ -194,8 +205,14 @@ def merge_parallel(text, cells):
 
     def flush():
         for key in order:
-            name, nodes, model, params, m = group[key]
-            ps = " ".join(f"{k}={v}" for k, v in params) + (f" m={m:g}" if m != 1 else "")
+            name, nodes, model, fixed, parts = group[key]
+            m = sum(mi for mi, _, _ in parts)
+            mult = sum(ui for _, _, ui in parts)
+            diff = {k: sum(mi * float(d[k]) for mi, d, _ in parts) / m
+                    for k in _DIFF if all(k in d for _, d, _ in parts)}
+            params = sorted(list(fixed) + [(k, f"{v:.6g}") for k, v in diff.items()])
+            ps = " ".join(f"{k}={v}" for k, v in params)
+            ps += (f" mult={mult:g}" if mult != 1 else "") + (f" m={m:g}" if m != 1 else "")
             out.append(f"{name} {' '.join(nodes)} {model} {ps}".rstrip())
         group.clear()
         order.clear()
@@ -215,15 +232,17 @@ def merge_parallel(text, cells):
         kv = [t.split("=", 1) for t in tok[1:] if "=" in t]
         params = {k.lower(): v for k, v in kv}
         m = float(params.pop("m", "1"))
+        mult = float(params.pop("mult", m))
         if len(nodes) == 4 and ("fet" in model.lower()) and nodes[0] > nodes[2]:
             nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
             params = {_SWAP.get(k, k): v for k, v in params.items()}
-        params = tuple(sorted(params.items()))
-        key = (model.lower(), tuple(n.lower() for n in nodes), params)
+        diff = {k: params.pop(k) for k in _DIFF if k in params} if "fet" in model.lower() else {}
+        fixed = tuple(sorted(params.items()))
+        key = (model.lower(), tuple(n.lower() for n in nodes), fixed, tuple(sorted(diff)))
         if key in group:
-            group[key][4] += m
+            group[key][4].append((m, diff, mult))
         else:
-            group[key] = [tok[0], nodes, model, params, m]
+            group[key] = [tok[0], nodes, model, fixed, [(m, diff, mult)]]
             order.append(key)
     flush()
     return "\n".join(out) + "\n"

@@ -17,7 +17,7 @@
 * note: Bias start-up stalled at ss, -40 C).
 .subckt sqc_bias vbn vbp vdd vss
 XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the unit nfet, diode: vbn
-XM2 vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ; K = 4: (1 - 1/sqrt K)^2 = 1/4
+XM2 vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ; K = 4: (1 - 1/sqrt K)^2 = 1/4
 XRs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=7.15 ; sets 50 uA at tt: dVgs ~ 0.09 V
 XM3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet, diode: vbp
 XM4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; mirror 1:1 into M1

@@ -50,7 +50,7 @@ XSB sb onb st vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ; selects pair B (sel
 * tail: 30 x 50 uA = 1.5 mA (unit device, gate on vbn for good: never switched, no charge
 *   taken from the bias line when sel changes; the old gate switching dipped vbn and with it
 *   the oscillator's current)
-XMT st vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30
+XMT st vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=30 m=30
 * loads: 330 Ohm x 1.5 mA = 0.5 V: predriver common mode ~vdd-0.25 V, ~0.4 V differential peak
 *   for the divider; 6 um wide, 0.4 % matching
 XR1p vdd pp vss sky130_fd_pr__res_high_po w=6 l=4.8
@@ -83,7 +83,7 @@ XRb2n g2n vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XM5 on g2p s2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 XM6 op g2n s2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 * tail: 40 x 50 uA = 2.0 mA
-XMT2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40
+XMT2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=40 m=40
 * loads: 375 Ohm, 6 um wide (0.35 % matching); with 65 fF: 25 ps, fast against the 125 ps half period
 XR2p vdd op vss sky130_fd_pr__res_high_po w=6 l=5.6
 XR2n vdd on vss sky130_fd_pr__res_high_po w=6 l=5.6

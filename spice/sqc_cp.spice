@@ -35,15 +35,15 @@ XA1 oa x ot vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ; input on the replica node (non
 XA2 vg vk ot vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ; input on k*VDD
 XA3 oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ; mirror load, long for gain
 XA4 vg oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ; output drives the reference gate vg
-XP0 x vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ; 8 DAC units carry I_ref into R_rep
+XP0 x vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=8 m=8 ; 8 DAC units carry I_ref into R_rep
 XCc vdd vg sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF: dominant pole of the reference loop
 XPen vg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; en = 0: vg to vdd, every current off
 
 * --- 3-bit DAC: (8 + code) units of I_ref/8 ---------------------------------
-XD0 nref vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ; base: 8 units, always on
+XD0 nref vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=8 m=8 ; base: 8 units, always on
 XD1 s1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 ; bit 0: 1 unit
-XD2 s2 vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ; bit 1: 2 units
-XD4 s4 vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ; bit 2: 4 units
+XD2 s2 vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=2 m=2 ; bit 1: 2 units
+XD4 s4 vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 mult=4 m=4 ; bit 2: 4 units
 XS1 nref i0 s1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ; code switch, lvt: passes <= 6 uA with its source at ~0.9 V
 XS2 nref i1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ; code switch
 XS4 nref i2 s4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ; code switch
@@ -61,10 +61,10 @@ XPdc pb pcg pd1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ; cascode of the referenc
 XPd pd1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ; unit: Vov ~ 0.15 V at 19 uA
 
 * --- output: x8 cascoded source and sink, steering switches ------------------
-XPo po1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=20.05 l=0.5 m=8 ; up source, 8 units (+0.25 %: centres the match window)
-XPoc pu pcg po1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=8 ; up cascode
-XNo no1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=8 ; down sink, 8 units
-XNoc nd nref no1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=8 ; down cascode
+XPo po1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=20.05 l=0.5 mult=8 m=8 ; up source, 8 units (+0.25 %: centres the match window)
+XPoc pu pcg po1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 mult=8 m=8 ; up cascode
+XNo no1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 mult=8 m=8 ; down sink, 8 units
+XNoc nd nref no1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 mult=8 m=8 ; down cascode
 * transmission gates: Ron stays low at any vc (a lone PMOS switch with its source
 * at 0.4 V, or a lone NMOS at 1.4 V, would not turn on), and each PFD output sees
 * one PMOS and one NMOS gate of the same sizes: equal loads, equal edges.

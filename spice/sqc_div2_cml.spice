@@ -27,7 +27,7 @@ XMm4 mp mn msh vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ; regeneration, matche
 * input near 6 fF a side (two gates), under the 15 fF budget
 XMm5 msd ckn mt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; clock, track
 XMm6 msh ckp mt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; clock, hold
-XMm7 mt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ; tail, 3 x 50 uA from vbn
+XMm7 mt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=3 m=3 ; tail, 3 x 50 uA from vbn
 * --- slave latch: outputs op/on, tracks (mp, mn) while ckp is high; sizes as the master
 XRs1 vdd op vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; load, as master
 XRs2 vdd on vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; load, as master
@@ -37,7 +37,7 @@ XMs3 on op ssh vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ; regeneration, as mas
 XMs4 op on ssh vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ; regeneration, as master
 XMs5 ssd ckp st vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; clock, track
 XMs6 ssh ckn st vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; clock, hold
-XMs7 st vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ; tail, 3 x 50 uA from vbn
+XMs7 st vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=3 m=3 ; tail, 3 x 50 uA from vbn
 * --- estimated wire loads
 Cw_ckp ckp vss 1f ; estimated wire: 10 um of met2 from the cell edge to two gates
 Cw_ckn ckn vss 1f ; estimated wire: 10 um of met2 from the cell edge to two gates

@@ -19,7 +19,7 @@
 
 * --- loop filter -------------------------------------------------------------
 XR1 vc vz vss sky130_fd_pr__res_high_po w=1.41 l=85.6 ; R1 = 20 kOhm: I_cp*R1 = 3.0 V at code 4
-XC1 vz vss sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8 m=4 ; C1 = 14.08 pF = 4.6/(2 pi 2.6 MHz R1)
+XC1 vz vss sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8 mult=4 m=4 ; C1 = 14.08 pF = 4.6/(2 pi 2.6 MHz R1)
 XC2 vc vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 ; C2 = 0.703 pF = C1/20
 
 * --- vc force to mid-window ----------------------------------------------------

@@ -50,7 +50,7 @@ Xchp ctp vdd chpct vss sqc_coil l=1.0n q=10 fq=8g k=0.5 cox=12f rsub=400
 * ~60 mV above vdd at ff (the p pairs in triode follow the p tail), so at 40 and 38 units band 0
 * put 1.96 and 1.95 V between a pair's drain and body; not less: at 34 units (1.7 mA) quadrature
 * was lost at band 15, ss (design note: In-phase mode in the current-limited core)
-XMcs nbot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=36
+XMcs nbot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=36 m=36
 * bypass of the source's drain: 2 pF (8 Ohm at 8 GHz) keeps the n centre tap at RF ground; without
 * it the n tails float in common mode and quadrature weakens (34 deg from it at tt)
 XCbyp nbot vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -56,18 +56,18 @@ XCi0b in xi0b sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
 XSi0 xi0a b0 xi0b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XRi0a xi0a bb0 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRi0b xi0b bb0 vss sky130_fd_pr__res_high_po_0p35 l=200
-XCi1a ip xi1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
-XCi1b in xi1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
+XCi1a ip xi1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 mult=2 m=2
+XCi1b in xi1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 mult=2 m=2
 XSi1 xi1a b1 xi1b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XRi1a xi1a bb1 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRi1b xi1b bb1 vss sky130_fd_pr__res_high_po_0p35 l=200
-XCi2a ip xi2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
-XCi2b in xi2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
+XCi2a ip xi2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 mult=4 m=4
+XCi2b in xi2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 mult=4 m=4
 XSi2 xi2a b2 xi2b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 XRi2a xi2a bb2 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRi2b xi2b bb2 vss sky130_fd_pr__res_high_po_0p35 l=200
-XCi3a ip xi3a sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 m=8
-XCi3b in xi3b sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 m=8
+XCi3a ip xi3a sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 mult=8 m=8
+XCi3b in xi3b sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 mult=8 m=8
 XSi3 xi3a b3 xi3b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 XRi3a xi3a bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRi3b xi3b bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -77,18 +77,18 @@ XCq0b qn xq0b sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
 XSq0 xq0a b0 xq0b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XRq0a xq0a bb0 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRq0b xq0b bb0 vss sky130_fd_pr__res_high_po_0p35 l=200
-XCq1a qp xq1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
-XCq1b qn xq1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 m=2
+XCq1a qp xq1a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 mult=2 m=2
+XCq1b qn xq1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.22 mult=2 m=2
 XSq1 xq1a b1 xq1b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XRq1a xq1a bb1 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRq1b xq1b bb1 vss sky130_fd_pr__res_high_po_0p35 l=200
-XCq2a qp xq2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
-XCq2b qn xq2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 m=4
+XCq2a qp xq2a sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 mult=4 m=4
+XCq2b qn xq2b sky130_fd_pr__cap_mim_m3_1 w=3 l=3.11 mult=4 m=4
 XSq2 xq2a b2 xq2b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 XRq2a xq2a bb2 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRq2b xq2b bb2 vss sky130_fd_pr__res_high_po_0p35 l=200
-XCq3a qp xq3a sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 m=8
-XCq3b qn xq3b sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 m=8
+XCq3a qp xq3a sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 mult=8 m=8
+XCq3b qn xq3b sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.16 mult=8 m=8
 XSq3 xq3a b3 xq3b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 XRq3a xq3a bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -114,25 +114,25 @@ XTip0 tb0 ip tb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XTin0 tb0 in tb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XTqp0 t0 qp t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XTqn0 t0 qn t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-XTip1 tb1 ip tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
-XTin1 tb1 in tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
-XTqp1 t1 qp t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
-XTqn1 t1 qn t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
-XTip2 tb2 ip tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
-XTin2 tb2 in tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
-XTqp2 t2 qp t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
-XTqn2 t2 qn t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
-XTip3 tb3 ip tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
-XTin3 tb3 in tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
-XTqp3 t3 qp t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
-XTqn3 t3 qn t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
-XTip4 tb4 ip tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
-XTin4 tb4 in tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
-XTqp4 t4 qp t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
-XTqn4 t4 qn t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
-XTip5 tb5 ip tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
-XTin5 tb5 in tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
-XTqp5 t5 qp t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
-XTqn5 t5 qn t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32
+XTip1 tb1 ip tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+XTin1 tb1 in tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+XTqp1 t1 qp t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+XTqn1 t1 qn t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+XTip2 tb2 ip tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
+XTin2 tb2 in tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
+XTqp2 t2 qp t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
+XTqn2 t2 qn t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
+XTip3 tb3 ip tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
+XTin3 tb3 in tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
+XTqp3 t3 qp t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
+XTqn3 t3 qn t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
+XTip4 tb4 ip tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
+XTin4 tb4 in tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
+XTqp4 t4 qp t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
+XTqn4 t4 qn t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
+XTip5 tb5 ip tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
+XTin5 tb5 in tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
+XTqp5 t5 qp t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
+XTqn5 t5 qn t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
 
 .ends sqc_qvco_core

@@ -22,20 +22,20 @@ XS0 x0a tb0 x0b vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=1 ad=1.22 as=1.22 pd
 XR0a x0a vss vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the a plate
 XR0b x0b vss vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the b plate
 * bit 1: 2 unit(s)
-XC1a a x1a sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 m=2   ; unit MIM 2.47 x 2.47 um = 14 fF
-XC1b b x1b sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 m=2   ; the b side's MIM
+XC1a a x1a sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 mult=2 m=2   ; unit MIM 2.47 x 2.47 um = 14 fF
+XC1b b x1b sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 mult=2 m=2   ; the b side's MIM
 XS1 x1a tb1 x1b vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=3 ad=1.62 as=1.62 pd=12.4 ps=12.4   ; 4.2 um a unit, odd fingers: equal junctions on both plates
 XR1a x1a vss vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the a plate
 XR1b x1b vss vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the b plate
 * bit 2: 4 unit(s)
-XC2a a x2a sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 m=4   ; unit MIM 2.47 x 2.47 um = 14 fF
-XC2b b x2b sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 m=4   ; the b side's MIM
+XC2a a x2a sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 mult=4 m=4   ; unit MIM 2.47 x 2.47 um = 14 fF
+XC2b b x2b sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 mult=4 m=4   ; the b side's MIM
 XS2 x2a tb2 x2b vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=5 ad=2.92 as=2.92 pd=21.9 ps=21.9   ; 4.2 um a unit, odd fingers: equal junctions on both plates
 XR2a x2a vss vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the a plate
 XR2b x2b vss vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the b plate
 * bit 3: 8 unit(s)
-XC3a a x3a sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 m=8   ; unit MIM 2.47 x 2.47 um = 14 fF
-XC3b b x3b sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 m=8   ; the b side's MIM
+XC3a a x3a sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 mult=8 m=8   ; unit MIM 2.47 x 2.47 um = 14 fF
+XC3b b x3b sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 mult=8 m=8   ; the b side's MIM
 XS3 x3a tb3 x3b vss sky130_fd_pr__nfet_01v8 w=33.6 l=0.15 nf=9 ad=5.41 as=5.41 pd=40.2 ps=40.2   ; 4.2 um a unit, odd fingers: equal junctions on both plates
 XR3a x3a vss vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the a plate
 XR3b x3b vss vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the b plate

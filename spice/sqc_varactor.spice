@@ -36,22 +36,22 @@ XCc2p p v2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; as stagger 0
 XCc2n n v2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; as stagger 0
 XRb2p v2p vg2 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; as stagger 0
 XRb2n v2n vg2 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; as stagger 0
-XV2p vc v2p vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=2   ; 12 um (the kit bins w at 4 um, l 0.5 um): fills the dip between the lvt and the upper natives
-XV2n vc v2n vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=2   ; as p
+XV2p vc v2p vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 mult=2 m=2   ; 12 um (the kit bins w at 4 um, l 0.5 um): fills the dip between the lvt and the upper natives
+XV2n vc v2n vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 mult=2 m=2   ; as p
 * stagger 3: native on vg1 (0.84 V): step in the window's upper third
 XCc3p p v3p sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; as stagger 0
 XCc3n n v3n sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; as stagger 0
 XRb3p v3p vg1 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; as stagger 0
 XRb3n v3n vg1 vss sky130_fd_pr__res_high_po w=0.35 l=200   ; as stagger 0
-XV3p vc v3p vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=4   ; 20 um
-XV3n vc v3n vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=4   ; as p
+XV3p vc v3p vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 mult=4 m=4   ; 20 um
+XV3n vc v3n vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 mult=4 m=4   ; as p
 * stagger 4: native on vg0 (1.21 V at tt, 1.05 ff, 1.41 ss): step at the window's top
 XCc4p p v4p sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; ~210 fF, ~2.5x this varactor's largest C (~85 fF)
 XCc4n n v4n sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; as p
 XRb4p v4p vg0 vg0 sky130_fd_pr__res_high_po w=0.35 l=200   ; as stagger 0, over an nwell on vg0: its end swings ~0.6 V about 1.41 V at ss, 2.0 V to a vss body
 XRb4n v4n vg0 vg0 sky130_fd_pr__res_high_po w=0.35 l=200   ; as p
-XV4p vc v4p vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=12   ; 48 um, widest: alone at the top (36 um left ff's top segment at 0.55x the window's largest)
-XV4n vc v4n vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=12   ; as p
+XV4p vc v4p vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 mult=12 m=12   ; 48 um, widest: alone at the top (36 um left ff's top segment at 0.55x the window's largest)
+XV4n vc v4n vc vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 mult=12 m=12   ; as p
 Cw_p p vss 4f   ; estimated wire: 40 um of met4 from the tank bus to the varactors
 Cw_n n vss 4f   ; estimated wire: as p
 .ends sqc_varactor

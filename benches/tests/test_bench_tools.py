@@ -114,6 +114,23 @@ def test_swapped_finger_keeps_its_junctions():
     assert dev[0][1:4] == ["d", "g", "s"] and "ad=1" in dev[0] and "as=2" in dev[0]
 
 
+def test_fingers_of_other_diffusion_merge_with_their_total_junctions():
+    # an outer finger (its own source) and two inner ones (shared): one device, m=3, whose mean
+    # areas and perimeters times m give the three fingers' sums; w and l unchanged
+    text = (".subckt c d s g\n"
+            "X0 d g s 0 sky130_fd_pr__nfet_01v8 ad=0.5 as=0.9 pd=3 ps=6 w=3 l=0.15\n"
+            "X1 d g s 0 sky130_fd_pr__nfet_01v8 ad=0.5 as=0.6 pd=3 ps=3 w=3 l=0.15\n"
+            "X2 d g s 0 sky130_fd_pr__nfet_01v8 ad=0.5 as=0.6 pd=3 ps=3 w=3 l=0.15\n"
+            "X3 d g s 0 sky130_fd_pr__nfet_01v8 ad=0.5 as=0.6 pd=3 ps=3 w=2 l=0.15\n.ends\n")
+    dev = [l.split() for l in sqc_env.merge_parallel(text, ["c"]).splitlines() if l[:1] == "X"]
+    assert len(dev) == 2                                   # the w=2 finger is a device of its own
+    kv = dict(t.split("=") for t in dev[0] if "=" in t)
+    assert kv["m"] == "3" and kv["w"] == "3" and kv["l"] == "0.15"
+    assert kv["mult"] == "3"                       # the kit's mismatch sigma of three fingers
+    assert abs(3 * float(kv["as"]) - 2.1) < 1e-9 and abs(3 * float(kv["ps"]) - 12) < 1e-9
+    assert abs(float(kv["ad"]) - 0.5) < 1e-9
+
+
 def test_stress_and_pairs_on_a_flat_extraction():
     text = FLAT + ".subckt sqc_qvco ip in vdd vss\nXcore ip in cm1 cm3 vdd vss sqc_qvco_core\n.ends\n"
     devs = qvco_lib.stress_devices(text, port_map={"ip": "ip", "in": "in", "vdd": "vddq", "vss": "0"})
