@@ -27,10 +27,14 @@ Parallel devices: an extraction gives each finger and each arrayed unit as a dev
 four to five times the schematic's devices in the core, which made a transient eight times
 slower. sqc_env.merge_parallel writes the drawn cells' devices with the same model, terminals and
 parameters as one device with m (the kit's subcircuits multiply by m; a finger with drain and
-source swapped is the same symmetric device, its ad/as and pd/ps swapped with them): the same
-circuit, figures equal to the unmerged run's within the solver's tolerance (device stress at
-band 0: 1.820003622 V both ways), in the schematic's time. Parasitic capacitors and every other
-line are kept.
+source swapped is the same symmetric device, its ad/as and pd/ps swapped with them). Fingers that
+differ only in their junctions (a row's outer fingers against its inner ones) are one device with
+the m-weighted mean of ad, as, pd and ps, whose sums m gives back; w and l, which pick the
+model's bin, are unchanged (design note: the extraction's CPU time). A merged line carries mult,
+the sum of its fingers': the kit draws one mismatch sample an instance with sigma scaled by
+1/sqrt(w l mult), so that m alone would give m fingers one finger's sigma (design note: mismatch
+of devices written with m; the schematics carry mult with m for the same reason). Parasitic
+capacitors and every other line are kept.
 
 Name-free probes: extraction renames devices, so no bench reads a device of the core by its
 schematic name. The ron bench finds the pair devices by their terminals and model in the netlist
@@ -84,7 +88,8 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
   that residue of 4.0 GHz), drift_margin_b<k>_mhz is the smaller fine range on either side of
   the mid-window frequency less that need (drift_need_mhz, the largest); drift_margin_mhz is the
   smallest (>= 0: the vc needed to hold 4.0 GHz stays inside the window).
-- Rotation sense from the kicks (sense_b<k>_<lag|lead>_deg at 14-20 ns, bands 0, 8, 15), and the trim at
+- By hand only (`osc.py --review`, in `make review`; design figures with no row): rotation sense
+  from the kicks (sense_b<k>_<lag|lead>_deg at 14-20 ns, bands 0, 8, 15), and the trim at
   codes 0, 32, 63 (band 8, mean of four 8-cycle windows at 12-24 ns): trim_step_deg,
   trim_range_lo/hi_deg.
 - cpu_s: the bench's own and its ngspice runs' CPU time.
@@ -100,7 +105,8 @@ Q's phase behind I from three 8-cycle windows starting at 54, 55 and 56 ns (movi
 the change over them); err_b<k>_deg is the distance from 90 or 270 deg, at bands 0, 8, 12 and 15,
 mid-window, tail code from the map, trim 32 (whose one-unit I/Q difference is in the figure).
 
-Tail window: both tail coils' inductance times s (qvco_lib.scale_tail_coils; same Q), a detuning
+Tail window (by hand only: `quad.py --window`, in `make review`; a design figure with no row, two
+thirds of the bench's CPU): both tail coils' inductance times s (qvco_lib.scale_tail_coils; same Q), a detuning
 of the tail tanks by 1/sqrt(s). Band 0 (highest 2 f_o) sets the low edge and band 15 the high
 edge: s = 0.5 (resp. 2.0) first, then three geometric halvings of the interval from 1;
 tail_window_lo_s/hi_s are the last s that still holds quadrature within 5 deg (tail_window_*_open:
