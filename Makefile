@@ -3,6 +3,8 @@
 #   make model [CORNER=tt|ss|ff]  the phase-domain model from the blocks measured at one corner (model bench)
 #   make test                     unit tests, the drawn core, then both sign-off runs (what CI runs)
 #   make layout                   the drawn core: Magic script, DRC, extraction, netgen LVS
+#   make bringup [CORNER=tt|ss|ff] the C bring-up (fw/) on the logic around the plant: a normal start, a trim out of range
+#   make fw-test                  the C bring-up's unit tests on a fake register file
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sanquadclock.toml
@@ -10,7 +12,7 @@ CORE_CONFIG := signoff/sqc_qvco_core.toml
 PYTHON ?= python3
 BENCHES := osc quad ron lock settle model pfdcp
 
-.PHONY: loop test unit signoff $(BENCHES) review crossings plots bringup gds layout datasheet rtl flow
+.PHONY: loop test unit signoff $(BENCHES) review crossings plots bringup fw-test gds layout datasheet rtl flow
 
 loop: layout
 	signoff sim $(CONFIG) lock --corner $(CORNER)
@@ -28,7 +30,7 @@ unit:
 signoff: layout
 	@status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
-test: unit signoff
+test: fw-test unit signoff
 
 # Each block's shortest bench at the crossings of the specification's ranges (by hand, never in
 # CI): doc/crossings.md, generated.
@@ -88,5 +90,25 @@ layout: gds
 	@$(PYTHON) layout/wiring_caps.py $(LAYOUT)/sqc_qvco_core.spice
 	signoff extract $(CONFIG) sqc_qvco_core   # build/extracted/: the netlist the benches take by hand
 
-bringup datasheet flow:
+# The bring-up in C (fw/): built with the system compiler into build/fw/, a shared library for the
+# model's ctypes binding (model/sqc_bringup.py runs it on the logic, Icarus, around the plant at
+# CORNER) and the unit tests on a fake register file.
+CC ?= cc
+FW_CFLAGS := -O2 -Wall -Wextra -std=c99 -fPIC
+FW := build/fw
+$(FW)/libsqc_bringup.so: fw/sqc_bringup.c fw/sqc_bringup.h
+	mkdir -p $(FW)
+	$(CC) $(FW_CFLAGS) -shared -o $@ fw/sqc_bringup.c
+
+$(FW)/test_bringup: fw/test_bringup.c fw/sqc_bringup.c fw/sqc_bringup.h
+	mkdir -p $(FW)
+	$(CC) $(FW_CFLAGS) -o $@ fw/test_bringup.c fw/sqc_bringup.c
+
+bringup: $(FW)/libsqc_bringup.so
+	$(PYTHON) model/sqc_bringup.py --corner $(CORNER) --lib $(FW)/libsqc_bringup.so
+
+fw-test: $(FW)/test_bringup
+	$(FW)/test_bringup
+
+datasheet flow:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
