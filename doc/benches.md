@@ -528,6 +528,62 @@ Verilator, Yosys or cocotb, a failed build, or a bench that leaves no results is
 **Fault.** tests/faults/trim_midpoint_one_phase.patch ends the trim on the Qb phase's flip code
 instead of the midpoint; the trim bench's cases with an offset fail (7 misses).
 
+## bringup (make bringup) and the C unit tests (make fw-test)
+
+Not sign-off benches: the bring-up code in C (fw/) against the logic, and on its own. The call,
+its sequence and its return codes are in sanquadclock: bring-up from the host.
+
+**make bringup [CORNER=tt|ss|ff].** The system compiler (`cc -O2 -Wall -Wextra -std=c99 -fPIC`)
+builds build/fw/libsqc_bringup.so; model/sqc_bringup.py loads it through ctypes and runs the
+cocotb module tb/test_bringup.py on the logic (rtl/, Icarus, as the rtl bench builds it) closed
+around the behavioural plant at the corner (model/sqc_plant.py, tests/cases/plant_<corner>.toml,
+stepped by tb/sqc_tb.py as in the rtl bench). `sqc_bringup()` runs in a cocotb bridge thread;
+its read and write callbacks are APB transfers on the reference clock and its wait is simulated
+time, each resumed from that thread, so the logic and the plant run on while the C code polls.
+Two cases:
+- a normal start (the corner's stated offset and untrimmed error, seed 301): must return
+  SQC_OK with ready set; checked besides: fb at 125 MHz within 100 ppm, the outputs in the
+  order I, Q, Ib, Qb, the error at the final trim code within one trim step, the logic's ready
+  output high;
+- a trim out of range (seed 302): the untrimmed I/Q error set to 40 trim steps at the corner,
+  8 steps past the 32 the trim reaches from its mid code (+14.2 deg at tt against a reach of
+  11.3 deg, as the rtl bench's TRIM_RANGE case has +-14 deg): must return SQC_ERR_TRIM_RANGE
+  with ready low.
+In both, the band, trim and qflip the C code reports must be the logic's outputs. It prints,
+for each case, the code (and the one wanted), the end state (state, failure, ready, locked,
+band, tail, trim, sense, qflip, count, the sticky flags), the polls (and the poll that first
+saw lock), the simulated time from the restart and the APB transfers; then `cpu_s`, `wall_s`
+and `failures` (wrong codes, missed checks, tests that raised, cases missing). It exits 1 on
+any failure; a missing library, Icarus or cocotb, a failed build or a run without results is
+an error exit. Run folder build/fw/bringup_<corner>/.
+
+Figures (`make bringup CORNER=tt`, `ss`, `ff` on commit 131dda6, 2026-12-21):
+
+| corner | normal start | ready after restart | lock seen | trim out of range | polls |
+|---|---|---|---|---|---|
+| tt | SQC_OK: band 6, trim 29, sense 1 | poll 10 (10.28 us) | poll 8 | SQC_ERR_TRIM_RANGE (+14.16 deg, reach 11.33) | 8 (8.25 us) |
+| ss | SQC_OK: band 3, trim 29, sense 1 | poll 11 (11.30 us) | poll 8 | SQC_ERR_TRIM_RANGE (+18.36 deg, reach 14.69) | 8 (8.25 us) |
+| ff | SQC_OK: band 9, trim 28, sense 1 | poll 10 (10.28 us) | poll 8 | SQC_ERR_TRIM_RANGE (+12.00 deg, reach 9.60) | 8 (8.25 us) |
+
+About 5 CPU-s a corner. In the trim case at tt and ss the lock, the trim and its failure all
+fall between two polls, so the C code never sees the locked states (`lock at poll -`).
+
+**make fw-test (in make test).** fw/test_bringup.c with sqc_bringup.c, built with the same flags
+into build/fw/test_bringup. A fake register file holds CTRL and OVR as sqc_regs does (restart
+reads 0, unused bits 0, PSLVERR on other addresses) and plays the sequencer from a script of
+states against the time since the last restart (time advances by the waits and by 24 ns a
+transfer). Paths: a normal start (code, end state from STATUS, CODES and TRIMF, poll counts,
+the writes in order: OVR with pump code 4 and trim 32, CTRL restart, the sticky flags cleared);
+a configuration with overrides (OVR and CTRL words); BAND, SENSE, LOCK_TIMEOUT and TRIM_RANGE
+from the logic, each at the first poll that sees FAIL; LOCK_TIMEOUT by the count of polls (10,
+no sooner than 10 us after the restart) and a lock at 9.9 us that is still in time; READY_TIMEOUT
+(16 polls); a lock lost after lock, not found again (LOCK_TIMEOUT, loss-of-lock flag) and found
+again (SQC_OK, flag kept); bus faults (PSLVERR on a poll, on the restart, on the end codes; OVR
+read back wrong; STATUS with ready outside READY or a state outside the map); bad arguments (null
+out, io or callback; pump code 8, band 16, trim 64, qflip 2, restart in the configuration's
+CTRL), which touch no register; the codes' names. Its last line is `N passed, N failed` (67
+checks on 131dda6), and it exits 1 on any failure. Under a second.
+
 ## Designer benches of the quadrature path (not sign-off rows)
 
 ### buf

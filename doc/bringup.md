@@ -1,0 +1,66 @@
+# sanquadclock: bring-up from the host
+
+`sqc_bringup()` (fw/sqc_bringup.h, fw/sqc_bringup.c; C99, no allocation, no call but the
+host's callbacks) takes the IP from any state to READY through the logic's APB registers, or
+says why it could not. The register map, its fields and the sequencer's states stand in the
+header under the RTL's names (SQC_A_CTRL, SQC_OVR_ICP_SHIFT, SQC_S_IQ_TRIM, ...).
+
+## The call
+
+```c
+sqc_io_t io = { host_read, host_write, host_wait_us, host_ctx };
+sqc_result_t r;
+sqc_rc_t rc = sqc_bringup(&io, NULL, &r);   /* NULL: full calibration, pump code 4 */
+```
+
+- `read(ctx, addr, &data)` and `write(ctx, addr, data)` return 0 for a completed transfer and
+  non-zero for an error (PSLVERR, or the host's own bus fault); `wait_us(ctx, us)` returns
+  after at least `us` microseconds.
+- `sqc_config_t` holds what the sequence runs with: the CTRL override and detector-off bits,
+  the override values (band, tail code, trim, qflip) and the pump current code (0-7).
+  `SQC_CONFIG_DEFAULT` is full calibration: no override, detector on, trim 32, code 4.
+- `sqc_result_t` is the end state, written on every return: STATUS, CODES and TRIMF as last
+  read, and from them the state, failure code, ready, locked, the sticky loss-of-lock and
+  vc-near-an-end flags, band, tail code, trim code, rotation sense, qflip and the last
+  band-search count; the polls taken, the poll that first saw lock, and the waits summed.
+  `sqc_rc_name()` gives a code's name.
+
+## The sequence
+
+1. OVR is written (override values, pump code) and read back.
+2. CTRL is written with the override bits and restart in one transfer: the logic's sequence
+   starts from RESET with them in force (RESET, BIAS_WAIT, SENSE, BAND_SEARCH, LOOP_ACQ,
+   LOCKED, IQ_TRIM, READY: sanquadclock: architecture, section Modes).
+3. The sticky flags (loss of lock, vc near an end) are cleared, after the restart so that
+   nothing of an earlier run is left; CTRL is read back.
+4. STATUS is polled, a wait of 1 us before each read. The limits are counts of polls, from the
+   plan's budget against the specification's 20 us (lock time: cold start to lock, band
+   search included): lock by poll 10 (10 us), READY by poll 16 (16 us). Poll k comes at least
+   k us after the restart, so a limit is declared only once its budget has passed.
+5. CODES and TRIMF are read for the end state.
+
+The logic is left as it ended: after a timeout the sequencer runs on (the logic's own lock
+limit is 8.2 us from pump on, after a band search of up to 6 us, so it can come later than the
+host's 10 us), and a new call restarts it.
+
+## Return codes
+
+Codes 1-4 are the logic's own failure codes (STATUS.fail), passed through unchanged; 5-7 come
+from the host's side of the call.
+
+| code | name | what it means | what the host does |
+|---|---|---|---|
+| 0 | SQC_OK | READY: locked at 4.0 GHz, I/Q trimmed, the rotation sense read again after trim and the outputs in the order I, Q, Ib, Qb | start the link; watch STATUS's sticky flags: loss of lock (the logic searches again by itself and ready drops meanwhile) and vc near an end (recalibrate at a link idle) |
+| 1 | SQC_ERR_BAND | the band search found no band whose count lies within 4 counts (62 MHz at 4.0 GHz) of the target, or the divide-by-16 tap does not run | check the reference (125 MHz) and supply; a repeat that fails again means the oscillator's range misses 4.0 GHz or its divider is dead: the part is out of its range |
+| 2 | SQC_ERR_LOCK_TIMEOUT | no lock within 10 us of the restart (the host's count), or the logic's own limit reached; also a lock lost and not found again within 16 us | check the reference; retry once; a pump code (`icp`) other than 4 may be tried; `r.state` says where the sequence was |
+| 3 | SQC_ERR_TRIM_RANGE | the I/Q trim reached an end of its 64 codes without the detector's decision turning: the untrimmed I/Q error is past the trim's reach | the clock runs locked but the quadrature is not trimmed; the link may run degraded with the trim overridden (CTRL trim override, OVR trim) or the part be rejected |
+| 4 | SQC_ERR_SENSE | the two reads of the rotation sense disagreed (at the start, after a band change, or after trim): the rotation is marginal | retry; a repeat means the oscillator is not in a steady quadrature mode; the output order may be forced with the qflip override |
+| 5 | SQC_ERR_READY_TIMEOUT | locked within 10 us, but not READY by 16 us (the trim or the sense re-read did not finish) | retry; `r.state` says where it stopped |
+| 6 | SQC_ERR_BUS | a register access failed, OVR or CTRL read back other than written, or STATUS held what the logic cannot hold (no such state or failure code, a failure code outside FAIL, ready outside READY) | the register path is broken (clock, reset, address decode): no other field of the result is to be trusted |
+| 7 | SQC_ERR_ARG | a null pointer (io, a callback, out) or a configuration value outside its field (pump code over 7, band over 15, trim over 63, CTRL bits beyond the overrides) | a host bug: no register was touched |
+
+## Where it is tested
+
+`make fw-test` (in `make test`) runs the C unit tests on a fake register file, and
+`make bringup` runs the library through ctypes on the logic's RTL around the behavioural
+plant: sanquadclock: the benches and how they measure, section bringup.
