@@ -119,8 +119,16 @@ def main():
         steps = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+)", log, re.M)
         if len(steps) != 12:
             raise RuntimeError(f"{len(steps)} trim steps logged, 12 expected")
-        if any(s[4] != "0" for s in steps):
-            raise RuntimeError("a detector decision was not at a logic level")
+        # A decision read mid-rail (0.2-0.8 vdd, 0.5 ns after its clk edge): the comparator's input
+        # was within its resolution of the null and it is still regenerating. The logic reads dec
+        # through a two-flop synchroniser (rtl/sqc_trim.sv, u_dec), which resolves such a level to
+        # either value; the stand-in takes it at vdd/2. Each chop phase's search comes that near
+        # the null at one code at most (a code moves the phase 1-3 deg): more than one a phase
+        # is a detector that does not decide (design note: a decision read mid-rail).
+        n_amb = [sum(1 for s in steps if s[1] == ph and s[4] != "0") for ph in ("0", "1")]
+        if max(n_amb) > 1:
+            raise RuntimeError(f"{n_amb[0]} and {n_amb[1]} detector decisions mid-rail in the two chop phases: "
+                               "the detector does not decide")
         w = sm.read_wrdata(d / "iq.txt", NAMES)
         # step 0 tries code 32, the mid code the oscillator started at: its end is untrimmed
         t_raw = T_SEARCH + a.nwait * 8e-9 - 0.5e-9
@@ -180,6 +188,7 @@ def main():
     out["err_signed_deg"] = lag_f - 90.0
     out["err_deg"] = abs(lag_f - 90.0)
     out["drift_deg"] = fin_drift
+    out["dec_midrail"] = sum(n_amb)
     out["trim_step_local_deg"] = step_local
     if E.corner() in RANGE_AT:
         out["trim_step_deg"] = (lags[-2] - lags[-1]) / 63

@@ -182,7 +182,11 @@ the untrimmed window. The step is one reference cycle (one decision a step). On 
 the tanks' phase settled in 3-4 ns after a code change; on the current-limited core (commit
 0d8cbac) its time constant is about 4-5 ns at ss, so one cycle is too short for some samples
 (design note: the trim's step and reach against the current-limited core); `--nwait 2`
-(two cycles a step) costs about 1.7 times the CPU time.
+(two cycles a step) costs about 1.7 times the CPU time. A decision read mid-rail (0.2-0.8 vdd, the
+comparator still regenerating on an input within its resolution of the null) is taken at vdd/2,
+as the logic's two-flop synchroniser would resolve it either way; `dec_midrail` counts them, and
+more than one in a chop phase fails the sample (a detector that does not decide; design note: a
+decision read mid-rail).
 
 **Measures** (model/sqc_measure): Q's lag behind I from the fundamentals of I - Ib and Q - Qb
 over whole cycles; duty at the differential crossings of I - Ib and of Q - Qb.
