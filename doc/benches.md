@@ -528,6 +528,39 @@ Verilator, Yosys or cocotb, a failed build, or a bench that leaves no results is
 **Fault.** tests/faults/trim_midpoint_one_phase.patch ends the trim on the Qb phase's flip code
 instead of the midpoint; the trim bench's cases with an offset fail (7 misses).
 
+## Planted circuit faults
+
+Two [[fault]] entries of signoff/sanquadclock.toml plant a designer's slip in a circuit: a patch
+in tests/faults/ (first lines: a deliberate test bug) that signoff applies to a copy of the
+project; the named row's bench then runs again at every corner, and the row must miss its limit
+by a figure (a bench that exits with an error is no catch). Figures from `signoff sim
+signoff/sanquadclock.toml BENCH --corner C` on copies of 1faadb3 (`git archive`, `patch -p1`,
+`make layout`), patched and clean, 2026-12-21.
+
+- tests/faults/lpf_c1_one_unit.patch, row phase_margin (bench model): the filter's C1 drawn as
+  one 41.8 um MIM unit, its m=4 left out (fitted c1_pf 3.54 at tt against 14.10). The zero moves
+  from 0.57 MHz to about 2.3 MHz, beside the unity-gain frequency: pm_deg 27.1 / 29.4 / 22.7 deg
+  at tt / ss / ff (clean 54.4 / 52.9 / 54.0), caught at every corner; bw_mhz 2.26-2.58 /
+  1.96-2.25 / 2.31-3.00 (clean 2.03-2.42 / 1.86-2.21 / 1.86-2.67) and lock_us 8.6-8.8 still
+  meet their rows. The model bench costs what it costs clean, 6-9 CPU-minutes a corner: 439 / 356
+  / 542 CPU-s patched at tt / ss / ff, 376 / 369 / 466 clean (cpu_s; the patched ff figure is
+  signoff sim's user time).
+- tests/faults/tail_bank_msb_double.patch, row tail_drive (bench ron): the tail bank's bit 3
+  drawn with 16 MIM units a side in place of 8, its switch unchanged. At the top tail code (15)
+  ctail_p_ff rises from 488 to 607 at ss and the p pair's drive falls: f_ghz 8.33 / 6.51 / 10.59
+  GHz at tt / ss / ff (clean 10.24 / 8.09 / 12.69), caught at ss. 5-16 CPU-s a corner; signoff's
+  own run of this fault (in the stopped run below) gave the same three figures.
+- Not taken: the pump's replica of R1 at half length (the issue's example). It about doubles
+  I_ref and I_cp (up 354 uA at ff, code 4, against 188 uA clean at the lock point), but at that
+  current the pump's up and down differ by 2.3-3.0 % from 0.5 to 1.2 V, its 2 %-match window
+  shrinks to 0.29-0.45 V at ff, band 8 reaches only 3.969-4.000 GHz over it, and the model bench
+  exits with an error before any loop figure (run at ff only; the window read back from the
+  copy's pump sweep).
+
+`signoff run signoff/sanquadclock.toml --only faults` is no short check: before the faults it
+starts a clean run of the specification with no row filter (it began with the osc bench, and was
+stopped there), besides one run a fault of that fault's row alone.
+
 ## Designer benches of the quadrature path (not sign-off rows)
 
 ### buf
