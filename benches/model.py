@@ -322,9 +322,9 @@ def plot(png, f, src, total, j_tot):
     ax.set_ylim(-170, -70)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, ncol=2)
-    ax.set_title(f"phase noise by source (estimates), corner {E.corner()}: benches/model.py --plot", fontsize=8)
+    ax.set_title(f"phase noise by source (estimates)\n{E.plot_run()}", fontsize=7)
     fig.tight_layout()
-    fig.savefig(png)
+    E.save_plot(fig, png)
 
 
 if __name__ == "__main__":

@@ -310,6 +310,31 @@ def fail(msg):
     sys.exit(1)
 
 
+def plot_run():
+    """The run that draws a plot, in one line for its title and its PNG's metadata (key
+    'sqc-run', read by doc/gen_datasheet.py): the command, the commit (with '+ local changes'
+    when tracked files differ from it), the date, the corner, and the netlist the drawn core
+    came from (the sign-off run's, or cell_source's by hand)."""
+    def git(*a):
+        r = subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
+        return r.stdout.strip() if r.returncode == 0 else ""
+    rev = git("rev-parse", "--short", "HEAD") or "no commit"
+    if subprocess.run(["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode != 0:
+        rev += " + local changes"
+    if os.environ.get("SIGNOFF_NETLIST"):
+        core = "the sign-off run's netlist"
+    else:
+        core = cell_source("sqc_qvco_core")[1].split(" ")[0]
+    date = subprocess.run(["date", "+%Y-%m-%d"], capture_output=True, text=True).stdout.strip()
+    cmd = " ".join(["python3", _rel(sys.argv[0]), *sys.argv[1:]])
+    return f"{cmd}, corner {corner()}, core {core}, commit {rev}, {date}"
+
+
+def save_plot(fig, png):
+    """Write a figure as PNG with its run (plot_run) in the metadata."""
+    fig.savefig(png, metadata={"sqc-run": plot_run()})
+
+
 # Plain decks: benches/<name>.sp holds the circuit and its analyses, with its parameters as
 # `.param NAME=default` lines and two includes resolved in the run folder:
 #   .include bench_header.spice   (the corner's models, written by write_includes)
