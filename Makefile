@@ -88,5 +88,12 @@ layout: gds
 	@$(PYTHON) layout/wiring_caps.py $(LAYOUT)/sqc_qvco_core.spice
 	signoff extract $(CONFIG) sqc_qvco_core   # build/extracted/: the netlist the benches take by hand
 
-bringup datasheet flow:
+# The datasheet, doc/datasheet.md, generated from the last sign-off runs' files in build/signoff/
+# (make test, or the two signoff runs): fails on a missing run file, column, row or plot
+# (DATASHEET_FLAGS=--allow-missing-plot=logic_routed.png while the flow's picture is not merged).
+DATASHEET_FLAGS ?=
+datasheet:
+	$(PYTHON) doc/gen_datasheet.py $(DATASHEET_FLAGS)
+
+bringup flow:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1

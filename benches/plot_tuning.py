@@ -53,7 +53,7 @@ def main():
     fig.tight_layout()
     out = Q.ROOT / "doc" / "img" / f"tuning_{c}.png"
     out.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out)
+    E.save_plot(fig, out)
     print(f"png_kb = {out.stat().st_size / 1024:.4g}")
 
 
