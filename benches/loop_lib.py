@@ -310,7 +310,7 @@ def plot_lock(png, t, vc, tr, off, t_rel, title, model=None):
     ax[1].set_ylabel("fb - ref edge (ps)")
     ax[1].set_xlabel("time (us)")
     ax[1].axhspan(-100, 100, color="green", alpha=0.15)
-    ax[0].set_title(f"{title}\n{E.plot_run()}", fontsize=7)
+    ax[0].set_title(E.plot_title(title), fontsize=7)
     fig.tight_layout()
     E.save_plot(fig, png)
 

@@ -322,7 +322,7 @@ def plot(png, f, src, total, j_tot):
     ax.set_ylim(-170, -70)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, ncol=2)
-    ax.set_title(f"phase noise by source (estimates)\n{E.plot_run()}", fontsize=7)
+    ax.set_title(E.plot_title("phase noise by source (estimates)"), fontsize=7)
     fig.tight_layout()
     E.save_plot(fig, png)
 

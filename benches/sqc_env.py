@@ -330,6 +330,12 @@ def plot_run():
     return f"{cmd}, corner {corner()}, core {core}, commit {rev}, {date}"
 
 
+def plot_title(head, width=90):
+    """A plot's title: head, then its run (plot_run) wrapped to lines of width characters."""
+    import textwrap
+    return "\n".join([head] + textwrap.wrap(plot_run(), width))
+
+
 def save_plot(fig, png):
     """Write a figure as PNG with its run (plot_run) in the metadata."""
     fig.savefig(png, metadata={"sqc-run": plot_run()})
