@@ -313,13 +313,14 @@ def fail(msg):
 def plot_run():
     """The run that draws a plot, in one line for its title and its PNG's metadata (key
     'sqc-run', read by doc/gen_datasheet.py): the command, the commit (with '+ local changes'
-    when tracked files differ from it), the date, the corner, and the netlist the drawn core
-    came from (the sign-off run's, or cell_source's by hand)."""
+    when tracked files outside doc/ differ from it: doc/ holds no input of a run, and a plot
+    just drawn there is one), the date, the corner, and the netlist the drawn core came from
+    (the sign-off run's, or cell_source's by hand)."""
     def git(*a):
         r = subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
         return r.stdout.strip() if r.returncode == 0 else ""
     rev = git("rev-parse", "--short", "HEAD") or "no commit"
-    if subprocess.run(["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode != 0:
+    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":(exclude)doc"], cwd=ROOT).returncode != 0:
         rev += " + local changes"
     if os.environ.get("SIGNOFF_NETLIST"):
         core = "the sign-off run's netlist"
