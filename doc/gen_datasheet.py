@@ -238,7 +238,10 @@ def char_rows(specs, run, benches, drawn, tag):
     need(len(run.table) == len(specs),
          f"{run.dir}/spec/table.md: {len(run.table)} rows against the configuration's {len(specs)}")
     vals = {}
+    names = {s["name"] for s in specs}
     for v in run.values:
+        need(v["row"] in names, f"{run.dir}/spec/values.csv: row '{v['row']}' is no row of the configuration")
+        need(v["corner"] in CORNERS, f"{run.dir}/spec/values.csv: row '{v['row']}' at an unknown corner '{v['corner']}'")
         vals.setdefault((v["row"], v["corner"]), []).append(v["value"])
     out = []
     for s, t in zip(specs, run.table):

@@ -125,6 +125,15 @@ def test_rows_table_values_disagree_fails(tmp_path):
         rows_of_case(run)
 
 
+def test_rows_value_of_no_row_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run", run)
+    v = run / "spec/values.csv"
+    v.write_text(v.read_text() + "jitter,tt,0.3,ps,schematic\n")
+    with pytest.raises(g.SheetError, match="row 'jitter' is no row of the configuration"):
+        rows_of_case(run)
+
+
 def test_rows_out_of_order_or_missing_fails(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(CASES / "run", run)

@@ -290,6 +290,8 @@ The whole loop after a reference phase step, in the specification's two-run form
 model's response to the same step. Deck benches/lock.sp (the whole transistor top, sqc_top),
 benches/settle.sp (the settle form), benches/vc_port.sp (the oscillator alone) and
 benches/lpf_z.sp (the filter); driver benches/lock.py (`--cycles`, `--step-ps`, `--plot`).
+The committed doc/img/lock_tt.png is still of the schematic core of issue 6 (`--plot` at tt,
+committed in 4e4e2d3, 2026-12-20), not redrawn on the extraction (about 35 CPU-minutes).
 
 In every run the reference comes from a 125 MHz source of 50 Ohm with 200 ps edges, through
 the pad's 0.5 pF (an assumption) and two of the kit's inverters (sky130_fd_sc_hd inv_2, inv_4)
@@ -371,7 +373,10 @@ Figures (each names its run: 1 the transistor run, 2 the settle-form run):
 Acquisition from the worst residue that the band search leaves. Deck benches/settle.sp (the
 settle form: behavioural oscillator and divider, transistor sqc_pfd, sqc_cp at code 4 and
 sqc_lpf, the reference through 50 Ohm and the kit's inverters as in the lock bench); driver
-benches/settle.py (`--plot PNG`).
+benches/settle.py (`--plot PNG`: the slower run's vc and edge offset). The committed
+doc/img/settle_tt.png: `SQC_WORKERS=2 SQC_CORNER=tt python3 benches/settle.py --plot
+doc/img/settle_tt.png` at 5265c69 on the drawn core's extraction, 2026-12-21 (lock_us 0.832 from the run
+starting 41.1 MHz below 4.0 GHz in band 6, as in the CI rehearsal; f_err_ppm 0.60; 653 CPU-s).
 
 In one script, at the bench's corner: the pump's window; the vc that the filter's force holds
 (lpf_z.sp); the band search with vc there (as in the lock bench); the band step (the larger
@@ -460,7 +465,9 @@ Model and figures:
 - `cpu_s`: CPU seconds of the ngspice runs and the model.
 
 `python3 benches/model.py --plot PNG` also draws the phase noise by source
-(doc/img/phase_noise_tt.png at tt: `make plots`).
+(doc/img/phase_noise_tt.png at tt: `make plots`). The committed plot: `SQC_WORKERS=2 make plots`
+at f04b953 on the drawn core's extraction, 2026-12-21 (jitter_ps 0.3024, bw_mhz 2.031 and
+2.425, pm_deg 55.43 and 54.35, lock_us 8.6: the CI rehearsal's figures; 346 CPU-s).
 
 ## rtl
 
@@ -619,3 +626,49 @@ build/extracted/sqc_qvco_core.spice, the netlist the benches simulate in place o
 schematic (`python3 layout/wiring_caps.py` reads it by default). layout/plot_layout.py draws
 doc/img/layout_qvco_core.png from the GDS (needs the klayout Python module and matplotlib; not
 run in CI).
+
+## datasheet (make datasheet)
+
+Not a bench: doc/gen_datasheet.py writes doc/datasheet.md from the last sign-off runs' files,
+which `signoff run` leaves in its folder (emptied at the start of each run):
+
+- build/signoff/sanquadclock/ (`signoff run signoff/sanquadclock.toml`): report.json (keys
+  version, name, verdict (PASS, OPEN, FAIL, PARTIAL), release, not_run, figures, checks (each
+  with status, seconds, items (name, status, text, and pending where a pending row covers it),
+  figures, notes) and inputs (sha256 of each netlist, GDS and fault patch the run read); no
+  date: the datasheet takes the file's time), spec/table.md (a Markdown table, a line a row in
+  the configuration's order, limits first: Row (the row's about text, '|' written '\|'), Limit,
+  Worst, Unit, Where, Least, Greatest, Status, seen as met, met on the schematic and not
+  measured, with ' (stretch)' for a stretch row) and spec/values.csv (row, where: 'tt' or 'ss
+  sample 3', value, unit, netlist: signoff's label of the run, seen as schematic (a bench that
+  holds a block with no layout, the drawn core's extraction included) and configured (rtl));
+- build/signoff/sqc_qvco_core/ (`signoff run signoff/sqc_qvco_core.toml`), the same files, where
+  it exists (section 4.2 is left out without it).
+
+`signoff sim` leaves the same two spec files for its one bench in
+build/signoff/sanquadclock.sim.BENCH/spec/, with no report.json.
+
+What it checks: each file, column and report key it reads is there; table.md has one line for
+each row of the configuration, in its order, with the row's about text; a one-limit row's Worst
+equals the worst of its values in values.csv; each register of the map in rtl/sqc_regs.sv's
+header has its localparam at that address, each rw field its write decode (whose reset value
+it gives) and each field its place in the read word; each port of sqc_top and sqc_logic and
+each state of sqc_seq has its words in the generator, and no words are left over; the stated
+assumptions are read from the constants that apply them (model.py REF_PN, osc.py RIPPLE_V and
+F_RIPPLE, loop_lib.py C_SER, iq.py SIGMA_L, the coils of spice/sqc_qvco.spice); fw/sqc_bringup.h,
+where it exists, gives SQC_OK and the four SQC_ERR_ codes; each plot of section 9 is in doc/img
+(`--allow-missing-plot NAME`, or DATASHEET_FLAGS=--allow-missing-plot=NAME with make, lets one
+be missing while another branch draws it) and names its run in its metadata ('sqc-run', written
+by sqc_env.save_plot) or in the generator. Any of these missing stops it with a message and
+exit 1; nothing is written. A corner with no figure reads 'not run' with the run's reason (its
+report item, or the stretch row's note), never a figure from a bench's log (benches/results_table.py
+takes those, marked, for the README); a corner short of mismatch samples gives the worst of
+those that ran, '(n of N samples)' and the reason. It compares the run's hashed inputs with the
+tree and says in its first lines whether they differ, with the commit (`git rev-parse HEAD`),
+the run's date and verdict. benches/tests/test_datasheet.py tests its parsing on
+tests/cases/datasheet/ (a small configuration, a run's three files, a register block, two
+bring-up headers, a pending list).
+
+Sources: a row's bench holding sqc_qvco_core, in a run that read the core's GDS, is 'extraction
+of the drawn core'; the model bench's rows are 'model estimate, blocks extracted'; rtl is 'RTL
+simulation'; flow 'routed logic'; a bench holding no drawn cell 'schematic'.
