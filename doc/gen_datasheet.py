@@ -515,14 +515,29 @@ BRINGUP = ("SQC_OK", "SQC_ERR_BAND", "SQC_ERR_LOCK_TIMEOUT", "SQC_ERR_TRIM_RANGE
 
 
 def bringup_codes(text):
-    """{name: (value, comment)} of the SQC_OK / SQC_ERR_* codes in a C header: enum entries
-    (NAME = value, // or /* comment */) or #define NAME value."""
+    """{name: (value, comment)} of the return codes SQC_OK and SQC_ERR_* of a C header, in its
+    order: the entries of the enum that holds SQC_OK (a value written or one more than the
+    last; the comment after it), else #define SQC_... value lines. The five codes of BRINGUP
+    must be there."""
     out = {}
-    pat = (r"\b(SQC_(?:OK|ERR_\w+))\s*(?:=\s*|\s+)\(?\s*(-?\d+)\s*\)?\s*,?"
-           r"[ \t]*(?://[ \t]*([^\n]*)|/\*(.*?)\*/)?")
-    for m in re.finditer(pat, text):
-        com = (m.group(3) or m.group(4) or "").strip()
-        out.setdefault(m.group(1), (int(m.group(2)), re.sub(r"\s+", " ", com)))
+    for body in re.findall(r"\benum\b[^{;]*\{(.*?)\}", text, re.S):
+        if not re.search(r"\bSQC_OK\b", body):
+            continue
+        last = -1
+        for l in body.splitlines():
+            m = re.match(r"^\s*(SQC_\w+)\s*(?:=\s*\(?\s*(-?(?:0[xX][0-9A-Fa-f]+|\d+))[uU]?\s*\)?)?\s*,?\s*"
+                         r"(?:/\*(.*?)\*/|//(.*))?\s*$", l)
+            if not m:
+                need(not re.search(r"\bSQC_\w+", re.sub(r"/\*.*?\*/|//.*", "", l)),
+                     f"fw/sqc_bringup.h: cannot read the enum line '{l.strip()}'")
+                continue
+            last = int(m.group(2), 0) if m.group(2) else last + 1
+            out[m.group(1)] = (last, re.sub(r"\s+", " ", (m.group(3) or m.group(4) or "").strip()))
+        break
+    if not out:
+        for m in re.finditer(r"^\s*#\s*define\s+(SQC_(?:OK|ERR_\w+))\s+\(?\s*(-?(?:0[xX][0-9A-Fa-f]+|\d+))[uU]?\s*\)?"
+                             r"[ \t]*(?:/\*(.*?)\*/|//([^\n]*))?", text, re.M):
+            out[m.group(1)] = (int(m.group(2), 0), re.sub(r"\s+", " ", (m.group(3) or m.group(4) or "").strip()))
     missing = [n for n in BRINGUP if n not in out]
     need(not missing, f"fw/sqc_bringup.h: no value for {', '.join(missing)}")
     return out
@@ -972,15 +987,15 @@ def generate(args):
     if h.is_file():
         codes = bringup_codes(h.read_text())
         w("`sqc_bringup()` (fw/) drives the registers through the host's callbacks and returns one of these "
-          "codes, read from fw/sqc_bringup.h; the STATUS failure field (STATUS[10:8]) it comes from is the "
-          "sequencer's code:")
+          "codes, read from fw/sqc_bringup.h; STATUS[10:8] gives the sequencer's failure code that each of "
+          "the logic's own failures comes from ('the host's': a code of the bring-up alone):")
         w("")
         rows = []
-        for n in BRINGUP:
+        for n, (value, comment) in codes.items():
             key = n.replace("SQC_ERR_", "").replace("SQC_", "")
-            st = "0 (READY)" if key == "OK" else str(fc.get(key, "?"))
-            rows.append((n, codes[n][0], st, FAIL_MEANING[key], codes[n][1] or "-"))
-        w(table(("code", "value", "STATUS[10:8]", "meaning", "fw/sqc_bringup.h"), rows))
+            st = "0 (READY)" if key == "OK" else str(fc[key]) if key in fc else "- (the host's)"
+            rows.append((n, value, st, FAIL_MEANING.get(key, "-"), comment or "-"))
+        w(table(("code", "value", "STATUS[10:8]", "the logic's failure", "its comment in fw/sqc_bringup.h"), rows))
     else:
         print("gen_datasheet: fw/sqc_bringup.h is not in this tree: section 7 keeps a marked spot", file=sys.stderr)
         w("`sqc_bringup()` (fw/) drives the registers through the host's callbacks and returns one of these "

@@ -224,6 +224,14 @@ def test_bringup_codes_enum_and_define():
     assert g.bringup_codes(text)["SQC_ERR_BAND"] == (-1, "no band")
 
 
+def test_bringup_codes_by_position_and_the_hosts_own():
+    c = g.bringup_codes((CASES / "bringup_implicit.h").read_text())
+    assert list(c) == ["SQC_OK", "SQC_ERR_BAND", "SQC_ERR_LOCK_TIMEOUT", "SQC_ERR_TRIM_RANGE",
+                       "SQC_ERR_SENSE", "SQC_ERR_BUS"]
+    assert [v for v, _ in c.values()] == [0, 1, 2, 3, 4, 9]
+    assert c["SQC_ERR_TRIM_RANGE"][1] == "out of reach"
+
+
 def test_pending_and_first_sentence():
     p = g.parse_pending((CASES / "pending_small").read_text())
     assert [k for k, _ in p] == ["small:spec:duty", "small:spec:flow_*", "datasheet"]
