@@ -257,7 +257,8 @@ def char_rows(specs, run, benches, drawn, tag):
         n = s.get("samples", 1)
         for c in CORNERS:
             xs = vals.get((name, c), [])
-            every += xs
+            if c in corners:
+                every += xs
             if c not in corners:
                 cells[c] = Cell("-")
             elif not xs:
@@ -656,23 +657,25 @@ LOGIC_PINS = {
 }
 
 STATES = {
-    "RESET": ("vc forced to mid-window, pump off", "-", "rtl: seq"),
-    "BIAS_WAIT": ("the bias settles: BIAS_CYC reference cycles", "1 us", "rtl: seq"),
+    "RESET": ("vc forced to mid-window, pump off", "-", "rtl: seq (the state order)"),
+    "BIAS_WAIT": ("the bias settles: BIAS_CYC reference cycles", "1 us", "rtl: seq (1 us bias wait)"),
     "SENSE": ("rotation sense read twice, GAP cycles apart; must agree (else SENSE); qflip = not sense",
-              "10 cycles", "rtl: seq"),
+              "10 cycles (model)", "rtl: seq (both senses; reads that disagree end in SENSE)"),
     "BAND_SEARCH": ("vc forced, pump off; binary search over 16 bands, then the nearer of the last two; each "
                     "step: SETTLE cycles, a count of the divide-by-16 tap over WIN cycles (TARGET at 4.0 GHz), "
-                    "the sense read again; no band within TOL counts: BAND", "<= 6 us", "rtl: band"),
+                    "the sense read again; no band within TOL counts: BAND", "<= 6 us",
+                    "rtl: band (search within 6 us; BAND cases)"),
     "LOOP_ACQ": ("pump on, force off; the lock detector armed; no lock within LOCK_TMO cycles: LOCK_TIMEOUT",
-                 "lock <= 10 us from reset", "rtl: seq, lock; model: lock_time"),
+                 "lock <= 10 us from reset", "model: lock_time (section 4); rtl: lock (LOCK_TIMEOUT case)"),
     "LOCKED": ("fb - ref count unchanged and no up XOR dn pulse wider than DELAY_PS for STEADY cycles",
-               "-", "rtl: lock"),
+               "-", "rtl: lock (jitter, offset and loss-of-lock cases)"),
     "IQ_TRIM": ("flip code in each chop phase (codes 0 and 63 read, then a binary search; NDEC decisions "
                 "after SETTLE cycles a reading), the midpoint kept; no flip: TRIM_RANGE; the sense read again",
-                "<= 6 us", "rtl: trim"),
+                "<= 6 us", "rtl: trim (within 6 us; TRIM_RANGE past the range)"),
     "READY": ("ready high; loss of lock (the count moved by TRIP) drops it and searches again from BAND_SEARCH",
-              "ready <= 16 us from reset", "rtl: seq"),
-    "FAIL": ("stopped with a failure code in STATUS[10:8] until a restart", "-", "rtl: seq, regs"),
+              "ready <= 16 us from reset", "rtl: seq (ready within 16 us), lock (loss of lock)"),
+    "FAIL": ("stopped with a failure code in STATUS[10:8] until a restart", "-",
+             "rtl: regs (a failure's code in STATUS, restart)"),
 }
 
 FAIL_MEANING = {
@@ -961,8 +964,10 @@ def generate(args):
       f"{p['sqc_band_search']['TOL']} counts, SETTLE {p['sqc_band_search']['SETTLE']} cycles; trim SETTLE "
       f"{p['sqc_trim']['SETTLE']} cycles and NDEC {p['sqc_trim']['NDEC']} decisions a reading; lock STEADY "
       f"{p['sqc_lock_det']['STEADY']} cycles, TRIP {p['sqc_lock_det']['TRIP']}, DELAY_PS "
-      f"{p['sqc_lock_det']['DELAY_PS']} ps. The budgets are the plan's (architecture, modes) against the "
-      "20 us lock_time limit; the rtl bench's cases named in the last column check them.")
+      f"{p['sqc_lock_det']['DELAY_PS']} ps. The budgets are the plan's (architecture, modes: bias 1 us, band "
+      "search and trim 6 us each, lock 10 us and ready 16 us from reset, against lock_time's 20 us), the "
+      "sense's 10 cycles the model's count; the last column names the rtl bench's cases (tb/) and the "
+      "rows that check each state.")
     w("")
     rows = []
     for name, code in states:
