@@ -113,5 +113,12 @@ bringup: $(FW)/libsqc_bringup.so
 fw-test: $(FW)/test_bringup
 	$(FW)/test_bringup
 
-datasheet flow:
+# The datasheet, doc/datasheet.md, generated from the last sign-off runs' files in build/signoff/
+# (make test, or the two signoff runs): fails on a missing run file, column, row or plot
+# (DATASHEET_FLAGS=--allow-missing-plot=logic_routed.png while the flow's picture is not merged).
+DATASHEET_FLAGS ?=
+datasheet:
+	$(PYTHON) doc/gen_datasheet.py $(DATASHEET_FLAGS)
+
+flow:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
