@@ -1,7 +1,7 @@
 # sanquadclock: the project's make targets.
 #   make loop [CORNER=tt|ss|ff]   the whole transistor loop held in lock at one corner (lock bench)
 #   make model [CORNER=tt|ss|ff]  the phase-domain model from the blocks measured at one corner (model bench)
-#   make test                     the C tests and bring-up, unit tests, the drawn core, then both sign-off runs (what CI runs)
+#   make test                     the C tests and bring-up, unit tests, the drawn core, both sign-off runs, the datasheet (what CI runs)
 #   make layout                   the drawn core: Magic script, DRC, extraction, netgen LVS
 #   make bringup [CORNER=tt|ss|ff] the C bring-up (fw/) on the logic around the plant: a normal start, a trim out of range
 #   make fw-test                  the C bring-up's unit tests on a fake register file
@@ -30,7 +30,7 @@ unit:
 signoff: layout
 	@status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
-test: fw-test bringup unit signoff
+test: fw-test bringup unit signoff datasheet
 
 # Each block's shortest bench at the crossings of the specification's ranges (by hand, never in
 # CI): doc/crossings.md, generated.
@@ -116,8 +116,10 @@ fw-test: $(FW)/test_bringup
 # The datasheet, doc/datasheet.md, generated from the last sign-off runs' files in build/signoff/
 # (make test, or the two signoff runs): fails on a missing run file, column, row or plot
 # (DATASHEET_FLAGS=--allow-missing-plot=logic_routed.png while the flow's picture is not merged).
+# From a fresh clone (no run yet) it runs the sign-off first (about an hour on 8 cores).
 DATASHEET_FLAGS ?=
 datasheet:
+	@test -s build/signoff/sanquadclock/report.json || $(MAKE) signoff || true
 	$(PYTHON) doc/gen_datasheet.py $(DATASHEET_FLAGS)
 
 flow:
