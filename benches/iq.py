@@ -22,7 +22,12 @@ BAND, VC = 8, 0.85          # mid band, mid of the pump's window
 SIGMA_L = 0.003             # coil mismatch: 0.3 % sigma on each main coil's L (the plan)
 T_SENSE = 4e-9              # the sense read and qflip (quadrature holds from ~2 ns)
 T_SEARCH = 12.5e-9          # first trim step (trial 32, the untrimmed code)
-NWAIT = 1                   # reference cycles a trim step (one decision a step)
+NWAIT = 1                   # reference cycles a trim step (one decision a step) ...
+NWAIT_AT = {"ss": 2}        # ... but two at ss, where the tanks' phase settles with a time
+                            # constant of 4-5 ns after a code change: one cycle left 10-20 % of
+                            # the change to come at the decision (design note: the trim's step
+                            # and reach against the current-limited core). The logic itself
+                            # waits 8 cycles and takes 8 decisions (rtl/sqc_trim.sv).
 T_FINAL = 12e-9             # at the final code: 7 ns settling, then the window
 RANGE_AT = ("ss",)          # corners where the trim's ends are visited (the plan's check)
 T_RANGE = 6e-9              # at codes 0 and 63: 3.5 ns settling, then a window
@@ -85,16 +90,19 @@ def main():
                     "(by hand only: the qflip comparison of doc/benches.md)")
     ap.add_argument("--fine", action="store_true",
                     help="200 steps a cycle instead of 50 (by hand: the step's effect on the figures)")
-    ap.add_argument("--nwait", type=int, default=NWAIT,
+    ap.add_argument("--nwait", type=int, default=None,
                     help="reference cycles a trim step (by hand: the settling's effect on the search)")
     ap.add_argument("--start", choices=("lag", "lead"), default=None,
                     help="rotation sense of the start (default: lag for even and nominal seeds, lead for odd)")
     a = ap.parse_args()
+    nwait_corner = NWAIT_AT.get(E.corner(), NWAIT)
+    if a.nwait is None:
+        a.nwait = nwait_corner
     seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else a.seed
     tag = "nominal" if seed is None else f"s{seed}"
     tag += "" if a.start is None else f"_{a.start}"
     tag += "_fine" if a.fine else ""
-    tag += "" if a.nwait == NWAIT else f"_w{a.nwait}"
+    tag += "" if a.nwait == nwait_corner else f"_w{a.nwait}"
     d = E.subdir(E.run_dir("iq"), tag if a.buf is None else f"{tag}_{Path(a.buf).stem}")
     vdd = E.vdd()
     lmi, lmq = coil_mismatch(seed)
@@ -111,7 +119,7 @@ def main():
                          KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
                          T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, T_FINAL=T_FINAL, T_RANGE=T_RANGE,
                          RANGE=int(E.corner() in RANGE_AT), TSTEP=("1.25p" if a.fine else "5p"),
-                         timeout=900)
+                         timeout=1800)
         v = E.values(log)
         for k in ("sense_rd", "flip0", "flip1", "final", "t_final", "t_c0", "t_c63", "t_end"):
             if k not in v:
@@ -189,6 +197,7 @@ def main():
     out["err_deg"] = abs(lag_f - 90.0)
     out["drift_deg"] = fin_drift
     out["dec_midrail"] = sum(n_amb)
+    out["nwait"] = a.nwait
     out["trim_step_local_deg"] = step_local
     if E.corner() in RANGE_AT:
         out["trim_step_deg"] = (lags[-2] - lags[-1]) / 63

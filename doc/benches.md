@@ -173,16 +173,18 @@ the search (the sign-off tool also keeps a run's mismatch across alterparam and 
 |---|---|
 | 0 | kick start in the sample's sense (qvco_lib's start), trim code 32, chop 0 |
 | 4 ns | sense read; qflip = not sense (outputs then run I, Q, Ib, Qb) |
-| 12.5 ns + 8 ns k | trim step k (k = 0..11): the trial code is set 0.5 ns after a clock edge, the decision of the next edge is read 0.5 ns after it. Steps 0-5 in chop 0, 6-11 in chop 1: a binary search over the 6-bit code, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1, chop 1: dec = 0); c0, c1 = the codes it ends on |
-| 108.5 ns | final code floor((c0 + c1 + 1) / 2), chop 0; 12 ns there |
-| 120.5 ns | at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach) |
+| 12.5 ns + 8 ns n k | trim step k (k = 0..11), n reference cycles a step (n = 1 at tt and ff, 2 at ss): the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. Steps 0-5 in chop 0, 6-11 in chop 1: a binary search over the 6-bit code, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1, chop 1: dec = 0); c0, c1 = the codes it ends on |
+| 12.5 ns + 96 ns n | final code floor((c0 + c1 + 1) / 2), chop 0; 12 ns there |
+| 120.5 ns + 96 ns (n - 1) | at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach) |
 
 Step 0 tries code 32, the code the oscillator started at, so the end of step 0 (12-20 ns) is
 the untrimmed window. The step is one reference cycle (one decision a step). On the first core
 the tanks' phase settled in 3-4 ns after a code change; on the current-limited core (commit
 0d8cbac) its time constant is about 4-5 ns at ss, so one cycle is too short for some samples
-(design note: the trim's step and reach against the current-limited core); `--nwait 2`
-(two cycles a step) costs about 1.7 times the CPU time. A decision read mid-rail (0.2-0.8 vdd, the
+(design note: the trim's step and reach against the current-limited core), so at ss the
+stand-in waits two cycles a step (`nwait` = 2, printed): 550-570 CPU-s a sample against about
+300 with one; tt and ff keep one cycle (`--nwait N` by hand). The logic itself waits 8 cycles
+after a code or chop change and takes the majority of 8 decisions (rtl/sqc_trim.sv). A decision read mid-rail (0.2-0.8 vdd, the
 comparator still regenerating on an input within its resolution of the null) is taken at vdd/2,
 as the logic's two-flop synchroniser would resolve it either way; `dec_midrail` counts them, and
 more than one in a chop phase fails the sample (a detector that does not decide; design note: a

@@ -36,3 +36,15 @@ bits to reach the untrimmed errors (3 sigma of the coils' L difference alone is 
 here). Stronger I/Q coupling in the core reduces all three (step, reach and
 settling) together and is the better fix; with the first core's 9 deg/% the present bank met
 the row.
+
+**Attempt on the drawn core (2026-12-21, bench).** With the extraction's mismatch at the kit's own
+sigma (design note: mismatch of devices written with m), `signoff sim signoff/sanquadclock.toml
+iq --corner ss --samples 10` on ff77bca gave 0.29-3.71 deg after trim, seven samples over 2.0,
+their signed errors nearly all negative (-1.4 to -3.7 deg) though the untrimmed errors were
+small (1.2-3.6 deg in five of them): sample 4 started 2.8 deg off and ended 3.1 deg off at code
+32, the code it started at. The search had decided on a phase still settling. The same samples
+4 and 8 with two reference cycles a step (their sign-off header and netlist, `--nwait 2`) ended
+at codes 31 and 30, 0.62 and 0.29 deg from quadrature; at tt samples 1 and 2 with one cycle
+ended 0.27 and 0.80 deg off (signoff sim, --samples 2). The bench now waits two cycles a step at
+ss (benches/iq.py, NWAIT_AT), still a compression of the logic's own wait of 8 cycles and 8
+decisions; its CPU time at ss is 550-570 s a sample.
