@@ -12,8 +12,10 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices; the 
 bandwidth, margin and lock time come from a phase-domain model fed by the transistor blocks.
 The oscillator core (switching pairs, main banks, trim bank) is drawn in Magic Tcl from the kit's
 device generators (layout/sqc_qvco_core.tcl), DRC and LVS clean, and its capacitance-only
-extraction stands in for its schematic in every bench that holds it. The logic's OpenROAD flow,
-the bring-up code and the datasheet are still to come (signoff/pending).
+extraction stands in for its schematic in every bench that holds it. The logic goes through
+the kit's stock OpenROAD flow (sky130hd, slow and fast corners); bring-up code in C (fw/) drives
+the registers and returns a distinct failure code, and the datasheet (doc/datasheet.md) is
+generated from the last sign-off run. What is not met is listed in signoff/pending.
 
 ## Block diagram
 
@@ -138,25 +140,30 @@ specification's ranges (ss at -40 C, ff at 125 C and 1.71 V, res and cap against
   only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means everything that failed
   is on the pending list (signoff/pending), which is not a sign-off.
 - ngspice, Magic and Netgen, and the SKY130 kit in `$PDK_ROOT/sky130A`; Icarus Verilog,
-  Verilator and Yosys (with its built-in `read_slang`) for the logic; Python 3 with NumPy, SciPy,
-  Matplotlib, pytest and cocotb (`.ci/run` installs the Python packages and make). The layout
-  picture alone needs the klayout Python module (not run in CI).
+  Verilator and Yosys (with its built-in `read_slang`) for the logic; OpenROAD with
+  OpenROAD-flow-scripts in `$FLOW_HOME` (platform sky130hd) for the logic's flow; a C compiler
+  (`cc`) for the bring-up; Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb (`.ci/run`
+  installs the Python packages, make and a C compiler). The layout pictures alone need the
+  klayout Python module (not run in CI).
 
 ## Set-up and use
 
 ```
 make loop            # the whole transistor loop at the lock point with a phase step, tt (CORNER=ss or ff)
-make test            # unit tests, the drawn core, then both sign-off runs (what CI runs)
+make test            # C tests, bring-up, unit tests, the drawn core, both sign-off runs, the datasheet (what CI runs)
 ```
 
 Other targets: `make osc|quad|ron|settle|model|pfdcp CORNER=..` (one bench at one corner, as
 the sign-off run has it; `make model CORNER=ff` runs the phase-domain model from the blocks
 measured at ff), `make rtl` (the logic: tail-map check, Verilator lint, Yosys synthesis, its
-cocotb benches), `make plots` (phase noise by source at tt), `make review CORNER=..` (the
-design-review runs that are no sign-off row), `make layout` (the drawn core: draw, DRC,
-extraction, LVS; `make gds` draws only), `make crossings` (the crossings table). Every bench
-target draws and extracts the core first. `make bringup`, `make datasheet` and `make flow` say
-that they are not built yet and fail.
+cocotb benches), `make flow` (the logic through OpenROAD-flow-scripts, sky130hd, slow and fast
+corners: the flow bench's slack and violations), `make bringup CORNER=..` (the C bring-up on
+the logic around the behavioural plant: a normal start and a trim out of range), `make fw-test`
+(the C unit tests), `make datasheet` (doc/datasheet.md from the last sign-off run; from a fresh
+clone it runs the sign-off first), `make plots` (phase noise by source at tt), `make review
+CORNER=..` (the design-review runs that are no sign-off row), `make layout` (the drawn core:
+draw, DRC, extraction, LVS; `make gds` draws only), `make crossings` (the crossings table).
+Every bench target draws and extracts the core first.
 
 ## Layout of the repository
 
@@ -165,11 +172,13 @@ that they are not built yet and fail.
 | spice/ | one subcircuit a file: the leaf cells listed in signoff, the parents sqc_qvco, sqc_divider, sqc_top, and the tail-code map (read by the benches and the logic) |
 | benches/ | plain ngspice decks (`*.sp`) and their thin Python drivers; doc/benches.md says how each measures |
 | layout/ | the drawn core's Magic script, its checks, the wiring report and the picture's script |
-| model/ | the phase-domain model (loop, oscillator noise, cold-start lock), the behavioural plant of the logic's benches, the measuring code, and their tests |
-| rtl/, tb/ | the calibration logic (SystemVerilog, one module a file) and its cocotb benches |
+| model/ | the phase-domain model (loop, oscillator noise, cold-start lock), the behavioural plant of the logic's benches, the measuring code, the bring-up's ctypes binding, and their tests |
+| rtl/, tb/ | the calibration logic (SystemVerilog, one module a file) and its cocotb benches (with the bring-up's) |
+| flow/ | the logic's OpenROAD flow: config, constraints, run script |
+| fw/ | the bring-up in C (`sqc_bringup()`) and its unit tests |
 | tests/ | cases/ (the plant's tables at each corner), faults/ (planted bugs, applied to a copy) |
 | signoff/ | the two configurations, the locked limits (copies, never edited) and the pending list |
-| doc/ | review table (design_review.rst), bench methods (benches.md), tank ledger (ledger.md, generated), crossings (crossings.md, generated), design notes (notes/), plots (img/) |
+| doc/ | the datasheet (datasheet.md, generated by gen_datasheet.py), review table (design_review.rst), bench methods (benches.md), bring-up from the host (bringup.md), tank ledger (ledger.md, generated), crossings (crossings.md, generated), design notes (notes/), plots (img/) |
 
 ## Design notes
 
