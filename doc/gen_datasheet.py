@@ -284,6 +284,19 @@ class Cell:
         return self.text
 
 
+def table_with_notes(w, rows):
+    """A characteristics table, then the reasons of its figures not run or short of samples."""
+    notes = {}
+    w(char_table(rows, notes))
+    w("")
+    if notes:
+        w("Figures not run or short of samples, with the run's reason (report.json):")
+        w("")
+        for l in note_lines(notes):
+            w(f"- {l}")
+        w("")
+
+
 def char_table(rows, notes):
     """The characteristics table; a corner with a reason reads 'not run [k]' (or its figure and
     [k]), k the index of the reason in notes (shared by every cell with the same reason)."""
@@ -894,15 +907,7 @@ def generate(args):
     w("")
     w("Every row of the specification and the project's own rows, in the limits file's order:")
     w("")
-    notes = {}
-    w(char_table(rows4, notes))
-    w("")
-    if notes:
-        w("Figures not run or short of samples, with the run's reason (report.json):")
-        w("")
-        for l in note_lines(notes):
-            w(f"- {l}")
-        w("")
+    table_with_notes(w, rows4)
     if core:
         cs, cc, cb, cd = spec_rows(args.core_config)
         rowsc = char_rows(cs, core, cb, cd, "2")
@@ -910,15 +915,7 @@ def generate(args):
         w("")
         w("The drawn core's own configuration judges its DRC, LVS and extraction and this row:")
         w("")
-        notes = {}
-        w(char_table(rowsc, notes))
-        w("")
-        if notes:
-            w("Figures not run or short of samples, with the run's reason (report.json):")
-            w("")
-            for l in note_lines(notes):
-                w(f"- {l}")
-            w("")
+        table_with_notes(w, rowsc)
     for tag, r in (("1", run), ("2", core)):
         if r is None:
             continue

@@ -22,7 +22,6 @@ import resource
 import shutil
 import sys
 import time
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,17 +124,6 @@ def fail(msg):
     sys.exit(1)
 
 
-def junit_raised(xml):
-    root = ET.parse(xml).getroot()
-    n, out = 0, []
-    for tc in root.iter("testcase"):
-        n += 1
-        for tag in ("failure", "error"):
-            for e in tc.findall(tag):
-                out.append(f"{tc.get('name')}: {e.get('message') or e.text or tag}")
-    return n, out
-
-
 def main():
     ap = argparse.ArgumentParser(description="C bring-up on the logic around the plant at a corner")
     ap.add_argument("--corner", default=os.environ.get("SQC_CORNER", "tt"))
@@ -154,7 +142,7 @@ def main():
     except ImportError:
         fail("cocotb is not installed (pip install cocotb)")
     sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "model"), str(ROOT / "benches")]
-    from rtl import sources  # the logic's source list, as the rtl bench builds it
+    from rtl import sources, junit_failures  # the logic's sources and test results, as the rtl bench reads them
 
     t_wall = time.time()
     d = ROOT / "build" / "fw" / f"bringup_{a.corner}"
@@ -178,7 +166,7 @@ def main():
         fail(f"the bring-up cases could not run ({e}); see {d / 'sim.log'}")
     if not xml.exists() or not res.exists():
         fail(f"the bring-up cases left no results (simulator crash?); see {d / 'sim.log'}")
-    ntests, raised = junit_raised(xml)
+    ntests, raised = junit_failures(xml)
     cases = [json.loads(line) for line in res.read_text().splitlines() if line.strip()]
 
     bad = len(raised)
