@@ -707,8 +707,7 @@ PLOTS = [
      "title says"),
     ("lock_tt.png", "Lock transient: vc and the fb - ref edge offset after a 400 ps reference phase step, "
      "the whole transistor top against the phase-domain model (lock bench).",
-     "python3 benches/lock.py --plot at tt on the schematic core of issue 6 (the oscillator before it was "
-     "drawn); not redrawn on the extraction"),
+     None),
     ("settle_tt.png", "Acquisition from the band search's worst residue: vc and the fb - ref edge offset "
      "(settle bench: behavioural oscillator and divider fitted to the transistor blocks, transistor PFD, "
      "pump and filter).", None),

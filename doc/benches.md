@@ -302,8 +302,8 @@ The whole loop after a reference phase step, in the specification's two-run form
 model's response to the same step. Deck benches/lock.sp (the whole transistor top, sqc_top),
 benches/settle.sp (the settle form), benches/vc_port.sp (the oscillator alone) and
 benches/lpf_z.sp (the filter); driver benches/lock.py (`--cycles`, `--step-ps`, `--plot`).
-The committed doc/img/lock_tt.png is still of the schematic core of issue 6 (`--plot` at tt,
-committed in 4e4e2d3, 2026-12-20), not redrawn on the extraction (about 35 CPU-minutes).
+The committed doc/img/lock_tt.png is drawn on the drawn core's extraction (`--plot` at tt on
+06ba923, 2026-12-21, its title names the run: step_err_pct 43.65, 1772 CPU-s).
 
 In every run the reference comes from a 125 MHz source of 50 Ohm with 200 ps edges, through
 the pad's 0.5 pF (an assumption) and two of the kit's inverters (sky130_fd_sc_hd inv_2, inv_4)
