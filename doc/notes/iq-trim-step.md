@@ -51,6 +51,11 @@ decisions; its CPU time at ss is 450-570 s a sample. Samples 2 and 3 the same wa
 ended 0.49 deg off (3.51 with one cycle); sample 3, whose coils differ by 1.38 % (a 3-sigma
 draw), read -68 deg untrimmed at 20-28 ns (-51 at 12-20 ns with one cycle: its phase still
 running off after the start), and its two chop phases' searches ended 24 codes apart (31 and 7):
-code 19, 17.3 deg off (3.2 with one cycle). Open for that draw: the trim's reach and the search
-on a phase still moving; the logic reads codes 0 and 63 first and sets TRIM_RANGE when they
-agree, which the bench's stand-in does not.
+code 19, 17.3 deg off (3.2 with one cycle). Its waveform (2 ns windows of the same run) shows
+why: at code 32 the output lag runs from 53 deg at 4 ns to 9 deg at 26 ns, and on through -100
+deg at code 16 (40 ns) to -120 deg at code 24 (58 ns): the two cores are not locked to each
+other. A 1.38 % difference of the main coils at ss is past the current-limited core's locking
+range, so the I/Q phase slips until the trim brings the tanks back near each other, and the
+search decides on a slipping phase; one cycle a step had come out near the flip by chance. Open
+(the core's): stronger I/Q coupling, which also widens the locking range; the logic reads codes 0
+and 63 first and sets TRIM_RANGE when they agree, which the bench's stand-in does not.
