@@ -37,7 +37,8 @@ module sqc_lock_det #(
   logic [CW-1:0] fsync, rcnt, d, base;
   logic [SW-1:0] st;
   logic wide_tog, wide_s, wide_d, wide_ev;
-  logic [CW-1:0] dd, mag;  // d - base (two's complement) and its magnitude
+  logic [CW-1:0] dd;  // d - base (two's complement)
+  logic trip;         // |d - base| >= TRIP
 
   // ---- fb domain ---------------------------------------------------------------------------
   sqc_rst_sync u_frst (
@@ -77,9 +78,17 @@ module sqc_lock_det #(
 
   assign fsync = gray2bin(g_pos);
 
-  assign d  = fsync - rcnt;
+  // d is a register: the Gray word's conversion and the subtraction take one reference cycle,
+  // the comparisons against base the next (both in one cycle missed 125 MHz at the slow corner
+  // by 4.5 ns; design note: flow, the lock detector's compare path at the slow corner). d lags
+  // fsync by a cycle; only its changes count.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) d <= '0;
+    else d <= fsync - rcnt;
+  end
   assign dd = d - base;
-  assign mag = dd[CW-1] ? -dd : dd;
+  // |dd| >= TRIP without a negation: dd >= TRIP, or dd <= -TRIP in two's complement
+  assign trip = dd[CW-1] ? (dd <= CW'(-TRIP)) : (dd >= CW'(TRIP));
 
   sqc_pwdet #(
       .DELAY_PS(DELAY_PS)
@@ -123,7 +132,7 @@ module sqc_lock_det #(
         else st <= st + 1'b1;
       end else begin
         drift <= dd;
-        if (mag >= CW'(TRIP)) begin
+        if (trip) begin
           locked <= 1'b0;
           lol    <= 1'b1;
           st     <= '0;
