@@ -3,6 +3,7 @@
 #   make model [CORNER=tt|ss|ff]  the phase-domain model from the blocks measured at one corner (model bench)
 #   make test                     unit tests, the drawn core, then both sign-off runs (what CI runs)
 #   make layout                   the drawn core: Magic script, DRC, extraction, netgen LVS
+#   make flow                     the logic through ORFS (sky130hd): setup and hold slack, violations
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sanquadclock.toml
@@ -88,5 +89,13 @@ layout: gds
 	@$(PYTHON) layout/wiring_caps.py $(LAYOUT)/sqc_qvco_core.spice
 	signoff extract $(CONFIG) sqc_qvco_core   # build/extracted/: the netlist the benches take by hand
 
-bringup datasheet flow:
+# The calibration logic through the kit's stock OpenROAD flow (ORFS in $(FLOW_HOME), sky130hd,
+# two cores): flow/run.sh writes everything under build/flow/, then the flow bench prints its
+# figures from the flow's reports (signoff sim runs the script itself; --reuse reads this run).
+FLOW_HOME ?= /opt/orfs/flow
+flow:
+	FLOW_HOME=$(FLOW_HOME) flow/run.sh
+	FLOW_HOME=$(FLOW_HOME) $(PYTHON) benches/flow.py --reuse
+
+bringup datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
