@@ -528,6 +528,65 @@ Verilator, Yosys or cocotb, a failed build, or a bench that leaves no results is
 **Fault.** tests/faults/trim_midpoint_one_phase.patch ends the trim on the Qb phase's flip code
 instead of the midpoint; the trim bench's cases with an offset fail (7 misses).
 
+## flow
+
+The calibration logic (rtl/, top sqc_logic) through the kit's stock OpenROAD-flow-scripts
+(ORFS in $FLOW_HOME, platform sky130hd), driven by benches/flow.py, a command bench with
+`no_corners`: the flow times its own two Liberty corners in the one run. flow/run.sh (also
+`make flow`) runs ORFS's Makefile from build/flow/ with WORK_HOME there and NUM_CORES=2, targets
+`finish` and `drc`: synthesis by ORFS's own Yosys front end (read_slang reads the SystemVerilog;
+no netlist is written ahead), floorplan, placement, clock trees, global and detailed routing,
+fill, the final report with extraction (OpenRCX), the GDS and KLayout's DRC of it with the
+platform's rules (back-end layers and grid only: that deck leaves its front-end rules off). It
+fails if the flow fails or writes under $FLOW_HOME or the kit's library. `--reuse` reads an
+existing build/flow/ (by hand; `make flow` runs the script, then the bench with `--reuse`).
+
+**Constraints** (flow/sqc_logic.sdc, each with its reason beside it): clk_ref 8 ns; d16 3.368 ns
+(4.75 GHz / 16, above the top band's 4.589 GHz at ff, tighter than the issue's 250 MHz x 1.05);
+fb 6.736 ns (4.75 GHz / 32); pfd, up and dn as the sources of the pulse-width detector's own
+clock. Uncertainty 0.2 ns (setup) and 0.05 ns (hold); derates 0.95 early and 1.05 late on cells
+and nets. The crossings between clk_ref and d16, fb or pfd carry no hold check; each data path
+across is bounded (set_max_delay -ignore_clock_latency) by the faster clock's period. The
+detector's flip-flop, which samples up XOR dn with its own delayed copy, has no timed data path.
+APB inputs and rst_n arrive up to 30 % of the reference period after its edge (at least 5 %),
+APB outputs are needed 30 % before the next; the analog ports 50 % both ways; paddr, psel and
+pwrite reach prdata and pslverr in two periods (APB's setup and access phases). Inputs driven by
+buf_4, outputs loaded by 10 fF, fanout at most 16.
+
+**Flow settings** (flow/config.mk, each with its reason): CORNERS = slow fast with ss 100 C
+1.60 V and ff -40 C 1.95 V (the kit's slowest and fastest hd views, outside the
+specification's supply at both ends); repair margins 0.05 ns (setup) and 0.10 ns (hold); core
+at 30 %, three sites of space either side of every cell, global routing holding back half of
+met1 and a third of met2 (flow/fastroute.tcl), a second antenna repair after global routing
+with 30 % margin (flow/antenna.tcl), no adder cells (ABC maps adders against 3.368 ns); router
+seed 42. flow/corners.tcl, run by ORFS after its final report, times each corner on its own on
+the routed, extracted block and counts its cells. The settings that hold the run time are in
+the design note (flow: run time).
+
+**What it prints.** `setup_slack_<corner>_ns` and `hold_slack_<corner>_ns` for slow and fast,
+`setup_slack_ns` and `hold_slack_ns` (the worst; rows flow_setup and flow_hold; each must agree
+within 1 ps with ORFS's own final metrics), the components `violations_drc_route` (the detailed
+router's report, checked against its log's last count), `violations_drc_klayout` (items in
+KLayout's report database, checked against ORFS's count), `violations_antenna` (pins in
+violation at the check after detailed routing; `antenna_nets` too), `violations_slew`,
+`violations_cap` and `violations_fanout` (the final report, checked against its metrics), their
+sum `violations` (row flow_violations), `cells` (every instance but fill, decap and tap cells),
+`physical_cells`, `cell_area_um2`, `core_area_um2`, `utilisation_pct`, `wall_s` and `cpu_s` (the
+flow's steps as its own logs time them), `bench_wall_s`, `bench_cpu_s` and `reused`. A report
+that is missing or does not parse, or two that disagree, is an error exit, never a zero.
+
+**Figures** (`signoff sim signoff/sanquadclock.toml flow` on the files of eb287d7, 2026-12-21):
+setup slack 0.079 ns at slow (ovr_band_en to the analog output tband[0]) and 2.27 ns at fast,
+hold slack 0.381 ns at slow and 0.136 ns at fast (a reset synchroniser), no violation of any
+kind, 1793 cells (17971 um2) in a core of 50068 um2, 7 min 35 s of wall time (666 CPU-s in the
+flow's steps) with the machine lightly loaded; one earlier configuration took 10 min 25 s under
+a load of about 6 (design note: flow, run time). The flow's `make lvs` was not run.
+
+**Picture.** doc/img/logic_routed.png is the flow's own final routing picture (OpenROAD's
+save_images in the final report, build/flow/reports/sky130hd/sqc_logic/base/final_routing.webp.png)
+scaled to 512 pixels by flow/picture.py (`python3 flow/picture.py` after `make flow`; not run in
+CI); its text chunk names the generator, the commit and the date.
+
 ## Designer benches of the quadrature path (not sign-off rows)
 
 ### buf
