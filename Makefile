@@ -95,7 +95,7 @@ layout: gds
 FLOW_HOME ?= /opt/orfs/flow
 flow:
 	FLOW_HOME=$(FLOW_HOME) flow/run.sh
-	FLOW_HOME=$(FLOW_HOME) $(PYTHON) benches/flow.py --reuse
+	$(PYTHON) benches/flow.py --reuse
 
 bringup datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1

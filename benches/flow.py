@@ -15,7 +15,6 @@ reads must exist and parse; a missing one is an error, never a zero.
 """
 import argparse
 import json
-import os
 import re
 import resource
 import subprocess
@@ -171,8 +170,6 @@ def main():
     args = ap.parse_args()
     t0 = time.time()
     if not args.reuse:
-        if not os.environ.get("FLOW_HOME"):
-            fail("FLOW_HOME is not set (ORFS's flow/ folder, /opt/orfs/flow on this machine)")
         r = subprocess.run([str(ROOT / "flow" / "run.sh")], capture_output=True, text=True)
         sys.stderr.write(r.stdout[-2000:] + r.stderr[-4000:])
         if r.returncode:

@@ -3,11 +3,12 @@
 # OpenROAD-flow-scripts, platform sky130hd: synthesis (ORFS's Yosys, read_slang), floorplan,
 # placement, clock trees, routing, the final report and KLayout's DRC of the final GDS.
 # Every file it makes lies under build/flow/ (WORK_HOME; make runs there), none under
-# $FLOW_HOME or a tracked path. Usage: flow/run.sh (make flow); about 5 minutes.
+# $FLOW_HOME or a tracked path. Usage: flow/run.sh (make flow); 7-10 minutes on two cores.
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
-: "${FLOW_HOME:?FLOW_HOME must name the flow folder of ORFS, e.g. /opt/orfs/flow}"
+# ORFS's flow folder (FLOW_HOME; on this machine /opt/orfs/flow) and the kit.
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 WORK=$ROOT/build/flow
 
