@@ -44,6 +44,10 @@ export FASTROUTE_TCL = $(SQC_ROOT)/flow/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL = $(SQC_ROOT)/flow/antenna.tcl
 
 # Repair to these margins at every corner (ns); the SDC adds 5 % derates and uncertainty.
+# The SDC's port delays count from the clocks' ideal edges and nothing in it depends on the
+# built tree, so the stock repair after clock tree synthesis reads the same constraints as the
+# final report: no SKIP_CTS_REPAIR_TIMING, no second SDC in POST_CTS_TCL. No clock is
+# generated, so no divided clock takes the slow corner's latency at the fast one.
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.10
 export TNS_END_PERCENT    = 100

@@ -579,8 +579,10 @@ that is missing or does not parse, or two that disagree, is an error exit, never
 setup slack 0.079 ns at slow (ovr_band_en to the analog output tband[0]) and 2.27 ns at fast,
 hold slack 0.381 ns at slow and 0.136 ns at fast (a reset synchroniser), no violation of any
 kind, 1793 cells (17971 um2) in a core of 50068 um2, 7 min 35 s of wall time (666 CPU-s in the
-flow's steps) with the machine lightly loaded; one earlier configuration took 10 min 25 s under
-a load of about 6 (design note: flow, run time). The flow's `make lvs` was not run.
+flow's steps) with the machine lightly loaded; `make flow` on a fresh clone of b4e9caf gave the
+same figures to the last digit in 8 min 26 s under a load of 7 to 14 (2026-12-21); one earlier
+configuration took 10 min 25 s under a load of about 6 (design note: flow, run time). The
+flow's `make lvs` was not run.
 
 **Picture.** doc/img/logic_routed.png is the flow's own final routing picture (OpenROAD's
 save_images in the final report, build/flow/reports/sky130hd/sqc_logic/base/final_routing.webp.png)

@@ -25,4 +25,5 @@ then left no antenna violation. `signoff sim signoff/sanquadclock.toml flow` on 
 eb287d7 took 7 min 35 s of wall time (418 s in the flow's steps, 666 CPU-s; 2026-12-21, with the
 machine's load between 0.4 and 2.6). With two sites and the machine under a load of about 6, one
 run took 10 min 25 s: its router needed a stubborn-tile pass of 2 min 13 s for three violations.
-The bench's time-out is 15 minutes.
+`make flow` on a fresh clone of b4e9caf took 8 min 26 s under a load of 7 to 14, with the
+same figures. The bench's time-out is 15 minutes.
