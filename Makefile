@@ -5,6 +5,7 @@
 #   make layout                   the drawn core: Magic script, DRC, extraction, netgen LVS
 #   make bringup [CORNER=tt|ss|ff] the C bring-up (fw/) on the logic around the plant: a normal start, a trim out of range
 #   make fw-test                  the C bring-up's unit tests on a fake register file
+#   make flow                     the logic through ORFS (sky130hd): setup and hold slack, violations
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sanquadclock.toml
@@ -115,12 +116,17 @@ fw-test: $(FW)/test_bringup
 
 # The datasheet, doc/datasheet.md, generated from the last sign-off runs' files in build/signoff/
 # (make test, or the two signoff runs): fails on a missing run file, column, row or plot
-# (DATASHEET_FLAGS=--allow-missing-plot=logic_routed.png while the flow's picture is not merged).
+# (DATASHEET_FLAGS=--allow-missing-plot=NAME.png lets a plot be missing, by hand).
 # From a fresh clone (no run yet) it runs the sign-off first (about an hour on 8 cores).
 DATASHEET_FLAGS ?=
 datasheet:
 	@test -s build/signoff/sanquadclock/report.json || $(MAKE) signoff || true
 	$(PYTHON) doc/gen_datasheet.py $(DATASHEET_FLAGS)
 
+# The calibration logic through the kit's stock OpenROAD flow (ORFS in $(FLOW_HOME), sky130hd,
+# two cores): flow/run.sh writes everything under build/flow/, then the flow bench prints its
+# figures from the flow's reports (signoff sim runs the script itself; --reuse reads this run).
+FLOW_HOME ?= /opt/orfs/flow
 flow:
-	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
+	FLOW_HOME=$(FLOW_HOME) flow/run.sh
+	$(PYTHON) benches/flow.py --reuse
