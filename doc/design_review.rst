@@ -16,6 +16,13 @@ issue adds no finding; it reran every row above that its benches hold on the ext
 CI run named in the README, and the rows below give both figures where they changed. Rows D1
 and X1 are what the drawing and the crossings of the specification's ranges found.
 
+The issue "The logic's OpenROAD flow, C bring-up, circuit faults, datasheet and release" builds
+the rest of the specification. The design review, as read on 2026-12-21 at its start and again
+before its CI run, has no section written after the landing of "The drawn oscillator core", so
+it adds no finding to mend. Rows G1 (the flow), B1 (the bring-up), F1 (the planted circuit
+faults) and M1 (a bench fault found on the way: the kit's mismatch of devices written with m)
+are its own.
+
 .. list-table:: Findings, tests and results
    :header-rows: 1
    :widths: 6 18 28 34 14
@@ -216,3 +223,44 @@ and X1 are what the drawing and the crossings of the specification's ranges foun
        buffers' power miss (design notes: the unit current spreads over the crossings;
        quadrature lost at the crossings)
      - pending (cross-bias, cross-osc, cross-div, cross-buf)
+   * - G1
+     - the logic through the kit's stock OpenROAD flow (sky130hd) at its slow and fast corners
+     - flow/run.sh (ORFS, CORNERS slow fast, 5 % derate; clocks ref 8 ns, d16 3.368 ns and fb
+       6.736 ns from the top band at ff with margin; crossings bounded by the faster clock's
+       period) and the flow bench (benches/flow.py), in the sign-off run
+     - first run: the lock detector's compare path missed 125 MHz at the slow corner by
+       4.47 ns, then the APB read path by 0.41 ns (design notes: flow, the lock detector's
+       compare path; the APB read path across two port budgets; the tap's counter on the
+       adder cells); after the fixes setup slack 0.079 ns (slow), hold slack 0.136 ns (fast),
+       0 violations, 1793 cells (signoff sim flow on eb287d7; the CI run's figures in the
+       README)
+     - met
+   * - B1
+     - bring-up in C with distinct failure codes, called from the model
+     - make fw-test (67 checks on a fake register file) and make bringup at tt, ss, ff (the C
+       code through ctypes on the logic, Icarus, around the behavioural plant): a normal start
+       and a trim out of range
+     - SQC_OK at every corner (ready at 10.3-11.3 us), SQC_ERR_TRIM_RANGE in the trim case at
+       every corner (make bringup on 131dda6; make test runs it at tt)
+     - met
+   * - F1
+     - planted circuit slips must be caught by the sign-off run (a model row and a transistor row)
+     - two [[fault]] entries: tests/faults/lpf_c1_one_unit.patch (C1 drawn as one MIM unit, row
+       phase_margin, model bench) and tests/faults/tail_bank_msb_double.patch (the tail bank's
+       bit 3 with twice its units, row tail_drive, ron bench)
+     - by hand on copies: phase margin 27.1 / 29.4 / 22.7 deg (tt / ss / ff) with C1 one unit;
+       tail drive 6.51 GHz at ss with the doubled MSB (signoff sim on copies of 1faadb3; the
+       tail fault again on the merged head: 6.506 GHz). The pump's replica of R1 at half length
+       (the issue's example) makes the model bench stop before any loop figure, so no catch;
+       the faults check of the CI run is named in the README
+     - met where the README's run says so
+   * - M1
+     - a device written with m draws one unit's mismatch for all m units (found in this issue)
+     - the kit's subcircuits scale the mismatch sigma by 1/sqrt(w l mult); the schematics' m=N
+       devices and the extraction's merged fingers carried no mult (design note: mismatch of
+       devices written with m)
+     - mult set beside m in 59 schematic lines and on every merged line; iq at ss (signoff sim,
+       10 samples, two reference cycles a trim step at ss): nine samples 0.20-0.75 deg after
+       trim, sample 3 (main coils 1.38 % apart) 17.3 deg, its I/Q phase slipping (design note:
+       the trim's step and reach)
+     - mended; iq_error at ss pending
