@@ -27,3 +27,10 @@ machine's load between 0.4 and 2.6). With two sites and the machine under a load
 run took 10 min 25 s: its router needed a stubborn-tile pass of 2 min 13 s for three violations.
 `make flow` on a fresh clone of b4e9caf took 8 min 26 s under a load of 7 to 14, with the
 same figures. The bench's time-out is 15 minutes.
+
+**In the CI rehearsal** (a clean clone of 84990b3, 2026-12-21, `.ci/run` with an empty HOME)
+the sign-off run started the flow 39 minutes in, beside the lock, settle, p1 and quad benches at
+all corners (load 15-17 on 8 cores, the flow's two threads among some twenty), and stopped it at
+its 15-minute time-out in its last step, KLayout's DRC (11:26:41 to 11:41:34): the flow rows had
+no value and the run's verdict was FAIL. The time-out is now 40 minutes; on a quiet machine the
+flow still takes 7.5-8.5 minutes, the issue's 10.
