@@ -17,3 +17,14 @@ three osc runs, each with its own parallel ngspice runs, and ran about 11 minute
 and the lock bench's steps before its transistor run side by side (about 11 to 6 minutes of
 wall time). The CI's wall time (4121 s) stays over the issue's 60 minutes: signoff/pending,
 ci-cpu, names what would cut it.
+
+**Again in the issue "The logic's OpenROAD flow, C bring-up, circuit faults, datasheet and
+release".** Its CI rehearsal (a clean clone of 84990b3, 2026-12-21, `.ci/run` with an empty HOME)
+ran the new flow bench and the benches all together, at a load of 15-17 on 8 cores. Two runs
+met their time-outs: the flow, started 39 minutes in, was stopped at 15 minutes in its last step
+(design note: flow, run time), and the lock bench's closed transistor run at tt (1245 CPU-s
+alone, by hand on 06ba923) at the bench's own 1800 s. The flow's time-out is now 40 minutes, the
+closed run's 4200 s and the lock bench's 90 minutes. By hand on the head: `signoff sim
+signoff/sanquadclock.toml flow` met its three rows (setup 0.079 ns, hold 0.136 ns, 0 violations),
+and the lock bench at tt (benches/lock.py --plot on 06ba923, the circuits of the head) gave the
+CI rehearsal of f3be2de's figures (step_err_pct 43.65, f_err 0.134 ppm, pfd 21.04 ps, 18.28 mW).
