@@ -30,6 +30,8 @@ def source(s):
         return "model"
     if bench == "rtl":
         return "RTL"
+    if bench == "flow":
+        return "routed logic"
     b = next((x for x in CFG.get("bench", []) if x["name"] == bench), None)
     if b is None:
         return "not built"
