@@ -232,8 +232,9 @@ are its own.
        4.47 ns, then the APB read path by 0.41 ns (design notes: flow, the lock detector's
        compare path; the APB read path across two port budgets; the tap's counter on the
        adder cells); after the fixes setup slack 0.079 ns (slow), hold slack 0.136 ns (fast),
-       0 violations, 1793 cells (signoff sim flow on eb287d7; the CI run's figures in the
-       README)
+       0 violations, 1793 cells (signoff sim flow on eb287d7, and again on the head after the
+       CI rehearsal of 84990b3, in which the flow met its 15-minute time-out under the run's full
+       load; now 40 minutes)
      - met
    * - B1
      - bring-up in C with distinct failure codes, called from the model
@@ -251,9 +252,9 @@ are its own.
      - by hand on copies: phase margin 27.1 / 29.4 / 22.7 deg (tt / ss / ff) with C1 one unit;
        tail drive 6.51 GHz at ss with the doubled MSB (signoff sim on copies of 1faadb3; the
        tail fault again on the merged head: 6.506 GHz). The pump's replica of R1 at half length
-       (the issue's example) makes the model bench stop before any loop figure, so no catch;
-       the faults check of the CI run is named in the README
-     - met where the README's run says so
+       (the issue's example) makes the model bench stop before any loop figure, so no catch.
+       CI rehearsal of 84990b3: faults 3 of 3 caught (with the logic's trim fault)
+     - met
    * - M1
      - a device written with m draws one unit's mismatch for all m units (found in this issue)
      - the kit's subcircuits scale the mismatch sigma by 1/sqrt(w l mult); the schematics' m=N

@@ -45,63 +45,71 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
 
 ## Results
 
-Figures of the sign-off run inside `.ci/run` on a clean clone of commit f3be2de, 2026-12-21
-(the CI rehearsal of the issue "The drawn oscillator core"; CI wall time 4121 s on 8 cores),
-with the drawn core's capacitance-only extraction in every bench that holds it; the last column
-gives the same rows on the schematic core (with its estimated wire loads and 5.0 nH main coils)
-from the CI rehearsal of cbd1021. The core configuration's last line was SIGNOFF OPEN (its one
-row, tail_drive_drawn, holds undrawn blocks); the whole IP's was SIGNOFF FAIL, by time-outs
-alone: iq samples 1-5 at tt and the settle run at ff ran past their benches' time-outs (10 and 15
-minutes) under the run's full load, so signoff gave iq_error, duty and settle_time no value.
-The time-outs are now 20 and 30 minutes; those runs were repeated by hand (below). Every row that
-failed is on the pending list. SIGNOFF OPEN is not a sign-off.
+Figures of the sign-off run inside `.ci/run` on a clean clone of commit 84990b3, 2026-12-21
+(the CI rehearsal of the issue "The logic's OpenROAD flow, C bring-up, circuit faults, datasheet
+and release"; CI wall time 5270 s on 8 cores), with the drawn core's capacitance-only extraction
+in every bench that holds it. The core configuration's last line was SIGNOFF OPEN (its one row,
+tail_drive_drawn, holds undrawn blocks); the whole IP's was SIGNOFF FAIL, by time-outs alone:
+the flow bench, started 39 minutes into the run, was still in its last step at its 15-minute
+time-out, and the lock bench's closed transistor run at tt and ss passed its 30 minutes beside
+the other benches, so signoff gave the flow rows and the lock rows at tt and ss no value. The
+time-outs are now 40 and 70 minutes (design note: sign-off run: time-outs on the extracted
+core), and those runs were repeated by hand (below). Every other row that failed is on the
+pending list, and the three planted faults were caught (faults: 3 of 3). SIGNOFF OPEN is not a
+sign-off; only a last line of SIGNOFF PASS is.
 
-| row | limit | tt | ss | ff | holds | source | schematic core, CI of cbd1021 (tt / ss / ff) |
-|---|---|---|---|---|---|---|---|
-| range_low | <= 3.9 GHz | 3.57 | 3.436 | 3.726 | yes | core extracted | 3.502 / 3.357 / 3.667 |
-| range_high | >= 4.1 GHz | 4.463 | 4.311 | 4.589 | yes | core extracted | 4.526 / 4.364 / 4.654 |
-| band_overlap | >= 1 MHz | 119.9 | 69.46 | 148.9 | yes | core extracted | 122.5 / 71.61 / 149.9 |
-| tail_drive | >= 8 GHz | 10.24 | 8.092 | 12.69 | yes | core extracted | 10.74 / 8.496 / 13.26 |
-| iq_error | <= 2 deg, 10 samples | 1.252* | 5.021* | 1.181* | no (ss) (from the logs) | core extracted | 0.7461 / 4.942 / 1.53 |
-| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 1.252* | 5.021* | 1.181* | no (tt, ss, ff) (stretch) (from the logs) | core extracted | 0.7461 / 4.942 / 1.53 |
-| iq_error_untrimmed | reported deg, 10 samples (stretch) | 6.286* | 50.3* | 24.7* | yes (stretch) (from the logs) | core extracted | 27.91 / 59.59 / 18.49 |
-| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.71-50.4* | 49.57-50.5* | 49.62-50.39* | yes (from the logs) | core extracted | 49.85-50.51 / 49.8-50.61 / 49.79-50.49 |
-| jitter | <= 1.5 ps | 0.3024 | 0.3657 | 0.2714 | yes | model | 0.3258 / 0.3806 / 0.2811 |
-| jitter_stretch | <= 1 ps (stretch) | 0.3024 | 0.3657 | 0.2714 | yes (stretch) | model | 0.3258 / 0.3806 / 0.2811 |
-| loop_bandwidth_low | >= 1.5 MHz | 2.031 | 1.858 | 1.858 | yes | model | 2.275 / 2.054 / 1.927 |
-| loop_bandwidth_high | <= 4.5 MHz | 2.425 | 2.206 | 2.674 | yes | model | 2.606 / 2.381 / 2.804 |
-| phase_margin | >= 50 deg | 54.35 | 52.9 | 53.98 | yes | model | 52.69 / 51.72 / 53.58 |
-| lock_time | <= 20 us | 8.6 | 8.896 | 8.408 | yes | model | 8.592 / 8.864 / 8.408 |
-| step_agreement | <= 20 % | 43.64 | 19.94 | 50.38 | no (tt, ff) | core extracted | no figure / no figure / no figure |
-| ref_spur | <= -40 dBc | -80.45 | -78.41 | -88.67 | yes | core extracted | -85.15 / -77.68 / -88.26 |
-| lock_typical | <= 100 ppm | 0.134 | - | - | yes | core extracted | 0.452 / - / - |
-| lock_frequency | <= 100 ppm | 0.134 | 0.65 | 0.856 | yes | core extracted | no figure / no figure / no figure |
-| lock_phase | <= 100 ps | 21.04 | 31.49 | 6.11 | yes | core extracted | no figure / no figure / no figure |
-| power | <= 40 mW | 18.28 | - | - | yes | core extracted | 18.29 / - / - |
-| logic_bench | <= 0 | 0 | - | - | yes | RTL | 0 / - / - |
-| logic_coverage | >= 5 | 5 | - | - | yes | RTL | 5 / - / - |
-| flow_setup | >= 0 ns | no figure | - | - | no figure | not built | no figure / - / - |
-| flow_hold | >= 0 ns | no figure | - | - | no figure | not built | no figure / - / - |
-| flow_violations | <= 0 | no figure | - | - | no figure | not built | no figure / - / - |
-| device_stress | <= 1.95 V | 1.826 | 1.737 | 1.924 | yes | core extracted | 1.838 / 1.745 / 1.932 |
-| device_stress_rated | >= 0 V | 1.454 | 1.317 | 1.568 | yes | core extracted | 1.433 / 1.296 / 1.548 |
-| core_source_saturated | >= 0 V | 0.2775 | 0.1585 | 0.3845 | yes | core extracted | 0.2289 / 0.1182 / 0.3275 |
-| core_power | <= 14 mW | 3.361 | 3.243 | 3.561 | yes | core extracted | 3.346 / 3.231 / 3.539 |
-| supply_spur | <= -40 dBc | -50.1 | -48.85 | -49.67 | yes | core extracted | -47.78 / -47.71 / -46.61 |
-| drift_after_calibration | >= 0 MHz | - | -13.38 | - | no (ss) | core extracted | - / -10.49 / - |
-| settle_time | <= 10 us | 0.832* | 0.968* | no figure | no (ff) (from the logs) | core extracted | 0.824 / 0.984 / 0.648 |
-| rotation_sense | >= 1 | 1 | 0 | 1 | no (ss) | core extracted | 1 / 0 / 1 |
-| quadrature_from_inphase | <= 5 deg | 1.429 | 1.013 | 1.092 | yes | core extracted | 1.657 / 2.199 / 1.013 |
+| row | limit | tt | ss | ff | holds | source |
+|---|---|---|---|---|---|---|
+| range_low | <= 3.9 GHz | 3.57 | 3.436 | 3.726 | yes | core extracted |
+| range_high | >= 4.1 GHz | 4.463 | 4.311 | 4.589 | yes | core extracted |
+| band_overlap | >= 1 MHz | 119.9 | 69.46 | 148.9 | yes | core extracted |
+| tail_drive | >= 8 GHz | 10.24 | 8.092 | 12.69 | yes | core extracted |
+| iq_error | <= 2 deg, 10 samples | 1.903 | 17.28 | 0.7054 | no (ss) | core extracted |
+| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 1.903 | 17.28 | 0.7054 | no (tt, ss) (stretch) | core extracted |
+| iq_error_untrimmed | reported deg, 10 samples (stretch) | 32.05 | 68.44 | 24.53 | yes (stretch) | core extracted |
+| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.82-50.51 | 49.83-50.56 | 49.78-50.49 | yes | core extracted |
+| jitter | <= 1.5 ps | 0.3024 | 0.3657 | 0.2714 | yes | model |
+| jitter_stretch | <= 1 ps (stretch) | 0.3024 | 0.3657 | 0.2714 | yes (stretch) | model |
+| loop_bandwidth_low | >= 1.5 MHz | 2.031 | 1.858 | 1.858 | yes | model |
+| loop_bandwidth_high | <= 4.5 MHz | 2.425 | 2.206 | 2.674 | yes | model |
+| phase_margin | >= 50 deg | 54.35 | 52.9 | 53.98 | yes | model |
+| lock_time | <= 20 us | 8.6 | 8.896 | 8.408 | yes | model |
+| step_agreement | <= 20 % | no figure | no figure | 50.38* | no (tt, ss, ff) (from the logs) | core extracted |
+| ref_spur | <= -40 dBc | -80.45 | -78.41 | -88.67 | yes | core extracted |
+| lock_typical | <= 100 ppm | no figure | - | 0.849* | no (tt) (from the logs) | core extracted |
+| lock_frequency | <= 100 ppm | no figure | no figure | 0.849* | no (tt, ss) (from the logs) | core extracted |
+| lock_phase | <= 100 ps | no figure | no figure | 6.11* | no (tt, ss) (from the logs) | core extracted |
+| power | <= 40 mW | no figure | - | 19.65* | no (tt) (from the logs) | core extracted |
+| logic_bench | <= 0 | 0 | - | - | yes | RTL |
+| logic_coverage | >= 5 | 5 | - | - | yes | RTL |
+| flow_setup | >= 0 ns | no figure | - | - | no figure | routed logic |
+| flow_hold | >= 0 ns | no figure | - | - | no figure | routed logic |
+| flow_violations | <= 0 | no figure | - | - | no figure | routed logic |
+| device_stress | <= 1.95 V | 1.825 | 1.737 | 1.924 | yes | core extracted |
+| device_stress_rated | >= 0 V | 1.454 | 1.317 | 1.568 | yes | core extracted |
+| core_source_saturated | >= 0 V | 0.2775 | 0.1585 | 0.3845 | yes | core extracted |
+| core_power | <= 14 mW | 3.361 | 3.243 | 3.561 | yes | core extracted |
+| supply_spur | <= -40 dBc | -50.09 | -48.85 | -49.68 | yes | core extracted |
+| drift_after_calibration | >= 0 MHz | - | -13.39 | - | no (ss) | core extracted |
+| settle_time | <= 10 us | 0.832 | 0.968 | 0.672 | yes | core extracted |
+| rotation_sense | >= 1 | 1 | 0 | 1 | no (ss) | core extracted |
+| quadrature_from_inphase | <= 5 deg | 1.441 | 1.026 | 1.092 | yes | core extracted |
 
-Generated by benches/results_table.py from the values of the CI rehearsal on a clean clone of f3be2de (2026-12-21, 4121 s), beside those of schematic core, CI of cbd1021; a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
+Generated by benches/results_table.py from the values of the CI rehearsal on a clean clone of 84990b3 (2026-12-21, 5270 s); a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
 
-The figures of iq_error, duty and settle_time (*) come from the bench logs of the runs that
-ended in that CI run (iq at tt: samples 6-10). Repeated by hand on the head with the longer
-time-outs (`signoff sim signoff/sanquadclock.toml iq --corner tt --samples 5` and `settle
---corner ff`): iq at tt, samples 1-5: iq_error 1.91 deg at worst (sample 1; 0.24-1.91), duty 49.58-50.34 %, 361-384 CPU-s a sample, so iq_error holds at tt over the ten samples (1.91 deg) and duty over all thirty; settle at ff: lock_us 0.68 us (met; 649 CPU-s, 11 minutes of wall time beside other runs).
+Repeated by hand on the head after that run: `signoff sim signoff/sanquadclock.toml flow`:
+setup slack 0.079 ns (slow corner), hold slack 0.136 ns (fast corner), 0 violations, all three
+flow rows met; the lock bench at tt (`benches/lock.py --plot` on 06ba923, the circuits of the
+head): lock_frequency 0.134 ppm, lock_phase 21.04 ps, power 18.28 mW (met), step_agreement
+43.65 % (not met); LOCK_SS_TEXT The iq bench now waits two reference cycles a trim step at ss
+(design note: the trim's step and reach), and the kit's mismatch of devices written with m is
+drawn at its own sigma (design note: mismatch of devices written with m): at ss nine samples
+read 0.20-0.75 deg after trim and sample 3, whose main coils differ by 1.38 %, 17.3 deg (its I/Q
+phase slips). doc/datasheet.md is generated (`make datasheet`) from this CI rehearsal's two
+sign-off runs.
 
-Other figures of the same run: the lock bench holds band 6 at tt, 4 at ss and 10 at ff with a
-400 ps reference phase step (its lock rows come from the specification's two-run form: 40
+Other figures: the lock bench holds band 6 at tt (by hand, above) and 10 at ff (the CI
+rehearsal) with a 400 ps reference phase step (its lock rows come from the specification's two-run form: 40
 transistor cycles after the step for the power and the correction, the settle form for the last
 16 cycles); the model bench's bandwidth and margin are printed at the lowest and highest local
 K_VCO over the pump's window (both judged), with the oscillator's vc port capacitance in C2. On
