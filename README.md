@@ -101,7 +101,9 @@ Repeated by hand on the head after that run: `signoff sim signoff/sanquadclock.t
 setup slack 0.079 ns (slow corner), hold slack 0.136 ns (fast corner), 0 violations, all three
 flow rows met; the lock bench at tt (`benches/lock.py --plot` on 06ba923, the circuits of the
 head): lock_frequency 0.134 ppm, lock_phase 21.04 ps, power 18.28 mW (met), step_agreement
-43.65 % (not met); LOCK_SS_TEXT The iq bench now waits two reference cycles a trim step at ss
+43.65 % (not met); the lock bench at ss (`signoff sim signoff/sanquadclock.toml lock --corner ss`
+on 458f544, what `make loop CORNER=ss` runs): lock_frequency 0.666 ppm, lock_phase 31.49 ps,
+step_agreement 19.94 % (met). The iq bench now waits two reference cycles a trim step at ss
 (design note: the trim's step and reach), and the kit's mismatch of devices written with m is
 drawn at its own sigma (design note: mismatch of devices written with m): at ss nine samples
 read 0.20-0.75 deg after trim and sample 3, whose main coils differ by 1.38 %, 17.3 deg (its I/Q
