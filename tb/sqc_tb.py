@@ -58,6 +58,8 @@ class Harness:
         self.hooks = []      # called once a period, after its edges, with (harness, k)
         self.k = 0
         self.task = None
+        self.carry = []      # edges the plant gave past the end of their period (fb and dn
+                             # delayed by a static offset or jitter), driven in the next
 
     def _init_inputs(self):
         d = self.dut
@@ -91,15 +93,22 @@ class Harness:
                                           "near_lo", "near_hi")}
         sig["ref"] = d.clk_ref
         while True:
-            ev = self.plant.cycle(**self.controls())
+            # this period's edges in time order, the period's end a hard stop: an edge due
+            # later is carried into the next period, so that the next reference edge is never
+            # driven late (design note: logic, the plant's late edges held the reference back)
+            t_end = self.t_base + round((self.k + 1) / F_REF * 1e12)
+            ev = sorted(self.carry + self.plant.cycle(**self.controls()), key=lambda e: e[0])
+            self.carry = []
             for t, name, v in ev:
                 t_ps = self.t_base + round(t * 1e12)
+                if t_ps >= t_end:
+                    self.carry.append((t, name, v))
+                    continue
                 now = get_sim_time("ps")
                 if t_ps > now:
                     await Timer(t_ps - now, unit="ps")
                 sig[name].value = v
             # the rest of the period
-            t_end = self.t_base + round((self.k + 1) / F_REF * 1e12)
             now = get_sim_time("ps")
             if t_end > now:
                 await Timer(t_end - now, unit="ps")
