@@ -1,6 +1,8 @@
 # ==========================================================================
 # test_trim.py: I/Q trim bench, flip codes and their midpoint
 # ==========================================================================
+import random
+
 import cocotb
 
 from sqc_tb import A_CTRL, A_OVR, A_TRIMF, Checks, Harness, new_plant, val
@@ -9,7 +11,12 @@ TRIM_BUDGET = 750  # reference cycles: 6 us (plan: Modes)
 
 
 class TrimTrace:
-    def __init__(self, h):
+    """The trim's span and chop phases. On entering IQ_TRIM the plant's I/Q detector draws its
+    noise from a generator of its own, seeded from the case's seed: the trim's decisions then
+    depend on the case alone, not on how many cycles the start-up took before it."""
+
+    def __init__(self, h, seed=None):
+        self.seed = seed
         self.t_in = self.t_out = None
         self.chops = []  # chop values in the order they appeared during IQ_TRIM
         h.hooks.append(self)
@@ -21,6 +28,8 @@ class TrimTrace:
         if s == "IQ_TRIM":
             if self.t_in is None:
                 self.t_in = k
+                if self.seed is not None:
+                    h.plant.det.rng = random.Random(f"{self.seed}/trim")
             c = val(h.dut.chop)
             if not self.chops or self.chops[-1] != c:
                 self.chops.append(c)
@@ -30,7 +39,7 @@ class TrimTrace:
 
 async def calibrate(dut, ctrl=None, ovr=None, limit=2500, **kw):
     h = Harness(dut, new_plant(**kw))
-    tr = TrimTrace(h)
+    tr = TrimTrace(h, kw.get("seed"))
     await h.start()
     if ovr is not None:
         await h.write(A_OVR, ovr)
