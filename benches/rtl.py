@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
-BENCHES = ["seq", "band", "trim", "lock", "regs"]  # tb/test_<name>.py
+BENCHES = ["seq", "band", "trim", "lock", "regs", "amp"]  # tb/test_<name>.py
 
 
 def fail(msg):

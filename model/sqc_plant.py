@@ -110,8 +110,53 @@ class Detector:
         return s * p * self.error(trim) + self.off + self.rng.gauss(0.0, self.noise) > 0.0
 
 
+class Amplitude:
+    """The tanks' peak swing against the core-current DAC's code, and the peak detector.
+
+    swing(code) is the case's table (two values: codes 0 and 31, linear between; or one a code)
+    times scale (a tank whose parallel resistance is off by that factor moves every code's
+    swing with it). The detector holds a peak v that follows the swing with time constant tau
+    after a code change, v <- v + (swing - v) (1 - exp(-T / tau)) each reference period, and its
+    comparator gives pk = (v + n > target), n Gaussian each decision. From reset v = 0 (no
+    swing yet).
+    """
+
+    NCODES = 32
+
+    def __init__(self, case, rng, scale=1.0, settle_ns=None):
+        a = case["amp"]
+        sw = [float(x) for x in a["swing_v"]]
+        if len(sw) == 2:
+            sw = [sw[0] + (sw[1] - sw[0]) * c / (self.NCODES - 1) for c in range(self.NCODES)]
+        if len(sw) != self.NCODES:
+            raise ValueError(f"[amp] swing_v: 2 or {self.NCODES} values, not {len(sw)}")
+        self.swing = [scale * x for x in sw]
+        self.target = float(a["target_v"])
+        self.tau = float(a["settle_ns"] if settle_ns is None else settle_ns) * 1e-9
+        self.noise = float(a["pk_noise_mv"]) * 1e-3
+        self.rng = rng
+        self.v = 0.0
+
+    def best_code(self):
+        """The largest code whose swing stays below the target (None: none does)."""
+        below = [c for c in range(self.NCODES) if self.swing[c] < self.target]
+        return max(below) if below else None
+
+    def margin(self, code):
+        """How far the target lies from this code's swing and the next code's (V, both >= 0
+        when the code is the best)."""
+        up = self.swing[code + 1] - self.target if code + 1 < self.NCODES else math.inf
+        return self.target - self.swing[code], up
+
+    def decide(self):
+        return self.v + self.rng.gauss(0.0, self.noise) > self.target
+
+    def step(self, code, dt):
+        self.v += (self.swing[code] - self.v) * (1.0 - math.exp(-dt / self.tau))
+
+
 class Plant:
-    """Oscillator, dividers, PFD, pump and filter, detector and sense around the logic.
+    """Oscillator, dividers, PFD, pump and filter, detectors and sense around the logic.
 
     Stepped once a reference period; cycle() returns the edges of that period as
     (time_s, signal, value), with the controls the logic drives during it. Time 0 is a
@@ -121,16 +166,19 @@ class Plant:
         v_C1 <- v_C1 + q / (C1 + C2),   vc = v_C1 + R1 q / T_ref
     (the proportional path averaged over the period; C2 only smooths the ripple). t_os is a
     static phase offset, as a pump mismatch leaves it: the loop settles with up XOR dn = t_os.
+    The peak detector (Amplitude) draws its noise from a generator of its own, so that the
+    other sources' draws are the same with or without it.
     """
 
     def __init__(self, corner="tt", seed=1, rot_lag=True, jitter_ps=0.0, offset_ps=0.0,
                  tap_hz=None, f_scale=1.0, phase0=None, sense_mode="steady",
-                 det_offset_deg=None, untrimmed_deg=None):
+                 det_offset_deg=None, untrimmed_deg=None, amp_scale=1.0, amp_settle_ns=None):
         self.case = load_case(corner)
         self.corner = corner
         self.rng = random.Random(seed)
         self.tun = Tuning(self.case)
         self.det = Detector(self.case, self.rng, det_offset_deg, untrimmed_deg)
+        self.amp = Amplitude(self.case, random.Random(f"{seed}/pk"), amp_scale, amp_settle_ns)
         lp, w = self.case["loop"], self.case["window"]
         self.T = 1.0 / F_REF
         self.icp = lp["icp_ua"] * 1e-6
@@ -159,6 +207,8 @@ class Plant:
         self.band = None
         self.sense = int(rot_lag)
         self.dec = 0
+        self.pk = 0
+        self.amp_code = None
 
     # ---- oscillator and dividers ---------------------------------------------------------
     def f_osc(self, band):
@@ -173,7 +223,7 @@ class Plant:
         return bool(qflip) != self.rot_lag
 
     # ---- one reference period ------------------------------------------------------------
-    def cycle(self, band, force, cp_en, trim, chop, qflip, det_en=1):
+    def cycle(self, band, force, cp_en, trim, chop, qflip, det_en=1, amp_code=16):
         t0 = self.k * self.T
         t1 = t0 + self.T
         if self.band is not None and band != self.band and self.sense_mode == "flip_on_band":
@@ -210,6 +260,12 @@ class Plant:
         # detector: one decision a reference edge, out 0.5 ns after it
         self.dec = int(det_en and self.det.decide(trim, chop, self.order_ok(qflip)))
         ev.append((t0 + 0.5e-9, "dec", self.dec))
+        # peak detector: its decision on the peak held at the period's start, out 0.5 ns after
+        # the edge; then the peak follows this period's code
+        self.amp_code = amp_code
+        self.pk = int(self.amp.decide())
+        ev.append((t0 + 0.5e-9, "pk", self.pk))
+        self.amp.step(amp_code, self.T)
         ev.append((t0, "sense", self.sense))
         ev.append((t0, "near_lo", int(self.vc < self.vlo + self.near_v)))
         ev.append((t0, "near_hi", int(self.vc > self.vhi - self.near_v)))

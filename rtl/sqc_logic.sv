@@ -6,9 +6,11 @@
 // Clocks: clk_ref (the 125 MHz reference; also APB's pclk), d16 (the divide-by-16 tap, band
 // search counter), fb (the feedback divider's output, lock detector's counter). Every crossing
 // is a two-flop synchroniser on a level, a Gray word, or a handshaken word. The analog inputs
-// (sense, dec, near_lo, near_hi) are levels, synchronised where they are read.
+// (sense, dec, near_lo, near_hi, pk) are levels, synchronised where they are read.
 // The controls go to sqc_top's ports of the same names (force is force_vc here; the pump
-// current code icp is ic2..ic0 there; det_en powers the detector).
+// current code icp is ic2..ic0 there; det_en powers the detector; amp_code sets the
+// core-current DAC and pk is the peak detector's decision, 1 when the tanks' swing is above
+// its target).
 module sqc_logic (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -20,6 +22,7 @@ module sqc_logic (
     input  logic        dec,
     input  logic        near_lo,
     input  logic        near_hi,
+    input  logic        pk,
     // APB (pclk = clk_ref, presetn = rst_n)
     input  logic        psel,
     input  logic        penable,
@@ -39,8 +42,14 @@ module sqc_logic (
     output logic [ 2:0] icp,
     output logic        chop,
     output logic        det_en,
+    output logic [ 4:0] amp_code,
     output logic        ready
 );
+  // the band while the amplitude step and the first sense pair run: the middle of the 16, the
+  // band search's first trial (the swing is set at mid tank capacitance; a band override, as
+  // everywhere, takes precedence)
+  localparam logic [3:0] MID_BAND = 4'd8;
+
   logic arst_n;  // reset released on clk_ref
   logic ovr_band_en, ovr_tail_en, ovr_trim_en, ovr_qflip_en, det_off, restart;
   logic [3:0] ovr_band, ovr_tail, bs_band, state;
@@ -54,6 +63,8 @@ module sqc_logic (
   logic [7:0] drift;
   logic trim_start, trim_abort, trim_done, trim_err;
   logic [2:0] fail;
+  logic amp_ovr_en, amp_start, amp_abort, band_mid, amp_done, amp_err, amp_low;
+  logic [4:0] amp_ovr_code, amp_wait, cal_amp;
   logic unused;
 
   sqc_rst_sync u_rst (
@@ -78,18 +89,23 @@ module sqc_logic (
       .ovr_trim_en(ovr_trim_en),
       .ovr_qflip_en(ovr_qflip_en),
       .det_off(det_off),
+      .amp_ovr_en(amp_ovr_en),
       .restart(restart),
       .ovr_band(ovr_band),
       .ovr_tail(ovr_tail),
       .ovr_trim(ovr_trim),
       .ovr_qflip(ovr_qflip),
       .icp(icp),
+      .amp_ovr_code(amp_ovr_code),
+      .amp_wait(amp_wait),
       .ready(ready),
       .lol_ev(lol_ev),
       .warn_ev(warn_ev),
       .locked(locked),
       .state(state),
       .fail(fail),
+      .amp_low(amp_low),
+      .amp_code(amp_code),
       .sense(sense_val),
       .qflip(qflip),
       .band(band),
@@ -104,6 +120,11 @@ module sqc_logic (
       .clk(clk_ref),
       .rst_n(arst_n),
       .restart(restart),
+      .amp_start(amp_start),
+      .amp_abort(amp_abort),
+      .band_mid(band_mid),
+      .amp_done(amp_done),
+      .amp_err(amp_err),
       .sense_req(sr_seq),
       .sense_done(sense_done),
       .sense_ok(sense_ok),
@@ -127,6 +148,20 @@ module sqc_logic (
       .fail(fail),
       .lol_ev(lol_ev),
       .warn_ev(warn_ev)
+  );
+
+  sqc_amp_cal u_amp (
+      .clk(clk_ref),
+      .rst_n(arst_n),
+      .start(amp_start),
+      .abort(amp_abort),
+      .skip(amp_ovr_en),
+      .wait_cyc(amp_wait),
+      .pk(pk),
+      .code(cal_amp),
+      .done(amp_done),
+      .err_range(amp_err),
+      .low(amp_low)
   );
 
   assign sense_req = sr_seq | sr_bs;
@@ -198,10 +233,11 @@ module sqc_logic (
   );
 
   // overrides take effect at once, whatever the sequencer is doing
-  assign band   = ovr_band_en ? ovr_band : bs_band;
-  assign tband  = ovr_tail_en ? ovr_tail : sqc_tail_map_pkg::tail_of(band);
-  assign trim   = ovr_trim_en ? ovr_trim : cal_trim;
-  assign qflip  = ovr_qflip_en ? ovr_qflip : qflip_cal;
-  assign det_en = !det_off;
+  assign band     = ovr_band_en ? ovr_band : band_mid ? MID_BAND : bs_band;
+  assign tband    = ovr_tail_en ? ovr_tail : sqc_tail_map_pkg::tail_of(band);
+  assign trim     = ovr_trim_en ? ovr_trim : cal_trim;
+  assign qflip    = ovr_qflip_en ? ovr_qflip : qflip_cal;
+  assign amp_code = amp_ovr_en ? amp_ovr_code : cal_amp;
+  assign det_en   = !det_off;
   assign unused = ^{drift, bs_cnt_done};
 endmodule

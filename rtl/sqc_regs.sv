@@ -5,15 +5,20 @@
 
 // APB3 slave on the reference clock (pclk = ref), no wait states. Map (byte addresses):
 //   0x00 CTRL   rw  [0] band override  [1] tail-map bypass  [2] trim override  [3] qflip override
-//                   [4] detector off   [8] restart (write 1; reads 0)
+//                   [4] detector off  [5] amplitude code override  [8] restart (write 1; reads 0)
 //   0x04 OVR    rw  [3:0] band  [7:4] tail code  [13:8] trim  [16] qflip  [22:20] pump current
 //                   code (reset 4: the middle of the pump's 3-bit code)
 //   0x08 STATUS ro  [0] ready  [1] loss of lock, sticky (write 1 clears)  [2] vc near an end
 //                   while locked, sticky (write 1 clears)  [3] locked  [7:4] sequencer state
-//                   [10:8] failure: 0 none, 1 BAND, 2 LOCK_TIMEOUT, 3 TRIM_RANGE, 4 SENSE
-//                   [11] sense (last first read)  [12] qflip (as driven)
+//                   [10:8] failure: 0 none, 1 BAND, 2 LOCK_TIMEOUT, 3 TRIM_RANGE, 4 SENSE,
+//                   5 AMP_RANGE  [11] sense (last first read)  [12] qflip (as driven)
+//                   [13] amplitude low: code 31 read below the target, a warning (the amplitude
+//                   step's, cleared by a restart)
 //   0x0C CODES  ro  [3:0] band  [7:4] tail code  [13:8] trim  [25:16] last band-search count
+//                   [30:26] amplitude code (as driven)
 //   0x10 TRIMF  ro  [5:0] flip code, chop phase Q  [13:8] flip code, chop phase Qb
+//   0x14 AMP    rw  [4:0] amplitude override code (reset 16)  [12:8] the amplitude step's
+//                   settling wait a code, reference cycles (reset 8: 64 ns)
 // Any other address answers with PSLVERR and reads 0.
 module sqc_regs (
     input  logic        clk,
@@ -32,12 +37,15 @@ module sqc_regs (
     output logic        ovr_trim_en,
     output logic        ovr_qflip_en,
     output logic        det_off,
+    output logic        amp_ovr_en,
     output logic        restart,
     output logic [ 3:0] ovr_band,
     output logic [ 3:0] ovr_tail,
     output logic [ 5:0] ovr_trim,
     output logic        ovr_qflip,
     output logic [ 2:0] icp,
+    output logic [ 4:0] amp_ovr_code,
+    output logic [ 4:0] amp_wait,
     // status
     input  logic        ready,
     input  logic        lol_ev,
@@ -45,6 +53,8 @@ module sqc_regs (
     input  logic        locked,
     input  logic [ 3:0] state,
     input  logic [ 2:0] fail,
+    input  logic        amp_low,
+    input  logic [ 4:0] amp_code,
     input  logic        sense,
     input  logic        qflip,
     input  logic [ 3:0] band,
@@ -55,7 +65,7 @@ module sqc_regs (
     input  logic [ 5:0] flip_qb
 );
   localparam logic [7:0] A_CTRL = 8'h00, A_OVR = 8'h04, A_STATUS = 8'h08, A_CODES = 8'h0C,
-      A_TRIMF = 8'h10;
+      A_TRIMF = 8'h10, A_AMP = 8'h14;
 
   logic lol_st, warn_st;
   logic wr, rd, known;
@@ -67,7 +77,7 @@ module sqc_regs (
   assign rd      = psel && !pwrite;
   assign pready  = 1'b1;
   assign known   = (paddr == A_CTRL) || (paddr == A_OVR) || (paddr == A_STATUS)
-                 || (paddr == A_CODES) || (paddr == A_TRIMF);
+                 || (paddr == A_CODES) || (paddr == A_TRIMF) || (paddr == A_AMP);
   assign pslverr = psel && penable && !known;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -77,12 +87,15 @@ module sqc_regs (
       ovr_trim_en  <= 1'b0;
       ovr_qflip_en <= 1'b0;
       det_off      <= 1'b0;
+      amp_ovr_en   <= 1'b0;
       restart      <= 1'b0;
       ovr_band     <= 4'd0;
       ovr_tail     <= 4'd0;
       ovr_trim     <= 6'd32;
       ovr_qflip    <= 1'b0;
       icp          <= 3'd4;
+      amp_ovr_code <= 5'd16;
+      amp_wait     <= 5'd8;
       lol_st       <= 1'b0;
       warn_st      <= 1'b0;
     end else begin
@@ -93,6 +106,7 @@ module sqc_regs (
         ovr_trim_en  <= pwdata[2];
         ovr_qflip_en <= pwdata[3];
         det_off      <= pwdata[4];
+        amp_ovr_en   <= pwdata[5];
         restart      <= pwdata[8];
       end
       if (wr && paddr == A_OVR) begin
@@ -101,6 +115,10 @@ module sqc_regs (
         ovr_trim  <= pwdata[13:8];
         ovr_qflip <= pwdata[16];
         icp       <= pwdata[22:20];
+      end
+      if (wr && paddr == A_AMP) begin
+        amp_ovr_code <= pwdata[4:0];
+        amp_wait     <= pwdata[12:8];
       end
       // sticky flags: an event sets, a written 1 clears (an event in the same cycle wins)
       if (lol_ev) lol_st <= 1'b1;
@@ -115,12 +133,15 @@ module sqc_regs (
     if (rd)
       case (paddr)
         A_CTRL:
-        prdata = {23'd0, 1'b0, 3'd0, det_off, ovr_qflip_en, ovr_trim_en, ovr_tail_en, ovr_band_en};
+        prdata = {
+          23'd0, 1'b0, 2'd0, amp_ovr_en, det_off, ovr_qflip_en, ovr_trim_en, ovr_tail_en, ovr_band_en
+        };
         A_OVR: prdata = {9'd0, icp, 3'd0, ovr_qflip, 2'd0, ovr_trim, ovr_tail, ovr_band};
         A_STATUS:
-        prdata = {19'd0, qflip, sense, fail, state, locked, warn_st, lol_st, ready};
-        A_CODES: prdata = {6'd0, count, 2'd0, trim, tband, band};
+        prdata = {18'd0, amp_low, qflip, sense, fail, state, locked, warn_st, lol_st, ready};
+        A_CODES: prdata = {1'd0, amp_code, count, 2'd0, trim, tband, band};
         A_TRIMF: prdata = {18'd0, flip_qb, 2'd0, flip_q};
+        A_AMP: prdata = {19'd0, amp_wait, 3'd0, amp_ovr_code};
         default: prdata = 32'd0;
       endcase
   end

@@ -3,11 +3,15 @@
 // ==========================================================================
 `timescale 1ns / 1ps
 
-// RESET -> BIAS_WAIT (1 us) -> SENSE (read twice) -> BAND_SEARCH (vc forced, pump off; the
-// sense read again after every band change) -> LOOP_ACQ (pump on, force off) -> LOCKED ->
-// IQ_TRIM (then the sense read again) -> READY (plan: Modes). A failure stops in FAIL with its
-// code until a restart; the pump stays as it was. Loss of lock from LOCKED on drops ready and
-// runs again from BAND_SEARCH. vc near an end of its window while locked warns the host.
+// RESET -> BIAS_WAIT (1 us) -> AMP_CAL (the core-current DAC's code, band at its mid code,
+// sqc_amp_cal) -> SENSE (read twice) -> BAND_SEARCH (vc forced, pump off; the sense read again
+// after every band change) -> LOOP_ACQ (pump on, force off) -> LOCKED -> IQ_TRIM (then the
+// sense read again) -> READY (plan: Modes). A failure stops in FAIL with its code until a
+// restart; the pump stays as it was. Loss of lock from LOCKED on drops ready and runs again
+// from BAND_SEARCH, not from AMP_CAL: the amplitude step runs once a start (its swing does
+// not depend on the band or the loop). vc near an end of its window while locked warns the
+// host. AMP_CAL takes the next free state code (9), so that the codes of the states before it
+// stay as the host's software reads them.
 module sqc_seq #(
     parameter int BIAS_CYC = 125,  // 1 us of 125 MHz
     parameter int LOCK_TMO = 1024  // reference cycles from pump on to lock (8.2 us)
@@ -15,6 +19,12 @@ module sqc_seq #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       restart,     // pulse (register)
+    // amplitude step
+    output logic       amp_start,
+    output logic       amp_abort,
+    output logic       band_mid,    // AMP_CAL and SENSE: the band held at its mid code
+    input  logic       amp_done,
+    input  logic       amp_err,
     // sense check
     output logic       sense_req,
     input  logic       sense_done,
@@ -53,11 +63,12 @@ module sqc_seq #(
     LOCKED      = 4'd5,
     IQ_TRIM     = 4'd6,
     READY       = 4'd7,
-    FAIL        = 4'd8
+    FAIL        = 4'd8,
+    AMP_CAL     = 4'd9
   } state_t;
   // failure codes (status register)
   localparam logic [2:0] F_NONE = 3'd0, F_BAND = 3'd1, F_LOCK_TIMEOUT = 3'd2,
-      F_TRIM_RANGE = 3'd3, F_SENSE = 3'd4;
+      F_TRIM_RANGE = 3'd3, F_SENSE = 3'd4, F_AMP_RANGE = 3'd5;
 
   state_t state;
   logic [10:0] n;
@@ -65,6 +76,10 @@ module sqc_seq #(
 
   assign state_o = state;
   assign ready   = (state == READY);
+  // The amplitude step runs at the mid band, which is also the band search's first trial: the
+  // band stays there through SENSE, so that no band change falls between the step, the sense
+  // pair and the search's first count.
+  assign band_mid = (state == AMP_CAL) || (state == SENSE);
   assign arm     = cp_en && (state == LOOP_ACQ || state == LOCKED || state == IQ_TRIM
                             || state == READY);
 
@@ -74,6 +89,8 @@ module sqc_seq #(
       n          <= '0;
       after_trim <= 1'b0;
       sense_req  <= 1'b0;
+      amp_start  <= 1'b0;
+      amp_abort  <= 1'b0;
       bs_start   <= 1'b0;
       bs_abort   <= 1'b0;
       trim_start <= 1'b0;
@@ -85,6 +102,8 @@ module sqc_seq #(
       warn_ev    <= 1'b0;
     end else begin
       sense_req  <= 1'b0;
+      amp_start  <= 1'b0;
+      amp_abort  <= 1'b0;
       bs_start   <= 1'b0;
       bs_abort   <= 1'b0;
       trim_start <= 1'b0;
@@ -96,6 +115,7 @@ module sqc_seq #(
         fail       <= F_NONE;
         force_vc   <= 1'b1;
         cp_en      <= 1'b0;
+        amp_abort  <= 1'b1;
         bs_abort   <= 1'b1;
         trim_abort <= 1'b1;
       end else if (lol && (state == LOCKED || state == IQ_TRIM || state == READY)) begin
@@ -116,9 +136,17 @@ module sqc_seq #(
           end
           BIAS_WAIT:
           if (n == 11'(BIAS_CYC - 1)) begin
+            amp_start <= 1'b1;
+            state     <= AMP_CAL;
+          end else n <= n + 1'b1;
+          AMP_CAL:
+          if (amp_done && amp_err) begin
+            fail  <= F_AMP_RANGE;
+            state <= FAIL;
+          end else if (amp_done) begin
             sense_req <= 1'b1;
             state     <= SENSE;
-          end else n <= n + 1'b1;
+          end
           SENSE:
           if (sense_done && sense_ok) begin
             bs_start <= 1'b1;

@@ -15,12 +15,14 @@ sys.path.insert(0, str(ROOT / "model"))
 from sqc_plant import F_REF, Plant  # noqa: E402
 
 # sequencer states and failure codes (rtl/sqc_seq.sv, STATUS register)
+# (by code: AMP_CAL, code 9, runs between BIAS_WAIT and SENSE)
 STATES = ["RESET", "BIAS_WAIT", "SENSE", "BAND_SEARCH", "LOOP_ACQ", "LOCKED", "IQ_TRIM",
-          "READY", "FAIL"]
-FAILS = ["none", "BAND", "LOCK_TIMEOUT", "TRIM_RANGE", "SENSE"]
-A_CTRL, A_OVR, A_STATUS, A_CODES, A_TRIMF = 0x00, 0x04, 0x08, 0x0C, 0x10
+          "READY", "FAIL", "AMP_CAL"]
+FAILS = ["none", "BAND", "LOCK_TIMEOUT", "TRIM_RANGE", "SENSE", "AMP_RANGE"]
+A_CTRL, A_OVR, A_STATUS, A_CODES, A_TRIMF, A_AMP = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
 OUTPUTS = ["prdata", "pready", "pslverr", "band", "tband", "trim", "qflip", "force_vc", "cp_en",
-           "icp", "chop", "det_en", "ready"]
+           "icp", "chop", "det_en", "amp_code", "ready"]
+AMP_RESET = 16  # amp_code from reset, and the AMP register's override code
 
 
 class Checks:
@@ -63,7 +65,7 @@ class Harness:
 
     def _init_inputs(self):
         d = self.dut
-        for s in ("clk_ref", "d16", "fb", "up", "dn", "sense", "dec", "near_lo", "near_hi",
+        for s in ("clk_ref", "d16", "fb", "up", "dn", "sense", "dec", "near_lo", "near_hi", "pk",
                   "psel", "penable", "pwrite"):
             getattr(d, s).value = 0
         d.paddr.value = 0
@@ -83,14 +85,16 @@ class Harness:
     def controls(self):
         d = self.dut
         if not d.rst_n.value:
-            return dict(band=0, force=1, cp_en=0, trim=32, chop=0, qflip=0, det_en=1)
+            return dict(band=0, force=1, cp_en=0, trim=32, chop=0, qflip=0, det_en=1,
+                        amp_code=AMP_RESET)
         return dict(band=val(d.band), force=val(d.force_vc), cp_en=val(d.cp_en), trim=val(d.trim),
-                    chop=val(d.chop), qflip=val(d.qflip), det_en=val(d.det_en))
+                    chop=val(d.chop), qflip=val(d.qflip), det_en=val(d.det_en),
+                    amp_code=val(d.amp_code))
 
     async def _loop(self):
         d = self.dut
         sig = {n: getattr(d, n) for n in ("clk_ref", "d16", "fb", "up", "dn", "sense", "dec",
-                                          "near_lo", "near_hi")}
+                                          "near_lo", "near_hi", "pk")}
         sig["ref"] = d.clk_ref
         while True:
             # this period's edges in time order, the period's end a hard stop: an edge due
@@ -164,11 +168,12 @@ class Harness:
         return dict(ready=s & 1, lol=(s >> 1) & 1, warn=(s >> 2) & 1, locked=(s >> 3) & 1,
                     state=STATES[(s >> 4) & 15] if ((s >> 4) & 15) < len(STATES) else "?",
                     fail=FAILS[(s >> 8) & 7] if ((s >> 8) & 7) < len(FAILS) else "?",
-                    sense=(s >> 11) & 1, qflip=(s >> 12) & 1)
+                    sense=(s >> 11) & 1, qflip=(s >> 12) & 1, amp_low=(s >> 13) & 1)
 
     async def codes(self):
         c = await self.read(A_CODES)
-        return dict(band=c & 15, tail=(c >> 4) & 15, trim=(c >> 8) & 63, count=(c >> 16) & 1023)
+        return dict(band=c & 15, tail=(c >> 4) & 15, trim=(c >> 8) & 63, count=(c >> 16) & 1023,
+                    amp=(c >> 26) & 31)
 
 
 def new_plant(**kw):

@@ -36,7 +36,8 @@ async def search(dut, limit=1200, **kw):
     h = Harness(dut, new_plant(**kw))
     c = Counts(h)
     await h.start()
-    await h.until(lambda: h.state() not in ("RESET", "BIAS_WAIT", "SENSE", "BAND_SEARCH"), limit)
+    await h.until(lambda: h.state() not in ("RESET", "BIAS_WAIT", "AMP_CAL", "SENSE", "BAND_SEARCH"),
+                  limit)
     return h, c
 
 

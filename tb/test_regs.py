@@ -6,13 +6,14 @@ import sys
 import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from sqc_tb import (A_CODES, A_CTRL, A_OVR, A_STATUS, A_TRIMF, OUTPUTS, ROOT, Checks, Harness,
-                    new_plant, val)
+from sqc_tb import (A_AMP, A_CODES, A_CTRL, A_OVR, A_STATUS, A_TRIMF, AMP_RESET, OUTPUTS, ROOT,
+                    Checks, Harness, new_plant, val)
 
 sys.path.insert(0, str(ROOT / "rtl"))
 from gen_tail_map import read_map  # noqa: E402  the table the SPICE benches read
 
 OVR_RESET = (4 << 20) | (32 << 8)
+AMP_REG_RESET = (8 << 8) | AMP_RESET  # settling wait 8 cycles, override code 16
 
 
 def unknown(dut):
@@ -31,6 +32,7 @@ async def reset_outputs_known(dut):
     await Timer(1, unit="ns")
     await ReadOnly()
     chk("reset asserted, no clock edge yet: outputs known", not unknown(dut), unknown(dut))
+    chk("reset asserted: amplitude code 16", val(dut.amp_code) == AMP_RESET, f"{val(dut.amp_code)}")
     await Timer(1, unit="ns")
     await h.start(reset_cycles=6)
     bad = []
@@ -42,7 +44,7 @@ async def reset_outputs_known(dut):
             bad.append((k, u))
     chk("300 cycles after reset: outputs known at every edge", not bad, bad[:3])
     want = dict(band=None, trim=32, qflip=0, force_vc=1, cp_en=0, icp=4, chop=0, det_en=1,
-                ready=0, pready=1, pslverr=0, prdata=0)
+                amp_code=None, ready=0, pready=1, pslverr=0, prdata=0)
     got = {n: val(getattr(dut, n)) for n in want}
     chk("reset values of the controls", all(want[n] is None or got[n] == want[n] for n in want), got)
     h.task.cancel()
@@ -53,15 +55,21 @@ async def register_access(dut):
     chk = Checks("regs", dut)
     h = Harness(dut, new_plant(corner="tt", seed=202))
     await h.start()
-    r = {a: await h.read(a) for a in (A_CTRL, A_OVR)}
+    r = {a: await h.read(a) for a in (A_CTRL, A_OVR, A_AMP)}
     chk("reset: CTRL 0, OVR pump code 4 and trim 32", r[A_CTRL] == 0 and r[A_OVR] == OVR_RESET,
         f"CTRL {r[A_CTRL]:#x}, OVR {r[A_OVR]:#x}")
+    chk("reset: AMP settling wait 8, override code 16", r[A_AMP] == AMP_REG_RESET, f"AMP {r[A_AMP]:#x}")
+    for pat in (0xFFFF_FFFF, 0x0000_0A15, 0x0000_150A):
+        await h.write(A_AMP, pat)
+        got = await h.read(A_AMP)
+        chk(f"AMP write {pat:#010x} reads back its fields", got == pat & 0x1F1F, f"{got:#010x}")
+    await h.write(A_AMP, AMP_REG_RESET)
     for pat in (0x0071_3FFF, 0x0001_2A5A, 0x0050_1533):
         await h.write(A_OVR, pat)
         got = await h.read(A_OVR)
         chk(f"OVR write {pat:#010x} reads back its fields", got == pat & 0x0071_3FFF, f"{got:#010x}")
     await h.write(A_OVR, OVR_RESET)
-    for pat in (0x1F, 0x0A, 0x15):
+    for pat in (0x3F, 0x2A, 0x15):
         await h.write(A_CTRL, pat)
         got = await h.read(A_CTRL)
         chk(f"CTRL write {pat:#x} reads back", got == pat, f"{got:#x}")
@@ -70,7 +78,7 @@ async def register_access(dut):
     err = [await h.write(a, 0xFFFF_FFFF) for a in (A_CODES, A_TRIMF)]
     after = [await h.read(a) for a in (A_CODES, A_TRIMF)]
     chk("CODES and TRIMF are read-only", before == after and err == [0, 0], f"{before} -> {after}")
-    for a in (0x14, 0x20, 0x3C, 0xFC):
+    for a in (0x18, 0x20, 0x3C, 0xFC):
         d, e = await h.apb(a)
         e2 = await h.write(a, 0x1234)
         chk(f"unmapped {a:#04x}: PSLVERR, reads 0", e == 1 and e2 == 1 and d == 0, f"data {d:#x} err {e}/{e2}")

@@ -6,7 +6,9 @@ import cocotb
 from sqc_tb import A_CTRL, Checks, Harness, new_plant, val
 
 READY_BUDGET = 2000  # reference cycles: ready within 16 us of reset (plan: Modes)
-ORDER = ["RESET", "BIAS_WAIT", "SENSE", "BAND_SEARCH", "LOOP_ACQ", "LOCKED", "IQ_TRIM", "READY"]
+AMP_BUDGET = 250     # reference cycles: the amplitude step within 2 us
+ORDER = ["RESET", "BIAS_WAIT", "AMP_CAL", "SENSE", "BAND_SEARCH", "LOOP_ACQ", "LOCKED", "IQ_TRIM",
+         "READY"]
 
 
 class Trace:
@@ -51,10 +53,17 @@ async def start_up_each_corner(dut):
         chk(f"{corner}: ready", st["ready"] and st["fail"] == "none", f"state {st['state']}, failure {st['fail']}")
         chk(f"{corner}: states in the plan's order", names == ORDER, " -> ".join(names))
         chk(f"{corner}: ready within 16 us", n <= READY_BUDGET, f"{n} cycles = {n * 8e-3:.2f} us")
-        t_bias = [k for k, s in tr.states if s == "SENSE"]
+        t_bias = [k for k, s in tr.states if s == "AMP_CAL"]
         t_rst = [k for k, s in tr.states if s == "BIAS_WAIT"]
         ok = t_bias and t_rst and t_bias[0] - t_rst[0] >= 125
         chk(f"{corner}: bias wait of 1 us", ok, f"{(t_bias[0] - t_rst[0]) if ok else '-'} cycles")
+        t_sense = [k for k, s in tr.states if s == "SENSE"]
+        n_amp = t_sense[0] - t_bias[0] if t_bias and t_sense else None
+        chk(f"{corner}: amplitude step within 2 us", n_amp is not None and n_amp <= AMP_BUDGET,
+            f"{n_amp} cycles = {n_amp * 8e-3:.2f} us" if n_amp is not None else "no AMP_CAL or SENSE")
+        best = h.plant.amp.best_code()
+        chk(f"{corner}: amplitude code the largest below the target", val(dut.amp_code) == best
+            and st["amp_low"] == 0, f"code {val(dut.amp_code)}, plant's {best}, warning {st['amp_low']}")
         chk(f"{corner}: vc forced and pump off in band search", tr.bs_ctrl_bad == 0,
             f"{tr.bs_ctrl_bad} cycles otherwise")
         chk(f"{corner}: pump on, force off when ready", val(dut.cp_en) == 1 and val(dut.force_vc) == 0,

@@ -38,3 +38,14 @@ trim_mid = 32             # the code where the untrimmed error is read (plan: 6-
 untrimmed_deg = -1.18     # benches/p2_dummy.py at tt (review P2), used at every corner
 det_offset_deg = 1.0      # plan value: the detector's 3-sigma phase offset (I/Q error budget)
 dec_noise_deg = 0.17      # plan value: drift and noise 0.5 deg at 3 sigma, as one sigma a decision
+
+[amp]
+# The core's differential peak swing against the core-current DAC's code (5 bits, current rising
+# with the code), the band at its mid code, and the peak detector's target: plan values
+# (sanquadclock: architecture, section Oscillator, second cut, the amplitude code; the issue's
+# candidate (b)) until the DAC and the detector are measured on transistors.
+# More swing a code than tt; the target lies 52 mV above code 14 and 16 mV below code 15.
+swing_v = [0.60, 2.70]    # plan value: code 0 and code 31, linear between (32 values: one a code)
+target_v = 1.60           # plan value: the detector's threshold from the bandgap (pk = 1 above it)
+settle_ns = 10.0          # assumed: the detector's time constant after a code change
+pk_noise_mv = 3.0         # assumed: the detector's comparator noise, one sigma a decision
