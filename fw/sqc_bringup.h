@@ -21,6 +21,7 @@ extern "C" {
 #define SQC_A_STATUS 0x08u /* ro, sticky flags write 1 to clear */
 #define SQC_A_CODES  0x0Cu /* ro: codes in force, last band-search count */
 #define SQC_A_TRIMF  0x10u /* ro: the trim's flip codes */
+#define SQC_A_AMP    0x14u /* rw: amplitude override code, the amplitude step's settling wait */
 
 /* CTRL */
 #define SQC_CTRL_OVR_BAND_EN  (1u << 0) /* band from OVR.ovr_band, no search */
@@ -28,8 +29,9 @@ extern "C" {
 #define SQC_CTRL_OVR_TRIM_EN  (1u << 2) /* trim from OVR.ovr_trim, no trim search */
 #define SQC_CTRL_OVR_QFLIP_EN (1u << 3) /* qflip from OVR.ovr_qflip */
 #define SQC_CTRL_DET_OFF      (1u << 4) /* I/Q detector powered down, no trim search */
+#define SQC_CTRL_OVR_AMP_EN   (1u << 5) /* core-current DAC code from AMP.code, no amplitude step */
 #define SQC_CTRL_RESTART      (1u << 8) /* write 1: the sequence from RESET; reads 0 */
-#define SQC_CTRL_OVR_MASK     0x1Fu     /* the bits above that hold (not restart) */
+#define SQC_CTRL_OVR_MASK     0x3Fu     /* the bits above that hold (not restart) */
 
 /* OVR: fields as SHIFT and MASK (mask after the shift) */
 #define SQC_OVR_BAND_SHIFT  0u
@@ -45,6 +47,14 @@ extern "C" {
 #define SQC_OVR_TRIM_RESET  32u /* reset value of ovr_trim: mid code */
 #define SQC_OVR_ICP_RESET   4u  /* reset value of icp: the middle of the pump's 3-bit code */
 
+/* AMP */
+#define SQC_AMP_CODE_SHIFT  0u  /* amplitude override code (core-current DAC, 0..31) */
+#define SQC_AMP_CODE_MASK   0x1Fu
+#define SQC_AMP_WAIT_SHIFT  8u  /* the amplitude step's settling wait a code, reference cycles */
+#define SQC_AMP_WAIT_MASK   0x1Fu
+#define SQC_AMP_CODE_RESET  16u /* reset value of the override code: the mid code */
+#define SQC_AMP_WAIT_RESET  8u  /* reset value of the wait: 8 cycles, 64 ns */
+
 /* STATUS */
 #define SQC_STATUS_READY   (1u << 0)
 #define SQC_STATUS_LOL     (1u << 1) /* loss of lock seen, sticky (write 1 clears) */
@@ -56,6 +66,7 @@ extern "C" {
 #define SQC_STATUS_FAIL_MASK   0x7u
 #define SQC_STATUS_SENSE   (1u << 11) /* rotation sense, first read of the last pair: 1 when Q lags I */
 #define SQC_STATUS_QFLIP   (1u << 12) /* qflip as driven */
+#define SQC_STATUS_AMP_LOW (1u << 13) /* code 31 read below the swing target: a warning (cleared by a restart) */
 
 /* CODES */
 #define SQC_CODES_BAND_SHIFT  0u
@@ -66,6 +77,8 @@ extern "C" {
 #define SQC_CODES_TRIM_MASK   0x3Fu
 #define SQC_CODES_COUNT_SHIFT 16u    /* last band-search count (256 at 4.0 GHz) */
 #define SQC_CODES_COUNT_MASK  0x3FFu
+#define SQC_CODES_AMP_SHIFT   26u    /* core-current DAC code, as driven */
+#define SQC_CODES_AMP_MASK    0x1Fu
 
 /* TRIMF */
 #define SQC_TRIMF_FLIP_Q_SHIFT  0u   /* flip code, chop phase Q */
@@ -85,7 +98,8 @@ enum sqc_state {
     SQC_S_LOCKED = 5,
     SQC_S_IQ_TRIM = 6,
     SQC_S_READY = 7,
-    SQC_S_FAIL = 8
+    SQC_S_FAIL = 8,
+    SQC_S_AMP_CAL = 9 /* between BIAS_WAIT and SENSE: the core-current DAC's code */
 };
 
 /* failure codes of the logic (rtl/sqc_seq.sv, STATUS.fail) */
@@ -94,7 +108,8 @@ enum sqc_fail {
     SQC_F_BAND = 1,
     SQC_F_LOCK_TIMEOUT = 2,
     SQC_F_TRIM_RANGE = 3,
-    SQC_F_SENSE = 4
+    SQC_F_SENSE = 4,
+    SQC_F_AMP_RANGE = 5
 };
 
 /* ---- budget: limits by count of polls --------------------------------------------------- */
@@ -107,7 +122,8 @@ enum sqc_fail {
 #define SQC_READY_POLLS (SQC_READY_BUDGET_US / SQC_POLL_US)
 
 /* ---- return codes ------------------------------------------------------------------------ */
-/* 1-4 are the logic's own failure codes (STATUS.fail); 5-7 are the host's. */
+/* 1-4 are the logic's own failure codes (STATUS.fail, same values); 5-7 are the host's; 8 is
+ * the logic's AMP_RANGE (STATUS.fail 5), added after the host's so that no value moved. */
 typedef enum {
     SQC_OK = 0,                /* READY: locked, trimmed, sense read again after trim */
     SQC_ERR_BAND = 1,          /* no band brings 4.0 GHz into the fine range, or the tap is dead */
@@ -116,7 +132,8 @@ typedef enum {
     SQC_ERR_SENSE = 4,         /* the two reads of the rotation sense disagreed */
     SQC_ERR_READY_TIMEOUT = 5, /* locked, but not ready within 16 us of the restart */
     SQC_ERR_BUS = 6,           /* a register access failed, or read back what the logic cannot hold */
-    SQC_ERR_ARG = 7            /* a null pointer or a configuration value out of its field */
+    SQC_ERR_ARG = 7,           /* a null pointer or a configuration value out of its field */
+    SQC_ERR_AMP_RANGE = 8      /* even the core-current DAC's code 0 gives a swing above the target */
 } sqc_rc_t;
 
 /* ---- host interface ---------------------------------------------------------------------- */
@@ -130,7 +147,7 @@ typedef struct {
 } sqc_io_t;
 
 /* What the sequence runs with. A null config means full calibration: no overrides, the
- * detector on, pump current code 4. */
+ * detector on, pump current code 4, the amplitude step's wait 8 cycles. */
 typedef struct {
     uint32_t ctrl;      /* CTRL override and detector-off bits (SQC_CTRL_OVR_MASK only) */
     uint32_t band;      /* ovr_band, 0..15, used with SQC_CTRL_OVR_BAND_EN */
@@ -138,9 +155,12 @@ typedef struct {
     uint32_t trim;      /* ovr_trim, 0..63, used with SQC_CTRL_OVR_TRIM_EN */
     uint32_t qflip;     /* ovr_qflip, 0..1, used with SQC_CTRL_OVR_QFLIP_EN */
     uint32_t icp;       /* pump current code, 0..7 */
+    uint32_t amp;       /* amplitude override code, 0..31, used with SQC_CTRL_OVR_AMP_EN */
+    uint32_t amp_wait;  /* the amplitude step's settling wait a code, 0..31 reference cycles */
 } sqc_config_t;
 
-#define SQC_CONFIG_DEFAULT { 0u, 0u, 0u, SQC_OVR_TRIM_RESET, 0u, SQC_OVR_ICP_RESET }
+#define SQC_CONFIG_DEFAULT { 0u, 0u, 0u, SQC_OVR_TRIM_RESET, 0u, SQC_OVR_ICP_RESET, \
+                             SQC_AMP_CODE_RESET, SQC_AMP_WAIT_RESET }
 
 /* The state the bring-up ended with (read after the last poll; zero where it never got a read). */
 typedef struct {
@@ -162,6 +182,8 @@ typedef struct {
     uint32_t polls;        /* STATUS polls taken */
     uint32_t lock_polls;   /* polls up to the first that saw lock (0: never) */
     uint32_t waited_us;    /* waits summed, restart to the last poll */
+    uint32_t amp;          /* core-current DAC code (CODES) */
+    uint32_t amp_low;      /* code 31 read below the swing target (a warning) */
 } sqc_result_t;
 
 /* Configure, restart the sequence and poll until READY or a failure. out is always written

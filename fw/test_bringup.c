@@ -13,6 +13,7 @@
 #include "sqc_bringup.h"
 
 #define OVR_BITS 0x00713FFFu /* OVR bits with a register behind them */
+#define AMP_BITS 0x00001F1Fu /* AMP bits with a register behind them */
 #define T_APB_NS 24u
 
 struct step {
@@ -26,13 +27,15 @@ struct fake {
     const struct step *script;
     int nsteps;
     uint32_t codes, trimf, sense, locked_states; /* shown from lock on */
-    uint32_t ctrl, ovr;
+    uint32_t ctrl, ovr, amp;
+    uint32_t amp_low;   /* the amplitude step's warning, shown from lock on */
     unsigned long t_ns, t_restart;
     int restarted, lol_st, warn_st, lol_seen_step;
     /* faults */
     uint32_t err_addr;     /* an access to this address answers PSLVERR (0xFF: none) */
     int err_after;         /* ... from this access of it on (0: the first) */
     uint32_t ovr_stuck0;   /* OVR bits that read 0 */
+    uint32_t amp_stuck0;   /* AMP bits that read 0 */
     uint32_t status_xor;   /* bits turned in every STATUS read */
     /* record */
     int n_acc, n_wait, err_seen;
@@ -48,8 +51,10 @@ static void fake_init(struct fake *f, const struct step *s, int n)
     f->nsteps = n;
     f->err_addr = 0xFFu;
     f->ovr = (SQC_OVR_ICP_RESET << SQC_OVR_ICP_SHIFT) | (SQC_OVR_TRIM_RESET << SQC_OVR_TRIM_SHIFT);
+    f->amp = (SQC_AMP_CODE_RESET << SQC_AMP_CODE_SHIFT) | (SQC_AMP_WAIT_RESET << SQC_AMP_WAIT_SHIFT);
     f->codes = (6u << SQC_CODES_BAND_SHIFT) | (5u << SQC_CODES_TBAND_SHIFT)
-             | (29u << SQC_CODES_TRIM_SHIFT) | (257u << SQC_CODES_COUNT_SHIFT);
+             | (29u << SQC_CODES_TRIM_SHIFT) | (257u << SQC_CODES_COUNT_SHIFT)
+             | (19u << SQC_CODES_AMP_SHIFT);
     f->trimf = (27u << SQC_TRIMF_FLIP_Q_SHIFT) | (31u << SQC_TRIMF_FLIP_QB_SHIFT);
     f->sense = 1u;
     f->lol_seen_step = -1;
@@ -93,6 +98,8 @@ static uint32_t fake_status(struct fake *f)
         st |= SQC_STATUS_SENSE;
     if (!f->sense && state >= SQC_S_BAND_SEARCH)
         st |= SQC_STATUS_QFLIP;
+    if (f->amp_low && state >= SQC_S_SENSE)
+        st |= SQC_STATUS_AMP_LOW;
     return st ^ f->status_xor;
 }
 
@@ -102,7 +109,7 @@ static int fake_err(struct fake *f, uint32_t addr)
 
     f->n_acc++;
     f->t_ns += T_APB_NS;
-    if ((addr == f->err_addr && n >= f->err_after) || (addr > SQC_A_TRIMF) || (addr & 3u)) {
+    if ((addr == f->err_addr && n >= f->err_after) || (addr > SQC_A_AMP) || (addr & 3u)) {
         f->err_seen = 1;
         return 1;
     }
@@ -122,6 +129,7 @@ static int fake_read(void *ctx, uint32_t addr, uint32_t *data)
     case SQC_A_STATUS: *data = fake_status(f); break;
     case SQC_A_CODES: *data = fake_step(f) >= 0 ? f->codes : 0u; break;
     case SQC_A_TRIMF: *data = f->trimf; break;
+    case SQC_A_AMP: *data = f->amp & ~f->amp_stuck0; break;
     default: break;
     }
     return 0;
@@ -149,6 +157,7 @@ static int fake_write(void *ctx, uint32_t addr, uint32_t data)
         }
         break;
     case SQC_A_OVR: f->ovr = data & OVR_BITS; break;
+    case SQC_A_AMP: f->amp = data & AMP_BITS; break;
     case SQC_A_STATUS:
         if (data & SQC_STATUS_LOL)
             f->lol_st = 0;
@@ -202,7 +211,8 @@ static sqc_rc_t run(struct fake *f, const sqc_config_t *cfg, sqc_result_t *out)
 
 /* a start that passes every state: lock at 8.6 us, ready at 12.3 us */
 static const struct step s_ok[] = {
-    {0, SQC_S_RESET, 0, 0}, {8, SQC_S_BIAS_WAIT, 0, 0}, {1010, SQC_S_SENSE, 0, 0},
+    {0, SQC_S_RESET, 0, 0}, {8, SQC_S_BIAS_WAIT, 0, 0}, {1010, SQC_S_AMP_CAL, 0, 0},
+    {1070, SQC_S_SENSE, 0, 0},
     {1100, SQC_S_BAND_SEARCH, 0, 0}, {6200, SQC_S_LOOP_ACQ, 0, 0}, {8600, SQC_S_LOCKED, 0, 0},
     {8608, SQC_S_IQ_TRIM, 0, 0}, {12300, SQC_S_READY, 0, 0}};
 
@@ -218,18 +228,21 @@ static void test_ok(void)
     check(t, "returns SQC_OK", rc == SQC_OK);
     check(t, "ready, state READY, no failure", r.ready == 1u && r.state == SQC_S_READY && r.fail == 0u);
     check(t, "locked", r.locked == 1u);
-    check(t, "band 6, tail 5, trim 29, count 257 from CODES",
-          r.band == 6u && r.tail == 5u && r.trim == 29u && r.count == 257u);
+    check(t, "band 6, tail 5, trim 29, count 257, amplitude code 19 from CODES",
+          r.band == 6u && r.tail == 5u && r.trim == 29u && r.count == 257u && r.amp == 19u);
+    check(t, "no amplitude warning", r.amp_low == 0u);
     check(t, "sense 1, qflip 0 from STATUS", r.sense == 1u && r.qflip == 0u);
     check(t, "flip codes kept from TRIMF", SQC_FIELD(r.trimf, TRIMF, FLIP_Q) == 27u
           && SQC_FIELD(r.trimf, TRIMF, FLIP_QB) == 31u);
     check(t, "lock seen at poll 9, ready at poll 12", r.lock_polls == 9u && r.polls == 12u);
     check(t, "waits summed: 12 us", r.waited_us == 12u && f.n_wait == 12);
-    check(t, "writes: OVR (pump code 4, trim 32), CTRL restart, STATUS clear",
-          f.n_wr == 3 && f.wr_addr[0] == SQC_A_OVR
+    check(t, "writes: OVR (pump code 4, trim 32), AMP (code 16, wait 8), CTRL restart, STATUS clear",
+          f.n_wr == 4 && f.wr_addr[0] == SQC_A_OVR
           && f.wr_data[0] == ((4u << SQC_OVR_ICP_SHIFT) | (32u << SQC_OVR_TRIM_SHIFT))
-          && f.wr_addr[1] == SQC_A_CTRL && f.wr_data[1] == SQC_CTRL_RESTART
-          && f.wr_addr[2] == SQC_A_STATUS && f.wr_data[2] == (SQC_STATUS_LOL | SQC_STATUS_WARN));
+          && f.wr_addr[1] == SQC_A_AMP
+          && f.wr_data[1] == ((16u << SQC_AMP_CODE_SHIFT) | (8u << SQC_AMP_WAIT_SHIFT))
+          && f.wr_addr[2] == SQC_A_CTRL && f.wr_data[2] == SQC_CTRL_RESTART
+          && f.wr_addr[3] == SQC_A_STATUS && f.wr_data[3] == (SQC_STATUS_LOL | SQC_STATUS_WARN));
     check(t, "no bus error", !f.err_seen);
 }
 
@@ -241,20 +254,26 @@ static void test_config(void)
     sqc_config_t c = SQC_CONFIG_DEFAULT;
     sqc_rc_t rc;
 
-    c.ctrl = SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF;
+    c.ctrl = SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF | SQC_CTRL_OVR_AMP_EN;
     c.band = 9u;
     c.icp = 7u;
     c.trim = 17u;
+    c.amp = 7u;
+    c.amp_wait = 31u;
     fake_init(&f, s_ok, N(s_ok));
     rc = run(&f, &c, &r);
     check(t, "returns SQC_OK", rc == SQC_OK);
     check(t, "OVR holds band 9, trim 17, pump code 7",
           f.wr_addr[0] == SQC_A_OVR && f.wr_data[0] == ((9u << SQC_OVR_BAND_SHIFT)
           | (17u << SQC_OVR_TRIM_SHIFT) | (7u << SQC_OVR_ICP_SHIFT)));
+    check(t, "AMP holds amplitude code 7, wait 31",
+          f.wr_addr[1] == SQC_A_AMP && f.wr_data[1] == ((7u << SQC_AMP_CODE_SHIFT)
+          | (31u << SQC_AMP_WAIT_SHIFT)));
     check(t, "CTRL written with the overrides and restart in one transfer",
-          f.wr_addr[1] == SQC_A_CTRL
-          && f.wr_data[1] == (SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF | SQC_CTRL_RESTART));
-    check(t, "overrides held after the sequence", f.ctrl == (SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF));
+          f.wr_addr[2] == SQC_A_CTRL && f.wr_data[2] == (SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF
+          | SQC_CTRL_OVR_AMP_EN | SQC_CTRL_RESTART));
+    check(t, "overrides held after the sequence",
+          f.ctrl == (SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF | SQC_CTRL_OVR_AMP_EN));
 }
 
 /* the logic's own failures: the start's script up to t_ns, then FAIL with the code; each ends
@@ -279,6 +298,22 @@ static void test_fail_code(const char *t, unsigned fail, unsigned t_ns, sqc_rc_t
     check(t, "state FAIL with that code, not ready", r.state == SQC_S_FAIL && r.fail == fail && !r.ready);
     check(t, "ends at the first poll that sees FAIL", r.polls == polls_want);
     check(t, "end codes read", r.band == 6u && r.trim == 29u);
+}
+
+/* the amplitude step's warning: the start goes on to READY, the flag reported */
+static void test_amp_low(void)
+{
+    const char *t = "amplitude low";
+    struct fake f;
+    sqc_result_t r;
+    sqc_rc_t rc;
+
+    fake_init(&f, s_ok, N(s_ok));
+    f.amp_low = 1u;
+    f.codes = (f.codes & ~(SQC_CODES_AMP_MASK << SQC_CODES_AMP_SHIFT)) | (31u << SQC_CODES_AMP_SHIFT);
+    rc = run(&f, 0, &r);
+    check(t, "a warning, not a failure: SQC_OK", rc == SQC_OK && r.ready == 1u);
+    check(t, "the warning and code 31 reported", r.amp_low == 1u && r.amp == 31u);
 }
 
 static void test_lock_timeout_by_count(void)
@@ -308,9 +343,9 @@ static void test_lock_just_in_time(void)
     struct step s[N(s_ok)];
 
     memcpy(s, s_ok, sizeof s);
-    s[5].t_ns = 9900u;
-    s[6].t_ns = 9908u;
-    s[7].t_ns = 15500u;
+    s[6].t_ns = 9900u; /* LOCKED */
+    s[7].t_ns = 9908u;
+    s[8].t_ns = 15500u;
     fake_init(&f, s, N(s));
     rc = run(&f, 0, &r);
     check(t, "returns SQC_OK", rc == SQC_OK);
@@ -343,9 +378,9 @@ static void test_lock_lost(void)
     struct step s[N(s_ok)];
 
     memcpy(s, s_ok, sizeof s);
-    s[7].t_ns = 11000u; /* lost in IQ_TRIM: the band search again, never ready */
-    s[7].state = SQC_S_BAND_SEARCH;
-    s[7].lol = 1u;
+    s[8].t_ns = 11000u; /* lost in IQ_TRIM: the band search again, never ready */
+    s[8].state = SQC_S_BAND_SEARCH;
+    s[8].lol = 1u;
     fake_init(&f, s, N(s));
     rc = run(&f, 0, &r);
     check(t, "returns SQC_ERR_LOCK_TIMEOUT", rc == SQC_ERR_LOCK_TIMEOUT);
@@ -354,9 +389,9 @@ static void test_lock_lost(void)
     {   /* lost, then found again: ready by 15.2 us */
         struct step s2[N(s_ok) + 3];
         memcpy(s2, s, sizeof s);
-        s2[8] = (struct step){13000u, SQC_S_LOOP_ACQ, 0, 0};
-        s2[9] = (struct step){14000u, SQC_S_IQ_TRIM, 0, 0};
-        s2[10] = (struct step){15200u, SQC_S_READY, 0, 0};
+        s2[9] = (struct step){13000u, SQC_S_LOOP_ACQ, 0, 0};
+        s2[10] = (struct step){14000u, SQC_S_IQ_TRIM, 0, 0};
+        s2[11] = (struct step){15200u, SQC_S_READY, 0, 0};
         fake_init(&f, s2, N(s2));
         rc = run(&f, 0, &r);
         check(t, "found again in the budget: SQC_OK", rc == SQC_OK);
@@ -387,6 +422,16 @@ static void test_bus(void)
     f.ovr_stuck0 = 1u << (SQC_OVR_ICP_SHIFT + 2u); /* pump code bit 2 reads 0 */
     rc = run(&f, 0, &r);
     check(t, "OVR read back wrong: SQC_ERR_BUS before the restart", rc == SQC_ERR_BUS && !f.restarted);
+
+    fake_init(&f, s_ok, N(s_ok));
+    f.amp_stuck0 = 1u << (SQC_AMP_WAIT_SHIFT + 3u); /* wait bit 3 reads 0 */
+    rc = run(&f, 0, &r);
+    check(t, "AMP read back wrong: SQC_ERR_BUS before the restart", rc == SQC_ERR_BUS && !f.restarted);
+
+    fake_init(&f, s_ok, N(s_ok));
+    f.status_xor = 1u << 14; /* a bit above the map */
+    rc = run(&f, 0, &r);
+    check(t, "STATUS bit 14 set: SQC_ERR_BUS at the first poll", rc == SQC_ERR_BUS && r.polls == 1u);
 
     fake_init(&f, s_ok, N(s_ok));
     f.status_xor = SQC_STATUS_READY; /* ready without READY, and READY without ready */
@@ -444,6 +489,15 @@ static void test_args(void)
     c = (sqc_config_t)SQC_CONFIG_DEFAULT;
     c.qflip = 2u;
     check(t, "qflip 2", sqc_bringup(&io, &c, &r) == SQC_ERR_ARG);
+    c = (sqc_config_t)SQC_CONFIG_DEFAULT;
+    c.amp = 32u;
+    check(t, "amplitude code 32", sqc_bringup(&io, &c, &r) == SQC_ERR_ARG);
+    c = (sqc_config_t)SQC_CONFIG_DEFAULT;
+    c.amp_wait = 32u;
+    check(t, "amplitude wait 32", sqc_bringup(&io, &c, &r) == SQC_ERR_ARG);
+    c = (sqc_config_t)SQC_CONFIG_DEFAULT;
+    c.ctrl = 1u << 6;
+    check(t, "CTRL bit 6 (no override)", sqc_bringup(&io, &c, &r) == SQC_ERR_ARG);
     check(t, "no register touched by a bad argument", f.n_acc == 0 && f.n_wait == 0);
     rc = sqc_bringup(&io, 0, &r);
     check(t, "the same io with a null config runs", rc == SQC_OK);
@@ -456,7 +510,12 @@ static void test_names(void)
     check(t, "OK", strcmp(sqc_rc_name(SQC_OK), "OK") == 0);
     check(t, "TRIM_RANGE", strcmp(sqc_rc_name(SQC_ERR_TRIM_RANGE), "TRIM_RANGE") == 0);
     check(t, "ARG", strcmp(sqc_rc_name(SQC_ERR_ARG), "ARG") == 0);
-    check(t, "no code", strcmp(sqc_rc_name(8), "?") == 0 && strcmp(sqc_rc_name(-1), "?") == 0);
+    check(t, "AMP_RANGE", strcmp(sqc_rc_name(SQC_ERR_AMP_RANGE), "AMP_RANGE") == 0);
+    check(t, "no code", strcmp(sqc_rc_name(9), "?") == 0 && strcmp(sqc_rc_name(-1), "?") == 0);
+    check(t, "the earlier codes keep their values, AMP_RANGE follows them",
+          SQC_OK == 0 && SQC_ERR_BAND == 1 && SQC_ERR_LOCK_TIMEOUT == 2 && SQC_ERR_TRIM_RANGE == 3
+          && SQC_ERR_SENSE == 4 && SQC_ERR_READY_TIMEOUT == 5 && SQC_ERR_BUS == 6 && SQC_ERR_ARG == 7
+          && SQC_ERR_AMP_RANGE == 8);
     check(t, "the logic's codes are the return codes", SQC_ERR_BAND == (int)SQC_F_BAND
           && SQC_ERR_LOCK_TIMEOUT == (int)SQC_F_LOCK_TIMEOUT
           && SQC_ERR_TRIM_RANGE == (int)SQC_F_TRIM_RANGE && SQC_ERR_SENSE == (int)SQC_F_SENSE);
@@ -471,6 +530,9 @@ int main(void)
     test_fail_code("LOCK_TIMEOUT by the logic at 9.5 us", SQC_F_LOCK_TIMEOUT, 9500u,
                    SQC_ERR_LOCK_TIMEOUT, 10u);
     test_fail_code("TRIM_RANGE at 11.0 us", SQC_F_TRIM_RANGE, 11000u, SQC_ERR_TRIM_RANGE, 11u);
+    test_fail_code("AMP_RANGE at 1.06 us", SQC_F_AMP_RANGE, 1060u, SQC_ERR_AMP_RANGE, 1u);
+    test_fail_code("AMP_RANGE at 1.5 us", SQC_F_AMP_RANGE, 1500u, SQC_ERR_AMP_RANGE, 2u);
+    test_amp_low();
     test_lock_timeout_by_count();
     test_lock_just_in_time();
     test_ready_timeout();

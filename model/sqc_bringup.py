@@ -11,9 +11,10 @@
 # benches have it (tb/sqc_tb.py). The cocotb module tb/test_bringup.py runs the C code in a
 # bridge thread; each callback resumes the simulation for one APB transfer on the reference
 # clock, or for the wait, so the firmware sees the logic's registers in simulated time. Cases:
-# a normal start (SQC_OK, ready) and a plant whose untrimmed I/Q error is past the trim's reach
-# (SQC_ERR_TRIM_RANGE). Prints each case's code and end state; exits 1 on a wrong code, a
-# missed check or a run that left no results.
+# a normal start (SQC_OK, ready), a plant whose untrimmed I/Q error is past the trim's reach
+# (SQC_ERR_TRIM_RANGE), and a plant whose swing is above the peak detector's target even at the
+# core-current DAC's code 0 (SQC_ERR_AMP_RANGE). Prints each case's code and end state; exits 1
+# on a wrong code, a missed check or a run that left no results.
 import argparse
 import ctypes
 import json
@@ -37,12 +38,13 @@ class Io(ctypes.Structure):  # sqc_io_t
 
 
 class Config(ctypes.Structure):  # sqc_config_t
-    _fields_ = [(n, ctypes.c_uint32) for n in ("ctrl", "band", "tail", "trim", "qflip", "icp")]
+    _fields_ = [(n, ctypes.c_uint32) for n in ("ctrl", "band", "tail", "trim", "qflip", "icp", "amp",
+                                                "amp_wait")]
 
 
 RESULT_FIELDS = ("status", "codes", "trimf", "state", "fail", "ready", "locked", "lol", "warn",
                  "band", "tail", "trim", "sense", "qflip", "count", "polls", "lock_polls",
-                 "waited_us")
+                 "waited_us", "amp", "amp_low")
 
 
 class Result(ctypes.Structure):  # sqc_result_t
@@ -52,7 +54,7 @@ class Result(ctypes.Structure):  # sqc_result_t
 class Bringup:
     """sqc_bringup() from the shared library, with Python callbacks for the host's side."""
 
-    N_CODES = 8  # SQC_OK .. SQC_ERR_ARG
+    N_CODES = 9  # SQC_OK .. SQC_ERR_AMP_RANGE
 
     def __init__(self, path=None):
         path = Path(path or os.environ.get("SQC_FW_LIB") or LIB)
@@ -108,7 +110,8 @@ class Bringup:
         io = Io(READ(c_read), WRITE(c_write), WAIT(c_wait), None)  # kept alive through the call
         cfg = None
         if config is not None:
-            cfg = Config(**{**dict(ctrl=0, band=0, tail=0, trim=32, qflip=0, icp=4), **config})
+            cfg = Config(**{**dict(ctrl=0, band=0, tail=0, trim=32, qflip=0, icp=4, amp=16, amp_wait=8),
+                            **config})
         out = Result()
         rc = self.lib.sqc_bringup(ctypes.byref(io), ctypes.byref(cfg) if cfg else None,
                                   ctypes.byref(out))
@@ -178,7 +181,8 @@ def main():
         print(f"case {c['case']}: code {c['code']} (want {c['want']}){'  WRONG' if wrong else ''}")
         print(f"  end state: {c['state']}, failure {c['fail']}, ready {r['ready']}, locked "
               f"{r['locked']}, band {r['band']}, tail {r['tail']}, trim {r['trim']}, sense "
-              f"{r['sense']}, qflip {r['qflip']}, count {r['count']}, lol {r['lol']}, warn {r['warn']}")
+              f"{r['sense']}, qflip {r['qflip']}, count {r['count']}, lol {r['lol']}, warn {r['warn']}, "
+              f"amplitude code {r['amp']}, amplitude low {r['amp_low']}")
         print(f"  polls {r['polls']} (lock at poll {r['lock_polls'] or '-'}), waits {r['waited_us']} us, "
               f"{c['t_us']:.2f} us of simulated time from the restart, {c['accesses']} APB transfers")
         for m in c["misses"]:
@@ -186,7 +190,7 @@ def main():
         bad += int(wrong) + len(c["misses"])
     for m in raised:
         print(f"raised: {m}")
-    want_cases = 2
+    want_cases = 3
     if len(cases) != want_cases:
         print(f"miss: {len(cases)} cases ran, {want_cases} expected")
         bad += 1

@@ -14,20 +14,26 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from sqc_bringup import Bringup
-from sqc_plant import load_case
+from sqc_plant import Plant, load_case
 from sqc_tb import A_CTRL, FAILS, STATES, Harness, new_plant, val
 
 CTRL_RESTART = 1 << 8
 TRIM_PAST_REACH = 40  # codes: the untrimmed error as 40 trim steps, 8 past the 32 from mid code
+AMP_OVER = 1.1        # the swing at the DAC's code 0 as a multiple of the peak detector's target
 
 
 def cases(corner):
-    step = load_case(corner)["iq"]["trim_step_deg"]
+    case = load_case(corner)
+    step = case["iq"]["trim_step_deg"]
+    amp = Plant(corner).amp
+    scale = AMP_OVER * amp.target / amp.swing[0]
     return [
         ("normal start", dict(seed=301), "OK"),
         (f"trim out of range (untrimmed {TRIM_PAST_REACH * step:+.2f} deg, reach "
          f"{32 * step:.2f} deg from mid code)",
          dict(seed=302, untrimmed_deg=TRIM_PAST_REACH * step), "TRIM_RANGE"),
+        (f"no amplitude code meets the target (swing x {scale:.2f}: {scale * amp.swing[0]:.2f} V at "
+         f"code 0 against {amp.target:.2f} V)", dict(seed=303, amp_scale=scale), "AMP_RANGE"),
     ]
 
 
@@ -61,6 +67,10 @@ async def bringup_cases(dut):
         p = h.plant
         if code != "OK" and end["ready"]:
             misses.append("ready set with a failure code")
+        if end["amp"] != val(dut.amp_code):
+            misses.append(f"end amplitude code {end['amp']} against the logic's {val(dut.amp_code)}")
+        if code == "OK" and end["amp"] != p.amp.best_code():
+            misses.append(f"amplitude code {end['amp']}, the plant's largest below the target {p.amp.best_code()}")
         if end["band"] != val(dut.band) or end["trim"] != val(dut.trim) or end["qflip"] != val(dut.qflip):
             misses.append(f"end codes band {end['band']} trim {end['trim']} qflip {end['qflip']} against "
                           f"the logic's outputs {val(dut.band)}, {val(dut.trim)}, {val(dut.qflip)}")

@@ -94,3 +94,74 @@ def test_loop_locks_and_static_offset():
         dns = [t for t, s, v in ev if s == "dn" and v == 1]
         w = [abs(d - u) for u, d in zip(ups, dns)]
         assert max(w) == pytest.approx(off * 1e-12, abs=2e-12)
+
+
+# ---- the amplitude: swing against the core-current DAC's code, and the peak detector -------
+
+BEST_CODE = {"tt": 19, "ss": 26, "ff": 14}  # from the cases' tables: 0.50-2.25, 0.40-1.80, 0.60-2.70 V
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_swing_rises_with_code(corner):
+    a = Plant(corner, seed=1).amp
+    assert len(a.swing) == 32
+    assert all(x < y for x, y in zip(a.swing, a.swing[1:]))
+    assert a.best_code() == BEST_CODE[corner]
+    lo, hi = a.margin(a.best_code())
+    assert lo > 0 and hi > 0
+    # the target at least five sigma of the comparator from the nearest code's swing
+    assert min(lo, hi) >= 5 * a.noise
+
+
+def test_swing_per_code_by_corner():
+    s = {c: Plant(c, seed=1).amp.swing for c in CORNERS}
+    step = {c: (s[c][31] - s[c][0]) / 31 for c in CORNERS}
+    assert step["ss"] < step["tt"] < step["ff"]
+    assert s["tt"][0] == pytest.approx(0.5, abs=0.05) and s["tt"][31] == pytest.approx(2.2, abs=0.1)
+
+
+def test_swing_scale_cases():
+    a = Plant("tt", seed=1).amp
+    over = Plant("tt", seed=1, amp_scale=1.1 * a.target / a.swing[0]).amp
+    assert over.best_code() is None, "no code below the target"
+    under = Plant("tt", seed=1, amp_scale=0.95 * a.target / a.swing[31]).amp
+    assert under.best_code() == 31, "every code below the target"
+
+
+def test_peak_detector_settles():
+    """From one code to another the held peak settles as exp(-t / tau): after the default wait
+    (8 cycles plus the synchroniser's one, 72 ns at tau 10 ns) a full-scale step leaves 1.3 mV,
+    well inside the 16 mV between the target and the nearest code at any corner."""
+    p = Plant("tt", seed=1)
+    ctl = dict(band=8, force=1, cp_en=0, trim=32, chop=0, qflip=0)
+    for _ in range(50):
+        p.cycle(**ctl, amp_code=31)
+    assert p.amp.v == pytest.approx(p.amp.swing[31], abs=1e-6)
+    for _ in range(9):
+        p.cycle(**ctl, amp_code=0)
+    full = p.amp.swing[31] - p.amp.swing[0]
+    assert p.amp.v - p.amp.swing[0] == pytest.approx(full * math.exp(-72e-9 / p.amp.tau), rel=1e-9)
+    assert p.amp.v - p.amp.swing[0] < 2e-3
+
+
+def test_pk_decisions():
+    """Noiseless: pk = 1 exactly at the codes above the target, once settled."""
+    p = Plant("tt", seed=1)
+    p.amp.noise = 0.0
+    ctl = dict(band=8, force=1, cp_en=0, trim=32, chop=0, qflip=0)
+    got = []
+    for c in range(32):
+        for _ in range(20):
+            ev = p.cycle(**ctl, amp_code=c)
+        got.append([v for t, s, v in ev if s == "pk"][0])
+    assert got == [int(c > BEST_CODE["tt"]) for c in range(32)]
+
+
+def test_pk_noise_own_generator():
+    """The peak detector's noise leaves the other sources' draws as they were."""
+    a, b = Plant("tt", seed=9, jitter_ps=5.0), Plant("tt", seed=9, jitter_ps=5.0)
+    b.amp.noise = 0.0
+    ctl = dict(band=8, force=1, cp_en=0, trim=32, chop=0, qflip=0)
+    ea = [e for _ in range(20) for e in a.cycle(**ctl) if e[1] != "pk"]
+    eb = [e for _ in range(20) for e in b.cycle(**ctl) if e[1] != "pk"]
+    assert ea == eb

@@ -10,27 +10,33 @@ header under the RTL's names (SQC_A_CTRL, SQC_OVR_ICP_SHIFT, SQC_S_IQ_TRIM, ...)
 ```c
 sqc_io_t io = { host_read, host_write, host_wait_us, host_ctx };
 sqc_result_t r;
-sqc_rc_t rc = sqc_bringup(&io, NULL, &r);   /* NULL: full calibration, pump code 4 */
+sqc_rc_t rc = sqc_bringup(&io, NULL, &r);   /* NULL: full calibration, pump code 4, wait 8 */
 ```
 
 - `read(ctx, addr, &data)` and `write(ctx, addr, data)` return 0 for a completed transfer and
   non-zero for an error (PSLVERR, or the host's own bus fault); `wait_us(ctx, us)` returns
   after at least `us` microseconds.
 - `sqc_config_t` holds what the sequence runs with: the CTRL override and detector-off bits,
-  the override values (band, tail code, trim, qflip) and the pump current code (0-7).
-  `SQC_CONFIG_DEFAULT` is full calibration: no override, detector on, trim 32, code 4.
+  the override values (band, tail code, trim, qflip, amplitude code 0-31), the pump current
+  code (0-7) and the amplitude step's settling wait a code (0-31 reference cycles).
+  `SQC_CONFIG_DEFAULT` is full calibration: no override, detector on, trim 32, pump code 4,
+  amplitude code 16 (used only with its override) and a wait of 8 cycles (64 ns). A
+  configuration built by hand sets the wait too: 0 leaves the peak detector one cycle.
 - `sqc_result_t` is the end state, written on every return: STATUS, CODES and TRIMF as last
   read, and from them the state, failure code, ready, locked, the sticky loss-of-lock and
   vc-near-an-end flags, band, tail code, trim code, rotation sense, qflip and the last
-  band-search count; the polls taken, the poll that first saw lock, and the waits summed.
+  band-search count, the core-current DAC's code and the amplitude-low warning; the polls
+  taken, the poll that first saw lock, and the waits summed.
   `sqc_rc_name()` gives a code's name.
 
 ## The sequence
 
-1. OVR is written (override values, pump code) and read back.
+1. OVR is written (override values, pump code) and read back; then AMP (amplitude override
+   code, the amplitude step's wait).
 2. CTRL is written with the override bits and restart in one transfer: the logic's sequence
-   starts from RESET with them in force (RESET, BIAS_WAIT, SENSE, BAND_SEARCH, LOOP_ACQ,
-   LOCKED, IQ_TRIM, READY: sanquadclock: architecture, section Modes).
+   starts from RESET with them in force (RESET, BIAS_WAIT, AMP_CAL, SENSE, BAND_SEARCH,
+   LOOP_ACQ, LOCKED, IQ_TRIM, READY: sanquadclock: architecture, section Modes; AMP_CAL, the
+   amplitude step, reads state code 9 in STATUS, after the others).
 3. The sticky flags (loss of lock, vc near an end) are cleared, after the restart so that
    nothing of an earlier run is left; CTRL is read back.
 4. STATUS is polled, a wait of 1 us before each read. The limits are counts of polls, from the
@@ -46,7 +52,8 @@ host's 10 us), and a new call restarts it.
 ## Return codes
 
 Codes 1-4 are the logic's own failure codes (STATUS.fail), passed through unchanged; 5-7 come
-from the host's side of the call.
+from the host's side of the call; 8 is the logic's AMP_RANGE (STATUS.fail 5), numbered after
+the host's codes so that no earlier value moved.
 
 | code | name | what it means | what the host does |
 |---|---|---|---|
@@ -57,7 +64,13 @@ from the host's side of the call.
 | 4 | SQC_ERR_SENSE | the two reads of the rotation sense disagreed (at the start, after a band change, or after trim): the rotation is marginal | retry; a repeat means the oscillator is not in a steady quadrature mode; the output order may be forced with the qflip override |
 | 5 | SQC_ERR_READY_TIMEOUT | locked within 10 us, but not READY by 16 us (the trim or the sense re-read did not finish) | retry; `r.state` says where it stopped |
 | 6 | SQC_ERR_BUS | a register access failed, OVR or CTRL read back other than written, or STATUS held what the logic cannot hold (no such state or failure code, a failure code outside FAIL, ready outside READY) | the register path is broken (clock, reset, address decode): no other field of the result is to be trusted |
-| 7 | SQC_ERR_ARG | a null pointer (io, a callback, out) or a configuration value outside its field (pump code over 7, band over 15, trim over 63, CTRL bits beyond the overrides) | a host bug: no register was touched |
+| 7 | SQC_ERR_ARG | a null pointer (io, a callback, out) or a configuration value outside its field (pump code over 7, band over 15, trim over 63, amplitude code or wait over 31, CTRL bits beyond the overrides) | a host bug: no register was touched |
+| 8 | SQC_ERR_AMP_RANGE | the amplitude step found no core-current code whose swing stays below the peak detector's target: even code 0 read above it (the sequence stops in FAIL with code 0, the least swing, before the sense read and the band search) | the swing at the smallest current would take the devices past their stress rating: reject the part, or run it by hand with the amplitude override (CTRL amplitude override, AMP code) at a code whose swing has been judged safe |
+
+The amplitude step's other outcome, the swing below the target even at code 31, is no failure:
+the step keeps code 31, raises STATUS's amplitude-low bit (`r.amp_low`) and the start goes on;
+the core then runs at full current with less swing than planned (less margin on start-up and
+phase noise), which the host may log.
 
 ## Where it is tested
 
