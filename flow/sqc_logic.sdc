@@ -52,8 +52,8 @@ set_false_path -to [all_registers -clock pfd -data_pins]
 # ---- ports ---------------------------------------------------------------------------------
 set apb_in  [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_out [get_ports {prdata[*] pready pslverr}]
-set ana_in  [get_ports {sense dec near_lo near_hi}]
-set ana_out [get_ports {band[*] tband[*] trim[*] qflip force_vc cp_en icp[*] chop det_en ready}]
+set ana_in  [get_ports {sense dec near_lo near_hi pk}]
+set ana_out [get_ports {band[*] tband[*] trim[*] qflip force_vc cp_en icp[*] chop det_en amp_code[*] ready}]
 
 # The APB master runs on clk_ref: its clock-to-output and wiring take up to 30 % of the period
 # (2.4 ns), at least 5 % (0.4 ns); its inputs need up to 30 % before the next edge. The reset is
