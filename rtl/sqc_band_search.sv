@@ -30,6 +30,8 @@ module sqc_band_search #(
     input  logic          tap,         // divide-by-16 tap
     input  logic          start,       // pulse
     input  logic          abort,       // pulse: back to idle (a restart); a count in flight ends unread
+    input  logic          mid,         // level, while idle: the band set to the first trial (the
+                                       // amplitude step and the first sense pair run there)
     input  logic          ovr_en,      // band override: no search, the band is set and sensed
     input  logic [   3:0] ovr_band,
     output logic [   3:0] band,
@@ -129,7 +131,7 @@ module sqc_band_search #(
               phase <= P_BIN;
               band  <= 4'b1000;  // first trial: the top bit
             end
-          end
+          end else if (mid) band <= 4'b1000;
           S_SETTLE:  // and until a count left by an abort has ended
           if (ns == 5'(SETTLE - 1) && !cnt_busy) begin
             sense_req <= 1'b1;

@@ -45,10 +45,6 @@ module sqc_logic (
     output logic [ 4:0] amp_code,
     output logic        ready
 );
-  // the band while the amplitude step and the first sense pair run: the middle of the 16, the
-  // band search's first trial (the swing is set at mid tank capacitance; a band override, as
-  // everywhere, takes precedence)
-  localparam logic [3:0] MID_BAND = 4'd8;
 
   logic arst_n;  // reset released on clk_ref
   logic ovr_band_en, ovr_tail_en, ovr_trim_en, ovr_qflip_en, det_off, restart;
@@ -182,6 +178,7 @@ module sqc_logic (
       .tap(d16),
       .start(bs_start),
       .abort(bs_abort),
+      .mid(band_mid),
       .ovr_en(ovr_band_en),
       .ovr_band(ovr_band),
       .band(bs_band),
@@ -233,7 +230,7 @@ module sqc_logic (
   );
 
   // overrides take effect at once, whatever the sequencer is doing
-  assign band     = ovr_band_en ? ovr_band : band_mid ? MID_BAND : bs_band;
+  assign band     = ovr_band_en ? ovr_band : bs_band;
   assign tband    = ovr_tail_en ? ovr_tail : sqc_tail_map_pkg::tail_of(band);
   assign trim     = ovr_trim_en ? ovr_trim : cal_trim;
   assign qflip    = ovr_qflip_en ? ovr_qflip : qflip_cal;

@@ -22,7 +22,7 @@ module sqc_seq #(
     // amplitude step
     output logic       amp_start,
     output logic       amp_abort,
-    output logic       band_mid,    // AMP_CAL and SENSE: the band held at its mid code
+    output logic       band_mid,    // AMP_CAL and SENSE: the band search holds the mid band
     input  logic       amp_done,
     input  logic       amp_err,
     // sense check
@@ -78,7 +78,8 @@ module sqc_seq #(
   assign ready   = (state == READY);
   // The amplitude step runs at the mid band, which is also the band search's first trial: the
   // band stays there through SENSE, so that no band change falls between the step, the sense
-  // pair and the search's first count.
+  // pair and the search's first count. The band search's own register holds it (a level taken
+  // at the next edge, with the step's first code), so the band's output path is as it was.
   assign band_mid = (state == AMP_CAL) || (state == SENSE);
   assign arm     = cp_en && (state == LOOP_ACQ || state == LOCKED || state == IQ_TRIM
                             || state == READY);

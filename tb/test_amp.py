@@ -6,7 +6,7 @@ import cocotb
 from sqc_tb import A_AMP, A_CODES, A_CTRL, AMP_RESET, Checks, Harness, new_plant, val
 
 AMP_BUDGET = 250  # reference cycles: the step within 2 us
-MID_BAND = 8      # the band while the step runs (rtl/sqc_logic.sv)
+MID_BAND = 8      # the band while the step runs (rtl/sqc_band_search.sv, its first trial)
 CTRL_AMP_OVR = 1 << 5
 CTRL_RESTART = 1 << 8
 S_TRIAL, S_ZERO = 1, 2  # sqc_amp_cal's states that read pk
@@ -37,8 +37,8 @@ class Trace:
         self.last_code = code
         if s == "AMP_CAL":
             if self.t_in is None:
-                self.t_in = k
-            if val(d.band) != MID_BAND or val(d.force_vc) != 1 or val(d.cp_en) != 0:
+                self.t_in = k  # the band, as the first code, is set at the next edge
+            elif val(d.band) != MID_BAND or val(d.force_vc) != 1 or val(d.cp_en) != 0:
                 self.ctrl_bad += 1
         elif self.t_in is not None and self.t_out is None:
             self.t_out = k
