@@ -15,4 +15,5 @@ limit; the edges were as late in that run.
 
 **Fix.** The harness stops at the period's end and carries any later edge into the next
 period's list, sorted with it; the reference edge is driven at its time. The case now ends
-in LOCK_TIMEOUT with the pulses seen wide, and every lock case holds (make rtl).
+in LOCK_TIMEOUT with the pulses seen wide, and every lock case holds (python3 benches/rtl.py
+at commit cd6ae61: failures_lock = 0).
