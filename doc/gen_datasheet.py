@@ -667,6 +667,8 @@ LOGIC_PINS = {
     "band": "main bank code", "tband": "tail bank code (map, or override)", "trim": "I/Q trim code",
     "qflip": "Q polarity", "force_vc": "vc to mid-window", "cp_en": "pump on", "icp": "pump current code",
     "chop": "detector's Q/Qb swap", "det_en": "detector powered", "ready": "calibrated and locked",
+    "pk": "peak detector's decision (1: the tanks' swing above its target)",
+    "amp_code": "core-current DAC code (amplitude step, or override)",
 }
 
 STATES = {
@@ -689,6 +691,11 @@ STATES = {
               "ready <= 16 us from reset", "rtl: seq (ready within 16 us), lock (loss of lock)"),
     "FAIL": ("stopped with a failure code in STATUS[10:8] until a restart", "-",
              "rtl: regs (a failure's code in STATUS, restart)"),
+    "AMP_CAL": ("after BIAS_WAIT, before SENSE: band at mid code; binary search of the core-current DAC's "
+                "code, the largest whose swing keeps the peak detector's pk at 0 (pk read after the AMP "
+                "register's wait and a synchroniser); even code 0 above the target: AMP_RANGE; code 31 "
+                "below it: a warning (STATUS[13]), not a failure", "<= 2 us",
+                "rtl: amp (tt, ss, ff tables; AMP_RANGE; warning; override; wait 31 within 2 us)"),
 }
 
 FAIL_MEANING = {
@@ -697,6 +704,7 @@ FAIL_MEANING = {
     "LOCK_TIMEOUT": "no lock within LOCK_TMO reference cycles of the pump's start",
     "TRIM_RANGE": "a chop phase reads the same decision at trim codes 0 and 63: the I/Q error is past the trim's reach",
     "SENSE": "two reads of the rotation sense disagree",
+    "AMP_RANGE": "even the core-current DAC's code 0 gives a swing above the peak detector's target",
 }
 
 # (file, caption, the run where the PNG does not name one)
