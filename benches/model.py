@@ -18,6 +18,8 @@ import pfdcp  # noqa: E402
 import sqc_pll as P  # noqa: E402
 import sqc_vco_noise as V  # noqa: E402
 import sqc_lock as LK  # noqa: E402
+import sqc_jitter as J  # noqa: E402
+import divider as DIV  # noqa: E402
 
 F_REF = 125e6
 N_DIV = 32
@@ -31,10 +33,24 @@ KICK_T0, T_ISF = 16e-9, 52e-9
 # Reference: a 125 MHz source with -130 dBc/Hz at 10 kHz and -150 dBc/Hz from 1 MHz (an
 # assumption that the datasheet states), straight on a log axis between.
 REF_PN = [(10e3, -130.0), (1e6, -150.0)]
-# Edge-jitter estimates in stages of the PFD's output inverter (its .noise at the trip point
-# over its edge rate): each PFD path (TSPC catch, w, v, output), the divider's fb path (two CML
-# dividers, CML to CMOS, three TSPC stages, two inverters) and the output buffer (two CML stages).
-STAGES_PFD, STAGES_DIV, STAGES_BUF = 4, 8, 2
+# PFD: edge-jitter estimate in stages of its output inverter (its .noise at the trip point over
+# its edge rate), for each path (TSPC catch, w, v, output).  The divider and the buffer have
+# their own stages' figures (divider_jitter, buffer_jitter).
+STAGES_PFD = 4
+# The divider's path from the oscillator's edge to fb, one edge a stage (model_div_noise.sp):
+# (name, output trace in the divider's transient, its switching level: 'diff' for a CML pair's
+# zero crossing, 'half' for vdd/2; the input of the divider bench's nominal run).
+DIV_STAGES = [("d1", ("v(xdiv.h1p)", "v(xdiv.h1n)"), "diff"), ("d2", ("v(xdiv.h2p)", "v(xdiv.h2n)"), "diff"),
+              ("y", ("v(xdiv.x3.y)",), "half"), ("ck1", ("v(xdiv.ck1)",), "half"),
+              ("qb1", ("v(xdiv.x4.qb1)",), "half"), ("c2", ("v(xdiv.x4.c2)",), "half"),
+              ("qb2", ("v(xdiv.x4.qb2)",), "half"), ("d16", ("v(d16)",), "half"),
+              ("n23", ("v(xdiv.x4.n23)",), "half"), ("qb3", ("v(xdiv.x4.qb3)",), "half"),
+              ("qf", ("v(xdiv.x4.qf)",), "half"), ("fb", ("v(fb)",), "half")]
+DIV_CELLS = ["sqc_div2_cml", "sqc_cml2cmos", "sqc_div8_tspc"]
+F_NOISE_HI = 200e9                      # top of the .noise spectra of the edge stages
+# Pushing (model_push.sp): the unit current, and the core current alone, scaled by 1 -+ DSCALE.
+DSCALE = 0.05
+T_PUSH, NCYC_PUSH = 10e-9, 32
 LOCK_DELAY = 100e-12                    # lock detector: up XOR dn narrower than this
 F_LO, F_HI = 10e3, 40e6                 # jitter integration band
 
@@ -198,26 +214,197 @@ def oscillator(d, band, vc, f_est):
     s_fl = np.maximum(s_a - s_b, 0.0) * 1e3 / (1 - 1e-3)   # 1/f part at 1 Hz: 1 kHz less 1 MHz
     s_coil = 0.0                       # the coils are in the noise deck: their loss is in s_w
     pn = lambda f: V.phase_noise(f, x_h, h, x_s, s_w, s_fl, s_coil, cores=2)
+    # the tank's common mode and swing over that cycle (the buffer's input in buffer_jitter)
+    m1 = (t >= pre[-2]) & (t <= pre[-1])
+    tank_cm = float(np.mean(0.5 * (ip[m1] + in_[m1])))
+    tank_amp = float(0.25 * (np.max(ip[m1] - in_[m1]) - np.min(ip[m1] - in_[m1])))
     return {"pn": pn, "f0": f0, "p_osc": p_osc, "x_h": x_h, "h": h, "s_w": s_w, "s_fl": s_fl,
-            "s_coil": s_coil, "n_kicks": n_k}
+            "s_coil": s_coil, "n_kicks": n_k, "tank_cm": tank_cm, "tank_amp": tank_amp}
+
+
+# ---------------------------------------------------------------- edge stages: own noise
+def _slew_at(t, x, level, t_before, t_after=None):
+    """|dx/dt| (V/s) at x's last crossing of level (either way) before t_before (and after
+    t_after), from the two samples around it; and the crossing's time."""
+    y = x - level
+    k = np.nonzero(np.sign(y[:-1]) != np.sign(y[1:]))[0]
+    tc = t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+    ok = (tc < t_before) & (tc > (t_after if t_after is not None else -np.inf))
+    if not np.any(ok):
+        raise RuntimeError("edge stage: no crossing before the next stage's")
+    j = k[ok][-1]
+    return abs((x[j + 1] - x[j]) / (t[j + 1] - t[j])), float(tc[ok][-1])
+
+
+def stage_jitter(f, s_v, slew, swing):
+    """One stage's edge jitter (s rms): its own output noise (s_v, V^2/Hz on f) over the band
+    its edge sees, from F_LO (the jitter band's lower edge) to the edge's own bandwidth
+    0.35 / t_r, t_r = 0.8 swing / slew (its 10-90 % time: noise faster than the edge averages
+    out over it), over the slew at the switching point (sqc_pll.edge_jitter).  Estimates: a
+    trip-point .noise counts a node's slow noise with its static gain.  Returns sigma, v_n, the
+    band's top."""
+    f_b = 0.35 / (0.8 * swing / slew)
+    v_n = np.sqrt(P.band_power(f, s_v, F_LO, min(f_b, F_NOISE_HI)))
+    return P.edge_jitter(v_n, slew), v_n, f_b
+
+
+def _spectrum(path):
+    raw = np.loadtxt(path)
+    return raw[:, 0], raw[:, 1] ** 2
+
+
+def divider_jitter(d):
+    """The divider's delay and edge jitter from its own devices.  The divider bench's nominal
+    run (4 GHz, the I predriver's common mode and swing, a seeded start state) traced back from
+    the last fb edge through every stage (each stage's edge is its output's last crossing
+    before the next stage's); each stage's noise at its switching point (model_div_noise.sp)
+    over its slew there; sigma_div^2 is the sum over the stages (sqc_pll.chain_jitter)."""
+    vdd = E.vdd()
+    s = E.subdir(d, "divider")
+    hdr, net = E.header(s), E.netlist(s, DIV_CELLS)
+    deck, _ = DIV.tran_deck(hdr, net, vdd, DIV.F0, DIV.AMP, DIV.SEEDS["nom"])
+    more = " ".join(sorted({n for _, tr, _ in DIV_STAGES for n in tr}))
+    deck = deck.replace("wrdata wave.txt ", f"wrdata wave.txt {more} ", 1)
+    E.ngspice(s, "nom.cir", deck)
+    w = DIV.read_wave(s)
+    t = w["time"]
+    ok, tf, td = DIV.divides(t, w["v(d16)"], w["v(fb)"], DIV.F0, vdd)
+    if not ok:
+        raise RuntimeError("divider: does not divide by 32 at 4 GHz")
+    try:
+        t_in, _, _, t_fb = DIV.trace_delay(w, tf, td, vdd)
+    except (ValueError, AssertionError) as e:
+        raise RuntimeError(f"divider: delay trace failed: {e}")
+    # each stage's edge, from fb back to the input crossing
+    slew, swing, t_next = {}, {}, t_fb + 1e-15
+    for name, tr, lvl in reversed(DIV_STAGES):
+        x = w[tr[0]] - w[tr[1]] if lvl == "diff" else w[tr[0]]
+        m = t > t[-1] / 2
+        swing[name] = float(np.max(x[m]) - np.min(x[m]))
+        slew[name], t_next = _slew_at(t, x, 0.0 if lvl == "diff" else vdd / 2, t_next, t_in)
+    # the second divide-by-2's clock: the first one's output levels
+    m = t > t[-1] / 2
+    s2 = E.subdir(d, "div_noise")
+    v = E.values(E.run_deck(s2, "model_div_noise", cells=DIV_CELLS, ibias=E.unit_bias(),
+                            ck1hi=vdd - DIV.CM_DROP + DIV.AMP, ck1lo=vdd - DIV.CM_DROP - DIV.AMP,
+                            ck2hi=float(np.max(w["v(xdiv.h1p)"][m])), ck2lo=float(np.min(w["v(xdiv.h1p)"][m])),
+                            cout=DIV.C_OUT))
+    need = {f"t_{k}" for k in ("c2", "qb1", "qb2", "qb3", "c2b", "d16", "qf", "n23", "fb")} - set(v)
+    if need:
+        raise RuntimeError(f"divider noise: trip points not found: {sorted(need)}")
+    out = {"t_div": t_fb - t_in, "stages": {}}
+    for name, _, _ in DIV_STAGES:
+        f, sv = _spectrum(s2 / f"n_{name}.txt")
+        sig, vn, fb_ = stage_jitter(f, sv, slew[name], swing[name])
+        out["stages"][name] = {"sigma": sig, "vn": vn, "slew": slew[name], "f_band": fb_}
+    out["sigma"] = P.chain_jitter([x["sigma"] for x in out["stages"].values()])
+    return out
+
+
+def buffer_jitter(d, cm, amp):
+    """The output buffer's edge jitter from its own devices (model_buf_noise.sp): each stage's
+    noise at its balanced switching point over its slew at the crossings of a tank-like drive
+    (the oscillator's common mode and swing at the lock point, from the ISF run)."""
+    s = E.subdir(d, "buf_noise")
+    E.run_deck(s, "model_buf_noise", cells=["sqc_buf", "sqc_div2_cml"], ibias=E.unit_bias(),
+               fcm=round(cm, 4), famp=round(amp, 4), cser=loop_lib.C_SER)
+    raw = np.loadtxt(s / "buf_tran.txt")
+    t = raw[:, 0]
+    out = {"stages": {}}
+    for name, col in (("pre", 3), ("out", 5)):
+        x = raw[:, col]
+        m = t > t[-1] / 2
+        y = x[m]
+        k = np.nonzero(np.sign(y[:-1]) != np.sign(y[1:]))[0]
+        if len(k) < 4:
+            raise RuntimeError(f"buffer: too few crossings of its {name} stage")
+        sr = float(np.median(np.abs((y[k + 1] - y[k]) / np.diff(t[m])[k])))
+        f, sv = _spectrum(s / f"n_{name}.txt")
+        sig, vn, fb_ = stage_jitter(f, sv, sr, float(np.max(y) - np.min(y)))
+        out["stages"][name] = {"sigma": sig, "vn": vn, "slew": sr, "f_band": fb_}
+    out["sigma"] = P.chain_jitter([x["sigma"] for x in out["stages"].values()])
+    return out
+
+
+# ---------------------------------------------------------------- bias and core current
+def core_source():
+    """sqc_qvco's core current source: its device line and its multiplier (unit devices)."""
+    import re
+    text = (E.ROOT / "spice" / "sqc_qvco.spice").read_text()
+    mo = re.search(r"(?im)^(XMcs)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", text)
+    mm = re.search(r"\bm=(\d+)", mo.group(7)) if mo else None
+    if not mo or mo.group(3).lower() != "vbn" or not mm:
+        raise RuntimeError("sqc_qvco: core current source XMcs (gate vbn, m=N) not found")
+    line = f"XMcs dcs gcs 0 0 {mo.group(6)}{mo.group(7).split(';')[0]}"
+    return line, int(mm.group(1))
+
+
+def pushing(d, band, vc):
+    """Frequency against the unit current (the reference of every tail and of sqc_vref's taps)
+    and against the core current alone, each moved by -+ DSCALE (model_push.sp), at the lock
+    band and vc.  Returns k_ref (Hz per relative change of the unit current), k_vbn (Hz/V on
+    vbn), k_core (Hz/A of core current) and the nominal figures."""
+    import re
+    vdd = E.vdd()
+    block = Q.qvco_block(vdd, band, vc=vc)
+    mi = re.search(r"(?im)^Ibias\s+0\s+vbn\s+(\d+(?:\.\d*)?)u\b", block)
+    if not mi:
+        raise RuntimeError("qvco_lib's block: its unit-current stand-in (Ibias 0 vbn ..u) not found")
+    i_unit = float(mi.group(1)) * 1e-6
+    _, mult = core_source()
+    i_core = mult * i_unit
+    tstop = T_PUSH + (NCYC_PUSH + 3) / 3.3e9
+    runs = [("rm", (1 - DSCALE) * i_unit, 0.0), ("rp", (1 + DSCALE) * i_unit, 0.0),
+            ("cm", i_unit, -DSCALE * i_core), ("cp", i_unit, DSCALE * i_core)]
+    ctl = [".control"]
+    for tag, ib, ij in runs:
+        ctl += ["reset", f"alter ibias dc = {ib:.6e}", f"alter iinj dc = {ij:.6e}",
+                f"tran {loop_lib.STEP:.3g} {tstop:.4g} 0 {loop_lib.STEP:.3g}",
+                Q.freq_meas(tag, T_PUSH, NCYC_PUSH),
+                f"meas tran vbn_{tag} avg v(vbn) from={T_PUSH:.4g} to={tstop:.4g}",
+                f"meas tran nbot_{tag} avg v(xq.nbot) from={T_PUSH:.4g} to={tstop:.4g}",
+                f"print vbn_{tag} nbot_{tag}"]
+    ctl.append(".endc")
+    s = E.subdir(d, "push")
+    extra = "\n".join([block, Q.ic_line("lag"), *ctl])
+    v = E.values(E.run_deck(s, "model_push", cells=Q.CELLS, extra=extra))
+    need = {f"{a}_{tag}" for tag, _, _ in runs for a in ("f", "vbn", "nbot")} - set(v)
+    if need:
+        raise RuntimeError(f"pushing: not measured: {sorted(need)}")
+    if v["vbn_rp"] == v["vbn_rm"] or v["f_rp"] == v["f_rm"] or v["f_cp"] == v["f_cm"]:
+        raise RuntimeError("pushing: the current steps did not reach the oscillator")
+    return {"k_ref": (v["f_rp"] - v["f_rm"]) / (2 * DSCALE),
+            "k_vbn": (v["f_rp"] - v["f_rm"]) / (v["vbn_rp"] - v["vbn_rm"]),
+            "k_core": (v["f_cp"] - v["f_cm"]) / (2 * DSCALE * i_core),
+            "i_core": i_core, "vnbot": 0.5 * (v["nbot_cm"] + v["nbot_cp"]),
+            "f_mid": 0.25 * (v["f_rm"] + v["f_rp"] + v["f_cm"] + v["f_cp"])}
+
+
+def bias_noise(d, vnbot):
+    """Spot noise of vbn from sqc_bias (V/sqrt(Hz)) and of the core current source's own
+    current (A/sqrt(Hz)), model_bias_noise.sp.  Stand-in: the second cut's bandgap (sqc_bgr) is
+    not built yet, so the bias cell's own vbn noise stands for the reference's."""
+    line, _ = core_source()
+    s = E.subdir(d, "bias_noise")
+    E.run_deck(s, "model_bias_noise", cells=["sqc_bias"], extra=line,
+               vnbot=round(vnbot, 4))
+    fv, sv = _spectrum(s / "n_vbn.txt")
+    fc, sc = _spectrum(s / "n_cs.txt")
+    return {"vbn": list(zip(fv, np.sqrt(sv))), "cs": list(zip(fc, np.sqrt(sc)))}
 
 
 # ---------------------------------------------------------------- the model
-def noise_by_source(loop, osc, pfdm, cpn, f):
-    """Each source's phase-noise density at the output (rad^2/Hz), every one an estimate."""
+def noise_by_source(loop, osc, pfdm, cpn, div, buf, push, bn, f):
+    """Each source's phase-noise density at the output (rad^2/Hz), every one an estimate, from
+    each block's own figures (model/sqc_jitter.py)."""
     f_n, s_on, s_off = cpn
     duty = pfdm["t_rst"] / loop.t_ref
-    sig = pfdm["sigma_stage"]
-    out = {}
-    out["reference"] = P.shaped(loop, f, "input", P.dbc_to_sphi(P.loglog_interp(f, REF_PN)))
-    out["pfd"] = P.shaped(loop, f, "input", P.timing_noise_input(loop, np.sqrt(STAGES_PFD) * sig, edges=2))
-    out["pump"] = P.shaped(loop, f, "input", P.pump_noise_input(loop, pump_noise_eff(f, f_n, s_on, s_off, duty)))
-    out["divider"] = P.shaped(loop, f, "input", P.timing_noise_input(loop, np.sqrt(STAGES_DIV) * sig, edges=1))
-    out["r1"] = P.r1_noise_output(loop, f, E.temp())
-    out["vco"] = P.shaped(loop, f, "vco", osc["pn"](f))
-    sb = np.sqrt(STAGES_BUF) * sig
-    out["buffers"] = P.shaped(loop, f, "output", 2 * (2 * np.pi * F_OUT * sb) ** 2 / F_OUT)
-    return out
+    pushed = {"bgr": (bn["vbn"], push["k_vbn"]),      # stand-in: sqc_bias's vbn (sqc_bgr not built)
+              "idac": (bn["cs"], push["k_core"])}     # the core current source's own noise
+    return J.noise_by_source(loop, f, P.dbc_to_sphi(P.loglog_interp(f, REF_PN)),
+                             np.sqrt(STAGES_PFD) * pfdm["sigma_stage"],
+                             pump_noise_eff(f, f_n, s_on, s_off, duty),
+                             div["sigma"], buf["sigma"], osc["pn"](f), pushed=pushed, temp_c=E.temp())
 
 
 def main():
@@ -235,10 +422,14 @@ def main():
         # the oscillator's vc port (varactor channels and wiring) sits in parallel with C2
         c_port = loop_lib.vc_port(d, band, vc_lock)["c_port"]
         c2 = c2_lpf + c_port
-        t_div = loop_lib.divider_delay(d)
+        div = divider_jitter(d)
+        t_div = div["t_div"]
         pfdm = pfd(d, vc_lock)
         cpn = cp_noise(d, vc_lock)
         osc = oscillator(d, band, vc_lock, F_OUT)
+        buf = buffer_jitter(d, osc["tank_cm"], osc["tank_amp"])
+        push = pushing(d, band, vc_lock)
+        bn = bias_noise(d, push["vnbot"])
     except (RuntimeError, ValueError, OSError) as e:
         E.fail(f"model: {e}")
     icp = float(np.interp(vc_lock, v, 0.5 * (iu + idn)))
@@ -252,7 +443,7 @@ def main():
     except ValueError as e:
         E.fail(f"model: {e}")
     f = np.geomspace(1e3, 1e9, 3000)
-    src = noise_by_source(loop, osc, pfdm, cpn, f)
+    src = noise_by_source(loop, osc, pfdm, cpn, div, buf, push, bn, f)
     total = sum(src.values())
     jit = {k: P.jitter_rms(f, s, F_LO, F_HI, F_OUT) for k, s in src.items()}
     j_tot = P.jitter_rms(f, total, F_LO, F_HI, F_OUT)
@@ -294,6 +485,21 @@ def main():
             ("icp_ua", icp * 1e6), ("r1_kohm", r1 / 1e3), ("c1_pf", c1 * 1e12), ("c2_pf", c2_lpf * 1e12), ("c_port_pf", c_port * 1e12),
             ("icp_r1_v", icp * r1), ("t_div_ps", t_div * 1e12), ("t_rst_ps", pfdm["t_rst"] * 1e12),
             ("pfd_stage_fs", pfdm["sigma_stage"] * 1e15), ("isf_points", len(osc["h"])),
+            ("jitter_div_fs", jit["divider"] * 1e15), ("jitter_buf_fs", jit["buffers"] * 1e15),
+            ("jitter_bgr_fs", jit["bgr"] * 1e15), ("jitter_idac_fs", jit["idac"] * 1e15),
+            ("div_edge_fs", div["sigma"] * 1e15), ("buf_edge_fs", buf["sigma"] * 1e15),
+            *[(f"div_{k}_fs", x["sigma"] * 1e15) for k, x in div["stages"].items()],
+            *[(f"div_{k}_vn_mv", x["vn"] * 1e3) for k, x in div["stages"].items()],
+            *[(f"div_{k}_slew_mv_ps", x["slew"] * 1e-9) for k, x in div["stages"].items()],
+            *[(f"buf_{k}_fs", x["sigma"] * 1e15) for k, x in buf["stages"].items()],
+            *[(f"buf_{k}_vn_mv", x["vn"] * 1e3) for k, x in buf["stages"].items()],
+            *[(f"buf_{k}_slew_mv_ps", x["slew"] * 1e-9) for k, x in buf["stages"].items()],
+            ("push_ref_mhz_pct", push["k_ref"] / 1e6 / 100), ("push_vbn_mhz_v", push["k_vbn"] / 1e6),
+            ("push_core_mhz_ma", push["k_core"] / 1e6 / 1e3), ("i_core_ma", push["i_core"] * 1e3),
+            ("vbn_noise_1khz_nv", float(P.spot_noise(1e3, bn["vbn"])) * 1e9),
+            ("vbn_noise_1mhz_nv", float(P.spot_noise(1e6, bn["vbn"])) * 1e9),
+            ("core_src_noise_1khz_pa", float(P.spot_noise(1e3, bn["cs"])) * 1e12),
+            ("core_src_noise_1mhz_pa", float(P.spot_noise(1e6, bn["cs"])) * 1e12),
             ("cpu_s", cpu)]
     for k, x in out:
         print(f"{k} = {x:.6g}")

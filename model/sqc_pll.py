@@ -127,6 +127,61 @@ def timing_noise_input(loop, sigma_t, edges=1):
     return 2.0 * edges * sigma_theta ** 2 / loop.f_ref * np.ones(1)
 
 
+def band_power(f, s, f1, f2):
+    """int_{f1}^{f2} s df of a one-sided density s (units^2/Hz) tabulated on a rising (log)
+    grid f, by the trapezoid rule in ln f: int s f d(ln f).  The ends are interpolated."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    lf = np.log(f)
+    a, b = np.log(max(f1, f[0])), np.log(min(f2, f[-1]))
+    if not a < b:
+        raise ValueError("band_power: the band lies outside the table")
+    x = np.concatenate(([a], lf[(lf > a) & (lf < b)], [b]))
+    y = np.interp(x, lf, s * f)
+    return float(np.trapezoid(y, x))
+
+
+def edge_jitter(v_rms, slew):
+    """A stage's edge jitter (s rms): the noise voltage at its output at the switching point
+    (V rms, over the band the edge sees) over the edge's slew rate there (V/s):
+        sigma_t = v_n / |dv/dt|."""
+    return float(v_rms) / abs(float(slew))
+
+
+def chain_jitter(sigmas):
+    """Edge jitter (s rms) of a chain of stages with independent noise, one edge each in the
+    path: sigma^2 = sum of sigma_k^2."""
+    return float(np.sqrt(np.sum(np.square(np.asarray(sigmas, dtype=float)))))
+
+
+def edge_noise_output(sigma_t, f0, edges_per_cycle=2):
+    """White edge jitter sigma_t (s rms, independent at each edge) of a clock at f0 whose
+    edges_per_cycle edges a cycle are used, as its one-sided phase density (rad^2/Hz): a white
+    sequence of variance sigma_theta^2 = (2 pi f0 sigma_t)^2 at the rate f_e = edges f0 has the
+    one-sided density 2 sigma_theta^2 / f_e over 0..f_e/2."""
+    sigma_theta = TWO_PI * f0 * sigma_t
+    return 2.0 * sigma_theta ** 2 / (edges_per_cycle * f0)
+
+
+def spot_noise(f, table):
+    """A spot-noise table [(f_k, x_k)] (x in V/sqrt(Hz) or A/sqrt(Hz)) at f: straight on log x
+    against log f between the points, flat beyond the ends."""
+    fk = np.log([p[0] for p in table])
+    xk = np.log([p[1] for p in table])
+    return np.exp(np.interp(np.log(np.asarray(f, dtype=float)), fk, xk))
+
+
+def pushing_noise(f, table, k_push):
+    """A bias or supply source's phase density at the oscillator (rad^2/Hz): its spot noise
+    x(f) (a table, see spot_noise) moves the frequency by k_push x (k_push in Hz per unit of x,
+    the measured pushing), a frequency noise S_f = k_push^2 x^2 (Hz^2/Hz), and phase is the
+    integral of frequency:
+        S_phi(f) = k_push^2 x(f)^2 / f^2.
+    The loop then shapes it as the oscillator's own phase ('vco' in shaped)."""
+    f = np.asarray(f, dtype=float)
+    return (k_push * spot_noise(f, table)) ** 2 / f ** 2
+
+
 def r1_noise_output(loop, f, temp_c=27.0):
     """R1's thermal noise at the output (rad^2/Hz): 4kTR1 in series with R1, divided onto vc
     by the capacitors, vc(s) = v_n C1 / (C1 + C2 + s R1 C1 C2), then 2 pi K_VCO / s E(s)."""
