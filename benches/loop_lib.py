@@ -23,7 +23,7 @@ N_DIV = 32
 LEAVES = ["sqc_qvco_core", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_coil",
           "sqc_buf", "sqc_iqdet", "sqc_qsense",
           "sqc_div2_cml", "sqc_cml2cmos", "sqc_div8_tspc",
-          "sqc_pfd", "sqc_cp", "sqc_lpf", "sqc_bias"]
+          "sqc_pfd", "sqc_cp", "sqc_lpf", "sqc_bgr", "sqc_bias"]
 TOP_CELLS = LEAVES + ["sqc_qvco", "sqc_divider", "sqc_top"]
 LOOP_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
 STEP = 5e-12            # 50 steps a 4 GHz cycle
@@ -376,13 +376,14 @@ def read_ascii_raw(path):
 
 
 def qvco_with_bias(band):
-    """qvco_lib's oscillator block with the project's own bias cell (sqc_bias) in place of its
+    """qvco_lib's oscillator block with the project's own bias cells (sqc_bgr, sqc_bias) in place of its
     stand-in, as the top has it: the slow states depend on the bias current."""
     lines = Q.qvco_block(E.vdd(), band).splitlines()
     keep = [l for l in lines if not re.match(r"(?i)^\s*(ibias|xmbias)\b", l)]
     if len(keep) != len(lines) - 2:
         raise RuntimeError("qvco_lib's block: its bias stand-in (Ibias, XMbias) not found")
-    return "\n".join(keep + ["Xbias vbn vbp vdd 0 sqc_bias ; the bias cell, as in the top"]) + "\n"
+    return "\n".join(keep + ["Xbgr vbg vdd 0 sqc_bgr ; the bandgap, as in the top",
+                             "Xbias vbg vbn vbp vdd 0 sqc_bias ; the bias cell, as in the top"]) + "\n"
 
 
 def vc_port(d, band, vc, dv=0.02, t1=70e-9, tstop=95e-9):
@@ -390,7 +391,7 @@ def vc_port(d, band, vc, dv=0.02, t1=70e-9, tstop=95e-9):
     dv at t1 (vc_port.sp): the capacitance its vc port takes (the charge over the step, its
     trend before the step taken out) and its frequency over 40 cycles before and after."""
     s = sub(d, f"port_b{band}")
-    log = E.run_deck(s, "vc_port", cells=Q.CELLS + ["sqc_bias"], extra=qvco_with_bias(band) + Q.ic_line("lag"),
+    log = E.run_deck(s, "vc_port", cells=Q.CELLS + ["sqc_bgr", "sqc_bias"], extra=qvco_with_bias(band) + Q.ic_line("lag"),
                      VDDV=E.vdd(), VC0=round(vc, 5), DV=dv, T1=t1, TSTOP=tstop)
     v = E.values(log)
     if "f_before" not in v or "f_after" not in v:

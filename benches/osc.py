@@ -15,7 +15,7 @@ import numpy as np
 import qvco_lib as Q
 import sqc_env as E
 
-CELLS = Q.CELLS + ["sqc_bias"]
+CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias"]
 T_START = 6e-9          # start-up before the frequency window
 NCYC = 24               # cycles in the frequency window
 STEP = 5e-12            # 50 steps a 4 GHz cycle

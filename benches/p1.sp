@@ -26,7 +26,8 @@ Vt2 t2 0 {VSUP*(floor(TRIM/4)-2*floor(TRIM/8))}
 Vt3 t3 0 {VSUP*(floor(TRIM/8)-2*floor(TRIM/16))}
 Vt4 t4 0 {VSUP*(floor(TRIM/16)-2*floor(TRIM/32))}
 Vt5 t5 0 {VSUP*(floor(TRIM/32)-2*floor(TRIM/64))}
-Xbias vbn vbp vdd 0 sqc_bias
+Xbgr vbg vdd 0 sqc_bgr
+Xbias vbg vbn vbp vdd 0 sqc_bias
 XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd 0 sqc_qvco
 Xbi ip in i ib ipp ipn 0 vbn vdd 0 sqc_buf
 Xbq qp qn q qb qpp qpn qflip vbn vdd 0 sqc_buf

@@ -15,7 +15,7 @@ import sqc_env as E  # noqa: E402
 import sqc_measure as sm  # noqa: E402
 from osc import _child_cpu  # noqa: E402
 
-CELLS = Q.CELLS + ["sqc_bias", "sqc_buf", "sqc_qsense", "sqc_div2_cml"]
+CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias", "sqc_buf", "sqc_qsense", "sqc_div2_cml"]
 BAND = 8
 T_READ = 12e-9
 T_END = 24e-9

@@ -1,31 +1,46 @@
-* sqc_bias: beta-multiplier bias of sanquadclock, with start-up.
-*
-* The core's two branches are the project's unit devices themselves:
-*   M1 nfet_01v8 w=4 l=0.5, diode: its gate is vbn, 50 uA
-*   M3 pfet_01v8 w=8 l=0.5, diode: its gate is vbp, 50 uA from vdd
-* so a CML tail of N x 50 uA is that nfet with m=N and its gate on vbn, and a
-* PMOS source likewise on vbp.  M2 = 4 x M1 with Rs in its source:
-*   I = 2 / (un Cox (W/L) Rs^2) * (1 - 1/sqrt(4))^2.
-* un falls with temperature (I up) more than res_high_po rises (I down,
-* squared): the current rises ~1.6x from -40 to 125 C, and 1/Rs^2 moves it
-* ~1.6x between the res corners. The specification's corners pair the hot end
-* with res high (ss) and the cold end with res low (ff), which cancel: 49.7-51.1
-* uA at tt, ss, ff; at the crossings 32-82 uA (bias bench; design note: The
-* oscillator at the crossings of the specification's ranges).
-* Start-up: Ms1 (a weak always-on PMOS) lifts s; Ms2 then pushes current from
-* vdd into vbn until Ms3 (gate vbn) holds s low once the core runs (design
-* note: Bias start-up stalled at ss, -40 C).
-.subckt sqc_bias vbn vbp vdd vss
+* ==========================================================================
+* sqc_bias: the CML tails' bias of sanquadclock, at constant I*R_load
+* ==========================================================================
+* Ports: vbg (sqc_bgr's output, ~1.22 V; a gate here), vbn, vbp, vdd, vss.
+* The project's unit convention holds: vbn is the gate of the unit nfet (nfet_01v8 w=4 l=0.5) and
+* vbp the gate of the unit pfet (pfet_01v8 w=8 l=0.5), each carrying the unit current I; a CML
+* tail of N units is that nfet with m=N on vbn.
+* I = vbg / Rr: the amplifier holds node x (the unit pfet Pr over the replica Rr) at vbg through
+* M6 and the unit pfet diode Pd, whose gate vbp Pr and P4 share. Rr is
+* res_high_po of the CML loads' width and sheet (sqc_div2_cml's loads, w=0.69), so every CML
+* swing I*R_load = vbg * R_load/Rr moves only with vbg and the resistors' ratio, not with the res
+* corner (+-15 %) or temperature (design note: bias, the unit current spreads 32-82 uA over the
+* crossings). I itself now moves as 1/R: about 50 uA at tt, more at res low and cold.
+* Start-up: Ms1 (weak, always on) lifts s; Ms2 pulls vbp down, Pr and P4 conduct, vbn rises and
+* Ms3 (gate vbn: a half copy of M1's current) holds s low.
+.subckt sqc_bias vbg vbn vbp vdd vss
+* --- V/R: the unit pfet over the replica, held at vbg
+XPr x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet: its gate is vbp
+XRr1 x r1 vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; replica: six of sqc_div2_cml's load (w=0.69 l=7.8, 4.2 kOhm), 25 kOhm in all: 50 uA at tt
+XRr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; replica segment
+XRr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; replica segment
+XRr4 r3 r4 vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; replica segment
+XRr5 r4 r5 vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; replica segment
+XRr6 r5 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; replica segment
+* --- amplifier: nfet pair (inputs at ~1.22 V), pfet mirror load; its output o1 drives M6, which sinks
+*     the unit pfet diode Pd: vbp is a diode's gate, free to sit 1.35 V under vdd at ss, -40 C (an
+*     amplifier output on vbp itself could not fall below ~vbg - Vth and left Pr 9 % short there)
+XMx o1 x tn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ; input pair, x side: o1 falls as x rises over vbg
+XMg dg vbg tn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ; input pair, vbg side
+XMlg dg dg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ; mirror load, diode on the vbg side
+XMlx o1 dg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ; mirror load, output side
+XMt tn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ; tail, ~2 uA from vbn
+XCc o1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF: the loop's dominant pole on o1 (unity gain ~5 MHz, under vbp's pole near 40 MHz)
+XM6 vbp o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the unit nfet: carries I from Pd, o1 rests near vbn
+XPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet, diode: vbp
+* --- vbn: a second unit pfet into the unit nfet diode
+XP4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet: I into M1
 XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the unit nfet, diode: vbn
-XM2 vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ; K = 4: (1 - 1/sqrt K)^2 = 1/4
-XRs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=7.15 ; sets 50 uA at tt: dVgs ~ 0.09 V
-XM3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet, diode: vbp
-XM4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; mirror 1:1 into M1
-* start-up
+* --- start-up
 XMs1 s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ; always on, ~2 uA: weak against Ms3
-XMs2 vdd s vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; injects from vdd into vbn while s is high (not from vbp: no diode stack)
-XMs3 s vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ; holds s low once vbn is up
-* decoupling and estimated loads
+XMs2 vbp s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ; pulls vbp down while s is high: Pd, Pr and P4 conduct
+XMs3 s vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ; holds s low once M1 carries a few uA
+* --- decoupling and estimated loads
 XCd vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF: holds vbn against tail kickback (tau ~ 10 ns)
 Cw_vbn vbn vss 3p ; estimated load: 200 unit tail gates (~14 fF each) and 1 mm of met2
 Cw_vbp vbp vss 1p ; estimated load: 40 unit pfet gates (~25 fF each) and 0.5 mm of met2

@@ -6,8 +6,10 @@
 *   near_lo, near_hi, d16 (divide-by-16 tap for the band-search counter), fb, vc.
 .subckt sqc_top ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 qflip force cp_en
 + ic2 ic1 ic0 chop dec sense near_lo near_hi d16 fb vc vdd vss
-* bias: beta multiplier, vbn/vbp to every CML tail and the oscillator's current source
-Xbias vbn vbp vdd vss sqc_bias
+* bias: the bandgap (vbg) and the constant-swing bias (vbg over a replica of the CML loads): vbn/vbp
+* to every CML tail and the oscillator's current source
+Xbgr vbg vdd vss sqc_bgr
+Xbias vbg vbn vbp vdd vss sqc_bias
 * oscillator: core I on tip/tin, core Q on tqp/tqn
 Xvco tip tin tqp tqn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd vss sqc_qvco
 * output buffers: the same cell for I and Q (matched delay); I's polarity select tied off
