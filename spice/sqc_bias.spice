@@ -27,8 +27,8 @@ XRr6 r5 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.8 ; replica segment
 *     amplifier output on vbp itself could not fall below ~vbg - Vth and left Pr 9 % short there)
 XMx o1 x tn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ; input pair, x side: o1 falls as x rises over vbg
 XMg dg vbg tn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ; input pair, vbg side
-XMlg dg dg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ; mirror load, diode on the vbg side
-XMlx o1 dg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ; mirror load, output side
+XMlg dg dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ; mirror load, diode on the vbg side: lvt, so that its drain leaves the pair 0.5 V at ss, -40 C (a pfet_01v8 diode took 1.26 V there, the pair fell into triode and x sat 24 mV under vbg)
+XMlx o1 dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ; mirror load, output side
 XMt tn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ; tail, ~2 uA from vbn
 XCc o1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF: the loop's dominant pole on o1 (unity gain ~5 MHz, under vbp's pole near 40 MHz)
 XM6 vbp o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the unit nfet: carries I from Pd, o1 rests near vbn
