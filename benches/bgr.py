@@ -7,6 +7,7 @@ load but the cell's own filter capacitor. Then, at the corner's VDD: the operati
 against the supply from 1.3 V up to VDD, and .noise of vbg from 10 kHz to 40 MHz. Prints
   vbg_v         vbg at the end of the start-up run (10 us)
   vbg_op_v      vbg at the operating point (the two agree when the cell has started)
+  vbg_rel       vbg_op_v over its value at tt (an operating point at tt in the same script; 1 at tt)
   start_ns      time from the start of the ramp until vbg stays within 1 % of its final value
   power_mw      the cell's supply power at the operating point
   vdd_min_v     the lowest supply at which vbg is within 0.5 % of its value at VDD (the amplifier's
@@ -69,6 +70,22 @@ def main():
         log = sqc_env.ngspice(d, "bgr_small.sp", small)
     except RuntimeError as e:
         sqc_env.fail(str(e))
+    if sqc_env.corner() == "tt":
+        vbg_tt = None
+    else:
+        dt = sqc_env.subdir(d, "tt_reference")
+        (dt / "header.spice").write_text(sqc_env._own_header("tt"))
+        tt = "\n".join([
+            "* sqc_bgr operating point at tt", f".include {dt / 'header.spice'}",
+            f".include {sqc_env.netlist(dt, CELLS)}", "Xg vbg vdd 0 sqc_bgr",
+            f"Vdd vdd 0 {sqc_env.CORNERS['tt'][1]}",
+            ".control", "op", "let vbg_tt = v(vbg)", "print vbg_tt", ".endc", ".end"]) + "\n"
+        try:
+            vbg_tt = sqc_env.values(sqc_env.ngspice(dt, "bgr_tt.sp", tt)).get("vbg_tt")
+        except RuntimeError as e:
+            sqc_env.fail(f"tt reference: {e}")
+        if vbg_tt is None:
+            sqc_env.fail("tt reference: no vbg")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
     for f in ("bgr_tran.txt", "bgr_dc.txt", "bgr_ac.txt", "bgr_noise.txt"):
         if not (d / f).exists():
@@ -108,6 +125,7 @@ def main():
 
     print(f"vbg_v = {fin:.5f}")
     print(f"vbg_op_v = {v['vbg_op_v']:.5f}")
+    print(f"vbg_rel = {1.0 if vbg_tt is None else v['vbg_op_v'] / vbg_tt:.5f}")
     print(f"start_ns = {1e9 * start:.1f}")
     print(f"power_mw = {1e3 * vdd * v['idd_op']:.4f}")
     print(f"vdd_min_v = {vmin:.3f}")

@@ -24,14 +24,42 @@ PY = sys.executable or "python3"
 # $SQC_WORKERS=1) and its checks: (figure, min, max, what the limit is). A check with min and max
 # None only reports the figure.
 BLOCKS = {
+    "bgr": {
+        "cells": "sqc_bgr",
+        "cmd": ["benches/bgr.py"],
+        "checks": [
+            ("vbg_v", None, None, "vbg after the start-up run"),
+            ("vbg_rel", 0.98, 1.02, "plan: +-2 % over corners and crossings (against tt)"),
+            ("start_ns", None, 8000, "starts from 0 V within the 10 us run (plan: starts at every corner)"),
+            ("vdd_min_v", None, 1.71, "vbg within 0.5 % down to 1.71 V (the amplifier's input range)"),
+            ("power_mw", None, 0.3, "plan: <= 0.3 mW"),
+            ("en10k_nv", None, None, "spot noise at 10 kHz (nV/rtHz)"),
+            ("en100k_nv", None, None, "spot noise at 100 kHz (nV/rtHz)"),
+            ("en1m_nv", None, None, "spot noise at 1 MHz (nV/rtHz)"),
+        ]},
     "bias": {
-        "cells": "sqc_bias",
+        "cells": "sqc_bgr, sqc_bias",
         "cmd": ["benches/bias.py"],
         "checks": [
-            ("ibias_ua", None, None, "unit nfet current (50 uA at tt by design)"),
+            ("ibias_ua", None, None, "unit nfet current (50 uA at tt by design; moves as 1/R)"),
             ("ibias_p_ua", None, None, "unit pfet current"),
-            ("start_ns", None, 1800, "starts from 0 V within the 2 us run (plan: starts at every corner)"),
-            ("power_mw", None, 0.5, "plan: <= 0.5 mW"),
+            ("ir_div_rel", 0.9, 1.1, "plan: I*R_load within +-10 % of tt, sqc_div2_cml's load"),
+            ("ir_buf1_rel", 0.9, 1.1, "plan: the same, sqc_buf's first stage"),
+            ("ir_buf2_rel", 0.9, 1.1, "plan: the same, sqc_buf's second stage"),
+            ("ir_iqdet_rel", 0.9, 1.1, "plan: the same, sqc_iqdet's load"),
+            ("ir_qsense_rel", 0.9, 1.1, "plan: the same, sqc_qsense's load"),
+            ("start_ns", None, 10000, "starts from 0 V (with sqc_bgr) within the 12 us run"),
+            ("power_mw", None, 0.5, "plan: <= 0.5 mW (sqc_bias alone)"),
+        ]},
+    "vref": {
+        "cells": "sqc_bgr, sqc_bias, sqc_vref",
+        "cmd": ["benches/vref.py"],
+        "checks": [
+            ("vg0_rel", 0.97, 1.03, "plan: taps within +-3 % over corners and crossings (against tt)"),
+            ("vg1_rel", 0.97, 1.03, "plan: the same, vg1"),
+            ("vg2_rel", 0.97, 1.03, "plan: the same, vg2"),
+            ("vg3_rel", 0.97, 1.03, "plan: the same, vg3"),
+            ("vg0_171_mv", -36, 36, "vg0 at 1.71 V against the corner's VDD: within 3 % (the mirror's headroom)"),
         ]},
     "pump": {
         "cells": "sqc_cp, sqc_pfd, sqc_lpf",
@@ -107,7 +135,7 @@ BLOCKS = {
             ("startup_gain", 2, None, "plan: start-up loop gain >= 2"),
         ]},
     "osc": {
-        "cells": "sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bias",
+        "cells": "sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bgr, sqc_bias",
         "cmd": ["benches/crossings.py", "--job", "osc"],
         "core": True,
         "checks": [
@@ -425,7 +453,7 @@ def main():
             if b not in BLOCKS:
                 E.fail(f"no block {b}")
         # the longest first, so that the three slots stay busy to the end
-        order = ["osc", "iqdet", "ron", "buf", "divider", "pump", "qsense", "bias"]
+        order = ["osc", "iqdet", "ron", "buf", "divider", "pump", "qsense", "bias", "bgr", "vref"]
         ib = {c: None for c in cs}
         if a.bias_cell:
             bs = [b for b in bs if BLOCKS[b].get("standin")]
