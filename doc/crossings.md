@@ -19,7 +19,9 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 
 | block | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
+| bgr | works | works | works | works | works | works | works |
 | bias | works | works | works | works | works | works | works |
+| vref | works | works | works | works | works | works | works |
 | pump | works | works | works | works | works | works | works |
 | divider | works | works | works | works | works | works | works |
 | divider at sqc_bias's current | **fails** (bench error: split: the split deck does not divide (it must match nom)) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | not run | not run | not run |
@@ -36,28 +38,80 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 126.1 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 126.9 CPU-minutes (each bench's own and its ngspice runs').
 
-## bias
+## bgr
 
-Cells: sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/bias.py`.
+Cells: sqc_bgr. Bench: `SQC_CORNER=<crossing> python3 benches/bgr.py`.
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|---|
-| ibias_ua | reported | unit nfet current (50 uA at tt by design) | 31.8 | 77.23 | 32.59 | 81.68 | 49.74 | 51.12 | 49.92 |
-| ibias_p_ua | reported | unit pfet current | 32.86 | 79.33 | 33.06 | 84.51 | 50.79 | 52.2 | 50.91 |
-| start_ns | <= 1800 | starts from 0 V within the 2 us run (plan: starts at every corner) | 300.8 | 268.2 | 225.2 | 288.8 | 260.8 | 313.2 | 214.8 |
-| power_mw | <= 0.5 | plan: <= 0.5 mW | 0.1141 | 0.2723 | 0.1318 | 0.2877 | 0.1861 | 0.1802 | 0.1983 |
+| vbg_v | reported | vbg after the start-up run | 1.216 | 1.215 | 1.217 | 1.217 | 1.22 | 1.216 | 1.217 |
+| vbg_rel | 0.98 to 1.02 | plan: +-2 % over corners and crossings (against tt) | 0.9968 | 0.9957 | 0.9974 | 0.9975 | 1 | 0.9964 | 0.997 |
+| start_ns | <= 8000 | starts from 0 V within the 10 us run (plan: starts at every corner) | 4659 | 2658 | 4329 | 2757 | 3502 | 4456 | 2672 |
+| vdd_min_v | <= 1.71 | vbg within 0.5 % down to 1.71 V (the amplifier's input range) | 1.59 | 1.59 | 1.5 | 1.6 | 1.53 | 1.57 | 1.53 |
+| power_mw | <= 0.3 | plan: <= 0.3 mW | 0.0892 | 0.1926 | 0.101 | 0.1965 | 0.1382 | 0.147 | 0.1343 |
+| en10k_nv | reported | spot noise at 10 kHz (nV/rtHz) | 817.4 | 821.7 | 823.9 | 788.6 | 824.2 | 831.7 | 792.7 |
+| en100k_nv | reported | spot noise at 100 kHz (nV/rtHz) | 371 | 415.6 | 363.5 | 400 | 390.9 | 408.9 | 363.5 |
+| en1m_nv | reported | spot noise at 1 MHz (nV/rtHz) | 61.6 | 108.8 | 58.8 | 105.3 | 79.3 | 71.5 | 87.8 |
 | result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 1 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 2 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 2 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 1 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 2 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 1 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/bias.py`, commit 999c264, 2026-12-21 04:34 UTC, 2 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 3 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 2 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 3 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 3 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
+
+## bias
+
+Cells: sqc_bgr, sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/bias.py`.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|
+| ibias_ua | reported | unit nfet current (50 uA at tt by design; moves as 1/R) | 45.88 | 55.38 | 44.58 | 56.79 | 50.3 | 42.7 | 59.1 |
+| ibias_p_ua | reported | unit pfet current | 47.59 | 56.37 | 45.4 | 58.14 | 51.38 | 43.43 | 60.42 |
+| ir_div_rel | 0.9 to 1.1 | plan: I*R_load within +-10 % of tt, sqc_div2_cml's load | 0.9933 | 1.008 | 0.9946 | 1.001 | 1 | 1.006 | 0.9896 |
+| ir_buf1_rel | 0.9 to 1.1 | plan: the same, sqc_buf's first stage | 1.008 | 0.9918 | 0.982 | 1.012 | 1 | 1.015 | 0.9799 |
+| ir_buf2_rel | 0.9 to 1.1 | plan: the same, sqc_buf's second stage | 1.008 | 0.9924 | 0.9817 | 1.013 | 1 | 1.016 | 0.9788 |
+| ir_iqdet_rel | 0.9 to 1.1 | plan: the same, sqc_iqdet's load | 0.9969 | 1.005 | 0.9888 | 1.007 | 1 | 1.015 | 0.9816 |
+| ir_qsense_rel | 0.9 to 1.1 | plan: the same, sqc_qsense's load | 0.9767 | 1.026 | 1.012 | 0.9844 | 1 | 0.9899 | 1.006 |
+| start_ns | <= 10000 | starts from 0 V (with sqc_bgr) within the 12 us run | 6164 | 3673 | 3889 | 5037 | 4359 | 6425 | 2888 |
+| power_mw | <= 0.5 | plan: <= 0.5 mW (sqc_bias alone) | 0.2426 | 0.2903 | 0.2633 | 0.2973 | 0.2796 | 0.2241 | 0.347 |
+| result | | | works | works | works | works | works | works | works |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 5 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 5 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 2 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
+
+## vref
+
+Cells: sqc_bgr, sqc_bias, sqc_vref. Bench: `SQC_CORNER=<crossing> python3 benches/vref.py`.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|
+| vg0_rel | 0.97 to 1.03 | plan: taps within +-3 % over corners and crossings (against tt) | 0.9826 | 1 | 1.013 | 0.9823 | 1 | 0.9838 | 1.008 |
+| vg1_rel | 0.97 to 1.03 | plan: the same, vg1 | 0.9826 | 1 | 1.013 | 0.9822 | 1 | 0.9836 | 1.008 |
+| vg2_rel | 0.97 to 1.03 | plan: the same, vg2 | 0.9825 | 1 | 1.013 | 0.9824 | 1 | 0.984 | 1.008 |
+| vg3_rel | 0.97 to 1.03 | plan: the same, vg3 | 0.9824 | 1.001 | 1.013 | 0.9826 | 1 | 0.9846 | 1.007 |
+| vg0_171_mv | -36 to 36 | vg0 at 1.71 V against the corner's VDD: within 3 % (the mirror's headroom) | 0 | 0 | -13.52 | 0 | -4.86 | 0 | -11.85 |
+| result | | | works | works | works | works | works | works | works |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
 
 ## pump
 
