@@ -30,3 +30,12 @@ I R_load, a reference voltage over the loads' own resistor type (a V/R reference
 bandgap or a PTAT voltage over res_high_po: the swing then tracks only the reference); the
 oscillator's core wants a current that holds its swing (an amplitude loop). Both change the
 plan's bias; signoff/pending lists it (cross-bias) with each consumer's row.
+
+**Fix (the second cut).** sqc_bias now sets its unit current as vbg / Rr, with sqc_bgr's bandgap
+voltage over a replica of sqc_div2_cml's loads (design notes: bias, the amplifier could not reach
+the unit pfet's gate at ss, -40 C; bgr: the amplifier's offset and its room at 1.71 V). The swing
+I*R_load of the five CML load types holds within 0.977-1.026 of tt over tt, ss, ff and the four
+crossings; the unit current itself moves 42.7-59.1 uA as 1/R (commit 60bc986,
+`SQC_CORNER=<c> python3 benches/bias.py`; doc/crossings.md). The blocks' runs at that current
+(`python3 benches/crossings.py --bias-cell`) are still to be repeated.
+
