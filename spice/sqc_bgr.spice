@@ -11,6 +11,10 @@
 * and -40 C, where an nfet pair would need more than Veb at 125 C.
 * Start-up: Ms1 (weak, always on) lifts st; Ms2 then pulls vg down and the sources conduct, until a
 * copy of their current (Ps, mirrored by Mon into Ms3) beats Ms1 and holds st low.
+* Measured (`SQC_CORNER=<c> python3 benches/bgr.py` at tt, ss, ff and the four crossings, commit
+* 60bc986; doc/crossings.md): vbg 1.2152-1.2204 V (-0.43 % to 0 against tt), within 0.5 % down to
+* a 1.50-1.60 V supply, 0.089-0.197 mW, started 2.7-4.7 us after a 100 ns supply ramp; noise
+* 0.79-0.83 uV/rtHz at 10 kHz, 0.36-0.42 at 100 kHz, 59-109 nV/rtHz at 1 MHz.
 .subckt sqc_bgr vbg vdd vss
 * --- core: three pfet sources mirrored from Pd, 10 uA each at tt
 XPd vg vg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=4 m=4 ; diode: sets vg from M6's current

@@ -13,6 +13,10 @@
 * crossings). I itself now moves as 1/R: about 50 uA at tt, more at res low and cold.
 * Start-up: Ms1 (weak, always on) lifts s; Ms2 pulls vbp down, Pr and P4 conduct, vbn rises and
 * Ms3 (gate vbn: a half copy of M1's current) holds s low.
+* Measured (`SQC_CORNER=<c> python3 benches/bias.py` at tt, ss, ff and the four crossings, commit
+* 60bc986; doc/crossings.md): I*R_load 0.977-1.026 of tt on sqc_div2_cml's, sqc_buf's, sqc_iqdet's
+* and sqc_qsense's loads; unit current 50.3 uA at tt, 42.7-59.1 uA over them; 0.22-0.35 mW; with
+* sqc_bgr, started 2.9-6.4 us after a 100 ns supply ramp.
 .subckt sqc_bias vbg vbn vbp vdd vss
 * --- V/R: the unit pfet over the replica, held at vbg
 XPr x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet: its gate is vbp

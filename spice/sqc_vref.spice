@@ -14,6 +14,8 @@
 * (sqc_varactor), which put their C step near vc = vg + 0.2 V, at the pump window's top; the 1.8 V
 * varactors sit on vg1 and vg3, whose gates with ~0.75 V of swing stay within 1.95 V (design note:
 * Device stress in the rail-limited core).
+* Measured (`SQC_CORNER=<c> python3 benches/vref.py`, commit 60bc986; doc/crossings.md): every tap
+* 0.982-1.013 of tt over tt, ss, ff and the four crossings; within 13.5 mV at 1.71 V; <= 0.104 mW.
 .subckt sqc_vref vbn vg0 vg1 vg2 vg3 vdd vss
 XMn sd vbn nm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; two unit nfets in series on vbn: about half the unit current, with the output conductance of one twice as long
 XMn2 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the second unit of the stack
