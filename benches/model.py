@@ -381,16 +381,26 @@ def pushing(d, band, vc):
 
 
 def bias_noise(d, vnbot):
-    """Spot noise of vbn from sqc_bias (V/sqrt(Hz)) and of the core current source's own
-    current (A/sqrt(Hz)), model_bias_noise.sp.  Stand-in: the second cut's bandgap (sqc_bgr) is
-    not built yet, so the bias cell's own vbn noise stands for the reference's."""
+    """Spot noise (V/sqrt(Hz)) at vbn of the reference chain (sqc_bgr into sqc_bias), split
+    into the bandgap's part and the bias cell's own (model_bias_noise.sp), the bandgap's output
+    noise, and the core current source's own current noise (A/sqrt(Hz))."""
     line, _ = core_source()
     s = E.subdir(d, "bias_noise")
-    E.run_deck(s, "model_bias_noise", cells=["sqc_bias"], extra=line,
-               vnbot=round(vnbot, 4))
-    fv, sv = _spectrum(s / "n_vbn.txt")
-    fc, sc = _spectrum(s / "n_cs.txt")
-    return {"vbn": list(zip(fv, np.sqrt(sv))), "cs": list(zip(fc, np.sqrt(sc)))}
+    v = E.values(E.run_deck(s, "model_bias_noise", cells=["sqc_bgr", "sqc_bias"], extra=line,
+                            vnbot=round(vnbot, 4)))
+    if "vbg0" not in v or "vbn0" not in v:
+        raise RuntimeError("bias noise: the chain's operating point not printed")
+    f, s_all = _spectrum(s / "n_vbn.txt")
+    f2, s_bias = _spectrum(s / "n_vbn_bias.txt")
+    fg, s_vbg = _spectrum(s / "n_vbg.txt")
+    fc, s_cs = _spectrum(s / "n_cs.txt")
+    if not np.allclose(f, f2):
+        raise RuntimeError("bias noise: the two spectra's frequencies differ")
+    # independent sources add in power: the bandgap's part at vbn is the difference
+    s_bgr = np.maximum(s_all - s_bias, 1e-40)
+    tab = lambda ff, ss: list(zip(ff, np.sqrt(ss)))  # noqa: E731
+    return {"bgr": tab(f, s_bgr), "bias": tab(f, s_bias), "vbg": tab(fg, s_vbg), "cs": tab(fc, s_cs),
+            "vbg0": v.get("vbg0"), "vbn0": v.get("vbn0")}
 
 
 # ---------------------------------------------------------------- the model
@@ -399,7 +409,8 @@ def noise_by_source(loop, osc, pfdm, cpn, div, buf, push, bn, f):
     each block's own figures (model/sqc_jitter.py)."""
     f_n, s_on, s_off = cpn
     duty = pfdm["t_rst"] / loop.t_ref
-    pushed = {"bgr": (bn["vbn"], push["k_vbn"]),      # stand-in: sqc_bias's vbn (sqc_bgr not built)
+    pushed = {"bgr": (bn["bgr"], push["k_vbn"]),      # the bandgap's noise, through the bias to vbn
+              "bias": (bn["bias"], push["k_vbn"]),    # the bias cell's own, at vbn
               "idac": (bn["cs"], push["k_core"])}     # the core current source's own noise
     return J.noise_by_source(loop, f, P.dbc_to_sphi(P.loglog_interp(f, REF_PN)),
                              np.sqrt(STAGES_PFD) * pfdm["sigma_stage"],
@@ -496,8 +507,9 @@ def main():
             *[(f"buf_{k}_slew_mv_ps", x["slew"] * 1e-9) for k, x in buf["stages"].items()],
             ("push_ref_mhz_pct", push["k_ref"] / 1e6 / 100), ("push_vbn_mhz_v", push["k_vbn"] / 1e6),
             ("push_core_mhz_ma", push["k_core"] / 1e6 / 1e3), ("i_core_ma", push["i_core"] * 1e3),
-            ("vbn_noise_1khz_nv", float(P.spot_noise(1e3, bn["vbn"])) * 1e9),
-            ("vbn_noise_1mhz_nv", float(P.spot_noise(1e6, bn["vbn"])) * 1e9),
+            ("jitter_bias_fs", jit["bias"] * 1e15),
+            *[(f"{k}_noise_{lab}_nv", float(P.spot_noise(fx, bn[k])) * 1e9)
+              for k in ("vbg", "bgr", "bias") for lab, fx in (("10khz", 1e4), ("1mhz", 1e6))],
             ("core_src_noise_1khz_pa", float(P.spot_noise(1e3, bn["cs"])) * 1e12),
             ("core_src_noise_1mhz_pa", float(P.spot_noise(1e6, bn["cs"])) * 1e12),
             ("cpu_s", cpu)]
