@@ -426,7 +426,34 @@ Blocks measured:
   j w C2 + 1/(R1 + 1/(j w C1)) (`r1_kohm`, `c1_pf`, `c2_pf`); the oscillator's vc port
   (loop_lib.vc_port, as in the lock bench: vc stepped by 20 mV on the oscillator alone, the
   charge over the step) adds its capacitance to C2 in the model (`c_port_pf`);
-- divider: its delay, oscillator edge to fb (divider.nominal_delay, `t_div_ps`);
+- divider: the divider bench's nominal run (its deck, 4 GHz at the I predriver's common mode and
+  swing, a seeded start state, with every stage's node saved): its delay, oscillator edge to fb
+  (`t_div_ps`), and, traced back from the last fb edge, each stage's edge and its slew at the
+  switching point (`div_<stage>_slew_mv_ps`; a CML pair's zero crossing, a CMOS node's vdd/2).
+  The stages on that path: the two divide-by-2s (d1, d2), CML to CMOS (y, ck1), and in the TSPC
+  divide-by-8 qb1, c2, qb2, d16, n23, qb3, qf, fb. model_div_noise.sp holds one instance for
+  each, its input held by noiseless sources where its output crosses its switching point (the
+  CML slave in track with its data held balanced; each CMOS node's input found by a slow
+  up-and-down ramp, the mean of the two crossings), its output loaded as in the divider; .noise
+  at that output is the stage's own noise (`div_<stage>_vn_mv`, integrated from 10 kHz to the
+  edge's own bandwidth 0.35/t_r, t_r = 0.8 swing/slew). Each stage's edge jitter is v_n/slew
+  (`div_<stage>_fs`); `div_edge_fs` the root sum of squares over the twelve;
+- output buffer (model_buf_noise.sp): the I buffer (sel low, the divider's first stage on its
+  predriver, 50 fF a side) on a sinusoid at the tank's common mode and swing at the lock point
+  (from the ISF run) gives each stage's slew at its crossings; at rest each stage sits balanced
+  on its own AC-coupled bias, and .noise at pp-pn (inputs held) and at op-on of a second buffer
+  whose output stage's gates are held at their bias are each stage's own noise: `buf_pre_fs`,
+  `buf_out_fs` (with `_vn_mv`, `_slew_mv_ps`), `buf_edge_fs` their root sum of squares;
+- pushing (model_push.sp): the oscillator at the lock band and vc with its unit-current stand-in,
+  four 21 ns runs from the 'lag' start, frequency over 32 cycles from 10 ns: the unit current
+  (the gate vbn of the core current source and of sqc_vref's ladder) at 0.95 and 1.05 of its
+  value (`push_ref_mhz_pct`, and over the change of vbn `push_vbn_mhz_v`), then the core current
+  alone -+5 % of 36 units, drawn from the core's bottom node beside its source
+  (`push_core_mhz_ma`);
+- bias noise (model_bias_noise.sp): .noise at vbn of sqc_bgr into sqc_bias, and of sqc_bias
+  with vbg held noiseless: the bias cell's own (`bias_noise_<f>_nv`) and, by difference, the
+  bandgap's (`bgr_noise_<f>_nv`; its own output `vbg_noise_<f>_nv`); .noise of the drain current
+  of a copy of the core current source (sqc_qvco's XMcs line) with its gate held at vbn;
 - PFD: the reset pulse with the pump as load and edges through 50 Ohm and a kit inverter
   (model_pfd.sp, `t_rst_ps`) and its output's edge rate; .noise of the up driver held at its
   trip point, integrated, over that edge rate: the jitter of one stage (`pfd_stage_fs`);
@@ -449,14 +476,23 @@ Model and figures:
   worse of the two meets both bandwidth rows; second plan review, case 2), and as
   `bw_kmin_mhz`, `bw_kmax_mhz`, `pm_kmin_deg`, `pm_kmax_deg`, with `bw_lock_mhz`, `pm_lock_deg`
   at the lock point.
-- Noise at the output by source, each shaped by its transfer: reference (-130 dBc/Hz at 10 kHz,
-  -150 dBc/Hz from 1 MHz at 125 MHz, an assumption the datasheet states, times N); PFD (four
-  stages a path, two paths a cycle, white, sampled at f_ref); pump (the on-state density gated by
-  the reset pulse and folded from every harmonic of f_ref, with the off state); divider (eight
-  stages of the PFD stage's jitter, an estimate); R1 (4kTR1 onto vc); oscillator (ISF and the
-  sources at the cycle's bias points, both cores; through 1/(1+G)); buffers (two stages, white,
-  after the loop). `jitter_ps` is the rms from 10 kHz to 40 MHz at 4.0 GHz; `jit_<source>_fs` and
-  `share_<source>_pct` (of the variance) each source's part.
+- Noise at the output by source (model/sqc_jitter.py), each shaped by its transfer: reference
+  (-130 dBc/Hz at 10 kHz, -150 dBc/Hz from 1 MHz at 125 MHz, an assumption the datasheet states,
+  times N); PFD (four stages a path, two paths a cycle, white, sampled at f_ref); pump (the
+  on-state density gated by the reset pulse and folded from every harmonic of f_ref, with the off
+  state); divider (its own stages' `div_edge_fs`, one edge a reference cycle, white, sampled at
+  f_ref); R1 (4kTR1 onto vc); oscillator (ISF and the sources at the cycle's bias points, both
+  cores; through 1/(1+G)); buffers (`buf_edge_fs` at two edges a 4 GHz cycle, white, one-sided
+  density 2 sigma_theta^2 / 2 f_o, after the loop); and through the measured pushing, as
+  frequency noise k^2 x(f)^2, phase k^2 x^2 / f^2, shaped as the oscillator's own: the bandgap
+  (`bgr`) and the bias cell (`bias`), each its spot noise at vbn times `push_vbn_mhz_v`, and the
+  core current source (`idac`: the second cut's core current source or DAC stands here) times
+  `push_core_mhz_ma`. `jitter_ps` is the rms from 10 kHz to 40 MHz at 4.0 GHz; `jit_<source>_fs`
+  and `share_<source>_pct` (of the variance) each source's part, and `jitter_div_fs`,
+  `jitter_buf_fs`, `jitter_bgr_fs`, `jitter_bias_fs`, `jitter_idac_fs` the new sources' parts
+  under the names the issue gives them. Every one is an estimate: a trip-point .noise counts a
+  CMOS node's slow noise with its static gain (as the PFD's figure does), and the pushing is a
+  DC slope, taken as flat over the jitter band (sqc_vref's taps and vbn filter above ~50 MHz).
 - `vco_pn_1mhz_dbc`: the free-running oscillator at 1 MHz; `vco_fom_db`: 20 log(f_o/df) - L(df) -
   10 log(P/1 mW) at df = 2 MHz, the normalisation of the reference design's comparison table (A
   Phase-Noise Reduction Technique for Quadrature LC-VCO with Phase-to-Amplitude Noise Conversion,
