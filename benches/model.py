@@ -166,6 +166,22 @@ def pump_noise_eff(f, f_n, s_on, s_off, duty):
     return total + (1 - duty) ** 2 * off(f)
 
 
+BIAS_CELLS = ["sqc_bgr", "sqc_bias"]
+
+
+def qvco_biased(band, vc):
+    """qvco_lib's oscillator block at band and vc with the project's own bias cells (sqc_bgr into
+    sqc_bias) in place of its 50 uA stand-in, as the top and the tuning curve have them: at ss
+    the unit current is 43 uA (I = vbg/R), and sqc_vref's taps and the core current follow it."""
+    import re
+    lines = Q.qvco_block(E.vdd(), band, vc=vc).splitlines()
+    keep = [l for l in lines if not re.match(r"(?i)^\s*(ibias|xmbias)\b", l)]
+    if len(keep) != len(lines) - 2:
+        raise RuntimeError("qvco_lib's block: its bias stand-in (Ibias, XMbias) not found")
+    return "\n".join(keep + ["Xbgr vbg vdd 0 sqc_bgr ; the bandgap, as in the top",
+                             "Xbias vbg vbn vbp vdd 0 sqc_bias ; the bias cell, as in the top"]) + "\n"
+
+
 def oscillator(d, band, vc, f_est):
     """ISF from kicks and the sources at the cycle's bias points; returns the phase noise
     (function of offset), the power and the pieces."""
@@ -173,7 +189,7 @@ def oscillator(d, band, vc, f_est):
     period = 1.0 / f_est
     sep = (6.0 + 1.0 / 24.0) * period
     s = E.subdir(d, "isf")
-    E.run_deck(s, "model_isf", cells=Q.CELLS, extra=Q.qvco_block(vdd, band, vc=vc) + Q.ic_line("lag"),
+    E.run_deck(s, "model_isf", cells=Q.CELLS + BIAS_CELLS, extra=qvco_biased(band, vc) + Q.ic_line("lag"),
                kick_sep=sep, kick_t0=KICK_T0, kick_dq=period / 4)
     t, (ip, in_, qp, qn, c1, c2, c3, c4, idd) = _cols(s / "isf.txt", 9)
     n_k = int((T_ISF - KICK_T0 - 2e-12) / sep) + 1
@@ -203,8 +219,8 @@ def oscillator(d, band, vc, f_est):
                 f"let nw{j} = onoise_spectrum[0]", f"print nw{j}"]
     ctl += [".endc"]
     s2 = E.subdir(d, "osc_noise")
-    extra = "\n".join([Q.qvco_block(vdd, band, vc=vc)] + ctl)
-    v = E.values(E.run_deck(s2, "model_osc_noise", cells=Q.CELLS, extra=extra))
+    extra = "\n".join([qvco_biased(band, vc)] + ctl)
+    v = E.values(E.run_deck(s2, "model_osc_noise", cells=Q.CELLS + BIAS_CELLS, extra=extra))
     try:
         s_w = np.array([v[f"nw{j}"] ** 2 for j in range(N_PHASES)])
         s_a = np.array([v[f"na{j}"] ** 2 for j in range(N_PHASES)])
@@ -340,25 +356,21 @@ def core_source():
 
 
 def pushing(d, band, vc):
-    """Frequency against the unit current (the reference of every tail and of sqc_vref's taps)
-    and against the core current alone, each moved by -+ DSCALE (model_push.sp), at the lock
-    band and vc.  Returns k_ref (Hz per relative change of the unit current), k_vbn (Hz/V on
-    vbn), k_core (Hz/A of core current) and the nominal figures."""
-    import re
-    vdd = E.vdd()
-    block = Q.qvco_block(vdd, band, vc=vc)
-    mi = re.search(r"(?im)^Ibias\s+0\s+vbn\s+(\d+(?:\.\d*)?)u\b", block)
-    if not mi:
-        raise RuntimeError("qvco_lib's block: its unit-current stand-in (Ibias 0 vbn ..u) not found")
-    i_unit = float(mi.group(1)) * 1e-6
+    """Frequency against the unit current (the gate vbn of every tail, of the core current
+    source and of sqc_vref's ladder) and against the core current alone (model_push.sp), at the
+    lock band and vc with the project's bias cells: Iref adds -+ DSCALE of the nominal unit
+    current into vbn's diode, then Iinj -+ DSCALE of the core's nominal current at the core's
+    bottom node.  Returns k_ref (Hz/A of unit current), k_vbn (Hz/V on vbn), k_core (Hz/A of
+    core current) and the nominal figures."""
+    i_unit = 50e-6                        # the project's unit current (the steps' size only)
     _, mult = core_source()
     i_core = mult * i_unit
     tstop = T_PUSH + (NCYC_PUSH + 3) / 3.3e9
-    runs = [("rm", (1 - DSCALE) * i_unit, 0.0), ("rp", (1 + DSCALE) * i_unit, 0.0),
-            ("cm", i_unit, -DSCALE * i_core), ("cp", i_unit, DSCALE * i_core)]
+    runs = [("rm", -DSCALE * i_unit, 0.0), ("rp", DSCALE * i_unit, 0.0),
+            ("cm", 0.0, -DSCALE * i_core), ("cp", 0.0, DSCALE * i_core)]
     ctl = [".control"]
-    for tag, ib, ij in runs:
-        ctl += ["reset", f"alter ibias dc = {ib:.6e}", f"alter iinj dc = {ij:.6e}",
+    for tag, ir, ij in runs:
+        ctl += ["reset", f"alter iref dc = {ir:.6e}", f"alter iinj dc = {ij:.6e}",
                 f"tran {loop_lib.STEP:.3g} {tstop:.4g} 0 {loop_lib.STEP:.3g}",
                 Q.freq_meas(tag, T_PUSH, NCYC_PUSH),
                 f"meas tran vbn_{tag} avg v(vbn) from={T_PUSH:.4g} to={tstop:.4g}",
@@ -366,14 +378,15 @@ def pushing(d, band, vc):
                 f"print vbn_{tag} nbot_{tag}"]
     ctl.append(".endc")
     s = E.subdir(d, "push")
-    extra = "\n".join([block, Q.ic_line("lag"), *ctl])
-    v = E.values(E.run_deck(s, "model_push", cells=Q.CELLS, extra=extra))
+    extra = "\n".join([qvco_biased(band, vc), "Iref vdd vbn dc 0 ; extra unit current into vbn's diode",
+                       Q.ic_line("lag"), *ctl])
+    v = E.values(E.run_deck(s, "model_push", cells=Q.CELLS + BIAS_CELLS, extra=extra))
     need = {f"{a}_{tag}" for tag, _, _ in runs for a in ("f", "vbn", "nbot")} - set(v)
     if need:
         raise RuntimeError(f"pushing: not measured: {sorted(need)}")
     if v["vbn_rp"] == v["vbn_rm"] or v["f_rp"] == v["f_rm"] or v["f_cp"] == v["f_cm"]:
         raise RuntimeError("pushing: the current steps did not reach the oscillator")
-    return {"k_ref": (v["f_rp"] - v["f_rm"]) / (2 * DSCALE),
+    return {"k_ref": (v["f_rp"] - v["f_rm"]) / (2 * DSCALE * i_unit),
             "k_vbn": (v["f_rp"] - v["f_rm"]) / (v["vbn_rp"] - v["vbn_rm"]),
             "k_core": (v["f_cp"] - v["f_cm"]) / (2 * DSCALE * i_core),
             "i_core": i_core, "vnbot": 0.5 * (v["nbot_cm"] + v["nbot_cp"]),
@@ -505,7 +518,7 @@ def main():
             *[(f"buf_{k}_fs", x["sigma"] * 1e15) for k, x in buf["stages"].items()],
             *[(f"buf_{k}_vn_mv", x["vn"] * 1e3) for k, x in buf["stages"].items()],
             *[(f"buf_{k}_slew_mv_ps", x["slew"] * 1e-9) for k, x in buf["stages"].items()],
-            ("push_ref_mhz_pct", push["k_ref"] / 1e6 / 100), ("push_vbn_mhz_v", push["k_vbn"] / 1e6),
+            ("push_ref_mhz_ua", push["k_ref"] / 1e6 / 1e6), ("push_f_ghz", push["f_mid"] / 1e9), ("push_vbn_mhz_v", push["k_vbn"] / 1e6),
             ("push_core_mhz_ma", push["k_core"] / 1e6 / 1e3), ("i_core_ma", push["i_core"] * 1e3),
             ("jitter_bias_fs", jit["bias"] * 1e15),
             *[(f"{k}_noise_{lab}_nv", float(P.spot_noise(fx, bn[k])) * 1e9)
