@@ -178,8 +178,9 @@ def qvco_biased(band, vc):
     keep = [l for l in lines if not re.match(r"(?i)^\s*(ibias|xmbias)\b", l)]
     if len(keep) != len(lines) - 2:
         raise RuntimeError("qvco_lib's block: its bias stand-in (Ibias, XMbias) not found")
-    return "\n".join(keep + ["Xbgr vbg vdd 0 sqc_bgr ; the bandgap, as in the top",
-                             "Xbias vbg vbn vbp vdd 0 sqc_bias ; the bias cell, as in the top"]) + "\n"
+    return "\n".join(keep + [f"Vddb vddb 0 {E.vdd()} ; the bias cells' own supply: the oscillator's power stays its own",
+                             "Xbgr vbg vddb 0 sqc_bgr ; the bandgap, as in the top",
+                             "Xbias vbg vbn vbp vddb 0 sqc_bias ; the bias cell, as in the top"]) + "\n"
 
 
 def oscillator(d, band, vc, f_est):
@@ -378,7 +379,7 @@ def pushing(d, band, vc):
                 f"print vbn_{tag} nbot_{tag}"]
     ctl.append(".endc")
     s = E.subdir(d, "push")
-    extra = "\n".join([qvco_biased(band, vc), "Iref vdd vbn dc 0 ; extra unit current into vbn's diode",
+    extra = "\n".join([qvco_biased(band, vc), "Iref vddb vbn dc 0 ; extra unit current into vbn's diode",
                        Q.ic_line("lag"), *ctl])
     v = E.values(E.run_deck(s, "model_push", cells=Q.CELLS + BIAS_CELLS, extra=extra))
     need = {f"{a}_{tag}" for tag, _, _ in runs for a in ("f", "vbn", "nbot")} - set(v)

@@ -444,12 +444,11 @@ Blocks measured:
   on its own AC-coupled bias, and .noise at pp-pn (inputs held) and at op-on of a second buffer
   whose output stage's gates are held at their bias are each stage's own noise: `buf_pre_fs`,
   `buf_out_fs` (with `_vn_mv`, `_slew_mv_ps`), `buf_edge_fs` their root sum of squares;
-- pushing (model_push.sp): the oscillator at the lock band and vc with its unit-current stand-in,
-  four 21 ns runs from the 'lag' start, frequency over 32 cycles from 10 ns: the unit current
-  (the gate vbn of the core current source and of sqc_vref's ladder) at 0.95 and 1.05 of its
-  value (`push_ref_mhz_pct`, and over the change of vbn `push_vbn_mhz_v`), then the core current
-  alone -+5 % of 36 units, drawn from the core's bottom node beside its source
-  (`push_core_mhz_ma`);
+- pushing (model_push.sp): the oscillator at the lock band and vc on its bias cells, four 21 ns
+  runs from the 'lag' start, frequency over 32 cycles from 10 ns: -+2.5 uA (5 % of the unit)
+  added into vbn's diode, vbn being the gate of the core current source and of sqc_vref's ladder
+  (`push_ref_mhz_ua`, and over the change of vbn `push_vbn_mhz_v`), then the core current alone
+  -+5 % of 36 units, drawn from the core's bottom node beside its source (`push_core_mhz_ma`);
 - bias noise (model_bias_noise.sp): .noise at vbn of sqc_bgr into sqc_bias, and of sqc_bias
   with vbg held noiseless: the bias cell's own (`bias_noise_<f>_nv`) and, by difference, the
   bandgap's (`bgr_noise_<f>_nv`; its own output `vbg_noise_<f>_nv`); .noise of the drain current
@@ -459,7 +458,8 @@ Blocks measured:
   trip point, integrated, over that edge rate: the jitter of one stage (`pfd_stage_fs`);
 - pump: .noise of the output current at the lock point's vc with both switches on the output,
   and with both on the dummy (model_cp_noise.sp);
-- oscillator: one transient at the lock point (model_isf.sp, 1.25 ps steps) with a kick pair of
+- oscillator, on its bias cells (sqc_bgr into sqc_bias, as the tuning curve and the top have
+  them): one transient at the lock point (model_isf.sp, 1.25 ps steps) with a kick pair of
   4 fC every 6 1/24 cycles from 16 ns (I's tank, then Q's a quarter period later, at the same
   phase of its own cycle, so the pair moves the common phase alone): each kick's phase step,
   from line fits of I's and Q's crossings before and after it, gives h(x) (`isf_points` of
