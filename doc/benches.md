@@ -513,9 +513,12 @@ Model and figures:
 - `cpu_s`: CPU seconds of the ngspice runs and the model.
 
 `python3 benches/model.py --plot PNG` also draws the phase noise by source
-(doc/img/phase_noise_tt.png at tt: `make plots`). The committed plot: `SQC_WORKERS=2 make plots`
-at f04b953 on the drawn core's extraction, 2026-12-21 (jitter_ps 0.3024, bw_mhz 2.031 and
-2.425, pm_deg 55.43 and 54.35, lock_us 8.6: the CI rehearsal's figures; 346 CPU-s).
+(doc/img/phase_noise_tt.png at tt: `make plots`). The committed plot: `SQC_WORKERS=1 make plots`
+at d027c3e on the drawn core's extraction, 2026-12-21 (jitter_ps 1.361, bw_mhz 2.028 and 2.417,
+pm_deg 55.32 and 54.26, lock_us 8.6; 217 CPU-s), the figures of `SQC_WORKERS=1 signoff sim
+signoff/sanquadclock.toml model --corner tt` at the same commit (213 CPU-s; at ss 1.780 ps,
+193 CPU-s). The bias cell's own noise through sqc_vref takes 88 % of the variance at tt and 85 %
+at ss (design note: the bias reference's noise takes the jitter figure through sqc_vref).
 
 ## rtl
 
