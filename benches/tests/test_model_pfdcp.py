@@ -36,3 +36,24 @@ def test_edges_of_a_pulse():
     x = ((t > 2e-9) & (t < 2.15e-9)).astype(float) * 1.8
     assert pfdcp._edges(t, x, 0.9, "rise")[0] == pytest.approx(2e-9, abs=2e-12)
     assert pfdcp._edges(t, x, 0.9, "fall")[0] == pytest.approx(2.15e-9, abs=2e-12)
+
+
+def test_slew_at_a_sine_crossing():
+    # 0.4 V peak at 2 GHz, sampled every 1 ps: slope 2 pi f A at each zero crossing
+    t = np.arange(0, 2e-9, 1e-12)
+    x = 0.4 * np.sin(2 * np.pi * 2e9 * t + 0.1)
+    sr, tc = M._slew_at(t, x, 0.0, 1.9e-9)
+    assert sr == pytest.approx(2 * np.pi * 2e9 * 0.4, rel=1e-3)
+    assert np.sin(2 * np.pi * 2e9 * tc + 0.1) == pytest.approx(0.0, abs=1e-4)
+    assert tc < 1.9e-9 and tc > 1.9e-9 - 0.25e-9
+
+
+def test_stage_jitter_takes_the_band_up_to_the_edge():
+    # white 10 nV/sqrt(Hz): v_n^2 = S (f_b - 10 kHz), f_b = 0.35 / (0.8 swing / slew)
+    f = np.geomspace(1e3, 2e11, 400)
+    s = np.full_like(f, 1e-16)
+    slew, swing = 20e-3 / 1e-12, 0.5
+    sig, vn, fb = M.stage_jitter(f, s, slew, swing)
+    assert fb == pytest.approx(0.35 * slew / (0.8 * swing))
+    assert vn == pytest.approx(np.sqrt(1e-16 * (fb - 1e4)), rel=1e-3)   # trapezoid in ln f
+    assert sig == pytest.approx(vn / slew)
