@@ -50,6 +50,9 @@ DIV_CELLS = ["sqc_div2_cml", "sqc_cml2cmos", "sqc_div8_tspc"]
 F_NOISE_HI = 200e9                      # top of the .noise spectra of the edge stages
 # Pushing (model_push.sp): the unit current, and the core current alone, scaled by 1 -+ DSCALE.
 DSCALE = 0.05
+# The core source's drain in the bias-noise deck: the core's bottom node (0.53-0.54 V at tt in the
+# pushing runs, `vnbot_v`); its current hardly moves with it (saturated).
+VNBOT = 0.5
 T_PUSH, NCYC_PUSH = 10e-9, 32
 LOCK_DELAY = 100e-12                    # lock detector: up XOR dn narrower than this
 F_LO, F_HI = 10e3, 40e6                 # jitter integration band
@@ -345,27 +348,35 @@ def buffer_jitter(d, cm, amp):
 
 # ---------------------------------------------------------------- bias and core current
 def core_source():
-    """sqc_qvco's core current source: its device line and its multiplier (unit devices)."""
+    """The oscillator's core current source as sqc_qvco has it, for the bias-noise deck (its
+    current through node dcs, its gate on gcs): the core-current DAC (sqc_idac, at the corner's
+    amplitude code, qvco_lib.amp_code) or a single mirror device (XMcs).  Returns the deck
+    lines and the leaf cells they need."""
     import re
     text = (E.ROOT / "spice" / "sqc_qvco.spice").read_text()
-    mo = re.search(r"(?im)^(XMcs)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", text)
-    mm = re.search(r"\bm=(\d+)", mo.group(7)) if mo else None
-    if not mo or mo.group(3).lower() != "vbn" or not mm:
-        raise RuntimeError("sqc_qvco: core current source XMcs (gate vbn, m=N) not found")
-    line = f"XMcs dcs gcs 0 0 {mo.group(6)}{mo.group(7).split(';')[0]}"
-    return line, int(mm.group(1))
+    md = re.search(r"(?im)^X\S*\s+nbot\s+((?:a\d+\s+)*)vbn\s+vss\s+sqc_idac\b", text)
+    if md:
+        bits = md.group(1).split()
+        if not hasattr(Q, "amp_code"):
+            raise RuntimeError("sqc_qvco has a core-current DAC but qvco_lib has no amplitude code")
+        amp = Q.amp_code()
+        codes = [f"Va{b[1:]} {b} 0 {E.vdd() if (amp >> int(b[1:])) & 1 else 0}" for b in bits]
+        return "\n".join(codes + [f"Xidac dcs {' '.join(bits)} gcs 0 sqc_idac ; amplitude code {amp}"]), ["sqc_idac"]
+    mo = re.search(r"(?im)^XMcs\s+nbot\s+vbn\s+vss\s+vss\s+(\S+)([^;\n]*)", text)
+    if not mo:
+        raise RuntimeError("sqc_qvco: no core current source found (sqc_idac on nbot, or XMcs)")
+    return f"XMcs dcs gcs 0 0 {mo.group(1)}{mo.group(2)}", []
 
 
-def pushing(d, band, vc):
+def pushing(d, band, vc, i_core):
     """Frequency against the unit current (the gate vbn of every tail, of the core current
     source and of sqc_vref's ladder) and against the core current alone (model_push.sp), at the
     lock band and vc with the project's bias cells: Iref adds -+ DSCALE of the nominal unit
     current into vbn's diode, then Iinj -+ DSCALE of the core's nominal current at the core's
     bottom node.  Returns k_ref (Hz/A of unit current), k_vbn (Hz/V on vbn), k_core (Hz/A of
-    core current) and the nominal figures."""
+    core current) and the nominal figures.  i_core: the core's current (bias_noise).
+    """
     i_unit = 50e-6                        # the project's unit current (the steps' size only)
-    _, mult = core_source()
-    i_core = mult * i_unit
     tstop = T_PUSH + (NCYC_PUSH + 3) / 3.3e9
     runs = [("rm", -DSCALE * i_unit, 0.0), ("rp", DSCALE * i_unit, 0.0),
             ("cm", 0.0, -DSCALE * i_core), ("cp", 0.0, DSCALE * i_core)]
@@ -394,16 +405,16 @@ def pushing(d, band, vc):
             "f_mid": 0.25 * (v["f_rm"] + v["f_rp"] + v["f_cm"] + v["f_cp"])}
 
 
-def bias_noise(d, vnbot):
+def bias_noise(d, vnbot=VNBOT):
     """Spot noise (V/sqrt(Hz)) at vbn of the reference chain (sqc_bgr into sqc_bias), split
     into the bandgap's part and the bias cell's own (model_bias_noise.sp), the bandgap's output
     noise, and the core current source's own current noise (A/sqrt(Hz))."""
-    line, _ = core_source()
+    lines, cells = core_source()
     s = E.subdir(d, "bias_noise")
-    v = E.values(E.run_deck(s, "model_bias_noise", cells=["sqc_bgr", "sqc_bias"], extra=line,
+    v = E.values(E.run_deck(s, "model_bias_noise", cells=BIAS_CELLS + cells, extra=lines,
                             vnbot=round(vnbot, 4)))
-    if "vbg0" not in v or "vbn0" not in v:
-        raise RuntimeError("bias noise: the chain's operating point not printed")
+    if not {"vbg0", "vbn0", "icore"} <= set(v):
+        raise RuntimeError("bias noise: the chain's operating point or the core's current not printed")
     f, s_all = _spectrum(s / "n_vbn.txt")
     f2, s_bias = _spectrum(s / "n_vbn_bias.txt")
     fg, s_vbg = _spectrum(s / "n_vbg.txt")
@@ -414,7 +425,7 @@ def bias_noise(d, vnbot):
     s_bgr = np.maximum(s_all - s_bias, 1e-40)
     tab = lambda ff, ss: list(zip(ff, np.sqrt(ss)))  # noqa: E731
     return {"bgr": tab(f, s_bgr), "bias": tab(f, s_bias), "vbg": tab(fg, s_vbg), "cs": tab(fc, s_cs),
-            "vbg0": v.get("vbg0"), "vbn0": v.get("vbn0")}
+            "vbg0": v["vbg0"], "vbn0": v["vbn0"], "i_core": abs(v["icore"])}
 
 
 # ---------------------------------------------------------------- the model
@@ -453,8 +464,8 @@ def main():
         cpn = cp_noise(d, vc_lock)
         osc = oscillator(d, band, vc_lock, F_OUT)
         buf = buffer_jitter(d, osc["tank_cm"], osc["tank_amp"])
-        push = pushing(d, band, vc_lock)
-        bn = bias_noise(d, push["vnbot"])
+        bn = bias_noise(d)
+        push = pushing(d, band, vc_lock, bn["i_core"])
     except (RuntimeError, ValueError, OSError) as e:
         E.fail(f"model: {e}")
     icp = float(np.interp(vc_lock, v, 0.5 * (iu + idn)))
@@ -520,7 +531,7 @@ def main():
             *[(f"buf_{k}_vn_mv", x["vn"] * 1e3) for k, x in buf["stages"].items()],
             *[(f"buf_{k}_slew_mv_ps", x["slew"] * 1e-9) for k, x in buf["stages"].items()],
             ("push_ref_mhz_ua", push["k_ref"] / 1e6 / 1e6), ("push_f_ghz", push["f_mid"] / 1e9), ("push_vbn_mhz_v", push["k_vbn"] / 1e6),
-            ("push_core_mhz_ma", push["k_core"] / 1e6 / 1e3), ("i_core_ma", push["i_core"] * 1e3),
+            ("push_core_mhz_ma", push["k_core"] / 1e6 / 1e3), ("i_core_ma", push["i_core"] * 1e3), ("vnbot_v", push["vnbot"]),
             ("jitter_bias_fs", jit["bias"] * 1e15),
             *[(f"{k}_noise_{lab}_nv", float(P.spot_noise(fx, bn[k])) * 1e9)
               for k in ("vbg", "bgr", "bias") for lab, fx in (("10khz", 1e4), ("1mhz", 1e6))],

@@ -7,11 +7,11 @@
 * the bandgap's operating point by a noiseless source (instance 2: the bias cell's own).  The
 * driver takes the bandgap's part as the difference of the two densities.  .noise at vbg gives
 * the bandgap's own output noise (its figure).
-* The core current source (sqc_qvco's XMcs, its line from the driver, on nodes dcs gcs) with
-* its gate held at vbn's operating point by a noiseless source and its drain at the core's
-* bottom node (vnbot, from the pushing runs): .noise of its drain current through a 1 V/A
-* transresistor is its own noise.
-.param vnbot=0.3
+* The core current source (as sqc_qvco has it, from the driver: the core-current DAC at the
+* corner's amplitude code, or a single mirror device, on nodes dcs gcs) with its gate held at
+* vbn's operating point by a noiseless source and its drain at about the core's bottom node
+* (vnbot): its current (icore) and .noise of it through a 1 V/A transresistor, its own noise.
+.param vnbot=0.5
 .include bench_header.spice
 .include bench_cells.spice
 Vdd vdd 0 {vdd}
@@ -33,17 +33,20 @@ let vbn0 = v(vbn)
 print vbg0 vbn0
 alter vbg2 dc = vbg0
 alter vg dc = vbn0
+op
+let icore = i(vd)
+print icore
 noise v(vbn) vnin dec 10 100 10g
-setplot noise1
+setplot previous
 wrdata n_vbn.txt onoise_spectrum
 noise v(vbn2) vnin dec 10 100 10g
-setplot noise3
+setplot previous
 wrdata n_vbn_bias.txt onoise_spectrum
 noise v(vbg) vnin dec 10 100 10g
-setplot noise5
+setplot previous
 wrdata n_vbg.txt onoise_spectrum
 noise v(ncs) vnin dec 10 100 10g
-setplot noise7
+setplot previous
 wrdata n_cs.txt onoise_spectrum
 .endc
 .end

@@ -38,10 +38,10 @@ Rin xin 0 1k
 .csparam tstop={tstop}
 .control
 noise v(pp,pn) vnin dec 20 1k 200g
-setplot noise1
+setplot previous
 wrdata n_pre.txt onoise_spectrum
 noise v(bop,bon) vnin dec 20 1k 200g
-setplot noise3
+setplot previous
 wrdata n_out.txt onoise_spectrum
 tran 0.5p $&tstop 0 0.5p
 let dpre = v(pp)-v(pn)

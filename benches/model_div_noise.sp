@@ -131,40 +131,40 @@ let dc_qf = v(xtb.qf)
 let dc_fb = v(tc_fb)
 print dc_d1 dc_d2 dc_c1 dc_c2 dc_qb1 dc_c2b dc_qb2 dc_d16 dc_n23 dc_qb3 dc_qf dc_fb
 noise v(d1p,d1n) vnin dec 20 1k 200g
-setplot noise1
+setplot previous
 wrdata n_d1.txt onoise_spectrum
 noise v(d2p,d2n) vnin dec 20 1k 200g
-setplot noise3
+setplot previous
 wrdata n_d2.txt onoise_spectrum
 noise v(xc1.y) vnin dec 20 1k 200g
-setplot noise5
+setplot previous
 wrdata n_y.txt onoise_spectrum
 noise v(o2) vnin dec 20 1k 200g
-setplot noise7
+setplot previous
 wrdata n_ck1.txt onoise_spectrum
 noise v(xta.qb1) vnin dec 20 1k 200g
-setplot noise9
+setplot previous
 wrdata n_qb1.txt onoise_spectrum
 noise v(xtb.c2) vnin dec 20 1k 200g
-setplot noise11
+setplot previous
 wrdata n_c2.txt onoise_spectrum
 noise v(xta.qb2) vnin dec 20 1k 200g
-setplot noise13
+setplot previous
 wrdata n_qb2.txt onoise_spectrum
 noise v(tb_d16) vnin dec 20 1k 200g
-setplot noise15
+setplot previous
 wrdata n_d16.txt onoise_spectrum
 noise v(xtc.n23) vnin dec 20 1k 200g
-setplot noise17
+setplot previous
 wrdata n_n23.txt onoise_spectrum
 noise v(xta.qb3) vnin dec 20 1k 200g
-setplot noise19
+setplot previous
 wrdata n_qb3.txt onoise_spectrum
 noise v(xtb.qf) vnin dec 20 1k 200g
-setplot noise21
+setplot previous
 wrdata n_qf.txt onoise_spectrum
 noise v(tc_fb) vnin dec 20 1k 200g
-setplot noise23
+setplot previous
 wrdata n_fb.txt onoise_spectrum
 .endc
 .end
