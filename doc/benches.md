@@ -451,8 +451,10 @@ Blocks measured:
   -+5 % of 36 units, drawn from the core's bottom node beside its source (`push_core_mhz_ma`);
 - bias noise (model_bias_noise.sp): .noise at vbn of sqc_bgr into sqc_bias, and of sqc_bias
   with vbg held noiseless: the bias cell's own (`bias_noise_<f>_nv`) and, by difference, the
-  bandgap's (`bgr_noise_<f>_nv`; its own output `vbg_noise_<f>_nv`); .noise of the drain current
-  of a copy of the core current source (sqc_qvco's XMcs line) with its gate held at vbn;
+  bandgap's (`bgr_noise_<f>_nv`; its own output `vbg_noise_<f>_nv`); the core current source as
+  sqc_qvco has it (the core-current DAC sqc_idac at the corner's amplitude code, or the first
+  cut's mirror XMcs) with its gate held at vbn and its drain at 0.5 V (the core's bottom node,
+  `vnbot_v`): its current (`i_core_ma`, the size of the pushing step) and .noise of it;
 - PFD: the reset pulse with the pump as load and edges through 50 Ohm and a kit inverter
   (model_pfd.sp, `t_rst_ps`) and its output's edge rate; .noise of the up driver held at its
   trip point, integrated, over that edge rate: the jitter of one stage (`pfd_stage_fs`);
