@@ -426,13 +426,42 @@ Blocks measured:
   j w C2 + 1/(R1 + 1/(j w C1)) (`r1_kohm`, `c1_pf`, `c2_pf`); the oscillator's vc port
   (loop_lib.vc_port, as in the lock bench: vc stepped by 20 mV on the oscillator alone, the
   charge over the step) adds its capacitance to C2 in the model (`c_port_pf`);
-- divider: its delay, oscillator edge to fb (divider.nominal_delay, `t_div_ps`);
+- divider: the divider bench's nominal run (its deck, 4 GHz at the I predriver's common mode and
+  swing, a seeded start state, with every stage's node saved): its delay, oscillator edge to fb
+  (`t_div_ps`), and, traced back from the last fb edge, each stage's edge and its slew at the
+  switching point (`div_<stage>_slew_mv_ps`; a CML pair's zero crossing, a CMOS node's vdd/2).
+  The stages on that path: the two divide-by-2s (d1, d2), CML to CMOS (y, ck1), and in the TSPC
+  divide-by-8 qb1, c2, qb2, d16, n23, qb3, qf, fb. model_div_noise.sp holds one instance for
+  each, its input held by noiseless sources where its output crosses its switching point (the
+  CML slave in track with its data held balanced; each CMOS node's input found by a slow
+  up-and-down ramp, the mean of the two crossings), its output loaded as in the divider; .noise
+  at that output is the stage's own noise (`div_<stage>_vn_mv`, integrated from 10 kHz to the
+  edge's own bandwidth 0.35/t_r, t_r = 0.8 swing/slew). Each stage's edge jitter is v_n/slew
+  (`div_<stage>_fs`); `div_edge_fs` the root sum of squares over the twelve;
+- output buffer (model_buf_noise.sp): the I buffer (sel low, the divider's first stage on its
+  predriver, 50 fF a side) on a sinusoid at the tank's common mode and swing at the lock point
+  (from the ISF run) gives each stage's slew at its crossings; at rest each stage sits balanced
+  on its own AC-coupled bias, and .noise at pp-pn (inputs held) and at op-on of a second buffer
+  whose output stage's gates are held at their bias are each stage's own noise: `buf_pre_fs`,
+  `buf_out_fs` (with `_vn_mv`, `_slew_mv_ps`), `buf_edge_fs` their root sum of squares;
+- pushing (model_push.sp): the oscillator at the lock band and vc on its bias cells, four 21 ns
+  runs from the 'lag' start, frequency over 32 cycles from 10 ns: -+2.5 uA (5 % of the unit)
+  added into vbn's diode, vbn being the gate of the core current source and of sqc_vref's ladder
+  (`push_ref_mhz_ua`, and over the change of vbn `push_vbn_mhz_v`), then the core current alone
+  -+5 % of 36 units, drawn from the core's bottom node beside its source (`push_core_mhz_ma`);
+- bias noise (model_bias_noise.sp): .noise at vbn of sqc_bgr into sqc_bias, and of sqc_bias
+  with vbg held noiseless: the bias cell's own (`bias_noise_<f>_nv`) and, by difference, the
+  bandgap's (`bgr_noise_<f>_nv`; its own output `vbg_noise_<f>_nv`); the core current source as
+  sqc_qvco has it (the core-current DAC sqc_idac at the corner's amplitude code, or the first
+  cut's mirror XMcs) with its gate held at vbn and its drain at 0.5 V (the core's bottom node,
+  `vnbot_v`): its current (`i_core_ma`, the size of the pushing step) and .noise of it;
 - PFD: the reset pulse with the pump as load and edges through 50 Ohm and a kit inverter
   (model_pfd.sp, `t_rst_ps`) and its output's edge rate; .noise of the up driver held at its
   trip point, integrated, over that edge rate: the jitter of one stage (`pfd_stage_fs`);
 - pump: .noise of the output current at the lock point's vc with both switches on the output,
   and with both on the dummy (model_cp_noise.sp);
-- oscillator: one transient at the lock point (model_isf.sp, 1.25 ps steps) with a kick pair of
+- oscillator, on its bias cells (sqc_bgr into sqc_bias, as the tuning curve and the top have
+  them): one transient at the lock point (model_isf.sp, 1.25 ps steps) with a kick pair of
   4 fC every 6 1/24 cycles from 16 ns (I's tank, then Q's a quarter period later, at the same
   phase of its own cycle, so the pair moves the common phase alone): each kick's phase step,
   from line fits of I's and Q's crossings before and after it, gives h(x) (`isf_points` of
@@ -449,14 +478,23 @@ Model and figures:
   worse of the two meets both bandwidth rows; second plan review, case 2), and as
   `bw_kmin_mhz`, `bw_kmax_mhz`, `pm_kmin_deg`, `pm_kmax_deg`, with `bw_lock_mhz`, `pm_lock_deg`
   at the lock point.
-- Noise at the output by source, each shaped by its transfer: reference (-130 dBc/Hz at 10 kHz,
-  -150 dBc/Hz from 1 MHz at 125 MHz, an assumption the datasheet states, times N); PFD (four
-  stages a path, two paths a cycle, white, sampled at f_ref); pump (the on-state density gated by
-  the reset pulse and folded from every harmonic of f_ref, with the off state); divider (eight
-  stages of the PFD stage's jitter, an estimate); R1 (4kTR1 onto vc); oscillator (ISF and the
-  sources at the cycle's bias points, both cores; through 1/(1+G)); buffers (two stages, white,
-  after the loop). `jitter_ps` is the rms from 10 kHz to 40 MHz at 4.0 GHz; `jit_<source>_fs` and
-  `share_<source>_pct` (of the variance) each source's part.
+- Noise at the output by source (model/sqc_jitter.py), each shaped by its transfer: reference
+  (-130 dBc/Hz at 10 kHz, -150 dBc/Hz from 1 MHz at 125 MHz, an assumption the datasheet states,
+  times N); PFD (four stages a path, two paths a cycle, white, sampled at f_ref); pump (the
+  on-state density gated by the reset pulse and folded from every harmonic of f_ref, with the off
+  state); divider (its own stages' `div_edge_fs`, one edge a reference cycle, white, sampled at
+  f_ref); R1 (4kTR1 onto vc); oscillator (ISF and the sources at the cycle's bias points, both
+  cores; through 1/(1+G)); buffers (`buf_edge_fs` at two edges a 4 GHz cycle, white, one-sided
+  density 2 sigma_theta^2 / 2 f_o, after the loop); and through the measured pushing, as
+  frequency noise k^2 x(f)^2, phase k^2 x^2 / f^2, shaped as the oscillator's own: the bandgap
+  (`bgr`) and the bias cell (`bias`), each its spot noise at vbn times `push_vbn_mhz_v`, and the
+  core current source (`idac`: the second cut's core current source or DAC stands here) times
+  `push_core_mhz_ma`. `jitter_ps` is the rms from 10 kHz to 40 MHz at 4.0 GHz; `jit_<source>_fs`
+  and `share_<source>_pct` (of the variance) each source's part, and `jitter_div_fs`,
+  `jitter_buf_fs`, `jitter_bgr_fs`, `jitter_bias_fs`, `jitter_idac_fs` the new sources' parts
+  under the names the issue gives them. Every one is an estimate: a trip-point .noise counts a
+  CMOS node's slow noise with its static gain (as the PFD's figure does), and the pushing is a
+  DC slope, taken as flat over the jitter band (sqc_vref's taps and vbn filter above ~50 MHz).
 - `vco_pn_1mhz_dbc`: the free-running oscillator at 1 MHz; `vco_fom_db`: 20 log(f_o/df) - L(df) -
   10 log(P/1 mW) at df = 2 MHz, the normalisation of the reference design's comparison table (A
   Phase-Noise Reduction Technique for Quadrature LC-VCO with Phase-to-Amplitude Noise Conversion,
@@ -477,9 +515,12 @@ Model and figures:
 - `cpu_s`: CPU seconds of the ngspice runs and the model.
 
 `python3 benches/model.py --plot PNG` also draws the phase noise by source
-(doc/img/phase_noise_tt.png at tt: `make plots`). The committed plot: `SQC_WORKERS=2 make plots`
-at f04b953 on the drawn core's extraction, 2026-12-21 (jitter_ps 0.3024, bw_mhz 2.031 and
-2.425, pm_deg 55.43 and 54.35, lock_us 8.6: the CI rehearsal's figures; 346 CPU-s).
+(doc/img/phase_noise_tt.png at tt: `make plots`). The committed plot: `SQC_WORKERS=1 make plots`
+at d027c3e on the drawn core's extraction, 2026-12-21 (jitter_ps 1.361, bw_mhz 2.028 and 2.417,
+pm_deg 55.32 and 54.26, lock_us 8.6; 217 CPU-s), the figures of `SQC_WORKERS=1 signoff sim
+signoff/sanquadclock.toml model --corner tt` at the same commit (213 CPU-s; at ss 1.780 ps,
+193 CPU-s). The bias cell's own noise through sqc_vref takes 88 % of the variance at tt and 85 %
+at ss (design note: the bias reference's noise takes the jitter figure through sqc_vref).
 
 ## rtl
 
@@ -746,7 +787,9 @@ runs, at each crossing, each block's short form with `SQC_WORKERS=1`, at most th
 
 | block | short form | judged against |
 |---|---|---|
-| sqc_bias | benches/bias.py | starts from 0 V; power (plan) |
+| sqc_bgr | benches/bgr.py: start-up from a 100 ns supply ramp, operating point, vbg against the supply (1.3 V to VDD), supply rejection and .noise of vbg (10 kHz to 40 MHz), vbg against tt | +-2 % against tt, starts, holds down to 1.71 V, power (plan); noise reported |
+| sqc_bgr, sqc_bias | benches/bias.py: start-up with sqc_bgr, the unit currents, I*R_load of each CML load type against a tt run | I*R_load within +-10 % of tt, starts, power (plan) |
+| sqc_bgr, sqc_bias, sqc_vref | benches/vref.py: the taps at the corner's VDD and at 1.71 V, against a tt run | taps within +-3 % of tt, headroom at 1.71 V (plan) |
 | sqc_cp, sqc_pfd, sqc_lpf | `crossings.py --job pump`: the pfdcp bench's window sweep at codes 0, 4, 7, R1, the filter's force and comparators, the PFD's reset pulse (no oscillator gain, lock or spur) | window width, I_cp, match at mid-window, reset pulse 100-200 ps, force inside the window (plan) |
 | sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc | benches/divider.py | every division check, cml2cmos duty, power (plan) |
 | sqc_buf | `benches/buf.py --nominal` | polarity, duty, delay match, power (plan) |
