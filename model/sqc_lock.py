@@ -3,9 +3,12 @@
 # ==========================================================================
 """Cold-start lock time (the plan, section Modes):
 
-    t_lock = t_bias + t_sense + n_steps (N_settle + N_count + N_sync) T_ref + t_acq
+    t_lock = t_bias + t_amp + t_sense + n_steps (N_settle + N_count + N_sync) T_ref + t_acq
 
-BIAS_WAIT 1 us; SENSE reads the rotation sense twice, N_SENSE reference cycles in all;
+BIAS_WAIT 1 us; AMP_CAL sets the core-current DAC's code by a binary search on the peak
+detector, N_AMP_TRIALS trials of N_AMP_WAIT + N_AMP_SYNC cycles, plus N_AMP_END cycles to leave
+(rtl/sqc_amp_cal.sv; its worst, six trials, when the answer is code 0); SENSE reads the rotation
+sense twice, N_SENSE reference cycles in all;
 BAND_SEARCH is a binary search over 16 bands (4 steps) and a last compare of the two final
 bands (1 step), each step N_settle cycles after the band change, then a count of the
 divide-by-16 tap over N_count = 128 reference cycles, plus N_sync cycles of synchronisers and
@@ -20,6 +23,10 @@ logic's sequencer, band search and lock detector have them (rtl/).
 import sqc_pll as P
 
 T_BIAS = 1.0e-6         # BIAS_WAIT
+N_AMP_TRIALS = 6        # amplitude step: five bits, and code 0 read once more (the worst)
+N_AMP_WAIT = 8          # the AMP register's settling wait from reset, reference cycles a trial
+N_AMP_SYNC = 3          # pk's two-flop synchroniser and the read
+N_AMP_END = 2           # the step's last compare and hand-over to SENSE
 N_SENSE = 10            # two rotation-sense reads 8 reference cycles apart, and the decision
 N_STEPS = 5             # 4 binary-search steps and the last compare
 N_SETTLE = 8            # reference cycles after a band change
@@ -85,10 +92,11 @@ def cold_start(loop, vc0, band_step_hz, delay_s):
                 worst = (cyc, sign, ph)
     parts = {
         "bias_us": T_BIAS * 1e6,
+        "amp_us": (N_AMP_TRIALS * (N_AMP_WAIT + N_AMP_SYNC) + N_AMP_END) * T * 1e6,
         "sense_us": N_SENSE * T * 1e6,
         "search_us": N_STEPS * (N_SETTLE + N_COUNT + N_SYNC) * T * 1e6,
         "acq_us": worst[0] * T * 1e6,
         "residue_mhz": worst[1] * r / 1e6,
     }
-    t = (parts["bias_us"] + parts["sense_us"] + parts["search_us"] + parts["acq_us"]) * 1e-6
+    t = (parts["bias_us"] + parts["amp_us"] + parts["sense_us"] + parts["search_us"] + parts["acq_us"]) * 1e-6
     return t, parts

@@ -80,7 +80,7 @@ def test_acquisition_locks_and_lands_on_target():
 
 def test_cold_start_adds_its_parts():
     t, parts = LK.cold_start(nominal(), 0.85, 60e6, 100e-12)
-    total = parts["bias_us"] + parts["sense_us"] + parts["search_us"] + parts["acq_us"]
+    total = parts["bias_us"] + parts["amp_us"] + parts["sense_us"] + parts["search_us"] + parts["acq_us"]
     assert t * 1e6 == pytest.approx(total)
     assert parts["search_us"] == pytest.approx(5 * 142 * 8e-3)
 
