@@ -61,6 +61,15 @@ BLOCKS = {
             ("vg3_rel", 0.97, 1.03, "plan: the same, vg3"),
             ("vg0_171_mv", -36, 36, "vg0 at 1.71 V against the corner's VDD: within 3 % (the mirror's headroom)"),
         ]},
+    "pkdet": {
+        "cells": "sqc_bgr, sqc_bias, sqc_pkdet",
+        "cmd": ["benches/pkdet.py"],
+        "checks": [
+            ("thr_v", None, None, "differential peak at which pk turns (mean of the rising and falling ramps)"),
+            ("lag_mv", None, None, "rising less falling ramp's turn (the ramp's lag and any hysteresis)"),
+            ("load_ip_ff", None, None, "capacitance on each tank node at 4 GHz (qp, qn, in the same)"),
+            ("power_mw", None, None, "with the tanks at rest"),
+        ]},
     "pump": {
         "cells": "sqc_cp, sqc_pfd, sqc_lpf",
         "cmd": ["benches/crossings.py", "--job", "pump"],
@@ -453,7 +462,7 @@ def main():
             if b not in BLOCKS:
                 E.fail(f"no block {b}")
         # the longest first, so that the three slots stay busy to the end
-        order = ["osc", "iqdet", "ron", "buf", "divider", "pump", "qsense", "bias", "bgr", "vref"]
+        order = ["osc", "iqdet", "ron", "buf", "divider", "pump", "qsense", "pkdet", "bias", "bgr", "vref"]
         ib = {c: None for c in cs}
         if a.bias_cell:
             bs = [b for b in bs if BLOCKS[b].get("standin")]

@@ -20,16 +20,16 @@
 XMn sd vbn nm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; two unit nfets in series on vbn: ~0.46 of the unit current (sqc_vref's stack)
 XMn2 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the stack's second unit
 XMd sd sd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ; lvt pfet diode, as sqc_vref's: its gate also biases the comparator's tail
-XMo vr sd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ; mirror into the ladder; vr ~1.25 V leaves it 0.45 V at vdd = 1.71 V
-XRt vr vb vss sky130_fd_pr__res_high_po w=0.69 l=59.14 ; Vt: ~28.4 kOhm, ~0.65 V at tt: sets the threshold (a differential peak of 1.60 V at tt)
-XRb vb vss vss sky130_fd_pr__res_high_po w=0.69 l=54 ; vb: ~26 kOhm, ~0.60 V at tt (the followers' gate bias)
+XMo vr sd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ; mirror into the ladder; vr ~1.4 V leaves it 0.3 V at vdd = 1.71 V
+XRt vr vb vss sky130_fd_pr__res_high_po w=0.69 l=59.71 ; Vt: ~28.7 kOhm, ~0.66 V at tt: sets the threshold (a differential peak of 1.60 V at tt)
+XRb vb vss vss sky130_fd_pr__res_high_po w=0.69 l=67.79 ; vb: ~32.5 kOhm, ~0.75 V at tt: the followers' gates fall to vb - k*A, which keeps them within 1.95 V of vdd = 1.89 V up to a 1.8 V differential peak (at vb = 0.60 V: 2.01 V at 1.6 V)
 XCvb vb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF: holds vb against the inputs' coupled ripple
 * --- core I: AC coupling, bias, full-wave rectifier
 XCip ip aip sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; ~55 fF: k ~0.9 against the gate side's ~6 fF
 XCin in ain sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; as XCip
 XRip aip vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=30 ; ~180 kOhm: with Cc a 16 MHz high-pass, far under 4 GHz
 XRin ain vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=30 ; as XRip
-XMIp vdd aip s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ; follower on ip's side: conducts near ip's peaks
+XMIp vdd aip s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ; follower on ip's side: conducts near ip's peaks; w=2 for ~5 fF on the tank (w=8 put 14 fF there)
 XMIn vdd ain s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ; follower on in's side
 XCh s vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF: ~0.4 mV of droop a half cycle at the bleed's ~1.5 uA
 XMb1 s vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ; bleed, ~1/32 of the unit current: s follows a falling peak within ~30 ns per 0.1 V
