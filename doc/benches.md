@@ -749,6 +749,7 @@ runs, at each crossing, each block's short form with `SQC_WORKERS=1`, at most th
 | sqc_bgr | benches/bgr.py: start-up from a 100 ns supply ramp, operating point, vbg against the supply (1.3 V to VDD), supply rejection and .noise of vbg (10 kHz to 40 MHz), vbg against tt | +-2 % against tt, starts, holds down to 1.71 V, power (plan); noise reported |
 | sqc_bgr, sqc_bias | benches/bias.py: start-up with sqc_bgr, the unit currents, I*R_load of each CML load type against a tt run | I*R_load within +-10 % of tt, starts, power (plan) |
 | sqc_bgr, sqc_bias, sqc_vref | benches/vref.py: the taps at the corner's VDD and at 1.71 V, against a tt run | taps within +-3 % of tt, headroom at 1.71 V (plan) |
+| sqc_bgr, sqc_bias, sqc_pkdet | benches/pkdet.py: ideal 4 GHz tank sources whose peak ramps up and back down (1.1 to 2.1 V differential), pk's turns; an AC run for each tank node's load at 4 GHz | threshold, load and power reported |
 | sqc_cp, sqc_pfd, sqc_lpf | `crossings.py --job pump`: the pfdcp bench's window sweep at codes 0, 4, 7, R1, the filter's force and comparators, the PFD's reset pulse (no oscillator gain, lock or spur) | window width, I_cp, match at mid-window, reset pulse 100-200 ps, force inside the window (plan) |
 | sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc | benches/divider.py | every division check, cml2cmos duty, power (plan) |
 | sqc_buf | `benches/buf.py --nominal` | polarity, duty, delay match, power (plan) |

@@ -22,6 +22,7 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 | bgr | works | works | works | works | works | works | works |
 | bias | works | works | works | works | works | works | works |
 | vref | works | works | works | works | works | works | works |
+| pkdet | works | works | works | works | works | works | works |
 | pump | works | works | works | works | works | works | works |
 | divider | works | works | works | works | works | works | works |
 | divider at sqc_bias's current | **fails** (bench error: split: the split deck does not divide (it must match nom)) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | not run | not run | not run |
@@ -38,7 +39,7 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 126.9 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 137.3 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bgr
 
@@ -112,6 +113,27 @@ Runs:
 - tt: `SQC_CORNER=tt python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
 - ss: `SQC_CORNER=ss python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
 - ff: `SQC_CORNER=ff python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
+
+## pkdet
+
+Cells: sqc_bgr, sqc_bias, sqc_pkdet. Bench: `SQC_CORNER=<crossing> python3 benches/pkdet.py`.
+
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|
+| thr_v | reported | differential peak at which pk turns (mean of the rising and falling ramps) | 1.53 | 1.635 | 1.587 | 1.612 | 1.599 | 1.579 | 1.615 |
+| lag_mv | reported | rising less falling ramp's turn (the ramp's lag and any hysteresis) | 109 | 91.6 | 97.5 | 100.5 | 100.6 | 136.7 | 74.2 |
+| load_ip_ff | reported | capacitance on each tank node at 4 GHz (qp, qn, in the same) | 5.5 | 5.08 | 5.67 | 4.98 | 5.31 | 5.25 | 5.37 |
+| power_mw | reported | with the tanks at rest | 0.0863 | 0.106 | 0.0975 | 0.106 | 0.102 | 0.0804 | 0.1278 |
+| result | | | works | works | works | works | works | works | works |
+
+Runs:
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:36 UTC, 93 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:37 UTC, 88 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:38 UTC, 88 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:39 UTC, 85 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:34 UTC, 89 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:34 UTC, 86 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:36 UTC, 93 CPU-s
 
 ## pump
 
