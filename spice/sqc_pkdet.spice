@@ -15,6 +15,10 @@
 * series on vbn and an lvt pfet mirror, as in sqc_vref), so they are vbg times a resistor ratio
 * (sqc_bias: I = vbg / Rr); the ladder is Rr's width and sheet.
 * Q's tank carries the same input network and rectifier (its s unused): the tanks stay balanced.
+* Measured (`SQC_CORNER=<c> python3 benches/pkdet.py`, commit 6122dcc; doc/crossings.md): threshold
+* 1.599 V differential at tt, 1.530-1.635 V over ss, ff and the four crossings (the rectifier's dV
+* moves with temperature: design note: pkdet, the first peak detector); 5.0-5.7 fF on each tank
+* node at 4 GHz; 0.080-0.128 mW.
 .subckt sqc_pkdet ip in qp qn pk vbn vdd vss
 * --- reference: the unit current (stack) into the ladder
 XMn sd vbn nm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; two unit nfets in series on vbn: ~0.46 of the unit current (sqc_vref's stack)

@@ -18,6 +18,6 @@ set (Cc 50 fF against ~6 fF on the gate side).
 
 **Fix.** vb = 0.75 V (ladder resized; vr ~1.4 V leaves the mirror 0.3 V at 1.71 V): the gates stay
 within 1.95 V of the supply up to a 1.8 V differential peak. Followers back at w=2 (5 fF on the
-tank). The spread stays open: see the runs of commit 6122dcc in doc/crossings.md (pkdet). A
+tank). After it (`SQC_CORNER=<c> python3 benches/pkdet.py`, commit 6122dcc; doc/crossings.md): threshold 1.599 V at tt, 1.530-1.635 V over ss, ff and the four crossings (-4.3 % to +2.3 %), 5.0-5.7 fF on each tank node at 4 GHz, 0.080-0.128 mW. The spread stays open. A
 tighter threshold needs dV cancelled, e.g. a reference rectifier driven by a known swing, or a
 comparator clocked at the peak by the other core's zero crossing.
