@@ -25,9 +25,9 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 | pkdet | works | works | works | works | works | works | works |
 | pump | works | works | works | works | works | works | works |
 | divider | works | works | works | works | works | works | works |
-| divider at sqc_bias's current | **fails** (bench error: split: the split deck does not divide (it must match nom)) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | not run | not run | not run |
+| divider at sqc_bias's current | works | works | works | works | not run | not run | not run |
 | buf | works | works | works | works | works | works | works |
-| buf at sqc_bias's current | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) | not run | not run | not run |
+| buf at sqc_bias's current | works | works | works | works | not run | not run | not run |
 | iqdet | works | works | works | works | not run | not run | not run |
 | iqdet at sqc_bias's current | works | works | works | works | not run | not run | not run |
 | qsense | works | works | works | works | works | works | works |
@@ -39,7 +39,7 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 137.3 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 120.1 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bgr
 
@@ -195,24 +195,24 @@ Cells: sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc. Bench: `SQC_CORNER=<crossing> 
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 77.23 | 32.59 | 81.68 |
-| divides_nom | >= 1 | divides by 32 at 4 GHz (1: yes) | - | 1 | 1 | 1 |
-| divides_half_swing | >= 1 | plan: 2x input margin (half swing) | - | 1 | 1 | 1 |
-| divides_5ghz | >= 1 | 1.25x input frequency | - | 1 | 1 | 1 |
-| divides_cm_range | >= 1 | input common mode vdd-0.10..0.55 V | - | **0** | 1 | **0** |
-| divides_3ghz | >= 1 | below the oscillator's range | - | 1 | 1 | 1 |
-| f_max_ghz | reported | highest input frequency that divides | - | 9.75 | 10 | 8.5 |
-| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | - | 50.93 | 51.02 | 50.32 |
-| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | - | 0.7513 | 0.3672 | 0.7632 |
-| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | - | 0.061 | 0.07 | 0.0584 |
-| delay_ps | reported | input edge to fb | - | 702.7 | 665.8 | 1020 |
-| result | | | **fails** (bench error: split: the split deck does not divide (it must match nom)) | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) | works | **fails** (bench error: does not divide at half swing with the input common mode at vdd-0.1 to vdd-0.55 V) |
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.88 | 55.38 | 44.58 | 56.79 |
+| divides_nom | >= 1 | divides by 32 at 4 GHz (1: yes) | 1 | 1 | 1 | 1 |
+| divides_half_swing | >= 1 | plan: 2x input margin (half swing) | 1 | 1 | 1 | 1 |
+| divides_5ghz | >= 1 | 1.25x input frequency | 1 | 1 | 1 | 1 |
+| divides_cm_range | >= 1 | input common mode vdd-0.10..0.55 V | 1 | 1 | 1 | 1 |
+| divides_3ghz | >= 1 | below the oscillator's range | 1 | 1 | 1 | 1 |
+| f_max_ghz | reported | highest input frequency that divides | 5.25 | 10 | 11 | 9.25 |
+| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | 48.13 | 51.24 | 51.02 | 50.65 |
+| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | 0.4489 | 0.5497 | 0.4988 | 0.5528 |
+| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | 0.0555 | 0.061 | 0.07 | 0.0584 |
+| delay_ps | reported | input edge to fb | 1243 | 711.2 | 653.8 | 1038 |
+| result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/divider.py`, commit 8871817, 2026-12-21 04:37 UTC, 14 CPU-s, exit 1
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/divider.py`, commit 8871817, 2026-12-21 04:38 UTC, 100 CPU-s, exit 1
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/divider.py`, commit 8871817, 2026-12-21 04:39 UTC, 98 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/divider.py`, commit 8871817, 2026-12-21 04:41 UTC, 142 CPU-s, exit 1
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.88 python3 benches/divider.py`, commit 88e2e53, 2026-12-21 15:50 UTC, 61 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/divider.py`, commit 88e2e53, 2026-12-21 15:50 UTC, 55 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/divider.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 71 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/divider.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 69 CPU-s
 
 ## buf
 
@@ -243,20 +243,20 @@ Cells: sqc_buf. Bench: `SQC_CORNER=<crossing> python3 benches/buf.py --nominal`.
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 77.23 | 32.59 | 81.68 |
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.88 | 55.38 | 44.58 | 56.79 |
 | swap_ok | >= 1 | outputs run I, Q, Ib, Qb in every case (1: yes) | 1 | 1 | 1 | 1 |
-| duty_err_pct | <= 1 | plan: duty 50 +- 1 % (nominal devices here) | 0.0029 | 0.0008 | 0.0029 | 0.0006 |
-| delay_match_ps | <= 0.3 | plan: delay match I vs Q <= 0.3 ps | 0.0019 | 0 | 0.0011 | 0.0001 |
-| iq_err_deg | reported | I/Q error through the buffers | 0.0092 | 0.0005 | 0.0082 | 0.0007 |
-| swing_mv | reported | smallest output swing | 441.7 | 544.2 | 470.2 | 495 |
-| power_mw | <= 13 | plan: <= 13 mW (both buffers) | 7.307 | **16.5** | 8.571 | **15.74** |
-| result | | | works | **fails** (power_mw 16.5) | works | **fails** (power_mw 15.74) |
+| duty_err_pct | <= 1 | plan: duty 50 +- 1 % (nominal devices here) | 0.002 | 0.0005 | 0.0022 | 0.0005 |
+| delay_match_ps | <= 0.3 | plan: delay match I vs Q <= 0.3 ps | 0.0008 | 0.0002 | 0.0005 | 0.0002 |
+| iq_err_deg | reported | I/Q error through the buffers | 0.0059 | 0.0017 | 0.0056 | 0.0017 |
+| swing_mv | reported | smallest output swing | 633.2 | 459.8 | 641.7 | 423.2 |
+| power_mw | <= 13 | plan: <= 13 mW (both buffers) | 10.32 | 12.54 | 11.59 | 12.05 |
+| result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/buf.py --nominal`, commit 461d6d4, 2026-12-21 04:36 UTC, 25 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/buf.py --nominal`, commit 461d6d4, 2026-12-21 04:36 UTC, 19 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/buf.py --nominal`, commit 461d6d4, 2026-12-21 04:36 UTC, 21 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/buf.py --nominal`, commit 461d6d4, 2026-12-21 04:36 UTC, 18 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.88 python3 benches/buf.py --nominal`, commit 88e2e53, 2026-12-21 15:48 UTC, 11 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/buf.py --nominal`, commit 88e2e53, 2026-12-21 15:48 UTC, 12 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/buf.py --nominal`, commit 88e2e53, 2026-12-21 15:49 UTC, 11 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/buf.py --nominal`, commit 88e2e53, 2026-12-21 15:49 UTC, 11 CPU-s
 
 ## iqdet
 
@@ -282,18 +282,18 @@ Cells: sqc_iqdet. Bench: `SQC_CORNER=<crossing> python3 benches/iqdet.py`. Its b
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 77.23 | 32.59 | 81.68 |
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.88 | 55.38 | 44.58 | 56.79 |
 | null_err_deg | -0.5 to 0.5 | plan: null within +-0.5 deg of 90 deg, ideal sources | 0.125 | 0.125 | 0.125 | 0.125 |
 | offset_deg | reported | offset after the multiplier (chop cancels it) | 0 | 0 | 0 | 0 |
-| gain_mv_deg | reported | average's gain about 90 deg | 3.917 | 4.332 | 3.978 | 4.432 |
-| power_mw | <= 1.5 | plan: <= 1.5 mW | 0.1333 | 0.2826 | 0.1601 | 0.2531 |
+| gain_mv_deg | reported | average's gain about 90 deg | 5.398 | 3.675 | 5.159 | 3.721 |
+| power_mw | <= 1.5 | plan: <= 1.5 mW | 0.1736 | 0.2215 | 0.2015 | 0.2074 |
 | result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/iqdet.py`, commit d7755cd, 2026-12-21 03:29 UTC, 428 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/iqdet.py`, commit ea3d1d9, 2026-12-21 04:16 UTC, 460 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/iqdet.py`, commit ea3d1d9, 2026-12-21 04:17 UTC, 470 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/iqdet.py`, commit d7755cd, 2026-12-21 03:29 UTC, 438 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.88 python3 benches/iqdet.py`, commit 88e2e53, 2026-12-21 15:44 UTC, 223 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/iqdet.py`, commit 88e2e53, 2026-12-21 15:44 UTC, 227 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/iqdet.py`, commit 88e2e53, 2026-12-21 15:48 UTC, 232 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/iqdet.py`, commit 88e2e53, 2026-12-21 15:48 UTC, 224 CPU-s
 
 ## qsense
 
@@ -322,18 +322,18 @@ Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| unit current (uA) | | sqc_bias at the crossing (bias bench) | 31.8 | 77.23 | 32.59 | 81.68 |
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.88 | 55.38 | 44.58 | 56.79 |
 | sense_lag | = 1 | reads 1 with Q lagging | 1 | 1 | 1 | 1 |
 | sense_lead | = 0 | reads 0 with Q leading | 0 | 0 | 0 | 0 |
-| settle_cycles | reported | cycles to a settled read | 2.35 | 1.77 | 1.81 | 2.03 |
-| power_uw | <= 500 | plan: <= 0.5 mW | 131.1 | 285.3 | 168.7 | 237.2 |
+| settle_cycles | reported | cycles to a settled read | 2.11 | 1.85 | 1.75 | 2.17 |
+| power_uw | <= 500 | plan: <= 0.5 mW | 171.8 | 227.1 | 206.1 | 199 |
 | result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=31.8 python3 benches/qsense.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 7 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=77.23 python3 benches/qsense.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 9 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=32.59 python3 benches/qsense.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 7 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=81.68 python3 benches/qsense.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 9 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.88 python3 benches/qsense.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 5 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/qsense.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 5 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/qsense.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 6 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/qsense.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 6 CPU-s
 
 ## ron (extracted core)
 
