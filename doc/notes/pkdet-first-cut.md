@@ -21,3 +21,9 @@ within 1.95 V of the supply up to a 1.8 V differential peak. Followers back at w
 tank). After it (`SQC_CORNER=<c> python3 benches/pkdet.py`, commit 6122dcc; doc/crossings.md): threshold 1.599 V at tt, 1.530-1.635 V over ss, ff and the four crossings (-4.3 % to +2.3 %), 5.0-5.7 fF on each tank node at 4 GHz, 0.080-0.128 mW. The spread stays open. A
 tighter threshold needs dV cancelled, e.g. a reference rectifier driven by a known swing, or a
 comparator clocked at the peak by the other core's zero crossing.
+
+A reference bleed four times the rectifier's (so that the reference follower's extra drive would
+cancel part of dV) moved the threshold to 1.376 V at tt and 1.321-1.386 V at ss, ss_cold and ff_hot
+(-4.0 % to +0.8 %; working state after commit 76ec39a, not kept): the ss process, not the
+temperature, is the larger part of the spread, and vr would need 0.1 V more than the mirror has
+at 1.71 V.
