@@ -9,6 +9,7 @@
 .param VDD=1.8  ; supply of the corner (the driver sets it)
 .param BAND=8  ; main band code; the tail code follows the fixed map
 .param TBAND=8  ; tail code (the driver reads it from the map)
+.param AMP=14  ; the oscillator's amplitude code (the driver sets the corner's, qvco_lib.amp_code)
 .param VC=0.85  ; control voltage, mid-window
 .param KQ=10m  ; start kick of Q's coil: +10m starts Q lagging I, -10m leading
 .param LMM_I=0  ; coil mismatch of core I's main coil (fraction of L)
@@ -54,6 +55,11 @@ Vtb3 tb3 0 {VDD*(floor(TBAND/8)-2*floor(TBAND/16))}
 Vtb2 tb2 0 {VDD*(floor(TBAND/4)-2*floor(TBAND/8))}
 Vtb1 tb1 0 {VDD*(floor(TBAND/2)-2*floor(TBAND/4))}
 Vtb0 tb0 0 {VDD*(TBAND-2*floor(TBAND/2))}
+Va0 a0 0 {VDD*(floor(AMP/1)-2*floor(AMP/2))}
+Va1 a1 0 {VDD*(floor(AMP/2)-2*floor(AMP/4))}
+Va2 a2 0 {VDD*(floor(AMP/4)-2*floor(AMP/8))}
+Va3 a3 0 {VDD*(floor(AMP/8)-2*floor(AMP/16))}
+Va4 a4 0 {VDD*(floor(AMP/16)-2*floor(AMP/32))}
 * trim code: one level (the code's value in volts, set by the control block), decoded into
 * the six bits as the logic's register drives them
 Vtcode tcode 0 dc {TRIM0}
@@ -64,7 +70,7 @@ Bt2 t2 0 V = {VDD}*(floor((v(tcode)+0.25)/4) - 2*floor((v(tcode)+0.25)/8))
 Bt1 t1 0 V = {VDD}*(floor((v(tcode)+0.25)/2) - 2*floor((v(tcode)+0.25)/4))
 Bt0 t0 0 V = {VDD}*(floor(v(tcode)+0.25) - 2*floor((v(tcode)+0.25)/2))
 Vvc vc 0 {VC}
-XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd 0 sqc_qvco
+XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd 0 sqc_qvco
 
 * start: a current through each main coil in the operating point, released at t = 0 (I) and
 * a quarter period later (Q, sign KQ sets the rotation sense); open circuits afterwards

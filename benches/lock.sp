@@ -10,7 +10,7 @@
 * the filter floating. The driver adds the oscillator's start (the kick of the chosen rotation
 * sense) before .end.
 .param VDDV=1.8 FREF=125meg
-.param BAND=8 TAIL=8 TRIM=32 QFLIP=0 CP_EN=1 REF_ON=1 VC0=0.85
+.param BAND=8 TAIL=8 TRIM=32 AMP=14 QFLIP=0 CP_EN=1 REF_ON=1 VC0=0.85
 .param TSTOP=30n TD_REF=4n STEP_S=0 KSTEP=1000000 TR_SRC=200p CPAD=0.5p
 .param TSTEP={TD_REF + (KSTEP - 0.25)/FREF}
 .include bench_header.spice
@@ -35,6 +35,11 @@ Vt3 t3 0 {VDDV*(floor(TRIM/8) - 2*floor(TRIM/16))}
 Vt2 t2 0 {VDDV*(floor(TRIM/4) - 2*floor(TRIM/8))}
 Vt1 t1 0 {VDDV*(floor(TRIM/2) - 2*floor(TRIM/4))}
 Vt0 t0 0 {VDDV*(TRIM - 2*floor(TRIM/2))}
+Va4 a4 0 {VDDV*(floor(AMP/16) - 2*floor(AMP/32))}
+Va3 a3 0 {VDDV*(floor(AMP/8) - 2*floor(AMP/16))}
+Va2 a2 0 {VDDV*(floor(AMP/4) - 2*floor(AMP/8))}
+Va1 a1 0 {VDDV*(floor(AMP/2) - 2*floor(AMP/4))}
+Va0 a0 0 {VDDV*(floor(AMP/1) - 2*floor(AMP/2))}
 Vqflip qflip 0 {VDDV*QFLIP}
 Vforce force 0 0
 Ven cp_en 0 {VDDV*CP_EN}
@@ -55,7 +60,7 @@ Xrin pad 0 0 vddr vddr refb sky130_fd_sc_hd__inv_2 ; receiver: the kit's inverte
 Xrdrv refb 0 0 vddr vddr ref sky130_fd_sc_hd__inv_4 ; drives the PFD and the detector's clock
 
 * --- the whole loop --------------------------------------------------------------
-Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 qflip force cp_en
+Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 qflip force cp_en
 + ic2 ic1 ic0 chop dec sense nlo nhi d16 fb vc vdd 0 sqc_top
 Cser_i i 0 50f ; serialiser clock input and its wire (datasheet assumption)
 Cser_ib ib 0 50f

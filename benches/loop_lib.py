@@ -165,7 +165,7 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
     # on 8 cores) it ran past 1800 s of wall time (design note: sign-off run: time-outs on the
     # extracted core)
     E.run_deck(s, "lock", cells=TOP_CELLS, timeout=4200, extra=extra,
-               VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, QFLIP=qflip,
+               VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, AMP=Q.amp_code(), QFLIP=qflip,
                CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
                TD_REF=float(td_ref), STEP_S=float(step_s), KSTEP=int(kstep))
     raw = np.loadtxt(Path(s) / "top.txt")

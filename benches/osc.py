@@ -29,7 +29,9 @@ RIPPLE_V = 10e-3        # stated supply ripple at the reference frequency (datas
 F_RIPPLE = 125e6
 DVDD = 20e-3            # supply step of the pushing figure (+-)
 TRIM_CODES = (0, 32, 63)
+TRIM_FLIP = (31, 33)    # the trim step near the flip: codes either side of the nominal balance
 STRESS_BANDS = (0, 15)  # largest and smallest swing
+MM_PCT = 0.5            # the I/Q figure's deterministic tank difference: +0.5 % of C on I, -0.5 % on Q
 
 
 def vc_points(lo, hi):
@@ -41,6 +43,7 @@ def _run(d, tag, extra, **params):
     """benches/osc.sp in its own sub-folder of d, with the corner's supply and the fixed map."""
     s = E.subdir(d, tag)
     params.setdefault("VSUP", E.vdd())
+    params.setdefault("AMP", Q.amp_code())
     if "BAND" in params and "TAIL" not in params:
         params["TAIL"] = Q.tail_map()[params["BAND"]]
     return E.values(E.run_deck(s, "osc", cells=CELLS, extra=extra, **params)), s
@@ -106,9 +109,11 @@ print f_tail tank_cm swing_pk p_mw
     return _run(d, "detail", ctl, BAND=8, VC=vc)[0]
 
 
-def stress(d, band, vc):
+def stress(d, band, vc, amp=None):
     """Worst voltage between two terminals of any kit device in sqc_qvco over the last 2 ns of
-    a 12 ns run, and the core current source's drain against its saturation voltage."""
+    a 12 ns run, the worst forward bias of a MOS body against its source or drain (design review
+    S1), and the core-current DAC's drain against its base units' saturation voltage."""
+    amp = Q.amp_code() if amp is None else amp
     tstop = 12e-9
     net_text = Path(E.netlist(E.subdir(d, "stress_cells"), CELLS)).read_text()
     ports = Q.PORTS.split()
@@ -117,11 +122,11 @@ def stress(d, band, vc):
     devs = Q.stress_devices(net_text, port_map=pmap)
     nodes = sorted({n for _, ns, _ in devs for n in ns} - {"0"})
     ctl = [".control", "save " + " ".join(f"v({n})" for n in nodes), "op",
-           "let cs_vdsat = @m.xq.xmcs.msky130_fd_pr__nfet_01v8[vdsat]", "print cs_vdsat",
+           "let cs_vdsat = @m.xq.xidac.xmb0.msky130_fd_pr__nfet_01v8[vdsat]", "print cs_vdsat",
            _tran(tstop, tstop - 2e-9),
            "meas tran cs_vds_min min v(xq.nbot)", "print cs_vds_min",
            "wrdata stress.txt " + " ".join(f"v({n})" for n in nodes), ".endc"]
-    val, s = _run(d, f"stress_b{band:02d}_v{vc:.2f}", "\n".join(ctl), BAND=band, VC=vc)
+    val, s = _run(d, f"stress_b{band:02d}_v{vc:.2f}_a{amp:02d}", "\n".join(ctl), BAND=band, VC=vc, AMP=amp)
     raw = np.loadtxt(s / "stress.txt")
     t = raw[:, 0]
     wave = {n: raw[:, 2 * k + 1] for k, n in enumerate(nodes)}
@@ -130,7 +135,7 @@ def stress(d, band, vc):
             raise RuntimeError(f"stress run band {band}: {k} not measured")
     low, rated = Q.stress_split(devs)
     hv = {m: Q.stress_worst([x for x in rated if x[2] == m], t, wave) for m in {x[2] for x in rated}}
-    return Q.stress_worst(low, t, wave), val["cs_vds_min"] - val["cs_vdsat"], val, hv
+    return Q.stress_worst(low, t, wave), val["cs_vds_min"] - val["cs_vdsat"], val, hv, Q.body_forward(devs, t, wave)
 
 
 def pushing(d, band, vc):
@@ -172,6 +177,19 @@ def trim(d, vc, code):
     return _run(d, f"trim{code:02d}", ctl, BAND=8, VC=vc, TRIM=code)[0]
 
 
+def phase(d, vc, tag, trim=Q.TRIM_MID, mm=0.0, cm=0.0):
+    """Q's phase behind I at band 8 from the 'lag' kick, mean of four 8-cycle windows at 12-24 ns;
+    mm: a deterministic tank difference, +mm/2 of the main tank's C `cm` across I, -mm/2 across Q."""
+    m = "\n".join(Q.freq_meas(f"w{k}", t, 8) for k, t in enumerate((12e-9, 15e-9, 18e-9, 21e-9)))
+    cs = (f"Cmm_i ip in {0.5 * mm * cm:.5g}  ; +{50 * mm:g} % of the tank's C on I\n"
+          f"Cmm_q qp qn {-0.5 * mm * cm:.5g}  ; -{50 * mm:g} % on Q\n") if mm else ""
+    ctl = f"{cs}.control\n{_tran(24.5e-9)}\n{m}\nlet ph_avg = (ph_w0+ph_w1+ph_w2+ph_w3)/4\nprint ph_avg\n.endc"
+    val = _run(d, tag, ctl, BAND=8, VC=vc, TRIM=trim)[0]
+    if "ph_avg" not in val:
+        raise RuntimeError(f"phase run {tag}: no phase")
+    return val["ph_avg"]
+
+
 def bare(d, vc):
     """Tank capacitances at the operating point (coils opened): main (core I) at 4 GHz, n and p
     tails at 8 GHz; differential values."""
@@ -197,7 +215,8 @@ ac lin 1 8g 8g
 let ctp_diff = imag(1/(v(xq.cm3)-v(xq.cm4)))/(2*pi*8e9)
 print ctp_diff
 .endc"""
-    return E.values(E.run_deck(s, "osc", extra=ctl, VSUP=E.vdd(), BAND=8, TAIL=Q.tail_map()[8], VC=vc, IKICK=0))
+    return E.values(E.run_deck(s, "osc", extra=ctl, VSUP=E.vdd(), BAND=8, TAIL=Q.tail_map()[8], VC=vc, IKICK=0,
+                                 AMP=Q.amp_code()))
 
 
 def coil_l(inst):
@@ -212,6 +231,9 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--window", nargs=2, type=float, metavar=("LO", "HI"))
     ap.add_argument("--bands", default="0-15", help="development: a subset, e.g. 0,8,15")
+    ap.add_argument("--amp-search", action="store_true",
+                    help="by hand: the largest amplitude code whose stress (band 0, the window's ends) keeps "
+                         "qvco_lib.STRESS_TARGET, by bisection; prints it for qvco_lib.AMP_CODE and stops")
     ap.add_argument("--review", action="store_true",
                     help="also the start-sense runs from the kicks and the trim at codes 0, 32, 63 "
                          "(design figures with no row: by hand, make review)")
@@ -224,6 +246,15 @@ def main():
         E.fail(f"window {lo}-{hi} V is not usable")
     pts = vc_points(lo, hi)
     mid = 0.5 * (lo + hi)
+    if args.amp_search:
+        a, b = 0, 32          # a: largest code known within the target; b: smallest known over it
+        while b - a > 1:
+            c = (a + b) // 2
+            w = max(r[0][0] for r in Q.run_parallel([lambda x=x: stress(d, 0, x, c) for x in (lo, hi)], 2))
+            print(f"# amplitude code {c} ({24 + 2 * c} units): stress {w:.4f} V", file=sys.stderr)
+            a, b = (c, b) if w <= Q.STRESS_TARGET else (a, c)
+        print(f"amp_search_code = {a}")
+        return
     if "-" in args.bands:
         a, b = args.bands.split("-")
         bands = list(range(int(a), int(b) + 1))
@@ -253,10 +284,24 @@ def main():
     starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")] if args.review else []
     jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
     jobs += [lambda t=t: trim(d, mid, t) for t in (TRIM_CODES if args.review else ())]
+    amp = Q.amp_code()
+    # the amplitude code is the largest whose stress keeps the target: the next code up, at band 0
+    # (the largest swing) and the window's ends, must exceed it (unless the code is the top one)
+    nxt = [(0, x) for x in (lo, hi)] if amp < 31 else []
+    jobs2 = [lambda b=b, x=x: stress(d, b, x, amp + 1) for b, x in nxt]
+    # I/Q coupling: Q's phase at band 8 with and without a 1 % tank difference (+0.5 % I, -0.5 % Q),
+    # and the trim step near the flip (codes 31 and 33)
+    jobs2 += [lambda: phase(d, mid, "ph_mid"),
+              lambda: phase(d, mid, "ph_mm", mm=2 * MM_PCT / 100, cm=bare_fut[0].result()["cm_diff"])]
+    jobs2 += [lambda t=t: phase(d, mid, f"ph_t{t:02d}", trim=t) for t in TRIM_FLIP]
+    bare_fut = []
     try:
         with ThreadPoolExecutor(max_workers=Q.max_workers(4)) as ex:
             band_futs.update({b: ex.submit(run_band, b) for b in bands})
             futs = [ex.submit(j) for j in jobs]
+            bare_fut.append(futs[1])
+            futs2 = [ex.submit(j) for j in jobs2]
+            res2 = [f.result() for f in futs2]
             fb = {b: f.result() for b, f in band_futs.items()}
             res = [f.result() for f in futs]
     except (RuntimeError, OSError, ValueError, KeyError) as e:
@@ -273,6 +318,7 @@ def main():
     sens = dict(zip(starts, res[k:k + len(starts)]))
     k += len(starts)
     trims = dict(zip(TRIM_CODES, res[k:]))
+    nx, (ph0, phmm, pt0, pt1) = res2[:len(nxt)], res2[len(nxt):]
 
     out = {"window_lo_v": lo, "window_hi_v": hi, "window_source": src}
     for c, (a, b) in wins.items():
@@ -342,6 +388,21 @@ def main():
         out[f"cs_margin_b{b:02d}_{x}_v"] = r[1]
     out["stress_v"] = worst[0][0]
     print(f"# stress_v: {worst[0][1]} between {worst[0][2]}", file=sys.stderr)
+    fw = max((r[4] for r in st), key=lambda r: r[0])
+    out["stress_fwd_v"] = fw[0]
+    print(f"# stress_fwd_v: {fw[1]} between {fw[2]} (body forward of source or drain)", file=sys.stderr)
+    # the amplitude code and the next one's stress (the code is the largest within the target)
+    out["amp_code"] = amp
+    out["amp_units"] = 24 + 2 * amp
+    out["stress_target_v"] = Q.STRESS_TARGET
+    if nx:
+        out["amp_next_stress_v"] = max(r[0][0] for r in nx)
+    out["amp_is_largest"] = int(out["stress_v"] <= Q.STRESS_TARGET and (not nx or out["amp_next_stress_v"] > Q.STRESS_TARGET))
+    # I/Q error per 1 % of main-tank C difference, and the trim step near the flip
+    out["iq_ph_mid_deg"] = ph0
+    out["iq_ph_mm_deg"] = phmm
+    out["iq_deg_per_pct"] = abs(phmm - ph0) / (2 * MM_PCT)
+    out["trim_step_flip_deg"] = abs(pt1 - pt0) / (TRIM_FLIP[1] - TRIM_FLIP[0])
     # devices with a rating of their own (qvco_lib.RATED): their worst voltage and the smallest
     # margin to their rating
     hv = [(v, m) for r in st for m, v in r[3].items()]

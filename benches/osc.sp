@@ -1,18 +1,18 @@
 * ==========================================================================
 * osc.sp: the QVCO with its tank loads and the bias cell
 * ==========================================================================
-* sqc_qvco at one band, tail code and trim code, vc held by a source, vbn from sqc_bias.
+* sqc_qvco at one band, tail, trim and amplitude code, vc held by a source, vbn from sqc_bias.
 * VSUP is the supply (the header's own vdd parameter is the corner's). IKICK > 0 starts it
 * in one rotation sense (KQ = 1: Q lags I; -1: Q leads), a kick of each tank's coil current released at t = 0 (I) and TKQ later (Q); IKICK = 0 leaves the start to
 * the driver's seeded noise sources (a balanced start). Analyses come from the driver.
-.param VSUP=1.8 BAND=8 TAIL=8 TRIM=32 VC=0.85 IKICK=10m KQ=1 TKQ=62.5p CLOAD=25f
+.param VSUP=1.8 BAND=8 TAIL=8 TRIM=32 AMP=14 VC=0.85 IKICK=10m KQ=1 TKQ=62.5p CLOAD=25f
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap
 Vdd vdd 0 {VSUP}
 Vddq vddq 0 {VSUP}   ; the qvco's own supply, for its power
 Vvc vc 0 {VC}
-* codes as CMOS levels: bit k of BAND, TAIL and TRIM
+* codes as CMOS levels: bit k of BAND, TAIL, TRIM and AMP (the amplitude code)
 Vb0 b0 0 {VSUP*(BAND-2*floor(BAND/2))}
 Vb1 b1 0 {VSUP*(floor(BAND/2)-2*floor(BAND/4))}
 Vb2 b2 0 {VSUP*(floor(BAND/4)-2*floor(BAND/8))}
@@ -27,8 +27,13 @@ Vt2 t2 0 {VSUP*(floor(TRIM/4)-2*floor(TRIM/8))}
 Vt3 t3 0 {VSUP*(floor(TRIM/8)-2*floor(TRIM/16))}
 Vt4 t4 0 {VSUP*(floor(TRIM/16)-2*floor(TRIM/32))}
 Vt5 t5 0 {VSUP*(floor(TRIM/32)-2*floor(TRIM/64))}
+Va0 a0 0 {VSUP*(floor(AMP/1)-2*floor(AMP/2))}
+Va1 a1 0 {VSUP*(floor(AMP/2)-2*floor(AMP/4))}
+Va2 a2 0 {VSUP*(floor(AMP/4)-2*floor(AMP/8))}
+Va3 a3 0 {VSUP*(floor(AMP/8)-2*floor(AMP/16))}
+Va4 a4 0 {VSUP*(floor(AMP/16)-2*floor(AMP/32))}
 Xbias vbn vbp vdd 0 sqc_bias
-XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vddq 0 sqc_qvco
+XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vddq 0 sqc_qvco
 * tank loads: the buffer's and the rotation-sense flip-flop's inputs
 Cl_ip ip 0 {CLOAD}
 Cl_in in 0 {CLOAD}

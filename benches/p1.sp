@@ -6,7 +6,7 @@
 * Started by a kick in one rotation sense (KQ = 1: Q lags I; -1: Q leads). A stand-in of the
 * sequencer latches qflip = not sense at TREAD (the register holds it after). Analyses come
 * from the driver.
-.param VSUP=1.8 BAND=8 TAIL=8 TRIM=32 VC=0.85 IKICK=10m KQ=1 TKQ=62.5p TREAD=15n CSER=50f
+.param VSUP=1.8 BAND=8 TAIL=8 TRIM=32 AMP=14 VC=0.85 IKICK=10m KQ=1 TKQ=62.5p TREAD=15n CSER=50f
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap
@@ -26,8 +26,13 @@ Vt2 t2 0 {VSUP*(floor(TRIM/4)-2*floor(TRIM/8))}
 Vt3 t3 0 {VSUP*(floor(TRIM/8)-2*floor(TRIM/16))}
 Vt4 t4 0 {VSUP*(floor(TRIM/16)-2*floor(TRIM/32))}
 Vt5 t5 0 {VSUP*(floor(TRIM/32)-2*floor(TRIM/64))}
+Va0 a0 0 {VSUP*(floor(AMP/1)-2*floor(AMP/2))}
+Va1 a1 0 {VSUP*(floor(AMP/2)-2*floor(AMP/4))}
+Va2 a2 0 {VSUP*(floor(AMP/4)-2*floor(AMP/8))}
+Va3 a3 0 {VSUP*(floor(AMP/8)-2*floor(AMP/16))}
+Va4 a4 0 {VSUP*(floor(AMP/16)-2*floor(AMP/32))}
 Xbias vbn vbp vdd 0 sqc_bias
-XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd 0 sqc_qvco
+XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd 0 sqc_qvco
 Xbi ip in i ib ipp ipn 0 vbn vdd 0 sqc_buf
 Xbq qp qn q qb qpp qpn qflip vbn vdd 0 sqc_buf
 Xdiv ipp ipn d1p d1n vbn vdd 0 sqc_div2_cml

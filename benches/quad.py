@@ -20,9 +20,23 @@ NOISE_DT = 25e-12
 NOISE_T = 3e-9
 NOISE_SHARE = 0.1
 LIMIT = 5.0             # the row's limit (deg), also the edge of the tail window
+# The windows' required points (the sign-off run checks them; --window finds the edges by hand):
+# tail: the first cut's ledger spread the tails' bare resonance over twice the main tank's by
+# about +-8 % over corners and crossings; with 5 % to spare each side, +-13 % in frequency, i.e.
+# the tail coils' L times 1/1.13^2 (band 0, the highest 2 f_o) and 1/0.87^2 (band 15).
+TAIL_PTS = {"lo": (0, 1 / 1.13 ** 2), "hi": (15, 1 / 0.87 ** 2)}
+# current: the amplitude code is set once at start-up, then the unit current drifts with the bias
+# (temperature after calibration): quadrature must hold 10 % below the code's current (the plan's
+# 10 % to spare). Above, the next code's stress bounds it (osc bench, amp_next_stress_v).
+I_DROP = 0.9
 
 
-def run(d, tag, band, vc, scale=1.0):
+def amp_below(amp, frac=I_DROP):
+    """The largest amplitude code whose current is at most frac of code amp's."""
+    return max(0, int((frac * (24 + 2 * amp) - 24) // 2))
+
+
+def run(d, tag, band, vc, scale=1.0, amp=None):
     s = E.subdir(d, tag)
     E.write_includes(s, CELLS)
     if scale != 1.0:
@@ -31,7 +45,7 @@ def run(d, tag, band, vc, scale=1.0):
     m = "\n".join(Q.freq_meas(f"w{k}", TSTOP - (6 - k) * 1e-9, 8) for k in range(3))
     extra = "\n".join([Q.seeded_noise(SEED, NOISE_A, NOISE_T, NOISE_DT, NOISE_SHARE), ".control",
                        f"tran {STEP:.3g} {TSTOP:.4g} 0 {STEP:.3g}", m, ".endc"])
-    val = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band],
+    val = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], AMP=Q.amp_code() if amp is None else amp,
                               VC=vc, IKICK=0))
     for k in ("ph_w0", "ph_w2", "f_w2"):
         if k not in val:
@@ -83,7 +97,11 @@ def main():
     scan = "--window" in sys.argv[1:]
     d = E.run_dir("quad")
     vc, src = vc_mid(d, args)
+    amp = Q.amp_code()
+    alo = amp_below(amp)
     jobs = [lambda b=b: run(d, f"b{b:02d}", b, vc) for b in BANDS]
+    jobs += [lambda b=b, s_=s_: run(d, f"tail_{k}_b{b:02d}", b, vc, s_) for k, (b, s_) in TAIL_PTS.items()]
+    jobs += [lambda b=b: run(d, f"amp{alo:02d}_b{b:02d}", b, vc, amp=alo) for b in EDGE_BANDS.values()]
     try:
         res = Q.run_parallel(jobs, workers=4)
         if not scan:
@@ -100,6 +118,19 @@ def main():
         out[f"err_b{b:02d}_deg"] = r["err"]
         out[f"moving_b{b:02d}_deg"] = r["moving"]
     out["near_quad_err_deg"] = max(r["err"] for r in res[:len(BANDS)])
+    k = len(BANDS)
+    for name, (b, s_) in TAIL_PTS.items():
+        out[f"tail_pt_{name}_s"] = s_
+        out[f"tail_pt_{name}_b{b:02d}_err_deg"] = res[k]["err"]
+        k += 1
+    out["tail_pts_err_deg"] = max(out[f"tail_pt_{n}_b{b:02d}_err_deg"] for n, (b, _) in TAIL_PTS.items())
+    out["amp_code"] = amp
+    out["amp_lo_code"] = alo
+    out["amp_lo_ratio"] = (24 + 2 * alo) / (24 + 2 * amp)
+    for b in EDGE_BANDS.values():
+        out[f"amp_lo_b{b:02d}_err_deg"] = res[k]["err"]
+        k += 1
+    out["amp_lo_err_deg"] = max(out[f"amp_lo_b{b:02d}_err_deg"] for b in EDGE_BANDS.values())
     # tail window: the range of s about 1 over which quadrature holds at the edge bands
     for (name, (s_edge, is_open, trail)) in zip(("lo", "hi"), edges or []):
         out[f"tail_window_{name}_s"] = s_edge

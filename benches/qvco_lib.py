@@ -12,12 +12,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqc_env as E  # noqa: E402
 
 ROOT = E.ROOT
-LEAVES = ["sqc_coil", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_qvco_core"]
+LEAVES = ["sqc_coil", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_idac", "sqc_qvco_core"]
 CELLS = LEAVES + ["sqc_qvco"]
-PORTS = "ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd vss"
+PORTS = "ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd vss"
 CLOAD = 25e-15          # per tank node: the buffer's and the rotation-sense flip-flop's inputs
 TRIM_MID = 32           # the trim code at which the two tanks are nominally equal
 MAP_FILE = ROOT / "spice" / "sqc_tail_map.txt"
+# The amplitude code (sqc_idac: 24 + 2 x code units of the bias cell's unit current) that the
+# logic's amplitude step reaches at each corner: the largest code whose device stress at bands 0
+# and 15, at the control window's ends, stays within STRESS_TARGET (osc bench, amp_search).
+AMP_CODE = {"tt": 15, "ss": 31, "ff": 7, "ss_cold": 26, "ff_hot": 26, "ff_rchigh": 10, "ss_rclow": 26}
+STRESS_TARGET = 1.90   # the plan's margin under the 1.95 V rating (design review T2)
+
+
+def amp_code(c=None):
+    """The corner's amplitude code (AMP_CODE); $SQC_AMP overrides it (a bench's own search)."""
+    if os.environ.get("SQC_AMP"):
+        return int(os.environ["SQC_AMP"])
+    return AMP_CODE[c or E.corner()]
 
 
 def tail_map(path=MAP_FILE):
@@ -41,19 +53,22 @@ def code_sources(pre, value, nbits, v, node_pre):
     return "\n".join(f"V{pre}{k} {node_pre}{k} 0 {v if (value >> k) & 1 else 0}" for k in range(nbits))
 
 
-def qvco_block(vdd, band, tail=None, trim=TRIM_MID, vc=None, inst="XQ", vss="0", loads=True):
+def qvco_block(vdd, band, tail=None, trim=TRIM_MID, vc=None, inst="XQ", vss="0", loads=True, amp=None):
     """Deck text for one sqc_qvco with codes, the vbn stand-in and the tank loads.
     Nodes: ip in qp qn vc vdd (vdd and vc are driven by the caller unless vc is a number)."""
     if tail is None:
         tail = tail_map()[band]
-    s = [f"* sqc_qvco, band {band}, tail {tail}, trim {trim}",
+    if amp is None:
+        amp = amp_code()
+    s = [f"* sqc_qvco, band {band}, tail {tail}, trim {trim}, amplitude {amp}",
          code_sources("b", band, 4, vdd, "b"),
          code_sources("tb", tail, 4, vdd, "tb"),
          code_sources("t", trim, 6, vdd, "t"),
+         code_sources("a", amp, 5, vdd, "a"),
          "* stand-in for sqc_bias: 50 uA into the diode-connected unit nfet",
          "Ibias 0 vbn 50u",
          f"XMbias vbn vbn {vss} {vss} sky130_fd_pr__nfet_01v8 w=4 l=0.5",
-         f"{inst} ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vdd {vss} sqc_qvco"]
+         f"{inst} ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd {vss} sqc_qvco"]
     if vc is not None:
         s.append(f"Vvc vc 0 {vc}")
     if loads:
@@ -249,6 +264,24 @@ def stress_worst(devices, t, wave):
                 m = float(np.max(np.abs(vs[i][1] - vs[j][1])))
                 if m > worst[0]:
                     worst = (m, dev, f"{vs[i][0]}-{vs[j][0]}")
+    return worst
+
+
+def body_forward(devices, t, wave):
+    """Worst forward bias of a MOS body against its source or drain over the samples (design
+    review S1): (volts, device, pair); an n body above its source, a p body below it."""
+    worst = (0.0, "", "")
+    z = np.zeros_like(t)
+    for dev, nodes, model in devices:
+        if len(nodes) != 4 or "fet" not in model:
+            continue
+        sgn = 1.0 if "nfet" in model else -1.0
+        vb = z if nodes[3] in ("0", "gnd") else wave[nodes[3]]
+        for k in (0, 2):
+            vx = z if nodes[k] in ("0", "gnd") else wave[nodes[k]]
+            f = float(np.max(sgn * (vb - vx)))
+            if f > worst[0]:
+                worst = (f, dev, f"{nodes[3]}-{nodes[k]}")
     return worst
 
 

@@ -143,7 +143,7 @@ ac lin 1 4g 4g
 let cm_diff = imag(1/(v(ip)-v(in)))/(2*pi*4e9)
 print cm_diff
 .endc"""
-    return E.values(E.run_deck(s, "osc", extra=ctl, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band],
+    return E.values(E.run_deck(s, "osc", extra=ctl, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], AMP=Q.amp_code(),
                                VC=vc_default(), IKICK=0))["cm_diff"]
 
 

@@ -52,7 +52,8 @@ ac lin 1 8g 8g
 let ctail_p = 2*imag(1/(v(xq.cm3)-v(xq.cm4)))/(2*pi*8e9)
 print ctail_p
 .endc"""
-    return E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, IKICK=0))
+    return E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, IKICK=0,
+                               AMP=Q.amp_code()))
 
 
 def gain(d, band, tag):
@@ -75,7 +76,7 @@ ac lin 401 2g 7g
 let y = 1/(v(ip)-v(in))
 wrdata y_{tag}.txt real(y) imag(y)
 .endc"""
-    g = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band],
+    g = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], AMP=Q.amp_code(),
                             VC=VC, IKICK=0))
     y = np.loadtxt(s / f"y_{tag}.txt")
     f, re_y, im_y = y[:, 0], y[:, 1], y[:, 3] if y.shape[1] > 3 else y[:, 2]

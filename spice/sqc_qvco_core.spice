@@ -8,8 +8,9 @@
 * sqc_vref) biases the banks' off plates below vdd.
 * Sizes: the pairs meet [2 pi Ron(Vgs=VDD) C_tail]^-1 >= 8.5 GHz at ss with C_tail at the
 * top tail code (ron bench); the bank LSB and the trim unit come from the tank ledger.
-* Drawn by layout/sqc_qvco_core.tcl: the wiring's capacitance comes from the layout's
-* extraction (make layout, signoff's pex), so this schematic carries no wire estimates.
+* To be redrawn by layout/sqc_qvco_core.tcl (second cut: tapped trim nodes). Until the redraw's
+* extraction lands, the schematic carries the first drawing's measured wiring as estimates
+* (Cw_*, make layout's wire_*_ff); the redraw drops them.
 .subckt sqc_qvco_core ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss
 
 *** switching pairs: multi-finger, even nf so the sources are shared
@@ -93,11 +94,23 @@ XSq3 xq3a b3 xq3b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7
 XRq3a xq3a bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 
-*** differential trim bank: switched MOS capacitors, gate on the tank node, source/drain on
-* the control. Control 0: channel inverted over the swing (high C); control vdd: depleted (low C).
-* Core I's units take t_k inverted (t=1 adds C to I), core Q's take t_k (t=1 removes C from Q).
-* Unit nfet_01v8 0.42 x 0.15 um (the kit's smallest): 1 x 0.15 um gave 1.0 deg a step and lost
-* quadrature at codes 0 and 63 (design note: Trim step three times too large); I/Q phase a step from the osc bench.
+*** differential trim bank: switched MOS capacitors on a tapped node of each tank (S1, S5)
+* Each tank node couples through a MIM (C_s) to its trim node (xtip xtin xtqp xtqn), which holds
+* the units' gates and sits at vpl through 200 kOhm. The tap carries r = C_s/(C_s + C_p) ~ 0.66 of
+* the tank's swing and passes r^2 ~ 0.44 of a unit's C step: one code moves I/Q ~0.3 deg at ~12 deg
+* per 1 % of tank C (the study's coupling), 63 codes reach 1.3 % of C_m (3-sigma coil mismatch);
+* the units see at most vpl + r x swing, under 1.6 V. Control 0: channel inverted (high C); control
+* vdd: depleted (low C). Core I's units take t_k inverted (t=1 adds C to I), Q's take t_k.
+XCsip ip xtip sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; C_s ~90 fF: ~2 x the trim node's own ~45 fF (units, plate, resistor)
+XCsin in xtin sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
+XCsqp qp xtqp sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
+XCsqn qn xtqn sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
+XRtip xtip vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; 200 kOhm to vpl: the trim node's DC, tau ~20 ns
+XRtin xtin vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; as ip
+XRtqp xtqp vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; as ip
+XRtqn xtqn vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; as ip
+* code inverters for core I: minimum devices (static loads); their outputs and the code inputs
+* carry 50 and 200 fF, so the units' coupling leaves no ripple over the inverters' 1.89 V at ff
 XItn0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XItp0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XItn1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -110,29 +123,66 @@ XItn4 tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XItp4 tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XItn5 tb5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XItp5 tb5 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XTip0 tb0 ip tb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-XTin0 tb0 in tb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-XTqp0 t0 qp t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-XTqn0 t0 qn t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-XTip1 tb1 ip tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
-XTin1 tb1 in tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
-XTqp1 t1 qp t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
-XTqn1 t1 qn t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
-XTip2 tb2 ip tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
-XTin2 tb2 in tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
-XTqp2 t2 qp t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
-XTqn2 t2 qn t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
-XTip3 tb3 ip tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
-XTin3 tb3 in tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
-XTqp3 t3 qp t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
-XTqn3 t3 qn t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
-XTip4 tb4 ip tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
-XTin4 tb4 in tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
-XTqp4 t4 qp t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
-XTqn4 t4 qn t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
-XTip5 tb5 ip tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
-XTin5 tb5 in tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
-XTqp5 t5 qp t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
-XTqn5 t5 qn t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
+XCdt0 t0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF: holds the code line against the units' coupling
+XCdb0 tb0 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF: the inverter output carries the units' common-mode coupling
+XCdt1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF: holds the code line against the units' coupling
+XCdb1 tb1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF: the inverter output carries the units' common-mode coupling
+XCdt2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF: holds the code line against the units' coupling
+XCdb2 tb2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF: the inverter output carries the units' common-mode coupling
+XCdt3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF: holds the code line against the units' coupling
+XCdb3 tb3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF: the inverter output carries the units' common-mode coupling
+XCdt4 t4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF: holds the code line against the units' coupling
+XCdb4 tb4 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF: the inverter output carries the units' common-mode coupling
+XCdt5 t5 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF: holds the code line against the units' coupling
+XCdb5 tb5 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF: the inverter output carries the units' common-mode coupling
+* units: nfet_01v8 0.42 x 0.15 um (the kit's smallest), bit k = 2^k units on each trim node
+XTip0 tb0 xtip tb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XTin0 tb0 xtin tb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XTqp0 t0 xtqp t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XTqn0 t0 xtqn t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XTip1 tb1 xtip tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+XTin1 tb1 xtin tb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+XTqp1 t1 xtqp t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+XTqn1 t1 xtqn t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2
+XTip2 tb2 xtip tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
+XTin2 tb2 xtin tb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
+XTqp2 t2 xtqp t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
+XTqn2 t2 xtqn t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4
+XTip3 tb3 xtip tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
+XTin3 tb3 xtin tb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
+XTqp3 t3 xtqp t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
+XTqn3 t3 xtqn t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8
+XTip4 tb4 xtip tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
+XTin4 tb4 xtin tb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
+XTqp4 t4 xtqp t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
+XTqn4 t4 xtqn t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16
+XTip5 tb5 xtip tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
+XTin5 tb5 xtin tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
+XTqp5 t5 xtqp t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
+XTqn5 t5 xtqn t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
 
+*** estimated wiring: the first drawing's extraction (make layout: wire_*_ff, 78-79 fF a tank node,
+* its largest couplings kept as couplings), until the redraw's extraction replaces it
+Cw_ipin ip in 6.4f   ; the two tank buses side by side
+Cw_qpqn qp qn 6.4f   ; as ip-in
+Cw_ipcm3 ip cm3 12f   ; tank bus over the p tail
+Cw_incm3 in cm3 12f   ; as ip
+Cw_qpcm4 qp cm4 12f   ; as ip
+Cw_qncm4 qn cm4 12f   ; as ip
+Cw_ipcm1 ip cm1 5.6f   ; tank bus beside the n tail
+Cw_incm1 in cm1 5.5f   ; as ip
+Cw_qpcm2 qp cm2 5.6f   ; as ip
+Cw_qncm2 qn cm2 5.5f   ; as ip
+Cw_ipx ip xi3a 11.7f   ; tank bus over the MSB's plates
+Cw_inx in xi3b 11.7f   ; as ip
+Cw_qpx qp xq3a 11.7f   ; as ip
+Cw_qnx qn xq3b 11.7f   ; as ip
+Cw_ip ip vss 43f   ; the rest (20 fF of it to vss directly, the rest to other plates and nodes)
+Cw_in in vss 42f   ; as ip
+Cw_qp qp vss 43f   ; as ip
+Cw_qn qn vss 42f   ; as ip
+Cw_cm1 cm1 vss 2f   ; n tail's own
+Cw_cm2 cm2 vss 2f   ; as cm1
+Cw_cm3 cm3 vdd 3.3f   ; p tail's own, mostly to vdd
+Cw_cm4 cm4 vdd 3.3f   ; as cm3
 .ends sqc_qvco_core
