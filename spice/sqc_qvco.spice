@@ -19,10 +19,12 @@ Xtbp cm3 cm4 tb3 tb2 tb1 tb0 vg3 vss sqc_tail_bank   ; p tail tank's bank, plate
 * 16 bands on 4.0 GHz at tt with the drawn core's wiring (design note: The extracted core's bands)
 Xli ip in lict vss sqc_coil l=4.4n q=11 fq=4g k=0.5 cox=46f rsub=400
 Xlq qp qn lqct vss sqc_coil l=4.4n q=11 fq=4g k=0.5 cox=46f rsub=400
-* tail coils: both at TAILS x the first cut's (2.208 and 1.155 nH), the middle of the tail window
-* measured over corners and crossings at the amplitude code's current (quad bench, --window)
-Xltn cm1 cm2 ctn vss sqc_coil l=3.31n q=11 fq=8g k=0.5 cox=36f rsub=400
-Xltp cm3 cm4 ctp vss sqc_coil l=1.73n q=11 fq=8g k=0.5 cox=26f rsub=400
+* tail coils: both 1.6 x the first cut's (2.208, 1.155 nH): the middle of the tail window's edges
+* bracketed at tt and the crossings at the amplitude code's current (low edge 1.2-1.5 x at ff_hot,
+* high edge 1.5-2.2 x at ss_cold and ff_rchigh; design note: The oscillator's second cut, a study
+* of two regimes); oxide C scaled with the larger winding
+Xltn cm1 cm2 ctn vss sqc_coil l=3.53n q=11 fq=8g k=0.5 cox=36f rsub=400
+Xltp cm3 cm4 ctp vss sqc_coil l=1.85n q=11 fq=8g k=0.5 cox=26f rsub=400
 * n centre tap: 0.66 nH, Q 10 at 8 GHz, to the DAC (resonates the n tails' common mode near 2 f_o)
 Xchn ctn nbot chnct vss sqc_coil l=0.66n q=10 fq=8g k=0.5 cox=10f rsub=400
 * p centre tap: 1.0 nH, Q 10 at 8 GHz, ~100 um (a 3.5 L_t choke left the in-phase mode stable)

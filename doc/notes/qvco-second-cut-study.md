@@ -1,0 +1,76 @@
+# osc: the oscillator's second cut, a study of two regimes
+
+**Question.** The first cut holds quadrature weakly (f_o near the main tank's bare resonance,
+about 19 deg of I/Q error per 1 % of tank C difference at tt). Two candidates were compared before
+the core was rebuilt (architecture, "Oscillator, second cut"; design review S2):
+(a) rail-limited pairs in deep triode on a regulated core supply vddc, no current source;
+(b) the core on VDD with its current from a DAC, set at each corner to the largest current whose
+swing keeps the device-stress target of 1.90 V (design review T2).
+
+**Runs.** `benches/qvco_study.py` at commit 69659b3 (on the first cut's files), by hand, one corner
+a call (`SQC_CORNER=<corner> python3 benches/qvco_study.py --cand a|b|first ...`), on the drawn
+core's extraction (`make layout`) with the first cut's parent rewritten per candidate: (a) the
+core's supply and p centre tap on an ideal vddc, the n centre tap to ground through its 0.66 nH,
+no current source; (b) the core source as N unit nfets (w=4 l=0.5) on vbn from an ideal 50 uA
+unit (a stand-in for the new bias); `--k` scales L_m with an ideal C making up the tank, `--ts`
+scales both tail coils, `--mm` puts +0.5 % of the main tank's C across I and -0.5 % across Q.
+Figures: `quad` the quad bench's balanced start (60 ns, seeded noise, bands 0 and 15, distance from
+quadrature), `phase` Q's phase behind I from the kick at band 8 (12-24 ns), `gain` the ron bench's
+start-up gain, `stress` the osc bench's terminal-pair stress and the worst body forward bias,
+`detail` swing and supply power. The vc was 0.85 V throughout.
+
+**(a) fails its bounds (S2), studied no further.**
+
+| bound | vddc 1.30 | 1.40 | 1.45 | 1.55 | 1.65 | 1.70-1.71 |
+|---|---|---|---|---|---|---|
+| start-up gain, ss_cold, band 0 / 15 | (no start) | - | 0.32 / 0.20 | 0.98 / 0.64 | 2.39 / 1.63 | 3.44 / 2.42 (1.71) |
+| stress, ff_hot (band 0 / 15), V | 1.836 / 1.812 | 1.852 / 1.865 | 1.922 / 1.886 | 1.963 / 1.926 | - | 2.135 / 2.083 (1.70) |
+| body forward bias, ff_hot, V | 0.15 | 0.23 | 0.25 | 0.27 | - | 0.33 |
+
+Start-up gain 2 at ss, -40 C needs vddc >= about 1.68 V (band 15); stress at ff, 125 C stays
+within 1.90 V only below about 1.43 V (within 1.95 V below about 1.53 V). The pass device: a
+pfet_01v8 of 1000 um (100 x 10 um, l 0.15), gate at 0.2 V, 8 mA from 1.71 V drops 37-39 mV at ss,
+ss_cold and ss_rclow (op runs, build/run/study/dropout), in deep triode (V_dsat 0.41-0.65 V), i.e.
+with no loop gain left; a saturated pass device needs the ~0.2 V of the plan. No level meets the
+three: 1.68 V > 1.53 V even before the regulator's drop.
+
+**(b): the core on VDD with an amplitude code.** The same core and coils; tail coils scaled.
+
+| at tt (N units of 50 uA) | first cut (36, ts 1) | b: 36, ts 1 | b: 52-60, ts 1 | b: 60, ts 1.5 | b: 76, ts 1.5 | b: 72-100, k 0.5 |
+|---|---|---|---|---|---|---|
+| f_o / f_bare (band 8) | 0.996 | 0.996 | - | 0.983 | - | 0.994 |
+| deg per 1 % of tank C (band 8) | 19.0 | 19.0 | 13.7-14.0 | 11.9 | 11.1 | 26.9-27.8 |
+| quad, band 0 / 15, deg | 0.45 / 1.43 | 0.44 / 1.43 | in phase at band 0 (N >= 52) | 0.19 / 0.46 | 0.17 / 0.33 | 0.19-0.55 / 0.57-1.02 |
+| stress band 0, V | 1.824 | 1.824 | 1.844-1.896 | 1.950 | 2.005 (ts 1) | 1.831-1.841 |
+| supply power, mW | 3.3 | 3.3 | 4.5-4.8 | 4.7 | 5.2 | 6.4-8.0 |
+
+Lower-impedance tanks with the same pairs (k 0.5: L_m 2.2 nH, twice the tank C, twice the current
+for the same swing) made the coupling weaker (27 deg per 1 %): the tails' share of the energy fell.
+A larger current strengthens the coupling (19 -> 14 deg) but moves the tail window: band 0 went in
+phase at N >= 52 with the first cut's tail coils; with both tail coils 1.5 times larger it held up
+to N 92 and the coupling reached 11-12 deg per 1 %.
+
+(b) at tt and the crossings (tail coils x 1.5, ideal unit current; N at the stress target):
+
+| corner | N (units) | stress b0 / b15, V | fwd, V | f_o / f_bare | deg per 1 % | N window (quad <= 5 deg) | tail window (ts, quad <= 5 deg) | gain b0 / b15 | power, mW |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 52-60 | 1.950 / 1.836 (60) | 0.20 | 0.983 | 11.9 (60) | 44 to >= 92 (36: 7.2 deg at b15) | 1.2 to 2.2 (1.0: b0 in phase) | 4.57 / 3.69 | 4.7-5.3 |
+| ss_cold | 68-76 | 1.875 / 1.764 | 0.15 | 0.986 | 16.4 | 44 to >= 76 (36: 6.8) | 1.0 to < 2.2 (2.2: b15 24.7) | 3.04 / 2.11 | 4.1-5.1 |
+| ff_hot | 68 | 1.892 / 1.815 | 0.29 | 0.971 | 11.4 | 36 to >= 76 | 1.5 to 2.2 (1.2: b0 in phase) | 3.76 / 3.20 | 4.7-5.4 |
+| ff_rchigh | 36-44 | 1.920 / 1.954 (44) | 0.13 | 0.992 | 16.0 | 36 (4.95) to >= 76 | 1.0 to < 2.2 (2.2: b15 24.6) | 3.86 / 3.17 | 4.2-4.3 |
+| ss_rclow | 68-76 | 1.843 / 1.763 | 0.16 | 0.975 | 13.4 | 44 to >= 76 (36: 6.7) | 1.2 to 2.2 (1.0: b0 in phase) | 4.63 / 3.65 | 4.3-5.1 |
+
+The tail window common to tt and the four crossings has its low edge between ts 1.2 and 1.5
+(ff_hot) and its high edge between 1.5 and 2.2 (ss_cold, ff_rchigh): only ts 1.5 was held at
+every point, and the plan's +-13 % in frequency (the ledger's +-8 % and 5 % to spare: L times 0.78
+to 1.32) is not shown. The current window below the code's current reaches 0.6-0.85 of it
+everywhere (44 units against 52-76).
+
+**Decision: (b).** (a) has no core supply level (start-up needs 1.68 V, stress allows 1.53 V).
+(b) starts with gain >= 2.1 everywhere, keeps quadrature from a balanced start at every point of
+its code at tt and the crossings, and its amplitude code absorbs the current's spread. It does not
+reach the plan's 3 deg per 1 %: 11-16 deg at the stress-limited current, against 19 in the first
+cut; the pairs reach the edge of triode only, so f_o stays at 0.97-0.99 of the bare resonance
+(the reference design's 0.66 comes from deep triode, which the stress bound forbids on VDD). The
+second cut builds (b) with the tail coils at 1.6 times the first cut's (the middle of the bracketed
+edges); the 3-degree row stays open with these figures.
