@@ -66,6 +66,19 @@ every point, and the plan's +-13 % in frequency (the ledger's +-8 % and 5 % to s
 to 1.32) is not shown. The current window below the code's current reaches 0.6-0.85 of it
 everywhere (44 units against 52-76).
 
+The first cut as built (sqc_bias's unit current, 36 units, its tail coils; `--cand first`, the
+same commit), for the side-by-side:
+
+| corner | stress b0 / b15, V | fwd, V | gain b0 / b15 | quad b0 / b15, deg | deg per 1 % | power, mW |
+|---|---|---|---|---|---|---|
+| tt | 1.824 / 1.820 | 0.05 | 4.00 / 3.14 | 0.45 / 1.43 | 19.0 | 3.3 |
+| ss | 1.736 / 1.728 | 0.04 | 3.81 / 2.59 | 0.37 / 0.89 | 25.8 | 3.2 |
+| ff | 1.920 / 1.924 | 0.08 | 3.74 / 3.24 | 0.57 / 1.08 | 14.9 | 3.5 |
+| ss_cold | 1.734 / 1.793 | 0.12 | 2.66 / 1.81 | 0.92 / 2.24 | slipping (233 deg at code 32) | 2.0-2.1 |
+| ff_hot | 1.779 / 1.751 | 0.19 | 3.57 / 3.00 | in phase / 0.87 | quadrature lost (178 deg) | 4.5-4.7 |
+| ff_rchigh | 1.909 / 1.950 | 0.08 | 3.28 / 2.57 | 1.04 / 3.68 | 14.2 | 2.3-2.4 |
+| ss_rclow | 1.758 / 1.747 | 0.10 | 4.36 / 3.41 | in phase / 0.58 | 24.9 | 4.2-4.7 |
+
 **Decision: (b).** (a) has no core supply level (start-up needs 1.68 V, stress allows 1.53 V).
 (b) starts with gain >= 2.1 everywhere, keeps quadrature from a balanced start at every point of
 its code at tt and the crossings, and its amplitude code absorbs the current's spread. It does not
