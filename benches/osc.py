@@ -233,7 +233,8 @@ def main():
     ap.add_argument("--bands", default="0-15", help="development: a subset, e.g. 0,8,15")
     ap.add_argument("--amp-search", action="store_true",
                     help="by hand: the largest amplitude code whose stress (band 0, the window's ends) keeps "
-                         "qvco_lib.STRESS_TARGET, by bisection; prints it for qvco_lib.AMP_CODE and stops")
+                         "qvco_lib.STRESS_TARGET with the DAC saturated, by bisection; prints it for "
+                         "qvco_lib.AMP_CODE and stops")
     ap.add_argument("--review", action="store_true",
                     help="also the start-sense runs from the kicks and the trim at codes 0, 32, 63 "
                          "(design figures with no row: by hand, make review)")
@@ -247,12 +248,13 @@ def main():
     pts = vc_points(lo, hi)
     mid = 0.5 * (lo + hi)
     if args.amp_search:
-        a, b = 0, 32          # a: largest code known within the target; b: smallest known over it
+        a, b = 0, 32          # a: largest code known to hold; b: smallest known not to
         while b - a > 1:
             c = (a + b) // 2
-            w = max(r[0][0] for r in Q.run_parallel([lambda x=x: stress(d, 0, x, c) for x in (lo, hi)], 2))
-            print(f"# amplitude code {c} ({24 + 2 * c} units): stress {w:.4f} V", file=sys.stderr)
-            a, b = (c, b) if w <= Q.STRESS_TARGET else (a, c)
+            r2 = Q.run_parallel([lambda x=x: stress(d, 0, x, c) for x in (lo, hi)], 2)
+            w, cs = max(r[0][0] for r in r2), min(r[1] for r in r2)
+            print(f"# amplitude code {c} ({24 + 2 * c} units): stress {w:.4f} V, DAC margin {cs:.4f} V", file=sys.stderr)
+            a, b = (c, b) if w <= Q.STRESS_TARGET and cs >= 0 else (a, c)
         print(f"amp_search_code = {a}")
         return
     if "-" in args.bands:
@@ -285,8 +287,9 @@ def main():
     jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
     jobs += [lambda t=t: trim(d, mid, t) for t in (TRIM_CODES if args.review else ())]
     amp = Q.amp_code()
-    # the amplitude code is the largest whose stress keeps the target: the next code up, at band 0
-    # (the largest swing) and the window's ends, must exceed it (unless the code is the top one)
+    # the amplitude code is the largest whose stress keeps the target with the DAC saturated (the
+    # edge of triode): the next code up, at band 0 (the largest swing) and the window's ends, must
+    # miss one of the two (unless the code is the top one)
     nxt = [(0, x) for x in (lo, hi)] if amp < 31 else []
     jobs2 = [lambda b=b, x=x: stress(d, b, x, amp + 1) for b, x in nxt]
     # I/Q coupling: Q's phase at band 8 with and without a 1 % tank difference (+0.5 % I, -0.5 % Q),
@@ -397,7 +400,10 @@ def main():
     out["stress_target_v"] = Q.STRESS_TARGET
     if nx:
         out["amp_next_stress_v"] = max(r[0][0] for r in nx)
-    out["amp_is_largest"] = int(out["stress_v"] <= Q.STRESS_TARGET and (not nx or out["amp_next_stress_v"] > Q.STRESS_TARGET))
+    if nx:
+        out["amp_next_cs_margin_v"] = min(r[1] for r in nx)
+    out["amp_is_largest"] = int(out["stress_v"] <= Q.STRESS_TARGET and min(r[1] for r in st) >= 0 and (
+        not nx or out["amp_next_stress_v"] > Q.STRESS_TARGET or out["amp_next_cs_margin_v"] < 0))
     # I/Q error per 1 % of main-tank C difference, and the trim step near the flip
     out["iq_ph_mid_deg"] = ph0
     out["iq_ph_mm_deg"] = phmm

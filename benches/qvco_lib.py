@@ -19,8 +19,9 @@ CLOAD = 25e-15          # per tank node: the buffer's and the rotation-sense fli
 TRIM_MID = 32           # the trim code at which the two tanks are nominally equal
 MAP_FILE = ROOT / "spice" / "sqc_tail_map.txt"
 # The amplitude code (sqc_idac: 24 + 2 x code units of the bias cell's unit current) that the
-# logic's amplitude step reaches at each corner: the largest code whose device stress at bands 0
-# and 15, at the control window's ends, stays within STRESS_TARGET (osc bench, amp_search).
+# logic's amplitude step reaches at each corner: the largest code whose device stress at band 0,
+# at the control window's ends, stays within STRESS_TARGET with the DAC still saturated (the edge
+# of triode; osc.py --amp-search).
 AMP_CODE = {"tt": 15, "ss": 31, "ff": 7, "ss_cold": 26, "ff_hot": 26, "ff_rchigh": 10, "ss_rclow": 26}
 STRESS_TARGET = 1.90   # the plan's margin under the 1.95 V rating (design review T2)
 
