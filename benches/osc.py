@@ -115,7 +115,8 @@ def stress(d, band, vc, amp=None):
     S1), and the core-current DAC's drain against its base units' saturation voltage."""
     amp = Q.amp_code() if amp is None else amp
     tstop = 12e-9
-    net_text = Path(E.netlist(E.subdir(d, "stress_cells"), CELLS)).read_text()
+    # its own folder a call: parallel calls must not read each other's half-written cells file
+    net_text = Path(E.netlist(E.subdir(d, f"stress_cells_b{band:02d}_v{vc:.2f}_a{amp:02d}"), CELLS)).read_text()
     ports = Q.PORTS.split()
     pmap = {p: p for p in ports}
     pmap.update({"vdd": "vddq", "vss": "0"})
