@@ -2,7 +2,7 @@
 #   make loop [CORNER=tt|ss|ff]   the whole transistor loop held in lock at one corner (lock bench)
 #   make model [CORNER=tt|ss|ff]  the phase-domain model from the blocks measured at one corner (model bench)
 #   make test                     the C tests and bring-up, unit tests, the drawn core, both sign-off runs, the datasheet (what CI runs)
-#   make layout                   the drawn core: Magic script, DRC, extraction, netgen LVS
+#   make layout                   the drawn cells (core, tail bank): Magic scripts, DRC, extraction, netgen LVS
 #   make bringup [CORNER=tt|ss|ff] the C bring-up (fw/) on the logic around the plant: a normal start, a trim out of range
 #   make fw-test                  the C bring-up's unit tests on a fake register file
 #   make flow                     the logic through ORFS (sky130hd): setup and hold slack, violations
@@ -64,35 +64,49 @@ rtl:
 plots:
 	SQC_CORNER=tt $(PYTHON) benches/model.py --plot doc/img/phase_noise_tt.png
 
-# The drawn core (layout/): the Magic script writes build/layout/sqc_qvco_core.gds and .mag,
-# then Magic extracts it (capacitance only) and runs its full DRC rules, and netgen matches the
-# extraction against spice/sqc_qvco_core.spice with the kit's setup. Fails on any DRC error,
-# an LVS mismatch or a missing output.
+# The drawn cells (layout/): the core and the tail bank. Each cell's Magic script writes
+# build/layout/CELL.gds and .mag, then Magic extracts it (capacitance only) and runs its full DRC
+# rules, and netgen matches the extraction against spice/CELL.spice with the kit's setup (the
+# schematic with ngspice's inline ';' comments cut off, which netgen's reader takes for terminals,
+# and res_high_po w=0.35 written as the kit's fixed-width res_high_po_0p35, the same model, which
+# is what Magic extracts; signoff's lvs takes either).
+# Fails on any DRC error, an LVS mismatch or a missing output; prints each cell's wiring
+# capacitance by net (layout/wiring_caps.py: all, and the part the script draws).
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
-# (make gds: the drawing alone, as the layout fault's build remakes it)
+DRAWN := sqc_qvco_core sqc_tail_bank
+# (make gds: the drawings alone, as the layout fault's build remakes them)
 gds:
 	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)/lvs
-	cd $(LAYOUT) && LAYOUT_DIR=. $(MAGIC) ../../layout/sqc_qvco_core.tcl </dev/null >draw.log 2>&1 \
-		|| { tail -20 draw.log; exit 1; }
-	test -s $(LAYOUT)/sqc_qvco_core.gds && test -s $(LAYOUT)/sqc_qvco_core.mag
+	@for c in $(DRAWN); do \
+		echo "draw $$c"; \
+		( cd $(LAYOUT) && LAYOUT_DIR=. $(MAGIC) ../../layout/$$c.tcl </dev/null >draw_$$c.log 2>&1 ) \
+			|| { tail -20 $(LAYOUT)/draw_$$c.log; exit 1; }; \
+		test -s $(LAYOUT)/$$c.gds && test -s $(LAYOUT)/$$c.mag || exit 1; \
+	done
 
 layout: gds
-	cd $(LAYOUT) && $(MAGIC) ../../layout/check_layout.tcl </dev/null >check.log 2>&1 \
-		|| { tail -20 check.log; exit 1; }
-	test -s $(LAYOUT)/sqc_qvco_core.spice && test -s $(LAYOUT)/sqc_qvco_core_lvs.spice
-	@grep "^drc" $(LAYOUT)/check.log
-	@grep -q "^drc errors = 0$$" $(LAYOUT)/check.log || { echo "make layout: DRC errors"; exit 1; }
 	cp $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $(LAYOUT)/lvs/
-	cd $(LAYOUT) && netgen -batch lvs "sqc_qvco_core_lvs.spice sqc_qvco_core" \
-		"../../spice/sqc_qvco_core.spice sqc_qvco_core" lvs/sky130A_setup.tcl lvs/report.txt \
-		>lvs/netgen.log 2>&1 || { tail -20 lvs/netgen.log; exit 1; }
-	@grep -q "Circuits match uniquely" $(LAYOUT)/lvs/report.txt \
-		&& ! grep -q "Property errors" $(LAYOUT)/lvs/report.txt \
-		|| { grep -i "mismatch\|property" $(LAYOUT)/lvs/report.txt | head -20; echo "make layout: LVS mismatch"; exit 1; }
-	@echo "lvs = match"
-	@$(PYTHON) layout/wiring_caps.py $(LAYOUT)/sqc_qvco_core.spice
-	signoff extract $(CONFIG) sqc_qvco_core   # build/extracted/: the netlist the benches take by hand
+	@for c in $(DRAWN); do \
+		echo "check $$c"; \
+		( cd $(LAYOUT) && CELL=$$c $(MAGIC) ../../layout/check_layout.tcl </dev/null >check_$$c.log 2>&1 ) \
+			|| { tail -20 $(LAYOUT)/check_$$c.log; exit 1; }; \
+		test -s $(LAYOUT)/$$c.spice && test -s $(LAYOUT)/$${c}_lvs.spice && test -s $(LAYOUT)/$${c}_hier.spice || exit 1; \
+		grep "^drc" $(LAYOUT)/check_$$c.log; \
+		grep -q "^drc errors = 0$$" $(LAYOUT)/check_$$c.log || { echo "make layout: DRC errors in $$c"; exit 1; }; \
+		sed -e 's/[[:space:]]*;.*$$//' -e 's/sky130_fd_pr__res_high_po w=0.35 /sky130_fd_pr__res_high_po_0p35 /' spice/$$c.spice > $(LAYOUT)/lvs/$${c}_schematic.spice; \
+		( cd $(LAYOUT) && netgen -batch lvs "$${c}_lvs.spice $$c" "lvs/$${c}_schematic.spice $$c" \
+			lvs/sky130A_setup.tcl lvs/report_$$c.txt >lvs/netgen_$$c.log 2>&1 ) \
+			|| { tail -20 $(LAYOUT)/lvs/netgen_$$c.log; exit 1; }; \
+		grep -q "Circuits match uniquely" $(LAYOUT)/lvs/report_$$c.txt \
+			&& ! grep -q "Property errors" $(LAYOUT)/lvs/report_$$c.txt \
+			|| { grep -i "mismatch\|property\|no matching" $(LAYOUT)/lvs/report_$$c.txt | head -20; \
+			     echo "make layout: LVS mismatch in $$c"; exit 1; }; \
+		echo "lvs $$c = match"; \
+		$(PYTHON) layout/wiring_caps.py $(LAYOUT)/$$c.spice $(LAYOUT)/$${c}_hier.spice || exit 1; \
+	done
+	signoff extract $(CONFIG) sqc_qvco_core   # build/extracted/: the netlists the benches take by hand
+	signoff extract $(CORE_CONFIG) sqc_tail_bank
 
 # The bring-up in C (fw/): built with the system compiler into build/fw/, a shared library for the
 # model's ctypes binding (model/sqc_bringup.py runs it on the logic, Icarus, around the plant at

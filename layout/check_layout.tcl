@@ -1,19 +1,24 @@
 # ==========================================================================
-# check_layout.tcl: Magic extraction and DRC of the drawn core
+# check_layout.tcl: Magic extraction and DRC of a drawn cell
 # ==========================================================================
-# Run in build/layout after sqc_qvco_core.tcl: the extraction (devices and capacitance to
-# substrate and between nets, no resistance) as two SPICE netlists, sqc_qvco_core_lvs.spice
-# (devices only, by cell, for netgen) and sqc_qvco_core.spice (flat, with the wiring
-# capacitance inside the device cells too), then
+# Run in build/layout after the cell's script (layout/CELL.tcl), with the cell named in $CELL
+# (default sqc_qvco_core): the extraction (devices and capacitance to substrate and between
+# nets, no resistance) as three SPICE netlists, CELL_lvs.spice (devices only, by cell, for
+# netgen), CELL.spice (flat, with the capacitance inside the device cells too) and
+# CELL_hier.spice (by cell: the top cell's capacitors are the wiring this project draws, the
+# device cells' those of the kit's generators; layout/wiring_caps.py splits the two), then
 # full-rule DRC with a count of errors by rule.
-load sqc_qvco_core
+set cell [expr {[info exists ::env(CELL)] ? $::env(CELL) : "sqc_qvco_core"}]
+load $cell
 select top cell
 extract all
 ext2spice lvs
-ext2spice -o sqc_qvco_core_lvs.spice
+ext2spice -o ${cell}_lvs.spice
 ext2spice cthresh 0
+ext2spice hierarchy on
+ext2spice -o ${cell}_hier.spice
 ext2spice hierarchy off
-ext2spice -o sqc_qvco_core.spice
+ext2spice -o ${cell}.spice
 drc euclidean on
 drc style drc(full)
 drc check
