@@ -55,6 +55,82 @@ print ctail_p
     return E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, IKICK=0))
 
 
+# --- the drawn cells alone (--drive: the core configuration's row tail_drive_drawn) ----------
+# The bench holds the drawn cells only; the rest of sqc_qvco is the coils' pi model (an included
+# model file, opened at RF as in ctail above) and ideal stand-ins, each at the value it has at the
+# operating point of the schematic run at the same corner (ctail above: osc.sp, band 15, tail 15,
+# vc 0.85 V, sqc_bias's output; commit d8281a4). Under signoff the drawn cells are their extractions.
+DRAWN = ["sqc_qvco_core", "sqc_tail_bank"]
+COIL_MODEL = E.ROOT / "spice" / "sqc_coil.spice"
+QVCO = E.ROOT / "spice" / "sqc_qvco.spice"
+#            sqc_vref's taps vg0..vg3 (V)      varactor  core source  (per corner)
+STANDIN = {"tt": ((1.207, 0.839, 0.670, 0.501), "131.8f", "1.610m"),
+           "ss": ((1.410, 0.980, 0.783, 0.587), "143.2f", "1.615m"),
+           "ff": ((1.048, 0.728, 0.581, 0.434), "122.9f", "1.661m")}
+# varactor: each sqc_varactor end's capacitance to AC ground (its vc and tap biases) at 8 GHz, at
+# the tank's DC; core source: the drain current of XMcs (36 units on sqc_bias's vbn); its bypass
+# XCbyp, cap_mim_m3_1 32 x 32 um, is 2.07 pF (2 fF/um^2 and 0.19 fF/um of edge).
+BYPASS_C = "2.07p"
+PORTS_OF = {"sqc_vref": "vbn vg0 vg1 vg2 vg3 vdd vss".split(),
+            "sqc_varactor": "p n vc vg0 vg1 vg2 vg3 vss".split()}
+
+
+def qvco_drive():
+    """sqc_qvco's netlist as the subcircuit sqc_qvco_drive at the corner (tt, ss or ff, where the
+    stand-ins' values are known): its drawn cells and coils kept, every other instance replaced by
+    its stand-in. An instance with no stand-in is an error: the bench never holds a cell unseen."""
+    if E.corner() not in STANDIN:
+        raise RuntimeError(f"no stand-in values at {E.corner()} (ron.py --drive: tt, ss, ff)")
+    lines, body, ports = [], [], None
+    for raw in QVCO.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        code = line.split(";", 1)[0].strip()
+        tok = code.split()
+        if not tok or code.startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            ports = tok[2:]
+            continue
+        if tok[0].lower() == ".ends":
+            break
+        nodes = [x for x in tok[1:] if "=" not in x]
+        model = nodes.pop()
+        vss = ports[-1]
+        taps, cvar, icore = STANDIN[E.corner()]
+        if model in DRAWN or model == "sqc_coil":
+            body.append(code)
+        elif model == "sqc_vref":
+            pin = dict(zip(PORTS_OF[model], nodes))
+            body += [f"V{tok[0]}_{k} {pin[k]} {vss} {v}   ; stands in for sqc_vref's tap {k}"
+                     for k, v in zip(("vg0", "vg1", "vg2", "vg3"), taps)]
+        elif model == "sqc_varactor":
+            pin = dict(zip(PORTS_OF[model], nodes))
+            body += [f"C{tok[0]}_{k} {pin[k]} {vss} {cvar}   ; stands in for sqc_varactor's {k} end"
+                     for k in ("p", "n")]
+        elif tok[0] == "XMcs":
+            body.append(f"I{tok[0]} {nodes[0]} {nodes[2]} {icore}   ; stands in for the core source {tok[0]} ({model})")
+        elif tok[0] == "XCbyp":
+            body.append(f"C{tok[0]} {nodes[0]} {nodes[1]} {BYPASS_C}   ; stands in for its bypass {tok[0]} ({model})")
+        else:
+            raise RuntimeError(f"sqc_qvco holds {tok[0]} ({model}), which has no stand-in in ron.py --drive")
+    if ports is None:
+        raise RuntimeError(f"no .subckt in {QVCO}")
+    return Q.open_coils("\n".join([f".subckt sqc_qvco_drive {' '.join(ports)}"] + body + [".ends sqc_qvco_drive"]))
+
+
+def ctail_drawn(d, band, tail):
+    """Tail node capacitance as ctail, on the drawn cells and the stand-ins (ron_drive.sp)."""
+    s = E.subdir(d, "ctail_drawn")
+    E.write_includes(s, DRAWN)
+    (s / "sqc_coil.spice").write_text(COIL_MODEL.read_text())
+    (s / "qvco_drive.spice").write_text(qvco_drive())
+    return E.values(E.run_deck(s, "ron_drive", VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC))
+
+
 def gain(d, band, tag):
     """Core I's tank admittance about its resonance and the pairs' gm at the op. The pair
     devices are found in the netlist the run holds by their terminals and model (drain ip,
@@ -91,15 +167,18 @@ wrdata y_{tag}.txt real(y) imag(y)
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--drive", action="store_true",
-                    help="tail drive only (Ron and C_tail at the top tail code): the drawn core's own row")
+                    help="tail drive only (Ron and C_tail at the top tail code) on the drawn cells alone, "
+                         "with ideal stand-ins for the rest: the core configuration's row")
     args = ap.parse_args()
     t0 = time.time()
     d = E.run_dir("ron")
     tmap = Q.tail_map()
     top_tail = max(tmap)
-    jobs = [lambda: ron(d), lambda: ctail(d, tmap.index(top_tail), top_tail)]
-    if not args.drive:
-        jobs += [lambda: gain(d, 15, "lo"), lambda: gain(d, 0, "hi")]
+    if args.drive:
+        jobs = [lambda: ron(d), lambda: ctail_drawn(d, tmap.index(top_tail), top_tail)]
+    else:
+        jobs = [lambda: ron(d), lambda: ctail(d, tmap.index(top_tail), top_tail),
+                lambda: gain(d, 15, "lo"), lambda: gain(d, 0, "hi")]
     try:
         res = Q.run_parallel(jobs, workers=4)
     except (RuntimeError, OSError, ValueError) as e:
