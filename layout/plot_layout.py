@@ -2,9 +2,14 @@
 # ==========================================================================
 # plot_layout.py: picture of the drawn core from its GDS
 # ==========================================================================
-"""Draws doc/img/layout_qvco_core.png from build/layout/sqc_qvco_core.gds (run make layout
-first). Needs the klayout Python module (python3 -m pip install klayout) and matplotlib."""
+"""Draws doc/img/layout_qvco_core.png from build/layout/sqc_qvco_core.gds, or another drawn
+cell's picture (python3 layout/plot_layout.py build/layout/sqc_tail_bank.gds
+doc/img/layout_tail_bank.png); run make layout first. The title names the commit the drawing
+came from (with '+ local changes' when layout/ differs from it). Needs the klayout Python module
+(python3 -m pip install klayout) and matplotlib."""
+import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as kdb
 import matplotlib
@@ -31,6 +36,19 @@ LAYERS = [
 ]
 
 
+SIDES = {"sqc_qvco_core": "core I left, core Q right", "sqc_tail_bank": "a side left, b side right"}
+
+
+def commit():
+    """The short commit of the tree, with '+ local changes' when layout/ differs from it."""
+    root = Path(__file__).resolve().parent.parent
+    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                         capture_output=True, text=True).stdout.strip() or "no commit"
+    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "layout"], cwd=root).returncode != 0:
+        rev += " + local changes"
+    return rev
+
+
 def main(gds=GDS, png=PNG):
     layout = kdb.Layout()
     layout.read(gds)
@@ -42,7 +60,9 @@ def main(gds=GDS, png=PNG):
         index = layout.find_layer(ln, dt)
         if index is None:
             continue
-        region = kdb.Region(top.begin_shapes_rec(index)).merged()
+        # merged, then cut into trapezoids: a ring (a guard ring, two rails joined at their ends)
+        # is then drawn as its sides, not as the filled hull of its outline
+        region = kdb.Region(top.begin_shapes_rec(index)).merged().decompose_trapezoids_to_region()
         polys = [[(p.x * dbu, p.y * dbu) for p in poly.each_point_hull()] for poly in region.each()]
         if not polys:
             continue
@@ -55,10 +75,12 @@ def main(gds=GDS, png=PNG):
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    ax.set_title(f"sqc_qvco_core: core I left, core Q right ({box.width():.0f} x {box.height():.0f} um)")
+    cell = top.name
+    ax.set_title(f"{cell}: {SIDES.get(cell, 'drawn cell')} ({box.width():.0f} x {box.height():.0f} um)\n"
+                 f"make layout, commit {commit()}", fontsize=10)
     ax.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8)
     fig.tight_layout()
-    fig.savefig(png)
+    fig.savefig(png, metadata={"sqc-run": f"make layout; python3 layout/plot_layout.py {gds} {png}, commit {commit()}"})
     print(f"plot_layout: wrote {png}")
 
 
