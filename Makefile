@@ -71,7 +71,8 @@ plots:
 # and res_high_po w=0.35 written as the kit's fixed-width res_high_po_0p35, the same model, which
 # is what Magic extracts; signoff's lvs takes either).
 # Fails on any DRC error, an LVS mismatch or a missing output; prints each cell's wiring
-# capacitance by net (layout/wiring_caps.py: all, and the part the script draws).
+# capacitance by net (layout/wiring_caps.py: all, and the part the script draws), and writes its
+# build/extracted/CELL.spice (signoff extract), the netlist the benches take by hand.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 DRAWN := sqc_qvco_core sqc_tail_bank
@@ -104,9 +105,8 @@ layout: gds
 			     echo "make layout: LVS mismatch in $$c"; exit 1; }; \
 		echo "lvs $$c = match"; \
 		$(PYTHON) layout/wiring_caps.py $(LAYOUT)/$$c.spice $(LAYOUT)/$${c}_hier.spice || exit 1; \
+		signoff extract $(CORE_CONFIG) $$c || exit 1; \
 	done
-	signoff extract $(CONFIG) sqc_qvco_core   # build/extracted/: the netlists the benches take by hand
-	signoff extract $(CORE_CONFIG) sqc_tail_bank
 
 # The bring-up in C (fw/): built with the system compiler into build/fw/, a shared library for the
 # model's ctypes binding (model/sqc_bringup.py runs it on the logic, Icarus, around the plant at
