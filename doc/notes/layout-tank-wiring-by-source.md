@@ -4,24 +4,26 @@
 10 fF first estimate. The second cut's floor plan was to cut it to well under half, for example by
 putting the bank's MIM columns under the tank buses.
 
-**Measured.** `make layout` at commit 4347738 (the first cut's schematic), Magic's extraction,
-capacitance only: wire_ip_ff = 79.11, of which drawn_ip_ff = 23.94 is in the top cell, the
-wiring that layout/sqc_qvco_core.tcl draws; the other 55.2 fF lie inside the kit's generator cells
-(layout/wiring_caps.py splits the two from the extraction by cell, CELL_hier.spice). signoff's own
-extraction (`signoff extract`, build/extracted) gives 78.43 fF on ip. By source, on ip:
+**Measured.** `make layout` at commit 18981a3 (the first cut's schematic), Magic's extraction,
+capacitance only: wire_ip_ff = 79.11, of which drawn_ip_ff = 23.94 lies in the top cell, the
+wiring that layout/sqc_qvco_core.tcl draws; the other 55.2 fF lie inside the kit's generator
+cells. signoff's own extraction (`signoff extract`, build/extracted) gives 78.43 fF on ip.
+`python3 layout/wiring_caps.py --by-cell ip build/layout/sqc_qvco_core_hier.spice` splits it:
 
-| source | fF | where |
+| where | fF on ip | to |
 |---|---|---|
-| MIM units' own plates (ip to xi0a..xi3a) | 19.1 | in the generator cells: 1.2-1.3 fF a unit, 15 units |
-| MIM units' top plates to substrate | 3.7 | in the generator cells |
-| trim bank (63 MOS-capacitor fingers) | 18.4 | 10.4 in the cells (gate heads, gate to strips), 8.0 drawn (gate bars beside the code bars) |
-| met4 bar and top-plate strips of the bank | 2.85 | drawn, all of it to the bank's own plates |
-| the rest: pair devices' strips, gates, risers and buses to cm3, cm1, in, vdd, vss | 35.1 | 22.0 in the cells, 13.1 drawn |
+| MIM units (generator cells) | 22.81 | own floating plates 19.07 (1.2-1.3 fF a unit, 15 units), substrate 3.74 |
+| p pair devices (generator cells) | 15.39 | cm3 9.27 (strips side by side), vdd 3.62, in 2.15 |
+| trim MOS capacitors (generator cells) | 10.37 | substrate 8.97 (63 gate heads and poly ends), code lines 1.40 |
+| n pair devices (generator cells) | 6.59 | cm1 3.75, substrate 1.98, in 0.87 |
+| drawn by the script | 23.94 | vss 5.30, in 3.35, code lines 5.95 (the trim rows' gate bars beside each finger's contact), cm3 2.78, cm1 1.81, vdd 1.71, own floating plates 2.85 (the met4 bar and strips) |
 
-The trim figure is the drop when the script is run with the trim rows left out (an extraction of
-that copy, not a valid drawing: 79.11 -> 60.72 fF on ip, drawn 23.94 -> 15.93). With the met4 bar
-and its strips left out, the drawn part fell by 2.82 fF, exactly its coupling to the bank's own
-floating plates (xi3a..xi0a 2.85 fF), with no change to vss (5.30 -> 5.35 fF).
+Two trials on copies of the script (extractions only): without the met4 bar and its strips the
+drawn part fell by 2.82 fF, exactly their coupling to the bank's own floating plates, vss
+unchanged (5.30 -> 5.35 fF); with the code bundle moved 0.75 um farther from the ip trim row
+(the rows 1.5 um apart) ip fell by 0.16 fF: the trim rows' coupling to their code lines grows
+with the fingers (tb5 3.14, tb4 1.27, tb3 0.69 fF), at each finger's own contact, not along the
+bundle.
 
 **Cause.** Most of the figure is not wiring between the blocks. The MIM generator's cell alone
 extracts 1.2-1.3 fF between a unit's own two plates (1.1 fF for the tail bank's 2.47 um unit),
@@ -29,11 +31,15 @@ which is of the size of Magic's met4-over-met3 overlap and fringe coefficients f
 plate's met4 (84.0 aF/um^2, 70.5 aF/um), and whose edge part the kit's MIM model may already
 hold (its w and l each grow by sw_cap_mim_dw = 0.15 um: 1.9 fF on a main unit). It is in
 parallel with each unit, so it switches with the unit rather than loading the tank when the unit
-is off; on the tail banks at the top code it is most of what the drawing added (see below). The trim bank's fingers and the pairs' strips are the
-devices' own geometry at the sizes the schematic sets.
+is off; on the tail banks at the top code it is most of what the drawing added (design note:
+tail drive on the drawn cells). The trim bank's fingers and the pairs' strips are the devices'
+own geometry at the sizes the schematic sets.
 
 **What follows.** The bank under the buses removes only the bar's 2.85 fF, which couples to the
 bank's own plates and so is not fixed load: no floor plan of these devices gets the node under
-about 55 fF. The second cut's levers are the schematic's: the trim unit that S5 shrinks (18 fF
-today), and the pairs' size. The first cut's floor plan is kept, and the second cut's core is
-measured on it (the same script, redrawn at the new sizes).
+about 55 fF, and the drawn part's fixed load (about 21 fF) lies mostly at the devices' own
+contacts. The second cut's levers are the schematic's: the trim unit that S5 shrinks (each
+0.42 x 0.15 um finger brings about 0.14 fF of gate head to substrate and 0.09 fF of drawn
+coupling to its code line, fixed, beside its gate oxide's 0.5 fF, 0.42 x 0.15 um at about 8.5 fF/um^2), and the pairs' size. The
+first cut's floor plan is kept, and the second cut's core is measured on it (the same script,
+redrawn at the new sizes).
