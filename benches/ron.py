@@ -59,7 +59,8 @@ print ctail_p
 # The bench holds the drawn cells only; the rest of sqc_qvco is the coils' pi model (an included
 # model file, opened at RF as in ctail above) and ideal stand-ins, each at the value it has at the
 # operating point of the schematic run at the same corner (ctail above: osc.sp, band 15, tail 15,
-# vc 0.85 V, sqc_bias's output; commit d8281a4). Under signoff the drawn cells are their extractions.
+# vc 0.85 V, sqc_bias's output; commit d8281a4; `SQC_CORNER=c python3 benches/ron.py --standins`
+# measures them again). Under signoff the drawn cells are their extractions.
 DRAWN = ["sqc_qvco_core", "sqc_tail_bank"]
 COIL_MODEL = E.ROOT / "spice" / "sqc_coil.spice"
 QVCO = E.ROOT / "spice" / "sqc_qvco.spice"
@@ -122,6 +123,44 @@ def qvco_drive():
     return Q.open_coils("\n".join([f".subckt sqc_qvco_drive {' '.join(ports)}"] + body + [".ends sqc_qvco_drive"]))
 
 
+def standins(d, band, tail):
+    """By hand (`ron.py --standins`, SQC_CORNER=c): the stand-ins' values at the corner, from the
+    schematic run's operating point (osc.sp at the top tail code, as ctail): sqc_vref's taps, the
+    core source's drain current, and one sqc_varactor end's capacitance at 8 GHz, the varactor
+    alone at the tank's DC and those taps. Prints the line of STANDIN to put in this file."""
+    qvco = {}
+    for line in QVCO.read_text().splitlines():
+        tok = line.split(";", 1)[0].split()
+        if tok and tok[0][0] in "Xx":
+            nodes = [x for x in tok[1:] if "=" not in x]
+            qvco[tok[0]] = (nodes[:-1], nodes[-1])
+    vref = next(n for n, m in qvco.values() if m == "sqc_vref")
+    taps = dict(zip(PORTS_OF["sqc_vref"], vref))
+    model = qvco["XMcs"][1]
+    s = E.subdir(d, "standins")
+    E.write_includes(s, CELLS)
+    names = ["op_vg0", "op_vg1", "op_vg2", "op_vg3", "op_tank", "op_icore"]
+    exprs = [f"v(xq.{taps[k]})" for k in ("vg0", "vg1", "vg2", "vg3")] + ["v(ip)", f"@m.xq.xmcs.m{model}[id]"]
+    extra = "\n".join([".control", "op"] + [f"let {n} = {x}" for n, x in zip(names, exprs)]
+                      + [f"print {n}" for n in names] + [".endc"])
+    got = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, IKICK=0))
+    if any(n not in got for n in names):
+        raise RuntimeError(f"standins: operating point without {[n for n in names if n not in got]}")
+    g, tank, icore = [got[n] for n in names[:4]], got["op_tank"], got["op_icore"]
+    deck = "\n".join(["* one sqc_varactor end at the schematic run's operating point",
+                      ".include bench_header.spice", ".include bench_cells.spice",
+                      f"Vp p 0 dc {tank} ac 1", f"Vn n 0 dc {tank}", f"Vvc vc 0 {VC}"]
+                     + [f"V{k} {k} 0 {x}" for k, x in zip(("vg0", "vg1", "vg2", "vg3"), g)]
+                     + ["X1 p n vc vg0 vg1 vg2 vg3 0 sqc_varactor", ".control", "op",
+                        "ac lin 1 8g 8g", "let cvar = -imag(i(vp))/(2*pi*8e9)", "print cvar",
+                        ".endc", ".end"])
+    cvar = E.values(E.ngspice(s, "varactor.sp", deck)).get("cvar")
+    if cvar is None:
+        raise RuntimeError("standins: no varactor capacitance printed")
+    print(f'    "{E.corner()}": (({", ".join(f"{x:.3f}" for x in g)}), "{cvar * 1e15:.1f}f", '
+          f'"{icore * 1e3:.3f}m"),')
+
+
 def ctail_drawn(d, band, tail):
     """Tail node capacitance as ctail, on the drawn cells and the stand-ins (ron_drive.sp)."""
     s = E.subdir(d, "ctail_drawn")
@@ -169,11 +208,19 @@ def main():
     ap.add_argument("--drive", action="store_true",
                     help="tail drive only (Ron and C_tail at the top tail code) on the drawn cells alone, "
                          "with ideal stand-ins for the rest: the core configuration's row")
+    ap.add_argument("--standins", action="store_true",
+                    help="by hand: measure the --drive path's stand-ins at the corner on the schematic")
     args = ap.parse_args()
     t0 = time.time()
     d = E.run_dir("ron")
     tmap = Q.tail_map()
     top_tail = max(tmap)
+    if args.standins:
+        try:
+            standins(d, tmap.index(top_tail), top_tail)
+        except (RuntimeError, OSError, ValueError, KeyError, StopIteration) as e:
+            E.fail(str(e))
+        return
     if args.drive:
         jobs = [lambda: ron(d), lambda: ctail_drawn(d, tmap.index(top_tail), top_tail)]
     else:
