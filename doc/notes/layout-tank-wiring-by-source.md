@@ -29,7 +29,14 @@ bundle.
 extracts 1.2-1.3 fF between a unit's own two plates (1.1 fF for the tail bank's 2.47 um unit),
 which is of the size of Magic's met4-over-met3 overlap and fringe coefficients for the top
 plate's met4 (84.0 aF/um^2, 70.5 aF/um), and whose edge part the kit's MIM model may already
-hold (its w and l each grow by sw_cap_mim_dw = 0.15 um: 1.9 fF on a main unit). It is in
+hold (its w and l each grow by sw_cap_mim_dw = 0.15 um: 1.9 fF on a main unit). It follows the
+top plate's contact metal, not the plate: one 3 x 3.22 um unit drawn alone by the kit's generator
+and extracted alone in Magic gives 1.118 fF between its plates with the contacts over the whole
+plate (ccov 100, as drawn here) and 0.708 fF with them over 40 % of it (ccov 40), the device the
+same; metal over the top plate, on the top plate's own net, cannot couple through it to the
+bottom plate, so most of it repeats the MIM's own capacitance (a question for the kit's Magic
+rules, not for this drawing: fewer contacts would only hide it, at a cost in the plate's
+series resistance). It is in
 parallel with each unit, so it switches with the unit rather than loading the tank when the unit
 is off; on the tail banks at the top code it is most of what the drawing added (design note:
 tail drive on the drawn cells). The trim bank's fingers and the pairs' strips are the devices'
