@@ -72,8 +72,15 @@ STANDIN = {"tt": ((1.207, 0.839, 0.670, 0.501), "131.8f", "1.610m"),
 # the tank's DC; core source: the drain current of XMcs (36 units on sqc_bias's vbn); its bypass
 # XCbyp, cap_mim_m3_1 32 x 32 um, is 2.07 pF (2 fF/um^2 and 0.19 fF/um of edge).
 BYPASS_C = "2.07p"
-PORTS_OF = {"sqc_vref": "vbn vg0 vg1 vg2 vg3 vdd vss".split(),
-            "sqc_varactor": "p n vc vg0 vg1 vg2 vg3 vss".split()}
+
+
+def ports_of(cell):
+    """The port list of spice/CELL.spice's .subckt line (a stand-in reads its cell's pins by name)."""
+    for line in (E.ROOT / "spice" / f"{cell}.spice").read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            return tok[2:]
+    raise RuntimeError(f"no .subckt {cell} in spice/{cell}.spice")
 
 
 def qvco_drive():
@@ -105,11 +112,11 @@ def qvco_drive():
         if model in DRAWN or model == "sqc_coil":
             body.append(code)
         elif model == "sqc_vref":
-            pin = dict(zip(PORTS_OF[model], nodes))
+            pin = dict(zip(ports_of(model), nodes))
             body += [f"V{tok[0]}_{k} {pin[k]} {vss} {v}   ; stands in for sqc_vref's tap {k}"
                      for k, v in zip(("vg0", "vg1", "vg2", "vg3"), taps)]
         elif model == "sqc_varactor":
-            pin = dict(zip(PORTS_OF[model], nodes))
+            pin = dict(zip(ports_of(model), nodes))
             body += [f"C{tok[0]}_{k} {pin[k]} {vss} {cvar}   ; stands in for sqc_varactor's {k} end"
                      for k in ("p", "n")]
         elif tok[0] == "XMcs":
@@ -135,7 +142,7 @@ def standins(d, band, tail):
             nodes = [x for x in tok[1:] if "=" not in x]
             qvco[tok[0]] = (nodes[:-1], nodes[-1])
     vref = next(n for n, m in qvco.values() if m == "sqc_vref")
-    taps = dict(zip(PORTS_OF["sqc_vref"], vref))
+    taps = dict(zip(ports_of("sqc_vref"), vref))
     model = qvco["XMcs"][1]
     s = E.subdir(d, "standins")
     E.write_includes(s, CELLS)
