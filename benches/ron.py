@@ -70,7 +70,7 @@ STANDIN = {"tt": ((1.207, 0.839, 0.670, 0.501), "131.8f", "1.610m"),
            "ff": ((1.048, 0.728, 0.581, 0.434), "122.9f", "1.661m")}
 # varactor: each sqc_varactor end's capacitance to AC ground (its vc and tap biases) at 8 GHz, at
 # the tank's DC; core source: the drain current of XMcs (36 units on sqc_bias's vbn); its bypass
-# XCbyp, cap_mim_m3_1 32 x 32 um, is 2.07 pF (2 fF/um^2 and 0.19 fF/um of edge).
+# XCbyp, cap_mim_m3_1 32 x 32 um, is 2.07 pF (the kit's model: 2 fF/um^2 over 32.15 x 32.15 um).
 BYPASS_C = "2.07p"
 
 
