@@ -60,18 +60,19 @@ print ctail_p
 # The bench holds the drawn cells only; the rest of sqc_qvco is the coils' pi model (an included
 # model file, opened at RF as in ctail above) and ideal stand-ins, each at the value it has at the
 # operating point of the schematic run at the same corner (ctail above: osc.sp, band 15, tail 15,
-# vc 0.85 V, sqc_bias's output; commit d8281a4; `SQC_CORNER=c python3 benches/ron.py --standins`
+# vc 0.85 V, sqc_bias's output, the corner's amplitude code; commit 94d0657; `SQC_CORNER=c python3 benches/ron.py --standins`
 # measures them again). Under signoff the drawn cells are their extractions.
 DRAWN = ["sqc_qvco_core", "sqc_tail_bank"]
 COIL_MODEL = E.ROOT / "spice" / "sqc_coil.spice"
 QVCO = E.ROOT / "spice" / "sqc_qvco.spice"
-#            sqc_vref's taps vg0..vg3 (V)      varactor  core source  (per corner)
-STANDIN = {"tt": ((1.207, 0.839, 0.670, 0.501), "131.8f", "1.610m"),
-           "ss": ((1.410, 0.980, 0.783, 0.587), "143.2f", "1.615m"),
-           "ff": ((1.048, 0.728, 0.581, 0.434), "122.9f", "1.661m")}
+#            sqc_vref's taps vg0..vg3 (V)      varactor  core current  (per corner)
+STANDIN = {"tt": ((1.207, 0.839, 0.670, 0.501), "131.8f", "2.249m"),
+           "ss": ((1.410, 0.980, 0.783, 0.587), "143.2f", "2.769m"),
+           "ff": ((1.048, 0.728, 0.581, 0.434), "122.9f", "1.743m")}
 # varactor: each sqc_varactor end's capacitance to AC ground (its vc and tap biases) at 8 GHz, at
-# the tank's DC; core source: the drain current of XMcs (36 units on sqc_bias's vbn); its bypass
-# XCbyp, cap_mim_m3_1 32 x 32 um, is 2.07 pF (the kit's model: 2 fF/um^2 over 32.15 x 32.15 um).
+# the tank's DC; core current: what sqc_idac sinks from the n centre tap at the corner's amplitude
+# code (qvco_lib.amp_code) on sqc_bias's vbn; its bypass XCbyp, cap_mim_m3_1 32 x 32 um, is
+# 2.07 pF (the kit's model: 2 fF/um^2 over 32.15 x 32.15 um).
 BYPASS_C = "2.07p"
 
 
@@ -120,8 +121,9 @@ def qvco_drive():
             pin = dict(zip(ports_of(model), nodes))
             body += [f"C{tok[0]}_{k} {pin[k]} {vss} {cvar}   ; stands in for sqc_varactor's {k} end"
                      for k in ("p", "n")]
-        elif tok[0] == "XMcs":
-            body.append(f"I{tok[0]} {nodes[0]} {nodes[2]} {icore}   ; stands in for the core source {tok[0]} ({model})")
+        elif model == "sqc_idac":
+            pin = dict(zip(ports_of(model), nodes))
+            body.append(f"I{tok[0]} {pin['out']} {pin['vss']} {icore}   ; stands in for the core-current DAC {tok[0]}")
         elif tok[0] == "XCbyp":
             body.append(f"C{tok[0]} {nodes[0]} {nodes[1]} {BYPASS_C}   ; stands in for its bypass {tok[0]} ({model})")
         else:
@@ -144,14 +146,22 @@ def standins(d, band, tail):
             qvco[tok[0]] = (nodes[:-1], nodes[-1])
     vref = next(n for n, m in qvco.values() if m == "sqc_vref")
     taps = dict(zip(ports_of("sqc_vref"), vref))
-    model = qvco["XMcs"][1]
+    dac = next(name for name, (n, m) in qvco.items() if m == "sqc_idac").lower()
+    out = ports_of("sqc_idac")[0]
+    drains = []
+    for line in (E.ROOT / "spice" / "sqc_idac.spice").read_text().splitlines():
+        tok = line.split(";", 1)[0].split()
+        if tok and tok[0][0] in "Xx" and tok[1] == out:
+            m = [x for x in tok[1:] if "=" not in x][-1]
+            drains.append(f"@m.xq.{dac}.{tok[0].lower()}.m{m}[id]")
     s = E.subdir(d, "standins")
     E.write_includes(s, CELLS)
     names = ["op_vg0", "op_vg1", "op_vg2", "op_vg3", "op_tank", "op_icore"]
-    exprs = [f"v(xq.{taps[k]})" for k in ("vg0", "vg1", "vg2", "vg3")] + ["v(ip)", f"@m.xq.xmcs.m{model}[id]"]
+    exprs = [f"v(xq.{taps[k]})" for k in ("vg0", "vg1", "vg2", "vg3")] + ["v(ip)", " + ".join(drains)]
     extra = "\n".join([".control", "op"] + [f"let {n} = {x}" for n, x in zip(names, exprs)]
                       + [f"print {n}" for n in names] + [".endc"])
-    got = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, IKICK=0))
+    got = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, IKICK=0,
+                              AMP=Q.amp_code()))
     if any(n not in got for n in names):
         raise RuntimeError(f"standins: operating point without {[n for n in names if n not in got]}")
     g, tank, icore = [got[n] for n in names[:4]], got["op_tank"], got["op_icore"]
@@ -175,7 +185,7 @@ def ctail_drawn(d, band, tail):
     E.write_includes(s, DRAWN)
     (s / "sqc_coil.spice").write_text(COIL_MODEL.read_text())
     (s / "qvco_drive.spice").write_text(qvco_drive())
-    return E.values(E.run_deck(s, "ron_drive", VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC))
+    return E.values(E.run_deck(s, "ron_drive", VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, AMP=Q.amp_code()))
 
 
 def gain(d, band, tag):

@@ -7,14 +7,14 @@
 * ideal stand-ins for the rest (ron.py names each with its value). At the top tail code, an AC
 * current into the n tails (cm1-cm2), then into the p tails (cm3-cm4); the driver reads
 * C_tail = 2 Im(Y)/w at 8 GHz, as the schematic run of ron.py does.
-.param VSUP=1.8 BAND=15 TAIL=15 TRIM=32 VC=0.85 CLOAD=25f
+.param VSUP=1.8 BAND=15 TAIL=15 TRIM=32 AMP=14 VC=0.85 CLOAD=25f
 .include bench_header.spice
 .include bench_cells.spice
 .include sqc_coil.spice
 .include qvco_drive.spice
 Vddq vddq 0 {VSUP}
 Vvc vc 0 {VC}
-* codes as CMOS levels: bit k of BAND, TAIL and TRIM
+* codes as CMOS levels: bit k of BAND, TAIL, TRIM and AMP (the amplitude code)
 Vb0 b0 0 {VSUP*(BAND-2*floor(BAND/2))}
 Vb1 b1 0 {VSUP*(floor(BAND/2)-2*floor(BAND/4))}
 Vb2 b2 0 {VSUP*(floor(BAND/4)-2*floor(BAND/8))}
@@ -29,9 +29,14 @@ Vt2 t2 0 {VSUP*(floor(TRIM/4)-2*floor(TRIM/8))}
 Vt3 t3 0 {VSUP*(floor(TRIM/8)-2*floor(TRIM/16))}
 Vt4 t4 0 {VSUP*(floor(TRIM/16)-2*floor(TRIM/32))}
 Vt5 t5 0 {VSUP*(floor(TRIM/32)-2*floor(TRIM/64))}
-* sqc_bias's output vbn: what took it (sqc_vref, the core source) has its stand-in inside
+Va0 a0 0 {VSUP*(floor(AMP/1)-2*floor(AMP/2))}
+Va1 a1 0 {VSUP*(floor(AMP/2)-2*floor(AMP/4))}
+Va2 a2 0 {VSUP*(floor(AMP/4)-2*floor(AMP/8))}
+Va3 a3 0 {VSUP*(floor(AMP/8)-2*floor(AMP/16))}
+Va4 a4 0 {VSUP*(floor(AMP/16)-2*floor(AMP/32))}
+* sqc_bias's output vbn: what took it (sqc_vref, the core-current DAC) has its stand-in inside
 Rvbn vbn 0 1g
-XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 vbn vddq 0 sqc_qvco_drive
+XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vddq 0 sqc_qvco_drive
 * tank loads, as osc.sp: the buffer's and the rotation-sense flip-flop's inputs
 Cl_ip ip 0 {CLOAD}
 Cl_in in 0 {CLOAD}
