@@ -8,9 +8,9 @@
 * sqc_vref) biases the banks' off plates below vdd.
 * Sizes: the pairs meet [2 pi Ron(Vgs=VDD) C_tail]^-1 >= 8.5 GHz at ss with C_tail at the
 * top tail code (ron bench); the bank LSB and the trim unit come from the tank ledger.
-* To be redrawn by layout/sqc_qvco_core.tcl (second cut: tapped trim nodes). Until the redraw's
-* extraction lands, the schematic carries the first drawing's measured wiring as estimates
-* (Cw_*, make layout's wire_*_ff); the redraw drops them.
+* Drawn by layout/sqc_qvco_core.tcl (second cut: tapped trim nodes, their bias resistors and the
+* code lines' decoupling in a bottom strip): the wiring's capacitance comes from the layout's
+* extraction (make layout, signoff's pex), so this schematic carries no wire estimates.
 .subckt sqc_qvco_core ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vpl vdd vss
 
 *** switching pairs: multi-finger, even nf so the sources are shared
@@ -161,28 +161,4 @@ XTin5 tb5 xtin tb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
 XTqp5 t5 xtqp t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
 XTqn5 t5 xtqn t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=32 m=32
 
-*** estimated wiring: the first drawing's extraction (make layout: wire_*_ff, 78-79 fF a tank node,
-* its largest couplings kept as couplings), until the redraw's extraction replaces it
-Cw_ipin ip in 6.4f   ; the two tank buses side by side
-Cw_qpqn qp qn 6.4f   ; as ip-in
-Cw_ipcm3 ip cm3 12f   ; tank bus over the p tail
-Cw_incm3 in cm3 12f   ; as ip
-Cw_qpcm4 qp cm4 12f   ; as ip
-Cw_qncm4 qn cm4 12f   ; as ip
-Cw_ipcm1 ip cm1 5.6f   ; tank bus beside the n tail
-Cw_incm1 in cm1 5.5f   ; as ip
-Cw_qpcm2 qp cm2 5.6f   ; as ip
-Cw_qncm2 qn cm2 5.5f   ; as ip
-Cw_ipx ip xi3a 11.7f   ; tank bus over the MSB's plates
-Cw_inx in xi3b 11.7f   ; as ip
-Cw_qpx qp xq3a 11.7f   ; as ip
-Cw_qnx qn xq3b 11.7f   ; as ip
-Cw_ip ip vss 43f   ; the rest (20 fF of it to vss directly, the rest to other plates and nodes)
-Cw_in in vss 42f   ; as ip
-Cw_qp qp vss 43f   ; as ip
-Cw_qn qn vss 42f   ; as ip
-Cw_cm1 cm1 vss 2f   ; n tail's own
-Cw_cm2 cm2 vss 2f   ; as cm1
-Cw_cm3 cm3 vdd 3.3f   ; p tail's own, mostly to vdd
-Cw_cm4 cm4 vdd 3.3f   ; as cm3
 .ends sqc_qvco_core

@@ -41,6 +41,4 @@ XC3b b x3b sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 mult=8 m=8   ; the b side's 
 XS3 x3a tb3 x3b vss sky130_fd_pr__nfet_01v8 w=33.6 l=0.15 nf=9 ad=5.41 as=5.41 pd=40.2 ps=40.2   ; 4.2 um a unit, odd fingers: equal junctions on both plates
 XR3a x3a vpb vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the a plate
 XR3b x3b vpb vss sky130_fd_pr__res_high_po w=0.35 l=200   ; DC path of the b plate
-Cw_a a vss 4f   ; estimated wire: 40 um of met3 from the tail node to the bank
-Cw_b b vss 4f   ; estimated wire: as a
 .ends sqc_tail_bank
