@@ -68,7 +68,7 @@ set colbit {0 1 2 3 3}
 proc colu {j m} { return [expr {$::uc + $m * (2.85 + $j * $::pitch)}] }
 
 # --- one core (the global s picks the half) -------------------------------------------------
-proc core {P N CMN CMP XI TL} {
+proc core {P N CMN CMP XI TL XTP XTN} {
     global uc dp yn yp yti yL0 ytp ybar yb0 ys0 yR0 pitch mim colbit s
     # ---- switching pairs: n (nfet_01v8_lvt 12 x 3 um) and p (pfet_01v8 20 x 5 um), each
     # device one interdigitated generator cell with even nf, so both end strips are sources
@@ -135,15 +135,8 @@ proc core {P N CMN CMP XI TL} {
         set ub [expr {$u0 - 0.8 + 0.3}]
         foreach sg {1 -1} { hline metal1 [X $ua] [X $ub] [expr {$yr + $sg*0.53}] 0.14 }
         foreach u [list $ua $ub] { vline metal1 [X $u] [expr {$yr - 0.6}] [expr {$yr + 0.6}] 0.23 }
-        if {$par == "ip"} {
-            # up to the tank bar
-            vline metal1 [X [expr {$uc + $dp}]] [expr {$yr + 0.46}] $ybar 0.36
-            stack [X [expr {$uc + $dp}]] $ybar 1 4
-        } else {
-            # down to the in bus over the inner p device
-            vline metal1 [X [expr {$uc - $dp}]] 14.0 [expr {$yr - 0.46}] 0.36
-            stack [X [expr {$uc - $dp}]] 14.0 1 5
-        }
+        set ::trim_ua($s) $ua
+        set ::trim_ub($s) $ub
     }
     # code line stubs (met3), one a bit, through both rows
     for {set k 0} {$k < 6} {incr k} {
@@ -155,6 +148,28 @@ proc core {P N CMN CMP XI TL} {
         stack $x $yl 2 3
     }
     set ::lineend($s) [X [expr {[lindex $us 5] + 0.3}]]
+    # ---- tapped trim nodes: each row's gates are its trim node, coupled to its tank by C_s
+    # (cap_mim_m3_1 5.4 x 5.4 um, top plate on the tank) and biased from vpl through a resistor
+    # in the bottom strip. C_s of P beyond the rows' far end, its top plate up to the tank bar;
+    # C_s of N below the in row's near end, its top plate across on met4 to the N device's riser.
+    set ucs [expr {$uc + 24.5}]
+    dev Cs_$P sky130_fd_pr__cap_mim_m3_1 [X $ucs] 17.4 $s w 5.4 l 5.4 nx 1 ny 1
+    vline metal4 [X [expr {$ucs + 0.73}]] [expr {17.4 + 2.9 - 1.2}] $ybar 0.52
+    set ub $::trim_ub($s)
+    stack [X [expr {$ub + 0.25}]] [expr {$ytp - 0.45}] 1 3
+    hline metal3 [X [expr {$ub + 0.25}]] [X $ucs] [expr {$ytp - 0.45}] 0.5
+    label_at $XTP metal3 [X [expr {$ub + 1.0}]] [expr {$ytp - 0.45}]
+    # down to the bottom strip (its resistor), on met3 from the plate's centre
+    vline metal3 [X $ucs] -1.4 15.0 0.5
+    set ucn [expr {$uc - 18.0}]
+    dev Cs_$N sky130_fd_pr__cap_mim_m3_1 [X $ucn] 10.6 $s w 5.4 l 5.4 nx 1 ny 1
+    hline metal4 [X [expr {$ucn + 0.73}]] [X [expr {$uc - $dp}]] 10.6 0.5
+    set ua $::trim_ua($s)
+    vline metal1 [X $ua] 13.67 [expr {$yti - 0.55}] 0.23
+    stack [X $ua] 13.85 1 3
+    vline metal3 [X $ua] 13.2 13.85 0.5
+    label_at $XTN metal3 [X $ua] 13.4
+    vline metal3 [X [expr {$ucn + 2.0}]] -1.4 8.2 0.5
     # ---- main bank: five MIM columns a side (bit 0, 1, 2, 3, 3 from the core's centre
     # out), top plates (the tank) down to a met4 bar, bottom plates (the floating plates)
     # up on met3 to their switch and resistor. Bottom-plate sides face the core's centre.
@@ -231,9 +246,9 @@ proc core {P N CMN CMP XI TL} {
 # the same wiring (the I/Q error is set by their match); what they share (band and trim
 # inverters, vss/vdd trunks) sits on the centre line, joined to both by straight lines.
 set s -1
-core ip in cm1 cm3 xi tb
+core ip in cm1 cm3 xi tb xtip xtin
 set s 1
-core qp qn cm2 cm4 xq t
+core qp qn cm2 cm4 xq t xtqp xtqn
 
 # rails: vss on the n pairs' guard rings (met1), vdd on the p pairs' rings (met1)
 hline metal1 -$wall $wall [expr {$yn - 2.285}] 0.3
@@ -327,6 +342,107 @@ foreach y [list [expr {$yp - 3.325}] [expr {$yip + 1.25}] [expr {$ybp + 1.25}]] 
 vline metal3 0.6 [expr {$yp - 3.325}] [expr {$ybp + 1.25}] 0.3
 label_at vss metal1 -20.0 [expr {$yn - 2.285}]
 label_at vdd metal1 -20.0 [expr {$yp - 3.325}]
+
+# --- bottom strip, one half a side of the centre line (mirror images): the two trim nodes'
+# bias resistors and the code lines' decoupling MIMs (bottom plates on vss). u is |x|.
+#   y  0 .. -0.6   top channel (met2): the codes of the upper caps
+#   y -1.9 .. -12.8  upper row: xtin's resistor (u 9.5-19), tb caps A and B (10 x 10 um), xtip's
+#                  resistor (u 57.9-67.4); vpl on met2 at y -3.5 under them
+#   y -13.45       vss rail (met4) between the rows, each cap's bottom plate on it
+#   y -14.1 .. -24.5 lower row: t caps A1, A2 and T3 (5 x 5 um), tb cap C (10 x 10 um)
+#   y -26.0 .. -27.8 bottom channel (met2): the codes of the lower caps, 1.34 um clear of capm
+# The code lines come down from the inverters' stubs on met3 in the centre column (|x| < 9),
+# where no cap lies. vpl comes down the centre line on met4 from its rail.
+proc resv {name x ytop} {
+    # a res_high_po_0p35 of 200 um (twelve 16.895 um segments), contacts at the top, li and
+    # metal drawn on both (design note: The bias resistors' contacts carried no metal)
+    box values 0 0 0 0
+    magic::gencell ${::lib}::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 16.895 nx 12 snake 1 guard 0
+    set c [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $c v child 0 0 parent [i $x] [i [expr {$ytop - 8.4475}]]
+    select clear
+    foreach xc [list [expr {$x - 4.565}] [expr {$x + 4.565}]] {
+        rect locali [expr {$xc - 0.175}] [expr {$ytop - 2.06}] [expr {$xc + 0.175}] [expr {$ytop - 0.1}]
+        box values [i [expr {$xc - 0.085}]] [i [expr {$ytop - 1.085}]] [i [expr {$xc + 0.085}]] [i [expr {$ytop - 0.915}]]
+        sky130::mcon_draw vert
+    }
+}
+proc mimcap {name u y w} {
+    # a one-unit cap_mim_m3_1 w x w centred at X(u), y; the top plate's centre is at X(u + 0.73)
+    dev $name sky130_fd_pr__cap_mim_m3_1 [X $u] $y $::s w $w l $w nx 1 ny 1
+}
+proc bottom {XTP XTN tb t} {
+    # tb, t: this half's code nets from the outermost inverter in (i = 0, 1, 2); stubs at
+    # |x| = xtb(i) (tb, inverter output) and xt(i) (t, its input)
+    global s xinv
+    set ks [expr {$s < 0 ? {0 1 2} : {5 4 3}}]
+    foreach i {0 1 2} {
+        set xk [lindex $xinv [lindex $ks $i]]
+        lappend xtb [expr {abs($xk - 0.24)}]
+        lappend xt [expr {abs($xk + 0.6)}]
+    }
+    # the trim nodes' resistors: xtin at u 14.24, xtip at u 62.65 (vpl on the inner contact)
+    resv Rt_$XTN [X 14.24] -1.9
+    resv Rt_$XTP [X 62.65] -1.9
+    foreach {uc uv XT} [list 18.805 9.675 $XTN 67.215 58.085 $XTP] {
+        stack [X $uc] -2.9 1 3
+        vline metal1 [X $uv] -3.5 -2.9 0.3
+        stack [X $uv] -3.5 1 2
+    }
+    hline metal3 [X 16.0] [X 19.055] -1.4 0.5
+    vline metal3 [X 18.805] -2.9 -1.15 0.5
+    hline metal3 [X 56.5] [X 67.465] -1.4 0.5
+    vline metal3 [X 67.215] -2.9 -1.15 0.5
+    hline metal2 0 [X 58.085] -3.5 0.3
+    # decoupling caps: name, u, y centre, w, net, channel y, its stub's u, stub's lower end
+    set caps [list \
+        A  26.21 -7.6  10 [lindex $tb 1] -0.6  [lindex $xtb 1] 9.2 \
+        B  42.53 -7.6  10 [lindex $tb 0] 0.0   [lindex $xtb 0] 9.2 \
+        C  42.53 -19.3 10 [lindex $tb 2] -26.0 [lindex $xtb 2] 9.2 \
+        T3 53.69 -16.8 5  [lindex $t 0]  -26.6 [lindex $xt 0] 10.27 \
+        A1 23.71 -16.8 5  [lindex $t 1]  -27.2 [lindex $xt 1] 10.27 \
+        A2 31.87 -16.8 5  [lindex $t 2]  -27.8 [lindex $xt 2] 10.27]
+    foreach {nm u y w net yc ustub ystub} $caps {
+        mimcap Cd${nm}_$net $u $y $w
+        set half [expr {$w/2.0 + 0.2}]
+        set utp [expr {$u + 0.73}]
+        # the code: its stub down (met3) to the channel, across (met2), up or down (met4) into
+        # the top plate
+        vline metal3 [X $ustub] $yc $ystub 0.3
+        stack [X $ustub] $yc 2 3
+        hline metal2 [X $ustub] [X $utp] $yc 0.3
+        stack [X $utp] $yc 2 4
+        if {$yc > $y} {
+            vline metal4 [X $utp] [expr {$y + $half - 1.2}] $yc 0.52
+        } else {
+            vline metal4 [X $utp] $yc [expr {$y - $half + 1.2}] 0.52
+        }
+        # the bottom plate (vss): the cell's own met4 strip over its bottom-plate contacts (the
+        # side facing the centre line), out into the gap between the rows, to a met4 rail there:
+        # no met3 may lie between the rows, within 1.34 um of both rows' capm
+        set ub [expr {$u - ($w/2.0 + 0.67)}]
+        if {$y > -13.45} {
+            vline metal4 [X $ub] -13.45 [expr {$y - $half + 0.5}] 0.48
+        } else {
+            vline metal4 [X $ub] [expr {$y + $half - 0.5}] -13.45 0.48
+        }
+    }
+    hline metal4 [X 20.29] [X 50.8] -13.45 0.5
+    stack [X 50.1] -13.45 1 4
+    vline metal1 [X 50.1] -13.45 [expr {$::yn - 2.285}] 0.3
+}
+set s -1
+bottom xtip xtin {tb0 tb1 tb2} {t0 t1 t2}
+set s 1
+bottom xtqp xtqn {tb5 tb4 tb3} {t5 t4 t3}
+# vpl down the centre line (met4) from its rail to the strip's vpl line
+vline metal4 -1.0 -3.5 $yvpl 0.3
+stack -1.0 -3.5 2 4
+stack -1.0 $yvpl 2 4
+# the vss rail reaches the strip's outer vss verticals
+hline metal1 [expr {-$wall}] $wall [expr {$yn - 2.285}] 0.3
 
 cd $out
 writeall force

@@ -14,7 +14,7 @@
 #   y 19       substrate tap row on vss
 #   y 22..44   the four switches (bit k in row k) on the centre line, plates on met2 out to
 #              their columns' met3 lines, gates to the tb_k pins on their left
-#   y 47       substrate tap row on vss, the resistors' ground ends
+#   y 47       substrate tap row on vss; vpb (met2), the resistors' far ends
 #   y 48..83   one res_high_po snake a floating plate, over its column
 # The tail nodes see only the MIM top plates and their bar: no other net runs along them.
 
@@ -27,7 +27,7 @@ cellname create sqc_tail_bank
 load sqc_tail_bank -silent
 
 source [file join [file dirname [file normalize [info script]]] sqc_layout_lib.tcl]
-set ports {a b tb3 tb2 tb1 tb0 vss}
+set ports {a b tb3 tb2 tb1 tb0 vpb vss}
 
 # --- floor plan (um) ----------------------------------------------------------------------
 set ybar 0.6          ;# met4 tail bars, via-free: the top plates' strips come down onto them
@@ -73,7 +73,7 @@ proc side {T X_} {
         label_at ${X_}${k}[expr {$s < 0 ? "a" : "b"}] metal3 $xv [expr {$ytaph - 1.5}]
     }
     # bias resistors (res_high_po 0.35 um, a snake of six, 200 um): inner contact on the plate's
-    # met3 line, outer one down to the vss rail over the tap row
+    # met3 line, outer one down to the vpb rail (met2) just under the resistors
     for {set k 0} {$k < 4} {incr k} {
         set uv [colu $k]
         set xv [X $uv]
@@ -88,7 +88,8 @@ proc side {T X_} {
             sky130::mcon_draw vert
         }
         stack $xv [expr {$yR0 + 1.0}] 1 3
-        vline metal1 $xo $ytaph [expr {$yR0 + 1.0}] 0.3
+        vline metal1 $xo [expr {$yR0 - 0.55}] [expr {$yR0 + 1.0}] 0.3
+        stack $xo [expr {$yR0 - 0.55}] 1 2
     }
 }
 
@@ -96,6 +97,9 @@ set s -1
 side a x
 set s 1
 side b x
+# the plates' bias (vpb, met2) under the resistors, across both sides
+hline metal2 [expr {-([colu 3] + 4.3)}] [expr {[colu 3] + 4.3}] [expr {$yR0 - 0.55}] 0.3
+label_at vpb metal2 0 [expr {$yR0 - 0.55}]
 
 # --- switches on the centre line: a plates on odd strips (upper met2 bar, out to the left),
 # b plates on even strips (lower bar, out to the right); gate column on the left, its pin tb_k
