@@ -26,7 +26,7 @@ drc catchup
 set n [drc list count total]
 foreach {rule boxes} [drc listall why] {
     puts "drc: [llength $boxes] x $rule"
-    foreach b [lrange $boxes 0 40] { puts "drc:   at [lmap v $b {format %.2f [expr {$v / 200.0}]}] um" }
+    foreach b [lrange $boxes 0 2] { puts "drc:   at [lmap v $b {format %.2f [expr {$v / 200.0}]}] um" }
 }
 puts "drc errors = $n"
 quit -noprompt
