@@ -18,8 +18,6 @@ resistors unmatched, and the ports a, b and vss mixed up (`make layout`, before 
 
 **Fix.** `make layout` hands netgen the schematic with the `;` comments cut off and the
 0.35 um res_high_po written by its fixed-width name (two sed edits; the netlist is otherwise the
-schematic). The two wire estimates must leave spice/sqc_tail_bank.spice (the oscillator's
-schematic, not this drawing's file): until they do, `make layout` and signoff's lvs fail on the
-tail bank. With them removed, netgen reports "Circuits match uniquely" and signoff's lvs passes
-(a copy of the tree with only those two lines deleted, `signoff run signoff/sqc_qvco_core.toml
---only lvs`).
+schematic). The two wire estimates left spice/sqc_tail_bank.spice with the second cut's redraw
+(commit 1f70757), as the core's did: a drawn cell's wiring comes from its extraction. Netgen then
+reports "Circuits match uniquely", and signoff's lvs passes.

@@ -47,6 +47,15 @@ bank's own plates and so is not fixed load: no floor plan of these devices gets 
 about 55 fF, and the drawn part's fixed load (about 21 fF) lies mostly at the devices' own
 contacts. The second cut's levers are the schematic's: the trim unit that S5 shrinks (each
 0.42 x 0.15 um finger brings about 0.14 fF of gate head to substrate and 0.09 fF of drawn
-coupling to its code line, fixed, beside its gate oxide's 0.5 fF, 0.42 x 0.15 um at about 8.5 fF/um^2), and the pairs' size. The
-first cut's floor plan is kept, and the second cut's core is measured on it (the same script,
-redrawn at the new sizes).
+coupling to its code line, fixed, beside its gate oxide's 0.5 fF, 0.42 x 0.15 um at about
+8.5 fF/um^2), and the pairs' size. The first cut's floor plan is kept.
+
+**The second cut, redrawn** (`make layout` at commit 6cf304d, the merged second-cut schematic:
+the trim units on a tapped node behind C_s, 5.4 x 5.4 um). wire_ip_ff = 65.16 (drawn 16.83),
+wire_in_ff = 65.64, against 79.11 and 78.15: the trim fingers and their gate bars moved off the
+tank onto the trim nodes (xtip 26.70 fF of extracted capacitance: the fingers' cells 10.37, drawn
+11.05, C_s's own cell 4.86), which the tank sees only through C_s. By cell, on ip: MIM units 26.35
+(the bank's own plates 19.06, substrate 4.27, C_s's plate to its trim node 3.01), p pair 15.39,
+n pair 6.59, drawn 16.83 (vss 3.14, cm3 2.79, in 2.70, cm1 1.81, vdd 1.71, the bank's own plates
+2.85). A cut of 18 % on the tank node, from the schematic's tap, not the floor plan; the fixed
+part of what the drawing adds is now about 12 fF.
