@@ -8,10 +8,14 @@
 # here; every net carries its schematic name (ports numbered in the .subckt's order).
 #
 # Floor plan (x to the right, y up, um; core I left of x = 0, core Q its mirror image):
+#   y -28..-2  bottom strip: the trim nodes' bias resistors and the code lines' decoupling
+#              MIMs (proc bottom), vpl brought down the centre line on met4
 #   y  0..6    n pairs (Mn1 under ip, Mn2 under in; sources on cm1), vss rail below
 #   y  7..14   p pairs, each in its guard ring (Mp1 under ip, Mp2 under in; sources on
-#              cm3); on the centre line between the halves, the six trim inverters
-#   y 14..21   trim bank: in-row, the six code lines (tb on I, t on Q), ip-row
+#              cm3); on the centre line between the halves, the six trim inverters; C_s of
+#              in below the in trim row's inner end
+#   y 14..21   trim bank on its tapped nodes: in-row, the six code lines (tb on I, t on Q),
+#              ip-row; C_s of ip beyond the rows' outer end, under the met4 bar
 #   y 21..41   main bank: five MIM columns a side, top plates down to a met4 bar under the
 #              columns, bottom plates up on met3
 #   y 42..60   the four bank switches (bit k in row k) on the core's centre line, b_k lines
