@@ -56,6 +56,138 @@ print ctail_p
                                AMP=Q.amp_code()))
 
 
+# --- the drawn cells alone (--drive: the core configuration's row tail_drive_drawn) ----------
+# The bench holds the drawn cells only; the rest of sqc_qvco is the coils' pi model (an included
+# model file, opened at RF as in ctail above) and ideal stand-ins, each at the value it has at the
+# operating point of the schematic run at the same corner (ctail above: osc.sp, band 15, tail 15,
+# vc 0.85 V, sqc_bias's output, the corner's amplitude code; commit 94d0657; `SQC_CORNER=c python3 benches/ron.py --standins`
+# measures them again). Under signoff the drawn cells are their extractions.
+DRAWN = ["sqc_qvco_core", "sqc_tail_bank"]
+COIL_MODEL = E.ROOT / "spice" / "sqc_coil.spice"
+QVCO = E.ROOT / "spice" / "sqc_qvco.spice"
+#            sqc_vref's taps vg0..vg3 (V)      varactor  core current  (per corner)
+STANDIN = {"tt": ((1.207, 0.839, 0.670, 0.501), "131.8f", "2.249m"),
+           "ss": ((1.410, 0.980, 0.783, 0.587), "143.2f", "2.769m"),
+           "ff": ((1.048, 0.728, 0.581, 0.434), "122.9f", "1.743m")}
+# varactor: each sqc_varactor end's capacitance to AC ground (its vc and tap biases) at 8 GHz, at
+# the tank's DC; core current: what sqc_idac sinks from the n centre tap at the corner's amplitude
+# code (qvco_lib.amp_code) on sqc_bias's vbn; its bypass XCbyp, cap_mim_m3_1 32 x 32 um, is
+# 2.07 pF (the kit's model: 2 fF/um^2 over 32.15 x 32.15 um).
+BYPASS_C = "2.07p"
+
+
+def ports_of(cell):
+    """The port list of spice/CELL.spice's .subckt line (a stand-in reads its cell's pins by name)."""
+    for line in (E.ROOT / "spice" / f"{cell}.spice").read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            return tok[2:]
+    raise RuntimeError(f"no .subckt {cell} in spice/{cell}.spice")
+
+
+def qvco_drive():
+    """sqc_qvco's netlist as the subcircuit sqc_qvco_drive at the corner (tt, ss or ff, where the
+    stand-ins' values are known): its drawn cells and coils kept, every other instance replaced by
+    its stand-in. An instance with no stand-in is an error: the bench never holds a cell unseen."""
+    if E.corner() not in STANDIN:
+        raise RuntimeError(f"no stand-in values at {E.corner()} (ron.py --drive: tt, ss, ff)")
+    lines, body, ports = [], [], None
+    for raw in QVCO.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        code = line.split(";", 1)[0].strip()
+        tok = code.split()
+        if not tok or code.startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            ports = tok[2:]
+            continue
+        if tok[0].lower() == ".ends":
+            break
+        nodes = [x for x in tok[1:] if "=" not in x]
+        model = nodes.pop()
+        vss = ports[-1]
+        taps, cvar, icore = STANDIN[E.corner()]
+        if model in DRAWN or model == "sqc_coil":
+            body.append(code)
+        elif model == "sqc_vref":
+            pin = dict(zip(ports_of(model), nodes))
+            body += [f"V{tok[0]}_{k} {pin[k]} {vss} {v}   ; stands in for sqc_vref's tap {k}"
+                     for k, v in zip(("vg0", "vg1", "vg2", "vg3"), taps)]
+        elif model == "sqc_varactor":
+            pin = dict(zip(ports_of(model), nodes))
+            body += [f"C{tok[0]}_{k} {pin[k]} {vss} {cvar}   ; stands in for sqc_varactor's {k} end"
+                     for k in ("p", "n")]
+        elif model == "sqc_idac":
+            pin = dict(zip(ports_of(model), nodes))
+            body.append(f"I{tok[0]} {pin['out']} {pin['vss']} {icore}   ; stands in for the core-current DAC {tok[0]}")
+        elif tok[0] == "XCbyp":
+            body.append(f"C{tok[0]} {nodes[0]} {nodes[1]} {BYPASS_C}   ; stands in for its bypass {tok[0]} ({model})")
+        else:
+            raise RuntimeError(f"sqc_qvco holds {tok[0]} ({model}), which has no stand-in in ron.py --drive")
+    if ports is None:
+        raise RuntimeError(f"no .subckt in {QVCO}")
+    return Q.open_coils("\n".join([f".subckt sqc_qvco_drive {' '.join(ports)}"] + body + [".ends sqc_qvco_drive"]))
+
+
+def standins(d, band, tail):
+    """By hand (`ron.py --standins`, SQC_CORNER=c): the stand-ins' values at the corner, from the
+    schematic run's operating point (osc.sp at the top tail code, as ctail): sqc_vref's taps, the
+    core source's drain current, and one sqc_varactor end's capacitance at 8 GHz, the varactor
+    alone at the tank's DC and those taps. Prints the line of STANDIN to put in this file."""
+    qvco = {}
+    for line in QVCO.read_text().splitlines():
+        tok = line.split(";", 1)[0].split()
+        if tok and tok[0][0] in "Xx":
+            nodes = [x for x in tok[1:] if "=" not in x]
+            qvco[tok[0]] = (nodes[:-1], nodes[-1])
+    vref = next(n for n, m in qvco.values() if m == "sqc_vref")
+    taps = dict(zip(ports_of("sqc_vref"), vref))
+    dac = next(name for name, (n, m) in qvco.items() if m == "sqc_idac").lower()
+    out = ports_of("sqc_idac")[0]
+    drains = []
+    for line in (E.ROOT / "spice" / "sqc_idac.spice").read_text().splitlines():
+        tok = line.split(";", 1)[0].split()
+        if tok and tok[0][0] in "Xx" and tok[1] == out:
+            m = [x for x in tok[1:] if "=" not in x][-1]
+            drains.append(f"@m.xq.{dac}.{tok[0].lower()}.m{m}[id]")
+    s = E.subdir(d, "standins")
+    E.write_includes(s, CELLS)
+    names = ["op_vg0", "op_vg1", "op_vg2", "op_vg3", "op_tank", "op_icore"]
+    exprs = [f"v(xq.{taps[k]})" for k in ("vg0", "vg1", "vg2", "vg3")] + ["v(ip)", " + ".join(drains)]
+    extra = "\n".join([".control", "op"] + [f"let {n} = {x}" for n, x in zip(names, exprs)]
+                      + [f"print {n}" for n in names] + [".endc"])
+    got = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, IKICK=0,
+                              AMP=Q.amp_code()))
+    if any(n not in got for n in names):
+        raise RuntimeError(f"standins: operating point without {[n for n in names if n not in got]}")
+    g, tank, icore = [got[n] for n in names[:4]], got["op_tank"], got["op_icore"]
+    deck = "\n".join(["* one sqc_varactor end at the schematic run's operating point",
+                      ".include bench_header.spice", ".include bench_cells.spice",
+                      f"Vp p 0 dc {tank} ac 1", f"Vn n 0 dc {tank}", f"Vvc vc 0 {VC}"]
+                     + [f"V{k} {k} 0 {x}" for k, x in zip(("vg0", "vg1", "vg2", "vg3"), g)]
+                     + ["X1 p n vc vg0 vg1 vg2 vg3 0 sqc_varactor", ".control", "op",
+                        "ac lin 1 8g 8g", "let cvar = -imag(i(vp))/(2*pi*8e9)", "print cvar",
+                        ".endc", ".end"])
+    cvar = E.values(E.ngspice(s, "varactor.sp", deck)).get("cvar")
+    if cvar is None:
+        raise RuntimeError("standins: no varactor capacitance printed")
+    print(f'    "{E.corner()}": (({", ".join(f"{x:.3f}" for x in g)}), "{cvar * 1e15:.1f}f", '
+          f'"{icore * 1e3:.3f}m"),')
+
+
+def ctail_drawn(d, band, tail):
+    """Tail node capacitance as ctail, on the drawn cells and the stand-ins (ron_drive.sp)."""
+    s = E.subdir(d, "ctail_drawn")
+    E.write_includes(s, DRAWN)
+    (s / "sqc_coil.spice").write_text(COIL_MODEL.read_text())
+    (s / "qvco_drive.spice").write_text(qvco_drive())
+    return E.values(E.run_deck(s, "ron_drive", VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, AMP=Q.amp_code()))
+
+
 def gain(d, band, tag):
     """Core I's tank admittance about its resonance and the pairs' gm at the op. The pair
     devices are found in the netlist the run holds by their terminals and model (drain ip,
@@ -92,15 +224,26 @@ wrdata y_{tag}.txt real(y) imag(y)
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--drive", action="store_true",
-                    help="tail drive only (Ron and C_tail at the top tail code): the drawn core's own row")
+                    help="tail drive only (Ron and C_tail at the top tail code) on the drawn cells alone, "
+                         "with ideal stand-ins for the rest: the core configuration's row")
+    ap.add_argument("--standins", action="store_true",
+                    help="by hand: measure the --drive path's stand-ins at the corner on the schematic")
     args = ap.parse_args()
     t0 = time.time()
     d = E.run_dir("ron")
     tmap = Q.tail_map()
     top_tail = max(tmap)
-    jobs = [lambda: ron(d), lambda: ctail(d, tmap.index(top_tail), top_tail)]
-    if not args.drive:
-        jobs += [lambda: gain(d, 15, "lo"), lambda: gain(d, 0, "hi")]
+    if args.standins:
+        try:
+            standins(d, tmap.index(top_tail), top_tail)
+        except (RuntimeError, OSError, ValueError, KeyError, StopIteration) as e:
+            E.fail(str(e))
+        return
+    if args.drive:
+        jobs = [lambda: ron(d), lambda: ctail_drawn(d, tmap.index(top_tail), top_tail)]
+    else:
+        jobs = [lambda: ron(d), lambda: ctail(d, tmap.index(top_tail), top_tail),
+                lambda: gain(d, 15, "lo"), lambda: gain(d, 0, "hi")]
     try:
         res = Q.run_parallel(jobs, workers=4)
     except (RuntimeError, OSError, ValueError) as e:
