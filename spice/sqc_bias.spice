@@ -12,7 +12,13 @@
 * corner (+-15 %) or temperature (design note: bias, the unit current spreads 32-82 uA over the
 * crossings). I itself now moves as 1/R: about 50 uA at tt, more at res low and cold.
 * Start-up: Ms1 (weak, always on) lifts s; Ms2 pulls vbp down, Pr and P4 conduct, vbn rises and
-* Ms3 (gate vbn: a half copy of M1's current) holds s low.
+* Ms3 (gate vbn: half a unit nfet, half the unit current) holds s low.
+* Noise (vbn sets the oscillator's varactor taps through sqc_vref, -1 to -1.7 GHz/V): the output
+* branch is eight unit pfets into eight unit nfets (8 I), so vbn's own flicker, one unit diode's
+* 36 of its 38 nV/sqrt(Hz) at 1 MHz (tt), falls by sqrt(8) at the same DC; and the pfets' gate is
+* vbp through Rf-Cf (~320 kHz, under the loop's 2 MHz), so the loop's noise (amplifier, Pr, Pd, M6,
+* Rr) and the bandgap's reach vbn only below that corner (design note: The bias line's noise in
+* the oscillator). Cost: 7 I more (0.6 mW at tt), 10 pF of MIM, start-up ~2 us longer.
 * Measured (`SQC_CORNER=<c> python3 benches/bias.py` at tt, ss, ff and the four crossings, commit
 * 60bc986; doc/crossings.md): I*R_load 0.977-1.026 of tt on sqc_div2_cml's, sqc_buf's, sqc_iqdet's
 * and sqc_qsense's loads; unit current 50.3 uA at tt, 42.7-59.1 uA over them; 0.22-0.35 mW; with
@@ -37,9 +43,11 @@ XMt tn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ; tail, ~2 uA from vbn
 XCc o1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF: the loop's dominant pole on o1 (unity gain ~5 MHz, under vbp's pole near 40 MHz)
 XM6 vbp o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the unit nfet: carries I from Pd, o1 rests near vbn
 XPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet, diode: vbp
-* --- vbn: a second unit pfet into the unit nfet diode
-XP4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet: I into M1
-XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the unit nfet, diode: vbn
+* --- vbn: eight unit pfets (gate filtered) into eight unit nfets, diode-connected (noise: see the header)
+XRf vbp vbpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.5 ; ~50 kOhm: with Cf a low-pass (~320 kHz) on P4's gate; no DC current, so vbpf = vbp
+XCf vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; ~10 pF to vdd (P4's source): keeps the loop's noise (amplifier, Pr, Pd, M6, Rr) and the bandgap's off vbn above ~160 kHz; at power-up it holds P4 off
+XP4 vbn vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 mult=8 m=8 ; eight unit pfets: 8 I into M1
+XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8 ; eight unit nfets, diode: vbn as one unit's at I, with 1/sqrt(8) of one unit's flicker at vbn (its own was 36 of vbn's 38 nV/sqrt(Hz) at 1 MHz)
 * --- start-up
 XMs1 s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ; always on, ~2 uA: weak against Ms3
 XMs2 vbp s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ; pulls vbp down while s is high: Pd, Pr and P4 conduct
