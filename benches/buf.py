@@ -48,7 +48,7 @@ def deck(hdr, cells, cm, swing, order, sel, name):
 Vdd vdd 0 {vdd}
 VddI vddi 0 {vdd}
 VddQ vddq 0 {vdd}
-* stand-in for sqc_bias: the unit current (50 uA) into the diode-connected unit device
+* stand-in for sqc_bias: its unit current at the corner (sqc_env.unit_bias) into the diode-connected unit device
 Ib vdd vbn {env.unit_bias()}
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
 Vsel qsel 0 {vdd * sel}

@@ -3,7 +3,7 @@
 
 The divider is driven by an ideal differential sinusoid at the I predriver's common mode
 and swing, its d16 and fb outputs loaded with 15 fF of wire each, the bias stood in for by
-an ideal 50 uA into a diode-connected unit device.  Every transient starts from a random
+sqc_bias's unit current at the corner (sqc_env.unit_bias) into a diode-connected unit device.  Every transient starts from a random
 state (a fixed seed a run, forced on every latch and flip-flop node by .ic): the divider
 has no reset and must divide from whatever state power-up leaves.
 
@@ -88,7 +88,7 @@ def tran_deck(hdr, net, vdd, f, amp, seed, split=False, cm_drop=CM_DROP):
         save = ("v(ip) v(in) v(xdiv.h1p) v(xdiv.h1n) v(xdiv.h2p) v(xdiv.h2n) v(xdiv.ck1) "
                 "v(xdiv.x4.c2) v(d16) v(fb) i(vdd)")
     lines += [
-        "* bias stand-in: ideal 50 uA into the diode-connected unit device (sqc_bias's convention)",
+        "* bias stand-in: sqc_bias's unit current at the corner (sqc_env.unit_bias) into the diode-connected unit device",
         f"Ib 0 vbn {env.unit_bias()}",
         "XMb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5",
         "* the I predriver: differential sinusoid, zero phase (rising crossings at k/f)",

@@ -115,7 +115,7 @@ def main():
             if os.environ.get("SIGNOFF_DIR"):
                 raise RuntimeError("--buf is a by-hand comparison, never a sign-off run")
             other_buf(d / "bench_cells.spice", Path(a.buf))
-        log = E.run_deck(d, "iq", VDD=vdd, BAND=BAND, TBAND=Q.tail_map()[BAND], AMP=Q.amp_code(), VC=VC,
+        log = E.run_deck(d, "iq", VDD=vdd, IBIAS=E.unit_bias(d), BAND=BAND, TBAND=Q.tail_map()[BAND], AMP=Q.amp_code(), VC=VC,
                          KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
                          T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, T_FINAL=T_FINAL, T_RANGE=T_RANGE,
                          RANGE=int(E.corner() in RANGE_AT), TSTEP=("1.25p" if a.fine else "5p"),

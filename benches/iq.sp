@@ -10,6 +10,7 @@
 .param BAND=8  ; main band code; the tail code follows the fixed map
 .param TBAND=8  ; tail code (the driver reads it from the map)
 .param AMP=14  ; the oscillator's amplitude code (the driver sets the corner's, qvco_lib.amp_code)
+.param IBIAS=50u  ; the bias stand-in's unit current (the driver sets the corner's, sqc_env.unit_bias)
 .param VC=0.85  ; control voltage, mid-window
 .param KQ=10m  ; start kick of Q's coil: +10m starts Q lagging I, -10m leading
 .param LMM_I=0  ; coil mismatch of core I's main coil (fraction of L)
@@ -40,9 +41,9 @@
 .options method=trap
 
 Vdd vdd 0 {VDD}
-* stand-in for sqc_bias: 50 uA into the diode-connected unit nfet (the project's convention),
-* with the bias cell's 1 pF hold capacitor
-Ibias 0 vbn 50u
+* stand-in for sqc_bias: its unit current at the corner (IBIAS, the driver's sqc_env.unit_bias)
+* into the diode-connected unit nfet (the project's convention), with a 1 pF hold capacitor
+Ibias 0 vbn {IBIAS}
 XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
 Cvbn vbn 0 1p
 

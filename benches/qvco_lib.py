@@ -66,8 +66,8 @@ def qvco_block(vdd, band, tail=None, trim=TRIM_MID, vc=None, inst="XQ", vss="0",
          code_sources("tb", tail, 4, vdd, "tb"),
          code_sources("t", trim, 6, vdd, "t"),
          code_sources("a", amp, 5, vdd, "a"),
-         "* stand-in for sqc_bias: 50 uA into the diode-connected unit nfet",
-         "Ibias 0 vbn 50u",
+         "* stand-in for sqc_bias: its unit current at the corner (sqc_env.unit_bias) into the diode-connected unit nfet",
+         f"Ibias 0 vbn {E.unit_bias()}",
          f"XMbias vbn vbn {vss} {vss} sky130_fd_pr__nfet_01v8 w=4 l=0.5",
          f"{inst} ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd {vss} sqc_qvco"]
     if vc is not None:

@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,12 +81,48 @@ def subdir(d, name):
     return p
 
 
-def unit_bias():
-    """The stand-in's unit current as a SPICE value: 50 uA (the project's bias convention), or
-    by hand $SQC_IBIAS_UA (the current sqc_bias gives at a crossing: benches/crossings.py)."""
+UNIT_BIAS_UA = 50.0   # the project's bias convention (sqc_bias's unit current at tt, 50.3 uA)
+_unit_bias = {}
+_unit_bias_lock = threading.Lock()
+
+
+def unit_bias(d=None):
+    """The stand-in's unit current as a SPICE value: the current sqc_bias gives at the corner,
+    measured in this run (measure_unit_bias, once a process, in the run folder d or the bench's
+    own); by hand at a crossing $SQC_IBIAS_UA overrides it (benches/crossings.py)."""
     if os.environ.get("SQC_IBIAS_UA") and not os.environ.get("SIGNOFF_CORNER"):
         return f"{float(os.environ['SQC_IBIAS_UA']):.4g}u"
-    return "50u"
+    c = corner()
+    corner_set(c)                    # a corner of the kit, or KeyError before any run
+    with _unit_bias_lock:
+        if c not in _unit_bias:
+            _unit_bias[c] = measure_unit_bias(d)
+    return f"{_unit_bias[c] * 1e6:.4g}u"
+
+
+def measure_unit_bias(d=None):
+    """The unit current (A) of sqc_bgr into sqc_bias at the corner, from an operating point in
+    sub-folder unit_bias of run folder d (default: the running bench's own, run_dir of its script's
+    name): a unit nfet (w=4 l=0.5) on vbn with its drain held at vbn, a copy of the bias cell's
+    diode, as benches/bias.py probes it.  The bench's netlist must hold sqc_bgr and sqc_bias.  A
+    point with the cell not started (under 10 % of the convention's 50 uA) is an error."""
+    if d is None:
+        d = run_dir(Path(sys.argv[0]).stem or "unit_bias")
+    s = subdir(d, "unit_bias")
+    (s / "bench_header.spice").write_text(f".include {header(s)}\n")
+    deck = "\n".join([
+        f"* the unit current of sqc_bgr into sqc_bias, corner {corner()}",
+        ".include bench_header.spice", f".include {netlist(s, ['sqc_bgr', 'sqc_bias'])}",
+        f"Vdd vdd 0 {vdd()}",
+        "Xg vbg vdd 0 sqc_bgr", "Xb vbg vbn vbp vdd 0 sqc_bias",
+        "Etn tn 0 vbn 0 1", "Vtn tn tnd 0", "XTn tnd vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+        ".control", "op", "let iunit = i(vtn)", "print iunit v(vbn) v(vbg)", ".endc", ".end"]) + "\n"
+    v = values(ngspice(s, "unit_bias.sp", deck, timeout=300))
+    if "iunit" not in v:
+        raise RuntimeError("unit bias: the operating point printed no unit current")
+    if v["iunit"] < 0.1 * UNIT_BIAS_UA * 1e-6:
+        raise RuntimeError(f"unit bias: the bias cell did not start in the operating point ({v['iunit'] * 1e6:.3g} uA)")
+    return v["iunit"]
 
 
 def bias_standin(supply="vdds"):

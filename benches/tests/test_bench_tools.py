@@ -184,10 +184,12 @@ def test_crossings_select_by_name_and_leave_the_corners(monkeypatch):
     monkeypatch.setenv("SQC_CORNER", "nokit_corner")
     with pytest.raises(KeyError):
         sqc_env.vdd()
-    # under the sign-off run a crossing is no corner, and the stand-in's current stays 50 uA
+    # under the sign-off run a crossing is no corner, and the by-hand current is not taken: the
+    # stand-in's current is measured at the corner, and a crossing's name is refused before any run
     monkeypatch.setenv("SQC_IBIAS_UA", "31.8")
     assert sqc_env.unit_bias() == "31.8u"
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
     with pytest.raises(KeyError):
         sqc_env.vdd()
-    assert sqc_env.unit_bias() == "50u"
+    with pytest.raises(KeyError):
+        sqc_env.unit_bias()
