@@ -22,7 +22,7 @@ MAP_FILE = ROOT / "spice" / "sqc_tail_map.txt"
 # logic's amplitude step reaches at each corner: the largest code whose device stress at band 0,
 # at the control window's ends, stays within STRESS_TARGET with the DAC still saturated (the edge
 # of triode; osc.py --amp-search).
-AMP_CODE = {"tt": 15, "ss": 31, "ff": 7, "ss_cold": 26, "ff_hot": 26, "ff_rchigh": 10, "ss_rclow": 26}
+AMP_CODE = {"tt": 15, "ss": 12, "ff": 7, "ss_cold": 27, "ff_hot": 5, "ff_rchigh": 16, "ss_rclow": 1}
 STRESS_TARGET = 1.90   # the plan's margin under the 1.95 V rating (design review T2)
 
 
