@@ -5,13 +5,14 @@
 * a4 the MSB), vbn (the bias cell's unit nfet gate), vss.
 * Code width 5 bits; current per LSB 2 units of vbn's unit current (100 uA at 50 uA), on top of
 * 24 always-on units: I = (24 + 2 * code) * I_unit, 1.2 mA at code 0 to 4.3 mA at code 31.
-* The logic sets the largest code whose swing keeps the device-stress row at start-up (the
-* study's range: 44-76 units over the corners and crossings, design note: The oscillator's
-* second cut, a study of two regimes); code 0 still starts the core (start-up gain above 2).
+* The logic sets, at start-up, the largest code whose swing keeps device stress within 1.90 V
+* with this DAC still saturated (the edge of triode): codes 1-27 over the corners and crossings
+* with sqc_bias's unit current (osc.py --amp-search; qvco_lib.AMP_CODE), i.e. the code absorbs the
+* unit current's 32-82 uA spread (design note: The oscillator's second cut, a study of two regimes).
 * Every unit is the project's unit nfet (w=4 l=0.5 on vbn), so a unit mirrors I_unit; a bit's
 * units sit under a series switch nfet whose gate is the code bit.
 .subckt sqc_idac out a4 a3 a2 a1 a0 vbn vss
-* base: 24 units always on; enough for start-up gain >= 2 at ss, -40 C (ron bench, gain)
+* base: 24 units always on, under the lowest code in use (26 units at ss, 125 C, res low)
 XMb0 out vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=24 m=24
 * bit k: 2^(k+1) units under a switch whose gate is a_k. Switch lvt, 2.5 um a unit: its drop a
 * small share of the units' saturation voltage; off, it opens the bit (no current, no leak path)
