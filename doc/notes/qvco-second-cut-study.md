@@ -87,3 +87,19 @@ cut; the pairs reach the edge of triode only, so f_o stays at 0.97-0.99 of the b
 (the reference design's 0.66 comes from deep triode, which the stress bound forbids on VDD). The
 second cut builds (b) with the tail coils at 1.6 times the first cut's (the middle of the bracketed
 edges); the 3-degree row stays open with these figures.
+
+**Built (b), first figures.** The second cut's schematic (sqc_idac, tapped trim nodes, tail-bank
+plates on vg3, tail coils 1.6 x) with the first drawing's wiring as estimates, by hand
+(`SQC_CORNER=<corner> python3 benches/osc.py`, `quad.py`, `ron.py`; tt and ff at 53af368, ss at
+48109e4 with its amplitude code 12):
+
+| corner | code (units) | f_o / f_bare | deg per 1 % | trim step, deg | stress, V | fwd, V | quad worst, deg | tail points b0 / b15, deg | current -10 %, deg | start-up gain | tail drive, GHz | power, mW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15 (54) | 0.981 | 17.7 | 0.44 | 1.894 | 0.11 | 0.38 | 0.12 / 4.84 | 0.49 | 3.60 | 10.0 | 4.7 |
+| ss | 12 (48) | 0.979 | 34.5 | 1.09 | 1.768 | 0.10 | 1.74 | 0.19 / 16.2 | 2.77 | - | - | 4.1 |
+| ff | 7 (38) | 0.994 | 22.7 | 0.48 | 1.904 | 0.07 | 0.46 | 0.12 / 27.1 | 1.25 | 3.30 | 12.7 | 3.7 |
+
+Range 3.56-4.47 GHz at tt, 3.44-4.35 at ss, 3.74-4.63 at ff with overlap (87, 48, 130 MHz). The
+coupling is no better than the first cut's at tt and worse at ss: the stress margin (and at ss
+the DAC's saturation) holds the current near the first cut's, so the candidate gains its
+tolerance of the bias spread and the crossings, not the coupling the plan asked for.
