@@ -642,6 +642,7 @@ TOP_PINS = {
     "q": ("out", "Q, CML (polarity set by qflip)"), "qb": ("out", "Qb, CML"),
     "b": ("in", "main bank code (band)"), "tb": ("in", "tail bank code (the fixed tail map)"),
     "t": ("in", "I/Q trim code: t on core I's tank, 63 - t on core Q's"),
+    "a": ("in", "oscillator's amplitude code: the core-current DAC, 24 + 2 a units of the bias current"),
     "qflip": ("in", "Q polarity: the logic sets qflip = not sense"),
     "force": ("in", "vc forced to mid-window (band search)"),
     "cp_en": ("in", "charge pump on"), "ic": ("in", "pump current code"),
