@@ -4,10 +4,11 @@
 * Two complementary cross-coupled cores (I on ip/in, Q on qp/qn); n-pair sources on cm1 (I)
 * and cm2 (Q), p-pair sources on cm3 (I) and cm4 (Q), joined outside by the tail tanks.
 * Each tank carries a 4-bit switched MIM bank (code b3..b0, shared by I and Q) and its half of
-* the differential trim bank (code t5..t0: t*C_u on I, (63-t)*C_u on Q). vpl (0.9 V from
-* sqc_vref) biases the banks' off plates below vdd.
-* Sizes: the pairs meet [2 pi Ron(Vgs=VDD) C_tail]^-1 >= 8.5 GHz at ss with C_tail at the
-* top tail code (ron bench); the bank LSB and the trim unit come from the tank ledger.
+* the differential trim bank (code t5..t0: t*C_u on I, (63-t)*C_u on Q). vpl (0.84 V at tt, from
+* sqc_vref) biases the banks' off plates and the trim nodes.
+* Sizes: the pairs' [2 pi Ron(Vgs=VDD) C_tail]^-1 at the top tail code is 8.1 GHz at ss with the
+* estimated wiring (ron bench; locked row 8, the plan's 8.5 waits on the redraw's shorter wiring);
+* the bank LSB from the tank ledger; the trim unit from the measured coupling (osc bench).
 * To be redrawn by layout/sqc_qvco_core.tcl (second cut: tapped trim nodes). Until the redraw's
 * extraction lands, the schematic carries the first drawing's measured wiring as estimates
 * (Cw_*, make layout's wire_*_ff); the redraw drops them.
@@ -41,17 +42,11 @@ XIbn3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIbp3 bb3 b3 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 *** main banks: plate - MIM - [switch] - MIM - plate, bit k = 2^k units of 19.8 fF a side
-* (9.9 fF across the tank per unit when on). Bottom plates on the switch side. Each bit's MIMs
-* are 3 x (3 + 0.435/2^k) um: the extra 1.3 um^2 a bit (0.145 unit) makes up for a fixed loss of
-* ~0.6 fF a bit (the floating plate's bias resistor and wiring, the same for every bit), which
-* made the carries into bits 2 and 3 up to 1.5 LSB (design note: The main bank's carries). The
-* floating plates sit at vpl (0.9 V) through 200 kOhm when off (switch Vgs = -0.9 V, junctions
-* reverse biased over the swing), at 0 when on. Switch lvt 6 um per unit: Ron ~13 Ohm x unit C keeps the bank's Q > 40 at 4 GHz.
-* 200 kOhm (res_high_po 0.35 x 200) costs < 1 % of the tank's Q; tau = 40 ns at the MSB.
-* The resistors are the kit's fixed-width device sky130_fd_pr__res_high_po_0p35 (the name the
-* layout extracts; same model and value as res_high_po w=0.35). Unit sizes are on the kit's
-* 5 nm grid about the unit's centre: bit 0 2.97 x 3.47 (was 3 x 3.435) and bit 3 2.9 x 3.16
-* (was 3 x 3.055), the same area within 0.01 um^2 and perimeter within 0.01 um.
+* (9.9 fF across the tank per unit when on), bottom plates on the switch side. Each bit's MIMs are
+* 3 x (3 + 0.435/2^k) um: the extra area makes up the ~0.6 fF a bit of fixed loss (plate resistor,
+* wiring) that put the carries up to 1.5 LSB out (design note: The main bank's carries); sizes on
+* the kit's 5 nm grid. Off plates at vpl through 200 kOhm (res_high_po_0p35, the layout's device
+* name), on at 0; switch lvt 6 um a unit: ~13 Ohm x unit C keeps the bank's Q > 40 at 4 GHz.
 XCi0a ip xi0a sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
 XCi0b in xi0b sky130_fd_pr__cap_mim_m3_1 w=2.97 l=3.47 m=1
 XSi0 xi0a b0 xi0b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
