@@ -91,12 +91,12 @@ XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 
 *** differential trim bank: switched MOS capacitors on a tapped node of each tank (S1, S5)
 * Each tank node couples through a MIM (C_s) to its trim node (xtip xtin xtqp xtqn), which holds
-* the units' gates and sits at vpl through 200 kOhm. The tap carries r = C_s/(C_s + C_p) ~ 0.66 of
-* the tank's swing and passes r^2 ~ 0.44 of a unit's C step: one code moves I/Q ~0.3 deg at ~12 deg
-* per 1 % of tank C (the study's coupling), 63 codes reach 1.3 % of C_m (3-sigma coil mismatch);
-* the units see at most vpl + r x swing, under 1.6 V. Control 0: channel inverted (high C); control
-* vdd: depleted (low C). Core I's units take t_k inverted (t=1 adds C to I), Q's take t_k.
-XCsip ip xtip sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; C_s ~90 fF: ~2 x the trim node's own ~45 fF (units, plate, resistor)
+* the units' gates and sits at vpl through 200 kOhm. The tap carries r = C_s/(C_s + C_p) ~ 0.6 of
+* the tank's swing and passes r^2 ~ 0.35 of a unit's C step, 0.021-0.032 % of C_m a code: 63 codes
+* reach 1.3-2.0 % (3-sigma coil mismatch 1.3 %); one code moves I/Q 0.44 deg at tt, 1.09 at ss (osc
+* bench, trim_step_flip). The units see at most vpl + r x swing, under 1.6 V. Control 0: channel
+* inverted (high C); control vdd: depleted (low C). Core I's units take t_k inverted, Q's t_k.
+XCsip ip xtip sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; C_s ~60 fF: ~1.4 x the trim node's own ~45 fF (units, plate, resistor)
 XCsin in xtin sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
 XCsqp qp xtqp sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
 XCsqn qn xtqn sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
