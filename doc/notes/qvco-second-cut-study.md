@@ -96,10 +96,23 @@ plates on vg3, tail coils 1.6 x) with the first drawing's wiring as estimates, b
 | corner | code (units) | f_o / f_bare | deg per 1 % | trim step, deg | stress, V | fwd, V | quad worst, deg | tail points b0 / b15, deg | current -10 %, deg | start-up gain | tail drive, GHz | power, mW |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 15 (54) | 0.981 | 17.7 | 0.44 | 1.894 | 0.11 | 0.38 | 0.12 / 4.84 | 0.49 | 3.60 | 10.0 | 4.7 |
-| ss | 12 (48) | 0.979 | 34.5 | 1.09 | 1.768 | 0.10 | 1.74 | 0.19 / 16.2 | 2.77 | - | - | 4.1 |
+| ss | 12 (48) | 0.979 | 34.5 | 1.09 | 1.768 | 0.10 | 1.74 | 0.19 / 16.2 | 2.77 | 2.91 | 8.34 | 4.1 |
 | ff | 7 (38) | 0.994 | 22.7 | 0.48 | 1.904 | 0.07 | 0.46 | 0.12 / 27.1 | 1.25 | 3.30 | 12.7 | 3.7 |
 
+At the crossings (the same benches at 48109e4, `osc.py --bands 0,8,15`; sqc_bias's own unit
+current, which the amplitude code absorbs):
+
+| crossing | code (units) | f_o / f_bare | deg per 1 % | trim step, deg | stress, V | fwd, V | quad worst, deg | tail points b0 / b15, deg | current -10 %, deg | start-up gain | tail drive, GHz | power, mW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 27 (78) | 0.987 | 31.9 | 0.42 | 1.821 | 0.15 | 0.42 | 0.07 / 19.5 | 0.68 | 2.15 | 8.65 | 4.2 |
+| ff_hot | 5 (34) | 0.968 | 15.1 | 0.44 | 1.809 | 0.13 | 0.25 | 0.11 / 0.35 | 0.33 | 2.97 | 11.4 | 4.4 |
+| ff_rchigh | 16 (56) | 0.996 | 34.5 | 0.82 | 1.898 | 0.08 | 13.9 (band 15) | 0.16 / 22.1 | 27.0 | 3.03 | 11.0 | 3.6 |
+| ss_rclow | 1 (26) | 0.979 | 25.7 | 0.73 | 1.750 | 0.09 | 0.50 | 0.17 / 13.4 | 0.19 | 3.09 | 9.8 | 3.7 |
+
+At ss (48109e4, code 12) the ron bench gives start-up gain 2.91 and tail drive 8.34 GHz.
 Range 3.56-4.47 GHz at tt, 3.44-4.35 at ss, 3.74-4.63 at ff with overlap (87, 48, 130 MHz). The
 coupling is no better than the first cut's at tt and worse at ss: the stress margin (and at ss
 the DAC's saturation) holds the current near the first cut's, so the candidate gains its
-tolerance of the bias spread and the crossings, not the coupling the plan asked for.
+tolerance of the bias spread (quadrature now holds at ff_hot and ss_rclow, where the first cut
+went in phase; start-up gain 2.15 at ss_cold against 1.81), not the coupling the plan asked for;
+ff_rchigh loses it at band 15 (13.9 deg) and 10 % under its code (27 deg).
