@@ -23,6 +23,14 @@ it adds no finding to mend. Rows G1 (the flow), B1 (the bring-up), F1 (the plant
 faults) and M1 (a bench fault found on the way: the kit's mismatch of devices written with m)
 are its own.
 
+The issue "The oscillator's second cut" answers the design review's sections "Review of the
+second cut's plan" (S1-S5) and "Review of the first cut as built" (T1-T5), as read on 2026-12-21
+at its start. S3 (the 2.0 GHz rate) and S4 (the step agreement's cost) name the issues that will
+answer them; T5 goes with the step-agreement issue. The oscillator's figures below are by hand on
+the second cut's schematic (benches/osc.py, quad.py, ron.py at the commits named; the study at
+69659b3, design note: the oscillator's second cut, a study of two regimes) unless a sign-off run
+is named; the README's table gives the CI run of the head.
+
 .. list-table:: Findings, tests and results
    :header-rows: 1
    :widths: 6 18 28 34 14
@@ -265,3 +273,83 @@ are its own.
        trim, sample 3 (main coils 1.38 % apart) 17.3 deg, its I/Q phase slipping (design note:
        the trim's step and reach)
      - mended; iq_error at ss pending
+   * - S1
+     - a lower core supply does not protect terminals tied to VDD or the substrate
+     - the study's stress runs (rail-limited core on vddc 1.30-1.71 V at ff, 125 C) and the osc
+       bench's stress rows at tt, ss, ff and the four crossings, now with each pair's
+       body-to-source forward bias (osc.stress_fwd_v); the second cut biases the trim units from
+       tapped nodes at vpl and the tail bank's plates from vg3 (sqc_tail_bank's port vpb)
+     - candidate (a) at ff, 125 C: 1.922 V at vddc 1.45, 2.135 V at 1.70 (body forward bias
+       0.25-0.33 V); the built core (b): 1.894 / 1.768 / 1.904 V (tt / ss / ff; osc at 53af368
+       and 48109e4), 1.750-1.898 V at the crossings; forward bias 0.07-0.15 V (0.29 V at
+       ff_hot in the study), printed only: the kit states no rating to judge it against. The
+       1.90 V margin misses at ff by the main bank's bit-0 switch (gate at vdd, its plate a few
+       mV below ground)
+     - 1.95 V met; 1.90 V margin pending at ff (device_stress_margin)
+   * - S2
+     - no regulated core supply level meets start-up, stress and dropout together
+     - the study (benches/qvco_study.py at 69659b3): start-up gain at ss, -40 C against vddc;
+       stress at ff, 125 C against vddc; a pfet_01v8 pass device's drop at 1.71 V and 8 mA
+     - start-up gain 2 needs vddc >= 1.68 V (2.39 / 1.63 at 1.65 V, bands 0 / 15); stress
+       allows <= 1.53 V for 1.95 V (1.43 V for 1.90 V); a 1000 um pass device drops 37-39 mV
+       only in deep triode (no loop gain), a saturated one about 0.2 V: no level. Candidate (b),
+       the core on VDD with an amplitude code, is built (sqc_idac, sqc_pkdet, the logic's
+       AMP_CAL step, SQC_ERR_AMP_RANGE in the bring-up)
+     - answered: (b) built
+   * - S3
+     - the Q predriver's dummy divide-by-2 cannot carry 2 GHz quadrature
+     - the issue "A second output rate: 2.0 GHz I, Q, Ib and Qb" (a dedicated divide-by-2
+       sized for matching, its rows over 10 samples and the switch transient)
+     - not run here
+     - open (that issue)
+   * - S4
+     - superposition of two closed transistor runs does not fit the CI
+     - the issue "The step agreement met at every corner, and the whole sign-off run within 45
+       minutes" (one closed run a corner, the model fed the oscillator's own drift or a bias that
+       settles within 20 ns)
+     - not run here
+     - open (that issue)
+   * - S5
+     - the coupling target and the trim unit disagree
+     - the trim unit sized from the measured coupling: the trim's MOS units now sit on tapped
+       nodes behind a series MIM, so a code passes about 0.4 of a unit's C step; the osc bench's
+       trim step near the flip (row trim_step_flip) at tt, ss, ff and the crossings
+     - 0.44 / 1.09 / 0.48 deg a code (tt / ss / ff), 0.42-0.82 at the crossings (osc at
+       53af368 and 48109e4), against 0.5: the coupling stayed at 15-35 deg per 1 % of tank C
+       (not the 3 deg of the plan), and with 6 bits a smaller step no longer reaches 3 sigma of
+       coil mismatch (1.3 % of C_m)
+     - pending at ss (trim_step_flip)
+   * - T1
+     - the lock rows read the behavioural settle form; nothing judged the transistor half
+     - the locked rows lock_transistor_count (lock.tr_slips, max 0) and lock_transistor_sign
+       (lock.tr_sign_ok, min 1) at every corner, copied from the locked limits; the lock bench
+       already printed both from its closed transistor run
+     - in the CI run of the head (README)
+     - see the README's table
+   * - T2
+     - margins of a few percent on binding rows (tail drive 8.09 GHz at ss, stress 1.924 V)
+     - ron bench (tail_drive) and osc bench (device_stress, device_stress_margin at 1.90 V, a
+       project row) on the second cut
+     - tail drive 10.0 / 8.34 / 12.7 GHz (tt / ss / ff) on the schematic with the first
+       drawing's wiring (core helper's ron runs at 53af368); on the drawn core and the drawn tail
+       bank 9.60 / 7.82 / 12.15 GHz (ron --drive at 6cf304d): the drawn bank's MIM units add
+       1.1-1.3 fF between their own plates each (design note: layout, tail drive on drawn cells);
+       stress 1.894 / 1.768 / 1.904 V
+     - pending: 8.5 GHz and 1.90 V not restored
+   * - T3
+     - the divider's and buffers' jitter were scaled from the PFD's inverter
+     - the model bench: each divider stage and each buffer stage held at its switching point by
+       its own transient, .noise there, over its own slew (benches/model_div_noise.sp,
+       model_buf_noise.sp); a unit test that the divider's share follows its own figure
+     - divider edge jitter 945 fs (tt) and 1737 fs (ss), shares 261 and 484 fs of the jitter,
+       no longer the PFD's 62.5 / 94.7; buffers 3.4 / 4.4 fs (signoff sim model at 426d4c8,
+       design note: the divider's own noise)
+     - mended
+   * - T4
+     - the drawn core adds 78-79 fF on each tank node (estimate 10 fF)
+     - the core redrawn (layout/sqc_qvco_core.tcl) for the second cut; make layout's
+       wiring_caps.py, with the split by cell (--by-cell)
+     - ip 79.1 fF (first cut, 18981a3) to 65.2 fF (6cf304d); of that 26.4 fF is inside the
+       bank's MIM cells, 22 fF the pairs' own cells, 16.8 fF the script's wiring: the units under
+       the tank bus would save at most 2.9 fF (design note: layout, tank wiring by source)
+     - reduced, not halved

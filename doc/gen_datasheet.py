@@ -649,6 +649,7 @@ TOP_PINS = {
     "chop": ("in", "detector's Q/Qb swap"),
     "dec": ("out", "I/Q detector's decision, one a reference edge"),
     "sense": ("out", "rotation sense (1: Q lags I at the tanks)"),
+    "pk": ("out", "peak detector's decision (1: the tanks' swing over its target)"),
     "near_lo": ("out", "vc near the window's low end"), "near_hi": ("out", "vc near the window's high end"),
     "d16": ("out", "divide-by-16 tap (band-search counter)"), "fb": ("out", "feedback, divide by 32"),
     "vc": ("node", "control voltage (observation)"),

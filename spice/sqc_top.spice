@@ -3,10 +3,10 @@
 *   b3..b0 band, tb3..tb0 tail code (the fixed map of spice/sqc_tail_map.txt), t5..t0 I/Q trim,
 *   a4..a0 the oscillator's amplitude code (core-current DAC),
 *   qflip (Q polarity: qflip = not sense), force (vc to mid-window, pump off during band search),
-*   cp_en, ic2..ic0 (pump current code), chop (detector's Q/Qb swap); observed: dec, sense,
+*   cp_en, ic2..ic0 (pump current code), chop (detector's Q/Qb swap); observed: dec, sense, pk,
 *   near_lo, near_hi, d16 (divide-by-16 tap for the band-search counter), fb, vc.
 .subckt sqc_top ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 qflip force cp_en
-+ ic2 ic1 ic0 chop dec sense near_lo near_hi d16 fb vc vdd vss
++ ic2 ic1 ic0 chop dec sense pk near_lo near_hi d16 fb vc vdd vss
 * bias: the bandgap (vbg) and the constant-swing bias (vbg over a replica of the CML loads): vbn/vbp
 * to every CML tail and the oscillator's current source
 Xbgr vbg vdd vss sqc_bgr
@@ -21,6 +21,9 @@ Xdiv ipp ipn d16 fb vbn vdd vss sqc_divider
 Xdummy qpp qpn dum_p dum_n vbn vdd vss sqc_div2_cml
 * rotation sense taps the tanks, before the Q polarity selector (qflip is a function of sense alone)
 Xsense tip tin tqp tqn sense vbn vdd vss sqc_qsense
+* peak detector on the tanks (core I's, an equal dummy on Q's): pk = 1 when the swing is over the
+* target that keeps device stress; the logic's amplitude step sets the DAC code a4..a0 from it
+Xpk tip tin tqp tqn pk vbn vdd vss sqc_pkdet
 * I/Q detector on the buffer outputs, one decision per reference edge
 Xdet i ib q qb chop ref dec vbn vdd vss sqc_iqdet
 * loop: PFD, pump, filter
