@@ -10,9 +10,16 @@ Noise Conversion", ISSCC 2006, paper 11.3). It calibrates itself: band search, r
 I/Q trim, lock and loss-of-lock detection, in SystemVerilog logic with an APB register block.
 Every analog block is a hand-written SPICE subcircuit on the kit's devices; the loop's jitter,
 bandwidth, margin and lock time come from a phase-domain model fed by the transistor blocks.
-The oscillator core (switching pairs, main banks, trim bank) is drawn in Magic Tcl from the kit's
-device generators (layout/sqc_qvco_core.tcl), DRC and LVS clean, and its capacitance-only
-extraction stands in for its schematic in every bench that holds it. The logic goes through
+The oscillator is the second cut: both cores on VDD with their current from a 5-bit core-current
+DAC that the logic's amplitude step sets at start-up, from a peak detector on the tanks, to the
+largest current whose swing keeps the device-stress margin (a regulated core supply was studied
+and has no level that starts, holds stress and keeps its dropout at once: design note, the
+oscillator's second cut, a study of two regimes). A bandgap on the kit's pnp feeds a bias whose
+unit current is the bandgap voltage over a replica of the CML loads (every CML swing I R_load
+holds over corners and crossings) and the varactor taps. The oscillator core (switching pairs,
+main banks, trim bank) and the tail tanks' bank are drawn in Magic Tcl from the kit's device
+generators (layout/), DRC and LVS clean, and their capacitance-only extraction stands in for
+their schematics in every bench that holds them. The logic goes through
 the kit's stock OpenROAD flow (sky130hd, slow and fast corners); bring-up code in C (fw/) drives
 the registers and returns a distinct failure code, and the datasheet (doc/datasheet.md) is
 generated from the last sign-off run. What is not met is listed in signoff/pending.
@@ -24,7 +31,7 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
  ref ──►┌─────────┐   ┌─────────┐   ┌─────────┐   ┌──────────────────────────────┐
  (50 Ω, │ sqc_pfd ├──►│ sqc_cp  ├──►│ sqc_lpf ├──►│ sqc_qvco                     │
  inv)   │  TSPC   │   │cascoded │   │R1 C1 C2 │   │ core I ═══ tail tanks ═══ core Q
- fb ───►└─────────┘   │kVDD/R1' │   │force,   │   │ (current-limited, differential│
+ fb ───►└─────────┘   │kVDD/R1' │   │force,   │   │ (on VDD, current from sqc_idac│
   ▲                   └─────────┘   │near_lo/hi   │  tail banks), banks, varactors,
   │                                 └─────────┘   │ trim bank; sqc_vref biases   │
   │                                               └──────┬─────────────────┬─────┘
@@ -35,9 +42,12 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
                                                          I, Ib    Q predriver: dummy ÷2
       sqc_qsense: Q sampled on I, at the tanks ─► sense
       sqc_iqdet: I×Q + Q×I on the outputs, chopped, RC, clocked comparator ─► dec
-      sqc_bias: beta multiplier ─► vbn, vbp to every CML tail and the core's current source
+      sqc_bgr: bandgap (pnp) ─► vbg ─► sqc_bias: vbg over a replica of the CML loads ─► vbn, vbp
+      to every CML tail, sqc_vref's taps and sqc_idac, the core-current DAC (amplitude code a4..a0)
+      sqc_pkdet: the tanks' peak against a target that keeps device stress ─► pk (amplitude step)
  ┌──────────────────── sqc_logic (rtl/, reference clock; counters in the tap's and fb's) ────┐
- │ sequencer · band search (÷16 tap counts, handshake) · sense check (qflip = not sense) ·    │
+ │ sequencer · amplitude step (DAC code from pk) · band search (÷16 tap counts, handshake) ·  │
+ │ sense check (qflip = not sense) ·                                                          │
  │ I/Q trim (flip code per chop phase, midpoint) · lock/LOL (cumulative count, up XOR dn) ·  │
  │ APB registers (overrides, status, codes)                                                  │
  └────────────────────────────────────────────────────────────────────────────────────────────┘
