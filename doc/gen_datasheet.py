@@ -766,6 +766,9 @@ def assumptions():
     iq = read(ROOT / "benches/iq.py", "iq bench")
     sl = re.search(r"^SIGMA_L\s*=\s*([\d.e+-]+)", iq, re.M)
     need(sl, "benches/iq.py: SIGMA_L not found")
+    bi = read(ROOT / "benches/bias.py", "bias bench")
+    rs = re.search(r"^RESET_AFTER_SUPPLY_US\s*=\s*([\d.e+-]+)", bi, re.M)
+    need(rs, "benches/bias.py: RESET_AFTER_SUPPLY_US not found")
     qv = read(ROOT / "spice/sqc_qvco.spice", "sqc_qvco")
     coils = re.findall(r"^(X\w+)\s.*\bsqc_coil\b.*\bl=([\d.]+n)\s+q=([\d.]+)\s+fq=(\w+)", qv, re.M)
     need(coils, "spice/sqc_qvco.spice: no sqc_coil instance with l, q and fq")
@@ -785,6 +788,10 @@ def assumptions():
         ("coil mismatch", f"{float(sl.group(1)) * 100:g} % sigma on each main coil's L, drawn from the sample's seed "
          "(the kit gives coils none)", "iq_error, iq_error_untrimmed, duty (10 samples a corner)",
          "benches/iq.py SIGMA_L; architecture, quadrature"),
+        ("reset after power-up", f"reset held at least {float(rs.group(1)):g} us after vdd is within its range "
+         "(the bandgap and the bias start in up to 6.4 us from a supply ramp; the sequencer's BIAS_WAIT is 1 us "
+         "from reset)", "the amplitude step, the band search and the lock time (the model counts BIAS_WAIT from reset)",
+         "benches/bias.py RESET_AFTER_SUPPLY_US; signoff/pending plan-bias-wait"),
     ]
 
 
