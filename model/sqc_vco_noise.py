@@ -35,7 +35,8 @@ def isf_from_kicks(t, signals, t_kicks, q, settle_cycles=2.5):
     t_kicks: the kicks' centre times, at least a few cycles apart; q: charge of each kick (C).
     For each kick, each signal's rising crossings between the kicks before and after it (less
     settle_cycles after a kick, where the amplitude recovers) are fitted with one period each
-    side; the shift of the fitted edge at the kick is the phase step, -2 pi dt / T.  The phase
+    side; the shift of the fitted edge at the kick, within half a period, is the phase step,
+    -2 pi dt / T.  The phase
     x of the kick is read from the first signal's last crossing before it.  Returns (x, h)."""
     t_kicks = np.asarray(t_kicks, dtype=float)
     cr = [rising_crossings(t, s) for s in signals]
@@ -53,7 +54,11 @@ def isf_from_kicks(t, signals, t_kicks, q, settle_cycles=2.5):
                 raise ValueError("too few cycles between kicks to read the phase step")
             tb = _edge_at(b, tk, period)
             ta = _edge_at(a, tk, period)
-            steps.append(-TWO_PI * (ta - tb) / period)
+            # a small kick moves the edge by a small part of a period: the two fits may round to
+            # neighbouring edges when the kick falls half a period from one, so the shift is
+            # taken modulo the period, into [-T/2, T/2)
+            d = (ta - tb) / period
+            steps.append(-TWO_PI * (d - np.floor(d + 0.5)))
         before = cr[0][cr[0] <= tk]
         xs.append(((tk - before[-1]) / period) % 1.0)
         hs.append(np.mean(steps) / q)

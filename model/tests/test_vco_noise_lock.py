@@ -92,3 +92,22 @@ def test_no_lock_is_an_error():
     loop.i_dn_of_vc = lambda v: 0.0
     with pytest.raises(RuntimeError):
         LK.acquisition(loop, 0.85, 45e6, 100e-12, max_cycles=400)
+
+
+def test_isf_kick_half_a_period_from_an_edge():
+    # kicks half a period from the rising edges: the fits before and after a kick round to
+    # neighbouring edges, and the step must still be read within half a period (not one off)
+    f0, q = 4e9, 4e-15
+    T = 1 / f0
+    h_true = 2e12       # a phase step of 8 mrad: the edges move 0.0013 T earlier
+    t = np.arange(0, 26 * 6 * T, T / 200)
+    d = h_true * q / (2 * np.pi)          # each kick's shift, in periods
+    k = np.arange(24)
+    t_k = 2 * T + k * 6 * T + (0.4996 - k * d) * T   # each 0.4996 T after the edge before it
+    phase = np.zeros_like(t)
+    for tk in t_k:
+        phase += np.where(t >= tk, h_true * q, 0.0)
+    i = np.sin(2 * np.pi * f0 * t + phase)
+    qq = np.sin(2 * np.pi * f0 * t - np.pi / 2 + phase)
+    x, h = V.isf_from_kicks(t, [i, qq], t_k, q)
+    assert np.max(np.abs(h - h_true)) < 0.02 * h_true
