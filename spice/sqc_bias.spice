@@ -18,11 +18,11 @@
 * 36 of its 38 nV/sqrt(Hz) at 1 MHz (tt), falls by sqrt(8) at the same DC; and the pfets' gate is
 * vbp through Rf-Cf (~320 kHz, under the loop's 2 MHz), so the loop's noise (amplifier, Pr, Pd, M6,
 * Rr) and the bandgap's reach vbn only below that corner (design note: The bias line's noise in
-* the oscillator). Cost: 7 I more (0.6 mW at tt), 10 pF of MIM, start-up ~2 us longer.
+* the oscillator). Cost: 7 I more (+0.63 mW at tt), 10 pF of MIM, start-up 2-3 us longer.
 * Measured (`SQC_CORNER=<c> python3 benches/bias.py` at tt, ss, ff and the four crossings, commit
-* 60bc986; doc/crossings.md): I*R_load 0.977-1.026 of tt on sqc_div2_cml's, sqc_buf's, sqc_iqdet's
-* and sqc_qsense's loads; unit current 50.3 uA at tt, 42.7-59.1 uA over them; 0.22-0.35 mW; with
-* sqc_bgr, started 2.9-6.4 us after a 100 ns supply ramp.
+* 472ecb3): I*R_load 0.976-1.026 of tt on sqc_div2_cml's, sqc_buf's, sqc_iqdet's and sqc_qsense's
+* loads; unit current 50.3 uA at tt, 42.7-59.1 uA over them; 0.73-1.13 mW; with sqc_bgr, started
+* 4.6-9.3 us after a 100 ns supply ramp (2.9-6.4 us before the output branch's RC, commit 60bc986).
 .subckt sqc_bias vbg vbn vbp vdd vss
 * --- V/R: the unit pfet over the replica, held at vbg
 XPr x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet: its gate is vbp

@@ -20,10 +20,18 @@ reworked cell 38 (tt) to 42 (ss) nV/sqrt(Hz) of its own devices and 8.7-9.1 from
 bandwidth as 1/f^2 phase noise, and nothing between vbn and the ladder filters it below
 ~50 MHz.
 
-**Fix (open: the bias and vref cells).** The other sources give 0.69 ps at ss and 0.48 ps at
+**Fix (first plan, superseded below).** The other sources give 0.69 ps at ss and 0.48 ps at
 tt, so the bias share must fall under 1.33 ps at ss for the row (a fifth less noise) and under
 0.72 ps at ss and 0.88 ps at tt for the stretch (about half): vbn's noise into the ladder and
 the core source down at 1-10 MHz, or an RC between vbn and sqc_vref's mirror gate (and the core
 source's) with its corner well under the loop's bandwidth. The model carries the figures as they
 are: estimates, the pushing a DC slope of two 21 ns runs at -+5 % of the unit current, the noise a
 .noise of the cells at their operating point.
+
+**Fix (sqc_bias).** vbn's noise was cut in the bias cell itself, where the model measures it:
+eight unit diodes at 8 I, their pfets' gate filtered from vbp (design note: The bias line's noise
+in the oscillator). An RC between vbn and sqc_vref's mirror would not show in this model, which
+takes the source as vbn's density times the DC pushing on vbn. Note for the model's printout:
+with the eight-unit diode, `push_ref_mhz_ua` is per uA injected into vbn's diode, about an eighth
+of a uA of unit current; `push_vbn_mhz_v`, which the jitter uses, is unchanged in meaning.
+
