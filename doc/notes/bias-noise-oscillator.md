@@ -29,10 +29,34 @@ of the unit current (2.5 uA) into vbn, which through a few hundred kOhm would mo
 - vbn's density at 1 MHz: 38.4 -> 13.4 nV/sqrt(Hz) at tt, 42.0 -> 14.2 at ss; at 10 MHz 19.5 ->
   6.0 (tt). (`.noise` of the cell as above, commit c365cf1.)
 
-**Cost.** 7 I more from vdd (0.55 -> 1.1 mW over the corners for the cell, from 0.22-0.35);
-10 pF of MIM (70 x 70 um); the start-up is ~2-3 us longer, because the pfets' gate follows vbp
-through the RC once the loop starts (a pull-down on the filtered gate during start-up, as Ms2 on
-vbp, did not shorten it: the wait is the bandgap's, then the RC's). Figures in the table below.
+**Cost.** 7 I more from vdd: the cell takes 0.73-1.13 mW over the corners and crossings (0.91 at
+tt), from 0.22-0.35; 10 pF of MIM (70 x 70 um); the start-up is 2-3 us longer (4.6-9.3 us after a
+100 ns supply ramp, from 2.9-6.4), because the pfets' gate follows vbp through the RC once the
+loop starts (a pull-down on the filtered gate during start-up, as Ms2 on vbp, did not shorten
+it: the wait is the bandgap's, then the RC's). DC unchanged: unit current 42.7-59.1 uA, I*R_load
+0.976-1.026 of tt on the CML loads (`SQC_CORNER=<c> python3 benches/bias.py`); sqc_vref's taps
+0.982-1.013 of tt, within 13.5 mV at 1.71 V (`SQC_CORNER=<c> python3 benches/vref.py`), at tt, ss,
+ff and the four crossings, commit 472ecb3 (the cell as at c365cf1).
 
-**Left open.** The lock sequencer's BIAS_WAIT (1 us) was already shorter than the bias cell's
-start-up (2.9-6.4 us from a supply ramp); the start-up is now longer still.
+**Result.** The model's jitter (ps) and its bias terms (fs), before (commit 62543de, the
+second-cut core merged) and after (commit ed67b11; ss's bias terms equal at c365cf1), each by
+`SQC_WORKERS=1 signoff sim signoff/sanquadclock.toml model --corner X`:
+
+| corner | jitter before | jitter after | bias cell before / after | bandgap before / after | vbn at 1 MHz (nV/sqrt(Hz)) | pushing on vbn (MHz/V) |
+|---|---|---|---|---|---|---|
+| tt | see below | 0.868 | see below / 733 | see below / 206 | 13.4 | -1644 |
+| ss | 1.629 | 0.758 | 1493 / 490 | 319 / 149 | 42.0 -> 14.2 | -943 / -937 |
+| ff | 2.489 | 5.755 (see below) | 2410 / 836 | 495 / 233 | 35.2 -> 12.5 | -2191 / -2189 |
+
+At ff the after-run's jitter is the oscillator's own term (5677 fs, 97 %; 55 fs before), not the
+bias: its ISF from kicks holds one point of -3.9e14 rad/C at x = 0.501 (the others within
++-9.4e11), a kick landing on a tank crossing whose edge is read one period off
+(model's isf_from_kicks, the kick spacing fixed by the nominal 4 GHz; the oscillator here runs
+0.3 MHz lower than before at ff, -80 ppm). The oscillator's noise sources at the sixteen bias
+points are lower than before, not higher. With the oscillator's term as before the ff figure
+would be ~0.95 ps (the other terms' 2.7 % of 5.755^2, plus 55 fs): an estimate, not a run.
+
+**Left open.** The ISF's one-period slip at ff is the model's to mend (a phase step wrapped
+into -pi..pi, or a kick never within a step of a crossing); the jitter row at ff stands missed
+until then. The start-up is now 4.6-9.3 us from a supply ramp; the lock sequencer's BIAS_WAIT is
+1 us, so whatever releases the sequencer must wait for the bias (as it had to for 2.9-6.4 us).
