@@ -56,6 +56,19 @@ bias: its ISF from kicks holds one point of -3.9e14 rad/C at x = 0.501 (the othe
 points are lower than before, not higher. With the oscillator's term as before the ff figure
 would be ~0.95 ps (the other terms' 2.7 % of 5.755^2, plus 55 fs): an estimate, not a run.
 
+**The benches' stand-in.** sqc_env.unit_bias now gives the current sqc_bgr into sqc_bias gives at
+the corner (an operating point in the bench's own run folder: 50.3 uA tt, 42.7 ss, 59.1 ff, the
+crossings' 44.6-56.8 as benches/bias.py's transient), no longer a fixed 50 uA; qvco_lib's block,
+iq.sp, buf.py, divider.py, iqdet.py and qsense.py carry it. At ss (commit 472ecb3, by hand):
+`SQC_CORNER=ss python3 benches/iq.py` (nominal) err 0.083 deg, 199.6 CPU-s; `signoff sim
+signoff/sanquadclock.toml quad --corner ss` near_quad_err 0.640 deg, amp_lo_err 0.539 deg,
+tail_pts_err 82.6 deg (missed, as at 62543de: 82.6 deg), 207 CPU-s. `signoff sim ... iq --corner
+ss` (10 samples): 7 give 0.06-1.01 deg, sample 3 -26.8 deg at trim code 0 (-24.9 deg at 62543de),
+samples 8 and 9 give no figure: the chop phases' flips are 35 and 25 codes apart (13/48, 56/31),
+so no search code lies within 8 of the final one (at 62543de with 50 uA: 20 codes apart and 0.29
+deg at sample 8; 2.50 deg at sample 9, over the 2 deg row). The detector's offset between its
+chop phases at ss is the open item; the stand-in only shows the current the top has there.
+
 **Left open.** The ISF's one-period slip at ff is the model's to mend (a phase step wrapped
 into -pi..pi, or a kick never within a step of a crossing); the jitter row at ff stands missed
 until then. The start-up is now 4.6-9.3 us from a supply ramp; the lock sequencer's BIAS_WAIT is
