@@ -153,8 +153,9 @@ code from the fixed map), vc held at 0.85 V (the middle of the pump's window); b
 (one cell: I's select tied to vss, Q's on qflip), 50 fF on each of I, Ib, Q, Qb (the
 serialisers' clock input and its wire, an assumption the datasheet states) and the detector on
 them; the divider's first stage (sqc_div2_cml) on the I predriver and an identical dummy on
-Q's; sqc_qsense on the tanks; the bias stand-in (50 uA into the unit diode, with the bias
-cell's 1 pF hold capacitor); the detector's clock, 125 MHz with 30 ps edges.
+Q's; sqc_qsense on the tanks; the bias stand-in (the corner's unit current into the unit
+diode, measured in the same script by an operating point of sqc_bgr into sqc_bias:
+sqc_env.unit_bias; with the bias cell's 1 pF hold capacitor); the detector's clock, 125 MHz with 30 ps edges.
 
 **One sample a run.** The kit's device mismatch comes from the header (under `signoff run`,
 $SIGNOFF_HEADER with the sample's seed; by hand `--seed N` writes a header with the kit's
@@ -802,7 +803,7 @@ runs, at each crossing, each block's short form with `SQC_WORKERS=1`, at most th
 The oscillator's blocks take the core as sqc_env.cell_source gives it (the extraction where one is
 built and fresh). `--bias-cell` runs the blocks fed by a bias stand-in (divider, buf, iqdet,
 qsense) with the unit current sqc_bias gives at that crossing (`SQC_IBIAS_UA`, by hand only)
-instead of the benches' 50 uA. `--crossings tt,ss,ff` runs the same short forms at the corners
+instead of the corner's unit current that the benches measure (sqc_env.unit_bias). `--crossings tt,ss,ff` runs the same short forms at the corners
 (a mended block's check). Each run is kept in build/crossings/results.json (its command, commit,
 date, CPU time and figures); doc/crossings.md is generated from them (`--report` rewrites it
 alone): a summary of works/fails by block and crossing, then each block's figures against its
