@@ -85,7 +85,7 @@ proc core {P N CMN CMP XI TL XTP XTN} {
     # side-by-side met1 is most of the tank-to-tail wiring capacitance (design note: Wiring
     # capacitance of the drawn core); the bars sit within it, yb above and below the centre.
     foreach {row type w nf go yc tag cov yb} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn 30 0.25 \
-                                                 p sky130_fd_pr__pfet_01v8 5 20 0.32 $yp Mp 20 0.25] {
+                                                 p sky130_fd_pr__pfet_01v8 5 22 0.32 $yp Mp 20 0.25] {
         set hw [expr {$nf * 0.24 + 0.145}]
         set yd [expr {$yc + $yb}]
         set ysrc [expr {$yc - $yb}]
@@ -108,6 +108,11 @@ proc core {P N CMN CMP XI TL XTP XTN} {
         }
         # shared sources: the tail node between the devices
         hline metal2 [X [expr {$uc - $dp + $nf*0.24}]] [X [expr {$uc + $dp - $nf*0.24}]] $ysrc 0.26
+        # p pair: the two devices' wells (both on vdd) joined across the gap between their
+        # rings, which at 22 fingers is narrower than the well spacing
+        if {$row == "p"} {
+            rect nwell [X [expr {$uc - 1.5}]] [expr {$yc - 3.595}] [X [expr {$uc + 1.5}]] [expr {$yc + 3.595}]
+        }
         # the tail coil's pad: met5 (2 x 2 um, its minimum area) over the tail bar, between
         # the two tank buses
         stack [X $uc] $ysrc 2 5
