@@ -20,12 +20,12 @@ XMn1 ip in cm1 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09
 XMn2 in ip cm1 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
 XMn3 qp qn cm2 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
 XMn4 qn qp cm2 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
-* p pairs: pfet_01v8 110 um (22 fingers of 5 um): 100 um gave 7.97 GHz tail drive at ss on the
-* drawn cells (40 Ohm, 495 fF); 110 um lowers Ron more than it adds tail C (ron bench, tail_drive)
-XMp1 ip in cm3 vdd sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127.0
-XMp2 in ip cm3 vdd sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127.0
-XMp3 qp qn cm4 vdd sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127.0
-XMp4 qn qp cm4 vdd sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127.0
+* p pairs: pfet_01v8 115.5 um (22 fingers of 5.25 um): Ron(Vgs=VDD) 35 Ohm at ss against 525 fF
+* of p tail node at the top code, 8.7 GHz on the drawn cells (ron bench, tail_drive; 100 um: 7.97)
+XMp1 ip in cm3 vdd sky130_fd_pr__pfet_01v8 w=115.5 l=0.15 nf=22 ad=16.75 as=18.27 pd=121.88 ps=132.96
+XMp2 in ip cm3 vdd sky130_fd_pr__pfet_01v8 w=115.5 l=0.15 nf=22 ad=16.75 as=18.27 pd=121.88 ps=132.96
+XMp3 qp qn cm4 vdd sky130_fd_pr__pfet_01v8 w=115.5 l=0.15 nf=22 ad=16.75 as=18.27 pd=121.88 ps=132.96
+XMp4 qn qp cm4 vdd sky130_fd_pr__pfet_01v8 w=115.5 l=0.15 nf=22 ad=16.75 as=18.27 pd=121.88 ps=132.96
 
 *** band code inverters (shared by both banks): bb_k biases the bank's floating plates
 * minimum inverters: they only drive 200 kOhm bias resistors. Their pfets run from vpl (0.9 V),
