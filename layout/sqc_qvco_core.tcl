@@ -48,6 +48,8 @@ set uc  32.0          ;# each core's centre line, |x|
 set dp   6.5          ;# pair devices and tank buses at uc +- dp (ip/qp outer, in/qn inner)
 set yn   3.0          ;# n pairs
 set yp  10.3          ;# p pairs
+set wp   5.2          ;# p pairs' finger width (um), 20 fingers; their rings' vdd rail at yp - wp/2 - 0.825
+set nfp 20
 set yti 15.0          ;# trim row on in/qn
 set yL0 16.2          ;# trim code line k at yL0 + 0.6 k
 set ytp 20.4          ;# trim row on ip/qp
@@ -73,8 +75,8 @@ proc colu {j m} { return [expr {$::uc + $m * (2.85 + $j * $::pitch)}] }
 
 # --- one core (the global s picks the half) -------------------------------------------------
 proc core {P N CMN CMP XI TL XTP XTN} {
-    global uc dp yn yp yti yL0 ytp ybar yb0 ys0 yR0 pitch mim colbit s
-    # ---- switching pairs: n (nfet_01v8_lvt 12 x 3 um) and p (pfet_01v8 22 x 5.25 um), each
+    global wp nfp uc dp yn yp yti yL0 ytp ybar yb0 ys0 yR0 pitch mim colbit s
+    # ---- switching pairs: n (nfet_01v8_lvt 12 x 3 um) and p (pfet_01v8 20 x 5.2 um), each
     # device one interdigitated generator cell with even nf, so both end strips are sources
     # and every inner source strip is shared by two fingers. Drain strips (odd) go to a met2
     # bar just above the centre, sources (even) to one just below that runs on across the
@@ -85,7 +87,7 @@ proc core {P N CMN CMP XI TL XTP XTN} {
     # side-by-side met1 is most of the tank-to-tail wiring capacitance (design note: Wiring
     # capacitance of the drawn core); the bars sit within it, yb above and below the centre.
     foreach {row type w nf go yc tag cov yb} [list n sky130_fd_pr__nfet_01v8_lvt 3 12 0.275 $yn Mn 30 0.25 \
-                                                 p sky130_fd_pr__pfet_01v8 5.25 22 0.32 $yp Mp 20 0.25] {
+                                                 p sky130_fd_pr__pfet_01v8 $wp $nfp 0.32 $yp Mp 20 0.25] {
         set hw [expr {$nf * 0.24 + 0.145}]
         set yd [expr {$yc + $yb}]
         set ysrc [expr {$yc - $yb}]
@@ -108,11 +110,6 @@ proc core {P N CMN CMP XI TL XTP XTN} {
         }
         # shared sources: the tail node between the devices
         hline metal2 [X [expr {$uc - $dp + $nf*0.24}]] [X [expr {$uc + $dp - $nf*0.24}]] $ysrc 0.26
-        # p pair: the two devices' wells (both on vdd) joined across the gap between their
-        # rings, which at 22 fingers is narrower than the well spacing (well: w/2 + 1.095 a side)
-        if {$row == "p"} {
-            rect nwell [X [expr {$uc - 1.5}]] [expr {$yc - 3.72}] [X [expr {$uc + 1.5}]] [expr {$yc + 3.72}]
-        }
         # the tail coil's pad: met5 (2 x 2 um, its minimum area) over the tail bar, between
         # the two tank buses
         stack [X $uc] $ysrc 2 5
@@ -261,7 +258,7 @@ core qp qn cm2 cm4 xq t xtqp xtqn
 
 # rails: vss on the n pairs' guard rings (met1), vdd on the p pairs' rings (met1)
 hline metal1 -$wall $wall [expr {$yn - 2.285}] 0.3
-hline metal1 -44.5 44.5 [expr {$yp - 3.45}] 0.3
+hline metal1 -44.5 44.5 [expr {$yp - $wp/2.0 - 0.825}] 0.3
 # substrate taps (latch-up: every n diffusion within 15 um of one), each on a vss rail:
 # between the trim rows (rail down to the n pairs' rail at the cell's sides), under the
 # switch rows and above them (with the band inverters), under the trim inverters
@@ -347,10 +344,10 @@ label_at vpl metal2 0 $yvpl
 # trunks on met3 up the centre line: vss at x = -0.6, vdd at x = +0.6
 foreach y [list [expr {$yn - 2.285}] [expr {$yin - 1.0}] [expr {$ybn - 1.0}]] { stack -0.6 $y 1 3 }
 vline metal3 -0.6 [expr {$yn - 2.285}] [expr {$ybn - 1.0}] 0.3
-foreach y [list [expr {$yp - 3.45}] [expr {$yip + 1.25}] [expr {$ybp + 1.25}]] { stack 0.6 $y 1 3 }
-vline metal3 0.6 [expr {$yp - 3.45}] [expr {$ybp + 1.25}] 0.3
+foreach y [list [expr {$yp - $wp/2.0 - 0.825}] [expr {$yip + 1.25}] [expr {$ybp + 1.25}]] { stack 0.6 $y 1 3 }
+vline metal3 0.6 [expr {$yp - $wp/2.0 - 0.825}] [expr {$ybp + 1.25}] 0.3
 label_at vss metal1 -20.0 [expr {$yn - 2.285}]
-label_at vdd metal1 -20.0 [expr {$yp - 3.45}]
+label_at vdd metal1 -20.0 [expr {$yp - $wp/2.0 - 0.825}]
 
 # --- bottom strip, one half a side of the centre line (mirror images): the two trim nodes'
 # bias resistors and the code lines' decoupling MIMs (bottom plates on vss). u is |x|.

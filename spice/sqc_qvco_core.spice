@@ -20,12 +20,12 @@ XMn1 ip in cm1 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09
 XMn2 in ip cm1 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
 XMn3 qp qn cm2 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
 XMn4 qn qp cm2 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
-* p pairs: pfet_01v8 115.5 um (22 fingers of 5.25 um): Ron(Vgs=VDD) 35 Ohm at ss against 525 fF
-* of p tail node at the top code, 8.7 GHz on the drawn cells (ron bench, tail_drive; 100 um: 7.97)
-XMp1 ip in cm3 vdd sky130_fd_pr__pfet_01v8 w=115.5 l=0.15 nf=22 ad=16.75 as=18.27 pd=121.88 ps=132.96
-XMp2 in ip cm3 vdd sky130_fd_pr__pfet_01v8 w=115.5 l=0.15 nf=22 ad=16.75 as=18.27 pd=121.88 ps=132.96
-XMp3 qp qn cm4 vdd sky130_fd_pr__pfet_01v8 w=115.5 l=0.15 nf=22 ad=16.75 as=18.27 pd=121.88 ps=132.96
-XMp4 qn qp cm4 vdd sky130_fd_pr__pfet_01v8 w=115.5 l=0.15 nf=22 ad=16.75 as=18.27 pd=121.88 ps=132.96
+* p pairs: pfet_01v8 104 um (20 fingers of 5.2 um): 39 Ohm at ss against 503 fF of p tail node, 8.19 GHz
+* drawn (tail_drive >= 8; 100 um: 7.97); wider loses band 15's quadrature at ss (110 um: 7.9 deg)
+XMp1 ip in cm3 vdd sky130_fd_pr__pfet_01v8 w=104 l=0.15 nf=20 ad=15.08 as=16.59 pd=109.8 ps=120.78
+XMp2 in ip cm3 vdd sky130_fd_pr__pfet_01v8 w=104 l=0.15 nf=20 ad=15.08 as=16.59 pd=109.8 ps=120.78
+XMp3 qp qn cm4 vdd sky130_fd_pr__pfet_01v8 w=104 l=0.15 nf=20 ad=15.08 as=16.59 pd=109.8 ps=120.78
+XMp4 qn qp cm4 vdd sky130_fd_pr__pfet_01v8 w=104 l=0.15 nf=20 ad=15.08 as=16.59 pd=109.8 ps=120.78
 
 *** band code inverters (shared by both banks): bb_k biases the bank's floating plates
 * minimum inverters: they only drive 200 kOhm bias resistors. Their pfets run from vpl (0.9 V),
