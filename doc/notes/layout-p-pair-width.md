@@ -37,6 +37,25 @@ edge (yp - wp/2 - 0.825), which is what had shorted at 5.5 um. At 22 fingers the
 wells of a pair came within the well spacing; joining them across the gap was DRC clean, but
 22 fingers are not used. Tail drive at ss 8.19 GHz (at least 8, the plan's 8.5 open).
 
+**The oscillator's rows, before and after** (`SQC_WORKERS=1 signoff sim signoff/sanquadclock.toml
+ron --corner C`, `SQC_WORKERS=3 ... osc --corner C`; before: commit a93a878, after: commit
+7a50cc1; quad at ss as in the table above):
+
+| row (limit) | ss before | ss after | ff before | ff after | tt before | tt after |
+|---|---|---|---|---|---|---|
+| tail_drive (>= 8 GHz) | 7.973 | 8.187 | 11.904 | 12.198 | 9.596 | 9.836 |
+| startup_gain (>= 2) | 2.745 | 2.751 | 3.457 | 3.444 | 3.619 | 3.618 |
+| range_low (<= 3.9 GHz) | 3.487 | 3.474 | 3.723 | 3.709 | | |
+| range_high (>= 4.1 GHz) | 4.314 | 4.286 | 4.502 | 4.474 | | |
+| band_overlap (>= 1 MHz) | 72.86 | 72.00 | 130.7 | 129.3 | | |
+| device_stress (<= 1.95 V) | 1.752 | 1.751 | 1.932 | 1.929 | | |
+| quadrature_from_inphase (<= 5 deg) | 3.20 | 4.68 | | | | |
+
+The rows already missed at the head stay where they were (iq_per_pct_tank_c 44.46 to 44.75 deg
+at ss, 19.31 to 19.28 at ff; trim_step_flip 0.880 to 0.877 deg at ss; fo_over_fbare 0.984 at ss;
+device_stress_margin 1.932 to 1.929 V at ff), except quad's current_window at ss, which grows with
+the width: 9.62 deg at 100 um, 12.30 at 102, 15.78 at 104 (band 15 at the lower amplitude code).
+
 **Open.** 8.5 GHz at ss with band 15's quadrature held needs more than the pair's width: less
 tail C per um of pair (fewer shared strips, a smaller tail bank top code) or a band-15 I/Q
 balance that does not move with the pair's load.
