@@ -331,11 +331,13 @@ is named; the README's table gives the CI run of the head.
      - ron bench (tail_drive) and osc bench (device_stress, device_stress_margin at 1.90 V, a
        project row) on the second cut
      - tail drive 10.0 / 8.34 / 12.7 GHz (tt / ss / ff) on the schematic with the first
-       drawing's wiring (core helper's ron runs at 53af368); on the drawn core and the drawn tail
-       bank 9.60 / 7.82 / 12.15 GHz (ron --drive at 6cf304d): the drawn bank's MIM units add
-       1.1-1.3 fF between their own plates each (design note: layout, tail drive on drawn cells);
-       stress 1.894 / 1.768 / 1.904 V
-     - pending: 8.5 GHz and 1.90 V not restored
+       drawing's wiring (ron at 53af368); on the drawn core and the drawn tail bank 9.60 / 7.82 /
+       12.15 GHz (ron --drive at 6cf304d): the drawn bank's MIM units add 1.1-1.3 fF between
+       their own plates each (design note: layout, tail drive on drawn cells); with the p pairs
+       widened to 104 um 9.84 / 8.19 / 12.20 GHz (signoff sim ron at 7a50cc1): 8.5 would need
+       about 111 um, where band 15 at ss loses quadrature (7.9 deg at 110 um; design note: the p
+       switching pairs' width); stress 1.894 / 1.751 / 1.929 V (osc at 53af368 and 7a50cc1)
+     - 8 GHz and 1.95 V met; the plan's 8.5 GHz and 1.90 V not restored (device_stress_margin)
    * - T3
      - the divider's and buffers' jitter were scaled from the PFD's inverter
      - the model bench: each divider stage and each buffer stage held at its switching point by
