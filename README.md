@@ -196,12 +196,15 @@ the sign-off run has it; `make model CORNER=ff` runs the phase-domain model from
 measured at ff), `make rtl` (the logic: tail-map check, Verilator lint, Yosys synthesis, its
 cocotb benches), `make flow` (the logic through OpenROAD-flow-scripts, sky130hd, slow and fast
 corners: the flow bench's slack and violations), `make bringup CORNER=..` (the C bring-up on
-the logic around the behavioural plant: a normal start and a trim out of range), `make fw-test`
+the logic around the behavioural plant: a normal start, a trim out of range and an amplitude
+step with no code under its target), `make fw-test`
 (the C unit tests), `make datasheet` (doc/datasheet.md from the last sign-off run; from a fresh
 clone it runs the sign-off first), `make plots` (phase noise by source at tt), `make review
-CORNER=..` (the design-review runs that are no sign-off row), `make layout` (the drawn core:
-draw, DRC, extraction, LVS; `make gds` draws only), `make crossings` (the crossings table).
-Every bench target draws and extracts the core first.
+CORNER=..` (the design-review runs that are no sign-off row), `make layout` (the drawn core and
+tail bank: draw, DRC, extraction, LVS; `make gds` draws only), `make crossings` (the crossings table).
+Every bench target draws and extracts the core and the tail bank first. The leaf cells' own
+short benches, by hand at one corner or crossing (`SQC_CORNER=ss_cold python3 benches/bgr.py`):
+bgr, bias, vref, pkdet, buf, divider, iqdet, qsense.
 
 ## Layout of the repository
 
@@ -209,7 +212,7 @@ Every bench target draws and extracts the core first.
 |---|---|
 | spice/ | one subcircuit a file: the leaf cells listed in signoff, the parents sqc_qvco, sqc_divider, sqc_top, and the tail-code map (read by the benches and the logic) |
 | benches/ | plain ngspice decks (`*.sp`) and their thin Python drivers; doc/benches.md says how each measures |
-| layout/ | the drawn core's Magic script, its checks, the wiring report and the picture's script |
+| layout/ | the Magic scripts of the drawn core and tail bank (with their shared helpers), their checks, the wiring report and the picture's script |
 | model/ | the phase-domain model (loop, oscillator noise, cold-start lock), the behavioural plant of the logic's benches, the measuring code, the bring-up's ctypes binding, and their tests |
 | rtl/, tb/ | the calibration logic (SystemVerilog, one module a file) and its cocotb benches (with the bring-up's) |
 | flow/ | the logic's OpenROAD flow: config, constraints, run script |
