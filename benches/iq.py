@@ -162,9 +162,16 @@ def main():
                 raise RuntimeError(f"trim code {got:.2f} in the window where {c} was set")
         c = np.array(codes[:12])
         e = np.array(lags[:12])
-        near = np.abs(c - v["final"]) <= 8
-        if np.unique(c[near]).size < 2:
-            raise RuntimeError("fewer than two codes within 8 of the final code: no local step")
+        # the local step: the slope over the codes visited within 8 of the final code; where the
+        # two chop phases' flips lie far apart (their midpoint, the final code, far from both), over
+        # the two visited codes nearest it, and the span it took is printed with it
+        dist = np.abs(c - v["final"])
+        span = 8
+        if np.unique(c[dist <= span]).size < 2:
+            span = int(np.sort(np.unique(dist))[1]) if np.unique(c).size >= 2 else -1
+            if span < 0:
+                raise RuntimeError("the search visited one code only: no local step")
+        near = dist <= span
         step_local = -np.polyfit(c[near], e[near], 1)[0]
         tank_r, _, _ = sm.iq_phase(raw["time"], raw["ip"], raw["in"], raw["qp"], raw["qn"])
         pre = window(w, T_SENSE - 2e-9, T_SENSE)
@@ -199,6 +206,7 @@ def main():
     out["dec_midrail"] = sum(n_amb)
     out["nwait"] = a.nwait
     out["trim_step_local_deg"] = step_local
+    out["trim_step_local_span"] = span
     if E.corner() in RANGE_AT:
         out["trim_step_deg"] = (lags[-2] - lags[-1]) / 63
         out["trim_range_pos_deg"] = lags[-2] - lag_r

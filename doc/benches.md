@@ -202,7 +202,9 @@ and the Q pair's duty in the untrimmed window (row duty judges both; Ib's and Qb
 minus these), also as `duty_i_pct`, `duty_q_pct`; `flip_c0`, `flip_c1`, `code`; `trim_end` = 1
 when a chop phase ends at code 0 or 63 (where the logic sets TRIM_RANGE); `trim_step_local_deg`
 (slope of the lag over the codes the search visited within 8 of the final code, 2.5 ns windows at
-each step's end); at ss `trim_step_deg` = (lag(0) - lag(63)) / 63 and `trim_range_pos_deg`,
+each step's end; where fewer than two distinct codes lie that near, as when the two chop phases'
+flips lie far apart, over the codes within the distance of the second-nearest visited code, which
+`trim_step_local_span` prints); at ss `trim_step_deg` = (lag(0) - lag(63)) / 63 and `trim_range_pos_deg`,
 `trim_range_neg_deg` = lag at code 0 and at code 63 minus the untrimmed lag; `tank_lag_pre_deg`
 (tanks, 2-4 ns, before the sense read) and `tank_lag_deg` (tanks, untrimmed window): their
 difference holds the start-up's settling as well as any move at the qflip switch, so the switch
