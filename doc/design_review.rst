@@ -324,8 +324,11 @@ is named; the README's table gives the CI run of the head.
      - the locked rows lock_transistor_count (lock.tr_slips, max 0) and lock_transistor_sign
        (lock.tr_sign_ok, min 1) at every corner, copied from the locked limits; the lock bench
        already printed both from its closed transistor run
-     - in the CI run of the head (README)
-     - see the README's table
+     - tr_slips 0 and tr_sign_ok 1 at tt, ss and ff over the 40 transistor cycles after the
+       400 ps step (CI rehearsal on a clean clone of 6971731: the closed run ends 115, 35 and
+       197 ps from its settled offset, 489, 307 and 814 ppm over its last 16 cycles, which the
+       settle form's rows carry); the README's table gives the CI run of the head
+     - met
    * - T2
      - margins of a few percent on binding rows (tail drive 8.09 GHz at ss, stress 1.924 V)
      - ron bench (tail_drive) and osc bench (device_stress, device_stress_margin at 1.90 V, a
