@@ -627,13 +627,19 @@ Q, Ib and Qb at 4.0 GHz for four 16 Gb/s quarter-rate transmitters.
   Quadrature LC-VCO with Phase-to-Amplitude Noise Conversion", ISSCC 2006, paper 11.3). 16 bands
   of a 4-bit MIM bank in each main tank, the tail banks following by a fixed map, MOS varactors
   for the fine tuning, a differential 6-bit trim bank across the two main tanks for the I/Q
-  error. The core (switching pairs, main banks, trim bank) is drawn; its extraction stands in
-  for its schematic in every transistor bench that holds it.
+  error. Both cores run on VDD with their current from a 5-bit core-current DAC, which the
+  logic's amplitude step sets at start-up from a peak detector on the tanks to the largest
+  current whose swing keeps the device-stress margin. The core (switching pairs, main banks,
+  trim bank) and the tail tanks' bank are drawn; their extraction stands in for their
+  schematics in every transistor bench that holds them.
+- Bias: a bandgap on the kit's pnp; the CML tails' unit current is the bandgap voltage over a
+  replica of the CML loads, so every CML swing I R_load holds over corners; the varactor taps
+  are the same current over a resistor ladder.
 - Outputs: CML buffers with a Q polarity select; an I/Q detector (chopped Gilbert multiplier,
   RC average, clocked comparator) on the outputs, a rotation-sense flip-flop on the tanks.
 - Calibration: SystemVerilog logic on the reference clock with an APB register block: start-up
-  sequencer, counter-based band search, rotation sense, I/Q trim, lock and loss-of-lock
-  detection; C bring-up code (fw/) drives it through the registers.
+  sequencer, amplitude step, counter-based band search, rotation sense, I/Q trim, lock and
+  loss-of-lock detection; C bring-up code (fw/) drives it through the registers.
 """
 
 TOP_PINS = {

@@ -55,89 +55,81 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
 
 ## Results
 
-Figures of the sign-off run inside `.ci/run` on a clean clone of commit 84990b3, 2026-12-21
-(the CI rehearsal of the issue "The logic's OpenROAD flow, C bring-up, circuit faults, datasheet
-and release"; CI wall time 5270 s on 8 cores), with the drawn core's capacitance-only extraction
-in every bench that holds it. The core configuration's last line was SIGNOFF OPEN (its one row,
-tail_drive_drawn, holds undrawn blocks); the whole IP's was SIGNOFF FAIL, by time-outs alone:
-the flow bench, started 39 minutes into the run, was still in its last step at its 15-minute
-time-out, and the lock bench's closed transistor run at tt and ss passed its 30 minutes beside
-the other benches, so signoff gave the flow rows and the lock rows at tt and ss no value. The
-time-outs are now 40 and 70 minutes (design note: sign-off run: time-outs on the extracted
-core), and those runs were repeated by hand (below). Every other row that failed is on the
-pending list, and the three planted faults were caught (faults: 3 of 3). SIGNOFF OPEN is not a
-sign-off; only a last line of SIGNOFF PASS is.
+Figures of the sign-off run inside `.ci/run` on a clean clone of commit 0a7d28d, 2026-12-21 (the
+CI rehearsal of the issue "The oscillator's second cut"; CI wall time 2791 s on 8 cores), with
+the drawn core's and tail bank's capacitance-only extraction in every bench that holds them. The
+core configuration's last line was SIGNOFF PASS; the whole IP's was SIGNOFF OPEN: every row that
+failed is on the pending list (signoff/pending), and the planted faults were caught (faults: 3 of 3 in the whole IP's run, 1 of 1 in the core's).
+SIGNOFF OPEN is not a sign-off; only a last line of SIGNOFF PASS is.
 
 | row | limit | tt | ss | ff | holds | source |
 |---|---|---|---|---|---|---|
-| range_low | <= 3.9 GHz | 3.57 | 3.436 | 3.726 | yes | core extracted |
-| range_high | >= 4.1 GHz | 4.463 | 4.311 | 4.589 | yes | core extracted |
-| band_overlap | >= 1 MHz | 119.9 | 69.46 | 148.9 | yes | core extracted |
-| tail_drive | >= 8 GHz | 10.24 | 8.092 | 12.69 | yes | core extracted |
-| iq_error | <= 2 deg, 10 samples | 1.903 | 17.28 | 0.7054 | no (ss) | core extracted |
-| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 1.903 | 17.28 | 0.7054 | no (tt, ss) (stretch) | core extracted |
-| iq_error_untrimmed | reported deg, 10 samples (stretch) | 32.05 | 68.44 | 24.53 | yes (stretch) | core extracted |
-| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.82-50.51 | 49.83-50.56 | 49.78-50.49 | yes | core extracted |
-| jitter | <= 1.5 ps | 0.3024 | 0.3657 | 0.2714 | yes | model |
-| jitter_stretch | <= 1 ps (stretch) | 0.3024 | 0.3657 | 0.2714 | yes (stretch) | model |
-| loop_bandwidth_low | >= 1.5 MHz | 2.031 | 1.858 | 1.858 | yes | model |
-| loop_bandwidth_high | <= 4.5 MHz | 2.425 | 2.206 | 2.674 | yes | model |
-| phase_margin | >= 50 deg | 54.35 | 52.9 | 53.98 | yes | model |
-| lock_time | <= 20 us | 8.6 | 8.896 | 8.408 | yes | model |
-| step_agreement | <= 20 % | no figure | no figure | 50.38* | no (tt, ss, ff) (from the logs) | core extracted |
-| ref_spur | <= -40 dBc | -80.45 | -78.41 | -88.67 | yes | core extracted |
-| lock_typical | <= 100 ppm | no figure | - | 0.849* | no (tt) (from the logs) | core extracted |
-| lock_frequency | <= 100 ppm | no figure | no figure | 0.849* | no (tt, ss) (from the logs) | core extracted |
-| lock_phase | <= 100 ps | no figure | no figure | 6.11* | no (tt, ss) (from the logs) | core extracted |
-| power | <= 40 mW | no figure | - | 19.65* | no (tt) (from the logs) | core extracted |
+| range_low | <= 3.9 GHz | 3.56 | 3.474 | 3.709 | yes | core extracted |
+| range_high | >= 4.1 GHz | 4.355 | 4.286 | 4.474 | yes | core extracted |
+| band_overlap | >= 1 MHz | 100.3 | 72 | 129.3 | yes | core extracted |
+| tail_drive | >= 8 GHz | 9.836 | 8.187 | 12.2 | yes | core extracted |
+| iq_error | <= 2 deg, 10 samples | 22.51 | 118.9 | 25.31 | no (tt, ss, ff) | core extracted |
+| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 22.51 | 118.9 | 25.31 | no (tt, ss, ff) (stretch) | core extracted |
+| iq_error_untrimmed | reported deg, 10 samples (stretch) | 34.78 | 207.2 | 38.83 | yes (stretch) | core extracted |
+| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.76-50.41 | 49.74-50.52 | 49.73-50.36 | yes | core extracted |
+| jitter | <= 1.5 ps | 0.9147 | 1.106 | 1.094 | yes | model |
+| jitter_stretch | <= 1 ps (stretch) | 0.9147 | 1.106 | 1.094 | no (ss, ff) (stretch) | model |
+| loop_bandwidth_low | >= 1.5 MHz | 1.724 | 1.87 | 1.869 | yes | model |
+| loop_bandwidth_high | <= 4.5 MHz | 2.068 | 2.101 | 2.274 | yes | model |
+| phase_margin | >= 50 deg | 54.27 | 53.84 | 53.49 | yes | model |
+| lock_time | <= 20 us | 9.16 | 9.448 | 8.96 | yes | model |
+| step_agreement | <= 20 % | 16.59 | 20.45 | 28.89 | no (ss, ff) | core extracted |
+| ref_spur | <= -40 dBc | -87.5 | -80.49 | -97.86 | yes | core extracted |
+| lock_typical | <= 100 ppm | 0.112 | - | - | yes | core extracted |
+| lock_frequency | <= 100 ppm | 0.112 | 0.286 | 0.211 | yes | core extracted |
+| lock_phase | <= 100 ps | 17.25 | 31.56 | 2.43 | yes | core extracted |
+| lock_transistor_count | <= 0 | 0 | 0 | 0 | yes | core extracted |
+| lock_transistor_sign | >= 1 | 1 | 1 | 1 | yes | core extracted |
+| power | <= 40 mW | 20.79 | - | - | yes | core extracted |
 | logic_bench | <= 0 | 0 | - | - | yes | RTL |
-| logic_coverage | >= 5 | 5 | - | - | yes | RTL |
-| flow_setup | >= 0 ns | no figure | - | - | no figure | routed logic |
-| flow_hold | >= 0 ns | no figure | - | - | no figure | routed logic |
-| flow_violations | <= 0 | no figure | - | - | no figure | routed logic |
-| device_stress | <= 1.95 V | 1.825 | 1.737 | 1.924 | yes | core extracted |
-| device_stress_rated | >= 0 V | 1.454 | 1.317 | 1.568 | yes | core extracted |
-| core_source_saturated | >= 0 V | 0.2775 | 0.1585 | 0.3845 | yes | core extracted |
-| core_power | <= 14 mW | 3.361 | 3.243 | 3.561 | yes | core extracted |
-| supply_spur | <= -40 dBc | -50.09 | -48.85 | -49.68 | yes | core extracted |
-| drift_after_calibration | >= 0 MHz | - | -13.39 | - | no (ss) | core extracted |
-| settle_time | <= 10 us | 0.832 | 0.968 | 0.672 | yes | core extracted |
+| logic_coverage | >= 5 | 6 | - | - | yes | RTL |
+| flow_setup | >= 0 ns | 0.0817 | - | - | yes | routed logic |
+| flow_hold | >= 0 ns | 0.1279 | - | - | yes | routed logic |
+| flow_violations | <= 0 | 0 | - | - | yes | routed logic |
+| device_stress | <= 1.95 V | 1.897 | 1.751 | 1.929 | yes | core extracted |
+| device_stress_rated | >= 0 V | 1.37 | 1.502 | 1.389 | yes | core extracted |
+| core_source_saturated | >= 0 V | 0.02986 | 0.114 | 0.2286 | yes | core extracted |
+| core_power | <= 14 mW | 4.643 | 3.434 | 4.182 | yes | core extracted |
+| supply_spur | <= -40 dBc | -52.94 | -59.81 | -63.37 | yes | core extracted |
+| drift_after_calibration | >= 0 MHz | - | 3.334 | - | yes | core extracted |
+| settle_time | <= 10 us | 0.848 | 1 | 0.712 | yes | core extracted |
 | rotation_sense | >= 1 | 1 | 0 | 1 | no (ss) | core extracted |
-| quadrature_from_inphase | <= 5 deg | 1.441 | 1.026 | 1.092 | yes | core extracted |
+| quadrature_from_inphase | <= 5 deg | 0.5263 | 4.675 | 0.4742 | yes | core extracted |
+| iq_per_pct_tank_c | <= 3 deg | 19.25 | 44.75 | 19.28 | no (tt, ss, ff) | core extracted |
+| fo_over_fbare | <= 0.66 (stretch) | 0.979 | 0.9838 | 0.9871 | no (tt, ss, ff) (stretch) | core extracted |
+| trim_step_flip | <= 0.5 deg | 0.3314 | 0.8772 | 0.3169 | no (ss) | core extracted |
+| device_stress_margin | <= 1.9 V | 1.897 | 1.751 | 1.929 | no (ff) | core extracted |
+| amplitude_code_largest | >= 1 | 1 | 0 | 0 | no (ss, ff) | core extracted |
+| tail_window | <= 5 deg | 11.61 | 0.2532 | 13.31 | no (tt, ff) | core extracted |
+| current_window | <= 5 deg | 0.8074 | 15.78 | 0.8328 | no (ss) | core extracted |
+| startup_gain | >= 2 | 3.618 | 2.751 | 3.444 | yes | core extracted |
 
-Generated by benches/results_table.py from the values of the CI rehearsal on a clean clone of 84990b3 (2026-12-21, 5270 s); a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
+Generated by benches/results_table.py from the values of the CI rehearsal on a clean clone of 0a7d28d (2026-12-21); a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
 
-Repeated by hand after that run: `signoff sim signoff/sanquadclock.toml flow` on 419dd29 (the flow and logic of the head):
-setup slack 0.079 ns (slow corner), hold slack 0.136 ns (fast corner), 0 violations, all three
-flow rows met; the lock bench at tt (`benches/lock.py --plot` on 06ba923, the circuits of the
-head): lock_frequency 0.134 ppm, lock_phase 21.04 ps, power 18.28 mW (met), step_agreement
-43.65 % (not met); the lock bench at ss (`signoff sim signoff/sanquadclock.toml lock --corner ss`
-on 05405e1, whose benches and circuits are the head's; what `make loop CORNER=ss` runs): lock_frequency 0.666 ppm, lock_phase 31.49 ps,
-step_agreement 19.94 % (met). The iq bench now waits two reference cycles a trim step at ss
-(design note: the trim's step and reach), and the kit's mismatch of devices written with m is
-drawn at its own sigma (design note: mismatch of devices written with m): at ss nine samples
-read 0.20-0.75 deg after trim and sample 3, whose main coils differ by 1.38 %, 17.3 deg (its I/Q
-phase slips). doc/datasheet.md is generated (`make datasheet`) from this CI rehearsal's two
-sign-off runs.
-
-Other figures: the lock bench holds band 6 at tt (by hand, above) and 10 at ff (the CI
-rehearsal) with a 400 ps reference phase step (its lock rows come from the specification's two-run form: 40
-transistor cycles after the step for the power and the correction, the settle form for the last
-16 cycles); the model bench's bandwidth and margin are printed at the lowest and highest local
-K_VCO over the pump's window (both judged), with the oscillator's vc port capacitance in C2. On
-the extraction the oscillator covers 3.57-4.46 GHz over 16 bands at tt with 4.4 nH main coils
-(design note: the extracted core's bands). Jitter is the model's estimate with a stated
-reference source (-130 dBc/Hz at 10 kHz, -150 dBc/Hz from 1 MHz at 125 MHz); supply_spur
-assumes 10 mV of 125 MHz ripple on vdd. The fine tuning uses native 3.3 V varactors for the
-window's top, judged against their own rating (device_stress_rated); the 1.8 V devices against
-1.95 V. Plots (each names its run, command, corner, core netlist and commit in its title):
-doc/img/tuning_tt.png (benches/plot_tuning.py at tt), doc/img/phase_noise_tt.png (benches/model.py
---plot at tt), doc/img/settle_tt.png and doc/img/lock_tt.png (settle and lock benches at tt), all
-four on the drawn core's extraction; doc/img/qflip_step_tt.png (benches/plot_qflip.py, the
-schematic core of issue 6); doc/img/layout_qvco_core.png, the drawn core, and
-doc/img/logic_routed.png, the logic routed by the flow (flow/picture.py from the flow's own
-picture). The design-review runs and their figures are in
-doc/design_review.rst, the crossings in doc/crossings.md.
+The oscillator is the second cut (design note: the oscillator's second cut, a study of two
+regimes): each corner's amplitude code (tt 15, ss 12, ff 7) runs the cores at the edge of
+triode, quadrature holds from a balanced start at every corner, the tail drive and device stress
+hold the specification's limits (not the plan's 8.5 GHz and 1.90 V at every corner), and the
+coupling stays near the first cut's, 19-45 deg per 1 % of tank capacitance: sample 3, whose main
+coils differ by 1.38 %, lies past the smaller trim step's reach at every corner (iq_error; the
+other samples 0.01-1.32 deg at tt, 0.12-1.75 at ff). The first cut's table (its CI rehearsal of
+84990b3) read: tail_drive 8.09 GHz at ss, iq_error 1.90 / 17.28 / 0.71 deg, jitter 0.30-0.37 ps
+(with no bias or bandgap noise), step_agreement 43.6 / 18.0 / 50.4 %, drift_after_calibration
+-13.4 MHz at ss, power 18.28 mW. Jitter is the model's estimate with a stated reference source
+(-130 dBc/Hz at 10 kHz, -150 dBc/Hz from 1 MHz at 125 MHz), now with the bandgap, the bias cell
+and the core-current DAC as sources of their own and the divider's and buffers' jitter from
+their own devices' noise; supply_spur assumes 10 mV of 125 MHz ripple on vdd. Plots (each names
+its run, command, corner, core netlist and commit in its title): doc/img/phase_noise_tt.png
+(benches/model.py --plot at tt, the second cut's bias); doc/img/layout_qvco_core.png and
+layout_tail_bank.png (the drawn cells); doc/img/tuning_tt.png, settle_tt.png, lock_tt.png and
+qflip_step_tt.png are the first cut's, not redrawn in this issue; doc/img/logic_routed.png, the
+logic routed by the flow. The design-review runs and their figures are in doc/design_review.rst,
+the crossings in doc/crossings.md and the second cut's study note.
 
 ## The drawn core
 
