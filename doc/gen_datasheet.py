@@ -795,7 +795,7 @@ def assumptions():
          "(the kit gives coils none)", "iq_error, iq_error_untrimmed, duty (10 samples a corner)",
          "benches/iq.py SIGMA_L; architecture, quadrature"),
         ("reset after power-up", f"reset held at least {float(rs.group(1)):g} us after vdd is within its range "
-         "(the bandgap and the bias start in up to 6.4 us from a supply ramp; the sequencer's BIAS_WAIT is 1 us "
+         "(the bandgap and the bias start in up to 9.3 us from a supply ramp; the sequencer's BIAS_WAIT is 1 us "
          "from reset)", "the amplitude step, the band search and the lock time (the model counts BIAS_WAIT from reset)",
          "benches/bias.py RESET_AFTER_SUPPLY_US; signoff/pending plan-bias-wait"),
     ]
