@@ -15,7 +15,7 @@ import numpy as np
 import qvco_lib as Q
 import sqc_env as E
 
-CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias"]
+CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias", "sqc_pkdet"]
 T_START = 6e-9          # start-up before the frequency window
 NCYC = 24               # cycles in the frequency window
 STEP = 5e-12            # 50 steps a 4 GHz cycle
@@ -31,6 +31,8 @@ DVDD = 20e-3            # supply step of the pushing figure (+-)
 TRIM_CODES = (0, 32, 63)
 TRIM_FLIP = (31, 33)    # the trim step near the flip: codes either side of the nominal balance
 STRESS_BANDS = (0, 15)  # largest and smallest swing
+T_PK = 80e-9          # the peak detector's read: 8 reference cycles of the logic's default wait (64 ns) and more
+PK_AVG = 4e-9         # pk and the rectifier's margin averaged over the run's last 4 ns
 MM_PCT = 0.5            # the I/Q figure's deterministic tank difference: +0.5 % of C on I, -0.5 % on Q
 
 
@@ -139,6 +141,34 @@ def stress(d, band, vc, amp=None):
     return Q.stress_worst(low, t, wave), val["cs_vds_min"] - val["cs_vdsat"], val, hv, Q.body_forward(devs, t, wave)
 
 
+def pk_read(d, code, vc):
+    """The amplitude step's reading on transistors: sqc_pkdet on the tanks (as in sqc_top) at
+    band 8 (the band the step runs at), vc mid-window, amplitude code `code`, after T_PK from the
+    'lag' kick. Returns (pk as 0/1, the rectifier's margin v(s) - v(sr) in V, the tank's
+    differential peak in V) over the last PK_AVG."""
+    t1 = T_PK - PK_AVG
+    ctl = f"""Xpk ip in qp qn pk vbn vdd 0 sqc_pkdet
+.control
+tran {4 * STEP:.3g} {T_PK:.4g} 0 {STEP:.3g}
+meas tran pk_avg avg v(pk) from={t1:.4g} to={T_PK:.4g}
+let pkm = v(xpk.s)-v(xpk.sr)
+meas tran pk_margin avg pkm from={t1:.4g} to={T_PK:.4g}
+let vid = v(ip)-v(in)
+meas tran pk_vmax max vid from={t1:.4g} to={T_PK:.4g}
+meas tran pk_vmin min vid from={t1:.4g} to={T_PK:.4g}
+let pk_swing = (pk_vmax-pk_vmin)/2
+print pk_avg pk_margin pk_swing
+.endc"""
+    val, _ = _run(d, f"pk_a{code:02d}", ctl, BAND=8, VC=vc, AMP=code)
+    for k in ("pk_avg", "pk_margin", "pk_swing"):
+        if k not in val:
+            raise RuntimeError(f"peak-detector read at code {code}: {k} not measured")
+    a = val["pk_avg"] / E.vdd()
+    if 0.2 < a < 0.8:
+        raise RuntimeError(f"peak-detector read at code {code}: pk at {a:.2f} of vdd, undecided")
+    return int(a > 0.5), val["pk_margin"], val["pk_swing"]
+
+
 def pushing(d, band, vc):
     """df/dVDD (Hz/V) at band, vc: the whole supply (qvco, bias cell, codes) at VDD +- DVDD."""
     f = []
@@ -236,6 +266,9 @@ def main():
                     help="by hand: the largest amplitude code whose stress (band 0, the window's ends) keeps "
                          "qvco_lib.STRESS_TARGET with the DAC saturated, by bisection; prints it for "
                          "qvco_lib.AMP_CODE and stops")
+    ap.add_argument("--pk-search", action="store_true",
+                    help="by hand: the amplitude step on transistors, the logic's binary search (sqc_amp_cal) "
+                         "over sqc_pkdet's readings on the tanks; prints the code it reaches and stops")
     ap.add_argument("--review", action="store_true",
                     help="also the start-sense runs from the kicks and the trim at codes 0, 32, 63 "
                          "(design figures with no row: by hand, make review)")
@@ -257,6 +290,20 @@ def main():
             print(f"# amplitude code {c} ({24 + 2 * c} units): stress {w:.4f} V, DAC margin {cs:.4f} V", file=sys.stderr)
             a, b = (c, b) if w <= Q.STRESS_TARGET and cs >= 0 else (a, c)
         print(f"amp_search_code = {a}")
+        return
+    if args.pk_search:
+        kept = 0
+        for bit in (16, 8, 4, 2, 1):
+            c = kept | bit
+            pk, m, sw = pk_read(d, c, mid)
+            print(f"# amplitude code {c} ({24 + 2 * c} units): pk {pk}, margin {m * 1e3:.1f} mV, "
+                  f"differential peak {sw:.3f} V", file=sys.stderr)
+            if pk == 0:
+                kept = c
+        if kept == 0:
+            pk, m, sw = pk_read(d, 0, mid)
+            print(f"# amplitude code 0: pk {pk}, margin {m * 1e3:.1f} mV, differential peak {sw:.3f} V", file=sys.stderr)
+        print(f"pk_search_code = {kept}")
         return
     if "-" in args.bands:
         a, b = args.bands.split("-")
