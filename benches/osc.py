@@ -163,9 +163,11 @@ print pk_avg pk_margin pk_swing
     for k in ("pk_avg", "pk_margin", "pk_swing"):
         if k not in val:
             raise RuntimeError(f"peak-detector read at code {code}: {k} not measured")
+    # the logic samples pk as a level: above half the supply reads 1 (a level between, the
+    # comparator toggling at its threshold, is printed with the reading)
     a = val["pk_avg"] / E.vdd()
     if 0.2 < a < 0.8:
-        raise RuntimeError(f"peak-detector read at code {code}: pk at {a:.2f} of vdd, undecided")
+        print(f"# peak-detector read at code {code}: pk at {a:.2f} of vdd on average (at its threshold)", file=sys.stderr)
     return int(a > 0.5), val["pk_margin"], val["pk_swing"]
 
 
@@ -269,6 +271,9 @@ def main():
     ap.add_argument("--pk-search", action="store_true",
                     help="by hand: the amplitude step on transistors, the logic's binary search (sqc_amp_cal) "
                          "over sqc_pkdet's readings on the tanks; prints the code it reaches and stops")
+    ap.add_argument("--pk-sweep", action="store_true",
+                    help="by hand: sqc_pkdet's reading, its margin and the tank's differential peak at codes "
+                         "0, 4, ..., 28 and 31 (for the logic's plant tables, tests/cases/plant_*.toml); stops")
     ap.add_argument("--review", action="store_true",
                     help="also the start-sense runs from the kicks and the trim at codes 0, 32, 63 "
                          "(design figures with no row: by hand, make review)")
@@ -290,6 +295,12 @@ def main():
             print(f"# amplitude code {c} ({24 + 2 * c} units): stress {w:.4f} V, DAC margin {cs:.4f} V", file=sys.stderr)
             a, b = (c, b) if w <= Q.STRESS_TARGET and cs >= 0 else (a, c)
         print(f"amp_search_code = {a}")
+        return
+    if args.pk_sweep:
+        codes = list(range(0, 32, 4)) + [31]
+        rs = Q.run_parallel([lambda c=c: pk_read(d, c, mid) for c in codes], Q.max_workers(4))
+        for c, (pk, m, sw) in zip(codes, rs):
+            print(f"pk_sweep_a{c:02d} = {sw:.4f}  # pk {pk}, margin {m * 1e3:.1f} mV")
         return
     if args.pk_search:
         kept = 0
@@ -335,11 +346,11 @@ def main():
     jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
     jobs += [lambda t=t: trim(d, mid, t) for t in (TRIM_CODES if args.review else ())]
     amp = Q.amp_code()
-    # the amplitude code is the largest whose stress keeps the target with the DAC saturated (the
-    # edge of triode): the next code up, at band 0 (the largest swing) and the window's ends, must
-    # miss one of the two (unless the code is the top one)
-    nxt = [(0, x) for x in (lo, hi)] if amp < 31 else []
-    jobs2 = [lambda b=b, x=x: stress(d, b, x, amp + 1) for b, x in nxt]
+    # the amplitude code is the one the logic's step reaches (sqc_amp_cal): sqc_pkdet on the tanks
+    # reads 0 at the code and 1 at the next code up (unless the code is the top one); the stress
+    # and the DAC's saturation at the code are judged by their own rows
+    nxt = [amp, amp + 1] if amp < 31 else [amp]
+    jobs2 = [lambda c=c: pk_read(d, c, mid) for c in nxt]
     # I/Q coupling: Q's phase at band 8 with and without a 1 % tank difference (+0.5 % I, -0.5 % Q),
     # and the trim step near the flip (codes 31 and 33)
     jobs2 += [lambda: phase(d, mid, "ph_mid"),
@@ -442,16 +453,15 @@ def main():
     fw = max((r[4] for r in st), key=lambda r: r[0])
     out["stress_fwd_v"] = fw[0]
     print(f"# stress_fwd_v: {fw[1]} between {fw[2]} (body forward of source or drain)", file=sys.stderr)
-    # the amplitude code and the next one's stress (the code is the largest within the target)
+    # the amplitude code and the peak detector's readings at it and at the next code up (the
+    # code is the one the logic's step reaches: pk 0 at the code, 1 above it)
     out["amp_code"] = amp
     out["amp_units"] = 24 + 2 * amp
     out["stress_target_v"] = Q.STRESS_TARGET
-    if nx:
-        out["amp_next_stress_v"] = max(r[0][0] for r in nx)
-    if nx:
-        out["amp_next_cs_margin_v"] = min(r[1] for r in nx)
-    out["amp_is_largest"] = int(out["stress_v"] <= Q.STRESS_TARGET and min(r[1] for r in st) >= 0 and (
-        not nx or out["amp_next_stress_v"] > Q.STRESS_TARGET or out["amp_next_cs_margin_v"] < 0))
+    out["amp_pk"], out["amp_pk_margin_mv"], out["amp_pk_swing_v"] = nx[0][0], nx[0][1] * 1e3, nx[0][2]
+    if len(nx) > 1:
+        out["amp_next_pk"], out["amp_next_pk_margin_mv"], out["amp_next_pk_swing_v"] = nx[1][0], nx[1][1] * 1e3, nx[1][2]
+    out["amp_is_largest"] = int(nx[0][0] == 0 and (len(nx) == 1 or nx[1][0] == 1))
     # I/Q error per 1 % of main-tank C difference, and the trim step near the flip
     out["iq_ph_mid_deg"] = ph0
     out["iq_ph_mm_deg"] = phmm

@@ -19,10 +19,10 @@ CLOAD = 25e-15          # per tank node: the buffer's and the rotation-sense fli
 TRIM_MID = 32           # the trim code at which the two tanks are nominally equal
 MAP_FILE = ROOT / "spice" / "sqc_tail_map.txt"
 # The amplitude code (sqc_idac: 24 + 2 x code units of the bias cell's unit current) that the
-# logic's amplitude step reaches at each corner: the largest code whose device stress at band 0,
-# at the control window's ends, stays within STRESS_TARGET with the DAC still saturated (the edge
-# of triode; osc.py --amp-search).
-AMP_CODE = {"tt": 15, "ss": 12, "ff": 7, "ss_cold": 27, "ff_hot": 5, "ff_rchigh": 16, "ss_rclow": 1}
+# logic's amplitude step reaches at each corner on transistors: the logic's binary search
+# (sqc_amp_cal) over sqc_pkdet's readings on the tanks at band 8, mid-window (osc.py --pk-search;
+# the osc bench's row amplitude_code_largest reads the detector again at the code and the next).
+AMP_CODE = {"tt": 13, "ss": 24, "ff": 7, "ss_cold": 27, "ff_hot": 5, "ff_rchigh": 16, "ss_rclow": 1}
 STRESS_TARGET = 1.90   # the plan's margin under the 1.95 V rating (design review T2)
 
 

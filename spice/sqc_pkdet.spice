@@ -3,8 +3,10 @@
 * ==========================================================================
 * Ports: ip in (core I's tank), qp qn (core Q's tank: an equal dummy load), pk (CMOS out), vbn
 * (the bias cell's unit nfet gate), vdd, vss.
-* pk = 1 when the tank's differential peak exceeds the target (about 1.6 V: the peak that keeps
-* the core's device stress at 1.90 V; the logic raises the core current's code until pk = 1).
+* pk = 1 when the tank's differential peak exceeds the target (about 1.50 V at tt: the peak at
+* band 8 at which the code the logic's step reaches keeps the core's device stress within the
+* 1.95 V rating at ff, where the tank's top rides on the 1.89 V supply; the logic raises the core
+* current's code until pk = 1; design note: The amplitude step on transistors).
 * Each tank side is AC-coupled (Cc) onto a gate biased at vb; the two nfet followers MIp/MIn share
 * a source s held by Ch and a small bleed, a full-wave peak rectifier: s = vb + k*A - Vgs - dV,
 * A the peak a side, k = Cc/(Cc + the gate side's capacitance), dV the follower's extra drive for
@@ -15,17 +17,18 @@
 * series on vbn and an lvt pfet mirror, as in sqc_vref), so they are vbg times a resistor ratio
 * (sqc_bias: I = vbg / Rr); the ladder is Rr's width and sheet.
 * Q's tank carries the same input network and rectifier (its s unused): the tanks stay balanced.
-* Measured (`SQC_CORNER=<c> python3 benches/pkdet.py`, commit 6122dcc; doc/crossings.md): threshold
-* 1.599 V differential at tt, 1.530-1.635 V over ss, ff and the four crossings (the rectifier's dV
-* moves with temperature: design note: pkdet, the first peak detector); 5.0-5.7 fF on each tank
-* node at 4 GHz; 0.080-0.128 mW.
+* Measured (`SQC_CORNER=tt python3 benches/pkdet.py` on this ladder): threshold 1.497 V differential
+* at tt (1.547 rising, 1.448 falling on the bench's 0.5 us ramps); the other corners and the
+* crossings in doc/crossings.md (the first ladder, 6122dcc: 1.599 V at tt, 1.530-1.635 V elsewhere;
+* the rectifier's dV moves with temperature: design note: pkdet, the first peak detector);
+* 5.3 fF on each tank node at 4 GHz; 0.10 mW at tt.
 .subckt sqc_pkdet ip in qp qn pk vbn vdd vss
 * --- reference: the unit current (stack) into the ladder
 XMn sd vbn nm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; two unit nfets in series on vbn: ~0.46 of the unit current (sqc_vref's stack)
 XMn2 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ; the stack's second unit
 XMd sd sd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ; lvt pfet diode, as sqc_vref's: its gate also biases the comparator's tail
 XMo vr sd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ; mirror into the ladder; vr ~1.4 V leaves it 0.3 V at vdd = 1.71 V
-XRt vr vb vss sky130_fd_pr__res_high_po w=0.69 l=59.71 ; Vt: ~28.7 kOhm, ~0.66 V at tt: sets the threshold (a differential peak of 1.60 V at tt)
+XRt vr vb vss sky130_fd_pr__res_high_po w=0.69 l=55.26 ; Vt: ~26.6 kOhm, ~0.61 V at tt: sets the threshold (a differential peak of 1.50 V at tt)
 XRb vb vss vss sky130_fd_pr__res_high_po w=0.69 l=67.79 ; vb: ~32.5 kOhm, ~0.75 V at tt: the followers' gates fall to vb - k*A, which keeps them within 1.95 V of vdd = 1.89 V up to a 1.8 V differential peak (at vb = 0.60 V: 2.01 V at 1.6 V)
 XCvb vb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF: holds vb against the inputs' coupled ripple
 * --- core I: AC coupling, bias, full-wave rectifier
