@@ -1,0 +1,60 @@
+# osc: the amplitude step on transistors
+
+**Symptom.** The row amplitude_code_largest failed at ss and ff (CI rehearsal of 6971731), and
+the benches ran the core at codes (tt 15, ss 12, ff 7) that the product's own amplitude step
+would not reach. Those codes came from a stress search (`osc.py --amp-search`: the largest code
+whose device stress at band 0 keeps 1.90 V with the DAC saturated), while the logic's step
+(sqc_amp_cal) takes the largest code at which sqc_pkdet reads 0 at band 8. No bench had run the
+peak detector on the oscillator's tanks (pending item amp-loop-transistors).
+
+**Cause.** Two criteria for one code. The stress search stopped at ss on the DAC's saturation
+(code 12, 1.75 V of stress), where the detector, which does not see the DAC, reads 0 up to code
+30-31; at tt and ff the detector's first threshold (1.599 V differential at tt) let the code
+rise past the stress margin.
+
+**Runs.** `osc.py --pk-search` (new): the logic's binary search, five trials from the top bit,
+each a transient of 80 ns from the kick with sqc_pkdet on the tanks as in sqc_top, pk averaged
+over the last 4 ns (the logic's default wait is 64 ns). Stress at band 0 at the window's ends by
+hand (osc.stress at codes around the step's, ss's window 0.374-1.294 V at every corner):
+
+| detector threshold at tt | tt code | ss code | ff code |
+|---|---|---|---|
+| 1.599 V (ladder of 6122dcc; 0971424) | 16-17 | 30-31 | 10-11 |
+| 1.550 V | 14-15 | 27 | 9 |
+| 1.497 V (this ladder; 919dbe0) | 13 | 24 | 7 |
+
+| corner | code: stress at band 0, V (worst device) |
+|---|---|
+| tt | 13: 1.861, 14: 1.867 (n pair, drain to body), 15: 1.893, 16: 1.919, 17: 1.940 (p pair, source to drain) |
+| ff | 6: 1.912, 7: 1.924, 8: 1.935, 9: 1.945, 10: 1.955, 11: 1.991 (n pair, drain to body) |
+
+At ff the tank's top rides at the 1.89 V supply plus the p tail's swing (the p pairs in triode
+join the tank node to the p tail node at its crest), so the n pairs' drain-to-body voltage passes
+1.90 V from code 6 on: the plan's 1.90 V margin at ff would leave the core at about 32 units, and
+even then the tail's swing, which carries the I/Q coupling, is what breaks it. The detector's
+threshold was lowered so that the step keeps the specification's 1.95 V at ff with 26 mV to
+spare (code 7, 1.924 V) and the plan's 1.90 V at tt (code 13, 1.861 V); device_stress_margin at
+ff stays open with this cause.
+
+At ss the detector lets the code rise far above the old stress search's (24 against 12), which
+strengthens the coupling (`SQC_CORNER=ss SQC_AMP=<code> osc.py --bands 0,8,15` at dcd7831):
+
+| ss, code | 12 | 20 | 31 |
+|---|---|---|---|
+| deg per 1 % of main-tank C | 44.8 | 30.5 | 26.3 |
+| trim step near the flip, deg | 0.88 | 0.55 | 0.43 |
+| f_o / f_bare | 0.984 | 0.976 | 0.971 |
+| device stress, V | 1.751 | 1.787 | 1.867 |
+| DAC margin (cs_margin_v), V | +0.114 | -0.022 | -0.092 |
+| pushing, MHz/V (supply spur, dBc) | 25.6 (-59.8) | 73.8 (-50.6) | 107 (-47.4) |
+| core power, mW | 3.43 | 4.38 | 5.18 |
+
+but it takes the DAC out of saturation (row core_source_saturated) above code ~18: the DAC's
+headroom at ss is reworked in its own note.
+
+**Fix.** The osc bench now reads the detector at the corner's code and at the next code up
+(two 80 ns runs in the CI run); amplitude_code_largest is 1 when the detector reads 0 at the code
+and 1 above it, i.e. when the table's code is the one the logic's step reaches. The table
+(benches/qvco_lib.py, AMP_CODE) comes from `--pk-search` at each corner and crossing. The
+detector's threshold is 1.497 V at tt (`benches/pkdet.py`, 919dbe0; its ladder's XRt 59.71 ->
+55.26 um).
