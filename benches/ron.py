@@ -15,6 +15,7 @@ from osc import CELLS, _child_cpu
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 VC = 0.85
+AMP_RESET = 16      # the amplitude code from reset until the step (rtl/sqc_amp_cal.sv, RESET_CODE): the core starts on it
 
 
 def ron(d):
@@ -188,8 +189,9 @@ def ctail_drawn(d, band, tail):
     return E.values(E.run_deck(s, "ron_drive", VSUP=E.vdd(), BAND=band, TAIL=tail, VC=VC, AMP=Q.amp_code()))
 
 
-def gain(d, band, tag):
-    """Core I's tank admittance about its resonance and the pairs' gm at the op. The pair
+def gain(d, band, tag, amp=None):
+    """Core I's tank admittance about its resonance and the pairs' gm at the op, at amplitude
+    code `amp` (default the corner's). The pair
     devices are found in the netlist the run holds by their terminals and model (drain ip,
     gate in, source cm1 or cm3), so that an extraction's split and renamed fingers count too."""
     s = E.subdir(d, f"gain_{tag}")
@@ -208,8 +210,8 @@ ac lin 401 2g 7g
 let y = 1/(v(ip)-v(in))
 wrdata y_{tag}.txt real(y) imag(y)
 .endc"""
-    g = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], AMP=Q.amp_code(),
-                            VC=VC, IKICK=0))
+    g = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band],
+                            AMP=Q.amp_code() if amp is None else amp, VC=VC, IKICK=0))
     y = np.loadtxt(s / f"y_{tag}.txt")
     f, re_y, im_y = y[:, 0], y[:, 1], y[:, 3] if y.shape[1] > 3 else y[:, 2]
     k = np.where(np.diff(np.sign(im_y)) != 0)[0]
@@ -242,8 +244,11 @@ def main():
     if args.drive:
         jobs = [lambda: ron(d), lambda: ctail_drawn(d, tmap.index(top_tail), top_tail)]
     else:
+        # start-up gain at the corner's code and at the code the core starts on (sqc_amp_cal's
+        # RESET_CODE: the amplitude step's first trial), the lower of the two judged
         jobs = [lambda: ron(d), lambda: ctail(d, tmap.index(top_tail), top_tail),
-                lambda: gain(d, 15, "lo"), lambda: gain(d, 0, "hi")]
+                lambda: gain(d, 15, "lo"), lambda: gain(d, 0, "hi"),
+                lambda: gain(d, 15, "lo_reset", AMP_RESET), lambda: gain(d, 0, "hi_reset", AMP_RESET)]
     try:
         res = Q.run_parallel(jobs, workers=4)
     except (RuntimeError, OSError, ValueError) as e:
@@ -258,10 +263,11 @@ def main():
            "ctail_n_ff": c["ctail_n"] * 1e15, "ctail_p_ff": c["ctail_p"] * 1e15,
            "tail_code": top_tail, "fn_ghz": fn / 1e9, "fp_ghz": fp / 1e9, "f_ghz": min(fn, fp) / 1e9}
     if not args.drive:
-        (glo, flo), (ghi, fhi) = res[2], res[3]
+        (glo, flo), (ghi, fhi), (glr, _), (ghr, _) = res[2:6]
         out.update({"startup_gain_loband": glo, "f_res_loband_ghz": flo / 1e9,
                     "startup_gain_hiband": ghi, "f_res_hiband_ghz": fhi / 1e9,
-                    "startup_gain": min(glo, ghi)})
+                    "startup_gain_reset_loband": glr, "startup_gain_reset_hiband": ghr,
+                    "startup_gain": min(glo, ghi, glr, ghr)})
     out.update({"cpu_s": time.process_time() + _child_cpu(), "wall_s": time.time() - t0})
     for k, x in out.items():
         print(f"{k} = {x:.6g}")
