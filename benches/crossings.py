@@ -157,6 +157,12 @@ BLOCKS = {
             ("err_b15_deg", None, 5, "row quadrature_from_inphase: band 15, balanced start"),
             ("stress_v", None, 1.95, "row device_stress: bands 0, 15 at the window's ends"),
             ("cs_margin_v", 0, None, "row core_source_saturated"),
+            ("amp_code", None, None, "the amplitude code (benches/qvco_lib.py, from osc.py --pk-search)"),
+            ("amp_is_largest", 1, None, "row amplitude_code_largest: sqc_pkdet reads 0 at the code, 1 above"),
+            ("iq_deg_per_pct", None, 3, "row iq_per_pct_tank_c: band 8, +-0.5 % of main-tank C"),
+            ("trim_step_flip_deg", None, 0.5, "row trim_step_flip: codes 31 to 33"),
+            ("tail_pts_err_deg", None, 5, "row tail_window: tail coils' L x 1/1.13^2 (band 0), 1/0.87^2 (band 15)"),
+            ("amp_lo_err_deg", None, 5, "row current_window: bands 0, 15 at 0.9 of the code's current"),
         ]},
 }
 
@@ -212,12 +218,29 @@ def job_osc():
     jobs = [lambda b=b: osc.osc_freqs(d, b, [lo, hi]) for b in (0, 15)]
     jobs += [lambda b=b: quad.run(d, f"quad_b{b:02d}", b, mid) for b in (0, 15)]
     jobs += [lambda b=b, x=x: osc.stress(d, b, x) for b in osc.STRESS_BANDS for x in (lo, hi)]
+    # the second cut's rows (osc and quad benches' figures): the detector at the code and the
+    # next, the I/Q coupling, the trim step near the flip, the tail points, the current window
+    amp = Q.amp_code()
+    nst = len(jobs)
+    jobs += [lambda c=c: osc.pk_read(d, c, mid) for c in ([amp, amp + 1] if amp < 31 else [amp])]
+    npk = len(jobs)
+    jobs += [lambda: osc.bare(d, mid)]
+    jobs += [lambda: osc.phase(d, mid, "ph_mid")]
+    jobs += [lambda t=t: osc.phase(d, mid, f"ph_t{t:02d}", trim=t) for t in osc.TRIM_FLIP]
+    jobs += [lambda n=n, b=b, sc=sc: quad.run(d, f"tail_{n}", b, mid, scale=sc) for n, (b, sc) in quad.TAIL_PTS.items()]
+    alo = quad.amp_below(amp)
+    jobs += [lambda b=b: quad.run(d, f"amp_lo_b{b:02d}", b, mid, amp=alo) for b in (0, 15)]
     try:
         r = Q.run_parallel(jobs, workers=4)
+        bar = r[npk]
+        phmm = osc.phase(d, mid, "ph_mm", mm=2 * osc.MM_PCT / 100, cm=bar["cm_diff"])
     except (RuntimeError, OSError, ValueError, KeyError) as e:
         E.fail(str(e))
     (f0, ph0), (f15, ph15), q0, q15 = r[:4]
-    st = r[4:]
+    st = r[4:nst]
+    pk = r[nst:npk]
+    ph_mid, pt0, pt1 = r[npk + 1:npk + 4]
+    tl, ah = r[npk + 4:npk + 6], r[npk + 6:npk + 8]
     out = {"window_lo_v": lo, "window_hi_v": hi, "vc_mid_v": mid}
     for b, f in ((0, f0), (15, f15)):
         out[f"f_b{b:02d}_lo_ghz"], out[f"f_b{b:02d}_hi_ghz"] = f[0] / 1e9, f[1] / 1e9
@@ -239,6 +262,15 @@ def job_osc():
     print(f"# stress_v: {worst[0][1]} between {worst[0][2]}", file=sys.stderr)
     out["stress_v"] = worst[0][0]
     out["cs_margin_v"] = min(s[1] for s in st)
+    out["amp_code"] = amp
+    out["amp_pk_margin_mv"] = pk[0][1] * 1e3
+    out["amp_pk_swing_v"] = pk[0][2]
+    out["amp_is_largest"] = int(pk[0][0] == 0 and (len(pk) == 1 or pk[1][0] == 1))
+    out["iq_deg_per_pct"] = abs(phmm - ph_mid) / (2 * osc.MM_PCT)
+    out["trim_step_flip_deg"] = abs(pt1 - pt0) / (osc.TRIM_FLIP[1] - osc.TRIM_FLIP[0])
+    out["tail_pts_err_deg"] = max(q["err"] for q in tl)
+    out["amp_lo_code"] = alo
+    out["amp_lo_err_deg"] = max(q["err"] for q in ah)
     return out
 
 
