@@ -30,7 +30,7 @@ Xchn ctn nbot chnct vss sqc_coil l=0.66n q=10 fq=8g k=0.5 cox=10f rsub=400
 * p centre tap: 1.0 nH, Q 10 at 8 GHz, ~100 um (a 3.5 L_t choke left the in-phase mode stable)
 Xchp ctp vdd chpct vss sqc_coil l=1.0n q=10 fq=8g k=0.5 cox=12f rsub=400
 * core current: 24 + 2 x code units of 50 uA (1.2-4.3 mA for both cores)
-Xidac nbot a4 a3 a2 a1 a0 vbn vss sqc_idac
+Xidac nbot a4 a3 a2 a1 a0 vbn vdd vss sqc_idac
 * 2 pF (8 Ohm at 8 GHz) holds the n centre tap at RF ground; without it the n tails float in
 * common mode and quadrature weakens
 XCbyp nbot vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
