@@ -354,14 +354,15 @@ def core_source():
     lines and the leaf cells they need."""
     import re
     text = (E.ROOT / "spice" / "sqc_qvco.spice").read_text()
-    md = re.search(r"(?im)^X\S*\s+nbot\s+((?:a\d+\s+)*)vbn\s+vss\s+sqc_idac\b", text)
+    md = re.search(r"(?im)^X\S*\s+nbot\s+((?:a\d+\s+)*)vbn\s+(vdd\s+)?vss\s+sqc_idac\b", text)
     if md:
         bits = md.group(1).split()
         if not hasattr(Q, "amp_code"):
             raise RuntimeError("sqc_qvco has a core-current DAC but qvco_lib has no amplitude code")
         amp = Q.amp_code()
         codes = [f"Va{b[1:]} {b} 0 {E.vdd() if (amp >> int(b[1:])) & 1 else 0}" for b in bits]
-        return "\n".join(codes + [f"Xidac dcs {' '.join(bits)} gcs 0 sqc_idac ; amplitude code {amp}"]), ["sqc_idac"]
+        sup = "vdd " if md.group(2) else ""   # the DAC's local reference takes the deck's supply
+        return "\n".join(codes + [f"Xidac dcs {' '.join(bits)} gcs {sup}0 sqc_idac ; amplitude code {amp}"]), ["sqc_idac"]
     mo = re.search(r"(?im)^XMcs\s+nbot\s+vbn\s+vss\s+vss\s+(\S+)([^;\n]*)", text)
     if not mo:
         raise RuntimeError("sqc_qvco: no core current source found (sqc_idac on nbot, or XMcs)")
