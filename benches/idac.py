@@ -19,6 +19,10 @@ VOUT_NOISE. Prints
                               in 100 ns; the time until the DAC's current stays within 1 % of its
                               final value
   in_1khz_pa .. in_10mhz_pa   with --code: output noise current density (pA/sqrt(Hz))
+  gvbn_dc_ms, gvbn_1khz_rel .. gvbn_10mhz_rel
+                              with --code: the DAC's current against vbn (an AC volt on vbn's
+                              held source): its DC transconductance and its magnitude at each
+                              spot over the DC value (how much of vbn's noise reaches the core)
   cpu_s                       CPU seconds of the ngspice runs
 """
 import argparse
@@ -159,6 +163,7 @@ def noise(d, code):
              "Vnin xin 0 dc 0 ac 1", "Rin xin 0 1k"] + inst("dac", "dcs", code, "gcs")
     ctl = [".control", "op", "let vbn0 = v(vbn)", "print vbn0", "alter vg dc = vbn0", "op",
            "noise v(ncs) vnin dec 10 100 100meg", "setplot previous", "wrdata n_cs.txt onoise_spectrum",
+           "alter vg ac = 1", "ac dec 10 100 100meg", "let gm = mag(v(ncs))", "wrdata g_cs.txt gm",
            ".endc", ".end"]
     try:
         E.ngspice(d, "idac_noise.sp", "\n".join(lines + ctl) + "\n")
@@ -166,7 +171,12 @@ def noise(d, code):
         E.fail(str(e))
     raw = np.loadtxt(d / "n_cs.txt")
     f, s = raw[:, 0], raw[:, 1]
-    return {f"in_{tag}_pa": 1e12 * float(np.exp(np.interp(np.log(x), np.log(f), np.log(s)))) for x, tag in SPOTS}
+    out = {f"in_{tag}_pa": 1e12 * float(np.exp(np.interp(np.log(x), np.log(f), np.log(s)))) for x, tag in SPOTS}
+    raw = np.loadtxt(d / "g_cs.txt")
+    f, g = raw[:, 0], raw[:, 1]
+    out["gvbn_dc_ms"] = 1e3 * g[0]
+    out.update({f"gvbn_{tag}_rel": float(np.interp(np.log(x), np.log(f), g)) / g[0] for x, tag in SPOTS})
+    return out
 
 
 if __name__ == "__main__":
