@@ -19,6 +19,10 @@ VOUT_NOISE. Prints
                               in 100 ns; the time until the DAC's current stays within 1 % of its
                               final value
   in_1khz_pa .. in_10mhz_pa   with --code: output noise current density (pA/sqrt(Hz))
+  itot_1khz_pa .. itot_10mhz_pa
+                              with --code: the same DAC on the bias cell's own vbn (sqc_bgr into
+                              sqc_bias, their noise included): the core current's noise from the
+                              whole bias chain and the DAC together
   gvbn_dc_ms, gvbn_1khz_rel .. gvbn_10mhz_rel
                               with --code: the DAC's current against vbn (an AC volt on vbn's
                               held source): its DC transconductance and its magnitude at each
@@ -160,9 +164,11 @@ def noise(d, code):
              f"Vdd vdd 0 {E.vdd()}", "Xg vbg vdd 0 sqc_bgr", "Xb vbg vbn vbp vdd 0 sqc_bias",
              "Vg gcs 0 dc 0.7 ; the DAC's vbn, held at the bias's operating point (alter below)",
              f"Vd dcs 0 dc {VOUT_NOISE}", "Hcs ncs 0 Vd 1", "Rcs ncs 0 1e12",
-             "Vnin xin 0 dc 0 ac 1", "Rin xin 0 1k"] + inst("dac", "dcs", code, "gcs")
+             "Vnin xin 0 dc 0 ac 1", "Rin xin 0 1k"] + inst("dac", "dcs", code, "gcs") + [
+             f"Vd2 dcs2 0 dc {VOUT_NOISE}", "Hcs2 ncs2 0 Vd2 1", "Rcs2 ncs2 0 1e12"] + inst("tot", "dcs2", code, "vbn")
     ctl = [".control", "op", "let vbn0 = v(vbn)", "print vbn0", "alter vg dc = vbn0", "op",
            "noise v(ncs) vnin dec 10 100 100meg", "setplot previous", "wrdata n_cs.txt onoise_spectrum",
+           "noise v(ncs2) vnin dec 10 100 100meg", "setplot previous", "wrdata n_tot.txt onoise_spectrum",
            "alter vg ac = 1", "ac dec 10 100 100meg", "let gm = mag(v(ncs))", "wrdata g_cs.txt gm",
            ".endc", ".end"]
     try:
@@ -172,6 +178,9 @@ def noise(d, code):
     raw = np.loadtxt(d / "n_cs.txt")
     f, s = raw[:, 0], raw[:, 1]
     out = {f"in_{tag}_pa": 1e12 * float(np.exp(np.interp(np.log(x), np.log(f), np.log(s)))) for x, tag in SPOTS}
+    raw = np.loadtxt(d / "n_tot.txt")
+    f, s = raw[:, 0], raw[:, 1]
+    out.update({f"itot_{tag}_pa": 1e12 * float(np.exp(np.interp(np.log(x), np.log(f), np.log(s)))) for x, tag in SPOTS})
     raw = np.loadtxt(d / "g_cs.txt")
     f, g = raw[:, 0], raw[:, 1]
     out["gvbn_dc_ms"] = 1e3 * g[0]

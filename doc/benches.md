@@ -778,6 +778,24 @@ it (design review P2). The untrimmed I/Q error at the outputs over the last 5 ns
 0d8cbac: -3.17 deg with the dummy, -4.97 deg without, so the dummy takes 1.80 deg of I/Q skew
 out of the untrimmed error (`SQC_CORNER=tt python3 benches/p2_dummy.py`).
 
+## idac (by hand, not a sign-off row)
+The core-current DAC alone (benches/idac.py, by hand; no row) on sqc_bgr into sqc_bias as the
+top has them, one operating point: the DAC's output held by a source at 0.10, 0.15, 0.20, 0.30
+and 0.45 V (the n centre tap's range over the corners' amplitude codes), codes 0, 1, 2, 4, 8, 16
+and 31; I_unit is a unit nfet on vbn with its drain at vbn (as sqc_env.measure_unit_bias).
+Prints iunit_ua, ratio_c<code>_v<out> = I / ((24 + 2 code) I_unit), ratio_min and ratio_max,
+vdsat_v (the base units' at code 31, out at 0.10 V), sat_worst_mv (the smallest drain voltage less
+vdsat over all its units there, each bit's under its switch), power_ref_mw (the local
+reference's own supply power), settle_us (code 31, out at 0.2 V: vbn stepped from 0 to its
+operating point in 100 ns, the time until the current stays within 1 %), cpu_s. With
+`--code N`, at code N and out at 0.2 V: in_<f>_pa, the DAC's own output noise current (.noise
+through a 1 V/A transresistor, vbn held noiseless at its operating point, as the model's
+bias-noise deck); itot_<f>_pa, the same DAC on the bias cell's own vbn (the bias chain's noise
+with the DAC's); gvbn_dc_ms and gvbn_<f>_rel, the DAC's current against an AC volt on vbn (its
+transconductance at DC, and at each spot over it), at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz.
+Run against an older cell by running the script from a checkout of that commit (the instance
+takes its ports by name, with or without vdd).
+
 ## crossings
 
 Not a sign-off bench: each block's shortest bench, once, by hand, at the crossings of the
