@@ -14,12 +14,19 @@
 * gates take the diode's voltage through a low-pass (XRf and their own ~100 pF), so that the
 * reference's noise, which the units multiply by 43, reaches the core only below ~80 kHz
 * (design note: The core-current DAC's headroom at ss).
+* Measured (`SQC_CORNER=<c> python3 benches/idac.py --code <code>`, the devices of commit 6029d6f):
+* saturation voltage 0.071 / 0.087 / 0.059 V at tt / ss / ff (the bias's unit nfet: 0.184 /
+* 0.230 / 0.152); current over (24 + 2 code) I_unit 0.98-1.02 at tt and ff and 0.99-1.03 at ss
+* with out at 0.15-0.30 V, 0.92-0.95 at 0.10 V; the reference takes 0.29-0.45 mW; the current
+* settles in 7.7-9.3 us after vbn; own output noise 78-85 pA/sqrt(Hz) at 1 MHz (the old cell
+* 59-84), 1.0-1.1 nA at 100 kHz (0.14-0.21); with the bias chain's noise, 84-91 pA at 1 MHz
+* (the old cell 206-236: vbn reaches the units through the low-pass).
 .subckt sqc_idac out a4 a3 a2 a1 a0 vbn vdd vss
 * --- the local reference: two unit currents from vbn, mirrored into the DAC's own diode
 XMr pr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=2 m=2 ; two of the bias cell's unit nfet: 2 I_unit, its drain near vbn as the bias diode's, so the copy is exact
-XPd pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 mult=2 m=2 ; lvt diode at 2 I_unit: its foot sits 0.03-0.1 V over vbn at tt, ss and ff (XMr's drain as the bias diode's); l=4: little drain error against XPm
-XPm g pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 mult=2 m=2 ; the mirror's output: 2 I_unit into the local diode; its drain 0.3 V under XPd's costs under 1 % at l=4
-XRl g x vss sky130_fd_pr__res_high_po w=0.69 l=6.5 ; level shift, ~3.5 kOhm: 2 I_unit R is ~0.35 V at every corner (I_unit is vbg over the bias's res_high_po replica), so XMl's drain sits at 0.20-0.29 V, where the n centre tap runs, not at its gate
+XPd pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 mult=2 m=2 ; lvt diode at 2 I_unit: its foot sits 0.04-0.09 V over vbn at tt, ss and ff (XMr's drain as the bias diode's); l=4: little drain error against XPm
+XPm g pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 mult=2 m=2 ; the mirror's output: 2 I_unit into the local diode; its drain 0.3 V under XPd's costs 0.5 % at l=4
+XRl g x vss sky130_fd_pr__res_high_po w=0.69 l=6.5 ; level shift, ~3.5 kOhm: 2 I_unit R is ~0.35 V at every corner (I_unit is vbg over the bias's res_high_po replica), so XMl's drain sits at 0.19-0.28 V, where the n centre tap runs, not at its gate
 XMl x g vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 mult=2 m=2 ; the local diode: two DAC units at 2 I_unit
 XRf g gf vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 ; ~20 kOhm: with the units' gates (~100 pF) a low-pass near 80 kHz on the reference's and vbn's noise; it sets the DAC's start-up, ~9 us to 1 % (the cost)
 * --- base: 24 units always on. Unit w=128 l=1: 0.087 V of saturation voltage at ss (0.230 for the
