@@ -13,7 +13,7 @@
 * DAC's own drain; every DAC unit carries one unit current at that diode's overdrive. The units'
 * gates take the diode's voltage through a low-pass (XRf and their own ~100 pF), so that the
 * reference's noise, which the units multiply by 43, reaches the core only below ~80 kHz
-* (design note: The core-current DAC's headroom at ss).
+* (design note: The core-current DAC left saturation at ss).
 * Measured (`SQC_CORNER=<c> python3 benches/idac.py --code <code>`, the devices of commit 6029d6f):
 * saturation voltage 0.071 / 0.087 / 0.059 V at tt / ss / ff (the bias's unit nfet: 0.184 /
 * 0.230 / 0.152); current over (24 + 2 code) I_unit 0.98-1.02 at tt and ff and 0.99-1.03 at ss

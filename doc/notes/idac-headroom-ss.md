@@ -1,4 +1,4 @@
-# idac: the core-current DAC left saturation at ss, and the amplitude step ran to its top
+# idac: the core-current DAC left saturation at ss
 
 **What failed.** On transistors the amplitude step (`osc.py --pk-search`, commit 0971424) reached
 code 30-31 at ss, 16-17 at tt and 10 at ff. At ss, code 31, the DAC's base units' drain sat
@@ -28,7 +28,7 @@ p_qvco_mw 5.18). At tt the step's code 17 left 1.941 V of device stress, over th
 nfets on vbn, an lvt pfet mirror (w=40 l=4, its diode's foot near vbn so that the two unit nfets
 copy the bias diode at its drain voltage), a local diode of two DAC units whose drain a
 res_high_po level shift (2 I_unit R, about 0.35 V at every corner since I_unit is vbg over the
-bias's res_high_po replica) holds at 0.20-0.29 V, where the n centre tap runs; the units' gates
+bias's res_high_po replica) holds at 0.19-0.28 V, where the n centre tap runs; the units' gates
 through 20 kOhm (res_xhigh_po) with their own ~100 pF, a low-pass near 80 kHz. The saturation
 voltage falls to 0.087 V at ss (0.071 tt, 0.059 ff), the DAC now gives its code's current, and
 the step stops where the swing reaches the threshold: `osc.py --pk-search` (cell of 6029d6f,
@@ -48,17 +48,41 @@ model's bias-noise deck updated).
 | ss 28 | new | -0.007 | 1.959 | 65.7 | -51.6 | 39.0 | 0.587 | 6.02 |
 | ss 20 (new step's code) | new | +0.038 | 1.890 | 34.4 | -57.2 | 35.2 | 0.577 | 5.44 |
 | tt 17 | old | +0.001 | 1.941 | 74.9 | -50.5 | 17.3 | 0.294 | 4.91 |
-| tt 17 | new | +0.049 | 2.050 | 40.6 | -55.8 | 22.2 | | 5.90 |
+| tt 17 | new | +0.049 | 2.050 | 40.6 | -55.8 | 22.2 | 0.341 | 5.90 |
 | tt 11 (new step's code) | new | +0.149 | 1.890 | 7.1 | -70.9 | 26.3 | 0.441 | 5.06 |
-FFROWS
+| ff 10 | old | +0.125 | 1.962 | 24.0 | -60.3 | 13.9 | 0.236 | 4.74 |
+| ff 10 | new | +0.155 | 2.055 | 20.1 | -61.9 | 16.9 | 0.262 | 5.72 |
+| ff 7 (new step's code) | new | +0.242 | 1.953 | 21.5 | -61.3 | 20.4 | 0.326 | 5.20 |
 
 At ss, code 20, the next code up holds 1.902 V of stress and +0.030 V of DAC margin
 (amp_is_largest 1). Development scans (osc.py's stress and phase runs alone, window of the ss run
 0.374-1.294 V): old DAC at ss code 12 (qvco_lib.AMP_CODE) +0.114 V, 1.751 V, 44.8 deg per 1 %;
 old at code 20 -0.022 V, 1.787 V, 30.5 deg; new at code 12 +0.166 V, 1.775 V, 37.4 deg.
 
-**The DAC alone** (`SQC_CORNER=<c> python3 benches/idac.py --code <c's code>`, IDACRUN):
-IDACFIG
+**The DAC alone** (`SQC_CORNER=<c> python3 benches/idac.py --code <c's code>`, the new cell at 7bade5d, the old at 0971424 run with the same script, both at the new step's codes, out at 0.2 V for the noise):
+
+| | tt, code 11 new / old | ss, code 20 new / old | ff, code 7 new / old |
+|---|---|---|---|
+| saturation voltage (V) | 0.071 / 0.184 | 0.087 / 0.230 | 0.059 / 0.152 |
+| I / ((24 + 2 code) I_unit), codes 0-31, out 0.15-0.30 V | 0.978-1.019 / 0.758-0.921 | 0.988-1.034 / 0.693-0.917 | 0.977-1.018 / 0.796-0.919 |
+| same, out 0.10 V | 0.933-0.941 / 0.592-0.620 | 0.924-0.939 / 0.522-0.553 | 0.940-0.945 / 0.647-0.671 |
+| settles after vbn (us, to 1 %) | 8.6 / 0.09 | 9.3 / 0.09 | 7.7 / 0.10 |
+| reference's power (mW) | 0.36 / 0 | 0.29 / 0 | 0.45 / 0 |
+| own noise at 100 kHz / 1 MHz / 10 MHz (pA/sqrt(Hz)) | 1037, 79, 39 / 177, 70, 33 | 1135, 85, 43 / 141, 59, 32 | 1096, 83, 36 / 215, 84, 37 |
+| with the bias chain's noise, same spots | 1322, 84, 39 / 854, 216, 95 | 1504, 91, 43 / 876, 206, 100 | 1365, 90, 36 / 878, 236, 97 |
+| current from vbn at 100 kHz / 1 MHz over DC | 0.74 / 0.11 | 0.71 / 0.10 | 0.77 / 0.12 |
+
+The DAC's own noise is the model's source 'idac' (vbn held noiseless); below ~300 kHz it is
+5-8 times the old cell's (the local reference's flicker, times 43), above 1 MHz about the same.
+With the bias chain's noise, which the model books as 'bias' through the oscillator's static
+sensitivity to vbn, the new cell passes 2.3-2.7 times less at 1 and 10 MHz: vbn now reaches the
+units through the low-pass. The model's split (static pushing from vbn) does not see that
+low-pass; its 'bias' share through the core current is overstated for this cell.
+
+At the n centre tap's DC at the step's code (about 0.22 V at tt, 0.30 at ff, 0.13 at ss: the
+units' margin plus their saturation voltage) the current is within 2 % of (24 + 2 code) I_unit
+at tt and ff and 3-4 % short at ss, where the tap sits near the units' saturation edge (an l=1
+unit's output conductance).
 
 **Costs and what stays open.**
 - The I/Q coupling: at ss the saturated DAC at code 20 gives 35.2 deg per 1 % where the old DAC
@@ -66,7 +90,7 @@ IDACFIG
   0.5). The triode DAC behaved as a resistor to ground, the rail-limited regime whose coupling is
   the stronger (design note: In-phase mode in the current-limited core); the core's
   pushing then was 107 MHz/V. The DAC does not choose between the two; the core's owners do.
-- Start-up: the gate low-pass settles in SETTLE after vbn (to 1 % of the current), against the
+- Start-up: the gate low-pass settles in 7.7-9.3 us after vbn (to 1 % of the current), against the
   sequencer's BIAS_WAIT of 1 us after reset (rtl/sqc_seq.sv) and the datasheet's reset held 10 us
   after the supply (the bias starts in up to 9.3 us). Without the low-pass the DAC settles in
   0.55 us at ss but its own noise at 1 MHz is 588 pA/sqrt(Hz), ten times the old cell's; with
