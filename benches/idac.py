@@ -67,12 +67,14 @@ def inst(name, out, code, gate):
 
 
 def devices():
-    """(name, drain node inside the cell) of every unit nfet whose gate is not a code bit."""
+    """(name, drain node inside the cell) of every nfet_01v8 in sqc_idac that is no diode and no
+    switch (its gate not a code bit): the current units."""
     out = []
     for line in (E.ROOT / "spice" / "sqc_idac.spice").read_text().splitlines():
         tok = line.split(";", 1)[0].split()
-        if tok and tok[0][0] in "Xx" and "nfet_01v8" in line and not tok[2].startswith("a") and tok[1] != tok[2]:
-            out.append((tok[0].lower(), tok[1].lower(), tok[5] if len(tok) > 5 else ""))
+        if (len(tok) > 5 and tok[0][0] in "Xx" and tok[5] == "sky130_fd_pr__nfet_01v8"
+                and not tok[2].startswith("a") and tok[1] != tok[2]):
+            out.append((tok[0].lower(), tok[1].lower()))
     return out
 
 
@@ -97,14 +99,11 @@ def main():
     ctl = [".control", "op", "let iunit = i(vtn)", "let iref = i(vref)", "print iunit iref"]
     ctl += [f"let i_{n} = -i(vo_{n})" for _, _, n in names] + ["print " + " ".join(f"i_{n}" for _, _, n in names)]
     # headroom of every unit at code 31, out at the lowest VOUT
-    nlow = f"d31_0"
+    nlow = "d31_0"
     sat = []
-    for dev, drain, model in devices():
-        if dev in ("xmr",):
-            continue
-        m = "sky130_fd_pr__nfet_01v8"
+    for dev, drain in devices():
         vd = f"v(o_{nlow})" if drain == "out" else f"v(x{nlow}.{drain})"
-        ctl += [f"let sat_{dev} = {vd} - @m.x{nlow}.{dev}.m{m}[vdsat]", f"print sat_{dev}"]
+        ctl += [f"let sat_{dev} = {vd} - @m.x{nlow}.{dev}.msky130_fd_pr__nfet_01v8[vdsat]", f"print sat_{dev}"]
         sat.append(dev)
     ctl += [f"let vdsat_b = @m.x{nlow}.xmb0.msky130_fd_pr__nfet_01v8[vdsat]", "print vdsat_b", ".endc", ".end"]
     try:
