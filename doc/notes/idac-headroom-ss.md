@@ -54,6 +54,20 @@ model's bias-noise deck updated).
 | ff 10 | new | +0.155 | 2.055 | 20.1 | -61.9 | 16.9 | 0.262 | 5.72 |
 | ff 7 (new step's code) | new | +0.242 | 1.953 | 21.5 | -61.3 | 20.4 | 0.326 | 5.20 |
 
+Crossings, by hand (`osc.py --pk-search` then the run above, the cell of 6029d6f): the step
+reaches code 7 at ss_cold and 10 at ss_rclow.
+
+| crossing, code | DAC | cs_margin_v | stress_v | pushing_mhz_v | supply_spur_dbc | iq_deg_per_pct | trim_step_flip_deg | p_qvco_mw |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold 7 | new | +0.066 | 1.821 | 114.5 | -46.8 | 50.5 | 1.164 | 4.53 |
+| ss_cold 7 | old | +0.038 | 1.733 | 193.5 | -42.2 | 197.4 | 2.513 | 2.87 |
+| ss_rclow 10 | new | +0.059 | 1.852 | 23.8 | -60.4 | 20.4 | 0.302 | 4.94 |
+
+At ss_cold both cells keep their margin at code 7; the pushing (new: 114.5 MHz/V at band 0, 63.4
+at band 8, 39.4 at band 15) and the weak coupling are the core's at -40 C, not the DAC's
+headroom. The old cell there takes 0.63 of the new one's power at the same code (its l=0.5 units'
+current falls at the tap's low drain voltage), and quadrature barely held (197 deg per 1 %).
+
 At ss, code 20, the next code up holds 1.902 V of stress and +0.030 V of DAC margin
 (amp_is_largest 1). Development scans (osc.py's stress and phase runs alone, window of the ss run
 0.374-1.294 V): old DAC at ss code 12 (qvco_lib.AMP_CODE) +0.114 V, 1.751 V, 44.8 deg per 1 %;
@@ -96,6 +110,10 @@ unit's output conductance).
   0.55 us at ss but its own noise at 1 MHz is 588 pA/sqrt(Hz), ten times the old cell's; with
   ~4 kOhm, 2.1 us and 266 pA (development runs at ss, code 17). The sequencer's wait (or the
   stated reset time) has to cover the DAC's start, or the low-pass goes: pending.
+- At ff the step's code 7 leaves 1.953 V of device stress (the old cell at its code 10: 1.962 V),
+  over the 1.90 V target (stress judged at band 0 and the window's ends, the swing read at the
+  mid band and mid-window). Where the threshold sits against stress at ff is sqc_pkdet's and the
+  step's question (their owners).
 - qvco_lib.AMP_CODE, ron.py's stand-in core currents (STANDIN) and the model's figures were
   measured on the old cell; they need their runs again on this one (their owners).
 - A DAC that reports its own headroom (a comparator of out against the local diode's drain) would
