@@ -98,6 +98,17 @@ units' margin plus their saturation voltage) the current is within 2 % of (24 + 
 at tt and ff and 3-4 % short at ss, where the tap sits near the units' saturation edge (an l=1
 unit's output conductance).
 
+Over the four crossings (`SQC_CORNER=<crossing> python3 benches/idac.py`, commit 70e4bdb) the
+saturation voltage is 0.054-0.094 V and the current over (24 + 2 code) I_unit, codes 0-31, out at
+0.15-0.30 V, 0.942-0.982 at ss_cold, 0.968-1.017 at ss_rclow, 1.002-1.051 at ff_hot and
+0.990-1.031 at ff_rchigh; the start takes 7.1-10.2 us. Two parts of that spread: the two unit
+nfets' drain (the lvt pfet diode's foot) sits 0.19 V under vbn at ss_cold and 0.11 V over it at
+ff_hot (-1.7 % and +1.0 % of their copy), and the local diode's drain, 0.35-0.37 V under its gate
+at every corner, follows the gate's temperature: 0.17 V at ff_hot to 0.31 V at ss_cold, where the
+n centre tap runs at about 0.12 V (the margin plus the saturation voltage at code 7). Longer units
+(l=2 at w=256, the same saturation voltage) would lower the output conductance that turns those
+offsets into current, at four times the area (about 45 000 um^2 for 88 units): not tried.
+
 **Costs and what stays open.**
 - The I/Q coupling: at ss the saturated DAC at code 20 gives 35.2 deg per 1 % where the old DAC
   deep in triode at code 31 gave 26.3 and the trim step near the flip is 0.58 deg (row: at most
