@@ -12,7 +12,8 @@ p_qvco_mw 5.18). At tt the step's code 17 left 1.941 V of device stress, over th
 **Cause.** Two parts.
 - The DAC's units were the bias's unit nfet (w=4 l=0.5) on vbn: 0.230 V of saturation voltage at
   ss, 0.184 at tt. At l=0.5 their current also falls with the drain voltage: 0.83-0.92 of the unit
-  current at 0.2-0.3 V against the bias diode's at vbn (~0.84 V), so that no code gave
+  current at 0.2-0.3 V against the bias diode's at vbn (~0.84 V; a development run on the
+  kit's models), so that no code gave
   (24 + 2 code) I_unit (benches/idac.py at 4bee914 run on the cell of 0971424: 0.52-0.96 of it
   over 0.10-0.45 V at ss).
 - At ss, once the units left saturation, the DAC's current stopped growing with the code: the
@@ -30,7 +31,8 @@ copy the bias diode at its drain voltage), a local diode of two DAC units whose 
 res_high_po level shift (2 I_unit R, about 0.35 V at every corner since I_unit is vbg over the
 bias's res_high_po replica) holds at 0.19-0.28 V, where the n centre tap runs; the units' gates
 through 20 kOhm (res_xhigh_po) with their own ~100 pF, a low-pass near 80 kHz. The saturation
-voltage falls to 0.087 V at ss (0.071 tt, 0.059 ff), the DAC now gives its code's current, and
+voltage falls to 0.087 V at ss (0.071 tt, 0.059 ff), the DAC now gives its code's current
+(within 2 % at tt and ff, 3-4 % short at ss's tap voltage; below), and
 the step stops where the swing reaches the threshold: `osc.py --pk-search` (cell of 6029d6f,
 devices unchanged to this note's commit) reaches code 11 at tt, 20 at ss, 7 at ff. At those codes
 the stress rule's largest code (row amplitude_code_largest) is the same code at tt and ss.
