@@ -33,10 +33,11 @@ import sqc_env  # noqa: E402
 CELLS = ["sqc_bgr", "sqc_bias"]
 TSTOP = 12e-6
 # The bandgap and the bias start 4.6-9.3 us after a 100 ns supply ramp over tt, ss, ff and the four
-# crossings (this bench at 472ecb3, after the output branch's noise cut; 2.7-6.4 us before it), and
-# the sequencer's BIAS_WAIT is 1 us from reset: the top assumes reset held this long after the
-# supply is within its range (datasheet).
-RESET_AFTER_SUPPLY_US = 10.0
+# crossings (this bench at 472ecb3, after the output branch's noise cut; 2.7-6.4 us before it); the
+# core-current DAC's gate filter then settles 7.1-10.2 us after vbn (benches/idac.py at 7bade5d,
+# design note: the core-current DAC's headroom at ss); the sequencer's BIAS_WAIT is 1 us from reset:
+# the top assumes reset held this long after the supply is within its range (datasheet).
+RESET_AFTER_SUPPLY_US = 20.0
 # each CML cell's load resistor: (name, model, w, l)
 LOADS = [("div", "res_high_po", 0.69, 7.8), ("buf1", "res_high_po", 6, 4.8), ("buf2", "res_high_po", 6, 5.6),
          ("iqdet", "res_high_po", 1, 23), ("qsense", "res_high_po", 0.35, 7.3)]
