@@ -20,8 +20,10 @@
 #              columns, bottom plates up on met3
 #   y 42..60   the four bank switches (bit k in row k) on the core's centre line, b_k lines
 #              straight across both cores
-#   y 60..68   the band inverters on the cell's centre line, vpl, bb_k lines across
-#   y 69..103  one res_high_po snake a floating plate
+#   y 60..68   the band inverters on the cell's centre line (vpo line under their nfets),
+#              vpl, bb_k lines across
+#   y 69..103  one res_high_po snake a floating plate; on the centre line, the two snakes of
+#              the vpo divider (the on plates' bias)
 # Tank buses: met5, vertical, one over each pair device (ip over Mn1/Mp1, in over Mn2/Mp2);
 # every tank connection is a met4 stub at its own height and a via4 under the bus.
 # Layers: met1 inside devices, met2 horizontal lines, met3 vertical lines, met4/met5 tank.
@@ -61,6 +63,7 @@ set yip 11.6          ;#                 pfets
 set ybn 61.0          ;# band inverters: nfets
 set ybp 63.4          ;#                 pfets
 set yvpl 65.4         ;# vpl rail (met2)
+set yvpo 60.5         ;# vpo line (met2) under the band inverters' nfets
 set yB0 66.1          ;# bb_k line at yB0 + 0.6 k
 set yR0 68.8          ;# bottom of the bias resistors
 set pitch 6.05        ;# MIM column pitch: 4.86 um plate, and capm 1.34 um from the next plate
@@ -291,7 +294,7 @@ for {set k 0} {$k < 4} {incr k} {
 
 # --- inverters on the cell's centre line: nfet 0.42 / pfet 0.84 um, drains on the left strip
 # (met3 output stub), sources on the right strip, gate column between the devices
-proc inverter {name x yn yp ysrc psrc yout yin} {
+proc inverter {name x yn yp nsrc psrc yout yin} {
     dev ${name}n sky130_fd_pr__nfet_01v8 $x $yn -1 guard 0 w 0.42 l 0.15 nf 1
     dev ${name}p sky130_fd_pr__pfet_01v8 $x $yp -1 guard 1 viagt 100 w 0.84 l 0.15 nf 1
     # gate; the unused pads (nfet bottom, pfet top) grown to met1's minimum area
@@ -308,9 +311,16 @@ proc inverter {name x yn yp ysrc psrc yout yin} {
     stack [expr {$x - 0.24}] [expr {$yp - 0.24}] 1 3
     vline metal3 [expr {$x - 0.24}] $yn $yout 0.3
     stack [expr {$x - 0.24}] $yout 2 3
-    # nfet source: right strip, right and down to the vss rail
+    # nfet source: right strip, right and down to the vss rail (trim), or to a via onto the
+    # vpo line (met2) half-way to the rail (band)
     hline metal1 [expr {$x + 0.24}] [expr {$x + 0.6}] $yn 0.23
-    vline metal1 [expr {$x + 0.6}] [expr {$yn - 1.0}] $yn 0.23
+    if {$nsrc == "vss"} {
+        vline metal1 [expr {$x + 0.6}] [expr {$yn - 1.0}] $yn 0.23
+    } else {
+        vline metal1 [expr {$x + 0.6}] $::yvpo $yn 0.23
+        hline metal1 [expr {$x + 0.6}] [expr {$x + 0.78}] $::yvpo 0.23
+        stack [expr {$x + 0.78}] $::yvpo 1 2
+    }
     # pfet source: to vdd (the ring's met1, trim) or up on met2 to vpl (band)
     if {$psrc == "vdd"} {
         hline metal1 [expr {$x + 0.24}] [expr {$x + 0.6}] [expr {$yp + 0.24}] 0.23
@@ -323,12 +333,12 @@ proc inverter {name x yn yp ysrc psrc yout yin} {
 set s -1
 for {set k 0} {$k < 6} {incr k} {
     set xk [lindex $xinv $k]
-    inverter It$k $xk $yin $yip vdd vdd [expr {$yL0 + 0.6*$k}] [expr {$yL0 + 0.6*$k}]
+    inverter It$k $xk $yin $yip vss vdd [expr {$yL0 + 0.6*$k}] [expr {$yL0 + 0.6*$k}]
 }
 set xbinv {-5.0 -2.6 2.6 5.0}
 for {set k 0} {$k < 4} {incr k} {
     set xk [lindex $xbinv $k]
-    inverter Ib$k $xk $ybn $ybp vpl vpl [expr {$yB0 + 0.6*$k}] [expr {$ys0 + 4.6*$k + 1.775}]
+    inverter Ib$k $xk $ybn $ybp vpo vpl [expr {$yB0 + 0.6*$k}] [expr {$ys0 + 4.6*$k + 1.775}]
     label_at b$k metal2 [expr {$xk + 1.2}] [expr {$ys0 + 4.6*$k + 1.775}]
 }
 # inverter rails (met1): vss under the nfets, vdd on the pfets' rings, vpl (met2) above
@@ -347,6 +357,45 @@ vline metal3 -0.6 [expr {$yn - 2.285}] [expr {$ybn - 1.0}] 0.3
 foreach y [list [expr {$yp - $wp/2.0 - 0.825}] [expr {$yip + 1.25}] [expr {$ybp + 1.25}]] { stack 0.6 $y 1 3 }
 vline metal3 0.6 [expr {$yp - $wp/2.0 - 0.825}] [expr {$ybp + 1.25}] 0.3
 label_at vss metal1 -20.0 [expr {$yn - 2.285}]
+
+# --- vpo, the on plates' bias: a res_high_po divider from vdd in the free column on the centre
+# line above the band inverters, both snakes' contacts at the bottom (y = yR0 + 1): the bottom
+# resistor (vss, vpo ends) at the left, the top one (vdd, vpo ends) to its right. vss comes up
+# on met1 at x = -6.3 from the inverters' vss rail, vdd on met1 from their vdd rail, vpo goes
+# along met2 over the top resistor's contacts and down on met1 at x = +6.3 to the vpo line.
+proc snake {name x l nx} {
+    # a res_high_po_0p35 snake whose left contact is at x, both contacts at yR0 + 1, with li,
+    # a contact and met1 on each (design note: The bias resistors' contacts carried no metal)
+    set w [expr {($nx - 1) * 0.83}]
+    dev $name sky130_fd_pr__res_high_po_0p35 [expr {$x + $w/2.0}] [expr {$::yR0 + $l/2.0}] -1 \
+        guard 0 w 0.35 l $l nx $nx snake 1
+    foreach xc [list $x [expr {$x + $w}]] {
+        rect locali [expr {$xc - 0.175}] [expr {$::yR0 + 0.1}] [expr {$xc + 0.175}] [expr {$::yR0 + 2.06}]
+        box values [i [expr {$xc - 0.085}]] [i [expr {$::yR0 + 0.915}]] [i [expr {$xc + 0.085}]] [i [expr {$::yR0 + 1.085}]]
+        sky130::mcon_draw vert
+        pad metal1 $xc [expr {$::yR0 + 1.0}] 0.18
+    }
+}
+set xpb -5.5                             ;# the bottom resistor's vss contact
+set xpt -3.0                             ;# the top resistor's vdd contact
+set nxt 10
+set yc [expr {$yR0 + 1.0}]
+snake Rpb $xpb 10.53 2
+snake Rpt $xpt 33.92 $nxt
+set xpbo [expr {$xpb + 0.83}]
+set xpto [expr {$xpt + ($nxt - 1) * 0.83}]
+# vss: left to x = -6.3, down to the rail
+hline metal1 -6.3 $xpb $yc 0.3
+vline metal1 -6.3 [expr {$ybn - 1.0}] $yc 0.3
+# vdd: down to the band inverters' vdd rail
+vline metal1 $xpt [expr {$ybp + 1.25}] $yc 0.3
+# vpo: met2 along the contacts' row from the bottom resistor's vpo end to x = +6.3, down on met1
+# to the vpo line, which runs under the four band inverters' nfets
+foreach x [list $xpbo $xpto 6.3] { stack $x $yc 1 2 }
+hline metal2 $xpbo 6.3 $yc 0.3
+vline metal1 6.3 $yvpo $yc 0.3
+stack 6.3 $yvpo 1 2
+hline metal2 -4.4 6.48 $yvpo 0.3
 label_at vdd metal1 -20.0 [expr {$yp - $wp/2.0 - 0.825}]
 
 # --- bottom strip, one half a side of the centre line (mirror images): the two trim nodes'
