@@ -380,7 +380,7 @@ set xpb -5.5                             ;# the bottom resistor's vss contact
 set xpt -3.0                             ;# the top resistor's vdd contact
 set nxt 10
 set yc [expr {$yR0 + 1.0}]
-snake Rpb $xpb 10.53 2
+snake Rpb $xpb 3.88 2
 snake Rpt $xpt 33.92 $nxt
 set xpbo [expr {$xpb + 0.83}]
 set xpto [expr {$xpt + ($nxt - 1) * 0.83}]

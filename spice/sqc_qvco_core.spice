@@ -6,7 +6,7 @@
 * Each tank carries a 4-bit switched MIM bank (code b3..b0, shared by I and Q) and its half of
 * the differential trim bank (code t5..t0: t*C_u on I, (63-t)*C_u on Q). vpl (0.84 V at tt, from
 * sqc_vref) biases the banks' off plates and the trim nodes; the on plates sit at vpo, about
-* vdd/20 from a divider in the cell (design note: The main bank's on plates below ground at ff).
+* vdd/80 from a divider in the cell (design note: The main bank's on plates below ground at ff).
 * Sizes: the pairs meet the tail-drive row ([2 pi Ron(Vgs=VDD) C_tail]^-1 at the top tail code,
 * ron bench); the bank LSB from the tank ledger; the trim unit from the measured coupling (osc bench).
 * Drawn by layout/sqc_qvco_core.tcl (second cut: tapped trim nodes, their bias resistors and the
@@ -32,8 +32,8 @@ XMp4 qn qp cm4 vdd sky130_fd_pr__pfet_01v8 w=104 l=0.15 nf=20 ad=15.08 as=16.59 
 * minimum inverters: they only drive 200 kOhm bias resistors. Their pfets run from vpl (0.9 V),
 * not vdd: an off plate swings ~0.7 V about its bias, and at vdd it reached 2.6-2.7 V against
 * the switch's gate at 0 (design note: Device stress in the rail-limited core). Their nfets run
-* from vpo, not vss: an on plate swings some 35 mV about its bias, and on 0 V it went 13 mV
-* below ground against the switch's gate at vdd, 1.903 V at ff (design note: The main bank's on
+* from vpo, not vss: an on plate swings some 32 mV about its bias, and on 0 V it went 26 mV
+* below ground against the switch's gate at vdd, 1.916 V at ff (design note: The main bank's on
 * plates below ground at ff).
 XIbn0 bb0 b0 vpo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIbp0 bb0 b0 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -43,12 +43,14 @@ XIbn2 bb2 b2 vpo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIbp2 bb2 b2 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XIbn3 bb3 b3 vpo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIbp3 bb3 b3 vpl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-* vpo, the on plates' bias: vdd/20 from a res_high_po divider (both 0.35 um wide, so the ratio
-* holds over the res corner and temperature): 0.085 / 0.089 / 0.094 V at 1.71 / 1.80 / 1.89 V. It
-* carries no DC load (the plates are AC-coupled), so 4.6 uA is enough; an on switch's Vgs loses
-* 5 % at ss (1.71 V), and its gate stays within vdd - vpo + 35 mV of its plates.
-XRpt vdd vpo vss sky130_fd_pr__res_high_po_0p35 l=336.21   ; 375 kOhm (ten 33.92 um segments, as drawn and extracted): 4.6 uA from vdd
-XRpb vpo vss vss sky130_fd_pr__res_high_po_0p35 l=17.03   ; 19.5 kOhm (two 10.53 um segments): 1/19.2 of the top, vpo = vdd/20
+* vpo, the on plates' bias: vdd/80 from a res_high_po divider (both 0.35 um wide, so the ratio
+* holds over the res corner and temperature): 21 / 23 / 24 mV at 1.71 / 1.80 / 1.89 V. It carries
+* no DC load (the plates are AC-coupled), so 4.7 uA is enough. At ff the plates' lowest point
+* then sits at ground (32 mV of swing), under the switch's gate-to-body 1.89 V; a larger vpo costs
+* band 15's quadrature at ss from a balanced start, about 0.1 deg per 10 mV (5.60 deg at vdd/20
+* against the row's 5; design note: The main bank's on plates below ground at ff).
+XRpt vdd vpo vss sky130_fd_pr__res_high_po_0p35 l=336.21   ; 375 kOhm (ten 33.92 um segments, as drawn and extracted): 4.7 uA from vdd
+XRpb vpo vss vss sky130_fd_pr__res_high_po_0p35 l=3.73   ; 4.74 kOhm (two 3.88 um segments): 1/79 of the top, vpo = vdd/80
 
 *** main banks: plate - MIM - [switch] - MIM - plate, bit k = 2^k units of 19.8 fF a side
 * (9.9 fF across the tank per unit when on), bottom plates on the switch side. Each bit's MIMs are
