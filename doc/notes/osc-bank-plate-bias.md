@@ -69,4 +69,8 @@ source to drain, 1.922 V. The amplitude code, not the plates, sets these. The la
 keeps 1.90 V at band 0 at ff is 4 (`SQC_CORNER=ff SQC_WORKERS=2 python3 benches/osc.py
 --amp-search` at 587eeb8, whose band 0 is b577685's: code 4 1.8934 V, 5 1.9046, 6 1.9171, 8
 1.9401, 16 2.1504, from code 5 on the n pair's drain to body), where the coupling is 34 deg per
-1 % and the trim step 0.58 deg (osc at code 4, 587eeb8).
+1 % and the trim step 0.58 deg (osc at code 4, 587eeb8). As sign-off runs it, at the table's code
+for ff (7; `signoff sim signoff/sanquadclock.toml osc --corner ff` at e4652c8), device_stress_margin
+reads 1.929 V, from band 0's n pair drain to body (qp to ground), with band 15 at 1.893 V; and
+quadrature_from_inphase at ss 4.897 deg (`signoff sim signoff/sanquadclock.toml quad --corner ss`
+at e4652c8).
