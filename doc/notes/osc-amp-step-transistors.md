@@ -58,3 +58,18 @@ and 1 above it, i.e. when the table's code is the one the logic's step reaches. 
 (benches/qvco_lib.py, AMP_CODE) comes from `--pk-search` at each corner and crossing. The
 detector's threshold is 1.497 V at tt (`benches/pkdet.py`, 919dbe0; its ladder's XRt 59.71 ->
 55.26 um).
+
+**On the reworked DAC** (design note: the core-current DAC's headroom at ss; merged at 9a45dfb,
+the main bank's on plates at vpo merged at its next commit). The old DAC, in triode above about
+code 18 at ss and 8-30 % short of its code's current elsewhere, let the step run high; the new
+DAC gives its code's current, so the same swing comes at lower codes (`osc.py --pk-search` on
+9a45dfb, detector at 1.497 V at tt):
+
+| | tt | ss | ff | ss_cold | ff_hot | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|---|---|
+| old DAC (919dbe0 and 4e3d39c) | 13 | 24 | 7 | 15 | 13 | 16 | 12 |
+| new DAC | 9 | 17 | 5 | 5 | 11 | 11 | 8 |
+
+At ss_cold code 5 the start-up gain is 2.17 (`SQC_CORNER=ss_cold SQC_AMP=5 python3
+benches/ron.py`, 9a45dfb; 2.27 at the reset code 16, on which the core starts). The ron bench now
+judges the lower of the two codes' gains.
