@@ -4,7 +4,7 @@
 * Main tanks: core I on ip/in, core Q on qp/qn, each with a 4.4 nH coil and a varactor set.
 * Tail tanks: n tails cm1-cm2 and p tails cm3-cm4, centre-tapped, each with a differential 4-bit
 * bank (one code map). The p centre tap goes to vdd through 1.0 nH; the n centre tap through
-* 0.66 nH to the core-current DAC (sqc_idac, amplitude code a4..a0), bypassed to vss. The logic
+* 0.46 nH to the core-current DAC (sqc_idac, amplitude code a4..a0), bypassed to vss. The logic
 * sets the largest code whose swing keeps the device-stress row, so the core runs at the edge of
 * triode at every corner (design note: The oscillator's second cut, a study of two regimes).
 * sqc_vref gives the varactor, bank-plate and tail-plate biases.
@@ -19,14 +19,14 @@ Xtbp cm3 cm4 tb3 tb2 tb1 tb0 vg3 vss sqc_tail_bank   ; p tail tank's bank, plate
 * 16 bands on 4.0 GHz at tt with the drawn core's wiring (design note: The extracted core's bands)
 Xli ip in lict vss sqc_coil l=4.4n q=11 fq=4g k=0.5 cox=46f rsub=400
 Xlq qp qn lqct vss sqc_coil l=4.4n q=11 fq=4g k=0.5 cox=46f rsub=400
-* tail coils: both 1.6 x the first cut's (2.208, 1.155 nH): the middle of the tail window's edges
-* bracketed at tt and the crossings at the amplitude code's current (low edge 1.2-1.5 x at ff_hot,
-* high edge 1.5-2.2 x at ss_cold and ff_rchigh; design note: The oscillator's second cut, a study
-* of two regimes); oxide C scaled with the larger winding
-Xltn cm1 cm2 ctn vss sqc_coil l=3.53n q=11 fq=8g k=0.5 cox=36f rsub=400
-Xltp cm3 cm4 ctp vss sqc_coil l=1.85n q=11 fq=8g k=0.5 cox=26f rsub=400
-* n centre tap: 0.66 nH, Q 10 at 8 GHz, to the DAC (resonates the n tails' common mode near 2 f_o)
-Xchn ctn nbot chnct vss sqc_coil l=0.66n q=10 fq=8g k=0.5 cox=10f rsub=400
+* tail coils: 1.31 x the first cut's (2.208, 1.155 nH), the middle of the tail window at tt, ss
+* and ff at the amplitude codes (design note: The tail window at the amplitude step's codes); oxide C
+* scaled with the winding's side
+Xltn cm1 cm2 ctn vss sqc_coil l=2.89n q=11 fq=8g k=0.5 cox=33f rsub=400
+Xltp cm3 cm4 ctp vss sqc_coil l=1.52n q=11 fq=8g k=0.5 cox=24f rsub=400
+* n centre tap: 0.46 nH, Q 10 at 8 GHz, to the DAC: at 0.66 nH the in-phase mode took band 0 at
+* ss with the tails 12 % high; 0.46 nH holds it off to 20 % (note above)
+Xchn ctn nbot chnct vss sqc_coil l=0.46n q=10 fq=8g k=0.5 cox=8f rsub=400
 * p centre tap: 1.0 nH, Q 10 at 8 GHz, ~100 um (a 3.5 L_t choke left the in-phase mode stable)
 Xchp ctp vdd chpct vss sqc_coil l=1.0n q=10 fq=8g k=0.5 cox=12f rsub=400
 * core current: 24 + 2 x code units of 50 uA (1.2-4.3 mA for both cores)
