@@ -2,6 +2,7 @@
 # ==========================================================================
 # quad.py: quadrature from a balanced start, and its tail window
 # ==========================================================================
+import re
 import sys
 import time
 
@@ -36,12 +37,26 @@ def amp_below(amp, frac=I_DROP):
     return max(0, int((frac * (24 + 2 * amp) - 24) // 2))
 
 
+def scale_coils(text, scales):
+    """The parent's text with each named coil's inductance times its own s (same Q), e.g.
+    {"Xltn": 1.2, "Xchn": 0.7}: the n and p tails and the centre taps apart (--point)."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"^(X\w+)(\s.*\bl=)([0-9.]+)n\b(.*)$", line)
+        if m and m.group(1) in scales:
+            line = f"{m.group(1)}{m.group(2)}{float(m.group(3)) * scales[m.group(1)]:.5g}n{m.group(4)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def run(d, tag, band, vc, scale=1.0, amp=None):
+    """One balanced start; scale: both tail coils' s, or a dict of s by coil (scale_coils)."""
     s = E.subdir(d, tag)
     E.write_includes(s, CELLS)
     if scale != 1.0:
         p = s / "bench_cells.spice"
-        p.write_text(Q.scale_tail_coils(p.read_text(), scale))
+        p.write_text(scale_coils(p.read_text(), scale) if isinstance(scale, dict)
+                     else Q.scale_tail_coils(p.read_text(), scale))
     m = "\n".join(Q.freq_meas(f"w{k}", TSTOP - (6 - k) * 1e-9, 8) for k in range(3))
     extra = "\n".join([Q.seeded_noise(SEED, NOISE_A, NOISE_T, NOISE_DT, NOISE_SHARE), ".control",
                        f"tran {STEP:.3g} {TSTOP:.4g} 0 {STEP:.3g}", m, ".endc"])
@@ -89,8 +104,33 @@ def vc_mid(d, args):
     return 0.5 * (lo + hi), src
 
 
+def point(argv):
+    """By hand: one balanced start at one band with coils scaled apart,
+    quad.py --point BAND Xltn=1.2,Xltp=0.9,Xchn=0.7 [VC_LO VC_HI]."""
+    band = int(argv[0])
+    scales = {k: float(v) for k, v in (kv.split("=") for kv in argv[1].split(","))}
+    if not set(scales) <= {"Xltn", "Xltp", "Xchn", "Xchp"}:
+        E.fail(f"--point scales only Xltn, Xltp, Xchn, Xchp: {sorted(scales)}")
+    d = E.run_dir("quad_point")
+    vc, _ = vc_mid(d, argv[2:])
+    tag = f"b{band:02d}_" + "_".join(f"{k}{v:.3f}" for k, v in sorted(scales.items()))
+    try:
+        r = run(d, tag, band, vc, scales)
+    except (RuntimeError, OSError, ValueError) as e:
+        E.fail(str(e))
+    print(f"vc_v = {vc:.6g}")
+    print(f"band = {band}")
+    for k, v in sorted(scales.items()):
+        print(f"s_{k} = {v:.6g}")
+    for k in ("ph", "err", "moving"):
+        print(f"{k}_deg = {r[k]:.6g}")
+    print(f"f_ghz = {r['f'] / 1e9:.6g}")
+
+
 def main():
     t0 = time.time()
+    if sys.argv[1:2] == ["--point"]:
+        return point(sys.argv[2:])
     args = [a for a in sys.argv[1:] if a != "--window"]
     # the tail window (up to eight more 60 ns runs, two thirds of the bench's CPU) is a design
     # figure with no row: by hand (make review), not in the sign-off run

@@ -193,3 +193,14 @@ def test_crossings_select_by_name_and_leave_the_corners(monkeypatch):
         sqc_env.vdd()
     with pytest.raises(KeyError):
         sqc_env.unit_bias()
+
+
+def test_quad_scale_coils_apart():
+    import quad
+    text = ("Xltn cm1 cm2 ctn vss sqc_coil l=2.89n q=11 fq=8g k=0.5 cox=33f rsub=400\n"
+            "Xltp cm3 cm4 ctp vss sqc_coil l=1.52n q=11 fq=8g k=0.5 cox=24f rsub=400\n"
+            "Xchn ctn nbot chnct vss sqc_coil l=0.46n q=10 fq=8g k=0.5 cox=8f rsub=400\n"
+            "Xli ip in lict vss sqc_coil l=4.4n q=11 fq=4g k=0.5 cox=46f rsub=400\n")
+    out = quad.scale_coils(text, {"Xltp": 0.5, "Xchn": 2.0}).splitlines()
+    assert "l=2.89n" in out[0] and "l=0.76n" in out[1] and "l=0.92n" in out[2] and "l=4.4n" in out[3]
+    assert all("cox=" in x and "q=" in x for x in out)

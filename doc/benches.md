@@ -113,6 +113,10 @@ tail_window_lo_s/hi_s are the last s that still holds quadrature within 5 deg (t
 the search range's end still holds), tail_window_centre_s their geometric mean: the design sits in
 the window's middle when it is near 1.
 
+One point by hand (`quad.py --point BAND Xltn=1.2,Xltp=0.9,Xchn=0.7 [VC_LO VC_HI]`): one balanced
+start at one band with each named coil's inductance times its own s (the n and p tail coils and
+the two centre taps apart, quad.scale_coils; same Q); prints err_deg, ph_deg, moving_deg, f_ghz.
+
 ## ron
 
 Tail drive (rows tail_drive, and tail_drive_drawn of signoff/sqc_qvco_core.toml; f_ghz):
