@@ -24,8 +24,8 @@ Xlq qp qn lqct vss sqc_coil l=4.4n q=11 fq=4g k=0.5 cox=46f rsub=400
 * scaled with the winding's side
 Xltn cm1 cm2 ctn vss sqc_coil l=2.89n q=11 fq=8g k=0.5 cox=33f rsub=400
 Xltp cm3 cm4 ctp vss sqc_coil l=1.52n q=11 fq=8g k=0.5 cox=24f rsub=400
-* n centre tap: 0.46 nH, Q 10 at 8 GHz, to the DAC: at 0.66 nH the in-phase mode took band 0 at
-* ss with the tails 12 % high; 0.46 nH holds it off to 20 % (note above)
+* n centre tap: 0.46 nH, Q 10 at 8 GHz, to the DAC: it carries the in-phase mode's 2 f_o; at 0.66 nH
+* that mode took band 0 at ss with the tails ~10 % high, at 0.46 nH they go 19 % high (note above)
 Xchn ctn nbot chnct vss sqc_coil l=0.46n q=10 fq=8g k=0.5 cox=8f rsub=400
 * p centre tap: 1.0 nH, Q 10 at 8 GHz, ~100 um (a 3.5 L_t choke left the in-phase mode stable)
 Xchp ctp vdd chpct vss sqc_coil l=1.0n q=10 fq=8g k=0.5 cox=12f rsub=400
