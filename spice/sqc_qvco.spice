@@ -4,7 +4,7 @@
 * Main tanks: core I on ip/in, core Q on qp/qn, each with a 4.4 nH coil and a varactor set.
 * Tail tanks: n tails cm1-cm2 and p tails cm3-cm4, centre-tapped, each with a differential 4-bit
 * bank (one code map). The p centre tap goes to vdd through 1.0 nH; the n centre tap through
-* 0.46 nH to the core-current DAC (sqc_idac, amplitude code a4..a0), bypassed to vss. The logic
+* 0.33 nH to the core-current DAC (sqc_idac, amplitude code a4..a0), bypassed to vss. The logic
 * sets the largest code whose swing keeps the device-stress row, so the core runs at the edge of
 * triode at every corner (design note: The oscillator's second cut, a study of two regimes).
 * sqc_vref gives the varactor, bank-plate and tail-plate biases.
@@ -24,9 +24,9 @@ Xlq qp qn lqct vss sqc_coil l=4.4n q=11 fq=4g k=0.5 cox=46f rsub=400
 * scaled with the winding's side
 Xltn cm1 cm2 ctn vss sqc_coil l=2.89n q=11 fq=8g k=0.5 cox=33f rsub=400
 Xltp cm3 cm4 ctp vss sqc_coil l=1.52n q=11 fq=8g k=0.5 cox=24f rsub=400
-* n centre tap: 0.46 nH, Q 10 at 8 GHz, to the DAC: it carries the in-phase mode's 2 f_o; at 0.66 nH
-* that mode took band 0 at ss with the tails ~10 % high, at 0.46 nH they go 19 % high (note above)
-Xchn ctn nbot chnct vss sqc_coil l=0.46n q=10 fq=8g k=0.5 cox=8f rsub=400
+* n centre tap: 0.33 nH, Q 10 at 8 GHz, to the DAC: it carries the in-phase mode's 2 f_o; with the
+* 2 pF bypass in series (6.2 GHz) it holds the n tails' common mode near ground at 2 f_o (note above)
+Xchn ctn nbot chnct vss sqc_coil l=0.33n q=10 fq=8g k=0.5 cox=7f rsub=400
 * p centre tap: 1.0 nH, Q 10 at 8 GHz, ~100 um (a 3.5 L_t choke left the in-phase mode stable)
 Xchp ctp vdd chpct vss sqc_coil l=1.0n q=10 fq=8g k=0.5 cox=12f rsub=400
 * core current: 24 + 2 x code units of 50 uA (1.2-4.3 mA for both cores)
