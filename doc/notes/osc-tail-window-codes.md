@@ -18,13 +18,14 @@ scale, each edge the last s held and, in brackets, the first s lost):
 
 The two points are 1.687 apart in s (0.783 to 1.321). At ss two more points
 (`SQC_CORNER=ss python3 benches/quad.py --point <band> Xltn=<s>,Xltp=<s>`, added in f0a67b4, on
-824193f's spice/sqc_qvco.spice, vc at the quad bench's mid-window, 0.834 V) put the edges at 0.673-0.707 (0.673: in phase) and
-1.091-1.139 (1.139: 5.49 deg): ss's window spans 1.54-1.69, so no placement of the two coils
-together holds both points at ss.
+824193f's spice/sqc_qvco.spice, vc at the quad bench's mid-window, 0.834 V) put the edges at
+0.673-0.707 (0.673: in phase) and 1.091-1.139 (1.139: 5.49 deg; about 1.13 between 2.08 and
+5.49): ss's window spans 1.54 to about 1.68, under the 1.687 needed, so no placement of the two
+coils together holds both points at ss with anything to spare.
 
 **Cause.** The two edges are of two kinds. At the low edge (tails too high, band 0) the in-phase
-mode takes over (Q within 2 deg of I or of its opposite). At the high edge (tails too low, band 15) quadrature
-skews by degrees, with no change of mode: 2.1, 5.5, 10.4 and 29.6 deg at s 1.09, 1.14, 1.19 and
+mode takes over (Q within 2 deg of I or of its opposite). At the high edge (tails too low, band
+15) quadrature skews by degrees, with no change of mode: 2.1, 5.5, 10.4 and 29.6 deg at s 1.09, 1.14, 1.19 and
 1.41 at ss. Each edge band has one edge only in the search range: band 15 holds down to s 0.60
 (0.58 deg) and band 0 up to 1.5 (0.32 deg). The probes at ss, one at a time (`--point` as above,
 the other coils at 1):
@@ -44,8 +45,8 @@ the other coils at 1):
 | 15 | both 1.19, Xchp 0.7 | 28.2 |
 | 15 | both 1.19, Xchn 0.7 | 0.20 |
 
-The p tail sets most of the high edge and the n tail adds to it, so the coils apart (n larger,
-p smaller) shift the window without widening it. The n centre tap widens it on both sides: it
+The p tail sets most of the high edge and the n tail adds to it, and the low edge comes from the
+two together, so the two shapes tried apart (n larger, p smaller) did not widen the window. The n centre tap widens it on both sides: it
 carries the n tails' common mode, the in-phase mode's path at 2 f_o, and at 0.7 x (0.46 nH) the
 in-phase mode at band 0 stays off to s 0.55 (0.50: in phase) and band 15 holds to s 1.19 (0.20
 deg; 1.32: 5.35, 1.41: 13.0, at ss with both coils scaled). The p centre tap does not help
@@ -138,12 +139,12 @@ The osc bench at each corner (`SQC_CORNER=<c> SQC_WORKERS=2 python3 benches/osc.
 | amplitude code largest | 1 | 1 | 1 | 1 | 1 | 1 |
 | rectifier margin v(s) - v(sr) at the code / next, mV | -9.3 / 5.0 | -4.8 / 9.0 | 0.4 / 7.4 | 3.0 / 10.0 | -20.5 / -0.8 | -14.4 / 4.5 |
 
-The stress at ff rises by 12 mV (band 0, the tails' higher resonance; the n tap moves it by less
-than 1 mV): 1.941 V keeps the specification's 1.95 V by 9 mV, and the plan's 1.90 V
+The stress at ff rises by 12 mV (band 0, with the smaller tail coils; the n tap from 0.46 to
+0.33 nH moves it by less than 1 mV): 1.941 V keeps the specification's 1.95 V by 9 mV, and the plan's 1.90 V
 (device_stress_margin) stays open at ff as before. The swing rises by about 1 % (tt 1.487 ->
 1.503 V), so the rectifier's margin at the code rises by 2.6-6.1 mV towards the comparator's
 trip; the step still stops at the same codes (amplitude_code_largest 1 at the three corners).
 
-At ss the ron bench (`SQC_CORNER=ss python3 benches/ron.py`; 824193f's file at f0a67b4, then
-b8ed9a5, then 726d2ff): start-up gain 3.16, 3.17, 3.17; tail drive 8.00, 8.01, 8.01 GHz (the
+At ss the ron bench (`SQC_CORNER=ss python3 benches/ron.py` on 824193f's
+spice/sqc_qvco.spice, then at b8ed9a5, then at 726d2ff): start-up gain 3.16, 3.17, 3.17; tail drive 8.00, 8.01, 8.01 GHz (the
 tail nodes' C moves by 0.4 fF at most; the 8.5 GHz of design review T2 is not reached either way).
