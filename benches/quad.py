@@ -8,7 +8,11 @@ import time
 
 import qvco_lib as Q
 import sqc_env as E
-from osc import CELLS, STEP, _child_cpu
+from osc import STEP, _child_cpu
+
+# the oscillator with its bias, as the osc bench holds it less the peak detector, which no quad
+# deck reads (the bench's cell list in signoff/sanquadclock.toml)
+CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias"]
 
 BANDS = (0, 8, 12, 15)
 S_LO, S_HI = 0.5, 2.0   # the tail coils' L times s: the search range of the tail window

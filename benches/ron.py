@@ -10,7 +10,11 @@ import numpy as np
 
 import qvco_lib as Q
 import sqc_env as E
-from osc import CELLS, _child_cpu
+from osc import _child_cpu
+
+# the oscillator with its bias, less the osc bench's peak detector, which no ron deck reads (the
+# bench's cell list in signoff/sanquadclock.toml)
+CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias"]
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
