@@ -148,3 +148,8 @@ the step still stops at the same codes (amplitude_code_largest 1 at the three co
 At ss the ron bench (`SQC_CORNER=ss python3 benches/ron.py` on 824193f's spice/sqc_qvco.spice, then
 at b8ed9a5, then at 726d2ff): start-up gain 3.16, 3.17, 3.17; tail drive 8.00, 8.01, 8.01 GHz (the
 tail nodes' C moves by 0.4 fF at most; the 8.5 GHz of design review T2 is not reached either way).
+
+Under the sign-off run (`SQC_WORKERS=2 signoff sim signoff/sanquadclock.toml quad --corner <c>` at
+1c17b65, after the cell-list fix of the note: quad and ron under the sign-off run after the peak
+detector joined the osc bench): tail_window 0.33 / 0.62 / 0.20 deg, quadrature_from_inphase 0.20
+/ 0.37 / 0.14 deg and current_window 0.40 / 0.68 / 0.21 deg at tt / ss / ff, the figures above.
