@@ -153,3 +153,9 @@ Under the sign-off run (`SQC_WORKERS=2 signoff sim signoff/sanquadclock.toml qua
 1c17b65, after the cell-list fix of the note: quad and ron under the sign-off run after the peak
 detector joined the osc bench): tail_window 0.33 / 0.62 / 0.20 deg, quadrature_from_inphase 0.20
 / 0.37 / 0.14 deg and current_window 0.40 / 0.68 / 0.21 deg at tt / ss / ff, the figures above.
+`SQC_WORKERS=2 signoff sim signoff/sanquadclock.toml osc --corner <c>` at 99c068a (all 16 bands)
+at ss / ff: range 3.439-4.290 / 3.715-4.514 GHz, overlap 59.9 / 130.2 MHz, device_stress 1.811 /
+1.941 V, iq_per_pct_tank_c 8.82 / 4.03 deg (missed, at most 3), trim_step_flip 0.161 / 0.078 deg,
+supply_spur -53.7 / -67.2 dBc, drift_after_calibration 0.33 / 24.5 MHz, amplitude_code_largest 1
+/ 1; missed as before: fo_over_fbare (0.978 / 0.992), core_source_saturated at ss (-0.056 V, the
+DAC's headroom) and device_stress_margin at ff (1.941 V).
