@@ -22,7 +22,7 @@ MAP_FILE = ROOT / "spice" / "sqc_tail_map.txt"
 # logic's amplitude step reaches at each corner on transistors: the logic's binary search
 # (sqc_amp_cal) over sqc_pkdet's readings on the tanks at band 8, mid-window (osc.py --pk-search;
 # the osc bench's row amplitude_code_largest reads the detector again at the code and the next).
-AMP_CODE = {"tt": 9, "ss": 17, "ff": 4, "ss_cold": 5, "ff_hot": 11, "ff_rchigh": 11, "ss_rclow": 8}
+AMP_CODE = {"tt": 9, "ss": 17, "ff": 4, "ss_cold": 5, "ff_hot": 11, "ff_rchigh": 10, "ss_rclow": 8}
 STRESS_TARGET = 1.90   # the plan's margin under the 1.95 V rating (design review T2)
 
 
