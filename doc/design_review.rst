@@ -283,9 +283,14 @@ is named; the README's table gives the CI run of the head.
        0.25-0.33 V); the built core (b): 1.894 / 1.768 / 1.904 V (tt / ss / ff; osc at 53af368
        and 48109e4), 1.750-1.898 V at the crossings; forward bias 0.07-0.15 V (0.29 V at
        ff_hot in the study), printed only: the kit states no rating to judge it against. The
-       1.90 V margin misses at ff by the main bank's bit-0 switch (gate at vdd, its plate a few
-       mV below ground)
-     - 1.95 V met; 1.90 V margin pending at ff (device_stress_margin)
+       1.90 V margin missed at ff by the main bank's bit-0 switch (gate at vdd, its plate a few
+       mV below ground); the on plates now sit at vpo = vdd/80 (design note: the main bank's on
+       plates below ground at ff), and with the amplitude step on transistors (the detector at
+       1.50 V, the reworked DAC, the moved tails) the stress reads 1.865 / 1.836 / 1.933 V
+       (signoff sim osc at 1574d15): at ff the tank's top rides at the 1.89 V supply plus the p
+       tail's swing, the n pairs' drain to body over 1.90 V from the lowest codes (design note:
+       the amplitude step on transistors)
+     - 1.95 V met; 1.90 V margin met at tt and ss, pending at ff (device_stress_margin)
    * - S2
      - no regulated core supply level meets start-up, stress and dropout together
      - the study (benches/qvco_study.py at 69659b3): start-up gain at ss, -40 C against vddc;
@@ -317,8 +322,11 @@ is named; the README's table gives the CI run of the head.
      - 0.44 / 1.09 / 0.48 deg a code (tt / ss / ff), 0.42-0.82 at the crossings (osc at
        53af368 and 48109e4), against 0.5: the coupling stayed at 15-35 deg per 1 % of tank C
        (not the 3 deg of the plan), and with 6 bits a smaller step no longer reaches 3 sigma of
-       coil mismatch (1.3 % of C_m)
-     - pending at ss (trim_step_flip)
+       coil mismatch (1.3 % of C_m). With the tails moved and the n centre tap at 0.33 nH the
+       coupling is 6.9 / 10.8 / 5.2 deg per 1 % and the step 0.13 / 0.19 / 0.09 deg (signoff sim
+       osc at 1574d15): the step is met, and the reach (a fixed share of C_m, set by the tap) falls
+       short of 3 sigma in degrees (design note: the tail window at the amplitude step's codes)
+     - trim_step_flip met by hand at tt, ss and ff; the reach open (iq_error)
    * - T1
      - the lock rows read the behavioural settle form; nothing judged the transistor half
      - the locked rows lock_transistor_count (lock.tr_slips, max 0) and lock_transistor_sign
@@ -339,8 +347,11 @@ is named; the README's table gives the CI run of the head.
        their own plates each (design note: layout, tail drive on drawn cells); with the p pairs
        widened to 104 um 9.84 / 8.19 / 12.20 GHz (signoff sim ron at 7a50cc1): 8.5 would need
        about 111 um, where band 15 at ss loses quadrature (7.9 deg at 110 um; design note: the p
-       switching pairs' width); stress 1.894 / 1.751 / 1.929 V (osc at 53af368 and 7a50cc1)
-     - 8 GHz and 1.95 V met; the plan's 8.5 GHz and 1.90 V not restored (device_stress_margin)
+       switching pairs' width); stress 1.894 / 1.751 / 1.929 V (osc at 53af368 and 7a50cc1),
+       1.865 / 1.836 / 1.933 V at the amplitude step's codes on transistors (signoff sim osc at
+       1574d15)
+     - 8 GHz and 1.95 V met; the plan's 8.5 GHz not restored, 1.90 V restored at tt and ss, not
+       at ff (device_stress_margin)
    * - T3
      - the divider's and buffers' jitter were scaled from the PFD's inverter
      - the model bench: each divider stage and each buffer stage held at its switching point by
