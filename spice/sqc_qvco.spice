@@ -5,8 +5,9 @@
 * Tail tanks: n tails cm1-cm2 and p tails cm3-cm4, centre-tapped, each with a differential 4-bit
 * bank (one code map). The p centre tap goes to vdd through 1.0 nH; the n centre tap through
 * 0.33 nH to the core-current DAC (sqc_idac, amplitude code a4..a0), bypassed to vss. The logic
-* sets the largest code whose swing keeps the device-stress row, so the core runs at the edge of
-* triode at every corner (design note: The oscillator's second cut, a study of two regimes).
+* sets the largest code at which sqc_pkdet reads the tank's swing below its threshold, which keeps
+* the device-stress row (design notes: The oscillator's second cut, a study of two regimes; The
+* amplitude step on transistors).
 * sqc_vref gives the varactor, bank-plate and tail-plate biases.
 .subckt sqc_qvco ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd vss
 Xcore ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vg1 vdd vss sqc_qvco_core   ; off plates and trim nodes on vg1
