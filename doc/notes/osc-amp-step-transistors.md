@@ -73,3 +73,20 @@ DAC gives its code's current, so the same swing comes at lower codes (`osc.py --
 At ss_cold code 5 the start-up gain is 2.17 (`SQC_CORNER=ss_cold SQC_AMP=5 python3
 benches/ron.py`, 9a45dfb; 2.27 at the reset code 16, on which the core starts). The ron bench now
 judges the lower of the two codes' gains.
+
+**The swing against the code on transistors** (`SQC_CORNER=<c> python3 benches/osc.py --pk-sweep`
+at 1574d15: band 8 mid-window, 80 ns from the kick, sqc_pkdet on the tanks), the differential peak
+in V at codes 0, 4, ..., 28 and 31, and the detector's threshold at the corner (benches/pkdet.py,
+crossings run on the 1.50 V ladder):
+
+| corner | 0 | 4 | 8 | 12 | 16 | 20 | 24 | 28 | 31 | threshold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.050 | 1.231 | 1.444 | 1.628 | 1.781 | 1.891 | 1.956 | 1.994 | 2.014 | 1.497 |
+| ss | 0.790 | 0.985 | 1.143 | 1.306 | 1.456 | 1.586 | 1.681 | 1.739 | 1.767 | 1.482 |
+| ff | 1.209 | 1.488 | 1.717 | 1.900 | 2.035 | 2.118 | 2.164 | 2.192 | 2.208 | 1.511 |
+
+The swing flattens above code ~20 (the pairs reach triode), about 40-50 mV a code at the step's
+codes. The codes the step reaches sit 1-20 mV from the threshold (tt 9: 1.480 V read 0, 10:
+1.527-1.539 V read 1), within a few sigma of the comparator's noise in the logic's plant (3 mV):
+a misread moves the code by one. The logic's plant tables (tests/cases/plant_*.toml, [amp]) still
+hold the plan's values (0.50-2.25 V at tt, target 1.60 V); these runs are the figures to put there.
