@@ -20,26 +20,24 @@ Each block's bench runs with `SQC_WORKERS=1`, at most three ngspice processes at
 | block | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
 | bgr | works | works | works | works | works | works | works |
-| bias | works | works | works | works | works | works | works |
+| bias | **fails** (power_mw 0.7915) | **fails** (power_mw 0.9532) | **fails** (power_mw 0.853) | **fails** (power_mw 0.9771) | **fails** (power_mw 0.9134) | **fails** (power_mw 0.7349) | **fails** (power_mw 1.129) |
 | vref | works | works | works | works | works | works | works |
 | pkdet | works | works | works | works | works | works | works |
 | pump | works | works | works | works | works | works | works |
 | divider | works | works | works | works | works | works | works |
 | divider at sqc_bias's current | works | works | works | works | not run | not run | not run |
-| buf | works | works | works | works | works | works | works |
+| buf | works | works | works | works | works | works | **fails** (power_mw 15.18) |
 | buf at sqc_bias's current | works | works | works | works | not run | not run | not run |
-| iqdet | works | works | works | works | not run | not run | not run |
+| iqdet | works | works | works | works | works | works | works |
 | iqdet at sqc_bias's current | works | works | works | works | not run | not run | not run |
 | qsense | works | works | works | works | works | works | works |
 | qsense at sqc_bias's current | works | works | works | works | not run | not run | not run |
-| ron (extracted core) | **fails** (startup_gain 1.81) | works | works | works | not run | works | not run |
-| ron (schematic core) | **fails** (startup_gain 1.983) | works | works | works | not run | not run | not run |
-| osc (extracted core) | works | **fails** (err_b00_deg 89.78) | **fails** (stress_v 1.954) | **fails** (err_b00_deg 89.44, cs_margin_v -0.08048) | not run | works | not run |
-| osc (schematic core) | **fails** (err_b15_deg 81.39) | **fails** (err_b00_deg 89.81, cs_margin_v -0.01944) | **fails** (stress_v 1.951) | **fails** (err_b00_deg 89.42, cs_margin_v -0.1003) | not run | not run | not run |
+| ron (extracted core) | works | works | works | works | not run | not run | not run |
+| osc (extracted core) | **fails** (iq_deg_per_pct 13.86, tail_pts_err_deg 13.92, amp_lo_err_deg 19.74) | **fails** (iq_deg_per_pct 5.489) | **fails** (iq_deg_per_pct 6.074) | **fails** (iq_deg_per_pct 8.121) | not run | not run | not run |
 
 *not run*: that short form was not run there (the tt, ss and ff columns hold a mended block's check or a reference run only). *at sqc_bias's current*: the block's bias stand-in carries the unit current that sqc_bias gives at that crossing instead of the benches' 50 uA. *extracted core* / *schematic core*: the netlist of sqc_qvco_core (sqc_env.cell_source); each run names its commit.
 
-CPU time of all stored runs: 120.1 CPU-minutes (each bench's own and its ngspice runs').
+CPU time of all stored runs: 87.6 CPU-minutes (each bench's own and its ngspice runs').
 
 ## bgr
 
@@ -58,13 +56,13 @@ Cells: sqc_bgr. Bench: `SQC_CORNER=<crossing> python3 benches/bgr.py`.
 | result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 3 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 2 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 3 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 3 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/bgr.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/bgr.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 2 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/bgr.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 2 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bgr.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 3 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bgr.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 2 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/bgr.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 2 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/bgr.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 2 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/bgr.py`, commit 7a112d5, 2026-12-21 21:08 UTC, 2 CPU-s
 
 ## bias
 
@@ -72,25 +70,25 @@ Cells: sqc_bgr, sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/bias.py`
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|---|
-| ibias_ua | reported | unit nfet current (50 uA at tt by design; moves as 1/R) | 45.88 | 55.38 | 44.58 | 56.79 | 50.3 | 42.7 | 59.1 |
+| ibias_ua | reported | unit nfet current (50 uA at tt by design; moves as 1/R) | 45.86 | 55.38 | 44.58 | 56.79 | 50.3 | 42.68 | 59.1 |
 | ibias_p_ua | reported | unit pfet current | 47.59 | 56.37 | 45.4 | 58.14 | 51.38 | 43.43 | 60.42 |
-| ir_div_rel | 0.9 to 1.1 | plan: I*R_load within +-10 % of tt, sqc_div2_cml's load | 0.9933 | 1.008 | 0.9946 | 1.001 | 1 | 1.006 | 0.9896 |
-| ir_buf1_rel | 0.9 to 1.1 | plan: the same, sqc_buf's first stage | 1.008 | 0.9918 | 0.982 | 1.012 | 1 | 1.015 | 0.9799 |
-| ir_buf2_rel | 0.9 to 1.1 | plan: the same, sqc_buf's second stage | 1.008 | 0.9924 | 0.9817 | 1.013 | 1 | 1.016 | 0.9788 |
-| ir_iqdet_rel | 0.9 to 1.1 | plan: the same, sqc_iqdet's load | 0.9969 | 1.005 | 0.9888 | 1.007 | 1 | 1.015 | 0.9816 |
-| ir_qsense_rel | 0.9 to 1.1 | plan: the same, sqc_qsense's load | 0.9767 | 1.026 | 1.012 | 0.9844 | 1 | 0.9899 | 1.006 |
-| start_ns | <= 10000 | starts from 0 V (with sqc_bgr) within the 12 us run | 6164 | 3673 | 3889 | 5037 | 4359 | 6425 | 2888 |
-| power_mw | <= 0.5 | plan: <= 0.5 mW (sqc_bias alone) | 0.2426 | 0.2903 | 0.2633 | 0.2973 | 0.2796 | 0.2241 | 0.347 |
-| result | | | works | works | works | works | works | works | works |
+| ir_div_rel | 0.9 to 1.1 | plan: I*R_load within +-10 % of tt, sqc_div2_cml's load | 0.9929 | 1.008 | 0.9945 | 1.001 | 1 | 1.005 | 0.9896 |
+| ir_buf1_rel | 0.9 to 1.1 | plan: the same, sqc_buf's first stage | 1.008 | 0.9918 | 0.982 | 1.012 | 1 | 1.014 | 0.9799 |
+| ir_buf2_rel | 0.9 to 1.1 | plan: the same, sqc_buf's second stage | 1.008 | 0.9924 | 0.9816 | 1.013 | 1 | 1.016 | 0.9788 |
+| ir_iqdet_rel | 0.9 to 1.1 | plan: the same, sqc_iqdet's load | 0.9965 | 1.005 | 0.9888 | 1.007 | 1 | 1.014 | 0.9816 |
+| ir_qsense_rel | 0.9 to 1.1 | plan: the same, sqc_qsense's load | 0.9763 | 1.026 | 1.012 | 0.9845 | 1 | 0.9894 | 1.006 |
+| start_ns | <= 10000 | starts from 0 V (with sqc_bgr) within the 12 us run | 9264 | 5391 | 6543 | 6851 | 6588 | 9337 | 4593 |
+| power_mw | <= 0.5 | plan: <= 0.5 mW (sqc_bias alone) | **0.7915** | **0.9532** | **0.853** | **0.9771** | **0.9134** | **0.7349** | **1.129** |
+| result | | | **fails** (power_mw 0.7915) | **fails** (power_mw 0.9532) | **fails** (power_mw 0.853) | **fails** (power_mw 0.9771) | **fails** (power_mw 0.9134) | **fails** (power_mw 0.7349) | **fails** (power_mw 1.129) |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 5 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 5 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 2 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/bias.py`, commit 60bc986, 2026-12-21 15:08 UTC, 4 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/bias.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 3 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/bias.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 3 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/bias.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 3 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/bias.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 3 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/bias.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 2 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/bias.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 3 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/bias.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 3 CPU-s
 
 ## vref
 
@@ -102,17 +100,17 @@ Cells: sqc_bgr, sqc_bias, sqc_vref. Bench: `SQC_CORNER=<crossing> python3 benche
 | vg1_rel | 0.97 to 1.03 | plan: the same, vg1 | 0.9826 | 1 | 1.013 | 0.9822 | 1 | 0.9836 | 1.008 |
 | vg2_rel | 0.97 to 1.03 | plan: the same, vg2 | 0.9825 | 1 | 1.013 | 0.9824 | 1 | 0.984 | 1.008 |
 | vg3_rel | 0.97 to 1.03 | plan: the same, vg3 | 0.9824 | 1.001 | 1.013 | 0.9826 | 1 | 0.9846 | 1.007 |
-| vg0_171_mv | -36 to 36 | vg0 at 1.71 V against the corner's VDD: within 3 % (the mirror's headroom) | 0 | 0 | -13.52 | 0 | -4.86 | 0 | -11.85 |
+| vg0_171_mv | -36 to 36 | vg0 at 1.71 V against the corner's VDD: within 3 % (the mirror's headroom) | 0 | 0 | -13.52 | 0 | -4.83 | 0 | -11.85 |
 | result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/vref.py`, commit 60bc986, 2026-12-21 15:08 UTC, 1 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/vref.py`, commit 3df6eba, 2026-12-21 21:23 UTC, 1 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/vref.py`, commit 3df6eba, 2026-12-21 21:23 UTC, 1 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/vref.py`, commit 3df6eba, 2026-12-21 21:23 UTC, 1 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/vref.py`, commit 3df6eba, 2026-12-21 21:23 UTC, 1 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/vref.py`, commit 3df6eba, 2026-12-21 21:23 UTC, 0 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/vref.py`, commit 3df6eba, 2026-12-21 21:23 UTC, 1 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/vref.py`, commit 3df6eba, 2026-12-21 21:23 UTC, 1 CPU-s
 
 ## pkdet
 
@@ -120,20 +118,20 @@ Cells: sqc_bgr, sqc_bias, sqc_pkdet. Bench: `SQC_CORNER=<crossing> python3 bench
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|---|
-| thr_v | reported | differential peak at which pk turns (mean of the rising and falling ramps) | 1.53 | 1.635 | 1.587 | 1.612 | 1.599 | 1.579 | 1.615 |
-| lag_mv | reported | rising less falling ramp's turn (the ramp's lag and any hysteresis) | 109 | 91.6 | 97.5 | 100.5 | 100.6 | 136.7 | 74.2 |
-| load_ip_ff | reported | capacitance on each tank node at 4 GHz (qp, qn, in the same) | 5.5 | 5.08 | 5.67 | 4.98 | 5.31 | 5.25 | 5.37 |
-| power_mw | reported | with the tanks at rest | 0.0863 | 0.106 | 0.0975 | 0.106 | 0.102 | 0.0804 | 0.1278 |
+| thr_v | reported | differential peak at which pk turns (mean of the rising and falling ramps) | 1.432 | 1.54 | 1.483 | 1.514 | 1.497 | 1.482 | 1.511 |
+| lag_mv | reported | rising less falling ramp's turn (the ramp's lag and any hysteresis) | 108.1 | 89.5 | 96.4 | 98.9 | 99.3 | 134.8 | 73.3 |
+| load_ip_ff | reported | capacitance on each tank node at 4 GHz (qp, qn, in the same) | 5.5 | 5.08 | 5.67 | 4.99 | 5.31 | 5.26 | 5.37 |
+| power_mw | reported | with the tanks at rest | 0.0865 | 0.1064 | 0.0976 | 0.1063 | 0.1022 | 0.0806 | 0.128 |
 | result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:36 UTC, 93 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:37 UTC, 88 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:38 UTC, 88 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:39 UTC, 85 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:34 UTC, 89 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:34 UTC, 86 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/pkdet.py`, commit 6122dcc, 2026-12-21 15:36 UTC, 93 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/pkdet.py`, commit 7bf3340, 2026-12-21 21:03 UTC, 88 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/pkdet.py`, commit 7bf3340, 2026-12-21 21:03 UTC, 85 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/pkdet.py`, commit 7bf3340, 2026-12-21 21:05 UTC, 86 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/pkdet.py`, commit 7bf3340, 2026-12-21 21:05 UTC, 87 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/pkdet.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 92 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/pkdet.py`, commit 7a112d5, 2026-12-21 21:07 UTC, 92 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/pkdet.py`, commit 7a112d5, 2026-12-21 21:09 UTC, 81 CPU-s
 
 ## pump
 
@@ -154,13 +152,13 @@ Cells: sqc_cp, sqc_pfd, sqc_lpf. Bench: `SQC_CORNER=<crossing> python3 benches/c
 | result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:33 UTC, 46 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:33 UTC, 38 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:33 UTC, 59 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:33 UTC, 38 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:34 UTC, 44 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:34 UTC, 39 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/crossings.py --job pump`, commit 999c264, 2026-12-21 04:34 UTC, 42 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job pump`, commit 7bf3340, 2026-12-21 21:01 UTC, 17 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job pump`, commit 7bf3340, 2026-12-21 21:01 UTC, 21 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job pump`, commit 7bf3340, 2026-12-21 21:01 UTC, 28 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job pump`, commit 7bf3340, 2026-12-21 21:01 UTC, 15 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/crossings.py --job pump`, commit 7bf3340, 2026-12-21 21:01 UTC, 15 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/crossings.py --job pump`, commit 7bf3340, 2026-12-21 21:01 UTC, 16 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/crossings.py --job pump`, commit 7bf3340, 2026-12-21 21:02 UTC, 17 CPU-s
 
 ## divider
 
@@ -173,21 +171,21 @@ Cells: sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc. Bench: `SQC_CORNER=<crossing> 
 | divides_5ghz | >= 1 | 1.25x input frequency | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | divides_cm_range | >= 1 | input common mode vdd-0.10..0.55 V | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | divides_3ghz | >= 1 | below the oscillator's range | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| f_max_ghz | reported | highest input frequency that divides | 5.5 | 9.75 | 11 | 9 | 10.25 | 7.5 | 12 |
-| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | 48.99 | 51.4 | 51.06 | 50.69 | 50.48 | 50.23 | 51.27 |
-| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | 0.488 | 0.4984 | 0.5578 | 0.4904 | 0.5249 | 0.4894 | 0.5582 |
-| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | 0.0555 | 0.061 | 0.0701 | 0.0583 | 0.0638 | 0.0584 | 0.07 |
-| delay_ps | reported | input edge to fb | 1209 | 713 | 648.8 | 1046 | 812.5 | 1089 | 611.8 |
+| f_max_ghz | reported | highest input frequency that divides | 5.25 | 10 | 11 | 9.25 | 10.25 | 7.75 | 12 |
+| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | 48.13 | 51.24 | 51.02 | 50.65 | 50.47 | 50.39 | 51.3 |
+| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | 0.4489 | 0.5497 | 0.4988 | 0.5528 | 0.5279 | 0.4213 | 0.6571 |
+| power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | 0.0555 | 0.061 | 0.07 | 0.0584 | 0.0638 | 0.0584 | 0.0701 |
+| delay_ps | reported | input edge to fb | 1243 | 711.2 | 653.8 | 1038 | 812.1 | 1100 | 606.6 |
 | result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:46 UTC, 97 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:46 UTC, 98 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:46 UTC, 100 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:48 UTC, 149 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:48 UTC, 138 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:48 UTC, 151 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/divider.py`, commit 4b367d0, 2026-12-21 03:50 UTC, 92 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/divider.py`, commit 7bf3340, 2026-12-21 20:58 UTC, 56 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/divider.py`, commit 7bf3340, 2026-12-21 20:58 UTC, 50 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/divider.py`, commit 7bf3340, 2026-12-21 20:59 UTC, 54 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/divider.py`, commit 7bf3340, 2026-12-21 20:59 UTC, 53 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/divider.py`, commit 7bf3340, 2026-12-21 21:00 UTC, 51 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/divider.py`, commit 7bf3340, 2026-12-21 21:00 UTC, 62 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/divider.py`, commit 7bf3340, 2026-12-21 21:00 UTC, 37 CPU-s
 
 ## divider at the unit current of sqc_bias
 
@@ -195,24 +193,24 @@ Cells: sqc_div2_cml, sqc_cml2cmos, sqc_div8_tspc. Bench: `SQC_CORNER=<crossing> 
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.88 | 55.38 | 44.58 | 56.79 |
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.86 | 55.38 | 44.58 | 56.79 |
 | divides_nom | >= 1 | divides by 32 at 4 GHz (1: yes) | 1 | 1 | 1 | 1 |
 | divides_half_swing | >= 1 | plan: 2x input margin (half swing) | 1 | 1 | 1 | 1 |
 | divides_5ghz | >= 1 | 1.25x input frequency | 1 | 1 | 1 | 1 |
 | divides_cm_range | >= 1 | input common mode vdd-0.10..0.55 V | 1 | 1 | 1 | 1 |
 | divides_3ghz | >= 1 | below the oscillator's range | 1 | 1 | 1 | 1 |
 | f_max_ghz | reported | highest input frequency that divides | 5.25 | 10 | 11 | 9.25 |
-| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | 48.13 | 51.24 | 51.02 | 50.65 |
-| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | 0.4489 | 0.5497 | 0.4988 | 0.5528 |
+| ck1_duty_pct | 45 to 55 | plan: CML to CMOS duty 50 +- 5 % | 48.12 | 51.24 | 51.02 | 50.65 |
+| power_div2_first_mw | <= 4 | plan: CML /2 <= 4 mW | 0.4487 | 0.5497 | 0.4988 | 0.5528 |
 | power_tspc_mw | <= 1 | plan: TSPC /8 <= 1 mW | 0.0555 | 0.061 | 0.07 | 0.0584 |
 | delay_ps | reported | input edge to fb | 1243 | 711.2 | 653.8 | 1038 |
 | result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.88 python3 benches/divider.py`, commit 88e2e53, 2026-12-21 15:50 UTC, 61 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/divider.py`, commit 88e2e53, 2026-12-21 15:50 UTC, 55 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/divider.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 71 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/divider.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 69 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.86 python3 benches/divider.py`, commit 7a112d5, 2026-12-21 21:13 UTC, 50 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/divider.py`, commit 7a112d5, 2026-12-21 21:13 UTC, 47 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/divider.py`, commit 7a112d5, 2026-12-21 21:14 UTC, 57 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/divider.py`, commit 7a112d5, 2026-12-21 21:14 UTC, 55 CPU-s
 
 ## buf
 
@@ -221,21 +219,21 @@ Cells: sqc_buf. Bench: `SQC_CORNER=<crossing> python3 benches/buf.py --nominal`.
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|---|
 | swap_ok | >= 1 | outputs run I, Q, Ib, Qb in every case (1: yes) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| duty_err_pct | <= 1 | plan: duty 50 +- 1 % (nominal devices here) | 0.0017 | 0.0008 | 0.0019 | 0.0006 | 0.0014 | 0.001 | 0.0014 |
-| delay_match_ps | <= 0.3 | plan: delay match I vs Q <= 0.3 ps | 0.0006 | 0.0003 | 0.0004 | 0.0003 | 0.0005 | 0.0004 | 0.0004 |
-| iq_err_deg | reported | I/Q error through the buffers | 0.0053 | 0.0023 | 0.0048 | 0.0023 | 0.0035 | 0.0027 | 0.004 |
-| swing_mv | reported | smallest output swing | 684.7 | 426.7 | 714.3 | 391.1 | 582.6 | 567.7 | 529.8 |
-| power_mw | <= 13 | plan: <= 13 mW (both buffers) | 11.16 | 11.44 | 12.94 | 10.9 | 12.1 | 10.89 | 12.93 |
-| result | | | works | works | works | works | works | works | works |
+| duty_err_pct | <= 1 | plan: duty 50 +- 1 % (nominal devices here) | 0.002 | 0.0005 | 0.0022 | 0.0005 | 0.0013 | 0.0014 | 0.0011 |
+| delay_match_ps | <= 0.3 | plan: delay match I vs Q <= 0.3 ps | 0.0008 | 0.0002 | 0.0005 | 0.0002 | 0.0005 | 0.0006 | 0.0002 |
+| iq_err_deg | reported | I/Q error through the buffers | 0.0059 | 0.0017 | 0.0056 | 0.0017 | 0.0035 | 0.0038 | 0.0029 |
+| swing_mv | reported | smallest output swing | 633.2 | 459.8 | 641.7 | 423.2 | 585.6 | 505.1 | 615.7 |
+| power_mw | <= 13 | plan: <= 13 mW (both buffers) | 10.32 | 12.54 | 11.59 | 12.05 | 12.17 | 9.554 | **15.18** |
+| result | | | works | works | works | works | works | works | **fails** (power_mw 15.18) |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 21 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 20 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/buf.py --nominal`, commit 999c264, 2026-12-21 04:32 UTC, 21 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/buf.py --nominal`, commit 7bf3340, 2026-12-21 20:56 UTC, 11 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/buf.py --nominal`, commit 7bf3340, 2026-12-21 20:56 UTC, 11 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/buf.py --nominal`, commit 7bf3340, 2026-12-21 20:57 UTC, 10 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/buf.py --nominal`, commit 7bf3340, 2026-12-21 20:57 UTC, 9 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/buf.py --nominal`, commit 7bf3340, 2026-12-21 20:57 UTC, 8 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/buf.py --nominal`, commit 7bf3340, 2026-12-21 20:57 UTC, 8 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/buf.py --nominal`, commit 7bf3340, 2026-12-21 20:57 UTC, 9 CPU-s
 
 ## buf at the unit current of sqc_bias
 
@@ -243,38 +241,41 @@ Cells: sqc_buf. Bench: `SQC_CORNER=<crossing> python3 benches/buf.py --nominal`.
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.88 | 55.38 | 44.58 | 56.79 |
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.86 | 55.38 | 44.58 | 56.79 |
 | swap_ok | >= 1 | outputs run I, Q, Ib, Qb in every case (1: yes) | 1 | 1 | 1 | 1 |
 | duty_err_pct | <= 1 | plan: duty 50 +- 1 % (nominal devices here) | 0.002 | 0.0005 | 0.0022 | 0.0005 |
 | delay_match_ps | <= 0.3 | plan: delay match I vs Q <= 0.3 ps | 0.0008 | 0.0002 | 0.0005 | 0.0002 |
 | iq_err_deg | reported | I/Q error through the buffers | 0.0059 | 0.0017 | 0.0056 | 0.0017 |
-| swing_mv | reported | smallest output swing | 633.2 | 459.8 | 641.7 | 423.2 |
+| swing_mv | reported | smallest output swing | 633 | 459.8 | 641.7 | 423.2 |
 | power_mw | <= 13 | plan: <= 13 mW (both buffers) | 10.32 | 12.54 | 11.59 | 12.05 |
 | result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.88 python3 benches/buf.py --nominal`, commit 88e2e53, 2026-12-21 15:48 UTC, 11 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/buf.py --nominal`, commit 88e2e53, 2026-12-21 15:48 UTC, 12 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/buf.py --nominal`, commit 88e2e53, 2026-12-21 15:49 UTC, 11 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/buf.py --nominal`, commit 88e2e53, 2026-12-21 15:49 UTC, 11 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.86 python3 benches/buf.py --nominal`, commit 7a112d5, 2026-12-21 21:12 UTC, 8 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/buf.py --nominal`, commit 7a112d5, 2026-12-21 21:12 UTC, 9 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/buf.py --nominal`, commit 7a112d5, 2026-12-21 21:12 UTC, 8 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/buf.py --nominal`, commit 7a112d5, 2026-12-21 21:12 UTC, 8 CPU-s
 
 ## iqdet
 
 Cells: sqc_iqdet. Bench: `SQC_CORNER=<crossing> python3 benches/iqdet.py`. Its bias stand-in carries the benches' ideal 50 uA.
 
-| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
-|---|---|---|---|---|---|---|
-| null_err_deg | -0.5 to 0.5 | plan: null within +-0.5 deg of 90 deg, ideal sources | 0.125 | 0.125 | 0.125 | 0.125 |
-| offset_deg | reported | offset after the multiplier (chop cancels it) | 0 | 0 | 0 | 0 |
-| gain_mv_deg | reported | average's gain about 90 deg | 5.781 | 3.437 | 5.643 | 3.428 |
-| power_mw | <= 1.5 | plan: <= 1.5 mW | 0.1847 | 0.2056 | 0.2201 | 0.1921 |
-| result | | | works | works | works | works |
+| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|---|
+| null_err_deg | -0.5 to 0.5 | plan: null within +-0.5 deg of 90 deg, ideal sources | 0.125 | 0.125 | 0.125 | 0.125 | 0.125 | 0.125 | 0.125 |
+| offset_deg | reported | offset after the multiplier (chop cancels it) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| gain_mv_deg | reported | average's gain about 90 deg | 5.398 | 3.675 | 5.159 | 3.721 | 4.933 | 3.871 | 5.187 |
+| power_mw | <= 1.5 | plan: <= 1.5 mW | 0.1736 | 0.2215 | 0.2015 | 0.2074 | 0.2094 | 0.1661 | 0.2613 |
+| result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 02:56 UTC, 399 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 02:57 UTC, 402 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 437 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/iqdet.py`, commit 145b9f1 with local changes, 2026-12-21 03:04 UTC, 448 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/iqdet.py`, commit 7bf3340, 2026-12-21 20:46 UTC, 213 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/iqdet.py`, commit 7bf3340, 2026-12-21 20:46 UTC, 210 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/iqdet.py`, commit 7bf3340, 2026-12-21 20:49 UTC, 193 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/iqdet.py`, commit 7bf3340, 2026-12-21 20:49 UTC, 195 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/iqdet.py`, commit 7bf3340, 2026-12-21 20:58 UTC, 501 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/iqdet.py`, commit 7bf3340, 2026-12-21 20:53 UTC, 207 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/iqdet.py`, commit 7bf3340, 2026-12-21 20:56 UTC, 200 CPU-s
 
 ## iqdet at the unit current of sqc_bias
 
@@ -282,18 +283,18 @@ Cells: sqc_iqdet. Bench: `SQC_CORNER=<crossing> python3 benches/iqdet.py`. Its b
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.88 | 55.38 | 44.58 | 56.79 |
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.86 | 55.38 | 44.58 | 56.79 |
 | null_err_deg | -0.5 to 0.5 | plan: null within +-0.5 deg of 90 deg, ideal sources | 0.125 | 0.125 | 0.125 | 0.125 |
 | offset_deg | reported | offset after the multiplier (chop cancels it) | 0 | 0 | 0 | 0 |
-| gain_mv_deg | reported | average's gain about 90 deg | 5.398 | 3.675 | 5.159 | 3.721 |
+| gain_mv_deg | reported | average's gain about 90 deg | 5.396 | 3.675 | 5.159 | 3.721 |
 | power_mw | <= 1.5 | plan: <= 1.5 mW | 0.1736 | 0.2215 | 0.2015 | 0.2074 |
 | result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.88 python3 benches/iqdet.py`, commit 88e2e53, 2026-12-21 15:44 UTC, 223 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/iqdet.py`, commit 88e2e53, 2026-12-21 15:44 UTC, 227 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/iqdet.py`, commit 88e2e53, 2026-12-21 15:48 UTC, 232 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/iqdet.py`, commit 88e2e53, 2026-12-21 15:48 UTC, 224 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.86 python3 benches/iqdet.py`, commit 7a112d5, 2026-12-21 21:09 UTC, 200 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/iqdet.py`, commit 7a112d5, 2026-12-21 21:09 UTC, 201 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/iqdet.py`, commit 7a112d5, 2026-12-21 21:12 UTC, 185 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/iqdet.py`, commit 7a112d5, 2026-12-21 21:12 UTC, 187 CPU-s
 
 ## qsense
 
@@ -303,18 +304,18 @@ Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its
 |---|---|---|---|---|---|---|---|---|---|
 | sense_lag | = 1 | reads 1 with Q lagging | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | sense_lead | = 0 | reads 0 with Q leading | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| settle_cycles | reported | cycles to a settled read | 2.07 | 1.89 | 1.73 | 2.23 | 1.91 | 2.25 | 1.69 |
-| power_uw | <= 500 | plan: <= 0.5 mW | 182.7 | 212.5 | 226.1 | 185.8 | 211.8 | 178.8 | 239.2 |
+| settle_cycles | reported | cycles to a settled read | 2.11 | 1.85 | 1.75 | 2.17 | 1.91 | 2.33 | 1.65 |
+| power_uw | <= 500 | plan: <= 0.5 mW | 171.8 | 227.1 | 206.1 | 199 | 212.8 | 161.7 | 271.1 |
 | result | | | works | works | works | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 7 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 8 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 7 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 8 CPU-s
-- tt: `SQC_CORNER=tt python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 7 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 8 CPU-s
-- ff: `SQC_CORNER=ff python3 benches/qsense.py`, commit 30d0644, 2026-12-21 04:30 UTC, 8 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/qsense.py`, commit 7bf3340, 2026-12-21 21:01 UTC, 4 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/qsense.py`, commit 7bf3340, 2026-12-21 21:01 UTC, 4 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/qsense.py`, commit 7bf3340, 2026-12-21 21:02 UTC, 6 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/qsense.py`, commit 7bf3340, 2026-12-21 21:02 UTC, 5 CPU-s
+- tt: `SQC_CORNER=tt python3 benches/qsense.py`, commit 7bf3340, 2026-12-21 21:02 UTC, 5 CPU-s
+- ss: `SQC_CORNER=ss python3 benches/qsense.py`, commit 7bf3340, 2026-12-21 21:02 UTC, 4 CPU-s
+- ff: `SQC_CORNER=ff python3 benches/qsense.py`, commit 7bf3340, 2026-12-21 21:02 UTC, 4 CPU-s
 
 ## qsense at the unit current of sqc_bias
 
@@ -322,7 +323,7 @@ Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.88 | 55.38 | 44.58 | 56.79 |
+| unit current (uA) | | sqc_bias at the crossing (bias bench) | 45.86 | 55.38 | 44.58 | 56.79 |
 | sense_lag | = 1 | reads 1 with Q lagging | 1 | 1 | 1 | 1 |
 | sense_lead | = 0 | reads 0 with Q leading | 0 | 0 | 0 | 0 |
 | settle_cycles | reported | cycles to a settled read | 2.11 | 1.85 | 1.75 | 2.17 |
@@ -330,91 +331,54 @@ Cells: sqc_qsense. Bench: `SQC_CORNER=<crossing> python3 benches/qsense.py`. Its
 | result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.88 python3 benches/qsense.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 5 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/qsense.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 5 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/qsense.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 6 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/qsense.py`, commit 88e2e53, 2026-12-21 15:51 UTC, 6 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold SQC_IBIAS_UA=45.86 python3 benches/qsense.py`, commit 7a112d5, 2026-12-21 21:14 UTC, 4 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot SQC_IBIAS_UA=55.38 python3 benches/qsense.py`, commit 7a112d5, 2026-12-21 21:14 UTC, 4 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh SQC_IBIAS_UA=44.58 python3 benches/qsense.py`, commit 7a112d5, 2026-12-21 21:14 UTC, 4 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow SQC_IBIAS_UA=56.79 python3 benches/qsense.py`, commit 7a112d5, 2026-12-21 21:14 UTC, 4 CPU-s
 
 ## ron (extracted core)
 
 Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench: `SQC_CORNER=<crossing> python3 benches/ron.py`.
 
-| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | ss |
-|---|---|---|---|---|---|---|---|
-| f_ghz | >= 8 | row tail_drive: >= 8 GHz (plan 8.5 at ss) | 8.622 | 11.06 | 11.29 | 9.27 | 8.092 |
-| fn_ghz | reported | n pair | 22.66 | 18.12 | 26.73 | 15.01 | 12.88 |
-| fp_ghz | reported | p pair | 8.622 | 11.06 | 11.29 | 9.27 | 8.092 |
-| startup_gain | >= 2 | plan: start-up loop gain >= 2 | **1.81** | 3.005 | 2.566 | 3.405 | 2.592 |
-| result | | | **fails** (startup_gain 1.81) | works | works | works | works |
-
-Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:35 UTC, 6 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:35 UTC, 6 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 14 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 6 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/ron.py`, commit 92b3b81, 2026-12-21 04:03 UTC, 5 CPU-s
-
-## ron (schematic core)
-
-Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil). Bench: `SQC_CORNER=<crossing> python3 benches/ron.py`.
-
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| f_ghz | >= 8 | row tail_drive: >= 8 GHz (plan 8.5 at ss) | 9.17 | 11.76 | 11.91 | 9.917 |
-| fn_ghz | reported | n pair | 23.51 | 18.46 | 27.24 | 15.48 |
-| fp_ghz | reported | p pair | 9.17 | 11.76 | 11.91 | 9.917 |
-| startup_gain | >= 2 | plan: start-up loop gain >= 2 | **1.983** | 3.146 | 2.688 | 3.632 |
-| result | | | **fails** (startup_gain 1.983) | works | works | works |
+| f_ghz | >= 8 | row tail_drive: >= 8 GHz (plan 8.5 at ss) | 8.582 | 10.93 | 10.64 | 9.213 |
+| fn_ghz | reported | n pair | 21.61 | 17.2 | 22.63 | 14.33 |
+| fp_ghz | reported | p pair | 8.582 | 10.93 | 10.64 | 9.213 |
+| startup_gain | >= 2 | plan: start-up loop gain >= 2 | 2.188 | 3.07 | 3.182 | 3.523 |
+| result | | | works | works | works | works |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 6 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 5 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 9 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 461d6d4, 2026-12-21 04:36 UTC, 4 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/ron.py`, commit 1574d15, 2026-12-21 22:27 UTC, 10 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/ron.py`, commit 1574d15, 2026-12-21 22:27 UTC, 4 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/ron.py`, commit 1574d15, 2026-12-21 22:27 UTC, 8 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/ron.py`, commit 1574d15, 2026-12-21 22:27 UTC, 4 CPU-s
 
 ## osc (extracted core)
 
-Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/crossings.py --job osc`.
-
-| figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow | ss |
-|---|---|---|---|---|---|---|---|
-| window_lo_v | reported | control window, every pump code intersected: low end | 0.2121 | 0.464 | 0.2459 | 0.3984 | 0.3736 |
-| window_hi_v | reported | control window: high end | 1.364 | 1.29 | 1.591 | 1.214 | 1.294 |
-| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 4.548 | 4.371 | 4.554 | 4.364 | 4.311 |
-| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.522 | 3.66 | 3.496 | 3.667 | 3.436 |
-| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | 11.63 | 4.232 | 7.19 | 2.352 | 7.069 |
-| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 0.8209 | **89.78** | 1.036 | **89.44** | 0.3863 |
-| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | 2.613 | 0.8774 | 3.601 | 0.5775 | 0.8797 |
-| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.797 | 1.787 | **1.954** | 1.77 | 1.737 |
-| cs_margin_v | >= 0 | row core_source_saturated | 0.1497 | 0.0243 | 0.4467 | **-0.08048** | 0.1585 |
-| result | | | works | **fails** (err_b00_deg 89.78) | **fails** (stress_v 1.954) | **fails** (err_b00_deg 89.44, cs_margin_v -0.08048) | works |
-
-Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 04:00 UTC, 269 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 03:59 UTC, 223 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 04:04 UTC, 500 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 04:02 UTC, 189 CPU-s
-- ss: `SQC_CORNER=ss python3 benches/crossings.py --job osc`, commit 92b3b81, 2026-12-21 04:03 UTC, 194 CPU-s
-
-## osc (schematic core)
-
-Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/crossings.py --job osc`.
+Cells: sqc_qvco_core (+ sqc_varactor, sqc_vref, sqc_tail_bank, sqc_coil), sqc_bgr, sqc_bias. Bench: `SQC_CORNER=<crossing> python3 benches/crossings.py --job osc`.
 
 | figure | limit | source | ss_cold | ff_hot | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
 | window_lo_v | reported | control window, every pump code intersected: low end | 0.2121 | 0.464 | 0.2459 | 0.3984 |
 | window_hi_v | reported | control window: high end | 1.364 | 1.29 | 1.591 | 1.214 |
-| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 5.035 | 4.752 | 5.029 | 4.744 |
-| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.697 | 3.858 | 3.662 | 3.867 |
-| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | 11.24 | 7.873 | 4.349 | 1.344 |
-| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 1.695 | **89.81** | 1.423 | **89.42** |
-| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | **81.39** | 0.9822 | 2.082 | 0.7653 |
-| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.795 | 1.802 | **1.951** | 1.782 |
-| cs_margin_v | >= 0 | row core_source_saturated | 0.1479 | **-0.01944** | 0.4578 | **-0.1003** |
-| result | | | **fails** (err_b15_deg 81.39) | **fails** (err_b00_deg 89.81, cs_margin_v -0.01944) | **fails** (stress_v 1.951) | **fails** (err_b00_deg 89.42, cs_margin_v -0.1003) |
+| fmax_ghz | >= 4.1 | row range_high: band 0 at the window's ends >= 4.1 GHz | 4.422 | 4.36 | 4.433 | 4.366 |
+| fmin_ghz | <= 3.9 | row range_low: band 15 at the window's ends <= 3.9 GHz | 3.482 | 3.671 | 3.456 | 3.689 |
+| kick_quad_err_deg | <= 20 | quadrature at those four points from the kick (osc bench: 20 deg) | 1.873 | 0.2757 | 0.3397 | 0.7373 |
+| err_b00_deg | <= 5 | row quadrature_from_inphase: band 0, balanced start | 0.1336 | 0.07441 | 0.08756 | 0.1068 |
+| err_b15_deg | <= 5 | row quadrature_from_inphase: band 15, balanced start | 0.8228 | 0.1364 | 0.2126 | 0.237 |
+| stress_v | <= 1.95 | row device_stress: bands 0, 15 at the window's ends | 1.75 | 1.83 | 1.938 | 1.794 |
+| cs_margin_v | >= 0 | row core_source_saturated | 0.1244 | 0.1547 | 0.3275 | 0.1053 |
+| amp_code | reported | the amplitude code (benches/qvco_lib.py, from osc.py --pk-search) | 5 | 11 | 10 | 8 |
+| amp_is_largest | >= 1 | row amplitude_code_largest: sqc_pkdet reads 0 at the code, 1 above | 1 | 1 | 1 | 1 |
+| iq_deg_per_pct | <= 3 | row iq_per_pct_tank_c: band 8, +-0.5 % of main-tank C | **13.86** | **5.489** | **6.074** | **8.121** |
+| trim_step_flip_deg | <= 0.5 | row trim_step_flip: codes 31 to 33 | 0.2528 | 0.09766 | 0.126 | 0.132 |
+| tail_pts_err_deg | <= 5 | row tail_window: tail coils' L x 1/1.13^2 (band 0), 1/0.87^2 (band 15) | **13.92** | 0.1433 | 0.4022 | 0.3522 |
+| amp_lo_err_deg | <= 5 | row current_window: bands 0, 15 at 0.9 of the code's current | **19.74** | 0.1773 | 0.4893 | 0.3579 |
+| result | | | **fails** (iq_deg_per_pct 13.86, tail_pts_err_deg 13.92, amp_lo_err_deg 19.74) | **fails** (iq_deg_per_pct 5.489) | **fails** (iq_deg_per_pct 6.074) | **fails** (iq_deg_per_pct 8.121) |
 
 Runs:
-- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit ea3d1d9, 2026-12-21 04:12 UTC, 181 CPU-s
-- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit ea3d1d9, 2026-12-21 04:14 UTC, 154 CPU-s
-- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit 8871817, 2026-12-21 04:45 UTC, 391 CPU-s
-- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit 8871817, 2026-12-21 04:39 UTC, 108 CPU-s
+- ss_cold: `SQC_CORNER=ss_cold python3 benches/crossings.py --job osc`, commit 11cf603, 2026-12-21 22:32 UTC, 302 CPU-s
+- ff_hot: `SQC_CORNER=ff_hot python3 benches/crossings.py --job osc`, commit 11cf603, 2026-12-21 22:32 UTC, 274 CPU-s
+- ff_rchigh: `SQC_CORNER=ff_rchigh python3 benches/crossings.py --job osc`, commit 11cf603, 2026-12-21 22:34 UTC, 385 CPU-s
+- ss_rclow: `SQC_CORNER=ss_rclow python3 benches/crossings.py --job osc`, commit 11cf603, 2026-12-21 22:32 UTC, 278 CPU-s
