@@ -107,10 +107,10 @@ XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 * reach 1.3-2.0 % (3-sigma coil mismatch 1.3 %); one code moves I/Q 0.44 deg at tt, 1.09 at ss (osc
 * bench, trim_step_flip). The units see at most vpl + r x swing, under 1.6 V. Control 0: channel
 * inverted (high C); control vdd: depleted (low C). Core I's units take t_k inverted, Q's t_k.
-XCsip ip xtip sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; C_s ~60 fF: ~1.4 x the trim node's own ~45 fF (units, plate, resistor)
-XCsin in xtin sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
-XCsqp qp xtqp sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
-XCsqn qn xtqn sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
+XCsip ip xtip sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; C_s ~60 fF: ~1.4 x the trim node's own ~45 fF (units, plate, resistor)
+XCsin in xtin sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; as ip
+XCsqp qp xtqp sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; as ip
+XCsqn qn xtqn sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; as ip
 XRtip xtip vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; 200 kOhm to vpl: the trim node's DC, tau ~20 ns
 XRtin xtin vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; as ip
 XRtqp xtqp vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; as ip
