@@ -9,13 +9,16 @@
 #
 # Floor plan (x to the right, y up, um; core I left of x = 0, core Q its mirror image):
 #   y -28..-2  bottom strip: the trim nodes' bias resistors and the code lines' decoupling
-#              MIMs (proc bottom), vpl brought down the centre line on met4
+#              MIMs (proc bottom), C_s of in (12 x 12 um) right under the in bus, vpl brought
+#              down the centre line on met4
 #   y  0..6    n pairs (Mn1 under ip, Mn2 under in; sources on cm1), vss rail below
 #   y  7..14   p pairs, each in its guard ring (Mp1 under ip, Mp2 under in; sources on
-#              cm3); on the centre line between the halves, the six trim inverters; C_s of
-#              in below the in trim row's inner end
+#              cm3); on the centre line between the halves, the six trim inverters; below the
+#              in trim row's inner end, the tb1 line's decoupling MIM (10 x 10 um)
 #   y 14..21   trim bank on its tapped nodes: in-row, the six code lines (tb on I, t on Q),
-#              ip-row; C_s of ip beyond the rows' outer end, under the met4 bar
+#              ip-row
+#   y  8..20   C_s of ip (12 x 12 um) beyond the cell's outer edge (|x| 58..72), its top
+#              plate up into the met4 bar, which runs out to it
 #   y 21..41   main bank: five MIM columns a side, top plates down to a met4 bar under the
 #              columns, bottom plates up on met3
 #   y 42..60   the four bank switches (bit k in row k) on the core's centre line, b_k lines
@@ -408,12 +411,15 @@ label_at vdd metal1 -20.0 [expr {$yp - $wp/2.0 - 0.825}]
 # --- bottom strip, one half a side of the centre line (mirror images): the two trim nodes'
 # bias resistors and the code lines' decoupling MIMs (bottom plates on vss). u is |x|.
 #   y  0 .. -0.6   top channel (met2): the codes of the upper caps
-#   y -1.9 .. -12.8  upper row: xtin's resistor (u 9.5-19), tb caps A and B (10 x 10 um), xtip's
-#                  resistor (u 57.9-67.4); vpl on met2 at y -3.5 under them
+#   y -0.3 .. -12.8  upper row: xtin's resistor (u 9.5-19), C_s of N (12 x 12 um, u 20.3-34.2,
+#                  drawn by proc core), tb cap B (10 x 10 um), xtip's resistor (u 57.9-67.4);
+#                  vpl on met2 at y -3.5 under them
+#   y  0.9 .. 11.3  tb cap A (10 x 10 um, u 8.7-20.6) above the strip, where C_s of N sat; its
+#                  plate's met3 drops onto the n pairs' vss rail
 #   y -13.45       vss rail (met4) between the rows, each cap's bottom plate on it
 #   y -14.1 .. -24.5 lower row: t caps A1, A2 and T3 (5 x 5 um), tb cap C (10 x 10 um)
 #   y -26.0 .. -27.8 bottom channel (met2): the codes of the lower caps, 1.34 um clear of capm
-# The code lines come down from the inverters' stubs on met3 in the centre column (|x| < 9),
+# The code lines come down from the inverters' stubs on met3 in the centre column (|x| < 8.3),
 # where no cap lies. vpl comes down the centre line on met4 from its rail.
 proc resv {name x ytop} {
     # a res_high_po_0p35 of 200 um (twelve 16.895 um segments), contacts at the top, li and
