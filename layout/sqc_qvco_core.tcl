@@ -9,16 +9,13 @@
 #
 # Floor plan (x to the right, y up, um; core I left of x = 0, core Q its mirror image):
 #   y -28..-2  bottom strip: the trim nodes' bias resistors and the code lines' decoupling
-#              MIMs (proc bottom), C_s of in (12 x 12 um) right under the in bus, vpl brought
-#              down the centre line on met4
+#              MIMs (proc bottom), vpl brought down the centre line on met4
 #   y  0..6    n pairs (Mn1 under ip, Mn2 under in; sources on cm1), vss rail below
 #   y  7..14   p pairs, each in its guard ring (Mp1 under ip, Mp2 under in; sources on
-#              cm3); on the centre line between the halves, the six trim inverters; below the
-#              in trim row's inner end, the tb1 line's decoupling MIM (10 x 10 um)
+#              cm3); on the centre line between the halves, the six trim inverters; C_s of
+#              in below the in trim row's inner end
 #   y 14..21   trim bank on its tapped nodes: in-row, the six code lines (tb on I, t on Q),
-#              ip-row
-#   y  8..20   C_s of ip (12 x 12 um) beyond the cell's outer edge (|x| 58..72), its top
-#              plate up into the met4 bar, which runs out to it
+#              ip-row; C_s of ip beyond the rows' outer end, under the met4 bar
 #   y 21..41   main bank: five MIM columns a side, top plates down to a met4 bar under the
 #              columns, bottom plates up on met3
 #   y 42..60   the four bank switches (bit k in row k) on the core's centre line, b_k lines
@@ -161,34 +158,27 @@ proc core {P N CMN CMP XI TL XTP XTN} {
     }
     set ::lineend($s) [X [expr {[lindex $us 5] + 0.3}]]
     # ---- tapped trim nodes: each row's gates are its trim node, coupled to its tank by C_s
-    # (cap_mim_m3_1 12 x 12 um, top plate on the tank) and biased from vpl through a resistor
-    # in the bottom strip. C_s of P beyond the cell's outer edge, beside the trim rows' far end
-    # (its plate's met3 takes the row's lead, its top plate rises on met4 to the tank bar, and
-    # met3 runs down to the resistor's outer contact). C_s of N in the bottom strip right under
-    # the N tank bus: its top plate rises on met4 into the N drain riser, and the row's near end
-    # comes to its plate over the p pair's edge (met2 at y 13.85, met3 down at u 21.95).
-    set ucs [expr {$uc + 33.0}]
-    set ycs 13.8
-    dev Cs_$P sky130_fd_pr__cap_mim_m3_1 [X $ucs] $ycs $s w 12 l 12 nx 1 ny 1
-    hline metal4 [X [expr {$uc + 2.85 + 4*$pitch + 1.0}]] [X [expr {$ucs - 4.14}]] $ybar 0.5
-    vline metal4 [X [expr {$ucs - 4.4}]] [expr {$ycs + 5.805 - 0.5}] [expr {$ybar + 0.25}] 0.52
+    # (cap_mim_m3_1 5.4 x 5.4 um, top plate on the tank) and biased from vpl through a resistor
+    # in the bottom strip. C_s of P beyond the rows' far end, its top plate up to the tank bar;
+    # C_s of N below the in row's near end, its top plate across on met4 to the N device's riser.
+    set ucs [expr {$uc + 24.5}]
+    dev Cs_$P sky130_fd_pr__cap_mim_m3_1 [X $ucs] 17.4 $s w 5.4 l 5.4 nx 1 ny 1
+    vline metal4 [X [expr {$ucs + 0.73}]] [expr {17.4 + 2.9 - 1.2}] $ybar 0.52
     set ub $::trim_ub($s)
     stack [X [expr {$ub + 0.25}]] [expr {$ytp - 0.45}] 1 3
-    hline metal3 [X [expr {$ub + 0.25}]] [X [expr {$ucs - 6.0}]] [expr {$ytp - 0.45}] 0.5
+    hline metal3 [X [expr {$ub + 0.25}]] [X $ucs] [expr {$ytp - 0.45}] 0.5
     label_at $XTP metal3 [X [expr {$ub + 1.0}]] [expr {$ytp - 0.45}]
-    # down to the bottom strip (its resistor's outer contact at u 67.215), on met3
-    vline metal3 [X 67.215] -1.4 [expr {$ycs - 5.8}] 0.5
-    set ucn [expr {$uc - 4.77}]
-    set ycn -6.5
-    dev Cs_$N sky130_fd_pr__cap_mim_m3_1 [X $ucn] $ycn $s w 12 l 12 nx 1 ny 1
-    vline metal4 [X [expr {$uc - $dp}]] [expr {$ycn + 5.805 - 0.8}] [expr {$yn - 1.5 - 0.275 - 0.15 + 0.3}] 0.5
+    # down to the bottom strip (its resistor), on met3 from the plate's centre
+    vline metal3 [X $ucs] -1.4 15.0 0.5
+    set ucn [expr {$uc - 18.0}]
+    dev Cs_$N sky130_fd_pr__cap_mim_m3_1 [X $ucn] 10.6 $s w 5.4 l 5.4 nx 1 ny 1
+    hline metal4 [X [expr {$ucn + 0.73}]] [X [expr {$uc - $dp}]] 10.6 0.5
     set ua $::trim_ua($s)
     vline metal1 [X $ua] 13.67 [expr {$yti - 0.55}] 0.23
     stack [X $ua] 13.85 1 3
-    hline metal2 [X $ua] [X 21.95] 13.85 0.3
-    stack [X 21.95] 13.85 2 3
-    vline metal3 [X 21.95] [expr {$ycn + 5.8}] 13.85 0.5
-    label_at $XTN metal3 [X 21.95] 12.0
+    vline metal3 [X $ua] 13.2 13.85 0.5
+    label_at $XTN metal3 [X $ua] 13.4
+    vline metal3 [X [expr {$ucn + 2.0}]] -1.4 8.2 0.5
     # ---- main bank: five MIM columns a side (bit 0, 1, 2, 3, 3 from the core's centre
     # out), top plates (the tank) down to a met4 bar, bottom plates (the floating plates)
     # up on met3 to their switch and resistor. Bottom-plate sides face the core's centre.
@@ -411,15 +401,12 @@ label_at vdd metal1 -20.0 [expr {$yp - $wp/2.0 - 0.825}]
 # --- bottom strip, one half a side of the centre line (mirror images): the two trim nodes'
 # bias resistors and the code lines' decoupling MIMs (bottom plates on vss). u is |x|.
 #   y  0 .. -0.6   top channel (met2): the codes of the upper caps
-#   y -0.3 .. -12.8  upper row: xtin's resistor (u 9.5-19), C_s of N (12 x 12 um, u 20.3-34.2,
-#                  drawn by proc core), tb cap B (10 x 10 um), xtip's resistor (u 57.9-67.4);
-#                  vpl on met2 at y -3.5 under them
-#   y  0.9 .. 11.3  tb cap A (10 x 10 um, u 8.7-20.6) above the strip, where C_s of N sat; its
-#                  plate's met3 drops onto the n pairs' vss rail
+#   y -1.9 .. -12.8  upper row: xtin's resistor (u 9.5-19), tb caps A and B (10 x 10 um), xtip's
+#                  resistor (u 57.9-67.4); vpl on met2 at y -3.5 under them
 #   y -13.45       vss rail (met4) between the rows, each cap's bottom plate on it
 #   y -14.1 .. -24.5 lower row: t caps A1, A2 and T3 (5 x 5 um), tb cap C (10 x 10 um)
 #   y -26.0 .. -27.8 bottom channel (met2): the codes of the lower caps, 1.34 um clear of capm
-# The code lines come down from the inverters' stubs on met3 in the centre column (|x| < 8.3),
+# The code lines come down from the inverters' stubs on met3 in the centre column (|x| < 9),
 # where no cap lies. vpl comes down the centre line on met4 from its rail.
 proc resv {name x ytop} {
     # a res_high_po_0p35 of 200 um (twelve 16.895 um segments), contacts at the top, li and
@@ -459,13 +446,14 @@ proc bottom {XTP XTN tb t} {
         vline metal1 [X $uv] -3.5 -2.9 0.3
         stack [X $uv] -3.5 1 2
     }
-    hline metal3 [X 18.555] [X 21.0] -1.4 0.5
+    hline metal3 [X 16.0] [X 19.055] -1.4 0.5
     vline metal3 [X 18.805] -2.9 -1.15 0.5
+    hline metal3 [X 56.5] [X 67.465] -1.4 0.5
     vline metal3 [X 67.215] -2.9 -1.15 0.5
     hline metal2 0 [X 58.085] -3.5 0.3
     # decoupling caps: name, u, y centre, w, net, channel y, its stub's u, stub's lower end
     set caps [list \
-        A  14.62 6.1   10 [lindex $tb 1] -0.6  [lindex $xtb 1] 9.2 \
+        A  26.21 -7.6  10 [lindex $tb 1] -0.6  [lindex $xtb 1] 9.2 \
         B  42.53 -7.6  10 [lindex $tb 0] 0.0   [lindex $xtb 0] 9.2 \
         C  42.53 -19.3 10 [lindex $tb 2] -26.0 [lindex $xtb 2] 9.2 \
         T3 53.69 -16.8 5  [lindex $t 0]  -26.6 [lindex $xt 0] 10.27 \
@@ -490,10 +478,7 @@ proc bottom {XTP XTN tb t} {
         # side facing the centre line), out into the gap between the rows, to a met4 rail there:
         # no met3 may lie between the rows, within 1.34 um of both rows' capm
         set ub [expr {$u - ($w/2.0 + 0.67)}]
-        if {$y > 0} {
-            # (cap A, above the strip: its plate's met3 down onto the n pairs' vss rail)
-            stack [X [expr {$u - 4.95}]] [expr {$::yn - 2.285}] 1 3
-        } elseif {$y > -13.45} {
+        if {$y > -13.45} {
             vline metal4 [X $ub] -13.45 [expr {$y - $half + 0.5}] 0.48
         } else {
             vline metal4 [X $ub] [expr {$y + $half - 0.5}] -13.45 0.48

@@ -102,20 +102,16 @@ XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 
 *** differential trim bank: switched MOS capacitors on a tapped node of each tank (S1, S5)
 * Each tank node couples through a MIM (C_s) to its trim node (xtip xtin xtqp xtqn), which holds
-* the units' gates and sits at vpl through 200 kOhm. The tap carries r = C_s/(C_s + C_p) ~ 0.87 of
-* the tank's swing and passes r^2 ~ 0.75 of a unit's C step: one code moves I/Q 0.300 / 0.412 / 0.235
-* deg at tt / ss / ff near the flip (trim_step_flip, against 7.30 / 11.60 / 5.45 deg per 1 % of tank C),
-* so +-31.5 codes reach about +-9.4 deg at tt and +-13 deg at ss (SQC_CORNER=<c> SQC_WORKERS=2 python3
-* benches/osc.py --bands 0,8,15 on the extraction, commit 7d3cf34): short of 3-sigma coil mismatch
-* (iq bench sample 3: -12.3 deg at tt, -19.8 at ss; design note: The trim's step and reach fell with
-* the moved tails). The units' gates swing 0.08-1.63 V at tt and -0.02-1.59 V at ss, at most 1.73 V
-* from their code lines. Control 0: channel inverted (high C); control vdd: depleted (low C). Core I's
-* units take t_k inverted, Q's t_k.
-XCsip ip xtip sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; C_s ~300 fF, ~6.5 x the trim node's own ~45 fF: the reach at the moved tails' coupling, step <= 0.5 deg at ss
-XCsin in xtin sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; as ip
-XCsqp qp xtqp sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; as ip
-XCsqn qn xtqn sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; as ip
-XRtip xtip vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; 200 kOhm to vpl: the trim node's DC, tau ~70 ns (with C_s + C_p)
+* the units' gates and sits at vpl through 200 kOhm. The tap carries r = C_s/(C_s + C_p) ~ 0.6 of
+* the tank's swing and passes r^2 ~ 0.35 of a unit's C step, 0.021-0.032 % of C_m a code: 63 codes
+* reach 1.3-2.0 % (3-sigma coil mismatch 1.3 %); one code moves I/Q 0.44 deg at tt, 1.09 at ss (osc
+* bench, trim_step_flip). The units see at most vpl + r x swing, under 1.6 V. Control 0: channel
+* inverted (high C); control vdd: depleted (low C). Core I's units take t_k inverted, Q's t_k.
+XCsip ip xtip sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; C_s ~60 fF: ~1.4 x the trim node's own ~45 fF (units, plate, resistor)
+XCsin in xtin sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
+XCsqp qp xtqp sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
+XCsqn qn xtqn sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
+XRtip xtip vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; 200 kOhm to vpl: the trim node's DC, tau ~20 ns
 XRtin xtin vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; as ip
 XRtqp xtqp vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; as ip
 XRtqn xtqn vpl vss sky130_fd_pr__res_high_po_0p35 l=200   ; as ip

@@ -101,3 +101,13 @@ seventh bit, or stronger I/Q coupling (fewer deg per % of mismatch).
 - The trim node's time constant, 200 kOhm x (C_s + C_p), rose from about 20 ns to about 70 ns.
   That is the DC recovery after a code step's charge kick, against the logic's wait of 8
   reference cycles.
+
+**Not kept.** The 12 x 12 um C_s was taken out again (the drawing, the schematic, the fault
+patch and the picture back to 1574d15's): it leaves sample 3 short at tt and ss all the same, its
+range about the mid code turns lopsided at ss (+13.4 / -0.49 deg: with r about 0.87 the trim nodes
+swing -0.02 to 1.59 V, through the MOS units' own C-V knee, so a code's C step depends on the
+direction), which would leave a sample that needs the other side with no trim at all, and it
+adds 12 fF of wiring on each tank node, slows the trim node to about 70 ns and moves ff's
+amplitude code. The core keeps C_s 5.4 x 5.4 um (step 0.13 / 0.19 / 0.09 deg at tt / ss / ff,
+signoff sim osc at 1574d15). The reach is the open part of iq_error: a seventh trim bit with
+units sized for an even C step, or a coupling nearer the plan's 3 deg per 1 %.
