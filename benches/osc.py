@@ -15,7 +15,8 @@ import numpy as np
 import qvco_lib as Q
 import sqc_env as E
 
-CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias", "sqc_pkdet"]
+CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias"]
+PK_CELLS = CELLS + ["sqc_pkdet"]   # the peak detector's reads only (other benches reuse CELLS)
 T_START = 6e-9          # start-up before the frequency window
 NCYC = 24               # cycles in the frequency window
 STEP = 5e-12            # 50 steps a 4 GHz cycle
@@ -41,14 +42,14 @@ def vc_points(lo, hi):
     return [lo, lo + DV, mid - DV / 2, mid + DV / 2, hi - DV, hi]
 
 
-def _run(d, tag, extra, **params):
+def _run(d, tag, extra, cells=None, **params):
     """benches/osc.sp in its own sub-folder of d, with the corner's supply and the fixed map."""
     s = E.subdir(d, tag)
     params.setdefault("VSUP", E.vdd())
     params.setdefault("AMP", Q.amp_code())
     if "BAND" in params and "TAIL" not in params:
         params["TAIL"] = Q.tail_map()[params["BAND"]]
-    return E.values(E.run_deck(s, "osc", cells=CELLS, extra=extra, **params)), s
+    return E.values(E.run_deck(s, "osc", cells=cells or CELLS, extra=extra, **params)), s
 
 
 def _tran(tstop, tstart=0.0):
@@ -159,7 +160,7 @@ meas tran pk_vmin min vid from={t1:.4g} to={T_PK:.4g}
 let pk_swing = (pk_vmax-pk_vmin)/2
 print pk_avg pk_margin pk_swing
 .endc"""
-    val, _ = _run(d, f"pk_a{code:02d}", ctl, BAND=8, VC=vc, AMP=code)
+    val, _ = _run(d, f"pk_a{code:02d}", ctl, cells=PK_CELLS, BAND=8, VC=vc, AMP=code)
     for k in ("pk_avg", "pk_margin", "pk_swing"):
         if k not in val:
             raise RuntimeError(f"peak-detector read at code {code}: {k} not measured")

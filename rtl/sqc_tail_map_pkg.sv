@@ -23,7 +23,7 @@ package sqc_tail_map_pkg;
       4'd12: tail_of = 4'd12;
       4'd13: tail_of = 4'd13;
       4'd14: tail_of = 4'd14;
-      4'd15: tail_of = 4'd15;
+      4'd15: tail_of = 4'd14;
       default: tail_of = 4'd0;
     endcase
   endfunction

@@ -2,10 +2,14 @@
 # test_band.py: band search bench, counts across clocks and bands
 # ==========================================================================
 import random
+import sys
 
 import cocotb
 
-from sqc_tb import Checks, Harness, new_plant, val
+from sqc_tb import ROOT, Checks, Harness, new_plant, val
+
+sys.path.insert(0, str(ROOT / "rtl"))
+from gen_tail_map import read_map  # noqa: E402  the table the SPICE benches read
 
 SEARCH_BUDGET = 750  # reference cycles: 6 us (plan: Modes)
 
@@ -62,8 +66,8 @@ async def nearest_band_each_corner(dut):
             f"bands counted {[b for b, _, _ in c.rec]}")
         n = (c.t_out or h.k) - (c.t_in or h.k)
         chk(f"{corner}: search within 6 us", 0 < n <= SEARCH_BUDGET, f"{n} cycles = {n * 8e-3:.2f} us")
-        chk(f"{corner}: tail code follows the map", val(dut.tband) == got,
-            f"band {got}, tail {val(dut.tband)} (identity map in spice/sqc_tail_map.txt)")
+        chk(f"{corner}: tail code follows the map", val(dut.tband) == read_map()[got],
+            f"band {got}, tail {val(dut.tband)}, map {read_map()[got]} (spice/sqc_tail_map.txt)")
         h.task.cancel()
 
 
