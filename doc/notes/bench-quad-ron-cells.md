@@ -13,3 +13,9 @@ run refuses a cell the bench was not given.
 --corner <c>` at 1c17b65: quadrature_from_inphase 0.20 / 0.37 / 0.14 deg, tail_window 0.33 /
 0.62 / 0.20 deg, current_window 0.40 / 0.68 / 0.21 deg at tt / ss / ff; `ron --corner ss`:
 tail_drive 8.01 GHz, startup_gain 3.17.
+
+**The same, two benches more.** The CI rehearsal on a clean clone of b4adf06 gave no value for
+ref_spur (pfdcp bench) and settle_time (settle bench) at any corner, for the same refusal: both
+reach the oscillator through the osc bench's functions and so its cell list. Fix (477834c): the
+osc bench keeps sqc_pkdet out of CELLS and adds it only in the detector's own reads
+(osc.PK_CELLS); every bench that reuses osc.CELLS is back to the oscillator and its bias.
