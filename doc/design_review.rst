@@ -349,7 +349,9 @@ is named; the README's table gives the CI run of the head.
        about 111 um, where band 15 at ss loses quadrature (7.9 deg at 110 um; design note: the p
        switching pairs' width); stress 1.894 / 1.751 / 1.929 V (osc at 53af368 and 7a50cc1),
        1.865 / 1.836 / 1.933 V at the amplitude step's codes on transistors (signoff sim osc at
-       1574d15)
+       1574d15); at those codes the tail drive at ss fell to 7.98 GHz (CI rehearsal of b4adf06),
+       8.09 GHz with band 15 on tail code 14 (ron at 477834c; design note: tail drive at ss and
+       the top tail code)
      - 8 GHz and 1.95 V met; the plan's 8.5 GHz not restored, 1.90 V restored at tt and ss, not
        at ff (device_stress_margin)
    * - T3
