@@ -231,7 +231,13 @@ module sqc_logic (
 
   // overrides take effect at once, whatever the sequencer is doing
   assign band     = ovr_band_en ? ovr_band : bs_band;
-  assign tband    = ovr_tail_en ? ovr_tail : sqc_tail_map_pkg::tail_of(band);
+  // the tail code leaves through a flop: with the map no longer the identity (band 15 on tail
+  // code 14), the band's mux, the map and the bypass mux left the output path 0.33 ns over its
+  // half-period budget at the flow's slow corner (flow at 477834c); a reference cycle of latency
+  // is nothing against the tail tank's own settling
+  always_ff @(posedge clk_ref or negedge arst_n)
+    if (!arst_n) tband <= sqc_tail_map_pkg::tail_of(4'd0);
+    else tband <= ovr_tail_en ? ovr_tail : sqc_tail_map_pkg::tail_of(band);
   assign trim     = ovr_trim_en ? ovr_trim : cal_trim;
   assign qflip    = ovr_qflip_en ? ovr_qflip : qflip_cal;
   assign amp_code = amp_ovr_en ? amp_ovr_code : cal_amp;

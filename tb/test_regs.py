@@ -106,7 +106,7 @@ async def overrides(dut):
     bad = []
     for b, t in ((3, 12), (12, 3), (15, 0), (0, 15)):
         await h.write(A_OVR, OVR_RESET | b | (t << 4))
-        await h.cycles(1)
+        await h.cycles(2)  # the tail code leaves through a flop: one reference cycle after band
         if val(dut.band) != b or val(dut.tband) != t:
             bad.append((b, t, val(dut.band), val(dut.tband)))
     chk("tail-map bypass: tail code from the register", not bad, bad)
