@@ -55,61 +55,62 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
 
 ## Results
 
-Figures of the sign-off run inside `.ci/run` on a clean clone of commit 0a7d28d, 2026-12-21 (the
-CI rehearsal of the issue "The oscillator's second cut"; CI wall time 2791 s on 8 cores), with
-the drawn core's and tail bank's capacitance-only extraction in every bench that holds them. The
-core configuration's last line was SIGNOFF PASS; the whole IP's was SIGNOFF OPEN: every row that
-failed is on the pending list (signoff/pending), and the planted faults were caught (faults: 3 of 3 in the whole IP's run, 1 of 1 in the core's).
+Figures of the sign-off run inside `.ci/run` on a clean clone of commit 4f0c7e9, 2026-12-22 (the
+CI rehearsal of the issue "The oscillator's second cut", its final core; CI wall time 1864 s on 8
+cores), with the drawn core's and tail bank's capacitance-only extraction in every bench that holds
+them. The core configuration's last line was SIGNOFF PASS; the whole IP's was SIGNOFF OPEN (36 of
+40 specification items passed): every row that failed is on the pending list (signoff/pending),
+and the planted faults were caught (faults: 3 of 3 in the whole IP's run, 1 of 1 in the core's).
 SIGNOFF OPEN is not a sign-off; only a last line of SIGNOFF PASS is.
 
-| row | limit | tt | ss | ff | holds | source |
-|---|---|---|---|---|---|---|
-| range_low | <= 3.9 GHz | 3.56 | 3.474 | 3.709 | yes | core extracted |
-| range_high | >= 4.1 GHz | 4.355 | 4.286 | 4.474 | yes | core extracted |
-| band_overlap | >= 1 MHz | 100.3 | 72 | 129.3 | yes | core extracted |
-| tail_drive | >= 8 GHz | 9.836 | 8.187 | 12.2 | yes | core extracted |
-| iq_error | <= 2 deg, 10 samples | 22.51 | 118.9 | 25.31 | no (tt, ss, ff) | core extracted |
-| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 22.51 | 118.9 | 25.31 | no (tt, ss, ff) (stretch) | core extracted |
-| iq_error_untrimmed | reported deg, 10 samples (stretch) | 34.78 | 207.2 | 38.83 | yes (stretch) | core extracted |
-| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.76-50.41 | 49.74-50.52 | 49.73-50.36 | yes | core extracted |
-| jitter | <= 1.5 ps | 0.9147 | 1.106 | 1.094 | yes | model |
-| jitter_stretch | <= 1 ps (stretch) | 0.9147 | 1.106 | 1.094 | no (ss, ff) (stretch) | model |
-| loop_bandwidth_low | >= 1.5 MHz | 1.724 | 1.87 | 1.869 | yes | model |
-| loop_bandwidth_high | <= 4.5 MHz | 2.068 | 2.101 | 2.274 | yes | model |
-| phase_margin | >= 50 deg | 54.27 | 53.84 | 53.49 | yes | model |
-| lock_time | <= 20 us | 9.16 | 9.448 | 8.96 | yes | model |
-| step_agreement | <= 20 % | 16.59 | 20.45 | 28.89 | no (ss, ff) | core extracted |
-| ref_spur | <= -40 dBc | -87.5 | -80.49 | -97.86 | yes | core extracted |
-| lock_typical | <= 100 ppm | 0.112 | - | - | yes | core extracted |
-| lock_frequency | <= 100 ppm | 0.112 | 0.286 | 0.211 | yes | core extracted |
-| lock_phase | <= 100 ps | 17.25 | 31.56 | 2.43 | yes | core extracted |
-| lock_transistor_count | <= 0 | 0 | 0 | 0 | yes | core extracted |
-| lock_transistor_sign | >= 1 | 1 | 1 | 1 | yes | core extracted |
-| power | <= 40 mW | 20.79 | - | - | yes | core extracted |
-| logic_bench | <= 0 | 0 | - | - | yes | RTL |
-| logic_coverage | >= 5 | 6 | - | - | yes | RTL |
-| flow_setup | >= 0 ns | 0.0817 | - | - | yes | routed logic |
-| flow_hold | >= 0 ns | 0.1279 | - | - | yes | routed logic |
-| flow_violations | <= 0 | 0 | - | - | yes | routed logic |
-| device_stress | <= 1.95 V | 1.897 | 1.751 | 1.929 | yes | core extracted |
-| device_stress_rated | >= 0 V | 1.37 | 1.502 | 1.389 | yes | core extracted |
-| core_source_saturated | >= 0 V | 0.02986 | 0.114 | 0.2286 | yes | core extracted |
-| core_power | <= 14 mW | 4.643 | 3.434 | 4.182 | yes | core extracted |
-| supply_spur | <= -40 dBc | -52.94 | -59.81 | -63.37 | yes | core extracted |
-| drift_after_calibration | >= 0 MHz | - | 3.334 | - | yes | core extracted |
-| settle_time | <= 10 us | 0.848 | 1 | 0.712 | yes | core extracted |
-| rotation_sense | >= 1 | 1 | 0 | 1 | no (ss) | core extracted |
-| quadrature_from_inphase | <= 5 deg | 0.5263 | 4.675 | 0.4742 | yes | core extracted |
-| iq_per_pct_tank_c | <= 3 deg | 19.25 | 44.75 | 19.28 | no (tt, ss, ff) | core extracted |
-| fo_over_fbare | <= 0.66 (stretch) | 0.979 | 0.9838 | 0.9871 | no (tt, ss, ff) (stretch) | core extracted |
-| trim_step_flip | <= 0.5 deg | 0.3314 | 0.8772 | 0.3169 | no (ss) | core extracted |
-| device_stress_margin | <= 1.9 V | 1.897 | 1.751 | 1.929 | no (ff) | core extracted |
-| amplitude_code_largest | >= 1 | 1 | 0 | 0 | no (ss, ff) | core extracted |
-| tail_window | <= 5 deg | 11.61 | 0.2532 | 13.31 | no (tt, ff) | core extracted |
-| current_window | <= 5 deg | 0.8074 | 15.78 | 0.8328 | no (ss) | core extracted |
-| startup_gain | >= 2 | 3.618 | 2.751 | 3.444 | yes | core extracted |
+| row | limit | tt | ss | ff | holds | source | CI rehearsal of 0a7d28d (tt / ss / ff) |
+|---|---|---|---|---|---|---|---|
+| range_low | <= 3.9 GHz | 3.571 | 3.44 | 3.717 | yes | core extracted | 3.56 / 3.474 / 3.709 |
+| range_high | >= 4.1 GHz | 4.409 | 4.288 | 4.521 | yes | core extracted | 4.355 / 4.286 / 4.474 |
+| band_overlap | >= 1 MHz | 105.2 | 60.02 | 130.6 | yes | core extracted | 100.3 / 72 / 129.3 |
+| tail_drive | >= 8 GHz | 10.07 | 8.093 | 12.46 | yes | core extracted | 9.836 / 8.187 / 12.2 |
+| iq_error | <= 2 deg, 10 samples | 7.814 | 12.26 | 6.077 | no (tt, ss, ff) | core extracted | 22.51 / 118.9 / 25.31 |
+| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 7.814 | 12.26 | 6.077 | no (tt, ss, ff) (stretch) | core extracted | 22.51 / 118.9 / 25.31 |
+| iq_error_untrimmed | reported deg, 10 samples (stretch) | 11.96 | 18.77 | 9.017 | yes (stretch) | core extracted | 34.78 / 207.2 / 38.83 |
+| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.54-50.5 | 49.47-50.56 | 49.54-50.41 | yes | core extracted | 49.76-50.41 / 49.74-50.52 / 49.73-50.36 |
+| jitter | <= 1.5 ps | 0.8254 | 0.8941 | 0.8277 | yes | model | 0.9147 / 1.106 / 1.094 |
+| jitter_stretch | <= 1 ps (stretch) | 0.8254 | 0.8941 | 0.8277 | yes (stretch) | model | 0.9147 / 1.106 / 1.094 |
+| loop_bandwidth_low | >= 1.5 MHz | 1.816 | 1.731 | 1.892 | yes | model | 1.724 / 1.87 / 1.869 |
+| loop_bandwidth_high | <= 4.5 MHz | 2.152 | 1.968 | 2.308 | yes | model | 2.068 / 2.101 / 2.274 |
+| phase_margin | >= 50 deg | 54.54 | 55.06 | 53.13 | yes | model | 54.27 / 53.84 / 53.49 |
+| lock_time | <= 20 us | 9.152 | 9.456 | 8.952 | yes | model | 9.16 / 9.448 / 8.96 |
+| step_agreement | <= 20 % | 15.77 | 19.93 | 38.66 | no (ff) | core extracted | 16.59 / 20.45 / 28.89 |
+| ref_spur | <= -40 dBc | -92.93 | -80.82 | -86.86 | yes | core extracted | -87.5 / -80.49 / -97.86 |
+| lock_typical | <= 100 ppm | 0.288 | - | - | yes | core extracted | 0.112 / - / - |
+| lock_frequency | <= 100 ppm | 0.288 | 1.332 | 7.279 | yes | core extracted | 0.112 / 0.286 / 0.211 |
+| lock_phase | <= 100 ps | 1.15 | 1.97 | 32.69 | yes | core extracted | 17.25 / 31.56 / 2.43 |
+| lock_transistor_count | <= 0 | 0 | 0 | 0 | yes | core extracted | 0 / 0 / 0 |
+| lock_transistor_sign | >= 1 | 1 | 1 | 1 | yes | core extracted | 1 / 1 / 1 |
+| power | <= 40 mW | 20.82 | - | - | yes | core extracted | 20.79 / - / - |
+| logic_bench | <= 0 | 0 | - | - | yes | RTL | 0 / - / - |
+| logic_coverage | >= 5 | 6 | - | - | yes | RTL | 6 / - / - |
+| flow_setup | >= 0 ns | 0.0537 | - | - | yes | routed logic | 0.0817 / - / - |
+| flow_hold | >= 0 ns | 0.0748 | - | - | yes | routed logic | 0.1279 / - / - |
+| flow_violations | <= 0 | 0 | - | - | yes | routed logic | 0 / - / - |
+| device_stress | <= 1.95 V | 1.865 | 1.836 | 1.933 | yes | core extracted | 1.897 / 1.751 / 1.929 |
+| device_stress_rated | >= 0 V | 1.387 | 1.427 | 1.392 | yes | core extracted | 1.37 / 1.502 / 1.389 |
+| core_source_saturated | >= 0 V | 0.2052 | 0.07293 | 0.3516 | yes | core extracted | 0.02986 / 0.114 / 0.2286 |
+| core_power | <= 14 mW | 4.724 | 5.064 | 4.602 | yes | core extracted | 4.643 / 3.434 / 4.182 |
+| supply_spur | <= -40 dBc | -69.11 | -75.56 | -63.07 | yes | core extracted | -52.94 / -59.81 / -63.37 |
+| drift_after_calibration | >= 0 MHz | - | 4.86 | - | yes | core extracted | - / 3.334 / - |
+| settle_time | <= 10 us | 0.84 | 0.976 | 0.704 | yes | core extracted | 0.848 / 1 / 0.712 |
+| rotation_sense | >= 1 | 1 | 1 | 1 | yes | core extracted | 1 / 0 / 1 |
+| quadrature_from_inphase | <= 5 deg | 0.2219 | 0.4133 | 0.1405 | yes | core extracted | 0.5263 / 4.675 / 0.4742 |
+| iq_per_pct_tank_c | <= 3 deg | 6.887 | 10.79 | 5.178 | no (tt, ss, ff) | core extracted | 19.25 / 44.75 / 19.28 |
+| fo_over_fbare | <= 0.66 (stretch) | 0.9854 | 0.9778 | 0.9919 | no (tt, ss, ff) (stretch) | core extracted | 0.979 / 0.9838 / 0.9871 |
+| trim_step_flip | <= 0.5 deg | 0.1264 | 0.1881 | 0.0929 | yes | core extracted | 0.3314 / 0.8772 / 0.3169 |
+| device_stress_margin | <= 1.9 V | 1.865 | 1.836 | 1.933 | no (ff) | core extracted | 1.897 / 1.751 / 1.929 |
+| amplitude_code_largest | >= 1 | 1 | 1 | 1 | yes | core extracted | 1 / 0 / 0 |
+| tail_window | <= 5 deg | 0.3619 | 0.6725 | 0.2191 | yes | core extracted | 11.61 / 0.2532 / 13.31 |
+| current_window | <= 5 deg | 0.4704 | 0.7093 | 0.2502 | yes | core extracted | 0.8074 / 15.78 / 0.8328 |
+| startup_gain | >= 2 | 3.519 | 3.179 | 3.387 | yes | core extracted | 3.618 / 2.751 / 3.444 |
 
-Generated by benches/results_table.py from the values of the CI rehearsal on a clean clone of 0a7d28d (2026-12-21); a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
+Generated by benches/results_table.py from the values of the CI rehearsal on a clean clone of 4f0c7e9 (2026-12-22), beside those of CI rehearsal of 0a7d28d; a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
 
 The oscillator is the second cut (design notes: the oscillator's second cut, a study of two
 regimes; the amplitude step on transistors; the tail window at the amplitude step's codes): the
