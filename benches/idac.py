@@ -54,6 +54,12 @@ def ports():
     E.fail("no .subckt sqc_idac in spice/sqc_idac.spice")
 
 
+def head(d, title):
+    """A deck's first lines: its title, the kit and the cells, the supply, sqc_bgr and sqc_bias."""
+    return [f"* {title}", f".include {E.header(d)}", f".include {E.netlist(d, CELLS)}",
+            f"Vdd vdd 0 {E.vdd()}", "Xg vbg vdd 0 sqc_bgr", "Xb vbg vbn vbp vdd 0 sqc_bias"]
+
+
 def inst(name, out, code, gate):
     """The DAC instance with its bits as sources (named after the instance) and its ports by name."""
     pin = {"out": out, "vbn": gate, "vdd": "vdd", "vss": "0"}
@@ -84,9 +90,7 @@ def main():
     args = ap.parse_args()
     d = E.run_dir("idac")
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    lines = [f"* sqc_idac on sqc_bias and sqc_bgr, corner {E.corner()}",
-             f".include {E.header(d)}", f".include {E.netlist(d, CELLS)}",
-             f"Vdd vdd 0 {E.vdd()}", "Xg vbg vdd 0 sqc_bgr", "Xb vbg vbn vbp vdd 0 sqc_bias",
+    lines = head(d, f"sqc_idac on sqc_bias and sqc_bgr, corner {E.corner()}") + [
              "Etn tn 0 vbn 0 1", "Vtn tn tnd 0", "XTn tnd vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5",
              "Vref vdd vddr 0 ; the local reference's supply (the DAC's units sink from out only)"]
     names = []
@@ -137,9 +141,7 @@ def main():
 
 def settle(d):
     """Start-up: the DAC's current after vbn steps from 0 to its operating point (us to 1 %)."""
-    lines = [f"* sqc_idac's start-up, corner {E.corner()}",
-             f".include {E.header(d)}", f".include {E.netlist(d, CELLS)}",
-             f"Vdd vdd 0 {E.vdd()}", "Xg vbg vdd 0 sqc_bgr", "Xb vbg vbn vbp vdd 0 sqc_bias",
+    lines = head(d, f"sqc_idac's start-up, corner {E.corner()}") + [
              "Vg gcs 0 dc 0 pwl(0 0 100n 0.7)", f"Vd dcs 0 dc {VOUT_NOISE}"] + inst("dac", "dcs", 31, "gcs")
     ctl = [".control", "op", "let vbn0 = v(vbn)", "print vbn0",
            "alter @vg[pwl] = [ 0 0 100n $&vbn0 ]", "tran 10n 40u 0 10n uic", "let idac = -i(vd)",
@@ -158,9 +160,7 @@ def settle(d):
 
 def noise(d, code):
     """The DAC's own output noise current at code, out at VOUT_NOISE, vbn noiseless at its point."""
-    lines = [f"* sqc_idac's own output noise, code {code}, corner {E.corner()}",
-             f".include {E.header(d)}", f".include {E.netlist(d, CELLS)}",
-             f"Vdd vdd 0 {E.vdd()}", "Xg vbg vdd 0 sqc_bgr", "Xb vbg vbn vbp vdd 0 sqc_bias",
+    lines = head(d, f"sqc_idac's own output noise, code {code}, corner {E.corner()}") + [
              "Vg gcs 0 dc 0.7 ; the DAC's vbn, held at the bias's operating point (alter below)",
              f"Vd dcs 0 dc {VOUT_NOISE}", "Hcs ncs 0 Vd 1", "Rcs ncs 0 1e12",
              "Vnin xin 0 dc 0 ac 1", "Rin xin 0 1k"] + inst("dac", "dcs", code, "gcs") + [
