@@ -3,6 +3,7 @@
 # lock.py: the loop held in lock after a reference phase step
 # ==========================================================================
 import argparse
+import dataclasses
 import resource
 import sys
 from pathlib import Path
@@ -34,6 +35,34 @@ def freq_err_ppm(tf, t_end, n=N_LAST):
     if len(last) < n + 1:
         raise RuntimeError("too few feedback edges in the last cycles")
     return (L.N_DIV * n / (last[-1] - last[0]) / (L.N_DIV * L.F_REF) - 1) * 1e6
+
+
+def free_running(w, tr, f_of_vc):
+    """The oscillator's frequency (Hz) in each reference period [tr_k, tr_k+1] less the model's
+    curve at the period's mean vc: its free-running offset, period by period."""
+    t = w["time"]
+    xi = sm.crossings(t, w["i"] - w["ib"], "rise")
+    out = []
+    for a, b in zip(tr[:-1], tr[1:]):
+        c = xi[(xi > a) & (xi <= b)]
+        mm = (t > a) & (t < b)
+        if len(c) < 8 or np.count_nonzero(mm) < 2:
+            raise RuntimeError(f"oscillator: {len(c)} cycles between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
+        vm = np.trapezoid(w["vc"][mm], t[mm]) / (t[mm][-1] - t[mm][0])
+        out.append((len(c) - 1) / (c[-1] - c[0]) - f_of_vc(vm))
+    return np.array(out)
+
+
+def window_means(w, tr, key):
+    """The mean of waveform key over each reference period [tr_k, tr_k+1]."""
+    t = w["time"]
+    out = []
+    for a, b in zip(tr[:-1], tr[1:]):
+        mm = (t > a) & (t < b)
+        if np.count_nonzero(mm) < 2:
+            raise RuntimeError(f"{key}: no points between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
+        out.append(np.trapezoid(w[key][mm], t[mm]) / (t[mm][-1] - t[mm][0]))
+    return np.array(out)
 
 
 def settle_form(d, vcs, f_top, delay, vc_lock, step, c_port):
@@ -111,9 +140,18 @@ def main():
             band = nb
         vcs, f_top = pre["vcs"], pre["f_curve"]
         sp = L.spline(vcs, f_top)
-        kvco = float(sp(vc_lock, 1))
+        k_curve = float(sp(vc_lock, 1))
         delay = L.divider_delay(d)
         port = pre["port"]
+        # the model's oscillator: the top's curve about the lock point, its slope that of the
+        # running oscillator (vc port's step with its drift taken out); each point of the curve
+        # is a fresh start read 6-12 ns in, whose slope runs 5-10 % above the running
+        # oscillator's (design note: the step agreement: the running oscillator and its drift)
+        kvco = float(port["k_run"])
+        if not 0.5 * k_curve < kvco < 1.5 * k_curve:
+            raise RuntimeError(f"vc port: running gain {kvco / 1e6:.1f} MHz/V against the curve's {k_curve / 1e6:.1f}")
+        f_lock = float(sp(vc_lock))
+        f_model = lambda v: f_lock + kvco / k_curve * (float(sp(v)) - f_lock)  # noqa: E731
         # run 2 (the settle form) beside the closed deck's first feedback edge; then run 1: the
         # whole transistor loop, reference on that edge (design note: the lock point search
         # stopped at ff)
@@ -127,8 +165,14 @@ def main():
         td = float(t_first - s2["d_ref"])
         tstop = td + (K_TR + n_tr) / L.F_REF + 0.6e-9 + max(step, 0.0)
         c_tr = resource.getrusage(ru).ru_utime
-        w = L.top_run(d, "closed", band, pre["vc_start"], "lag", tstop, closed=True, qflip=qflip,
-                      td_ref=td, step_s=step, kstep=K_TR)
+        # the closed run, and beside it the same deck and start with the pump off and no
+        # reference: the oscillator's own drift over the same span (its bias settling after the
+        # start), which the model is fed (design review S4)
+        w, w_open = Q.run_parallel(
+            [lambda: L.top_run(d, "closed", band, pre["vc_start"], "lag", tstop, closed=True, qflip=qflip,
+                               td_ref=td, step_s=step, kstep=K_TR),
+             lambda: L.top_run(d, "drift", band, pre["vc_start"], "lag", tstop, closed=False, qflip=qflip,
+                               td_ref=td, step_s=step, kstep=K_TR, hold_vc=True)], workers=2)
         cpu_tr = resource.getrusage(ru).ru_utime - c_tr
         t = w["time"]
         tr = L.rising(t, w["ref"], vdd / 2)
@@ -141,14 +185,17 @@ def main():
         # the oscillator's free-running frequency against the top's curve, cycle by cycle: what
         # it drifts by over the run (its bias settling after the start; design note: lock bench:
         # the oscillator's bias settles for 300 ns)
-        xi = sm.crossings(t, w["i"] - w["ib"], "rise")
-        free = []
-        for a, b in zip(tr[:-1], tr[1:]):
-            c = xi[(xi > a) & (xi <= b)]
-            mm = (t > a) & (t < b)
-            vm = np.trapezoid(w["vc"][mm], t[mm]) / (t[mm][-1] - t[mm][0])
-            free.append((len(c) - 1) / (c[-1] - c[0]) - float(sp(vm)))
+        free = free_running(w, tr, f_model)
         drift = float(free[-1] - free[0])
+        # the drift run's, on the same windows (vc held at the start's vc): what the model is
+        # fed, with the current the vc port takes from its holding source (its own charging
+        # as its bias settles), from the first reference edge on
+        free_open = free_running(w_open, tr, f_model)
+        drift_open = float(free_open[-1] - free_open[0])
+        i_port = window_means(w_open, tr, "ikeep")
+        mid = 0.5 * (tr[:-1] + tr[1:])
+        drift_fn = lambda x: float(np.interp(tr[0] + x, mid, free_open))  # noqa: E731
+        i_fn = lambda x: float(np.interp(tr[0] + x, mid, i_port))  # noqa: E731
         resp_tr = off[K_TR:] - base
         t_end = tr[-1] + 0.5 / L.F_REF
         n_last = min(N_LAST, n_tr)                 # fewer only in a short development run
@@ -165,13 +212,25 @@ def main():
         loop = sqc_pll.Loop(icp=float(0.5 * (np.interp(vc_lock, v_cp, i_up) + np.interp(vc_lock, v_cp, i_dn))),
                             r1=r1, c1=c1, c2=c2 + port["c_port"], kvco=kvco, n=L.N_DIV, f_ref=L.F_REF, t_div=delay,
                             t_rst=s2["t_rst"],
-                            f_of_vc=lambda v: float(sp(v)),
+                            f_of_vc=f_model,
                             i_up_of_vc=lambda v: float(np.interp(v, v_cp, i_up)),
                             i_dn_of_vc=lambda v: float(np.interp(v, v_cp, i_dn)))
-        resp_model = sqc_pll.phase_step_response(loop, step, n_tr + 1, vc0=vc_lock)
+        # the model from the same start as the transistor run (vc_start, first feedback edge on
+        # the first reference edge, the step K_TR edges later), fed the drift run's figures
+        resp_model = sqc_pll.start_step_response(loop, step, n_tr + 1, pre["vc_start"], k_step=K_TR,
+                                                 drift=drift_fn, i_drift=i_fn)
+        # for the design note: from the same start without the drift; settled in lock at the
+        # lock point (the bench's earlier form), on the running gain and on the curve's own
+        resp_still = sqc_pll.start_step_response(loop, step, n_tr + 1, pre["vc_start"], k_step=K_TR)
+        resp_settled = sqc_pll.phase_step_response(loop, step, n_tr + 1, vc0=vc_lock)
+        loop_c = dataclasses.replace(loop, kvco=k_curve, f_of_vc=lambda v: float(sp(v)))
+        resp_curve = sqc_pll.phase_step_response(loop_c, step, n_tr + 1, vc0=vc_lock)
     except (RuntimeError, sm.MeasureError, OSError, ValueError, KeyError) as e:
         sqc_env.fail(f"lock: {e}")
     step_err = float(np.max(np.abs(resp_model - resp_tr))) / abs(step) * 100
+    still_err = float(np.max(np.abs(resp_still - resp_tr))) / abs(step) * 100
+    settled_err = float(np.max(np.abs(resp_settled - resp_tr))) / abs(step) * 100
+    curve_err = float(np.max(np.abs(resp_curve - resp_tr))) / abs(step) * 100
     form_err = float(np.max(np.abs(s2["resp"][:n_tr + 1] - resp_tr))) / abs(step) * 100
     # the right sign: the loop moves vc the way the step asks and the offset falls below half the step
     sign_ok = int(np.sign(vc_move) == np.sign(step) and np.min(resp_tr * np.sign(step)) < 0.5 * abs(step))
@@ -197,6 +256,13 @@ def main():
     print(f"tr_vc_exc_mv = {vc_exc_tr * 1e3:.2f}")
     print(f"tr_vc_move_mv = {vc_move * 1e3:.2f}")
     print(f"tr_drift_mhz = {drift / 1e6:.2f}")
+    print(f"open_drift_mhz = {drift_open / 1e6:.2f}")
+    print(f"open_at_step_mhz = {drift_fn(tr[K_TR] - tr[0]) / 1e6:.3f}")
+    print(f"port_first_ua = {i_port[0] * 1e6:.3f}")
+    print(f"port_last_ua = {i_port[-1] * 1e6:.3f}")
+    print(f"step_err_still_pct = {still_err:.2f}")
+    print(f"step_err_settled_pct = {settled_err:.2f}")
+    print(f"step_err_curve_pct = {curve_err:.2f}")
     print(f"set_cycles = {N_SET}")
     print(f"set_settle_cycles = {s2['settle_k']}")
     print(f"set_vc_exc_mv = {s2['vc_exc'] * 1e3:.2f}")
@@ -212,6 +278,8 @@ def main():
     print(f"open_runs = {pre['runs']}")
     print(f"load_ratio = {pre['load_ratio']:.5f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"kvco_curve_mhz_v = {k_curve / 1e6:.1f}")
+    print(f"port_drift_mhz_us = {port['drift_before_hz_s'] / 1e12:.2f}")
     print(f"icp_ua = {loop.icp * 1e6:.2f}")
     print(f"r1_kohm = {r1 / 1e3:.3f}")
     print(f"c1_pf = {c1 * 1e12:.3f}")

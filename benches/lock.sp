@@ -11,7 +11,7 @@
 * sense) before .end.
 .param VDDV=1.8 FREF=125meg
 .param BAND=8 TAIL=8 TRIM=32 AMP=14 QFLIP=0 CP_EN=1 REF_ON=1 VC0=0.85
-.param TSTOP=30n TD_REF=4n STEP_S=0 KSTEP=1000000 TR_SRC=200p CPAD=0.5p
+.param TSTOP=30n TD_REF=4n STEP_S=0 KSTEP=1000000 TR_SRC=200p CPAD=0.5p KEEP_T=60p
 .param TSTEP={TD_REF + (KSTEP - 0.25)/FREF}
 .include bench_header.spice
 .include bench_cells.spice
@@ -71,7 +71,7 @@ Cser_qb qb 0 50f
 * (an .ic on vc alone left the whole top's operating point unsolved at ff: design note
 * "lock bench: the first closed-loop start was not in lock", the operating point at ff)
 Vkeep vkeep 0 {VC0}
-Vkeepc keepc 0 pwl(0 1 50p 1 60p 0)
+Vkeepc keepc 0 pwl(0 1 {KEEP_T - 10p} 1 {KEEP_T} 0) ; KEEP_T: the drift run holds vc to its end
 Skeep vkeep vc keepc 0 swkeep
 .model swkeep sw vt=0.5 vh=0 ron=1 roff=1e13
 .ic v(xtop.xlpf.vz)={VC0}
@@ -85,10 +85,10 @@ Skeep vkeep vc keepc 0 swkeep
 Vkeepd keepd 0 pwl(0 {1-CP_EN} 50p {1-CP_EN} 60p 0)
 Skeepd vkeep xtop.xcp.dum keepd 0 swkeep
 
-.save v(src) v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd)
+.save v(src) v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd) i(vkeep)
 .tran 5p {TSTOP} 0 5p
 .control
 run
-wrdata top.txt v(src) v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd)
+wrdata top.txt v(src) v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd) i(vkeep)
 .endc
 .end

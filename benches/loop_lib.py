@@ -154,9 +154,10 @@ def ref_inverters(d):
 
 # ---------------------------------------------------------------- the whole transistor top
 def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9, step_s=0.0,
-            kstep=1000000, trim=Q.TRIM_MID):
-    """lock.sp in sub-folder tag: open loop (no reference, pump off, vc floating from vc0) or
-    closed (reference from td_ref, step_s from edge kstep).  Returns the waveforms."""
+            kstep=1000000, trim=Q.TRIM_MID, hold_vc=False):
+    """lock.sp in sub-folder tag: open loop (no reference, pump off, vc floating from vc0, or
+    with hold_vc held at vc0 for the whole run) or closed (reference from td_ref, step_s from
+    edge kstep).  Returns the waveforms (ikeep: the current of vc's holding source)."""
     s = sub(d, tag)
     ref_inverters(s)
     tanks = ("xtop.tip", "xtop.tin", "xtop.tqp", "xtop.tqn")
@@ -167,10 +168,11 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
     E.run_deck(s, "lock", cells=TOP_CELLS, timeout=4200, extra=extra,
                VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, AMP=Q.amp_code(), QFLIP=qflip,
                CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
-               TD_REF=float(td_ref), STEP_S=float(step_s), KSTEP=int(kstep))
+               TD_REF=float(td_ref), STEP_S=float(step_s), KSTEP=int(kstep),
+               KEEP_T=float(tstop + 1e-9) if hold_vc else 60e-12)
     raw = np.loadtxt(Path(s) / "top.txt")
     w = {"time": raw[:, 0]}
-    for k, n in enumerate(["src", "ref", "fb", "vc", "i", "ib", "sense", "idd"]):
+    for k, n in enumerate(["src", "ref", "fb", "vc", "i", "ib", "sense", "idd", "ikeep"]):
         w[n] = raw[:, 2 * k + 1]
     return w
 
@@ -386,16 +388,21 @@ def qvco_with_bias(band):
                              "Xbias vbg vbn vbp vdd 0 sqc_bias ; the bias cell, as in the top"]) + "\n"
 
 
-def vc_port(d, band, vc, dv=0.02, t1=70e-9, tstop=95e-9):
+def vc_port(d, band, vc, dv=0.02, t1=70e-9, tstop=98e-9):
     """The oscillator alone (with the bias cell, as in the top) at band and vc, vc stepped by
     dv at t1 (vc_port.sp): the capacitance its vc port takes (the charge over the step, its
-    trend before the step taken out) and its frequency over 40 cycles before and after."""
+    trend before the step taken out) and the running oscillator's gain: the oscillator still
+    drifts as its bias settles after the start (about 0.045 MHz a ns at 60-90 ns at ff, a
+    quarter of a 20 mV step's move over the windows' 13 ns), so the gain is the jump at t1
+    between the line through two 40-cycle windows before the step and the line through two
+    after it (2-12 and 13-23 ns after it)."""
     s = sub(d, f"port_b{band}")
     log = E.run_deck(s, "vc_port", cells=Q.CELLS + ["sqc_bgr", "sqc_bias"], extra=qvco_with_bias(band) + Q.ic_line("lag"),
                      VDDV=E.vdd(), VC0=round(vc, 5), DV=dv, T1=t1, TSTOP=tstop)
     v = E.values(log)
-    if "f_before" not in v or "f_after" not in v:
-        raise RuntimeError("vc port: frequency across the step not measured")
+    need = {"f_before0", "f_before", "f_after", "f_after2", "t0a", "t0b", "ta", "tb", "tc", "td", "t2a", "t2b"} - set(v)
+    if need:
+        raise RuntimeError(f"vc port: frequency across the step not measured ({sorted(need)})")
     names, x = read_ascii_raw(Path(s) / "port.raw")
     t = x[:, 0]
     q = x[:, names.index("i(qvc)" if "i(qvc)" in names else "qvc")]
@@ -404,8 +411,15 @@ def vc_port(d, band, vc, dv=0.02, t1=70e-9, tstop=95e-9):
     after = (t > t1 + 5e-9) & (t < tstop)
     a = np.polyfit(t[pre], q[pre], 1)
     c_port = -float(np.mean(q[after] - np.polyval(a, t[after]))) / dv
+    # each side's line through its two windows (centres from the crossings' times), met at t1
+    c = {k: 0.5 * (v[a0] + v[b0]) for k, a0, b0 in
+         (("before0", "t0a", "t0b"), ("before", "ta", "tb"), ("after", "tc", "td"), ("after2", "t2a", "t2b"))}
+    s_b = (v["f_before"] - v["f_before0"]) / (c["before"] - c["before0"])
+    s_a = (v["f_after2"] - v["f_after"]) / (c["after2"] - c["after"])
+    jump = (v["f_after"] + s_a * (t1 - c["after"])) - (v["f_before"] + s_b * (t1 - c["before"]))
     return {"c_port": c_port, "f_before": v["f_before"], "f_after": v["f_after"],
-            "k_step": (v["f_after"] - v["f_before"]) / dv}
+            "k_step": (v["f_after"] - v["f_before"]) / dv, "k_run": jump / dv,
+            "drift_before_hz_s": s_b, "drift_after_hz_s": s_a}
 
 
 def divider_delay(d):

@@ -456,9 +456,19 @@ def main():
         band, f_band_mid, band_step, n_search = band_search(d, vmid)
         vcs, fc, kc, vc_lock, k_lock = tuning(d, band, lo, hi)
         r1, c1, c2_lpf = lpf(d, vc_lock)
-        # the oscillator's vc port (varactor channels and wiring) sits in parallel with C2
-        c_port = loop_lib.vc_port(d, band, vc_lock)["c_port"]
+        # the oscillator's vc port (varactor channels and wiring) sits in parallel with C2; the
+        # same run gives the running oscillator's gain, 9-12 % under the slope of the curve's
+        # fresh starts (design note: the step agreement: the running oscillator and its drift):
+        # the loop's gains are the curve's, scaled by the ratio at the lock point
+        port = loop_lib.vc_port(d, band, vc_lock)
+        c_port = port["c_port"]
         c2 = c2_lpf + c_port
+        k_ratio = port["k_run"] / k_lock
+        if not 0.5 < k_ratio < 1.5:
+            raise RuntimeError(f"vc port: running gain {port['k_run'] / 1e6:.1f} MHz/V against the curve's {k_lock / 1e6:.1f}")
+        k_lock_curve, kc_curve = k_lock, kc
+        k_lock, kc = port["k_run"], kc * k_ratio
+        fc = F_OUT + k_ratio * (fc - F_OUT)      # the curve scaled about the lock point (4.0 GHz)
         div = divider_jitter(d)
         t_div = div["t_div"]
         pfdm = pfd(d, vc_lock)
@@ -517,6 +527,8 @@ def main():
     out += [("band", band), ("band_step_mhz", band_step / 1e6), ("search_runs", n_search),
             ("window_lo_v", lo), ("window_hi_v", hi), ("vc_lock_v", vc_lock),
             ("kvco_lock_mhz_v", k_lock / 1e6), ("kvco_min_mhz_v", k_min / 1e6), ("kvco_max_mhz_v", k_max / 1e6),
+            ("kvco_curve_lock_mhz_v", k_lock_curve / 1e6), ("kvco_run_ratio", k_ratio),
+            ("kvco_curve_min_mhz_v", float(np.min(kc_curve)) / 1e6), ("kvco_curve_max_mhz_v", float(np.max(kc_curve)) / 1e6),
             *[(f"kvco_seg{i}_mhz_v", x / 1e6) for i, x in enumerate(kc)],
             *[(f"vc_seg{i}_v", 0.5 * (vcs[i] + vcs[i + 1])) for i in range(len(kc))],
             ("icp_ua", icp * 1e6), ("r1_kohm", r1 / 1e3), ("c1_pf", c1 * 1e12), ("c2_pf", c2_lpf * 1e12), ("c_port_pf", c_port * 1e12),

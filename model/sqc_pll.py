@@ -284,10 +284,14 @@ def _large_signal(loop, vc0):
     return fv, iu, idn
 
 
-def simulate(loop, vc0, n_cycles, shift_of_k=None, f_offset=0.0, h_max=None, stop=None):
+def simulate(loop, vc0, n_cycles, shift_of_k=None, f_offset=0.0, h_max=None, stop=None, i_ext=None):
     """Event-driven run of the charge-pump loop over n_cycles reference edges.
 
-    The oscillator's phase (in feedback cycles) advances at (f(vc) + f_offset)/N; a feedback
+    The oscillator's phase (in feedback cycles) advances at (f(vc) + f_offset)/N, f_offset a
+    constant (Hz) or a function of time (Hz against s: a drift of the oscillator's free-running
+    frequency that the loop must track, held over each segment at its start); i_ext (A against
+    s, optional) is a current into vc beside the pump's (a port's own charging as its bias
+    settles), held over each segment at its start likewise; a feedback
     edge leaves the divider t_div after the phase reaches an integer.  The reference's k-th
     edge (k = 1, 2, ...) is at k T_ref - shift_of_k(k).  The PFD is tri-state: a reference
     edge sets up, a feedback edge sets dn, and both set resets both t_rst later.  The pump
@@ -300,12 +304,14 @@ def simulate(loop, vc0, n_cycles, shift_of_k=None, f_offset=0.0, h_max=None, sto
     at each reference edge), up_w and dn_w (pulse widths), vc_end, t."""
     fv, iu_f, id_f = _large_signal(loop, vc0)
     shift_of_k = shift_of_k or (lambda k: 0.0)
+    off_of_t = f_offset if callable(f_offset) else (lambda x, c=float(f_offset): c)
+    i_ext = i_ext or (lambda x: 0.0)
     T = loop.t_ref
     h_max = h_max or T / 16
     filt = _Filter(loop, vc0, vc0)
     n = loop.n
     t = 0.0
-    theta = -loop.t_div * loop.f_ref      # feedback cycles: the first edge leaves at T_ref
+    theta = loop.t_div * loop.f_ref       # feedback cycles: the first edge leaves the divider at T_ref
     next_int = 1.0
     pending_fb = []                       # edges on their way through the divider
     up = dn = False
@@ -316,12 +322,12 @@ def simulate(loop, vc0, n_cycles, shift_of_k=None, f_offset=0.0, h_max=None, sto
     t_last = (n_cycles + 2) * T
     while k_ref <= n_cycles or (len(fb_t) < n_cycles and t < t_last):
         vc_now = filt.vc
-        i = (iu_f(vc_now) if up else 0.0) - (id_f(vc_now) if dn else 0.0)
+        i = (iu_f(vc_now) if up else 0.0) - (id_f(vc_now) if dn else 0.0) + i_ext(t)
         t_ref_next = k_ref * T - shift_of_k(k_ref) if k_ref <= n_cycles else t_last
         t_fb_next = pending_fb[0] if pending_fb else np.inf
         t_rst_next = reset_at if reset_at is not None else np.inf
         h = max(min(h_max, t_ref_next - t, t_fb_next - t, t_rst_next - t), 0.0)
-        f0 = fv(vc_now) + f_offset
+        f0 = fv(vc_now) + off_of_t(t)
         k_loc = loop.kvco if loop.f_of_vc is None else _slope(fv, vc_now)
 
         def theta_at(x):  # phase after x, f linearised about vc_now
@@ -378,14 +384,19 @@ def _slope(fv, v, dv=1e-3):
     return (fv(v + dv) - fv(v - dv)) / (2 * dv)
 
 
-def phase_step_response(loop, step_s, n_cycles, vc0=0.9, pre_cycles=200):
+def phase_step_response(loop, step_s, n_cycles, vc0=0.9, pre_cycles=200, drift=None, i_drift=None):
     """Cycle-by-cycle response of the charge-pump loop to a reference phase step.
 
     Call: phase_step_response(loop, step_s, n_cycles) with loop a Loop (icp, r1, c1, c2, kvco,
     n, f_ref, t_div, t_rst; optionally the measured curves f_of_vc, i_up_of_vc, i_dn_of_vc),
     step_s the step in seconds (positive: the reference's edges come step_s earlier, so the
     reference leads and the pump first drives up) and n_cycles the reference edges to return.
-    vc0 is the lock point's vc (where the measured curves are read).
+    vc0 is the lock point's vc (where the measured curves are read).  drift (optional) is the
+    oscillator's free-running frequency offset (Hz) against the time (s) from the step's
+    reference edge: before that edge the offset holds drift(0), after it it follows drift, so
+    that the loop meets the step and the change of the drift together, in lock on drift(0).
+    i_drift (optional) is a current (A) into vc against the same time, held at i_drift(0)
+    before the step in the same way: the oscillator's vc port charging as its bias settles.
 
     Returns an array of n_cycles edge offsets fb - ref (s), one at each reference edge after
     the step (element 0: the first edge after it, +step_s), less the loop's static offset in
@@ -395,11 +406,36 @@ def phase_step_response(loop, step_s, n_cycles, vc0=0.9, pre_cycles=200):
     lock first.  Nonlinear where the parts are: the PFD is tri-state (an offset keeps the pump
     on for all of it, and past a reference period the edges slip), the pump's currents and the
     oscillator's frequency follow vc when their curves are given."""
+    t_step = (pre_cycles + 1) * loop.t_ref - step_s          # the step's reference edge
+    f_off = 0.0 if drift is None else (lambda t: drift(max(t - t_step, 0.0)))
+    i_off = None if i_drift is None else (lambda t: i_drift(max(t - t_step, 0.0)))
     res = simulate(loop, vc0, pre_cycles + n_cycles,
-                   shift_of_k=lambda k: step_s if k > pre_cycles else 0.0)
+                   shift_of_k=lambda k: step_s if k > pre_cycles else 0.0, f_offset=f_off, i_ext=i_off)
     m = min(len(res["ref"]), len(res["fb"]))
     if m < pre_cycles + n_cycles:
         raise RuntimeError("phase_step_response: feedback edges missing (a cycle slip)")
     off = res["fb"][:m] - res["ref"][:m]
     static = float(np.mean(off[pre_cycles - 16:pre_cycles]))
     return off[pre_cycles:pre_cycles + n_cycles] - static
+
+
+def start_step_response(loop, step_s, n_cycles, vc0, k_step=1, drift=None, i_drift=None):
+    """The same phase step met from a start, as a transistor run meets it: the loop starts at
+    t = 0 with the filter at vc0 (both capacitors) and its first feedback edge on its first
+    reference edge (at T_ref), the reference's edges from edge k_step + 1 on come step_s early,
+    and the oscillator's free-running offset drift(x) (Hz) and a current i_drift(x) (A) into vc
+    follow the time x from the first reference edge (held at their value at 0 before it): what
+    the oscillator and its vc port did on their own from the same start.
+
+    Returns n_cycles edge offsets fb - ref (s) from the step's edge on (element 0: +step_s),
+    less the offset at the edges before the step (their mean), the transistor bench's measure."""
+    t0 = loop.t_ref
+    f_off = 0.0 if drift is None else (lambda t: drift(max(t - t0, 0.0)))
+    i_off = None if i_drift is None else (lambda t: i_drift(max(t - t0, 0.0)))
+    res = simulate(loop, vc0, k_step + n_cycles,
+                   shift_of_k=lambda k: step_s if k > k_step else 0.0, f_offset=f_off, i_ext=i_off)
+    m = min(len(res["ref"]), len(res["fb"]))
+    if m < k_step + n_cycles:
+        raise RuntimeError("start_step_response: feedback edges missing (a cycle slip)")
+    off = res["fb"][:m] - res["ref"][:m]
+    return off[k_step:k_step + n_cycles] - float(np.mean(off[:k_step]))

@@ -326,7 +326,10 @@ In one script, at the bench's corner:
 5. the oscillator alone (with sqc_bias, as in the top) at that vc, vc stepped by 20 mV after
    70 ns (vc_port.sp): the charge over the step gives the capacitance the oscillator puts on
    vc (c_port_pf: the varactors' channels; design note: lock bench: the oscillator loads vc,
-   and the first model left it out), and the frequency across it a K_VCO to compare;
+   and the first model left it out), and the frequency across it the running oscillator's
+   gain (kvco_mhz_v): the jump at the step between the line through two 40-cycle windows
+   before it and the line through two after it, which takes out the oscillator's own drift
+   (k_step_mhz_v, the plain difference of the two windows beside the step, still holds it);
 6. open-loop runs of the whole top (pump off, no reference, vc from a start on the floating
    filter, 14 ns; the frequency over the last 7 ns): the tuning curve is scaled by the top's
    load ratio at the vc where the run measured, solved for 4.0 GHz and checked; after the
@@ -348,11 +351,18 @@ In one script, at the bench's corner:
    sense, the reference's first edge on the first feedback edge of the closed deck itself (its
    first 10 ns run once with the reference held back: the divider's first state comes out of
    the operating point, and at ff the open-loop deck's gave another one), the step at the
-   second reference edge, then 40 reference cycles (`--cycles`);
-10. the model (model/sqc_pll.py, phase_step_response) fed the blocks measured above: I_cp and
+   second reference edge, then 40 reference cycles (`--cycles`); beside it, the drift run:
+   the same deck, start and length with the pump off, no reference and vc held at the start
+   vc by its source for the whole run: the oscillator's frequency in each of run 1's
+   reference periods less the model's curve at that vc (its free-running offset as its bias
+   settles after the start), and the current the vc port takes from the holding source;
+10. the model (model/sqc_pll.py, start_step_response) fed the blocks measured above: I_cp and
     the up and down currents over vc (1), R1, C1 and C2 plus c_port (2, 5), the top's tuning
-    curve and its local slope at the lock vc (4, 6), the divider's delay (7) and the PFD's
-    reset pulse in lock (8).
+    curve (4, 6) with its slope about the lock vc scaled to the running oscillator's gain (5),
+    the divider's delay (7) and the PFD's reset pulse in lock (8); it starts as run 1 does
+    (vc at the start vc, its first feedback edge on its first reference edge, the step one
+    edge later) and is fed the drift run's frequency offset and port current, period by
+    period (design note: the step agreement: the running oscillator and its drift).
 
 Step: 400 ps, the reference early (the plan asks for at least 0.4 ns). Offsets are fb - ref at
 the PFD's pins, taken at every reference edge (nearest feedback edge, crossings at VDD/2).
@@ -373,19 +383,25 @@ Figures (each names its run: 1 the transistor run, 2 the settle-form run):
   (vc's mean over the 10 cycles after the step moves the way the step asks, tr_vc_move_mv, and
   the offset falls below half the step within the run), tr_f_err_ppm, tr_pfd_err_ps,
   tr_last_ps, tr_vc_exc_mv (vc's largest excursion from its value before the step): run 1's count and correction. tr_drift_mhz: how far the oscillator's
-  frequency against the top's curve (at the vc it had, cycle by cycle) moved over run 1: its
+  frequency against the model's curve (at the vc it had, cycle by cycle) moved over run 1: its
   bias still settling after the start (design note: lock bench: the oscillator's bias settles
-  for 300 ns), which the comparison with the model includes.
+  for 300 ns). open_drift_mhz: the same over the drift run, open_at_step_mhz its offset at the
+  step's edge, port_first_ua and port_last_ua the vc port's current in its first and last
+  period: what the model is fed.
+- step_err_still_pct (the model from the same start without the drift run's figures),
+  step_err_settled_pct (the model settled in lock at the lock vc, the bench's earlier form),
+  step_err_curve_pct (that, on the curve's own slope): the same measure, for the design note.
 - set_settle_cycles (cycles after the step until the 16-cycle frequency error stays within
   100 ppm), set_vc_exc_mv, set_vc_ripple_mv (peak to peak over the last 16 cycles),
   set_static_ps (the settle form's offset in lock), form_err_pct (run 2 against run 1 as
   step_err_pct): run 2.
-- The blocks: band, window, vc_lock_v, vc_start_v, f_open_ghz, open_runs, load_ratio, kvco_mhz_v,
-  k_step_mhz_v (from vc_port's step, for comparison), icp_ua, r1_kohm, c1_pf, c2_pf, c_port_pf,
+- The blocks: band, window, vc_lock_v, vc_start_v, f_open_ghz, open_runs, load_ratio, kvco_mhz_v
+  (the running oscillator's gain), kvco_curve_mhz_v (the curve's slope at the lock vc),
+  k_step_mhz_v, port_drift_mhz_us (the vc port run's drift before its step), icp_ua, r1_kohm, c1_pf, c2_pf, c_port_pf,
   div_delay_ps, t_rst_ps, ref_delay_ps (source to PFD), tr_pre_ps (run 1 before the step),
   fb_first_ns and fb_open_ns (the first feedback edge of the closed deck and of the last
   open-loop run), sense.
-- tr_cpu_s (run 1 alone) and cpu_s (the whole bench).
+- tr_cpu_s (run 1 and the drift run beside it) and cpu_s (the whole bench).
 
 ## settle
 
@@ -432,7 +448,13 @@ Blocks measured:
 - filter: the admittance at vc from 1 kHz to 1 GHz (model_lpf.sp), fitted with
   j w C2 + 1/(R1 + 1/(j w C1)) (`r1_kohm`, `c1_pf`, `c2_pf`); the oscillator's vc port
   (loop_lib.vc_port, as in the lock bench: vc stepped by 20 mV on the oscillator alone, the
-  charge over the step) adds its capacitance to C2 in the model (`c_port_pf`);
+  charge over the step) adds its capacitance to C2 in the model (`c_port_pf`); the same run
+  gives the running oscillator's gain at the lock point, and the loop's gains and the lock
+  time's curve are the curve's scaled by its ratio to the curve's slope there
+  (`kvco_run_ratio`: 0.880-0.905 at the lock bench's lock points at tt, ss and ff, 0.895 at
+  the model bench's at ss; design note: the step agreement: the running oscillator and its
+  drift; the curve's own slopes are `kvco_curve_lock_mhz_v`, `kvco_curve_min_mhz_v`,
+  `kvco_curve_max_mhz_v`);
 - divider: the divider bench's nominal run (its deck, 4 GHz at the I predriver's common mode and
   swing, a seeded start state, with every stage's node saved): its delay, oscillator edge to fb
   (`t_div_ps`), and, traced back from the last fb edge, each stage's edge and its slew at the
