@@ -23,6 +23,9 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sqc_env  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 PLATFORM, DESIGN, VARIANT = "sky130hd", "sqc_logic", "base"
@@ -170,7 +173,11 @@ def main():
     args = ap.parse_args()
     t0 = time.time()
     if not args.reuse:
-        r = subprocess.run([str(ROOT / "flow" / "run.sh")], capture_output=True, text=True)
+        # one of the machine's cores (sqc_env.cpu_slot), as an ngspice run takes: the flow runs on
+        # two (NUM_CORES) but in the CI of 4f0c7e9 it averaged 1.1 (277.5 CPU-s over 251.5 s)
+        with sqc_env.cpu_slot(what="the flow") as slot:
+            r = subprocess.run([str(ROOT / "flow" / "run.sh")], capture_output=True, text=True,
+                               pass_fds=slot.fds)
         sys.stderr.write(r.stdout[-2000:] + r.stderr[-4000:])
         if r.returncode:
             fail(f"flow/run.sh exited {r.returncode}; log: build/flow/flow.log")

@@ -12,6 +12,9 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sqc_env  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
@@ -59,6 +62,14 @@ def main():
         fail("cocotb is not installed (pip install cocotb)")
     only = sys.argv[1:] or BENCHES
     d = run_dir()
+    # one process at a time (lint, synthesis, Icarus): the bench holds one of the machine's cores
+    # for its whole run, as an ngspice run does (sqc_env.cpu_slot)
+    with sqc_env.cpu_slot(what="the logic's benches"):
+        return run(only, d)
+
+
+def run(only, d):
+    from cocotb_tools.runner import get_runner
     t_wall = time.time()
 
     # the one table: the RTL's tail map must be the one the SPICE benches read

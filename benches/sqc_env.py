@@ -6,13 +6,19 @@ Run by hand (make loop, a designer at one corner), the same script builds the
 header for the corner named in $SQC_CORNER (tt, ss, ff: the corners of the
 specification; or one of the crossings below) and concatenates the cells itself: a drawn
 cell's extraction (build/extracted/<cell>.spice) where it is built and fresh, else
-spice/<cell>.spice (cell_source).  Every ngspice run is single-threaded, in its own folder.
+spice/<cell>.spice (cell_source).  Every ngspice run is single-threaded, in its own folder,
+and takes one of the machine's cores first (cpu_slot).
 """
+import collections
+import contextlib
+import fcntl
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -324,13 +330,142 @@ def netlist(d, cells, schematic=False):
     return p
 
 
-def ngspice(d, deck_name, text, timeout=1800):
-    """Write a deck into folder d, run ngspice in batch mode there, return its stdout.
+# ---------------------------------------------------------------- the machine's cores
+# `signoff run` starts benches side by side and a bench may start several ngspice runs at once
+# (qvco_lib.run_parallel): unchecked, the CI ran 15-17 ngspice processes on 8 cores and starved its
+# longest run. So every ngspice start takes a slot first: one of N files (N = core_count()) in a
+# folder every bench of the machine shares (slot_dir()), held by an exclusive flock for as long as
+# the run lasts. The kernel drops a flock when its holder's file is closed or its process dies, so
+# a slot frees itself on a time-out, an exception or a crash alike. Waiters queue as ticket files
+# in slot_dir()/queue, each flocked by its waiter (a ticket whose lock can be taken is a dead
+# waiter's, and is removed); the ticket's name sorts by priority (highest first), then by the time
+# it was written, and only the queue's head takes a free slot: a free slot goes to the waiting run
+# of highest priority, then the oldest. Waiting is no failure and counts in no time-out of ours.
+SLOT_POLL_S = 0.1       # how often a waiter looks at the queue and the slots
+PRIORITY_MAX = 999
+
+
+def core_count():
+    """The slots: the machine's cores (os.cpu_count), or $SQC_CORES where it is lower."""
+    n = os.cpu_count() or 1
+    if os.environ.get("SQC_CORES"):
+        n = min(n, int(os.environ["SQC_CORES"]))
+    if n < 1:
+        raise ValueError(f"SQC_CORES={os.environ['SQC_CORES']}: no slot to run in")
+    return n
+
+
+def slot_dir():
+    """The folder of the slots and their queue: $SQC_SLOTS, else /tmp/sqc-slots-<uid> (outside
+    the repository: every clone and every bench of the machine shares it)."""
+    d = Path(os.environ.get("SQC_SLOTS") or f"/tmp/sqc-slots-{os.getuid()}")
+    (d / "queue").mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def _try_lock(path):
+    """An fd holding an exclusive flock on path (created if missing), or None where another
+    holder has it."""
+    try:
+        fd = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+    except FileNotFoundError:            # a ticket removed between listing and opening
+        return None
+    try:
+        fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        return fd
+    except BlockingIOError:
+        os.close(fd)
+        return None
+
+
+def _queue_head(q):
+    """The name of the first live ticket in queue folder q (dead waiters' tickets removed)."""
+    for name in sorted(n for n in os.listdir(q) if not n.startswith(".")):
+        if not (q / name).exists():
+            continue
+        fd = _try_lock(q / name)
+        if fd is None:                   # its waiter holds it: live
+            return name
+        try:                             # nobody holds it: its waiter died; remove it
+            (q / name).unlink(missing_ok=True)
+        finally:
+            os.close(fd)
+    return None
+
+
+Slot = collections.namedtuple("Slot", "waited fds")
+
+
+@contextlib.contextmanager
+def cpu_slot(priority=0, count=1, what="a run"):
+    """Hold `count` of the machine's core_count() slots for the body of a with-statement (an
+    ngspice run, or another heavy process): wait in the machine's queue, `priority` (0 to
+    PRIORITY_MAX, higher first; the longest runs name one) then age, and take free slots at the
+    queue's head. Yields a Slot: the seconds waited, and the slots' locked file descriptors (pass
+    them to the process that runs, subprocess pass_fds: the slot is then held until both it and
+    this process are gone). Says on stderr when the wait was over a second."""
+    if not 0 <= int(priority) <= PRIORITY_MAX:
+        raise ValueError(f"slot priority {priority} outside 0..{PRIORITY_MAX}")
+    n = core_count()
+    if not 1 <= count <= n:
+        raise ValueError(f"{count} slots asked for, {n} on the machine")
+    d = slot_dir()
+    q = d / "queue"
+    t0 = time.time()
+    name = f"{PRIORITY_MAX - int(priority):04d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    tmp = q / ("." + name)
+    ticket = os.open(tmp, os.O_RDWR | os.O_CREAT, 0o644)
+    fcntl.flock(ticket, fcntl.LOCK_EX)   # locked before it is seen under its own name
+    os.rename(tmp, q / name)
+    held = []
+    try:
+        while True:
+            if _queue_head(q) == name:
+                for k in range(n):
+                    if len(held) == count:
+                        break
+                    fd = _try_lock(d / f"slot{k}")   # fails on a slot this request holds too
+                    if fd is not None:
+                        held.append(fd)
+                if len(held) == count:
+                    break
+            time.sleep(SLOT_POLL_S)
+    except BaseException:
+        for fd in held:
+            os.close(fd)
+        raise
+    finally:
+        (q / name).unlink(missing_ok=True)
+        os.close(ticket)
+    waited = time.time() - t0
+    if waited > 1.0:
+        print(f"# slot: {what} waited {waited:.1f} s for {count} of {n} cores (priority {priority})",
+              file=sys.stderr)
+    try:
+        yield Slot(waited, tuple(held))
+    finally:
+        for fd in held:
+            os.close(fd)
+
+
+def cpu_s():
+    """CPU seconds of this bench so far: its own process and every child it has waited for
+    (ngspice runs, tools), user and system: the figure cpu_s every bench prints."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + ch.ru_utime + ch.ru_stime
+
+
+def ngspice(d, deck_name, text, timeout=1800, priority=0):
+    """Write a deck into folder d, take a core (cpu_slot, with priority), run ngspice in batch
+    mode there, return its stdout. The time-out counts the run alone, not the wait for a core.
     A failed run (exit code, time-out, 'Error' in the log) raises: it is never a figure."""
     d = Path(d)
     (d / deck_name).write_text(text)
     try:
-        p = subprocess.run(["ngspice", "-b", deck_name], cwd=d, capture_output=True, text=True, timeout=timeout)
+        with cpu_slot(priority, what=f"ngspice {deck_name}") as slot:
+            p = subprocess.run(["ngspice", "-b", deck_name], cwd=d, capture_output=True, text=True, timeout=timeout,
+                               pass_fds=slot.fds)
     except subprocess.TimeoutExpired:
         raise RuntimeError(f"ngspice {deck_name}: time-out after {timeout} s")
     log = p.stdout + p.stderr
@@ -428,14 +563,15 @@ def set_params(text, params):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(d, name, cells=None, timeout=1800, out=None, extra="", **params):
+def run_deck(d, name, cells=None, timeout=1800, out=None, extra="", priority=0, **params):
     """Copy benches/<name>.sp into folder d (as `out`, default <name>.sp) with the given
     parameters, add `extra` deck lines before .end (a driver's own measures or sources), write
-    the includes when `cells` is given, run it, return its log."""
+    the includes when `cells` is given, run it (ngspice, with its slot's priority), return its
+    log."""
     d = Path(d)
     if cells is not None:
         write_includes(d, cells)
     text = set_params((BENCH_DIR / f"{name}.sp").read_text(), params)
     if extra:
         text = re.sub(r"(?im)^\.end\s*$", extra.rstrip() + "\n.end", text, count=1)
-    return ngspice(d, out or f"{name}.sp", text, timeout)
+    return ngspice(d, out or f"{name}.sp", text, timeout, priority)
