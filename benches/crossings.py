@@ -174,13 +174,14 @@ def job_pump():
     the PFD's reset pulse (pfdcp bench without the oscillator's gain, lock and spur)."""
     import numpy as np
     import pfdcp
+    import pfdcp_lib as PL
     d = E.run_dir("pfdcp")
     try:
-        v, cur = pfdcp._sweep(E.subdir(d, "cp_codes"), [0, pfdcp.NOMINAL_CODE, 7], pfdcp.WINDOW_VSTEP)
-        win = {c: pfdcp.window_of(v, *cur[c]) for c in cur}
-        lo, hi = win[pfdcp.NOMINAL_CODE]
+        v, cur = PL.sweep(E.subdir(d, "cp_codes"), [0, PL.NOMINAL_CODE, 7], pfdcp.WINDOW_VSTEP)
+        win = {c: PL.window_of(v, *cur[c]) for c in cur}
+        lo, hi = win[PL.NOMINAL_CODE]
         vmid = 0.5 * (lo + hi)
-        iu, idn = cur[pfdcp.NOMINAL_CODE]
+        iu, idn = cur[PL.NOMINAL_CODE]
         out = {"window_lo_v": lo, "window_hi_v": hi}
         for c in (0, 7):
             out[f"window{c}_lo_v"], out[f"window{c}_hi_v"] = win[c]

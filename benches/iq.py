@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -215,8 +214,7 @@ def main():
         print(f"{k} = {x:.4f}" if isinstance(x, float) else f"{k} = {x}")
     print(f"duty_pct = {duty_i:.4f}")
     print(f"duty_pct = {duty_q:.4f}")
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+    print(f"cpu_s = {E.cpu_s():.1f}")
 
 
 if __name__ == "__main__":

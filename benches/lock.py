@@ -91,12 +91,11 @@ def main():
     step = args.step_ps * 1e-12
     d = sqc_env.run_dir("lock")
     ru = resource.RUSAGE_CHILDREN
-    c0 = resource.getrusage(ru).ru_utime
     vdd = sqc_env.vdd()
     try:
         v_cp, i_up, i_dn, (lo, hi) = L.pump(d)
         r1, c1, c2, v_force = L.filter_rc(d, 0.5 * (lo + hi))
-        band, f_bands = L.search_band(d, v_force)
+        band = L.band_search(d, v_force)[0]
         tried = []
         while True:
             tried.append(band)
@@ -105,7 +104,7 @@ def main():
                 break
             # 4.0 GHz needs vc beyond the window in this band: the next band on the error's side
             need_higher = vc_lock > hi - 0.05
-            nb = band - 1 if need_higher == (f_bands[15] < f_bands[0]) else band + 1
+            nb = band - 1 if need_higher else band + 1      # the search checks that f falls with the code
             if nb in tried or not 0 <= nb <= 15 or len(tried) == 3:
                 raise RuntimeError(f"no band puts 4.0 GHz inside the window (tried {tried})")
             band = nb
@@ -179,7 +178,7 @@ def main():
     src = RUN_TR if s2["settle_k"] + N_LAST <= n_tr else RUN_SET
     f_err = f_err_tr if src == RUN_TR else s2["f_err"]
     pfd_err = float(np.max(np.abs(off[-N_LAST:]))) * 1e12 if src == RUN_TR else s2["pfd_err"]
-    cpu = resource.getrusage(ru).ru_utime - c0
+    cpu = sqc_env.cpu_s()
     print(f"step_ps = {step * 1e12:.1f}")
     print(f"f_err_ppm = {f_err:.3f}")
     print(f"f_err_src = {src}")

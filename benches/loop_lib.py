@@ -2,7 +2,9 @@
 # loop_lib.py: shared steps of the loop benches (lock, settle)
 # ==========================================================================
 """Every step simulates at the bench's corner in its own sub-folder of the bench's run folder;
-nothing is cached or read from another bench's results."""
+nothing is cached or read from another bench's results. A library of the loop's floor: it takes
+the block benches' own measurements (the pump's and the filter's from pfdcp_lib, the oscillator's
+curve and band search from osc) and is imported by the loop benches (model, lock, settle) alone."""
 import re
 import sys
 from pathlib import Path
@@ -13,9 +15,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import sqc_env as E  # noqa: E402
 import qvco_lib as Q  # noqa: E402
-import osc as OSC  # noqa: E402
-import pfdcp  # noqa: E402
+import pfdcp_lib as PL  # noqa: E402
 import sqc_measure as sm  # noqa: E402
+# the filter's fit and the oscillator's curve and band search, as the loop benches name them
+from pfdcp_lib import filter_rc  # noqa: E402,F401
+from osc import osc_curve, band_search  # noqa: E402,F401
 
 F_TARGET = 4.0e9
 F_REF = 125e6
@@ -42,75 +46,8 @@ sub = E.subdir
 # ---------------------------------------------------------------- pump and filter
 def pump(d):
     """The pump at code 4: vc grid (V), I_up, I_dn (A) and its 2 %-match window (V)."""
-    v, iu, idn = pfdcp.cp_currents(sub(d, "pump"))
-    return v, iu, idn, pfdcp.window_of(v, iu, idn)
-
-
-def filter_rc(d, vc):
-    """R1, C1, C2 of sqc_lpf: its admittance at vc (10 kHz - 100 MHz, lpf_z.sp) fitted to
-    Y = s C2 + s C1 / (1 + s R1 C1); and the vc its force holds.  Returns r1, c1, c2, v_force."""
-    from scipy.optimize import least_squares
-    s = sub(d, "lpf")
-    log = E.run_deck(s, "lpf_z", cells=["sqc_lpf"], VDDV=E.vdd(), VC0=round(vc, 4))
-    v_force = E.values(log).get("v_force")
-    if v_force is None:
-        raise RuntimeError("loop filter: forced vc not measured")
-    raw = np.loadtxt(Path(s) / "lpfz.txt")
-    f, y = raw[:, 0], raw[:, 1] + 1j * raw[:, 3]
-    w = 2 * np.pi * f
-    c_tot = y[0].imag / w[0]
-    r1_0 = 1 / y[-1].real
-
-    def model(p):
-        r1, c1, c2 = np.exp(p)
-        return 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r1 * c1)
-
-    def res(p):
-        e = (model(p) - y) / np.abs(y)
-        return np.concatenate([e.real, e.imag])
-    fit = least_squares(res, np.log([r1_0, 0.95 * c_tot, 0.05 * c_tot]))
-    r1, c1, c2 = np.exp(fit.x)
-    err = float(np.max(np.abs(model(fit.x) - y) / np.abs(y)))
-    if err > 0.02:
-        raise RuntimeError(f"loop filter: R1-C1 || C2 fits its admittance only within {err:.1%}")
-    return float(r1), float(c1), float(c2), float(v_force)
-
-
-# ---------------------------------------------------------------- the oscillator alone
-def osc_curve(d, band, vcs):
-    """Frequencies (Hz) of the oscillator (tank loads as the osc bench has them) at band, vcs:
-    the points in up to three runs at once (each point starts from its own operating point, so
-    the split changes no figure; the loop benches end the sign-off run, on idle cores)."""
-    parts = [list(p) for p in np.array_split(np.asarray(vcs, dtype=float), 3) if len(p)]
-    return np.concatenate(Q.run_parallel(
-        [lambda i=i, p=p: OSC.osc_freqs(sub(d, f"osc_b{band}_p{i}"), band, p)[0]
-         for i, p in enumerate(parts)], workers=3))
-
-
-
-def search_band(d, vc):
-    """The band the logic's search picks with vc forced to vc: a binary search on the count
-    (frequency above or below 4.0 GHz), then the nearer of the two last bands.  Returns the
-    band and the frequencies (Hz) of the bands it ran."""
-    f = {}
-
-    def fb(b):
-        if b not in f:
-            f[b] = float(osc_curve(d, b, [vc])[0])
-        return f[b]
-    lo, hi = 0, 15
-    up = fb(15) > fb(0)                       # the direction of frequency against the code
-    if not min(f.values()) <= F_TARGET <= max(f.values()):
-        raise RuntimeError(f"4.0 GHz outside the bands at vc {vc:.3f} V: "
-                           f"{min(f.values()) / 1e9:.4f}-{max(f.values()) / 1e9:.4f} GHz")
-    while hi - lo > 1:
-        m = (lo + hi) // 2
-        if (fb(m) < F_TARGET) == up:
-            lo = m
-        else:
-            hi = m
-    b = lo if abs(fb(lo) - F_TARGET) <= abs(fb(hi) - F_TARGET) else hi
-    return b, f
+    v, iu, idn = PL.cp_currents(sub(d, "pump"))
+    return v, iu, idn, PL.window_of(v, iu, idn)
 
 
 def band_step(d, band, vc, f):

@@ -2,7 +2,8 @@
 * lpf_z.sp: the loop filter's admittance and its forced vc
 * ==========================================================================
 * Xf: sqc_lpf with force off, vc held at VC0 by a source with a 1 V AC part: i(vm) is the
-* filter's admittance, which the driver fits to R1, C1 and C2.
+* filter's admittance from 1 kHz to 1 GHz, which the driver (pfdcp_lib.filter_rc) fits to R1, C1
+* and C2: Y(f) = j w C2 + 1/(R1 + 1/(j w C1)).
 * Xff: sqc_lpf with force on and vc free: the vc that the band search holds (operating point).
 .param VDDV=1.8 VC0=0.85
 .include bench_header.spice
@@ -17,7 +18,7 @@ Xff vcf vdd nlof nhif vdd 0 sqc_lpf
 op
 let v_force = v(vcf)
 print v_force
-ac dec 10 10k 100meg
+ac dec 10 1k 1g
 let yr = real(i(vm))
 let yi = imag(i(vm))
 wrdata lpfz.txt yr yi

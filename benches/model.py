@@ -3,7 +3,6 @@
 # model.py: the loop's phase-domain model from measured blocks
 # ==========================================================================
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -14,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import sqc_env as E  # noqa: E402
 import qvco_lib as Q  # noqa: E402
 import loop_lib  # noqa: E402
-import pfdcp  # noqa: E402
+import pfdcp_lib as PL  # noqa: E402
+import osc as OSC  # noqa: E402
 import sqc_pll as P  # noqa: E402
 import sqc_vco_noise as V  # noqa: E402
 import sqc_lock as LK  # noqa: E402
@@ -65,72 +65,9 @@ def _cols(path, n):
 
 # ---------------------------------------------------------------- blocks
 def pump(d):
-    v, iu, idn = pfdcp.cp_currents(d, vstep=PUMP_VSTEP)
-    lo, hi = pfdcp.window_of(v, iu, idn)
+    v, iu, idn = PL.cp_currents(d, vstep=PUMP_VSTEP)
+    lo, hi = PL.window_of(v, iu, idn)
     return v, iu, idn, lo, hi
-
-
-def lpf(d, vc):
-    """R1, C1, C2 fitted to the filter's admittance at its vc port."""
-    from scipy.optimize import least_squares
-    s = E.subdir(d, "lpf")
-    E.run_deck(s, "model_lpf", cells=["sqc_lpf"], vcdc=vc)
-    f, (yr, yi) = _cols(s / "lpf_y.txt", 2)
-    w = 2 * np.pi * f
-    y = yr + 1j * yi
-
-    def model(p):
-        r1, c1, c2 = np.exp(p)
-        return 1j * w * c2 + 1.0 / (r1 + 1.0 / (1j * w * c1))
-    p0 = np.log([1.0 / yr[-1], yi[0] / w[0], yi[-1] / w[-1]])
-    fit = least_squares(lambda p: np.concatenate([((model(p) - y) / np.abs(y)).real,
-                                                  ((model(p) - y) / np.abs(y)).imag]), p0)
-    r1, c1, c2 = np.exp(fit.x)
-    if np.max(np.abs(model(fit.x) - y) / np.abs(y)) > 0.05:
-        raise RuntimeError("filter admittance: R1-C1 || C2 fit off by more than 5 %")
-    return r1, c1, c2
-
-
-def band_search(d, vmid):
-    """The logic's search at vc forced mid-window: a binary search over 16 bands (frequency
-    falls with the code) and a last compare of the two final bands.  Returns the band, its
-    frequency at vmid and the step to the other final band (Hz)."""
-    seen = {}
-
-    def f_of(b):
-        if b not in seen:
-            seen[b] = loop_lib.osc_curve(d, b, [vmid])[0]
-        return seen[b]
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if f_of(code | bit) >= F_OUT:         # still at or above target: more capacitance
-            code |= bit
-    other = code + 1 if f_of(code) >= F_OUT else code - 1
-    other = min(max(other, 0), 15)
-    if other == code:
-        other = code - 1 if code == 15 else code + 1
-    fa, fb = f_of(code), f_of(other)
-    if not (min(fa, fb) <= F_OUT <= max(fa, fb)) and abs(fa - F_OUT) > abs(fa - fb):
-        raise RuntimeError(f"band search: 4.0 GHz not between bands {code} and {other} at mid-window")
-    if (other - code) * (fb - fa) > 0:
-        raise RuntimeError("band search: frequency does not fall with the band code")
-    band = code if abs(fa - F_OUT) <= abs(fb - F_OUT) else other
-    return band, seen[band], abs(fa - fb), len(seen)
-
-
-def tuning(d, band, lo, hi, n=N_CURVE):
-    """The band's curve at n points across the window: vc points, f, local slopes between
-    them, the lock point's vc (4.0 GHz) and the slope there."""
-    vcs = np.linspace(lo, hi, n)
-    f = loop_lib.osc_curve(d, band, vcs)
-    if np.any(np.diff(f) <= 0):
-        raise RuntimeError(f"band {band}: tuning curve not monotonic over the window")
-    k = np.diff(f) / np.diff(vcs)
-    if not f[0] <= F_OUT <= f[-1]:
-        raise RuntimeError(f"band {band}: 4.0 GHz outside {f[0] / 1e9:.4f}-{f[-1] / 1e9:.4f} GHz over the window")
-    vc_lock = float(np.interp(F_OUT, f, vcs))
-    k_lock = float(np.interp(vc_lock, 0.5 * (vcs[1:] + vcs[:-1]), k))
-    return vcs, f, k, vc_lock, k_lock
 
 
 def pfd(d, vc):
@@ -449,13 +386,13 @@ def main():
     ap.add_argument("--plot", metavar="PNG", help="draw phase noise by source into PNG")
     args = ap.parse_args()
     d = E.run_dir("model")
-    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         v, iu, idn, lo, hi = pump(d)
         vmid = 0.5 * (lo + hi)
-        band, f_band_mid, band_step, n_search = band_search(d, vmid)
-        vcs, fc, kc, vc_lock, k_lock = tuning(d, band, lo, hi)
-        r1, c1, c2_lpf = lpf(d, vc_lock)
+        band, other, f_bands = OSC.band_search(d, vmid)
+        band_step, n_search = abs(f_bands[band] - f_bands[other]), len(f_bands)
+        vcs, fc, kc, vc_lock, k_lock = OSC.tuning(d, band, lo, hi, N_CURVE)
+        r1, c1, c2_lpf, _ = PL.filter_rc(d, vc_lock)
         # the oscillator's vc port (varactor channels and wiring) sits in parallel with C2
         c_port = loop_lib.vc_port(d, band, vc_lock)["c_port"]
         c2 = c2_lpf + c_port
@@ -498,7 +435,7 @@ def main():
     f_vmid = float(np.interp(vmid, vcs, fc))
     l1 = float(P.sphi_to_dbc(osc["pn"](1e6)))
     l2 = float(P.sphi_to_dbc(osc["pn"](2e6)))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0 + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    cpu = E.cpu_s()
     out = [("jitter_ps", j_tot * 1e12)]
     out += [("bw_mhz", bw["kmin"][0] / 1e6), ("bw_mhz", bw["kmax"][0] / 1e6)]
     out += [("pm_deg", bw["kmin"][1]), ("pm_deg", bw["kmax"][1])]

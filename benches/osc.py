@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+import pfdcp_lib as PL
 import qvco_lib as Q
 import sqc_env as E
 
@@ -76,16 +77,69 @@ def osc_freqs(d, band, vcs, tag=None, **params):
     return np.array(f), ph
 
 
+def osc_curve(d, band, vcs):
+    """Frequencies (Hz) of the oscillator (its tank loads, as osc_freqs has them) at band, vcs:
+    the points split over up to three runs at once, sub-folders osc_b<band>_p<i> of d (each point
+    starts from its own operating point, so the split changes no figure)."""
+    parts = [list(p) for p in np.array_split(np.asarray(vcs, dtype=float), 3) if len(p)]
+    return np.concatenate(Q.run_parallel(
+        [lambda i=i, p=p: osc_freqs(E.subdir(d, f"osc_b{band}_p{i}"), band, p)[0]
+         for i, p in enumerate(parts)], workers=3))
+
+
+def band_search(d, vc):
+    """The logic's band search (rtl/sqc_band_search.sv) with vc forced to vc: a binary search
+    over the 16 bands, each bit from the top kept while the frequency is still at or above
+    4.0 GHz (it falls with the code), then the nearer of the result and the band above it (band
+    1 where no bit was kept and band 0 is below; ties: the result). Returns the band, the other
+    band of that last compare and the frequencies (Hz) of the bands it ran, by band."""
+    seen = {}
+
+    def f_of(b):
+        if b not in seen:
+            seen[b] = float(osc_curve(d, b, [vc])[0])
+        return seen[b]
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if f_of(code | bit) >= F_TARGET:      # still at or above target: more capacitance
+            code |= bit
+    other = code + 1 if f_of(code) >= F_TARGET else code - 1
+    other = min(max(other, 0), 15)
+    if other == code:
+        other = code - 1 if code == 15 else code + 1
+    fa, fb = f_of(code), f_of(other)
+    if not (min(fa, fb) <= F_TARGET <= max(fa, fb)) and abs(fa - F_TARGET) > abs(fa - fb):
+        raise RuntimeError(f"band search: 4.0 GHz not between bands {code} and {other} at vc {vc:.3f} V")
+    if (other - code) * (fb - fa) > 0:
+        raise RuntimeError("band search: frequency does not fall with the band code")
+    band = code if abs(fa - F_TARGET) <= abs(fb - F_TARGET) else other
+    return band, (other if band == code else code), seen
+
+
+def tuning(d, band, lo, hi, n):
+    """The band's curve at n points across the window lo..hi (osc_curve): vc points, f, local
+    slopes between them, the lock point's vc (4.0 GHz) and the slope there."""
+    vcs = np.linspace(lo, hi, n)
+    f = osc_curve(d, band, vcs)
+    if np.any(np.diff(f) <= 0):
+        raise RuntimeError(f"band {band}: tuning curve not monotonic over the window")
+    k = np.diff(f) / np.diff(vcs)
+    if not f[0] <= F_TARGET <= f[-1]:
+        raise RuntimeError(f"band {band}: 4.0 GHz outside {f[0] / 1e9:.4f}-{f[-1] / 1e9:.4f} GHz over the window")
+    vc_lock = float(np.interp(F_TARGET, f, vcs))
+    k_lock = float(np.interp(vc_lock, 0.5 * (vcs[1:] + vcs[:-1]), k))
+    return vcs, f, k, vc_lock, k_lock
+
+
 def window(d, args):
     """The control window: the pump's 2 %-match window at every current code the loop may use,
     intersected (design review L7)."""
     if args.window:
         return tuple(args.window), {}, 0
     try:
-        import pfdcp
-        w = {c: tuple(float(x) for x in pfdcp.cp_window(E.subdir(d, f"pump_c{c}"), c)) for c in PUMP_CODES}
+        w = {c: tuple(float(x) for x in PL.cp_window(E.subdir(d, f"pump_c{c}"), c)) for c in PUMP_CODES}
     except Exception as e:  # the pump's window cannot be measured: no figure
-        E.fail(f"no control window: pfdcp.cp_window failed ({e}) and no --window given")
+        E.fail(f"no control window: pfdcp_lib.cp_window failed ({e}) and no --window given")
     return (max(a for a, _ in w.values()), min(b for _, b in w.values())), w, 1
 
 

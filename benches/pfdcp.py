@@ -2,10 +2,10 @@
 # ==========================================================================
 # pfdcp.py: PFD, charge pump and filter: window, lock, spur
 # ==========================================================================
-"""Imported by other benches: cp_currents(d, code) -> (v, i_up, i_dn), cp_window(d, code) ->
-(v_lo, v_hi) (the 2 %-match window), window_of(v, i_up, i_dn), CELLS (what those two need).
-The bench's method and rows: doc/benches.md, section pfdcp."""
-import resource
+"""The block bench of the PFD, the pump and the filter. The pump's currents and window and the
+filter's fit are pfdcp_lib's (other benches take them too); the oscillator's band search and
+gain are the oscillator bench's own (osc.band_search, osc.tuning). The bench's method and rows:
+doc/benches.md, section pfdcp."""
 import sys
 from pathlib import Path
 
@@ -13,75 +13,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqc_env  # noqa: E402
+import pfdcp_lib as PL  # noqa: E402
+import osc as OSC  # noqa: E402
 
-CELLS = ["sqc_cp"]                          # what cp_currents / cp_window need
 ALL_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
 F_REF = 125e6
 WINDOW_VSTEP = 0.02                         # the bench's own sweep of codes 0, 4, 7 (ends interpolated)
 XOR_OFFSETS = (0.0, 50e-12, 150e-12)        # design review R6: static offsets, fb after ref
 LOCK_Q = 0.05e-15                           # in lock: under 0.05 fC a cycle (0.3 ps of I_cp)
-NOMINAL_CODE = 4
-MATCH = 0.02                                # |I_up - I_dn| <= 2 % of their mean
-VSTEP = 0.005
+N_CURVE = 5                                 # the band's tuning curve: points across the window
 
 
 _sub = sqc_env.subdir
-
-
-def _sweep(d, codes, vstep=VSTEP):
-    """DC sweep of the pump's output (pfdcp_cp.sp) at each code, one run a code; returns v and
-    {code: (i_up, i_dn)}."""
-    out, v = {}, None
-    for c in codes:
-        sub = _sub(d, f"code{c}")
-        (Path(sub) / "cpdc.txt").unlink(missing_ok=True)
-        sqc_env.run_deck(sub, "pfdcp_cp", cells=CELLS, code=c, vstep=vstep)
-        raw = np.loadtxt(Path(sub) / "cpdc.txt")
-        if raw.ndim != 2 or len(raw) < int(1.4 / vstep) or not np.all(np.isfinite(raw)):
-            raise RuntimeError(f"cp sweep, code {c}: incomplete data")
-        v = raw[:, 0]
-        out[c] = (raw[:, 1], raw[:, 3])
-    return v, out
-
-
-def window_of(v, iu, idn):
-    """Largest interval where |iu - idn| <= MATCH * mean, ends interpolated."""
-    mean = 0.5 * (iu + idn)
-    err = np.abs(iu - idn) - MATCH * np.abs(mean)
-    ok = (err <= 0) & (mean > 0)
-    best, start = None, None
-    for k in range(len(v) + 1):
-        if k < len(v) and ok[k]:
-            if start is None:
-                start = k
-        elif start is not None:
-            if best is None or (k - 1 - start) > (best[1] - best[0]):
-                best = (start, k - 1)
-            start = None
-    if best is None or best[1] == best[0]:
-        raise RuntimeError("cp window: no interval where up and down match within 2 %")
-    a, b = best
-
-    def edge(i, j):  # crossing of err between grid points i (outside) and j (inside)
-        return v[i] + (v[j] - v[i]) * err[i] / (err[i] - err[j])
-    lo = edge(a - 1, a) if a > 0 else v[a]
-    hi = edge(b + 1, b) if b < len(v) - 1 else v[b]
-    return float(lo), float(hi)
-
-
-def cp_currents(d, code=NOMINAL_CODE, vstep=VSTEP):
-    """vc grid (V), I_up and I_dn (A, both positive) of the pump at the current corner
-    (vstep: the sweep's step, 5 mV unless a bench needs fewer points)."""
-    sub = _sub(d, f"cp_currents_c{code}")
-    v, out = _sweep(sub, [code], vstep)
-    return v, out[code][0], out[code][1]
-
-
-def cp_window(d, code=NOMINAL_CODE):
-    """(v_lo, v_hi) of the pump's 2 %-match window at the current corner."""
-    sub = _sub(d, f"cp_window_c{code}")
-    v, out = _sweep(sub, [code])
-    return window_of(v, *out[code])
 
 
 def _r1(d):
@@ -189,8 +132,7 @@ def spur_dbc(t, vc, kvco):
 
 def lock_and_spur(d, vclock, kvco_worst, kvco_lock):
     """Design review R6 offsets, then the loop at its zero-charge offset: spur and ripple."""
-    import model as M
-    _, c1, c2 = M.lpf(d, vclock)              # the filter's capacitors (admittance fit)
+    _, c1, c2, _ = PL.filter_rc(d, vclock)    # the filter's capacitors (admittance fit)
     r1 = _lock_run(d, "pfdcp_lock", vclock, list(XOR_OFFSETS), c1, c2)
     q0, q50 = r1[0]["q"], r1[1]["q"]
     if not q50 > q0:
@@ -215,28 +157,26 @@ def lock_and_spur(d, vclock, kvco_worst, kvco_lock):
 
 def main():
     d = sqc_env.run_dir("pfdcp")
-    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         sub = _sub(d, "cp_codes")
-        v, cur = _sweep(sub, [0, NOMINAL_CODE, 7], WINDOW_VSTEP)
-        win = {c: window_of(v, *cur[c]) for c in cur}
-        lo, hi = win[NOMINAL_CODE]
+        v, cur = PL.sweep(sub, [0, PL.NOMINAL_CODE, 7], WINDOW_VSTEP)
+        win = {c: PL.window_of(v, *cur[c]) for c in cur}
+        lo, hi = win[PL.NOMINAL_CODE]
         vmid = 0.5 * (lo + hi)
-        iu, idn = cur[NOMINAL_CODE]
+        iu, idn = cur[PL.NOMINAL_CODE]
         icp = float(np.interp(vmid, v, 0.5 * (iu + idn)))
         mm = float(np.interp(vmid, v, (iu - idn) / (0.5 * (iu + idn))))
         r1 = _r1(d)
         lp = _lpf_check(d)
         tr = _transient(d, vmid)
         # the oscillator's gain: the band the search picks, its curve over the window
-        import model as M
-        band, _, _, _ = M.band_search(d, vmid)
-        vcs, fc, kc, vc_lock, k_lock = M.tuning(d, band, lo, hi, n=5)
+        band = OSC.band_search(d, vmid)[0]
+        vcs, fc, kc, vc_lock, k_lock = OSC.tuning(d, band, lo, hi, N_CURVE)
         k_max = float(np.max(kc))
         sp = lock_and_spur(d, vc_lock, k_max, k_lock)
     except (RuntimeError, ValueError, OSError) as e:
         sqc_env.fail(str(e))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
+    cpu = sqc_env.cpu_s()
     print(f"window_lo_v = {lo:.4f}")
     print(f"window_hi_v = {hi:.4f}")
     for c in (0, 7):

@@ -3,7 +3,6 @@
 # settle.py: acquisition from the band search's worst residue
 # ==========================================================================
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -54,12 +53,11 @@ def main():
     ap.add_argument("--plot", help="write the slower acquisition (vc and edge offset) to this PNG")
     args = ap.parse_args()
     d = sqc_env.run_dir("settle")
-    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         _, _, _, (lo, hi) = L.pump(d)
         # vc as the filter forces it during the band search
         v_force = L.filter_rc(d, 0.5 * (lo + hi))[3]
-        band, f_bands = L.search_band(d, v_force)
+        band, _, f_bands = L.band_search(d, v_force)
         step = L.band_step(d, band, v_force, f_bands)
         residue = 0.5 * step + L.COUNT * L.F_TARGET
         # the curve over all of vc's range: acquisition can take vc past the window
@@ -80,7 +78,7 @@ def main():
     except (RuntimeError, sm.MeasureError, OSError, ValueError, KeyError) as e:
         sqc_env.fail(f"settle: {e}")
     worse = max(runs, key=lambda k: runs[k][0])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
+    cpu = sqc_env.cpu_s()
     print(f"lock_us = {runs[worse][0] * 1e6:.3f}")
     print(f"lock_pos_us = {runs['pos'][0] * 1e6:.3f}")
     print(f"lock_neg_us = {runs['neg'][0] * 1e6:.3f}")

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import sqc_env  # noqa: E402
-import pfdcp  # noqa: E402
+import pfdcp_lib  # noqa: E402
 import qvco_lib  # noqa: E402
 
 
@@ -49,7 +49,7 @@ def test_window_of_known_interval():
     v = np.linspace(0.2, 1.6, 281)
     iu = np.full_like(v, 150e-6)
     idn = 150e-6 * (1 + 0.04 * np.clip((0.5 - v) / 0.2, 0, None) + 0.04 * np.clip((v - 1.2) / 0.2, 0, None))
-    lo, hi = pfdcp.window_of(v, iu, idn)
+    lo, hi = pfdcp_lib.window_of(v, iu, idn)
     # |iu - idn| = 2 % of the mean where the excess reaches ~2 %: 0.1 V inside each ramp's start
     assert lo == pytest.approx(0.4, abs=0.01)
     assert hi == pytest.approx(1.3, abs=0.01)
@@ -58,7 +58,7 @@ def test_window_of_known_interval():
 def test_window_of_none():
     v = np.linspace(0.2, 1.6, 50)
     with pytest.raises(RuntimeError):
-        pfdcp.window_of(v, np.full_like(v, 1.0), np.full_like(v, 2.0))
+        pfdcp_lib.window_of(v, np.full_like(v, 1.0), np.full_like(v, 2.0))
 
 
 def test_tail_map_shape_and_bad_file(tmp_path):

@@ -77,6 +77,19 @@ def _holding(tmp_path, n, timeout=10.0):
     raise AssertionError(f"{n} slots never held")
 
 
+def _line_up(tmp_path, env, holders):
+    """Start holders (tag, priority, hold) on one slot one after another: the first once it holds
+    the slot, each next once it stands in the queue. Returns (process, output file) of each."""
+    out = []
+    for k, (tag, prio, hold) in enumerate(holders):
+        out.append(_start(tmp_path, env, tag, prio, hold))
+        if k == 0:
+            _holding(tmp_path, 1)
+        else:
+            _queued(tmp_path, k)
+    return out
+
+
 def test_core_count_takes_the_lower(monkeypatch):
     monkeypatch.setenv("SQC_CORES", "1")
     assert sqc_env.core_count() == 1
@@ -104,14 +117,9 @@ def test_no_more_holders_than_slots(tmp_path):
 
 
 def test_priority_then_age(tmp_path):
-    env = _env(tmp_path, 1)
-    first, _ = _start(tmp_path, env, "first", 0, 1.0)
-    _holding(tmp_path, 1)
-    low_a, out_a = _start(tmp_path, env, "low_a", 0, 0.1)
-    _queued(tmp_path, 1)
-    low_b, out_b = _start(tmp_path, env, "low_b", 0, 0.1)
-    _queued(tmp_path, 2)
-    high, out_h = _start(tmp_path, env, "high", 10, 0.1)
+    (first, _), (low_a, out_a), (low_b, out_b) = _line_up(
+        tmp_path, _env(tmp_path, 1), [("first", 0, 1.0), ("low_a", 0, 0.1), ("low_b", 0, 0.1)])
+    high, out_h = _start(tmp_path, _env(tmp_path, 1), "high", 10, 0.1)
     for p in (first, low_a, low_b, high):
         assert p.wait(timeout=60) == 0, p.stderr.read()
     t_h, t_a, t_b = _times(out_h)[0], _times(out_a)[0], _times(out_b)[0]
@@ -121,13 +129,8 @@ def test_priority_then_age(tmp_path):
 def test_a_dead_holder_and_a_dead_waiter_free_the_way(tmp_path):
     """A waiter killed in the queue, and a holder killed with the process it runs (as a time-out
     kills a bench's group): the next waiter runs at once."""
-    env = _env(tmp_path, 1)
-    stuck, _ = _start(tmp_path, env, "stuck", 0, 60)
-    _holding(tmp_path, 1)
-    dead_waiter, _ = _start(tmp_path, env, "dead_waiter", 50, 60)
-    _queued(tmp_path, 1)
-    after, out = _start(tmp_path, env, "after", 0, 0.1)
-    _queued(tmp_path, 2)
+    (stuck, _), (dead_waiter, _), (after, out) = _line_up(
+        tmp_path, _env(tmp_path, 1), [("stuck", 0, 60), ("dead_waiter", 50, 60), ("after", 0, 0.1)])
     os.killpg(dead_waiter.pid, signal.SIGKILL)   # its ticket stays, locked by nobody
     dead_waiter.wait()
     t_kill = time.time()
