@@ -6,6 +6,7 @@
 #   make bringup [CORNER=tt|ss|ff] the C bring-up (fw/) on the logic around the plant: a normal start, a trim out of range
 #   make fw-test                  the C bring-up's unit tests on a fake register file
 #   make flow                     the logic through ORFS (sky130hd): setup and hold slack, violations
+#   make cpu-table                CPU-seconds by bench and corner of the last sign-off run (benches/cpu_table.py)
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sanquadclock.toml
@@ -13,7 +14,7 @@ CORE_CONFIG := signoff/sqc_qvco_core.toml
 PYTHON ?= python3
 BENCHES := osc quad ron lock settle model pfdcp
 
-.PHONY: loop test unit signoff $(BENCHES) review crossings plots bringup fw-test gds layout datasheet rtl flow
+.PHONY: loop test unit signoff $(BENCHES) review crossings plots bringup fw-test gds layout datasheet rtl flow cpu-table
 
 loop: layout
 	signoff sim $(CONFIG) lock --corner $(CORNER)
@@ -25,6 +26,12 @@ osc quad ron settle model pfdcp: layout
 
 unit:
 	$(PYTHON) -m pytest -q model/tests benches/tests
+
+# Where the last sign-off run's CPU went: a Markdown table by bench and corner, the faults' reruns,
+# wall start and end of each (benches/cpu_table.py; RUN= another run's folder).
+RUN ?= build/signoff/sanquadclock
+cpu-table:
+	$(PYTHON) benches/cpu_table.py $(RUN)
 
 # Both configurations: the drawn core alone (kind analog: DRC, LVS, extraction, its row), then
 # the whole IP with the core's extraction in every bench that holds it. Both always run.

@@ -45,6 +45,78 @@ parents).
 $SQC_WORKERS caps the ngspice runs a bench starts at once (qvco_lib.run_parallel; default: the
 bench's own count, 2 to 4).
 
+## The machine's cores: one slot a run
+
+`signoff run` starts benches side by side (the CI of 4f0c7e9 ran up to 8 bench jobs at once), and
+a bench may start several ngspice runs of its own (qvco_lib.run_parallel): unchecked, that CI ran
+15-17 ngspice processes on 8 cores, and the longest single run (the lock bench's closed
+transistor run) was starved towards its time-out. So every ngspice run takes a slot first
+(sqc_env.cpu_slot, inside sqc_env.ngspice and so run_deck), machine-wide, whoever started it:
+
+- The slots: N = the machine's cores (os.cpu_count()), or $SQC_CORES where that is lower; each is
+  a file slot<k> in a folder that every bench of the machine shares, outside the repository:
+  $SQC_SLOTS, else /tmp/sqc-slots-<uid>. A run holds its slot by an exclusive flock for as long as
+  ngspice lasts; the locked descriptor is passed to ngspice too, so the slot is held until both
+  the bench's process and ngspice are gone. The kernel drops a flock when its holder ends, however
+  it ends (done, time-out, exception, crash, kill): no slot is left taken by a dead run.
+- The queue: a run that finds no free slot writes a ticket in the folder's queue/, flocked by its
+  waiter (a ticket whose lock can be taken is a dead waiter's and is removed). Tickets sort by
+  priority, highest first, then by the time they were written; only the queue's head takes a free
+  slot. A free slot thus goes to the waiting run of highest priority, then to the oldest.
+- Priority: `ngspice(..., priority=P)` and `run_deck(..., priority=P)`, 0 (the default) to 999.
+  A waiting run of priority 10 starts before every waiting run of the default 0: meant for the
+  longest single runs, the lock bench's closed transistor run and its open-loop runs of the whole
+  top (loop_lib.top_run), so that they start first when they wait with others.
+- Waiting is never a failure. A run's own time-out (ngspice's, run_deck's `timeout`) counts the
+  ngspice run alone, from the moment it has its slot. signoff's `minutes` of a bench count its
+  wall time, the waits included. A wait over a second is said on stderr (`# slot: ngspice X.sp
+  waited 12.3 s for 1 of 8 cores (priority 0)`).
+- Other heavy processes take a slot in the same way: the flow bench one for flow/run.sh (two
+  cores at its peaks; 1.1 on average in the CI of 4f0c7e9: 277.5 CPU-s over 251.5 s), the rtl
+  bench one for its whole run (lint, synthesis, Icarus, one process at a time).
+- By hand: `SQC_CORES=2` keeps a designer's runs to two cores; a folder of one's own
+  (`SQC_SLOTS=/tmp/my-slots`) keeps them out of the machine's queue (and out of its cap).
+
+The unit tests (benches/tests/test_slots.py) start more holders than slots (sleep processes, in
+processes of their own) and check that no more than N hold at once, that a later run of higher
+priority goes first and equal priorities go by age, and that a killed holder or waiter frees the
+way.
+
+## Floors: which bench imports which
+
+The benches' Python modules stand in floors, and a module imports only from its own floor or
+below, with no import circle (benches/tests/test_floors.py: every module of benches/ and model/
+has its floor there, imports cleanly, and the imports found anywhere in it, functions included,
+go down or level and close no circle):
+
+1. libraries: sqc_env, qvco_lib, pfdcp_lib (the pump's currents and window, the filter's fit),
+   the model's arithmetic (model/sqc_*.py);
+2. block benches: osc (with the oscillator's curve, osc_curve, and the logic's band search,
+   band_search, and tuning), pfdcp, divider, quad, ron, iq, p1_sense, the designer benches, rtl,
+   flow, the C bring-up;
+3. the loop's library, loop_lib (the whole top's runs; it names the block benches' filter_rc,
+   osc_curve and band_search for the loop benches);
+4. loop benches: model, lock, settle, p2_dummy;
+5. tools over the benches and their runs: crossings, results_table, cpu_table, the plots.
+
+A block bench never imports a loop bench: the pfdcp bench takes the filter's fit from pfdcp_lib
+and the oscillator's band and gain from osc, as the model, lock and settle benches do (one
+function each: pfdcp_lib.filter_rc, osc.band_search, osc.tuning).
+
+## CPU by bench: benches/cpu_table.py
+
+Every bench of signoff/sanquadclock.toml prints `cpu_s`: the CPU seconds of its own process and of
+every process it ran (ngspice, the flow's tools, Icarus), user and system (sqc_env.cpu_s; osc,
+quad, ron and p1 sum the same parts; the flow's is the sum over its steps' logs). `python3
+benches/cpu_table.py [RUN]` reads a sign-off run's folder (default build/signoff/sanquadclock) and
+prints Markdown: CPU-seconds by bench and corner (a corner's mismatch samples summed, with their
+count), the planted faults' reruns as rows of their own, the total, each bench's share, and each
+row's wall start and end in seconds from the run's start. The times are the files' own: the run
+starts when signoff writes the marker .signoff in its folder, a job (spec/BENCH/CORNER, or
+CORNER_sample_N) starts when its command.log.cmd is written and ends with the last write of its
+command.log; where those cannot be read the wall is left out and a line says so. A job folder
+without a cpu_s line is an error (exit 1, no table). `--name` sets how the text names the run.
+
 ## osc
 
 Holds sqc_qvco with its tank loads (25 fF a node: the buffer's and the sense flip-flop's inputs)
@@ -53,7 +125,7 @@ Every run is a transient, trap, 5 ps step (50 a 4 GHz cycle), started by a kick 
 coil current (Q a quarter period after I), frequency from the rising zero crossings of ip-in over
 24 cycles after 6 ns.
 
-- Control window: the pump's 2 %-match window (pfdcp.cp_window) at each current code 0..7 the
+- Control window: the pump's 2 %-match window (pfdcp_lib.cp_window) at each current code 0..7 the
   loop may use, intersected (design review L7); window_c<k>_lo_v/hi_v and window_narrowest_code.
 - Range and overlap (rows range_low, range_high, band_overlap): each band (tail code from the
   fixed map, trim 32) at six vc points (the window's ends, 0.1 V inside them, and 0.05 V either
@@ -273,7 +345,7 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   codes 0, 4 and 7, one pump steered up and one down: the window is the largest interval in which
   |I_up - I_dn| <= 2 % of their mean (ends interpolated). Prints `window_lo_v`, `window_hi_v`
   (code 4), `window0_*`, `window7_*`, `icp_ua`, `icp0_ua`, `icp7_ua`, `mismatch_mid_pct`.
-  Other benches call `cp_window` (5 mV steps) and `cp_currents`.
+  Other benches call pfdcp_lib's `cp_window` (5 mV steps) and `cp_currents`.
 - **Filter** (pfdcp_r1.sp, pfdcp_cmp.sp, pfdcp_force.sp). `r1_kohm` (1/Re Y at 100 MHz),
   `icp_r1_v`; the comparators' trip points `near_lo_v`, `near_hi_v`; the force from 0 V:
   `force_v`, `force_err_1us_mv`; `lpf_static_ua`.
@@ -281,7 +353,7 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   aligned and 100 ps apart: `reset_ps`,
   `reset_spread_ps`, `charge_fc`, `charge_aligned_fc`, `power_mw`, `pfd_power_mw`.
 - **Oscillator gain.** The band search of the logic at mid-window (binary search, last compare;
-  the model bench's helper) and that band's tuning curve at 5 points across the window:
+  osc.band_search) and that band's tuning curve at 5 points across the window (osc.tuning):
   `band`, `vc_lock_v` (4.0 GHz), `kvco_lock_mhz_v` (local slope there), `kvco_max_mhz_v` (the
   largest local slope over the window).
 - **Lock and spur** (benches/pfdcp_lock.sp, benches/pfdcp_spur.sp). Loops of PFD, pump at code 4
@@ -292,7 +364,7 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   `xor_50_ps`, `xor_150_ps`, which the logic's lock detector judges against its delay), and the
   charge into the filter over the last period at 0 and 50 ps, whose line gives the offset of zero
   net charge. The charge is the change of what the filter holds, C2 vc + C1 vz (C1, C2 from the
-  model bench's admittance fit), from half a nanosecond before one reference edge to the same
+  filter's admittance fit, pfdcp_lib.filter_rc), from half a nanosecond before one reference edge to the same
   point a period later; the integral of the pump's current pulses scattered by about 0.15 fC.
   pfdcp_spur.sp (2 ps steps) holds one loop at that offset for 4.5 periods; its own charge a cycle corrects the
   offset (Newton, up to four runs) until it is under 0.05 fC (in lock: `lock_offset_ps`,
@@ -301,7 +373,7 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   A1 (`ripple_mv`, peak), which frequency-modulates the output: each sideband is
   K_VCO A1 / (2 f_ref) of the carrier. `spur_dbc` uses the largest local K_VCO over the window
   (row ref_spur), `spur_lock_dbc` the slope at the lock point.
-- `cpu_s`: CPU seconds of the ngspice runs.
+- `cpu_s`: CPU seconds of the bench and its ngspice runs.
 
 ## lock
 
@@ -318,10 +390,12 @@ on their own supply, so the reference edge at the PFD is a real one and the loop
 not include the source.
 
 In one script, at the bench's corner:
-1. the pump's currents over vc at code 4 (pfdcp.cp_currents) and its 2 %-match window;
-2. the filter's admittance (10 kHz-100 MHz) fitted to R1, C1 and C2, and the vc its force holds;
-3. the band search as the logic runs it, with vc forced there: a binary search on the
-   oscillator's frequency against 4.0 GHz, then the nearer of the two last bands;
+1. the pump's currents over vc at code 4 (pfdcp_lib.cp_currents) and its 2 %-match window;
+2. the filter's admittance (1 kHz-1 GHz) fitted to R1, C1 and C2, and the vc its force holds
+   (pfdcp_lib.filter_rc);
+3. the band search as the logic runs it, with vc forced there (osc.band_search): a binary search
+   on the oscillator's frequency against 4.0 GHz, each bit from the top, then the nearer of the
+   result and the band above it;
 4. the band's tuning curve (oscillator alone, 0.1 V steps over the window);
 5. the oscillator alone (with sqc_bias, as in the top) at that vc, vc stepped by 20 mV after
    70 ns (vc_port.sp): the charge over the step gives the capacitance the oscillator puts on
@@ -422,14 +496,14 @@ $SIGNOFF_NETLIST, then runs the phase-domain model (model/sqc_pll.py, sqc_vco_no
 sqc_lock.py). Every noise figure is an estimate.
 
 Blocks measured:
-- pump: up and down current against vc (pfdcp.cp_currents, 20 mV steps), its 2 %-match window
+- pump: up and down current against vc (pfdcp_lib.cp_currents, 20 mV steps), its 2 %-match window
   (`window_lo_v`, `window_hi_v`) and I_cp at the lock point (`icp_ua`);
-- oscillator: the logic's band search at vc forced mid-window (binary search over 16 bands,
-  then the nearer of the two final bands; `band`, `band_step_mhz`), the band's tuning curve at 7
-  points across the window (loop_lib.osc_curve), the lock point (`vc_lock_v`) and the local
+- oscillator: the logic's band search at vc forced mid-window (osc.band_search: binary search
+  over 16 bands, then the nearer of the two final bands; `band`, `band_step_mhz` between those
+  two, `search_runs`), the band's tuning curve at 7 points across the window (osc.tuning), the lock point (`vc_lock_v`) and the local
   K_VCO there and its lowest and highest over the window (`kvco_lock_mhz_v`, `kvco_min_mhz_v`,
   `kvco_max_mhz_v`; each segment's slope `kvco_seg<i>_mhz_v` at its middle `vc_seg<i>_v`);
-- filter: the admittance at vc from 1 kHz to 1 GHz (model_lpf.sp), fitted with
+- filter: the admittance at vc from 1 kHz to 1 GHz (lpf_z.sp, pfdcp_lib.filter_rc), fitted with
   j w C2 + 1/(R1 + 1/(j w C1)) (`r1_kohm`, `c1_pf`, `c2_pf`); the oscillator's vc port
   (loop_lib.vc_port, as in the lock bench: vc stepped by 20 mV on the oscillator alone, the
   charge over the step) adds its capacitance to C2 in the model (`c_port_pf`);
