@@ -332,8 +332,8 @@ def netlist(d, cells, schematic=False):
 
 # ---------------------------------------------------------------- the machine's cores
 # `signoff run` starts benches side by side and a bench may start several ngspice runs at once
-# (qvco_lib.run_parallel): unchecked, the CI ran 15-17 ngspice processes on 8 cores and starved its
-# longest run. So every ngspice start takes a slot first: one of N files (N = core_count()) in a
+# (qvco_lib.run_parallel): unchecked, the CI ran 15-17 ngspice processes on 8 cores, and in the CI
+# rehearsal of 84990b3 the longest single run met its time-out. So every ngspice start takes a slot first: one of N files (N = core_count()) in a
 # folder every bench of the machine shares (slot_dir()), held by an exclusive flock for as long as
 # the run lasts. The kernel drops a flock when its holder's file is closed or its process dies, so
 # a slot frees itself on a time-out, an exception or a crash alike. Waiters queue as ticket files
@@ -342,6 +342,7 @@ def netlist(d, cells, schematic=False):
 # it was written, and only the queue's head takes a free slot: a free slot goes to the waiting run
 # of highest priority, then the oldest. Waiting is no failure and counts in no time-out of ours.
 SLOT_POLL_S = 0.1       # how often a waiter looks at the queue and the slots
+SLOT_POLL_FRONT_S = 0.01  # the same for the first N in the queue: a slot passes on in ~10 ms
 PRIORITY_MAX = 999
 
 
@@ -363,13 +364,10 @@ def slot_dir():
     return d
 
 
-def _try_lock(path):
-    """An fd holding an exclusive flock on path (created if missing), or None where another
-    holder has it."""
-    try:
-        fd = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
-    except FileNotFoundError:            # a ticket removed between listing and opening
-        return None
+def _try_lock(path, create=True):
+    """An fd holding an exclusive flock on path (created if missing and create), or None where
+    another holder has it. Without create, a missing file raises FileNotFoundError."""
+    fd = os.open(path, os.O_RDWR | (os.O_CREAT if create else 0), 0o644)
     try:
         fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
         return fd
@@ -378,19 +376,25 @@ def _try_lock(path):
         return None
 
 
-def _queue_head(q):
-    """The name of the first live ticket in queue folder q (dead waiters' tickets removed)."""
+def _queue_ahead(q, mine):
+    """How many live tickets stand before ticket `mine` in queue folder q (dead waiters' tickets
+    on the way removed)."""
+    ahead = 0
     for name in sorted(n for n in os.listdir(q) if not n.startswith(".")):
-        if not (q / name).exists():
+        if name >= mine:
+            break
+        try:
+            fd = _try_lock(q / name, create=False)
+        except FileNotFoundError:        # its waiter took a slot and removed it since the listing
             continue
-        fd = _try_lock(q / name)
         if fd is None:                   # its waiter holds it: live
-            return name
+            ahead += 1
+            continue
         try:                             # nobody holds it: its waiter died; remove it
             (q / name).unlink(missing_ok=True)
         finally:
             os.close(fd)
-    return None
+    return ahead
 
 
 Slot = collections.namedtuple("Slot", "waited fds")
@@ -420,7 +424,8 @@ def cpu_slot(priority=0, count=1, what="a run"):
     held = []
     try:
         while True:
-            if _queue_head(q) == name:
+            ahead = _queue_ahead(q, name)
+            if ahead == 0:
                 for k in range(n):
                     if len(held) == count:
                         break
@@ -429,7 +434,7 @@ def cpu_slot(priority=0, count=1, what="a run"):
                         held.append(fd)
                 if len(held) == count:
                     break
-            time.sleep(SLOT_POLL_S)
+            time.sleep(SLOT_POLL_FRONT_S if ahead < n else SLOT_POLL_S)
     except BaseException:
         for fd in held:
             os.close(fd)
