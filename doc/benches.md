@@ -62,7 +62,8 @@ transistor run) was starved towards its time-out. So every ngspice run takes a s
 - The queue: a run that finds no free slot writes a ticket in the folder's queue/, flocked by its
   waiter (a ticket whose lock can be taken is a dead waiter's and is removed). Tickets sort by
   priority, highest first, then by the time they were written; only the queue's head takes a free
-  slot. A free slot thus goes to the waiting run of highest priority, then to the oldest.
+  slot. A free slot thus goes to the waiting run of highest priority, then to the oldest. The
+  first N waiters look every 10 ms, the others every 100 ms: a slot passes on in about 10 ms.
 - Priority: `ngspice(..., priority=P)` and `run_deck(..., priority=P)`, 0 (the default) to 999.
   A waiting run of priority 10 starts before every waiting run of the default 0: meant for the
   longest single runs, the lock bench's closed transistor run and its open-loop runs of the whole
