@@ -21,8 +21,11 @@ with the code and 4.0 GHz lies within the bands (both searches end on the highes
 above 4.0 GHz and the band above it), in four or five oscillator runs in place of about six. The
 pfdcp and model benches print the same figures as before at tt (`signoff sim
 signoff/sanquadclock.toml pfdcp --corner tt` and `model` on 8136579 against the CI of 4f0c7e9:
-every figure but cpu_s equal, to the printed digit). The lock and settle benches' filter fit now
-spans 1 kHz to 1 GHz: R1, C1 and C2 move by at most 0.02 %, 0.003 % and 0.1 % (by hand on e1a8dd2:
-model.lpf against loop_lib.filter_rc at tt, ss and ff, vc 0.6, 0.85 and 1.1 V; the fit's largest
-error over 1 kHz-1 GHz 0.3 %, within filter_rc's 2 %). benches/tests/test_floors.py fails on an
-import from a higher floor or any circle, imports inside functions counted.
+every figure but cpu_s equal, to the printed digit). So does the settle bench (`signoff sim ...
+settle --corner tt` on 8136579: every figure but cpu_s equal); the lock bench at tt (5dff53b, the
+same bench code) moves only c2_pf, 0.7363 to 0.7365 pF, and step_err_pct, 15.77 to 15.76. The lock
+and settle benches' filter fit now spans 1 kHz to 1 GHz: R1, C1 and C2 move by at most 0.02 %,
+0.003 % and 0.1 % (by hand on e1a8dd2: model.lpf against loop_lib.filter_rc at tt, ss and ff, vc
+0.6, 0.85 and 1.1 V; the fit's largest error over 1 kHz-1 GHz 0.3 %, within filter_rc's 2 %).
+benches/tests/test_floors.py fails on an import from a higher floor or any circle, imports inside
+functions counted.
