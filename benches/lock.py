@@ -27,6 +27,8 @@ N_LAST = 16             # the lock rows judge the last 16 reference cycles
 TMAX_SET = 50e-12       # settle-form largest time step: edge offsets to about a picosecond
 TD_SET = 1.5e-9         # settle form: the reference source's first edge (fb starts low)
 RUN_TR, RUN_SET = 1, 2  # figure sources: 1 transistor run, 2 settle-form run
+PRIORITY_TR = 10        # the closed and drift runs, the project's longest ngspice runs, take a
+                        # free core before any other waiting run (sqc_env.cpu_slot)
 
 
 def freq_err_ppm(tf, t_end, n=N_LAST):
@@ -120,12 +122,11 @@ def main():
     step = args.step_ps * 1e-12
     d = sqc_env.run_dir("lock")
     ru = resource.RUSAGE_CHILDREN
-    c0 = resource.getrusage(ru).ru_utime
     vdd = sqc_env.vdd()
     try:
         v_cp, i_up, i_dn, (lo, hi) = L.pump(d)
         r1, c1, c2, v_force = L.filter_rc(d, 0.5 * (lo + hi))
-        band, f_bands = L.search_band(d, v_force)
+        band = L.band_search(d, v_force)[0]
         tried = []
         while True:
             tried.append(band)
@@ -134,7 +135,7 @@ def main():
                 break
             # 4.0 GHz needs vc beyond the window in this band: the next band on the error's side
             need_higher = vc_lock > hi - 0.05
-            nb = band - 1 if need_higher == (f_bands[15] < f_bands[0]) else band + 1
+            nb = band - 1 if need_higher else band + 1      # the search checks that f falls with the code
             if nb in tried or not 0 <= nb <= 15 or len(tried) == 3:
                 raise RuntimeError(f"no band puts 4.0 GHz inside the window (tried {tried})")
             band = nb
@@ -145,7 +146,7 @@ def main():
         port = pre["port"]
         # the model's oscillator: the top's curve about the lock point, its slope that of the
         # running oscillator (vc port's step with its drift taken out); each point of the curve
-        # is a fresh start read 6-12 ns in, whose slope runs 5-10 % above the running
+        # is a fresh start read 6-12 ns in, whose slope runs 10-14 % above the running
         # oscillator's (design note: the step agreement: the running oscillator and its drift)
         kvco = float(port["k_run"])
         if not 0.5 * k_curve < kvco < 1.5 * k_curve:
@@ -170,9 +171,9 @@ def main():
         # start), which the model is fed (design review S4)
         w, w_open = Q.run_parallel(
             [lambda: L.top_run(d, "closed", band, pre["vc_start"], "lag", tstop, closed=True, qflip=qflip,
-                               td_ref=td, step_s=step, kstep=K_TR),
+                               td_ref=td, step_s=step, kstep=K_TR, priority=PRIORITY_TR),
              lambda: L.top_run(d, "drift", band, pre["vc_start"], "lag", tstop, closed=False, qflip=qflip,
-                               td_ref=td, step_s=step, kstep=K_TR, hold_vc=True)], workers=2)
+                               td_ref=td, step_s=step, kstep=K_TR, hold_vc=True, priority=PRIORITY_TR)], workers=2)
         cpu_tr = resource.getrusage(ru).ru_utime - c_tr
         t = w["time"]
         tr = L.rising(t, w["ref"], vdd / 2)
@@ -238,7 +239,7 @@ def main():
     src = RUN_TR if s2["settle_k"] + N_LAST <= n_tr else RUN_SET
     f_err = f_err_tr if src == RUN_TR else s2["f_err"]
     pfd_err = float(np.max(np.abs(off[-N_LAST:]))) * 1e12 if src == RUN_TR else s2["pfd_err"]
-    cpu = resource.getrusage(ru).ru_utime - c0
+    cpu = sqc_env.cpu_s()
     print(f"step_ps = {step * 1e12:.1f}")
     print(f"f_err_ppm = {f_err:.3f}")
     print(f"f_err_src = {src}")
