@@ -65,9 +65,10 @@ transistor run) was starved towards its time-out. So every ngspice run takes a s
   slot. A free slot thus goes to the waiting run of highest priority, then to the oldest. The
   first N waiters look every 10 ms, the others every 100 ms: a slot passes on in about 10 ms.
 - Priority: `ngspice(..., priority=P)` and `run_deck(..., priority=P)`, 0 (the default) to 999.
-  A waiting run of priority 10 starts before every waiting run of the default 0: meant for the
-  longest single runs, the lock bench's closed transistor run and its open-loop runs of the whole
-  top (loop_lib.top_run), so that they start first when they wait with others.
+  A waiting run of priority 10 starts before every waiting run of the default 0. The lock bench
+  gives it to its two longest runs, the closed transistor run and the drift run beside it
+  (lock.PRIORITY_TR through loop_lib.top_run), so that they start first when they wait with
+  others; the short open-loop runs of its lock point search keep 0.
 - Waiting is never a failure. A run's own time-out (ngspice's, run_deck's `timeout`) counts the
   ngspice run alone, from the moment it has its slot. signoff's `minutes` of a bench count its
   wall time, the waits included. A wait over a second is said on stderr (`# slot: ngspice X.sp
