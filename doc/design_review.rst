@@ -310,10 +310,17 @@ is named; the README's table gives the CI run of the head.
    * - S4
      - superposition of two closed transistor runs does not fit the CI
      - the issue "The step agreement met at every corner, and the whole sign-off run within 45
-       minutes" (one closed run a corner, the model fed the oscillator's own drift or a bias that
-       settles within 20 ns)
-     - not run here
-     - open (that issue)
+       minutes": one closed run a corner, and beside it the drift run (the same deck and start,
+       pump off, vc held); the model meets the step from the same start, fed the drift run's
+       frequency offset and vc port current, on the running oscillator's gain (design note: the
+       step agreement: the running oscillator and its drift, with both means' costs); row
+       step_agreement at tt, ss and ff; a held-out step of -250 ps (the reference late) at tt by
+       hand (SQC_CORNER=tt python3 benches/lock.py --step-ps -250 on 0747970)
+     - by hand on ddf6a3b (signoff sim lock): 11.34 / 15.60 / 7.07 % (tt / ss / ff; the old
+       settled form 15.81 / 20.60 / 38.61 on the same runs), the drift run adding about 320 CPU-s
+       a corner beside the closed run; held-out -250 ps at tt: 15.98 % (the settled form on the
+       curve's slope 13.93 %, no cycle slip, sign right); the CI run's figures are in the README
+     - answered
    * - S5
      - the coupling target and the trim unit disagree
      - the trim unit sized from the measured coupling: the trim's MOS units now sit on tapped
