@@ -384,7 +384,8 @@ model's response to the same step. Deck benches/lock.sp (the whole transistor to
 benches/settle.sp (the settle form), benches/vc_port.sp (the oscillator alone) and
 benches/lpf_z.sp (the filter); driver benches/lock.py (`--cycles`, `--step-ps`, `--plot`).
 The committed doc/img/lock_tt.png is drawn on the drawn core's extraction (`--plot` at tt on
-06ba923, 2026-12-21, its title names the run: step_err_pct 43.65, 1772 CPU-s).
+c99e398, 2026-12-22, its title names the run: step_err_pct 11.34, 960 CPU-s; the model's trace
+is the one the row judges, from the transistor run's start and fed the drift run).
 
 In every run the reference comes from a 125 MHz source of 50 Ohm with 200 ps edges, through
 the pad's 0.5 pF (an assumption) and two of the kit's inverters (sky130_fd_sc_hd inv_2, inv_4)
