@@ -22,12 +22,13 @@ BAND, VC = 8, 0.85          # mid band, mid of the pump's window
 SIGMA_L = 0.003             # coil mismatch: 0.3 % sigma on each main coil's L (the plan)
 T_SENSE = 4e-9              # the sense read and qflip (quadrature holds from ~2 ns)
 T_SEARCH = 12.5e-9          # first trim step (trial 32, the untrimmed code)
-NWAIT = 1                   # reference cycles a trim step (one decision a step) ...
-NWAIT_AT = {"ss": 2}        # ... but two at ss, where the tanks' phase settles with a time
-                            # constant of 4-5 ns after a code change: one cycle left 10-20 % of
-                            # the change to come at the decision (design note: the trim's step
-                            # and reach against the current-limited core). The logic itself
-                            # waits 8 cycles and takes 8 decisions (rtl/sqc_trim.sv).
+NWAIT = 2                   # reference cycles a trim step, the same at every corner (one
+                            # decision a step): a compression of the logic's own wait of 8 cycles
+                            # and 8 decisions (rtl/sqc_trim.sv). After a code change the tanks'
+                            # phase rings and then creeps: one cycle (the decision edge 7.5 ns
+                            # after the change) left up to 29 % of a 2.6 deg jump to come at ss
+                            # and 10-18 % at tt and ff, two cycles 3.5-7 % at every corner, at
+                            # most 0.13 deg (doc/benches.md, section iq)
 T_FINAL = 12e-9             # at the final code: 7 ns settling, then the window
 RANGE_AT = ("ss",)          # corners where the trim's ends are visited (the plan's check)
 T_RANGE = 6e-9              # at codes 0 and 63: 3.5 ns settling, then a window
@@ -95,14 +96,13 @@ def main():
     ap.add_argument("--start", choices=("lag", "lead"), default=None,
                     help="rotation sense of the start (default: lag for even and nominal seeds, lead for odd)")
     a = ap.parse_args()
-    nwait_corner = NWAIT_AT.get(E.corner(), NWAIT)
     if a.nwait is None:
-        a.nwait = nwait_corner
+        a.nwait = NWAIT
     seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else a.seed
     tag = "nominal" if seed is None else f"s{seed}"
     tag += "" if a.start is None else f"_{a.start}"
     tag += "_fine" if a.fine else ""
-    tag += "" if a.nwait == nwait_corner else f"_w{a.nwait}"
+    tag += "" if a.nwait == NWAIT else f"_w{a.nwait}"
     d = E.subdir(E.run_dir("iq"), tag if a.buf is None else f"{tag}_{Path(a.buf).stem}")
     vdd = E.vdd()
     lmi, lmq = coil_mismatch(seed)

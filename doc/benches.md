@@ -178,18 +178,29 @@ the search (the sign-off tool also keeps a run's mismatch across alterparam and 
 |---|---|
 | 0 | kick start in the sample's sense (qvco_lib's start), trim code 32, chop 0 |
 | 4 ns | sense read; qflip = not sense (outputs then run I, Q, Ib, Qb) |
-| 12.5 ns + 8 ns n k | trim step k (k = 0..11), n reference cycles a step (n = 1 at tt and ff, 2 at ss): the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. Steps 0-5 in chop 0, 6-11 in chop 1: a binary search over the 6-bit code, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1, chop 1: dec = 0); c0, c1 = the codes it ends on |
+| 12.5 ns + 8 ns n k | trim step k (k = 0..11), n = 2 reference cycles a step at every corner: the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. Steps 0-5 in chop 0, 6-11 in chop 1: a binary search over the 6-bit code, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1, chop 1: dec = 0); c0, c1 = the codes it ends on |
 | 12.5 ns + 96 ns n | final code floor((c0 + c1 + 1) / 2), chop 0; 12 ns there |
 | 120.5 ns + 96 ns (n - 1) | at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach) |
 
-Step 0 tries code 32, the code the oscillator started at, so the end of step 0 (12-20 ns) is
-the untrimmed window. The step is one reference cycle (one decision a step). On the first core
-the tanks' phase settled in 3-4 ns after a code change; on the current-limited core (commit
-0d8cbac) its time constant is about 4-5 ns at ss, so one cycle is too short for some samples
-(design note: the trim's step and reach against the current-limited core), so at ss the
-stand-in waits two cycles a step (`nwait` = 2, printed): 550-570 CPU-s a sample against about
-300 with one; tt and ff keep one cycle (`--nwait N` by hand). The logic itself waits 8 cycles
-after a code or chop change and takes the majority of 8 decisions (rtl/sqc_trim.sv). A decision read mid-rail (0.2-0.8 vdd, the
+Step 0 tries code 32, the code the oscillator started at, so the end of step 0 is the untrimmed
+window.
+
+**The wait a step: two reference cycles at every corner.** The logic waits 8 reference cycles
+after a code or chop change and takes the majority of 8 decisions (rtl/sqc_trim.sv); the
+stand-in compresses that to n = 2 cycles and one decision, the same at tt, ss and ff (`nwait`,
+printed; `--nwait N` by hand). The reason is the tanks' phase after a code change: it rings
+(ss) and then creeps, with a tail of about 5 % of the jump that is still there 15 ns later at
+every corner. Measured on sample 6 with three cycles a step (`SQC_CORNER=c python3
+benches/iq.py --seed 6 --nwait 3`, c = tt, ss, ff, commit e1a8dd2; lag of the outputs in
+1.5 ns windows, against the lag 21-23.5 ns after the change), after the search's jumps of
+0.8-2.8 deg: one cycle (the decision edge 7.5 ns after the change) leaves 10-15 % of the jump
+to come at tt, 12-18 % at ff and up to 29 % at ss (0.76 deg of a 2.62 deg jump, 3-4 trim
+codes at ss's 0.16-0.34 deg a code); two cycles (15.5 ns) leave 3.5-7 % at every corner, at
+most 0.13 deg (about one trim code at tt, one to two at ff, under one at ss). So ss, at one cycle, sets the
+rule. Before issue 14 the stand-in waited two cycles at ss and one at tt and ff
+(design review T5).
+
+A decision read mid-rail (0.2-0.8 vdd, the
 comparator still regenerating on an input within its resolution of the null) is taken at vdd/2,
 as the logic's two-flop synchroniser would resolve it either way; `dec_midrail` counts them, and
 more than one in a chop phase fails the sample (a detector that does not decide; design note: a
