@@ -1,9 +1,11 @@
 * ==========================================================================
-* iq.sp: I/Q error and duty of one mismatch sample, then its trim search
+* iq.sp: I/Q error and duty of one mismatch sample, and its trim search
 * ==========================================================================
 * The oscillator with its real loads, the detector and the sense flip-flop; the control block
-* is the logic's stand-in (sense read, qflip, trim search on the detector's decisions, final
-* code) and runs the whole sample in one transient, so its mismatch never changes.
+* is the logic's stand-in (sense read, qflip, trim search on the detector's decisions). One
+* sample is three runs of this deck on the same netlist and header (the same mismatch): the
+* search of chop phase 0 and that of chop phase 1, side by side (PHASE = 0, 1), then the final
+* code held from the start (PHASE = -1, TRIM0 = the final code). Each run is one transient.
 * Method and timeline: doc/benches.md, section iq.
 
 .param VDD=1.8  ; supply of the corner (the driver sets it)
@@ -15,25 +17,26 @@
 .param KQ=10m  ; start kick of Q's coil: +10m starts Q lagging I, -10m leading
 .param LMM_I=0  ; coil mismatch of core I's main coil (fraction of L)
 .param LMM_Q=0  ; coil mismatch of core Q's main coil
-.param TRIM0=32  ; mid trim code: the untrimmed state
+.param TRIM0=32  ; trim code from the start: 32 (mid, the untrimmed state) or the final code
+.param PHASE=0  ; the chop phase this run searches (0, 1), or -1: the final code's run
 .param DIR=1  ; 1: the chop-0 decision is 1 below the flip code (trim raises C on I)
 .param TSTEP=5p  ; largest time step: 50 a cycle
 .param T_SENSE=4n  ; the sequencer stand-in reads sense, sets qflip = not sense
-.param T_SEARCH=12.5n  ; first trim step (just after a decision edge of clk)
-.param NWAIT=1  ; reference cycles a trim step (a decision at the last edge read)
-.param T_FINAL=12n  ; at the final code: settling and the window
+.param T_SEARCH=4.5n  ; first trim step (just after a decision edge of clk)
+.param NWAIT=2  ; reference cycles a trim step (a decision at the last edge read)
 .param T_RANGE=6n  ; at each end of the trim code (0, 63): settling and a window
-.param RANGE=1  ; 1: visit the trim code's ends after the final code (the trim's reach)
+.param RANGE=1  ; final code's run: 1 visits the trim code's ends after its window (the reach)
+.param TSTOP=120n  ; end of the run (the driver sets it from the run's timeline)
 .param C_SER=50f  ; serialiser clock input and its wire, each output (datasheet)
 
 .csparam vddv={VDD}
 .csparam tsense={T_SENSE}
 .csparam tsearch={T_SEARCH}
 .csparam tdec={NWAIT*8n}
-.csparam tfinal={T_FINAL}
+.csparam phase={PHASE}
+.csparam tc0={T_SEARCH+NWAIT*8n-0.5n}
 .csparam trange={T_RANGE}
 .csparam do_range={RANGE}
-.csparam trim0={TRIM0}
 .csparam dir={DIR}
 
 .include bench_header.spice
@@ -100,7 +103,7 @@ Vqflip qflip 0 dc 0
 Vchop chop 0 dc 0
 
 .save v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(sense) v(tcode) v(vbn)
-.tran {TSTEP} {T_SEARCH + 12*NWAIT*8n + T_FINAL + 2*T_RANGE*RANGE} 0 {TSTEP}
+.tran {TSTEP} {TSTOP} 0 {TSTEP}
 
 .control
 * --- the logic's stand-in; every step pauses the one transient, sets the logic's outputs
@@ -113,17 +116,17 @@ let sense_rd = v(sense)[length(time)-1] gt vdd_v/2
 let qflip_v = (1 - sense_rd)*vdd_v
 alter vqflip dc = $&qflip_v
 print sense_rd
-delete all
-stop when time > $&tsearch
-resume
-* trim search: a binary search over the 6-bit code in each chop phase; the decision of the
-* last clk edge of each step (read 0.5 ns after it) keeps or drops the trial bit
-let tnext = tsearch
-let ph = 0
-let k = 0
-while ph < 2
-  let chop_v = ph*vdd_v
+if phase > -0.5
+  * trim search in chop phase PHASE: a binary search over the 6-bit code from code 0; the
+  * decision of the last clk edge of each step (read 0.5 ns after it) keeps or drops the
+  * trial bit
+  delete all
+  stop when time > $&tsearch
+  resume
+  let chop_v = phase*vdd_v
   alter vchop dc = $&chop_v
+  let tnext = tsearch
+  let k = 6*phase
   let code = 0
   let bit = 32
   while bit > 0.5
@@ -138,45 +141,40 @@ while ph < 2
     let amb = (dv gt 0.2*vdd_v) and (dv lt 0.8*vdd_v)
     * keep the bit while the trial code is still below the flip in this chop phase
     let below = (dd eq dir)
-    if ph > 0.5
+    if phase > 0.5
       let below = (dd ne dir)
     end
     if below
       let code = trial
     end
-    echo step $&k ph $&ph trial $&trial dec $&dd amb $&amb t $&tnext
+    echo step $&k ph $&phase trial $&trial dec $&dd amb $&amb t $&tnext
     let k = k + 1
     let bit = bit/2
   end
-  if ph < 0.5
-    let flip0 = code
-  else
-    let flip1 = code
+  * the last step's decision edge is the end of the run (TSTOP): no resume after it, which
+  * would start the transient again
+  let flip = code
+  print flip
+else
+  * the final code, held from the start (TRIM0); its window ends at t_c0, the time the
+  * untrimmed window ends in the search runs; then the trim range: the code's ends,
+  * T_RANGE each
+  let t_c0 = tc0
+  let t_c63 = t_c0 + trange
+  if do_range > 0.5
+    delete all
+    stop when time > $&t_c0
+    resume
+    alter vtcode dc = 0
+    delete all
+    stop when time > $&t_c63
+    resume
+    alter vtcode dc = 63
   end
-  let ph = ph + 1
-end
-* the final code: the midpoint of the two chop phases' flip codes, rounded up at a half
-let final = floor((flip0 + flip1 + 1)/2)
-alter vtcode dc = $&final
-alter vchop dc = 0
-let t_final = tnext
-print flip0 flip1 final t_final
-* the trim range: the codes' ends, T_RANGE each, after the final code's window
-let t_c0 = t_final + tfinal
-let t_c63 = t_c0 + trange
-if do_range > 0.5
+  print t_c0 t_c63
   delete all
-  stop when time > $&t_c0
   resume
-  alter vtcode dc = 0
-  delete all
-  stop when time > $&t_c63
-  resume
-  alter vtcode dc = 63
 end
-delete all
-resume
-print t_c0 t_c63
 let t_end = time[length(time)-1]
 print t_end
 wrdata iq.txt v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(tcode) v(vbn)
