@@ -29,7 +29,7 @@ NWAIT = 2                   # reference cycles a trim step, the same at every co
                             # and 8 decisions (rtl/sqc_trim.sv). After a code change the tanks'
                             # phase rings and then creeps: one cycle (the decision edge 7.5 ns
                             # after the change) left up to 29 % of a 2.6 deg jump to come at ss
-                            # and 10-18 % at tt and ff, two cycles 3.5-7 % at every corner, at
+                            # and 10-18 % at tt and ff, two cycles 2-7 % at every corner, at
                             # most 0.13 deg (doc/benches.md, section iq)
 RANGE_AT = ("ss",)          # corners where the trim's ends are visited (the plan's check)
 T_RANGE = 6e-9              # at codes 0 and 63: 3.5 ns settling, then a window

@@ -161,50 +161,57 @@ Q's; sqc_qsense on the tanks; the bias stand-in (the corner's unit current into 
 diode, measured in the same script by an operating point of sqc_bgr into sqc_bias:
 sqc_env.unit_bias; with the bias cell's 1 pF hold capacitor); the detector's clock, 125 MHz with 30 ps edges.
 
-**One sample a run.** The kit's device mismatch comes from the header (under `signoff run`,
+**One sample, three runs.** The kit's device mismatch comes from the header (under `signoff run`,
 $SIGNOFF_HEADER with the sample's seed; by hand `--seed N` writes a header with the kit's
 mismatch and `.option seed=N`). The kit gives coils none, so the driver draws one for each
 main coil: `numpy.random.default_rng(seed).normal(0, 0.003, 2)` (0.3 % sigma on L, the plan),
 core I's first; the parent's two main coils get l = L (1 + LMM_I) and L (1 + LMM_Q). Even
 seeds (and the nominal run) start with Q lagging I at the tanks, odd seeds with Q leading,
-so half the samples switch qflip. The whole sample is one transient: the control block pauses
-it (`stop when time > t`), sets the logic's outputs with `alter` and resumes it; nothing is
-parsed again and there is no `reset`, so the sample's mismatch is the same at every step of
-the search (the sign-off tool also keeps a run's mismatch across alterparam and reset).
+so half the samples switch qflip. A sample is three runs of the deck, each in a sub-folder of
+the sample's folder with a copy of one netlist and one header written once, so each draws the
+same mismatch: the search in chop phase 0 (run `c0`) and the search in chop phase 1 (`c1`)
+side by side (qvco_lib.run_parallel, two at a time), then the final code in a short run
+(`fin`). Inside a run the control block pauses the one transient (`stop when time > t`), sets
+the logic's outputs with `alter` and resumes it; nothing is parsed again and there is no
+`reset`. c0 and c1 are the same deck up to 4.5 ns (c1 sets chop there): the tanks' lag before
+the sense read (2-4 ns) must agree within 0.01 deg in both, or the sample fails
+(`runs_pre_diff_deg`); all three runs must read the same rotation sense.
 
 **Timeline** (trap, at most 5 ps a step: 50 a cycle):
 
 | time | what |
 |---|---|
-| 0 | kick start in the sample's sense (qvco_lib's start), trim code 32, chop 0 |
+| 0 | kick start in the sample's sense (qvco_lib's start), chop 0, trim code 32 (c0, c1) or the final code (fin) |
 | 4 ns | sense read; qflip = not sense (outputs then run I, Q, Ib, Qb) |
-| 12.5 ns + 8 ns n k | trim step k (k = 0..11), n = 2 reference cycles a step at every corner: the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. Steps 0-5 in chop 0, 6-11 in chop 1: a binary search over the 6-bit code, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1, chop 1: dec = 0); c0, c1 = the codes it ends on |
-| 12.5 ns + 96 ns n | final code floor((c0 + c1 + 1) / 2), chop 0; 12 ns there |
-| 120.5 ns + 96 ns (n - 1) | at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach) |
+| 4.5 ns + 8 ns n k | c0 and c1: trim step k (k = 0..5), n = 2 reference cycles a step at every corner: the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. c0 in chop 0, c1 in chop 1 (set at 4.5 ns): a binary search over the 6-bit code from code 0, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1, chop 1: dec = 0); `flip_c0`, `flip_c1` = the codes they end on. The steps are logged as 0-5 (c0) and 6-11 (c1). Both runs end at 4.5 ns + 48 ns n (100.5 ns) |
+| 20 ns | fin: the end of the window at the final code floor((flip_c0 + flip_c1 + 1) / 2), held from 0; c0's untrimmed window ends at the same time (4.5 ns + 8 ns n - 0.5 ns) |
+| 20 ns | fin, at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach); fin ends at 20 ns (32 ns at ss) |
 
-Step 0 tries code 32, the code the oscillator started at, so the end of step 0 is the untrimmed
-window.
+Step 0 of c0 tries code 32, the code the oscillator started at, so the end of step 0 (12-20 ns)
+is the untrimmed window; c1's same window (chop 1) gives `raw_lag_c1_deg`. The final code's
+window (15-20 ns in fin) is as far from the kick as the untrimmed one, at a code held from the
+start: in the one-run bench before (commit e1a8dd2) the final code followed the chop-1 search's
+last code and its window began 7 ns after that jump, too soon at ss (below, and design note: the
+iq bench's CPU and wall time).
 
 **The wait a step: two reference cycles at every corner.** The logic waits 8 reference cycles
-after a code or chop change and takes the majority of 8 decisions (rtl/sqc_trim.sv); the
-stand-in compresses that to n = 2 cycles and one decision, the same at tt, ss and ff (`nwait`,
-printed; `--nwait N` by hand). The reason is the tanks' phase after a code change: it rings
-(ss) and then creeps, with a tail of about 5 % of the jump that is still there 15 ns later at
-every corner. Measured on sample 6 with three cycles a step (`SQC_CORNER=c python3
-benches/iq.py --seed 6 --nwait 3`, c = tt, ss, ff, commit e1a8dd2; lag of the outputs in
-1.5 ns windows, against the lag 21-23.5 ns after the change), after the search's jumps of
-0.8-2.8 deg: one cycle (the decision edge 7.5 ns after the change) leaves 10-15 % of the jump
-to come at tt, 12-18 % at ff and up to 29 % at ss (0.76 deg of a 2.62 deg jump, 3-4 trim
-codes at ss's 0.16-0.34 deg a code); two cycles (15.5 ns) leave 3.5-7 % at every corner, at
-most 0.13 deg (about one trim code at tt, one to two at ff, under one at ss). So ss, at one cycle, sets the
-rule. Before issue 14 the stand-in waited two cycles at ss and one at tt and ff
-(design review T5).
+after a code or chop change and takes the majority of 8 decisions (rtl/sqc_trim.sv); the stand-
+in compresses that to n = 2 cycles and one decision, the same at tt, ss and ff (`nwait`,
+printed; `--nwait N` by hand). The reason is the tanks' phase after a code change: it rings (ss)
+and then creeps, with a tail of about 5 % of the jump that is still there 15 ns later at every
+corner. Measured on sample 6 with three cycles a step (`SQC_CORNER=c python3 benches/iq.py
+--seed 6 --nwait 3`, c = tt, ss, ff, commit e1a8dd2; lag of the outputs in 1.5 ns windows,
+against the lag 21-23.5 ns after the change), after the search's jumps of 0.8-2.8 deg: one cycle
+(the decision edge 7.5 ns after the change) leaves 10-15 % of the jump to come at tt, 12-18 % at
+ff and up to 29 % at ss (0.76 deg of a 2.62 deg jump, 3-4 trim codes at ss's 0.16-0.34 deg a
+code); two cycles (15.5 ns) leave 2-7 % at every corner, at most 0.13 deg (about one trim code
+at tt, one to two at ff, under one at ss). So ss, at one cycle, sets the rule. Before issue 14
+the stand-in waited two cycles at ss and one at tt and ff (design review T5).
 
-A decision read mid-rail (0.2-0.8 vdd, the
-comparator still regenerating on an input within its resolution of the null) is taken at vdd/2,
-as the logic's two-flop synchroniser would resolve it either way; `dec_midrail` counts them, and
-more than one in a chop phase fails the sample (a detector that does not decide; design note: a
-decision read mid-rail).
+A decision read mid-rail (0.2-0.8 vdd, the comparator still regenerating on an input within its
+resolution of the null) is taken at vdd/2, as the logic's two-flop synchroniser would resolve it
+either way; `dec_midrail` counts them, and more than one in a chop phase fails the sample (a
+detector that does not decide; design note: a decision read mid-rail).
 
 **Measures** (model/sqc_measure): Q's lag behind I from the fundamentals of I - Ib and Q - Qb
 over whole cycles; duty at the differential crossings of I - Ib and of Q - Qb.
@@ -224,9 +231,33 @@ flips lie far apart, over the codes within the distance of the second-nearest vi
 (tanks, 2-4 ns, before the sense read) and `tank_lag_deg` (tanks, untrimmed window): their
 difference holds the start-up's settling as well as any move at the qflip switch, so the switch
 itself is judged against a run without one (below);
-`lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`, `cpu_s`.
+`lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`; `raw_lag_c1_deg` (the untrimmed
+lag in c1, chop 1), `runs_pre_diff_deg` (above), `nwait`; `cpu_s` (the sample's three runs and
+its unit-bias point), `wall_s` (the sample's wall time).
 
-**Figures** (core of commit 0d8cbac, branch iq at commit f476676; tt by `signoff sim
+**Figures** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim signoff/sanquadclock.toml
+iq --corner c --samples 3`, c = tt, ss, ff, at commit 492e517; SQC_WORKERS=1 runs a sample's two
+searches one after the other, which changes no figure, only wall_s):
+
+| corner | err_signed_deg, samples 1-3 | final codes | raw_err_signed_deg | duty_pct | trim step near the final code | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | -0.18 -0.47 -7.63 | 32 12 0 | -0.18 -3.06 -11.95 | 49.54-50.33 | 0.10-0.16 deg | 146-148 |
+| ss | -0.10 -0.11 -11.93 | 31 8 0 | -0.22 -4.60 -18.69 | 49.53-50.44 | 0.16-0.24 deg | 145-147 |
+| ff | -0.07 -0.69 -5.90 | 31 15 0 | -0.14 -2.35 -9.02 | 49.54-50.25 | 0.08-0.11 deg | 146-147 |
+
+Sample 3 (main coils 1.38 % apart) lies past the trim's reach at every corner: both chop phases'
+flips at code 0 (`trim_end` = 1), so row iq_error misses there, as in the CI of 4f0c7e9 (the
+README's table). At ss `trim_step_deg` reads 0.07-0.11 deg and the reach from mid code +4.0 to
++6.7 and -0.05 to -0.22 deg. The runs of one sample agree before the search
+(`runs_pre_diff_deg` 0.0000 in all nine) and their untrimmed lags in chop 0 and chop 1 within
+0.0074 deg. A sample's wall time with its two searches side by side, by hand
+(`SQC_CORNER=tt python3 benches/iq.py --seed 1`, and ss `--seed 3`, at 492e517): 78 s at tt
+(142 CPU-s), 85 s at ss (148 CPU-s). Against the one-run bench of e1a8dd2 (the CI of 4f0c7e9)
+the same samples end on the same flips at tt and ss; at ff two cycles a step move sample 1's
+flips from 56 / 7 to 51 / 11 and sample 2's from 31 / 0 to 30 / 0; the comparison and the CPU
+are in the design note: the iq bench's CPU and wall time.
+
+**Figures on the first cut** (core of commit 0d8cbac, branch iq at commit f476676; tt by `signoff sim
 signoff/sanquadclock.toml iq --corner tt --samples 10`, ss and ff by `SQC_CORNER=c python3
 benches/iq.py --seed N`, N = 1..10, whose header has the same kit lines and `.option seed=N` as
 the sign-off run's sample N):
@@ -248,7 +279,7 @@ committed cell, ff sample 6 reads 0.52 deg (from 0.81), untrimmed 0.47 deg, duty
 4.72 deg (row iq_error missed in sample 2), untrimmed 0.84 and 12.01 deg, duty 50.19-50.37 %,
 175-184 CPU-s.
 
-At ss the trim moves 1.00-1.47 deg a code on average over 0-63 and reaches +41..+67 and
+On the first cut, at ss the trim moves 1.00-1.47 deg a code on average over 0-63 and reaches +41..+67 and
 -16..-26 deg from mid code (trim_step_deg, trim_range_pos_deg, trim_range_neg_deg). On this core
 the phase has not settled 3.5 ns after a jump to code 0 or 63 (in sample 2 it was still moving
 10 deg a nanosecond at code 63), so these three are lower bounds.

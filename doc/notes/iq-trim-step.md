@@ -46,7 +46,8 @@ small (1.2-3.6 deg in five of them): sample 4 started 2.8 deg off and ended 3.1 
 4 and 8 with two reference cycles a step (their sign-off header and netlist, `--nwait 2`) ended
 at codes 31 and 30, 0.62 and 0.29 deg from quadrature; at tt samples 1 and 2 with one cycle
 ended 0.27 and 0.80 deg off (signoff sim, --samples 2). The bench now waits two cycles a step at
-ss (benches/iq.py, NWAIT_AT), still a compression of the logic's own wait of 8 cycles and 8
+ss (benches/iq.py, NWAIT_AT; since issue 14 at every corner: design note: the iq bench's CPU and
+wall time), still a compression of the logic's own wait of 8 cycles and 8
 decisions; its CPU time at ss is 450-570 s a sample. Samples 2 and 3 the same way: sample 2
 ended 0.49 deg off (3.51 with one cycle); sample 3, whose coils differ by 1.38 % (a 3-sigma
 draw), read -68 deg untrimmed at 20-28 ns (-51 at 12-20 ns with one cycle: its phase still
