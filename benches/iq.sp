@@ -42,7 +42,7 @@
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap
-.options klu  ; KLU solver: the same figures as Sparse (to 1e-5 deg) for about a tenth less CPU
+.options klu  ; KLU: the same figures as Sparse (to 1e-4 deg), 13-19 % less CPU (doc/benches.md, iq)
 
 Vdd vdd 0 {VDD}
 * stand-in for sqc_bias: its unit current at the corner (IBIAS, the driver's sqc_env.unit_bias)

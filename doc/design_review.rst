@@ -376,9 +376,10 @@ is named; the README's table gives the CI run of the head.
      - the tanks' phase after a code change at tt, ss and ff (sample 6 with three cycles a step,
        iq at e1a8dd2); one wait at every corner; the two chop phases' searches as two runs of the
        sample side by side, the final code in a third (design note: the iq bench's CPU and wall
-       time)
+       time), and the KLU solver
      - one cycle left 10-15 / 9-29 / 12-18 % of a search jump to come at the decision (tt / ss /
        ff), two cycles 2-7 %: two cycles a step at every corner. Samples 1-3 (signoff sim iq
-       --samples 3 at 492e517): the one-run bench's flips at tt and ss, two samples' flips moved
-       at ff; 145-148 CPU-s a sample (83-90 at tt and ff before), 78-85 s of wall time by hand
+       --samples 3 at a0e8bdc): the one-run bench's flips at tt and ss, two samples' flips moved
+       at ff; 118-129 CPU-s a sample (83-90 at tt and ff, 140-148 at ss before), 67-71 s of wall
+       time by hand
      - mended

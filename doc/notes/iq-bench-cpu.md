@@ -34,6 +34,9 @@ slowest, and it set the old exception. Two cycles leave about one code or less.
 3. The search starts at 4.5 ns, just after the sense read, on the tank that has run at code 32
    since the kick (it started at 12.5 ns), so the untrimmed window is 12-20 ns at every corner,
    where tt and ff had it.
+4. The deck takes ngspice's KLU solver (`.options klu`) instead of its default, Sparse: the
+   same samples read every figure the same to 1e-4 deg, for 13-19 % less CPU. No bench used it
+   before; the notes on the tools here warn against it for `.noise` only, which this deck does not run.
 
 A first try let the search runs end at their last decision edge and then `resume`: ngspice
 started the transient again from 0 with the last code, and wrote that run's waveforms. The
@@ -43,20 +46,21 @@ end at that edge.
 **Before and after, on the same samples.** Before: the CI of a clean clone of 4f0c7e9 (the
 same circuits and bench as e1a8dd2; one cycle a step at tt, two at ss). Two cycles at tt in
 the one-run bench: `signoff sim signoff/sanquadclock.toml iq --corner tt --samples 3` at
-4842828. After: the same command at tt, ss and ff (`--corner ss`, `--corner ff`) at 492e517, with
-SQC_WORKERS=1 (the two searches one after the other; the figures do not depend on it).
+4842828. After: the same command at tt, ss and ff (`--corner ss`, `--corner ff`) at 492e517
+(Sparse) and a0e8bdc (KLU; every figure below the same to 1e-4 deg), with SQC_WORKERS=1 (the two
+searches one after the other; the figures do not depend on it).
 
-| sample | flips c0 / c1, code | err_signed_deg before / 2 cycles, one run / after | drift_deg before / after | raw_err_signed_deg before / after | cpu_s before / 2 cycles, one run / after |
+| sample | flips c0 / c1, code | err_signed_deg before / 2 cycles, one run / after | drift_deg before / after | raw_err_signed_deg before / after | cpu_s before / 2 cycles, one run / after, Sparse / after, KLU |
 |---|---|---|---|---|---|
-| tt 1 | 48 / 15, 32 (all three) | +0.078 / +0.164 / -0.178 | -0.063 / -0.008 | -0.178 / -0.176 | 84.9 / 141.3 / 147.9 |
-| tt 2 | 24 / 0, 12 (all three) | -0.395 / -0.348 / -0.465 | -0.006 / +0.005 | -3.059 / -3.056 | 82.9 / 139.4 / 145.7 |
-| tt 3 | 0 / 0, 0 (all three) | -7.814 / -7.899 / -7.630 | +0.012 / -0.013 | -11.955 / -11.955 | 87.6 / 143.2 / 146.0 |
-| ss 1 | 42 / 19, 31 (both) | +0.346 / - / -0.097 | -0.226 / -0.011 | -0.239 / -0.216 | 146.4 / - / 145.5 |
-| ss 2 | 15 / 0, 8 (both) | +0.086 / - / -0.113 | -0.113 / +0.007 | -4.580 / -4.600 | 140.3 / - / 145.1 |
-| ss 3 | 0 / 0, 0 (both) | -12.259 / - / -11.926 | +0.003 / -0.015 | -18.774 / -18.692 | 142.5 / - / 147.4 |
-| ff 1 | 56 / 7, 32 before; 51 / 11, 31 after | +0.160 / - / -0.067 | -0.042 / -0.013 | -0.132 / -0.136 | 85.5 / - / 146.7 |
-| ff 2 | 31 / 0, 16 before; 30 / 0, 15 after | -0.729 / - / -0.691 | -0.000 / +0.003 | -2.346 / -2.346 | 83.3 / - / 146.4 |
-| ff 3 | 0 / 0, 0 (both) | -6.077 / - / -5.904 | +0.024 / +0.006 | -9.017 / -9.018 | 83.6 / - / 145.6 |
+| tt 1 | 48 / 15, 32 (all three) | +0.078 / +0.164 / -0.178 | -0.063 / -0.008 | -0.178 / -0.176 | 84.9 / 141.3 / 147.9 / 117.8 |
+| tt 2 | 24 / 0, 12 (all three) | -0.395 / -0.348 / -0.465 | -0.006 / +0.005 | -3.059 / -3.056 | 82.9 / 139.4 / 145.7 / 118.6 |
+| tt 3 | 0 / 0, 0 (all three) | -7.814 / -7.899 / -7.630 | +0.012 / -0.013 | -11.955 / -11.955 | 87.6 / 143.2 / 146.0 / 120.3 |
+| ss 1 | 42 / 19, 31 (both) | +0.346 / - / -0.097 | -0.226 / -0.011 | -0.239 / -0.216 | 146.4 / - / 145.5 / 127.0 |
+| ss 2 | 15 / 0, 8 (both) | +0.086 / - / -0.113 | -0.113 / +0.007 | -4.580 / -4.600 | 140.3 / - / 145.1 / 126.0 |
+| ss 3 | 0 / 0, 0 (both) | -12.259 / - / -11.926 | +0.003 / -0.015 | -18.774 / -18.692 | 142.5 / - / 147.4 / 127.6 |
+| ff 1 | 56 / 7, 32 before; 51 / 11, 31 after | +0.160 / - / -0.067 | -0.042 / -0.013 | -0.132 / -0.136 | 85.5 / - / 146.7 / 128.6 |
+| ff 2 | 31 / 0, 16 before; 30 / 0, 15 after | -0.729 / - / -0.691 | -0.000 / +0.003 | -2.346 / -2.346 | 83.3 / - / 146.4 / 127.7 |
+| ff 3 | 0 / 0, 0 (both) | -6.077 / - / -5.904 | +0.024 / +0.006 | -9.017 / -9.018 | 83.6 / - / 145.6 / 127.4 |
 
 At tt and ss every search ended on the same flip codes and final code. At ff the second cycle
 moved two samples' flips (sample 1's chop-0 flip by five codes, sample 2's by one): at one cycle
@@ -70,12 +74,17 @@ untrimmed figure is unchanged at tt and ff (the same window, within 0.004 deg); 
 moved from 20-28 ns to 12-20 ns, and it reads 0.02-0.08 deg different, with sample 3's lag still
 moving 0.085 deg between the window's halves (raw_drift_deg; 0.017 in the later window).
 
-**CPU and wall time.** A sample now costs 146-148 CPU-s at tt, 145-147 at ss and 146-147 at ff
-(the three runs and the unit-bias point). Against the one-run bench at two cycles the split adds
-2-4 % (the final code's run repeats the start, 20 ns, 32 at ss), and the earlier start takes 8
-ns off each search. The cost of T5 is the second cycle at tt and ff: 83-90 to about 147 CPU-s a
-sample, about +1,200 CPU-s over the sign-off run's 30 samples (3,150 to about 4,400). The wall
-time of a sample falls to about 55 % of its CPU when its two searches get two cores: by hand on
-this machine (`SQC_CORNER=tt python3 benches/iq.py --seed 1`, `SQC_CORNER=ss python3
-benches/iq.py --seed 3`, at 492e517, beside the other helpers' runs) 78 s at tt (142 CPU-s) and
-85 s at ss (148 CPU-s), against at least its CPU time, 139-148 s, in one run.
+**CPU and wall time.** A sample now costs 118-120 CPU-s at tt, 126-128 at ss and 127-129 at ff
+(the three runs and the unit-bias point; 145-148 with Sparse). Against the one-run bench at two
+cycles the split adds 2-4 % (the final code's run repeats the start, 20 ns, 32 at ss), and the
+earlier start takes 8 ns off each search; KLU takes 13-19 % off. The cost of T5 is the second
+cycle at tt and ff: 83-90 CPU-s a sample before, about 120-128 now; over the sign-off run's 30
+samples about 3,150 CPU-s before and about 3,750 now (about 4,400 with Sparse). The wall time of a
+sample is about 55 % of its CPU when its two searches get two cores: by hand on this machine
+(`SQC_CORNER=tt python3 benches/iq.py --seed 1`, `SQC_CORNER=ss python3 benches/iq.py --seed 3`,
+beside other runs) 67 s at tt (121 CPU-s) and 71 s at ss (124 CPU-s) at a0e8bdc, 78 s and 85 s
+at 492e517 (Sparse), against at least its CPU time in one run before: 81-90 s at tt and ff,
+140-148 s at ss.
+
+KLU may pay in the other long transient runs too (the lock bench's closed run); that is not
+measured here.
