@@ -378,8 +378,9 @@ is named; the README's table gives the CI run of the head.
        sample side by side, the final code in a third (design note: the iq bench's CPU and wall
        time), and the KLU solver
      - one cycle left 10-15 / 9-29 / 12-18 % of a search jump to come at the decision (tt / ss /
-       ff), two cycles 2-7 %: two cycles a step at every corner. Samples 1-3 (signoff sim iq
-       --samples 3 at a0e8bdc): the one-run bench's flips at tt and ss, two samples' flips moved
-       at ff; 118-129 CPU-s a sample (83-90 at tt and ff, 140-148 at ss before), 67-71 s of wall
-       time by hand
+       ff), two cycles 2-7 %: two cycles a step at every corner. Samples 1-10 (signoff sim iq
+       --samples 10 at a0e8bdc): the final codes moved in 5 samples at tt and 6 at ff, none at
+       ss; the nine samples other than 3 within 0.47 / 0.49 / 0.69 deg (0.71 / 1.20 / 0.73
+       before); 117-132 CPU-s a sample (81-90 at tt and ff, 140-149 at ss before), 3,695 CPU-s
+       over the 30 samples (3,147 before), 67-71 s of wall time a sample by hand
      - mended

@@ -235,29 +235,31 @@ itself is judged against a run without one (below);
 lag in c1, chop 1), `runs_pre_diff_deg` (above), `nwait`; `cpu_s` (the sample's three runs and
 its unit-bias point), `wall_s` (the sample's wall time).
 
-**Figures** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim signoff/sanquadclock.toml
-iq --corner c --samples 3`, c = tt, ss, ff, at commit a0e8bdc; SQC_WORKERS=1 runs a sample's two
-searches one after the other, which changes no figure, only wall_s):
+**Figures** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim -j 3
+signoff/sanquadclock.toml iq --corner c --samples 10`, c = tt, ss, ff, at commit a0e8bdc;
+SQC_WORKERS=1 runs a sample's two searches one after the other, which changes no figure, only
+wall_s):
 
-| corner | err_signed_deg, samples 1-3 | final codes | raw_err_signed_deg | duty_pct | trim step near the final code | cpu_s |
+| corner | err_deg, samples 1..10 | worst | raw_err_deg worst | duty_pct | trim step near the final code | cpu_s |
 |---|---|---|---|---|---|---|
-| tt | -0.18 -0.47 -7.63 | 32 12 0 | -0.18 -3.06 -11.95 | 49.54-50.33 | 0.10-0.16 deg | 118-120 |
-| ss | -0.10 -0.11 -11.93 | 31 8 0 | -0.22 -4.60 -18.69 | 49.53-50.44 | 0.16-0.24 deg | 126-128 |
-| ff | -0.07 -0.69 -5.90 | 31 15 0 | -0.14 -2.35 -9.02 | 49.54-50.25 | 0.08-0.11 deg | 127-129 |
+| tt | 0.18 0.47 7.63 0.19 0.31 0.18 0.04 0.13 0.00 0.19 | 7.63 | 11.95 | 49.54-50.50 | 0.10-0.16 deg | 117-122 |
+| ss | 0.10 0.11 11.93 0.22 0.49 0.25 0.05 0.12 0.01 0.34 | 11.93 | 18.69 | 49.53-50.63 | 0.16-0.26 deg | 120-129 |
+| ff | 0.07 0.69 5.90 0.16 0.28 0.17 0.03 0.19 0.08 0.08 | 5.90 | 9.02 | 49.54-50.41 | 0.08-0.11 deg | 125-132 |
 
 Sample 3 (main coils 1.38 % apart) lies past the trim's reach at every corner: both chop phases'
 flips at code 0 (`trim_end` = 1), so row iq_error misses there, as in the CI of a clean clone
-of 4f0c7e9 (the README's table). At ss `trim_step_deg` reads 0.07-0.11 deg and the reach from
-mid code +4.0 to +6.7 and -0.05 to -0.22 deg. The runs of one sample agree before the search
-(`runs_pre_diff_deg` 0.0000 in all nine) and their untrimmed lags in chop 0 and chop 1 within
-0.0074 deg. The same runs with ngspice's default solver (Sparse; the same commands at 492e517)
-read every figure above the same to 1e-4 deg and took 145-148 CPU-s a sample. A sample's wall
-time with its two searches side by side, by hand (`SQC_CORNER=tt python3 benches/iq.py --seed
-1`, and ss `--seed 3`, at a0e8bdc, beside other runs on the machine): 67 s at tt (121 CPU-s),
-71 s at ss (124 CPU-s). Against the one-run bench of e1a8dd2 (the CI of 4f0c7e9) the same
-samples end on the same flips at tt and ss; at ff two cycles a step move sample 1's flips from
-56 / 7 to 51 / 11 and sample 2's from 31 / 0 to 30 / 0; the comparison and the CPU are in the
-design note: the iq bench's CPU and wall time.
+of 4f0c7e9 (the README's table); the other nine read at most 0.47, 0.49 and 0.69 deg. At the
+final code `drift_deg` is within 0.013, 0.017 and 0.013 deg. At ss `trim_step_deg` reads
+0.06-0.11 deg. The runs of one sample agree before the search (`runs_pre_diff_deg` 0.0000 in all
+thirty), their untrimmed lags in chop 0 and chop 1 within 0.009 deg, and no decision was read
+mid-rail. Samples 1-3 with ngspice's default solver (Sparse; `--samples 3` at 492e517) read
+every figure the same to 1e-4 deg and took 145-148 CPU-s a sample. A sample's wall time with its
+two searches side by side, by hand (`SQC_CORNER=tt python3 benches/iq.py --seed 1`, and ss
+`--seed 3`, at a0e8bdc, beside other runs on the machine): 67 s at tt (121 CPU-s), 71 s at ss
+(124 CPU-s). Against the one-run bench of e1a8dd2 (the CI of 4f0c7e9) the final codes are the
+same at ss and moved in five samples at tt and six at ff, where one cycle a step had decided on a
+phase still moving; the comparison and the CPU are in the design note: the iq bench's CPU and
+wall time.
 
 **Figures on the first cut** (core of commit 0d8cbac, branch iq at commit f476676; tt by `signoff sim
 signoff/sanquadclock.toml iq --corner tt --samples 10`, ss and ff by `SQC_CORNER=c python3

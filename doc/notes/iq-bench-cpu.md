@@ -74,13 +74,28 @@ untrimmed figure is unchanged at tt and ff (the same window, within 0.004 deg); 
 moved from 20-28 ns to 12-20 ns, and it reads 0.02-0.08 deg different, with sample 3's lag still
 moving 0.085 deg between the window's halves (raw_drift_deg; 0.017 in the later window).
 
-**CPU and wall time.** A sample now costs 118-120 CPU-s at tt, 126-128 at ss and 127-129 at ff
-(the three runs and the unit-bias point; 145-148 with Sparse). Against the one-run bench at two
-cycles the split adds 2-4 % (the final code's run repeats the start, 20 ns, 32 at ss), and the
-earlier start takes 8 ns off each search; KLU takes 13-19 % off. The cost of T5 is the second
-cycle at tt and ff: 83-90 CPU-s a sample before, about 120-128 now; over the sign-off run's 30
-samples about 3,150 CPU-s before and about 3,750 now (about 4,400 with Sparse). The wall time of a
-sample is about 55 % of its CPU when its two searches get two cores: by hand on this machine
+**All ten samples** (`SQC_WORKERS=1 signoff sim -j 3 signoff/sanquadclock.toml iq --corner c
+--samples 10` at a0e8bdc, against the CI of 4f0c7e9):
+
+| corner | final codes moved | err_deg of the nine samples other than 3, before / after | sample 3, before / after | largest drift_deg, before / after | cpu_s a sample, before / after | cpu_s, ten samples |
+|---|---|---|---|---|---|---|
+| tt | 5 (samples 4, 5, 6, 8, 9; flips in 4-10) | 0.01-0.71 / 0.00-0.47 | 7.81 / 7.63 | 0.065 / 0.013 | 83-90 / 117-122 | 874 / 1,193 |
+| ss | none (flips by one code in 7, 8, 9) | 0.01-1.20 / 0.01-0.49 | 12.26 / 11.93 | 0.62 / 0.017 | 140-149 / 120-129 | 1,439 / 1,228 |
+| ff | 6 (samples 1, 2, 4, 6, 7, 8; flips in 1, 2, 4-8) | 0.03-0.73 / 0.03-0.69 | 6.08 / 5.90 | 0.062 / 0.013 | 81-87 / 125-132 | 833 / 1,274 |
+
+At tt and ff the moved flips are T5's own effect (one cycle had decided on a phase still moving;
+sample 9 at tt moved its chop-0 flip by 7 codes, and its error from -0.40 to -0.00 deg); at ss
+the chop-1 search now starts from the tank settled at code 32 instead of a jump from the chop-0
+flip with the chop change. Over the thirty samples the bench now takes 3,695 CPU-s against
+3,147.
+
+**CPU and wall time.** A sample now costs 117-122 CPU-s at tt, 120-129 at ss and 125-132 at ff
+(the three runs and the unit-bias point; samples 1-3 took 145-148 with Sparse). Against the
+one-run bench at two cycles the split adds 2-4 % (the final code's run repeats the start, 20 ns,
+32 at ss), and the earlier start takes 8 ns off each search; KLU takes 13-19 % off. The cost of
+T5 is the second cycle at tt and ff: 81-90 CPU-s a sample before; over the sign-off run's 30
+samples 3,147 CPU-s before and 3,695 now (about 4,400 with Sparse). The wall time of a sample is
+about 55 % of its CPU when its two searches get two cores: by hand on this machine
 (`SQC_CORNER=tt python3 benches/iq.py --seed 1`, `SQC_CORNER=ss python3 benches/iq.py --seed 3`,
 beside other runs) 67 s at tt (121 CPU-s) and 71 s at ss (124 CPU-s) at a0e8bdc, 78 s and 85 s
 at 492e517 (Sparse), against at least its CPU time in one run before: 81-90 s at tt and ff,
