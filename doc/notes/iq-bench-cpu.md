@@ -4,7 +4,7 @@
 reference cycles a trim step at ss and one at tt and ff, two different compressions of the
 logic's own wait (8 cycles, then the majority of 8 decisions: rtl/sqc_trim.sv). And the bench
 was the sign-off run's largest user of CPU: in the CI of a clean clone of 4f0c7e9 a sample
-took 81-90 CPU-s at tt and ff and 140-148 at ss, about 3,150 CPU-s of the run's ~10,000, each
+took 81-90 CPU-s at tt and ff and 140-149 at ss, about 3,150 CPU-s of the run's ~10,000, each
 sample one ngspice run, so its wall time was its CPU time.
 
 **Cause.** After a trim code change the tanks' phase rings (ss) and then creeps: a tail of
@@ -19,7 +19,7 @@ jumps of 0.8-2.8 deg:
 | ss | 9-29 % (up to 0.76 deg) | 2.0-5.5 % (up to 0.13 deg) | 0.16-0.34 deg |
 | ff | 12-18 % (up to 0.29 deg) | 4.6-6.8 % (up to 0.12 deg) | 0.06-0.11 deg |
 
-One cycle leaves 2-4 trim codes of a large jump still to come at every corner; ss is the
+One cycle leaves 2-5 trim codes of a large jump still to come at every corner; ss is the
 slowest, and it set the old exception. Two cycles leave about one code or less.
 
 **Fix.**
@@ -30,13 +30,14 @@ slowest, and it set the old exception. Two cycles leave about one code or less.
    ngspice runs holds them), then the final code in a short run of its own, held from the
    start. The two searches run the same deck up to 4.5 ns: their tanks' lag before the sense
    read agreed to 0.0000 deg in every sample below (`runs_pre_diff_deg`; the driver fails a
-   sample past 0.01 deg), and their untrimmed lags (chop 0 and chop 1) within 0.0002-0.0074 deg.
+   sample past 0.01 deg), and their untrimmed lags (chop 0 and chop 1) within 0.009 deg.
 3. The search starts at 4.5 ns, just after the sense read, on the tank that has run at code 32
    since the kick (it started at 12.5 ns), so the untrimmed window is 12-20 ns at every corner,
    where tt and ff had it.
 4. The deck takes ngspice's KLU solver (`.options klu`) instead of its default, Sparse: the
-   same samples read every figure the same to 1e-4 deg, for 13-19 % less CPU. No bench used it
-   before; the notes on the tools here warn against it for `.noise` only, which this deck does not run.
+   same samples read every figure the same to 1e-4 deg, for 13-19 % less CPU. No bench used
+   it before; the notes on the tools here warn against it for `.noise` only, which this deck
+   does not run.
 
 A first try let the search runs end at their last decision edge and then `resume`: ngspice
 started the transient again from 0 with the last code, and wrote that run's waveforms. The
