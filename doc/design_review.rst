@@ -26,7 +26,9 @@ are its own.
 The issue "The oscillator's second cut" answers the design review's sections "Review of the
 second cut's plan" (S1-S5) and "Review of the first cut as built" (T1-T5), as read on 2026-12-21
 at its start. S3 (the 2.0 GHz rate) and S4 (the step agreement's cost) name the issues that will
-answer them; T5 goes with the step-agreement issue. The oscillator's figures below are by hand on
+answer them; T5 goes with the step-agreement issue. The issue "The step agreement met at every
+corner, and the whole sign-off run within 45 minutes" answers S4 and T5 (the design review as
+read on 2026-12-22 at its start has no section after "Review of the first cut as built"). The oscillator's figures below are by hand on
 the second cut's schematic (benches/osc.py, quad.py, ron.py at the commits named; the study at
 69659b3, design note: the oscillator's second cut, a study of two regimes) unless a sign-off run
 is named; the README's table gives the CI run of the head.
@@ -378,3 +380,16 @@ is named; the README's table gives the CI run of the head.
        bank's MIM cells, 22 fF the pairs' own cells, 16.8 fF the script's wiring: the units under
        the tank bus would save at most 2.9 fF (design note: layout, tank wiring by source)
      - reduced, not halved
+   * - T5
+     - the iq bench waited two reference cycles a trim step at ss and one at tt and ff
+     - the tanks' phase after a code change at tt, ss and ff (sample 6 with three cycles a step,
+       iq at e1a8dd2); one wait at every corner; the two chop phases' searches as two runs of the
+       sample side by side, the final code in a third (design note: the iq bench's CPU and wall
+       time), and the KLU solver
+     - one cycle left 10-15 / 9-29 / 12-18 % of a search jump to come at the decision (tt / ss /
+       ff), two cycles 2-7 %: two cycles a step at every corner. Samples 1-10 (signoff sim iq
+       --samples 10 at a0e8bdc): the final codes moved in 5 samples at tt and 6 at ff, none at
+       ss; the nine samples other than 3 within 0.47 / 0.49 / 0.69 deg (0.71 / 1.20 / 0.73
+       before); 117-132 CPU-s a sample (81-90 at tt and ff, 140-149 at ss before), 3,695 CPU-s
+       over the 30 samples (3,147 before), 67-71 s of wall time a sample by hand
+     - mended
