@@ -407,16 +407,23 @@ def phase_step_response(loop, step_s, n_cycles, vc0=0.9, pre_cycles=200, drift=N
     on for all of it, and past a reference period the edges slip), the pump's currents and the
     oscillator's frequency follow vc when their curves are given."""
     t_step = (pre_cycles + 1) * loop.t_ref - step_s          # the step's reference edge
-    f_off = 0.0 if drift is None else (lambda t: drift(max(t - t_step, 0.0)))
-    i_off = None if i_drift is None else (lambda t: i_drift(max(t - t_step, 0.0)))
-    res = simulate(loop, vc0, pre_cycles + n_cycles,
-                   shift_of_k=lambda k: step_s if k > pre_cycles else 0.0, f_offset=f_off, i_ext=i_off)
-    m = min(len(res["ref"]), len(res["fb"]))
-    if m < pre_cycles + n_cycles:
-        raise RuntimeError("phase_step_response: feedback edges missing (a cycle slip)")
-    off = res["fb"][:m] - res["ref"][:m]
+    off = _step_offsets(loop, vc0, step_s, pre_cycles, n_cycles, t_step, drift, i_drift)
     static = float(np.mean(off[pre_cycles - 16:pre_cycles]))
     return off[pre_cycles:pre_cycles + n_cycles] - static
+
+
+def _step_offsets(loop, vc0, step_s, k_step, n_cycles, t0, drift, i_drift):
+    """simulate() over k_step + n_cycles reference edges, the step from edge k_step + 1 on, drift
+    and i_drift (optional) against the time from t0 (held at their value at 0 before it): the
+    offsets fb - ref at every edge."""
+    f_off = 0.0 if drift is None else (lambda t: drift(max(t - t0, 0.0)))
+    i_off = None if i_drift is None else (lambda t: i_drift(max(t - t0, 0.0)))
+    res = simulate(loop, vc0, k_step + n_cycles,
+                   shift_of_k=lambda k: step_s if k > k_step else 0.0, f_offset=f_off, i_ext=i_off)
+    m = min(len(res["ref"]), len(res["fb"]))
+    if m < k_step + n_cycles:
+        raise RuntimeError("step response: feedback edges missing (a cycle slip)")
+    return res["fb"][:m] - res["ref"][:m]
 
 
 def start_step_response(loop, step_s, n_cycles, vc0, k_step=1, drift=None, i_drift=None):
@@ -429,13 +436,5 @@ def start_step_response(loop, step_s, n_cycles, vc0, k_step=1, drift=None, i_dri
 
     Returns n_cycles edge offsets fb - ref (s) from the step's edge on (element 0: +step_s),
     less the offset at the edges before the step (their mean), the transistor bench's measure."""
-    t0 = loop.t_ref
-    f_off = 0.0 if drift is None else (lambda t: drift(max(t - t0, 0.0)))
-    i_off = None if i_drift is None else (lambda t: i_drift(max(t - t0, 0.0)))
-    res = simulate(loop, vc0, k_step + n_cycles,
-                   shift_of_k=lambda k: step_s if k > k_step else 0.0, f_offset=f_off, i_ext=i_off)
-    m = min(len(res["ref"]), len(res["fb"]))
-    if m < k_step + n_cycles:
-        raise RuntimeError("start_step_response: feedback edges missing (a cycle slip)")
-    off = res["fb"][:m] - res["ref"][:m]
+    off = _step_offsets(loop, vc0, step_s, k_step, n_cycles, loop.t_ref, drift, i_drift)
     return off[k_step:k_step + n_cycles] - float(np.mean(off[:k_step]))

@@ -124,3 +124,28 @@ def test_up_down_mismatch_gives_static_offset():
     res = P.simulate(loop, 0.9, 600)
     w_up, w_dn = res["up_w"][-20:].mean(), res["dn_w"][-20:].mean()
     assert 1.02 * w_up == pytest.approx(w_dn, rel=2e-3)
+
+
+def test_start_first_feedback_edge_on_first_reference_edge():
+    # from a start at the lock point with no step, every feedback edge sits on its reference edge
+    loop = nominal()
+    res = P.simulate(loop, 0.9, 12)
+    assert np.max(np.abs(res["fb"][:12] - res["ref"][:12])) < 1e-15
+
+
+def test_start_step_response_equals_settled_without_drift():
+    loop = nominal()
+    a = P.start_step_response(loop, 300e-12, 60, 0.9)
+    b = P.phase_step_response(loop, 300e-12, 60, vc0=0.9)
+    assert np.max(np.abs(a - b)) < 1e-14
+
+
+def test_drift_ramp_leaves_the_type_two_tracking_error():
+    # a frequency ramp at the oscillator (rate, Hz/s): in steady state the pump's mean current
+    # I_cp tau f_ref holds vc rising at rate / K_VCO on C1 + C2, so the edge offset is
+    # tau = -rate (C1 + C2) / (K_VCO I_cp f_ref) (negative: the speeding oscillator leads)
+    loop = nominal()
+    rate = 20e6 / 1e-6                           # 20 MHz a microsecond
+    r = P.start_step_response(loop, 0.0, 1500, 0.9, k_step=1, drift=lambda x: rate * x)
+    expect = -rate * (loop.c1 + loop.c2) / (loop.kvco * loop.icp * loop.f_ref)
+    assert r[-1] == pytest.approx(expect, rel=0.05)
