@@ -68,7 +68,11 @@ transistor run) was starved towards its time-out. So every ngspice run takes a s
   A waiting run of priority 10 starts before every waiting run of the default 0. The lock bench
   gives it to its two longest runs, the closed transistor run and the drift run beside it
   (lock.PRIORITY_TR through loop_lib.top_run), so that they start first when they wait with
-  others; the short open-loop runs of its lock point search keep 0.
+  others; the short open-loop runs of its lock point search keep 0. The priority orders only the
+  runs that wait for a core: signoff starts its jobs in the order in which the specification's
+  rows (the locked limits first) name the benches, osc, ron, iq, model, lock, pfdcp, rtl, flow,
+  then settle, p1 and quad (read off the folders' times of the CI rehearsals of 4f0c7e9 and
+  886b90f), so the lock bench's job starts about 670 s in, behind the 30 iq samples.
 - Waiting is never a failure. A run's own time-out (ngspice's, run_deck's `timeout`) counts the
   ngspice run alone, from the moment it has its slot. signoff's `minutes` of a bench count its
   wall time, the waits included. A wait over a second is said on stderr (`# slot: ngspice X.sp
