@@ -4,7 +4,6 @@
 # ==========================================================================
 import argparse
 import dataclasses
-import resource
 import sys
 from pathlib import Path
 
@@ -39,22 +38,6 @@ def freq_err_ppm(tf, t_end, n=N_LAST):
     return (L.N_DIV * n / (last[-1] - last[0]) / (L.N_DIV * L.F_REF) - 1) * 1e6
 
 
-def free_running(w, tr, f_of_vc):
-    """The oscillator's frequency (Hz) in each reference period [tr_k, tr_k+1] less the model's
-    curve at the period's mean vc: its free-running offset, period by period."""
-    t = w["time"]
-    xi = sm.crossings(t, w["i"] - w["ib"], "rise")
-    out = []
-    for a, b in zip(tr[:-1], tr[1:]):
-        c = xi[(xi > a) & (xi <= b)]
-        mm = (t > a) & (t < b)
-        if len(c) < 8 or np.count_nonzero(mm) < 2:
-            raise RuntimeError(f"oscillator: {len(c)} cycles between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
-        vm = np.trapezoid(w["vc"][mm], t[mm]) / (t[mm][-1] - t[mm][0])
-        out.append((len(c) - 1) / (c[-1] - c[0]) - f_of_vc(vm))
-    return np.array(out)
-
-
 def window_means(w, tr, key):
     """The mean of waveform key over each reference period [tr_k, tr_k+1]."""
     t = w["time"]
@@ -64,6 +47,19 @@ def window_means(w, tr, key):
         if np.count_nonzero(mm) < 2:
             raise RuntimeError(f"{key}: no points between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
         out.append(np.trapezoid(w[key][mm], t[mm]) / (t[mm][-1] - t[mm][0]))
+    return np.array(out)
+
+
+def free_running(w, tr, f_of_vc):
+    """The oscillator's frequency (Hz) in each reference period [tr_k, tr_k+1] less the model's
+    curve at the period's mean vc: its free-running offset, period by period."""
+    xi = sm.crossings(w["time"], w["i"] - w["ib"], "rise")
+    out = []
+    for a, b, vm in zip(tr[:-1], tr[1:], window_means(w, tr, "vc")):
+        c = xi[(xi > a) & (xi <= b)]
+        if len(c) < 8:
+            raise RuntimeError(f"oscillator: {len(c)} cycles between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
+        out.append((len(c) - 1) / (c[-1] - c[0]) - f_of_vc(vm))
     return np.array(out)
 
 
@@ -121,7 +117,6 @@ def main():
     n_tr = args.cycles
     step = args.step_ps * 1e-12
     d = sqc_env.run_dir("lock")
-    ru = resource.RUSAGE_CHILDREN
     vdd = sqc_env.vdd()
     try:
         v_cp, i_up, i_dn, (lo, hi) = L.pump(d)
@@ -165,7 +160,7 @@ def main():
         open_first = float(tf_open[0])
         td = float(t_first - s2["d_ref"])
         tstop = td + (K_TR + n_tr) / L.F_REF + 0.6e-9 + max(step, 0.0)
-        c_tr = resource.getrusage(ru).ru_utime
+        c_tr = sqc_env.cpu_s()
         # the closed run, and beside it the same deck and start with the pump off and no
         # reference: the oscillator's own drift over the same span (its bias settling after the
         # start), which the model is fed (design review S4)
@@ -174,7 +169,7 @@ def main():
                                td_ref=td, step_s=step, kstep=K_TR, priority=PRIORITY_TR),
              lambda: L.top_run(d, "drift", band, pre["vc_start"], "lag", tstop, closed=False, qflip=qflip,
                                td_ref=td, step_s=step, kstep=K_TR, hold_vc=True, priority=PRIORITY_TR)], workers=2)
-        cpu_tr = resource.getrusage(ru).ru_utime - c_tr
+        cpu_tr = sqc_env.cpu_s() - c_tr
         t = w["time"]
         tr = L.rising(t, w["ref"], vdd / 2)
         tf = L.rising(t, w["fb"], vdd / 2)
@@ -182,7 +177,7 @@ def main():
             raise RuntimeError(f"transistor run: {len(tr)} reference edges, {K_TR + n_tr + 1} expected")
         off = L.offsets(tr, tf)
         n_fb = int(np.sum((tf > tr[0] - 0.5 / L.F_REF) & (tf < tr[-1] + 0.5 / L.F_REF)))
-        base = float(np.mean(off[1:K_TR])) if K_TR > 1 else float(off[0])
+        base = float(np.mean(off[:K_TR]))         # as the model's start_step_response takes it
         # the oscillator's free-running frequency against the top's curve, cycle by cycle: what
         # it drifts by over the run (its bias settling after the start; design note: lock bench:
         # the oscillator's bias settles for 300 ns)

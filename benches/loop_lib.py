@@ -100,9 +100,9 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
     ref_inverters(s)
     tanks = ("xtop.tip", "xtop.tin", "xtop.tqp", "xtop.tqn")
     extra = Q.ic_line(sense, tanks=tanks)
-    # the closed run alone is 1250-1380 CPU-s; beside the sign-off run's other benches (load 15-17
-    # on 8 cores) it ran past 1800 s of wall time (design note: sign-off run: time-outs on the
-    # extracted core)
+    # the closed run is the project's longest ngspice run (430-450 CPU-s on the second cut; on the
+    # first cut 1250-1380, which beside a load of 15-17 on 8 cores ran past 1800 s: design note:
+    # sign-off run: time-outs on the extracted core); the time-out counts the run alone
     E.run_deck(s, "lock", cells=TOP_CELLS, timeout=4200, extra=extra, priority=priority,
                VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, AMP=Q.amp_code(), QFLIP=qflip,
                CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
