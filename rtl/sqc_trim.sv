@@ -13,7 +13,7 @@
 // search does not assume which way the decision turns with the code.
 // A decision is the majority of NDEC comparator outputs, read after SETTLE cycles at a code.
 module sqc_trim #(
-    parameter int SETTLE = 8,  // reference cycles after a code or chop change (RC ~ 1-2 ns)
+    parameter int SETTLE = 8,  // reference cycles after a code or chop change (64 ns; 2-7 % of a jump of the tanks' phase is still to come 15.5 ns after it: design note, the iq bench's CPU and wall time)
     parameter int NDEC   = 8   // decisions a reading
 ) (
     input  logic       clk,
