@@ -185,9 +185,10 @@ def main():
         # was within its resolution of the null and it is still regenerating. The logic reads dec
         # through a two-flop synchroniser (rtl/sqc_trim.sv, u_dec), which resolves such a level to
         # either value; the stand-in takes it at vdd/2. Each chop phase's search comes that near
-        # the null at one code at most (a code moved the phase 1-3 deg on the first cut, where this bound was set; 0.06-0.34 deg on the
-        # second, where no decision of the 30 samples in the CI rehearsal of 886b90f read mid-rail): more than one a phase
-        # is a detector that does not decide (design note: a decision read mid-rail).
+        # the null at one code at most (a code moved the phase 1-3 deg on the first cut, where
+        # this bound was set; 0.06-0.34 deg on the second, where no decision of the 30 samples in
+        # the CI rehearsal of 886b90f read mid-rail): more than one a phase is a detector that
+        # does not decide (design note: a decision read mid-rail).
         n_amb = [sum(1 for s in steps if s[2] == ph and s[5] != "0") for ph in ("0", "1")]
         if max(n_amb) > 1:
             raise RuntimeError(f"{n_amb[0]} and {n_amb[1]} detector decisions mid-rail in the two chop phases: "
