@@ -30,6 +30,15 @@ PRIORITY_TR = 10        # the closed and drift runs, the project's longest ngspi
                         # free core before any other waiting run (sqc_env.cpu_slot)
 
 
+def tr_stop_time(td, n_tr, step):
+    """The closed and drift runs' stop time: 0.6 ns past the source's reference edge K_TR + n_tr
+    (the pad, its receiver and the feedback edge after it), padded by the step's size. From edge
+    K_TR on, lock.sp's reference source runs step early (step < 0: late), so a late step moves the
+    last edge |step| later; an early step keeps the pad it had (design review U9: a -600 ps step
+    at ss ended before its last reference edge when only an early step was padded)."""
+    return td + (K_TR + n_tr) / L.F_REF + 0.6e-9 + abs(step)
+
+
 def freq_err_ppm(tf, t_end, n=N_LAST):
     """Output frequency error (ppm) from the feedback edges of the last n cycles."""
     last = tf[tf <= t_end][-(n + 1):]
@@ -159,7 +168,7 @@ def main():
             raise RuntimeError("open loop: no feedback edge")
         open_first = float(tf_open[0])
         td = float(t_first - s2["d_ref"])
-        tstop = td + (K_TR + n_tr) / L.F_REF + 0.6e-9 + max(step, 0.0)
+        tstop = tr_stop_time(td, n_tr, step)
         c_tr = sqc_env.cpu_s()
         # the closed run, and beside it the same deck and start with the pump off and no
         # reference: the oscillator's own drift over the same span (its bias settling after the
