@@ -16,6 +16,7 @@ be read (a missing file, an end before its start) the row's wall is left out and
 A job folder without a cpu_s line (or without command.log) is an error: no table, exit 1."""
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -143,13 +144,43 @@ def table(run, name=None):
     return "\n".join(out) + "\n"
 
 
+def machine():
+    """This machine: its cores (os.cpu_count) and its processor's name (/proc/cpuinfo)."""
+    name = "processor name not read"
+    cpuinfo = Path("/proc/cpuinfo")
+    if cpuinfo.is_file():
+        m = re.search(r"^model name\s*:\s*(.+)$", cpuinfo.read_text(errors="replace"), re.M)
+        if m:
+            name = m.group(1).strip()
+    return f"{os.cpu_count()} cores, {name}"
+
+
+def total_line(run):
+    """One line for CI's log: the sign-off run's CPU-seconds (spec jobs and the faults' reruns, as
+    table() counts them) and the machine it ran on."""
+    run = Path(run)
+    if not (run / "spec").is_dir():
+        raise Unread(f"{run}: no spec folder (not a sign-off run's folder)")
+    spec_cpu = sum(r["cpu"] for r in jobs(run / "spec", None))
+    fault_cpu = 0.0
+    fdir = run / "faults"
+    if fdir.is_dir():
+        for f in sorted(p for p in fdir.iterdir() if p.is_dir()):
+            if not (f / "run" / "spec").is_dir():
+                raise Unread(f"{f}: no rerun folder run/spec")
+            fault_cpu += sum(r["cpu"] for r in jobs(f / "run" / "spec", None))
+    return (f"sign-off run's CPU: {spec_cpu + fault_cpu:.0f} CPU-s (spec {spec_cpu:.0f}, faults' reruns "
+            f"{fault_cpu:.0f}) on {machine()}\n")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run", nargs="?", default=str(DEFAULT), help="the sign-off run's folder")
     ap.add_argument("--name", help="how the text names the run (e.g. 'in the CI of <commit>'); default its folder")
+    ap.add_argument("--total", action="store_true", help="one line: the run's CPU total, its spec and faults parts, and the machine")
     a = ap.parse_args()
     try:
-        sys.stdout.write(table(a.run, a.name))
+        sys.stdout.write(total_line(a.run) if a.total else table(a.run, a.name))
     except (Unread, OSError, ValueError) as e:
         print(f"error: cpu_table: {e}", file=sys.stderr)
         return 1

@@ -54,3 +54,15 @@ def test_a_job_without_cpu_s_fails(run):
     p = subprocess.run([sys.executable, str(BENCHES / "cpu_table.py"), str(run)], capture_output=True, text=True)
     assert p.returncode == 1
     assert "osc/ff/command.log: no cpu_s line" in p.stderr and not p.stdout
+
+
+def test_total_line(run):
+    line = cpu_table.total_line(run)
+    assert line.startswith("sign-off run's CPU: 1000 CPU-s (spec 770, faults' reruns 230) on ")
+    assert f"{os.cpu_count()} cores" in line
+
+
+def test_total_of_a_job_without_cpu_s_fails(run):
+    job(run / "spec" / "osc" / "ff", None, 1.7e9 + 5, 1.7e9 + 9)
+    p = subprocess.run([sys.executable, str(BENCHES / "cpu_table.py"), "--total", str(run)], capture_output=True, text=True)
+    assert p.returncode == 1 and not p.stdout

@@ -30,7 +30,7 @@ FLOORS = {
     "model": LOOP, "lock": LOOP, "settle": LOOP, "p2_dummy": LOOP,
     # tools over the benches and their runs
     "crossings": TOOL, "results_table": TOOL, "plot_qflip": TOOL, "plot_tuning": TOOL,
-    "cpu_table": TOOL,
+    "cpu_table": TOOL, "values_table": TOOL,
 }
 
 
