@@ -393,3 +393,11 @@ is named; the README's table gives the CI run of the head.
        before); 117-132 CPU-s a sample (81-90 at tt and ff, 140-149 at ss before), 3,695 CPU-s
        over the 30 samples (3,147 before), 67-71 s of wall time a sample by hand
      - mended
+   * - U9
+     - a late reference step past the 0.6 ns margin (-600 ps at ss) stopped with "transistor run:
+       41 reference edges, 42 expected": the run's stop time added max(step, 0)
+     - the stop time padded by the step's size (lock.tr_stop_time), unit test
+       benches/tests/test_lock_stop.py (late steps to -1.5 ns, early to +0.9 ns); by hand
+       `SQC_CORNER=ss python3 benches/lock.py --step-ps -600` on 38ae894: 40 cycles, no slip,
+       sign right, step_err_pct 14.66 %, 1,043 CPU-s
+     - mended
