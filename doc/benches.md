@@ -1188,3 +1188,25 @@ CPU-seconds of the sign-off run inside .ci/run on a clean clone of fcc945c (2026
 - the last job ended 1971 s after the run's start; 6.5 CPU-s a second of wall on average over that span
 - signoff's own time for spec: 1533 s (report.json)
 - signoff's own time for faults: 438 s (report.json)
+
+The head after this session's work (no cut yet), the same machine, right after the baseline:
+
+| bench | jobs | CPU-s | share |
+|---|---|---|---|
+| iq | 30 | 3886 | 30.2 % |
+| lock | 3 | 3335 | 26.0 % |
+| osc | 3 | 1787 | 13.9 % |
+| settle | 3 | 831 | 6.5 % |
+| model | 3 | 675 | 5.3 % |
+| quad | 3 | 540 | 4.2 % |
+| p1 | 3 | 471 | 3.7 % |
+| flow | 1 | 295 | 2.3 % |
+| pfdcp | 3 | 227 | 1.8 % |
+| rtl | 1 | 32 | 0.2 % |
+| ron | 3 | 21 | 0.2 % |
+| faults' reruns | 7 | 747 | 5.8 % |
+| total | 63 | 12847 | 100 % |
+
+- the last job ended 2081 s after the run's start; 6.2 CPU-s a second of wall on average over that span
+- signoff's own time for spec: 1634 s (report.json)
+- signoff's own time for faults: 447 s (report.json)
