@@ -35,3 +35,13 @@ def test_a_row_missing_in_one_run_fails(tmp_path):
 
 def test_every_row_has_a_tolerance():
     assert set(values_table.figures().values()) <= set(values_table.TOLERANCE)
+
+
+def test_a_new_row_is_listed_and_a_lost_one_fails(tmp_path):
+    b = write(tmp_path / "b.csv", [("phase_margin", "tt", 55.0, "deg")])
+    a = write(tmp_path / "a.csv", [("phase_margin", "tt", 55.0, "deg"), ("duty", "tt sample 1", 50.0, "%")])
+    text = values_table.table(b, a, "run B", "run A")
+    assert "1 figures; 1 within" in text
+    assert "- new row, not in the earlier run: duty (tt sample 1 50 %)" in text
+    p = subprocess.run([sys.executable, str(BENCHES / "values_table.py"), str(a), str(b)], capture_output=True, text=True)
+    assert p.returncode == 1 and "rows differ" in p.stderr
