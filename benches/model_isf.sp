@@ -12,6 +12,7 @@
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap
+.options klu  ; KLU: a transient deck (a .noise deck keeps Sparse: KLU breaks .noise); doc/benches.md, model
 Vdd vdd 0 {vdd}
 Ikick in ip pulse(0 {kick_i} {kick_t0} {kick_tr} {kick_tr} {kick_w} {kick_sep})
 Ikickq qn qp pulse(0 {kick_i} {kick_t0+kick_dq} {kick_tr} {kick_tr} {kick_w} {kick_sep})

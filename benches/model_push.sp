@@ -11,6 +11,7 @@
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap
+.options klu  ; KLU: a transient deck (a .noise deck keeps Sparse: KLU breaks .noise); doc/benches.md, model
 Vdd vdd 0 {vdd}
 Iinj xq.nbot 0 dc 0 ; extra core current (set by the driver)
 .end

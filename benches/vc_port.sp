@@ -10,6 +10,7 @@
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap
+.options klu  ; KLU: a transient deck (a .noise deck keeps Sparse: KLU breaks .noise); doc/benches.md, model
 Vdd vdd 0 {VDDV}
 Evid vid 0 ip in 1 ; the I tank's differential voltage, for the crossings
 Vvc vc 0 pwl(0 {VC0} {T1} {VC0} {T1 + 50p} {VC0 + DV})
