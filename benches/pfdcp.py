@@ -130,8 +130,19 @@ def spur_dbc(t, vc, kvco):
     return 20 * np.log10(kvco * a1 / (2 * F_REF)), a1
 
 
+def margin_bound_deg(c1, c2):
+    """The largest phase margin a loop with this filter can have, at any gain: the open loop
+    (1 + s tz) / (s^2 (1 + s tp)) with tz = R1 C1 and tp = R1 C1 C2 / (C1 + C2) leads by
+    atan(w tz) - atan(w tp), most at w = 1 / sqrt(tz tp): atan(sqrt(1 + b)) - atan(1 / sqrt(1 + b)),
+    b = C1 / C2.  The sampling delay and the vc port's capacitance (in parallel with C2) only take
+    from it."""
+    r = np.sqrt(1.0 + c1 / c2)
+    return float(np.degrees(np.arctan(r) - np.arctan(1.0 / r)))
+
+
 def lock_and_spur(d, vclock, kvco_worst, kvco_lock):
-    """Design review R6 offsets, then the loop at its zero-charge offset: spur and ripple."""
+    """The filter's capacitors and their margin bound; design review R6 offsets, then the loop at
+    its zero-charge offset: spur and ripple."""
     _, c1, c2, _ = PL.filter_rc(d, vclock)    # the filter's capacitors (admittance fit)
     r1 = _lock_run(d, "pfdcp_lock", vclock, list(XOR_OFFSETS), c1, c2)
     q0, q50 = r1[0]["q"], r1[1]["q"]
@@ -150,7 +161,8 @@ def lock_and_spur(d, vclock, kvco_worst, kvco_lock):
         raise RuntimeError(f"pfdcp: no offset with less than {LOCK_Q * 1e15:.2f} fC a cycle (lock)")
     s_w, a1 = spur_dbc(r2[0]["t"], r2[0]["vc"], kvco_worst)
     s_l, _ = spur_dbc(r2[0]["t"], r2[0]["vc"], kvco_lock)
-    return {f"xor_{int(round(o * 1e12))}_ps": r["xor"] * 1e12 for o, r in zip(XOR_OFFSETS, r1)} | {
+    return {"c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "c1_over_c2": c1 / c2, "lpf_pm_bound_deg": margin_bound_deg(c1, c2)} | {
+        f"xor_{int(round(o * 1e12))}_ps": r["xor"] * 1e12 for o, r in zip(XOR_OFFSETS, r1)} | {
         "lock_offset_ps": off0 * 1e12, "lock_charge_fc": r2[0]["q"] * 1e15,
         "ripple_mv": a1 * 1e3, "spur_dbc": s_w, "spur_lock_dbc": s_l}
 
