@@ -15,7 +15,7 @@ Vdd vdd 0 {VDDV}
 Evid vid 0 ip in 1 ; the I tank's differential voltage, for the crossings
 Vvc vc 0 pwl(0 {VC0} {T1} {VC0} {T1 + 50p} {VC0 + DV})
 * only what is read: the I tank's difference (the crossings) and the vc source's current (the
-* port's charge); every other vector, kept and written, took about half the run's CPU
+* port's charge); every other vector, kept and written, took 12 of its 67 s at tt
 .save v(vid) i(vvc)
 .tran {TGRID} {TSTOP} 0 5p
 * the frequency over 40 cycles in two windows before the step and two from 2 ns after it: the

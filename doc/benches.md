@@ -747,6 +747,42 @@ signoff/sanquadclock.toml model --corner tt` at the same commit (213 CPU-s; at s
 193 CPU-s). The bias cell's own noise through sqc_vref takes 88 % of the variance at tt and 85 %
 at ss (design note: the bias reference's noise takes the jitter figure through sqc_vref).
 
+**CPU and tolerance** (issue: the sign-off run in three quarters of its CPU). The transient decks
+(model_isf.sp, model_push.sp, model_pfd.sp, vc_port.sp) take ngspice's KLU solver
+(`.options klu`); the decks that run .noise (model_osc_noise, model_cp_noise, model_pfd_noise,
+model_bias_noise, model_div_noise, and model_buf_noise, whose transient shares its deck) keep
+Sparse, since KLU breaks .noise. vc_port.sp saves and writes only what its driver reads (the I
+tank's difference for the crossings, the vc source's current and its charge): every node's
+vector, kept at each of its 19,630 time points and written to port.raw (15 MB), took 12 of the
+run's 67 s of ngspice analysis at tt. No row, sample, corner, time step or stop time changed.
+
+The bench's figures after such a change must stay within: `jitter_ps` 2 %, `bw_mhz` 1 %,
+`pm_deg` 0.5 deg, `lock_us` 2 % (benches/values_table.py TOLERANCE). Each bound is a small part
+of the row's margin to its limit on fcc945c (jitter 0.87-0.92 ps against 1.5; the low bandwidth
+1.570 MHz at ss against 1.5, where 1 % is a quarter of the margin; the margin 52.3 deg at ff
+against 50; lock 9.0-9.4 us against 20), and each is wider than what a change of solver or
+of saved vectors can do to the measured blocks (the matrix solution's rounding moves the
+oscillator's crossings by far less than the 0.1 % of its gain that 1 % of bandwidth needs).
+
+Measured by hand (`SQC_CORNER=<c> python3 benches/model.py`) side by side on the same machine,
+fcc945c (a `git archive` copy with this worktree's build/extracted) against db08959, each pair
+started together: every printed figure the same to its sixth digit (144 lines; `jit_vco_fs`
+66.7651 / 66.7652 at ss the largest move), so every row's figure is unchanged:
+
+| corner | jitter_ps | bw_mhz (kmin / kmax) | pm_deg (kmin / kmax) | lock_us | cpu_s fcc945c | cpu_s db08959 |
+|---|---|---|---|---|---|---|
+| tt | 0.87474 | 1.63643 / 1.93889 | 55.0109 / 54.9693 | 9.112 | 245.8 | 226.4 (-7.9 %) |
+| ss | 0.924011 | 1.56965 / 1.78632 | 56.5434 / 55.8735 | 9.376 | 227.6 | 207.0 (-9.1 %) |
+| ff | 0.903751 | 1.67247 / 2.0338 | 52.2741 / 53.4471 | 8.984 | 267.5 | 247.0 (-7.6 %) |
+
+The sign-off run of fcc945c on this machine read the same figures (231.5 / 232.3 / 263.7
+CPU-s). By step at tt (the steps alone through the bench's own functions, Sparse against
+KLU, the machine loaded alike): the ISF transient with its noise deck 70.9 -> 62.0 CPU-s; the
+pushing runs 27.2 and 23.9 against 27.6 (KLU no cut there: its steps of 5 ps cost their device
+evaluations, not the matrix); vc_port 63.3 against 67.7 with KLU alone, 52.3 with its vectors
+cut; the PFD deck 3.2 -> 3.0. The rest of the bench is not its own decks: the oscillator
+bench's band search and tuning curve (osc.sp, about 50 CPU-s) and the divider's run.
+
 ## rtl
 
 The calibration logic (rtl/, top sqc_logic) in five cocotb benches on Icarus (tb/test_seq.py,
