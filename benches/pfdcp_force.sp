@@ -6,7 +6,6 @@
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap
-.options klu  ; KLU: a transient deck (a .noise deck keeps Sparse: KLU breaks .noise); doc/benches.md, pfdcp
 Vdd vdd 0 {vdd}
 Vf force 0 pwl(0 0 10n 0 10.1n {vdd})
 Xf vc force nlo nhi vdd 0 sqc_lpf

@@ -11,7 +11,6 @@
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap
-.options klu  ; KLU: a transient deck (a .noise deck keeps Sparse: KLU breaks .noise); doc/benches.md, pfdcp
 Vdd vdd 0 {vdd}
 Vpa vdd vpa 0 ; PFD A's supply
 Vca vdd vca 0 ; pump A's supply

@@ -9,7 +9,6 @@
 .include bench_header.spice
 .include bench_cells.spice
 .options method=trap
-.options klu  ; KLU: a transient deck (a .noise deck keeps Sparse: KLU breaks .noise); doc/benches.md, pfdcp
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
