@@ -747,11 +747,13 @@ signoff/sanquadclock.toml model --corner tt` at the same commit (213 CPU-s; at s
 193 CPU-s). The bias cell's own noise through sqc_vref takes 88 % of the variance at tt and 85 %
 at ss (design note: the bias reference's noise takes the jitter figure through sqc_vref).
 
-**CPU and tolerance** (issue: the sign-off run in three quarters of its CPU). The transient decks
-(model_isf.sp, model_push.sp, model_pfd.sp, vc_port.sp) take ngspice's KLU solver
-(`.options klu`); the decks that run .noise (model_osc_noise, model_cp_noise, model_pfd_noise,
-model_bias_noise, model_div_noise, and model_buf_noise, whose transient shares its deck) keep
-Sparse, since KLU breaks .noise. vc_port.sp saves and writes only what its driver reads (the I
+**CPU and tolerance** (issue: the sign-off run in three quarters of its CPU). The oscillator's
+transient decks (model_isf.sp, model_push.sp, vc_port.sp) take ngspice's KLU solver
+(`.options klu`); their operating points took the same steps (dynamic gmin, then true gmin) and
+read the same under both solvers at every corner. The decks that run .noise (model_osc_noise,
+model_cp_noise, model_pfd_noise, model_bias_noise, model_div_noise, and model_buf_noise, whose
+transient shares its deck) keep Sparse, since KLU breaks .noise, and so does model_pfd.sp, which
+holds the PFD's reset loop (design note: KLU left the PFD's reset loop in a false operating point). vc_port.sp saves and writes only what its driver reads (the I
 tank's difference for the crossings, the vc source's current and its charge): every node's
 vector, kept at each of its 19,630 time points and written to port.raw (15 MB), took 12 of the
 run's 67 s of ngspice analysis at tt. No row, sample, corner, time step or stop time changed.
@@ -765,7 +767,8 @@ of saved vectors can do to the measured blocks (the matrix solution's rounding m
 oscillator's crossings by far less than the 0.1 % of its gain that 1 % of bandwidth needs).
 
 Measured by hand (`SQC_CORNER=<c> python3 benches/model.py`) side by side on the same machine,
-fcc945c (a `git archive` copy with this worktree's build/extracted) against db08959, each pair
+fcc945c (a `git archive` copy with this worktree's build/extracted) against db08959 (KLU in
+model_pfd.sp too there, since taken out: its figures the same, 3.2 against 3.0 CPU-s), each pair
 started together: every printed figure the same to its sixth digit (144 lines; `jit_vco_fs`
 66.7651 / 66.7652 at ss the largest move), so every row's figure is unchanged:
 
