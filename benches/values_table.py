@@ -43,8 +43,8 @@ TOLERANCE = {
     "lock.tr_slips": (0.0, 0.0), "lock.tr_sign_ok": (0.0, 0.0), "lock.power_mw": (0.0, 5e-3),
     # settle: within 2 %
     "settle.lock_us": (0.0, 0.02),
-    # pfdcp: the spur within 0.5 dB
-    "pfdcp.spur_dbc": (0.5, 0.0),
+    # pfdcp: the spur within 0.5 dB; the filter's margin bound (an AC fit) within 0.1 deg
+    "pfdcp.spur_dbc": (0.5, 0.0), "pfdcp.lpf_pm_bound_deg": (0.1, 0.0),
     # p1: the sense exactly, the phase from an in-phase start within 0.5 deg
     "p1.ok": (0.0, 0.0),
     # quad: degrees within 0.5 deg (a start from seeded noise)

@@ -57,3 +57,15 @@ def test_stage_jitter_takes_the_band_up_to_the_edge():
     assert fb == pytest.approx(0.35 * slew / (0.8 * swing))
     assert vn == pytest.approx(np.sqrt(1e-16 * (fb - 1e4)), rel=1e-3)   # trapezoid in ln f
     assert sig == pytest.approx(vn / slew)
+
+
+def test_margin_bound_is_the_open_loop_phase_at_its_peak():
+    # b = C1/C2 = 20: atan(sqrt 21) - atan(1/sqrt 21) = 65.4 deg; b = 5 (the filter slip): 45.6
+    assert pfdcp.margin_bound_deg(20e-12, 1e-12) == pytest.approx(65.38, abs=0.01)
+    assert pfdcp.margin_bound_deg(5e-12, 1e-12) == pytest.approx(45.58, abs=0.01)
+    # the same as the phase lead of (1 + s tz)/(1 + s tp) at its largest, found by search
+    r1, c1, c2 = 20e3, 14e-12, 0.7e-12
+    tz, tp = r1 * c1, r1 * c1 * c2 / (c1 + c2)
+    w = np.geomspace(1e4, 1e10, 200001)
+    lead = np.degrees(np.max(np.arctan(w * tz) - np.arctan(w * tp)))
+    assert pfdcp.margin_bound_deg(c1, c2) == pytest.approx(lead, abs=1e-3)

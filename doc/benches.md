@@ -494,7 +494,33 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   A1 (`ripple_mv`, peak), which frequency-modulates the output: each sideband is
   K_VCO A1 / (2 f_ref) of the carrier. `spur_dbc` uses the largest local K_VCO over the window
   (row ref_spur), `spur_lock_dbc` the slope at the lock point.
+- **The filter's margin bound** (row filter_margin_bound, the project's own). From the same
+  admittance fit: `c1_pf`, `c2_pf`, `c1_over_c2` = b and `lpf_pm_bound_deg`, the largest phase
+  margin any loop gain leaves a loop with this filter. The open loop (1 + s R1 C1) / (s^2 (1 + s
+  tp)), tp = R1 C1 C2 / (C1 + C2), leads by atan(w R1 C1) - atan(w tp), most at w = 1 /
+  sqrt(R1 C1 tp): atan(sqrt(1 + b)) - atan(1 / sqrt(1 + b)); 65 deg at the design's b = 20
+  (sqc_lpf: C2 = C1/20). The row asks for the specification's 50 deg (row phase_margin): a
+  necessary condition only, since the sampling delay and the vc port's capacitance (in parallel
+  with C2) take more; the model bench's phase_margin judges the loop. It guards sqc_lpf's C1 and
+  C2, ratios of MIM units that move together over the cap corners (b 19.1-19.2 at tt, ss and
+  ff), and it is the row the filter slip is aimed at (section Planted circuit faults): this
+  bench costs under half the model bench's CPU.
 - `cpu_s`: CPU seconds of the bench and its ngspice runs.
+
+**Tolerance and CPU** (issue: the sign-off run in three quarters of its CPU). After a change
+that must not move them, `spur_dbc` stays within 0.5 dB (benches/values_table.py TOLERANCE):
+the spur is -80.8 to -92.9 dBc against -40 on fcc945c, and 0.5 dB is 6 % of the ripple's
+fundamental, above the spread of the lock offset's Newton steps (each run ends within 0.05 fC
+a cycle of zero charge, not at one point). `lpf_pm_bound_deg` within 0.1 deg: an admittance fit
+of a linear AC run, which a solver or time-step change does not touch. The transient decks keep
+Sparse: under KLU the PFD's reset loop took a false operating point (design note: KLU left the
+PFD's reset loop in a false operating point), and KLU took only 1.4 of the 32.9 CPU-s of the
+bench's own transient steps at tt (side by side, through the bench's own functions). The bench
+spends the rest on the oscillator bench's band search and curve (osc.sp, about 40 CPU-s) and its
+DC sweeps. Its decks are fcc945c's and so is its CPU: by hand (`SQC_CORNER=<c> python3
+benches/pfdcp.py`, 2026-12-22) fcc945c 93.9 / 82.2 CPU-s at tt / ss against e31a4e4's 94.6 /
+76.2 (86.5 at ff), the machine's spread; every figure the same as fcc945c's at tt, ss and ff, the
+four new ones aside. The sign-off run of fcc945c: 80.6 / 80.3 / 84.2 CPU-s.
 
 ## lock
 
@@ -861,14 +887,18 @@ by a figure (a bench that exits with an error is no catch). Figures from `signof
 signoff/sanquadclock.toml BENCH --corner C` on copies of 1faadb3 (`git archive`, `patch -p1`,
 `make layout`), patched and clean, 2026-12-21.
 
-- tests/faults/lpf_c1_one_unit.patch, row phase_margin (bench model): the filter's C1 drawn as
-  one 41.8 um MIM unit, its m=4 left out (fitted c1_pf 3.54 at tt against 14.10). The zero moves
-  from 0.57 MHz to about 2.3 MHz, beside the unity-gain frequency: pm_deg 27.1 / 29.4 / 22.7 deg
-  at tt / ss / ff (clean 54.4 / 52.9 / 54.0), caught at every corner; bw_mhz 2.26-2.58 /
-  1.96-2.25 / 2.31-3.00 (clean 2.03-2.42 / 1.86-2.21 / 1.86-2.67) and lock_us 8.6-8.8 still
-  meet their rows. The model bench costs what it costs clean, 6-9 CPU-minutes a corner: 439 / 356
-  / 542 CPU-s patched at tt / ss / ff, 376 / 369 / 466 clean (cpu_s; the patched ff figure is
-  signoff sim's user time).
+- tests/faults/lpf_c1_one_unit.patch, row filter_margin_bound (bench pfdcp; until this issue
+  the model bench's row phase_margin): the filter's C1 drawn as one 41.8 um MIM unit,
+  its m=4 left out (fitted c1_pf 3.54 at tt against 14.10). The zero moves from 0.57 MHz to
+  about 2.3 MHz, beside the unity-gain frequency. The pfdcp bench reads C1/C2 4.81 / 4.79 / 4.81
+  and `lpf_pm_bound_deg` 44.92 / 44.88 / 44.95 deg at tt / ss / ff against the row's 50 (clean
+  64.88 / 64.85 / 64.90): caught at every corner, in 80.4 / 77.9 / 83.3 CPU-s (`SQC_CORNER=<c>
+  python3 benches/pfdcp.py` on a patched copy of f14c0f2, `git archive`, `patch -p1`, the
+  worktree's build/extracted; 2026-12-22), where the model bench took 227.5 / 224.6 / 250.0
+  (702 CPU-s, the fault's three reruns in the sign-off run of fcc945c on this machine). The
+  model bench still reads the slip: pm_deg 24.76-26.25 / 28.67-29.74 / 20.85-22.59 deg in that
+  run (clean 55.0 / 55.9 / 52.3), bw_mhz and lock_us still meeting their rows;
+  MODEL_FAULT_PENDING.
 - tests/faults/tail_bank_msb_double.patch, row tail_drive (bench ron): the tail bank's bit 3
   drawn with 16 MIM units a side in place of 8, its switch unchanged. At the top tail code (15)
   ctail_p_ff rises from 488 to 607 at ss and the p pair's drive falls: f_ghz 8.33 / 6.51 / 10.59
