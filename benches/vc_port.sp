@@ -39,5 +39,8 @@ run
 let qvc = integ(vvc#branch)
 linearize qvc
 write port.raw qvc
+* ends here: in batch mode a deck with .meas cards and a run of its own otherwise runs its
+* .tran again after .endc (design note: the vc port's transient ran twice)
+quit
 .endc
 .end
