@@ -779,38 +779,61 @@ transient decks (model_isf.sp, model_push.sp, vc_port.sp) take ngspice's KLU sol
 read the same under both solvers at every corner. The decks that run .noise (model_osc_noise,
 model_cp_noise, model_pfd_noise, model_bias_noise, model_div_noise, and model_buf_noise, whose
 transient shares its deck) keep Sparse, since KLU breaks .noise, and so does model_pfd.sp, which
-holds the PFD's reset loop (design note: KLU left the PFD's reset loop in a false operating point). vc_port.sp saves and writes only what its driver reads (the I
-tank's difference for the crossings, the vc source's current and its charge): every node's
+holds the PFD's reset loop (design note: KLU left the PFD's reset loop in a false operating
+point). vc_port.sp saves and writes only what its driver reads (the I tank's difference for the crossings, the vc source's current and its charge): every node's
 vector, kept at each of its 19,630 time points and written to port.raw (15 MB), took 12 of the
-run's 67 s of ngspice analysis at tt. No row, sample, corner, time step or stop time changed.
+run's 67 s of ngspice time at tt. And its control section ends with `quit`: its `.meas` cards
+made batch-mode ngspice run the transient a second time after `.endc`, and the driver read the
+windows' crossing times from that second run (design note: the vc port's transient ran twice).
+No row, sample, corner, time step or stop time changed.
 
 The bench's figures after such a change must stay within: `jitter_ps` 2 %, `bw_mhz` 1 %,
 `pm_deg` 0.5 deg, `lock_us` 2 % (benches/values_table.py TOLERANCE). Each bound is a small part
 of the row's margin to its limit on fcc945c (jitter 0.87-0.92 ps against 1.5; the low bandwidth
 1.570 MHz at ss against 1.5, where 1 % is a quarter of the margin; the margin 52.3 deg at ff
-against 50; lock 9.0-9.4 us against 20), and each is wider than what a change of solver or
-of saved vectors can do to the measured blocks (the matrix solution's rounding moves the
-oscillator's crossings by far less than the 0.1 % of its gain that 1 % of bandwidth needs).
+against 50; lock 9.0-9.4 us against 20), and each is wider than what a change of solver or of
+saved vectors can do to the measured blocks, and than the vc port's one-run figures do (the
+running gain within 0.3 %, and the bandwidth with it).
 
-Measured by hand (`SQC_CORNER=<c> python3 benches/model.py`) side by side on the same machine,
-fcc945c (a `git archive` copy with this worktree's build/extracted) against db08959 (KLU in
-model_pfd.sp too there, since taken out: its figures the same, 3.2 against 3.0 CPU-s), each pair
-started together: every printed figure the same to its sixth digit (144 lines; `jit_vco_fs`
-66.7651 / 66.7652 at ss the largest move), so every row's figure is unchanged:
+Measured by hand (`SQC_CORNER=<c> python3 benches/model.py`, 2026-12-22) on the same machine:
+fcc945c (a `git archive` copy with this worktree's build/extracted), db08959 (KLU and the saved
+vectors; KLU in model_pfd.sp too there, since taken out: its figures the same, 3.2 against 3.0
+CPU-s), each pair started together, and 54fd2f3 (vc_port in one run). At db08959 every printed
+figure was fcc945c's to its sixth digit (144 lines; `jit_vco_fs` 66.7651 / 66.7652 at ss the
+largest move); at 54fd2f3 the running gain's ratio `kvco_run_ratio` moves by +0.14 / +0.007 /
++0.26 % at tt / ss / ff and the loop's figures with it:
 
-| corner | jitter_ps | bw_mhz (kmin / kmax) | pm_deg (kmin / kmax) | lock_us | cpu_s fcc945c | cpu_s db08959 |
-|---|---|---|---|---|---|---|
-| tt | 0.87474 | 1.63643 / 1.93889 | 55.0109 / 54.9693 | 9.112 | 245.8 | 226.4 (-7.9 %) |
-| ss | 0.924011 | 1.56965 / 1.78632 | 56.5434 / 55.8735 | 9.376 | 227.6 | 207.0 (-9.1 %) |
-| ff | 0.903751 | 1.67247 / 2.0338 | 52.2741 / 53.4471 | 8.984 | 267.5 | 247.0 (-7.6 %) |
+| corner | figure | fcc945c | 54fd2f3 | change | tolerance |
+|---|---|---|---|---|---|
+| tt | jitter_ps | 0.87474 | 0.874113 | -0.07 % | 2 % |
+| tt | bw_mhz (kmin / kmax) | 1.63643 / 1.93889 | 1.63841 / 1.94125 | +0.12 / +0.12 % | 1 % |
+| tt | pm_deg (kmin / kmax) | 55.0109 / 54.9693 | 55.0135 / 54.966 | +0.003 / -0.003 deg | 0.5 deg |
+| tt | lock_us | 9.112 | 9.112 | 0 | 2 % |
+| ss | jitter_ps | 0.924011 | 0.92399 | -0.002 % | 2 % |
+| ss | bw_mhz | 1.56965 / 1.78632 | 1.56974 / 1.78643 | +0.006 / +0.006 % | 1 % |
+| ss | pm_deg | 56.5434 / 55.8735 | 56.5432 / 55.8731 | -0.0002 / -0.0004 deg | 0.5 deg |
+| ss | lock_us | 9.376 | 9.376 | 0 | 2 % |
+| ff | jitter_ps | 0.903751 | 0.902313 | -0.16 % | 2 % |
+| ff | bw_mhz | 1.67247 / 2.0338 | 1.67602 / 2.03825 | +0.21 / +0.22 % | 1 % |
+| ff | pm_deg | 52.2741 / 53.4471 | 52.2924 / 53.4542 | +0.018 / +0.007 deg | 0.5 deg |
+| ff | lock_us | 8.984 | 8.976 | -0.09 % | 2 % |
 
-The sign-off run of fcc945c on this machine read the same figures (231.5 / 232.3 / 263.7
+| corner | cpu_s fcc945c | db08959 (KLU, saved vectors) | 54fd2f3 (and one vc port run) |
+|---|---|---|---|
+| tt | 245.8 | 226.4 (-7.9 %) | 193.0 (-21.5 %) |
+| ss | 227.6 | 207.0 (-9.1 %) | 182.5 (-19.8 %) |
+| ff | 267.5 | 247.0 (-7.6 %) | 214.6 (-19.8 %) |
+| sum | 740.9 | 680.4 (-8.2 %) | 590.1 (-20.4 %) |
+
+The sign-off run of fcc945c on this machine read fcc945c's figures above (231.5 / 232.3 / 263.7
 CPU-s). By step at tt (the steps alone through the bench's own functions, Sparse against
-KLU, the machine loaded alike): the ISF transient with its noise deck 70.9 -> 62.0 CPU-s; the
-pushing runs 27.2 and 23.9 against 27.6 (KLU no cut there: its steps of 5 ps cost their device
-evaluations, not the matrix); vc_port 63.3 against 67.7 with KLU alone, 52.3 with its vectors
-cut; the PFD deck 3.2 -> 3.0. The rest of the bench is not its own decks: the oscillator
-bench's band search and tuning curve (osc.sp, about 50 CPU-s) and the divider's run.
+KLU): the ISF transient with its noise deck 70.9 -> 62.0 CPU-s (ngspice's own count: 42,281
+time points, 70 % of its time in the devices' load, which KLU does not touch); the pushing runs
+27.2 and 23.9 against 27.6 (no cut measured); the vc port 63.3 (Sparse, every vector), 67.7
+(KLU), 52.3 (its vectors cut), 31.3 CPU-s (one run); the PFD deck 3.2 against 3.0. The rest of
+the bench is not its own decks: the oscillator bench's band search and tuning curve (osc.sp,
+about 50 CPU-s) and the divider's run. loop_lib.vc_port serves the lock and settle benches too:
+their vc port runs take the same cut, and the lock bench reads the one-run running gain.
 
 ## rtl
 
@@ -897,8 +920,9 @@ signoff/sanquadclock.toml BENCH --corner C` on copies of 1faadb3 (`git archive`,
   worktree's build/extracted; 2026-12-22), where the model bench took 227.5 / 224.6 / 250.0
   (702 CPU-s, the fault's three reruns in the sign-off run of fcc945c on this machine). The
   model bench still reads the slip: pm_deg 24.76-26.25 / 28.67-29.74 / 20.85-22.59 deg in that
-  run (clean 55.0 / 55.9 / 52.3), bw_mhz and lock_us still meeting their rows;
-  MODEL_FAULT_PENDING.
+  run (clean 55.0 / 55.9 / 52.3), bw_mhz and lock_us still meeting their rows; and by hand on
+  the patched copy of f14c0f2 at tt (`SQC_CORNER=tt python3 benches/model.py`): pm_deg 24.76 /
+  26.25, bw_mhz 1.924 / 2.174, c1_pf 3.540, 238.3 CPU-s.
 - tests/faults/tail_bank_msb_double.patch, row tail_drive (bench ron): the tail bank's bit 3
   drawn with 16 MIM units a side in place of 8, its switch unchanged. At the top tail code (15)
   ctail_p_ff rises from 488 to 607 at ss and the p pair's drive falls: f_ghz 8.33 / 6.51 / 10.59
