@@ -520,7 +520,9 @@ spends the rest on the oscillator bench's band search and curve (osc.sp, about 4
 DC sweeps. Its decks are fcc945c's and so is its CPU: by hand (`SQC_CORNER=<c> python3
 benches/pfdcp.py`, 2026-12-22) fcc945c 93.9 / 82.2 CPU-s at tt / ss against e31a4e4's 94.6 /
 76.2 (86.5 at ff), the machine's spread; every figure the same as fcc945c's at tt, ss and ff, the
-four new ones aside. The sign-off run of fcc945c: 80.6 / 80.3 / 84.2 CPU-s.
+four new ones aside. The sign-off run of fcc945c: 80.6 / 80.3 / 84.2 CPU-s. `signoff sim
+signoff/sanquadclock.toml pfdcp --corner tt` at e5b8492 reads the new row: filter_margin_bound
+64.8788 deg, met (ref_spur -92.9292 dBc, met), 79.1 CPU-s.
 
 ## lock
 
