@@ -828,7 +828,8 @@ largest move); at 54fd2f3 the running gain's ratio `kvco_run_ratio` moves by +0.
 | sum | 740.9 | 680.4 (-8.2 %) | 590.1 (-20.4 %) |
 
 The sign-off run of fcc945c on this machine read fcc945c's figures above (231.5 / 232.3 / 263.7
-CPU-s). By step at tt (the steps alone through the bench's own functions, Sparse against
+CPU-s); `signoff sim signoff/sanquadclock.toml model --corner ss` at 930004d read 54fd2f3's
+figures at ss above in 186.6 CPU-s. By step at tt (the steps alone through the bench's own functions, Sparse against
 KLU): the ISF transient with its noise deck 70.9 -> 62.0 CPU-s (ngspice's own count: 42,281
 time points, 70 % of its time in the devices' load, which KLU does not touch); the pushing runs
 27.2 and 23.9 against 27.6 (no cut measured); the vc port 63.3 (Sparse, every vector), 67.7
