@@ -494,7 +494,35 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   A1 (`ripple_mv`, peak), which frequency-modulates the output: each sideband is
   K_VCO A1 / (2 f_ref) of the carrier. `spur_dbc` uses the largest local K_VCO over the window
   (row ref_spur), `spur_lock_dbc` the slope at the lock point.
+- **The filter's margin bound** (row filter_margin_bound, the project's own). From the same
+  admittance fit: `c1_pf`, `c2_pf`, `c1_over_c2` = b and `lpf_pm_bound_deg`, the largest phase
+  margin any loop gain leaves a loop with this filter. The open loop (1 + s R1 C1) / (s^2 (1 + s
+  tp)), tp = R1 C1 C2 / (C1 + C2), leads by atan(w R1 C1) - atan(w tp), most at w = 1 /
+  sqrt(R1 C1 tp): atan(sqrt(1 + b)) - atan(1 / sqrt(1 + b)); 65 deg at the design's b = 20
+  (sqc_lpf: C2 = C1/20). The row asks for the specification's 50 deg (row phase_margin): a
+  necessary condition only, since the sampling delay and the vc port's capacitance (in parallel
+  with C2) take more; the model bench's phase_margin judges the loop. It guards sqc_lpf's C1 and
+  C2, ratios of MIM units that move together over the cap corners (b 19.1-19.2 at tt, ss and
+  ff), and it is the row the filter slip is aimed at (section Planted circuit faults): this
+  bench costs under half the model bench's CPU.
 - `cpu_s`: CPU seconds of the bench and its ngspice runs.
+
+**Tolerance and CPU** (issue: the sign-off run in three quarters of its CPU). After a change
+that must not move them, `spur_dbc` stays within 0.5 dB (benches/values_table.py TOLERANCE):
+the spur is -80.8 to -92.9 dBc against -40 on fcc945c, and 0.5 dB is 6 % of the ripple's
+fundamental, above the spread of the lock offset's Newton steps (each run ends within 0.05 fC
+a cycle of zero charge, not at one point). `lpf_pm_bound_deg` within 0.1 deg: an admittance fit
+of a linear AC run, which a solver or time-step change does not touch. The transient decks keep
+Sparse: under KLU the PFD's reset loop took a false operating point (design note: KLU left the
+PFD's reset loop in a false operating point), and KLU took only 1.4 of the 32.9 CPU-s of the
+bench's own transient steps at tt (side by side, through the bench's own functions). The bench
+spends the rest on the oscillator bench's band search and curve (osc.sp, about 40 CPU-s) and its
+DC sweeps. Its decks are fcc945c's and so is its CPU: by hand (`SQC_CORNER=<c> python3
+benches/pfdcp.py`, 2026-12-22) fcc945c 93.9 / 82.2 CPU-s at tt / ss against e31a4e4's 94.6 /
+76.2 (86.5 at ff), the machine's spread; every figure the same as fcc945c's at tt, ss and ff, the
+four new ones aside. The sign-off run of fcc945c: 80.6 / 80.3 / 84.2 CPU-s. `signoff sim
+signoff/sanquadclock.toml pfdcp --corner tt` at e5b8492 reads the new row: filter_margin_bound
+64.8788 deg, met (ref_spur -92.9292 dBc, met), 79.1 CPU-s.
 
 ## lock
 
@@ -747,6 +775,69 @@ signoff/sanquadclock.toml model --corner tt` at the same commit (213 CPU-s; at s
 193 CPU-s). The bias cell's own noise through sqc_vref takes 88 % of the variance at tt and 85 %
 at ss (design note: the bias reference's noise takes the jitter figure through sqc_vref).
 
+**CPU and tolerance** (issue: the sign-off run in three quarters of its CPU). The oscillator's
+transient decks (model_isf.sp, model_push.sp, vc_port.sp) take ngspice's KLU solver
+(`.options klu`); their operating points took the same steps (dynamic gmin, then true gmin) and
+read the same under both solvers at every corner. The decks that run .noise (model_osc_noise,
+model_cp_noise, model_pfd_noise, model_bias_noise, model_div_noise, and model_buf_noise, whose
+transient shares its deck) keep Sparse, since KLU breaks .noise, and so does model_pfd.sp, which
+holds the PFD's reset loop (design note: KLU left the PFD's reset loop in a false operating
+point). vc_port.sp saves and writes only what its driver reads (the I tank's difference for the crossings, the vc source's current and its charge): every node's
+vector, kept at each of its 19,630 time points and written to port.raw (15 MB), took 12 of the
+run's 67 s of ngspice time at tt. And its control section ends with `quit`: its `.meas` cards
+made batch-mode ngspice run the transient a second time after `.endc`, and the driver read the
+windows' crossing times from that second run (design note: the vc port's transient ran twice).
+No row, sample, corner, time step or stop time changed.
+
+The bench's figures after such a change must stay within: `jitter_ps` 2 %, `bw_mhz` 1 %,
+`pm_deg` 0.5 deg, `lock_us` 2 % (benches/values_table.py TOLERANCE). Each bound is a small part
+of the row's margin to its limit on fcc945c (jitter 0.87-0.92 ps against 1.5; the low bandwidth
+1.570 MHz at ss against 1.5, where 1 % is a quarter of the margin; the margin 52.3 deg at ff
+against 50; lock 9.0-9.4 us against 20), and each is wider than what a change of solver or of
+saved vectors can do to the measured blocks, and than the vc port's one-run figures do (the
+running gain within 0.3 %, and the bandwidth with it).
+
+Measured by hand (`SQC_CORNER=<c> python3 benches/model.py`, 2026-12-22) on the same machine:
+fcc945c (a `git archive` copy with this worktree's build/extracted), db08959 (KLU and the saved
+vectors; KLU in model_pfd.sp too there, since taken out: its figures the same, 3.2 against 3.0
+CPU-s), each pair started together, and 54fd2f3 (vc_port in one run). At db08959 every printed
+figure was fcc945c's to its sixth digit (144 lines; `jit_vco_fs` 66.7651 / 66.7652 at ss the
+largest move); at 54fd2f3 the running gain's ratio `kvco_run_ratio` moves by +0.14 / +0.007 /
++0.26 % at tt / ss / ff and the loop's figures with it:
+
+| corner | figure | fcc945c | 54fd2f3 | change | tolerance |
+|---|---|---|---|---|---|
+| tt | jitter_ps | 0.87474 | 0.874113 | -0.07 % | 2 % |
+| tt | bw_mhz (kmin / kmax) | 1.63643 / 1.93889 | 1.63841 / 1.94125 | +0.12 / +0.12 % | 1 % |
+| tt | pm_deg (kmin / kmax) | 55.0109 / 54.9693 | 55.0135 / 54.966 | +0.003 / -0.003 deg | 0.5 deg |
+| tt | lock_us | 9.112 | 9.112 | 0 | 2 % |
+| ss | jitter_ps | 0.924011 | 0.92399 | -0.002 % | 2 % |
+| ss | bw_mhz | 1.56965 / 1.78632 | 1.56974 / 1.78643 | +0.006 / +0.006 % | 1 % |
+| ss | pm_deg | 56.5434 / 55.8735 | 56.5432 / 55.8731 | -0.0002 / -0.0004 deg | 0.5 deg |
+| ss | lock_us | 9.376 | 9.376 | 0 | 2 % |
+| ff | jitter_ps | 0.903751 | 0.902313 | -0.16 % | 2 % |
+| ff | bw_mhz | 1.67247 / 2.0338 | 1.67602 / 2.03825 | +0.21 / +0.22 % | 1 % |
+| ff | pm_deg | 52.2741 / 53.4471 | 52.2924 / 53.4542 | +0.018 / +0.007 deg | 0.5 deg |
+| ff | lock_us | 8.984 | 8.976 | -0.09 % | 2 % |
+
+| corner | cpu_s fcc945c | db08959 (KLU, saved vectors) | 54fd2f3 (and one vc port run) |
+|---|---|---|---|
+| tt | 245.8 | 226.4 (-7.9 %) | 193.0 (-21.5 %) |
+| ss | 227.6 | 207.0 (-9.1 %) | 182.5 (-19.8 %) |
+| ff | 267.5 | 247.0 (-7.6 %) | 214.6 (-19.8 %) |
+| sum | 740.9 | 680.4 (-8.2 %) | 590.1 (-20.4 %) |
+
+The sign-off run of fcc945c on this machine read fcc945c's figures above (231.5 / 232.3 / 263.7
+CPU-s); `signoff sim signoff/sanquadclock.toml model --corner ss` at 930004d read 54fd2f3's
+figures at ss above in 186.6 CPU-s. By step at tt (the steps alone through the bench's own functions, Sparse against
+KLU): the ISF transient with its noise deck 70.9 -> 62.0 CPU-s (ngspice's own count: 42,281
+time points, 70 % of its time in the devices' load, which KLU does not touch); the pushing runs
+27.2 and 23.9 against 27.6 (no cut measured); the vc port 63.3 (Sparse, every vector), 67.7
+(KLU), 52.3 (its vectors cut), 31.3 CPU-s (one run); the PFD deck 3.2 against 3.0. The rest of
+the bench is not its own decks: the oscillator bench's band search and tuning curve (osc.sp,
+about 50 CPU-s) and the divider's run. loop_lib.vc_port serves the lock and settle benches too:
+their vc port runs take the same cut, and the lock bench reads the one-run running gain.
+
 ## rtl
 
 The calibration logic (rtl/, top sqc_logic) in five cocotb benches on Icarus (tb/test_seq.py,
@@ -822,14 +913,19 @@ by a figure (a bench that exits with an error is no catch). Figures from `signof
 signoff/sanquadclock.toml BENCH --corner C` on copies of 1faadb3 (`git archive`, `patch -p1`,
 `make layout`), patched and clean, 2026-12-21.
 
-- tests/faults/lpf_c1_one_unit.patch, row phase_margin (bench model): the filter's C1 drawn as
-  one 41.8 um MIM unit, its m=4 left out (fitted c1_pf 3.54 at tt against 14.10). The zero moves
-  from 0.57 MHz to about 2.3 MHz, beside the unity-gain frequency: pm_deg 27.1 / 29.4 / 22.7 deg
-  at tt / ss / ff (clean 54.4 / 52.9 / 54.0), caught at every corner; bw_mhz 2.26-2.58 /
-  1.96-2.25 / 2.31-3.00 (clean 2.03-2.42 / 1.86-2.21 / 1.86-2.67) and lock_us 8.6-8.8 still
-  meet their rows. The model bench costs what it costs clean, 6-9 CPU-minutes a corner: 439 / 356
-  / 542 CPU-s patched at tt / ss / ff, 376 / 369 / 466 clean (cpu_s; the patched ff figure is
-  signoff sim's user time).
+- tests/faults/lpf_c1_one_unit.patch, row filter_margin_bound (bench pfdcp; until this issue
+  the model bench's row phase_margin): the filter's C1 drawn as one 41.8 um MIM unit,
+  its m=4 left out (fitted c1_pf 3.54 at tt against 14.10). The zero moves from 0.57 MHz to
+  about 2.3 MHz, beside the unity-gain frequency. The pfdcp bench reads C1/C2 4.81 / 4.79 / 4.81
+  and `lpf_pm_bound_deg` 44.92 / 44.88 / 44.95 deg at tt / ss / ff against the row's 50 (clean
+  64.88 / 64.85 / 64.90): caught at every corner, in 80.4 / 77.9 / 83.3 CPU-s (`SQC_CORNER=<c>
+  python3 benches/pfdcp.py` on a patched copy of f14c0f2, `git archive`, `patch -p1`, the
+  worktree's build/extracted; 2026-12-22), where the model bench took 227.5 / 224.6 / 250.0
+  (702 CPU-s, the fault's three reruns in the sign-off run of fcc945c on this machine). The
+  model bench still reads the slip: pm_deg 24.76-26.25 / 28.67-29.74 / 20.85-22.59 deg in that
+  run (clean 55.0 / 55.9 / 52.3), bw_mhz and lock_us still meeting their rows; and by hand on
+  the patched copy of f14c0f2 at tt (`SQC_CORNER=tt python3 benches/model.py`): pm_deg 24.76 /
+  26.25, bw_mhz 1.924 / 2.174, c1_pf 3.540, 238.3 CPU-s.
 - tests/faults/tail_bank_msb_double.patch, row tail_drive (bench ron): the tail bank's bit 3
   drawn with 16 MIM units a side in place of 8, its switch unchanged. At the top tail code (15)
   ctail_p_ff rises from 488 to 607 at ss and the p pair's drive falls: f_ghz 8.33 / 6.51 / 10.59
