@@ -17,6 +17,7 @@
 .include bench_cells.spice
 .include bench_refinv.spice
 .options method=trap
+.options klu ; KLU: the same edges as Sparse, less CPU in factor and solve (doc/benches.md, lock)
 Vdd vdd 0 {VDDV}
 Vddr vddr 0 {VDDV} ; the reference driver's own supply: not the loop's power
 
@@ -89,6 +90,8 @@ Skeepd vkeep xtop.xcp.dum keepd 0 swkeep
 .tran 5p {TSTOP} 0 5p
 .control
 run
+* the run's profile in its log: time points, iterations, load, factor and solve times
+rusage all
 wrdata top.txt v(src) v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd) i(vkeep)
 .endc
 .end

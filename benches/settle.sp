@@ -15,6 +15,7 @@
 .include bench_cells.spice
 .include bench_refinv.spice
 .options method=trap
+.options klu ; KLU: the same edges as Sparse, less CPU in factor and solve (doc/benches.md, settle)
 Vdd vdd 0 {VDDV}
 Vddr vddr 0 {VDDV} ; the reference driver's own supply: not the loop's power
 Vhi hi 0 {VDDV}
@@ -52,6 +53,8 @@ Cfb fb 0 5f
 .tran 10p {TSTOP} 0 {TMAX}
 .control
 run
+* the run's profile in its log: time points, iterations, load, factor and solve times
+rusage all
 wrdata loop.txt v(src) v(ref) v(fb) v(vc) v(up) v(dn)
 .endc
 .end
