@@ -86,12 +86,13 @@ Skeep vkeep vc keepc 0 swkeep
 Vkeepd keepd 0 pwl(0 {1-CP_EN} 50p {1-CP_EN} 60p 0)
 Skeepd vkeep xtop.xcp.dum keepd 0 swkeep
 
-.save v(src) v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd) i(vkeep)
+* only the vectors the driver reads (loop_lib.top_run)
+.save v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd) i(vkeep)
 .tran 5p {TSTOP} 0 5p
 .control
 run
 * the run's profile in its log: time points, iterations, load, factor and solve times
 rusage all
-wrdata top.txt v(src) v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd) i(vkeep)
+wrdata top.txt v(ref) v(fb) v(vc) v(i) v(ib) v(sense) i(vdd) i(vkeep)
 .endc
 .end

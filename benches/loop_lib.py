@@ -31,6 +31,10 @@ LEAVES = ["sqc_qvco_core", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_ida
 TOP_CELLS = LEAVES + ["sqc_qvco", "sqc_divider", "sqc_top"]
 LOOP_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
 STEP = 5e-12            # 50 steps a 4 GHz cycle
+# the columns of lock.sp's top.txt and settle.sp's loop.txt after time, as their wrdata lines write
+# them (each deck saves these alone: .save)
+TOP_VECTORS = ["ref", "fb", "vc", "i", "ib", "sense", "idd", "ikeep"]
+LOOP_VECTORS = ["ref", "fb", "vc", "up", "dn"]
 C_SER = 50e-15          # the serialisers' clock input and its wire on each output (datasheet)
 TRIM_MID = Q.TRIM_MID
 T_OPEN = 14e-9          # open-loop top runs: start-up, then the frequency over the last half
@@ -110,7 +114,7 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
                KEEP_T=float(tstop + 1e-9) if hold_vc else 60e-12)
     raw = np.loadtxt(Path(s) / "top.txt")
     w = {"time": raw[:, 0]}
-    for k, n in enumerate(["src", "ref", "fb", "vc", "i", "ib", "sense", "idd", "ikeep"]):
+    for k, n in enumerate(TOP_VECTORS):
         w[n] = raw[:, 2 * k + 1]
     return w
 
@@ -200,7 +204,7 @@ def _solve(sp, vcs, r):
 # ---------------------------------------------------------------- behavioural loop (settle.sp)
 def behav_run(d, tag, vcs, f, delay, **params):
     """settle.sp in sub-folder tag with the oscillator table f(vcs) (Hz) as node fosc.
-    Returns time, src, ref, fb, vc and the PFD's up and dn."""
+    Returns time, ref, fb, vc and the PFD's up and dn."""
     s = sub(d, tag)
     ref_inverters(s)
     table = ", ".join(f"{a:.4f}, {b:.7e}" for a, b in zip(vcs, f))
@@ -210,7 +214,7 @@ def behav_run(d, tag, vcs, f, delay, **params):
                **params)
     raw = np.loadtxt(Path(s) / "loop.txt")
     w = {"time": raw[:, 0]}
-    for k, n in enumerate(["src", "ref", "fb", "vc", "up", "dn"]):
+    for k, n in enumerate(LOOP_VECTORS):
         w[n] = raw[:, 2 * k + 1]
     return w
 

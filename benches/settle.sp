@@ -50,11 +50,14 @@ Cfb fb 0 5f
 .ic v(ph)={PH0} v(vc)={VC0} v(xlpf.vz)={VC0}
 
 .param TMAX=50p
+* only the vectors the drivers read (loop_lib.behav_run): the 603 of every node and branch took
+* memory and CPU at each of some 70,000 time points (doc/benches.md, settle)
+.save v(ref) v(fb) v(vc) v(up) v(dn)
 .tran 10p {TSTOP} 0 {TMAX}
 .control
 run
 * the run's profile in its log: time points, iterations, load, factor and solve times
 rusage all
-wrdata loop.txt v(src) v(ref) v(fb) v(vc) v(up) v(dn)
+wrdata loop.txt v(ref) v(fb) v(vc) v(up) v(dn)
 .endc
 .end
