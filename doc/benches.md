@@ -599,6 +599,53 @@ Figures (each names its run: 1 the transistor run, 2 the settle-form run):
   open-loop run), sense.
 - tr_cpu_s (run 1 and the drift run beside it) and cpu_s (the whole bench).
 
+**Solver, saved vectors and CPU** (issue: the sign-off run in three quarters of its CPU; design
+note: the lock and settle benches' CPU). lock.sp runs on ngspice's KLU solver (`.options klu`;
+a transient deck: KLU stays out of the .noise decks), saves only the vectors loop_lib.top_run
+reads (loop_lib.TOP_VECTORS) and prints each run's profile in its log (`rusage all`: time
+points, iterations, load, factor and solve times); settle.sp, the settle form, likewise. No row,
+run, corner, step or step length changed; the largest time step stays 5 ps (50 points a 4 GHz
+cycle). Where the CPU goes (ss, cfdb5cf): the closed and the drift run 343 and 364 CPU-s of the
+bench's 966, each 67,708 time points (the 5 ps step sets them) at 3.7-3.8 Newton iterations a
+point, the devices' load 70 % of the run, the operating point 2 % (6,282 iterations, 7 s); the
+first run 18 s, the two open-loop runs 31 and 26 s (a third of each its operating point), the
+settle form 26 s. Side by side on the ss closed run's deck (the benches' ngspice(), one core
+each) Sparse took 488.3 s and KLU 367.3 s (-25 %).
+
+Tolerance (benches/values_table.py, TOLERANCE) for a change that must not move the figures
+(the solver, the saved vectors, the time points):
+- step_err_pct within 1 point of percent: 4 ps at the 400 ps step, against the row's 20 % and
+  the 7-16 % by which the model and the transistors differ; a solver moves the transistor
+  run's edges by hundredths of a ps (KLU against Sparse: 0.004 ps at ss, 0.014 ps at ff), a
+  changed start (another divider state, another lock point) by several points.
+- f_err_ppm within 10 ppm: a tenth of the rows' 100 ppm. It comes from the settle form's last
+  16 cycles, whose offsets still wander by about 1 ps peak to peak at ff 200 cycles after the
+  step (10 ppm is 1.28 ps over the 16 cycles), so it moves with any change of time points.
+- pfd_err_ps within 5 ps: 5 % of the row's 100 ps, about the settle form's edge resolution at
+  its 50 ps largest step.
+- power_mw within 0.5 %: the supply's mean over 16 cycles; 0.1 mW of the 40 mW limit.
+- tr_slips and tr_sign_ok exactly: a count and a sign.
+
+Before and after, by corner. Before: the sign-off run of fcc945c on this machine
+(2026-12-22, Sparse; in brackets the same commit's earlier run, doc/benches.md, "The sign-off
+run's CPU on one machine"). After: `SQC_CORNER=c python3 benches/lock.py` at 8c40fd7 (tt, ff) and
+cfdb5cf (ss; KLU alone, the same deck as 8c40fd7 but the source's vector saved), beside
+other sessions' runs, so each bench's CPU moves with the machine's load by some 10 %:
+
+| corner | f_err_ppm | pfd_err_ps | power_mw | step_err_pct | tr_slips, tr_sign_ok | tr_cpu_s | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 0.289 / 0.289 | 1.15 / 1.15 | 20.822 / 20.822 | 11.34 / 11.34 | 0, 1 / 0, 1 | 963.4 (880) / 789.7 | 1,189 (1,082) / 1,013 |
+| ss | 1.332 / 1.332 | 1.97 / 1.97 | 17.832 / 17.832 | 15.60 / 15.60 | 0, 1 / 0, 1 | 1,042.7 (909) / 705.5 | 1,289 (1,133) / 966 |
+| ff | 1.693 / 7.276 | 32.70 / 32.69 | 24.641 / 24.641 | 7.07 / 7.08 | 0, 1 / 0, 1 | 1,030.3 (876) / 783.9 | 1,278 (1,104) / 1,043 |
+
+Every other figure the bench prints is the same to its printed digits at tt and ss but
+set_static_ps at tt (-11.17 / -11.18); at ff the settle form's set_vc_ripple_mv 10.320 /
+10.107, form_err_pct 29.01 / 28.98, step_err_curve_pct 38.61 / 38.62, tr_last_ps -230.47 /
+-230.48, tr_pre_ps -17.03 / -17.02. f_err_ppm at ff moved by 5.6 ppm, inside its 10: the
+settle form's offsets over its last 16 cycles wander by 1.05 ps peak to peak in both runs
+(means -32.19 / -32.09 ps), and the 16-cycle frequency reads the wander's slope, 0.22 ps then
+0.93 ps over the span.
+
 ## settle
 
 Acquisition from the worst residue that the band search leaves. Deck benches/settle.sp (the
@@ -625,6 +672,37 @@ the last reference edge whose feedback edge lay more than 100 ps away (the last 
 all be inside); lock_pos_us, lock_neg_us; f_err_ppm (the worse run's last 16 cycles);
 residue_mhz, band_step_mhz, count_mhz, band, f_force_ghz, v_force_v, the window, div_delay_ps,
 c_port_pf, vc_end_pos_v and vc_end_neg_v (where each run locked), cpu_s.
+
+**Solver, saved vectors and CPU** (issue: the sign-off run in three quarters of its CPU; design
+note: the lock and settle benches' CPU). settle.sp runs on KLU (`.options klu`), saves only
+the five vectors loop_lib.behav_run reads (loop_lib.LOOP_VECTORS; it saved all 603, some 340 MB
+a run) and prints each run's profile (`rusage all`). No run, corner or step length changed;
+the largest time step stays 100 ps. Each acquisition run takes 70,000-74,000 time points (1.36
+a 100 ps all through: the PFD's and the pump's edges every cycle) at 3.6-4.6 iterations a point,
+45-56 CPU-s; the rest of the bench's ~280 CPU-s is the blocks' own benches (pump, filter, band
+search, the 17-point tuning curve, divider, vc port). On the ss run pos's deck, side by side:
+Sparse 48.0 s, KLU 44.5 s; KLU 43.0 s, KLU with `.save` 42.0 s (the same points and iterations).
+
+Tolerance (benches/values_table.py): lock_us within 2 %. The lock time counts whole reference
+cycles (8 ns, 0.8-1.1 % of 0.70-0.97 us) to the edge after the last offset past 100 ps, and
+the offsets approach the threshold by a few ps a cycle, so a change of time points or solver
+may move it by a cycle; 2 % allows that, and is 0.2 % of the row's 10 us.
+
+| corner | lock_us | lock_pos_us | f_err_ppm | cpu_s |
+|---|---|---|---|---|
+| tt | 0.840 / 0.840 | 0.680 / 0.696 | 0.47 / 0.24 | 310.5 (272) / 276.9 |
+| ss | 0.968 / 0.968 | 0.936 / 0.928 | 4.73 / 3.17 | 320.7 (265) / 269.7 |
+| ff | 0.704 / 0.704 | 0.624 / 0.624 | 84.41 / 0.02 | 339.8 (295) / 286.6 |
+
+Before: the sign-off run of fcc945c on this machine (2026-12-22; in brackets its earlier run,
+section "The sign-off run's CPU on one machine"). After: `SQC_CORNER=c python3
+benches/settle.py` at 8c40fd7, beside other sessions' runs (the bench's CPU moves with the
+machine's load by some 10 %, more than the 3 % the cut takes off it). Every other figure is the
+same. lock_pos_us (no row: the row takes the slower run) moved by one cycle at ss and two at
+tt: at ss its edge 116 read 100.297 ps with Sparse and 99.888 ps with KLU. f_err_ppm (no row)
+at ff comes from run pos, whose offset in lock wanders by 25-40 ps peak to peak over 50 cycles
+with either solver; with KLU it came to rest about 500 cycles after release, with Sparse it
+still wandered over the last 16 cycles (design note: the lock and settle benches' CPU).
 
 ## model
 
