@@ -646,6 +646,19 @@ settle form's offsets over its last 16 cycles wander by 1.05 ps peak to peak in 
 (means -32.19 / -32.09 ps), and the 16-cycle frequency reads the wander's slope, 0.22 ps then
 0.93 ps over the span.
 
+Side by side, so that the machine's load is the same for both: fcc945c's bench from a copy of
+that commit (`git archive fcc945c`, the same extraction) and 8c40fd7's, `SQC_CORNER=c python3
+benches/lock.py` in each at once (2026-12-22, 18:54-19:48). Every figure as in the table above
+(at ss all the same, at tt all but set_static_ps, at ff as listed); the same runs again at
+8c40fd7 gave the same figures:
+
+| corner | tr_cpu_s fcc945c / 8c40fd7 | cpu_s fcc945c / 8c40fd7 | change of cpu_s |
+|---|---|---|---|
+| tt | 923.8 / 743.3 | 1,151.8 / 958.4 | -16.8 % |
+| ss | 1,030.8 / 741.7 | 1,303.7 / 991.9 | -23.9 % |
+| ff | 1,072.7 / 866.4 | 1,325.9 / 1,128.8 | -14.9 % |
+| all | 3,027.3 / 2,351.4 | 3,781.4 / 3,079.1 | -18.6 % |
+
 ## settle
 
 Acquisition from the worst residue that the band search leaves. Deck benches/settle.sp (the
