@@ -717,6 +717,13 @@ at ff comes from run pos, whose offset in lock wanders by 25-40 ps peak to peak 
 with either solver; with KLU it came to rest about 500 cycles after release, with Sparse it
 still wandered over the last 16 cycles (design note: the lock and settle benches' CPU).
 
+Side by side, as in the lock bench (fcc945c's bench from a copy of that commit beside
+8c40fd7's, `SQC_CORNER=c python3 benches/settle.py` in each at once, 2026-12-22, 19:14-20:02):
+the figures as in the table above (and vc_end_pos_v 0.4818 / 0.4819 V at ss, 0.6396 / 0.6406 V
+at ff, the runs pos), cpu_s 288.6 / 287.2 at tt, 293.2 / 285.6 at ss, 296.3 / 287.0 at ff:
+878 / 860 CPU-s, -2 %. The two acquisition runs are a third of the bench, and the cut takes
+about a tenth off them.
+
 ## model
 
 A command bench with every leaf of the loop in `cell` (benches/model.py; decks

@@ -85,7 +85,13 @@ corners. Two settle figures that are no row moved:
   lock point search and the tuning curves share; in settle.sp the lock time sits on edges
   near a 100 ps threshold that move by a cycle with the solver alone. Not changed.
 
+**The benches, before and after, side by side** (fcc945c's benches from a copy of that commit
+beside 8c40fd7's, the same machine and minutes; doc/benches.md, sections lock and settle):
+lock 1,151.8 / 958.4 CPU-s at tt, 1,303.7 / 991.9 at ss, 1,325.9 / 1,128.8 at ff (3,781 ->
+3,079, -18.6 %); settle 288.6 / 287.2, 293.2 / 285.6, 296.3 / 287.0 (878 -> 860, -2 %).
+
 **Runs.** `SQC_CORNER=c python3 benches/lock.py` and `SQC_CORNER=c python3 benches/settle.py`
-at cfdb5cf (ss) and 8c40fd7 (tt, ff; settle also ss), on this machine beside other sessions'
-runs; the side-by-side Sparse and KLU runs through the benches' own ngspice() on the decks those
-runs wrote. The baseline: the sign-off run of fcc945c on this machine (2026-12-22).
+at cfdb5cf (ss) and 8c40fd7 (every corner), on this machine beside other sessions' runs, and
+the side-by-side runs above; the Sparse and KLU runs of one deck through the benches' own
+ngspice() on the decks those runs wrote. The baseline: the sign-off run of fcc945c on this
+machine (2026-12-22).
