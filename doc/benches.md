@@ -629,7 +629,7 @@ Tolerance (benches/values_table.py, TOLERANCE) for a change that must not move t
 Before and after, by corner. Before: the sign-off run of fcc945c on this machine
 (2026-12-22, Sparse; in brackets the same commit's earlier run, doc/benches.md, "The sign-off
 run's CPU on one machine"). After: `SQC_CORNER=c python3 benches/lock.py` at 8c40fd7 (tt, ff) and
-cfdb5cf (ss; KLU alone, the same deck as 8c40fd7 but the source's vector saved), beside
+cfdb5cf (ss; KLU alone, both decks still saving all they saved before), beside
 other sessions' runs, so each bench's CPU moves with the machine's load by some 10 %:
 
 | corner | f_err_ppm | pfd_err_ps | power_mw | step_err_pct | tr_slips, tr_sign_ok | tr_cpu_s | cpu_s |
