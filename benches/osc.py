@@ -21,6 +21,7 @@ PK_CELLS = CELLS + ["sqc_pkdet"]   # the peak detector's reads only (other bench
 T_START = 6e-9          # start-up before the frequency window
 NCYC = 24               # cycles in the frequency window
 STEP = 5e-12            # 50 steps a 4 GHz cycle
+F_FLOOR = 3.3e9         # below every band at every corner: the end of a run whose frequency is not known yet
 DV = 0.1                # vc step of the local K_VCO figures
 PUMP_CODES = range(8)   # the pump current codes the loop may use (L7)
 F_TARGET = 4.0e9
@@ -57,15 +58,38 @@ def _tran(tstop, tstart=0.0):
     return f"tran {STEP:.3g} {tstop:.4g} {tstart:.4g} {STEP:.3g}"
 
 
-def osc_freqs(d, band, vcs, tag=None, **params):
+def t_stop(f_lo, t0=T_START, ncyc=NCYC):
+    """End of a run whose frequency window starts at t0 (Q.freq_meas over ncyc cycles): the first
+    rising crossing after t0 comes within a period, the window's last one ncyc periods later and
+    Q's crossing within a quarter; ncyc + 2 periods at f_lo, the lowest frequency the run can
+    have, hold them all with a period to spare. The time steps before the end do not depend on
+    it (the same figures to every printed digit: doc/benches.md, osc)."""
+    return t0 + (ncyc + 2) / f_lo
+
+
+# The tank voltages: all that a frequency or phase window reads (Q.freq_meas); a run keeps no
+# other vector.
+SAVE_TANKS = "save v(ip) v(in) v(qp) v(qn)"
+T_END_FLOOR = T_START + (NCYC + 3) / F_FLOOR   # a point of unknown frequency: the window and two periods at F_FLOOR
+T_SAVE = 0.1e-9         # vectors kept from this long before the first window: no crossing lost at its start
+
+
+def osc_freqs(d, band, vcs, tag=None, f_lo=None, **params):
     """Frequencies (Hz) of band `band` (tail code from the map) at the vc points `vcs`: one run,
-    a transient per point from the 'lag' kick, 8 ns of start-up, then 32 cycles."""
-    tstop = T_START + (NCYC + 3) / 3.3e9
+    a transient per point from the 'lag' kick, T_START of start-up, then NCYC cycles. Each run
+    ends at t_stop of the lowest frequency it can have: f_lo (Hz, below the band's at the first
+    point) for the first point where it is given, else T_END_FLOOR; the point before's frequency
+    for a point at a higher vc than it (the curve rises with vc); T_END_FLOOR for a point at a
+    lower vc. Only the tank voltages are kept, from just before the window (T_SAVE)."""
     ctl = [".control"]
     for i, vc in enumerate(vcs):
         # reset first: a second tran after alter alone inherits the first one's state
         # (design note: Tuning points after the first one inherited the previous run's state)
-        ctl += ["reset", f"alter vvc dc={vc:.4f}", _tran(tstop), Q.freq_meas(f"p{i}", T_START, NCYC)]
+        if i == 0 or vcs[i] < vcs[i - 1]:
+            ctl += [f"set t_end = {t_stop(f_lo) if f_lo else T_END_FLOOR:.6g}"]
+        ctl += ["reset", f"alter vvc dc={vc:.4f}", SAVE_TANKS, f"tran {STEP:.3g} $t_end {T_START - T_SAVE:.4g} {STEP:.3g}",
+                Q.freq_meas(f"p{i}", T_START, NCYC),
+                f"let t_end_{i} = {T_START:.4g} + {NCYC + 2}/f_p{i}", f'set t_end = "$&t_end_{i}"']
     ctl.append(".endc")
     val, _ = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
     f, ph = [], []
