@@ -167,12 +167,10 @@ def window(d, args):
     return (max(a for a, _ in w.values()), min(b for _, b in w.values())), w, 1
 
 
-def detail(d, vc):
-    """Band 8 at vc: f_o, 2 f_o at the tails, tank common mode and swing, qvco power."""
-    tstop = T_START + (NCYC + 3) / 3.3e9
-    ctl = f""".control
-{_tran(tstop)}
-{Q.freq_meas('d', T_START, NCYC)}
+# Band 8 at mid-window in detail: f_o, 2 f_o at the tails, tank common mode and swing, qvco
+# power. The same circuit and start as the I/Q phase run at trim 32 (phase, ph_mid), whose
+# first nanoseconds these are: read in that run (DETAIL), no run of their own.
+DETAIL = f"""{Q.freq_meas('d', T_START, NCYC)}
 let vt = v(xq.cm3)-v(xq.cm4)
 meas tran tt1 when vt=0 rise=1 td={T_START:.4g}
 meas tran tt2 when vt=0 rise={2 * NCYC + 1} td={T_START:.4g}
@@ -184,10 +182,9 @@ meas tran vd_min min vi_d from=$&ta_d to=$&tb_d
 meas tran idd avg i(vddq) from=$&ta_d to=$&tb_d
 let tank_cm = cm_avg
 let swing_pk = (vd_max-vd_min)/2
-let p_mw = -idd*{E.vdd()}*1000
-print f_tail tank_cm swing_pk p_mw
-.endc"""
-    return _run(d, "detail", ctl, BAND=8, VC=vc)[0]
+let p_mw = -idd*{{vdd}}*1000
+print f_tail tank_cm swing_pk p_mw"""
+SAVE_DETAIL = " v(xq.cm3) v(xq.cm4) i(vddq)"
 
 
 def stress(d, band, vc, amp=None):
@@ -228,7 +225,8 @@ def pk_read(d, code, vc):
     t1 = T_PK - PK_AVG
     ctl = f"""Xpk ip in qp qn pk vbn vdd 0 sqc_pkdet
 .control
-tran {4 * STEP:.3g} {T_PK:.4g} 0 {STEP:.3g}
+save v(pk) v(xpk.s) v(xpk.sr) v(ip) v(in)
+tran {4 * STEP:.3g} {T_PK:.4g} {t1 - T_SAVE:.4g} {STEP:.3g}
 meas tran pk_avg avg v(pk) from={t1:.4g} to={T_PK:.4g}
 let pkm = v(xpk.s)-v(xpk.sr)
 meas tran pk_margin avg pkm from={t1:.4g} to={T_PK:.4g}
@@ -250,25 +248,29 @@ print pk_avg pk_margin pk_swing
     return int(a > 0.5), val["pk_margin"], val["pk_swing"]
 
 
-def pushing(d, band, vc):
-    """df/dVDD (Hz/V) at band, vc: the whole supply (qvco, bias cell, codes) at VDD +- DVDD."""
+def pushing(d, band, vc, f_lo=None):
+    """df/dVDD (Hz/V) at band, vc: the whole supply (qvco, bias cell, codes) at VDD +- DVDD;
+    f_lo: a frequency below the band's at vc (osc_freqs)."""
     f = []
     for sgn in (-1, 1):
-        fr, _ = osc_freqs(d, band, [vc], tag=f"push_b{band:02d}_{'m' if sgn < 0 else 'p'}", VSUP=E.vdd() + sgn * DVDD)
+        fr, _ = osc_freqs(d, band, [vc], tag=f"push_b{band:02d}_{'m' if sgn < 0 else 'p'}", f_lo=f_lo,
+                          VSUP=E.vdd() + sgn * DVDD)
         f.append(fr[0])
     if f[0] == f[1]:
         raise RuntimeError(f"pushing at band {band}: the supply step did not reach the circuit")
     return (f[1] - f[0]) / (2 * DVDD)
 
 
-def drift(d, band, vc):
+def drift(d, band, vc, f_lo=None):
     """df/dT (Hz/K) at band, vc: the corner's temperature -+ DT_DRIFT, kept inside the
-    specification's -40..125 C (at ss 85 and 125 C, at ff -40 and 0 C)."""
-    tstop = T_START + (NCYC + 3) / 3.3e9
+    specification's -40..125 C (at ss 85 and 125 C, at ff -40 and 0 C); f_lo: a frequency below
+    the band's at vc at both temperatures (osc_freqs)."""
+    tstop = t_stop(f_lo) if f_lo else T_END_FLOOR
     temps = (max(E.temp() - DT_DRIFT, T_MIN), min(E.temp() + DT_DRIFT, T_MAX))
     ctl = [".control"]
     for k, tc in enumerate(temps):
-        ctl += ["reset", f"set temp = {tc:g}", f"option temp = {tc:g}", _tran(tstop), Q.freq_meas(f"t{k}", T_START, NCYC)]
+        ctl += ["reset", f"set temp = {tc:g}", f"option temp = {tc:g}", SAVE_TANKS, _tran(tstop, T_START - T_SAVE),
+                Q.freq_meas(f"t{k}", T_START, NCYC)]
     ctl.append(".endc")
     val, _ = _run(d, f"drift_b{band:02d}", "\n".join(ctl), BAND=band, VC=vc)
     if "f_t0" not in val or "f_t1" not in val or val["f_t0"] == val["f_t1"]:
@@ -289,17 +291,29 @@ def trim(d, vc, code):
     return _run(d, f"trim{code:02d}", ctl, BAND=8, VC=vc, TRIM=code)[0]
 
 
-def phase(d, vc, tag, trim=Q.TRIM_MID, mm=0.0, cm=0.0):
+T_PH = (12e-9, 15e-9, 18e-9, 21e-9)   # the phase runs' four 8-cycle windows
+PH_END = 24.5e-9                       # their end where the band's frequency is not known
+
+
+def phase(d, vc, tag, trim=Q.TRIM_MID, mm=0.0, cm=0.0, f_lo=None, detail=False):
     """Q's phase behind I at band 8 from the 'lag' kick, mean of four 8-cycle windows at 12-24 ns;
-    mm: a deterministic tank difference, +mm/2 of the main tank's C `cm` across I, -mm/2 across Q."""
-    m = "\n".join(Q.freq_meas(f"w{k}", t, 8) for k, t in enumerate((12e-9, 15e-9, 18e-9, 21e-9)))
+    mm: a deterministic tank difference, +mm/2 of the main tank's C `cm` across I, -mm/2 across Q.
+    f_lo: a frequency below the run's (t_stop of the last window; else PH_END). detail: also
+    the band-8 detail figures (DETAIL) from the same run. Returns the run's values, ph_avg the
+    phase."""
+    m = "\n".join(Q.freq_meas(f"w{k}", t, 8) for k, t in enumerate(T_PH))
     cs = (f"Cmm_i ip in {0.5 * mm * cm:.5g}  ; +{50 * mm:g} % of the tank's C on I\n"
           f"Cmm_q qp qn {-0.5 * mm * cm:.5g}  ; -{50 * mm:g} % on Q\n") if mm else ""
-    ctl = f"{cs}.control\n{_tran(24.5e-9)}\n{m}\nlet ph_avg = (ph_w0+ph_w1+ph_w2+ph_w3)/4\nprint ph_avg\n.endc"
+    tstop = t_stop(f_lo, T_PH[-1], 8) if f_lo else PH_END
+    t0 = (T_START if detail else T_PH[0]) - T_SAVE
+    sv = SAVE_TANKS + (SAVE_DETAIL if detail else "")
+    det = DETAIL.replace("{vdd}", f"{E.vdd()}") + "\n" if detail else ""
+    ctl = (f"{cs}.control\n{sv}\n{_tran(tstop, t0)}\n{m}\nlet ph_avg = (ph_w0+ph_w1+ph_w2+ph_w3)/4\nprint ph_avg\n"
+           f"{det}.endc")
     val = _run(d, tag, ctl, BAND=8, VC=vc, TRIM=trim)[0]
     if "ph_avg" not in val:
         raise RuntimeError(f"phase run {tag}: no phase")
-    return val["ph_avg"]
+    return val
 
 
 def bare(d, vc):
@@ -408,58 +422,69 @@ def main():
                 raise RuntimeError(f"band {b}, vc {vc:.3f}: not in quadrature (Q at {p} deg)")
         return f
 
-    # df/dT is read at the band the search picks (mid-window frequency nearest 4.0 GHz) in this
-    # run's own band table, once every band has run: its job waits for theirs (queued after them)
+    # Jobs that need the band table wait for the bands' jobs (submitted before them, so every
+    # one of those has a worker before any job waits): pushing, drift and the phase runs end at
+    # t_stop of a frequency below theirs, the band's at the window's low end (f_lo), and df/dT
+    # is read at the band the search picks (mid-window frequency nearest 4.0 GHz) in this run's
+    # own band table.
     band_futs = {}
+
+    def f_lo(b):
+        return band_futs[b].result()[0] if b in band_futs else None
 
     def drift_at_search_band():
         fm = {b: 0.5 * (f.result()[2] + f.result()[3]) for b, f in band_futs.items()}
         b = min(fm, key=lambda x: abs(fm[x] - F_TARGET))
-        return b, drift(d, b, mid)
+        return b, drift(d, b, mid, f_lo(b))
 
-    jobs = [lambda: detail(d, mid), lambda: bare(d, mid)]
-    jobs += [lambda b=b, x=x: stress(d, b, x) for b in STRESS_BANDS for x in (lo, hi)]
-    jobs += [lambda b=b: pushing(d, b, mid) for b in (0, 8, 15)]
-    jobs += [drift_at_search_band]
-    starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")] if args.review else []
-    jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
-    jobs += [lambda t=t: trim(d, mid, t) for t in (TRIM_CODES if args.review else ())]
     amp = Q.amp_code()
     # the amplitude code is the one the logic's step reaches (sqc_amp_cal): sqc_pkdet on the tanks
     # reads 0 at the code and 1 at the next code up (unless the code is the top one); the stress
     # and the DAC's saturation at the code are judged by their own rows
     nxt = [amp, amp + 1] if amp < 31 else [amp]
-    jobs2 = [lambda c=c: pk_read(d, c, mid) for c in nxt]
-    # I/Q coupling: Q's phase at band 8 with and without a 1 % tank difference (+0.5 % I, -0.5 % Q),
-    # and the trim step near the flip (codes 31 and 33)
-    jobs2 += [lambda: phase(d, mid, "ph_mid"),
-              lambda: phase(d, mid, "ph_mm", mm=2 * MM_PCT / 100, cm=bare_fut[0].result()["cm_diff"])]
-    jobs2 += [lambda t=t: phase(d, mid, f"ph_t{t:02d}", trim=t) for t in TRIM_FLIP]
-    bare_fut = []
+    # first the jobs that wait for nothing, the longest (the detector's 80 ns reads) first
+    jobs = [lambda c=c: pk_read(d, c, mid) for c in nxt]
+    jobs += [lambda: bare(d, mid)]
+    jobs += [lambda b=b, x=x: stress(d, b, x) for b in STRESS_BANDS for x in (lo, hi)]
+    starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")] if args.review else []
+    jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
+    jobs += [lambda t=t: trim(d, mid, t) for t in (TRIM_CODES if args.review else ())]
+    # then the band table's users: pushing, drift, and the I/Q coupling: Q's phase at band 8 with
+    # and without a 1 % tank difference (+0.5 % I, -0.5 % Q; the tank's C from the bare run),
+    # with the band-8 detail read in the run without it, and the trim step near the flip (codes
+    # 31 and 33)
+    jobs += [lambda b=b: pushing(d, b, mid, f_lo(b)) for b in (0, 8, 15)]
+    jobs += [drift_at_search_band]
+    jobs += [lambda: phase(d, mid, "ph_mid", f_lo=f_lo(8), detail=True),
+             lambda: phase(d, mid, "ph_mm", mm=2 * MM_PCT / 100, cm=futs[len(nxt)].result()["cm_diff"], f_lo=f_lo(8))]
+    jobs += [lambda t=t: phase(d, mid, f"ph_t{t:02d}", trim=t, f_lo=f_lo(8)) for t in TRIM_FLIP]
+    futs = []
     try:
         with ThreadPoolExecutor(max_workers=Q.max_workers(4)) as ex:
             band_futs.update({b: ex.submit(run_band, b) for b in bands})
-            futs = [ex.submit(j) for j in jobs]
-            bare_fut.append(futs[1])
-            futs2 = [ex.submit(j) for j in jobs2]
-            res2 = [f.result() for f in futs2]
+            for j in jobs:     # one at a time: ph_mm reads the bare run's future from futs
+                futs.append(ex.submit(j))
             fb = {b: f.result() for b, f in band_futs.items()}
             res = [f.result() for f in futs]
     except (RuntimeError, OSError, ValueError, KeyError) as e:
         E.fail(str(e))
     k = 0
-    det, bar = res[k:k + 2]
-    k += 2
+    nx = res[k:k + len(nxt)]
+    k += len(nxt)
+    bar = res[k]
+    k += 1
     st = res[k:k + 2 * len(STRESS_BANDS)]
     k += len(st)
+    sens = dict(zip(starts, res[k:k + len(starts)]))
+    k += len(starts)
+    trims = dict(zip(TRIM_CODES if args.review else (), res[k:k + len(TRIM_CODES if args.review else ())]))
+    k += len(trims)
     push = dict(zip((0, 8, 15), res[k:k + 3]))
     k += 3
     drift_band, kt = res[k]
     k += 1
-    sens = dict(zip(starts, res[k:k + len(starts)]))
-    k += len(starts)
-    trims = dict(zip(TRIM_CODES, res[k:]))
-    nx, (ph0, phmm, pt0, pt1) = res2[:len(nxt)], res2[len(nxt):]
+    det, phmm_v, pt0_v, pt1_v = res[k:k + 4]
+    ph0, phmm, pt0, pt1 = (v["ph_avg"] for v in (det, phmm_v, pt0_v, pt1_v))
 
     out = {"window_lo_v": lo, "window_hi_v": hi, "window_source": src}
     for c, (a, b) in wins.items():
