@@ -6,6 +6,7 @@ import argparse
 import math
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -101,14 +102,33 @@ def osc_freqs(d, band, vcs, tag=None, f_lo=None, **params):
     return np.array(f), ph
 
 
+# The points osc_curve has run in this process, by what makes their deck: corner, supply,
+# amplitude code, band, tail code and vc as the deck writes it (a bench's band search reads
+# band b at vc, and its tuning curve of b has a point at the same vc: that point is read once).
+_CURVE_SEEN = {}
+_CURVE_LOCK = threading.Lock()
+
+
 def osc_curve(d, band, vcs):
     """Frequencies (Hz) of the oscillator (its tank loads, as osc_freqs has them) at band, vcs:
     the points split over up to three runs at once, sub-folders osc_b<band>_p<i> of d (each point
-    starts from its own operating point, so the split changes no figure)."""
-    parts = [list(p) for p in np.array_split(np.asarray(vcs, dtype=float), 3) if len(p)]
-    return np.concatenate(Q.run_parallel(
-        [lambda i=i, p=p: osc_freqs(E.subdir(d, f"osc_b{band}_p{i}"), band, p)[0]
-         for i, p in enumerate(parts)], workers=3))
+    starts from its own operating point, so the split changes no figure). A point this process
+    has run already (_CURVE_SEEN) is not run again."""
+    def key(vc):
+        return (E.corner(), E.vdd(), Q.amp_code(), band, Q.tail_map()[band], f"{vc:.4f}")
+
+    vcs = np.asarray(vcs, dtype=float)
+    with _CURVE_LOCK:
+        new = list({key(x): float(x) for x in vcs if key(x) not in _CURVE_SEEN}.values())
+    if new:
+        parts = [list(p) for p in np.array_split(np.asarray(new), 3) if len(p)]
+        got = np.concatenate(Q.run_parallel(
+            [lambda i=i, p=p: osc_freqs(E.subdir(d, f"osc_b{band}_p{i}"), band, p)[0]
+             for i, p in enumerate(parts)], workers=3))
+        with _CURVE_LOCK:
+            _CURVE_SEEN.update({key(x): float(f) for x, f in zip(np.concatenate(parts), got)})
+    with _CURVE_LOCK:
+        return np.array([_CURVE_SEEN[key(x)] for x in vcs])
 
 
 def band_search(d, vc):
