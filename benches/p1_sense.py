@@ -25,8 +25,9 @@ LAG_TOL = 5.0           # |lag - 90| after the re-read (design review L6)
 
 def run(d, tag, vc, sense):
     s = E.subdir(d, tag)
-    extra = "\n".join([".control", f"tran {STEP:.3g} {T_END:.4g} 0 {STEP:.3g}",
-                       "wrdata p1.txt v(i) v(ib) v(q) v(qb) v(sense) v(qflip) v(ip) v(in) v(qp) v(qn)", ".endc"])
+    vecs = "v(i) v(ib) v(q) v(qb) v(sense) v(qflip) v(ip) v(in) v(qp) v(qn)"   # all that the driver reads
+    extra = "\n".join([".control", f"save {vecs}", f"tran {STEP:.3g} {T_END:.4g} 0 {STEP:.3g}",
+                       f"wrdata p1.txt {vecs}", ".endc"])
     E.run_deck(s, "p1", cells=CELLS, extra=extra, VSUP=E.vdd(), BAND=BAND, TAIL=Q.tail_map()[BAND], AMP=Q.amp_code(), VC=vc,
                KQ=1 if sense == "lag" else -1, TREAD=T_READ)
     raw = np.loadtxt(s / "p1.txt")
