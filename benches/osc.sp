@@ -10,6 +10,7 @@
 .include bench_cells.spice
 .options method=trap
 .options klu  ; KLU: the same figures as Sparse to every printed digit (doc/benches.md, osc), less CPU a time point
+.options noopiter  ; the operating point straight by gmin stepping: KLU's plain Newton first try overflows (design note: KLU's first try)
 Vdd vdd 0 {VSUP}
 Vddq vddq 0 {VSUP}   ; the qvco's own supply, for its power
 Vvc vc 0 {VC}
