@@ -10,9 +10,7 @@
 .include bench_cells.spice
 .options method=trap
 .options klu  ; KLU: the same figures as Sparse to every printed digit (doc/benches.md, osc), less CPU a time point
-* the operating point straight by source stepping: 425 Newton iterations against gmin stepping's 1,570,
-* without the plain Newton first try that KLU overflows (design note: KLU's first try; doc/benches.md, osc)
-.options noopiter gminsteps=0
+.options noopiter  ; the operating point straight by gmin stepping: KLU's plain Newton first try overflows (design note: KLU's first try)
 Vdd vdd 0 {VSUP}
 Vddq vddq 0 {VSUP}   ; the qvco's own supply, for its power
 Vvc vc 0 {VC}
