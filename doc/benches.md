@@ -217,10 +217,11 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
 - Core source (row core_source_saturated, cs_margin_v): in the same runs, the smallest drain
   voltage of the core current source over the 2 ns, less its saturation voltage at the operating
   point (cs_vdsat_v).
-- Detail at band 8, mid-window: f_o, the p tail's frequency (2 f_o), the tank's common mode and
-  differential peak swing, the qvco's own supply power p_qvco_mw (row core_power); bare
-  resonances of the main and both tail tanks from an AC run at the operating point with the coils
-  opened at RF (cm_diff_ff, ctn_diff_ff, ctp_diff_ff, fbare_*_ghz).
+- Detail at band 8, mid-window (read in the I/Q phase run at trim 32, ph_mid): f_o, the p tail's
+  frequency (2 f_o), the tank's common mode and differential peak swing, the qvco's own supply
+  power p_qvco_mw (row core_power); bare resonances of the main and both tail tanks from an AC run
+  at the operating point with the coils opened at RF (cm_diff_ff, ctn_diff_ff, ctp_diff_ff,
+  fbare_*_ghz).
 - Pushing (row supply_spur): bands 0, 8 and 15 at mid-window, the whole supply (qvco, bias cell,
   code levels) at VDD -+ 20 mV; pushing_b<k>_mhz_v and the largest, pushing_mhz_v. The spur is
   narrow-band FM from a stated 10 mV of ripple at 125 MHz on vdd (the datasheet states the
@@ -240,6 +241,70 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
   codes 0, 32, 63 (band 8, mean of four 8-cycle windows at 12-24 ns): trim_step_deg,
   trim_range_lo/hi_deg.
 - cpu_s: the bench's own and its ngspice runs' CPU time.
+
+**Solver, time points and CPU.** osc.sp runs KLU (`.options klu`) and takes its operating point
+straight by gmin stepping (`.options noopiter`: KLU's plain Newton first try overflowed a poly
+resistor at ss, design note: KLU's first try). A tuning point ends two periods
+after its window (osc.t_stop): at 3.3 GHz for the first point of a run (14.2 ns, as before),
+at the point before's frequency for a later point at a higher vc (11.8-13.3 ns); pushing, drift
+and the four phase runs wait for their band's row of the band table and end two periods after
+their last window at its frequency at the window's low end. A run keeps only the vectors its
+driver reads, from 0.1 ns before its first window. The band-8 detail (f_o, 2 f_o, tank common
+mode and swing, qvco power) is read in the phase run at trim 32 (ph_mid): the same deck, band,
+vc, trim and kick, 24.5 ns of which the detail's run was the first 14.2. osc.osc_curve reads a
+point this process has run already (same corner, supply, amplitude code, band, tail code and vc
+as the deck writes it) instead of running it again: the band search of model, pfdcp, lock and
+settle and their tuning curves share the mid-window point.
+
+Where the CPU went at tt before (the baseline's decks, fcc945c, one by one by hand with ngspice's
+`rusage`, beside the baseline's sign-off run; 680 CPU-s in all):
+
+| runs | count | simulated | CPU-s each | CPU-s | share |
+|---|---|---|---|---|---|
+| band table (osc_freqs) | 16 decks x 6 points | 14.2 ns a point | 29.4 a deck | 470 | 69 % |
+| detector reads (pk_read) | 2 | 80 ns | 37.6 | 75 | 11 % |
+| I/Q phase (phase) | 4 | 24.5 ns | 8.2-8.7 | 34 | 5 % |
+| pushing | 6 | 14.2 ns | 5.1 | 30 | 4 % |
+| stress | 4 | 12 ns (kept 10-12) | 5.5 | 22 | 3 % |
+| drift | 1 deck x 2 | 14.2 ns | 10.4 a deck | 10 | 1.5 % |
+| detail | 1 | 14.2 ns | 5.6 | 6 | 1 % |
+| bare tanks (AC) | 1 | - | 2.5 | 2.5 | 0.4 % |
+| pump window (8 codes) and the driver | | | | ~30 | 4 % |
+
+A tuning point took 4.9 CPU-s: reading the deck 0.5 s a deck (32,108 lines: 0.25 s loading,
+0.23 s subcircuit and parameter expansion); the operating point 0.5 s (1,670 Newton iterations:
+plain Newton fails, then dynamic gmin stepping fails, then true gmin stepping converges); the
+transient 3.9 s (2,858 time points, 3.6 Newton iterations each; device evaluation 68 %, LU
+factor 16 %, solve 5 %, truncation error 4 %). The first nanoseconds are the kick (I's coil
+current released at 0-2 ps, Q's at 62.5-64.5 ps) and 6 ns of start-up before the window, 42 %
+of a point: a step length, kept. The solver touches only the factor and solve time, and KLU took
+1-11 % off a run (band 8 at ss 24.2/24.5 -> 23.0/24.4 CPU-s, the detector read 29.7 -> 26.5);
+noopiter takes some 100 iterations off an operating point. Source stepping took it to 425
+iterations, but failed a stress run's first time point at tt and is not used (design note: the
+operating point by source stepping).
+
+Tolerance (benches/values_table.py TOLERANCE; a change of solver, end or operating-point path
+must not move a figure past it): frequencies 0.1 % (4 MHz: a quarter of a count of the band
+search, 15.6 MHz, and an eighth of the smallest band step, 31 MHz at ss); the band overlap and the drift
+margin 2 MHz (an eighth of a count); stress, its rated margin and the core source's margin 5 mV
+(a tenth of the 50 mV between the plan's 1.90 V and the rating); qvco power 0.5 %; the supply
+spur 0.5 dB; the I/Q error per 1 % of tank C 2 % and the trim step near the flip 5 % (phases
+from 8-cycle windows, read to hundredths of a degree, the trim step a difference of two);
+fo_over_fbare 1e-3; amp_is_largest exactly (a decision). KLU alone read every tuning point,
+detector read and phase the same as Sparse to every printed digit (band 8 at tt and ss, by
+hand; the whole bench at tt, 2234d9f), the bare tanks' AC capacitances within 2e-5 of their
+value; the ends and the saved vectors changed no digit (the same time steps: 2,858 time points
+up to the old end either way).
+
+CPU_TABLE_OSC
+
+osc.sp is also the deck of quad, of ron's C_tail and start-up gain decks, and of the band search
+and tuning curves of model, pfdcp, lock and settle (osc.band_search, osc.tuning, loop_lib): its
+solver and operating-point options can move their figures as they move this bench's: here not
+a printed digit of a transient figure, the AC capacitances by 2e-5 (model: K_VCO and through it bw_mhz, pm_deg, jitter_ps, lock_us; pfdcp: spur_dbc
+through the largest local K_VCO; lock and settle: the band and vc the search and the curve give,
+and through them step_err_pct, f_err_ppm, pfd_err_ps, lock_us), and in quad by hundredths of a
+degree (a start from seeded noise).
 
 ## quad
 
@@ -264,6 +329,13 @@ One point by hand (`quad.py --point BAND Xltn=1.2,Xltp=0.9,Xchn=0.7 [VC_LO VC_HI
 start at one band with each named coil's inductance times its own s (the n and p tail coils and
 the two centre taps apart, quad.scale_coils; same Q); prints err_deg, ph_deg, moving_deg, f_ghz.
 
+**Solver and CPU.** The deck is osc.sp: KLU and its operating point straight by gmin stepping
+(section osc). A run keeps only v(ip), v(in), v(qp), v(qn), from 53.9 ns (0.1 ns before its
+first window). Tolerance (benches/values_table.py TOLERANCE): the rows' degrees within 0.5 deg:
+a start from seeded noise settles into quadrature along a path that a solver's rounding can
+shift, and the rows' limit is 5 deg. KLU moved err_b<k>_deg by up to 0.016 deg at tt and not a
+printed digit at ss. QUAD_CPU
+
 ## ron
 
 Tail drive (rows tail_drive, and tail_drive_drawn of signoff/sqc_qvco_core.toml; f_ghz):
@@ -282,6 +354,11 @@ model (drain ip, gate in, source cm1 or cm3: all fingers of XMn1 and XMp1, howev
 names them), at bands 15 and 0 (startup_gain is the smaller). `--drive` runs Ron and C_tail only:
 the drawn core's own configuration (signoff/sqc_qvco_core.toml) uses it.
 
+**Solver and CPU.** The C_tail and gain decks are osc.sp (KLU, operating point straight by gmin
+stepping: section osc); ron.sp and ron_drive.sp (operating points and AC only) keep Sparse.
+Tolerance (benches/values_table.py TOLERANCE): f_ghz and startup_gain within 0.5 %, a tenth of
+f_ghz's margin over its 8 GHz limit at ss (1.2 %). RON_CPU
+
 ## p1
 
 Rotation sense (row rotation_sense, ok); deck benches/p1.sp, driver benches/p1_sense.py. The
@@ -296,6 +373,12 @@ reread_<vc>_<start> (1: the second read equals the first), order_<vc>_<start> (+
 at the buffer outputs) and lag_deg_<vc>_<start> (Q's lag behind I from the fundamentals of I-Ib
 and Q-Qb over the last 8 ns). ok = 1 only if every run reads right, re-reads the same, runs
 I, Q, Ib, Qb and has |lag - 90 deg| <= 5 deg (design review L6); lag_err_max_deg is the worst.
+
+**Solver and CPU.** p1.sp runs KLU (`.options klu`) with its operating point straight by gmin
+stepping (`.options noopiter`, as osc.sp: design note: KLU's first try), and a run keeps only the
+ten vectors the driver writes and reads. Tolerance (benches/values_table.py TOLERANCE): ok
+exactly (a decision); the phases it judges read the same to every printed digit at ss and tt.
+P1_CPU
 
 ## iq
 
