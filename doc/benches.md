@@ -296,7 +296,27 @@ hand; the whole bench at tt, 2234d9f), the bare tanks' AC capacitances within 2e
 value; the ends and the saved vectors changed no digit (the same time steps: 2,858 time points
 up to the old end either way).
 
-CPU_TABLE_OSC
+CPU-s of the bench by corner (cpu_s). Before: the baseline's sign-off run of fcc945c, and the
+same bench again, `signoff sim signoff/sanquadclock.toml osc --corner c` on a clean export of
+34b3922 (the baseline's benches and circuits), run beside the after runs on the same shared
+machine. After: the same command at the commit named. Two runs of one commit on this machine
+differ by up to 10 % (p1 ff at the same code: 163.4 and 180.5), so each change is the pair
+run side by side.
+
+| corner | baseline run (fcc945c) | before, beside (34b3922) | after | change against before, beside |
+|---|---|---|---|---|
+| ss | 646.8 | 638.2 | 512.0 (4c30bf4) | -19.8 % |
+| tt | 679.6 | 673.0 | 569.4 (919bca8); 557.5 (2234d9f) | -15.4 % |
+| ff | 676.1 | 739.1 | 574.7 (4c30bf4) | -22.2 % |
+| sum | 2,002.5 | 2,050.3 | 1,656.1 | -19.2 % |
+
+At 4c30bf4 and 919bca8 (the same benches and decks) every row's figure of osc, quad, ron and
+p1 at ss, tt and ff against the baseline's sign-off run: 58 figures, all within their bench's
+tolerance; 56 read the same to every printed digit, quadrature_from_inphase at tt moved by
+-0.012 deg (tolerance 0.5) and startup_gain at tt by -8e-5 (0.5 %)
+(`python3 benches/values_table.py` on the baseline's values.csv and the after runs' own). Every
+other printed figure of the osc bench read the same at every corner, but the bare tanks' AC
+capacitances at tt (ctn_diff_ff 169.748 -> 169.745 fF, ctp_diff_ff 214.735 -> 214.733 fF).
 
 osc.sp is also the deck of quad, of ron's C_tail and start-up gain decks, and of the band search
 and tuning curves of model, pfdcp, lock and settle (osc.band_search, osc.tuning, loop_lib): its
@@ -334,7 +354,11 @@ the two centre taps apart, quad.scale_coils; same Q); prints err_deg, ph_deg, mo
 first window). Tolerance (benches/values_table.py TOLERANCE): the rows' degrees within 0.5 deg:
 a start from seeded noise settles into quadrature along a path that a solver's rounding can
 shift, and the rows' limit is 5 deg. KLU moved err_b<k>_deg by up to 0.016 deg at tt and not a
-printed digit at ss. QUAD_CPU
+printed digit at ss. CPU-s, before (the baseline's sign-off run of fcc945c; `signoff sim
+signoff/sanquadclock.toml quad --corner c` on a clean export of 34b3922 beside the after run) ->
+after (the same command at the commit named): ss 179.6; 180.9 -> 166.1 (4c30bf4); tt 191.9;
+206.7 and 224.1 -> 209.6 (2234d9f) and 200.6 (919bca8); ff 226.8; 232.1 -> 181.0 (4c30bf4):
+-8 %, -5 % (the two pairs' means) and -22 %.
 
 ## ron
 
@@ -357,7 +381,9 @@ the drawn core's own configuration (signoff/sqc_qvco_core.toml) uses it.
 **Solver and CPU.** The C_tail and gain decks are osc.sp (KLU, operating point straight by gmin
 stepping: section osc); ron.sp and ron_drive.sp (operating points and AC only) keep Sparse.
 Tolerance (benches/values_table.py TOLERANCE): f_ghz and startup_gain within 0.5 %, a tenth of
-f_ghz's margin over its 8 GHz limit at ss (1.2 %). RON_CPU
+f_ghz's margin over its 8 GHz limit at ss (1.2 %). CPU-s, the same way as quad's: ss 5.7; 5.8 -> 7.9 (919bca8);
+tt 8.1; 8.7 -> 7.9 (4c30bf4); ff 6.1; 6.7 -> 6.2 (4c30bf4): operating points and AC only, no
+change past the machine's spread.
 
 ## p1
 
@@ -378,7 +404,9 @@ I, Q, Ib, Qb and has |lag - 90 deg| <= 5 deg (design review L6); lag_err_max_deg
 stepping (`.options noopiter`, as osc.sp: design note: KLU's first try), and a run keeps only the
 ten vectors the driver writes and reads. Tolerance (benches/values_table.py TOLERANCE): ok
 exactly (a decision); the phases it judges read the same to every printed digit at ss and tt.
-P1_CPU
+CPU-s, the same way as quad's: ss 171.2; 156.9 -> 136.1 (2234d9f); tt 185.8; 157.8 -> 145.2
+(2234d9f); ff 185.6; 182.0 -> 180.5 (4c30bf4) and 163.4 (the same p1.sp and driver, the run
+beside 3e784d1): -13 %, -8 %, -1 to -10 %.
 
 ## iq
 
