@@ -316,7 +316,8 @@ tolerance; 56 read the same to every printed digit, quadrature_from_inphase at t
 -0.012 deg (tolerance 0.5) and startup_gain at tt by -8e-5 (0.5 %)
 (`python3 benches/values_table.py` on the baseline's values.csv and the after runs' own). Every
 other printed figure of the osc bench read the same at every corner, but the bare tanks' AC
-capacitances at tt (ctn_diff_ff 169.748 -> 169.745 fF, ctp_diff_ff 214.735 -> 214.733 fF).
+capacitances at tt (ctn_diff_ff 169.748 -> 169.745 fF, ctp_diff_ff 214.735 -> 214.733 fF) and
+the detector's margin at ss (amp_pk_margin_mv 1.52771 -> 1.52773).
 
 osc.sp is also the deck of quad, of ron's C_tail and start-up gain decks, and of the band search
 and tuning curves of model, pfdcp, lock and settle (osc.band_search, osc.tuning, loop_lib): its
@@ -403,7 +404,8 @@ I, Q, Ib, Qb and has |lag - 90 deg| <= 5 deg (design review L6); lag_err_max_deg
 **Solver and CPU.** p1.sp runs KLU (`.options klu`) with its operating point straight by gmin
 stepping (`.options noopiter`, as osc.sp: design note: KLU's first try), and a run keeps only the
 ten vectors the driver writes and reads. Tolerance (benches/values_table.py TOLERANCE): ok
-exactly (a decision); the phases it judges read the same to every printed digit at ss and tt.
+exactly (a decision); the phases it judges read the same to every printed digit at ss, tt and
+ff (at ff the tank's lag of one run, tank_lag_deg_lo_lag, by 1e-4 deg).
 CPU-s, the same way as quad's: ss 171.2; 156.9 -> 136.1 (2234d9f); tt 185.8; 157.8 -> 145.2
 (2234d9f); ff 185.6; 182.0 -> 180.5 (4c30bf4) and 163.4 (the same p1.sp and driver, the run
 beside 3e784d1): -13 %, -8 %, -1 to -10 %.
