@@ -315,7 +315,7 @@ T_PH = (12e-9, 15e-9, 18e-9, 21e-9)   # the phase runs' four 8-cycle windows
 PH_END = 24.5e-9                       # their end where the band's frequency is not known
 
 
-def phase(d, vc, tag, trim=Q.TRIM_MID, mm=0.0, cm=0.0, f_lo=None, detail=False):
+def phase_run(d, vc, tag, trim=Q.TRIM_MID, mm=0.0, cm=0.0, f_lo=None, detail=False):
     """Q's phase behind I at band 8 from the 'lag' kick, mean of four 8-cycle windows at 12-24 ns;
     mm: a deterministic tank difference, +mm/2 of the main tank's C `cm` across I, -mm/2 across Q.
     f_lo: a frequency below the run's (t_stop of the last window; else PH_END). detail: also
@@ -334,6 +334,11 @@ def phase(d, vc, tag, trim=Q.TRIM_MID, mm=0.0, cm=0.0, f_lo=None, detail=False):
     if "ph_avg" not in val:
         raise RuntimeError(f"phase run {tag}: no phase")
     return val
+
+
+def phase(d, vc, tag, trim=Q.TRIM_MID, mm=0.0, cm=0.0, f_lo=None):
+    """Q's phase behind I (deg), as phase_run reads it."""
+    return phase_run(d, vc, tag, trim, mm, cm, f_lo)["ph_avg"]
 
 
 def bare(d, vc):
@@ -475,9 +480,9 @@ def main():
     # 31 and 33)
     jobs += [lambda b=b: pushing(d, b, mid, f_lo(b)) for b in (0, 8, 15)]
     jobs += [drift_at_search_band]
-    jobs += [lambda: phase(d, mid, "ph_mid", f_lo=f_lo(8), detail=True),
-             lambda: phase(d, mid, "ph_mm", mm=2 * MM_PCT / 100, cm=futs[len(nxt)].result()["cm_diff"], f_lo=f_lo(8))]
-    jobs += [lambda t=t: phase(d, mid, f"ph_t{t:02d}", trim=t, f_lo=f_lo(8)) for t in TRIM_FLIP]
+    jobs += [lambda: phase_run(d, mid, "ph_mid", f_lo=f_lo(8), detail=True),
+             lambda: phase_run(d, mid, "ph_mm", mm=2 * MM_PCT / 100, cm=futs[len(nxt)].result()["cm_diff"], f_lo=f_lo(8))]
+    jobs += [lambda t=t: phase_run(d, mid, f"ph_t{t:02d}", trim=t, f_lo=f_lo(8)) for t in TRIM_FLIP]
     futs = []
     try:
         with ThreadPoolExecutor(max_workers=Q.max_workers(4)) as ex:
