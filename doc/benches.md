@@ -325,7 +325,11 @@ solver and operating-point options can move their figures as they move this benc
 a printed digit of a transient figure, the AC capacitances by 2e-5 (model: K_VCO and through it bw_mhz, pm_deg, jitter_ps, lock_us; pfdcp: spur_dbc
 through the largest local K_VCO; lock and settle: the band and vc the search and the curve give,
 and through them step_err_pct, f_err_ppm, pfd_err_ps, lock_us), and in quad by hundredths of a
-degree (a start from seeded noise).
+degree (a start from seeded noise). The model and pfdcp benches at ss (`signoff sim
+signoff/sanquadclock.toml model --corner ss`, pfdcp likewise, at 3efaebf and f6fb3cc) read every
+printed figure the same as the baseline's sign-off run; model took 239.9 -> 228.1 CPU-s beside
+a run of the baseline's export (34b3922), its tuning curve one point shorter (osc.osc_curve);
+lock and settle were not run.
 
 ## quad
 
