@@ -306,11 +306,11 @@ run side by side.
 | corner | baseline run (fcc945c) | before, beside (34b3922) | after | change against before, beside |
 |---|---|---|---|---|
 | ss | 646.8 | 638.2 | 512.0 (4c30bf4) | -19.8 % |
-| tt | 679.6 | 673.0 | 569.4 (919bca8); 557.5 (2234d9f) | -15.4 % |
+| tt | 679.6 | 673.0 | 507.2 (f6fb3cc); 569.4 (919bca8); 557.5 (2234d9f) | -15.4 to -24.6 % |
 | ff | 676.1 | 739.1 | 574.7 (4c30bf4) | -22.2 % |
-| sum | 2,002.5 | 2,050.3 | 1,656.1 | -19.2 % |
+| sum | 2,002.5 | 2,050.3 | 1,593.9 to 1,656.1 | -19.2 to -22.3 % |
 
-At 4c30bf4 and 919bca8 (the same benches and decks) every row's figure of osc, quad, ron and
+At 4c30bf4, 919bca8 and f6fb3cc (the same decks and runs) every row's figure of osc, quad, ron and
 p1 at ss, tt and ff against the baseline's sign-off run: 58 figures, all within their bench's
 tolerance; 56 read the same to every printed digit, quadrature_from_inphase at tt moved by
 -0.012 deg (tolerance 0.5) and startup_gain at tt by -8e-5 (0.5 %)
