@@ -35,11 +35,16 @@ T_RANGE = 6e-9              # at codes 0 and 63: 3.5 ns settling, then a window
 W_RAW = 8e-9                # untrimmed window (32 cycles), the end of the first step (trial 32)
 W_FIN = 5e-9                # window at the final code (20 cycles), ending where W_RAW ends
 W_STEP = 2.5e-9             # window at the end of each trim step and range end (10 cycles)
-PRE_TOL = 0.01              # deg: the two search runs' tank lag before the search (2-4 ns,
-                            # the same deck up to 4.5 ns) agrees within this, or they drew
-                            # different mismatch
-RUNS = ("c0", "c1", "fin")  # a sample's runs: chop phase 0's search, chop phase 1's, final code
-NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "vbn"]
+NREAD = 1                   # reference cycles from the chop switch to chop 1's first reading,
+                            # the code held: x is 90-95 % of the way there; what is left is on the
+                            # side x came from, chop 0's threshold, so the decision is the settled
+                            # one (doc/benches.md, section iq)
+SLACK = 2                   # decisions chop 1's walk may take beyond bisecting its bracket
+STEPS_MAX = 7 + SLACK       # chop 1's decisions at most: its first reading, then the budget
+RUNS = ("search", "fin")    # a sample's runs: the search (chop 0, then chop 1), the final code
+NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "vbn", "cp", "cn"]
+X_TOL = 1e-3                # codes: the deck's predicted crossing against walk_next's, from the
+                            # readings as the deck prints them (6 digits)
 
 
 def coil_mismatch(seed):
@@ -74,6 +79,104 @@ def final_code(flip0, flip1):
     return (flip0 + flip1 + 1) // 2
 
 
+def nbits(w):
+    """Decisions a bisection takes to close a bracket of w codes to two adjacent ones."""
+    n, span = 0, 1
+    while span < w:
+        span, n = 2 * span, n + 1
+    return n
+
+
+def threshold(readings):
+    """Chop 0's readings [(code, x, below)] in the order read (the binary search): its flip code,
+    the least-squares slope s0 of x over the codes, and the comparator's threshold in x, the mean
+    of the readings at the flip code and the next (the codes read below rise and those read
+    above fall, so these are the last of each); at an end of the trim, the one reading that
+    exists plus half a code of the slope."""
+    c = np.array([r[0] for r in readings], float)
+    x = np.array([r[1] for r in readings], float)
+    n = len(c)
+    s0 = (n * np.sum(c * x) - np.sum(c) * np.sum(x)) / (n * np.sum(c * c) - np.sum(c) ** 2)
+    below = [r for r in readings if r[2]]
+    above = [r for r in readings if not r[2]]
+    flip = below[-1][0] if below else 0
+    if below and above:
+        vth = (below[-1][1] + above[-1][1]) / 2
+    elif below:
+        vth = below[-1][1] + s0 / 2
+    else:
+        vth = above[-1][1] - s0 / 2
+    return flip, float(s0), float(vth)
+
+
+def bracket(readings):
+    """Chop 1's bracket from its readings [(code, x, below)] in the order read: lo, the highest
+    code read below (0 before any: the binary search never reads code 0), hi, the lowest read
+    above (64 before any), each with its reading (None before any) and the one it replaced."""
+    b = dict(lo=0, hi=64, x_lo=None, x_hi=None, plo=0, phi=64, x_plo=None, x_phi=None)
+    for c, x, below in readings:
+        if below:
+            b.update(plo=b["lo"], x_plo=b["x_lo"], lo=c, x_lo=x)
+        else:
+            b.update(phi=b["hi"], x_phi=b["x_hi"], hi=c, x_hi=x)
+    return b
+
+
+def walk_next(readings, vth, s1, slack=SLACK, r=None):
+    """Chop 1's walk, as the deck's control block takes it: from the readings so far (the first
+    at the code chop 0 ended on), None when a code c reads below and c + 1 above (the flip is
+    then bracket(readings)["lo"]), else (the next code, the predicted crossing r, how: 1 the
+    walk, 2 bisection). r: the crossing as the deck computed it (the replay), else computed
+    here. The crossing is where x meets the threshold: between readings on both sides by their
+    line; from one side, from its nearest reading with the slope of its last two readings (two
+    codes apart or more, with the sign of s1), else s1 (chop 0's slope, sign turned). The code
+    is the one nearest the crossing inside the bracket. The guard: a code whose worse outcome
+    would leave more to bisect than the budget (bisecting the bracket after the first reading,
+    plus slack) holds is replaced by the bracket's middle."""
+    b = bracket(readings)
+    lo, hi = b["lo"], b["hi"]
+    if hi - lo <= 1:
+        return None
+    budget = nbits(bracket(readings[:1])["hi"] - bracket(readings[:1])["lo"]) + slack
+    nwalk = len(readings) - 1
+    if r is None:
+        if b["x_lo"] is not None and b["x_hi"] is not None:
+            if (b["x_hi"] - b["x_lo"]) * s1 > 0:
+                r = lo + (vth - b["x_lo"]) * (hi - lo) / (b["x_hi"] - b["x_lo"])
+            else:
+                r = (lo + hi) / 2
+        else:
+            s = s1
+            if b["x_lo"] is not None:
+                cb, xb = lo, b["x_lo"]
+                if b["x_plo"] is not None and lo - b["plo"] > 1.5:
+                    s2 = (b["x_lo"] - b["x_plo"]) / (lo - b["plo"])
+                    s = s2 if s2 * s1 > 0 else s
+            else:
+                cb, xb = hi, b["x_hi"]
+                if b["x_phi"] is not None and b["phi"] - hi > 1.5:
+                    s2 = (b["x_phi"] - b["x_hi"]) / (b["phi"] - hi)
+                    s = s2 if s2 * s1 > 0 else s
+            r = cb + (vth - xb) / s if s != 0 else (lo + hi) / 2
+        r = min(max(r, -1000.0), 1000.0)
+    code = min(max(int(np.floor(r + 0.5)), lo + 1), hi - 1)
+    how = 1
+    if nwalk + 1 + nbits(max(code - lo, hi - code)) > budget:
+        code, how = (lo + hi) // 2, 2
+    return code, r, how
+
+
+def binary_search(below):
+    """The logic's search over the 6-bit code from code 0 (rtl/sqc_trim.sv): below(code) is the
+    decision at a trial code; the result and the codes it read."""
+    code, seen = 0, []
+    for bit in (32, 16, 8, 4, 2, 1):
+        seen.append(code + bit)
+        if below(code + bit):
+            code += bit
+    return code, seen
+
+
 def t_untrimmed(nwait):
     """End of the untrimmed window (s): the decision edge of step 0 (trial 32). The final code's
     run ends its window at the same time from its start."""
@@ -81,10 +184,12 @@ def t_untrimmed(nwait):
 
 
 def t_stop(run, nwait, do_range):
-    """End of a run (s): a chop phase's search after its six steps; the final code's run at the
-    end of its window, then T_RANGE at code 0 and T_RANGE at code 63 where the ends are visited."""
-    if run in ("c0", "c1"):
-        return T_SEARCH + 6 * nwait * 8e-9
+    """End of a run (s): the search's transient runs no further than chop 0's six steps, chop 1's
+    first reading and its budget's decisions at most (the deck stops at its last decision
+    edge); the final code's run at the end of its window, then T_RANGE at code 0 and T_RANGE at
+    code 63 where the ends are visited."""
+    if run == "search":
+        return T_SEARCH + 6 * nwait * 8e-9 + NREAD * 8e-9 + (STEPS_MAX - 1) * nwait * 8e-9
     if run == "fin":
         return t_untrimmed(nwait) + 2 * T_RANGE * int(do_range)
     raise ValueError(f"no run {run}")
@@ -137,7 +242,7 @@ def main():
     out = {}
     wall0 = time.time()
     try:
-        # one netlist and header for the sample's three runs (each in a sub-folder of its own):
+        # one netlist and header for the sample's two runs (each in a sub-folder of its own):
         # the same files give the same mismatch draw
         E.write_includes(d, CELLS, None if os.environ.get("SIGNOFF_HEADER") else seed)
         mismatch_coils(d / "bench_cells.spice")
@@ -152,35 +257,60 @@ def main():
                 shutil.copy(d / f, sub[r] / f)
         common = dict(VDD=vdd, IBIAS=E.unit_bias(d), BAND=BAND, TBAND=Q.tail_map()[BAND], AMP=Q.amp_code(),
                       VC=VC, KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
-                      T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, T_RANGE=T_RANGE,
-                      RANGE=int(do_range), TSTEP=("1.25p" if a.fine else "5p"))
+                      T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, NREAD=NREAD, SLACK=SLACK,
+                      T_RANGE=T_RANGE, RANGE=int(do_range), TSTEP=("1.25p" if a.fine else "5p"))
 
-        def run(r, phase, trim0):
-            return E.run_deck(sub[r], "iq", PHASE=phase, TRIM0=trim0, TSTOP=t_stop(r, a.nwait, do_range),
+        def run(r, search, trim0):
+            return E.run_deck(sub[r], "iq", SEARCH=search, TRIM0=trim0, TSTOP=t_stop(r, a.nwait, do_range),
                               timeout=1800, **common)
-        # the two chop phases' searches side by side, then the final code in a short run
-        log = dict(zip(("c0", "c1"), Q.run_parallel([lambda: run("c0", 0, 32), lambda: run("c1", 1, 32)],
-                                                    workers=2)))
-        v = {r: E.values(log[r]) for r in ("c0", "c1")}
-        for r in ("c0", "c1"):
-            for k in ("sense_rd", "flip", "t_end"):
-                if k not in v[r]:
-                    raise RuntimeError(f"{k} not printed by the deck (run {r})")
-        flip0, flip1 = int(v["c0"]["flip"]), int(v["c1"]["flip"])
+        # the search (chop 0, then chop 1 in the same transient), then the final code in a short run
+        log = {"search": run("search", 1, 32)}
+        v = {"search": E.values(log["search"])}
+        for k in ("sense_rd", "flip", "flip1", "s0", "vth", "t_end"):
+            if k not in v["search"]:
+                raise RuntimeError(f"{k} not printed by the deck (run search)")
+        flip0, flip1 = int(v["search"]["flip"]), int(v["search"]["flip1"])
         final = final_code(flip0, flip1)
-        log["fin"] = run("fin", -1, final)
+        log["fin"] = run("fin", 0, final)
         v["fin"] = E.values(log["fin"])
         for k in ("sense_rd", "t_c0", "t_c63", "t_end"):
             if k not in v["fin"]:
                 raise RuntimeError(f"{k} not printed by the deck (run fin)")
         if len({int(v[r]["sense_rd"]) for r in RUNS}) != 1:
             raise RuntimeError("the sample's runs read different rotation senses")
-        steps = []
-        for r, ph in (("c0", "0"), ("c1", "1")):
-            st = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+)", log[r], re.M)
-            if len(st) != 6 or any(x[1] != ph for x in st):
-                raise RuntimeError(f"{len(st)} trim steps of chop phase {ph} logged, 6 expected")
-            steps += [(r,) + x for x in st]
+        st = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+) r (\S+) how (\d+)",
+                        log["search"], re.M)
+        steps = [("search",) + x for x in st]
+        st0 = [s for s in steps if s[2] == "0"]
+        st1 = [s for s in steps if s[2] == "1"]
+        if len(st0) != 6 or steps[:6] != st0:
+            raise RuntimeError(f"{len(st0)} trim steps of chop phase 0 logged first, 6 expected")
+        if not 1 <= len(st1) <= STEPS_MAX or len(steps) != 6 + len(st1):
+            raise RuntimeError(f"{len(st1)} decisions of chop phase 1 logged, 1 to {STEPS_MAX} expected")
+        # chop 0's readings give the deck's threshold and slope; chop 1's walk, replayed by
+        # walk_next on the readings as the deck printed them, takes the same codes and ends on
+        # the deck's flip: the code c read below with c + 1 read above (ends as the logic's
+        # search reads them); a decision is the logic's (dec, chop 1 below for dec = 0)
+        rd0 = [(int(s[3]), float(s[7]), s[4] == "1") for s in st0]
+        rd1 = [(int(s[3]), float(s[7]), s[4] == "0") for s in st1]
+        f0, s0, vth = threshold(rd0)
+        if f0 != flip0:
+            raise RuntimeError(f"chop 0's readings give flip {f0}, the deck {flip0}")
+        for name, mine, deck in (("s0", s0, v["search"]["s0"]), ("vth", vth, v["search"]["vth"])):
+            if abs(mine - deck) > 1e-4 * abs(deck) + 1e-7:
+                raise RuntimeError(f"chop 0's {name}: {mine:.6g} from the readings, {deck:.6g} in the deck")
+        if rd1[0][0] != int(st0[-1][3]):
+            raise RuntimeError("chop 1's first reading is not at chop 0's last code")
+        for i in range(1, len(rd1)):
+            r_deck = float(st1[i][8])
+            nxt = walk_next(rd1[:i], vth, -s0)
+            nxt_deck = walk_next(rd1[:i], vth, -s0, r=r_deck)
+            if nxt is None or abs(nxt[1] - r_deck) > X_TOL * max(1.0, abs(r_deck)) \
+                    or nxt_deck[0] != rd1[i][0] or nxt_deck[2] != int(st1[i][9]):
+                raise RuntimeError(f"chop 1's step {i}: the deck took code {rd1[i][0]} (crossing {r_deck:.4f}), "
+                                   f"walk_next {nxt}")
+        if walk_next(rd1, vth, -s0) is not None or bracket(rd1)["lo"] != flip1:
+            raise RuntimeError(f"chop 1's walk did not end on an adjacent pair at the deck's flip {flip1}")
         # A decision read mid-rail (0.2-0.8 vdd, 0.5 ns after its clk edge): the comparator's input
         # was within its resolution of the null and it is still regenerating. The logic reads dec
         # through a two-flop synchroniser (rtl/sqc_trim.sv, u_dec), which resolves such a level to
@@ -194,19 +324,14 @@ def main():
             raise RuntimeError(f"{n_amb[0]} and {n_amb[1]} detector decisions mid-rail in the two chop phases: "
                                "the detector does not decide")
         w = {r: sm.read_wrdata(sub[r] / "iq.txt", NAMES) for r in RUNS}
-        # the two searches ran the same deck up to T_SEARCH: their tanks' lag before it agrees
-        pre = {r: window(w[r], T_SENSE - 2e-9, T_SENSE) for r in ("c0", "c1")}
-        tank_pre, pre1 = (sm.iq_phase(x["time"], x["ip"], x["in"], x["qp"], x["qn"])[0] for x in pre.values())
-        if abs(tank_pre - pre1) > PRE_TOL:
-            raise RuntimeError(f"the two search runs' tank lag before the search differs by {abs(tank_pre - pre1):.4f} deg: "
-                               "not the same mismatch")
+        pre = window(w["search"], T_SENSE - 2e-9, T_SENSE)
+        tank_pre = sm.iq_phase(pre["time"], pre["ip"], pre["in"], pre["qp"], pre["qn"])[0]
         # step 0 tries code 32, the mid code the oscillator started at: its end is untrimmed
         t_raw = t_untrimmed(a.nwait)
-        if int(steps[0][3]) != 32 or int(steps[6][3]) != 32:
+        if int(steps[0][3]) != 32:
             raise RuntimeError("the first trial code is not the mid code")
-        raw = window(w["c0"], t_raw - W_RAW, t_raw)
-        half = [window(w["c0"], t_raw - W_RAW, t_raw - W_RAW / 2), window(w["c0"], t_raw - W_RAW / 2, t_raw)]
-        raw1 = window(w["c1"], t_raw - W_RAW, t_raw)
+        raw = window(w["search"], t_raw - W_RAW, t_raw)
+        half = [window(w["search"], t_raw - W_RAW, t_raw - W_RAW / 2), window(w["search"], t_raw - W_RAW / 2, t_raw)]
         t_c0 = v["fin"]["t_c0"]
         if abs(t_c0 - t_raw) > 1e-12:
             raise RuntimeError("the final code's window does not end where the untrimmed one does")
@@ -229,10 +354,11 @@ def main():
         got = np.median(fin["tcode"])
         if abs(got - final) > 0.01:
             raise RuntimeError(f"trim code {got:.2f} in the final code's window, {final} set")
-        c = np.array(codes[:12])
-        e = np.array(lags[:12])
-        # the local step: the slope over the codes visited within 8 of the final code; where the
-        # two chop phases' flips lie far apart (their midpoint, the final code, far from both), over
+        c = np.array(codes[:len(steps)])
+        e = np.array(lags[:len(steps)])
+        # the local step: the slope over the codes the search visited (both chop phases) within 8
+        # of the final code; where the two chop phases' flips lie far apart (their midpoint, the
+        # final code, far from both), over
         # the two visited codes nearest it, and the span it took is printed with it
         dist = np.abs(c - final)
         span = 8
@@ -243,7 +369,6 @@ def main():
         near = dist <= span
         step_local = -np.polyfit(c[near], e[near], 1)[0]
         tank_r, _, _ = sm.iq_phase(raw["time"], raw["ip"], raw["in"], raw["qp"], raw["qn"])
-        lag_r1 = out_lag(raw1)
         duty_i = 100 * sm.duty(raw["time"], raw["i"], raw["ib"])
         duty_q = 100 * sm.duty(raw["time"], raw["q"], raw["qb"])
         f0 = sm.frequency(raw["time"], raw["ip"], raw["in"])
@@ -253,7 +378,7 @@ def main():
     out["lmm_i_pct"] = 100 * lmi
     out["lmm_q_pct"] = 100 * lmq
     out["start_lag"] = int(start == "lag")
-    out["sense"] = int(v["c0"]["sense_rd"])
+    out["sense"] = int(v["search"]["sense_rd"])
     out["f_ghz"] = f0 / 1e9
     out["tank_lag_pre_deg"] = tank_pre
     out["tank_lag_deg"] = tank_r
@@ -261,8 +386,6 @@ def main():
     out["raw_err_signed_deg"] = lag_r - 90.0
     out["raw_err_deg"] = abs(lag_r - 90.0)
     out["raw_drift_deg"] = drift
-    out["raw_lag_c1_deg"] = lag_r1
-    out["runs_pre_diff_deg"] = abs(tank_pre - pre1)
     out["duty_i_pct"] = duty_i
     out["duty_q_pct"] = duty_q
     out["flip_c0"] = flip0
@@ -275,6 +398,12 @@ def main():
     out["drift_deg"] = fin_drift
     out["dec_midrail"] = sum(n_amb)
     out["nwait"] = a.nwait
+    out["walk_steps"] = len(st1)
+    out["walk_bisect"] = sum(1 for s in st1 if s[9] == "2")
+    out["walk_first_code"] = rd1[1][0] if len(rd1) > 1 else -1
+    out["thr_mv"] = 1e3 * vth
+    out["slope_c0_mv"] = 1e3 * s0
+    out["x_c1_read_mv"] = 1e3 * rd1[0][1]
     out["trim_step_local_deg"] = step_local
     out["trim_step_local_span"] = span
     if do_range:

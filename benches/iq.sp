@@ -3,10 +3,10 @@
 * ==========================================================================
 * The oscillator with its real loads, the detector and the sense flip-flop; the control block
 * is the logic's stand-in (sense read, qflip, trim search on the detector's decisions). One
-* sample is three runs of this deck on the same netlist and header (the same mismatch): the
-* search of chop phase 0 and that of chop phase 1, side by side (PHASE = 0, 1), then the final
-* code held from the start (PHASE = -1, TRIM0 = the final code). Each run is one transient.
-* Method and timeline: doc/benches.md, section iq.
+* sample is two runs of this deck on the same netlist and header (the same mismatch): the
+* search (SEARCH = 1: chop phase 0's binary search, then chop phase 1's walk in the same
+* transient), then the final code held from the start (SEARCH = 0, TRIM0 = the final code).
+* Each run is one transient. Method and timeline: doc/benches.md, section iq.
 
 .param VDD=1.8  ; supply of the corner (the driver sets it)
 .param BAND=8  ; main band code; the tail code follows the fixed map
@@ -18,12 +18,14 @@
 .param LMM_I=0  ; coil mismatch of core I's main coil (fraction of L)
 .param LMM_Q=0  ; coil mismatch of core Q's main coil
 .param TRIM0=32  ; trim code from the start: 32 (mid, the untrimmed state) or the final code
-.param PHASE=0  ; the chop phase this run searches (0, 1), or -1: the final code's run
+.param SEARCH=1  ; 1: the search run (chop 0, then chop 1); 0: the final code's run
 .param DIR=1  ; 1: the chop-0 decision is 1 below the flip code (trim raises C on I)
 .param TSTEP=5p  ; largest time step: 50 a cycle
 .param T_SENSE=4n  ; the sequencer stand-in reads sense, sets qflip = not sense
 .param T_SEARCH=4.5n  ; first trim step (just after a decision edge of clk)
 .param NWAIT=2  ; reference cycles a trim step (a decision at the last edge read)
+.param NREAD=1  ; reference cycles from the chop switch to chop 1's first reading (the code held)
+.param SLACK=2  ; decisions the walk may take beyond bisecting chop 1's bracket after that reading
 .param T_RANGE=6n  ; at each end of the trim code (0, 63): settling and a window
 .param RANGE=1  ; final code's run: 1 visits the trim code's ends after its window (the reach)
 .param TSTOP=120n  ; end of the run (the driver sets it from the run's timeline)
@@ -33,7 +35,9 @@
 .csparam tsense={T_SENSE}
 .csparam tsearch={T_SEARCH}
 .csparam tdec={NWAIT*8n}
-.csparam phase={PHASE}
+.csparam search={SEARCH}
+.csparam tread={NREAD*8n}
+.csparam slack={SLACK}
 .csparam tc0={T_SEARCH+NWAIT*8n-0.5n}
 .csparam trange={T_RANGE}
 .csparam do_range={RANGE}
@@ -103,7 +107,8 @@ Vclk clk 0 pulse(0 {VDD} {T_SEARCH-0.5n-8n*floor((T_SEARCH-0.5n)/8n)} 30p 30p 3.
 Vqflip qflip 0 dc 0
 Vchop chop 0 dc 0
 
-.save v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(sense) v(tcode) v(vbn)
+* the comparator's input (the detector's filtered product, cp - cn): the walk reads it
+.save v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(sense) v(tcode) v(vbn) v(xdet.cp) v(xdet.cn)
 .tran {TSTEP} {TSTOP} 0 {TSTEP}
 
 .control
@@ -117,19 +122,30 @@ let sense_rd = v(sense)[length(time)-1] gt vdd_v/2
 let qflip_v = (1 - sense_rd)*vdd_v
 alter vqflip dc = $&qflip_v
 print sense_rd
-if phase > -0.5
-  * trim search in chop phase PHASE: a binary search over the 6-bit code from code 0; the
-  * decision of the last clk edge of each step (read 0.5 ns after it) keeps or drops the
-  * trial bit
+if search > 0.5
+  * --- chop phase 0: the logic's binary search over the 6-bit code from code 0; the decision
+  *     of the last clk edge of each step (read 0.5 ns after it) keeps or drops the trial bit.
+  *     Each reading also averages the comparator's input x = cp - cn over the nanosecond
+  *     before its decision edge (clk low: the comparator precharges, its input is quiet).
   delete all
   stop when time > $&tsearch
   resume
-  let chop_v = phase*vdd_v
+  let chop_v = 0
   alter vchop dc = $&chop_v
   let tnext = tsearch
-  let k = 6*phase
+  let k = 0
   let code = 0
   let bit = 32
+  * sums of the least-squares line x(code) over chop 0's readings: its slope s0
+  let n_s = 0
+  let sc = 0
+  let sx = 0
+  let scc = 0
+  let scx = 0
+  let x_b0 = 0
+  let x_a0 = 0
+  let got_b0 = 0
+  let got_a0 = 0
   while bit > 0.5
     let trial = code + bit
     alter vtcode dc = $&trial
@@ -140,25 +156,191 @@ if phase > -0.5
     let dv = v(dec)[length(time)-1]
     let dd = dv gt vdd_v/2
     let amb = (dv gt 0.2*vdd_v) and (dv lt 0.8*vdd_v)
-    * keep the bit while the trial code is still below the flip in this chop phase
+    let ta = tnext - 1.5n
+    let tb = tnext - 0.5n
+    meas tran xcp avg v(xdet.cp) from=$&ta to=$&tb
+    meas tran xcn avg v(xdet.cn) from=$&ta to=$&tb
+    let xr = xcp - xcn
+    let n_s = n_s + 1
+    let sc = sc + trial
+    let sx = sx + xr
+    let scc = scc + trial*trial
+    let scx = scx + trial*xr
+    * keep the bit while the trial code is still below the flip; the codes read below rise and
+    * those read above fall, so the last of each are the flip code and the next
     let below = (dd eq dir)
-    if phase > 0.5
-      let below = (dd ne dir)
-    end
     if below
       let code = trial
+      let x_b0 = xr
+      let got_b0 = 1
+    else
+      let x_a0 = xr
+      let got_a0 = 1
     end
-    echo step $&k ph $&phase trial $&trial dec $&dd amb $&amb t $&tnext
+    echo step $&k ph 0 trial $&trial dec $&dd amb $&amb t $&tnext x $&xr r 0 how 0
     let k = k + 1
     let bit = bit/2
   end
-  * the last step's decision edge is the end of the run (TSTOP): no resume after it, which
-  * would start the transient again
   let flip = code
   print flip
+  * --- the comparator's threshold in x, bracketed by chop 0's readings at the flip code and
+  *     the next (half a code of the slope past the one that exists at an end of the trim)
+  let s0 = (n_s*scx - sc*sx)/(n_s*scc - sc*sc)
+  if got_b0 and got_a0
+    let vth = (x_b0 + x_a0)/2
+  else
+    if got_b0
+      let vth = x_b0 + s0/2
+    else
+      let vth = x_a0 - s0/2
+    end
+  end
+  * chop 1 turns the sign of the phase term and not the offset: x's slope there is -s0
+  let s1 = -s0
+  print s0 vth
+  * --- chop phase 1: set chop, keep the code (chop 0's last trial), read x and the decision
+  *     NREAD cycles later; then walk to the flip: the code where x crosses the threshold,
+  *     predicted from the readings, until a code c reads below and c + 1 above (code 0 is
+  *     never read: 1 read above gives 0; 63 read below gives 63)
+  let chop_v = vdd_v
+  alter vchop dc = $&chop_v
+  let lo = 0
+  let hi = 64
+  let x_lo = 0
+  let x_hi = 0
+  let got_lo = 0
+  let got_hi = 0
+  let plo = 0
+  let phi = 0
+  let x_plo = 0
+  let x_phi = 0
+  let got_plo = 0
+  let got_phi = 0
+  let p = trial
+  let r = 0
+  let how = 0
+  let tstep1 = tread
+  let nwalk = -1
+  let budget = 0
+  while hi - lo gt 1
+    let tnext = tnext + tstep1
+    delete all
+    stop when time > $&tnext
+    resume
+    let dv = v(dec)[length(time)-1]
+    let dd = dv gt vdd_v/2
+    let amb = (dv gt 0.2*vdd_v) and (dv lt 0.8*vdd_v)
+    let ta = tnext - 1.5n
+    let tb = tnext - 0.5n
+    meas tran xcp avg v(xdet.cp) from=$&ta to=$&tb
+    meas tran xcn avg v(xdet.cn) from=$&ta to=$&tb
+    let xr = xcp - xcn
+    echo step $&k ph 1 trial $&p dec $&dd amb $&amb t $&tnext x $&xr r $&r how $&how
+    let k = k + 1
+    let nwalk = nwalk + 1
+    * chop 1: below the flip the decision is the other one
+    if dd ne dir
+      let plo = lo
+      let x_plo = x_lo
+      let got_plo = got_lo
+      let lo = p
+      let x_lo = xr
+      let got_lo = 1
+    else
+      let phi = hi
+      let x_phi = x_hi
+      let got_phi = got_hi
+      let hi = p
+      let x_hi = xr
+      let got_hi = 1
+    end
+    if nwalk lt 0.5
+      * the walk's budget: bisecting this bracket, plus SLACK
+      let w = 1
+      let budget = slack
+      while w lt hi - lo
+        let w = 2*w
+        let budget = budget + 1
+      end
+    end
+    if hi - lo gt 1
+      * the crossing: between readings on both sides, by their line; from one side, by the
+      * slope of its last two readings (2 codes apart or more, with the sign of s1), else s1
+      if got_lo and got_hi
+        * (readings that do not straddle the threshold, or equal ones: the bracket's middle)
+        if (x_hi - x_lo)*s1 gt 0
+          let r = lo + (vth - x_lo)*(hi - lo)/(x_hi - x_lo)
+        else
+          let r = (lo + hi)/2
+        end
+      else
+        * from one side: its nearest reading (the bracket's end) and the slope
+        let s = s1
+        if got_lo
+          let c_b = lo
+          let x_b = x_lo
+          if got_plo and (lo - plo gt 1.5)
+            let s2 = (x_lo - x_plo)/(lo - plo)
+            if s2*s1 gt 0
+              let s = s2
+            end
+          end
+        else
+          let c_b = hi
+          let x_b = x_hi
+          if got_phi and (phi - hi gt 1.5)
+            let s2 = (x_phi - x_hi)/(phi - hi)
+            if s2*s1 gt 0
+              let s = s2
+            end
+          end
+        end
+        let r = (lo + hi)/2
+        if s ne 0
+          let r = c_b + (vth - x_b)/s
+        end
+      end
+      if r gt 1000
+        let r = 1000
+      end
+      if r lt -1000
+        let r = -1000
+      end
+      let p = floor(r + 0.5)
+      if p lt lo + 1
+        let p = lo + 1
+      end
+      if p gt hi - 1
+        let p = hi - 1
+      end
+      let how = 1
+      * the guard: a prediction whose worse outcome leaves more to bisect than the budget
+      * holds is replaced by bisection
+      let wmax = p - lo
+      if hi - p gt wmax
+        let wmax = hi - p
+      end
+      let w = 1
+      let nb = 0
+      while w lt wmax
+        let w = 2*w
+        let nb = nb + 1
+      end
+      if nwalk + 1 + nb gt budget
+        let p = floor((lo + hi)/2)
+        let how = 2
+      end
+      alter vtcode dc = $&p
+      let tstep1 = tdec
+    end
+  end
+  * the last decision edge is the end of the run: no resume after it, which would start the
+  * transient again
+  let flip1 = lo
+  print flip1
 else
   * the final code, held from the start (TRIM0); its window ends at t_c0, the time the
-  * untrimmed window ends in the search runs; then the trim range: the code's ends,
+  * untrimmed window ends in the search run; then the trim range: the code's ends,
   * T_RANGE each
   let t_c0 = tc0
   let t_c63 = t_c0 + trange
@@ -178,6 +360,6 @@ else
 end
 let t_end = time[length(time)-1]
 print t_end
-wrdata iq.txt v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(tcode) v(vbn)
+wrdata iq.txt v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(tcode) v(vbn) v(xdet.cp) v(xdet.cn)
 .endc
 .end
