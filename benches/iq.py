@@ -40,6 +40,9 @@ NREAD = 1                   # reference cycles from the chop switch to chop 1's 
                             # side x came from, chop 0's threshold, so the decision is the settled
                             # one (doc/benches.md, section iq)
 SLACK = 2                   # decisions chop 1's walk may take beyond bisecting its bracket
+JUMP_SETTLED = 2            # codes: a reading this near the code before is settled (the walk)
+FAR = 4                     # codes: a settled reading that puts the crossing this far sends the
+                            # walk there, nearer ones go one code on
 STEPS_MAX = 7 + SLACK       # chop 1's decisions at most: its first reading, then the budget
 RUNS = ("search", "fin")    # a sample's runs: the search (chop 0, then chop 1), the final code
 NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "vbn", "cp", "cn"]
@@ -125,42 +128,37 @@ def bracket(readings):
 def walk_next(readings, vth, s1, slack=SLACK, r=None):
     """Chop 1's walk, as the deck's control block takes it: from the readings so far (the first
     at the code chop 0 ended on), None when a code c reads below and c + 1 above (the flip is
-    then bracket(readings)["lo"]), else (the next code, the predicted crossing r, how: 1 the
-    walk, 2 bisection). r: the crossing as the deck computed it (the replay), else computed
-    here. The crossing is where x meets the threshold: between readings on both sides by their
-    line; from one side, from its nearest reading with the slope of its last two readings (two
-    codes apart or more, with the sign of s1), else s1 (chop 0's slope, sign turned). The code
-    is the one nearest the crossing inside the bracket. The guard: a code whose worse outcome
+    then bracket(readings)["lo"]), else (the next code, the crossing r predicted from the latest
+    reading, how: 1 a jump to the prediction, 2 bisection, 3 one code on). r: the crossing as
+    the deck computed it (the replay), else computed here: r = c + (vth - x) / s1, s1 chop 0's
+    slope with its sign turned. The first step jumps to the code nearest r. Later steps go one
+    code on in the direction the last decision gives, unless the last reading is a settled one
+    (its code JUMP_SETTLED or fewer from the one before) that puts the crossing FAR codes or more
+    away that way: then to the code nearest r. A reading taken two cycles after a larger jump
+    still holds part of the step before (the tanks' phase creeps): its x would pull the
+    prediction back. The code stays inside the bracket. The guard: a code whose worse outcome
     would leave more to bisect than the budget (bisecting the bracket after the first reading,
     plus slack) holds is replaced by the bracket's middle."""
     b = bracket(readings)
     lo, hi = b["lo"], b["hi"]
     if hi - lo <= 1:
         return None
-    budget = nbits(bracket(readings[:1])["hi"] - bracket(readings[:1])["lo"]) + slack
+    b1 = bracket(readings[:1])
+    budget = nbits(b1["hi"] - b1["lo"]) + slack
     nwalk = len(readings) - 1
+    c, x, below = readings[-1]
     if r is None:
-        if b["x_lo"] is not None and b["x_hi"] is not None:
-            if (b["x_hi"] - b["x_lo"]) * s1 > 0:
-                r = lo + (vth - b["x_lo"]) * (hi - lo) / (b["x_hi"] - b["x_lo"])
-            else:
-                r = (lo + hi) / 2
-        else:
-            s = s1
-            if b["x_lo"] is not None:
-                cb, xb = lo, b["x_lo"]
-                if b["x_plo"] is not None and lo - b["plo"] > 1.5:
-                    s2 = (b["x_lo"] - b["x_plo"]) / (lo - b["plo"])
-                    s = s2 if s2 * s1 > 0 else s
-            else:
-                cb, xb = hi, b["x_hi"]
-                if b["x_phi"] is not None and b["phi"] - hi > 1.5:
-                    s2 = (b["x_phi"] - b["x_hi"]) / (b["phi"] - hi)
-                    s = s2 if s2 * s1 > 0 else s
-            r = cb + (vth - xb) / s if s != 0 else (lo + hi) / 2
+        r = c + (vth - x) / s1 if s1 != 0 else (lo + hi) / 2
         r = min(max(r, -1000.0), 1000.0)
-    code = min(max(int(np.floor(r + 0.5)), lo + 1), hi - 1)
-    how = 1
+    way = 1 if below else -1
+    if nwalk == 0:
+        code, how = int(np.floor(r + 0.5)), 1
+    else:
+        code, how = c + way, 3
+        settled = abs(c - readings[-2][0]) <= JUMP_SETTLED
+        if settled and abs(r - c) >= FAR and (r - c) * way > 0:
+            code, how = int(np.floor(r + 0.5)), 1
+    code = min(max(code, lo + 1), hi - 1)
     if nwalk + 1 + nbits(max(code - lo, hi - code)) > budget:
         code, how = (lo + hi) // 2, 2
     return code, r, how

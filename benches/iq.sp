@@ -26,6 +26,8 @@
 .param NWAIT=2  ; reference cycles a trim step (a decision at the last edge read)
 .param NREAD=1  ; reference cycles from the chop switch to chop 1's first reading (the code held)
 .param SLACK=2  ; decisions the walk may take beyond bisecting chop 1's bracket after that reading
+.param JUMP_SETTLED=2  ; codes: a reading this near the code before is settled
+.param FAR=4  ; codes: a settled reading that puts the crossing this far sends the walk there
 .param T_RANGE=6n  ; at each end of the trim code (0, 63): settling and a window
 .param RANGE=1  ; final code's run: 1 visits the trim code's ends after its window (the reach)
 .param TSTOP=120n  ; end of the run (the driver sets it from the run's timeline)
@@ -38,6 +40,8 @@
 .csparam search={SEARCH}
 .csparam tread={NREAD*8n}
 .csparam slack={SLACK}
+.csparam jsettled={JUMP_SETTLED}
+.csparam far={FAR}
 .csparam tc0={T_SEARCH+NWAIT*8n-0.5n}
 .csparam trange={T_RANGE}
 .csparam do_range={RANGE}
@@ -206,17 +210,8 @@ if search > 0.5
   alter vchop dc = $&chop_v
   let lo = 0
   let hi = 64
-  let x_lo = 0
-  let x_hi = 0
-  let got_lo = 0
-  let got_hi = 0
-  let plo = 0
-  let phi = 0
-  let x_plo = 0
-  let x_phi = 0
-  let got_plo = 0
-  let got_phi = 0
   let p = trial
+  let pc = trial
   let r = 0
   let how = 0
   let tstep1 = tread
@@ -240,19 +235,9 @@ if search > 0.5
     let nwalk = nwalk + 1
     * chop 1: below the flip the decision is the other one
     if dd ne dir
-      let plo = lo
-      let x_plo = x_lo
-      let got_plo = got_lo
       let lo = p
-      let x_lo = xr
-      let got_lo = 1
     else
-      let phi = hi
-      let x_phi = x_hi
-      let got_phi = got_hi
       let hi = p
-      let x_hi = xr
-      let got_hi = 1
     end
     if nwalk lt 0.5
       * the walk's budget: bisecting this bracket, plus SLACK
@@ -264,41 +249,10 @@ if search > 0.5
       end
     end
     if hi - lo gt 1
-      * the crossing: between readings on both sides, by their line; from one side, by the
-      * slope of its last two readings (2 codes apart or more, with the sign of s1), else s1
-      if got_lo and got_hi
-        * (readings that do not straddle the threshold, or equal ones: the bracket's middle)
-        if (x_hi - x_lo)*s1 gt 0
-          let r = lo + (vth - x_lo)*(hi - lo)/(x_hi - x_lo)
-        else
-          let r = (lo + hi)/2
-        end
-      else
-        * from one side: its nearest reading (the bracket's end) and the slope
-        let s = s1
-        if got_lo
-          let c_b = lo
-          let x_b = x_lo
-          if got_plo and (lo - plo gt 1.5)
-            let s2 = (x_lo - x_plo)/(lo - plo)
-            if s2*s1 gt 0
-              let s = s2
-            end
-          end
-        else
-          let c_b = hi
-          let x_b = x_hi
-          if got_phi and (phi - hi gt 1.5)
-            let s2 = (x_phi - x_hi)/(phi - hi)
-            if s2*s1 gt 0
-              let s = s2
-            end
-          end
-        end
-        let r = (lo + hi)/2
-        if s ne 0
-          let r = c_b + (vth - x_b)/s
-        end
+      * the crossing predicted from the latest reading: r = p + (vth - x)/s1
+      let r = (lo + hi)/2
+      if s1 ne 0
+        let r = p + (vth - xr)/s1
       end
       if r gt 1000
         let r = 1000
@@ -306,14 +260,32 @@ if search > 0.5
       if r lt -1000
         let r = -1000
       end
-      let p = floor(r + 0.5)
+      * the way the last decision points: up from a code read below, down from one read above
+      let way = -1
+      if dd ne dir
+        let way = 1
+      end
+      let pn = floor(r + 0.5)
+      let how = 1
+      if nwalk gt 0.5
+        * one code on, unless the last reading is settled (its code JUMP_SETTLED or fewer from
+        * the one before; a reading after a larger jump still holds part of the step before)
+        * and puts the crossing FAR codes or more away that way: then the code nearest r
+        let pn = p + way
+        let how = 3
+        if (abs(p - pc) le jsettled) and (abs(r - p) ge far) and ((r - p)*way gt 0)
+          let pn = floor(r + 0.5)
+          let how = 1
+        end
+      end
+      let pc = p
+      let p = pn
       if p lt lo + 1
         let p = lo + 1
       end
       if p gt hi - 1
         let p = hi - 1
       end
-      let how = 1
       * the guard: a prediction whose worse outcome leaves more to bisect than the budget
       * holds is replaced by bisection
       let wmax = p - lo
