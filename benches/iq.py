@@ -39,8 +39,9 @@ NREAD = 1                   # reference cycles from the chop switch to chop 1's 
                             # the code held: x is 90-95 % of the way there; what is left is on the
                             # side x came from, chop 0's threshold, so the decision is the settled
                             # one (doc/benches.md, section iq)
-SLACK = 2                   # decisions chop 1's walk may take beyond bisecting its bracket
-JUMP_SETTLED = 2            # codes: a reading this near the code before is settled (the walk)
+SLACK = 3                   # decisions chop 1's walk may take beyond the binary search's six
+JUMP_SETTLED = 2            # codes: a reading is settled when its code and the one before each
+                            # lie this near the code before them (the walk)
 FAR = 4                     # codes: a settled reading that puts the crossing this far sends the
                             # walk there, nearer ones go one code on
 STEPS_MAX = 7 + SLACK       # chop 1's decisions at most: its first reading, then the budget
@@ -133,18 +134,17 @@ def walk_next(readings, vth, s1, slack=SLACK, r=None):
     the deck computed it (the replay), else computed here: r = c + (vth - x) / s1, s1 chop 0's
     slope with its sign turned. The first step jumps to the code nearest r. Later steps go one
     code on in the direction the last decision gives, unless the last reading is a settled one
-    (its code JUMP_SETTLED or fewer from the one before) that puts the crossing FAR codes or more
-    away that way: then to the code nearest r. A reading taken two cycles after a larger jump
-    still holds part of the step before (the tanks' phase creeps): its x would pull the
-    prediction back. The code stays inside the bracket. The guard: a code whose worse outcome
-    would leave more to bisect than the budget (bisecting the bracket after the first reading,
-    plus slack) holds is replaced by the bracket's middle."""
+    (its code and the one before each JUMP_SETTLED or fewer from the code before them) that puts
+    the crossing FAR codes or more away that way: then to the code nearest r. A reading after a
+    larger jump, and the next one, still hold part of that jump (the tanks' phase creeps for
+    tens of ns): their x would pull the prediction back. The code stays inside the bracket. The guard: a code whose worse outcome
+    would leave more to bisect than the budget (6 + slack decisions after the first reading, the
+    binary search's six and slack) holds is replaced by the bracket's middle."""
     b = bracket(readings)
     lo, hi = b["lo"], b["hi"]
     if hi - lo <= 1:
         return None
-    b1 = bracket(readings[:1])
-    budget = nbits(b1["hi"] - b1["lo"]) + slack
+    budget = 6 + slack
     nwalk = len(readings) - 1
     c, x, below = readings[-1]
     if r is None:
@@ -155,7 +155,7 @@ def walk_next(readings, vth, s1, slack=SLACK, r=None):
         code, how = int(np.floor(r + 0.5)), 1
     else:
         code, how = c + way, 3
-        settled = abs(c - readings[-2][0]) <= JUMP_SETTLED
+        settled = nwalk >= 2 and all(abs(readings[-j][0] - readings[-j - 1][0]) <= JUMP_SETTLED for j in (1, 2))
         if settled and abs(r - c) >= FAR and (r - c) * way > 0:
             code, how = int(np.floor(r + 0.5)), 1
     code = min(max(code, lo + 1), hi - 1)

@@ -25,8 +25,8 @@
 .param T_SEARCH=4.5n  ; first trim step (just after a decision edge of clk)
 .param NWAIT=2  ; reference cycles a trim step (a decision at the last edge read)
 .param NREAD=1  ; reference cycles from the chop switch to chop 1's first reading (the code held)
-.param SLACK=2  ; decisions the walk may take beyond bisecting chop 1's bracket after that reading
-.param JUMP_SETTLED=2  ; codes: a reading this near the code before is settled
+.param SLACK=3  ; decisions the walk may take beyond the binary search's six after that reading
+.param JUMP_SETTLED=2  ; codes: a reading is settled when its code and the one before lie this near theirs
 .param FAR=4  ; codes: a settled reading that puts the crossing this far sends the walk there
 .param T_RANGE=6n  ; at each end of the trim code (0, 63): settling and a window
 .param RANGE=1  ; final code's run: 1 visits the trim code's ends after its window (the reach)
@@ -212,11 +212,13 @@ if search > 0.5
   let hi = 64
   let p = trial
   let pc = trial
+  let ppc = trial
   let r = 0
   let how = 0
   let tstep1 = tread
   let nwalk = -1
-  let budget = 0
+  * the walk's budget after the first reading: the binary search's six decisions and SLACK
+  let budget = 6 + slack
   while hi - lo gt 1
     let tnext = tnext + tstep1
     delete all
@@ -239,15 +241,6 @@ if search > 0.5
     else
       let hi = p
     end
-    if nwalk lt 0.5
-      * the walk's budget: bisecting this bracket, plus SLACK
-      let w = 1
-      let budget = slack
-      while w lt hi - lo
-        let w = 2*w
-        let budget = budget + 1
-      end
-    end
     if hi - lo gt 1
       * the crossing predicted from the latest reading: r = p + (vth - x)/s1
       let r = (lo + hi)/2
@@ -268,16 +261,19 @@ if search > 0.5
       let pn = floor(r + 0.5)
       let how = 1
       if nwalk gt 0.5
-        * one code on, unless the last reading is settled (its code JUMP_SETTLED or fewer from
-        * the one before; a reading after a larger jump still holds part of the step before)
-        * and puts the crossing FAR codes or more away that way: then the code nearest r
+        * one code on, unless the last reading is settled (its code and the one before each
+        * JUMP_SETTLED or fewer from the code before them: a reading after a larger jump, and the
+        * next one, still hold part of it) and puts the crossing FAR codes or more away that
+        * way: then the code nearest r
         let pn = p + way
         let how = 3
-        if (abs(p - pc) le jsettled) and (abs(r - p) ge far) and ((r - p)*way gt 0)
+        let settled = (nwalk gt 1.5) and (abs(p - pc) le jsettled) and (abs(pc - ppc) le jsettled)
+        if settled and (abs(r - p) ge far) and ((r - p)*way gt 0)
           let pn = floor(r + 0.5)
           let how = 1
         end
       end
+      let ppc = pc
       let pc = p
       let p = pn
       if p lt lo + 1

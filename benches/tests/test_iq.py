@@ -26,7 +26,7 @@ def test_untrimmed_window_ends_at_step_0s_decision_edge():
 
 def test_run_lengths():
     # the search: chop 0's six steps of nwait cycles after T_SEARCH, chop 1's first reading a
-    # cycle later and its budget's steps at most (the deck stops at its last decision)
+    # cycle later and its budget's steps at most (6 + SLACK; the deck stops at its last decision)
     assert iq.t_stop("search", 2, False) == pytest.approx((100.5 + 8 + 16 * (6 + iq.SLACK)) * 1e-9)
     assert iq.t_stop("search", 2, True) == iq.t_stop("search", 2, False)
     # the final code's run: its window's end, then the trim code's ends where they are visited
@@ -105,9 +105,8 @@ def test_walk_finds_the_logics_flip(m, curve):
     for vth in (-3e-3, 0.0, 4e-3):
         f0, f1, rd, ref = search(m, vth, curve=curve)
         assert f1 == ref
-        # never more than the first reading, bisection of the bracket after it, and the slack
-        b1 = iq.bracket(rd[:1])
-        assert len(rd) <= 1 + iq.nbits(b1["hi"] - b1["lo"]) + iq.SLACK
+        # never more than the first reading, the binary search's six and the slack
+        assert len(rd) <= iq.STEPS_MAX
 
 
 def test_walk_on_a_straight_trim_takes_two_decisions_after_the_read():
@@ -138,7 +137,7 @@ def test_guard_bisects_a_bad_slope():
         rd.append((nxt[0], x1(nxt[0]), below1(nxt[0])))
     assert iq.bracket(rd)["lo"] == iq.binary_search(below1)[0]
     assert 2 in hows
-    assert len(rd) <= 1 + iq.nbits(64) + iq.SLACK
+    assert len(rd) <= iq.STEPS_MAX
 
 
 def test_walk_with_noisy_readings_stays_exact():
@@ -155,7 +154,7 @@ def test_walk_with_noisy_readings_stays_exact():
         while (nxt := iq.walk_next(rd, th, -s0)) is not None:
             rd.append((nxt[0], x1(nxt[0]) + noise(0), below1(nxt[0])))
         assert iq.bracket(rd)["lo"] == iq.binary_search(below1)[0]
-        assert len(rd) <= 1 + iq.nbits(64) + iq.SLACK
+        assert len(rd) <= iq.STEPS_MAX
 
 
 def test_replay_takes_the_decks_crossing():
@@ -165,3 +164,17 @@ def test_replay_takes_the_decks_crossing():
     assert r == pytest.approx(38.0) and code == 38 and how == 1
     assert iq.walk_next(rd, 0.0, 1e-3, r=37.6)[0] == 38
     assert iq.walk_next(rd, 0.0, 1e-3, r=37.4)[0] == 37
+
+
+def test_walk_goes_one_code_on_from_an_unsettled_reading():
+    # after the jump (30 codes) the reading still holds part of it and points far away: the
+    # walk goes one code on, and so from the next one (it holds the jump's creep as well)
+    rd = [(49, 19.6e-3, False), (19, 0.1e-3, False)]
+    code, r, how = iq.walk_next(rd, -7.4e-3, 0.9e-3)
+    assert (code, how) == (18, 3) and r < 12
+    rd.append((18, -2.9e-3, False))
+    assert iq.walk_next(rd, -7.4e-3, 0.9e-3)[:3:2] == (17, 3)
+    # two one-code steps: settled; a crossing 4 codes or more away is jumped to
+    rd.append((17, -3.0e-3, False))
+    code, r, how = iq.walk_next(rd, -7.4e-3, 0.9e-3)
+    assert how == 1 and code == 12
