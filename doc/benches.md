@@ -308,38 +308,70 @@ Q's; sqc_qsense on the tanks; the bias stand-in (the corner's unit current into 
 diode, measured in the same script by an operating point of sqc_bgr into sqc_bias:
 sqc_env.unit_bias; with the bias cell's 1 pF hold capacitor); the detector's clock, 125 MHz with 30 ps edges.
 
-**One sample, three runs.** The kit's device mismatch comes from the header (under `signoff run`,
+**One sample, two runs.** The kit's device mismatch comes from the header (under `signoff run`,
 $SIGNOFF_HEADER with the sample's seed; by hand `--seed N` writes a header with the kit's
 mismatch and `.option seed=N`). The kit gives coils none, so the driver draws one for each
 main coil: `numpy.random.default_rng(seed).normal(0, 0.003, 2)` (0.3 % sigma on L, the plan),
 core I's first; the parent's two main coils get l = L (1 + LMM_I) and L (1 + LMM_Q). Even
 seeds (and the nominal run) start with Q lagging I at the tanks, odd seeds with Q leading,
-so half the samples switch qflip. A sample is three runs of the deck, each in a sub-folder of
+so half the samples switch qflip. A sample is two runs of the deck, each in a sub-folder of
 the sample's folder with a copy of one netlist and one header written once, so each draws the
-same mismatch: the search in chop phase 0 (run `c0`) and the search in chop phase 1 (`c1`)
-side by side (qvco_lib.run_parallel, two at a time), then the final code in a short run
-(`fin`). Inside a run the control block pauses the one transient (`stop when time > t`), sets
-the logic's outputs with `alter` and resumes it; nothing is parsed again and there is no
-`reset`. c0 and c1 are the same deck up to 4.5 ns (c1 sets chop there): the tanks' lag before
-the sense read (2-4 ns) must agree within 0.01 deg in both, or the sample fails
-(`runs_pre_diff_deg`); all three runs must read the same rotation sense.
+same mismatch: the search (run `search`: chop phase 0's binary search, then chop phase 1's
+walk in the same transient), then the final code in a short run (`fin`). Inside a run the
+control block pauses the one transient (`stop when time > t`), sets the logic's outputs with
+`alter` and resumes it; nothing is parsed again and there is no `reset`. Both runs must read
+the same rotation sense. (Up to commit 34b3922 chop phase 1 had a binary search of its own in
+a third run beside the first, the same deck up to 4.5 ns with chop set there; the check that
+the two agreed before the search, `runs_pre_diff_deg`, and that run's untrimmed lag in chop 1,
+`raw_lag_c1_deg`, belonged to that pair of runs and went with it.)
 
 **Timeline** (trap, at most 5 ps a step: 50 a cycle; the KLU solver):
 
 | time | what |
 |---|---|
-| 0 | kick start in the sample's sense (qvco_lib's start), chop 0, trim code 32 (c0, c1) or the final code (fin) |
+| 0 | kick start in the sample's sense (qvco_lib's start), chop 0, trim code 32 (search) or the final code (fin) |
 | 4 ns | sense read; qflip = not sense (outputs then run I, Q, Ib, Qb) |
-| 4.5 ns + 8 ns n k | c0 and c1: trim step k (k = 0..5), n = 2 reference cycles a step at every corner: the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. c0 in chop 0, c1 in chop 1 (set at 4.5 ns): a binary search over the 6-bit code from code 0, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1, chop 1: dec = 0); `flip_c0`, `flip_c1` = the codes they end on. The steps are logged as 0-5 (c0) and 6-11 (c1). Both runs end at 4.5 ns + 48 ns n (100.5 ns) |
-| 20 ns | fin: the end of the window at the final code floor((flip_c0 + flip_c1 + 1) / 2), held from 0; c0's untrimmed window ends at the same time (4.5 ns + 8 ns n - 0.5 ns) |
+| 4.5 ns + 8 ns n k | search, chop 0: trim step k (k = 0..5), n = 2 reference cycles a step at every corner: the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. A binary search over the 6-bit code from code 0, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1); `flip_c0` = the code it ends on. Logged as steps 0-5; the same deck and timeline as the chop-0 run up to 34b3922, to its end at 4.5 ns + 48 ns n (100.5 ns) |
+| 100.5 ns | search, chop 1: chop set, the code held (chop 0's last trial); its first reading one reference cycle later (108.5 ns) |
+| 108.5 ns + 16 ns j | search, chop 1: the walk's step j (below), two reference cycles a decision as in chop 0; `flip_c1` = the code c read below with c + 1 read above (code 1 read above: 0; 63 read below: 63). Logged as steps 6, 7, ...; the run ends at its last decision (at most 6 + 3 steps after the first reading, 252.5 ns) |
+| 20 ns | fin: the end of the window at the final code floor((flip_c0 + flip_c1 + 1) / 2), held from 0; the search's untrimmed window ends at the same time (4.5 ns + 8 ns n - 0.5 ns) |
 | 20 ns | fin, at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach); fin ends at 20 ns (32 ns at ss) |
 
-Step 0 of c0 tries code 32, the code the oscillator started at, so the end of step 0 (12-20 ns)
-is the untrimmed window; c1's same window (chop 1) gives `raw_lag_c1_deg`. The final code's
-window (15-20 ns in fin) is as far from the kick as the untrimmed one, at a code held from the
-start: in the one-run bench before (commit e1a8dd2) the final code followed the chop-1 search's
-last code and its window began 7 ns after that jump, too soon at ss (below, and design note: the
-iq bench's CPU and wall time).
+Step 0 of the search tries code 32, the code the oscillator started at, so the end of step 0
+(12-20 ns) is the untrimmed window. The final code's window (15-20 ns in fin) is as far from
+the kick as the untrimmed one, at a code held from the start: in the one-run bench before
+(commit e1a8dd2) the final code followed the chop-1 search's last code and its window began
+7 ns after that jump, too soon at ss (below, and design note: the iq bench's CPU and wall
+time).
+
+**Chop phase 1: a walk from chop 0's threshold.** Chop turns the sign of the detector's phase
+term and not the offset after the multiplier (sqc_iqdet's header), so the two phases' flips sit
+far apart about the null (1.5-20 codes of offset; both flips at the trim's ends in some
+samples), and a binary search from code 32 spends its first decisions where chop 0's readings
+already tell. Each decision also reads the comparator's input, x = cp - cn (the detector's
+internal nodes, saved), averaged over the nanosecond before its decision edge (clk low: the
+comparator precharges and its input is quiet; `meas ... avg` in the control block). Chop 0's
+binary search reads below at codes that rise and above at codes that fall, so its last reading
+of each is at the flip code and the next: their mean is the comparator's threshold in x (at an
+end of the trim, the one reading plus half a code of the slope), and the least-squares slope
+of its six readings, s0, with its sign turned, is chop 1's. After the chop switch the code is
+held and the first reading, a cycle later, puts the crossing at r = k + (vth - x) / (-s0); the
+walk jumps to the code nearest r, then goes one code on in the direction each decision gives
+until a code c reads below and c + 1 above. A reading is trusted again (a jump to its own
+r, when that lies 4 codes or more ahead) only after two steps of at most 2 codes: after a jump
+of tens of codes the tanks' phase creeps for tens of ns, and the reading after the jump, and
+the one after that, still hold part of it (sample tt 1 in the sign-off run of 9728730: x read 0.1 mV 16 ns
+after the jump from code 49 to 19, then -2.9 mV at code 18, against -5.6 mV at code 18 once
+settled; design note: the iq bench's walk in chop phase 1). The guard: a step whose worse
+outcome would leave more to bisect than the budget allows (the binary search's six decisions
+and three more after the first reading) bisects the bracket instead, so the walk ends within
+ten decisions; the decisions alone close the bracket, so the readings move the path and never
+the rule that ends it. The driver replays the walk (benches/iq.py, walk_next, the same rule,
+unit-tested in benches/tests/test_iq.py) on the readings the deck printed and fails a sample
+whose deck took another code or ended elsewhere. The first reading is a decision as well: one
+cycle after the switch x is 92-96 % of the way, and what is left lies on the side x came
+from, chop 0's reading at the adjacent code, which is the threshold to within half a code, so
+that decision is the settled one.
 
 **The wait a step: two reference cycles at every corner.** The logic waits 8 reference cycles
 after a code or chop change and takes the majority of 8 decisions (rtl/sqc_trim.sv); the stand-
@@ -370,7 +402,7 @@ window's halves: a settled window reads ~0); `raw_err_deg` = |lag - 90| in the u
 and the Q pair's duty in the untrimmed window (row duty judges both; Ib's and Qb's are 100
 minus these), also as `duty_i_pct`, `duty_q_pct`; `flip_c0`, `flip_c1`, `code`; `trim_end` = 1
 when a chop phase ends at code 0 or 63 (where the logic sets TRIM_RANGE); `trim_step_local_deg`
-(slope of the lag over the codes the search visited within 8 of the final code, 2.5 ns windows at
+(slope of the lag over the codes the search visited in both chop phases within 8 of the final code, 2.5 ns windows at
 each step's end; where fewer than two distinct codes lie that near, as when the two chop phases'
 flips lie far apart, over the codes within the distance of the second-nearest visited code, which
 `trim_step_local_span` prints); at ss `trim_step_deg` = (lag(0) - lag(63)) / 63 and `trim_range_pos_deg`,
@@ -378,9 +410,11 @@ flips lie far apart, over the codes within the distance of the second-nearest vi
 (tanks, 2-4 ns, before the sense read) and `tank_lag_deg` (tanks, untrimmed window): their
 difference holds the start-up's settling as well as any move at the qflip switch, so the switch
 itself is judged against a run without one (below);
-`lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`; `raw_lag_c1_deg` (the untrimmed
-lag in c1, chop 1), `runs_pre_diff_deg` (above), `nwait`; `cpu_s` (the sample's three runs and
-its unit-bias point), `wall_s` (the sample's wall time).
+`lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`, `nwait`; the walk's
+`walk_steps` (chop 1's decisions, its first reading included), `walk_bisect` (those the guard
+bisected), `walk_first_code` (the code it jumped to first), `thr_mv` (the threshold in x),
+`slope_c0_mv` (s0, per code), `x_c1_read_mv` (chop 1's first reading); `cpu_s` (the sample's two
+runs and its unit-bias point), `wall_s` (the sample's wall time).
 
 **Figures** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim -j 3
 signoff/sanquadclock.toml iq --corner c --samples 10`, c = tt, ss, ff, at commit a0e8bdc;

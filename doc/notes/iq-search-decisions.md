@@ -1,4 +1,4 @@
-# The iq bench's search: fewer decisions (study, not yet built)
+# The iq bench's search: fewer decisions (study; built in d90adb6)
 
 **Aim.** Find each chop phase's flip code with fewer simulated decisions than the two 6-step
 binary searches (12 decisions of two reference cycles, 192 of a sample's 221 simulated ns; 233
@@ -23,4 +23,9 @@ confirms it between two adjacent codes: code c read below and c + 1 above, 63 re
 4.5 + 16 + 8 + 80 + 16 k ns (k = 2-3 decisions in chop 1) and the final code's run as now:
 160-177 ns a sample against 221, 73-80 % of the CPU.
 
-**Status.** Not built or measured in this pass (out of time); no figure of the bench changed.
+**Status.** Not built or measured in the pass that wrote this study. Built since (commits
+c54dd1c, 9728730, d90adb6): one search run a sample, chop 1's first reading a cycle after the
+chop switch, the walk as in design note: the iq bench's walk in chop phase 1 (the readings
+after a large jump still hold part of it, so the walk goes one code at a time from the first
+prediction). The estimate above assumed 2-3 decisions in chop 1; the measured counts, the CPU
+and every figure before and after are in doc/benches.md, section iq.
