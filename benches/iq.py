@@ -39,7 +39,7 @@ NREAD = 1                   # reference cycles from the chop switch to chop 1's 
                             # the code held: x is 90-95 % of the way there; what is left is on the
                             # side x came from, chop 0's threshold, so the decision is the settled
                             # one (doc/benches.md, section iq)
-SLACK = 3                   # decisions chop 1's walk may take beyond the binary search's six
+SLACK = 5                   # decisions chop 1's walk may take beyond the binary search's six
 JUMP_SETTLED = 2            # codes: a reading is settled when its code and the one before each
                             # lie this near the code before them (the walk)
 FAR = 4                     # codes: a settled reading that puts the crossing this far sends the

@@ -25,7 +25,7 @@
 .param T_SEARCH=4.5n  ; first trim step (just after a decision edge of clk)
 .param NWAIT=2  ; reference cycles a trim step (a decision at the last edge read)
 .param NREAD=1  ; reference cycles from the chop switch to chop 1's first reading (the code held)
-.param SLACK=3  ; decisions the walk may take beyond the binary search's six after that reading
+.param SLACK=5  ; decisions the walk may take beyond the binary search's six after that reading
 .param JUMP_SETTLED=2  ; codes: a reading is settled when its code and the one before lie this near theirs
 .param FAR=4  ; codes: a settled reading that puts the crossing this far sends the walk there
 .param T_RANGE=6n  ; at each end of the trim code (0, 63): settling and a window

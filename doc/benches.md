@@ -333,7 +333,7 @@ the two agreed before the search, `runs_pre_diff_deg`, and that run's untrimmed 
 | 4 ns | sense read; qflip = not sense (outputs then run I, Q, Ib, Qb) |
 | 4.5 ns + 8 ns n k | search, chop 0: trim step k (k = 0..5), n = 2 reference cycles a step at every corner: the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. A binary search over the 6-bit code from code 0, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1); `flip_c0` = the code it ends on. Logged as steps 0-5; the same deck and timeline as the chop-0 run up to 34b3922, to its end at 4.5 ns + 48 ns n (100.5 ns) |
 | 100.5 ns | search, chop 1: chop set, the code held (chop 0's last trial); its first reading one reference cycle later (108.5 ns) |
-| 108.5 ns + 16 ns j | search, chop 1: the walk's step j (below), two reference cycles a decision as in chop 0; `flip_c1` = the code c read below with c + 1 read above (code 1 read above: 0; 63 read below: 63). Logged as steps 6, 7, ...; the run ends at its last decision (at most 6 + 3 steps after the first reading, 252.5 ns) |
+| 108.5 ns + 16 ns j | search, chop 1: the walk's step j (below), two reference cycles a decision as in chop 0; `flip_c1` = the code c read below with c + 1 read above (code 1 read above: 0; 63 read below: 63). Logged as steps 6, 7, ...; the run ends at its last decision (at most 6 + 5 steps after the first reading, 284.5 ns) |
 | 20 ns | fin: the end of the window at the final code floor((flip_c0 + flip_c1 + 1) / 2), held from 0; the search's untrimmed window ends at the same time (4.5 ns + 8 ns n - 0.5 ns) |
 | 20 ns | fin, at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach); fin ends at 20 ns (32 ns at ss) |
 
@@ -364,8 +364,8 @@ the one after that, still hold part of it (sample tt 1 in the sign-off run of 97
 after the jump from code 49 to 19, then -2.9 mV at code 18, against -5.6 mV at code 18 once
 settled; design note: the iq bench's walk in chop phase 1). The guard: a step whose worse
 outcome would leave more to bisect than the budget allows (the binary search's six decisions
-and three more after the first reading) bisects the bracket instead, so the walk ends within
-ten decisions; the decisions alone close the bracket, so the readings move the path and never
+and five more after the first reading) bisects the bracket instead, so the walk ends within
+twelve decisions; the decisions alone close the bracket, so the readings move the path and never
 the rule that ends it. The driver replays the walk (benches/iq.py, walk_next, the same rule,
 unit-tested in benches/tests/test_iq.py) on the readings the deck printed and fails a sample
 whose deck took another code or ended elsewhere. The first reading is a decision as well: one
@@ -415,6 +415,18 @@ itself is judged against a run without one (below);
 bisected), `walk_first_code` (the code it jumped to first), `thr_mv` (the threshold in x),
 `slope_c0_mv` (s0, per code), `x_c1_read_mv` (chop 1's first reading); `cpu_s` (the sample's two
 runs and its unit-bias point), `wall_s` (the sample's wall time).
+
+**Tolerance** (benches/values_table.py, TOLERANCE): `raw_err_deg` 0.05 deg and `duty_pct` 0.05
+points, `err_deg` 0.2 deg. The untrimmed window and the duty lie in chop 0's step 0, a deck and
+timeline that a change of the search leaves alone: they must not move (the one-run search read
+them the same to 1e-4 in all 30 samples, below); 0.05 leaves room for a change of solver or
+time points only. The final code may move by one where a chop-1 decision sits at the null and
+depends on the path that reached it (a decision two cycles after a code change still holds part
+of the jump before it, and the walk reaches a code from another side and distance than the
+binary search does); a final code one away moves `err_deg` by at most the trim step there,
+0.06-0.26 deg (`trim_step_local_deg`, the CI of fcc945c), 0.2 deg where most samples lie. A
+final code that moves by more than one is a miss, listed here, never a tuned case; a change of
+`err_deg` past 0.2 deg with a code one away is listed with the trim step that explains it.
 
 **Figures** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim -j 3
 signoff/sanquadclock.toml iq --corner c --samples 10`, c = tt, ss, ff, at commit a0e8bdc;

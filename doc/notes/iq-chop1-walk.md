@@ -35,8 +35,20 @@ took 8, sample 6 took 9, three of them bisections.
 **Fix** (d90adb6). A reading is trusted for a jump only when its code and the one before each
 lie 2 codes or less from the code before them (two small steps after any jump); otherwise the
 walk goes one code on. The guard's budget is the binary search's six decisions and three more
-after the first reading (at most ten in chop 1, the run's end at 252.5 ns), so a walk in a
-lopsided bracket is not cut short. Unit tests: benches/tests/test_iq.py (the walk on stand-in
+after the first reading (at most ten in chop 1), so a walk in a lopsided bracket is not cut
+short. At tt no sample bisected (36 decisions in chop 1 for the ten, against the binary
+search's 60).
+
+**Still too tight at ss** (the sign-off run of d90adb6 at ss). Samples 1 and 6 walked one code
+a step from a first prediction 4-5 codes off (the creep at ss is slower: four readings in a row
+stayed on one side) and reached the budget's edge with the bracket still [0, c]: a step to
+c - 1 had a worse outcome of 5 more bisections, so each bisected from 0 upwards, 10 decisions
+(3 and 4 bisections) where one more step would have closed the bracket (at 20 and 28, the codes
+the bisections ended on). Fix (the commit after d90adb6): a budget of six and five (at most
+twelve decisions in chop 1, the run's end at 284.5 ns). A larger budget makes the guard fire in
+a subset of the cases it fired in before, so every sample whose walk did not bisect takes the
+same path and the same decisions (the deck is deterministic); the corners with a bisecting
+sample were run again. Unit tests: benches/tests/test_iq.py (the walk on stand-in
 detectors with straight and bent trims, ends, noise, a slope ten times off, the unsettled
 readings of sample tt 1).
 
