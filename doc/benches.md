@@ -428,7 +428,79 @@ binary search does); a final code one away moves `err_deg` by at most the trim s
 final code that moves by more than one is a miss, listed here, never a tuned case; a change of
 `err_deg` past 0.2 deg with a code one away is listed with the trim step that explains it.
 
-**Figures** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim -j 3
+**Figures: one search run against two** (the same 30 samples). Before: the baseline sign-off
+run of fcc945c on this machine (2026-12-22, beside the other helpers' runs), each sample's
+command.log. After: `signoff sim -j 2 --out build/signoff/iq_c signoff/sanquadclock.toml iq
+--corner c --samples 10`, c = tt and ff at commit d90adb6, ss at 2feb30a (the walk's budget
+raised from six and three to six and five; no tt or ff sample's walk bisected, so 2feb30a takes
+the same path there: the eight ss samples that did not bisect at d90adb6 read every printed
+figure the same at both commits). Chop-1 decisions count the first reading; the binary search
+took six. Simulated ns: the search run (100.5 ns of chop 0, 8 ns to chop 1's first reading,
+16 ns a walk step) and fin (20 ns, 32 at ss), against 2 x 100.5 ns and fin before. cpu_s is the
+sample's own figure; both runs shared the machine with other runs, so a sample's CPU moves by
+up to a fifth with the load (tt sample 1 by hand, `SQC_CORNER=tt python3 benches/iq.py --seed 1`:
+126 CPU-s for 34b3922's bench on a quiet machine; the first one-run bench, 240.5 simulated ns,
+168 CPU-s under load and 136 quiet; 0.57 CPU-s a simulated ns in both benches): the simulated ns are the figure that does not.
+
+| sample | flips c0 / c1, code: before | after | chop-1 decisions (bisected) | err_deg before / after | raw_err_deg, duty_pct change | simulated ns before / after | cpu_s before / after |
+|---|---|---|---|---|---|---|---|
+| tt 1 | 48 / 15, 32 | 48 / 15, 32 | 6 (0) | 0.178 / 0.178 | +0.0000, 0.0000 | 221.0 / 208.5 | 123.9 / 131.8 |
+| tt 2 | 24 / 0, 12 | 24 / 0, 12 | 2 (0) | 0.465 / 0.465 | +0.0000, 0.0000 | 221.0 / 144.5 | 123.2 / 89.0 |
+| tt 3 | 0 / 0, 0 | 0 / 0, 0 | 1 (0) | 7.630 / 7.630 | +0.0000, 0.0000 | 221.0 / 128.5 | 127.4 / 93.3 |
+| tt 4 | 24 / 38, 31 | 24 / 39, 32 | 4 (0) | 0.188 / 0.071 | +0.0000, 0.0000 | 221.0 / 176.5 | 130.9 / 136.3 |
+| tt 5 | 14 / 7, 11 | 14 / 7, 11 | 4 (0) | 0.312 / 0.312 | +0.0000, 0.0000 | 221.0 / 176.5 | 137.6 / 115.3 |
+| tt 6 | 52 / 24, 38 | 52 / 23, 38 | 5 (0) | 0.175 / 0.175 | +0.0000, 0.0000 | 221.0 / 192.5 | 141.7 / 118.5 |
+| tt 7 | 35 / 30, 33 | 35 / 29, 32 | 3 (0) | 0.039 / 0.157 | +0.0000, 0.0000 | 221.0 / 160.5 | 142.5 / 94.6 |
+| tt 8 | 34 / 19, 27 | 34 / 18, 26 | 3 (0) | 0.128 / 0.244 | +0.0000, 0.0000 | 221.0 / 160.5 | 151.1 / 92.8 |
+| tt 9 | 41 / 44, 43 | 41 / 44, 43 | 3 (0) | 0.002 / 0.002 | +0.0000, 0.0000 | 221.0 / 160.5 | 154.1 / 94.6 |
+| tt 10 | 1 / 63, 32 | 1 / 63, 32 | 5 (0) | 0.186 / 0.186 | +0.0000, 0.0000 | 221.0 / 192.5 | 134.5 / 120.2 |
+| ss 1 | 42 / 19, 31 | 42 / 19, 31 | 7 (0) | 0.097 / 0.097 | +0.0000, 0.0000 | 233.0 / 236.5 | 142.3 / 160.8 |
+| ss 2 | 15 / 0, 8 | 15 / 0, 8 | 4 (0) | 0.113 / 0.113 | +0.0000, 0.0000 | 233.0 / 188.5 | 149.3 / 125.8 |
+| ss 3 | 0 / 0, 0 | 0 / 0, 0 | 1 (0) | 11.926 / 11.926 | +0.0000, 0.0000 | 233.0 / 140.5 | 141.0 / 86.2 |
+| ss 4 | 27 / 35, 31 | 27 / 36, 32 | 4 (0) | 0.223 / 0.063 | +0.0000, 0.0000 | 233.0 / 188.5 | 140.4 / 105.0 |
+| ss 5 | 13 / 7, 10 | 13 / 7, 10 | 4 (0) | 0.489 / 0.489 | +0.0000, 0.0000 | 233.0 / 188.5 | 140.4 / 121.9 |
+| ss 6 | 48 / 28, 38 | 48 / 27, 38 | 7 (0) | 0.251 / 0.251 | +0.0000, 0.0000 | 233.0 / 236.5 | 140.6 / 155.2 |
+| ss 7 | 33 / 30, 32 | 33 / 31, 32 | 3 (0) | 0.047 / 0.047 | +0.0000, 0.0000 | 233.0 / 172.5 | 147.6 / 113.6 |
+| ss 8 | 32 / 22, 27 | 32 / 20, 26 | 3 (0) | 0.118 / 0.286 | +0.0000, 0.0000 | 233.0 / 172.5 | 142.2 / 118.8 |
+| ss 9 | 44 / 44, 44 | 44 / 43, 44 | 3 (0) | 0.007 / 0.007 | +0.0000, 0.0000 | 233.0 / 172.5 | 144.3 / 111.1 |
+| ss 10 | 7 / 56, 32 | 7 / 57, 32 | 6 (0) | 0.344 / 0.344 | +0.0000, 0.0000 | 233.0 / 220.5 | 142.5 / 149.0 |
+| ff 1 | 51 / 11, 31 | 51 / 11, 31 | 5 (0) | 0.067 / 0.067 | +0.0000, 0.0000 | 221.0 / 192.5 | 138.3 / 125.6 |
+| ff 2 | 30 / 0, 15 | 30 / 0, 15 | 2 (0) | 0.691 / 0.691 | +0.0000, 0.0000 | 221.0 / 144.5 | 139.1 / 93.4 |
+| ff 3 | 0 / 0, 0 | 0 / 0, 0 | 1 (0) | 5.904 / 5.904 | +0.0000, 0.0000 | 221.0 / 128.5 | 143.0 / 91.3 |
+| ff 4 | 19 / 43, 31 | 19 / 43, 31 | 4 (0) | 0.160 / 0.160 | +0.0000, 0.0000 | 221.0 / 176.5 | 145.8 / 115.2 |
+| ff 5 | 11 / 8, 10 | 11 / 7, 9 | 4 (0) | 0.282 / 0.378 | +0.0000, 0.0000 | 221.0 / 176.5 | 142.3 / 109.8 |
+| ff 6 | 58 / 19, 39 | 58 / 18, 38 | 5 (0) | 0.167 / 0.078 | +0.0000, 0.0000 | 221.0 / 192.5 | 145.0 / 119.1 |
+| ff 7 | 37 / 31, 34 | 37 / 28, 33 | 4 (0) | 0.034 / 0.129 | +0.0000, 0.0000 | 221.0 / 176.5 | 140.0 / 115.3 |
+| ff 8 | 37 / 15, 26 | 37 / 14, 26 | 3 (0) | 0.192 / 0.192 | +0.0000, 0.0000 | 221.0 / 160.5 | 142.2 / 109.1 |
+| ff 9 | 40 / 48, 44 | 40 / 46, 43 | 3 (0) | 0.077 / 0.012 | +0.0000, 0.0000 | 221.0 / 160.5 | 139.9 / 117.1 |
+| ff 10 | 0 / 63, 32 | 0 / 63, 32 | 5 (0) | 0.078 / 0.078 | +0.0000, 0.0000 | 221.0 / 192.5 | 141.2 / 130.9 |
+
+| corner | cpu_s before | after | ratio | simulated ns before | after | ratio | chop-1 decisions | codes moved | misses | past tolerance |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1367 | 1086 | 0.795 | 2210 | 1701 | 0.770 | 36 (binary 60) | 3 | none | none |
+| ss | 1431 | 1247 | 0.872 | 2330 | 1917 | 0.823 | 42 (binary 60) | 2 | none | none |
+| ff | 1417 | 1127 | 0.795 | 2210 | 1701 | 0.770 | 36 (binary 60) | 4 | none | none |
+| all | 4214 | 3461 | 0.821 | 6750 | 5319 | 0.788 | | | | |
+
+Chop 0 is the same deck and timeline as before: `flip_c0`, `raw_err_deg`, `raw_lag_deg`, both
+`duty_pct`, `tank_lag_deg`, `tank_lag_pre_deg` and `f_ghz` read the same in all 30 samples (to the
+decimals printed). Chop 1's flip moved in 15 samples, by 1-3 codes, where a decision at the null depends on the path (the walk reaches
+a code in one-code steps from one side; the binary search from a jump of 2-32 codes): the final
+code moved by one in 9 (tt 4, 7, 8; ss 4, 8; ff 5, 6, 7, 9), `err_deg` by at most 0.168 deg (ss
+8, 0.118 to 0.286), within the tolerance; no final code moved by more than one (no miss). No
+decision read mid-rail; `drift_deg` within 0.013, 0.017 and 0.013 deg at tt, ss and ff;
+`trim_step_local_deg` over the codes the search now visits reads 0.077-0.158, 0.103-0.242 and
+0.069-0.112 deg (0.104-0.157, 0.159-0.258 and 0.076-0.114 before). The CPU: 82 % of the
+baseline's iq (sum of the 30 samples' cpu_s), 79 % of its simulated ns; the aim of 75 % is not
+reached: the walk takes 3-7 decisions where the first prediction lies 0-5 codes from the flip,
+because a reading after a jump holds its creep for tens of ns (design note: the iq bench's walk
+in chop phase 1), and samples whose chop-1 flip is at code 0 or at chop 0's (1-2 decisions)
+carry the mean. Tried and dropped on the way (the same command at tt): a walk by the line through
+chop 1's readings (c54dd1c, 42 chop-1 decisions, 79.6 % of the CPU) and one that trusted a reading
+one small step after a jump (9728730, 41 decisions); budget six and three at ss (d90adb6, 48
+decisions, samples 1 and 6 ten each).
+
+**Figures before the one-run search** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim -j 3
 signoff/sanquadclock.toml iq --corner c --samples 10`, c = tt, ss, ff, at commit a0e8bdc;
 SQC_WORKERS=1 runs a sample's two searches one after the other, which changes no figure, only
 wall_s):
