@@ -495,7 +495,10 @@ baseline's iq (sum of the 30 samples' cpu_s), 79 % of its simulated ns; the aim 
 reached: the walk takes 3-7 decisions where the first prediction lies 0-5 codes from the flip,
 because a reading after a jump holds its creep for tens of ns (design note: the iq bench's walk
 in chop phase 1), and samples whose chop-1 flip is at code 0 or at chop 0's (1-2 decisions)
-carry the mean. Tried and dropped on the way (the same command at tt): a walk by the line through
+carry the mean. A sample's two runs now follow each other (the final code needs chop 1's
+flip), where the two searches ran side by side: the 30 samples' `wall_s` summed 3,619 s
+against the baseline's 4,453 (both with the waits for a core on a shared machine), at most 161 s
+a sample against 234. Tried and dropped on the way (the same command at tt): a walk by the line through
 chop 1's readings (c54dd1c, 42 chop-1 decisions, 79.6 % of the CPU) and one that trusted a reading
 one small step after a jump (9728730, 41 decisions); budget six and three at ss (d90adb6, 48
 decisions, samples 1 and 6 ten each).
