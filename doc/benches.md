@@ -435,7 +435,8 @@ command.log. After: `signoff sim -j 2 --out build/signoff/iq_c signoff/sanquadcl
 raised from six and three to six and five; no tt or ff sample's walk bisected, so 2feb30a takes
 the same path there: the eight ss samples that did not bisect at d90adb6 read every printed
 figure the same at both commits, and the same command at tt on 2feb30a read every printed
-figure of the ten samples the same as on d90adb6, 1,066 CPU-s against 1,086). Chop-1 decisions count the first reading; the binary search
+figure of the ten samples the same as on d90adb6, 1,066 CPU-s against 1,086; at ff the same,
+1,082 CPU-s against 1,127). Chop-1 decisions count the first reading; the binary search
 took six. Simulated ns: the search run (100.5 ns of chop 0, 8 ns to chop 1's first reading,
 16 ns a walk step) and fin (20 ns, 32 at ss), against 2 x 100.5 ns and fin before. cpu_s is the
 sample's own figure; both runs shared the machine with other runs, so a sample's CPU moves by
