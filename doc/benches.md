@@ -425,38 +425,70 @@ Q's; sqc_qsense on the tanks; the bias stand-in (the corner's unit current into 
 diode, measured in the same script by an operating point of sqc_bgr into sqc_bias:
 sqc_env.unit_bias; with the bias cell's 1 pF hold capacitor); the detector's clock, 125 MHz with 30 ps edges.
 
-**One sample, three runs.** The kit's device mismatch comes from the header (under `signoff run`,
+**One sample, two runs.** The kit's device mismatch comes from the header (under `signoff run`,
 $SIGNOFF_HEADER with the sample's seed; by hand `--seed N` writes a header with the kit's
 mismatch and `.option seed=N`). The kit gives coils none, so the driver draws one for each
 main coil: `numpy.random.default_rng(seed).normal(0, 0.003, 2)` (0.3 % sigma on L, the plan),
 core I's first; the parent's two main coils get l = L (1 + LMM_I) and L (1 + LMM_Q). Even
 seeds (and the nominal run) start with Q lagging I at the tanks, odd seeds with Q leading,
-so half the samples switch qflip. A sample is three runs of the deck, each in a sub-folder of
+so half the samples switch qflip. A sample is two runs of the deck, each in a sub-folder of
 the sample's folder with a copy of one netlist and one header written once, so each draws the
-same mismatch: the search in chop phase 0 (run `c0`) and the search in chop phase 1 (`c1`)
-side by side (qvco_lib.run_parallel, two at a time), then the final code in a short run
-(`fin`). Inside a run the control block pauses the one transient (`stop when time > t`), sets
-the logic's outputs with `alter` and resumes it; nothing is parsed again and there is no
-`reset`. c0 and c1 are the same deck up to 4.5 ns (c1 sets chop there): the tanks' lag before
-the sense read (2-4 ns) must agree within 0.01 deg in both, or the sample fails
-(`runs_pre_diff_deg`); all three runs must read the same rotation sense.
+same mismatch: the search (run `search`: chop phase 0's binary search, then chop phase 1's
+walk in the same transient), then the final code in a short run (`fin`). Inside a run the
+control block pauses the one transient (`stop when time > t`), sets the logic's outputs with
+`alter` and resumes it; nothing is parsed again and there is no `reset`. Both runs must read
+the same rotation sense. (Up to commit 34b3922 chop phase 1 had a binary search of its own in
+a third run beside the first, the same deck up to 4.5 ns with chop set there; the check that
+the two agreed before the search, `runs_pre_diff_deg`, and that run's untrimmed lag in chop 1,
+`raw_lag_c1_deg`, belonged to that pair of runs and went with it.)
 
 **Timeline** (trap, at most 5 ps a step: 50 a cycle; the KLU solver):
 
 | time | what |
 |---|---|
-| 0 | kick start in the sample's sense (qvco_lib's start), chop 0, trim code 32 (c0, c1) or the final code (fin) |
+| 0 | kick start in the sample's sense (qvco_lib's start), chop 0, trim code 32 (search) or the final code (fin) |
 | 4 ns | sense read; qflip = not sense (outputs then run I, Q, Ib, Qb) |
-| 4.5 ns + 8 ns n k | c0 and c1: trim step k (k = 0..5), n = 2 reference cycles a step at every corner: the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. c0 in chop 0, c1 in chop 1 (set at 4.5 ns): a binary search over the 6-bit code from code 0, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1, chop 1: dec = 0); `flip_c0`, `flip_c1` = the codes they end on. The steps are logged as 0-5 (c0) and 6-11 (c1). Both runs end at 4.5 ns + 48 ns n (100.5 ns) |
-| 20 ns | fin: the end of the window at the final code floor((flip_c0 + flip_c1 + 1) / 2), held from 0; c0's untrimmed window ends at the same time (4.5 ns + 8 ns n - 0.5 ns) |
+| 4.5 ns + 8 ns n k | search, chop 0: trim step k (k = 0..5), n = 2 reference cycles a step at every corner: the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. A binary search over the 6-bit code from code 0, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1); `flip_c0` = the code it ends on. Logged as steps 0-5; the same deck and timeline as the chop-0 run up to 34b3922, to its end at 4.5 ns + 48 ns n (100.5 ns) |
+| 100.5 ns | search, chop 1: chop set, the code held (chop 0's last trial); its first reading one reference cycle later (108.5 ns) |
+| 108.5 ns + 16 ns j | search, chop 1: the walk's step j (below), two reference cycles a decision as in chop 0; `flip_c1` = the code c read below with c + 1 read above (code 1 read above: 0; 63 read below: 63). Logged as steps 6, 7, ...; the run ends at its last decision (at most 6 + 5 steps after the first reading, 284.5 ns) |
+| 20 ns | fin: the end of the window at the final code floor((flip_c0 + flip_c1 + 1) / 2), held from 0; the search's untrimmed window ends at the same time (4.5 ns + 8 ns n - 0.5 ns) |
 | 20 ns | fin, at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach); fin ends at 20 ns (32 ns at ss) |
 
-Step 0 of c0 tries code 32, the code the oscillator started at, so the end of step 0 (12-20 ns)
-is the untrimmed window; c1's same window (chop 1) gives `raw_lag_c1_deg`. The final code's
-window (15-20 ns in fin) is as far from the kick as the untrimmed one, at a code held from the
-start: in the one-run bench before (commit e1a8dd2) the final code followed the chop-1 search's
-last code and its window began 7 ns after that jump, too soon at ss (below, and design note: the
-iq bench's CPU and wall time).
+Step 0 of the search tries code 32, the code the oscillator started at, so the end of step 0
+(12-20 ns) is the untrimmed window. The final code's window (15-20 ns in fin) is as far from
+the kick as the untrimmed one, at a code held from the start: in the one-run bench before
+(commit e1a8dd2) the final code followed the chop-1 search's last code and its window began
+7 ns after that jump, too soon at ss (below, and design note: the iq bench's CPU and wall
+time).
+
+**Chop phase 1: a walk from chop 0's threshold.** Chop turns the sign of the detector's phase
+term and not the offset after the multiplier (sqc_iqdet's header), so the two phases' flips sit
+far apart about the null (1.5-20 codes of offset; both flips at the trim's ends in some
+samples), and a binary search from code 32 spends its first decisions where chop 0's readings
+already tell. Each decision also reads the comparator's input, x = cp - cn (the detector's
+internal nodes, saved), averaged over the nanosecond before its decision edge (clk low: the
+comparator precharges and its input is quiet; `meas ... avg` in the control block). Chop 0's
+binary search reads below at codes that rise and above at codes that fall, so its last reading
+of each is at the flip code and the next: their mean is the comparator's threshold in x (at an
+end of the trim, the one reading plus half a code of the slope), and the least-squares slope
+of its six readings, s0, with its sign turned, is chop 1's. After the chop switch the code is
+held and the first reading, a cycle later, puts the crossing at r = k + (vth - x) / (-s0); the
+walk jumps to the code nearest r, then goes one code on in the direction each decision gives
+until a code c reads below and c + 1 above. A reading is trusted again (a jump to its own
+r, when that lies 4 codes or more ahead) only after two steps of at most 2 codes: after a jump
+of tens of codes the tanks' phase creeps for tens of ns, and the reading after the jump, and
+the one after that, still hold part of it (sample tt 1 in the sign-off run of 9728730: x read 0.1 mV 16 ns
+after the jump from code 49 to 19, then -2.9 mV at code 18, against -5.6 mV at code 18 once
+settled; design note: the iq bench's walk in chop phase 1). The guard: a step whose worse
+outcome would leave more to bisect than the budget allows (the binary search's six decisions
+and five more after the first reading) bisects the bracket instead, so the walk ends within
+twelve decisions; the decisions alone close the bracket, so the readings move the path and never
+the rule that ends it. The driver replays the walk (benches/iq.py, walk_next, the same rule,
+unit-tested in benches/tests/test_iq.py) on the readings the deck printed and fails a sample
+whose deck took another code or ended elsewhere. The first reading is a decision as well: one
+cycle after the switch x is 92-96 % of the way, and what is left lies on the side x came
+from, chop 0's reading at the adjacent code, which is the threshold to within half a code, so
+that decision is the settled one.
 
 **The wait a step: two reference cycles at every corner.** The logic waits 8 reference cycles
 after a code or chop change and takes the majority of 8 decisions (rtl/sqc_trim.sv); the stand-
@@ -487,7 +519,7 @@ window's halves: a settled window reads ~0); `raw_err_deg` = |lag - 90| in the u
 and the Q pair's duty in the untrimmed window (row duty judges both; Ib's and Qb's are 100
 minus these), also as `duty_i_pct`, `duty_q_pct`; `flip_c0`, `flip_c1`, `code`; `trim_end` = 1
 when a chop phase ends at code 0 or 63 (where the logic sets TRIM_RANGE); `trim_step_local_deg`
-(slope of the lag over the codes the search visited within 8 of the final code, 2.5 ns windows at
+(slope of the lag over the codes the search visited in both chop phases within 8 of the final code, 2.5 ns windows at
 each step's end; where fewer than two distinct codes lie that near, as when the two chop phases'
 flips lie far apart, over the codes within the distance of the second-nearest visited code, which
 `trim_step_local_span` prints); at ss `trim_step_deg` = (lag(0) - lag(63)) / 63 and `trim_range_pos_deg`,
@@ -495,11 +527,102 @@ flips lie far apart, over the codes within the distance of the second-nearest vi
 (tanks, 2-4 ns, before the sense read) and `tank_lag_deg` (tanks, untrimmed window): their
 difference holds the start-up's settling as well as any move at the qflip switch, so the switch
 itself is judged against a run without one (below);
-`lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`; `raw_lag_c1_deg` (the untrimmed
-lag in c1, chop 1), `runs_pre_diff_deg` (above), `nwait`; `cpu_s` (the sample's three runs and
-its unit-bias point), `wall_s` (the sample's wall time).
+`lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`, `nwait`; the walk's
+`walk_steps` (chop 1's decisions, its first reading included), `walk_bisect` (those the guard
+bisected), `walk_first_code` (the code it jumped to first), `thr_mv` (the threshold in x),
+`slope_c0_mv` (s0, per code), `x_c1_read_mv` (chop 1's first reading); `cpu_s` (the sample's two
+runs and its unit-bias point), `wall_s` (the sample's wall time).
 
-**Figures** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim -j 3
+**Tolerance** (benches/values_table.py, TOLERANCE): `raw_err_deg` 0.05 deg and `duty_pct` 0.05
+points, `err_deg` 0.2 deg. The untrimmed window and the duty lie in chop 0's step 0, a deck and
+timeline that a change of the search leaves alone: they must not move (the one-run search read
+them the same to 1e-4 in all 30 samples, below); 0.05 leaves room for a change of solver or
+time points only. The final code may move by one where a chop-1 decision sits at the null and
+depends on the path that reached it (a decision two cycles after a code change still holds part
+of the jump before it, and the walk reaches a code from another side and distance than the
+binary search does); a final code one away moves `err_deg` by at most the trim step there,
+0.06-0.26 deg (`trim_step_local_deg`, the CI of fcc945c), 0.2 deg where most samples lie. A
+final code that moves by more than one is a miss, listed here, never a tuned case; a change of
+`err_deg` past 0.2 deg with a code one away is listed with the trim step that explains it.
+
+**Figures: one search run against two** (the same 30 samples). Before: the baseline sign-off
+run of fcc945c on this machine (2026-12-22, beside the other helpers' runs), each sample's
+command.log. After: `signoff sim -j 2 --out build/signoff/iq_c signoff/sanquadclock.toml iq
+--corner c --samples 10`, c = tt and ff at commit d90adb6, ss at 2feb30a (the walk's budget
+raised from six and three to six and five; no tt or ff sample's walk bisected, so 2feb30a takes
+the same path there: the eight ss samples that did not bisect at d90adb6 read every printed
+figure the same at both commits, and the same command at tt on 2feb30a read every printed
+figure of the ten samples the same as on d90adb6, 1,066 CPU-s against 1,086; at ff the same,
+1,082 CPU-s against 1,127). Chop-1 decisions count the first reading; the binary search
+took six. Simulated ns: the search run (100.5 ns of chop 0, 8 ns to chop 1's first reading,
+16 ns a walk step) and fin (20 ns, 32 at ss), against 2 x 100.5 ns and fin before. cpu_s is the
+sample's own figure; both runs shared the machine with other runs, so a sample's CPU moves by
+up to a fifth with the load (tt sample 1 by hand, `SQC_CORNER=tt python3 benches/iq.py --seed 1`:
+126 CPU-s for 34b3922's bench on a quiet machine; the first one-run bench, 240.5 simulated ns,
+168 CPU-s under load and 136 quiet; 0.57 CPU-s a simulated ns in both benches): the simulated ns are the figure that does not.
+
+| sample | flips c0 / c1, code: before | after | chop-1 decisions (bisected) | err_deg before / after | raw_err_deg, duty_pct change | simulated ns before / after | cpu_s before / after |
+|---|---|---|---|---|---|---|---|
+| tt 1 | 48 / 15, 32 | 48 / 15, 32 | 6 (0) | 0.178 / 0.178 | +0.0000, 0.0000 | 221.0 / 208.5 | 123.9 / 131.8 |
+| tt 2 | 24 / 0, 12 | 24 / 0, 12 | 2 (0) | 0.465 / 0.465 | +0.0000, 0.0000 | 221.0 / 144.5 | 123.2 / 89.0 |
+| tt 3 | 0 / 0, 0 | 0 / 0, 0 | 1 (0) | 7.630 / 7.630 | +0.0000, 0.0000 | 221.0 / 128.5 | 127.4 / 93.3 |
+| tt 4 | 24 / 38, 31 | 24 / 39, 32 | 4 (0) | 0.188 / 0.071 | +0.0000, 0.0000 | 221.0 / 176.5 | 130.9 / 136.3 |
+| tt 5 | 14 / 7, 11 | 14 / 7, 11 | 4 (0) | 0.312 / 0.312 | +0.0000, 0.0000 | 221.0 / 176.5 | 137.6 / 115.3 |
+| tt 6 | 52 / 24, 38 | 52 / 23, 38 | 5 (0) | 0.175 / 0.175 | +0.0000, 0.0000 | 221.0 / 192.5 | 141.7 / 118.5 |
+| tt 7 | 35 / 30, 33 | 35 / 29, 32 | 3 (0) | 0.039 / 0.157 | +0.0000, 0.0000 | 221.0 / 160.5 | 142.5 / 94.6 |
+| tt 8 | 34 / 19, 27 | 34 / 18, 26 | 3 (0) | 0.128 / 0.244 | +0.0000, 0.0000 | 221.0 / 160.5 | 151.1 / 92.8 |
+| tt 9 | 41 / 44, 43 | 41 / 44, 43 | 3 (0) | 0.002 / 0.002 | +0.0000, 0.0000 | 221.0 / 160.5 | 154.1 / 94.6 |
+| tt 10 | 1 / 63, 32 | 1 / 63, 32 | 5 (0) | 0.186 / 0.186 | +0.0000, 0.0000 | 221.0 / 192.5 | 134.5 / 120.2 |
+| ss 1 | 42 / 19, 31 | 42 / 19, 31 | 7 (0) | 0.097 / 0.097 | +0.0000, 0.0000 | 233.0 / 236.5 | 142.3 / 160.8 |
+| ss 2 | 15 / 0, 8 | 15 / 0, 8 | 4 (0) | 0.113 / 0.113 | +0.0000, 0.0000 | 233.0 / 188.5 | 149.3 / 125.8 |
+| ss 3 | 0 / 0, 0 | 0 / 0, 0 | 1 (0) | 11.926 / 11.926 | +0.0000, 0.0000 | 233.0 / 140.5 | 141.0 / 86.2 |
+| ss 4 | 27 / 35, 31 | 27 / 36, 32 | 4 (0) | 0.223 / 0.063 | +0.0000, 0.0000 | 233.0 / 188.5 | 140.4 / 105.0 |
+| ss 5 | 13 / 7, 10 | 13 / 7, 10 | 4 (0) | 0.489 / 0.489 | +0.0000, 0.0000 | 233.0 / 188.5 | 140.4 / 121.9 |
+| ss 6 | 48 / 28, 38 | 48 / 27, 38 | 7 (0) | 0.251 / 0.251 | +0.0000, 0.0000 | 233.0 / 236.5 | 140.6 / 155.2 |
+| ss 7 | 33 / 30, 32 | 33 / 31, 32 | 3 (0) | 0.047 / 0.047 | +0.0000, 0.0000 | 233.0 / 172.5 | 147.6 / 113.6 |
+| ss 8 | 32 / 22, 27 | 32 / 20, 26 | 3 (0) | 0.118 / 0.286 | +0.0000, 0.0000 | 233.0 / 172.5 | 142.2 / 118.8 |
+| ss 9 | 44 / 44, 44 | 44 / 43, 44 | 3 (0) | 0.007 / 0.007 | +0.0000, 0.0000 | 233.0 / 172.5 | 144.3 / 111.1 |
+| ss 10 | 7 / 56, 32 | 7 / 57, 32 | 6 (0) | 0.344 / 0.344 | +0.0000, 0.0000 | 233.0 / 220.5 | 142.5 / 149.0 |
+| ff 1 | 51 / 11, 31 | 51 / 11, 31 | 5 (0) | 0.067 / 0.067 | +0.0000, 0.0000 | 221.0 / 192.5 | 138.3 / 125.6 |
+| ff 2 | 30 / 0, 15 | 30 / 0, 15 | 2 (0) | 0.691 / 0.691 | +0.0000, 0.0000 | 221.0 / 144.5 | 139.1 / 93.4 |
+| ff 3 | 0 / 0, 0 | 0 / 0, 0 | 1 (0) | 5.904 / 5.904 | +0.0000, 0.0000 | 221.0 / 128.5 | 143.0 / 91.3 |
+| ff 4 | 19 / 43, 31 | 19 / 43, 31 | 4 (0) | 0.160 / 0.160 | +0.0000, 0.0000 | 221.0 / 176.5 | 145.8 / 115.2 |
+| ff 5 | 11 / 8, 10 | 11 / 7, 9 | 4 (0) | 0.282 / 0.378 | +0.0000, 0.0000 | 221.0 / 176.5 | 142.3 / 109.8 |
+| ff 6 | 58 / 19, 39 | 58 / 18, 38 | 5 (0) | 0.167 / 0.078 | +0.0000, 0.0000 | 221.0 / 192.5 | 145.0 / 119.1 |
+| ff 7 | 37 / 31, 34 | 37 / 28, 33 | 4 (0) | 0.034 / 0.129 | +0.0000, 0.0000 | 221.0 / 176.5 | 140.0 / 115.3 |
+| ff 8 | 37 / 15, 26 | 37 / 14, 26 | 3 (0) | 0.192 / 0.192 | +0.0000, 0.0000 | 221.0 / 160.5 | 142.2 / 109.1 |
+| ff 9 | 40 / 48, 44 | 40 / 46, 43 | 3 (0) | 0.077 / 0.012 | +0.0000, 0.0000 | 221.0 / 160.5 | 139.9 / 117.1 |
+| ff 10 | 0 / 63, 32 | 0 / 63, 32 | 5 (0) | 0.078 / 0.078 | +0.0000, 0.0000 | 221.0 / 192.5 | 141.2 / 130.9 |
+
+| corner | cpu_s before | after | ratio | simulated ns before | after | ratio | chop-1 decisions | codes moved | misses | past tolerance |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1367 | 1086 | 0.795 | 2210 | 1701 | 0.770 | 36 (binary 60) | 3 | none | none |
+| ss | 1431 | 1247 | 0.872 | 2330 | 1917 | 0.823 | 42 (binary 60) | 2 | none | none |
+| ff | 1417 | 1127 | 0.795 | 2210 | 1701 | 0.770 | 36 (binary 60) | 4 | none | none |
+| all | 4214 | 3461 | 0.821 | 6750 | 5319 | 0.788 | | | | |
+
+Chop 0 is the same deck and timeline as before: `flip_c0`, `raw_err_deg`, `raw_lag_deg`, both
+`duty_pct`, `tank_lag_deg`, `tank_lag_pre_deg` and `f_ghz` read the same in all 30 samples (to the
+decimals printed). Chop 1's flip moved in 15 samples, by 1-3 codes, where a decision at the null depends on the path (the walk reaches
+a code in one-code steps from one side; the binary search from a jump of 2-32 codes): the final
+code moved by one in 9 (tt 4, 7, 8; ss 4, 8; ff 5, 6, 7, 9), `err_deg` by at most 0.168 deg (ss
+8, 0.118 to 0.286), within the tolerance; no final code moved by more than one (no miss). No
+decision read mid-rail; `drift_deg` within 0.013, 0.017 and 0.013 deg at tt, ss and ff;
+`trim_step_local_deg` over the codes the search now visits reads 0.077-0.158, 0.103-0.242 and
+0.069-0.112 deg (0.104-0.157, 0.159-0.258 and 0.076-0.114 before). The CPU: 82 % of the
+baseline's iq (sum of the 30 samples' cpu_s), 79 % of its simulated ns; the aim of 75 % is not
+reached: the walk takes 3-7 decisions where the first prediction lies 0-5 codes from the flip,
+because a reading after a jump holds its creep for tens of ns (design note: the iq bench's walk
+in chop phase 1), and samples whose chop-1 flip is at code 0 or at chop 0's (1-2 decisions)
+carry the mean. A sample's two runs now follow each other (the final code needs chop 1's
+flip), where the two searches ran side by side: the 30 samples' `wall_s` summed 3,619 s
+against the baseline's 4,453 (both with the waits for a core on a shared machine), at most 161 s
+a sample against 234. Tried and dropped on the way (the same command at tt): a walk by the line through
+chop 1's readings (c54dd1c, 42 chop-1 decisions, 79.6 % of the CPU) and one that trusted a reading
+one small step after a jump (9728730, 41 decisions); budget six and three at ss (d90adb6, 48
+decisions, samples 1 and 6 ten each).
+
+**Figures before the one-run search** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim -j 3
 signoff/sanquadclock.toml iq --corner c --samples 10`, c = tt, ss, ff, at commit a0e8bdc;
 SQC_WORKERS=1 runs a sample's two searches one after the other, which changes no figure, only
 wall_s):
