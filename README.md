@@ -55,37 +55,40 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
 
 ## Results
 
-Figures of the sign-off run inside `.ci/run` on a clean clone of commit 5793859, 2026-12-22 (the
-CI rehearsal of the issue "The step agreement met at every corner, and the whole sign-off run
-within 45 minutes"; CI wall time 1880 s on 8 cores, the sign-off run's CPU by bench and corner in
-doc/benches.md), with the drawn core's and tail bank's capacitance-only extraction in every bench
-that holds them. Every row got its value in that run. The core configuration's last line was
-SIGNOFF PASS; the whole IP's was SIGNOFF OPEN (37 of 40 specification items passed): every row
-that failed is on the pending list (signoff/pending), and the planted faults were caught
-(faults: 3 of 3 in the whole IP's run, 1 of 1 in the core's).
+Figures of the sign-off run inside `.ci/run` on a clean clone of commit e848496, 2026-12-22 (the
+CI rehearsal of the issue "The sign-off run in three quarters of its CPU"; CI wall time 1756 s on
+8 cores, the sign-off run's CPU 12,513 CPU-s against 14,701 for fcc945c run right after it on the
+same machine, doc/benches.md, section "The sign-off run's CPU on one machine"), with the drawn
+core's and tail bank's capacitance-only extraction in every bench that holds them. Every row got
+its value in that run. The core configuration's last line was SIGNOFF PASS; the whole IP's was
+SIGNOFF OPEN (38 of 41 specification items passed): every row that failed is on the pending list
+(signoff/pending), and the planted faults were caught (faults: 3 of 3 in the whole IP's run, 1 of
+1 in the core's). The last column is the baseline fcc945c's sign-off run on the same machine: every
+figure within its bench's stated tolerance (263 of 263; the new row filter_margin_bound has no
+figure there).
 SIGNOFF OPEN is not a sign-off; only a last line of SIGNOFF PASS is.
 
-| row | limit | tt | ss | ff | holds | source | CI rehearsal of 4f0c7e9 (tt / ss / ff) |
+| row | limit | tt | ss | ff | holds | source | the sign-off run of fcc945c (tt / ss / ff) |
 |---|---|---|---|---|---|---|---|
 | range_low | <= 3.9 GHz | 3.571 | 3.44 | 3.717 | yes | core extracted | 3.571 / 3.44 / 3.717 |
 | range_high | >= 4.1 GHz | 4.409 | 4.288 | 4.521 | yes | core extracted | 4.409 / 4.288 / 4.521 |
 | band_overlap | >= 1 MHz | 105.2 | 60.02 | 130.6 | yes | core extracted | 105.2 / 60.02 / 130.6 |
 | tail_drive | >= 8 GHz | 10.07 | 8.093 | 12.46 | yes | core extracted | 10.07 / 8.093 / 12.46 |
-| iq_error | <= 2 deg, 10 samples | 7.63 | 11.93 | 5.904 | no (tt, ss, ff) | core extracted | 7.814 / 12.26 / 6.077 |
-| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 7.63 | 11.93 | 5.904 | no (tt, ss, ff) (stretch) | core extracted | 7.814 / 12.26 / 6.077 |
-| iq_error_untrimmed | reported deg, 10 samples (stretch) | 11.95 | 18.69 | 9.018 | yes (stretch) | core extracted | 11.96 / 18.77 / 9.017 |
-| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.54-50.5 | 49.53-50.63 | 49.54-50.41 | yes | core extracted | 49.54-50.5 / 49.47-50.56 / 49.54-50.41 |
-| jitter | <= 1.5 ps | 0.8747 | 0.924 | 0.9038 | yes | model | 0.8254 / 0.8941 / 0.8277 |
-| jitter_stretch | <= 1 ps (stretch) | 0.8747 | 0.924 | 0.9038 | yes (stretch) | model | 0.8254 / 0.8941 / 0.8277 |
-| loop_bandwidth_low | >= 1.5 MHz | 1.636 | 1.57 | 1.672 | yes | model | 1.816 / 1.731 / 1.892 |
-| loop_bandwidth_high | <= 4.5 MHz | 1.939 | 1.786 | 2.034 | yes | model | 2.152 / 1.968 / 2.308 |
-| phase_margin | >= 50 deg | 54.97 | 55.87 | 52.27 | yes | model | 54.54 / 55.06 / 53.13 |
-| lock_time | <= 20 us | 9.112 | 9.376 | 8.984 | yes | model | 9.152 / 9.456 / 8.952 |
-| step_agreement | <= 20 % | 11.34 | 15.6 | 7.07 | yes | core extracted | 15.77 / 19.93 / 38.66 |
+| iq_error | <= 2 deg, 10 samples | 7.63 | 11.93 | 5.904 | no (tt, ss, ff) | core extracted | 7.63 / 11.93 / 5.904 |
+| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 7.63 | 11.93 | 5.904 | no (tt, ss, ff) (stretch) | core extracted | 7.63 / 11.93 / 5.904 |
+| iq_error_untrimmed | reported deg, 10 samples (stretch) | 11.95 | 18.69 | 9.018 | yes (stretch) | core extracted | 11.95 / 18.69 / 9.018 |
+| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.54-50.5 | 49.53-50.63 | 49.54-50.41 | yes | core extracted | 49.54-50.5 / 49.53-50.63 / 49.54-50.41 |
+| jitter | <= 1.5 ps | 0.8741 | 0.924 | 0.9023 | yes | model | 0.8747 / 0.924 / 0.9038 |
+| jitter_stretch | <= 1 ps (stretch) | 0.8741 | 0.924 | 0.9023 | yes (stretch) | model | 0.8747 / 0.924 / 0.9038 |
+| loop_bandwidth_low | >= 1.5 MHz | 1.638 | 1.57 | 1.676 | yes | model | 1.636 / 1.57 / 1.672 |
+| loop_bandwidth_high | <= 4.5 MHz | 1.941 | 1.786 | 2.038 | yes | model | 1.939 / 1.786 / 2.034 |
+| phase_margin | >= 50 deg | 54.97 | 55.87 | 52.29 | yes | model | 54.97 / 55.87 / 52.27 |
+| lock_time | <= 20 us | 9.112 | 9.376 | 8.976 | yes | model | 9.112 / 9.376 / 8.984 |
+| step_agreement | <= 20 % | 11.37 | 15.6 | 7.21 | yes | core extracted | 11.34 / 15.6 / 7.07 |
 | ref_spur | <= -40 dBc | -92.93 | -80.82 | -86.86 | yes | core extracted | -92.93 / -80.82 / -86.86 |
-| lock_typical | <= 100 ppm | 0.289 | - | - | yes | core extracted | 0.288 / - / - |
-| lock_frequency | <= 100 ppm | 0.289 | 1.332 | 1.693 | yes | core extracted | 0.288 / 1.332 / 7.279 |
-| lock_phase | <= 100 ps | 1.15 | 1.97 | 32.7 | yes | core extracted | 1.15 / 1.97 / 32.69 |
+| lock_typical | <= 100 ppm | 0.289 | - | - | yes | core extracted | 0.289 / - / - |
+| lock_frequency | <= 100 ppm | 0.289 | 1.332 | 7.276 | yes | core extracted | 0.289 / 1.332 / 1.693 |
+| lock_phase | <= 100 ps | 1.15 | 1.97 | 32.69 | yes | core extracted | 1.15 / 1.97 / 32.7 |
 | lock_transistor_count | <= 0 | 0 | 0 | 0 | yes | core extracted | 0 / 0 / 0 |
 | lock_transistor_sign | >= 1 | 1 | 1 | 1 | yes | core extracted | 1 / 1 / 1 |
 | power | <= 40 mW | 20.82 | - | - | yes | core extracted | 20.82 / - / - |
@@ -94,15 +97,16 @@ SIGNOFF OPEN is not a sign-off; only a last line of SIGNOFF PASS is.
 | flow_setup | >= 0 ns | 0.0537 | - | - | yes | routed logic | 0.0537 / - / - |
 | flow_hold | >= 0 ns | 0.0748 | - | - | yes | routed logic | 0.0748 / - / - |
 | flow_violations | <= 0 | 0 | - | - | yes | routed logic | 0 / - / - |
+| filter_margin_bound | >= 50 deg | 64.88 | 64.85 | 64.9 | yes | core extracted | no figure / no figure / no figure |
 | device_stress | <= 1.95 V | 1.865 | 1.836 | 1.933 | yes | core extracted | 1.865 / 1.836 / 1.933 |
 | device_stress_rated | >= 0 V | 1.387 | 1.427 | 1.392 | yes | core extracted | 1.387 / 1.427 / 1.392 |
 | core_source_saturated | >= 0 V | 0.2052 | 0.07293 | 0.3516 | yes | core extracted | 0.2052 / 0.07293 / 0.3516 |
 | core_power | <= 14 mW | 4.724 | 5.064 | 4.602 | yes | core extracted | 4.724 / 5.064 / 4.602 |
 | supply_spur | <= -40 dBc | -69.11 | -75.56 | -63.07 | yes | core extracted | -69.11 / -75.56 / -63.07 |
 | drift_after_calibration | >= 0 MHz | - | 4.86 | - | yes | core extracted | - / 4.86 / - |
-| settle_time | <= 10 us | 0.84 | 0.968 | 0.704 | yes | core extracted | 0.84 / 0.976 / 0.704 |
+| settle_time | <= 10 us | 0.84 | 0.968 | 0.704 | yes | core extracted | 0.84 / 0.968 / 0.704 |
 | rotation_sense | >= 1 | 1 | 1 | 1 | yes | core extracted | 1 / 1 / 1 |
-| quadrature_from_inphase | <= 5 deg | 0.2219 | 0.4133 | 0.1405 | yes | core extracted | 0.2219 / 0.4133 / 0.1405 |
+| quadrature_from_inphase | <= 5 deg | 0.21 | 0.4133 | 0.1405 | yes | core extracted | 0.2219 / 0.4133 / 0.1405 |
 | iq_per_pct_tank_c | <= 3 deg | 6.887 | 10.79 | 5.178 | no (tt, ss, ff) | core extracted | 6.887 / 10.79 / 5.178 |
 | fo_over_fbare | <= 0.66 (stretch) | 0.9854 | 0.9778 | 0.9919 | no (tt, ss, ff) (stretch) | core extracted | 0.9854 / 0.9778 / 0.9919 |
 | trim_step_flip | <= 0.5 deg | 0.1264 | 0.1881 | 0.0929 | yes | core extracted | 0.1264 / 0.1881 / 0.0929 |
@@ -112,7 +116,7 @@ SIGNOFF OPEN is not a sign-off; only a last line of SIGNOFF PASS is.
 | current_window | <= 5 deg | 0.4704 | 0.7093 | 0.2502 | yes | core extracted | 0.4704 / 0.7093 / 0.2502 |
 | startup_gain | >= 2 | 3.519 | 3.179 | 3.387 | yes | core extracted | 3.519 / 3.179 / 3.387 |
 
-Generated by benches/results_table.py from the values of CI rehearsal on a clean clone of 5793859 (2026-12-22), beside those of CI rehearsal of 4f0c7e9; a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
+Generated by benches/results_table.py from the values of CI rehearsal on a clean clone of e848496 (2026-12-22), beside those of the sign-off run of fcc945c; a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
 
 The oscillator is the second cut (design notes: the oscillator's second cut, a study of two
 regimes; the amplitude step on transistors; the tail window at the amplitude step's codes): the
@@ -132,8 +136,7 @@ gains are scaled the same way, which lowered its bandwidth by about 10 %. The ro
 fresh-start curves themselves are on the pending list's item osc-running-curve. The first cut's
 table (its CI rehearsal of 84990b3) read: tail_drive 8.09 GHz at ss, iq_error 1.90 / 17.28 /
 0.71 deg, jitter 0.30-0.37 ps (with no bias or bandgap noise), step_agreement 43.6 / 18.0 /
-50.4 %, drift_after_calibration -13.4 MHz at ss, power 18.28 mW; the last column gives the
-second cut's final core before this issue. Jitter is the model's estimate with a stated reference source
+50.4 %, drift_after_calibration -13.4 MHz at ss, power 18.28 mW. Jitter is the model's estimate with a stated reference source
 (-130 dBc/Hz at 10 kHz, -150 dBc/Hz from 1 MHz at 125 MHz), with the bandgap, the bias cell and
 the core-current DAC as sources of their own and the divider's and buffers' jitter from their own
 devices' noise; supply_spur assumes 10 mV of 125 MHz ripple on vdd. Plots (each names its run,
