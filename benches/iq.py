@@ -46,6 +46,7 @@ FAR = 4                     # codes: a settled reading that puts the crossing th
                             # walk there, nearer ones go one code on
 STEPS_MAX = 7 + SLACK       # chop 1's decisions at most: its first reading, then the budget
 RUNS = ("search", "fin")    # a sample's runs: the search (chop 0, then chop 1), the final code
+                            # (fin; the search run stands for it where own_fin_run says so)
 NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "vbn", "cp", "cn"]
 X_TOL = 1e-3                # codes: the deck's predicted crossing against walk_next's, from the
                             # readings as the deck prints them (6 digits)
@@ -81,6 +82,28 @@ def final_code(flip0, flip1):
     """The logic's final code: the midpoint of the two chop phases' flip codes, rounded up at a
     half (rtl/sqc_trim.sv)."""
     return (flip0 + flip1 + 1) // 2
+
+
+def own_fin_run(final, do_range):
+    """Whether the final code needs a run of its own. The search run holds code 32 from t = 0 to
+    its first decision edge, past the end of the final code's window (t_untrimmed), with chop 0,
+    as the final code's run holds its code: where the final code is 32 the search run is that
+    run up to the window's end (the same lag to 2e-4 deg in the sign-off run of e848496), unless
+    the trim's ends are to be visited after the window (do_range), which the search run does not
+    do."""
+    return final != 32 or bool(do_range)
+
+
+def rusage_counts(log):
+    """The load-free work count of an ngspice run from its `rusage all` lines: transient time
+    points and transient Newton iterations (both as ints)."""
+    out = {}
+    for key, name in (("Transient timepoints", "points"), ("Transient iterations", "iters")):
+        m = re.search(rf"^{key}\s*=\s*(\d+)\s*$", log, re.M)
+        if not m:
+            raise RuntimeError(f"'{key}' not printed by the deck (rusage all)")
+        out[name] = int(m.group(1))
+    return out
 
 
 def nbits(w):
@@ -249,7 +272,8 @@ def main():
                 raise RuntimeError("--buf is a by-hand comparison, never a sign-off run")
             other_buf(d / "bench_cells.spice", Path(a.buf))
         sub = {}
-        for r in RUNS:
+
+        def prep(r):
             sub[r] = E.subdir(d, r)
             for f in ("bench_header.spice", "bench_cells.spice"):
                 shutil.copy(d / f, sub[r] / f)
@@ -259,9 +283,11 @@ def main():
                       T_RANGE=T_RANGE, RANGE=int(do_range), TSTEP=("1.25p" if a.fine else "5p"))
 
         def run(r, search, trim0):
+            prep(r)
             return E.run_deck(sub[r], "iq", SEARCH=search, TRIM0=trim0, TSTOP=t_stop(r, a.nwait, do_range),
                               timeout=1800, **common)
         # the search (chop 0, then chop 1 in the same transient), then the final code in a short run
+        # of its own, or the search run's start where that is the final code's run (own_fin_run)
         log = {"search": run("search", 1, 32)}
         v = {"search": E.values(log["search"])}
         for k in ("sense_rd", "flip", "flip1", "s0", "vth", "t_end"):
@@ -269,13 +295,21 @@ def main():
                 raise RuntimeError(f"{k} not printed by the deck (run search)")
         flip0, flip1 = int(v["search"]["flip"]), int(v["search"]["flip1"])
         final = final_code(flip0, flip1)
-        log["fin"] = run("fin", 0, final)
-        v["fin"] = E.values(log["fin"])
-        for k in ("sense_rd", "t_c0", "t_c63", "t_end"):
-            if k not in v["fin"]:
-                raise RuntimeError(f"{k} not printed by the deck (run fin)")
-        if len({int(v[r]["sense_rd"]) for r in RUNS}) != 1:
+        fin_own = own_fin_run(final, do_range)
+        runs = RUNS if fin_own else ("search",)
+        if fin_own:
+            log["fin"] = run("fin", 0, final)
+            v["fin"] = E.values(log["fin"])
+            for k in ("sense_rd", "t_c0", "t_c63", "t_end"):
+                if k not in v["fin"]:
+                    raise RuntimeError(f"{k} not printed by the deck (run fin)")
+        else:
+            # the search run up to its untrimmed window's end: code 32 since t = 0, chop 0
+            v["fin"] = {"sense_rd": v["search"]["sense_rd"], "t_c0": t_untrimmed(a.nwait)}
+        if len({int(v[r]["sense_rd"]) for r in runs}) != 1:
             raise RuntimeError("the sample's runs read different rotation senses")
+        work = {r: rusage_counts(log[r]) for r in runs}
+        sim_ns = 1e9 * sum(v[r]["t_end"] for r in runs)
         st = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+) r (\S+) how (\d+)",
                         log["search"], re.M)
         steps = [("search",) + x for x in st]
@@ -321,7 +355,9 @@ def main():
         if max(n_amb) > 1:
             raise RuntimeError(f"{n_amb[0]} and {n_amb[1]} detector decisions mid-rail in the two chop phases: "
                                "the detector does not decide")
-        w = {r: sm.read_wrdata(sub[r] / "iq.txt", NAMES) for r in RUNS}
+        w = {r: sm.read_wrdata(sub[r] / "iq.txt", NAMES) for r in runs}
+        if not fin_own:
+            w["fin"] = w["search"]
         pre = window(w["search"], T_SENSE - 2e-9, T_SENSE)
         tank_pre = sm.iq_phase(pre["time"], pre["ip"], pre["in"], pre["qp"], pre["qn"])[0]
         # step 0 tries code 32, the mid code the oscillator started at: its end is untrimmed
@@ -396,6 +432,10 @@ def main():
     out["drift_deg"] = fin_drift
     out["dec_midrail"] = sum(n_amb)
     out["nwait"] = a.nwait
+    out["fin_run"] = int(fin_own)
+    out["sim_ns"] = sim_ns
+    out["tran_points"] = sum(x["points"] for x in work.values())
+    out["tran_iters"] = sum(x["iters"] for x in work.values())
     out["walk_steps"] = len(st1)
     out["walk_bisect"] = sum(1 for s in st1 if s[9] == "2")
     out["walk_first_code"] = rd1[1][0] if len(rd1) > 1 else -1

@@ -328,6 +328,8 @@ else
 end
 let t_end = time[length(time)-1]
 print t_end
+* the run's load-free work count (time points, Newton iterations) beside its CPU time
+rusage all
 wrdata iq.txt v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(tcode) v(vbn) v(xdet.cp) v(xdet.cn)
 .endc
 .end

@@ -178,3 +178,22 @@ def test_walk_goes_one_code_on_from_an_unsettled_reading():
     rd.append((17, -3.0e-3, False))
     code, r, how = iq.walk_next(rd, -7.4e-3, 0.9e-3)
     assert how == 1 and code == 12
+
+
+def test_the_search_run_stands_for_the_final_codes_run_at_code_32():
+    # the search run holds code 32 from t = 0 past the end of the final code's window: where the
+    # final code is 32 it is that run, unless the trim's ends are visited after the window (ss)
+    assert not iq.own_fin_run(32, False)
+    assert iq.own_fin_run(32, True)
+    for final in (0, 1, 31, 33, 63):
+        assert iq.own_fin_run(final, False) and iq.own_fin_run(final, True)
+    # the search's step 0 (trial 32) decides at T_SEARCH + NWAIT cycles, after the window's end
+    assert iq.t_untrimmed(iq.NWAIT) < iq.T_SEARCH + iq.NWAIT * 8e-9
+
+
+def test_rusage_counts_read_from_the_log():
+    log = "t_end = 2.0e-08\nTransient iterations = 14923\nCircuit Equations = 1634\n" \
+          "Transient timepoints = 4050\nAccepted timepoints = 4049\n"
+    assert iq.rusage_counts(log) == {"points": 4050, "iters": 14923}
+    with pytest.raises(RuntimeError):
+        iq.rusage_counts("t_end = 2.0e-08\n")
