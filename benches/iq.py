@@ -95,10 +95,10 @@ def own_fin_run(final, do_range):
 
 
 def rusage_counts(log):
-    """The load-free work count of an ngspice run from its `rusage all` lines: transient time
-    points and transient Newton iterations (both as ints)."""
+    """The load-free work count of an ngspice run from its `rusage all` lines: the transient's
+    accepted time points (one a line of its wrdata file) and its Newton iterations (ints)."""
     out = {}
-    for key, name in (("Transient timepoints", "points"), ("Transient iterations", "iters")):
+    for key, name in (("Accepted timepoints", "points"), ("Transient iterations", "iters")):
         m = re.search(rf"^{key}\s*=\s*(\d+)\s*$", log, re.M)
         if not m:
             raise RuntimeError(f"'{key}' not printed by the deck (rusage all)")

@@ -194,6 +194,6 @@ def test_the_search_run_stands_for_the_final_codes_run_at_code_32():
 def test_rusage_counts_read_from_the_log():
     log = "t_end = 2.0e-08\nTransient iterations = 14923\nCircuit Equations = 1634\n" \
           "Transient timepoints = 4050\nAccepted timepoints = 4049\n"
-    assert iq.rusage_counts(log) == {"points": 4050, "iters": 14923}
+    assert iq.rusage_counts(log) == {"points": 4049, "iters": 14923}
     with pytest.raises(RuntimeError):
         iq.rusage_counts("t_end = 2.0e-08\n")
