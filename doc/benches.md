@@ -434,7 +434,11 @@ seeds (and the nominal run) start with Q lagging I at the tanks, odd seeds with 
 so half the samples switch qflip. A sample is two runs of the deck, each in a sub-folder of
 the sample's folder with a copy of one netlist and one header written once, so each draws the
 same mismatch: the search (run `search`: chop phase 0's binary search, then chop phase 1's
-walk in the same transient), then the final code in a short run (`fin`). Inside a run the
+walk in the same transient), then the final code in a short run (`fin`). Where the final code is
+32 and the trim's ends are not visited (tt and ff) the search run is that short run: it holds code
+32 with chop 0 from t = 0 to its first decision edge (20.5 ns), past the end of the final code's
+window, so the driver reads that window in the search run and runs no `fin` (`fin_run` = 0; the
+same lag to 2e-4 deg, below). Inside a run the
 control block pauses the one transient (`stop when time > t`), sets the logic's outputs with
 `alter` and resumes it; nothing is parsed again and there is no `reset`. Both runs must read
 the same rotation sense. (Up to commit 34b3922 chop phase 1 had a binary search of its own in
@@ -453,6 +457,7 @@ the two agreed before the search, `runs_pre_diff_deg`, and that run's untrimmed 
 | 108.5 ns + 16 ns j | search, chop 1: the walk's step j (below), two reference cycles a decision as in chop 0; `flip_c1` = the code c read below with c + 1 read above (code 1 read above: 0; 63 read below: 63). Logged as steps 6, 7, ...; the run ends at its last decision (at most 6 + 5 steps after the first reading, 284.5 ns) |
 | 20 ns | fin: the end of the window at the final code floor((flip_c0 + flip_c1 + 1) / 2), held from 0; the search's untrimmed window ends at the same time (4.5 ns + 8 ns n - 0.5 ns) |
 | 20 ns | fin, at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach); fin ends at 20 ns (32 ns at ss) |
+| 15-20 ns | final code 32 at tt and ff: no fin run; its window is the search run's 15-20 ns (code 32 and chop 0 since t = 0) |
 
 Step 0 of the search tries code 32, the code the oscillator started at, so the end of step 0
 (12-20 ns) is the untrimmed window. The final code's window (15-20 ns in fin) is as far from
@@ -530,8 +535,11 @@ itself is judged against a run without one (below);
 `lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`, `nwait`; the walk's
 `walk_steps` (chop 1's decisions, its first reading included), `walk_bisect` (those the guard
 bisected), `walk_first_code` (the code it jumped to first), `thr_mv` (the threshold in x),
-`slope_c0_mv` (s0, per code), `x_c1_read_mv` (chop 1's first reading); `cpu_s` (the sample's two
-runs and its unit-bias point), `wall_s` (the sample's wall time).
+`slope_c0_mv` (s0, per code), `x_c1_read_mv` (chop 1's first reading); `fin_run` (1: the final code
+had a run of its own; 0: the search run stood for it); the sample's load-free work count, summed
+over its runs: `sim_ns` (simulated time), `tran_points` (the transient's accepted time points, one
+a line of a run's wrdata file) and `tran_iters` (its Newton iterations), from each run's `rusage
+all`; `cpu_s` (the sample's runs and its unit-bias point), `wall_s` (the sample's wall time).
 
 **Tolerance** (benches/values_table.py, TOLERANCE): `raw_err_deg` 0.05 deg and `duty_pct` 0.05
 points, `err_deg` 0.2 deg. The untrimmed window and the duty lie in chop 0's step 0, a deck and
