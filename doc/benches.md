@@ -630,6 +630,66 @@ chop 1's readings (c54dd1c, 42 chop-1 decisions, 79.6 % of the CPU) and one that
 one small step after a jump (9728730, 41 decisions); budget six and three at ss (d90adb6, 48
 decisions, samples 1 and 6 ten each).
 
+**Figures: the search run as the final code's run at code 32** (issue: the sign-off run in three
+quarters of its CPU). Before: the sign-off run of e848496 inside .ci/run on a clean clone
+(2026-12-22), each sample's command.log; time points there are the lines of each run's waveform
+file, and the Newton iterations are those of the same decks run again (they differ only by the
+`rusage all` line: their time points match line for line), the five final code's runs that are
+no longer run counted by `ngspice -b` on that run's own decks with `rusage all`. After: `signoff
+sim -j 4 signoff/sanquadclock.toml iq --corner c --samples 10 --out build/signoff/iq_c`, c = tt
+and ss at 2b2ca0c, ff at 70dcbaa (the same bench; 2b2ca0c adds documents). Every flip code and
+final code is the same; `err_deg` moved by at most 2e-4 deg (tolerance 0.2), `raw_err_deg` and
+both `duty_pct` not at all (tolerance 0.05); the search runs read every printed figure the same.
+
+| sample | flips c0 / c1, code (before and after) | err_deg before / after | raw_err_deg, duty_pct change | simulated ns before / after | time points before / after | Newton iterations before / after | cpu_s before / after |
+|---|---|---|---|---|---|---|---|
+| tt 1 | 48 / 15, 32 | 0.1779 / 0.1778 | 0.0000, 0.0000 | 208.5 / 188.5 | 42129 / 38080 | 154687 / 139764 | 150.0 / 112.7 |
+| tt 2 | 24 / 0, 12 | 0.4652 / 0.4652 | 0.0000, 0.0000 | 144.5 / 144.5 | 29201 / 29201 | 106928 / 106928 | 103.6 / 88.1 |
+| tt 3 | 0 / 0, 0 | 7.6300 / 7.6300 | 0.0000, 0.0000 | 128.5 / 128.5 | 25976 / 25976 | 97130 / 97130 | 95.2 / 78.1 |
+| tt 4 | 24 / 39, 32 | 0.0707 / 0.0705 | 0.0000, 0.0000 | 176.5 / 156.5 | 35669 / 31623 | 131563 / 116688 | 130.8 / 93.2 |
+| tt 5 | 14 / 7, 11 | 0.3118 / 0.3118 | 0.0000, 0.0000 | 176.5 / 176.5 | 35667 / 35667 | 130582 / 130582 | 129.1 / 122.8 |
+| tt 6 | 52 / 23, 38 | 0.1752 / 0.1752 | 0.0000, 0.0000 | 192.5 / 192.5 | 38891 / 38891 | 142984 / 142984 | 157.0 / 130.4 |
+| tt 7 | 35 / 29, 32 | 0.1572 / 0.1573 | 0.0000, 0.0000 | 160.5 / 140.5 | 32436 / 28387 | 119851 / 104864 | 122.8 / 95.8 |
+| tt 8 | 34 / 18, 26 | 0.2442 / 0.2442 | 0.0000, 0.0000 | 160.5 / 160.5 | 32433 / 32433 | 119005 / 119005 | 152.4 / 106.7 |
+| tt 9 | 41 / 44, 43 | 0.0017 / 0.0017 | 0.0000, 0.0000 | 160.5 / 160.5 | 32436 / 32436 | 118012 / 118012 | 131.0 / 94.2 |
+| tt 10 | 1 / 63, 32 | 0.1864 / 0.1865 | 0.0000, 0.0000 | 192.5 / 172.5 | 38892 / 34846 | 140920 / 126138 | 158.2 / 101.0 |
+| ss 1 | 42 / 19, 31 | 0.0969 / 0.0969 | 0.0000, 0.0000 | 236.5 / 236.5 | 47788 / 47788 | 171231 / 171231 | 180.0 / 154.0 |
+| ss 2 | 15 / 0, 8 | 0.1131 / 0.1131 | 0.0000, 0.0000 | 188.5 / 188.5 | 38090 / 38090 | 136022 / 136022 | 127.8 / 116.4 |
+| ss 3 | 0 / 0, 0 | 11.9259 / 11.9259 | 0.0000, 0.0000 | 140.5 / 140.5 | 28404 / 28404 | 103073 / 103073 | 111.5 / 88.7 |
+| ss 4 | 27 / 36, 32 | 0.0628 / 0.0628 | 0.0000, 0.0000 | 188.5 / 188.5 | 38092 / 38092 | 135943 / 135943 | 150.6 / 112.7 |
+| ss 5 | 13 / 7, 10 | 0.4895 / 0.4895 | 0.0000, 0.0000 | 188.5 / 188.5 | 38097 / 38097 | 137814 / 137814 | 144.8 / 112.5 |
+| ss 6 | 48 / 27, 38 | 0.2511 / 0.2511 | 0.0000, 0.0000 | 236.5 / 236.5 | 47782 / 47782 | 170726 / 170726 | 174.2 / 136.2 |
+| ss 7 | 33 / 31, 32 | 0.0470 / 0.0470 | 0.0000, 0.0000 | 172.5 / 172.5 | 34868 / 34868 | 125725 / 125725 | 144.1 / 100.3 |
+| ss 8 | 32 / 20, 26 | 0.2860 / 0.2860 | 0.0000, 0.0000 | 172.5 / 172.5 | 34861 / 34861 | 124395 / 124395 | 141.8 / 99.5 |
+| ss 9 | 44 / 43, 44 | 0.0071 / 0.0071 | 0.0000, 0.0000 | 172.5 / 172.5 | 34867 / 34867 | 124561 / 124561 | 145.4 / 101.7 |
+| ss 10 | 7 / 57, 32 | 0.3440 / 0.3440 | 0.0000, 0.0000 | 220.5 / 220.5 | 44554 / 44554 | 159073 / 159073 | 179.5 / 135.0 |
+| ff 1 | 51 / 11, 31 | 0.0665 / 0.0665 | 0.0000, 0.0000 | 192.5 / 192.5 | 38899 / 38899 | 148371 / 148371 | 152.9 / 129.8 |
+| ff 2 | 30 / 0, 15 | 0.6905 / 0.6905 | 0.0000, 0.0000 | 144.5 / 144.5 | 29201 / 29201 | 110852 / 110852 | 131.1 / 99.7 |
+| ff 3 | 0 / 0, 0 | 5.9043 / 5.9043 | 0.0000, 0.0000 | 128.5 / 128.5 | 25975 / 25975 | 99513 / 99513 | 100.8 / 91.7 |
+| ff 4 | 19 / 43, 31 | 0.1600 / 0.1600 | 0.0000, 0.0000 | 176.5 / 176.5 | 35663 / 35663 | 136504 / 136504 | 139.7 / 121.6 |
+| ff 5 | 11 / 7, 9 | 0.3782 / 0.3782 | 0.0000, 0.0000 | 176.5 / 176.5 | 35665 / 35665 | 135482 / 135482 | 138.3 / 109.2 |
+| ff 6 | 58 / 18, 38 | 0.0781 / 0.0781 | 0.0000, 0.0000 | 192.5 / 192.5 | 38895 / 38895 | 148677 / 148677 | 143.6 / 121.5 |
+| ff 7 | 37 / 28, 33 | 0.1292 / 0.1292 | 0.0000, 0.0000 | 176.5 / 176.5 | 35669 / 35669 | 137099 / 137099 | 133.9 / 106.3 |
+| ff 8 | 37 / 14, 26 | 0.1920 / 0.1920 | 0.0000, 0.0000 | 160.5 / 160.5 | 32431 / 32431 | 123921 / 123921 | 117.9 / 99.7 |
+| ff 9 | 40 / 46, 43 | 0.0122 / 0.0122 | 0.0000, 0.0000 | 160.5 / 160.5 | 32436 / 32436 | 123533 / 123533 | 129.8 / 95.3 |
+| ff 10 | 0 / 63, 32 | 0.0776 / 0.0775 | 0.0000, 0.0000 | 192.5 / 172.5 | 38893 / 34847 | 147965 / 132571 | 134.3 / 98.7 |
+
+| corner | simulated ns before / after | ratio | time points before / after | ratio | Newton iterations before / after | ratio | cpu_s before / after | ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1701.0 / 1621.0 | 0.953 | 343,730 / 327,540 | 0.953 | 1,261,662 / 1,202,095 | 0.953 | 1,330 / 1,023 | 0.769 |
+| ss | 1917.0 / 1917.0 | 1.000 | 387,403 / 387,403 | 1.000 | 1,388,563 / 1,388,563 | 1.000 | 1,500 / 1,157 | 0.771 |
+| ff | 1701.0 / 1681.0 | 0.988 | 343,727 / 339,681 | 0.988 | 1,311,917 / 1,296,523 | 0.988 | 1,322 / 1,074 | 0.812 |
+| all | 5319.0 / 5219.0 | 0.981 | 1,074,860 / 1,054,624 | 0.981 | 3,962,142 / 3,887,181 | 0.981 | 4,152 / 3,254 | 0.784 |
+
+The load-free counts fall by 1.9 % (5 of 30 samples, tt 1, 4, 7, 10 and ff 10, run no final
+code's run: 20 ns each). ss, whose work is the same step for step (the trim's ends are visited,
+so every sample keeps its final code's run), took 0.771 of its CPU: the runs after shared the
+machine with two other helpers' runs at 4-6 cores busy, where the sign-off run before had all
+eight; the CPU ratios measure that, not the cut. Why the search's timeline gives up no more than
+this, and what was measured and dropped on the way (a walk in chop 0, fewer decisions in chop 1,
+a shorter final code's run, an early chop-1 reading): design note: the iq bench's CPU, what the
+search's timeline can give up and what it cannot.
+
 **Figures before the one-run search** (the second cut's drawn core; `SQC_WORKERS=1 signoff sim -j 3
 signoff/sanquadclock.toml iq --corner c --samples 10`, c = tt, ss, ff, at commit a0e8bdc;
 SQC_WORKERS=1 runs a sample's two searches one after the other, which changes no figure, only

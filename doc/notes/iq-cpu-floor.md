@@ -32,8 +32,16 @@ against the lag 21-23.5 ns after a step: the same creep, against a nearer refere
    jump from chop 0's flip (5-60 codes), and so do its flips: against the crossing of each
    sample's settled line, 18 of the 27 samples whose chop-1 flip is not at code 0 in both
    phases read chop 1's flip one code (two in ss 8, ss 10, ff 7 and ff 8) past it in the jump's
-   direction, none short of it. The binary search of fcc945c read the settled flip in tt 4, 6,
-   7 and 8, where the walk reads one code further. The walk's one-code steps are the creep's
+   direction, none short of it (the lines are fits: a flip whose reading lies within ~0.3 mV of
+   the threshold can go either way). The binary search of fcc945c read the settled line's flip
+   in tt 4, 6, 7 and 8, where the walk reads one code further. A direct check with six reference
+   cycles a step (`SQC_CORNER=tt python3 benches/iq.py --seed 6 --nwait 6` at 70dcbaa, 592.5
+   simulated ns, 371 CPU-s): flips 51 / 24, code 38, against 52 / 23, code 38 at two cycles;
+   chop 1's flip is the settled line's, and chop 0's moved as well, at code 52, where the reading
+   16 ns after the step from 56 (-13.69 mV) and the one 48 ns after it (-14.06 mV) lie on either
+   side of the threshold (-13.9 mV between them): chop 0's decisions hold the creep of the earlier,
+   larger steps too, and at two cycles a step both phases' flips can sit a code off the settled
+   ones while their midpoint holds. The walk's one-code steps are the creep's
    settling time: replayed on the fitted model (which takes the same path and flips as the
    sign-off run in 26 of 30 samples), a first jump aimed at the settled crossing (the
    prediction's distance times 1.1-1.2) saves 7-13 of 112 decisions and moves 10-18 samples'
@@ -46,7 +54,7 @@ against the lag 21-23.5 ns after a step: the same creep, against a nearer refere
    reads a less settled error than the untrimmed window. Dropped.
 4. *A chop-1 reading at code 32 during the untrimmed stretch* (the tanks settled there, no jump
    to read through): the chop switch lands inside the untrimmed window, and the detector's filter
-   carries part of x's change at the switch (chop 1 minus chop 0, up to ~50 mV) into the next
+   carries part of x's change at the switch (chop 1 minus chop 0 at code 32, up to ~70 mV) into the next
    chop-0 decision 8-16 ns later, step 0's or the first trial's (16 or 48), enough to turn a
    decision within a few codes of the flip. No saving besides: it moves the 8 ns of chop 1's
    first reading, it does not remove them. Dropped.
