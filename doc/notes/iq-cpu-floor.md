@@ -8,69 +8,70 @@ final codes in all 30 samples, NWAIT and the 5 ps largest step kept.
 (201-202 accepted time points a simulated ns, 3.7 Newton iterations a point, device load 70 % of
 the CPU; `ngspice -b` on the final code's run of tt sample 1 of that sign-off run with `rusage
 all`). Over the 30 samples of that run (5,319 simulated ns): chop 0 3,015 ns (57 %: 4.5 ns, then
-six decisions of 16 ns, the first at the end of the untrimmed window), chop 1's first reading
-240 ns, chop 1's walk 1,344 ns (25 %: 84 decisions of 16 ns) and the final code's runs 720 ns
-(14 %: 20 ns, 32 at ss).
+six decisions of 16 ns, the first at the end of the untrimmed window), chop 1's first reading 240
+ns, chop 1's walk 1,344 ns (25 %: 84 decisions of 16 ns) and the final code's runs 720 ns (14 %:
+20 ns, 32 at ss).
 
 **What was measured.** The comparator's input x = cp - cn, averaged over the nanosecond before
 every clock edge in the 30 search runs of that sign-off run (their waveform files), fitted by
-least squares for each corner: after a code step the tanks' phase, in codes, follows
-1 - A exp(-t/t1) - B exp(-t/t2), and x is a straight line in it for each chop phase and sample.
-Fit (readings at the decision edges): tt B = 0.35, t2 = 21 ns (rms 0.19 mV); ff B = 0.34,
-t2 = 18 ns (0.14 mV); ss A = 1, t1 = 6.4 ns and B = 0.21, t2 = 30 ns (0.60 mV, the ringing). At a
-decision two cycles (16 ns) after a step 14-21 % of the step is still to come, 6-8 % after 32 ns,
-2-4 % after 48 ns. (Design note: the iq bench's CPU and wall time measured 2-7 % left at 15.5 ns
-against the lag 21-23.5 ns after a step: the same creep, against a nearer reference.)
+least squares for each corner: after a code step the tanks' phase, in codes, follows 1 - A
+exp(-t/t1) - B exp(-t/t2), and x is a straight line in it for each chop phase and sample. Fit
+(readings at the decision edges): tt B = 0.35, t2 = 21 ns (rms 0.19 mV); ff B = 0.34, t2 = 18 ns
+(0.14 mV); ss A = 1, t1 = 6.4 ns and B = 0.21, t2 = 30 ns (0.60 mV, the ringing). At a decision
+two cycles (16 ns) after a step 14-21 % of the step is still to come, 6-8 % after 32 ns, 2-4 %
+after 48 ns. (Design note: the iq bench's CPU and wall time measured 2-7 % left at 15.5 ns against
+the lag 21-23.5 ns after a step: the same creep, against a nearer reference.)
 
-1. *Chop 0 by a walk from a prediction.* The reading at code 32 is settled, but the flip is
-   where x crosses the comparator's threshold, which no reading shows before chop 0's decisions
-   bracket it: its distance from x = 0 is 0-48 codes (`thr_mv` over `slope_c0_mv`, not the
-   ~8 first thought), and a prediction that takes it as 0 misses chop 0's flip by 0.6-58 codes,
-   10.6 in the median. A walk from there takes more than the binary search's five decisions
-   after code 32 in most samples. Dropped.
+1. *Chop 0 by a walk from a prediction.* The reading at code 32 is settled, but the flip is where
+   x crosses the comparator's threshold, which no reading shows before chop 0's decisions bracket
+   it: its distance from x = 0 is 0-32 codes (`thr_mv` over `slope_c0_mv`, not the ~8 first
+   thought; 35-58 where chop 0's flip is at code 0 and the threshold is extrapolated), and a
+   prediction that takes it as 0 misses chop 0's flip by 0.6-32 codes, 9.6 in the median, where
+   the flip lies inside the trim (26 samples): more than the binary search's five decisions after
+   code 32 in 20 of them for a walk of one code a step, before any creep. Dropped.
 2. *Chop 1 in fewer decisions.* The decisions that close the walk's bracket hold the creep of the
-   jump from chop 0's flip (5-60 codes), and so do its flips: against the crossing of each
-   sample's settled line, 18 of the 27 samples whose chop-1 flip is not at code 0 in both
-   phases read chop 1's flip one code (two in ss 8, ss 10, ff 7 and ff 8) past it in the jump's
+   jump from chop 0's flip (1-59 codes), and so do its flips: against the crossing of each
+   sample's settled line, 18 of the 27 samples whose chop-1 flip is not at code 0 in both phases
+   read chop 1's flip one code (two in ss 8, ss 10, ff 7 and ff 8) past it in the jump's
    direction, none short of it (the lines are fits: a flip whose reading lies within ~0.3 mV of
-   the threshold can go either way). The binary search of fcc945c read the settled line's flip
-   in tt 4, 6, 7 and 8, where the walk reads one code further. A direct check with six reference
+   the threshold can go either way). The binary search of fcc945c read the settled line's flip in
+   tt 4, 6, 7 and 8, where the walk reads one code further. A direct check with six reference
    cycles a step (`SQC_CORNER=tt python3 benches/iq.py --seed 6 --nwait 6` at 70dcbaa, 592.5
-   simulated ns, 371 CPU-s): flips 51 / 24, code 38, against 52 / 23, code 38 at two cycles;
-   chop 1's flip is the settled line's, and chop 0's moved as well, at code 52, where the reading
-   16 ns after the step from 56 (-13.69 mV) and the one 48 ns after it (-14.06 mV) lie on either
-   side of the threshold (-13.9 mV between them): chop 0's decisions hold the creep of the earlier,
+   simulated ns, 371 CPU-s): flips 51 / 24, code 38, against 52 / 23, code 38 at two cycles; chop
+   1's flip is the settled line's, and chop 0's moved as well, at code 52, where the reading 16 ns
+   after the step from 56 (-13.69 mV) and the one 48 ns after it (-14.06 mV) lie on either side of
+   the threshold (which lies between them): chop 0's decisions hold the creep of the earlier,
    larger steps too, and at two cycles a step both phases' flips can sit a code off the settled
-   ones while their midpoint holds. The walk's one-code steps are the creep's
-   settling time: replayed on the fitted model (which takes the same path and flips as the
-   sign-off run in 26 of 30 samples), a first jump aimed at the settled crossing (the
-   prediction's distance times 1.1-1.2) saves 7-13 of 112 decisions and moves 10-18 samples'
+   ones while their midpoint holds. The walk's one-code steps are the creep's settling time:
+   replayed on the fitted model (which reads the same chop-1 flips as the sign-off run in 26 of 30
+   samples), a first jump aimed nearer the settled crossing (the prediction's distance times
+   1.1-1.2, at or one code short of it) saves 0-13 of the 112 decisions and moves 9-16 samples'
    flips by 1-4 codes further out; a jump from a reading that still holds a jump, with an
-   allowance of 0.2-0.4 of the last two steps, saves 0-5 and moves 3-6 flips. Each is a
-   decision taken on a phase still moving (design review T5), and a chop-1 flip two codes off
-   moves the final code by one. Dropped; the walk stays as it is.
+   allowance of 0.2-0.4 of the last one or two steps, saves at most 5 and moves 1-4 samples'
+   flips. Each is a decision taken on a phase still moving (design review T5), and a chop-1 flip
+   two codes off moves the final code by one. Dropped; the walk stays as it is.
 3. *A shorter final code's run.* The lag at a code held from t = 0 still moves by 0.00-0.08 deg
    between 10-15 ns and 15-20 ns (most at ss): a window ending before the untrimmed one's end
    reads a less settled error than the untrimmed window. Dropped.
-4. *A chop-1 reading at code 32 during the untrimmed stretch* (the tanks settled there, no jump
-   to read through): the chop switch lands inside the untrimmed window, and the detector's filter
-   carries part of x's change at the switch (chop 1 minus chop 0 at code 32, up to ~70 mV) into the next
-   chop-0 decision 8-16 ns later, step 0's or the first trial's (16 or 48), enough to turn a
-   decision within a few codes of the flip. No saving besides: it moves the 8 ns of chop 1's
-   first reading, it does not remove them. Dropped.
+4. *A chop-1 reading at code 32 during the untrimmed stretch* (the tanks settled there, no jump to
+   read through): the chop switch lands inside the untrimmed window, and the detector's filter
+   carries part of x's change at the switch (chop 1 minus chop 0 at code 32, up to ~70 mV) into
+   the next chop-0 decision 8-16 ns later, step 0's or the first trial's (16 or 48), enough to
+   turn a decision within a few codes of the flip. No saving besides: it moves the 8 ns of chop
+   1's first reading, it does not remove them. Dropped.
 
 **Built** (b5d825d, 70dcbaa). Code 32 is the final code in 8 of the 30 samples; the search run
-holds it with chop 0 from t = 0 to its first decision edge, past the final code's window, so
-where the trim's ends are not visited (tt and ff: 5 samples) the driver reads the final code's
-window in the search run and runs no final code's run: the same lag to 2e-4 deg (the sign-off run
-of e848496, both runs' waveforms), 100 of the 5,319 simulated ns. Every run now prints its
-load-free work count (`rusage all`), and the driver the sample's simulated ns, accepted time
-points and Newton iterations (doc/benches.md, section iq, with the figures before and after).
+holds it with chop 0 from t = 0 to its first decision edge, past the final code's window, so where
+the trim's ends are not visited (tt and ff: 5 samples) the driver reads the final code's window in
+the search run and runs no final code's run: the same lag to 2e-4 deg (the sign-off run of
+e848496, both runs' waveforms), 100 of the 5,319 simulated ns. Every run now prints its load-free
+work count (`rusage all`), and the driver the sample's simulated ns, accepted time points and
+Newton iterations (doc/benches.md, section iq, with the figures before and after).
 
 **Left open.** With two reference cycles a step, a settled untrimmed window and the final code's
 own settled window, the search's timeline is at its floor: about 2 % of the bench, not the 25 %
-asked. Beyond it: fewer time points (the largest step, kept), fewer Newton iterations a point
-(the solver's tolerances: not eased here), or a decision taken sooner after a step than the
-creep allows. The walk's flips lying a code past the settled one is the walk's own bias, not a
-cut's: a walk that waits for the creep (or cancels it with a first step past the target) would
-read the settled flip at a cost in decisions, not a saving.
+asked. Beyond it: fewer time points (the largest step, kept), fewer Newton iterations a point (the
+solver's tolerances: not eased here), or a decision taken sooner after a step than the creep
+allows. The walk's flips lying a code past the settled one is the walk's own bias, not a cut's: a
+walk that waits for the creep (or cancels it with a first step past the target) would read the
+settled flip at a cost in decisions, not a saving.
