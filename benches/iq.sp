@@ -5,8 +5,10 @@
 * is the logic's stand-in (sense read, qflip, trim search on the detector's decisions). One
 * sample is two runs of this deck on the same netlist and header (the same mismatch): the
 * search (SEARCH = 1: chop phase 0's binary search, then chop phase 1's walk in the same
-* transient), then the final code held from the start (SEARCH = 0, TRIM0 = the final code).
-* Each run is one transient. Method and timeline: doc/benches.md, section iq.
+* transient), then the final code held from the start (SEARCH = 0, TRIM0 = the final code;
+* no such run where that code is 32 and the trim's ends are not visited: the search run holds
+* code 32 from the start past that run's window). Each run is one transient. Method and
+* timeline: doc/benches.md, section iq.
 
 .param VDD=1.8  ; supply of the corner (the driver sets it)
 .param BAND=8  ; main band code; the tail code follows the fixed map
