@@ -54,11 +54,12 @@ the lag 21-23.5 ns after a step: the same creep, against a nearer reference.)
    between 10-15 ns and 15-20 ns (most at ss): a window ending before the untrimmed one's end
    reads a less settled error than the untrimmed window. Dropped.
 4. *Chop 1's first reading at code 32, where the tanks are settled* (no chop-0 step to read
-   through). It saves nothing: the 8 ns of that reading move, they do not go. Taken in the
-   untrimmed stretch (chop 1 from 4.5 ns, chop 0 again from 12.5 ns), the chop switch lands in the
-   untrimmed window and step 0's decision comes one cycle after it, with 4-8 % of x's change at
-   the switch (chop 1 minus chop 0 at code 32, up to ~70 mV: 3-6 codes) still to come; taken after
-   step 0 (20.5-28.5 ns), it delays chop 0's five steps by the same 8 ns. Dropped.
+   through). Taken after step 0 (20.5-28.5 ns) it saves nothing: chop 0's five steps wait the same
+   8 ns. Taken in the untrimmed stretch (chop 1 from 4.5 ns, chop 0 again from 12.5 ns) it would
+   save them, but the chop switch lands in the untrimmed window, step 0's decision comes one cycle
+   after it with 4-8 % of x's change at the switch still to come (chop 1 minus chop 0 at code 32,
+   up to ~70 mV: 3-6 codes), and x at 12.5 ns is still 1-3 mV from its value at 20.5 ns (the start
+   settling; sign-off run of e848496, tt 1, ss 1, ss 6, ff 1): a worse prediction. Dropped.
 
 **Built** (b5d825d, 70dcbaa). Code 32 is the final code in 8 of the 30 samples; the search run
 holds it with chop 0 from t = 0 to its first decision edge, past the final code's window, so where
