@@ -236,6 +236,89 @@ def out_lag(x):
     return sm.iq_phase(x["time"], x["i"], x["ib"], x["q"], x["qb"])[0]
 
 
+def cycle_readings(folder, nwait=NWAIT):
+    """A search run's readings of x = cp - cn at every clock edge (averaged over the nanosecond
+    before it, as the deck's decisions read it): arrays of the edge time, the code in force and x,
+    and the chop switch's time, from the run's folder (iq.txt and iq.sp.log)."""
+    a = np.loadtxt(Path(folder) / "iq.txt", usecols=(0, 2 * NAMES.index("tcode") + 1,
+                                                      2 * NAMES.index("cp") + 1, 2 * NAMES.index("cn") + 1))
+    t, code, x = a[:, 0], a[:, 1], a[:, 2] - a[:, 3]
+    rows = []
+    tn = T_SEARCH
+    while tn <= t[-1] + 1e-12:
+        m = (t >= tn - 1.5e-9) & (t <= tn - 0.5e-9)
+        rows.append((tn, code[np.searchsorted(t, tn - 1e-9)], np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0])))
+        tn += 8e-9
+    return np.array(rows), T_SEARCH + 6 * nwait * 8e-9
+
+
+def creep_model(g, line, t, steps, t_chop):
+    """x at times t under the creep model: the tanks' phase in codes, phi, follows each code step
+    (time, size) by 1 - A exp(-t/t1) - B exp(-t/t2); x = a0 + s0 (phi - 32) in chop 0 and
+    a1 - s1 (phi - 32) in chop 1, the detector's filter taking x from one line to the other at the
+    chop switch as C exp(-t/tf). g = (A, t1, B, t2, C, tf), times in ns; line = (a0, s0, a1, s1)."""
+    A, t1, B, t2, C, tf = g
+    a0, s0, a1, s1 = line
+
+    def phi(tt):
+        out = np.full(tt.shape, 32.0)
+        for tc, dc in steps:
+            dt = (tt - tc) * 1e9
+            k = dt > 0
+            out[k] += dc * (1 - A * np.exp(-dt[k] / t1) - B * np.exp(-dt[k] / t2))
+        return out
+    p, ps = phi(t), phi(np.array([t_chop]))[0]
+    jump = (a0 + s0 * (ps - 32)) - (a1 - s1 * (ps - 32))
+    after = a1 - s1 * (p - 32) + jump * C * np.exp(-np.clip(t - t_chop, 0, None) * 1e9 / tf)
+    return np.where(t <= t_chop + 1e-12, a0 + s0 * (p - 32), after)
+
+
+def creep_study(folder):
+    """By hand: the creep of the tanks' phase after a trim step, fitted for each corner to the
+    search runs of a sign-off run's iq folder (CORNER_sample_N/sN/search), from the readings at
+    the decision edges; then each sample's chop-1 flip on its settled line against the walk's."""
+    from scipy.optimize import least_squares
+    for corner in ("tt", "ss", "ff"):
+        runs = []
+        for d in sorted(Path(folder).glob(f"{corner}_sample_*/s*/search"), key=lambda q: int(q.parent.name[1:])):
+            rows, t_chop = cycle_readings(d)
+            t, code, x = rows.T
+            steps = [(t[j - 1], code[j] - code[j - 1]) for j in range(1, len(t)) if code[j] != code[j - 1]]
+            # the decision edges: chop 0's every NWAIT cycles from the first, chop 1's NREAD cycles
+            # after the switch and every NWAIT cycles from there
+            n, n_chop = np.round((t - T_SEARCH) / 8e-9).astype(int), 6 * NWAIT
+            dec = ((n >= NWAIT) & (n <= n_chop) & (n % NWAIT == 0)) | \
+                ((n > n_chop) & ((n - n_chop - NREAD) % NWAIT == 0))
+            st = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+)",
+                            (d / "iq.sp.log").read_text(), re.M)
+            rd0 = [(int(q[2]), float(q[6]), q[3] == "1") for q in st if q[1] == "0"]
+            rd1 = [(int(q[2]), float(q[6]), q[3] == "0") for q in st if q[1] == "1"]
+            runs.append((d.parent.parent.name, t[dec], x[dec], steps, t_chop, rd0, rd1))
+        if not runs:
+            continue
+
+        def resid(q):
+            return np.concatenate([1e3 * (creep_model(q[:6], q[6 + 4 * i:10 + 4 * i], t, steps, tc) - x)
+                                   for i, (_, t, x, steps, tc, _, _) in enumerate(runs)])
+        q0 = [0.3, 2.0, 0.3, 20.0, 0.9, 4.0] + [v for r in runs for v in (r[2][0], -1e-3, r[2][0], -1e-3)]
+        lb = [0, 0.3, 0, 3, 0, 0.5] + [-np.inf] * (4 * len(runs))
+        ub = [1, 10, 1, 200, 1, 20] + [np.inf] * (4 * len(runs))
+        fit = least_squares(resid, q0, bounds=(lb, ub))
+        A, t1, B, t2, C, tf = fit.x[:6]
+        left = [A * np.exp(-u / t1) + B * np.exp(-u / t2) for u in (16, 32, 48)]
+        print(f"creep {corner}: A = {A:.3f}, t1 = {t1:.2f} ns, B = {B:.3f}, t2 = {t2:.1f} ns, "
+              f"filter C = {C:.3f}, tf = {tf:.2f} ns; rms {np.sqrt(np.mean(resid(fit.x) ** 2)):.3f} mV over "
+              f"{len(runs)} runs; left after 16, 32, 48 ns: {left[0]:.3f} {left[1]:.3f} {left[2]:.3f}")
+        for i, (name, _, _, _, _, rd0, rd1) in enumerate(runs):
+            a1, s1 = fit.x[8 + 4 * i], fit.x[9 + 4 * i]
+            vth = threshold(rd0)[2]
+            below = [c for c in range(1, 64) if a1 - s1 * (c - 32) < vth]
+            settled = f"{max(below) if below else 0} (the settled line)" if len(rd1) > 1 else \
+                "none on a settled line (chop 1 read once)"
+            print(f"  {name}: chop 1's flip {bracket(rd1)['lo']} (the walk), {settled}, "
+                  f"chop 0's last code {rd0[-1][0]}")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--seed", type=int, default=None, help="mismatch sample by hand (kit and coils)")
@@ -247,7 +330,13 @@ def main():
                     help="reference cycles a trim step (by hand: the settling's effect on the search)")
     ap.add_argument("--start", choices=("lag", "lead"), default=None,
                     help="rotation sense of the start (default: lag for even and nominal seeds, lead for odd)")
+    ap.add_argument("--creep", default=None, metavar="FOLDER",
+                    help="by hand: fit the creep after a trim step to a sign-off run's iq folder, and print "
+                         "each sample's chop-1 flip on its settled line (design note: the iq bench's CPU)")
     a = ap.parse_args()
+    if a.creep:
+        creep_study(a.creep)
+        return
     if a.nwait is None:
         a.nwait = NWAIT
     seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else a.seed

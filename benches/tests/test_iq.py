@@ -197,3 +197,34 @@ def test_rusage_counts_read_from_the_log():
     assert iq.rusage_counts(log) == {"points": 4049, "iters": 14923}
     with pytest.raises(RuntimeError):
         iq.rusage_counts("t_end = 2.0e-08\n")
+
+
+def test_creep_model_steps_and_chop_switch():
+    # no creep: x on the chop-0 line at once; with a slow part B, 16 ns after a 10-code step the
+    # phase still lacks B exp(-16 / t2) of it
+    line = (5e-3, -1e-3, 3e-3, -1e-3)
+    t = np.array([10e-9, 36e-9])
+    steps = [(20e-9, 10)]
+    x = iq.creep_model((0, 1, 0, 20, 0, 4), line, t, steps, 1e-6)
+    assert x == pytest.approx([5e-3, 5e-3 - 10e-3])
+    x = iq.creep_model((0, 1, 0.3, 20, 0, 4), line, t, steps, 1e-6)
+    assert x[1] == pytest.approx(5e-3 - 1e-3 * 10 * (1 - 0.3 * np.exp(-16 / 20)))
+    # after the chop switch the filter takes x from chop 0's line to chop 1's
+    x = iq.creep_model((0, 1, 0, 20, 1, 4), line, np.array([100e-9, 108e-9]), [], 100e-9)
+    assert x[0] == pytest.approx(5e-3)
+    assert x[1] == pytest.approx(3e-3 + 2e-3 * np.exp(-2))
+
+
+def test_cycle_readings_average_the_ns_before_each_edge(tmp_path):
+    # a run's waveform file: x = cp - cn = 1 mV until 20.5 ns, then 2 mV; the code 32, then 48
+    t = np.arange(0, 40.5e-9, 5e-12)
+    cols = {k: np.zeros_like(t) for k in iq.NAMES}
+    cols["cp"] = np.where(t < 20.5e-9, 1e-3, 2e-3)
+    cols["tcode"] = np.where(t < 20.5e-9, 32.0, 48.0)
+    data = np.column_stack([v for k in iq.NAMES for v in (t, cols[k])])
+    np.savetxt(tmp_path / "iq.txt", data)
+    rows, t_chop = iq.cycle_readings(tmp_path)
+    assert rows[:, 0] == pytest.approx([4.5e-9, 12.5e-9, 20.5e-9, 28.5e-9, 36.5e-9])
+    assert list(rows[:, 1]) == [32, 32, 32, 48, 48]
+    assert rows[:, 2] == pytest.approx([1e-3, 1e-3, 1e-3, 2e-3, 2e-3])
+    assert t_chop == pytest.approx(100.5e-9)
