@@ -752,7 +752,10 @@ degree, and a decision at the null by one code.
 By hand: `SQC_CORNER=ss python3 benches/iq.py --seed 3` (one sample), `--start lead` (the
 rotation sense of the start), `--nwait N` (reference cycles a trim step), `--fine` (200 steps
 a cycle), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused under
-`signoff run`).
+`signoff run`), `--creep FOLDER` (no run: the creep of the tanks' phase after a trim step, fitted
+for each corner to the search runs in a sign-off run's iq folder, and each sample's chop-1 flip on
+its settled line against the walk's; design note: the iq bench's CPU, what the search's timeline
+can give up and what it cannot).
 
 **The Q polarity switch and the tank's load (review L1).** Both select states present the same
 load to the tank: stage 1's two pairs share one always-on tail through two series switches, so
