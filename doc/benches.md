@@ -637,7 +637,9 @@ file, and the Newton iterations are those of the same decks run again (they diff
 `rusage all` line: their time points match line for line), the five final code's runs that are
 no longer run counted by `ngspice -b` on that run's own decks with `rusage all`. After: `signoff
 sim -j 4 signoff/sanquadclock.toml iq --corner c --samples 10 --out build/signoff/iq_c`, c = tt
-and ss at 2b2ca0c, ff at 70dcbaa (the same bench; 2b2ca0c adds documents). Every flip code and
+and ss at 2b2ca0c, ff at 70dcbaa (the same bench; 2b2ca0c adds documents; the same command at tt
+on 6cbad7c, which adds the by-hand `--creep`, read every printed figure of the ten samples the same,
+1,038 CPU-s). Every flip code and
 final code is the same; `err_deg` moved by at most 2e-4 deg (tolerance 0.2), `raw_err_deg` and
 both `duty_pct` not at all (tolerance 0.05); the search runs read every printed figure the same.
 
