@@ -425,7 +425,8 @@ Q's; sqc_qsense on the tanks; the bias stand-in (the corner's unit current into 
 diode, measured in the same script by an operating point of sqc_bgr into sqc_bias:
 sqc_env.unit_bias; with the bias cell's 1 pF hold capacitor); the detector's clock, 125 MHz with 30 ps edges.
 
-**One sample, two runs** (one where the final code is 32 at tt and ff). The kit's device mismatch comes from the header (under `signoff run`,
+**One sample, two runs** (one where the final code is 32 at tt and ff). The kit's device
+mismatch comes from the header (under `signoff run`,
 $SIGNOFF_HEADER with the sample's seed; by hand `--seed N` writes a header with the kit's
 mismatch and `.option seed=N`). The kit gives coils none, so the driver draws one for each
 main coil: `numpy.random.default_rng(seed).normal(0, 0.003, 2)` (0.3 % sigma on L, the plan),
