@@ -108,7 +108,7 @@ specification's.
 A point's figure does not depend on which deck held it: each point is its own transient from its
 own operating point, and a run's end moves no time step before it (osc, below). Measured with
 `signoff sim -j 2 --out build/signoff/cache_tt signoff/sanquadclock.toml pfdcp model --corner tt`
-at the commit that added it (h-cache, 2026-12-22): every figure both benches print is the same to
+at 2ab84af (2026-12-22): every figure both benches print is the same to
 the last digit as in the sign-off run of e848496; pfdcp read 6 of its points from the model job
 and ran 2, and took 51.8 CPU-s against 76.4. Unit tests: benches/tests/test_point_cache.py (the
 key covers each part and no comment, a second job reads the first one's points, a point being run
