@@ -19,7 +19,13 @@ import sqc_env as E
 
 CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias"]
 PK_CELLS = CELLS + ["sqc_pkdet"]   # the peak detector's reads only (other benches reuse CELLS)
-T_START = 6e-9          # start-up before the frequency window
+T_START = 6e-9          # start-up before the frequency window (osc_freqs' default: the loop benches' curves)
+# The start-up before the window of this bench's own frequency reads (band table, pushing, drift):
+# the kick's swing transient has decayed by then (its peak within ~1 % of the 12 ns value, Q's
+# phase within 0.2 deg); what moves f after it is the varactor gates' slow drift through their
+# 200 kOhm bias resistors, some 0.1-0.25 MHz a ns, in every read alike. Each point 3 ns shorter
+# than at T_START; every figure within the bench's tolerance (doc/benches.md, osc).
+T_TABLE = 3e-9
 NCYC = 24               # cycles in the frequency window
 STEP = 5e-12            # 50 steps a 4 GHz cycle
 F_FLOOR = 3.3e9         # below every band at every corner: the end of a run whose frequency is not known yet
@@ -72,25 +78,33 @@ def t_stop(f_lo, t0=T_START, ncyc=NCYC):
 # other vector.
 SAVE_TANKS = "save v(ip) v(in) v(qp) v(qn)"
 T_END_FLOOR = T_START + (NCYC + 3) / F_FLOOR   # a point of unknown frequency: the window and two periods at F_FLOOR
+
+
+def t_end_floor(t0=T_START):
+    """End of a run whose window starts at t0 and whose frequency is not known yet (T_END_FLOOR
+    for t0 = T_START)."""
+    return t0 + (NCYC + 3) / F_FLOOR
+
 T_SAVE = 0.1e-9         # vectors kept from this long before the first window: no crossing lost at its start
 
 
-def osc_freqs(d, band, vcs, tag=None, f_lo=None, **params):
+def osc_freqs(d, band, vcs, tag=None, f_lo=None, t0=T_START, **params):
     """Frequencies (Hz) of band `band` (tail code from the map) at the vc points `vcs`: one run,
-    a transient per point from the 'lag' kick, T_START of start-up, then NCYC cycles. Each run
-    ends at t_stop of the lowest frequency it can have: f_lo (Hz, below the band's at the first
-    point) for the first point where it is given, else T_END_FLOOR; the point before's frequency
-    for a point at a higher vc than it (the curve rises with vc); T_END_FLOOR for a point at a
-    lower vc. Only the tank voltages are kept, from just before the window (T_SAVE)."""
+    a transient per point from the 'lag' kick, t0 of start-up (T_START unless given), then NCYC
+    cycles. Each run ends at t_stop of the lowest frequency it can have: f_lo (Hz, below the
+    band's at the first point) for the first point where it is given, else t_end_floor; the point
+    before's frequency for a point at a higher vc than it (the curve rises with vc); t_end_floor
+    for a point at a lower vc. Only the tank voltages are kept, from just before the window
+    (T_SAVE)."""
     ctl = [".control"]
     for i, vc in enumerate(vcs):
         # reset first: a second tran after alter alone inherits the first one's state
         # (design note: Tuning points after the first one inherited the previous run's state)
         if i == 0 or vcs[i] < vcs[i - 1]:
-            ctl += [f"set t_end = {t_stop(f_lo) if f_lo else T_END_FLOOR:.6g}"]
-        ctl += ["reset", f"alter vvc dc={vc:.4f}", SAVE_TANKS, f"tran {STEP:.3g} $t_end {T_START - T_SAVE:.4g} {STEP:.3g}",
-                Q.freq_meas(f"p{i}", T_START, NCYC),
-                f"let t_end_{i} = {T_START:.4g} + {NCYC + 2}/f_p{i}", f'set t_end = "$&t_end_{i}"']
+            ctl += [f"set t_end = {t_stop(f_lo, t0) if f_lo else t_end_floor(t0):.6g}"]
+        ctl += ["reset", f"alter vvc dc={vc:.4f}", SAVE_TANKS, f"tran {STEP:.3g} $t_end {t0 - T_SAVE:.4g} {STEP:.3g}",
+                Q.freq_meas(f"p{i}", t0, NCYC),
+                f"let t_end_{i} = {t0:.4g} + {NCYC + 2}/f_p{i}", f'set t_end = "$&t_end_{i}"']
     ctl.append(".endc")
     val, _ = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
     f, ph = [], []
@@ -274,7 +288,7 @@ def pushing(d, band, vc, f_lo=None):
     f = []
     for sgn in (-1, 1):
         fr, _ = osc_freqs(d, band, [vc], tag=f"push_b{band:02d}_{'m' if sgn < 0 else 'p'}", f_lo=f_lo,
-                          VSUP=E.vdd() + sgn * DVDD)
+                          t0=T_TABLE, VSUP=E.vdd() + sgn * DVDD)
         f.append(fr[0])
     if f[0] == f[1]:
         raise RuntimeError(f"pushing at band {band}: the supply step did not reach the circuit")
@@ -285,12 +299,12 @@ def drift(d, band, vc, f_lo=None):
     """df/dT (Hz/K) at band, vc: the corner's temperature -+ DT_DRIFT, kept inside the
     specification's -40..125 C (at ss 85 and 125 C, at ff -40 and 0 C); f_lo: a frequency below
     the band's at vc at both temperatures (osc_freqs)."""
-    tstop = t_stop(f_lo) if f_lo else T_END_FLOOR
+    tstop = t_stop(f_lo, T_TABLE) if f_lo else t_end_floor(T_TABLE)
     temps = (max(E.temp() - DT_DRIFT, T_MIN), min(E.temp() + DT_DRIFT, T_MAX))
     ctl = [".control"]
     for k, tc in enumerate(temps):
-        ctl += ["reset", f"set temp = {tc:g}", f"option temp = {tc:g}", SAVE_TANKS, _tran(tstop, T_START - T_SAVE),
-                Q.freq_meas(f"t{k}", T_START, NCYC)]
+        ctl += ["reset", f"set temp = {tc:g}", f"option temp = {tc:g}", SAVE_TANKS, _tran(tstop, T_TABLE - T_SAVE),
+                Q.freq_meas(f"t{k}", T_TABLE, NCYC)]
     ctl.append(".endc")
     val, _ = _run(d, f"drift_b{band:02d}", "\n".join(ctl), BAND=band, VC=vc)
     if "f_t0" not in val or "f_t1" not in val or val["f_t0"] == val["f_t1"]:
@@ -441,7 +455,7 @@ def main():
         bands = [int(x) for x in args.bands.split(",")]
 
     def run_band(b):
-        f, ph = osc_freqs(d, b, pts)
+        f, ph = osc_freqs(d, b, pts, t0=T_TABLE)
         for vc, p in zip(pts, ph):
             if p is None or abs((p % 180) - 90) > 20:
                 raise RuntimeError(f"band {b}, vc {vc:.3f}: not in quadrature (Q at {p} deg)")
