@@ -20,11 +20,13 @@ import sqc_env as E
 CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias"]
 PK_CELLS = CELLS + ["sqc_pkdet"]   # the peak detector's reads only (other benches reuse CELLS)
 T_START = 6e-9          # start-up before the frequency window (osc_freqs' default: the loop benches' curves)
-# The start-up before the window of this bench's own frequency reads (band table, pushing, drift):
+# The start-up before the window of this bench's band table and drift runs:
 # the kick's swing transient has decayed by then (its peak within ~1 % of the 12 ns value, Q's
 # phase within 0.2 deg); what moves f after it is the varactor gates' slow drift through their
 # 200 kOhm bias resistors, some 0.1-0.25 MHz a ns, in every read alike. Each point 3 ns shorter
-# than at T_START; every figure within the bench's tolerance (doc/benches.md, osc).
+# than at T_START; every figure within the bench's tolerance (doc/benches.md, osc). Pushing keeps
+# T_START: its figure is a difference of some 0.1-0.7 MHz between two supplies, which the drift
+# moves by more than its tolerance (design note: pushing read 3 ns after the kick).
 T_TABLE = 3e-9
 NCYC = 24               # cycles in the frequency window
 STEP = 5e-12            # 50 steps a 4 GHz cycle
@@ -96,24 +98,52 @@ def osc_freqs(d, band, vcs, tag=None, f_lo=None, t0=T_START, **params):
     before's frequency for a point at a higher vc than it (the curve rises with vc); t_end_floor
     for a point at a lower vc. Only the tank voltages are kept, from just before the window
     (T_SAVE)."""
+    return _freqs_run(d, band, vcs, tag, f_lo, t0, **params)[:2]
+
+
+def _freqs_run(d, band, vcs, tag=None, f_lo=None, t0=T_START, stress_at=(), **params):
+    """osc_freqs' run; stress_at: indices of points whose device stress and core-source margin
+    are read in the same transient, as stress() reads them in a run of its own (an `op` first
+    for the source's vdsat, then the transient to T_STRESS at least, its last 2 ns). Returns
+    (f, ph, {index: stress tuple as stress() returns it})."""
+    nodes, devs = ([], []) if not stress_at else _stress_nodes(d, f"stress_cells_b{band:02d}")
     ctl = [".control"]
     for i, vc in enumerate(vcs):
         # reset first: a second tran after alter alone inherits the first one's state
         # (design note: Tuning points after the first one inherited the previous run's state)
         if i == 0 or vcs[i] < vcs[i - 1]:
             ctl += [f"set t_end = {t_stop(f_lo, t0) if f_lo else t_end_floor(t0):.6g}"]
-        ctl += ["reset", f"alter vvc dc={vc:.4f}", SAVE_TANKS, f"tran {STEP:.3g} $t_end {t0 - T_SAVE:.4g} {STEP:.3g}",
-                Q.freq_meas(f"p{i}", t0, NCYC),
+        ctl += ["reset", f"alter vvc dc={vc:.4f}"]
+        if i in stress_at:
+            # the stress run's own sequence: op (the source's vdsat), then the transient to T_STRESS
+            # (later than t_end_floor at T_TABLE: the window's crossings are in it too)
+            vs = " ".join(f"v({n})" for n in nodes)
+            ctl += ["save " + " ".join(dict.fromkeys(SAVE_TANKS[5:].split() + vs.split())), "op",
+                    f"let cs_vdsat_p{i} = {CS_VDSAT}", f"print cs_vdsat_p{i}",
+                    f"tran {STEP:.3g} {max(T_STRESS, t_end_floor(t0)):.6g} {t0 - T_SAVE:.4g} {STEP:.3g}",
+                    f"meas tran cs_vds_min_p{i} min v(xq.nbot) from={T_STRESS - 2e-9:.4g} to={T_STRESS:.4g}",
+                    f"print cs_vds_min_p{i}", f"wrdata stress_p{i}.txt {vs}"]
+        else:
+            ctl += [SAVE_TANKS, f"tran {STEP:.3g} $t_end {t0 - T_SAVE:.4g} {STEP:.3g}"]
+        ctl += [Q.freq_meas(f"p{i}", t0, NCYC),
                 f"let t_end_{i} = {t0:.4g} + {NCYC + 2}/f_p{i}", f'set t_end = "$&t_end_{i}"']
     ctl.append(".endc")
-    val, _ = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
+    val, s = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
     f, ph = [], []
     for i, vc in enumerate(vcs):
         if not 1e9 < val.get(f"f_p{i}", 0) < 10e9:
             raise RuntimeError(f"band {band}, vc {vc:.3f}: no frequency")
         f.append(val[f"f_p{i}"])
         ph.append(val.get(f"ph_p{i}"))
-    return np.array(f), ph
+    st = {}
+    for i in stress_at:
+        raw = np.loadtxt(s / f"stress_p{i}.txt")
+        keep = (raw[:, 0] >= T_STRESS - 2e-9) & (raw[:, 0] <= T_STRESS + 1e-15)
+        v = {"cs_vdsat": val.get(f"cs_vdsat_p{i}"), "cs_vds_min": val.get(f"cs_vds_min_p{i}")}
+        if None in v.values():
+            raise RuntimeError(f"band {band}, vc {vcs[i]:.3f}: the stress read's source margin not measured")
+        st[i] = _stress_figures(devs, nodes, raw[keep], v)
+    return np.array(f), ph, st
 
 
 # The points osc_curve has run in this process, by what makes their deck: corner, supply,
@@ -221,34 +251,48 @@ print f_tail tank_cm swing_pk p_mw"""
 SAVE_DETAIL = " v(xq.cm3) v(xq.cm4) i(vddq)"
 
 
-def stress(d, band, vc, amp=None):
-    """Worst voltage between two terminals of any kit device in sqc_qvco over the last 2 ns of
-    a 12 ns run, the worst forward bias of a MOS body against its source or drain (design review
-    S1), and the core-current DAC's drain against its base units' saturation voltage."""
-    amp = Q.amp_code() if amp is None else amp
-    tstop = 12e-9
-    # its own folder a call: parallel calls must not read each other's half-written cells file
-    net_text = Path(E.netlist(E.subdir(d, f"stress_cells_b{band:02d}_v{vc:.2f}_a{amp:02d}"), CELLS)).read_text()
+T_STRESS = 12e-9       # the stress read's run: its last 2 ns
+CS_VDSAT = "@m.xq.xidac.xmb0.msky130_fd_pr__nfet_01v8[vdsat]"   # the core DAC's base unit at the operating point
+
+
+def _stress_nodes(d, tag):
+    """The nodes stress() saves and the kit devices it judges, from the cells flattened in a
+    folder of their own (parallel calls must not read each other's half-written cells file)."""
+    net_text = Path(E.netlist(E.subdir(d, tag), CELLS)).read_text()
     ports = Q.PORTS.split()
     pmap = {p: p for p in ports}
     pmap.update({"vdd": "vddq", "vss": "0"})
     devs = Q.stress_devices(net_text, port_map=pmap)
-    nodes = sorted({n for _, ns, _ in devs for n in ns} - {"0"})
-    ctl = [".control", "save " + " ".join(f"v({n})" for n in nodes), "op",
-           "let cs_vdsat = @m.xq.xidac.xmb0.msky130_fd_pr__nfet_01v8[vdsat]", "print cs_vdsat",
-           _tran(tstop, tstop - 2e-9),
-           "meas tran cs_vds_min min v(xq.nbot)", "print cs_vds_min",
-           "wrdata stress.txt " + " ".join(f"v({n})" for n in nodes), ".endc"]
-    val, s = _run(d, f"stress_b{band:02d}_v{vc:.2f}_a{amp:02d}", "\n".join(ctl), BAND=band, VC=vc, AMP=amp)
-    raw = np.loadtxt(s / "stress.txt")
+    return sorted({n for _, ns, _ in devs for n in ns} - {"0"}), devs
+
+
+def _stress_figures(devs, nodes, raw, val):
+    """stress()'s figures from the wrdata rows `raw` of the nodes over the read's 2 ns and the
+    source's vdsat and smallest drain voltage in val."""
     t = raw[:, 0]
     wave = {n: raw[:, 2 * k + 1] for k, n in enumerate(nodes)}
-    for k in ("cs_vdsat", "cs_vds_min"):
-        if k not in val:
-            raise RuntimeError(f"stress run band {band}: {k} not measured")
     low, rated = Q.stress_split(devs)
     hv = {m: Q.stress_worst([x for x in rated if x[2] == m], t, wave) for m in {x[2] for x in rated}}
     return Q.stress_worst(low, t, wave), val["cs_vds_min"] - val["cs_vdsat"], val, hv, Q.body_forward(devs, t, wave)
+
+
+def stress(d, band, vc, amp=None):
+    """Worst voltage between two terminals of any kit device in sqc_qvco over the last 2 ns of
+    a 12 ns run, the worst forward bias of a MOS body against its source or drain (design review
+    S1), and the core-current DAC's drain against its base units' saturation voltage. (The osc
+    bench reads these in its band table's runs: _freqs_run, stress_at.)"""
+    amp = Q.amp_code() if amp is None else amp
+    nodes, devs = _stress_nodes(d, f"stress_cells_b{band:02d}_v{vc:.2f}_a{amp:02d}")
+    ctl = [".control", "save " + " ".join(f"v({n})" for n in nodes), "op",
+           f"let cs_vdsat = {CS_VDSAT}", "print cs_vdsat",
+           _tran(T_STRESS, T_STRESS - 2e-9),
+           "meas tran cs_vds_min min v(xq.nbot)", "print cs_vds_min",
+           "wrdata stress.txt " + " ".join(f"v({n})" for n in nodes), ".endc"]
+    val, s = _run(d, f"stress_b{band:02d}_v{vc:.2f}_a{amp:02d}", "\n".join(ctl), BAND=band, VC=vc, AMP=amp)
+    for k in ("cs_vdsat", "cs_vds_min"):
+        if k not in val:
+            raise RuntimeError(f"stress run band {band}: {k} not measured")
+    return _stress_figures(devs, nodes, np.loadtxt(s / "stress.txt"), val)
 
 
 def pk_read(d, code, vc):
@@ -288,7 +332,7 @@ def pushing(d, band, vc, f_lo=None):
     f = []
     for sgn in (-1, 1):
         fr, _ = osc_freqs(d, band, [vc], tag=f"push_b{band:02d}_{'m' if sgn < 0 else 'p'}", f_lo=f_lo,
-                          t0=T_TABLE, VSUP=E.vdd() + sgn * DVDD)
+                          VSUP=E.vdd() + sgn * DVDD)
         f.append(fr[0])
     if f[0] == f[1]:
         raise RuntimeError(f"pushing at band {band}: the supply step did not reach the circuit")
@@ -454,11 +498,16 @@ def main():
     else:
         bands = [int(x) for x in args.bands.split(",")]
 
+    # the stress bands' runs also read the device stress at the window's ends (points 0 and 5:
+    # lo and hi), as stress() would in runs of their own
+    st_read = {}
+
     def run_band(b):
-        f, ph = osc_freqs(d, b, pts, t0=T_TABLE)
+        f, ph, st = _freqs_run(d, b, pts, t0=T_TABLE, stress_at=(0, len(pts) - 1) if b in STRESS_BANDS else ())
         for vc, p in zip(pts, ph):
             if p is None or abs((p % 180) - 90) > 20:
                 raise RuntimeError(f"band {b}, vc {vc:.3f}: not in quadrature (Q at {p} deg)")
+        st_read.update({(b, "lo" if i == 0 else "hi"): r for i, r in st.items()})
         return f
 
     # Jobs that need the band table wait for the bands' jobs (submitted before them, so every
@@ -484,7 +533,6 @@ def main():
     # first the jobs that wait for nothing, the longest (the detector's 80 ns reads) first
     jobs = [lambda c=c: pk_read(d, c, mid) for c in nxt]
     jobs += [lambda: bare(d, mid)]
-    jobs += [lambda b=b, x=x: stress(d, b, x) for b in STRESS_BANDS for x in (lo, hi)]
     starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")] if args.review else []
     jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
     jobs += [lambda t=t: trim(d, mid, t) for t in (TRIM_CODES if args.review else ())]
@@ -512,8 +560,12 @@ def main():
     k += len(nxt)
     bar = res[k]
     k += 1
-    st = res[k:k + 2 * len(STRESS_BANDS)]
-    k += len(st)
+    try:  # a stress band left out of the table (--bands, development): its reads in runs of their own
+        for b, x in [(b, x) for b in STRESS_BANDS for x in ("lo", "hi") if (b, x) not in st_read]:
+            st_read[(b, x)] = stress(d, b, lo if x == "lo" else hi)
+    except (RuntimeError, OSError, ValueError, KeyError) as e:
+        E.fail(str(e))
+    st = [st_read[(b, x)] for b in STRESS_BANDS for x in ("lo", "hi")]
     sens = dict(zip(starts, res[k:k + len(starts)]))
     k += len(starts)
     trims = dict(zip(TRIM_CODES if args.review else (), res[k:k + len(TRIM_CODES if args.review else ())]))
