@@ -53,14 +53,29 @@ def vc_points(lo, hi):
     return [lo, lo + DV, mid - DV / 2, mid + DV / 2, hi - DV, hi]
 
 
+def profiled(ctl):
+    """Control lines with ngspice's profile (`rusage all`: time points, Newton iterations, circuit
+    equations, load, factor and solve times) in the log after each analysis's circuit: before
+    every `reset` but a first one (a reset starts the counts again) and before `.endc`."""
+    out, seen = [], False
+    for line in ctl.splitlines():
+        word = line.strip().lower()
+        if (word == "reset" and seen) or word == ".endc":
+            out.append("rusage all")
+        seen = seen or word in ("op", "reset") or word.startswith(("tran ", "ac ", "op "))
+        out.append(line)
+    return "\n".join(out)
+
+
 def _run(d, tag, extra, cells=None, **params):
-    """benches/osc.sp in its own sub-folder of d, with the corner's supply and the fixed map."""
+    """benches/osc.sp in its own sub-folder of d, with the corner's supply and the fixed map; its
+    log holds each circuit's profile (profiled)."""
     s = E.subdir(d, tag)
     params.setdefault("VSUP", E.vdd())
     params.setdefault("AMP", Q.amp_code())
     if "BAND" in params and "TAIL" not in params:
         params["TAIL"] = Q.tail_map()[params["BAND"]]
-    return E.values(E.run_deck(s, "osc", cells=cells or CELLS, extra=extra, **params)), s
+    return E.values(E.run_deck(s, "osc", cells=cells or CELLS, extra=profiled(extra), **params)), s
 
 
 def _tran(tstop, tstart=0.0):
@@ -424,7 +439,7 @@ ac lin 1 8g 8g
 let ctp_diff = imag(1/(v(xq.cm3)-v(xq.cm4)))/(2*pi*8e9)
 print ctp_diff
 .endc"""
-    return E.values(E.run_deck(s, "osc", extra=ctl, VSUP=E.vdd(), BAND=8, TAIL=Q.tail_map()[8], VC=vc, IKICK=0,
+    return E.values(E.run_deck(s, "osc", extra=profiled(ctl), VSUP=E.vdd(), BAND=8, TAIL=Q.tail_map()[8], VC=vc, IKICK=0,
                                  AMP=Q.amp_code()))
 
 

@@ -13,12 +13,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import qvco_lib as Q  # noqa: E402
 import sqc_env as E  # noqa: E402
 import sqc_measure as sm  # noqa: E402
-from osc import _child_cpu  # noqa: E402
+from osc import _child_cpu, profiled  # noqa: E402
 
 CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias", "sqc_buf", "sqc_qsense", "sqc_div2_cml"]
 BAND = 8
-T_READ = 12e-9
-T_END = 24e-9
+# The sequencer stand-in latches qflip at T_READ; the sense is read again, and the lag over the
+# last 8 ns, 12 ns later. The sense flip-flop holds its value from 0.4 ns after the kick (every
+# run at ss, tt and ff) and the kick's swing transient has decayed by 6 ns: a read at 6 ns
+# instead of 12 moved the lag by at most 0.02 deg and the tank's by 0.04 deg (ss mid_lead,
+# ff lo_lead, by hand) with a quarter less of each run (doc/benches.md, p1).
+T_READ = 6e-9
+T_END = T_READ + 12e-9
 STEP = 3.125e-12        # 80 steps a cycle: the lag is read to well under a degree
 LAG_TOL = 5.0           # |lag - 90| after the re-read (design review L6)
 
@@ -28,7 +33,7 @@ def run(d, tag, vc, sense):
     vecs = "v(i) v(ib) v(q) v(qb) v(sense) v(qflip) v(ip) v(in) v(qp) v(qn)"   # all that the driver reads
     extra = "\n".join([".control", f"save {vecs}", f"tran {STEP:.3g} {T_END:.4g} 0 {STEP:.3g}",
                        f"wrdata p1.txt {vecs}", ".endc"])
-    E.run_deck(s, "p1", cells=CELLS, extra=extra, VSUP=E.vdd(), BAND=BAND, TAIL=Q.tail_map()[BAND], AMP=Q.amp_code(), VC=vc,
+    E.run_deck(s, "p1", cells=CELLS, extra=profiled(extra), VSUP=E.vdd(), BAND=BAND, TAIL=Q.tail_map()[BAND], AMP=Q.amp_code(), VC=vc,
                KQ=1 if sense == "lag" else -1, TREAD=T_READ)
     raw = np.loadtxt(s / "p1.txt")
     w = {"time": raw[:, 0]}

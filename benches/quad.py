@@ -8,7 +8,7 @@ import time
 
 import qvco_lib as Q
 import sqc_env as E
-from osc import STEP, T_SAVE, _child_cpu
+from osc import STEP, T_SAVE, _child_cpu, profiled
 
 # the oscillator with its bias, as the osc bench holds it less the peak detector, which no quad
 # deck reads (the bench's cell list in signoff/sanquadclock.toml)
@@ -66,7 +66,7 @@ def run(d, tag, band, vc, scale=1.0, amp=None):
     extra = "\n".join([Q.seeded_noise(SEED, NOISE_A, NOISE_T, NOISE_DT, NOISE_SHARE), ".control",
                        "save v(ip) v(in) v(qp) v(qn)",
                        f"tran {STEP:.3g} {TSTOP:.4g} {TSTOP - 6e-9 - T_SAVE:.4g} {STEP:.3g}", m, ".endc"])
-    val = E.values(E.run_deck(s, "osc", extra=extra, VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], AMP=Q.amp_code() if amp is None else amp,
+    val = E.values(E.run_deck(s, "osc", extra=profiled(extra), VSUP=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], AMP=Q.amp_code() if amp is None else amp,
                               VC=vc, IKICK=0))
     for k in ("ph_w0", "ph_w2", "f_w2"):
         if k not in val:
