@@ -82,25 +82,26 @@ def _tran(tstop, tstart=0.0):
     return f"tran {STEP:.3g} {tstop:.4g} {tstart:.4g} {STEP:.3g}"
 
 
+SPARE = 0.25            # periods a run goes on after the last crossing its windows read
+
+
 def t_stop(f_lo, t0=T_START, ncyc=NCYC):
     """End of a run whose frequency window starts at t0 (Q.freq_meas over ncyc cycles): the first
     rising crossing after t0 comes within a period, the window's last one ncyc periods later and
-    Q's crossing within a quarter; ncyc + 2 periods at f_lo, the lowest frequency the run can
-    have, hold them all with a period to spare. The time steps before the end do not depend on
-    it (the same figures to every printed digit: doc/benches.md, osc)."""
-    return t0 + (ncyc + 2) / f_lo
+    Q's first crossing within a period of I's first; ncyc + 1 + SPARE periods at f_lo, the lowest
+    frequency the run can have, hold them all with a quarter period (a dozen time steps at 4 GHz)
+    to spare. The time steps before the end do not depend on it (the same figures to every
+    printed digit: doc/benches.md, osc)."""
+    return t0 + (ncyc + 1 + SPARE) / f_lo
 
 
 # The tank voltages: all that a frequency or phase window reads (Q.freq_meas); a run keeps no
 # other vector.
 SAVE_TANKS = "save v(ip) v(in) v(qp) v(qn)"
-T_END_FLOOR = T_START + (NCYC + 3) / F_FLOOR   # a point of unknown frequency: the window and two periods at F_FLOOR
-
-
 def t_end_floor(t0=T_START):
-    """End of a run whose window starts at t0 and whose frequency is not known yet (T_END_FLOOR
-    for t0 = T_START)."""
-    return t0 + (NCYC + 3) / F_FLOOR
+    """End of a run whose window starts at t0 and whose frequency is not known yet: t_stop at
+    F_FLOOR."""
+    return t_stop(F_FLOOR, t0)
 
 T_SAVE = 0.1e-9         # vectors kept from this long before the first window: no crossing lost at its start
 
@@ -141,7 +142,7 @@ def _freqs_run(d, band, vcs, tag=None, f_lo=None, t0=T_START, stress_at=(), **pa
         else:
             ctl += [SAVE_TANKS, f"tran {STEP:.3g} $t_end {t0 - T_SAVE:.4g} {STEP:.3g}"]
         ctl += [Q.freq_meas(f"p{i}", t0, NCYC),
-                f"let t_end_{i} = {t0:.4g} + {NCYC + 2}/f_p{i}", f'set t_end = "$&t_end_{i}"']
+                f"let t_end_{i} = {t0:.4g} + {NCYC + 1 + SPARE}/f_p{i}", f'set t_end = "$&t_end_{i}"']
     ctl.append(".endc")
     val, s = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
     f, ph = [], []
