@@ -198,7 +198,8 @@ Holds sqc_qvco with its tank loads (25 fF a node: the buffer's and the sense fli
 and the bias cell sqc_bias (vbn as the chip has it), deck benches/osc.sp; driver benches/osc.py.
 Every run is a transient, trap, 5 ps step (50 a 4 GHz cycle), started by a kick of each tank's
 coil current (Q a quarter period after I), frequency from the rising zero crossings of ip-in over
-24 cycles after 6 ns.
+24 cycles after 3 ns in the band table and the drift runs (osc.T_TABLE), after 6 ns in the
+pushing runs, the band-8 detail and the loop benches' curves (osc.T_START).
 
 - Control window: the pump's 2 %-match window (pfdcp_lib.cp_window) at each current code 0..7 the
   loop may use, intersected (design review L7); window_c<k>_lo_v/hi_v and window_narrowest_code.
@@ -208,7 +209,9 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
   per band f_b<k>_lo/hi_ghz, kvco_b<k>_lo/mid/hi_mhz_v, fine_b<k>_mhz, step_b<k>_mhz;
   fine_over_step_min (smallest fine range over the larger neighbouring step).
 - Device stress (row device_stress, stress_v): bands 0 and 15 (largest and smallest swing) at the
-  window's two ends, 12 ns; over the last 2 ns, every kit device inside sqc_qvco (MOS, MIM,
+  window's two ends, read in those bands' own band-table runs (the points at the window's ends
+  take an operating point first, as a stress run did, and run on to 12 ns); over 10-12 ns,
+  every kit device inside sqc_qvco (MOS, MIM,
   res_high_po, found by flattening the cells the bench holds) and every pair of its terminals:
   the largest |v_a - v_b|. stress_b<k>_<lo|hi>_v per run; the worst device and pair on stderr.
   stress_v takes the kit's 1.8 V devices only; a device with a rating of its own (qvco_lib.RATED:
@@ -244,11 +247,12 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
 
 **Solver, time points and CPU.** osc.sp runs KLU (`.options klu`) and takes its operating point
 straight by gmin stepping (`.options noopiter`: KLU's plain Newton first try overflowed a poly
-resistor at ss, design note: KLU's first try). A tuning point ends two periods
-after its window (osc.t_stop): at 3.3 GHz for the first point of a run (14.2 ns, as before),
-at the point before's frequency for a later point at a higher vc (11.8-13.3 ns); pushing, drift
-and the four phase runs wait for their band's row of the band table and end two periods after
-their last window at its frequency at the window's low end. A run keeps only the vectors its
+resistor at ss, design note: KLU's first try). A tuning point ends a quarter period after the
+last crossing its window reads (osc.t_stop, 25.25 periods after the window opens; 26 before
+46a7244): at 3.3 GHz for the first point of a run, at the point before's frequency
+for a later point at a higher vc; pushing, drift and the four phase runs wait for their band's
+row of the band table and end as long after their last window at its frequency at the window's
+low end. A run keeps only the vectors its
 driver reads, from 0.1 ns before its first window. The band-8 detail (f_o, 2 f_o, tank common
 mode and swing, qvco power) is read in the phase run at trim 32 (ph_mid): the same deck, band,
 vc, trim and kick, 24.5 ns of which the detail's run was the first 14.2. osc.osc_curve reads a
@@ -397,8 +401,9 @@ oscillator with its real loads: both buffers with 50 fF serialiser loads, the di
 stage on the I predriver and its dummy on the Q predriver, the sense flip-flop on the tanks, and
 sqc_bias. At band 8 and vc at the control window's low end, middle and high end (the osc bench's
 window: every pump code, intersected), it is started by a kick in each sense; a stand-in of the
-sequencer latches qflip = not sense at 12 ns (held in a capacitor behind a switch, as the
-register holds it), and the sense is read again at 24 ns. Step 3.125 ps (80 a cycle). For each of
+sequencer latches qflip = not sense at 6 ns (held in a capacitor behind a switch, as the
+register holds it), and the sense is read again at 18 ns (12 and 24 ns before e54fea7). Step
+3.125 ps (80 a cycle). For each of
 the six runs: sense_<vc>_<start> (1 from the start with Q lagging, 0 with Q leading),
 reread_<vc>_<start> (1: the second read equals the first), order_<vc>_<start> (+1: I, Q, Ib, Qb
 at the buffer outputs) and lag_deg_<vc>_<start> (Q's lag behind I from the fundamentals of I-Ib
