@@ -20,14 +20,17 @@ import sqc_env as E
 CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias"]
 PK_CELLS = CELLS + ["sqc_pkdet"]   # the peak detector's reads only (other benches reuse CELLS)
 T_START = 6e-9          # start-up before the frequency window (osc_freqs' default: the loop benches' curves)
-# The start-up before the window of this bench's band table and drift runs:
-# the kick's swing transient has decayed by then (its peak within ~1 % of the 12 ns value, Q's
-# phase within 0.2 deg); what moves f after it is the varactor gates' slow drift through their
-# 200 kOhm bias resistors, some 0.1-0.25 MHz a ns, in every read alike. Each point 3 ns shorter
-# than at T_START; every figure within the bench's tolerance (doc/benches.md, osc). Pushing keeps
-# T_START: its figure is a difference of some 0.1-0.7 MHz between two supplies, which the drift
-# moves by more than its tolerance (design note: pushing read 3 ns after the kick).
+# The band table's and the drift runs' window: NCYC_TABLE cycles from T_TABLE after the kick.
+# The kick's swing transient has decayed by 3 ns (the tank's peak within 1.4 % of its 12 ns
+# value, Q's phase within 0.2 deg); what moves f after it is the varactor gates' slow drift
+# through their 200 kOhm bias resistors, 0.05-0.25 MHz a ns, in every read alike. A 12-cycle
+# window from 3 ns reads each point 0.2-1.5 MHz (0.04 %) from the 24 cycles from 6 ns, 6 ns less
+# a point; every row within the bench's tolerance (doc/benches.md, osc). The frequency over whole
+# cycles of a noiseless run needs no longer window. Pushing keeps T_START and NCYC: its figure
+# is a difference of 0.04-0.7 MHz between two supplies, which the drift moves past its tolerance
+# (design note: pushing read 3 ns after the kick).
 T_TABLE = 3e-9
+NCYC_TABLE = 12
 NCYC = 24               # cycles in the frequency window
 STEP = 5e-12            # 50 steps a 4 GHz cycle
 F_FLOOR = 3.3e9         # below every band at every corner: the end of a run whose frequency is not known yet
@@ -98,26 +101,26 @@ def t_stop(f_lo, t0=T_START, ncyc=NCYC):
 # The tank voltages: all that a frequency or phase window reads (Q.freq_meas); a run keeps no
 # other vector.
 SAVE_TANKS = "save v(ip) v(in) v(qp) v(qn)"
-def t_end_floor(t0=T_START):
+def t_end_floor(t0=T_START, ncyc=NCYC):
     """End of a run whose window starts at t0 and whose frequency is not known yet: t_stop at
     F_FLOOR."""
-    return t_stop(F_FLOOR, t0)
+    return t_stop(F_FLOOR, t0, ncyc)
 
 T_SAVE = 0.1e-9         # vectors kept from this long before the first window: no crossing lost at its start
 
 
-def osc_freqs(d, band, vcs, tag=None, f_lo=None, t0=T_START, **params):
+def osc_freqs(d, band, vcs, tag=None, f_lo=None, t0=T_START, ncyc=NCYC, **params):
     """Frequencies (Hz) of band `band` (tail code from the map) at the vc points `vcs`: one run,
-    a transient per point from the 'lag' kick, t0 of start-up (T_START unless given), then NCYC
-    cycles. Each run ends at t_stop of the lowest frequency it can have: f_lo (Hz, below the
+    a transient per point from the 'lag' kick, t0 of start-up (T_START unless given), then ncyc
+    cycles (NCYC unless given). Each run ends at t_stop of the lowest frequency it can have: f_lo (Hz, below the
     band's at the first point) for the first point where it is given, else t_end_floor; the point
     before's frequency for a point at a higher vc than it (the curve rises with vc); t_end_floor
     for a point at a lower vc. Only the tank voltages are kept, from just before the window
     (T_SAVE)."""
-    return _freqs_run(d, band, vcs, tag, f_lo, t0, **params)[:2]
+    return _freqs_run(d, band, vcs, tag, f_lo, t0, ncyc, **params)[:2]
 
 
-def _freqs_run(d, band, vcs, tag=None, f_lo=None, t0=T_START, stress_at=(), **params):
+def _freqs_run(d, band, vcs, tag=None, f_lo=None, t0=T_START, ncyc=NCYC, stress_at=(), **params):
     """osc_freqs' run; stress_at: indices of points whose device stress and core-source margin
     are read in the same transient, as stress() reads them in a run of its own (an `op` first
     for the source's vdsat, then the transient to T_STRESS at least, its last 2 ns). Returns
@@ -128,7 +131,7 @@ def _freqs_run(d, band, vcs, tag=None, f_lo=None, t0=T_START, stress_at=(), **pa
         # reset first: a second tran after alter alone inherits the first one's state
         # (design note: Tuning points after the first one inherited the previous run's state)
         if i == 0 or vcs[i] < vcs[i - 1]:
-            ctl += [f"set t_end = {t_stop(f_lo, t0) if f_lo else t_end_floor(t0):.6g}"]
+            ctl += [f"set t_end = {t_stop(f_lo, t0, ncyc) if f_lo else t_end_floor(t0, ncyc):.6g}"]
         ctl += ["reset", f"alter vvc dc={vc:.4f}"]
         if i in stress_at:
             # the stress run's own sequence: op (the source's vdsat), then the transient to T_STRESS
@@ -136,13 +139,13 @@ def _freqs_run(d, band, vcs, tag=None, f_lo=None, t0=T_START, stress_at=(), **pa
             vs = " ".join(f"v({n})" for n in nodes)
             ctl += ["save " + " ".join(dict.fromkeys(SAVE_TANKS[5:].split() + vs.split())), "op",
                     f"let cs_vdsat_p{i} = {CS_VDSAT}", f"print cs_vdsat_p{i}",
-                    f"tran {STEP:.3g} {max(T_STRESS, t_end_floor(t0)):.6g} {t0 - T_SAVE:.4g} {STEP:.3g}",
+                    f"tran {STEP:.3g} {max(T_STRESS, t_end_floor(t0, ncyc)):.6g} {t0 - T_SAVE:.4g} {STEP:.3g}",
                     f"meas tran cs_vds_min_p{i} min v(xq.nbot) from={T_STRESS - 2e-9:.4g} to={T_STRESS:.4g}",
                     f"print cs_vds_min_p{i}", f"wrdata stress_p{i}.txt {vs}"]
         else:
             ctl += [SAVE_TANKS, f"tran {STEP:.3g} $t_end {t0 - T_SAVE:.4g} {STEP:.3g}"]
-        ctl += [Q.freq_meas(f"p{i}", t0, NCYC),
-                f"let t_end_{i} = {t0:.4g} + {NCYC + 1 + SPARE}/f_p{i}", f'set t_end = "$&t_end_{i}"']
+        ctl += [Q.freq_meas(f"p{i}", t0, ncyc),
+                f"let t_end_{i} = {t0:.4g} + {ncyc + 1 + SPARE}/f_p{i}", f'set t_end = "$&t_end_{i}"']
     ctl.append(".endc")
     val, s = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
     f, ph = [], []
@@ -359,12 +362,12 @@ def drift(d, band, vc, f_lo=None):
     """df/dT (Hz/K) at band, vc: the corner's temperature -+ DT_DRIFT, kept inside the
     specification's -40..125 C (at ss 85 and 125 C, at ff -40 and 0 C); f_lo: a frequency below
     the band's at vc at both temperatures (osc_freqs)."""
-    tstop = t_stop(f_lo, T_TABLE) if f_lo else t_end_floor(T_TABLE)
+    tstop = t_stop(f_lo, T_TABLE, NCYC_TABLE) if f_lo else t_end_floor(T_TABLE, NCYC_TABLE)
     temps = (max(E.temp() - DT_DRIFT, T_MIN), min(E.temp() + DT_DRIFT, T_MAX))
     ctl = [".control"]
     for k, tc in enumerate(temps):
         ctl += ["reset", f"set temp = {tc:g}", f"option temp = {tc:g}", SAVE_TANKS, _tran(tstop, T_TABLE - T_SAVE),
-                Q.freq_meas(f"t{k}", T_TABLE, NCYC)]
+                Q.freq_meas(f"t{k}", T_TABLE, NCYC_TABLE)]
     ctl.append(".endc")
     val, _ = _run(d, f"drift_b{band:02d}", "\n".join(ctl), BAND=band, VC=vc)
     if "f_t0" not in val or "f_t1" not in val or val["f_t0"] == val["f_t1"]:
@@ -519,7 +522,7 @@ def main():
     st_read = {}
 
     def run_band(b):
-        f, ph, st = _freqs_run(d, b, pts, t0=T_TABLE, stress_at=(0, len(pts) - 1) if b in STRESS_BANDS else ())
+        f, ph, st = _freqs_run(d, b, pts, t0=T_TABLE, ncyc=NCYC_TABLE, stress_at=(0, len(pts) - 1) if b in STRESS_BANDS else ())
         for vc, p in zip(pts, ph):
             if p is None or abs((p % 180) - 90) > 20:
                 raise RuntimeError(f"band {b}, vc {vc:.3f}: not in quadrature (Q at {p} deg)")
