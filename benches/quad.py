@@ -146,7 +146,7 @@ def main():
     amp = Q.amp_code()
     alo = amp_below(amp)
     jobs = [lambda b=b: run(d, f"b{b:02d}", b, vc) for b in BANDS]
-    jobs += [lambda b=b, s_=s_: run(d, f"tail_{k}_b{b:02d}", b, vc, s_) for k, (b, s_) in TAIL_PTS.items()]
+    jobs += [lambda k=k, b=b, s_=s_: run(d, f"tail_{k}_b{b:02d}", b, vc, s_) for k, (b, s_) in TAIL_PTS.items()]
     jobs += [lambda b=b: run(d, f"amp{alo:02d}_b{b:02d}", b, vc, amp=alo) for b in EDGE_BANDS.values()]
     try:
         res = Q.run_parallel(jobs, workers=4)
