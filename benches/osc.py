@@ -86,6 +86,17 @@ def _tran(tstop, tstart=0.0):
 
 
 SPARE = 0.25            # periods a run goes on after the last crossing its windows read
+# A run's end, as a deck writes it (6 significant digits: a 10 fs lattice), must not fall on one
+# of its own time points: the kick's breakpoints leave them at 0.446 ps past a multiple of 5 ps,
+# and an end at such a point left a last step of 6e-24 s and "timestep too small" (band 9 at ss,
+# end 6.54946 ns; design note: a run's end on its own time grid). An end is taken down to a
+# whole ps and END_PS later: 0.7 ps past a whole ps is no such point.
+END_PS = 0.7
+
+
+def off_grid(t):
+    """The end t (s) moved to the whole ps below it plus END_PS: off the runs' time grid."""
+    return (math.floor(t * 1e12) + END_PS) * 1e-12
 
 
 def t_stop(f_lo, t0=T_START, ncyc=NCYC):
@@ -131,7 +142,7 @@ def _freqs_run(d, band, vcs, tag=None, f_lo=None, t0=T_START, ncyc=NCYC, stress_
         # reset first: a second tran after alter alone inherits the first one's state
         # (design note: Tuning points after the first one inherited the previous run's state)
         if i == 0 or vcs[i] < vcs[i - 1]:
-            ctl += [f"set t_end = {t_stop(f_lo, t0, ncyc) if f_lo else t_end_floor(t0, ncyc):.6g}"]
+            ctl += [f"set t_end = {off_grid(t_stop(f_lo, t0, ncyc) if f_lo else t_end_floor(t0, ncyc)):.6g}"]
         ctl += ["reset", f"alter vvc dc={vc:.4f}"]
         if i in stress_at:
             # the stress run's own sequence: op (the source's vdsat), then the transient to T_STRESS
@@ -145,7 +156,8 @@ def _freqs_run(d, band, vcs, tag=None, f_lo=None, t0=T_START, ncyc=NCYC, stress_
         else:
             ctl += [SAVE_TANKS, f"tran {STEP:.3g} $t_end {t0 - T_SAVE:.4g} {STEP:.3g}"]
         ctl += [Q.freq_meas(f"p{i}", t0, ncyc),
-                f"let t_end_{i} = {t0:.4g} + {ncyc + 1 + SPARE}/f_p{i}", f'set t_end = "$&t_end_{i}"']
+                f"let t_end_{i} = (floor(({t0:.4g} + {ncyc + 1 + SPARE}/f_p{i})*1e12) + {END_PS})*1e-12",
+                f'set t_end = "$&t_end_{i}"']
     ctl.append(".endc")
     val, s = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
     f, ph = [], []
