@@ -335,6 +335,69 @@ printed figure the same as the baseline's sign-off run; model took 239.9 -> 228.
 a run of the baseline's export (34b3922), its tuning curve one point shorter (osc.osc_curve);
 lock and settle were not run.
 
+**Start-up, window and run ends (round 3 of the issue: the sign-off run in three quarters of its
+CPU).** Where the work went at ss in e848496's decks (a clean export of e848496 with `rusage all`
+added after each circuit, `signoff sim signoff/sanquadclock.toml osc --corner ss`, by hand;
+load-free: Newton iterations times circuit equations, and time points): the band table 75 %
+(1,003 of 1,334 M iteration-equations; a point 2,640 time points at 3.5 iterations each, and
+its operating point 1,570 of its 10,840 iterations), the detector reads 10 %, the stress
+runs 3 %, the four phase runs 5 %, pushing 5 %, drift 1.5 %. Of a band point, the kick and 6 ns
+of start-up were 47 % of the transient, the 24-cycle window 47 %, its end 6 %. Changes, each a
+commit of h-osc:
+
+- The band table and the drift runs read 12 cycles from 3 ns after the kick (osc.T_TABLE,
+  osc.NCYC_TABLE; 46ec376, 2ebb4f8), pushing and the band-8 detail 24 from 6 ns as before
+  (osc.T_START, NCYC), and so do the loop benches' curves (osc_freqs' defaults). By 3 ns the
+  kick's swing transient has decayed: at tt, band 8, window's low end, the tank's peak falls
+  from 1.58 V to 1.489 V at 3 ns and 1.469 V at 12 ns (a time constant near 1.5 ns), and Q's
+  phase in a 24-cycle window reads 89.68 deg from 3 ns against 89.84 from 6 ns. After it the
+  frequency still drifts up or down by 0.05-0.25 MHz a ns for some 100 ns (the varactor gates
+  through their 200 kOhm bias resistors): a window from 3 ns reads 0.1-0.9 MHz, one of 12 cycles
+  0.2-1.5 MHz, from the 24 cycles from 6 ns (bands 0 and 15 at both window ends at ss and ff, and
+  band 8 at tt, by hand on e848496's decks), some 0.04 % and in every point of a band alike. A
+  noiseless run's frequency over whole cycles needs no longer window.
+- Pushing stays at 6 ns: read from 3 ns it moved the supply spur at ss by 1.5 dB (design note:
+  pushing read 3 ns after the kick).
+- The stress reads of bands 0 and 15 are taken in those bands' own band-table runs (1f0a45c): the
+  points at the window's ends take the stress run's operating point (`op`, the core source's
+  vdsat), run on to 12 ns and keep every stress node, and the figures are read over 10-12 ns as
+  before (osc._freqs_run, stress_at); osc.stress() stays for the crossings bench and
+  `--amp-search`. Every stress figure read the same to every printed digit; the four 12 ns runs
+  of their own are gone.
+- A run ends a quarter period after the last crossing its windows read (osc.t_stop, SPARE;
+  46a7244), not a period and more, and every end a band deck writes is taken to the whole ps
+  below it plus 0.7 ps (osc.off_grid; b6e16c9): an end on the run's own time grid stopped a
+  run (design note: a run's end on its own time grid).
+- Each circuit's ngspice profile (`rusage all`) is in its run's log (osc.profiled; also quad
+  and p1).
+
+Tried and dropped: a staircase of vc points in one run (design note: a staircase of vc points
+in one run), the operating point's stepping (`gminfactor` 2-100 left dynamic gmin stepping
+failing and moved the count by -14 to +19 %; a second point's `tran` without `reset` read
++0.75 MHz, its operating point failing true gmin stepping too), a window from 2 ns (the kick's
+transient still in it: Q's phase 0.4 deg off, points up to 1.5 MHz off).
+
+Every row at ss, tt and ff against e848496's sign-off run (`python3 benches/values_table.py`
+on its values.csv and the after runs' own; `signoff sim signoff/sanquadclock.toml osc
+--corner c --out build/signoff/osc_c` at b6e16c9): 40 figures, all within their tolerance.
+The largest moves: range_low at ff -1.21 MHz (0.03 %), band_overlap at tt -0.42 MHz (2 MHz),
+drift_after_calibration at ss +0.24 MHz (2 MHz); every stress, power, phase and spur figure
+read the same to every printed digit (core_source_saturated by 2e-6 V at ff). Of the figures
+with no row, the drift margin at ff moved -2.01 MHz: band 8 sits on the band search's reach
+there and now counts (design note: the drift margin at ff turns on band 8's distance from the
+band search's reach); pushing, the detector and the detail read the same to every digit.
+
+| corner | e848496 sign-off run | e848496 beside (export) | after (b6e16c9) | M iteration-equations before -> after | time points before -> after |
+|---|---|---|---|---|---|
+| ss | 627.2 | 509.9 | 368.2 | 1,334.3 -> 870.3 (-35 %) | 334,756 -> 201,653 |
+| tt | 669.5 | 582.1 | 393.0 | 1,369.6 -> 897.1 (-35 %) | 330,869 -> 199,595 |
+| ff | 709.1 | not run | 429.0 | not counted -> 921.6 | - -> 197,557 |
+| sum | 2,005.8 | | 1,190.2 (-41 % against the sign-off run) | | |
+
+The CPU-s before come from e848496's sign-off run (all eight cores busy) and from its export run
+by hand beside the after runs (one to three other benches running); the load-free counts are
+the measure that does not move with the machine's load.
+
 ## quad
 
 Quadrature as the only stable mode (row quadrature_from_inphase, near_quad_err_deg); deck
@@ -368,6 +431,17 @@ signoff/sanquadclock.toml quad --corner c` on a clean export of 34b3922 beside t
 after (the same command at the commit named): ss 179.6; 180.9 -> 166.1 (4c30bf4); tt 191.9;
 206.7 and 224.1 -> 209.6 (2234d9f) and 200.6 (919bca8); ff 226.8; 232.1 -> 181.0 (4c30bf4):
 -8 %, -5 % (the two pairs' means) and -22 %.
+
+Round 3 of the issue: quad's runs unchanged but for their profile (`rusage all` in each log) and
+the tail points' folders (tail_lo_b00, tail_hi_b15; both were named tail_hi_*, 44e266a). At ss
+(`signoff sim signoff/sanquadclock.toml quad --corner ss`, 0295a32; tt at b6e16c9) every figure
+read as in e848496's sign-off run: ss 158.8 CPU-s (180.8 in the sign-off run), 336.1 M
+iteration-equations, 96,313 time points (8 runs of 60 ns; the operating point 4 % of a run); tt
+165.6 CPU-s (208.0), 346.6 M. A shorter run was measured and not taken: Q's phase
+settles from the in-phase start with a time constant near 6 ns and reaches its final error from
+below (ss, amp14_b15: err 0.10 deg at 40 ns, 0.58 at 50, 0.66 at 55, 0.71 at 60, by hand on
+e848496's deck), so an earlier read understates the error: a weaker check, though within the
+0.5 deg tolerance at 50 ns.
 
 ## ron
 
@@ -418,6 +492,19 @@ ff (at ff the tank's lag of one run, tank_lag_deg_lo_lag, by 1e-4 deg).
 CPU-s, the same way as quad's: ss 171.2; 156.9 -> 136.1 (2234d9f); tt 185.8; 157.8 -> 145.2
 (2234d9f); ff 185.6; 182.0 -> 180.5 (4c30bf4) and 163.4 (the same p1.sp and driver, the run
 beside 3e784d1): -13 %, -8 %, -1 to -10 %.
+
+**The read at 6 ns (round 3 of the issue).** The sense flip-flop holds its value from 0.33-0.40 ns
+after the kick in every run at ss, tt and ff (e848496's sign-off run's waveforms), and the kick's
+swing transient has decayed by 6 ns (section osc): qflip is latched at 6 ns and the run ends
+12 ns later (p1_sense.T_READ, T_END; e54fea7), the re-read and the lag's 8 ns window keeping
+their distance from the latch. Every run is a quarter shorter (5,781 time points against
+7,697). Against e848496's sign-off run (`signoff sim signoff/sanquadclock.toml p1 --corner c`
+at e54fea7 for ss, 46a7244 for tt and ff, the same p1.sp and driver): ok reads 1 at every
+corner; the lags moved by at most 0.041 deg (tank_lag_deg_lo_lead at ss), lag_err_max_deg
+1.9414 -> 1.9441 (ss), 1.2832 -> 1.2841 (tt), 0.9606 -> 0.9600 (ff). CPU-s: ss 150.7 (sign-off
+run) and 132.5 (its export beside, 235.3 M iteration-equations, 46,185 time points) -> 99.1
+(179.9 M, 34,683); tt 162.0 -> 120.0 (186.5 M); ff 192.8 -> 129.3 (188.8 M): -24 % in the
+load-free count.
 
 ## iq
 
