@@ -198,8 +198,9 @@ Holds sqc_qvco with its tank loads (25 fF a node: the buffer's and the sense fli
 and the bias cell sqc_bias (vbn as the chip has it), deck benches/osc.sp; driver benches/osc.py.
 Every run is a transient, trap, 5 ps step (50 a 4 GHz cycle), started by a kick of each tank's
 coil current (Q a quarter period after I), frequency from the rising zero crossings of ip-in over
-24 cycles after 3 ns in the band table and the drift runs (osc.T_TABLE), after 6 ns in the
-pushing runs, the band-8 detail and the loop benches' curves (osc.T_START).
+12 cycles after 3 ns in the band table and the drift runs (osc.T_TABLE, NCYC_TABLE), over 24
+cycles after 6 ns in the pushing runs, the band-8 detail and the loop benches' curves
+(osc.T_START, NCYC).
 
 - Control window: the pump's 2 %-match window (pfdcp_lib.cp_window) at each current code 0..7 the
   loop may use, intersected (design review L7); window_c<k>_lo_v/hi_v and window_narrowest_code.
@@ -248,8 +249,9 @@ pushing runs, the band-8 detail and the loop benches' curves (osc.T_START).
 **Solver, time points and CPU.** osc.sp runs KLU (`.options klu`) and takes its operating point
 straight by gmin stepping (`.options noopiter`: KLU's plain Newton first try overflowed a poly
 resistor at ss, design note: KLU's first try). A tuning point ends a quarter period after the
-last crossing its window reads (osc.t_stop, 25.25 periods after the window opens; 26 before
-46a7244): at 3.3 GHz for the first point of a run, at the point before's frequency
+last crossing its window reads (osc.t_stop: the window's cycles and 1.25 periods after it opens;
+the cycles and 2 before 46a7244), taken to the whole ps below and 0.7 ps on (osc.off_grid): at
+3.3 GHz for the first point of a run, at the point before's frequency
 for a later point at a higher vc; pushing, drift and the four phase runs wait for their band's
 row of the band table and end as long after their last window at its frequency at the window's
 low end. A run keeps only the vectors its
