@@ -21,7 +21,18 @@ import sqc_env as E
 
 CELLS = Q.CELLS + ["sqc_bgr", "sqc_bias"]
 PK_CELLS = CELLS + ["sqc_pkdet"]   # the peak detector's reads only (other benches reuse CELLS)
-T_START = 6e-9          # start-up before the frequency window
+T_START = 6e-9          # start-up before the frequency window (osc_freqs' default: the loop benches' curves)
+# The band table's and the drift runs' window: NCYC_TABLE cycles from T_TABLE after the kick.
+# The kick's swing transient has decayed by 3 ns (the tank's peak within 1.4 % of its 12 ns
+# value, Q's phase within 0.2 deg); what moves f after it is the varactor gates' slow drift
+# through their 200 kOhm bias resistors, 0.05-0.25 MHz a ns, in every read alike. A 12-cycle
+# window from 3 ns reads each point 0.2-1.5 MHz (0.04 %) from the 24 cycles from 6 ns, 6 ns less
+# a point; every row within the bench's tolerance (doc/benches.md, osc). The frequency over whole
+# cycles of a noiseless run needs no longer window. Pushing keeps T_START and NCYC: its figure
+# is a difference of 0.04-0.7 MHz between two supplies, which the drift moves past its tolerance
+# (design note: pushing read 3 ns after the kick).
+T_TABLE = 3e-9
+NCYC_TABLE = 12
 NCYC = 24               # cycles in the frequency window
 STEP = 5e-12            # 50 steps a 4 GHz cycle
 F_FLOOR = 3.3e9         # below every band at every corner: the end of a run whose frequency is not known yet
@@ -47,61 +58,125 @@ def vc_points(lo, hi):
     return [lo, lo + DV, mid - DV / 2, mid + DV / 2, hi - DV, hi]
 
 
+def profiled(ctl):
+    """Control lines with ngspice's profile (`rusage all`: time points, Newton iterations, circuit
+    equations, load, factor and solve times) in the log after each analysis's circuit: before
+    every `reset` but a first one (a reset starts the counts again) and before `.endc`."""
+    out, seen = [], False
+    for line in ctl.splitlines():
+        word = line.strip().lower()
+        if (word == "reset" and seen) or word == ".endc":
+            out.append("rusage all")
+        seen = seen or word in ("op", "reset") or word.startswith(("tran ", "ac ", "op "))
+        out.append(line)
+    return "\n".join(out)
+
+
 def _run(d, tag, extra, cells=None, **params):
-    """benches/osc.sp in its own sub-folder of d, with the corner's supply and the fixed map."""
+    """benches/osc.sp in its own sub-folder of d, with the corner's supply and the fixed map; its
+    log holds each circuit's profile (profiled)."""
     s = E.subdir(d, tag)
     params.setdefault("VSUP", E.vdd())
     params.setdefault("AMP", Q.amp_code())
     if "BAND" in params and "TAIL" not in params:
         params["TAIL"] = Q.tail_map()[params["BAND"]]
-    return E.values(E.run_deck(s, "osc", cells=cells or CELLS, extra=extra, **params)), s
+    return E.values(E.run_deck(s, "osc", cells=cells or CELLS, extra=profiled(extra), **params)), s
 
 
 def _tran(tstop, tstart=0.0):
     return f"tran {STEP:.3g} {tstop:.4g} {tstart:.4g} {STEP:.3g}"
 
 
+SPARE = 0.25            # periods a run goes on after the last crossing its windows read
+# A run's end, as a deck writes it (6 significant digits: a 10 fs lattice), must not fall on one
+# of its own time points: the kick's breakpoints leave them at 0.446 ps past a multiple of 5 ps,
+# and an end at such a point left a last step of 6e-24 s and "timestep too small" (band 9 at ss,
+# end 6.54946 ns; design note: a run's end on its own time grid). An end is taken down to a
+# whole ps and END_PS later: 0.7 ps past a whole ps is no such point.
+END_PS = 0.7
+
+
+def off_grid(t):
+    """The end t (s) moved to the whole ps below it plus END_PS: off the runs' time grid."""
+    return (math.floor(t * 1e12) + END_PS) * 1e-12
+
+
 def t_stop(f_lo, t0=T_START, ncyc=NCYC):
     """End of a run whose frequency window starts at t0 (Q.freq_meas over ncyc cycles): the first
     rising crossing after t0 comes within a period, the window's last one ncyc periods later and
-    Q's crossing within a quarter; ncyc + 2 periods at f_lo, the lowest frequency the run can
-    have, hold them all with a period to spare. The time steps before the end do not depend on
-    it (the same figures to every printed digit: doc/benches.md, osc)."""
-    return t0 + (ncyc + 2) / f_lo
+    Q's first crossing within a period of I's first; ncyc + 1 + SPARE periods at f_lo, the lowest
+    frequency the run can have, hold them all with a quarter period (a dozen time steps at 4 GHz)
+    to spare. The time steps before the end do not depend on it (the same figures to every
+    printed digit: doc/benches.md, osc)."""
+    return t0 + (ncyc + 1 + SPARE) / f_lo
 
 
 # The tank voltages: all that a frequency or phase window reads (Q.freq_meas); a run keeps no
 # other vector.
 SAVE_TANKS = "save v(ip) v(in) v(qp) v(qn)"
-T_END_FLOOR = T_START + (NCYC + 3) / F_FLOOR   # a point of unknown frequency: the window and two periods at F_FLOOR
+def t_end_floor(t0=T_START, ncyc=NCYC):
+    """End of a run whose window starts at t0 and whose frequency is not known yet: t_stop at
+    F_FLOOR."""
+    return t_stop(F_FLOOR, t0, ncyc)
+
 T_SAVE = 0.1e-9         # vectors kept from this long before the first window: no crossing lost at its start
 
 
-def osc_freqs(d, band, vcs, tag=None, f_lo=None, **params):
+def osc_freqs(d, band, vcs, tag=None, f_lo=None, t0=T_START, ncyc=NCYC, **params):
     """Frequencies (Hz) of band `band` (tail code from the map) at the vc points `vcs`: one run,
-    a transient per point from the 'lag' kick, T_START of start-up, then NCYC cycles. Each run
-    ends at t_stop of the lowest frequency it can have: f_lo (Hz, below the band's at the first
-    point) for the first point where it is given, else T_END_FLOOR; the point before's frequency
-    for a point at a higher vc than it (the curve rises with vc); T_END_FLOOR for a point at a
-    lower vc. Only the tank voltages are kept, from just before the window (T_SAVE)."""
+    a transient per point from the 'lag' kick, t0 of start-up (T_START unless given), then ncyc
+    cycles (NCYC unless given). Each run ends at t_stop of the lowest frequency it can have: f_lo (Hz, below the
+    band's at the first point) for the first point where it is given, else t_end_floor; the point
+    before's frequency for a point at a higher vc than it (the curve rises with vc); t_end_floor
+    for a point at a lower vc. Only the tank voltages are kept, from just before the window
+    (T_SAVE)."""
+    return _freqs_run(d, band, vcs, tag, f_lo, t0, ncyc, **params)[:2]
+
+
+def _freqs_run(d, band, vcs, tag=None, f_lo=None, t0=T_START, ncyc=NCYC, stress_at=(), **params):
+    """osc_freqs' run; stress_at: indices of points whose device stress and core-source margin
+    are read in the same transient, as stress() reads them in a run of its own (an `op` first
+    for the source's vdsat, then the transient to T_STRESS at least, its last 2 ns). Returns
+    (f, ph, {index: stress tuple as stress() returns it})."""
+    nodes, devs = ([], []) if not stress_at else _stress_nodes(d, f"stress_cells_b{band:02d}")
     ctl = [".control"]
     for i, vc in enumerate(vcs):
         # reset first: a second tran after alter alone inherits the first one's state
         # (design note: Tuning points after the first one inherited the previous run's state)
         if i == 0 or vcs[i] < vcs[i - 1]:
-            ctl += [f"set t_end = {t_stop(f_lo) if f_lo else T_END_FLOOR:.6g}"]
-        ctl += ["reset", f"alter vvc dc={vc:.4f}", SAVE_TANKS, f"tran {STEP:.3g} $t_end {T_START - T_SAVE:.4g} {STEP:.3g}",
-                Q.freq_meas(f"p{i}", T_START, NCYC),
-                f"let t_end_{i} = {T_START:.4g} + {NCYC + 2}/f_p{i}", f'set t_end = "$&t_end_{i}"']
+            ctl += [f"set t_end = {off_grid(t_stop(f_lo, t0, ncyc) if f_lo else t_end_floor(t0, ncyc)):.6g}"]
+        ctl += ["reset", f"alter vvc dc={vc:.4f}"]
+        if i in stress_at:
+            # the stress run's own sequence: op (the source's vdsat), then the transient to T_STRESS
+            # (later than t_end_floor at T_TABLE: the window's crossings are in it too)
+            vs = " ".join(f"v({n})" for n in nodes)
+            ctl += ["save " + " ".join(dict.fromkeys(SAVE_TANKS[5:].split() + vs.split())), "op",
+                    f"let cs_vdsat_p{i} = {CS_VDSAT}", f"print cs_vdsat_p{i}",
+                    f"tran {STEP:.3g} {max(T_STRESS, t_end_floor(t0, ncyc)):.6g} {t0 - T_SAVE:.4g} {STEP:.3g}",
+                    f"meas tran cs_vds_min_p{i} min v(xq.nbot) from={T_STRESS - 2e-9:.4g} to={T_STRESS:.4g}",
+                    f"print cs_vds_min_p{i}", f"wrdata stress_p{i}.txt {vs}"]
+        else:
+            ctl += [SAVE_TANKS, f"tran {STEP:.3g} $t_end {t0 - T_SAVE:.4g} {STEP:.3g}"]
+        ctl += [Q.freq_meas(f"p{i}", t0, ncyc),
+                f"let t_end_{i} = (floor(({t0:.4g} + {ncyc + 1 + SPARE}/f_p{i})*1e12) + {END_PS})*1e-12",
+                f'set t_end = "$&t_end_{i}"']
     ctl.append(".endc")
-    val, _ = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
+    val, s = _run(d, tag or f"band{band:02d}", "\n".join(ctl), BAND=band, VC=vcs[0], **params)
     f, ph = [], []
     for i, vc in enumerate(vcs):
         if not 1e9 < val.get(f"f_p{i}", 0) < 10e9:
             raise RuntimeError(f"band {band}, vc {vc:.3f}: no frequency")
         f.append(val[f"f_p{i}"])
         ph.append(val.get(f"ph_p{i}"))
-    return np.array(f), ph
+    st = {}
+    for i in stress_at:
+        raw = np.loadtxt(s / f"stress_p{i}.txt")
+        keep = (raw[:, 0] >= T_STRESS - 2e-9) & (raw[:, 0] <= T_STRESS + 1e-15)
+        v = {"cs_vdsat": val.get(f"cs_vdsat_p{i}"), "cs_vds_min": val.get(f"cs_vds_min_p{i}")}
+        if None in v.values():
+            raise RuntimeError(f"band {band}, vc {vcs[i]:.3f}: the stress read's source margin not measured")
+        st[i] = _stress_figures(devs, nodes, raw[keep], v)
+    return np.array(f), ph, st
 
 
 # The points osc_curve has run in this process, by what makes their deck: corner, supply,
@@ -228,34 +303,48 @@ print f_tail tank_cm swing_pk p_mw"""
 SAVE_DETAIL = " v(xq.cm3) v(xq.cm4) i(vddq)"
 
 
-def stress(d, band, vc, amp=None):
-    """Worst voltage between two terminals of any kit device in sqc_qvco over the last 2 ns of
-    a 12 ns run, the worst forward bias of a MOS body against its source or drain (design review
-    S1), and the core-current DAC's drain against its base units' saturation voltage."""
-    amp = Q.amp_code() if amp is None else amp
-    tstop = 12e-9
-    # its own folder a call: parallel calls must not read each other's half-written cells file
-    net_text = Path(E.netlist(E.subdir(d, f"stress_cells_b{band:02d}_v{vc:.2f}_a{amp:02d}"), CELLS)).read_text()
+T_STRESS = 12e-9       # the stress read's run: its last 2 ns
+CS_VDSAT = "@m.xq.xidac.xmb0.msky130_fd_pr__nfet_01v8[vdsat]"   # the core DAC's base unit at the operating point
+
+
+def _stress_nodes(d, tag):
+    """The nodes stress() saves and the kit devices it judges, from the cells flattened in a
+    folder of their own (parallel calls must not read each other's half-written cells file)."""
+    net_text = Path(E.netlist(E.subdir(d, tag), CELLS)).read_text()
     ports = Q.PORTS.split()
     pmap = {p: p for p in ports}
     pmap.update({"vdd": "vddq", "vss": "0"})
     devs = Q.stress_devices(net_text, port_map=pmap)
-    nodes = sorted({n for _, ns, _ in devs for n in ns} - {"0"})
-    ctl = [".control", "save " + " ".join(f"v({n})" for n in nodes), "op",
-           "let cs_vdsat = @m.xq.xidac.xmb0.msky130_fd_pr__nfet_01v8[vdsat]", "print cs_vdsat",
-           _tran(tstop, tstop - 2e-9),
-           "meas tran cs_vds_min min v(xq.nbot)", "print cs_vds_min",
-           "wrdata stress.txt " + " ".join(f"v({n})" for n in nodes), ".endc"]
-    val, s = _run(d, f"stress_b{band:02d}_v{vc:.2f}_a{amp:02d}", "\n".join(ctl), BAND=band, VC=vc, AMP=amp)
-    raw = np.loadtxt(s / "stress.txt")
+    return sorted({n for _, ns, _ in devs for n in ns} - {"0"}), devs
+
+
+def _stress_figures(devs, nodes, raw, val):
+    """stress()'s figures from the wrdata rows `raw` of the nodes over the read's 2 ns and the
+    source's vdsat and smallest drain voltage in val."""
     t = raw[:, 0]
     wave = {n: raw[:, 2 * k + 1] for k, n in enumerate(nodes)}
-    for k in ("cs_vdsat", "cs_vds_min"):
-        if k not in val:
-            raise RuntimeError(f"stress run band {band}: {k} not measured")
     low, rated = Q.stress_split(devs)
     hv = {m: Q.stress_worst([x for x in rated if x[2] == m], t, wave) for m in {x[2] for x in rated}}
     return Q.stress_worst(low, t, wave), val["cs_vds_min"] - val["cs_vdsat"], val, hv, Q.body_forward(devs, t, wave)
+
+
+def stress(d, band, vc, amp=None):
+    """Worst voltage between two terminals of any kit device in sqc_qvco over the last 2 ns of
+    a 12 ns run, the worst forward bias of a MOS body against its source or drain (design review
+    S1), and the core-current DAC's drain against its base units' saturation voltage. (The osc
+    bench reads these in its band table's runs: _freqs_run, stress_at.)"""
+    amp = Q.amp_code() if amp is None else amp
+    nodes, devs = _stress_nodes(d, f"stress_cells_b{band:02d}_v{vc:.2f}_a{amp:02d}")
+    ctl = [".control", "save " + " ".join(f"v({n})" for n in nodes), "op",
+           f"let cs_vdsat = {CS_VDSAT}", "print cs_vdsat",
+           _tran(T_STRESS, T_STRESS - 2e-9),
+           "meas tran cs_vds_min min v(xq.nbot)", "print cs_vds_min",
+           "wrdata stress.txt " + " ".join(f"v({n})" for n in nodes), ".endc"]
+    val, s = _run(d, f"stress_b{band:02d}_v{vc:.2f}_a{amp:02d}", "\n".join(ctl), BAND=band, VC=vc, AMP=amp)
+    for k in ("cs_vdsat", "cs_vds_min"):
+        if k not in val:
+            raise RuntimeError(f"stress run band {band}: {k} not measured")
+    return _stress_figures(devs, nodes, np.loadtxt(s / "stress.txt"), val)
 
 
 def pk_read(d, code, vc):
@@ -306,12 +395,12 @@ def drift(d, band, vc, f_lo=None):
     """df/dT (Hz/K) at band, vc: the corner's temperature -+ DT_DRIFT, kept inside the
     specification's -40..125 C (at ss 85 and 125 C, at ff -40 and 0 C); f_lo: a frequency below
     the band's at vc at both temperatures (osc_freqs)."""
-    tstop = t_stop(f_lo) if f_lo else T_END_FLOOR
+    tstop = t_stop(f_lo, T_TABLE, NCYC_TABLE) if f_lo else t_end_floor(T_TABLE, NCYC_TABLE)
     temps = (max(E.temp() - DT_DRIFT, T_MIN), min(E.temp() + DT_DRIFT, T_MAX))
     ctl = [".control"]
     for k, tc in enumerate(temps):
-        ctl += ["reset", f"set temp = {tc:g}", f"option temp = {tc:g}", SAVE_TANKS, _tran(tstop, T_START - T_SAVE),
-                Q.freq_meas(f"t{k}", T_START, NCYC)]
+        ctl += ["reset", f"set temp = {tc:g}", f"option temp = {tc:g}", SAVE_TANKS, _tran(tstop, T_TABLE - T_SAVE),
+                Q.freq_meas(f"t{k}", T_TABLE, NCYC_TABLE)]
     ctl.append(".endc")
     val, _ = _run(d, f"drift_b{band:02d}", "\n".join(ctl), BAND=band, VC=vc)
     if "f_t0" not in val or "f_t1" not in val or val["f_t0"] == val["f_t1"]:
@@ -387,7 +476,7 @@ ac lin 1 8g 8g
 let ctp_diff = imag(1/(v(xq.cm3)-v(xq.cm4)))/(2*pi*8e9)
 print ctp_diff
 .endc"""
-    return E.values(E.run_deck(s, "osc", extra=ctl, VSUP=E.vdd(), BAND=8, TAIL=Q.tail_map()[8], VC=vc, IKICK=0,
+    return E.values(E.run_deck(s, "osc", extra=profiled(ctl), VSUP=E.vdd(), BAND=8, TAIL=Q.tail_map()[8], VC=vc, IKICK=0,
                                  AMP=Q.amp_code()))
 
 
@@ -461,11 +550,16 @@ def main():
     else:
         bands = [int(x) for x in args.bands.split(",")]
 
+    # the stress bands' runs also read the device stress at the window's ends (points 0 and 5:
+    # lo and hi), as stress() would in runs of their own
+    st_read = {}
+
     def run_band(b):
-        f, ph = osc_freqs(d, b, pts)
+        f, ph, st = _freqs_run(d, b, pts, t0=T_TABLE, ncyc=NCYC_TABLE, stress_at=(0, len(pts) - 1) if b in STRESS_BANDS else ())
         for vc, p in zip(pts, ph):
             if p is None or abs((p % 180) - 90) > 20:
                 raise RuntimeError(f"band {b}, vc {vc:.3f}: not in quadrature (Q at {p} deg)")
+        st_read.update({(b, "lo" if i == 0 else "hi"): r for i, r in st.items()})
         return f
 
     # Jobs that need the band table wait for the bands' jobs (submitted before them, so every
@@ -491,7 +585,6 @@ def main():
     # first the jobs that wait for nothing, the longest (the detector's 80 ns reads) first
     jobs = [lambda c=c: pk_read(d, c, mid) for c in nxt]
     jobs += [lambda: bare(d, mid)]
-    jobs += [lambda b=b, x=x: stress(d, b, x) for b in STRESS_BANDS for x in (lo, hi)]
     starts = [(b, s) for b in (0, 8, 15) for s in ("lag", "lead")] if args.review else []
     jobs += [lambda b=b, s=s: sense(d, b, mid, s) for b, s in starts]
     jobs += [lambda t=t: trim(d, mid, t) for t in (TRIM_CODES if args.review else ())]
@@ -519,8 +612,12 @@ def main():
     k += len(nxt)
     bar = res[k]
     k += 1
-    st = res[k:k + 2 * len(STRESS_BANDS)]
-    k += len(st)
+    try:  # a stress band left out of the table (--bands, development): its reads in runs of their own
+        for b, x in [(b, x) for b in STRESS_BANDS for x in ("lo", "hi") if (b, x) not in st_read]:
+            st_read[(b, x)] = stress(d, b, lo if x == "lo" else hi)
+    except (RuntimeError, OSError, ValueError, KeyError) as e:
+        E.fail(str(e))
+    st = [st_read[(b, x)] for b in STRESS_BANDS for x in ("lo", "hi")]
     sens = dict(zip(starts, res[k:k + len(starts)]))
     k += len(starts)
     trims = dict(zip(TRIM_CODES if args.review else (), res[k:k + len(TRIM_CODES if args.review else ())]))

@@ -226,7 +226,9 @@ Holds sqc_qvco with its tank loads (25 fF a node: the buffer's and the sense fli
 and the bias cell sqc_bias (vbn as the chip has it), deck benches/osc.sp; driver benches/osc.py.
 Every run is a transient, trap, 5 ps step (50 a 4 GHz cycle), started by a kick of each tank's
 coil current (Q a quarter period after I), frequency from the rising zero crossings of ip-in over
-24 cycles after 6 ns.
+12 cycles after 3 ns in the band table and the drift runs (osc.T_TABLE, NCYC_TABLE), over 24
+cycles after 6 ns in the pushing runs, the band-8 detail and the loop benches' curves
+(osc.T_START, NCYC).
 
 - Control window: the pump's 2 %-match window (pfdcp_lib.cp_window) at each current code 0..7 the
   loop may use, intersected (design review L7); window_c<k>_lo_v/hi_v and window_narrowest_code.
@@ -236,7 +238,9 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
   per band f_b<k>_lo/hi_ghz, kvco_b<k>_lo/mid/hi_mhz_v, fine_b<k>_mhz, step_b<k>_mhz;
   fine_over_step_min (smallest fine range over the larger neighbouring step).
 - Device stress (row device_stress, stress_v): bands 0 and 15 (largest and smallest swing) at the
-  window's two ends, 12 ns; over the last 2 ns, every kit device inside sqc_qvco (MOS, MIM,
+  window's two ends, read in those bands' own band-table runs (the points at the window's ends
+  take an operating point first, as a stress run did, and run on to 12 ns); over 10-12 ns,
+  every kit device inside sqc_qvco (MOS, MIM,
   res_high_po, found by flattening the cells the bench holds) and every pair of its terminals:
   the largest |v_a - v_b|. stress_b<k>_<lo|hi>_v per run; the worst device and pair on stderr.
   stress_v takes the kit's 1.8 V devices only; a device with a rating of its own (qvco_lib.RATED:
@@ -272,11 +276,13 @@ coil current (Q a quarter period after I), frequency from the rising zero crossi
 
 **Solver, time points and CPU.** osc.sp runs KLU (`.options klu`) and takes its operating point
 straight by gmin stepping (`.options noopiter`: KLU's plain Newton first try overflowed a poly
-resistor at ss, design note: KLU's first try). A tuning point ends two periods
-after its window (osc.t_stop): at 3.3 GHz for the first point of a run (14.2 ns, as before),
-at the point before's frequency for a later point at a higher vc (11.8-13.3 ns); pushing, drift
-and the four phase runs wait for their band's row of the band table and end two periods after
-their last window at its frequency at the window's low end. A run keeps only the vectors its
+resistor at ss, design note: KLU's first try). A tuning point ends a quarter period after the
+last crossing its window reads (osc.t_stop: the window's cycles and 1.25 periods after it opens;
+the cycles and 2 before 46a7244), taken to the whole ps below and 0.7 ps on (osc.off_grid): at
+3.3 GHz for the first point of a run, at the point before's frequency
+for a later point at a higher vc; pushing, drift and the four phase runs wait for their band's
+row of the band table and end as long after their last window at its frequency at the window's
+low end. A run keeps only the vectors its
 driver reads, from 0.1 ns before its first window. The band-8 detail (f_o, 2 f_o, tank common
 mode and swing, qvco power) is read in the phase run at trim 32 (ph_mid): the same deck, band,
 vc, trim and kick, 24.5 ns of which the detail's run was the first 14.2. osc.osc_curve reads a
@@ -359,6 +365,69 @@ printed figure the same as the baseline's sign-off run; model took 239.9 -> 228.
 a run of the baseline's export (34b3922), its tuning curve one point shorter (osc.osc_curve);
 lock and settle were not run.
 
+**Start-up, window and run ends (round 3 of the issue: the sign-off run in three quarters of its
+CPU).** Where the work went at ss in e848496's decks (a clean export of e848496 with `rusage all`
+added after each circuit, `signoff sim signoff/sanquadclock.toml osc --corner ss`, by hand;
+load-free: Newton iterations times circuit equations, and time points): the band table 75 %
+(1,003 of 1,334 M iteration-equations; a point 2,640 time points at 3.5 iterations each, and
+its operating point 1,570 of its 10,840 iterations), the detector reads 10 %, the stress
+runs 3 %, the four phase runs 5 %, pushing 5 %, drift 1.5 %. Of a band point, the kick and 6 ns
+of start-up were 47 % of the transient, the 24-cycle window 47 %, its end 6 %. Changes, each a
+commit of h-osc:
+
+- The band table and the drift runs read 12 cycles from 3 ns after the kick (osc.T_TABLE,
+  osc.NCYC_TABLE; 46ec376, 2ebb4f8), pushing and the band-8 detail 24 from 6 ns as before
+  (osc.T_START, NCYC), and so do the loop benches' curves (osc_freqs' defaults). By 3 ns the
+  kick's swing transient has decayed: at tt, band 8, window's low end, the tank's peak falls
+  from 1.58 V to 1.489 V at 3 ns and 1.469 V at 12 ns (a time constant near 1.5 ns), and Q's
+  phase in a 24-cycle window reads 89.68 deg from 3 ns against 89.84 from 6 ns. After it the
+  frequency still drifts up or down by 0.05-0.25 MHz a ns for some 100 ns (the varactor gates
+  through their 200 kOhm bias resistors): a window from 3 ns reads 0.1-0.9 MHz, one of 12 cycles
+  0.2-1.5 MHz, from the 24 cycles from 6 ns (bands 0 and 15 at both window ends at ss and ff, and
+  band 8 at tt, by hand on e848496's decks), some 0.04 % and in every point of a band alike. A
+  noiseless run's frequency over whole cycles needs no longer window.
+- Pushing stays at 6 ns: read from 3 ns it moved the supply spur at ss by 1.5 dB (design note:
+  pushing read 3 ns after the kick).
+- The stress reads of bands 0 and 15 are taken in those bands' own band-table runs (1f0a45c): the
+  points at the window's ends take the stress run's operating point (`op`, the core source's
+  vdsat), run on to 12 ns and keep every stress node, and the figures are read over 10-12 ns as
+  before (osc._freqs_run, stress_at); osc.stress() stays for the crossings bench and
+  `--amp-search`. Every stress figure read the same to every printed digit; the four 12 ns runs
+  of their own are gone.
+- A run ends a quarter period after the last crossing its windows read (osc.t_stop, SPARE;
+  46a7244), not a period and more, and every end a band deck writes is taken to the whole ps
+  below it plus 0.7 ps (osc.off_grid; b6e16c9): an end on the run's own time grid stopped a
+  run (design note: a run's end on its own time grid).
+- Each circuit's ngspice profile (`rusage all`) is in its run's log (osc.profiled; also quad
+  and p1).
+
+Tried and dropped: a staircase of vc points in one run (design note: a staircase of vc points
+in one run), the operating point's stepping (`gminfactor` 2-100 left dynamic gmin stepping
+failing and moved the count by -14 to +19 %; a second point's `tran` without `reset` read
++0.75 MHz, its operating point failing true gmin stepping too), a window from 2 ns (the kick's
+transient still in it: Q's phase 0.4 deg off, points up to 1.5 MHz off).
+
+Every row at ss, tt and ff against e848496's sign-off run (`python3 benches/values_table.py`
+on its values.csv and the after runs' own; `signoff sim signoff/sanquadclock.toml osc
+--corner c --out build/signoff/osc_c` at b6e16c9): 40 figures, all within their tolerance.
+The largest moves: range_low at ff -1.21 MHz (0.03 %), band_overlap at tt -0.42 MHz (2 MHz),
+drift_after_calibration at ss +0.24 MHz (2 MHz); every stress, power, phase and spur figure
+read the same to every printed digit (core_source_saturated by 2e-6 V at ff). Of the figures
+with no row, the drift margin at ff moved -2.01 MHz: band 8 sits on the band search's reach
+there and now counts (design note: the drift margin at ff turns on band 8's distance from the
+band search's reach); pushing, the detector and the detail read the same to every digit.
+
+| corner | e848496 sign-off run | e848496 beside (export) | after (b6e16c9) | M iteration-equations before -> after | time points before -> after |
+|---|---|---|---|---|---|
+| ss | 627.2 | 509.9 | 368.2 | 1,334.3 -> 870.3 (-35 %) | 334,756 -> 201,653 |
+| tt | 669.5 | 582.1 | 393.0 | 1,369.6 -> 897.1 (-35 %) | 330,869 -> 199,595 |
+| ff | 709.1 | not run | 429.0 | not counted -> 921.6 | - -> 197,557 |
+| sum | 2,005.8 | | 1,190.2 (-41 % against the sign-off run) | | |
+
+The CPU-s before come from e848496's sign-off run (all eight cores busy) and from its export run
+by hand beside the after runs (one to three other benches running); the load-free counts are
+the measure that does not move with the machine's load.
+
 ## quad
 
 Quadrature as the only stable mode (row quadrature_from_inphase, near_quad_err_deg); deck
@@ -393,6 +462,17 @@ after (the same command at the commit named): ss 179.6; 180.9 -> 166.1 (4c30bf4)
 206.7 and 224.1 -> 209.6 (2234d9f) and 200.6 (919bca8); ff 226.8; 232.1 -> 181.0 (4c30bf4):
 -8 %, -5 % (the two pairs' means) and -22 %.
 
+Round 3 of the issue: quad's runs unchanged but for their profile (`rusage all` in each log) and
+the tail points' folders (tail_lo_b00, tail_hi_b15; both were named tail_hi_*, 44e266a). At ss
+(`signoff sim signoff/sanquadclock.toml quad --corner ss`, 0295a32; tt at b6e16c9) every figure
+read as in e848496's sign-off run: ss 158.8 CPU-s (180.8 in the sign-off run), 336.1 M
+iteration-equations, 96,313 time points (8 runs of 60 ns; the operating point 4 % of a run); tt
+165.6 CPU-s (208.0), 346.6 M. A shorter run was measured and not taken: Q's phase
+settles from the in-phase start with a time constant near 6 ns and reaches its final error from
+below (ss, amp14_b15: err 0.10 deg at 40 ns, 0.58 at 50, 0.66 at 55, 0.71 at 60, by hand on
+e848496's deck), so an earlier read understates the error: a weaker check, though within the
+0.5 deg tolerance at 50 ns.
+
 ## ron
 
 Tail drive (rows tail_drive, and tail_drive_drawn of signoff/sqc_qvco_core.toml; f_ghz):
@@ -425,8 +505,9 @@ oscillator with its real loads: both buffers with 50 fF serialiser loads, the di
 stage on the I predriver and its dummy on the Q predriver, the sense flip-flop on the tanks, and
 sqc_bias. At band 8 and vc at the control window's low end, middle and high end (the osc bench's
 window: every pump code, intersected), it is started by a kick in each sense; a stand-in of the
-sequencer latches qflip = not sense at 12 ns (held in a capacitor behind a switch, as the
-register holds it), and the sense is read again at 24 ns. Step 3.125 ps (80 a cycle). For each of
+sequencer latches qflip = not sense at 6 ns (held in a capacitor behind a switch, as the
+register holds it), and the sense is read again at 18 ns (12 and 24 ns before e54fea7). Step
+3.125 ps (80 a cycle). For each of
 the six runs: sense_<vc>_<start> (1 from the start with Q lagging, 0 with Q leading),
 reread_<vc>_<start> (1: the second read equals the first), order_<vc>_<start> (+1: I, Q, Ib, Qb
 at the buffer outputs) and lag_deg_<vc>_<start> (Q's lag behind I from the fundamentals of I-Ib
@@ -441,6 +522,19 @@ ff (at ff the tank's lag of one run, tank_lag_deg_lo_lag, by 1e-4 deg).
 CPU-s, the same way as quad's: ss 171.2; 156.9 -> 136.1 (2234d9f); tt 185.8; 157.8 -> 145.2
 (2234d9f); ff 185.6; 182.0 -> 180.5 (4c30bf4) and 163.4 (the same p1.sp and driver, the run
 beside 3e784d1): -13 %, -8 %, -1 to -10 %.
+
+**The read at 6 ns (round 3 of the issue).** The sense flip-flop holds its value from 0.33-0.40 ns
+after the kick in every run at ss, tt and ff (e848496's sign-off run's waveforms), and the kick's
+swing transient has decayed by 6 ns (section osc): qflip is latched at 6 ns and the run ends
+12 ns later (p1_sense.T_READ, T_END; e54fea7), the re-read and the lag's 8 ns window keeping
+their distance from the latch. Every run is a quarter shorter (5,781 time points against
+7,697). Against e848496's sign-off run (`signoff sim signoff/sanquadclock.toml p1 --corner c`
+at e54fea7 for ss, 46a7244 for tt and ff, the same p1.sp and driver): ok reads 1 at every
+corner; the lags moved by at most 0.041 deg (tank_lag_deg_lo_lead at ss), lag_err_max_deg
+1.9414 -> 1.9441 (ss), 1.2832 -> 1.2841 (tt), 0.9606 -> 0.9600 (ff). CPU-s: ss 150.7 (sign-off
+run) and 132.5 (its export beside, 235.3 M iteration-equations, 46,185 time points) -> 99.1
+(179.9 M, 34,683); tt 162.0 -> 120.0 (186.5 M); ff 192.8 -> 129.3 (188.8 M): -24 % in the
+load-free count.
 
 ## iq
 
