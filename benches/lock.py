@@ -170,14 +170,15 @@ def main():
         td = float(t_first - s2["d_ref"])
         tstop = tr_stop_time(td, n_tr, step)
         c_tr = sqc_env.cpu_s()
-        # the closed run, and beside it the same deck and start with the pump off and no
-        # reference: the oscillator's own drift over the same span (its bias settling after the
-        # start), which the model is fed (design review S4)
+        # the closed run, and beside it the same deck and start with the pump off, no reference
+        # and vc held: the oscillator's own drift over the same span (its bias settling after
+        # the start), which the model is fed (design review S4); its top is the closed run's
+        # less the blocks that reach nothing of the oscillator's there (loop_lib.drift_top)
         w, w_open = Q.run_parallel(
             [lambda: L.top_run(d, "closed", band, pre["vc_start"], "lag", tstop, closed=True, qflip=qflip,
                                td_ref=td, step_s=step, kstep=K_TR, priority=PRIORITY_TR),
-             lambda: L.top_run(d, "drift", band, pre["vc_start"], "lag", tstop, closed=False, qflip=qflip,
-                               td_ref=td, step_s=step, kstep=K_TR, hold_vc=True, priority=PRIORITY_TR)], workers=2)
+             lambda: L.top_run(d, "drift", band, pre["vc_start"], "lag", tstop, qflip=qflip, drift=True,
+                               priority=PRIORITY_TR)], workers=2)
         cpu_tr = sqc_env.cpu_s() - c_tr
         t = w["time"]
         tr = L.rising(t, w["ref"], vdd / 2)

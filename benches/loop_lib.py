@@ -95,15 +95,24 @@ def ref_inverters(d):
 
 # ---------------------------------------------------------------- the whole transistor top
 def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9, step_s=0.0,
-            kstep=1000000, trim=Q.TRIM_MID, hold_vc=False, priority=0):
+            kstep=1000000, trim=Q.TRIM_MID, hold_vc=False, priority=0, drift=False):
     """lock.sp in sub-folder tag: open loop (no reference, pump off, vc floating from vc0, or
     with hold_vc held at vc0 for the whole run) or closed (reference from td_ref, step_s from
-    edge kstep).  Returns the waveforms (ikeep: the current of vc's holding source).  priority:
-    the run's place in the machine's queue for a core (sqc_env.cpu_slot; the longest runs first)."""
+    edge kstep).  drift=True: the drift run, open loop with vc held, on the top without the
+    blocks that reach nothing of the oscillator's there (drift_top), and the reference's sources
+    starting after the run's end.  Returns the waveforms (ikeep: the current of vc's holding
+    source).  priority: the run's place in the machine's queue for a core (sqc_env.cpu_slot;
+    the longest runs first)."""
     s = sub(d, tag)
     ref_inverters(s)
     tanks = ("xtop.tip", "xtop.tin", "xtop.tqp", "xtop.tqn")
     extra = Q.ic_line(sense, tanks=tanks)
+    if drift:
+        if closed:
+            raise ValueError("the drift run is an open-loop run")
+        # no reference edge in the run: its sources' corners would only add time points
+        hold_vc, td_ref, step_s, kstep = True, float(tstop + 1e-9), 0.0, 1000000
+        extra = drift_top() + extra
     # the closed run is the project's longest ngspice run (430-450 CPU-s on the second cut; on the
     # first cut 1250-1380, which beside a load of 15-17 on 8 cores ran past 1800 s: design note:
     # sign-off run: time-outs on the extracted core); the time-out counts the run alone
@@ -111,12 +120,85 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
                VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, AMP=Q.amp_code(), QFLIP=qflip,
                CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
                TD_REF=float(td_ref), STEP_S=float(step_s), KSTEP=int(kstep),
-               KEEP_T=float(tstop + 1e-9) if hold_vc else 60e-12)
+               KEEP_T=float(tstop + 1e-9) if hold_vc else 60e-12, DRIFT_TOP=int(drift))
     raw = np.loadtxt(Path(s) / "top.txt")
     w = {"time": raw[:, 0]}
     for k, n in enumerate(TOP_VECTORS):
         w[n] = raw[:, 2 * k + 1]
     return w
+
+
+# The drift run's top (design review S4; doc/benches.md, lock): with the pump off, no reference
+# and vc held, the divider past its first stage and the PFD reach nothing but fb, d16 and the
+# pump's switch gates. The first stage stays: it is the I predriver's load, as the dummy on Q's.
+DRIFT_KEEP_DIV = 1          # the divider's instances kept, from its first
+
+
+def _cards(text):
+    """The cards of a netlist: continuation lines joined, comments and blank lines dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if raw.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            out.append(line.strip())
+    return out
+
+
+def _subckt(cell):
+    """(ports, instance cards) of spice/<cell>.spice's subcircuit of that name."""
+    cards = _cards((E.ROOT / "spice" / f"{cell}.spice").read_text())
+    head = [k for k, c in enumerate(cards) if c.split()[0].lower() == ".subckt" and c.split()[1] == cell]
+    if len(head) != 1:
+        raise RuntimeError(f"spice/{cell}.spice: no single .subckt {cell}")
+    body = []
+    for c in cards[head[0] + 1:]:
+        if c.split()[0].lower() == ".ends":
+            break
+        body.append(c)
+    return cards[head[0]].split()[2:], body
+
+
+def drift_top():
+    """Subcircuit sqc_top_drift: spice/sqc_top.spice's instances as the top wires them, but the
+    divider (its first DRIFT_KEEP_DIV stage alone, on the I predriver as in the top; fb and d16
+    held low) and the PFD (its outputs held in the reset state, up and dn off; its reference
+    input is the detector's clock too, and stays). Every other instance is the top's own line:
+    an instance of the top that this function does not know is an error, never left out."""
+    ports, body = _subckt("sqc_top")
+    div_ports, div_body = _subckt("sqc_divider")
+    pfd_ports, _ = _subckt("sqc_pfd")
+    out = [f".subckt sqc_top_drift {' '.join(ports)}",
+           "* the drift run's top (loop_lib.drift_top), from spice/sqc_top.spice"]
+    seen = set()
+    for c in body:
+        tok = c.split()
+        name, model = tok[0], tok[-1]
+        if not name.lower().startswith("x"):
+            raise RuntimeError(f"sqc_top: card {name} is not an instance")
+        if model == "sqc_divider":
+            node = dict(zip(div_ports, tok[1:-1]))
+            out.append("* the divider's first stage alone: the I predriver's load")
+            for k in div_body[:DRIFT_KEEP_DIV]:
+                kt = k.split()
+                nodes = [node.get(n, f"div_{n}") for n in kt[1:-1]]
+                out.append(f"{name}_{kt[0]} {' '.join(nodes)} {kt[-1]}")
+            for p in ("fb", "d16"):
+                out.append(f"V{name}_{p} {node[p]} {node['vss']} 0 ; {p} held low: no divider past its first stage")
+        elif model == "sqc_pfd":
+            node = dict(zip(pfd_ports, tok[1:-1]))
+            out.append("* the PFD's outputs held in its reset state (pump off, no reference and no fb edge)")
+            for p, level in (("up", "vss"), ("upb", "vdd"), ("dn", "vss"), ("dnb", "vdd")):
+                out.append(f"V{name}_{p} {node[p]} {node[level]} 0")
+        elif model in TOP_CELLS:
+            out.append(c)
+        else:
+            raise RuntimeError(f"sqc_top: instance {name} of {model}, not a cell of the loop benches")
+        seen.add(model)
+    if not {"sqc_divider", "sqc_pfd"} <= seen:
+        raise RuntimeError("sqc_top: no divider or no PFD to take out of the drift run's top")
+    return "\n".join(out + [".ends sqc_top_drift"]) + "\n"
 
 
 def open_loop(d, band, vc, tag, sense="lag"):

@@ -35,3 +35,33 @@ def test_klu_on_a_transient_deck(deck):
     text = (BENCHES / deck).read_text()
     assert re.search(r"(?im)^\.options\s+klu\b", text)
     assert re.search(r"(?im)^\.tran\b", text) and not re.search(r"(?im)^\s*\.?noise\b", text)
+
+
+def test_drift_top_keeps_every_load_of_the_oscillator():
+    """The drift run's top (loop_lib.drift_top) has sqc_top's ports and every instance of it as
+    the top wires it, but the divider (its first stage alone, on the I predriver) and the PFD
+    (its outputs held in the reset state); fb and d16 are held low."""
+    ports, body = L._subckt("sqc_top")
+    cards = L._cards(L.drift_top())
+    assert cards[0].split()[:2] == [".subckt", "sqc_top_drift"] and cards[0].split()[2:] == ports
+    assert cards[-1].split()[0].lower() == ".ends"
+    kept = set(cards[1:-1])
+    for c in body:
+        if c.split()[-1] in ("sqc_divider", "sqc_pfd"):
+            assert c not in kept
+        else:
+            assert c in kept, c
+    insts = [c.split() for c in cards[1:-1] if c[0] in "xX"]
+    div = [t for t in insts if t[-1] == "sqc_div2_cml" and t[1:3] == ["ipp", "ipn"]]
+    assert len(div) == 1 and not any(t[-1] in ("sqc_divider", "sqc_pfd", "sqc_cml2cmos", "sqc_div8_tspc")
+                                     for t in insts)
+    held = {t[1]: t[2:] for t in (c.split() for c in cards[1:-1] if c[0] in "vV")}
+    assert held == {"fb": ["vss", "0"], "d16": ["vss", "0"], "up": ["vss", "0"], "dn": ["vss", "0"],
+                    "upb": ["vdd", "0"], "dnb": ["vdd", "0"]}
+
+
+def test_lock_deck_takes_the_drift_top_by_parameter():
+    text = (BENCHES / "lock.sp").read_text()
+    assert re.search(r"(?im)^\.param\b.*\bDRIFT_TOP=0\b", text)
+    block = re.search(r"(?ims)^\.if \(DRIFT_TOP == 1\)\n(.*?)^\.else\n(.*?)^\.endif", text)
+    assert block and block.group(1).rstrip().endswith("sqc_top_drift") and block.group(2).rstrip().endswith("sqc_top")
