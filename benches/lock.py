@@ -178,7 +178,7 @@ def main():
             [lambda: L.top_run(d, "closed", band, pre["vc_start"], "lag", tstop, closed=True, qflip=qflip,
                                td_ref=td, step_s=step, kstep=K_TR, priority=PRIORITY_TR),
              lambda: L.top_run(d, "drift", band, pre["vc_start"], "lag", tstop, qflip=qflip, drift=True,
-                               priority=PRIORITY_TR)], workers=2)
+                               td_ref=td, step_s=step, kstep=K_TR, priority=PRIORITY_TR)], workers=2)
         cpu_tr = sqc_env.cpu_s() - c_tr
         t = w["time"]
         tr = L.rising(t, w["ref"], vdd / 2)

@@ -99,10 +99,12 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
     """lock.sp in sub-folder tag: open loop (no reference, pump off, vc floating from vc0, or
     with hold_vc held at vc0 for the whole run) or closed (reference from td_ref, step_s from
     edge kstep).  drift=True: the drift run, open loop with vc held, on the top without the
-    blocks that reach nothing of the oscillator's there (drift_top), and the reference's sources
-    starting after the run's end.  Returns the waveforms (ikeep: the current of vc's holding
-    source).  priority: the run's place in the machine's queue for a core (sqc_env.cpu_slot;
-    the longest runs first)."""
+    blocks that reach nothing of the oscillator's there (drift_top); give it the closed run's
+    td_ref, step_s and kstep: its reference is off, but its sources' corners put the closed
+    run's breakpoints into its time steps, and the 5 ps trapezoidal rule's own frequency error
+    moves with the steps (tens of kHz without them).  Returns the waveforms (ikeep: the current
+    of vc's holding source).  priority: the run's place in the machine's queue for a core
+    (sqc_env.cpu_slot; the longest runs first)."""
     s = sub(d, tag)
     ref_inverters(s)
     tanks = ("xtop.tip", "xtop.tin", "xtop.tqp", "xtop.tqn")
@@ -110,8 +112,7 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
     if drift:
         if closed:
             raise ValueError("the drift run is an open-loop run")
-        # no reference edge in the run: its sources' corners would only add time points
-        hold_vc, td_ref, step_s, kstep = True, float(tstop + 1e-9), 0.0, 1000000
+        hold_vc = True
         extra = drift_top() + extra
     # the closed run is the project's longest ngspice run (430-450 CPU-s on the second cut; on the
     # first cut 1250-1380, which beside a load of 15-17 on 8 cores ran past 1800 s: design note:
