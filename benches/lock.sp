@@ -11,7 +11,7 @@
 * sense) before .end.
 .param VDDV=1.8 FREF=125meg
 .param BAND=8 TAIL=8 TRIM=32 AMP=14 QFLIP=0 CP_EN=1 REF_ON=1 VC0=0.85
-.param TSTOP=30n TD_REF=4n STEP_S=0 KSTEP=1000000 TR_SRC=200p CPAD=0.5p KEEP_T=60p DRIFT_TOP=0
+.param TSTOP=30n TD_REF=4n STEP_S=0 KSTEP=1000000 TR_SRC=200p CPAD=0.5p KEEP_T=60p
 .param TSTEP={TD_REF + (KSTEP - 0.25)/FREF}
 .include bench_header.spice
 .include bench_cells.spice
@@ -61,16 +61,12 @@ Xrin pad 0 0 vddr vddr refb sky130_fd_sc_hd__inv_2 ; receiver: the kit's inverte
 Xrdrv refb 0 0 vddr vddr ref sky130_fd_sc_hd__inv_4 ; drives the PFD and the detector's clock
 
 * --- the whole loop --------------------------------------------------------------
-* DRIFT_TOP = 1 (the drift run: open loop, vc held, no reference): sqc_top_drift, which the
-* driver adds (loop_lib.drift_top): the top without the divider past its first stage and
-* without the PFD, which reach nothing of the oscillator's then (doc/benches.md, lock)
-.if (DRIFT_TOP == 1)
-Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 qflip force cp_en
-+ ic2 ic1 ic0 chop dec sense pk nlo nhi d16 fb vc vdd 0 sqc_top_drift
-.else
+* The drift run (open loop, vc held, no reference) takes sqc_top_drift in sqc_top's place on
+* this card (loop_lib.drift_top writes it from spice/sqc_top.spice): the top without the divider
+* past its first stage and without the PFD, which reach nothing of the oscillator's then
+* (doc/benches.md, lock)
 Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 qflip force cp_en
 + ic2 ic1 ic0 chop dec sense pk nlo nhi d16 fb vc vdd 0 sqc_top
-.endif
 Cser_i i 0 50f ; serialiser clock input and its wire (datasheet assumption)
 Cser_ib ib 0 50f
 Cser_q q 0 50f

@@ -113,15 +113,14 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
         if closed:
             raise ValueError("the drift run is an open-loop run")
         hold_vc = True
-        extra = drift_top() + extra
     # the closed run is the project's longest ngspice run (430-450 CPU-s on the second cut; on the
     # first cut 1250-1380, which beside a load of 15-17 on 8 cores ran past 1800 s: design note:
     # sign-off run: time-outs on the extracted core); the time-out counts the run alone
-    E.run_deck(s, "lock", cells=TOP_CELLS, timeout=4200, extra=extra, priority=priority,
+    run_lock_deck(s, drift, extra, priority,
                VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, AMP=Q.amp_code(), QFLIP=qflip,
                CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
                TD_REF=float(td_ref), STEP_S=float(step_s), KSTEP=int(kstep),
-               KEEP_T=float(tstop + 1e-9) if hold_vc else 60e-12, DRIFT_TOP=int(drift))
+               KEEP_T=float(tstop + 1e-9) if hold_vc else 60e-12)
     raw = np.loadtxt(Path(s) / "top.txt")
     w = {"time": raw[:, 0]}
     for k, n in enumerate(TOP_VECTORS):
@@ -200,6 +199,26 @@ def drift_top():
     if not {"sqc_divider", "sqc_pfd"} <= seen:
         raise RuntimeError("sqc_top: no divider or no PFD to take out of the drift run's top")
     return "\n".join(out + [".ends sqc_top_drift"]) + "\n"
+
+
+def lock_deck(params, drift=False):
+    """lock.sp's text with the parameters set (sqc_env.set_params); drift=True: its top's card
+    takes sqc_top_drift (drift_top, added to the deck) in sqc_top's place."""
+    text = E.set_params((E.BENCH_DIR / "lock.sp").read_text(), params)
+    if drift:
+        text, n = re.subn(r"(?m)^(\+[^;\n]*\s)sqc_top(\s*)$", r"\1sqc_top_drift\2", text)
+        if n != 1:
+            raise RuntimeError("lock.sp: the top's card (ending in sqc_top) not found once")
+        text = re.sub(r"(?im)^\.end\s*$", drift_top().rstrip() + "\n.end", text, count=1)
+    return text
+
+
+def run_lock_deck(s, drift, extra, priority, **params):
+    """lock.sp (lock_deck) in folder s with the top's cells and extra lines before .end, as
+    sqc_env.run_deck runs a deck; returns its log."""
+    E.write_includes(s, TOP_CELLS)
+    text = re.sub(r"(?im)^\.end\s*$", extra.rstrip() + "\n.end", lock_deck(params, drift), count=1)
+    return E.ngspice(s, "lock.sp", text, timeout=4200, priority=priority)
 
 
 def open_loop(d, band, vc, tag, sense="lag"):

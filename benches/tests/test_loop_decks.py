@@ -60,8 +60,15 @@ def test_drift_top_keeps_every_load_of_the_oscillator():
                     "upb": ["vdd", "0"], "dnb": ["vdd", "0"]}
 
 
-def test_lock_deck_takes_the_drift_top_by_parameter():
-    text = (BENCHES / "lock.sp").read_text()
-    assert re.search(r"(?im)^\.param\b.*\bDRIFT_TOP=0\b", text)
-    block = re.search(r"(?ims)^\.if \(DRIFT_TOP == 1\)\n(.*?)^\.else\n(.*?)^\.endif", text)
-    assert block and block.group(1).rstrip().endswith("sqc_top_drift") and block.group(2).rstrip().endswith("sqc_top")
+def test_lock_deck_drift_top_in_the_tops_place():
+    """The drift run's deck: lock.sp with sqc_top_drift on the top's card, defined in the deck;
+    every other run's deck: lock.sp's own cards with its parameters."""
+    params = {"BAND": 6, "TSTOP": 3e-7}
+    plain, drift = L._cards(L.lock_deck(params)), L._cards(L.lock_deck(params, drift=True))
+    assert not any("sqc_top_drift" in c for c in plain)
+    top = [c for c in drift if c.split()[0] == "Xtop"]
+    assert len(top) == 1 and top[0].split()[-1] == "sqc_top_drift"
+    k = drift.index(".subckt " + L._cards(L.drift_top())[0].split(" ", 1)[1])
+    assert drift[k:k + len(L._cards(L.drift_top()))] == L._cards(L.drift_top())
+    rest = drift[:k] + drift[k + len(L._cards(L.drift_top())):]
+    assert [c.replace("sqc_top_drift", "sqc_top") for c in rest] == plain
