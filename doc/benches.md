@@ -816,10 +816,12 @@ In one script, at the bench's corner:
    first 10 ns run once with the reference held back: the divider's first state comes out of
    the operating point, and at ff the open-loop deck's gave another one), the step at the
    second reference edge, then 40 reference cycles (`--cycles`); beside it, the drift run:
-   the same deck, start and length with the pump off, no reference and vc held at the start
-   vc by its source for the whole run: the oscillator's frequency in each of run 1's
-   reference periods less the model's curve at that vc (its free-running offset as its bias
-   settles after the start), and the current the vc port takes from the holding source;
+   the same deck, start, length and reference timing with the pump off, no reference and vc
+   held at the start vc by its source for the whole run, on sqc_top_drift (the top without the
+   divider past its first stage and without the PFD; below): the oscillator's frequency in
+   each of run 1's reference periods less the model's curve at that vc (its free-running
+   offset as its bias settles after the start), and the current the vc port takes from the
+   holding source;
 10. the model (model/sqc_pll.py, start_step_response) fed the blocks measured above: I_cp and
     the up and down currents over vc (1), R1, C1 and C2 plus c_port (2, 5), the top's tuning
     curve (4, 6) with its slope about the lock vc scaled to the running oscillator's gain (5),
