@@ -117,10 +117,10 @@ def top_run(d, tag, band, vc0, sense, tstop, closed=False, qflip=0, td_ref=4e-9,
     # first cut 1250-1380, which beside a load of 15-17 on 8 cores ran past 1800 s: design note:
     # sign-off run: time-outs on the extracted core); the time-out counts the run alone
     run_lock_deck(s, drift, extra, priority,
-               VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, AMP=Q.amp_code(), QFLIP=qflip,
-               CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
-               TD_REF=float(td_ref), STEP_S=float(step_s), KSTEP=int(kstep),
-               KEEP_T=float(tstop + 1e-9) if hold_vc else 60e-12)
+                  VDDV=E.vdd(), BAND=band, TAIL=Q.tail_map()[band], TRIM=trim, AMP=Q.amp_code(), QFLIP=qflip,
+                  CP_EN=int(closed), REF_ON=int(closed), VC0=round(vc0, 5), TSTOP=float(tstop),
+                  TD_REF=float(td_ref), STEP_S=float(step_s), KSTEP=int(kstep),
+                  KEEP_T=float(tstop + 1e-9) if hold_vc else 60e-12)
     raw = np.loadtxt(Path(s) / "top.txt")
     w = {"time": raw[:, 0]}
     for k, n in enumerate(TOP_VECTORS):

@@ -929,6 +929,45 @@ benches/lock.py` in each at once (2026-12-22, 18:54-19:48). Every figure as in t
 | ff | 1,072.7 / 866.4 | 1,325.9 / 1,128.8 | -14.9 % |
 | all | 3,027.3 / 2,351.4 | 3,781.4 / 3,079.1 | -18.6 % |
 
+**The drift run's top** (issue: the sign-off run in three quarters of its CPU; design note:
+lock bench: the drift run on a smaller top, and the time steps it must keep). With the pump off,
+no reference and vc held, the divider past its first stage and the PFD reach nothing that the
+drift run reads (the oscillator's frequency, vc and the holding source's current). The drift run
+therefore runs on sqc_top_drift. loop_lib.drift_top writes it from spice/sqc_top.spice on every
+run, as the top wires it, and keeps every instance that loads the tanks, the buffers' outputs,
+vc or the bias: the oscillator, bias and bandgap, both buffers, the divider's first stage (the I
+predriver's load, as the dummy is Q's), the dummy, the rotation sense, the peak detector, the
+I/Q detector, the pump and the filter. It holds fb and d16 low and the PFD's outputs in the
+reset state. That takes out 89 of the top's 432 MOSFETs and 495 of its 2,860 equations.
+loop_lib.lock_deck puts sqc_top_drift on lock.sp's top card for that run alone. The drift run
+keeps the closed run's reference timing (its sources are off, but their corners put the closed
+run's breakpoints into its time steps): without them it lost about 1,000 time points, and the
+oscillator read 28-40 kHz lower on the mean (the 5 ps trapezoidal rule's own frequency error
+moves with the steps). With them it has the closed run's time points to the point. The closed
+run, its top, its 5 ps largest step, N_TR and every row are unchanged.
+
+Tolerance: as above. The drift run feeds the model only, so the rows that can move are
+step_err_pct (within 1 point) and none of the others (they come from runs 1 and 2). Against
+e848496's drift run, the oscillator's frequency moved by -2.4 to +7.3 kHz window by window at
+tt and by +1.1 to +15.4 kHz at ss (the model's curve spans 8.8 and 2.1 MHz of drift). The
+port's current moved by 0.16 uA at most, in the first period only: in e848496 dn latched
+there and the pump's switches shared charge onto vc.
+
+| corner | step_err_pct | other rows | port_first_ua | drift run: CPU-s, iterations x equations | closed run: CPU-s (same work) | drift / closed (same load) | tr_cpu_s | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.37 / 11.38 | the same | -1.440 / -1.598 | 419.4, 262,272 x 2,860 / 304.0, 267,766 x 2,365 (-15.6 %) | 396.6 / 368.0 | 1.057 / 0.826 | 781.5 / 675.2 | 958.3 / 851.8 |
+| ss | 15.60 / 15.50 | the same | -0.579 / -0.541 | 398.0, 264,254 x 2,860 / 359.7, 261,393 x 2,365 (-18.2 %) | 386.1 / 439.4 | 1.031 / 0.819 | 754.1 / 801.8 | 956.8 / 1,009.2 |
+| ff | FFROW |
+
+Before: the sign-off run of e848496 on this machine (lock/C/command.log and the runs' logs).
+After: `signoff sim signoff/sanquadclock.toml lock --corner C --out build/signoff/lock_C` at
+5e2e276, one corner after another, beside the other helpers' benches on the same machine
+(2026-12-22/23, 23:38-00:16 UTC). The closed run did the same work as before (the same time
+points and iterations), yet its CPU-s moved by -7 / +14 / FFCL % (tt / ss / ff), so the
+machine's load, not the work, set the benches' CPU-s here. The two load-free measures agree:
+the drift run's iterations times equations fell by 16-18 %, and its CPU-s against the closed
+run's beside it (the same minutes, the same load) fell from 0.93-1.06 to 0.82-FFRAT.
+
 ## settle
 
 Acquisition from the worst residue that the band search leaves. Deck benches/settle.sp (the
