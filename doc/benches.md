@@ -948,25 +948,27 @@ run, its top, its 5 ps largest step, N_TR and every row are unchanged.
 
 Tolerance: as above. The drift run feeds the model only, so the rows that can move are
 step_err_pct (within 1 point) and none of the others (they come from runs 1 and 2). Against
-e848496's drift run, the oscillator's frequency moved by -2.4 to +7.3 kHz window by window at
-tt and by +1.1 to +15.4 kHz at ss (the model's curve spans 8.8 and 2.1 MHz of drift). The
-port's current moved by 0.16 uA at most, in the first period only: in e848496 dn latched
-there and the pump's switches shared charge onto vc.
+e848496's drift run, the oscillator's frequency moved window by window by -2.2 to +7.2 kHz at
+tt, +1.2 to +15.4 kHz at ss and -9.7 to +28.5 kHz at ff, against a drift of 8.8 / 2.1 /
+12.8 MHz over the run. The port's current moved by -0.16 / +0.04 / -0.28 uA in the first
+period (in e848496 dn latched there, on the first feedback edge, and the pump's switches shared
+charge onto vc) and by 0.04 uA at most after it.
 
 | corner | step_err_pct | other rows | port_first_ua | drift run: CPU-s, iterations x equations | closed run: CPU-s (same work) | drift / closed (same load) | tr_cpu_s | cpu_s |
 |---|---|---|---|---|---|---|---|---|
 | tt | 11.37 / 11.38 | the same | -1.440 / -1.598 | 419.4, 262,272 x 2,860 / 304.0, 267,766 x 2,365 (-15.6 %) | 396.6 / 368.0 | 1.057 / 0.826 | 781.5 / 675.2 | 958.3 / 851.8 |
 | ss | 15.60 / 15.50 | the same | -0.579 / -0.541 | 398.0, 264,254 x 2,860 / 359.7, 261,393 x 2,365 (-18.2 %) | 386.1 / 439.4 | 1.031 / 0.819 | 754.1 / 801.8 | 956.8 / 1,009.2 |
-| ff | FFROW |
+| ff | 7.21 / 7.08 | the same | -0.816 / -1.098 | 422.8, 267,161 x 2,860 / 376.4, 270,321 x 2,365 (-16.3 %) | 455.5 / 436.1 | 0.928 / 0.863 | 844.4 / 816.7 | 1,065.2 / 1,049.5 |
 
 Before: the sign-off run of e848496 on this machine (lock/C/command.log and the runs' logs).
 After: `signoff sim signoff/sanquadclock.toml lock --corner C --out build/signoff/lock_C` at
-5e2e276, one corner after another, beside the other helpers' benches on the same machine
-(2026-12-22/23, 23:38-00:16 UTC). The closed run did the same work as before (the same time
-points and iterations), yet its CPU-s moved by -7 / +14 / FFCL % (tt / ss / ff), so the
+5e2e276 (ff at 79cc913, the same benches), one corner after another, beside other sessions'
+benches on the same machine (2026-12-22/23, 23:38-00:18 UTC). The closed run did the same work
+as before (the same time points and iterations), yet its CPU-s moved by -7 / +14 / -4 % (tt /
+ss / ff), so the
 machine's load, not the work, set the benches' CPU-s here. The two load-free measures agree:
 the drift run's iterations times equations fell by 16-18 %, and its CPU-s against the closed
-run's beside it (the same minutes, the same load) fell from 0.93-1.06 to 0.82-FFRAT.
+run's beside it (the same minutes, the same load) fell from 0.93-1.06 to 0.82-0.86.
 
 ## settle
 

@@ -31,9 +31,11 @@ tolerance, but it came from time points the closed run has and the drift run los
 
 **Fix.** The drift run takes the closed run's reference timing again (td_ref, step_s and kstep as
 the closed run has them, REF_ON = 0 as before). Its time points are then the closed run's count
-to the point (67,559 at tt, 67,708 at ss). Against e848496's drift run, the oscillator reads
--2.4 to +7.3 kHz window by window at tt (mean +0.6) and +1.1 to +15.4 kHz at ss (mean +6.5).
-The port's current reads within 0.16 uA in the first period and within 0.012 uA after it. The first period is the only
+to the point (67,559 / 67,708 / 67,575). Against e848496's drift run, the oscillator reads
+-2.2 to +7.2 kHz window by window at tt (mean +0.6), +1.2 to +15.4 kHz at ss (mean +6.5) and
+-9.7 to +28.5 kHz at ff (mean +7.7), against a drift of 8.8 / 2.1 / 12.8 MHz over the run. The
+port's current reads -0.16 / +0.04 / -0.28 uA off in the first period and within 0.04 uA after
+it. step_err_pct reads 11.38 / 15.50 / 7.08 (11.37 / 15.60 / 7.21 before). The first period is the only
 one where the PFD mattered: in e848496 dn latched at the first feedback edge, which falls on
 the window's edge, and the pump's switches shared charge onto vc.
 
