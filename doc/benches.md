@@ -767,7 +767,8 @@ signoff/sanquadclock.toml pfdcp --corner tt` at e5b8492 reads the new row: filte
 ## lock
 
 The whole loop after a reference phase step, in the specification's two-run form, with the
-model's response to the same step. Deck benches/lock.sp (the whole transistor top, sqc_top),
+model's response to the same step. Deck benches/lock.sp (the whole transistor top, sqc_top; the
+drift run on sqc_top_drift, loop_lib.drift_top),
 benches/settle.sp (the settle form), benches/vc_port.sp (the oscillator alone) and
 benches/lpf_z.sp (the filter); driver benches/lock.py (`--cycles`, `--step-ps`, `--plot`).
 The committed doc/img/lock_tt.png is drawn on the drawn core's extraction (`--plot` at tt on
@@ -966,9 +967,17 @@ After: `signoff sim signoff/sanquadclock.toml lock --corner C --out build/signof
 benches on the same machine (2026-12-22/23, 23:38-00:18 UTC). The closed run did the same work
 as before (the same time points and iterations), yet its CPU-s moved by -7 / +14 / -4 % (tt /
 ss / ff), so the
-machine's load, not the work, set the benches' CPU-s here. The two load-free measures agree:
-the drift run's iterations times equations fell by 16-18 %, and its CPU-s against the closed
-run's beside it (the same minutes, the same load) fell from 0.93-1.06 to 0.82-0.86.
+machine's load, not the work, set the benches' CPU-s here. The drift run's iterations times
+equations fell by 16-18 %. Its CPU, paired: e848496's tt drift deck (as its sign-off run wrote
+it, the same waveform to the last digit) and 5e2e276's, side by side through the benches'
+ngspice() (2026-12-23, 00:17-00:24 UTC): 405.3 / 354.8 CPU-s (-12.5 %), the devices' load
+289.1 / 254.2 s, 259,934 / 261,208 transient iterations, and the operating point 2,338 / 6,558
+iterations (3.0 / 6.9 s; it starts harder with the PFD's outputs held). The 89 MOSFETs taken
+out are a fifth of the top's but an eighth of its load: the PFD is static in the drift run and
+the divider's later stages switch at 1 GHz and below. That is about 50 CPU-s a corner, 5 % of
+the bench. The drift run's CPU against the closed run's beside it (0.93-1.06 before,
+0.82-0.86 after) overstates the cut: the two runs do not share the machine's load minute by
+minute.
 
 ## settle
 
