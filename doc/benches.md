@@ -968,16 +968,23 @@ benches on the same machine (2026-12-22/23, 23:38-00:18 UTC). The closed run did
 as before (the same time points and iterations), yet its CPU-s moved by -7 / +14 / -4 % (tt /
 ss / ff), so the
 machine's load, not the work, set the benches' CPU-s here. The drift run's iterations times
-equations fell by 16-18 %. Its CPU, paired: e848496's tt drift deck (as its sign-off run wrote
-it, the same waveform to the last digit) and 5e2e276's, side by side through the benches'
-ngspice() (2026-12-23, 00:17-00:24 UTC): 405.3 / 354.8 CPU-s (-12.5 %), the devices' load
-289.1 / 254.2 s, 259,934 / 261,208 transient iterations, and the operating point 2,338 / 6,558
-iterations (3.0 / 6.9 s; it starts harder with the PFD's outputs held). The 89 MOSFETs taken
-out are a fifth of the top's but an eighth of its load: the PFD is static in the drift run and
-the divider's later stages switch at 1 GHz and below. That is about 50 CPU-s a corner, 5 % of
-the bench. The drift run's CPU against the closed run's beside it (0.93-1.06 before,
-0.82-0.86 after) overstates the cut: the two runs do not share the machine's load minute by
-minute.
+equations fell by 16-18 %. Its CPU, paired: e848496's drift deck at each corner (as its
+sign-off run wrote it; the rerun's waveform is that run's to the last digit) and the new one
+(5e2e276's, from the runs above; likewise), side by side through the benches' ngspice()
+(2026-12-23, 00:17-00:41 UTC, one corner after another):
+
+| corner | analysis CPU-s | devices' load, s | transient iterations | operating point, iterations |
+|---|---|---|---|---|
+| tt | 405.3 / 354.8 (-12.5 %) | 289.1 / 254.2 | 259,934 / 261,208 | 2,338 / 6,558 |
+| ss | 392.8 / 316.3 (-19.5 %) | 280.2 / 226.4 | 257,697 / 257,217 | 6,557 / 4,176 |
+| ff | 364.9 / 307.6 (-15.7 %) | 259.9 / 220.2 | 261,770 / 264,433 | 5,391 / 5,888 |
+| all | 1,163.0 / 978.7 (-15.8 %) | 829.2 / 700.8 | | |
+
+About 60 CPU-s a corner, 6 % of the bench. The 89 MOSFETs taken out are a fifth of the top's
+but take less than a fifth of its load: the PFD is static in the drift run, and the divider's
+later stages switch at 2 GHz and below. The drift run's CPU against the closed run's beside it
+in the bench (0.93-1.06 before, 0.82-0.86 after) overstates the cut: the two runs do not share
+the machine's load minute by minute.
 
 ## settle
 

@@ -39,6 +39,12 @@ it. step_err_pct reads 11.38 / 15.50 / 7.08 (11.37 / 15.60 / 7.21 before). The f
 one where the PFD mattered: in e848496 dn latched at the first feedback edge, which falls on
 the window's edge, and the pump's switches shared charge onto vc.
 
+**CPU.** e848496's drift deck and the new one, side by side at each corner: 405.3 / 354.8,
+392.8 / 316.3 and 364.9 / 307.6 CPU-s (tt / ss / ff), -15.8 % over the three corners, about
+60 CPU-s a corner. That is less than the fifth of the MOSFETs suggests: the PFD is static in
+the drift run, and the divider's later stages switch at 2 GHz and below. The operating point
+also takes longer once the divider is cut (up to 6,558 iterations against 2,338 at tt).
+
 **Second failure: the deck's switch.** The first form chose the top in lock.sp with ngspice's
 `.if (DRIFT_TOP == 1)`. Every deck failed. ngspice expanded the subcircuit call in the branch
 not taken ("unknown subckt ... sqc_top_drift" on the open-loop run). Once both subcircuits were
