@@ -15,7 +15,9 @@ every other instance of the top as the top wires it, and an instance it does not
 error. It keeps the divider's first stage, which is the I predriver's load (the dummy on Q's
 stays too). fb and d16 are held low. The PFD's outputs are held in its reset state (up and dn
 off). Taken out: 89 of the top's 432 MOSFETs (the divider's later stages 55, the PFD 34) and
-495 of its 2,860 equations.
+495 of its 2,860 equations. The first stage's outputs are left unloaded. A check at ss kept the
+second stage as their load, and the oscillator read within 1.7 kHz of the run without it in
+every period (port current within 1.4 nA), so that stage stays out.
 
 **First failure: the oscillator read 28-40 kHz lower on the mean.** The first form also moved the reference
 sources' first edge past the run's end. Those sources are off in the drift run, but their
