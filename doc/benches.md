@@ -955,7 +955,7 @@ tt, +1.2 to +15.4 kHz at ss and -9.7 to +28.5 kHz at ff, against a drift of 8.8 
 period (in e848496 dn latched there, on the first feedback edge, and the pump's switches shared
 charge onto vc) and by 0.04 uA at most after it.
 
-| corner | step_err_pct | other rows | port_first_ua | drift run: CPU-s, iterations x equations | closed run: CPU-s (same work) | drift / closed (same load) | tr_cpu_s | cpu_s |
+| corner | step_err_pct | other rows | port_first_ua | drift run: CPU-s, iterations x equations | closed run: CPU-s (same work) | drift / closed CPU-s | tr_cpu_s | cpu_s |
 |---|---|---|---|---|---|---|---|---|
 | tt | 11.37 / 11.38 | the same | -1.440 / -1.598 | 419.4, 262,272 x 2,860 / 304.0, 267,766 x 2,365 (-15.6 %) | 396.6 / 368.0 | 1.057 / 0.826 | 781.5 / 675.2 | 958.3 / 851.8 |
 | ss | 15.60 / 15.50 | the same | -0.579 / -0.541 | 398.0, 264,254 x 2,860 / 359.7, 261,393 x 2,365 (-18.2 %) | 386.1 / 439.4 | 1.031 / 0.819 | 754.1 / 801.8 | 956.8 / 1,009.2 |
@@ -966,8 +966,7 @@ After: `signoff sim signoff/sanquadclock.toml lock --corner C --out build/signof
 5e2e276 (ff at 79cc913, the same benches), one corner after another, beside other sessions'
 benches on the same machine (2026-12-22/23, 23:38-00:18 UTC). The closed run did the same work
 as before (the same time points and iterations), yet its CPU-s moved by -7 / +14 / -4 % (tt /
-ss / ff), so the
-machine's load, not the work, set the benches' CPU-s here. The drift run's iterations times
+ss / ff), so the machine's load, not the work, set the benches' CPU-s here. The drift run's iterations times
 equations fell by 16-18 %. Its CPU, paired: e848496's drift deck at each corner (as its
 sign-off run wrote it; the rerun's waveform is that run's to the last digit) and the new one
 (5e2e276's, from the runs above; likewise), side by side through the benches' ngspice()
@@ -984,7 +983,10 @@ About 60 CPU-s a corner, 6 % of the bench. The 89 MOSFETs taken out are a fifth 
 but take less than a fifth of its load: the PFD is static in the drift run, and the divider's
 later stages switch at 2 GHz and below. The drift run's CPU against the closed run's beside it
 in the bench (0.93-1.06 before, 0.82-0.86 after) overstates the cut: the two runs do not share
-the machine's load minute by minute.
+the machine's load minute by minute. The settle and model benches share loop_lib but none of
+this; at tt (`signoff sim signoff/sanquadclock.toml settle --corner tt`, and model, at 7c6bd91)
+they print every figure as e848496's sign-off run did (cpu_s 214.0 / 233.4 and 170.9 / 190.1,
+the machine's load again).
 
 ## settle
 
