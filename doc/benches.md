@@ -985,7 +985,7 @@ later stages switch at 2 GHz and below. The drift run's CPU against the closed r
 in the bench (0.93-1.06 before, 0.82-0.86 after) overstates the cut: the two runs do not share
 the machine's load minute by minute. The settle and model benches share loop_lib but none of
 this; at tt (`signoff sim signoff/sanquadclock.toml settle --corner tt`, and model, at 7c6bd91)
-they print every figure as e848496's sign-off run did (cpu_s 214.0 / 233.4 and 170.9 / 190.1,
+they print every figure as e848496's sign-off run did (cpu_s 233.4 / 214.0 and 190.1 / 170.9,
 the machine's load again).
 
 ## settle
