@@ -56,7 +56,7 @@ on the top's card in sqc_top's place, with its definition before .end (loop_lib.
 unit test checks that this deck is lock.sp's own cards otherwise.
 
 **Runs.** The variants: the drift deck of e848496's sign-off run (lock/C/drift) with the top
-swapped, run through the benches' ngspice() in /work/runs/s3/lock/exp (development, not
+swapped, run through the benches' ngspice() in a scratch folder (development, not
 committed). The figures were replayed with the e848496 run folder's stored logs and waveforms,
 the drift waveform swapped (a development script). The cut's figures and CPU come from `signoff
 sim signoff/sanquadclock.toml lock --corner C` (doc/benches.md, lock).
