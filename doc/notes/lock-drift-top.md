@@ -48,9 +48,10 @@ the drift run, and the divider's later stages switch at 2 GHz and below. The ope
 also takes longer once the divider is cut (up to 6,558 iterations against 2,338 at tt).
 
 **Second failure: the deck's switch.** The first form chose the top in lock.sp with ngspice's
-`.if (DRIFT_TOP == 1)`. Every deck failed. ngspice expanded the subcircuit call in the branch
-not taken ("unknown subckt ... sqc_top_drift" on the open-loop run). Once both subcircuits were
-defined, the kit's own parameters failed to evaluate ("Undefined parameter [crdlm4]").
+`.if (DRIFT_TOP == 1)`. The bench's first top run, the open-loop run, failed: ngspice expanded
+the subcircuit call in the branch not taken ("unknown subckt ... sqc_top_drift"). With both
+subcircuits defined (a deck by hand), the kit's own parameters failed to evaluate ("Undefined
+parameter [crdlm4]").
 **Fix:** no `.if`. The driver writes the drift run's deck from lock.sp and puts sqc_top_drift
 on the top's card in sqc_top's place, with its definition before .end (loop_lib.lock_deck). A
 unit test checks that this deck is lock.sp's own cards otherwise.
