@@ -963,7 +963,8 @@ signoff/sanquadclock.toml pfdcp --corner tt` at e5b8492 reads the new row: filte
 ## lock
 
 The whole loop after a reference phase step, in the specification's two-run form, with the
-model's response to the same step. Deck benches/lock.sp (the whole transistor top, sqc_top),
+model's response to the same step. Deck benches/lock.sp (the whole transistor top, sqc_top; the
+drift run on sqc_top_drift, loop_lib.drift_top),
 benches/settle.sp (the settle form), benches/vc_port.sp (the oscillator alone) and
 benches/lpf_z.sp (the filter); driver benches/lock.py (`--cycles`, `--step-ps`, `--plot`).
 The committed doc/img/lock_tt.png is drawn on the drawn core's extraction (`--plot` at tt on
@@ -1012,10 +1013,12 @@ In one script, at the bench's corner:
    first 10 ns run once with the reference held back: the divider's first state comes out of
    the operating point, and at ff the open-loop deck's gave another one), the step at the
    second reference edge, then 40 reference cycles (`--cycles`); beside it, the drift run:
-   the same deck, start and length with the pump off, no reference and vc held at the start
-   vc by its source for the whole run: the oscillator's frequency in each of run 1's
-   reference periods less the model's curve at that vc (its free-running offset as its bias
-   settles after the start), and the current the vc port takes from the holding source;
+   the same deck, start, length and reference timing with the pump off, no reference and vc
+   held at the start vc by its source for the whole run, on sqc_top_drift (the top without the
+   divider past its first stage and without the PFD; below): the oscillator's frequency in
+   each of run 1's reference periods less the model's curve at that vc (its free-running
+   offset as its bias settles after the start), and the current the vc port takes from the
+   holding source;
 10. the model (model/sqc_pll.py, start_step_response) fed the blocks measured above: I_cp and
     the up and down currents over vc (1), R1, C1 and C2 plus c_port (2, 5), the top's tuning
     curve (4, 6) with its slope about the lock vc scaled to the running oscillator's gain (5),
@@ -1122,6 +1125,64 @@ benches/lock.py` in each at once (2026-12-22, 18:54-19:48). Every figure as in t
 | ss | 1,030.8 / 741.7 | 1,303.7 / 991.9 | -23.9 % |
 | ff | 1,072.7 / 866.4 | 1,325.9 / 1,128.8 | -14.9 % |
 | all | 3,027.3 / 2,351.4 | 3,781.4 / 3,079.1 | -18.6 % |
+
+**The drift run's top** (issue: the sign-off run in three quarters of its CPU; design note:
+lock bench: the drift run on a smaller top, and the time steps it must keep). With the pump off,
+no reference and vc held, the divider past its first stage and the PFD reach nothing that the
+drift run reads (the oscillator's frequency, vc and the holding source's current). The drift run
+therefore runs on sqc_top_drift. loop_lib.drift_top writes it from spice/sqc_top.spice on every
+run, as the top wires it, and keeps every instance that loads the tanks, the buffers' outputs,
+vc or the bias: the oscillator, bias and bandgap, both buffers, the divider's first stage (the I
+predriver's load, as the dummy is Q's), the dummy, the rotation sense, the peak detector, the
+I/Q detector, the pump and the filter. It holds fb and d16 low and the PFD's outputs in the
+reset state. That takes out 89 of the top's 432 MOSFETs and 495 of its 2,860 equations.
+loop_lib.lock_deck puts sqc_top_drift on lock.sp's top card for that run alone. The drift run
+keeps the closed run's reference timing (its sources are off, but their corners put the closed
+run's breakpoints into its time steps): without them it lost about 1,000 time points, and the
+oscillator read 28-40 kHz lower on the mean (the 5 ps trapezoidal rule's own frequency error
+moves with the steps). With them it has the closed run's time points to the point. The closed
+run, its top, its 5 ps largest step, N_TR and every row are unchanged.
+
+Tolerance: as above. The drift run feeds the model only, so the rows that can move are
+step_err_pct (within 1 point) and none of the others (they come from runs 1 and 2). Against
+e848496's drift run, the oscillator's frequency moved window by window by -2.2 to +7.2 kHz at
+tt, +1.2 to +15.4 kHz at ss and -9.7 to +28.5 kHz at ff, against a drift of 8.8 / 2.1 /
+12.8 MHz over the run. The port's current moved by -0.16 / +0.04 / -0.28 uA in the first
+period (in e848496 dn latched there, on the first feedback edge, and the pump's switches shared
+charge onto vc) and by 0.04 uA at most after it.
+
+| corner | step_err_pct | other rows | port_first_ua | drift run: CPU-s, iterations x equations | closed run: CPU-s (same work) | drift / closed CPU-s | tr_cpu_s | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.37 / 11.38 | the same | -1.440 / -1.598 | 419.4, 262,272 x 2,860 / 304.0, 267,766 x 2,365 (-15.6 %) | 396.6 / 368.0 | 1.057 / 0.826 | 781.5 / 675.2 | 958.3 / 851.8 |
+| ss | 15.60 / 15.50 | the same | -0.579 / -0.541 | 398.0, 264,254 x 2,860 / 359.7, 261,393 x 2,365 (-18.2 %) | 386.1 / 439.4 | 1.031 / 0.819 | 754.1 / 801.8 | 956.8 / 1,009.2 |
+| ff | 7.21 / 7.08 | the same | -0.816 / -1.098 | 422.8, 267,161 x 2,860 / 376.4, 270,321 x 2,365 (-16.3 %) | 455.5 / 436.1 | 0.928 / 0.863 | 844.4 / 816.7 | 1,065.2 / 1,049.5 |
+
+Before: the sign-off run of e848496 on this machine (lock/C/command.log and the runs' logs).
+After: `signoff sim signoff/sanquadclock.toml lock --corner C --out build/signoff/lock_C` at
+5e2e276 (ff at 79cc913, the same benches), one corner after another, beside other sessions'
+benches on the same machine (2026-12-22/23, 23:38-00:18 UTC). The closed run did the same work
+as before (the same time points and iterations), yet its CPU-s moved by -7 / +14 / -4 % (tt /
+ss / ff), so the machine's load, not the work, set the benches' CPU-s here. The drift run's iterations times
+equations fell by 16-18 %. Its CPU, paired: e848496's drift deck at each corner (as its
+sign-off run wrote it; the rerun's waveform is that run's to the last digit) and the new one
+(5e2e276's, from the runs above; likewise), side by side through the benches' ngspice()
+(2026-12-23, 00:17-00:41 UTC, one corner after another):
+
+| corner | analysis CPU-s | devices' load, s | transient iterations | operating point, iterations |
+|---|---|---|---|---|
+| tt | 405.3 / 354.8 (-12.5 %) | 289.1 / 254.2 | 259,934 / 261,208 | 2,338 / 6,558 |
+| ss | 392.8 / 316.3 (-19.5 %) | 280.2 / 226.4 | 257,697 / 257,217 | 6,557 / 4,176 |
+| ff | 364.9 / 307.6 (-15.7 %) | 259.9 / 220.2 | 261,770 / 264,433 | 5,391 / 5,888 |
+| all | 1,163.0 / 978.7 (-15.8 %) | 829.2 / 700.8 | | |
+
+About 60 CPU-s a corner, 6 % of the bench. The 89 MOSFETs taken out are a fifth of the top's
+but take less than a fifth of its load: the PFD is static in the drift run, and the divider's
+later stages switch at 2 GHz and below. The drift run's CPU against the closed run's beside it
+in the bench (0.93-1.06 before, 0.82-0.86 after) overstates the cut: the two runs do not share
+the machine's load minute by minute. The settle and model benches share loop_lib but none of
+this; at tt (`signoff sim signoff/sanquadclock.toml settle --corner tt`, and model, at 7c6bd91)
+they print every figure as e848496's sign-off run did (cpu_s 233.4 / 214.0 and 190.1 / 170.9,
+the machine's load again).
 
 ## settle
 
