@@ -275,8 +275,8 @@ cycles after 6 ns in the pushing runs, the band-8 detail and the loop benches' c
 - cpu_s: the bench's own and its ngspice runs' CPU time.
 
 **Solver, time points and CPU.** osc.sp runs KLU (`.options klu`) and takes its operating point
-without a plain Newton first try (`.options noopiter`: KLU's overflowed a poly resistor at ss,
-design note: KLU's first try), by source stepping (`gminsteps=0`, below). A tuning point ends a quarter period after the
+straight by gmin stepping (`.options noopiter`: KLU's plain Newton first try overflowed a poly
+resistor at ss, design note: KLU's first try). A tuning point ends a quarter period after the
 last crossing its window reads (osc.t_stop: the window's cycles and 1.25 periods after it opens;
 the cycles and 2 before 46a7244), taken to the whole ps below and 0.7 ps on (osc.off_grid): at
 3.3 GHz for the first point of a run, at the point before's frequency
@@ -428,21 +428,6 @@ The CPU-s before come from e848496's sign-off run (all eight cores busy) and fro
 by hand beside the after runs (one to three other benches running); the load-free counts are
 the measure that does not move with the machine's load.
 
-**The operating point by source stepping** (osc.sp and p1.sp: `.options noopiter gminsteps=0`).
-Every tuning point starts from its own operating point, and with noopiter (design note: KLU's
-first try) ngspice went to gmin stepping: its dynamic form failed at every point and its true form
-then converged, 1,569 Newton iterations for the operating point of band 8 at tt, where source
-stepping takes 425 and lands on the same node voltages to 2e-7 of their size. The band 8 run at
-tt (six points) read the same frequencies and phases to every printed digit (38,364 -> 31,458
-iterations); bands 0 and 15 at ss and ff moved by at most 1.5 kHz and 0.0015 deg (12-19 % fewer
-iterations). `signoff sim -j 3 --out build/signoff/g0_ss signoff/sanquadclock.toml osc p1 --corner
-ss` and `... quad ron --corner ss` on the tree of 6a7f3bd against the osc helper's runs at b6e16c9 (the same
-bench code but the operating point): every row within its tolerance (iq_per_pct_tank_c +0.006
-deg, trim_step_flip +0.0017 deg, drift_after_calibration +0.004 MHz, quadrature_from_inphase
--0.013 deg, the rest the same to the printed digit); work in M iteration-equations: osc 870.3 ->
-740.1 (-15 %), p1 179.9 -> 170.1, quad 336.1 -> 327.3. The loop benches' tuning points (osc.sp
-through osc.osc_curve) and ron's runs take the same path.
-
 ## quad
 
 Quadrature as the only stable mode (row quadrature_from_inphase, near_quad_err_deg); deck
@@ -466,7 +451,7 @@ One point by hand (`quad.py --point BAND Xltn=1.2,Xltp=0.9,Xchn=0.7 [VC_LO VC_HI
 start at one band with each named coil's inductance times its own s (the n and p tail coils and
 the two centre taps apart, quad.scale_coils; same Q); prints err_deg, ph_deg, moving_deg, f_ghz.
 
-**Solver and CPU.** The deck is osc.sp: KLU and its operating point straight by source stepping
+**Solver and CPU.** The deck is osc.sp: KLU and its operating point straight by gmin stepping
 (section osc). A run keeps only v(ip), v(in), v(qp), v(qn), from 53.9 ns (0.1 ns before its
 first window). Tolerance (benches/values_table.py TOLERANCE): the rows' degrees within 0.5 deg:
 a start from seeded noise settles into quadrature along a path that a solver's rounding can

@@ -20,9 +20,3 @@ to gmin stepping, the path that converged before, without the first try that fai
 (about 100 of its 1,670 iterations at tt). ron at ss then read every figure as the baseline
 (f_ghz 8.09318, startup_gain 3.17854). A KLU check by hand on one deck is not enough for a deck
 that many benches, bands and corners share: the sign-off form at every corner is.
-
-**Later** (the issue: the sign-off run in three quarters of its CPU). The gmin stepping that
-noopiter led to failed in its dynamic form at every point before its true form converged
-(1,569 iterations at tt, band 8); `gminsteps=0` sends the operating point to source stepping
-instead (425 iterations, the same node voltages to 2e-7 of their size), with every row within
-its tolerance at ss (doc/benches.md, osc: the operating point by source stepping).
