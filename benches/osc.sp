@@ -10,7 +10,7 @@
 .include bench_cells.spice
 .options method=trap
 .options klu  ; KLU: the same figures as Sparse to every printed digit (doc/benches.md, osc), less CPU a time point
-.options noopiter gminsteps=0  ; the operating point straight by source stepping: KLU's plain Newton first try overflows (design note: KLU's first try), and gmin stepping (its dynamic form failing, then its true form) took 1,569 iterations where source stepping takes 425 (tt, band 8; doc/benches.md, osc)
+.options noopiter  ; the operating point straight by gmin stepping: KLU's plain Newton first try overflows (design note: KLU's first try)
 Vdd vdd 0 {VSUP}
 Vddq vddq 0 {VSUP}   ; the qvco's own supply, for its power
 Vvc vc 0 {VC}

@@ -11,7 +11,7 @@
 .include bench_cells.spice
 .options method=trap
 .options klu  ; KLU: the same figures as Sparse (doc/benches.md, p1), less CPU a time point
-.options noopiter gminsteps=0  ; the operating point straight by source stepping, as osc.sp (design note: KLU's first try)
+.options noopiter  ; the operating point straight by gmin stepping, as osc.sp (design note: KLU's first try)
 Vdd vdd 0 {VSUP}
 Vvc vc 0 {VC}
 Vb0 b0 0 {VSUP*(BAND-2*floor(BAND/2))}
