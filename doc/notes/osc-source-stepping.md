@@ -20,3 +20,10 @@ two operating points in one deck.
 **Fix.** Reverted: osc.sp keeps `.options noopiter` (gmin stepping, design note: KLU's first
 try). The 0.3 CPU-s an operating point is left on the table; a later try would need the stress
 deck's `op` and transient checked at every band, vc and corner, not only operating points.
+
+**Tried again** (6a7f3bd, also in p1.sp, without this note read first): bands 0, 8 and 15 by hand
+at ss and ff and `signoff sim ... osc p1 --corner ss` read every figure within tolerance, and the
+CI rehearsal on a clean clone of df58b97 failed the same way at tt, bands 0 and 15 (the points
+with the stress read's `op` before the transient, node xq.xidac.s0). Reverted again (14f6f0e,
+94295ee); a CPU cut that changes the operating point's path needs the sign-off form at every
+corner before it lands.
