@@ -1816,201 +1816,209 @@ simulation'; flow 'routed logic'; a bench holding no drawn cell 'schematic'.
 ## The sign-off run's CPU on one machine (issue: the sign-off run in three quarters of its CPU)
 
 **Two runs, one after the other, on one machine** (nproc 8, processor "AMD EPYC", a KVM guest;
-nothing else running on it during either run): `.ci/run` on a clean clone of the new head,
-e848496 (the cuts below, merged), from 20:17 to 20:47 on 2026-12-22, then `.ci/run` on a clean
-clone of the baseline, fcc945c, from 20:51 to 21:30. Both with an empty HOME and CI=true.
+nothing else running on it during either run): `.ci/run` on a clean clone of the baseline,
+fcc945c, from 01:14 to 01:49 on 2026-12-23, then `.ci/run` on a clean clone of the new head,
+54e8027 (every cut below, merged), from 01:49 to 02:11. Both with an empty HOME and CI=true (the
+new head's with the shared folder beside the clone, so that its sign-off runs compare the locked
+limits too; that check takes no bench run). Each run read with `benches/cpu_table.py`.
 
 | run | CI wall time | sign-off run's CPU (benches/cpu_table.py --total) | spec part | faults' reruns |
 |---|---|---|---|---|
-| fcc945c (baseline) | 2283 s | 14,701 CPU-s | 13,867 | 835 |
-| e848496 (new head) | 1756 s | 12,513 CPU-s | 12,182 | 331 |
-| ratio | 0.77 | **0.851** | 0.878 | 0.40 |
+| fcc945c (baseline) | 2057 s | 13,140 CPU-s | 12,367 | 774 |
+| 54e8027 (new head) | 1321 s | 9,289 CPU-s | 9,033 | 256 |
+| ratio | 0.64 | **0.707** | 0.730 | 0.33 |
 
-The issue's budget is 75 % of the baseline's CPU (aim two thirds): **not met**, 85.1 %
-(signoff/pending, row cpu-budget). The CI's wall time fell by 23 %.
+The issue's budget is 75 % of the baseline's CPU (aim two thirds): **met**, 70.7 %. The new head's
+core configuration ended SIGNOFF PASS and the whole IP's SIGNOFF OPEN (38 of 41 items, faults 3
+of 3), as the baseline's.
 
 By bench (the two tables below):
 
-| bench | fcc945c | e848496 | ratio | the cut | paired by hand (before and after beside each other, the bench's section) |
-|---|---|---|---|---|---|
-| iq | 4,450 | 4,152 | 0.93 | one search run a sample, chop 1 walked from chop 0's bracketed threshold | 0.82 of the CPU, 0.79 of the simulated ns (30 samples) |
-| lock | 3,954 | 2,980 | 0.75 | KLU, only the read vectors saved | 0.81 |
-| osc | 2,040 | 2,006 | 0.98 | KLU, the tuning points' ends, one run less, the detector reads' saved vectors | 0.81 |
-| settle | 887 | 734 | 0.83 | KLU, the saved vectors (603 to the few read) | 0.98 |
-| model | 817 | 598 | 0.73 | KLU in the oscillator's decks, vc_port's second transient gone, its saved vectors | 0.80 |
-| quad | 574 | 616 | 1.07 | only the tank voltages saved | 0.88 |
-| p1 | 515 | 505 | 0.98 | KLU, only the read vectors saved | 0.90 |
-| flow | 309 | 303 | 0.98 | none (the same flow) | |
-| pfdcp | 261 | 230 | 0.88 | the tuning curve's point that repeats the band search read once | |
-| rtl | 36 | 36 | 1.00 | none (the same benches) | |
-| ron | 24 | 21 | 0.88 | KLU in its osc.sp decks | |
-| faults' reruns | 835 | 331 | 0.40 | the filter slip caught by the pfdcp bench's row filter_margin_bound (three pfdcp runs, not three model runs) | 702 -> 242 |
+| bench | fcc945c | 54e8027 | ratio | the cuts (each in its bench's section) |
+|---|---|---|---|---|
+| iq | 4,124 | 3,051 | 0.74 | one search run a sample, chop 1 walked from chop 0's bracketed threshold; the search run stands for the final code's run where that code is 32 and the ends are not read |
+| lock | 3,228 | 2,515 | 0.78 | KLU, only the read vectors saved; the drift run on the top without the divider past its first stage and without the PFD; tuning points shared |
+| osc | 1,932 | 1,086 | 0.56 | KLU, the runs' ends; the band table and drift runs read 12 cycles from 3 ns; the stress reads inside the band runs |
+| settle | 822 | 485 | 0.59 | KLU, the saved vectors; tuning points shared |
+| model | 692 | 554 | 0.80 | KLU in the oscillator's decks, vc_port in one transient; tuning points shared |
+| quad | 544 | 508 | 0.93 | only the tank voltages saved |
+| p1 | 466 | 358 | 0.77 | KLU, the read vectors; qflip latched at 6 ns, the run 6 ns shorter |
+| flow | 280 | 287 | 1.03 | none (the same flow) |
+| pfdcp | 226 | 133 | 0.59 | the band search's point read once; tuning points shared |
+| rtl | 33 | 32 | 0.97 | none |
+| ron | 20 | 25 | 1.25 | KLU in its osc.sp decks (a few seconds a corner) |
+| faults' reruns | 774 | 256 | 0.33 | the filter slip caught by the pfdcp bench's row filter_margin_bound (three pfdcp runs, not three model runs) |
 
-**What the two measures say.** The benches whose work did not change (rtl 36 and 36, flow 309 and
-303) read the same in both runs, so the machine's speed held from one run to the other. Yet the
-iq and osc benches kept 93 % and 98 % of their CPU in the CI runs, where their own paired runs by
-hand (the bench run twice at once, before and after, on a machine less loaded) gave 82 % and 81 %.
-Both benches run in the CI's first 15 minutes, when all eight cores are busy; the lock bench,
-which runs when fewer are, kept the cut its paired runs gave. A process's CPU seconds for the
-same work rise with the number of busy cores on this machine (the iq bench's tt sample 1 on an
-earlier form of the one-run search: 136 CPU-s on a quiet machine, 168 on a loaded one; the iq
-section), and how much the cuts save under full load is not
-yet explained (design note: the sign-off run's CPU under load). The total is judged on the CI
-runs, as the issue asks; the paired runs are the benches' own evidence that each cut removes work.
+**How far one run's CPU moves.** The same work read differently on this machine over the day: the
+baseline fcc945c took 14,701 CPU-s at 20:51 on 2026-12-22 and 13,140 at 01:14 on 2026-12-23 (the
+unchanged benches flow 309 and 280, rtl 36 and 33); e848496's benches took 12,513 CPU-s at 20:17
+and, as 402b4c0, 10,841 at 22:07. A process's CPU seconds for one piece of work also rise with
+the number of busy cores (design note: the sign-off run's CPU under load). So only runs one after
+the other compare: the earlier pair, e848496 then fcc945c (2026-12-22, 20:17-21:30), read 12,513
+against 14,701 CPU-s, 0.851.
+Where a bench's work fell, its sections give the load-free count too (ngspice's `rusage`: time
+points, Newton iterations, circuit equations), which the machine's load does not move.
 
-**An earlier baseline run.** The same commit's `.ci/run` earlier the same day on this machine, with
-four other runs beside it (helpers' single benches, 17:37-18:18): 14,166 CPU-s, 2417 s. The
-previous session's machine (same processor name) read 12,857 CPU-s and 2018 s for it.
+**Tried and not kept** (design notes): the operating point by source stepping (a stress run's
+first time point failed at tt, twice), a staircase of vc points in one run (a running oscillator,
+not a fresh start), pushing read from 3 ns (the supply spur moved 1.5 dB), chop 0 as a walk (the
+comparator's threshold is not known before chop 0 brackets it), chop 1 in fewer decisions
+(decisions on a phase still creeping moved flips by up to four codes), `.options bypass` (f moved
+1.7 %), looser tolerances (reltol 2e-3, abstol 1e-9: 3-4 % fewer iterations, not worth a moved
+figure).
 
-<!-- generated by benches/cpu_table.py from the sign-off run inside .ci/run on a clean clone of e848496 (2026-12-22, 20:17-20:47, nothing else running on the machine: 8 cores, AMD EPYC; CI wall time 1756 s) -->
-CPU-seconds of the sign-off run inside .ci/run on a clean clone of e848496 (2026-12-22, 20:17-20:47, nothing else running on the machine: 8 cores, AMD EPYC; CI wall time 1756 s), by bench and corner (generated by benches/cpu_table.py from its run folder: each job's cpu_s, its own process and its ngspice runs'). Start and end: seconds from the run's start.
-
-| bench | corner | jobs | CPU-s | share | start (s) | end (s) |
-|---|---|---|---|---|---|---|
-| osc | ss | 1 | 627 | 5.0 % | 2 | 397 |
-| ron | tt | 1 | 7 | 0.1 % | 2 | 8 |
-| ron | ff | 1 | 6 | 0.1 % | 2 | 8 |
-| ron | ss | 1 | 8 | 0.1 % | 2 | 7 |
-| osc | tt | 1 | 670 | 5.4 % | 2 | 432 |
-| iq | tt | 10 | 1330 | 10.6 % | 2 | 415 |
-| osc | ff | 1 | 709 | 5.7 % | 2 | 483 |
-| iq | ss | 10 | 1500 | 12.0 % | 347 | 704 |
-| iq | ff | 10 | 1322 | 10.6 % | 566 | 848 |
-| model | tt | 1 | 190 | 1.5 % | 719 | 919 |
-| model | ss | 1 | 193 | 1.5 % | 736 | 964 |
-| model | ff | 1 | 214 | 1.7 % | 745 | 1021 |
-| lock | tt | 1 | 958 | 7.7 % | 771 | 1330 |
-| lock | ss | 1 | 957 | 7.6 % | 790 | 1345 |
-| lock | ff | 1 | 1065 | 8.5 % | 793 | 1421 |
-| pfdcp | tt | 1 | 76 | 0.6 % | 831 | 951 |
-| pfdcp | ss | 1 | 74 | 0.6 % | 848 | 979 |
-| pfdcp | ff | 1 | 80 | 0.6 % | 919 | 1285 |
-| rtl | tt | 1 | 36 | 0.3 % | 951 | 991 |
-| flow | tt | 1 | 303 | 2.4 % | 964 | 1221 |
-| settle | tt | 1 | 233 | 1.9 % | 979 | 1453 |
-| settle | ss | 1 | 231 | 1.8 % | 991 | 1455 |
-| settle | ff | 1 | 270 | 2.2 % | 1022 | 1488 |
-| p1 | tt | 1 | 162 | 1.3 % | 1221 | 1412 |
-| p1 | ss | 1 | 151 | 1.2 % | 1285 | 1433 |
-| p1 | ff | 1 | 193 | 1.5 % | 1330 | 1533 |
-| quad | tt | 1 | 208 | 1.7 % | 1345 | 1494 |
-| quad | ss | 1 | 181 | 1.4 % | 1412 | 1503 |
-| quad | ff | 1 | 227 | 1.8 % | 1421 | 1559 |
-| fault lpf_c1_one_unit: pfdcp | ss | 1 | 86 | 0.7 % | 1564 | 1641 |
-| fault lpf_c1_one_unit: pfdcp | tt | 1 | 90 | 0.7 % | 1564 | 1644 |
-| fault lpf_c1_one_unit: pfdcp | ff | 1 | 80 | 0.6 % | 1641 | 1712 |
-| fault tail_bank_msb_double: ron | ss | 1 | 11 | 0.1 % | 1569 | 1573 |
-| fault tail_bank_msb_double: ron | tt | 1 | 12 | 0.1 % | 1569 | 1574 |
-| fault tail_bank_msb_double: ron | ff | 1 | 8 | 0.1 % | 1574 | 1576 |
-| fault trim_midpoint_one_phase: rtl | tt | 1 | 43 | 0.3 % | 1561 | 1604 |
-| total | | 63 | 12513 | 100 % | | |
-
-| bench | jobs | CPU-s | share |
-|---|---|---|---|
-| iq | 30 | 4152 | 33.2 % |
-| lock | 3 | 2980 | 23.8 % |
-| osc | 3 | 2006 | 16.0 % |
-| settle | 3 | 734 | 5.9 % |
-| quad | 3 | 616 | 4.9 % |
-| model | 3 | 598 | 4.8 % |
-| p1 | 3 | 505 | 4.0 % |
-| flow | 1 | 303 | 2.4 % |
-| pfdcp | 3 | 230 | 1.8 % |
-| rtl | 1 | 36 | 0.3 % |
-| ron | 3 | 21 | 0.2 % |
-| faults' reruns | 7 | 331 | 2.6 % |
-| total | 63 | 12513 | 100 % |
-
-- the last job ended 1712 s after the run's start; 7.3 CPU-s a second of wall on average over that span
-- signoff's own time for spec: 1559 s (report.json)
-- signoff's own time for faults: 153 s (report.json)
-
-<!-- generated by benches/cpu_table.py from the sign-off run inside .ci/run on a clean clone of fcc945c (2026-12-22, 20:51-21:30, right after the head's, nothing else running on the machine: 8 cores, AMD EPYC; CI wall time 2283 s) -->
-CPU-seconds of the sign-off run inside .ci/run on a clean clone of fcc945c (2026-12-22, 20:51-21:30, right after the head's, nothing else running on the machine: 8 cores, AMD EPYC; CI wall time 2283 s), by bench and corner (generated by benches/cpu_table.py from its run folder: each job's cpu_s, its own process and its ngspice runs'). Start and end: seconds from the run's start.
+<!-- generated by benches/cpu_table.py from the sign-off run inside .ci/run on a clean clone of 54e8027 (2026-12-23, 01:49-02:11, right after fcc945c's, nothing else running on the machine: 8 cores, AMD EPYC; CI wall time 1321 s) -->
+CPU-seconds of the sign-off run inside .ci/run on a clean clone of 54e8027 (2026-12-23, 01:49-02:11, right after fcc945c's, nothing else running on the machine: 8 cores, AMD EPYC; CI wall time 1321 s), by bench and corner (generated by benches/cpu_table.py from its run folder: each job's cpu_s, its own process and its ngspice runs'). Start and end: seconds from the run's start.
 
 | bench | corner | jobs | CPU-s | share | start (s) | end (s) |
 |---|---|---|---|---|---|---|
-| ron | ff | 1 | 8 | 0.1 % | 2 | 8 |
-| ron | tt | 1 | 10 | 0.1 % | 2 | 10 |
-| ron | ss | 1 | 6 | 0.0 % | 2 | 9 |
-| osc | ff | 1 | 729 | 5.0 % | 2 | 732 |
-| osc | ss | 1 | 639 | 4.3 % | 2 | 570 |
-| osc | tt | 1 | 673 | 4.6 % | 2 | 624 |
-| iq | tt | 10 | 1402 | 9.5 % | 2 | 340 |
-| iq | ss | 10 | 1477 | 10.0 % | 201 | 663 |
-| iq | ff | 10 | 1571 | 10.7 % | 509 | 859 |
-| model | tt | 1 | 263 | 1.8 % | 732 | 1101 |
-| model | ss | 1 | 259 | 1.8 % | 746 | 1115 |
-| model | ff | 1 | 296 | 2.0 % | 765 | 1161 |
-| lock | tt | 1 | 1284 | 8.7 % | 798 | 1566 |
-| lock | ss | 1 | 1367 | 9.3 % | 806 | 1610 |
-| lock | ff | 1 | 1302 | 8.9 % | 831 | 1643 |
-| pfdcp | tt | 1 | 88 | 0.6 % | 838 | 975 |
-| pfdcp | ss | 1 | 84 | 0.6 % | 859 | 984 |
-| pfdcp | ff | 1 | 90 | 0.6 % | 975 | 1175 |
-| rtl | tt | 1 | 36 | 0.2 % | 984 | 1022 |
-| flow | tt | 1 | 309 | 2.1 % | 1022 | 1265 |
-| settle | tt | 1 | 289 | 2.0 % | 1101 | 1659 |
-| settle | ss | 1 | 284 | 1.9 % | 1115 | 1660 |
-| settle | ff | 1 | 315 | 2.1 % | 1162 | 1767 |
-| p1 | tt | 1 | 183 | 1.2 % | 1175 | 1555 |
-| p1 | ss | 1 | 147 | 1.0 % | 1265 | 1633 |
-| p1 | ff | 1 | 184 | 1.3 % | 1555 | 1728 |
-| quad | tt | 1 | 186 | 1.3 % | 1567 | 1695 |
-| quad | ss | 1 | 174 | 1.2 % | 1610 | 1716 |
-| quad | ff | 1 | 214 | 1.5 % | 1633 | 1762 |
-| fault lpf_c1_one_unit: model | ss | 1 | 248 | 1.7 % | 1771 | 1999 |
-| fault lpf_c1_one_unit: model | tt | 1 | 260 | 1.8 % | 1771 | 2009 |
-| fault lpf_c1_one_unit: model | ff | 1 | 264 | 1.8 % | 1999 | 2244 |
-| fault tail_bank_msb_double: ron | ss | 1 | 7 | 0.1 % | 1775 | 1779 |
-| fault tail_bank_msb_double: ron | tt | 1 | 11 | 0.1 % | 1775 | 1779 |
-| fault tail_bank_msb_double: ron | ff | 1 | 9 | 0.1 % | 1779 | 1782 |
-| fault trim_midpoint_one_phase: rtl | tt | 1 | 36 | 0.2 % | 1769 | 1805 |
-| total | | 63 | 14701 | 100 % | | |
+| ron | ss | 1 | 9 | 0.1 % | 3 | 8 |
+| ron | tt | 1 | 8 | 0.1 % | 3 | 9 |
+| iq | tt | 10 | 998 | 10.7 % | 3 | 260 |
+| ron | ff | 1 | 7 | 0.1 % | 3 | 8 |
+| osc | ss | 1 | 356 | 3.8 % | 3 | 244 |
+| osc | ff | 1 | 374 | 4.0 % | 3 | 297 |
+| osc | tt | 1 | 356 | 3.8 % | 3 | 264 |
+| iq | ss | 10 | 1048 | 11.3 % | 219 | 482 |
+| iq | ff | 10 | 1005 | 10.8 % | 367 | 585 |
+| model | tt | 1 | 180 | 1.9 % | 480 | 662 |
+| model | ss | 1 | 173 | 1.9 % | 482 | 660 |
+| model | ff | 1 | 201 | 2.2 % | 496 | 739 |
+| lock | tt | 1 | 808 | 8.7 % | 511 | 997 |
+| lock | ss | 1 | 834 | 9.0 % | 548 | 1077 |
+| lock | ff | 1 | 873 | 9.4 % | 548 | 1111 |
+| pfdcp | tt | 1 | 45 | 0.5 % | 554 | 624 |
+| pfdcp | ss | 1 | 43 | 0.5 % | 585 | 668 |
+| pfdcp | ff | 1 | 45 | 0.5 % | 624 | 696 |
+| rtl | tt | 1 | 32 | 0.3 % | 660 | 695 |
+| flow | tt | 1 | 287 | 3.1 % | 662 | 893 |
+| settle | tt | 1 | 151 | 1.6 % | 668 | 915 |
+| settle | ss | 1 | 157 | 1.7 % | 695 | 1049 |
+| settle | ff | 1 | 177 | 1.9 % | 696 | 1073 |
+| p1 | tt | 1 | 118 | 1.3 % | 739 | 1030 |
+| p1 | ss | 1 | 103 | 1.1 % | 893 | 1057 |
+| p1 | ff | 1 | 137 | 1.5 % | 915 | 1082 |
+| quad | tt | 1 | 168 | 1.8 % | 997 | 1128 |
+| quad | ss | 1 | 152 | 1.6 % | 1030 | 1116 |
+| quad | ff | 1 | 188 | 2.0 % | 1049 | 1155 |
+| fault lpf_c1_one_unit: pfdcp | tt | 1 | 68 | 0.7 % | 1159 | 1218 |
+| fault lpf_c1_one_unit: pfdcp | ss | 1 | 63 | 0.7 % | 1159 | 1215 |
+| fault lpf_c1_one_unit: pfdcp | ff | 1 | 74 | 0.8 % | 1215 | 1280 |
+| fault tail_bank_msb_double: ron | ss | 1 | 8 | 0.1 % | 1162 | 1165 |
+| fault tail_bank_msb_double: ron | tt | 1 | 8 | 0.1 % | 1162 | 1165 |
+| fault tail_bank_msb_double: ron | ff | 1 | 6 | 0.1 % | 1165 | 1167 |
+| fault trim_midpoint_one_phase: rtl | tt | 1 | 31 | 0.3 % | 1157 | 1187 |
+| total | | 63 | 9289 | 100 % | | |
 
 | bench | jobs | CPU-s | share |
 |---|---|---|---|
-| iq | 30 | 4450 | 30.3 % |
-| lock | 3 | 3954 | 26.9 % |
-| osc | 3 | 2040 | 13.9 % |
-| settle | 3 | 887 | 6.0 % |
-| model | 3 | 817 | 5.6 % |
-| quad | 3 | 574 | 3.9 % |
-| p1 | 3 | 515 | 3.5 % |
-| flow | 1 | 309 | 2.1 % |
-| pfdcp | 3 | 261 | 1.8 % |
-| rtl | 1 | 36 | 0.2 % |
-| ron | 3 | 24 | 0.2 % |
-| faults' reruns | 7 | 835 | 5.7 % |
-| total | 63 | 14701 | 100 % |
+| iq | 30 | 3051 | 32.8 % |
+| lock | 3 | 2515 | 27.1 % |
+| osc | 3 | 1086 | 11.7 % |
+| model | 3 | 554 | 6.0 % |
+| quad | 3 | 508 | 5.5 % |
+| settle | 3 | 485 | 5.2 % |
+| p1 | 3 | 358 | 3.9 % |
+| flow | 1 | 287 | 3.1 % |
+| pfdcp | 3 | 133 | 1.4 % |
+| rtl | 1 | 32 | 0.3 % |
+| ron | 3 | 25 | 0.3 % |
+| faults' reruns | 7 | 256 | 2.8 % |
+| total | 63 | 9289 | 100 % |
 
-- the last job ended 2244 s after the run's start; 6.6 CPU-s a second of wall on average over that span
-- signoff's own time for spec: 1767 s (report.json)
-- signoff's own time for faults: 477 s (report.json)
+- the last job ended 1280 s after the run's start; 7.3 CPU-s a second of wall on average over that span
+- signoff's own time for spec: 1156 s (report.json)
+- signoff's own time for faults: 125 s (report.json)
+
+<!-- generated by benches/cpu_table.py from the sign-off run inside .ci/run on a clean clone of fcc945c (2026-12-23, 01:14-01:49, nothing else running on the machine: 8 cores, AMD EPYC; CI wall time 2057 s) -->
+CPU-seconds of the sign-off run inside .ci/run on a clean clone of fcc945c (2026-12-23, 01:14-01:49, nothing else running on the machine: 8 cores, AMD EPYC; CI wall time 2057 s), by bench and corner (generated by benches/cpu_table.py from its run folder: each job's cpu_s, its own process and its ngspice runs'). Start and end: seconds from the run's start.
+
+| bench | corner | jobs | CPU-s | share | start (s) | end (s) |
+|---|---|---|---|---|---|---|
+| osc | ss | 1 | 610 | 4.6 % | 2 | 488 |
+| osc | tt | 1 | 645 | 4.9 % | 2 | 625 |
+| ron | tt | 1 | 8 | 0.1 % | 2 | 8 |
+| iq | tt | 10 | 1312 | 10.0 % | 2 | 314 |
+| osc | ff | 1 | 677 | 5.2 % | 2 | 701 |
+| ron | ff | 1 | 6 | 0.0 % | 2 | 6 |
+| ron | ss | 1 | 6 | 0.0 % | 2 | 7 |
+| iq | ss | 10 | 1410 | 10.7 % | 186 | 631 |
+| iq | ff | 10 | 1402 | 10.7 % | 502 | 798 |
+| model | tt | 1 | 222 | 1.7 % | 702 | 1021 |
+| model | ss | 1 | 221 | 1.7 % | 716 | 1014 |
+| model | ff | 1 | 249 | 1.9 % | 723 | 1080 |
+| lock | tt | 1 | 1094 | 8.3 % | 736 | 1381 |
+| lock | ss | 1 | 1080 | 8.2 % | 740 | 1402 |
+| lock | ff | 1 | 1053 | 8.0 % | 775 | 1440 |
+| pfdcp | tt | 1 | 75 | 0.6 % | 780 | 902 |
+| pfdcp | ss | 1 | 71 | 0.5 % | 798 | 895 |
+| pfdcp | ff | 1 | 79 | 0.6 % | 895 | 1043 |
+| rtl | tt | 1 | 33 | 0.2 % | 902 | 935 |
+| flow | tt | 1 | 280 | 2.1 % | 935 | 1157 |
+| settle | tt | 1 | 266 | 2.0 % | 1014 | 1479 |
+| settle | ss | 1 | 256 | 2.0 % | 1021 | 1479 |
+| settle | ff | 1 | 299 | 2.3 % | 1043 | 1578 |
+| p1 | tt | 1 | 155 | 1.2 % | 1080 | 1401 |
+| p1 | ss | 1 | 141 | 1.1 % | 1157 | 1454 |
+| p1 | ff | 1 | 170 | 1.3 % | 1381 | 1537 |
+| quad | tt | 1 | 177 | 1.3 % | 1401 | 1530 |
+| quad | ss | 1 | 163 | 1.2 % | 1402 | 1494 |
+| quad | ff | 1 | 204 | 1.6 % | 1440 | 1567 |
+| fault lpf_c1_one_unit: model | ss | 1 | 235 | 1.8 % | 1582 | 1798 |
+| fault lpf_c1_one_unit: model | tt | 1 | 231 | 1.8 % | 1582 | 1794 |
+| fault lpf_c1_one_unit: model | ff | 1 | 245 | 1.9 % | 1794 | 2021 |
+| fault tail_bank_msb_double: ron | tt | 1 | 10 | 0.1 % | 1585 | 1590 |
+| fault tail_bank_msb_double: ron | ss | 1 | 7 | 0.1 % | 1585 | 1589 |
+| fault tail_bank_msb_double: ron | ff | 1 | 9 | 0.1 % | 1589 | 1593 |
+| fault trim_midpoint_one_phase: rtl | tt | 1 | 36 | 0.3 % | 1580 | 1616 |
+| total | | 63 | 13140 | 100 % | | |
+
+| bench | jobs | CPU-s | share |
+|---|---|---|---|
+| iq | 30 | 4124 | 31.4 % |
+| lock | 3 | 3228 | 24.6 % |
+| osc | 3 | 1932 | 14.7 % |
+| settle | 3 | 822 | 6.3 % |
+| model | 3 | 692 | 5.3 % |
+| quad | 3 | 544 | 4.1 % |
+| p1 | 3 | 466 | 3.5 % |
+| flow | 1 | 280 | 2.1 % |
+| pfdcp | 3 | 226 | 1.7 % |
+| rtl | 1 | 33 | 0.2 % |
+| ron | 3 | 20 | 0.2 % |
+| faults' reruns | 7 | 774 | 5.9 % |
+| total | 63 | 13140 | 100 % |
+
+- the last job ended 2021 s after the run's start; 6.5 CPU-s a second of wall on average over that span
+- signoff's own time for spec: 1578 s (report.json)
+- signoff's own time for faults: 444 s (report.json)
 
 ### Every row before and after
 
-The rows' figures do not depend on the machine's load: the before column is the baseline's
-earlier run of the day (its values.csv; the run alone at 20:51 gave the same figures), the after
-column the new head's CI run above. Each bench states its tolerance and the reason in its own
-section; benches/values_table.py holds them (TOLERANCE).
+The before column is the baseline's run above, the after column the new head's. Each bench states
+its tolerance and the reason in its own section; benches/values_table.py holds them (TOLERANCE).
+Against e848496's sign-off run (2026-12-22) the new head's 266 figures are all within tolerance
+too: the iq rows and duty within 2e-4 (the same flips and final codes in all 30 samples), the osc
+bench's range_low, range_high, band_overlap and drift_after_calibration by 0.03-1.21 MHz (the band
+table's 3 ns window, osc section), step_agreement by -0.13 / -0.10 / +0.01 points at ff / ss / tt
+(the drift run's top, lock section), every other row the same to its printed digit.
 
-<!-- generated by benches/values_table.py from the sign-off run of fcc945c and the sign-off run of e848496 -->
-Every row's figure in the sign-off run of fcc945c (before) and the sign-off run of e848496 (after), with the tolerance its bench states (generated by benches/values_table.py from the two runs' values.csv).
+<!-- generated by benches/values_table.py from fcc945c's sign-off run (2026-12-23) and 54e8027's sign-off run (2026-12-23) -->
+Every row's figure in fcc945c's sign-off run (2026-12-23) (before) and 54e8027's sign-off run (2026-12-23) (after), with the tolerance its bench states (generated by benches/values_table.py from the two runs' values.csv).
 
 | row | where | before | after | change | tolerance | within |
 |---|---|---|---|---|---|---|
 | amplitude_code_largest | ff | 1 | 1 | +0  | exact | yes |
 | amplitude_code_largest | ss | 1 | 1 | +0  | exact | yes |
 | amplitude_code_largest | tt | 1 | 1 | +0  | exact | yes |
-| band_overlap | ff | 130.577 | 130.577 | +0 MHz | 2 | yes |
-| band_overlap | ss | 60.0184 | 60.0184 | +0 MHz | 2 | yes |
-| band_overlap | tt | 105.185 | 105.185 | +0 MHz | 2 | yes |
+| band_overlap | ff | 130.577 | 130.345 | -0.232 MHz | 2 | yes |
+| band_overlap | ss | 60.0184 | 59.7982 | -0.2202 MHz | 2 | yes |
+| band_overlap | tt | 105.185 | 104.763 | -0.422 MHz | 2 | yes |
 | core_power | ff | 4.60178 | 4.60178 | +0 mW | 0.5 % | yes |
 | core_power | ss | 5.0643 | 5.0643 | +0 mW | 0.5 % | yes |
 | core_power | tt | 4.72449 | 4.72449 | +0 mW | 0.5 % | yes |
-| core_source_saturated | ff | 0.351626 | 0.351626 | +0 V | 0.005 | yes |
-| core_source_saturated | ss | 0.0729262 | 0.0729262 | +0 V | 0.005 | yes |
+| core_source_saturated | ff | 0.351626 | 0.351624 | -2e-06 V | 0.005 | yes |
+| core_source_saturated | ss | 0.0729262 | 0.0729259 | -3e-07 V | 0.005 | yes |
 | core_source_saturated | tt | 0.205198 | 0.205198 | +0 V | 0.005 | yes |
 | current_window | ff | 0.250208 | 0.250208 | +0 deg | 0.5 | yes |
 | current_window | ss | 0.709319 | 0.709319 | +0 deg | 0.5 | yes |
@@ -2024,7 +2032,7 @@ Every row's figure in the sign-off run of fcc945c (before) and the sign-off run 
 | device_stress_rated | ff | 1.3918 | 1.3918 | +0 V | 0.005 | yes |
 | device_stress_rated | ss | 1.42745 | 1.42745 | +0 V | 0.005 | yes |
 | device_stress_rated | tt | 1.38687 | 1.38687 | +0 V | 0.005 | yes |
-| drift_after_calibration | ss | 4.86017 | 4.86017 | +0 MHz | 2 | yes |
+| drift_after_calibration | ss | 4.86017 | 5.10305 | +0.2429 MHz | 2 | yes |
 | duty | ff sample 1 | 49.9435 | 49.9435 | +0 % | 0.05 | yes |
 | duty | ff sample 1 | 49.9465 | 49.9465 | +0 % | 0.05 | yes |
 | duty | ff sample 2 | 49.5428 | 49.5428 | +0 % | 0.05 | yes |
@@ -2100,7 +2108,7 @@ Every row's figure in the sign-off run of fcc945c (before) and the sign-off run 
 | iq_error | ff sample 7 | 0.0335 | 0.1292 | +0.0957 deg | 0.2 | yes |
 | iq_error | ff sample 8 | 0.192 | 0.192 | +0 deg | 0.2 | yes |
 | iq_error | ff sample 9 | 0.0772 | 0.0122 | -0.065 deg | 0.2 | yes |
-| iq_error | ff sample 10 | 0.0776 | 0.0776 | +0 deg | 0.2 | yes |
+| iq_error | ff sample 10 | 0.0776 | 0.0775 | -0.0001 deg | 0.2 | yes |
 | iq_error | ss sample 1 | 0.0969 | 0.0969 | +0 deg | 0.2 | yes |
 | iq_error | ss sample 2 | 0.1131 | 0.1131 | +0 deg | 0.2 | yes |
 | iq_error | ss sample 3 | 11.9259 | 11.9259 | +0 deg | 0.2 | yes |
@@ -2111,16 +2119,16 @@ Every row's figure in the sign-off run of fcc945c (before) and the sign-off run 
 | iq_error | ss sample 8 | 0.1177 | 0.286 | +0.1683 deg | 0.2 | yes |
 | iq_error | ss sample 9 | 0.0071 | 0.0071 | +0 deg | 0.2 | yes |
 | iq_error | ss sample 10 | 0.344 | 0.344 | +0 deg | 0.2 | yes |
-| iq_error | tt sample 1 | 0.1779 | 0.1779 | +0 deg | 0.2 | yes |
+| iq_error | tt sample 1 | 0.1779 | 0.1778 | -0.0001 deg | 0.2 | yes |
 | iq_error | tt sample 2 | 0.4652 | 0.4652 | +0 deg | 0.2 | yes |
 | iq_error | tt sample 3 | 7.63 | 7.63 | +0 deg | 0.2 | yes |
-| iq_error | tt sample 4 | 0.1884 | 0.0707 | -0.1177 deg | 0.2 | yes |
+| iq_error | tt sample 4 | 0.1884 | 0.0705 | -0.1179 deg | 0.2 | yes |
 | iq_error | tt sample 5 | 0.3118 | 0.3118 | +0 deg | 0.2 | yes |
 | iq_error | tt sample 6 | 0.1752 | 0.1752 | +0 deg | 0.2 | yes |
-| iq_error | tt sample 7 | 0.0391 | 0.1572 | +0.1181 deg | 0.2 | yes |
+| iq_error | tt sample 7 | 0.0391 | 0.1573 | +0.1182 deg | 0.2 | yes |
 | iq_error | tt sample 8 | 0.1277 | 0.2442 | +0.1165 deg | 0.2 | yes |
 | iq_error | tt sample 9 | 0.0017 | 0.0017 | +0 deg | 0.2 | yes |
-| iq_error | tt sample 10 | 0.1864 | 0.1864 | +0 deg | 0.2 | yes |
+| iq_error | tt sample 10 | 0.1864 | 0.1865 | +0.0001 deg | 0.2 | yes |
 | iq_error_stretch | ff sample 1 | 0.0665 | 0.0665 | +0 deg | 0.2 | yes |
 | iq_error_stretch | ff sample 2 | 0.6905 | 0.6905 | +0 deg | 0.2 | yes |
 | iq_error_stretch | ff sample 3 | 5.9043 | 5.9043 | +0 deg | 0.2 | yes |
@@ -2130,7 +2138,7 @@ Every row's figure in the sign-off run of fcc945c (before) and the sign-off run 
 | iq_error_stretch | ff sample 7 | 0.0335 | 0.1292 | +0.0957 deg | 0.2 | yes |
 | iq_error_stretch | ff sample 8 | 0.192 | 0.192 | +0 deg | 0.2 | yes |
 | iq_error_stretch | ff sample 9 | 0.0772 | 0.0122 | -0.065 deg | 0.2 | yes |
-| iq_error_stretch | ff sample 10 | 0.0776 | 0.0776 | +0 deg | 0.2 | yes |
+| iq_error_stretch | ff sample 10 | 0.0776 | 0.0775 | -0.0001 deg | 0.2 | yes |
 | iq_error_stretch | ss sample 1 | 0.0969 | 0.0969 | +0 deg | 0.2 | yes |
 | iq_error_stretch | ss sample 2 | 0.1131 | 0.1131 | +0 deg | 0.2 | yes |
 | iq_error_stretch | ss sample 3 | 11.9259 | 11.9259 | +0 deg | 0.2 | yes |
@@ -2141,16 +2149,16 @@ Every row's figure in the sign-off run of fcc945c (before) and the sign-off run 
 | iq_error_stretch | ss sample 8 | 0.1177 | 0.286 | +0.1683 deg | 0.2 | yes |
 | iq_error_stretch | ss sample 9 | 0.0071 | 0.0071 | +0 deg | 0.2 | yes |
 | iq_error_stretch | ss sample 10 | 0.344 | 0.344 | +0 deg | 0.2 | yes |
-| iq_error_stretch | tt sample 1 | 0.1779 | 0.1779 | +0 deg | 0.2 | yes |
+| iq_error_stretch | tt sample 1 | 0.1779 | 0.1778 | -0.0001 deg | 0.2 | yes |
 | iq_error_stretch | tt sample 2 | 0.4652 | 0.4652 | +0 deg | 0.2 | yes |
 | iq_error_stretch | tt sample 3 | 7.63 | 7.63 | +0 deg | 0.2 | yes |
-| iq_error_stretch | tt sample 4 | 0.1884 | 0.0707 | -0.1177 deg | 0.2 | yes |
+| iq_error_stretch | tt sample 4 | 0.1884 | 0.0705 | -0.1179 deg | 0.2 | yes |
 | iq_error_stretch | tt sample 5 | 0.3118 | 0.3118 | +0 deg | 0.2 | yes |
 | iq_error_stretch | tt sample 6 | 0.1752 | 0.1752 | +0 deg | 0.2 | yes |
-| iq_error_stretch | tt sample 7 | 0.0391 | 0.1572 | +0.1181 deg | 0.2 | yes |
+| iq_error_stretch | tt sample 7 | 0.0391 | 0.1573 | +0.1182 deg | 0.2 | yes |
 | iq_error_stretch | tt sample 8 | 0.1277 | 0.2442 | +0.1165 deg | 0.2 | yes |
 | iq_error_stretch | tt sample 9 | 0.0017 | 0.0017 | +0 deg | 0.2 | yes |
-| iq_error_stretch | tt sample 10 | 0.1864 | 0.1864 | +0 deg | 0.2 | yes |
+| iq_error_stretch | tt sample 10 | 0.1864 | 0.1865 | +0.0001 deg | 0.2 | yes |
 | iq_error_untrimmed | ff sample 1 | 0.1359 | 0.1359 | +0 deg | 0.05 | yes |
 | iq_error_untrimmed | ff sample 2 | 2.3464 | 2.3464 | +0 deg | 0.05 | yes |
 | iq_error_untrimmed | ff sample 3 | 9.0177 | 9.0177 | +0 deg | 0.05 | yes |
@@ -2230,12 +2238,12 @@ Every row's figure in the sign-off run of fcc945c (before) and the sign-off run 
 | quadrature_from_inphase | ff | 0.140459 | 0.140459 | +0 deg | 0.5 | yes |
 | quadrature_from_inphase | ss | 0.413255 | 0.413255 | +0 deg | 0.5 | yes |
 | quadrature_from_inphase | tt | 0.221933 | 0.210035 | -0.0119 deg | 0.5 | yes |
-| range_high | ff | 4.52096 | 4.52096 | +0 GHz | 0.1 % | yes |
-| range_high | ss | 4.28814 | 4.28814 | +0 GHz | 0.1 % | yes |
-| range_high | tt | 4.40874 | 4.40874 | +0 GHz | 0.1 % | yes |
-| range_low | ff | 3.71692 | 3.71692 | +0 GHz | 0.1 % | yes |
-| range_low | ss | 3.43957 | 3.43957 | +0 GHz | 0.1 % | yes |
-| range_low | tt | 3.57106 | 3.57106 | +0 GHz | 0.1 % | yes |
+| range_high | ff | 4.52096 | 4.52018 | -0.00078 GHz | 0.1 % | yes |
+| range_high | ss | 4.28814 | 4.28864 | +0.0005 GHz | 0.1 % | yes |
+| range_high | tt | 4.40874 | 4.40871 | -3e-05 GHz | 0.1 % | yes |
+| range_low | ff | 3.71692 | 3.71571 | -0.00121 GHz | 0.1 % | yes |
+| range_low | ss | 3.43957 | 3.44005 | +0.00048 GHz | 0.1 % | yes |
+| range_low | tt | 3.57106 | 3.57058 | -0.00048 GHz | 0.1 % | yes |
 | ref_spur | ff | -86.8628 | -86.8628 | +0 dBc | 0.5 | yes |
 | ref_spur | ss | -80.8159 | -80.8159 | +0 dBc | 0.5 | yes |
 | ref_spur | tt | -92.9292 | -92.9292 | +0 dBc | 0.5 | yes |
@@ -2248,9 +2256,9 @@ Every row's figure in the sign-off run of fcc945c (before) and the sign-off run 
 | startup_gain | ff | 3.38701 | 3.38701 | +0  | 0.5 % | yes |
 | startup_gain | ss | 3.17854 | 3.17854 | +0  | 0.5 % | yes |
 | startup_gain | tt | 3.51941 | 3.51933 | -8e-05  | 0.5 % | yes |
-| step_agreement | ff | 7.07 | 7.21 | +0.14 % | 1 | yes |
-| step_agreement | ss | 15.6 | 15.6 | +0 % | 1 | yes |
-| step_agreement | tt | 11.34 | 11.37 | +0.03 % | 1 | yes |
+| step_agreement | ff | 7.07 | 7.08 | +0.01 % | 1 | yes |
+| step_agreement | ss | 15.6 | 15.5 | -0.1 % | 1 | yes |
+| step_agreement | tt | 11.34 | 11.38 | +0.04 % | 1 | yes |
 | supply_spur | ff | -63.0695 | -63.0695 | +0 dBc | 0.5 | yes |
 | supply_spur | ss | -75.563 | -75.563 | +0 dBc | 0.5 | yes |
 | supply_spur | tt | -69.1096 | -69.1096 | +0 dBc | 0.5 | yes |
