@@ -19,9 +19,10 @@ extern "C" {
 #define SQC_A_CTRL   0x00u /* rw: overrides, detector off, restart */
 #define SQC_A_OVR    0x04u /* rw: override values, pump current code */
 #define SQC_A_STATUS 0x08u /* ro, sticky flags write 1 to clear */
-#define SQC_A_CODES  0x0Cu /* ro: codes in force, last band-search count */
-#define SQC_A_TRIMF  0x10u /* ro: the trim's flip codes */
-#define SQC_A_AMP    0x14u /* rw: amplitude override code, the amplitude step's settling wait */
+#define SQC_A_CODES  0x0Cu /* ro: codes in force (the full trim code), last band-search count */
+#define SQC_A_TRIMF  0x10u /* ro: the trim's fine flip codes, the coarse code it chose */
+#define SQC_A_AMP    0x14u /* rw: amplitude override code, the amplitude step's settling wait;
+                            * ro: the amplitude code as driven */
 
 /* CTRL */
 #define SQC_CTRL_OVR_BAND_EN  (1u << 0) /* band from OVR.ovr_band, no search */
@@ -33,25 +34,35 @@ extern "C" {
 #define SQC_CTRL_RESTART      (1u << 8) /* write 1: the sequence from RESET; reads 0 */
 #define SQC_CTRL_OVR_MASK     0x3Fu     /* the bits above that hold (not restart) */
 
+/* The trim code is 10 bits, {coarse c[3:0], fine f[5:0]} (the segmented trim: c units on core
+ * I's main tank and 15 - c on Q's, f on I's tapped bank and 63 - f on Q's); its reset and
+ * untrimmed value is {8, 32}. */
+#define SQC_TRIM_CODE(c, f)    ((((uint32_t)(c) & 0xFu) << 6) | ((uint32_t)(f) & 0x3Fu))
+#define SQC_TRIM_COARSE(code)  (((code) >> 6) & 0xFu)
+#define SQC_TRIM_FINE(code)    ((code) & 0x3Fu)
+
 /* OVR: fields as SHIFT and MASK (mask after the shift) */
 #define SQC_OVR_BAND_SHIFT  0u
 #define SQC_OVR_BAND_MASK   0xFu
 #define SQC_OVR_TAIL_SHIFT  4u
 #define SQC_OVR_TAIL_MASK   0xFu
-#define SQC_OVR_TRIM_SHIFT  8u
-#define SQC_OVR_TRIM_MASK   0x3Fu
-#define SQC_OVR_QFLIP_SHIFT 16u
+#define SQC_OVR_TRIM_SHIFT  8u      /* the full trim code: fine [13:8], coarse [17:14] */
+#define SQC_OVR_TRIM_MASK   0x3FFu
+#define SQC_OVR_QFLIP_SHIFT 20u
 #define SQC_OVR_QFLIP_MASK  0x1u
-#define SQC_OVR_ICP_SHIFT   20u
+#define SQC_OVR_ICP_SHIFT   24u
 #define SQC_OVR_ICP_MASK    0x7u
-#define SQC_OVR_TRIM_RESET  32u /* reset value of ovr_trim: mid code */
-#define SQC_OVR_ICP_RESET   4u  /* reset value of icp: the middle of the pump's 3-bit code */
+#define SQC_OVR_TRIM_RESET  0x220u  /* reset value of ovr_trim: {8, 32}, the mid code */
+#define SQC_OVR_ICP_RESET   4u      /* reset value of icp: the middle of the pump's 3-bit code */
 
 /* AMP */
 #define SQC_AMP_CODE_SHIFT  0u  /* amplitude override code (core-current DAC, 0..31) */
 #define SQC_AMP_CODE_MASK   0x1Fu
 #define SQC_AMP_WAIT_SHIFT  8u  /* the amplitude step's settling wait a code, reference cycles */
 #define SQC_AMP_WAIT_MASK   0x1Fu
+#define SQC_AMP_DRIVEN_SHIFT 16u /* read-only: the core-current DAC's code as driven */
+#define SQC_AMP_DRIVEN_MASK  0x1Fu
+#define SQC_AMP_RW_BITS     0x1F1Fu /* the fields a write sets (override code, wait) */
 #define SQC_AMP_CODE_RESET  16u /* reset value of the override code: the mid code */
 #define SQC_AMP_WAIT_RESET  8u  /* reset value of the wait: 8 cycles, 64 ns */
 
@@ -73,18 +84,19 @@ extern "C" {
 #define SQC_CODES_BAND_MASK   0xFu
 #define SQC_CODES_TBAND_SHIFT 4u     /* tail code */
 #define SQC_CODES_TBAND_MASK  0xFu
-#define SQC_CODES_TRIM_SHIFT  8u
-#define SQC_CODES_TRIM_MASK   0x3Fu
-#define SQC_CODES_COUNT_SHIFT 16u    /* last band-search count (256 at 4.0 GHz) */
+#define SQC_CODES_TRIM_SHIFT  8u     /* the full trim code as driven: fine [13:8], coarse [17:14] */
+#define SQC_CODES_TRIM_MASK   0x3FFu
+#define SQC_CODES_COUNT_SHIFT 18u    /* last band-search count (256 at 4.0 GHz) */
 #define SQC_CODES_COUNT_MASK  0x3FFu
-#define SQC_CODES_AMP_SHIFT   26u    /* core-current DAC code, as driven */
-#define SQC_CODES_AMP_MASK    0x1Fu
+/* (the core-current DAC's code as driven is AMP's read-only field: CODES has no room left) */
 
 /* TRIMF */
 #define SQC_TRIMF_FLIP_Q_SHIFT  0u   /* flip code, chop phase Q */
 #define SQC_TRIMF_FLIP_Q_MASK   0x3Fu
 #define SQC_TRIMF_FLIP_QB_SHIFT 8u   /* flip code, chop phase Qb */
 #define SQC_TRIMF_FLIP_QB_MASK  0x3Fu
+#define SQC_TRIMF_COARSE_SHIFT  16u  /* the coarse code the search chose (reset 8) */
+#define SQC_TRIMF_COARSE_MASK   0xFu
 
 #define SQC_FIELD(word, reg, name) (((word) >> SQC_##reg##_##name##_SHIFT) & SQC_##reg##_##name##_MASK)
 
@@ -152,7 +164,8 @@ typedef struct {
     uint32_t ctrl;      /* CTRL override and detector-off bits (SQC_CTRL_OVR_MASK only) */
     uint32_t band;      /* ovr_band, 0..15, used with SQC_CTRL_OVR_BAND_EN */
     uint32_t tail;      /* ovr_tail, 0..15, used with SQC_CTRL_OVR_TAIL_EN */
-    uint32_t trim;      /* ovr_trim, 0..63, used with SQC_CTRL_OVR_TRIM_EN */
+    uint32_t trim;      /* ovr_trim, the full code SQC_TRIM_CODE(c, f), 0..1023, used with
+                         * SQC_CTRL_OVR_TRIM_EN */
     uint32_t qflip;     /* ovr_qflip, 0..1, used with SQC_CTRL_OVR_QFLIP_EN */
     uint32_t icp;       /* pump current code, 0..7 */
     uint32_t amp;       /* amplitude override code, 0..31, used with SQC_CTRL_OVR_AMP_EN */
@@ -175,15 +188,19 @@ typedef struct {
     uint32_t warn;         /* sticky vc-near-an-end warning since the restart */
     uint32_t band;
     uint32_t tail;
-    uint32_t trim;
+    uint32_t trim;         /* the full trim code {coarse, fine} (CODES) */
     uint32_t sense;        /* 1: Q lagged I at the tanks (qflip = not sense) */
     uint32_t qflip;
     uint32_t count;        /* last band-search count */
     uint32_t polls;        /* STATUS polls taken */
     uint32_t lock_polls;   /* polls up to the first that saw lock (0: never) */
     uint32_t waited_us;    /* waits summed, restart to the last poll */
-    uint32_t amp;          /* core-current DAC code (CODES) */
+    uint32_t amp;          /* core-current DAC code as driven (AMP) */
     uint32_t amp_low;      /* code 31 read below the swing target (a warning) */
+    uint32_t ampr;         /* AMP as last read */
+    uint32_t coarse;       /* the coarse code the trim search chose (TRIMF) */
+    uint32_t flip_q;       /* the fine flip code in chop phase Q (TRIMF) */
+    uint32_t flip_qb;      /* the fine flip code in chop phase Qb (TRIMF) */
 } sqc_result_t;
 
 /* Configure, restart the sequence and poll until READY or a failure. out is always written

@@ -1,8 +1,8 @@
 /* ==========================================================================
  * test_bringup.c: unit tests of sqc_bringup() on a fake register file
  * ==========================================================================
- * The fake holds CTRL and OVR as rtl/sqc_regs.sv does (restart reads 0, unused bits read 0,
- * PSLVERR on any other address) and plays the sequencer from a script: the state it enters
+ * The fake holds CTRL, OVR and AMP as rtl/sqc_regs.sv does (restart reads 0, unused bits read 0,
+ * AMP's read-only code as driven in [20:16], PSLVERR on any other address) and plays the sequencer from a script: the state it enters
  * at each time after the last restart, with its failure code, and the codes it shows. Time
  * advances by the waits and by 24 ns an APB transfer (three reference cycles). Each test
  * checks the return code, the end state in the out-struct, the poll counts against the
@@ -12,8 +12,8 @@
 
 #include "sqc_bringup.h"
 
-#define OVR_BITS 0x00713FFFu /* OVR bits with a register behind them */
-#define AMP_BITS 0x00001F1Fu /* AMP bits with a register behind them */
+#define OVR_BITS 0x0713FFFFu /* OVR bits with a register behind them */
+#define AMP_BITS 0x00001F1Fu /* AMP bits a write sets */
 #define T_APB_NS 24u
 
 struct step {
@@ -29,6 +29,7 @@ struct fake {
     uint32_t codes, trimf, sense, locked_states; /* shown from lock on */
     uint32_t ctrl, ovr, amp;
     uint32_t amp_low;   /* the amplitude step's warning, shown from lock on */
+    uint32_t amp_driven; /* the DAC's code as driven, AMP[20:16] (read-only) */
     unsigned long t_ns, t_restart;
     int restarted, lol_st, warn_st, lol_seen_step;
     /* faults */
@@ -53,9 +54,10 @@ static void fake_init(struct fake *f, const struct step *s, int n)
     f->ovr = (SQC_OVR_ICP_RESET << SQC_OVR_ICP_SHIFT) | (SQC_OVR_TRIM_RESET << SQC_OVR_TRIM_SHIFT);
     f->amp = (SQC_AMP_CODE_RESET << SQC_AMP_CODE_SHIFT) | (SQC_AMP_WAIT_RESET << SQC_AMP_WAIT_SHIFT);
     f->codes = (6u << SQC_CODES_BAND_SHIFT) | (5u << SQC_CODES_TBAND_SHIFT)
-             | (29u << SQC_CODES_TRIM_SHIFT) | (257u << SQC_CODES_COUNT_SHIFT)
-             | (19u << SQC_CODES_AMP_SHIFT);
-    f->trimf = (27u << SQC_TRIMF_FLIP_Q_SHIFT) | (31u << SQC_TRIMF_FLIP_QB_SHIFT);
+             | (SQC_TRIM_CODE(9u, 29u) << SQC_CODES_TRIM_SHIFT) | (257u << SQC_CODES_COUNT_SHIFT);
+    f->trimf = (27u << SQC_TRIMF_FLIP_Q_SHIFT) | (31u << SQC_TRIMF_FLIP_QB_SHIFT)
+             | (9u << SQC_TRIMF_COARSE_SHIFT);
+    f->amp_driven = 19u;
     f->sense = 1u;
     f->lol_seen_step = -1;
 }
@@ -129,7 +131,7 @@ static int fake_read(void *ctx, uint32_t addr, uint32_t *data)
     case SQC_A_STATUS: *data = fake_status(f); break;
     case SQC_A_CODES: *data = fake_step(f) >= 0 ? f->codes : 0u; break;
     case SQC_A_TRIMF: *data = f->trimf; break;
-    case SQC_A_AMP: *data = f->amp & ~f->amp_stuck0; break;
+    case SQC_A_AMP: *data = (f->amp & ~f->amp_stuck0) | (f->amp_driven << SQC_AMP_DRIVEN_SHIFT); break;
     default: break;
     }
     return 0;
@@ -228,17 +230,21 @@ static void test_ok(void)
     check(t, "returns SQC_OK", rc == SQC_OK);
     check(t, "ready, state READY, no failure", r.ready == 1u && r.state == SQC_S_READY && r.fail == 0u);
     check(t, "locked", r.locked == 1u);
-    check(t, "band 6, tail 5, trim 29, count 257, amplitude code 19 from CODES",
-          r.band == 6u && r.tail == 5u && r.trim == 29u && r.count == 257u && r.amp == 19u);
+    check(t, "band 6, tail 5, trim {9, 29}, count 257 from CODES, amplitude code 19 from AMP",
+          r.band == 6u && r.tail == 5u && r.trim == SQC_TRIM_CODE(9u, 29u) && r.count == 257u
+          && r.amp == 19u);
+    check(t, "the trim's segments from the full code", SQC_TRIM_COARSE(r.trim) == 9u
+          && SQC_TRIM_FINE(r.trim) == 29u);
     check(t, "no amplitude warning", r.amp_low == 0u);
     check(t, "sense 1, qflip 0 from STATUS", r.sense == 1u && r.qflip == 0u);
-    check(t, "flip codes kept from TRIMF", SQC_FIELD(r.trimf, TRIMF, FLIP_Q) == 27u
-          && SQC_FIELD(r.trimf, TRIMF, FLIP_QB) == 31u);
+    check(t, "flip codes and the coarse code kept from TRIMF", SQC_FIELD(r.trimf, TRIMF, FLIP_Q) == 27u
+          && SQC_FIELD(r.trimf, TRIMF, FLIP_QB) == 31u && r.flip_q == 27u && r.flip_qb == 31u
+          && r.coarse == 9u);
     check(t, "lock seen at poll 9, ready at poll 12", r.lock_polls == 9u && r.polls == 12u);
     check(t, "waits summed: 12 us", r.waited_us == 12u && f.n_wait == 12);
-    check(t, "writes: OVR (pump code 4, trim 32), AMP (code 16, wait 8), CTRL restart, STATUS clear",
+    check(t, "writes: OVR (pump code 4, trim {8, 32}), AMP (code 16, wait 8), CTRL restart, STATUS clear",
           f.n_wr == 4 && f.wr_addr[0] == SQC_A_OVR
-          && f.wr_data[0] == ((4u << SQC_OVR_ICP_SHIFT) | (32u << SQC_OVR_TRIM_SHIFT))
+          && f.wr_data[0] == ((4u << SQC_OVR_ICP_SHIFT) | (SQC_TRIM_CODE(8u, 32u) << SQC_OVR_TRIM_SHIFT))
           && f.wr_addr[1] == SQC_A_AMP
           && f.wr_data[1] == ((16u << SQC_AMP_CODE_SHIFT) | (8u << SQC_AMP_WAIT_SHIFT))
           && f.wr_addr[2] == SQC_A_CTRL && f.wr_data[2] == SQC_CTRL_RESTART
@@ -257,23 +263,25 @@ static void test_config(void)
     c.ctrl = SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF | SQC_CTRL_OVR_AMP_EN;
     c.band = 9u;
     c.icp = 7u;
-    c.trim = 17u;
+    c.trim = SQC_TRIM_CODE(3u, 17u);
+    c.qflip = 1u;
+    c.ctrl |= SQC_CTRL_OVR_QFLIP_EN;
     c.amp = 7u;
     c.amp_wait = 31u;
     fake_init(&f, s_ok, N(s_ok));
     rc = run(&f, &c, &r);
     check(t, "returns SQC_OK", rc == SQC_OK);
-    check(t, "OVR holds band 9, trim 17, pump code 7",
+    check(t, "OVR holds band 9, trim {3, 17}, qflip 1, pump code 7",
           f.wr_addr[0] == SQC_A_OVR && f.wr_data[0] == ((9u << SQC_OVR_BAND_SHIFT)
-          | (17u << SQC_OVR_TRIM_SHIFT) | (7u << SQC_OVR_ICP_SHIFT)));
+          | (((3u << 6) | 17u) << 8) | (1u << 20) | (7u << 24)));
     check(t, "AMP holds amplitude code 7, wait 31",
           f.wr_addr[1] == SQC_A_AMP && f.wr_data[1] == ((7u << SQC_AMP_CODE_SHIFT)
           | (31u << SQC_AMP_WAIT_SHIFT)));
     check(t, "CTRL written with the overrides and restart in one transfer",
           f.wr_addr[2] == SQC_A_CTRL && f.wr_data[2] == (SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF
-          | SQC_CTRL_OVR_AMP_EN | SQC_CTRL_RESTART));
-    check(t, "overrides held after the sequence",
-          f.ctrl == (SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF | SQC_CTRL_OVR_AMP_EN));
+          | SQC_CTRL_OVR_AMP_EN | SQC_CTRL_OVR_QFLIP_EN | SQC_CTRL_RESTART));
+    check(t, "overrides held after the sequence", f.ctrl == (SQC_CTRL_OVR_BAND_EN | SQC_CTRL_DET_OFF
+          | SQC_CTRL_OVR_AMP_EN | SQC_CTRL_OVR_QFLIP_EN));
 }
 
 /* the logic's own failures: the start's script up to t_ns, then FAIL with the code; each ends
@@ -297,7 +305,7 @@ static void test_fail_code(const char *t, unsigned fail, unsigned t_ns, sqc_rc_t
     check(t, "returns the logic's code", rc == want);
     check(t, "state FAIL with that code, not ready", r.state == SQC_S_FAIL && r.fail == fail && !r.ready);
     check(t, "ends at the first poll that sees FAIL", r.polls == polls_want);
-    check(t, "end codes read", r.band == 6u && r.trim == 29u);
+    check(t, "end codes read", r.band == 6u && r.trim == SQC_TRIM_CODE(9u, 29u));
 }
 
 /* the amplitude step's warning: the start goes on to READY, the flag reported */
@@ -310,7 +318,7 @@ static void test_amp_low(void)
 
     fake_init(&f, s_ok, N(s_ok));
     f.amp_low = 1u;
-    f.codes = (f.codes & ~(SQC_CODES_AMP_MASK << SQC_CODES_AMP_SHIFT)) | (31u << SQC_CODES_AMP_SHIFT);
+    f.amp_driven = 31u;
     rc = run(&f, 0, &r);
     check(t, "a warning, not a failure: SQC_OK", rc == SQC_OK && r.ready == 1u);
     check(t, "the warning and code 31 reported", r.amp_low == 1u && r.amp == 31u);
@@ -481,8 +489,8 @@ static void test_args(void)
     c.ctrl = SQC_CTRL_RESTART;
     check(t, "restart in the config's CTRL", sqc_bringup(&io, &c, &r) == SQC_ERR_ARG);
     c = (sqc_config_t)SQC_CONFIG_DEFAULT;
-    c.trim = 64u;
-    check(t, "trim 64", sqc_bringup(&io, &c, &r) == SQC_ERR_ARG);
+    c.trim = 1024u;
+    check(t, "trim 1024 (past {15, 63})", sqc_bringup(&io, &c, &r) == SQC_ERR_ARG);
     c = (sqc_config_t)SQC_CONFIG_DEFAULT;
     c.band = 16u;
     check(t, "band 16", sqc_bringup(&io, &c, &r) == SQC_ERR_ARG);

@@ -27,6 +27,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "build" / "fw" / "libsqc_bringup.so"
+TRIM_RESET = (8 << 6) | 32  # SQC_OVR_TRIM_RESET: the full trim code {coarse 8, fine 32}
 
 READ = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32, ctypes.POINTER(ctypes.c_uint32))
 WRITE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32, ctypes.c_uint32)
@@ -44,7 +45,7 @@ class Config(ctypes.Structure):  # sqc_config_t
 
 RESULT_FIELDS = ("status", "codes", "trimf", "state", "fail", "ready", "locked", "lol", "warn",
                  "band", "tail", "trim", "sense", "qflip", "count", "polls", "lock_polls",
-                 "waited_us", "amp", "amp_low")
+                 "waited_us", "amp", "amp_low", "ampr", "coarse", "flip_q", "flip_qb")
 
 
 class Result(ctypes.Structure):  # sqc_result_t
@@ -110,7 +111,7 @@ class Bringup:
         io = Io(READ(c_read), WRITE(c_write), WAIT(c_wait), None)  # kept alive through the call
         cfg = None
         if config is not None:
-            cfg = Config(**{**dict(ctrl=0, band=0, tail=0, trim=32, qflip=0, icp=4, amp=16, amp_wait=8),
+            cfg = Config(**{**dict(ctrl=0, band=0, tail=0, trim=TRIM_RESET, qflip=0, icp=4, amp=16, amp_wait=8),
                             **config})
         out = Result()
         rc = self.lib.sqc_bringup(ctypes.byref(io), ctypes.byref(cfg) if cfg else None,
@@ -182,6 +183,8 @@ def main():
         print(f"  end state: {c['state']}, failure {c['fail']}, ready {r['ready']}, locked "
               f"{r['locked']}, band {r['band']}, tail {r['tail']}, trim {r['trim']}, sense "
               f"{r['sense']}, qflip {r['qflip']}, count {r['count']}, lol {r['lol']}, warn {r['warn']}, "
+              f"trim {{coarse {r['trim'] >> 6}, fine {r['trim'] & 63}}}, coarse chosen {r['coarse']}, "
+              f"flips {r['flip_q']} / {r['flip_qb']}, "
               f"amplitude code {r['amp']}, amplitude low {r['amp_low']}")
         print(f"  polls {r['polls']} (lock at poll {r['lock_polls'] or '-'}), waits {r['waited_us']} us, "
               f"{c['t_us']:.2f} us of simulated time from the restart, {c['accesses']} APB transfers")

@@ -78,31 +78,56 @@ class Tuning:
 
 
 class Detector:
-    """The I/Q detector's decision against trim code and chop phase.
+    """The I/Q detector's decision against the trim code and the chop phase.
 
-    Error of Q's lag behind I at the outputs, from 90 deg: the trim puts t C_u on I's tank and
-    (63 - t) C_u on Q's, so the lag falls by one step a code (design note "osc: trim step three
-    times too large"): e(t) = e_mid - step (t - t_mid). The multiplier's output is s p e + o:
-    chop turns the sign of the phase term (s = +1 with Q, -1 with Qb) but not of the offset o;
-    p = -1 when the outputs run in the wrong order (Q inverted). The clocked comparator adds a
+    The trim is segmented (architecture: Trim, second cut): code = {c, f}, c = code >> 6 the
+    coarse code (c units on core I's main tank, 15 - c on Q's) and f = code & 63 the fine code
+    (the tapped bank: f on I's, 63 - f on Q's); both add C to I's tank as they rise. The main
+    tanks differ by m (I's C less Q's, % of C_m) at the mid code {8, 32}, and the error of Q's lag
+    behind I at the outputs, from 90 deg, is the coupling times the tanks' whole difference:
+        e(c, f) = k (m + s_c (c - c_mid) + s_f (f - f_mid))
+    k the I/Q coupling (deg per 1 % of C_m), s_c and s_f the coarse and fine steps (% of C_m of
+    I-Q difference a code). The multiplier's output is s p e + o: chop turns the sign of the
+    phase term (s = +1 with Q, -1 with Qb) but not of the offset o after the multiplier; p = -1
+    when the outputs run in the wrong order (Q inverted). The clocked comparator adds a
     Gaussian noise n each decision: dec = (s p e + o + n > 0).
+    A case gives m as the untrimmed error e(c_mid, f_mid) in deg (m = e / k), or in % of C_m.
     """
 
-    def __init__(self, case, rng, offset_deg=None, untrimmed_deg=None):
+    def __init__(self, case, rng, offset_deg=None, untrimmed_deg=None, mismatch_pct=None):
         q = case["iq"]
-        self.step = q["trim_step_deg"]
-        self.t_mid = q["trim_mid"]
-        self.e_mid = q["untrimmed_deg"] if untrimmed_deg is None else untrimmed_deg
+        self.k = q["coupling_deg_per_pct"]
+        self.s_c = q["coarse_step_pct"]
+        self.s_f = q["fine_step_pct"]
+        self.c_mid = q["coarse_mid"]
+        self.f_mid = q["fine_mid"]
+        if mismatch_pct is not None:
+            self.m = mismatch_pct
+        else:
+            self.m = (q["untrimmed_deg"] if untrimmed_deg is None else untrimmed_deg) / self.k
+        self.step = self.k * self.s_f          # deg a fine code
+        self.coarse_step = self.k * self.s_c   # deg a coarse code
         self.off = q["det_offset_deg"] if offset_deg is None else offset_deg
         self.noise = q["dec_noise_deg"]
         self.rng = rng
 
-    def error(self, trim):
-        return self.e_mid - self.step * (trim - self.t_mid)
+    @staticmethod
+    def split(code):
+        return code >> 6, code & 63
 
-    def null_code(self):
-        """The (fractional) code where the error is zero."""
-        return self.t_mid + self.e_mid / self.step
+    def error(self, code):
+        c, f = self.split(code)
+        return self.k * (self.m + self.s_c * (c - self.c_mid) + self.s_f * (f - self.f_mid))
+
+    def null_fine(self, c):
+        """The (fractional) fine code where the error is zero at coarse code c."""
+        return self.f_mid - (self.m + self.s_c * (c - self.c_mid)) / self.s_f
+
+    def reach_pct(self):
+        """The tanks' difference the trim reaches from the mid code, down and up (% of C_m)."""
+        lo = self.s_c * (0 - self.c_mid) + self.s_f * (0 - self.f_mid)
+        hi = self.s_c * (15 - self.c_mid) + self.s_f * (63 - self.f_mid)
+        return -lo, hi
 
     def decide(self, trim, chop, order_ok):
         s = -1.0 if chop else 1.0
@@ -172,12 +197,13 @@ class Plant:
 
     def __init__(self, corner="tt", seed=1, rot_lag=True, jitter_ps=0.0, offset_ps=0.0,
                  tap_hz=None, f_scale=1.0, phase0=None, sense_mode="steady",
-                 det_offset_deg=None, untrimmed_deg=None, amp_scale=1.0, amp_settle_ns=None):
+                 det_offset_deg=None, untrimmed_deg=None, amp_scale=1.0, amp_settle_ns=None,
+                 mismatch_pct=None):
         self.case = load_case(corner)
         self.corner = corner
         self.rng = random.Random(seed)
         self.tun = Tuning(self.case)
-        self.det = Detector(self.case, self.rng, det_offset_deg, untrimmed_deg)
+        self.det = Detector(self.case, self.rng, det_offset_deg, untrimmed_deg, mismatch_pct)
         self.amp = Amplitude(self.case, random.Random(f"{seed}/pk"), amp_scale, amp_settle_ns)
         lp, w = self.case["loop"], self.case["window"]
         self.T = 1.0 / F_REF

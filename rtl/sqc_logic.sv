@@ -35,7 +35,7 @@ module sqc_logic (
     // to the analog top
     output logic [ 3:0] band,
     output logic [ 3:0] tband,
-    output logic [ 5:0] trim,
+    output logic [ 9:0] trim,      // {coarse c3..c0, fine t5..t0}: sqc_qvco's c3..c0 t5..t0
     output logic        qflip,
     output logic        force_vc,
     output logic        cp_en,
@@ -49,7 +49,9 @@ module sqc_logic (
   logic arst_n;  // reset released on clk_ref
   logic ovr_band_en, ovr_tail_en, ovr_trim_en, ovr_qflip_en, det_off, restart;
   logic [3:0] ovr_band, ovr_tail, bs_band, state;
-  logic [5:0] ovr_trim, cal_trim, flip_q, flip_qb;
+  logic [9:0] ovr_trim, cal_trim;
+  logic [5:0] flip_q, flip_qb;
+  logic [3:0] coarse;
   logic ovr_qflip;
   logic sense_req, sr_seq, sr_bs, sense_done, sense_ok, sense_val, qflip_cal;
   logic bs_start, bs_abort, bs_done, bs_err_band, bs_err_sense, bs_cnt_done;
@@ -108,6 +110,7 @@ module sqc_logic (
       .tband(tband),
       .trim(trim),
       .count(count),
+      .coarse(coarse),
       .flip_q(flip_q),
       .flip_qb(flip_qb)
   );
@@ -225,6 +228,7 @@ module sqc_logic (
       .chop(chop),
       .done(trim_done),
       .err_range(trim_err),
+      .coarse(coarse),
       .flip_q(flip_q),
       .flip_qb(flip_qb)
   );

@@ -6,20 +6,26 @@
 // APB3 slave on the reference clock (pclk = ref), no wait states. Map (byte addresses):
 //   0x00 CTRL   rw  [0] band override  [1] tail-map bypass  [2] trim override  [3] qflip override
 //                   [4] detector off  [5] amplitude code override  [8] restart (write 1; reads 0)
-//   0x04 OVR    rw  [3:0] band  [7:4] tail code  [13:8] trim  [16] qflip  [22:20] pump current
-//                   code (reset 4: the middle of the pump's 3-bit code)
+//   0x04 OVR    rw  [3:0] band  [7:4] tail code  [17:8] trim, the full code {coarse [17:14],
+//                   fine [13:8]} (reset {8, 32}: 0x220)  [20] qflip  [26:24] pump current code
+//                   (reset 4: the middle of the pump's 3-bit code)
 //   0x08 STATUS ro  [0] ready  [1] loss of lock, sticky (write 1 clears)  [2] vc near an end
 //                   while locked, sticky (write 1 clears)  [3] locked  [7:4] sequencer state
 //                   [10:8] failure: 0 none, 1 BAND, 2 LOCK_TIMEOUT, 3 TRIM_RANGE, 4 SENSE,
 //                   5 AMP_RANGE  [11] sense (last first read)  [12] qflip (as driven)
 //                   [13] amplitude low: code 31 read below the target, a warning (the amplitude
 //                   step's, cleared by a restart)
-//   0x0C CODES  ro  [3:0] band  [7:4] tail code  [13:8] trim  [25:16] last band-search count
-//                   [30:26] amplitude code (as driven)
-//   0x10 TRIMF  ro  [5:0] flip code, chop phase Q  [13:8] flip code, chop phase Qb
+//   0x0C CODES  ro  [3:0] band  [7:4] tail code  [17:8] trim, the full code as driven {coarse
+//                   [17:14], fine [13:8]}  [27:18] last band-search count
+//   0x10 TRIMF  ro  [5:0] fine flip code, chop phase Q  [13:8] fine flip code, chop phase Qb
+//                   [19:16] the coarse code the search chose (reset 8)
 //   0x14 AMP    rw  [4:0] amplitude override code (reset 16)  [12:8] the amplitude step's
-//                   settling wait a code, reference cycles (reset 8: 64 ns)
+//                   settling wait a code, reference cycles (reset 8: 64 ns)  [20:16] amplitude
+//                   code as driven (read-only)
 // Any other address answers with PSLVERR and reads 0.
+// (The trim's second cut widened the trim to 10 bits: OVR's qflip moved from [16] to [20] and
+// its pump code from [22:20] to [26:24], CODES's count from [25:16] to [27:18], and the
+// amplitude code as driven from CODES [30:26] to AMP [20:16]: CODES has no room for it.)
 module sqc_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -41,7 +47,7 @@ module sqc_regs (
     output logic        restart,
     output logic [ 3:0] ovr_band,
     output logic [ 3:0] ovr_tail,
-    output logic [ 5:0] ovr_trim,
+    output logic [ 9:0] ovr_trim,
     output logic        ovr_qflip,
     output logic [ 2:0] icp,
     output logic [ 4:0] amp_ovr_code,
@@ -59,8 +65,9 @@ module sqc_regs (
     input  logic        qflip,
     input  logic [ 3:0] band,
     input  logic [ 3:0] tband,
-    input  logic [ 5:0] trim,
+    input  logic [ 9:0] trim,
     input  logic [ 9:0] count,
+    input  logic [ 3:0] coarse,
     input  logic [ 5:0] flip_q,
     input  logic [ 5:0] flip_qb
 );
@@ -71,7 +78,7 @@ module sqc_regs (
   logic wr, rd, known;
   logic unused;  // write bits with no register behind them
 
-  assign unused = ^{pwdata[31:23], pwdata[19:17], pwdata[15:14]};
+  assign unused = ^{pwdata[31:27], pwdata[23:21], pwdata[19:18]};
 
   assign wr      = psel && penable && pwrite;
   assign rd      = psel && !pwrite;
@@ -91,7 +98,7 @@ module sqc_regs (
       restart      <= 1'b0;
       ovr_band     <= 4'd0;
       ovr_tail     <= 4'd0;
-      ovr_trim     <= 6'd32;
+      ovr_trim     <= {4'd8, 6'd32};
       ovr_qflip    <= 1'b0;
       icp          <= 3'd4;
       amp_ovr_code <= 5'd16;
@@ -112,9 +119,9 @@ module sqc_regs (
       if (wr && paddr == A_OVR) begin
         ovr_band  <= pwdata[3:0];
         ovr_tail  <= pwdata[7:4];
-        ovr_trim  <= pwdata[13:8];
-        ovr_qflip <= pwdata[16];
-        icp       <= pwdata[22:20];
+        ovr_trim  <= pwdata[17:8];
+        ovr_qflip <= pwdata[20];
+        icp       <= pwdata[26:24];
       end
       if (wr && paddr == A_AMP) begin
         amp_ovr_code <= pwdata[4:0];
@@ -136,12 +143,12 @@ module sqc_regs (
         prdata = {
           23'd0, 1'b0, 2'd0, amp_ovr_en, det_off, ovr_qflip_en, ovr_trim_en, ovr_tail_en, ovr_band_en
         };
-        A_OVR: prdata = {9'd0, icp, 3'd0, ovr_qflip, 2'd0, ovr_trim, ovr_tail, ovr_band};
+        A_OVR: prdata = {5'd0, icp, 3'd0, ovr_qflip, 2'd0, ovr_trim, ovr_tail, ovr_band};
         A_STATUS:
         prdata = {18'd0, amp_low, qflip, sense, fail, state, locked, warn_st, lol_st, ready};
-        A_CODES: prdata = {1'd0, amp_code, count, 2'd0, trim, tband, band};
-        A_TRIMF: prdata = {18'd0, flip_qb, 2'd0, flip_q};
-        A_AMP: prdata = {19'd0, amp_wait, 3'd0, amp_ovr_code};
+        A_CODES: prdata = {4'd0, count, trim, tband, band};
+        A_TRIMF: prdata = {12'd0, coarse, 2'd0, flip_qb, 2'd0, flip_q};
+        A_AMP: prdata = {11'd0, amp_code, 3'd0, amp_wait, 3'd0, amp_ovr_code};
         default: prdata = 32'd0;
       endcase
   end

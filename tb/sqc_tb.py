@@ -23,6 +23,7 @@ A_CTRL, A_OVR, A_STATUS, A_CODES, A_TRIMF, A_AMP = 0x00, 0x04, 0x08, 0x0C, 0x10,
 OUTPUTS = ["prdata", "pready", "pslverr", "band", "tband", "trim", "qflip", "force_vc", "cp_en",
            "icp", "chop", "det_en", "amp_code", "ready"]
 AMP_RESET = 16  # amp_code from reset, and the AMP register's override code
+TRIM_RESET = (8 << 6) | 32  # the full trim code {coarse, fine} from reset: {8, 32}
 
 
 class Checks:
@@ -85,7 +86,7 @@ class Harness:
     def controls(self):
         d = self.dut
         if not d.rst_n.value:
-            return dict(band=0, force=1, cp_en=0, trim=32, chop=0, qflip=0, det_en=1,
+            return dict(band=0, force=1, cp_en=0, trim=TRIM_RESET, chop=0, qflip=0, det_en=1,
                         amp_code=AMP_RESET)
         return dict(band=val(d.band), force=val(d.force_vc), cp_en=val(d.cp_en), trim=val(d.trim),
                     chop=val(d.chop), qflip=val(d.qflip), det_en=val(d.det_en),
@@ -171,9 +172,17 @@ class Harness:
                     sense=(s >> 11) & 1, qflip=(s >> 12) & 1, amp_low=(s >> 13) & 1)
 
     async def codes(self):
+        """The codes in force: CODES (band, tail, the full trim code, the last count) and the
+        amplitude code as driven (AMP[20:16])."""
         c = await self.read(A_CODES)
-        return dict(band=c & 15, tail=(c >> 4) & 15, trim=(c >> 8) & 63, count=(c >> 16) & 1023,
-                    amp=(c >> 26) & 31)
+        a = await self.read(A_AMP)
+        return dict(band=c & 15, tail=(c >> 4) & 15, trim=(c >> 8) & 1023, count=(c >> 18) & 1023,
+                    amp=(a >> 16) & 31)
+
+    async def trimf(self):
+        """TRIMF: the fine flip codes of chop phases Q and Qb, the coarse code the search chose."""
+        f = await self.read(A_TRIMF)
+        return dict(flip_q=f & 63, flip_qb=(f >> 8) & 63, coarse=(f >> 16) & 15)
 
 
 def new_plant(**kw):

@@ -14,24 +14,25 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from sqc_bringup import Bringup
-from sqc_plant import Plant, load_case
+from sqc_plant import Plant
 from sqc_tb import A_CTRL, FAILS, STATES, Harness, new_plant, val
 
 CTRL_RESTART = 1 << 8
-TRIM_PAST_REACH = 40  # codes: the untrimmed error as 40 trim steps, 8 past the 32 from mid code
+PAST_REACH_PCT = 0.5  # % of C_m: the tanks' difference past the trim's reach from its mid code
 AMP_OVER = 1.1        # the swing at the DAC's code 0 as a multiple of the peak detector's target
 
 
 def cases(corner):
-    case = load_case(corner)
-    step = case["iq"]["trim_step_deg"]
-    amp = Plant(corner).amp
+    p = Plant(corner)
+    lo, hi = p.det.reach_pct()
+    m = lo + PAST_REACH_PCT  # the trim reaches lo down from its mid code: this is past it
+    amp = p.amp
     scale = AMP_OVER * amp.target / amp.swing[0]
     return [
         ("normal start", dict(seed=301), "OK"),
-        (f"trim out of range (untrimmed {TRIM_PAST_REACH * step:+.2f} deg, reach "
-         f"{32 * step:.2f} deg from mid code)",
-         dict(seed=302, untrimmed_deg=TRIM_PAST_REACH * step), "TRIM_RANGE"),
+        (f"trim out of range (tanks {m:+.2f} % of C_m apart, untrimmed {m * p.det.k:+.1f} deg; "
+         f"the trim reaches -{lo:.2f} / +{hi:.2f} % from its mid code)",
+         dict(seed=302, mismatch_pct=m), "TRIM_RANGE"),
         (f"no amplitude code meets the target (swing x {scale:.2f}: {scale * amp.swing[0]:.2f} V at "
          f"code 0 against {amp.target:.2f} V)", dict(seed=303, amp_scale=scale), "AMP_RANGE"),
     ]
@@ -74,6 +75,10 @@ async def bringup_cases(dut):
         if end["band"] != val(dut.band) or end["trim"] != val(dut.trim) or end["qflip"] != val(dut.qflip):
             misses.append(f"end codes band {end['band']} trim {end['trim']} qflip {end['qflip']} against "
                           f"the logic's outputs {val(dut.band)}, {val(dut.trim)}, {val(dut.qflip)}")
+        u = dut.u_trim
+        if (end["coarse"], end["flip_q"], end["flip_qb"]) != (val(u.coarse), val(u.flip_q), val(u.flip_qb)):
+            misses.append(f"coarse code {end['coarse']}, flips {end['flip_q']} / {end['flip_qb']} against "
+                          f"the logic's {val(u.coarse)}, {val(u.flip_q)} / {val(u.flip_qb)}")
         if code == "OK":
             f_fb = p.f_osc(p.band) / 32
             if abs(f_fb / 125e6 - 1) >= 1e-4:

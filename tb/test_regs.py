@@ -7,13 +7,16 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from sqc_tb import (A_AMP, A_CODES, A_CTRL, A_OVR, A_STATUS, A_TRIMF, AMP_RESET, OUTPUTS, ROOT,
-                    Checks, Harness, new_plant, val)
+                    TRIM_RESET, Checks, Harness, new_plant, val)
 
 sys.path.insert(0, str(ROOT / "rtl"))
 from gen_tail_map import read_map  # noqa: E402  the table the SPICE benches read
 
-OVR_RESET = (4 << 20) | (32 << 8)
+OVR_RESET = (4 << 24) | (TRIM_RESET << 8)  # pump code 4, trim {8, 32}
+OVR_BITS = 0x0713_FFFF  # band, tail, trim [17:8], qflip [20], pump code [26:24]
 AMP_REG_RESET = (8 << 8) | AMP_RESET  # settling wait 8 cycles, override code 16
+AMP_RW_BITS = 0x1F1F    # override code and wait; [20:16] the code as driven, read-only
+TRIMF_RESET = 8 << 16   # flips 0, the coarse code 8
 
 
 def unknown(dut):
@@ -43,10 +46,14 @@ async def reset_outputs_known(dut):
         if u:
             bad.append((k, u))
     chk("300 cycles after reset: outputs known at every edge", not bad, bad[:3])
-    want = dict(band=None, trim=32, qflip=0, force_vc=1, cp_en=0, icp=4, chop=0, det_en=1,
+    want = dict(band=None, trim=TRIM_RESET, qflip=0, force_vc=1, cp_en=0, icp=4, chop=0, det_en=1,
                 amp_code=None, ready=0, pready=1, pslverr=0, prdata=0)
     got = {n: val(getattr(dut, n)) for n in want}
     chk("reset values of the controls", all(want[n] is None or got[n] == want[n] for n in want), got)
+    u = dut.u_trim
+    tg = dict(coarse=val(u.coarse), flip_q=val(u.flip_q), flip_qb=val(u.flip_qb), trim=val(u.trim))
+    chk("reset values of the trim search's registers: coarse 8, flips 0, code {8, 32}",
+        tg == dict(coarse=8, flip_q=0, flip_qb=0, trim=TRIM_RESET), tg)
     h.task.cancel()
 
 
@@ -55,19 +62,25 @@ async def register_access(dut):
     chk = Checks("regs", dut)
     h = Harness(dut, new_plant(corner="tt", seed=202))
     await h.start()
-    r = {a: await h.read(a) for a in (A_CTRL, A_OVR, A_AMP)}
-    chk("reset: CTRL 0, OVR pump code 4 and trim 32", r[A_CTRL] == 0 and r[A_OVR] == OVR_RESET,
+    r = {a: await h.read(a) for a in (A_CTRL, A_OVR, A_AMP, A_CODES, A_TRIMF)}
+    chk("reset: CTRL 0, OVR pump code 4 and trim {8, 32}", r[A_CTRL] == 0 and r[A_OVR] == OVR_RESET,
         f"CTRL {r[A_CTRL]:#x}, OVR {r[A_OVR]:#x}")
-    chk("reset: AMP settling wait 8, override code 16", r[A_AMP] == AMP_REG_RESET, f"AMP {r[A_AMP]:#x}")
+    chk("reset: AMP settling wait 8, override code 16, code as driven 16",
+        r[A_AMP] == AMP_REG_RESET | (val(dut.amp_code) << 16) and val(dut.amp_code) == AMP_RESET,
+        f"AMP {r[A_AMP]:#x}")
+    chk("reset: CODES trim {8, 32}, TRIMF flips 0 and coarse code 8",
+        (r[A_CODES] >> 8) & 1023 == TRIM_RESET and r[A_TRIMF] == TRIMF_RESET,
+        f"CODES {r[A_CODES]:#x}, TRIMF {r[A_TRIMF]:#x}")
     for pat in (0xFFFF_FFFF, 0x0000_0A15, 0x0000_150A):
         await h.write(A_AMP, pat)
         got = await h.read(A_AMP)
-        chk(f"AMP write {pat:#010x} reads back its fields", got == pat & 0x1F1F, f"{got:#010x}")
+        chk(f"AMP write {pat:#010x} reads back its fields, the code as driven in [20:16]",
+            got == (pat & AMP_RW_BITS) | (val(dut.amp_code) << 16), f"{got:#010x}")
     await h.write(A_AMP, AMP_REG_RESET)
-    for pat in (0x0071_3FFF, 0x0001_2A5A, 0x0050_1533):
+    for pat in (0xFFFF_FFFF, 0x0102_A5A5, 0x0410_5A5A):
         await h.write(A_OVR, pat)
         got = await h.read(A_OVR)
-        chk(f"OVR write {pat:#010x} reads back its fields", got == pat & 0x0071_3FFF, f"{got:#010x}")
+        chk(f"OVR write {pat:#010x} reads back its fields", got == pat & OVR_BITS, f"{got:#010x}")
     await h.write(A_OVR, OVR_RESET)
     for pat in (0x3F, 0x2A, 0x15):
         await h.write(A_CTRL, pat)
@@ -112,16 +125,16 @@ async def overrides(dut):
     chk("tail-map bypass: tail code from the register", not bad, bad)
     await h.write(A_CTRL, 4)  # trim override
     bad = []
-    for t in (0, 1, 31, 62, 63):
-        await h.write(A_OVR, OVR_RESET & ~(63 << 8) | (t << 8))
+    for t in (0, 1, 63, 64, 511, 512, 575, 960, 1023):  # {0, 0} .. {15, 63}, both segments
+        await h.write(A_OVR, OVR_RESET & ~(1023 << 8) | (t << 8))
         await h.cycles(1)
         if val(dut.trim) != t or (await h.codes())["trim"] != t:
             bad.append((t, val(dut.trim)))
-    chk("trim override: the code from the register", not bad, bad)
+    chk("trim override: the full code {coarse, fine} from the register", not bad, bad)
     await h.write(A_CTRL, 8)  # qflip override
     bad = []
     for q in (1, 0, 1):
-        await h.write(A_OVR, OVR_RESET | (q << 16))
+        await h.write(A_OVR, OVR_RESET | (q << 20))
         await h.cycles(1)
         st = await h.status()
         if val(dut.qflip) != q or st["qflip"] != q:
@@ -129,7 +142,7 @@ async def overrides(dut):
     chk("qflip override: the polarity from the register", not bad, bad)
     bad = []
     for c in range(8):
-        await h.write(A_OVR, (OVR_RESET & ~(7 << 20)) | (c << 20))
+        await h.write(A_OVR, (OVR_RESET & ~(7 << 24)) | (c << 24))
         await h.cycles(1)
         if val(dut.icp) != c:
             bad.append((c, val(dut.icp)))

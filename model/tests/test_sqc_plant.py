@@ -10,6 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sqc_plant import F_REF, Plant, Tuning, load_case  # noqa: E402
 
+TRIM_RESET = (8 << 6) | 32  # the full trim code {coarse 8, fine 32}
+
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -50,17 +52,47 @@ def test_count_at_target():
 
 
 def test_detector_flips_straddle_the_null():
-    """Noiseless: the chop phases flip where e = -o and e = +o; their midpoint is the null."""
+    """Noiseless, at coarse code 8: the chop phases flip where e = -o and e = +o; their midpoint
+    is the null."""
     p = Plant("tt", seed=1, det_offset_deg=1.0, untrimmed_deg=-1.18)
     p.det.noise = 0.0
-    dec = {c: [p.det.decide(t, c, True) for t in range(64)] for c in (0, 1)}
+    code = lambda f: (8 << 6) | f  # noqa: E731
+    dec = {c: [p.det.decide(code(t), c, True) for t in range(64)] for c in (0, 1)}
     flips = {c: next(t for t in range(63) if dec[c][t] != dec[c][t + 1]) for c in (0, 1)}
     mid = (flips[0] + flips[1] + 1) / 2
-    assert abs(mid - p.det.null_code()) <= 0.5 + 1e-9
+    assert abs(mid - p.det.null_fine(8)) <= 0.5 + 1e-9
     # each flip sits off/step codes from the null, on opposite sides
-    assert abs(flips[0] + 0.5 - p.det.null_code()) == pytest.approx(1.0 / p.det.step, abs=0.5)
+    assert abs(flips[0] + 0.5 - p.det.null_fine(8)) == pytest.approx(1.0 / p.det.step, abs=0.5)
     # the wrong output order turns the decision, not the null
-    assert [p.det.decide(t, 0, False) for t in range(64)] != dec[0]
+    assert [p.det.decide(code(t), 0, False) for t in range(64)] != dec[0]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_detector_segments(corner):
+    """The phase term is the coupling times the tanks' difference: the untrimmed error at the
+    mid code {8, 32}, one coarse step a coarse code and one fine step a fine code, both rising
+    with their code; the reach from the mid code is the two segments' half-spans."""
+    case = load_case(corner)
+    q = case["iq"]
+    p = Plant(corner, seed=1, untrimmed_deg=2.0)
+    d = p.det
+    assert d.error((8 << 6) | 32) == pytest.approx(2.0, abs=1e-12)
+    for c in (0, 7, 14):
+        for f in (0, 31, 62):
+            e = d.error((c << 6) | f)
+            assert d.error(((c + 1) << 6) | f) - e == pytest.approx(
+                q["coupling_deg_per_pct"] * q["coarse_step_pct"], rel=1e-12)
+            assert d.error((c << 6) | (f + 1)) - e == pytest.approx(
+                q["coupling_deg_per_pct"] * q["fine_step_pct"], rel=1e-12)
+    assert d.step == pytest.approx(q["coupling_deg_per_pct"] * q["fine_step_pct"], rel=1e-12)
+    # the null at a coarse code, and the mismatch given in % of C_m
+    for c in (3, 8, 12):
+        assert d.error((c << 6) | 0) + d.step * d.null_fine(c) == pytest.approx(0.0, abs=1e-9)
+    m = Plant(corner, seed=1, mismatch_pct=1.74).det
+    assert m.error((8 << 6) | 32) == pytest.approx(1.74 * q["coupling_deg_per_pct"], rel=1e-12)
+    lo, hi = d.reach_pct()
+    assert lo == pytest.approx(8 * q["coarse_step_pct"] + 32 * q["fine_step_pct"], rel=1e-12)
+    assert hi == pytest.approx(7 * q["coarse_step_pct"] + 31 * q["fine_step_pct"], rel=1e-12)
 
 
 def _edges(p, n, controls):
@@ -74,7 +106,7 @@ def test_tap_count_fixed_frequency():
     """R5's stimulus: the tap at 250 MHz (1 + d) gives 256 (1 + d) rising edges in 128 periods."""
     for d in (-0.05, 0.0, 0.03):
         p = Plant("tt", seed=3, tap_hz=250e6 * (1 + d), phase0=0.37)
-        ev = _edges(p, 128, dict(band=8, force=1, cp_en=0, trim=32, chop=0, qflip=0))
+        ev = _edges(p, 128, dict(band=8, force=1, cp_en=0, trim=TRIM_RESET, chop=0, qflip=0))
         n = sum(1 for t, s, v in ev if s == "d16" and v == 1)
         assert abs(n - 256 * (1 + d)) <= 1
 
@@ -82,7 +114,7 @@ def test_tap_count_fixed_frequency():
 def test_loop_locks_and_static_offset():
     """From the band search's residue the loop pulls fb onto ref; with a static offset t_os the
     settled up XOR dn is t_os wide."""
-    ctl = dict(band=8, force=1, cp_en=0, trim=32, chop=0, qflip=0)
+    ctl = dict(band=8, force=1, cp_en=0, trim=TRIM_RESET, chop=0, qflip=0)
     for off in (0.0, 50.0):
         p = Plant("tt", seed=4, offset_ps=off)
         _edges(p, 20, ctl)
@@ -133,7 +165,7 @@ def test_peak_detector_settles():
     (8 cycles plus the synchroniser's one, 72 ns at tau 10 ns) a full-scale step leaves 1.3 mV,
     well inside the 16 mV between the target and the nearest code at any corner."""
     p = Plant("tt", seed=1)
-    ctl = dict(band=8, force=1, cp_en=0, trim=32, chop=0, qflip=0)
+    ctl = dict(band=8, force=1, cp_en=0, trim=TRIM_RESET, chop=0, qflip=0)
     for _ in range(50):
         p.cycle(**ctl, amp_code=31)
     assert p.amp.v == pytest.approx(p.amp.swing[31], abs=1e-6)
@@ -148,7 +180,7 @@ def test_pk_decisions():
     """Noiseless: pk = 1 exactly at the codes above the target, once settled."""
     p = Plant("tt", seed=1)
     p.amp.noise = 0.0
-    ctl = dict(band=8, force=1, cp_en=0, trim=32, chop=0, qflip=0)
+    ctl = dict(band=8, force=1, cp_en=0, trim=TRIM_RESET, chop=0, qflip=0)
     got = []
     for c in range(32):
         for _ in range(20):
@@ -161,7 +193,7 @@ def test_pk_noise_own_generator():
     """The peak detector's noise leaves the other sources' draws as they were."""
     a, b = Plant("tt", seed=9, jitter_ps=5.0), Plant("tt", seed=9, jitter_ps=5.0)
     b.amp.noise = 0.0
-    ctl = dict(band=8, force=1, cp_en=0, trim=32, chop=0, qflip=0)
+    ctl = dict(band=8, force=1, cp_en=0, trim=TRIM_RESET, chop=0, qflip=0)
     ea = [e for _ in range(20) for e in a.cycle(**ctl) if e[1] != "pk"]
     eb = [e for _ in range(20) for e in b.cycle(**ctl) if e[1] != "pk"]
     assert ea == eb

@@ -31,10 +31,16 @@ fc_mhz = 2.6              # plan value: the loop's unity-gain frequency, sets C1
 pfd_reset_ps = 111       # the PFD's reset pulse on up and dn (benches/pfdcp.py; review R6)
 
 [iq]
-# trim step, deg a code (benches/osc.py at ff, row trim_step_deg; design note "osc: trim step
-# three times too large, quadrature lost at the trim's ends" and the review's open faults)
-trim_step_deg = 0.300
-trim_mid = 32             # the code where the untrimmed error is read (plan: 6-bit trim)
+# The segmented trim (architecture, section "Trim, second cut: the reach of the measured
+# coupling"): code {c, f}, a 4-bit coarse code c and the 6-bit fine code f, both adding C to core
+# I's tank as they rise; the phase term is e = k (m + s_c (c - 8) + s_f (f - 32)) (model/sqc_plant.py).
+# I/Q error per 1 % of main-tank C difference, deg (benches/osc.py at ff, row iq_per_pct_tank_c,
+# extraction; the CI rehearsal of 54e8027)
+coupling_deg_per_pct = 5.178
+coarse_step_pct = 0.40    # plan value: the coarse step, % of C_m of I-Q difference a code (the lead's interface: about 0.35-0.45 %)
+fine_step_pct = 0.0175    # plan value: the fine step, % of C_m a code (5.178 x 0.0175 = 0.091 deg; row trim_step_flip read 0.093 in the same run)
+coarse_mid = 8            # the reset and untrimmed code {8, 32}
+fine_mid = 32
 untrimmed_deg = -1.18     # benches/p2_dummy.py at tt (review P2), used at every corner
 det_offset_deg = 1.0      # plan value: the detector's 3-sigma phase offset (I/Q error budget)
 dec_noise_deg = 0.17      # plan value: drift and noise 0.5 deg at 3 sigma, as one sigma a decision
