@@ -662,7 +662,9 @@ TOP_PINS = {
     "vdd": ("supply", "1.8 V +-5 %"), "vss": ("supply", "ground"),
 }
 
-LOGIC_TO_TOP = {"band": "b", "tband": "tb", "trim": "t", "icp": "ic", "force_vc": "force"}
+# (a tuple: the logic's port split over sqc_top's buses, high bits first: the trim's coarse code
+# c3..c0 and fine code t5..t0)
+LOGIC_TO_TOP = {"band": "b", "tband": "tb", "trim": ("c", "t"), "icp": "ic", "force_vc": "force"}
 
 LOGIC_PINS = {
     "clk_ref": "the 125 MHz reference; also APB's pclk", "rst_n": "reset, active low (APB's presetn)",
@@ -672,7 +674,7 @@ LOGIC_PINS = {
     "near_hi": "vc near its high end", "psel": "APB select", "penable": "APB enable",
     "pwrite": "APB write", "paddr": "APB byte address", "pwdata": "APB write data",
     "prdata": "APB read data", "pready": "APB ready (no wait states)", "pslverr": "APB error (unmapped address)",
-    "band": "main bank code", "tband": "tail bank code (map, or override)", "trim": "I/Q trim code",
+    "band": "main bank code", "tband": "tail bank code (map, or override)", "trim": "I/Q trim code {coarse c[3:0], fine f[5:0]}",
     "qflip": "Q polarity", "force_vc": "vc to mid-window", "cp_en": "pump on", "icp": "pump current code",
     "chop": "detector's Q/Qb swap", "det_en": "detector powered", "ready": "calibrated and locked",
     "pk": "peak detector's decision (1: the tanks' swing above its target)",
@@ -692,8 +694,10 @@ STATES = {
                  "lock <= 10 us from reset", "model: lock_time (section 4); rtl: lock (LOCK_TIMEOUT case)"),
     "LOCKED": ("fb - ref count unchanged and no up XOR dn pulse wider than DELAY_PS for STEADY cycles",
                "-", "rtl: lock (jitter, offset and loss-of-lock cases)"),
-    "IQ_TRIM": ("flip code in each chop phase (codes 0 and 63 read, then a binary search; NDEC decisions "
-                "after SETTLE cycles a reading), the midpoint kept; no flip: TRIM_RANGE; the sense read again",
+    "IQ_TRIM": ("the coarse code once, from both chop phases (the bottom end {0, 0}, then a 4-trial binary "
+                "search at fine code 32 + H); then the fine flip code in each chop phase at that coarse code "
+                "(fine codes 0 and 63 read, then a binary search); NDEC decisions after SETTLE cycles a "
+                "reading; the fine midpoint kept; no flip: TRIM_RANGE; the sense read again",
                 "<= 6 us", "rtl: trim (within 6 us; TRIM_RANGE past the range)"),
     "READY": ("ready high; loss of lock (the count moved by TRIP) drops it and searches again from BAND_SEARCH",
               "ready <= 16 us from reset", "rtl: seq (ready within 16 us), lock (loss of lock)"),
@@ -710,7 +714,7 @@ FAIL_MEANING = {
     "OK": "calibrated: READY, locked, trimmed",
     "BAND": "no band within TOL counts of the target, or the divide-by-16 tap does not run",
     "LOCK_TIMEOUT": "no lock within LOCK_TMO reference cycles of the pump's start",
-    "TRIM_RANGE": "a chop phase reads the same decision at trim codes 0 and 63: the I/Q error is past the trim's reach",
+    "TRIM_RANGE": "a chop phase reads the same decision at fine codes 0 and 63 at the chosen coarse code: the I/Q error, or a chop phase's flip, is past the trim's reach",
     "SENSE": "two reads of the rotation sense disagree",
     "AMP_RANGE": "even the core-current DAC's code 0 gives a swing above the peak detector's target",
 }
@@ -882,10 +886,17 @@ def generate(args):
     for d, width, name in lports:
         need(name in LOGIC_PINS, f"sqc_logic: port {name} has no description in the generator")
         t = LOGIC_TO_TOP.get(name, name)
-        meets = t if t in topset else ("-" if name.startswith("p") or name in ("clk_ref", "rst_n", "ready")
-                                       else "not a port of sqc_top")
-        if t in topset and width > 1:
-            meets = f"{t}{width - 1}..{t}0"
+        if isinstance(t, tuple):
+            parts = []
+            for b in t:
+                n = sum(1 for p in top if re.fullmatch(rf"{b}\d+", p))
+                parts.append(f"{b}{n - 1}..{b}0" if n else f"{b}: not a port of sqc_top")
+            meets = ", ".join(parts)
+        else:
+            meets = t if t in topset else ("-" if name.startswith("p") or name in ("clk_ref", "rst_n", "ready")
+                                           else "not a port of sqc_top")
+            if t in topset and width > 1:
+                meets = f"{t}{width - 1}..{t}0"
         rows.append((name, d, width, LOGIC_PINS[name], meets))
     stale = set(LOGIC_PINS) - {n for _, _, n in lports}
     need(not stale, f"the generator describes sqc_logic ports that are not there: {', '.join(sorted(stale))}")
@@ -981,7 +992,7 @@ def generate(args):
       f"GAP {p['sqc_sense_chk']['GAP']} cycles between sense reads; band search WIN "
       f"{p['sqc_band_search']['WIN']} cycles a count, TARGET {p['sqc_band_search']['TARGET']}, TOL "
       f"{p['sqc_band_search']['TOL']} counts, SETTLE {p['sqc_band_search']['SETTLE']} cycles; trim SETTLE "
-      f"{p['sqc_trim']['SETTLE']} cycles and NDEC {p['sqc_trim']['NDEC']} decisions a reading; lock STEADY "
+      f"{p['sqc_trim']['SETTLE']} cycles, NDEC {p['sqc_trim']['NDEC']} decisions a reading and H {p['sqc_trim']['H']}; lock STEADY "
       f"{p['sqc_lock_det']['STEADY']} cycles, TRIP {p['sqc_lock_det']['TRIP']}, DELAY_PS "
       f"{p['sqc_lock_det']['DELAY_PS']} ps. The budgets are the plan's (architecture, modes: bias 1 us, band "
       "search and trim 6 us each, lock 10 us and ready 16 us from reset, against lock_time's 20 us), the "

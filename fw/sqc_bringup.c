@@ -2,7 +2,7 @@
  * sqc_bringup.c: bring-up of sanquadclock through the logic's APB registers
  * ==========================================================================
  * Order: OVR (override values, pump code) and AMP (amplitude override code, the amplitude
- * step's wait) written and read back (AMP on the fields a write sets); CTRL written with the
+ * step's wait) written and read back; CTRL written with the
  * override bits and restart in one transfer, so the sequence starts from RESET with them in
  * force; the sticky flags cleared (after the restart, so that nothing of the run before is
  * left); CTRL read back. Then STATUS is polled every SQC_POLL_US: a lock is due by poll
@@ -59,9 +59,9 @@ static void decode(sqc_result_t *out)
     out->qflip = (st & SQC_STATUS_QFLIP) != 0u;
     out->band = SQC_FIELD(c, CODES, BAND);
     out->tail = SQC_FIELD(c, CODES, TBAND);
-    out->trim = SQC_FIELD(c, CODES, TRIM);
+    out->trim = SQC_FIELD(out->trimf, TRIMF, TRIM);
     out->count = SQC_FIELD(c, CODES, COUNT);
-    out->amp = SQC_FIELD(out->ampr, AMP, DRIVEN);
+    out->amp = SQC_FIELD(c, CODES, AMP);
     out->amp_low = (st & SQC_STATUS_AMP_LOW) != 0u;
     out->coarse = SQC_FIELD(out->trimf, TRIMF, COARSE);
     out->flip_q = SQC_FIELD(out->trimf, TRIMF, FLIP_Q);
@@ -78,9 +78,7 @@ static sqc_rc_t configure(const sqc_io_t *io, const sqc_config_t *cfg)
     if (io->write(io->ctx, SQC_A_OVR, ovr) != 0 || io->read(io->ctx, SQC_A_OVR, &rb) != 0 || rb != ovr)
         return SQC_ERR_BUS;
     amp = (cfg->amp << SQC_AMP_CODE_SHIFT) | (cfg->amp_wait << SQC_AMP_WAIT_SHIFT);
-    /* AMP's read-only field (the code as driven) is left out of the read-back */
-    if (io->write(io->ctx, SQC_A_AMP, amp) != 0 || io->read(io->ctx, SQC_A_AMP, &rb) != 0
-        || (rb & SQC_AMP_RW_BITS) != amp)
+    if (io->write(io->ctx, SQC_A_AMP, amp) != 0 || io->read(io->ctx, SQC_A_AMP, &rb) != 0 || rb != amp)
         return SQC_ERR_BUS;
     if (io->write(io->ctx, SQC_A_CTRL, cfg->ctrl | SQC_CTRL_RESTART) != 0)
         return SQC_ERR_BUS;
@@ -139,11 +137,10 @@ sqc_rc_t sqc_bringup(const sqc_io_t *io, const sqc_config_t *cfg, sqc_result_t *
     rc = configure(io, cfg);
     if (rc == SQC_OK)
         rc = poll(io, out);
-    /* the end state: CODES, TRIMF and AMP after the last STATUS (a bus fault leaves them 0) */
+    /* the end state: CODES and TRIMF after the last STATUS (a bus fault leaves them 0) */
     if (rc != SQC_ERR_BUS && out->polls > 0u) {
         if (io->read(io->ctx, SQC_A_CODES, &out->codes) != 0
-            || io->read(io->ctx, SQC_A_TRIMF, &out->trimf) != 0
-            || io->read(io->ctx, SQC_A_AMP, &out->ampr) != 0)
+            || io->read(io->ctx, SQC_A_TRIMF, &out->trimf) != 0)
             rc = SQC_ERR_BUS;
     }
     decode(out);

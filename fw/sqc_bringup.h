@@ -19,10 +19,9 @@ extern "C" {
 #define SQC_A_CTRL   0x00u /* rw: overrides, detector off, restart */
 #define SQC_A_OVR    0x04u /* rw: override values, pump current code */
 #define SQC_A_STATUS 0x08u /* ro, sticky flags write 1 to clear */
-#define SQC_A_CODES  0x0Cu /* ro: codes in force (the full trim code), last band-search count */
-#define SQC_A_TRIMF  0x10u /* ro: the trim's fine flip codes, the coarse code it chose */
-#define SQC_A_AMP    0x14u /* rw: amplitude override code, the amplitude step's settling wait;
-                            * ro: the amplitude code as driven */
+#define SQC_A_CODES  0x0Cu /* ro: codes in force, last band-search count */
+#define SQC_A_TRIMF  0x10u /* ro: the trim code in force, the coarse code and flip codes of its search */
+#define SQC_A_AMP    0x14u /* rw: amplitude override code, the amplitude step's settling wait */
 
 /* CTRL */
 #define SQC_CTRL_OVR_BAND_EN  (1u << 0) /* band from OVR.ovr_band, no search */
@@ -60,9 +59,6 @@ extern "C" {
 #define SQC_AMP_CODE_MASK   0x1Fu
 #define SQC_AMP_WAIT_SHIFT  8u  /* the amplitude step's settling wait a code, reference cycles */
 #define SQC_AMP_WAIT_MASK   0x1Fu
-#define SQC_AMP_DRIVEN_SHIFT 16u /* read-only: the core-current DAC's code as driven */
-#define SQC_AMP_DRIVEN_MASK  0x1Fu
-#define SQC_AMP_RW_BITS     0x1F1Fu /* the fields a write sets (override code, wait) */
 #define SQC_AMP_CODE_RESET  16u /* reset value of the override code: the mid code */
 #define SQC_AMP_WAIT_RESET  8u  /* reset value of the wait: 8 cycles, 64 ns */
 
@@ -84,11 +80,11 @@ extern "C" {
 #define SQC_CODES_BAND_MASK   0xFu
 #define SQC_CODES_TBAND_SHIFT 4u     /* tail code */
 #define SQC_CODES_TBAND_MASK  0xFu
-#define SQC_CODES_TRIM_SHIFT  8u     /* the full trim code as driven: fine [13:8], coarse [17:14] */
-#define SQC_CODES_TRIM_MASK   0x3FFu
-#define SQC_CODES_COUNT_SHIFT 18u    /* last band-search count (256 at 4.0 GHz) */
+/* (bits 15:8, the 6-bit trim code before the segmented trim, read 0: the 10-bit code is TRIMF's) */
+#define SQC_CODES_COUNT_SHIFT 16u    /* last band-search count (256 at 4.0 GHz) */
 #define SQC_CODES_COUNT_MASK  0x3FFu
-/* (the core-current DAC's code as driven is AMP's read-only field: CODES has no room left) */
+#define SQC_CODES_AMP_SHIFT   26u    /* core-current DAC code, as driven */
+#define SQC_CODES_AMP_MASK    0x1Fu
 
 /* TRIMF */
 #define SQC_TRIMF_FLIP_Q_SHIFT  0u   /* flip code, chop phase Q */
@@ -97,6 +93,8 @@ extern "C" {
 #define SQC_TRIMF_FLIP_QB_MASK  0x3Fu
 #define SQC_TRIMF_COARSE_SHIFT  16u  /* the coarse code the search chose (reset 8) */
 #define SQC_TRIMF_COARSE_MASK   0xFu
+#define SQC_TRIMF_TRIM_SHIFT    20u  /* the full trim code as driven: fine [25:20], coarse [29:26] */
+#define SQC_TRIMF_TRIM_MASK     0x3FFu
 
 #define SQC_FIELD(word, reg, name) (((word) >> SQC_##reg##_##name##_SHIFT) & SQC_##reg##_##name##_MASK)
 
@@ -140,7 +138,7 @@ typedef enum {
     SQC_OK = 0,                /* READY: locked, trimmed, sense read again after trim */
     SQC_ERR_BAND = 1,          /* no band brings 4.0 GHz into the fine range, or the tap is dead */
     SQC_ERR_LOCK_TIMEOUT = 2,  /* no lock within 10 us of the restart (or the logic's own limit) */
-    SQC_ERR_TRIM_RANGE = 3,    /* the trim reached an end of its codes without a decision flip */
+    SQC_ERR_TRIM_RANGE = 3,    /* a chop phase's fine code reached an end without a decision flip */
     SQC_ERR_SENSE = 4,         /* the two reads of the rotation sense disagreed */
     SQC_ERR_READY_TIMEOUT = 5, /* locked, but not ready within 16 us of the restart */
     SQC_ERR_BUS = 6,           /* a register access failed, or read back what the logic cannot hold */
@@ -188,16 +186,15 @@ typedef struct {
     uint32_t warn;         /* sticky vc-near-an-end warning since the restart */
     uint32_t band;
     uint32_t tail;
-    uint32_t trim;         /* the full trim code {coarse, fine} (CODES) */
+    uint32_t trim;         /* the full trim code {coarse, fine} (TRIMF) */
     uint32_t sense;        /* 1: Q lagged I at the tanks (qflip = not sense) */
     uint32_t qflip;
     uint32_t count;        /* last band-search count */
     uint32_t polls;        /* STATUS polls taken */
     uint32_t lock_polls;   /* polls up to the first that saw lock (0: never) */
     uint32_t waited_us;    /* waits summed, restart to the last poll */
-    uint32_t amp;          /* core-current DAC code as driven (AMP) */
+    uint32_t amp;          /* core-current DAC code (CODES) */
     uint32_t amp_low;      /* code 31 read below the swing target (a warning) */
-    uint32_t ampr;         /* AMP as last read */
     uint32_t coarse;       /* the coarse code the trim search chose (TRIMF) */
     uint32_t flip_q;       /* the fine flip code in chop phase Q (TRIMF) */
     uint32_t flip_qb;      /* the fine flip code in chop phase Qb (TRIMF) */

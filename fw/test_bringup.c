@@ -2,7 +2,7 @@
  * test_bringup.c: unit tests of sqc_bringup() on a fake register file
  * ==========================================================================
  * The fake holds CTRL, OVR and AMP as rtl/sqc_regs.sv does (restart reads 0, unused bits read 0,
- * AMP's read-only code as driven in [20:16], PSLVERR on any other address) and plays the sequencer from a script: the state it enters
+ * PSLVERR on any other address) and plays the sequencer from a script: the state it enters
  * at each time after the last restart, with its failure code, and the codes it shows. Time
  * advances by the waits and by 24 ns an APB transfer (three reference cycles). Each test
  * checks the return code, the end state in the out-struct, the poll counts against the
@@ -13,7 +13,7 @@
 #include "sqc_bringup.h"
 
 #define OVR_BITS 0x0713FFFFu /* OVR bits with a register behind them */
-#define AMP_BITS 0x00001F1Fu /* AMP bits a write sets */
+#define AMP_BITS 0x00001F1Fu /* AMP bits with a register behind them */
 #define T_APB_NS 24u
 
 struct step {
@@ -29,7 +29,6 @@ struct fake {
     uint32_t codes, trimf, sense, locked_states; /* shown from lock on */
     uint32_t ctrl, ovr, amp;
     uint32_t amp_low;   /* the amplitude step's warning, shown from lock on */
-    uint32_t amp_driven; /* the DAC's code as driven, AMP[20:16] (read-only) */
     unsigned long t_ns, t_restart;
     int restarted, lol_st, warn_st, lol_seen_step;
     /* faults */
@@ -54,10 +53,9 @@ static void fake_init(struct fake *f, const struct step *s, int n)
     f->ovr = (SQC_OVR_ICP_RESET << SQC_OVR_ICP_SHIFT) | (SQC_OVR_TRIM_RESET << SQC_OVR_TRIM_SHIFT);
     f->amp = (SQC_AMP_CODE_RESET << SQC_AMP_CODE_SHIFT) | (SQC_AMP_WAIT_RESET << SQC_AMP_WAIT_SHIFT);
     f->codes = (6u << SQC_CODES_BAND_SHIFT) | (5u << SQC_CODES_TBAND_SHIFT)
-             | (SQC_TRIM_CODE(9u, 29u) << SQC_CODES_TRIM_SHIFT) | (257u << SQC_CODES_COUNT_SHIFT);
+             | (257u << SQC_CODES_COUNT_SHIFT) | (19u << SQC_CODES_AMP_SHIFT);
     f->trimf = (27u << SQC_TRIMF_FLIP_Q_SHIFT) | (31u << SQC_TRIMF_FLIP_QB_SHIFT)
-             | (9u << SQC_TRIMF_COARSE_SHIFT);
-    f->amp_driven = 19u;
+             | (9u << SQC_TRIMF_COARSE_SHIFT) | (SQC_TRIM_CODE(9u, 29u) << SQC_TRIMF_TRIM_SHIFT);
     f->sense = 1u;
     f->lol_seen_step = -1;
 }
@@ -131,7 +129,7 @@ static int fake_read(void *ctx, uint32_t addr, uint32_t *data)
     case SQC_A_STATUS: *data = fake_status(f); break;
     case SQC_A_CODES: *data = fake_step(f) >= 0 ? f->codes : 0u; break;
     case SQC_A_TRIMF: *data = f->trimf; break;
-    case SQC_A_AMP: *data = (f->amp & ~f->amp_stuck0) | (f->amp_driven << SQC_AMP_DRIVEN_SHIFT); break;
+    case SQC_A_AMP: *data = f->amp & ~f->amp_stuck0; break;
     default: break;
     }
     return 0;
@@ -230,14 +228,14 @@ static void test_ok(void)
     check(t, "returns SQC_OK", rc == SQC_OK);
     check(t, "ready, state READY, no failure", r.ready == 1u && r.state == SQC_S_READY && r.fail == 0u);
     check(t, "locked", r.locked == 1u);
-    check(t, "band 6, tail 5, trim {9, 29}, count 257 from CODES, amplitude code 19 from AMP",
+    check(t, "band 6, tail 5, count 257, amplitude code 19 from CODES, trim {9, 29} from TRIMF",
           r.band == 6u && r.tail == 5u && r.trim == SQC_TRIM_CODE(9u, 29u) && r.count == 257u
           && r.amp == 19u);
     check(t, "the trim's segments from the full code", SQC_TRIM_COARSE(r.trim) == 9u
           && SQC_TRIM_FINE(r.trim) == 29u);
     check(t, "no amplitude warning", r.amp_low == 0u);
     check(t, "sense 1, qflip 0 from STATUS", r.sense == 1u && r.qflip == 0u);
-    check(t, "flip codes and the coarse code kept from TRIMF", SQC_FIELD(r.trimf, TRIMF, FLIP_Q) == 27u
+    check(t, "flip codes and the coarse code from TRIMF", SQC_FIELD(r.trimf, TRIMF, FLIP_Q) == 27u
           && SQC_FIELD(r.trimf, TRIMF, FLIP_QB) == 31u && r.flip_q == 27u && r.flip_qb == 31u
           && r.coarse == 9u);
     check(t, "lock seen at poll 9, ready at poll 12", r.lock_polls == 9u && r.polls == 12u);
@@ -318,7 +316,7 @@ static void test_amp_low(void)
 
     fake_init(&f, s_ok, N(s_ok));
     f.amp_low = 1u;
-    f.amp_driven = 31u;
+    f.codes = (f.codes & ~(SQC_CODES_AMP_MASK << SQC_CODES_AMP_SHIFT)) | (31u << SQC_CODES_AMP_SHIFT);
     rc = run(&f, 0, &r);
     check(t, "a warning, not a failure: SQC_OK", rc == SQC_OK && r.ready == 1u);
     check(t, "the warning and code 31 reported", r.amp_low == 1u && r.amp == 31u);

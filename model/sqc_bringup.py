@@ -45,7 +45,7 @@ class Config(ctypes.Structure):  # sqc_config_t
 
 RESULT_FIELDS = ("status", "codes", "trimf", "state", "fail", "ready", "locked", "lol", "warn",
                  "band", "tail", "trim", "sense", "qflip", "count", "polls", "lock_polls",
-                 "waited_us", "amp", "amp_low", "ampr", "coarse", "flip_q", "flip_qb")
+                 "waited_us", "amp", "amp_low", "coarse", "flip_q", "flip_qb")
 
 
 class Result(ctypes.Structure):  # sqc_result_t

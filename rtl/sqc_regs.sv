@@ -15,17 +15,18 @@
 //                   5 AMP_RANGE  [11] sense (last first read)  [12] qflip (as driven)
 //                   [13] amplitude low: code 31 read below the target, a warning (the amplitude
 //                   step's, cleared by a restart)
-//   0x0C CODES  ro  [3:0] band  [7:4] tail code  [17:8] trim, the full code as driven {coarse
-//                   [17:14], fine [13:8]}  [27:18] last band-search count
+//   0x0C CODES  ro  [3:0] band  [7:4] tail code  [25:16] last band-search count  [30:26] amplitude
+//                   code (as driven)
 //   0x10 TRIMF  ro  [5:0] fine flip code, chop phase Q  [13:8] fine flip code, chop phase Qb
-//                   [19:16] the coarse code the search chose (reset 8)
+//                   [19:16] the coarse code the search chose  [29:20] trim, the full code as
+//                   driven {coarse [29:26], fine [25:20]}
 //   0x14 AMP    rw  [4:0] amplitude override code (reset 16)  [12:8] the amplitude step's
-//                   settling wait a code, reference cycles (reset 8: 64 ns)  [20:16] amplitude
-//                   code as driven (read-only)
+//                   settling wait a code, reference cycles (reset 8: 64 ns)
 // Any other address answers with PSLVERR and reads 0.
 // (The trim's second cut widened the trim to 10 bits: OVR's qflip moved from [16] to [20] and
-// its pump code from [22:20] to [26:24], CODES's count from [25:16] to [27:18], and the
-// amplitude code as driven from CODES [30:26] to AMP [20:16]: CODES has no room for it.)
+// its pump code from [22:20] to [26:24]; the trim in force moved from CODES [13:8], which now
+// reads 0, to TRIMF [29:20], beside the search's coarse and flip codes: CODES has no room for
+// ten bits.)
 module sqc_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -98,7 +99,7 @@ module sqc_regs (
       restart      <= 1'b0;
       ovr_band     <= 4'd0;
       ovr_tail     <= 4'd0;
-      ovr_trim     <= {4'd8, 6'd32};
+      ovr_trim     <= 10'd544;  // {8, 32}
       ovr_qflip    <= 1'b0;
       icp          <= 3'd4;
       amp_ovr_code <= 5'd16;
@@ -146,9 +147,9 @@ module sqc_regs (
         A_OVR: prdata = {5'd0, icp, 3'd0, ovr_qflip, 2'd0, ovr_trim, ovr_tail, ovr_band};
         A_STATUS:
         prdata = {18'd0, amp_low, qflip, sense, fail, state, locked, warn_st, lol_st, ready};
-        A_CODES: prdata = {4'd0, count, trim, tband, band};
-        A_TRIMF: prdata = {12'd0, coarse, 2'd0, flip_qb, 2'd0, flip_q};
-        A_AMP: prdata = {11'd0, amp_code, 3'd0, amp_wait, 3'd0, amp_ovr_code};
+        A_CODES: prdata = {1'd0, amp_code, count, 8'd0, tband, band};
+        A_TRIMF: prdata = {2'd0, trim, coarse, 2'd0, flip_qb, 2'd0, flip_q};
+        A_AMP: prdata = {19'd0, amp_wait, 3'd0, amp_ovr_code};
         default: prdata = 32'd0;
       endcase
   end

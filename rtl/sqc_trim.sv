@@ -16,10 +16,14 @@
 // or chop change.
 // 1. Coarse, once, from both chop phases: v_ref at the trim's bottom end {0, 0}, then a 4-trial
 //    binary search at fine code 32 + H: for bit = 3..0, trial c = t + 2^bit - 1 (never over 14);
-//    v equal to v_ref puts the null above that trial, t = t + 2^bit. The coarse code k = t is
-//    the count of trials below the null: the null lies within about half a coarse step of
-//    {k, 32}, with H half a coarse step in fine codes. (v_ref = 0, the null at the bottom end:
-//    no trial reads 0 there, k = 0.)
+//    v equal to v_ref puts the null above that trial, t = t + 2^bit. The coarse code k = t
+//    counts the trials that read v_ref, those more than the offset o below the null (one in
+//    the dead zone reads 0); so at k the null lies in (32 + H - S + o, 32 + H + o] in fine
+//    codes, S the coarse step in fine codes, and the two flips, o either side of it, in
+//    (32 + H - S, 32 + H + 2 o]. H = 2 keeps them in 0..63 with S = 23 (0.40 % of C_m) up to
+//    o = 14.5 codes (1.3 deg at ff); H = 10, half a coarse step, loses the top flip past 63 from
+//    o = 10.5 codes (0.95 deg at ff). (v_ref = 0, the null at the bottom end: no trial reads 0
+//    there, k = 0.)
 // 2. Fine, at coarse code k, in chop phase 0 and then 1: the decisions at f = 0 and f = 63
 //    (equal: the flip lies past an end, TRIM_RANGE), then a binary search for the highest f
 //    whose decision equals f = 0's. The flip lies between that code and the next.
@@ -31,7 +35,7 @@
 module sqc_trim #(
     parameter int SETTLE = 8,  // reference cycles after a code or chop change (64 ns; 2-7 % of a jump of the tanks' phase is still to come 15.5 ns after it: design note, the iq bench's CPU and wall time)
     parameter int NDEC   = 8,  // decisions a reading
-    parameter int H      = 10  // half a coarse step in fine codes: the coarse trials' fine code is 32 + H (0..31)
+    parameter int H      = 2   // the coarse trials' fine code is 32 + H (0..31): 2, not half a coarse step (10), since a trial in the dead zone counts as past the null and lifts the fine window by the offset (design note: logic, the coarse trials' dead zone)
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -172,17 +172,19 @@ class Harness:
                     sense=(s >> 11) & 1, qflip=(s >> 12) & 1, amp_low=(s >> 13) & 1)
 
     async def codes(self):
-        """The codes in force: CODES (band, tail, the full trim code, the last count) and the
-        amplitude code as driven (AMP[20:16])."""
+        """The codes in force: CODES (band, tail, the last count, the amplitude code) and the
+        full trim code {coarse, fine} from TRIMF[29:20]."""
         c = await self.read(A_CODES)
-        a = await self.read(A_AMP)
-        return dict(band=c & 15, tail=(c >> 4) & 15, trim=(c >> 8) & 1023, count=(c >> 18) & 1023,
-                    amp=(a >> 16) & 31)
+        f = await self.read(A_TRIMF)
+        return dict(band=c & 15, tail=(c >> 4) & 15, trim=(f >> 20) & 1023, count=(c >> 16) & 1023,
+                    amp=(c >> 26) & 31)
 
     async def trimf(self):
-        """TRIMF: the fine flip codes of chop phases Q and Qb, the coarse code the search chose."""
+        """TRIMF: the fine flip codes of chop phases Q and Qb, the coarse code the search chose
+        and the full trim code in force."""
         f = await self.read(A_TRIMF)
-        return dict(flip_q=f & 63, flip_qb=(f >> 8) & 63, coarse=(f >> 16) & 15)
+        return dict(flip_q=f & 63, flip_qb=(f >> 8) & 63, coarse=(f >> 16) & 15,
+                    trim=(f >> 20) & 1023)
 
 
 def new_plant(**kw):

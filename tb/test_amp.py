@@ -95,7 +95,7 @@ async def search_each_corner(dut):
             f"{tr.ctrl_bad} cycles otherwise")
         chk(f"{corner}: on to SENSE, no failure, no warning, code read back",
             h.state() in ("SENSE", "BAND_SEARCH") and st["fail"] == "none" and st["amp_low"] == 0
-            and c["amp"] == got, f"state {h.state()}, {st['fail']}, warning {st['amp_low']}, AMP {c['amp']}")
+            and c["amp"] == got, f"state {h.state()}, {st['fail']}, warning {st['amp_low']}, CODES {c['amp']}")
         h.task.cancel()
 
 
@@ -203,7 +203,7 @@ async def override(dut):
         c = await h.codes()
         if val(dut.amp_code) != code or c["amp"] != code:
             bad.append((code, val(dut.amp_code), c["amp"]))
-    chk("override: every code written drives amp_code and reads back in AMP", not bad, bad)
+    chk("override: every code written drives amp_code and reads back in CODES", not bad, bad)
     await h.until(lambda: h.state() not in ("RESET", "BIAS_WAIT", "AMP_CAL"), 400)
     st = await h.status()
     n = tr.span()

@@ -15,8 +15,7 @@ from gen_tail_map import read_map  # noqa: E402  the table the SPICE benches rea
 OVR_RESET = (4 << 24) | (TRIM_RESET << 8)  # pump code 4, trim {8, 32}
 OVR_BITS = 0x0713_FFFF  # band, tail, trim [17:8], qflip [20], pump code [26:24]
 AMP_REG_RESET = (8 << 8) | AMP_RESET  # settling wait 8 cycles, override code 16
-AMP_RW_BITS = 0x1F1F    # override code and wait; [20:16] the code as driven, read-only
-TRIMF_RESET = 8 << 16   # flips 0, the coarse code 8
+TRIMF_RESET = (TRIM_RESET << 20) | (8 << 16)  # trim {8, 32} in force, the coarse code 8, flips 0
 
 
 def unknown(dut):
@@ -65,17 +64,14 @@ async def register_access(dut):
     r = {a: await h.read(a) for a in (A_CTRL, A_OVR, A_AMP, A_CODES, A_TRIMF)}
     chk("reset: CTRL 0, OVR pump code 4 and trim {8, 32}", r[A_CTRL] == 0 and r[A_OVR] == OVR_RESET,
         f"CTRL {r[A_CTRL]:#x}, OVR {r[A_OVR]:#x}")
-    chk("reset: AMP settling wait 8, override code 16, code as driven 16",
-        r[A_AMP] == AMP_REG_RESET | (val(dut.amp_code) << 16) and val(dut.amp_code) == AMP_RESET,
-        f"AMP {r[A_AMP]:#x}")
-    chk("reset: CODES trim {8, 32}, TRIMF flips 0 and coarse code 8",
-        (r[A_CODES] >> 8) & 1023 == TRIM_RESET and r[A_TRIMF] == TRIMF_RESET,
+    chk("reset: AMP settling wait 8, override code 16", r[A_AMP] == AMP_REG_RESET, f"AMP {r[A_AMP]:#x}")
+    chk("reset: TRIMF trim {8, 32}, coarse code 8, flips 0; CODES [15:8] reads 0",
+        r[A_TRIMF] == TRIMF_RESET and (r[A_CODES] >> 8) & 255 == 0,
         f"CODES {r[A_CODES]:#x}, TRIMF {r[A_TRIMF]:#x}")
     for pat in (0xFFFF_FFFF, 0x0000_0A15, 0x0000_150A):
         await h.write(A_AMP, pat)
         got = await h.read(A_AMP)
-        chk(f"AMP write {pat:#010x} reads back its fields, the code as driven in [20:16]",
-            got == (pat & AMP_RW_BITS) | (val(dut.amp_code) << 16), f"{got:#010x}")
+        chk(f"AMP write {pat:#010x} reads back its fields", got == pat & 0x1F1F, f"{got:#010x}")
     await h.write(A_AMP, AMP_REG_RESET)
     for pat in (0xFFFF_FFFF, 0x0102_A5A5, 0x0410_5A5A):
         await h.write(A_OVR, pat)

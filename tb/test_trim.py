@@ -6,10 +6,10 @@ import random
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, Timer
 
-from sqc_tb import A_CODES, A_CTRL, A_OVR, A_TRIMF, TRIM_RESET, Checks, Harness, new_plant, val
+from sqc_tb import A_CTRL, A_OVR, TRIM_RESET, Checks, Harness, new_plant, val
 
 TRIM_BUDGET = 750  # reference cycles: 6 us (plan: Modes)
-H = 10             # rtl/sqc_trim.sv's default: the coarse trials' fine code is 32 + H
+H = 2              # rtl/sqc_trim.sv's default: the coarse trials' fine code is 32 + H
 E_BUDGET = 0.25    # deg: the error budget's quantisation (architecture: Trim, second cut); the
                    # gate before the segmented trim was one step of the old plant, 0.30-0.46 deg
 S_NEXT = 2         # sqc_trim's state that ends a reading (state_t: S_IDLE, S_READ, S_NEXT)
@@ -145,10 +145,10 @@ async def trimmed(dut, chk, label, **kw):
         f"code {code_str(t)} (null at fine {p.det.null_fine(t >> 6):.2f}), {e:+.3f} deg "
         f"({abs(e) / p.det.step:.2f} fine steps of {p.det.step:.3f} deg); coarse {f['coarse']}, "
         f"flips Q {f['flip_q']}, Qb {f['flip_qb']}, offset {p.det.off:+.2f} deg")
-    chk(f"{label}: CODES and TRIMF report the code, the coarse code and the flips",
-        c["trim"] == t and f["coarse"] == t >> 6 == val(dut.u_trim.coarse)
+    chk(f"{label}: TRIMF reports the code, the coarse code and the flips",
+        c["trim"] == f["trim"] == t and f["coarse"] == t >> 6 == val(dut.u_trim.coarse)
         and (f["flip_q"], f["flip_qb"]) == (val(dut.u_trim.flip_q), val(dut.u_trim.flip_qb)),
-        f"CODES trim {c['trim']}, TRIMF {f}, driven {t}")
+        f"TRIMF {f}, driven {t}")
     mirror(chk, label, dut, tr)
     n = (tr.t_out or h.k) - (tr.t_in or h.k)
     chk(f"{label}: trim within 6 us", 0 < n <= TRIM_BUDGET, f"{n} cycles = {n * 8e-3:.2f} us")
@@ -237,8 +237,8 @@ async def trim_out_of_range(dut):
 @cocotb.test()
 async def trim_reset_mid_search(dut):
     """Reset asserted during the search, in its coarse part and in chop phase Qb's fine part:
-    the trim's code, chop, coarse code and flips at their reset values at once (and in CODES
-    and TRIMF once released), then a whole start and search to READY."""
+    the trim's code, chop, coarse code and flips at their reset values at once (and in TRIMF
+    once released), then a whole start and search to READY."""
     chk = Checks("trim", dut)
     for at, what in ((40, "coarse part"), (320, "fine part, chop phase Qb")):
         h = Harness(dut, new_plant(corner="tt", seed=130 + at))
@@ -265,8 +265,8 @@ async def trim_reset_mid_search(dut):
         dut.rst_n.value = 1
         await h.cycles(4)
         c, f = await h.codes(), await h.trimf()
-        chk(f"reset in the {what}: CODES and TRIMF at reset once released",
-            c["trim"] == TRIM_RESET and f == dict(flip_q=0, flip_qb=0, coarse=8), f"{c}, {f}")
+        chk(f"reset in the {what}: TRIMF at reset once released",
+            c["trim"] == TRIM_RESET and f == dict(flip_q=0, flip_qb=0, coarse=8, trim=TRIM_RESET), f"{c}, {f}")
         tr.t_in = tr.t_out = None
         tr.chops, tr.readings = [], []
         await h.until(lambda: h.state() in ("READY", "FAIL"), 2500)

@@ -17,17 +17,38 @@ sqc_rc_t rc = sqc_bringup(&io, NULL, &r);   /* NULL: full calibration, pump code
   non-zero for an error (PSLVERR, or the host's own bus fault); `wait_us(ctx, us)` returns
   after at least `us` microseconds.
 - `sqc_config_t` holds what the sequence runs with: the CTRL override and detector-off bits,
-  the override values (band, tail code, trim, qflip, amplitude code 0-31), the pump current
-  code (0-7) and the amplitude step's settling wait a code (0-31 reference cycles).
-  `SQC_CONFIG_DEFAULT` is full calibration: no override, detector on, trim 32, pump code 4,
+  the override values (band, tail code, the full 10-bit trim code `SQC_TRIM_CODE(c, f)`, coarse
+  c 0-15 and fine f 0-63, qflip, amplitude code 0-31), the pump current code (0-7) and the
+  amplitude step's settling wait a code (0-31 reference cycles).
+  `SQC_CONFIG_DEFAULT` is full calibration: no override, detector on, trim {8, 32}, pump code 4,
   amplitude code 16 (used only with its override) and a wait of 8 cycles (64 ns). A
   configuration built by hand sets the wait too: 0 leaves the peak detector one cycle.
 - `sqc_result_t` is the end state, written on every return: STATUS, CODES and TRIMF as last
   read, and from them the state, failure code, ready, locked, the sticky loss-of-lock and
-  vc-near-an-end flags, band, tail code, trim code, rotation sense, qflip and the last
-  band-search count, the core-current DAC's code and the amplitude-low warning; the polls
-  taken, the poll that first saw lock, and the waits summed.
+  vc-near-an-end flags, band, tail code, the full trim code in force (TRIMF), rotation sense,
+  qflip and the last band-search count, the core-current DAC's code and the amplitude-low
+  warning, the coarse code the trim search chose and its two fine flip codes (TRIMF); the
+  polls taken, the poll that first saw lock, and the waits summed.
   `sqc_rc_name()` gives a code's name.
+
+## The registers
+
+The logic's APB registers (rtl/sqc_regs.sv, whose header comment is the reference; 32-bit,
+byte addresses, no wait states; any other address answers PSLVERR and reads 0). The trim code
+is 10 bits, {coarse c[3:0], fine f[5:0]}: c units on core I's main tank and 15 - c on Q's, f on
+I's tapped bank and 63 - f on Q's; reset and untrimmed {8, 32} (0x220).
+
+| address | name | access | fields |
+|---|---|---|---|
+| 0x00 | CTRL | rw | [0] band override, [1] tail-map bypass, [2] trim override, [3] qflip override, [4] detector off, [5] amplitude code override, [8] restart (write 1; reads 0) |
+| 0x04 | OVR | rw | [3:0] band, [7:4] tail code, [17:8] trim {coarse [17:14], fine [13:8]} (reset {8, 32}), [20] qflip, [26:24] pump current code (reset 4) |
+| 0x08 | STATUS | ro | [0] ready, [1] loss of lock (sticky, write 1 clears), [2] vc near an end while locked (sticky, write 1 clears), [3] locked, [7:4] state, [10:8] failure, [11] sense, [12] qflip, [13] amplitude low |
+| 0x0C | CODES | ro | [3:0] band, [7:4] tail code, [25:16] last band-search count, [30:26] amplitude code ([15:8] read 0: the trim code is TRIMF's) |
+| 0x10 | TRIMF | ro | [5:0] fine flip code, chop phase Q, [13:8] fine flip code, chop phase Qb, [19:16] the coarse code the search chose (reset 8), [29:20] the full trim code in force {coarse [29:26], fine [25:20]} |
+| 0x14 | AMP | rw | [4:0] amplitude override code (reset 16), [12:8] the amplitude step's wait a code (reset 8) |
+
+With the trim's second cut (10 bits), OVR's qflip moved from [16] to [20], its pump code from
+[22:20] to [26:24], and the trim code in force from CODES [13:8] to TRIMF [29:20].
 
 ## The sequence
 
@@ -60,7 +81,7 @@ the host's codes so that no earlier value moved.
 | 0 | SQC_OK | READY: locked at 4.0 GHz, I/Q trimmed, the rotation sense read again after trim and the outputs in the order I, Q, Ib, Qb | start the link; watch STATUS's sticky flags: loss of lock (the logic searches again by itself and ready drops meanwhile) and vc near an end (recalibrate at a link idle) |
 | 1 | SQC_ERR_BAND | the band search found no band whose count lies within 4 counts (62 MHz at 4.0 GHz) of the target, or the divide-by-16 tap does not run | check the reference (125 MHz) and supply; a repeat that fails again means the oscillator's range misses 4.0 GHz or its divider is dead: the part is out of its range |
 | 2 | SQC_ERR_LOCK_TIMEOUT | no lock within 10 us of the restart (the host's count), or the logic's own limit reached; also a lock lost and not found again within 16 us | check the reference; retry once; a pump code (`icp`) other than 4 may be tried; `r.state` says where the sequence was |
-| 3 | SQC_ERR_TRIM_RANGE | the I/Q trim reached an end of its 64 codes without the detector's decision turning: the untrimmed I/Q error is past the trim's reach | the clock runs locked but the quadrature is not trimmed; the link may run degraded with the trim overridden (CTRL trim override, OVR trim) or the part be rejected |
+| 3 | SQC_ERR_TRIM_RANGE | at the coarse code the search chose, a chop phase read the same decision at fine codes 0 and 63: the untrimmed I/Q error, or that phase's flip, is past the trim's reach | the clock runs locked but the quadrature is not trimmed; the link may run degraded with the trim overridden (CTRL trim override, OVR trim) or the part be rejected |
 | 4 | SQC_ERR_SENSE | the two reads of the rotation sense disagreed (at the start, after a band change, or after trim): the rotation is marginal | retry; a repeat means the oscillator is not in a steady quadrature mode; the output order may be forced with the qflip override |
 | 5 | SQC_ERR_READY_TIMEOUT | locked within 10 us, but not READY by 16 us (the trim or the sense re-read did not finish) | retry; `r.state` says where it stopped |
 | 6 | SQC_ERR_BUS | a register access failed, OVR or CTRL read back other than written, or STATUS held what the logic cannot hold (no such state or failure code, a failure code outside FAIL, ready outside READY) | the register path is broken (clock, reset, address decode): no other field of the result is to be trusted |
