@@ -24,6 +24,10 @@ OUTPUTS = ["prdata", "pready", "pslverr", "band", "tband", "trim", "qflip", "for
            "icp", "chop", "det_en", "amp_code", "ready"]
 AMP_RESET = 16  # amp_code from reset, and the AMP register's override code
 TRIM_RESET = (8 << 6) | 32  # the full trim code {coarse, fine} from reset: {8, 32}
+# the error left after the trim, deg: the error budget's quantisation (architecture: Trim, second
+# cut). The gate before the segmented trim was one step of the old plant, 0.30-0.46 deg; one fine
+# step now (0.09-0.19 deg) is under the comparator noise's reach (0.17 deg a decision)
+TRIM_E_BUDGET = 0.25
 
 
 class Checks:

@@ -15,7 +15,7 @@ from cocotb.utils import get_sim_time
 
 from sqc_bringup import Bringup
 from sqc_plant import Plant
-from sqc_tb import A_CTRL, FAILS, STATES, Harness, new_plant, val
+from sqc_tb import A_CTRL, FAILS, STATES, TRIM_E_BUDGET, Harness, new_plant, val
 
 CTRL_RESTART = 1 << 8
 PAST_REACH_PCT = 0.5  # % of C_m: the tanks' difference past the trim's reach from its mid code
@@ -85,8 +85,9 @@ async def bringup_cases(dut):
                 misses.append(f"ready but fb at {f_fb / 1e6:.4f} MHz")
             if not p.order_ok(val(dut.qflip)):
                 misses.append("ready with the outputs out of order (I, Q, Ib, Qb)")
-            if abs(p.det.error(val(dut.trim))) > p.det.step:
-                misses.append(f"ready with {p.det.error(val(dut.trim)):+.3f} deg after trim")
+            if abs(p.det.error(val(dut.trim))) > TRIM_E_BUDGET:
+                misses.append(f"ready with {p.det.error(val(dut.trim)):+.3f} deg after trim "
+                              f"(budget {TRIM_E_BUDGET} deg)")
             if not val(dut.ready):
                 misses.append("the logic's ready output is low")
         if seen["t_restart"] is None:

@@ -6,12 +6,11 @@ import random
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, Timer
 
-from sqc_tb import A_CTRL, A_OVR, TRIM_RESET, Checks, Harness, new_plant, val
+from sqc_tb import A_CTRL, A_OVR, TRIM_E_BUDGET, TRIM_RESET, Checks, Harness, new_plant, val
 
 TRIM_BUDGET = 750  # reference cycles: 6 us (plan: Modes)
 H = 2              # rtl/sqc_trim.sv's default: the coarse trials' fine code is 32 + H
-E_BUDGET = 0.25    # deg: the error budget's quantisation (architecture: Trim, second cut); the
-                   # gate before the segmented trim was one step of the old plant, 0.30-0.46 deg
+E_BUDGET = TRIM_E_BUDGET  # deg (tb/sqc_tb.py)
 S_NEXT = 2         # sqc_trim's state that ends a reading (state_t: S_IDLE, S_READ, S_NEXT)
 OVR_ICP = 4 << 24  # the pump's reset code, kept in every OVR write
 
