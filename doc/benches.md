@@ -1453,8 +1453,13 @@ at 1 ps resolution and reads the DUT's controls back for the next period:
 - the PFD (up set by ref, dn by fb, both reset by the corner's reset pulse), the pump and a
   type-II filter (I_cp R1 from the pfdcp bench, C1 from the plan's f_c, C2 = C1/20), with an
   optional static offset (a pump mismatch: the loop settles with up XOR dn that wide);
-- the detector: dec = (s p e(t) + o + n > 0), e(t) the I/Q error falling one trim step a code,
-  s the chop sign, p the output order, o the offset after the multiplier, n Gaussian;
+- the detector: dec = (s p e + o + n > 0) over the segmented trim's 10-bit code {c, f}:
+  e = k (m + s_c (c - 8) + s_f (f - 32)), the I/Q coupling k (row iq_per_pct_tank_c: 6.887 /
+  10.79 / 5.178 deg per % at tt / ss / ff) times the tanks' difference, m the main tanks'
+  mismatch (% of C_m; a case gives it, or the untrimmed error m k), s_c = 0.40 % a coarse code
+  and s_f = 0.0175 % a fine code (plan values: 0.121 / 0.189 / 0.091 deg a fine code, beside
+  the row trim_step_flip's 0.126 / 0.188 / 0.093); s the chop sign, p the output order, o the
+  offset after the multiplier, n Gaussian (0.17 deg);
 - the rotation sense (steady, reversed at each band change, or random each cycle) and the
   near_lo / near_hi comparators.
 Its figures come from tests/cases/plant_<corner>.toml, each line with its source (the sign-off
@@ -1473,10 +1478,25 @@ run of b460b66, or a plan value). model/tests/test_sqc_plant.py checks it on kno
   6 us, tail code from the map. R5: the tap at 250 MHz x (1 + d) for d = -5, -2.5, 0, +2.5,
   +5 % and three seeded random values, random phase, 5 ps rms jitter: each count 256 (1 + d)
   +- 1. A band table moved x 1.15 or x 0.85 (target outside every band) and a stopped tap: BAND.
-- trim: at each corner with the stated offset (1.0 deg) and untrimmed error (-1.18 deg), and at
-  tt with offsets of +-1 and +-2 deg and errors from -9 to +8 deg: the error at the final code
-  within one trim step, chop phase Q then Qb, within 6 us. Errors of +-14 deg (past the range):
-  TRIM_RANGE. Detector off and trim override: no search, ready with the code given.
+- trim (the segmented trim's search, rtl/sqc_trim.sv: the coarse code once from both chop
+  phases, then each chop phase's fine flip, the midpoint). Every case that calibrates checks:
+  ready; the error at the final code within 0.25 deg (the error budget's quantisation; before
+  the segmented trim the gate was one step of the old plant, 0.30-0.46 deg, and one fine step,
+  0.09-0.19 deg, is now under the comparator noise's reach); TRIMF's code, coarse code and
+  flips against the logic's registers; the RTL's 26 readings (code and chop phase in order) and
+  its result against the search written again in Python (tb/test_trim.py) replayed on the RTL's
+  own decisions; within 6 us; the chop phases 0, 1 at each of the five coarse codes, then fine
+  Q, then Qb. Cases: each corner with the stated offset (1.0 deg) and untrimmed error (-1.18
+  deg); tt with offsets from -2 to +2 deg and untrimmed errors from -20 to +22 deg; the null,
+  chop 1's flip and chop 0's flip on a coarse trial {c, 32 + H} at tt (c 3), ss (11) and ff (7),
+  where the trial reads at chance (coarse code c or c + 1 chosen); flips far apart (offset +-2
+  deg at tt, 3 deg at ss: 30-33 fine codes apart, within 3 of 2 o / step); past the reach:
+  the tanks 0.5 % of C_m past either end and an offset of 2 deg at ff (a chop phase's flip past
+  the fine window), each TRIM_RANGE with the reset code {8, 32} driven and the same readings as
+  the search's; reset asserted in the search's coarse part and in chop phase Qb's fine part
+  (code, chop, coarse code, flips and the search's state at reset at once, TRIMF at reset once
+  released, then a whole start to READY); detector off and the trim overridden ({3, 17}): no
+  search, ready with the code given.
 - lock: R6 at tt, ss, ff: in lock with 10 ps rms jitter on every divider edge for 3000 / 1500 /
   1500 cycles, never flagged; fb 0.3, 1 and 2 % off either way (vc railed): the flag within
   2 / eps + 16 cycles, ready dropped, BAND_SEARCH again, ready again with the flag kept. Static
@@ -1484,9 +1504,11 @@ run of b460b66, or a plan value). model/tests/test_sqc_plant.py checks it on kno
   100 ps delay, LOCK_TIMEOUT at 150 ps. A band forced two steps away locks near a window end:
   the warning is set.
 - regs: every output known (no X or Z) from the assertion of reset, through it and for 300
-  cycles after; reset values; read-back of CTRL and OVR; CODES and TRIMF read-only; PSLVERR on
+  cycles after; reset values (the trim search's coarse code 8, flips 0 and code {8, 32}, and
+  TRIMF's); read-back of CTRL, OVR and AMP; CODES and TRIMF read-only; PSLVERR on
   unmapped addresses; band override over all 16 bands with the tail code of
-  spice/sqc_tail_map.txt, tail-map bypass, trim, qflip and pump-code overrides, detector off;
+  spice/sqc_tail_map.txt, tail-map bypass, trim (full codes {0, 0} to {15, 63}), qflip and
+  pump-code overrides, detector off;
   a failure's code in STATUS, restart, and the sticky loss-of-lock flag with its write-1 clear.
 
 **What it prints.** `lint_warnings` and `synth_problems`, then `checks_<bench>` and
@@ -1496,8 +1518,10 @@ stays listed, never dropped), then `benches` (benches that ran: row logic_covera
 disagrees with spice/sqc_tail_map.txt: row logic_bench), `cpu_s` and `wall_s`. A missing Icarus,
 Verilator, Yosys or cocotb, a failed build, or a bench that leaves no results is an error exit.
 
-**Fault.** tests/faults/trim_midpoint_one_phase.patch ends the trim on the Qb phase's flip code
-instead of the midpoint; the trim bench's cases with an offset fail (7 misses).
+**Fault.** tests/faults/trim_midpoint_one_phase.patch ends the trim on the Qb phase's fine flip
+code instead of the midpoint; the trim bench's cases with an offset fail (49 misses:
+`python3 benches/rtl.py trim` on a patched copy of f483b4b, `git archive`, `patch -p1`,
+2026-12-23).
 
 ## Planted circuit faults
 
@@ -1554,10 +1578,11 @@ Two cases:
   SQC_OK with ready set; checked besides: fb at 125 MHz within 100 ppm, the outputs in the
   order I, Q, Ib, Qb, the error at the final trim code within one trim step, the logic's ready
   output high;
-- a trim out of range (seed 302): the untrimmed I/Q error set to 40 trim steps at the corner,
-  8 steps past the 32 the trim reaches from its mid code (+14.2 deg at tt against a reach of
-  11.3 deg, as the rtl bench's TRIM_RANGE case has +-14 deg): must return SQC_ERR_TRIM_RANGE
-  with ready low.
+- a trim out of range (seed 302): the main tanks 0.5 % of C_m past the trim's reach from its
+  mid code {8, 32} (4.26 % against 3.76 %: +29.3 / +46.0 / +22.1 deg untrimmed at tt / ss /
+  ff), as the rtl bench's TRIM_RANGE case has it: must return SQC_ERR_TRIM_RANGE with ready
+  low;
+- no amplitude code under its target (seed 303): must return SQC_ERR_AMP_RANGE.
 In both, the band, trim and qflip the C code reports must be the logic's outputs. It prints,
 for each case, the code (and the one wanted), the end state (state, failure, ready, locked,
 band, tail, trim, sense, qflip, count, the sticky flags), the polls (and the poll that first
@@ -1577,21 +1602,35 @@ Figures (`make bringup CORNER=tt`, `ss`, `ff` on commit 131dda6, 2026-12-21):
 About 5 CPU-s a corner. In the trim case at tt and ss the lock, the trim and its failure all
 fall between two polls, so the C code never sees the locked states (`lock at poll -`).
 
+With the segmented trim (`make bringup CORNER=tt`, `ss`, `ff` on the files of a1fbb0e,
+2026-12-23; the search's 26 readings take 442 reference cycles, 3.5 us, against 272 before):
+
+| corner | normal start | ready after restart | lock seen | trim out of range | polls |
+|---|---|---|---|---|---|
+| tt | SQC_OK: band 6, trim {8, 41}, flips 33 / 49, sense 1 | poll 12 (12.31 us) | poll 8 | SQC_ERR_TRIM_RANGE (4.26 % of C_m, +29.3 deg; reach 3.76 %) | 10 (10.28 us) |
+| ss | SQC_OK: band 3, trim {8, 38}, flips 33 / 43, sense 1 | poll 12 (12.31 us) | poll 9 | SQC_ERR_TRIM_RANGE (+46.0 deg) | 10 (10.28 us) |
+| ff | SQC_OK: band 9, trim {8, 44}, flips 34 / 54, sense 1 | poll 11 (11.30 us) | poll 8 | SQC_ERR_TRIM_RANGE (+22.1 deg) | 10 (10.28 us) |
+
+3.3-3.9 CPU-s a corner. READY stays within the host's 16 polls with 4 to spare. In the case
+past the reach every trial of the coarse search reads as the bottom end does, so the search
+takes coarse code 15 and stops in chop phase Q's fine ends.
+
 **make fw-test (in make test).** fw/test_bringup.c with sqc_bringup.c, built with the same flags
 into build/fw/test_bringup. A fake register file holds CTRL and OVR as sqc_regs does (restart
 reads 0, unused bits 0, PSLVERR on other addresses) and plays the sequencer from a script of
 states against the time since the last restart (time advances by the waits and by 24 ns a
 transfer). Paths: a normal start (code, end state from STATUS, CODES and TRIMF, poll counts,
-the writes in order: OVR with pump code 4 and trim 32, CTRL restart, the sticky flags cleared);
+the writes in order: OVR with pump code 4 and trim {8, 32}, CTRL restart, the sticky flags
+cleared; the full trim code, the coarse code and the flips from TRIMF);
 a configuration with overrides (OVR and CTRL words); BAND, SENSE, LOCK_TIMEOUT and TRIM_RANGE
 from the logic, each at the first poll that sees FAIL; LOCK_TIMEOUT by the count of polls (10,
 no sooner than 10 us after the restart) and a lock at 9.9 us that is still in time; READY_TIMEOUT
 (16 polls); a lock lost after lock, not found again (LOCK_TIMEOUT, loss-of-lock flag) and found
 again (SQC_OK, flag kept); bus faults (PSLVERR on a poll, on the restart, on the end codes; OVR
 read back wrong; STATUS with ready outside READY or a state outside the map); bad arguments (null
-out, io or callback; pump code 8, band 16, trim 64, qflip 2, restart in the configuration's
+out, io or callback; pump code 8, band 16, trim 1024, qflip 2, restart in the configuration's
 CTRL), which touch no register; the codes' names. Its last line is `N passed, N failed` (67
-checks on 131dda6), and it exits 1 on any failure. Under a second.
+checks on 131dda6, 87 on f483b4b), and it exits 1 on any failure. Under a second.
 
 ## flow
 
