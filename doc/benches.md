@@ -1688,6 +1688,12 @@ same figures to the last digit in 8 min 26 s under a load of 7 to 14 (2026-12-21
 configuration took 10 min 25 s under a load of about 6 (design note: flow, run time). The
 flow's `make lvs` was not run.
 
+With the segmented trim (`make flow` on the files of a1fbb0e, 2026-12-23, the machine shared
+with four other sessions): setup slack 0.130 ns at slow (ovr_trim_en to the analog output
+trim[0], through the override mux) and 2.23 ns at fast, hold slack 0.248 ns at slow and
+0.090 ns at fast, no violation of any kind, 2178 cells (21897 um2) in a core of 60808 um2
+(36.0 %), 12 min 35 s of wall time (946 CPU-s in the flow's steps).
+
 **Picture.** doc/img/logic_routed.png is the flow's own final routing picture (OpenROAD's
 save_images in the final report, build/flow/reports/sky130hd/sqc_logic/base/final_routing.webp.png)
 scaled to 512 pixels by flow/picture.py (`python3 flow/picture.py` after `make flow`; not run in
