@@ -59,10 +59,13 @@ static void decode(sqc_result_t *out)
     out->qflip = (st & SQC_STATUS_QFLIP) != 0u;
     out->band = SQC_FIELD(c, CODES, BAND);
     out->tail = SQC_FIELD(c, CODES, TBAND);
-    out->trim = SQC_FIELD(c, CODES, TRIM);
+    out->trim = SQC_FIELD(out->trimf, TRIMF, TRIM);
     out->count = SQC_FIELD(c, CODES, COUNT);
     out->amp = SQC_FIELD(c, CODES, AMP);
     out->amp_low = (st & SQC_STATUS_AMP_LOW) != 0u;
+    out->coarse = SQC_FIELD(out->trimf, TRIMF, COARSE);
+    out->flip_q = SQC_FIELD(out->trimf, TRIMF, FLIP_Q);
+    out->flip_qb = SQC_FIELD(out->trimf, TRIMF, FLIP_QB);
 }
 
 static sqc_rc_t configure(const sqc_io_t *io, const sqc_config_t *cfg)

@@ -20,7 +20,7 @@ extern "C" {
 #define SQC_A_OVR    0x04u /* rw: override values, pump current code */
 #define SQC_A_STATUS 0x08u /* ro, sticky flags write 1 to clear */
 #define SQC_A_CODES  0x0Cu /* ro: codes in force, last band-search count */
-#define SQC_A_TRIMF  0x10u /* ro: the trim's flip codes */
+#define SQC_A_TRIMF  0x10u /* ro: the trim code in force, the coarse code and flip codes of its search */
 #define SQC_A_AMP    0x14u /* rw: amplitude override code, the amplitude step's settling wait */
 
 /* CTRL */
@@ -33,19 +33,26 @@ extern "C" {
 #define SQC_CTRL_RESTART      (1u << 8) /* write 1: the sequence from RESET; reads 0 */
 #define SQC_CTRL_OVR_MASK     0x3Fu     /* the bits above that hold (not restart) */
 
+/* The trim code is 10 bits, {coarse c[3:0], fine f[5:0]} (the segmented trim: c units on core
+ * I's main tank and 15 - c on Q's, f on I's tapped bank and 63 - f on Q's); its reset and
+ * untrimmed value is {8, 32}. */
+#define SQC_TRIM_CODE(c, f)    ((((uint32_t)(c) & 0xFu) << 6) | ((uint32_t)(f) & 0x3Fu))
+#define SQC_TRIM_COARSE(code)  (((code) >> 6) & 0xFu)
+#define SQC_TRIM_FINE(code)    ((code) & 0x3Fu)
+
 /* OVR: fields as SHIFT and MASK (mask after the shift) */
 #define SQC_OVR_BAND_SHIFT  0u
 #define SQC_OVR_BAND_MASK   0xFu
 #define SQC_OVR_TAIL_SHIFT  4u
 #define SQC_OVR_TAIL_MASK   0xFu
-#define SQC_OVR_TRIM_SHIFT  8u
-#define SQC_OVR_TRIM_MASK   0x3Fu
-#define SQC_OVR_QFLIP_SHIFT 16u
+#define SQC_OVR_TRIM_SHIFT  8u      /* the full trim code: fine [13:8], coarse [17:14] */
+#define SQC_OVR_TRIM_MASK   0x3FFu
+#define SQC_OVR_QFLIP_SHIFT 20u
 #define SQC_OVR_QFLIP_MASK  0x1u
-#define SQC_OVR_ICP_SHIFT   20u
+#define SQC_OVR_ICP_SHIFT   24u
 #define SQC_OVR_ICP_MASK    0x7u
-#define SQC_OVR_TRIM_RESET  32u /* reset value of ovr_trim: mid code */
-#define SQC_OVR_ICP_RESET   4u  /* reset value of icp: the middle of the pump's 3-bit code */
+#define SQC_OVR_TRIM_RESET  0x220u  /* reset value of ovr_trim: {8, 32}, the mid code */
+#define SQC_OVR_ICP_RESET   4u      /* reset value of icp: the middle of the pump's 3-bit code */
 
 /* AMP */
 #define SQC_AMP_CODE_SHIFT  0u  /* amplitude override code (core-current DAC, 0..31) */
@@ -73,8 +80,7 @@ extern "C" {
 #define SQC_CODES_BAND_MASK   0xFu
 #define SQC_CODES_TBAND_SHIFT 4u     /* tail code */
 #define SQC_CODES_TBAND_MASK  0xFu
-#define SQC_CODES_TRIM_SHIFT  8u
-#define SQC_CODES_TRIM_MASK   0x3Fu
+/* (bits 15:8, the 6-bit trim code before the segmented trim, read 0: the 10-bit code is TRIMF's) */
 #define SQC_CODES_COUNT_SHIFT 16u    /* last band-search count (256 at 4.0 GHz) */
 #define SQC_CODES_COUNT_MASK  0x3FFu
 #define SQC_CODES_AMP_SHIFT   26u    /* core-current DAC code, as driven */
@@ -85,6 +91,10 @@ extern "C" {
 #define SQC_TRIMF_FLIP_Q_MASK   0x3Fu
 #define SQC_TRIMF_FLIP_QB_SHIFT 8u   /* flip code, chop phase Qb */
 #define SQC_TRIMF_FLIP_QB_MASK  0x3Fu
+#define SQC_TRIMF_COARSE_SHIFT  16u  /* the coarse code the search chose (reset 8) */
+#define SQC_TRIMF_COARSE_MASK   0xFu
+#define SQC_TRIMF_TRIM_SHIFT    20u  /* the full trim code as driven: fine [25:20], coarse [29:26] */
+#define SQC_TRIMF_TRIM_MASK     0x3FFu
 
 #define SQC_FIELD(word, reg, name) (((word) >> SQC_##reg##_##name##_SHIFT) & SQC_##reg##_##name##_MASK)
 
@@ -128,7 +138,7 @@ typedef enum {
     SQC_OK = 0,                /* READY: locked, trimmed, sense read again after trim */
     SQC_ERR_BAND = 1,          /* no band brings 4.0 GHz into the fine range, or the tap is dead */
     SQC_ERR_LOCK_TIMEOUT = 2,  /* no lock within 10 us of the restart (or the logic's own limit) */
-    SQC_ERR_TRIM_RANGE = 3,    /* the trim reached an end of its codes without a decision flip */
+    SQC_ERR_TRIM_RANGE = 3,    /* a chop phase's fine code reached an end without a decision flip */
     SQC_ERR_SENSE = 4,         /* the two reads of the rotation sense disagreed */
     SQC_ERR_READY_TIMEOUT = 5, /* locked, but not ready within 16 us of the restart */
     SQC_ERR_BUS = 6,           /* a register access failed, or read back what the logic cannot hold */
@@ -152,7 +162,8 @@ typedef struct {
     uint32_t ctrl;      /* CTRL override and detector-off bits (SQC_CTRL_OVR_MASK only) */
     uint32_t band;      /* ovr_band, 0..15, used with SQC_CTRL_OVR_BAND_EN */
     uint32_t tail;      /* ovr_tail, 0..15, used with SQC_CTRL_OVR_TAIL_EN */
-    uint32_t trim;      /* ovr_trim, 0..63, used with SQC_CTRL_OVR_TRIM_EN */
+    uint32_t trim;      /* ovr_trim, the full code SQC_TRIM_CODE(c, f), 0..1023, used with
+                         * SQC_CTRL_OVR_TRIM_EN */
     uint32_t qflip;     /* ovr_qflip, 0..1, used with SQC_CTRL_OVR_QFLIP_EN */
     uint32_t icp;       /* pump current code, 0..7 */
     uint32_t amp;       /* amplitude override code, 0..31, used with SQC_CTRL_OVR_AMP_EN */
@@ -175,7 +186,7 @@ typedef struct {
     uint32_t warn;         /* sticky vc-near-an-end warning since the restart */
     uint32_t band;
     uint32_t tail;
-    uint32_t trim;
+    uint32_t trim;         /* the full trim code {coarse, fine} (TRIMF) */
     uint32_t sense;        /* 1: Q lagged I at the tanks (qflip = not sense) */
     uint32_t qflip;
     uint32_t count;        /* last band-search count */
@@ -184,6 +195,9 @@ typedef struct {
     uint32_t waited_us;    /* waits summed, restart to the last poll */
     uint32_t amp;          /* core-current DAC code (CODES) */
     uint32_t amp_low;      /* code 31 read below the swing target (a warning) */
+    uint32_t coarse;       /* the coarse code the trim search chose (TRIMF) */
+    uint32_t flip_q;       /* the fine flip code in chop phase Q (TRIMF) */
+    uint32_t flip_qb;      /* the fine flip code in chop phase Qb (TRIMF) */
 } sqc_result_t;
 
 /* Configure, restart the sequence and poll until READY or a failure. out is always written
