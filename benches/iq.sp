@@ -85,7 +85,12 @@ Bt2 t2 0 V = {VDD}*(floor((v(tcode)+0.25)/4) - 2*floor((v(tcode)+0.25)/8))
 Bt1 t1 0 V = {VDD}*(floor((v(tcode)+0.25)/2) - 2*floor((v(tcode)+0.25)/4))
 Bt0 t0 0 V = {VDD}*(floor(v(tcode)+0.25) - 2*floor((v(tcode)+0.25)/2))
 Vvc vc 0 {VC}
-XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd 0 sqc_qvco
+* the coarse trim code (sqc_trim_coarse) held at its mid code 8: c3 = VDD, c2 = c1 = c0 = 0
+Vc3 c3 0 {VDD}
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd 0 sqc_qvco
 
 * start: a current through each main coil in the operating point, released at t = 0 (I) and
 * a quarter period later (Q, sign KQ sets the rotation sense); open circuits afterwards

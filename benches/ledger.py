@@ -27,7 +27,7 @@ def variant(text, drop):
             continue
         if "bank" in drop and re.match(r"^X[CSR][iq]\d", s):
             continue
-        if "trim" in drop and re.match(r"^XT[iq][pn]\d", s):
+        if "trim" in drop and (re.match(r"^XT[iq][pn]\d", s) or re.match(r"^X[CSR]m?c[iq]\d", s)):
             continue
         if "wire" in drop and re.match(r"^Cw_(ip|in|qp|qn|p|n)\s", s):
             continue

@@ -10,7 +10,7 @@
 * the filter floating. The driver adds the oscillator's start (the kick of the chosen rotation
 * sense) before .end.
 .param VDDV=1.8 FREF=125meg
-.param BAND=8 TAIL=8 TRIM=32 AMP=14 QFLIP=0 CP_EN=1 REF_ON=1 VC0=0.85
+.param BAND=8 TAIL=8 COARSE=8 TRIM=32 AMP=14 QFLIP=0 CP_EN=1 REF_ON=1 VC0=0.85
 .param TSTOP=30n TD_REF=4n STEP_S=0 KSTEP=1000000 TR_SRC=200p CPAD=0.5p KEEP_T=60p
 .param TSTEP={TD_REF + (KSTEP - 0.25)/FREF}
 .include bench_header.spice
@@ -30,6 +30,11 @@ Vtb3 tb3 0 {VDDV*(floor(TAIL/8) - 2*floor(TAIL/16))}
 Vtb2 tb2 0 {VDDV*(floor(TAIL/4) - 2*floor(TAIL/8))}
 Vtb1 tb1 0 {VDDV*(floor(TAIL/2) - 2*floor(TAIL/4))}
 Vtb0 tb0 0 {VDDV*(TAIL - 2*floor(TAIL/2))}
+* the coarse trim code: held at its mid code 8 (nothing here searches it)
+Vc3 c3 0 {VDDV*(floor(COARSE/8) - 2*floor(COARSE/16))}
+Vc2 c2 0 {VDDV*(floor(COARSE/4) - 2*floor(COARSE/8))}
+Vc1 c1 0 {VDDV*(floor(COARSE/2) - 2*floor(COARSE/4))}
+Vc0 c0 0 {VDDV*(floor(COARSE/1) - 2*floor(COARSE/2))}
 Vt5 t5 0 {VDDV*(floor(TRIM/32) - 2*floor(TRIM/64))}
 Vt4 t4 0 {VDDV*(floor(TRIM/16) - 2*floor(TRIM/32))}
 Vt3 t3 0 {VDDV*(floor(TRIM/8) - 2*floor(TRIM/16))}
@@ -65,7 +70,7 @@ Xrdrv refb 0 0 vddr vddr ref sky130_fd_sc_hd__inv_4 ; drives the PFD and the det
 * this card (loop_lib.drift_top writes it from spice/sqc_top.spice): the top without the divider
 * past its first stage and without the PFD, which reach nothing of the oscillator's then
 * (doc/benches.md, lock)
-Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 qflip force cp_en
+Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 qflip force cp_en
 + ic2 ic1 ic0 chop dec sense pk nlo nhi d16 fb vc vdd 0 sqc_top
 Cser_i i 0 50f ; serialiser clock input and its wire (datasheet assumption)
 Cser_ib ib 0 50f

@@ -24,7 +24,7 @@ from osc import osc_curve, band_search  # noqa: E402,F401
 F_TARGET = 4.0e9
 F_REF = 125e6
 N_DIV = 32
-LEAVES = ["sqc_qvco_core", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_idac", "sqc_coil",
+LEAVES = ["sqc_qvco_core", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_trim_coarse", "sqc_idac", "sqc_coil",
           "sqc_buf", "sqc_iqdet", "sqc_qsense",
           "sqc_div2_cml", "sqc_cml2cmos", "sqc_div8_tspc",
           "sqc_pfd", "sqc_cp", "sqc_lpf", "sqc_bgr", "sqc_bias", "sqc_pkdet"]

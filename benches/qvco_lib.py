@@ -12,11 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqc_env as E  # noqa: E402
 
 ROOT = E.ROOT
-LEAVES = ["sqc_coil", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_idac", "sqc_qvco_core"]
+LEAVES = ["sqc_coil", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_trim_coarse", "sqc_idac", "sqc_qvco_core"]
 CELLS = LEAVES + ["sqc_qvco"]
-PORTS = "ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd vss"
+PORTS = "ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd vss"
 CLOAD = 25e-15          # per tank node: the buffer's and the rotation-sense flip-flop's inputs
-TRIM_MID = 32           # the trim code at which the two tanks are nominally equal
+TRIM_MID = 32           # the fine trim code at which the two tanks are nominally equal
+COARSE_MID = 8          # the coarse trim code held where nothing searches it (reset code {8, 32})
 MAP_FILE = ROOT / "spice" / "sqc_tail_map.txt"
 # The amplitude code (sqc_idac: 24 + 2 x code units of the bias cell's unit current) that the
 # logic's amplitude step reaches at each corner on transistors: the logic's binary search
@@ -54,22 +55,24 @@ def code_sources(pre, value, nbits, v, node_pre):
     return "\n".join(f"V{pre}{k} {node_pre}{k} 0 {v if (value >> k) & 1 else 0}" for k in range(nbits))
 
 
-def qvco_block(vdd, band, tail=None, trim=TRIM_MID, vc=None, inst="XQ", vss="0", loads=True, amp=None):
+def qvco_block(vdd, band, tail=None, trim=TRIM_MID, vc=None, inst="XQ", vss="0", loads=True, amp=None,
+               coarse=COARSE_MID):
     """Deck text for one sqc_qvco with codes, the vbn stand-in and the tank loads.
     Nodes: ip in qp qn vc vdd (vdd and vc are driven by the caller unless vc is a number)."""
     if tail is None:
         tail = tail_map()[band]
     if amp is None:
         amp = amp_code()
-    s = [f"* sqc_qvco, band {band}, tail {tail}, trim {trim}, amplitude {amp}",
+    s = [f"* sqc_qvco, band {band}, tail {tail}, trim {coarse}/{trim}, amplitude {amp}",
          code_sources("b", band, 4, vdd, "b"),
          code_sources("tb", tail, 4, vdd, "tb"),
+         code_sources("c", coarse, 4, vdd, "c"),
          code_sources("t", trim, 6, vdd, "t"),
          code_sources("a", amp, 5, vdd, "a"),
          "* stand-in for sqc_bias: its unit current at the corner (sqc_env.unit_bias) into the diode-connected unit nfet",
          f"Ibias 0 vbn {E.unit_bias()}",
          f"XMbias vbn vbn {vss} {vss} sky130_fd_pr__nfet_01v8 w=4 l=0.5",
-         f"{inst} ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd {vss} sqc_qvco"]
+         f"{inst} ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd {vss} sqc_qvco"]
     if vc is not None:
         s.append(f"Vvc vc 0 {vc}")
     if loads:

@@ -67,7 +67,7 @@ print ctail_p
 # operating point of the schematic run at the same corner (ctail above: osc.sp, band 15, tail 15,
 # vc 0.85 V, sqc_bias's output, the corner's amplitude code; commit 94d0657; `SQC_CORNER=c python3 benches/ron.py --standins`
 # measures them again). Under signoff the drawn cells are their extractions.
-DRAWN = ["sqc_qvco_core", "sqc_tail_bank"]
+DRAWN = ["sqc_qvco_core", "sqc_tail_bank", "sqc_trim_coarse"]
 COIL_MODEL = E.ROOT / "spice" / "sqc_coil.spice"
 QVCO = E.ROOT / "spice" / "sqc_qvco.spice"
 #            sqc_vref's taps vg0..vg3 (V)      varactor  core current  (per corner)

@@ -7,7 +7,7 @@
 * ideal stand-ins for the rest (ron.py names each with its value). At the top tail code, an AC
 * current into the n tails (cm1-cm2), then into the p tails (cm3-cm4); the driver reads
 * C_tail = 2 Im(Y)/w at 8 GHz, as the schematic run of ron.py does.
-.param VSUP=1.8 BAND=15 TAIL=15 TRIM=32 AMP=14 VC=0.85 CLOAD=25f
+.param VSUP=1.8 BAND=15 TAIL=15 COARSE=8 TRIM=32 AMP=14 VC=0.85 CLOAD=25f
 .include bench_header.spice
 .include bench_cells.spice
 .include sqc_coil.spice
@@ -23,6 +23,11 @@ Vtb0 tb0 0 {VSUP*(TAIL-2*floor(TAIL/2))}
 Vtb1 tb1 0 {VSUP*(floor(TAIL/2)-2*floor(TAIL/4))}
 Vtb2 tb2 0 {VSUP*(floor(TAIL/4)-2*floor(TAIL/8))}
 Vtb3 tb3 0 {VSUP*(floor(TAIL/8)-2*floor(TAIL/16))}
+* the coarse trim code (sqc_trim_coarse): held at its mid code 8 unless the driver sets COARSE
+Vc0 c0 0 {VSUP*(floor(COARSE/1)-2*floor(COARSE/2))}
+Vc1 c1 0 {VSUP*(floor(COARSE/2)-2*floor(COARSE/4))}
+Vc2 c2 0 {VSUP*(floor(COARSE/4)-2*floor(COARSE/8))}
+Vc3 c3 0 {VSUP*(floor(COARSE/8)-2*floor(COARSE/16))}
 Vt0 t0 0 {VSUP*(TRIM-2*floor(TRIM/2))}
 Vt1 t1 0 {VSUP*(floor(TRIM/2)-2*floor(TRIM/4))}
 Vt2 t2 0 {VSUP*(floor(TRIM/4)-2*floor(TRIM/8))}
@@ -36,7 +41,7 @@ Va3 a3 0 {VSUP*(floor(AMP/8)-2*floor(AMP/16))}
 Va4 a4 0 {VSUP*(floor(AMP/16)-2*floor(AMP/32))}
 * sqc_bias's output vbn: what took it (sqc_vref, the core-current DAC) has its stand-in inside
 Rvbn vbn 0 1g
-XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vddq 0 sqc_qvco_drive
+XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vddq 0 sqc_qvco_drive
 * tank loads, as osc.sp: the buffer's and the rotation-sense flip-flop's inputs
 Cl_ip ip 0 {CLOAD}
 Cl_in in 0 {CLOAD}

@@ -9,9 +9,12 @@
 * the device-stress row (design notes: The oscillator's second cut, a study of two regimes; The
 * amplitude step on transistors).
 * sqc_vref gives the varactor, bank-plate and tail-plate biases.
-.subckt sqc_qvco ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd vss
+.subckt sqc_qvco ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd vss
 Xcore ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vg1 vdd vss sqc_qvco_core   ; off plates and trim nodes on vg1
 Xvref vbn vg0 vg1 vg2 vg3 vdd vss sqc_vref   ; varactor, plate and trim-node biases
+* I/Q trim, second cut: the coarse segment (code c3..c0: c units on I's tank, 15-c on Q's) across
+* both main tanks; the fine segment (t5..t0) is the tapped bank inside the core
+Xtc ip in qp qn c3 c2 c1 c0 vg1 vdd vss sqc_trim_coarse   ; off plates on vg1, as the main banks'
 Xvari ip in vc vg0 vg1 vg2 vg3 vss sqc_varactor   ; core I's fine tuning
 Xvarq qp qn vc vg0 vg1 vg2 vg3 vss sqc_varactor   ; core Q's fine tuning
 Xtbn cm1 cm2 tb3 tb2 tb1 tb0 vg3 vss sqc_tail_bank   ; n tail tank's bank, plates on vg3 (S1)

@@ -21,8 +21,8 @@ def test_drive_holds_drawn_cells_coils_and_standins(monkeypatch):
     lines = text.splitlines()
     assert lines[0].startswith(".subckt sqc_qvco_drive ") and lines[-1] == ".ends sqc_qvco_drive"
     models = {_model(l) for l in lines[1:-1] if l[0] in "Xx"}
-    assert models <= {"sqc_qvco_core", "sqc_tail_bank", "sqc_coil"}
-    assert {"sqc_qvco_core", "sqc_tail_bank"} <= models
+    assert models <= {"sqc_qvco_core", "sqc_tail_bank", "sqc_trim_coarse", "sqc_coil"}
+    assert {"sqc_qvco_core", "sqc_tail_bank", "sqc_trim_coarse"} <= models
     # the coils are opened at RF (1 H) and every stand-in names what it stands in for
     assert all(" l=1 " in l for l in lines if "sqc_coil" in l)
     assert all("stands in for" in l for l in lines[1:-1] if l[0] in "VvCcIi")
