@@ -2,7 +2,7 @@
 #   make loop [CORNER=tt|ss|ff]   the whole transistor loop held in lock at one corner (lock bench)
 #   make model [CORNER=tt|ss|ff]  the phase-domain model from the blocks measured at one corner (model bench)
 #   make test                     the C tests and bring-up, unit tests, the drawn core, both sign-off runs, the datasheet (what CI runs)
-#   make layout                   the drawn cells (core, tail bank): Magic scripts, DRC, extraction, netgen LVS
+#   make layout                   the drawn cells (core, tail bank, coarse trim): Magic scripts, DRC, extraction, netgen LVS
 #   make bringup [CORNER=tt|ss|ff] the C bring-up (fw/) on the logic around the plant: a normal start, a trim out of range
 #   make fw-test                  the C bring-up's unit tests on a fake register file
 #   make flow                     the logic through ORFS (sky130hd): setup and hold slack, violations
@@ -71,7 +71,7 @@ rtl:
 plots:
 	SQC_CORNER=tt $(PYTHON) benches/model.py --plot doc/img/phase_noise_tt.png
 
-# The drawn cells (layout/): the core and the tail bank. Each cell's Magic script writes
+# The drawn cells (layout/): the core, the tail bank and the coarse trim segment. Each cell's Magic script writes
 # build/layout/CELL.gds and .mag, then Magic extracts it (capacitance only) and runs its full DRC
 # rules, and netgen matches the extraction against spice/CELL.spice with the kit's setup (the
 # schematic with ngspice's inline ';' comments cut off, which netgen's reader takes for terminals,
@@ -82,7 +82,7 @@ plots:
 # build/extracted/CELL.spice (signoff extract), the netlist the benches take by hand.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
-DRAWN := sqc_qvco_core sqc_tail_bank
+DRAWN := sqc_qvco_core sqc_tail_bank sqc_trim_coarse
 # (make gds: the drawings alone, as the layout fault's build remakes them)
 gds:
 	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)/lvs

@@ -16,7 +16,7 @@ from collections import defaultdict
 from pathlib import Path
 
 NETS = {"sqc_qvco_core": ["ip", "in", "qp", "qn", "cm1", "cm2", "cm3", "cm4"],
-        "sqc_tail_bank": ["a", "b"]}
+        "sqc_tail_bank": ["a", "b"], "sqc_trim_coarse": ["ip", "in", "qp", "qn"]}
 SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
 
 
