@@ -39,7 +39,10 @@ set colbit {0 1 2 3 3}
 set colny  {1 2 4 4 4}
 set yC0  31.0         ;# near end of the C_m columns (|y|)
 set pitch 2.6         ;# the generator's 1 um MIM pitch along a column
-set yP1 [expr {$yC0 + 4*$pitch + 1.4 + 4*$pitch}]   ;# far end of the pad columns
+# C_m's length by bit: the 1 um unit's, more where a plate's own wiring (which does not scale with
+# the bit) takes a larger share of the step (spice/sqc_trim_coarse.spice); a cell's pitch is l + 1.6
+set lcm {1.59 1.165 1.055 1.0}
+set yP1 [expr {$yC0 + 4*($pitch + 0.06) + 1.4 + 4*$pitch}]   ;# far end of the pad columns
 set ybar [expr {$yC0 - 1.2}]                        ;# tank bar (met5)
 set yvb  [expr {$yP1 + 0.9}]                        ;# vss bar (met4)
 set yRc  6.8          ;# the resistors' contact end (|y|)
@@ -74,15 +77,16 @@ proc column {j t} {
     set n [lindex $colny $j]
     set u [colu $j]
     set nm [expr {$t > 0 ? "a" : "b"}]
-    set lc [expr {$k == 0 ? 1.08 : 1}]
+    set lc [lindex $::lcm $k]
+    set cp [expr {$lc + 1.6}]
     # C_m: near end at yC0, cells at yC0 + 1.3 + 2.6 i
-    devf Cm${j}${nm} sky130_fd_pr__cap_mim_m3_1 [X $u] [expr {$t * ($yC0 + $n * $pitch / 2.0)}] $s 0 \
+    devf Cm${j}${nm} sky130_fd_pr__cap_mim_m3_1 [X $u] [expr {$t * ($yC0 + $n * $cp / 2.0)}] $s 0 \
         w 1 l $lc nx 1 ny $n wmin 1 lmin 1
     # C_p: far end at yP1
     devf Cp${j}${nm} sky130_fd_pr__cap_mim_m3_1 [X $u] [expr {$t * ($yP1 - $n * $pitch / 2.0)}] $s 0 \
         w 1 l 1 nx 1 ny $n wmin 1 lmin 1
-    set yc1 [expr {$yC0 + 1.3}]
-    set ycn [expr {$yC0 + 1.3 + ($n - 1) * $pitch}]
+    set yc1 [expr {$yC0 + $cp / 2.0}]
+    set ycn [expr {$yC0 + $cp / 2.0 + ($n - 1) * $cp}]
     set yp1 [expr {$yP1 - 1.3}]
     set ypn [expr {$yP1 - 1.3 - ($n - 1) * $pitch}]
     # top plates: C_m's down to the tank bar (via4), C_p's up to the vss bar
@@ -149,7 +153,7 @@ proc half {TA TB} {
     global s ybar yvb xtrunk ytap
     for {set j 0} {$j < 5} {incr j} { column $j 1; column $j -1 }
     # bit 3's two columns: plates joined across the gap (met4), on each side
-    set ug [expr {$::yC0 + 4*$::pitch + 0.7}]
+    set ug [expr {$::yC0 + 4*($::pitch + 0.06) + 0.7}]
     foreach t {1 -1} { hline metal4 [X [expr {[colu 3] - 1.17}]] [X [expr {[colu 4] - 1.17}]] [expr {$t * $ug}] 0.4 }
     for {set k 0} {$k < 4} {incr k} { swdev $k; resistors $k }
     # tank bars (met5) and vss bars (met4)

@@ -57,24 +57,24 @@ XRpt vdd vpo vss sky130_fd_pr__res_high_po_0p35 l=336.21   ; 375 kOhm (ten 33.92
 XRpb vpo vss vss sky130_fd_pr__res_high_po_0p35 l=37.97   ; ~42 kOhm (two 21 um segments, as drawn and extracted): vpo = vdd/10
 *** core I's tank: bit k on with c_k
 * bit 0: 1 unit(s)
-XCci0a ip xci0a sky130_fd_pr__cap_mim_m3_1 w=1 l=1.08   ; C_m, 2.76 fF a unit; bottom plate on the plate
-XCci0b in xci0b sky130_fd_pr__cap_mim_m3_1 w=1 l=1.08   ; C_m, the b side
+XCci0a ip xci0a sky130_fd_pr__cap_mim_m3_1 w=1 l=1.59   ; C_m, 2.76 fF a unit; bottom plate on the plate
+XCci0b in xci0b sky130_fd_pr__cap_mim_m3_1 w=1 l=1.59   ; C_m, the b side
 XPci0a vss xci0a sky130_fd_pr__cap_mim_m3_1 w=1 l=1   ; C_p = C_m: the pad that halves the off C (top plate on vss)
 XPci0b vss xci0b sky130_fd_pr__cap_mim_m3_1 w=1 l=1   ; C_p, the b side
 XSci0 xci0a c0 xci0b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; 0.42 um a unit
 XRci0a xci0a pi0 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; plate bias, ~290 kOhm, ~0.7 fF
 XRci0b xci0b pi0 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; the b plate's
 * bit 1: 2 unit(s)
-XCci1a ip xci1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2   ; C_m, 2.76 fF a unit; bottom plate on the plate
-XCci1b in xci1b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2   ; C_m, the b side
+XCci1a ip xci1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1.165 mult=2 m=2   ; C_m, 2.76 fF a unit; bottom plate on the plate
+XCci1b in xci1b sky130_fd_pr__cap_mim_m3_1 w=1 l=1.165 mult=2 m=2   ; C_m, the b side
 XPci1a vss xci1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2   ; C_p = C_m: the pad that halves the off C (top plate on vss)
 XPci1b vss xci1b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2   ; C_p, the b side
 XSci1 xci1a c1 xci1b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 0.42 um a unit
 XRci1a xci1a pi1 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; plate bias, ~290 kOhm, ~0.7 fF
 XRci1b xci1b pi1 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; the b plate's
 * bit 2: 4 unit(s)
-XCci2a ip xci2a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4   ; C_m, 2.76 fF a unit; bottom plate on the plate
-XCci2b in xci2b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4   ; C_m, the b side
+XCci2a ip xci2a sky130_fd_pr__cap_mim_m3_1 w=1 l=1.055 mult=4 m=4   ; C_m, 2.76 fF a unit; bottom plate on the plate
+XCci2b in xci2b sky130_fd_pr__cap_mim_m3_1 w=1 l=1.055 mult=4 m=4   ; C_m, the b side
 XPci2a vss xci2a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4   ; C_p = C_m: the pad that halves the off C (top plate on vss)
 XPci2b vss xci2b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4   ; C_p, the b side
 XSci2 xci2a c2 xci2b vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ; 0.42 um a unit
@@ -90,24 +90,24 @@ XRci3a xci3a pi3 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; plate bias, ~29
 XRci3b xci3b pi3 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; the b plate's
 *** core Q's tank: bit k on with not c_k
 * bit 0: 1 unit(s)
-XCcq0a qp xcq0a sky130_fd_pr__cap_mim_m3_1 w=1 l=1.08   ; C_m, 2.76 fF a unit; bottom plate on the plate
-XCcq0b qn xcq0b sky130_fd_pr__cap_mim_m3_1 w=1 l=1.08   ; C_m, the b side
+XCcq0a qp xcq0a sky130_fd_pr__cap_mim_m3_1 w=1 l=1.59   ; C_m, 2.76 fF a unit; bottom plate on the plate
+XCcq0b qn xcq0b sky130_fd_pr__cap_mim_m3_1 w=1 l=1.59   ; C_m, the b side
 XPcq0a vss xcq0a sky130_fd_pr__cap_mim_m3_1 w=1 l=1   ; C_p = C_m: the pad that halves the off C (top plate on vss)
 XPcq0b vss xcq0b sky130_fd_pr__cap_mim_m3_1 w=1 l=1   ; C_p, the b side
 XScq0 xcq0a cb0 xcq0b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; 0.42 um a unit
 XRcq0a xcq0a pq0 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; plate bias, ~290 kOhm, ~0.7 fF
 XRcq0b xcq0b pq0 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; the b plate's
 * bit 1: 2 unit(s)
-XCcq1a qp xcq1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2   ; C_m, 2.76 fF a unit; bottom plate on the plate
-XCcq1b qn xcq1b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2   ; C_m, the b side
+XCcq1a qp xcq1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1.165 mult=2 m=2   ; C_m, 2.76 fF a unit; bottom plate on the plate
+XCcq1b qn xcq1b sky130_fd_pr__cap_mim_m3_1 w=1 l=1.165 mult=2 m=2   ; C_m, the b side
 XPcq1a vss xcq1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2   ; C_p = C_m: the pad that halves the off C (top plate on vss)
 XPcq1b vss xcq1b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2   ; C_p, the b side
 XScq1 xcq1a cb1 xcq1b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 0.42 um a unit
 XRcq1a xcq1a pq1 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; plate bias, ~290 kOhm, ~0.7 fF
 XRcq1b xcq1b pq1 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.33   ; the b plate's
 * bit 2: 4 unit(s)
-XCcq2a qp xcq2a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4   ; C_m, 2.76 fF a unit; bottom plate on the plate
-XCcq2b qn xcq2b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4   ; C_m, the b side
+XCcq2a qp xcq2a sky130_fd_pr__cap_mim_m3_1 w=1 l=1.055 mult=4 m=4   ; C_m, 2.76 fF a unit; bottom plate on the plate
+XCcq2b qn xcq2b sky130_fd_pr__cap_mim_m3_1 w=1 l=1.055 mult=4 m=4   ; C_m, the b side
 XPcq2a vss xcq2a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4   ; C_p = C_m: the pad that halves the off C (top plate on vss)
 XPcq2b vss xcq2b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4   ; C_p, the b side
 XScq2 xcq2a cb2 xcq2b vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ; 0.42 um a unit
