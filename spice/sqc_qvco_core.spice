@@ -8,7 +8,8 @@
 * sqc_vref) biases the banks' off plates and the trim nodes; the on plates sit at vpo, about
 * vdd/80 from a divider in the cell (design note: The main bank's on plates below ground at ff).
 * Sizes: the pairs meet the tail-drive row ([2 pi Ron(Vgs=VDD) C_tail]^-1 at the top tail code,
-* ron bench); the bank LSB from the tank ledger; the trim unit from the measured coupling (osc bench).
+* ron bench); the bank LSB from the tank ledger; the fine trim's unit from the measured coupling (osc
+* bench).
 * Drawn by layout/sqc_qvco_core.tcl (second cut: tapped trim nodes, their bias resistors and the
 * code lines' decoupling in a bottom strip): the wiring's capacitance comes from the layout's
 * extraction (make layout, signoff's pex), so this schematic carries no wire estimates.
@@ -100,13 +101,17 @@ XSq3 xq3a b3 xq3b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7
 XRq3a xq3a bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 XRq3b xq3b bb3 vss sky130_fd_pr__res_high_po_0p35 l=200
 
-*** differential trim bank: switched MOS capacitors on a tapped node of each tank (S1, S5)
+*** differential trim bank, the trim's fine segment: switched MOS capacitors on a tapped node of
+* each tank (S1, S5); the coarse segment is sqc_trim_coarse, outside the core, across the same tanks
 * Each tank node couples through a MIM (C_s) to its trim node (xtip xtin xtqp xtqn), which holds
 * the units' gates and sits at vpl through 200 kOhm. The tap carries r = C_s/(C_s + C_p) ~ 0.6 of
-* the tank's swing and passes r^2 ~ 0.35 of a unit's C step, 0.021-0.032 % of C_m a code: 63 codes
-* reach 1.3-2.0 % (3-sigma coil mismatch 1.3 %); one code moves I/Q 0.44 deg at tt, 1.09 at ss (osc
-* bench, trim_step_flip). The units see at most vpl + r x swing, under 1.6 V. Control 0: channel
-* inverted (high C); control vdd: depleted (low C). Core I's units take t_k inverted, Q's t_k.
+* the tank's swing and passes r^2 ~ 0.35 of a unit's C step. One code moves I/Q 0.126 / 0.188 /
+* 0.093 deg at tt / ss / ff (row trim_step_flip; the I/Q coupling 6.9 / 10.8 / 5.2 deg per 1 % of
+* tank C, row iq_per_pct_tank_c): 0.018-0.019 % of C_m a code, 63 codes 1.1-1.2 % of C_m, +-0.55-0.6
+* % (+-2.9-5.9 deg) about code 32 (sign-off run of 54e8027, the CI rehearsal; the sizes before this
+* one and their figures: design note, The fine trim's sizes and figures). The units see at most
+* vpl + r x swing, under 1.6 V. Control 0: channel inverted (high C); control vdd: depleted (low C).
+* Core I's units take t_k inverted, Q's t_k.
 XCsip ip xtip sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; C_s ~60 fF: ~1.4 x the trim node's own ~45 fF (units, plate, resistor)
 XCsin in xtin sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
 XCsqp qp xtqp sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   ; as ip
