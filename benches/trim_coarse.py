@@ -31,8 +31,8 @@ C_M = 1.0 / ((2 * 3.141592653589793 * F) ** 2 * L_MAIN)
 # The I/Q coupling (deg per 1 % of main-tank C difference) and the fine trim's step near the flip
 # (deg a code), from the osc bench on the drawn core in the CI rehearsal of 54e8027 (rows
 # iq_per_pct_tank_c and trim_step_flip): the fine step in % of C_m is their ratio.
-IQ_PER_PCT = {"tt": 6.9, "ss": 10.8, "ff": 5.2}
-FINE_STEP_DEG = {"tt": 0.13, "ss": 0.19, "ff": 0.09}
+IQ_PER_PCT = {"tt": 6.887, "ss": 10.79, "ff": 5.178}
+FINE_STEP_DEG = {"tt": 0.1264, "ss": 0.1881, "ff": 0.0929}
 # One band step of the main bank (9.9 fF across the tank per unit, sqc_qvco_core): the I + Q
 # sum must hold within a tenth of it over the code.
 BAND_STEP_F = 9.9e-15

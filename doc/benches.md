@@ -1709,6 +1709,28 @@ transconductance at DC, and at each spot over it), at 1 kHz, 10 kHz, 100 kHz, 1 
 Run against an older cell by running the script from a checkout of that commit (the instance
 takes its ports by name, with or without vdd).
 
+## trim_coarse (by hand, not a sign-off row)
+The I/Q trim's coarse segment sqc_trim_coarse alone (benches/trim_coarse.py, one corner a run:
+`SQC_CORNER=tt|ss|ff python3 benches/trim_coarse.py`), on its extraction where one is built and
+fresh (sqc_env.cell_source). One operating point and one AC run at 4 GHz a code, c = 0..15: vpl at
+sqc_vref's vg1 of the corner (ron.py's stand-in), the tank nodes at DC through 1 GOhm, an AC
+current across one tank, then the other. Prints a table by code (C_I, C_Q, I-Q in fF and in % of
+C_m = 1/(w^2 L) = 360 fF, the step in fF and in degrees, I+Q) and coarse_step_nom_* (the mean
+step of the I-Q difference from code 0 to 15, in fF, % of C_m and degrees), coarse_step_max_pct and
+_min_pct, their ratios to the mean (_over_nom), coarse_carry_7_8_over_nom, coarse_half_span_pct,
+coarse_sum_spread_ff and _band_steps (I+Q over the code against a main-bank step of 9.9 fF),
+coarse_fixed_c_{i,q}_mid_ff (each tank's C from the cell at code 8), coarse_fixed_pct,
+fine_step_pct (the fine segment's step, row trim_step_flip over row iq_per_pct_tank_c of the CI of
+54e8027, constants in the script) and half_step_fine_codes (H: half a coarse step in fine codes,
+the logic's parameter). Degrees use the same rows' coupling. Small-signal: the tapped fine bank's
+step reads about 1.6 times its large-signal value this way, the MIM bank's about its own (design
+note: the coarse trim segment against a linearised tapped bank).
+
+`--ends`: the whole oscillator (benches/osc.sp with the osc bench's kick start, band 0, 8 and 15,
+vc 0.85 V) at the full trim code {c, f} = {0, 0}, {8, 32} and {15, 63}: Q's phase behind I in four
+8-cycle windows at 12-24 ns (ph_<tag>_deg their mean, ph_walk_<tag>_deg their spread). A walk of
+tens of degrees is a core pair out of lock, not a phase error.
+
 ## crossings
 
 Not a sign-off bench: each block's shortest bench, once, by hand, at the crossings of the
@@ -1747,7 +1769,9 @@ for `make crossings` (detector 28, oscillator on the extraction 19, divider 7, p
 ## make layout (the drawn core)
 
 Not a bench: it builds and checks the layout of sqc_qvco_core that signoff's drawn checks and
-every bench's extraction read. `make gds` runs layout/sqc_qvco_core.tcl in Magic (batch, the
+every bench's extraction read, and of the two leaves drawn the same way, sqc_tail_bank and
+sqc_trim_coarse (layout/sqc_tail_bank.tcl, layout/sqc_trim_coarse.tcl: each its own DRC, LVS,
+wiring capacitance on its tank or tail nets, and extraction, in that order after the core). `make gds` runs layout/sqc_qvco_core.tcl in Magic (batch, the
 kit's rc file): the kit's device generators, placed and wired by the script, written to
 build/layout/sqc_qvco_core.gds and .mag (with the device cells). `make layout` then runs
 layout/check_layout.tcl in Magic: extraction (devices and capacitance, no resistance) into
