@@ -36,7 +36,8 @@ LAYERS = [
 ]
 
 
-SIDES = {"sqc_qvco_core": "core I left, core Q right", "sqc_tail_bank": "a side left, b side right"}
+SIDES = {"sqc_qvco_core": "core I left, core Q right", "sqc_tail_bank": "a side left, b side right",
+         "sqc_trim_coarse": "core I left, core Q right; a sides above, b sides below"}
 
 
 def commit():
