@@ -17,7 +17,8 @@ and has no level that starts, holds stress and keeps its dropout at once: design
 oscillator's second cut, a study of two regimes). A bandgap on the kit's pnp feeds a bias whose
 unit current is the bandgap voltage over a replica of the CML loads (every CML swing I R_load
 holds over corners and crossings) and the varactor taps. The oscillator core (switching pairs,
-main banks, trim bank) and the tail tanks' bank are drawn in Magic Tcl from the kit's device
+main banks, the trim's fine bank), the tail tanks' bank and the trim's coarse segment
+(sqc_trim_coarse: a 4-bit MIM bank across both tanks) are drawn in Magic Tcl from the kit's device
 generators (layout/), DRC and LVS clean, and their capacitance-only extraction stands in for
 their schematics in every bench that holds them. The logic goes through
 the kit's stock OpenROAD flow (sky130hd, slow and fast corners); bring-up code in C (fw/) drives
@@ -33,7 +34,7 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
  inv)   │  TSPC   │   │cascoded │   │R1 C1 C2 │   │ core I ═══ tail tanks ═══ core Q
  fb ───►└─────────┘   │kVDD/R1' │   │force,   │   │ (on VDD, current from sqc_idac│
   ▲                   └─────────┘   │near_lo/hi   │  tail banks), banks, varactors,
-  │                                 └─────────┘   │ trim bank; sqc_vref biases   │
+  │                                 └─────────┘   │ trim (coarse, fine); sqc_vref│
   │                                               └──────┬─────────────────┬─────┘
   │   sqc_divider                      ┌──────────┐  ┌───▼───────┐   ┌─────▼─────┐
   └── ÷8 TSPC ◄─ CML→CMOS ◄─ ÷2 ◄─ ÷2 ◄┤predriver │◄─┤ sqc_buf I ├─► │ sqc_buf Q ├──► Q, Qb
@@ -141,8 +142,8 @@ table (its CI rehearsal of 84990b3) read: tail_drive 8.09 GHz at ss, iq_error 1.
 the core-current DAC as sources of their own and the divider's and buffers' jitter from their own
 devices' noise; supply_spur assumes 10 mV of 125 MHz ripple on vdd. Plots (each names its run,
 command, corner, core netlist and commit in its title): doc/img/phase_noise_tt.png
-(benches/model.py --plot at tt, the second cut's bias); doc/img/layout_qvco_core.png and
-layout_tail_bank.png (the drawn cells); doc/img/lock_tt.png (benches/lock.py --plot at tt on
+(benches/model.py --plot at tt, the second cut's bias); doc/img/layout_qvco_core.png,
+layout_tail_bank.png and layout_trim_coarse.png (the drawn cells); doc/img/lock_tt.png (benches/lock.py --plot at tt on
 c99e398, the model as the row judges it); doc/img/tuning_tt.png, settle_tt.png and
 qflip_step_tt.png are the first cut's, not redrawn; doc/img/logic_routed.png, the
 logic routed by the flow. The design-review runs and their figures are in doc/design_review.rst,
@@ -152,12 +153,14 @@ the crossings in doc/crossings.md and the second cut's design notes.
 
 ![sqc_qvco_core layout](doc/img/layout_qvco_core.png)
 
-`make layout` draws sqc_qvco_core (17 773 um^2) and the tail tanks' bank sqc_tail_bank
-(4 524 um^2) with Magic's sky130 device generators and straight metal, core Q the mirror image
-of core I, the tank buses on met5; then Magic's full DRC, a capacitance-only extraction, netgen
-LVS against the schematics with the kit's setup, and the wiring capacitance on each port net
-(about 66 fF on each tank node, 13 fF on the n tails, 29 fF on the p tails, 20 fF on each tail
-bank node; design note: layout, tank wiring by source). The coils stay pi models outside the
+`make layout` draws sqc_qvco_core (17 773 um^2), the tail tanks' bank sqc_tail_bank
+(4 524 um^2) and the I/Q trim's coarse segment sqc_trim_coarse (65 x 109 um, 7 085 um^2;
+doc/img/layout_trim_coarse.png) with Magic's sky130 device generators and straight metal, core Q
+the mirror image of core I, the tank buses on met5; then Magic's full DRC, a capacitance-only
+extraction, netgen LVS against the schematics with the kit's setup, and the wiring capacitance
+on each port net (about 66 fF on each tank node in the core and 11 fF in the coarse segment,
+13 fF on the n tails, 29 fF on the p tails, 20 fF on each tail bank node; design note: layout,
+tank wiring by source). The coils stay pi models outside the
 cells; the scripts say where their pads meet them. signoff/sqc_qvco_core.toml (kind analog)
 judges the drawn cells alone: DRC, LVS, extraction, its row tail_drive_drawn on the drawn core
 and tail banks with named stand-ins for what is not drawn, and a planted layout slip
