@@ -15,7 +15,8 @@
 # the trim's two ends {c, f} = {0, 0} and {15, 63} and at the reset code {8, 32}, bands 0, 8 and
 # 15, vc at the deck's 0.85 V: Q's phase behind I in four 8-cycle windows at 12-24 ns. The search
 # reads the detector at the ends, so the two cores must stay locked in quadrature there (a phase
-# that walks from window to window is a core pair out of lock).
+# that walks from window to window is a core pair out of lock). --codes c:f,... and --bands b,...
+# run other codes and bands the same way.
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -66,7 +67,7 @@ ENDS = ((0, 0), (8, 32), (15, 63))
 END_BANDS = (0, 8, 15)
 
 
-def ends():
+def ends(codes=ENDS, bands=END_BANDS):
     import osc
     d = E.run_dir("trim_coarse_ends")
     m = "\n".join(osc.Q.freq_meas(f"w{k}", t, 8) for k, t in enumerate(osc.T_PH))
@@ -79,7 +80,7 @@ def ends():
             raise RuntimeError(f"band {band}, code {{{coarse}, {fine}}}: a window without a phase")
         return ph, v.get("f_w0")
 
-    jobs = [(b, c, f) for b in END_BANDS for c, f in ENDS]
+    jobs = [(b, c, f) for b in bands for c, f in codes]
     with ThreadPoolExecutor(max_workers=2) as ex:
         res = list(ex.map(lambda j: one(*j), jobs))
     print(f"# corner {E.corner()}: Q's phase behind I (deg) in the four windows at 12, 15, 18, 21 ns")
@@ -93,8 +94,13 @@ def ends():
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--ends", action="store_true", help="the oscillator's quadrature at the trim's ends")
-    if ap.parse_args().ends:
-        return ends()
+    ap.add_argument("--codes", help="with --ends: other full codes, c:f,c:f,...")
+    ap.add_argument("--bands", help="with --ends: other bands, b,b,...")
+    a = ap.parse_args()
+    if a.ends:
+        codes = [tuple(int(x) for x in cf.split(":")) for cf in a.codes.split(",")] if a.codes else ENDS
+        bands = [int(b) for b in a.bands.split(",")] if a.bands else END_BANDS
+        return ends(codes, bands)
     c = E.corner()
     if c not in ron.STANDIN or c not in IQ_PER_PCT:
         E.fail(f"trim_coarse: no vpl stand-in or coupling at {c} (tt, ss, ff)")
