@@ -3,8 +3,11 @@
 **What failed.** The segmented trim's ends must keep the oscillator in quadrature at ss and tt
 (the search reads the detector there). `SQC_CORNER=<c> python3 benches/trim_coarse.py --ends`
 (the whole oscillator from the osc bench's kick start, vc 0.85 V, Q's phase behind I in four
-8-cycle windows at 12-24 ns; core and tail bank extracted, the coarse segment's schematic at
-371cdca, its half-span 2.5 / 3.2 % of C_m at tt / ss):
+8-cycle windows at 12-24 ns; core and tail bank extracted). The coarse segment was not the same
+in every run, as each run folder's netlist header shows: at tt the first drawing's extraction
+(dc915f0, equal MIMs, half-span 2.43 % of C_m); at ss the schematic of 371cdca (half-span
+3.16 %) but for band 15 at {15, 63}, the first drawing's extraction. The built segment's
+half-span is 2.61 / 3.05 % (tt / ss), between the two.
 
 | corner, band | {0, 0} | {8, 32} | {15, 63} |
 |---|---|---|---|
