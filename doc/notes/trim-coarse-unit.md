@@ -52,5 +52,13 @@ swing about its bias. With the core's on-plate bias vpo = vdd/80 (24 mV) that sw
 below ground, against the switch's gate at vdd.
 
 **Fix (dc915f0).** The cell's own vpo divider at vdd/10 (res_high_po 0.35 x 336.21 over
-0.35 x 37.97 um, both as drawn and extracted). The check at ss and ff is in the comparison
-note's runs (design note: the coarse trim segment against a linearised tapped bank).
+0.35 x 37.97 um, both as drawn and extracted). Checked on the drawn segment's extraction
+(ca8a293's drawing; `SQC_CORNER=<c> python3 benches/osc.py --bands 0,8,15`, ss and ff): the
+oscillator's worst device is the core's again, 1.774 V at ss and 1.918 V at ff (xq.xcore.x105,
+qp to ground; the CI of 54e8027 read 1.836 and 1.933). Over the coarse segment's own 82 devices,
+read by hand from the same runs' stress waveforms (the band 0 and 15 runs' stress_p0/p5.txt,
+with qvco_lib.stress_worst and body_forward over the xq.xtc devices): at ss 1.759 V, bit 0's
+switch of core Q again, its plate still 0.050 V below its body; at ff 1.895 V, a code
+inverter's output over its input (cb2 at vdd plus 5 mV of the lines' ripple, vdd 1.89 V). Both
+under the 1.90 V margin; the on plate's dip at ss would need a wider bit-0 switch (a smaller
+R_on) to go.
