@@ -127,8 +127,7 @@ go down or level and close no circle):
    the model's arithmetic (model/sqc_*.py);
 2. block benches: osc (with the oscillator's curve, osc_curve, and the logic's band search,
    band_search, and tuning), pfdcp, divider, quad, ron, iq, p1_sense, trim_coarse, the designer
-   benches, rtl,
-   flow, the C bring-up;
+   benches, rtl, flow, the C bring-up;
 3. the loop's library, loop_lib (the whole top's runs; it names the block benches' filter_rc,
    osc_curve and band_search for the loop benches);
 4. loop benches: model, lock, settle, p2_dummy;
