@@ -154,7 +154,7 @@ the crossings in doc/crossings.md and the second cut's design notes.
 ![sqc_qvco_core layout](doc/img/layout_qvco_core.png)
 
 `make layout` draws sqc_qvco_core (17 773 um^2), the tail tanks' bank sqc_tail_bank
-(4 524 um^2) and the I/Q trim's coarse segment sqc_trim_coarse (65 x 109 um, 7 085 um^2;
+(4 524 um^2) and the I/Q trim's coarse segment sqc_trim_coarse (65 x 109 um, 7 097 um^2;
 doc/img/layout_trim_coarse.png) with Magic's sky130 device generators and straight metal, core Q
 the mirror image of core I, the tank buses on met5; then Magic's full DRC, a capacitance-only
 extraction, netgen LVS against the schematics with the kit's setup, and the wiring capacitance

@@ -54,7 +54,7 @@ The variant is not committed into spice/.
 | range_high (fmax), tt / ff | 4.275 / 4.401 | 4.047 (fails 4.1) / not run | 4.409 / 4.52 |
 | range_low (fmin), tt / ss / ff | 3.489 / 3.353 / 3.641 | 3.353 / 3.224 / not run | 3.571 / 3.44 / 3.716 |
 | I/Q per 1 % of tank C (iq_deg_per_pct), tt / ss / ff | 8.41 / 15.37 / 5.84 deg | 10.33 / 19.85 deg | 6.887 / 10.79 / 5.178 |
-| area | a cell of 65 x 109 um (7 085 um^2) as drawn, its 120 MIMs about 170 um^2 of it; the rest the 16 plate resistors, the switches, inverters and divider, and their spacing | about 1 900 um^2 more in the core (estimate, not drawn): C_s +370 um^2, C_p 320 um^2, 768 more units and the wider ones about 900 um^2, bits 6-7's decoupling 250 um^2; the core's trim rows redrawn four times as long | - |
+| area | a cell of 65 x 109 um (7 097 um^2, signoff's area figure) as drawn, its 120 MIMs about 170 um^2 of it; the rest the 16 plate resistors, the switches, inverters and divider, and their spacing | about 1 900 um^2 more in the core (estimate, not drawn): C_s +370 um^2, C_p 320 um^2, 768 more units and the wider ones about 900 um^2, bits 6-7's decoupling 250 um^2; the core's trim rows redrawn four times as long | - |
 
 The tapped bank's small-signal AC overstates its reach: today's bank reads 1.90 % end to end in
 the AC deck against 1.16 % in the osc bench (63 codes of trim_step_flip over the coupling): its
