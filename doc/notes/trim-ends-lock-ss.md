@@ -3,15 +3,15 @@
 **What failed.** The segmented trim's ends must keep the oscillator in quadrature at ss and tt
 (the search reads the detector there). `SQC_CORNER=<c> python3 benches/trim_coarse.py --ends`
 (the whole oscillator from the osc bench's kick start, vc 0.85 V, Q's phase behind I in four
-8-cycle windows at 12-24 ns; core and tail bank extracted). The coarse segment was not the same
-in every run, as each run folder's netlist header shows: at tt the first drawing's extraction
-(dc915f0, equal MIMs, half-span 2.43 % of C_m); at ss the schematic of 371cdca (half-span
-3.16 %) but for band 15 at {15, 63}, the first drawing's extraction. The built segment's
-half-span is 2.61 / 3.05 % (tt / ss), between the two.
+8-cycle windows at 12-24 ns; core and tail bank extracted). At tt the built segment's
+extraction (run at 7f7cc36, the drawing of ca8a293, half-span 2.61 % of C_m); at ss the
+segment as it stood in that run, as each run folder's netlist header shows: the schematic of
+371cdca (half-span 3.16 %) but for band 15 at {15, 63}, the first drawing's extraction (dc915f0);
+the built segment's half-span at ss is 3.05 %.
 
 | corner, band | {0, 0} | {8, 32} | {15, 63} |
 |---|---|---|---|
-| tt, band 0 | 108.9 deg, walk 0.1 | 87.9 | 69.1, walk 0.1 |
+| tt, band 0 | 110.7 deg, walk 0.1 | 88.9 | 69.1, walk 0.1 |
 | tt, band 8 | 120.0, walk 0.5 | 88.6 | 59.7, walk 0.5 |
 | tt, band 15 | 134.1, walk 3.0 | 87.9 | 45.1, walk 2.8 |
 | ss, band 0 | 133 -> 263 (slips) | 88.1 | 46 -> 253 (slips) |

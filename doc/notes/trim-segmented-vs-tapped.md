@@ -43,7 +43,7 @@ The variant is not committed into spice/.
 | figure | segmented (built) | linearised tapped | today (CI of 54e8027) |
 |---|---|---|---|
 | reach, % of C_m, tt / ss / ff | +-3.19 / +-3.60 / +-2.60 (coarse +-2.61 / 3.05 / 2.03, AC on the extraction, plus fine +-0.58 / 0.55 / 0.57) | tt +-2.08 (ends +21.5 / -21.5 deg over 10.33 deg per %); ss +-2.38 / 2.52 (ends +47.3 / -50.1 deg over 19.85 deg per %); on the core's schematic at tt +-2.49 (+21.7 / -21.5 deg over 8.73) | +-0.55-0.6 |
-| reach, deg | tt band 8: +31.4 / -28.9 at {0, 0} / {15, 63} (first drawing); ss: the cores slip at the ends (design note: the two cores slip at the trim's ends at ss) | see above | +-2.9-5.9 |
+| reach, deg | tt band 8: +31.4 / -28.9 at {0, 0} / {15, 63} (the built segment, `trim_coarse.py --ends` at 7f7cc36); ss: the cores slip at the ends (design note: the two cores slip at the trim's ends at ss) | see above | +-2.9-5.9 |
 | step near the flip (osc bench, tt / ss / ff) | the fine segment's: 0.149 / 0.247 / 0.105 deg | 0.170 / 0.275 deg | 0.126 / 0.188 / 0.093 |
 | largest / smallest step over the code | coarse, of its mean: 1.02 / 0.94 (tt), 1.34 / 0.80 (ss), 1.04 / 0.90 (ff); the fine segment's over its own 63 codes unchanged | 1.014 / 0.993 (tt, small-signal) | - |
 | coarse step, % of C_m (and deg) | 0.349 / 0.407 / 0.271 (2.40 / 4.39 / 1.40 deg at the CI's coupling) | - | - |
