@@ -10,32 +10,45 @@
 // untrimmed value {8, 32}.
 // The detector (sqc_iqdet) gives one decision a reference edge; chop swaps Q and Qb at its
 // input, which turns the sign of the phase term e but not of the offset o after the
-// multiplier: chop 0 decides D0 = [e + o > 0], chop 1 D1 = [-e + o > 0]. A reading of both
-// chop phases at one code, v = D0 - D1, is e's sign (+1 or -1), or 0 in the dead zone |e| < |o|.
+// multiplier: chop 0 decides D0 = [e + o > 0], chop 1 D1 = [-e + o > 0], e the phase term as
+// chop 0 sees it. A reading of both chop phases at one code, v = D0 - D1, is e's sign (+1 or
+// -1), or 0 in the dead zone |e| < |o|.
+// The sign of e below the null is the design's (V_BELOW): both segments add C to core I's
+// tank as their code rises, and after qflip = not sense the outputs run I, Q, Ib, Qb in either
+// start sense, so e falls as the code rises: a code below the null reads D0 = 1, D1 = 0
+// (v = +1; the iq bench's DIR = 1), one above it v = -1. It is not read at the trim's bottom
+// end: at ss the two cores are out of lock there (and at the top end) in every band, the
+// detector's average then carries no phase term and both chop phases read the offset's sign,
+// v = 0 (design notes: trim, the two cores slip at the trim's ends at ss; logic, the coarse
+// reference from the design).
 // A decision is the majority of NDEC comparator outputs, read after SETTLE cycles at a code
 // or chop change.
-// 1. Coarse, once, from both chop phases: v_ref at the trim's bottom end {0, 0}, then a 4-trial
-//    binary search at fine code 32 + H: for bit = 3..0, trial c = t + 2^bit - 1 (never over 14);
-//    v equal to v_ref puts the null above that trial, t = t + 2^bit. The coarse code k = t
-//    counts the trials that read v_ref, those more than the offset o below the null (one in
-//    the dead zone reads 0); so at k the null lies in (32 + H - S + o, 32 + H + o] in fine
-//    codes, S the coarse step in fine codes, and the two flips, o either side of it, in
-//    (32 + H - S, 32 + H + 2 o]. H = 2 keeps them in 0..63 with S = 23 (0.40 % of C_m) up to
-//    o = 14.5 codes (1.3 deg at ff); H = 10, half a coarse step, loses the top flip past 63 from
-//    o = 10.5 codes (0.95 deg at ff). (v_ref = 0, the null at the bottom end: no trial reads 0
-//    there, k = 0.)
+// 1. Coarse, once, from both chop phases: a 4-trial binary search at fine code 32 + H: for
+//    bit = 3..0, trial c = t + 2^bit - 1 (never over 14); v equal to V_BELOW puts the null
+//    above that trial, t = t + 2^bit. The coarse code k = t counts the trials that read
+//    V_BELOW, those more than the offset o below the null (one in the dead zone reads 0); so
+//    at k the null lies in (32 + H - S + o, 32 + H + o] in fine codes, S the coarse step in
+//    fine codes, and the two flips, o either side of it, in (32 + H - S, 32 + H + 2 o]. H = 2
+//    keeps them in 0..63 with S = 23 (0.40 % of C_m) up to o = 14.5 codes (1.3 deg at ff);
+//    H = 10, half a coarse step, loses the top flip past 63 from o = 10.5 codes (0.95 deg at
+//    ff). A null past the bottom end: no trial reads V_BELOW, k = 0; past the top end: every
+//    trial does, k = 15; the fine part then finds no flip in a chop phase (TRIM_RANGE).
 // 2. Fine, at coarse code k, in chop phase 0 and then 1: the decisions at f = 0 and f = 63
 //    (equal: the flip lies past an end, TRIM_RANGE), then a binary search for the highest f
-//    whose decision equals f = 0's. The flip lies between that code and the next.
+//    whose decision equals f = 0's. The flip lies between that code and the next; the fine
+//    part assumes no sign of e.
 // 3. The two phases' flips sit at -o and +o about the null, so the final code
 //    {k, (f_q + f_qb + 1) >> 1} cancels the offset to within half a fine code (design review
-//    R3). Nothing assumes which way e turns with the code.
-// Readings: 2 + 2 x 4 coarse, 8 a chop phase fine: 26 of SETTLE + NDEC + 1 cycles each
-// (442 reference cycles, 3.5 us, at the defaults).
+//    R3).
+// Readings: 2 x 4 coarse, 8 a chop phase fine: 24 of SETTLE + NDEC + 1 cycles each (408
+// reference cycles, 3.3 us, at the defaults; 442 with the bottom end's reading that went before).
 module sqc_trim #(
     parameter int SETTLE = 8,  // reference cycles after a code or chop change (64 ns; 2-7 % of a jump of the tanks' phase is still to come 15.5 ns after it: design note, the iq bench's CPU and wall time)
     parameter int NDEC   = 8,  // decisions a reading
-    parameter int H      = 2   // the coarse trials' fine code is 32 + H (0..31): 2, not half a coarse step (10), since a trial in the dead zone counts as past the null and lifts the fine window by the offset (design note: logic, the coarse trials' dead zone)
+    parameter int H      = 2,  // the coarse trials' fine code is 32 + H (0..31): 2, not half a coarse step (10), since a trial in the dead zone counts as past the null and lifts the fine window by the offset (design note: logic, the coarse trials' dead zone)
+    // the design's reading of both chop phases below both flips, {D0 & !D1, !D0 & D1}: 2'b10,
+    // D0 = 1 and D1 = 0 (the trim adds C to I's tank as it rises; the iq bench's DIR = 1)
+    parameter logic [1:0] V_BELOW = 2'b10
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -59,8 +72,7 @@ module sqc_trim #(
     S_READ,
     S_NEXT
   } state_t;
-  typedef enum logic [2:0] {
-    P_REF,  // coarse: the bottom end {0, 0}, both chop phases
+  typedef enum logic [1:0] {
     P_CRS,  // coarse: trial {t + 2^cb - 1, 32 + H}, both chop phases
     P_LO,   // fine: f = 0
     P_HI,   // fine: f = 63
@@ -71,6 +83,10 @@ module sqc_trim #(
   if (H < 0 || H > 31) begin : g_h_range
     $error("sqc_trim: H must lie in 0..31");
   end
+  // a reading below the null is +1 or -1, never the dead zone's 0
+  if (V_BELOW != 2'b10 && V_BELOW != 2'b01) begin : g_v_below
+    $error("sqc_trim: V_BELOW must be 2'b10 or 2'b01");
+  end
 
   state_t state;
   phase_t phase;
@@ -78,7 +94,7 @@ module sqc_trim #(
   logic [NW-1:0] n;
   logic [NW-1:0] ones;
   logic d, d_lo, d0;
-  logic [1:0] v, v_ref;  // a reading of both chop phases: {D0 & !D1, !D0 & D1}, 0 the dead zone
+  logic [1:0] v;         // a reading of both chop phases: {D0 & !D1, !D0 & D1}, 0 the dead zone
   logic [5:0] t;         // fine: the highest code known to read as f = 0
   logic [2:0] bit_i;     // fine: the bit on trial
   logic [3:0] tc;        // coarse: trials below the null so far
@@ -97,14 +113,14 @@ module sqc_trim #(
   assign d = (ones + NW'(ds)) > NW'(NDEC / 2);
   // this code's reading of both phases: d0 from chop 0, d the chop 1 decision just ended
   assign v = {d0 & !d, !d0 & d};
-  assign tc_next = (v == v_ref) ? tc + (4'd1 << cb) : tc;
+  assign tc_next = (v == V_BELOW) ? tc + (4'd1 << cb) : tc;
   // the fine search's result once its last bit is read
   assign f_found = (d == d_lo) ? trim[5:0] : t;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state     <= S_IDLE;
-      phase     <= P_REF;
+      phase     <= P_CRS;
       trim      <= CODE_RESET;
       chop      <= 1'b0;
       done      <= 1'b0;
@@ -116,7 +132,6 @@ module sqc_trim #(
       ones      <= '0;
       d_lo      <= 1'b0;
       d0        <= 1'b0;
-      v_ref     <= 2'd0;
       t         <= 6'd0;
       bit_i     <= 3'd5;
       tc        <= 4'd0;
@@ -131,8 +146,10 @@ module sqc_trim #(
           else if (start) begin
             err_range <= 1'b0;
             chop      <= 1'b0;
-            phase     <= P_REF;
-            trim      <= 10'd0;
+            phase     <= P_CRS;
+            tc        <= 4'd0;
+            cb        <= 2'd3;
+            trim      <= {4'd7, F_TRIAL};
             n         <= '0;
             ones      <= '0;
             state     <= S_READ;
@@ -148,18 +165,6 @@ module sqc_trim #(
             ones  <= '0;
             state <= S_READ;
             case (phase)
-              P_REF:
-              if (!chop) begin
-                d0   <= d;
-                chop <= 1'b1;
-              end else begin
-                v_ref <= v;
-                chop  <= 1'b0;
-                phase <= P_CRS;
-                tc    <= 4'd0;
-                cb    <= 2'd3;
-                trim  <= {4'd7, F_TRIAL};
-              end
               P_CRS:
               if (!chop) begin
                 d0   <= d;
