@@ -87,14 +87,21 @@ class Detector:
     behind I at the outputs, from 90 deg, is the coupling times the tanks' whole difference:
         e(c, f) = k (m + s_c (c - c_mid) + s_f (f - f_mid))
     k the I/Q coupling (deg per 1 % of C_m), s_c and s_f the coarse and fine steps (% of C_m of
-    I-Q difference a code). The multiplier's output is s p e + o: chop turns the sign of the
+    I-Q difference a code). The multiplier's output is -s p e + o: chop turns the sign of the
     phase term (s = +1 with Q, -1 with Qb) but not of the offset o after the multiplier; p = -1
-    when the outputs run in the wrong order (Q inverted). The clocked comparator adds a
-    Gaussian noise n each decision: dec = (s p e + o + n > 0).
+    when the outputs run in the wrong order (Q inverted). The phase term's sign is the design's
+    (the iq bench's DIR = 1, rtl/sqc_trim.sv's V_BELOW): below the null (e < 0) chop 0 decides
+    1 and chop 1 decides 0. The clocked comparator adds a Gaussian noise n each decision:
+        dec = (-s p e + o + n > 0)
+    The two cores hold each other in lock only while the tanks' whole difference e / k lies
+    within the mutual locking range, +-lock_pct % of C_m (None: everywhere, the default); past
+    it they slip, the detector's average carries no phase term and dec = (o + n > 0) in either
+    chop phase (design note: trim, the two cores slip at the trim's ends at ss).
     A case gives m as the untrimmed error e(c_mid, f_mid) in deg (m = e / k), or in % of C_m.
     """
 
-    def __init__(self, case, rng, offset_deg=None, untrimmed_deg=None, mismatch_pct=None):
+    def __init__(self, case, rng, offset_deg=None, untrimmed_deg=None, mismatch_pct=None,
+                 lock_pct=None):
         q = case["iq"]
         self.k = q["coupling_deg_per_pct"]
         self.s_c = q["coarse_step_pct"]
@@ -109,6 +116,7 @@ class Detector:
         self.coarse_step = self.k * self.s_c   # deg a coarse code
         self.off = q["det_offset_deg"] if offset_deg is None else offset_deg
         self.noise = q["dec_noise_deg"]
+        self.lock_pct = lock_pct
         self.rng = rng
 
     @staticmethod
@@ -129,10 +137,15 @@ class Detector:
         hi = self.s_c * (15 - self.c_mid) + self.s_f * (63 - self.f_mid)
         return -lo, hi
 
+    def slips(self, code):
+        """The cores out of lock at this code: the tanks' whole difference past the locking range."""
+        return self.lock_pct is not None and abs(self.error(code) / self.k) > self.lock_pct
+
     def decide(self, trim, chop, order_ok):
         s = -1.0 if chop else 1.0
         p = 1.0 if order_ok else -1.0
-        return s * p * self.error(trim) + self.off + self.rng.gauss(0.0, self.noise) > 0.0
+        e = 0.0 if self.slips(trim) else self.error(trim)
+        return -s * p * e + self.off + self.rng.gauss(0.0, self.noise) > 0.0
 
 
 class Amplitude:
@@ -198,12 +211,12 @@ class Plant:
     def __init__(self, corner="tt", seed=1, rot_lag=True, jitter_ps=0.0, offset_ps=0.0,
                  tap_hz=None, f_scale=1.0, phase0=None, sense_mode="steady",
                  det_offset_deg=None, untrimmed_deg=None, amp_scale=1.0, amp_settle_ns=None,
-                 mismatch_pct=None):
+                 mismatch_pct=None, lock_pct=None):
         self.case = load_case(corner)
         self.corner = corner
         self.rng = random.Random(seed)
         self.tun = Tuning(self.case)
-        self.det = Detector(self.case, self.rng, det_offset_deg, untrimmed_deg, mismatch_pct)
+        self.det = Detector(self.case, self.rng, det_offset_deg, untrimmed_deg, mismatch_pct, lock_pct)
         self.amp = Amplitude(self.case, random.Random(f"{seed}/pk"), amp_scale, amp_settle_ns)
         lp, w = self.case["loop"], self.case["window"]
         self.T = 1.0 / F_REF

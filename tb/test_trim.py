@@ -10,6 +10,8 @@ from sqc_tb import A_CTRL, A_OVR, TRIM_E_BUDGET, TRIM_RESET, Checks, Harness, ne
 
 TRIM_BUDGET = 750  # reference cycles: 6 us (plan: Modes)
 H = 2              # rtl/sqc_trim.sv's default: the coarse trials' fine code is 32 + H
+V_BELOW = 1        # rtl/sqc_trim.sv's V_BELOW (2'b10): v = D0 - D1 = +1 below both flips
+NDEC = 8           # rtl/sqc_trim.sv's default: decisions a reading
 E_BUDGET = TRIM_E_BUDGET  # deg (tb/sqc_tb.py)
 S_NEXT = 2         # sqc_trim's state that ends a reading (state_t: S_IDLE, S_READ, S_NEXT)
 OVR_ICP = 4 << 24  # the pump's reset code, kept in every OVR write
@@ -19,13 +21,15 @@ def code_str(code):
     return f"{{{code >> 6}, {code & 63}}}"
 
 
-def search(read, h=H):
+def search(read, h=H, v_below=V_BELOW):
     """THE SEARCH of rtl/sqc_trim.sv, written from its header: read(code, chop) gives a
-    reading's decision. Returns (final code or None for TRIM_RANGE, coarse code, flips)."""
+    reading's decision. Returns (final code or None for TRIM_RANGE, coarse code, flips).
+    v_below None: the search before the design's polarity was taken, which read its coarse
+    reference at the bottom end {0, 0} first (two readings more)."""
     def v(code):
         return int(read(code, 0)) - int(read(code, 1))
 
-    v_ref = v(0)
+    v_ref = v(0) if v_below is None else v_below
     t = 0
     for b in (3, 2, 1, 0):
         if v(((t + (1 << b) - 1) << 6) | (32 + h)) == v_ref:
@@ -151,9 +155,9 @@ async def trimmed(dut, chk, label, **kw):
     mirror(chk, label, dut, tr)
     n = (tr.t_out or h.k) - (tr.t_in or h.k)
     chk(f"{label}: trim within 6 us", 0 < n <= TRIM_BUDGET, f"{n} cycles = {n * 8e-3:.2f} us")
-    # coarse: five codes, each in chop 0 then 1; fine: chop 0, then chop 1; chop 0 when done
-    want = [0, 1] * 5 + [0, 1, 0]
-    chk(f"{label}: chop phases: coarse 0 then 1 at each code, fine Q then Qb", tr.chops == want,
+    # coarse: four trials, each in chop 0 then 1; fine: chop 0, then chop 1; chop 0 when done
+    want = [0, 1] * 4 + [0, 1, 0]
+    chk(f"{label}: chop phases: coarse 0 then 1 at each trial, fine Q then Qb", tr.chops == want,
         f"chop {tr.chops}")
     h.task.cancel()
     return h, tr
@@ -212,6 +216,46 @@ async def trim_flips_far_apart(dut):
 
 
 @cocotb.test()
+async def trim_ends_slipping(dut):
+    """The cores out of lock at the trim's ends, as at ss (design note: trim, the two cores slip
+    at the trim's ends at ss): the plant's detector reads the offset alone past the locking range.
+    A range of 3.5 % of C_m: the bottom end {0, 0} alone slips; 1.6 %: both ends and every code
+    more than 1.6 % from the tanks' balance (the note's range at ss, band 15). The search reads
+    no code that slips, so its readings and result are those of the same case always in lock;
+    the search that read its coarse reference at {0, 0} ends in TRIM_RANGE on the same plant
+    (on coarse code 0 with the bottom end alone slipping)."""
+    chk = Checks("trim", dut)
+    for corner, lock in (("ss", 3.5), ("ss", 1.6), ("ff", 1.6)):
+        kw = dict(corner=corner, seed=140)
+        p = new_plant(lock_pct=lock, **kw)
+        d = p.det
+        lo, hi = d.error(0) / d.k, d.error(1023) / d.k
+        what = (f"{corner}, locking range +-{lock} % (ends {lo:+.2f} / {hi:+.2f} %: "
+                f"{'both slip' if d.slips(1023) else 'the bottom end alone slips'})")
+        chk(f"{what}: the bottom end slips in the plant", d.slips(0), f"{lo:+.2f} %")
+
+        def read_old(code, chop):
+            return sum(d.decide(code, chop, True) for _ in range(NDEC)) > NDEC // 2
+
+        old, k_old, _ = search(read_old, v_below=None)
+        chk(f"{what}: the search with its reference read at {{0, 0}} ends in TRIM_RANGE"
+            + (" on coarse 0" if not d.slips(1023) else ""),
+            old is None and (k_old == 0 or d.slips(1023)),
+            f"{code_str(old) if old is not None else 'TRIM_RANGE'}, coarse {k_old}")
+        h, tr = await trimmed(dut, chk, what, lock_pct=lock, **kw)
+        got = (val(dut.trim), val(dut.u_trim.coarse), val(dut.u_trim.flip_q),
+               val(dut.u_trim.flip_qb), tr.readings)
+        bad = [code_str(r[0]) for r in tr.readings if d.slips(r[0])]
+        chk(f"{what}: no reading at a code that slips", not bad, f"read {bad}")
+        h, tr = await trimmed(dut, chk, f"{corner}, the same case always in lock", **kw)
+        ref = (val(dut.trim), val(dut.u_trim.coarse), val(dut.u_trim.flip_q),
+               val(dut.u_trim.flip_qb), tr.readings)
+        chk(f"{what}: the code, coarse code, flips and readings of the case in lock", got == ref,
+            f"slipping: {code_str(got[0])}, coarse {got[1]}, flips {got[2]}, {got[3]}; in lock: "
+            f"{code_str(ref[0])}, coarse {ref[1]}, flips {ref[2]}, {ref[3]}")
+
+
+@cocotb.test()
 async def trim_out_of_range(dut):
     """Past the reach: the tanks further apart than both segments reach (either way), and a
     chop phase's flip past the fine window's end (an offset the coarse step cannot hold):
@@ -247,6 +291,9 @@ async def trim_reset_mid_search(dut):
         await h.cycles(at)
         u = dut.u_trim
         ph = val(u.phase)
+        chk(f"reset in the {what}: the search is there at the reset",
+            (ph == 0) if at == 40 else (ph != 0 and val(u.chop) == 1),
+            f"search phase {ph}, chop {val(u.chop)}")
         mid = (val(dut.trim), val(dut.chop), val(u.coarse), val(u.flip_q), val(u.flip_qb))
         await FallingEdge(dut.clk_ref)
         await Timer(1, unit="ns")

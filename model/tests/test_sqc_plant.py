@@ -68,6 +68,37 @@ def test_detector_flips_straddle_the_null():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_detector_polarity_is_the_designs(corner):
+    """Noiseless: a code below the null reads chop 0 = 1 and chop 1 = 0 (the iq bench's DIR = 1,
+    rtl/sqc_trim.sv's V_BELOW), one above it the other way: two coarse codes either side of
+    the mid code, the null at coarse code 8."""
+    d = Plant(corner, seed=1, det_offset_deg=1.0, untrimmed_deg=-1.18).det
+    d.noise = 0.0
+    below, above = (6 << 6) | 32, (10 << 6) | 32
+    assert d.error(below) < -2 * d.off and d.error(above) > 2 * d.off
+    assert [d.decide(below, c, True) for c in (0, 1)] == [True, False]
+    assert [d.decide(above, c, True) for c in (0, 1)] == [False, True]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_detector_slips_past_the_locking_range(corner):
+    """Past +-lock_pct of tank difference the phase term is gone: both chop phases read the
+    offset's sign alone (the trim's bottom end {0, 0} with a 3.5 % range); inside the range the
+    decisions and the generator's draws are those of a detector always in lock."""
+    kw = dict(seed=5, det_offset_deg=1.0, untrimmed_deg=-1.18)
+    s = Plant(corner, lock_pct=3.5, **kw).det
+    s.noise = 0.0
+    assert s.slips(0) and abs(s.error(0) / s.k) > 3.5
+    assert [s.decide(0, c, True) for c in (0, 1)] == [True, True]
+    a, b = Plant(corner, lock_pct=3.5, **kw).det, Plant(corner, **kw).det
+    assert not b.slips(0)
+    codes = [(c << 6) | f for c in (2, 7, 8, 11) for f in (0, 34, 63)]
+    assert all(not a.slips(x) for x in codes)
+    assert [a.decide(x, ch, True) for x in codes for ch in (0, 1)] == \
+        [b.decide(x, ch, True) for x in codes for ch in (0, 1)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_detector_segments(corner):
     """The phase term is the coupling times the tanks' difference: the untrimmed error at the
     mid code {8, 32}, one coarse step a coarse code and one fine step a fine code, both rising
