@@ -694,9 +694,9 @@ STATES = {
                  "lock <= 10 us from reset", "model: lock_time (section 4); rtl: lock (LOCK_TIMEOUT case)"),
     "LOCKED": ("fb - ref count unchanged and no up XOR dn pulse wider than DELAY_PS for STEADY cycles",
                "-", "rtl: lock (jitter, offset and loss-of-lock cases)"),
-    "IQ_TRIM": ("the coarse code once, from both chop phases (the bottom end {0, 0}, then a 4-trial binary "
-                "search at fine code 32 + H); then the fine flip code in each chop phase at that coarse code "
-                "(fine codes 0 and 63 read, then a binary search); NDEC decisions after SETTLE cycles a "
+    "IQ_TRIM": ("the coarse code once, from both chop phases (a 4-trial binary search at fine code 32 + H, "
+                "each trial judged against the design's polarity below the null); then the fine flip code "
+                "in each chop phase at that coarse code (fine codes 0 and 63 read, then a binary search); NDEC decisions after SETTLE cycles a "
                 "reading; the fine midpoint kept; no flip: TRIM_RANGE; the sense read again",
                 "<= 6 us", "rtl: trim (within 6 us; TRIM_RANGE past the range)"),
     "READY": ("ready high; loss of lock (the count moved by TRIP) drops it and searches again from BAND_SEARCH",

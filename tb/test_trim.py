@@ -263,10 +263,12 @@ async def trim_out_of_range(dut):
     chk = Checks("trim", dut)
     d = new_plant(corner="tt").det
     lo, hi = d.reach_pct()
-    cases = [("tt", dict(mismatch_pct=lo + 0.5), f"tanks {lo + 0.5:+.2f} % apart (reach -{lo:.2f} %)"),
-             ("tt", dict(mismatch_pct=-(hi + 0.5)), f"tanks {-(hi + 0.5):+.2f} % apart (reach +{hi:.2f} %)"),
-             ("ff", dict(det_offset_deg=2.0), "offset +2.0 deg at ff (flips 44 fine codes apart)")]
-    for corner, kw, what in cases:
+    # the null below the bottom end: no coarse trial reads V_BELOW (coarse 0); above the top
+    # end: every trial does (coarse 15)
+    cases = [("tt", dict(mismatch_pct=lo + 0.5), f"tanks {lo + 0.5:+.2f} % apart (reach -{lo:.2f} %)", 0),
+             ("tt", dict(mismatch_pct=-(hi + 0.5)), f"tanks {-(hi + 0.5):+.2f} % apart (reach +{hi:.2f} %)", 15),
+             ("ff", dict(det_offset_deg=2.0), "offset +2.0 deg at ff (flips 44 fine codes apart)", None)]
+    for corner, kw, what, k_want in cases:
         h, tr = await calibrate(dut, corner=corner, seed=90, **kw)
         st = await h.status()
         chk(f"{corner}, {what}: failure TRIM_RANGE",
@@ -274,6 +276,9 @@ async def trim_out_of_range(dut):
             and val(dut.trim) == TRIM_RESET,
             f"state {st['state']}, failure {st['fail']}, trim {code_str(val(dut.trim))}")
         mirror(chk, f"{corner}, {what}", dut, tr, want_range=True)
+        if k_want is not None:
+            chk(f"{corner}, {what}: coarse code {k_want}", val(dut.u_trim.coarse) == k_want,
+                f"coarse {val(dut.u_trim.coarse)}")
         h.task.cancel()
 
 

@@ -1453,13 +1453,17 @@ at 1 ps resolution and reads the DUT's controls back for the next period:
 - the PFD (up set by ref, dn by fb, both reset by the corner's reset pulse), the pump and a
   type-II filter (I_cp R1 from the pfdcp bench, C1 from the plan's f_c, C2 = C1/20), with an
   optional static offset (a pump mismatch: the loop settles with up XOR dn that wide);
-- the detector: dec = (s p e + o + n > 0) over the segmented trim's 10-bit code {c, f}:
+- the detector: dec = (-s p e + o + n > 0) over the segmented trim's 10-bit code {c, f}:
   e = k (m + s_c (c - 8) + s_f (f - 32)), the I/Q coupling k (row iq_per_pct_tank_c: 6.887 /
   10.79 / 5.178 deg per % at tt / ss / ff) times the tanks' difference, m the main tanks'
   mismatch (% of C_m; a case gives it, or the untrimmed error m k), s_c = 0.40 % a coarse code
   and s_f = 0.0175 % a fine code (plan values: 0.121 / 0.189 / 0.091 deg a fine code, beside
   the row trim_step_flip's 0.126 / 0.188 / 0.093); s the chop sign, p the output order, o the
-  offset after the multiplier, n Gaussian (0.17 deg);
+  offset after the multiplier, n Gaussian (0.17 deg). The phase term's sign is the design's
+  (the iq bench's DIR = 1): below the null chop 0 decides 1 and chop 1 decides 0. On request a
+  locking range: past +-lock_pct % of C_m of tank difference the cores slip and the detector
+  reads o + n alone in either chop phase (design note: trim, the two cores slip at the trim's
+  ends at ss);
 - the rotation sense (steady, reversed at each band change, or random each cycle) and the
   near_lo / near_hi comparators.
 Its figures come from tests/cases/plant_<corner>.toml, each line with its source (the sign-off
@@ -1479,23 +1483,31 @@ run of b460b66, or a plan value). model/tests/test_sqc_plant.py checks it on kno
   +5 % and three seeded random values, random phase, 5 ps rms jitter: each count 256 (1 + d)
   +- 1. A band table moved x 1.15 or x 0.85 (target outside every band) and a stopped tap: BAND.
 - trim (the segmented trim's search, rtl/sqc_trim.sv: the coarse code once from both chop
-  phases, then each chop phase's fine flip, the midpoint). Every case that calibrates checks:
+  phases, its four trials judged against the design's polarity V_BELOW, then each chop phase's
+  fine flip, the midpoint). Every case that calibrates checks:
   ready; the error at the final code within 0.25 deg (the error budget's quantisation; before
   the segmented trim the gate was one step of the old plant, 0.30-0.46 deg, and one fine step,
   0.09-0.19 deg, is now under the comparator noise's reach); TRIMF's code, coarse code and
-  flips against the logic's registers; the RTL's 26 readings (code and chop phase in order) and
+  flips against the logic's registers; the RTL's 24 readings (code and chop phase in order) and
   its result against the search written again in Python (tb/test_trim.py) replayed on the RTL's
-  own decisions; within 6 us; the chop phases 0, 1 at each of the five coarse codes, then fine
-  Q, then Qb. Cases: each corner with the stated offset (1.0 deg) and untrimmed error (-1.18
+  own decisions; within 6 us; the chop phases 0, 1 at each of the four coarse trials, then
+  fine Q, then Qb. Cases: each corner with the stated offset (1.0 deg) and untrimmed error (-1.18
   deg); tt with offsets from -2 to +2 deg and untrimmed errors from -20 to +22 deg; the null,
   chop 1's flip and chop 0's flip on a coarse trial {c, 32 + H} at tt (c 3), ss (11) and ff (7),
   where the trial reads at chance (coarse code c or c + 1 chosen); flips far apart (offset +-2
   deg at tt, 3 deg at ss: 30-33 fine codes apart, within 3 of 2 o / step); past the reach:
   the tanks 0.5 % of C_m past either end and an offset of 2 deg at ff (a chop phase's flip past
   the fine window), each TRIM_RANGE with the reset code {8, 32} driven and the same readings as
-  the search's; reset asserted in the search's coarse part and in chop phase Qb's fine part
-  (code, chop, coarse code, flips and the search's state at reset at once, TRIMF at reset once
-  released, then a whole start to READY); detector off and the trim overridden ({3, 17}): no
+  the search's (coarse code 0 past the bottom end, 15 past the top); the trim's ends slipping
+  (the plant's locking range 3.5 % of C_m at ss, where the bottom end {0, 0} alone slips, and
+  1.6 % at ss and ff, where both ends and every code 1.6 % from the tanks' balance slip; seed
+  140, the stated offset and untrimmed error): no reading at a code that slips, and the code,
+  coarse code, flips and readings those of the same case in lock, while the search that read
+  its coarse reference at {0, 0} (the Python copy, on the same plant) ends in TRIM_RANGE (on
+  coarse code 0 at 3.5 %, 5 at 1.6 %); reset asserted in the search's coarse part (40 cycles in)
+  and in chop phase Qb's fine part (320 cycles in; the search's phase and chop there checked),
+  then code, chop, coarse code, flips and the search's state at reset at once, TRIMF at reset
+  once released, then a whole start to READY; detector off and the trim overridden ({3, 17}): no
   search, ready with the code given.
 - lock: R6 at tt, ss, ff: in lock with 10 ps rms jitter on every divider edge for 3000 / 1500 /
   1500 cycles, never flagged; fb 0.3, 1 and 2 % off either way (vc railed): the flag within
@@ -1521,7 +1533,8 @@ Verilator, Yosys or cocotb, a failed build, or a bench that leaves no results is
 **Fault.** tests/faults/trim_midpoint_one_phase.patch ends the trim on the Qb phase's fine flip
 code instead of the midpoint; the trim bench's cases with an offset fail (49 misses:
 `python3 benches/rtl.py trim` on a patched copy of f483b4b, `git archive`, `patch -p1`,
-2026-12-23).
+2026-12-23; with the coarse reference from the design, 60 misses of 216 checks on a patched copy
+of a2d112d, the same way, the clean copy 0 of 216).
 
 ## Planted circuit faults
 
@@ -1614,6 +1627,22 @@ With the segmented trim (`make bringup CORNER=tt`, `ss`, `ff` on the files of a1
 3.3-3.9 CPU-s a corner. READY stays within the host's 16 polls with 4 to spare. In the case
 past the reach every trial of the coarse search reads as the bottom end does, so the search
 takes coarse code 15 and stops in chop phase Q's fine ends.
+
+With the coarse reference from the design (`make bringup CORNER=tt`, `ss`, `ff` on a2d112d,
+2026-12-23; 24 readings, 408 reference cycles, 3.3 us; the plant's detector now with the
+design's sign, so its noise falls on other decisions than in the table above):
+
+| corner | normal start | ready after restart | lock seen | trim out of range | polls |
+|---|---|---|---|---|---|
+| tt | SQC_OK: band 6, trim {9, 19}, flips 27 / 11, sense 1 | poll 12 (12.31 us) | poll 8 | SQC_ERR_TRIM_RANGE (+29.3 deg), coarse 0 | 10 (10.28 us) |
+| ss | SQC_OK: band 3, trim {8, 38}, flips 43 / 32, sense 1 | poll 12 (12.31 us) | poll 9 | SQC_ERR_TRIM_RANGE (+46.0 deg), coarse 0 | 10 (10.28 us) |
+| ff | SQC_OK: band 9, trim {9, 21}, flips 31 / 11, sense 1 | poll 11 (11.30 us) | poll 8 | SQC_ERR_TRIM_RANGE (+22.1 deg), coarse 0 | 10 (10.28 us) |
+
+3.6-5.0 CPU-s a corner. Past the reach (the null below the bottom end) no coarse trial reads the
+design's polarity: the search takes coarse code 0 and stops in chop phase Q's fine ends. At tt
+and ff the untrimmed null (fine 41.8 / 45.0 at coarse 8) lies 0.94 / 1.00 deg from the coarse
+trial {8, 34}, at the offset's 1.0 deg: chop 1 reads that trial at chance, and this seed took
+coarse code 9, whose null (fine 18.9 / 22.2) holds both flips inside the fine window.
 
 **make fw-test (in make test).** fw/test_bringup.c with sqc_bringup.c, built with the same flags
 into build/fw/test_bringup. A fake register file holds CTRL and OVR as sqc_regs does (restart

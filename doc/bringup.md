@@ -70,6 +70,16 @@ The logic is left as it ended: after a timeout the sequencer runs on (the logic'
 limit is 8.2 us from pump on, after a band search of up to 6 us, so it can come later than the
 host's 10 us), and a new call restarts it.
 
+The trim search (IQ_TRIM) takes 24 readings of the I/Q detector, 408 reference cycles (3.3 us)
+at the logic's defaults: four coarse trials in both chop phases, then each chop phase's fine flip.
+The coarse trials are judged against the design's polarity (below the null chop phase Q reads 1
+and Qb 0), not against a reading at the trim's bottom end: at ss the two oscillator cores are out
+of lock at both ends of the trim, where the detector reads its offset alone (design notes: trim,
+the two cores slip at the trim's ends at ss; logic, the coarse reference from the design). A
+coarse trial that itself lands past the cores' locking range still reads as the null's far side:
+in the plant with a locking range of +-2.0 % of C_m, a sample whose tanks differ by less than
+-1.65 % ends in TRIM_RANGE (the same note gives the counts).
+
 ## Return codes
 
 Codes 1-4 are the logic's own failure codes (STATUS.fail), passed through unchanged; 5-7 come
@@ -81,7 +91,7 @@ the host's codes so that no earlier value moved.
 | 0 | SQC_OK | READY: locked at 4.0 GHz, I/Q trimmed, the rotation sense read again after trim and the outputs in the order I, Q, Ib, Qb | start the link; watch STATUS's sticky flags: loss of lock (the logic searches again by itself and ready drops meanwhile) and vc near an end (recalibrate at a link idle) |
 | 1 | SQC_ERR_BAND | the band search found no band whose count lies within 4 counts (62 MHz at 4.0 GHz) of the target, or the divide-by-16 tap does not run | check the reference (125 MHz) and supply; a repeat that fails again means the oscillator's range misses 4.0 GHz or its divider is dead: the part is out of its range |
 | 2 | SQC_ERR_LOCK_TIMEOUT | no lock within 10 us of the restart (the host's count), or the logic's own limit reached; also a lock lost and not found again within 16 us | check the reference; retry once; a pump code (`icp`) other than 4 may be tried; `r.state` says where the sequence was |
-| 3 | SQC_ERR_TRIM_RANGE | at the coarse code the search chose, a chop phase read the same decision at fine codes 0 and 63: the untrimmed I/Q error, or that phase's flip, is past the trim's reach | the clock runs locked but the quadrature is not trimmed; the link may run degraded with the trim overridden (CTRL trim override, OVR trim) or the part be rejected |
+| 3 | SQC_ERR_TRIM_RANGE | at the coarse code the search chose, a chop phase read the same decision at fine codes 0 and 63: the untrimmed I/Q error, or that phase's flip, is past the trim's reach (TRIMF's coarse code 0: the tanks' null lies below the trim's bottom end, 15: above its top end), or, at ss, the two cores slipped at the coarse trials (see below) | the clock runs locked but the quadrature is not trimmed; the link may run degraded with the trim overridden (CTRL trim override, OVR trim) or the part be rejected |
 | 4 | SQC_ERR_SENSE | the two reads of the rotation sense disagreed (at the start, after a band change, or after trim): the rotation is marginal | retry; a repeat means the oscillator is not in a steady quadrature mode; the output order may be forced with the qflip override |
 | 5 | SQC_ERR_READY_TIMEOUT | locked within 10 us, but not READY by 16 us (the trim or the sense re-read did not finish) | retry; `r.state` says where it stopped |
 | 6 | SQC_ERR_BUS | a register access failed, OVR or CTRL read back other than written, or STATUS held what the logic cannot hold (no such state or failure code, a failure code outside FAIL, ready outside READY) | the register path is broken (clock, reset, address decode): no other field of the result is to be trusted |
