@@ -1533,8 +1533,8 @@ Verilator, Yosys or cocotb, a failed build, or a bench that leaves no results is
 **Fault.** tests/faults/trim_midpoint_one_phase.patch ends the trim on the Qb phase's fine flip
 code instead of the midpoint; the trim bench's cases with an offset fail (49 misses:
 `python3 benches/rtl.py trim` on a patched copy of f483b4b, `git archive`, `patch -p1`,
-2026-12-23; with the coarse reference from the design, 60 misses of 216 checks on a patched copy
-of a2d112d, the same way, the clean copy 0 of 216).
+2026-12-23; with the coarse reference from the design, 60 misses of 218 checks on a patched copy
+of 56d2940, the same way, against 0 of 218 on the worktree at 56d2940).
 
 ## Planted circuit faults
 
@@ -1722,6 +1722,13 @@ with four other sessions): setup slack 0.130 ns at slow (ovr_trim_en to the anal
 trim[0], through the override mux) and 2.23 ns at fast, hold slack 0.248 ns at slow and
 0.090 ns at fast, no violation of any kind, 2178 cells (21897 um2) in a core of 60808 um2
 (36.0 %), 12 min 35 s of wall time (946 CPU-s in the flow's steps).
+
+With the trim's coarse reference from the design (`python3 benches/flow.py` on the files of
+cdc37f7, whose RTL is that of 56d2940, 2026-12-23, the machine shared with other sessions):
+setup slack 0.073 ns at slow (the band search's tap counter, d16, cnt[2] to cnt[8]; the trim's
+override path to trim[7] 0.24 ns) and 2.19 ns at fast, hold slack 0.234 ns at slow and 0.083 ns
+at fast, no violation of any kind, 2243 cells (22082 um2) in a core of 61826 um2 (35.7 %),
+13 min 13 s of wall time (755 CPU-s in the flow's steps).
 
 **Picture.** doc/img/logic_routed.png is the flow's own final routing picture (OpenROAD's
 save_images in the final report, build/flow/reports/sky130hd/sqc_logic/base/final_routing.webp.png)
