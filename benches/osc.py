@@ -4,7 +4,6 @@
 # ==========================================================================
 import argparse
 import math
-import os
 import re
 import sys
 import threading
@@ -15,7 +14,6 @@ from pathlib import Path
 import numpy as np
 
 import pfdcp_lib as PL
-import point_cache as PC
 import qvco_lib as Q
 import sqc_env as E
 
@@ -186,19 +184,6 @@ _CURVE_SEEN = {}
 _CURVE_LOCK = threading.Lock()
 
 
-def curve_point_key(band, vc):
-    """The name of osc_curve's point (band, vc) in the sign-off run's shared points: the deck, the
-    point's parameters and control lines, the cells the deck reaches as the run's netlist holds
-    them, and the corner's model header (point_cache.point_key)."""
-    params = {"BAND": band, "TAIL": Q.tail_map()[band], "AMP": Q.amp_code(), "VSUP": E.vdd(), "VC": f"{vc:.4f}",
-              "T_START": T_START, "NCYC": NCYC, "STEP": STEP, "T_SAVE": T_SAVE, "CELLS": CELLS,
-              "meas": Q.freq_meas("p0", T_START, NCYC)}
-    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "".join(
-        (E.ROOT / "spice" / f"{c}.spice").read_text() for c in CELLS if c in E.PARENTS)
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    return PC.point_key((E.BENCH_DIR / "osc.sp").read_text(), params, cells, CELLS, header)
-
-
 def osc_curve(d, band, vcs):
     """Frequencies (Hz) of the oscillator (its tank loads, as osc_freqs has them) at band, vcs:
     the points split over up to three runs at once, sub-folders osc_b<band>_p<i> of d (each point
@@ -218,9 +203,7 @@ def osc_curve(d, band, vcs):
     with _CURVE_LOCK:
         new = list({key(x): float(x) for x in vcs if key(x) not in _CURVE_SEEN}.values())
     if new:
-        # a point another bench of the sign-off run has run is read from it (point_cache)
-        got = PC.shared({x: curve_point_key(band, x) for x in new}, run, what=f"band {band}") \
-            if PC.cache_dir() else run(new)
+        got = run(new)
         with _CURVE_LOCK:
             _CURVE_SEEN.update({key(x): got[x] for x in new})
     with _CURVE_LOCK:

@@ -88,32 +88,16 @@ processes of their own) and check that no more than N hold at once, that a later
 priority goes first and equal priorities go by age, and that a killed holder or waiter frees the
 way.
 
-## Tuning points shared within one sign-off run: benches/point_cache.py
+## Tuning points: each bench runs its own
 
 The loop benches (lock, settle, pfdcp, model) each read the oscillator's tuning curve about the
-lock point (osc.osc_curve: a fresh start of benches/osc.sp a point), and at one corner they ask
-for many of the same points: 154 points in the sign-off run of e848496, 95 of them different.
-Under signoff each point's frequency is kept in a file of the run's own output,
-`<run>/point_cache/<key>.json` (signoff empties `<run>` at the start of every run), named by a
-hash of all that makes the point's run: benches/osc.sp, the point's parameters (band, tail code,
-amplitude code, supply, vc) and its control lines (start-up, window, time step), the subcircuits
-the deck reaches as the job's netlist holds them (comments left out), and the corner's model
-header. A bench asking for a point another job of the run has finished reads it; a point another
-job is running (a lock file a point, an flock held while its run lasts) is waited for once the
-bench's own points have run, and run here if that run left no figure; a point no job has run is
-run here. The job's command.log says how many points it read and from which job. By hand (no
-$SIGNOFF_DIR) every point is run. A fault's run has its own `<run>` and shares nothing with the
-specification's.
-
-A point's figure does not depend on which deck held it: each point is its own transient from its
-own operating point, and a run's end moves no time step before it (osc, below). Measured with
-`signoff sim -j 2 --out build/signoff/cache_tt signoff/sanquadclock.toml pfdcp model --corner tt`
-at 2ab84af (2026-12-22): every figure both benches print is the same to
-the last digit as in the sign-off run of e848496; pfdcp read 6 of its points from the model job
-and ran 2, and took 51.8 CPU-s against 76.4. Unit tests: benches/tests/test_point_cache.py (the
-key covers each part and no comment, a second job reads the first one's points, a point being run
-elsewhere is waited for, a failed run elsewhere is run here, a run that raises leaves no figure
-and no lock, by hand every point runs).
+lock point with osc.osc_curve, a fresh start of benches/osc.sp a point, and each bench runs every
+point it reads: no bench reads a figure or a point that another bench, or an earlier run, made,
+and no bench writes a cache. Inside one bench's process osc_curve keeps the points it has run
+(`_CURVE_SEEN`, by corner, supply, amplitude code, band, tail code and vc), so that a point the
+band search and the tuning curve both ask for is run once; that memo lives and dies with the
+process. (From 2ab84af to 2cdb680 the benches of one sign-off run shared their points through a
+folder of the run; design review W1 took that out.)
 
 ## Floors: which bench imports which
 
@@ -123,7 +107,6 @@ has its floor there, imports cleanly, and the imports found anywhere in it, func
 go down or level and close no circle):
 
 1. libraries: sqc_env, qvco_lib, pfdcp_lib (the pump's currents and window, the filter's fit),
-   point_cache (the tuning points shared between the benches of one sign-off run),
    the model's arithmetic (model/sqc_*.py);
 2. block benches: osc (with the oscillator's curve, osc_curve, and the logic's band search,
    band_search, and tuning), pfdcp, divider, quad, ron, iq, p1_sense, the designer benches, rtl,
