@@ -922,8 +922,8 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   necessary condition only, since the sampling delay and the vc port's capacitance (in parallel
   with C2) take more; the model bench's phase_margin judges the loop. It guards sqc_lpf's C1 and
   C2, ratios of MIM units that move together over the cap corners (b 19.1-19.2 at tt, ss and
-  ff), and it is the row the filter slip is aimed at (section Planted circuit faults): this
-  bench costs under half the model bench's CPU.
+  ff). The filter slip falls under it too (44.9 deg), but the fault is aimed at the model
+  bench's phase_margin (section Planted circuit faults; design review W2).
 - `cpu_s`: CPU seconds of the bench and its ngspice runs.
 
 **Tolerance and CPU** (issue: the sign-off run in three quarters of its CPU). After a change
@@ -1491,19 +1491,21 @@ by a figure (a bench that exits with an error is no catch). Figures from `signof
 signoff/sanquadclock.toml BENCH --corner C` on copies of 1faadb3 (`git archive`, `patch -p1`,
 `make layout`), patched and clean, 2026-12-21.
 
-- tests/faults/lpf_c1_one_unit.patch, row filter_margin_bound (bench pfdcp; until this issue
-  the model bench's row phase_margin): the filter's C1 drawn as one 41.8 um MIM unit,
-  its m=4 left out (fitted c1_pf 3.54 at tt against 14.10). The zero moves from 0.57 MHz to
-  about 2.3 MHz, beside the unity-gain frequency. The pfdcp bench reads C1/C2 4.81 / 4.79 / 4.81
-  and `lpf_pm_bound_deg` 44.92 / 44.88 / 44.95 deg at tt / ss / ff against the row's 50 (clean
-  64.88 / 64.85 / 64.90): caught at every corner, in 80.4 / 77.9 / 83.3 CPU-s (`SQC_CORNER=<c>
-  python3 benches/pfdcp.py` on a patched copy of f14c0f2, `git archive`, `patch -p1`, the
-  worktree's build/extracted; 2026-12-22), where the model bench took 227.5 / 224.6 / 250.0
-  (702 CPU-s, the fault's three reruns in the sign-off run of fcc945c on this machine). The
-  model bench still reads the slip: pm_deg 24.76-26.25 / 28.67-29.74 / 20.85-22.59 deg in that
-  run (clean 55.0 / 55.9 / 52.3), bw_mhz and lock_us still meeting their rows; and by hand on
-  the patched copy of f14c0f2 at tt (`SQC_CORNER=tt python3 benches/model.py`): pm_deg 24.76 /
-  26.25, bw_mhz 1.924 / 2.174, c1_pf 3.540, 238.3 CPU-s.
+- tests/faults/lpf_c1_one_unit.patch, row phase_margin (bench model): the filter's C1 drawn
+  as one 41.8 um MIM unit, its m=4 left out (fitted c1_pf 3.54 at tt against 14.10). The zero
+  moves from 0.57 MHz to about 2.3 MHz, beside the unity-gain frequency, and the loop's margin
+  falls: pm_deg 24.76-26.25 / 28.67-29.74 / 20.85-22.59 deg at tt / ss / ff in the fault's
+  reruns of the sign-off run of fcc945c (clean 55.0 / 55.9 / 52.3), bw_mhz and lock_us still
+  meeting their rows; by hand on a patched copy of 5cb18c3 (`git archive`, `git apply`, the
+  worktree's build/extracted; `SQC_CORNER=tt python3 benches/model.py`, 2026-12-23): pm_deg
+  24.77 / 26.26 at the lowest and highest local K_VCO, bw_mhz 1.926 / 2.176. signoff reruns the
+  row alone on the patched copy: the model bench at tt, ss and ff (227.5 / 224.6 / 250.0 CPU-s,
+  702 in all, in fcc945c's sign-off run on this machine). From f05379d to 2cdb680 the fault
+  was aimed at the pfdcp bench's row filter_margin_bound instead (C1/C2 4.81 / 4.79 / 4.81,
+  44.92 / 44.88 / 44.95 deg against 50 at tt / ss / ff, 77.9-83.3 CPU-s a corner on a patched
+  copy of f14c0f2) to save the model bench's reruns; design review W2 asks that one of the two
+  circuit faults move a row of the model, so it is the model's row again, and
+  filter_margin_bound stays as a project row.
 - tests/faults/tail_bank_msb_double.patch, row tail_drive (bench ron): the tail bank's bit 3
   drawn with 16 MIM units a side in place of 8, its switch unchanged. At the top tail code (15)
   ctail_p_ff rises from 488 to 607 at ss and the p pair's drive falls: f_ghz 8.33 / 6.51 / 10.59
