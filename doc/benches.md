@@ -1497,8 +1497,10 @@ signoff/sanquadclock.toml BENCH --corner C` on copies of 1faadb3 (`git archive`,
   falls: pm_deg 24.76-26.25 / 28.67-29.74 / 20.85-22.59 deg at tt / ss / ff in the fault's
   reruns of the sign-off run of fcc945c (clean 55.0 / 55.9 / 52.3), bw_mhz and lock_us still
   meeting their rows; by hand on a patched copy of 5cb18c3 (`git archive`, `git apply`, the
-  worktree's build/extracted; `SQC_CORNER=tt python3 benches/model.py`, 2026-12-23): pm_deg
-  24.77 / 26.26 at the lowest and highest local K_VCO, bw_mhz 1.926 / 2.176. signoff reruns the
+  worktree's build/extracted; `SQC_CORNER=<c> python3 benches/model.py`, 2026-12-23): pm_deg
+  24.77-26.26 / 28.67-29.74 / 20.86-22.61 at tt / ss / ff (the lowest and highest local K_VCO),
+  bw_mhz 1.926-2.176 at tt, in 358 / 370 / 419 CPU-s (beside other benches on a shared machine,
+  two ngspice runs at once). signoff reruns the
   row alone on the patched copy: the model bench at tt, ss and ff (227.5 / 224.6 / 250.0 CPU-s,
   702 in all, in fcc945c's sign-off run on this machine). From f05379d to 2cdb680 the fault
   was aimed at the pfdcp bench's row filter_margin_bound instead (C1/C2 4.81 / 4.79 / 4.81,
