@@ -463,6 +463,112 @@ print ctp_diff
                                  AMP=Q.amp_code()))
 
 
+# The trim's codes and its tank capacitance by drive (osc_trim.sp; rows trim_reach and
+# trim_monotonic). The full code is {coarse c3..c0, fine t5..t0}; the untrimmed (reset) code is
+# {8, 32}. Both segments add C to core I's tank and take it from core Q's as their code rises, so
+# D = C_I - C_Q rises with either code and S = C_I + C_Q holds.
+TRIM_UNTRIMMED = (Q.COARSE_MID, Q.TRIM_MID)
+TRIM_ENDS = ((0, 0), (15, 63))
+TRIM_PTS = 48           # time points a drive period (the step T/48: Q's quarter-period delay is 12 of them)
+TRIM_SETTLE_CYC = 1     # the drive's ramp: the period read is the second
+
+
+def trim_code_sets():
+    """The codes the trim run reads, in two decks of about equal length: the fine code 0..63 at
+    the coarse code 8, the coarse code 0..15 at the fine code 32 and the two ends, 81 codes; the
+    second deck reads the untrimmed code again (a check that a code's reading does not depend on
+    the code before it)."""
+    codes = [(Q.COARSE_MID, f) for f in range(64)]
+    codes += [(c, Q.TRIM_MID) for c in range(16) if c != Q.COARSE_MID] + list(TRIM_ENDS)
+    half = (len(codes) + 1) // 2
+    assert TRIM_UNTRIMMED in codes[:half]
+    return codes[:half], codes[half:] + [TRIM_UNTRIMMED]
+
+
+def trim_c(d, tag, codes, vc, cm, ad, f0):
+    """{(coarse, fine): (C_I, C_Q)} in F: each tank's large-signal differential capacitance at
+    each code (osc_trim.sp), the tanks driven at differential peak ad, common mode cm and
+    frequency f0, every code from its own operating point (alter of the code sources, then tran)."""
+    s = E.subdir(d, tag)
+    E.write_includes(s, CELLS)
+    (s / "bench_cells.spice").write_text(Q.open_coils((s / "bench_cells.spice").read_text()))
+    v = E.vdd()
+    cm, ad, f0 = float(f"{cm:.5f}"), float(f"{ad:.5f}"), float(f"{f0:.8g}")   # as the deck writes them
+    T = 1.0 / f0
+    h = T / TRIM_PTS
+    t1 = TRIM_SETTLE_CYC * T                     # I's period read: [t1, t1 + T]; Q's a quarter later
+    t_end = off_grid(t1 + 1.25 * T + 2 * h)      # off the run's own time grid (osc.off_grid)
+    ctl = [".control", "save i(bip) i(bin) i(bqp) i(bqn)"]
+    for k, (c, f) in enumerate(codes):
+        ctl += [f"alter vc{b} dc={v * ((c >> b) & 1)}" for b in range(4)]
+        ctl += [f"alter vt{b} dc={v * ((f >> b) & 1)}" for b in range(6)]
+        # the current into a tank's p node less that into its n node, halved: -i(B) is what a
+        # source gives the circuit; written whole (ngspice's meas keeps 7 digits: 2e-4 fF)
+        ctl += [f"tran {h:.6g} {t_end:.6g} 0 {h:.6g}",
+                "let ii = (i(bin)-i(bip))/2", "let iq = (i(bqn)-i(bqp))/2", f"wrdata trim_{k:02d}.txt ii iq"]
+    ctl += [".endc"]
+    E.run_deck(s, "osc_trim", extra=profiled("\n".join(ctl)), VSUP=v, BAND=8, TAIL=Q.tail_map()[8],
+               AMP=Q.amp_code(), VC=f"{vc:.4f}", CM=f"{cm:.5f}", AD=f"{ad:.5f}", F0=f"{f0:.8g}",
+               IBIAS=E.unit_bias(d))
+    out = {}
+    for k, code in enumerate(codes):
+        w = np.loadtxt(s / f"trim_{k:02d}.txt")
+        # b1 = (2/T) integral of i cos(phase) over a period; C = b1 / (omega ad) = integral / (pi ad)
+        ci = window_integral(w[:, 0], w[:, 1] * np.cos(2 * np.pi * f0 * w[:, 0]), t1, t1 + T)
+        cq = window_integral(w[:, 2], w[:, 3] * np.cos(2 * np.pi * (f0 * w[:, 2] - 0.25)), t1 + 0.25 * T, t1 + 1.25 * T)
+        out[code] = (ci / (math.pi * ad), cq / (math.pi * ad))
+    return out
+
+
+def window_integral(t, y, a, b):
+    """The trapezoid integral of samples y(t) from a to b, its ends interpolated."""
+    keep = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[keep], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[keep], [np.interp(b, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def trim_step_q(s, nom):
+    """A step's figure for trim_monotonic: its size over the segment's nominal step (the span over
+    the code, the architecture's sign: I's C up) when of that sign; a step of the wrong sign, or
+    none, counts 3 + its size over the nominal: past the row's limit of 2 whatever its size."""
+    r = s / abs(nom)
+    return r if r > 0 else 3.0 + abs(r)
+
+
+def trim_figures(cc, c_m, f0, band_step_hz):
+    """The trim's figures from trim_c's readings cc (both decks), the main tank's C c_m (the bare
+    run's, as iq_deg_per_pct reads it) and the band step near band 8 (Hz; None: no figure)."""
+    D = {k: a - b for k, (a, b) in cc.items()}
+    S = {k: a + b for k, (a, b) in cc.items()}
+    d0, s0 = D[TRIM_UNTRIMMED], S[TRIM_UNTRIMMED]
+    fine = np.array([D[(Q.COARSE_MID, f)] for f in range(64)])
+    coarse = np.array([D[(c, Q.TRIM_MID)] for c in range(16)])
+    n_f, n_c = (fine[-1] - fine[0]) / 63, (coarse[-1] - coarse[0]) / 15
+    if n_f == 0 or n_c == 0:
+        raise RuntimeError("trim: a segment spans no capacitance")
+    q = [trim_step_q(x, n_f) for x in np.diff(fine)] + [trim_step_q(x, n_c) for x in np.diff(coarse)]
+    r = [x / abs(n_f) for x in np.diff(fine)] + [x / abs(n_c) for x in np.diff(coarse)]
+    out = {"trim_reach_lo_pct": (d0 - D[TRIM_ENDS[0]]) / c_m * 100,
+           "trim_reach_hi_pct": (D[TRIM_ENDS[1]] - d0) / c_m * 100}
+    out["trim_reach_pct"] = min(out["trim_reach_lo_pct"], out["trim_reach_hi_pct"])
+    out["trim_monotonic"] = max(q)
+    out["trim_step_ratio_min"] = min(r)
+    out["trim_wrong_sign_steps"] = sum(1 for x in r if x <= 0)
+    out["trim_fine_step_pct"] = n_f / c_m * 100
+    out["trim_fine_span_pct"] = 63 * n_f / c_m * 100
+    out["trim_coarse_step_pct"] = n_c / c_m * 100
+    out["trim_h_fine_codes"] = n_c / (2 * n_f)
+    out["trim_d_untrimmed_ff"] = d0 * 1e15
+    out["trim_ci_untrimmed_ff"] = cc[TRIM_UNTRIMMED][0] * 1e15
+    dev = max(abs(x - s0) for x in S.values())
+    out["trim_sum_dev_ff"] = dev * 1e15
+    if band_step_hz:
+        # both tanks' C up by dev/2 each moves f_o by f_o dev / (4 C_m)
+        out["trim_sum_dev_band_steps"] = f0 * dev / (4 * c_m) / band_step_hz
+    return out
+
+
 def coil_l(inst):
     """Inductance of a coil instance of the parent (spice/sqc_qvco.spice), in H."""
     m = re.search(rf"^{inst}\s.*\bl=([0-9.]+)n", (Q.ROOT / "spice" / "sqc_qvco.spice").read_text(), re.M)
@@ -577,9 +683,17 @@ def main():
     # 31 and 33)
     jobs += [lambda b=b: pushing(d, b, mid, f_lo(b)) for b in (0, 8, 15)]
     jobs += [drift_at_search_band]
+    k_mid = len(jobs)       # the phase run at the untrimmed code, whose detail the trim runs read
     jobs += [lambda: phase_run(d, mid, "ph_mid", f_lo=f_lo(8), detail=True),
              lambda: phase_run(d, mid, "ph_mm", mm=2 * MM_PCT / 100, cm=futs[len(nxt)].result()["cm_diff"], f_lo=f_lo(8))]
     jobs += [lambda t=t: phase_run(d, mid, f"ph_t{t:02d}", trim=t, f_lo=f_lo(8)) for t in TRIM_FLIP]
+
+    # the trim's tank C at every code it reads, the tanks driven at the oscillator's own swing,
+    # common mode and frequency at the untrimmed code (the band-8 detail of ph_mid): two decks
+    def trim_job(tag, codes):
+        det_ = futs[k_mid].result()
+        return trim_c(d, tag, codes, mid, det_["tank_cm"], det_["swing_pk"], det_["f_d"])
+    jobs += [lambda i=i, c=c: trim_job(f"trim_c{i}", c) for i, c in enumerate(trim_code_sets())]
     futs = []
     try:
         with ThreadPoolExecutor(max_workers=Q.max_workers(4)) as ex:
@@ -610,7 +724,10 @@ def main():
     drift_band, kt = res[k]
     k += 1
     det, phmm_v, pt0_v, pt1_v = res[k:k + 4]
+    k += 4
     ph0, phmm, pt0, pt1 = (v["ph_avg"] for v in (det, phmm_v, pt0_v, pt1_v))
+    trim_a, trim_b = res[k:k + 2]
+    k += 2
 
     out = {"window_lo_v": lo, "window_hi_v": hi, "window_source": src}
     for c, (a, b) in wins.items():
@@ -697,6 +814,25 @@ def main():
     out["iq_ph_mm_deg"] = phmm
     out["iq_deg_per_pct"] = abs(phmm - ph0) / (2 * MM_PCT)
     out["trim_step_flip_deg"] = abs(pt1 - pt0) / (TRIM_FLIP[1] - TRIM_FLIP[0])
+    # the trim's reach, steps and sum (osc_trim.sp): the untrimmed code read in both decks must
+    # agree (a reading that depends on the code before it would differ)
+    rep = (trim_a[TRIM_UNTRIMMED][0] - trim_a[TRIM_UNTRIMMED][1]) - (trim_b[TRIM_UNTRIMMED][0] - trim_b[TRIM_UNTRIMMED][1])
+    cc = {**trim_a, **trim_b}
+    bsteps = [abs(steps[b]) for b in (7, 8) if b in steps]
+    try:
+        tf = trim_figures(cc, bar["cm_diff"], det["f_d"], min(bsteps) if len(bsteps) == 2 else None)
+    except RuntimeError as e:
+        E.fail(str(e))
+    if abs(rep) > 0.01 * abs(tf["trim_fine_step_pct"]) * bar["cm_diff"] / 100:
+        E.fail(f"trim: the untrimmed code read {rep * 1e15:.4g} fF apart in the two decks (over 1 % of a fine step)")
+    out.update(tf)
+    out["trim_repeat_ff"] = rep * 1e15
+    out["trim_reach_deg"] = tf["trim_reach_pct"] * out["iq_deg_per_pct"]
+    out["trim_drive_cm_v"], out["trim_drive_ad_v"] = det["tank_cm"], det["swing_pk"]
+    with open(d / "trim_c.txt", "w") as fh:
+        fh.write("# coarse fine C_I_fF C_Q_fF D_fF S_fF (osc_trim.sp, band 8, mid-window)\n")
+        for (c, f), (a, b) in sorted(cc.items()):
+            fh.write(f"{c} {f} {a * 1e15:.5f} {b * 1e15:.5f} {(a - b) * 1e15:.5f} {(a + b) * 1e15:.5f}\n")
     # devices with a rating of their own (qvco_lib.RATED): their worst voltage and the smallest
     # margin to their rating
     hv = [(v, m) for r in st for m, v in r[3].items()]

@@ -31,6 +31,9 @@ TOLERANCE = {
     "osc.p_qvco_mw": (0.0, 5e-3), "osc.supply_spur_dbc": (0.5, 0.0), "osc.drift_margin_mhz": (2.0, 0.0),
     "osc.iq_deg_per_pct": (0.0, 0.02), "osc.fo_over_fbare": (1e-3, 0.0), "osc.trim_step_flip_deg": (0.0, 0.05),
     "osc.amp_is_largest": (0.0, 0.0),
+    # osc, the trim by drive: the reach within 0.01 % of C_m (about half a fine step), the
+    # largest step within 0.05 of a nominal step
+    "osc.trim_reach_pct": (0.01, 0.0), "osc.trim_monotonic": (0.05, 0.0),
     # ron: the pairs' corner frequency and the start-up gain within 0.5 %
     "ron.f_ghz": (0.0, 5e-3), "ron.startup_gain": (0.0, 5e-3),
     # iq: the final code within one step: the error within the corner's trim step (0.2 deg at ss)

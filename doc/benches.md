@@ -251,6 +251,59 @@ cycles after 6 ns in the pushing runs, the band-8 detail and the loop benches' c
   that residue of 4.0 GHz), drift_margin_b<k>_mhz is the smaller fine range on either side of
   the mid-window frequency less that need (drift_need_mhz, the largest); drift_margin_mhz is the
   smallest (>= 0: the vc needed to hold 4.0 GHz stays inside the window).
+- The trim's second cut (rows trim_reach and trim_monotonic; deck benches/osc_trim.sp, by
+  osc.trim_c): each tank's large-signal differential capacitance at every code the rows read,
+  with the tanks driven. The oscillator's netlist (sqc_qvco at band 8, its tail code, the
+  corner's amplitude code, vc at mid-window) with its coils opened at RF (qvco_lib.open_coils,
+  as the bare run), each tank driven by ideal sinusoids at the oscillator's own differential
+  peak, common mode and frequency (swing_diff_pk_v, tank_cm_v and fo_ghz of the band-8 detail,
+  read in the phase run at the untrimmed code {8, 32}): core I from its zero crossing at t = 0,
+  core Q a quarter period later, each ramped in over its first period. The pairs are held off
+  at their tail nodes: each n tail at the lower of its two tank nodes and each p tail at the
+  upper (behavioural sources on the parent's nets cm1-cm4), so the device that is on has no
+  drain-source voltage and the other has its gate under threshold: no channel current. A tank
+  source's current is then what the tank's banks, varactors, trim, loads and wiring draw at that
+  swing, and the fundamental in quadrature with the tank's voltage over its second period gives
+  C = b1 / (omega A) (trapezoid over the run's own time points, 48 a period, written whole by
+  `wrdata`: ngspice's `meas` keeps 7 digits, 2e-4 fF, against a fine step of 0.066 fF). Every
+  code from its own operating point (`alter` of the code sources, then `tran`); the coarse bank's
+  plates and the fine bank's trim nodes sit on 200 kOhm, so their DC at a new code is the
+  operating point's and never a settling tail. vbn from the stand-in (sqc_env.unit_bias, the
+  bias cell's current at the corner): with the bias cell itself each operating point took 1,660
+  Newton iterations (gmin stepping), with the stand-in 69, and every capacitance within 0.002 fF.
+  81 codes: the fine code 0..63 at the coarse code 8, the coarse code 0..15 at the fine code 32,
+  and the ends {0, 0} and {15, 63}, in two decks side by side; the second reads the untrimmed
+  code again and the two readings must agree within 1 % of a fine step (trim_repeat_ff, 1e-7 fF
+  at tt), or the bench stops. From D = C_I - C_Q and S = C_I + C_Q over the code:
+  - trim_reach_pct (row trim_reach): the smaller of D(8, 32) - D(0, 0) and D(15, 63) - D(8, 32),
+    in % of C_m (cm_diff_ff, the bare run's, the C that iq_deg_per_pct's 1 % is of);
+    trim_reach_lo_pct and trim_reach_hi_pct each end, trim_reach_deg the smaller times
+    iq_deg_per_pct.
+  - trim_monotonic (row trim_monotonic): every step of D over the coarse code at fine 32 and over
+    the fine code at coarse 8, over its segment's nominal step (the segment's span over its 15 or
+    63 steps); the largest. A step of the wrong sign (I's C down as the code rises) or of none
+    counts 3 plus its size over the nominal, past the row's limit of 2 whatever its size, and a
+    segment whose span runs the wrong way makes every step of it wrong (osc.trim_step_q);
+    trim_wrong_sign_steps counts them, trim_step_ratio_min is the smallest step over its
+    nominal (no row).
+  - No row: trim_fine_step_pct, trim_fine_span_pct, trim_coarse_step_pct (the segments' nominal
+    steps and the fine span in % of C_m); trim_h_fine_codes, half a coarse step in fine codes
+    (the search's H); trim_sum_dev_ff, the largest departure of S from S(8, 32) over the 81 codes,
+    and trim_sum_dev_band_steps, the same as a frequency (both tanks' C up by half of it:
+    f_o dS / (4 C_m)) over the smaller band step beside band 8 (step_b07_mhz, step_b08_mhz);
+    trim_d_untrimmed_ff, trim_ci_untrimmed_ff; the drive (trim_drive_cm_v, trim_drive_ad_v). The
+    81 codes' C_I, C_Q, D and S are written to trim_c.txt in the run folder.
+  Why this method: the rows ask for capacitance over 81 codes at the oscillator's own swing,
+  and a phase run a code (trim_step_flip's, 24.5 ns from a kick) would cost some 8 CPU-s a code
+  and read the coupling with the capacitance; the driven tanks read the capacitance alone, in
+  about 35 CPU-s a corner for both decks (tt, on a shared machine: 26.8 and 8.4 s by ngspice's
+  own count before the decks were balanced). What it leaves out: the 200 kOhm nodes are read
+  as they stand a period after the start from their DC, not after their 20-30 ns of settling
+  under the swing (the charge the swing moves onto a node through its nonlinear C shifts its mean
+  until the resistor takes it back). Checked at tt (fine code only, before the coarse segment,
+  codes 0, 32, 33 and 63 read over the 400th period against the second): the span over the fine
+  code and the step at 32 moved by 0.6 %, and D at every code by the same 0.84 fF (the core I
+  units' code lines, driven through the code inverters, settle; the rows read differences only).
 - By hand only (`osc.py --review`, in `make review`; design figures with no row): rotation sense
   from the kicks (sense_b<k>_<lag|lead>_deg at 14-20 ns, bands 0, 8, 15), and the trim at
   codes 0, 32, 63 (band 8, mean of four 8-cycle windows at 12-24 ns): trim_step_deg,
@@ -307,7 +360,9 @@ margin 2 MHz (an eighth of a count); stress, its rated margin and the core sourc
 (a tenth of the 50 mV between the plan's 1.90 V and the rating); qvco power 0.5 %; the supply
 spur 0.5 dB; the I/Q error per 1 % of tank C 2 % and the trim step near the flip 5 % (phases
 from 8-cycle windows, read to hundredths of a degree, the trim step a difference of two);
-fo_over_fbare 1e-3; amp_is_largest exactly (a decision). KLU alone read every tuning point,
+fo_over_fbare 1e-3; amp_is_largest exactly (a decision); the trim's reach 0.01 % of C_m (about
+half a fine step, 0.018 %) and trim_monotonic 0.05 of a nominal step (capacitances from a
+driven, noiseless run on the run's own time points). KLU alone read every tuning point,
 detector read and phase the same as Sparse to every printed digit (band 8 at tt and ss, by
 hand; the whole bench at tt, 2234d9f), the bare tanks' AC capacitances within 2e-5 of their
 value; the ends and the saved vectors changed no digit (the same time steps: 2,858 time points
