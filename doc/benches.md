@@ -300,10 +300,12 @@ cycles after 6 ns in the pushing runs, the band-8 detail and the loop benches' c
   own count before the decks were balanced). What it leaves out: the 200 kOhm nodes are read
   as they stand a period after the start from their DC, not after their 20-30 ns of settling
   under the swing (the charge the swing moves onto a node through its nonlinear C shifts its mean
-  until the resistor takes it back). Checked at tt (fine code only, before the coarse segment,
-  codes 0, 32, 33 and 63 read over the 400th period against the second): the span over the fine
-  code and the step at 32 moved by 0.6 %, and D at every code by the same 0.84 fF (the core I
-  units' code lines, driven through the code inverters, settle; the rows read differences only).
+  until the resistor takes it back). Checked at tt on the merge of the first coarse sizing
+  (8333602, osc.trim_c by hand with the bench's tt drive, codes {0, 0}, {7, 32}, {8, 32}, {8, 33}
+  and {15, 63} read over the 400th period, 104 ns in, against the second): both reaches moved by
+  0.13-0.14 %, the coarse step 7 -> 8 by 0.03 %, the fine step 32 -> 33 by 0.5 %, D at the
+  untrimmed code by 0.003 fF and S by 0.32 fF at every code alike; 239 s of wall for the five
+  long runs against 4.5 s.
 - By hand only (`osc.py --review`, in `make review`; design figures with no row): rotation sense
   from the kicks (sense_b<k>_<lag|lead>_deg at 14-20 ns, bands 0, 8, 15), and the trim at
   codes 0, 32, 63 (band 8, mean of four 8-cycle windows at 12-24 ns): trim_step_deg,
