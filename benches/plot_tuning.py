@@ -2,7 +2,6 @@
 # ==========================================================================
 # plot_tuning.py: the QVCO's tuning curves at one corner (PNG)
 # ==========================================================================
-import os
 import sys
 
 import matplotlib
@@ -44,10 +43,9 @@ def main():
     ax.axhline(4.1, color="r", lw=0.6, ls="--")
     ax.set_xlabel("vc (V)")
     ax.set_ylabel("f (GHz)")
-    import subprocess
-    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Q.ROOT, capture_output=True, text=True).stdout.strip()
-    core = E.cell_source("sqc_qvco_core")[1].split(" ")[0] if not os.environ.get("SIGNOFF_NETLIST") else "sign-off"
-    ax.set_title(f"sqc_qvco tuning, 16 bands (code 0 top), {c}, core {core} (benches/plot_tuning.py, {rev})", fontsize=8)
+    # the title names the run: command, corner, the core's netlist, commit and date (sqc_env.plot_run)
+    ax.set_title(E.plot_title(f"sqc_qvco tuning, 16 bands (code 0 top), trim {{{Q.COARSE_MID}, {Q.TRIM_MID}}}, "
+                              f"amplitude code {Q.amp_code()}"), fontsize=7)
     ax.legend(fontsize=7, loc="lower right")
     ax.grid(lw=0.3)
     fig.tight_layout()
