@@ -88,32 +88,16 @@ processes of their own) and check that no more than N hold at once, that a later
 priority goes first and equal priorities go by age, and that a killed holder or waiter frees the
 way.
 
-## Tuning points shared within one sign-off run: benches/point_cache.py
+## Tuning points: each bench runs its own
 
 The loop benches (lock, settle, pfdcp, model) each read the oscillator's tuning curve about the
-lock point (osc.osc_curve: a fresh start of benches/osc.sp a point), and at one corner they ask
-for many of the same points: 154 points in the sign-off run of e848496, 95 of them different.
-Under signoff each point's frequency is kept in a file of the run's own output,
-`<run>/point_cache/<key>.json` (signoff empties `<run>` at the start of every run), named by a
-hash of all that makes the point's run: benches/osc.sp, the point's parameters (band, tail code,
-amplitude code, supply, vc) and its control lines (start-up, window, time step), the subcircuits
-the deck reaches as the job's netlist holds them (comments left out), and the corner's model
-header. A bench asking for a point another job of the run has finished reads it; a point another
-job is running (a lock file a point, an flock held while its run lasts) is waited for once the
-bench's own points have run, and run here if that run left no figure; a point no job has run is
-run here. The job's command.log says how many points it read and from which job. By hand (no
-$SIGNOFF_DIR) every point is run. A fault's run has its own `<run>` and shares nothing with the
-specification's.
-
-A point's figure does not depend on which deck held it: each point is its own transient from its
-own operating point, and a run's end moves no time step before it (osc, below). Measured with
-`signoff sim -j 2 --out build/signoff/cache_tt signoff/sanquadclock.toml pfdcp model --corner tt`
-at 2ab84af (2026-12-22): every figure both benches print is the same to
-the last digit as in the sign-off run of e848496; pfdcp read 6 of its points from the model job
-and ran 2, and took 51.8 CPU-s against 76.4. Unit tests: benches/tests/test_point_cache.py (the
-key covers each part and no comment, a second job reads the first one's points, a point being run
-elsewhere is waited for, a failed run elsewhere is run here, a run that raises leaves no figure
-and no lock, by hand every point runs).
+lock point with osc.osc_curve, a fresh start of benches/osc.sp a point, and each bench runs every
+point it reads: no bench reads a figure or a point that another bench, or an earlier run, made,
+and no bench writes a cache. Inside one bench's process osc_curve keeps the points it has run
+(`_CURVE_SEEN`, by corner, supply, amplitude code, band, tail code and vc), so that a point the
+band search and the tuning curve both ask for is run once; that memo lives and dies with the
+process. (From 2ab84af to 2cdb680 the benches of one sign-off run shared their points through a
+folder of the run; design review W1 took that out.)
 
 ## Floors: which bench imports which
 
@@ -123,7 +107,6 @@ has its floor there, imports cleanly, and the imports found anywhere in it, func
 go down or level and close no circle):
 
 1. libraries: sqc_env, qvco_lib, pfdcp_lib (the pump's currents and window, the filter's fit),
-   point_cache (the tuning points shared between the benches of one sign-off run),
    the model's arithmetic (model/sqc_*.py);
 2. block benches: osc (with the oscillator's curve, osc_curve, and the logic's band search,
    band_search, and tuning), pfdcp, divider, quad, ron, iq, p1_sense, trim_coarse, the designer
@@ -268,6 +251,61 @@ cycles after 6 ns in the pushing runs, the band-8 detail and the loop benches' c
   that residue of 4.0 GHz), drift_margin_b<k>_mhz is the smaller fine range on either side of
   the mid-window frequency less that need (drift_need_mhz, the largest); drift_margin_mhz is the
   smallest (>= 0: the vc needed to hold 4.0 GHz stays inside the window).
+- The trim's second cut (rows trim_reach and trim_monotonic; deck benches/osc_trim.sp, by
+  osc.trim_c): each tank's large-signal differential capacitance at every code the rows read,
+  with the tanks driven. The oscillator's netlist (sqc_qvco at band 8, its tail code, the
+  corner's amplitude code, vc at mid-window) with its coils opened at RF (qvco_lib.open_coils,
+  as the bare run), each tank driven by ideal sinusoids at the oscillator's own differential
+  peak, common mode and frequency (swing_diff_pk_v, tank_cm_v and fo_ghz of the band-8 detail,
+  read in the phase run at the untrimmed code {8, 32}): core I from its zero crossing at t = 0,
+  core Q a quarter period later, each ramped in over its first period. The pairs are held off
+  at their tail nodes: each n tail at the lower of its two tank nodes and each p tail at the
+  upper (behavioural sources on the parent's nets cm1-cm4), so the device that is on has no
+  drain-source voltage and the other has its gate under threshold: no channel current. A tank
+  source's current is then what the tank's banks, varactors, trim, loads and wiring draw at that
+  swing, and the fundamental in quadrature with the tank's voltage over its second period gives
+  C = b1 / (omega A) (trapezoid over the run's own time points, 48 a period, written whole by
+  `wrdata`: ngspice's `meas` keeps 7 digits, 2e-4 fF, against a fine step of 0.066 fF). Every
+  code from its own operating point (`alter` of the code sources, then `tran`); the coarse bank's
+  plates and the fine bank's trim nodes sit on 200 kOhm, so their DC at a new code is the
+  operating point's and never a settling tail. vbn from the stand-in (sqc_env.unit_bias, the
+  bias cell's current at the corner): with the bias cell itself each operating point took 1,660
+  Newton iterations (gmin stepping), with the stand-in 69, and every capacitance within 0.002 fF.
+  81 codes: the fine code 0..63 at the coarse code 8, the coarse code 0..15 at the fine code 32,
+  and the ends {0, 0} and {15, 63}, in two decks side by side; the second reads the untrimmed
+  code again and the two readings must agree within 1 % of a fine step (trim_repeat_ff, 1e-7 fF
+  at tt), or the bench stops. From D = C_I - C_Q and S = C_I + C_Q over the code:
+  - trim_reach_pct (row trim_reach): the smaller of D(8, 32) - D(0, 0) and D(15, 63) - D(8, 32),
+    in % of C_m (cm_diff_ff, the bare run's, the C that iq_deg_per_pct's 1 % is of);
+    trim_reach_lo_pct and trim_reach_hi_pct each end, trim_reach_deg the smaller times
+    iq_deg_per_pct.
+  - trim_monotonic (row trim_monotonic): every step of D over the coarse code at fine 32 and over
+    the fine code at coarse 8, over its segment's nominal step (the segment's span over its 15 or
+    63 steps); the largest. A step of the wrong sign (I's C down as the code rises) or of none
+    counts 3 plus its size over the nominal, past the row's limit of 2 whatever its size, and a
+    segment whose span runs the wrong way makes every step of it wrong (osc.trim_step_q);
+    trim_wrong_sign_steps counts them, trim_step_ratio_min is the smallest step over its
+    nominal (no row).
+  - No row: trim_fine_step_pct, trim_fine_span_pct, trim_coarse_step_pct (the segments' nominal
+    steps and the fine span in % of C_m); trim_h_fine_codes, half a coarse step in fine codes
+    (the search's H); trim_sum_dev_ff, the largest departure of S from S(8, 32) over the 81 codes,
+    and trim_sum_dev_band_steps, the same as a frequency (both tanks' C up by half of it:
+    f_o dS / (4 C_m)) over the smaller band step beside band 8 (step_b07_mhz, step_b08_mhz);
+    trim_d_untrimmed_ff, trim_ci_untrimmed_ff; the drive (trim_drive_cm_v, trim_drive_ad_v). The
+    81 codes' C_I, C_Q, D and S are written to trim_c.txt in the run folder.
+  Why this method: the rows ask for capacitance over 81 codes at the oscillator's own swing,
+  and a phase run a code (trim_step_flip's, 24.5 ns from a kick) would cost some 8 CPU-s a code
+  and read the coupling with the capacitance; the driven tanks read the capacitance alone, in
+  about 35 CPU-s a corner for both decks (tt, on a shared machine: 26.8 and 8.4 s by ngspice's
+  own count before the decks were balanced). What it leaves out: the 200 kOhm nodes are read
+  as they stand a period after the start from their DC, not after their 20-30 ns of settling
+  under the swing (the charge the swing moves onto a node through its nonlinear C shifts its mean
+  until the resistor takes it back). Checked at tt on the merge of the first coarse sizing
+  (8333602, osc.trim_c by hand with the bench's tt drive, codes {0, 0}, {7, 32}, {8, 32}, {8, 33}
+  and {15, 63} read over the 400th period, 104 ns in, against the second): both reaches moved by
+  0.13-0.14 %, the coarse step 7 -> 8 by 0.03 %, the fine step 32 -> 33 by 0.5 %, D at the
+  untrimmed code by 0.003 fF and S by 0.32 fF at every code alike; 239 s of wall for the five
+  long runs against 4.5 s.
 - By hand only (`osc.py --review`, in `make review`; design figures with no row): rotation sense
   from the kicks (sense_b<k>_<lag|lead>_deg at 14-20 ns, bands 0, 8, 15), and the trim at
   codes 0, 32, 63 (band 8, mean of four 8-cycle windows at 12-24 ns): trim_step_deg,
@@ -324,7 +362,9 @@ margin 2 MHz (an eighth of a count); stress, its rated margin and the core sourc
 (a tenth of the 50 mV between the plan's 1.90 V and the rating); qvco power 0.5 %; the supply
 spur 0.5 dB; the I/Q error per 1 % of tank C 2 % and the trim step near the flip 5 % (phases
 from 8-cycle windows, read to hundredths of a degree, the trim step a difference of two);
-fo_over_fbare 1e-3; amp_is_largest exactly (a decision). KLU alone read every tuning point,
+fo_over_fbare 1e-3; amp_is_largest exactly (a decision); the trim's reach 0.01 % of C_m (about
+half a fine step, 0.018 %) and trim_monotonic 0.05 of a nominal step (capacitances from a
+driven, noiseless run on the run's own time points). KLU alone read every tuning point,
 detector read and phase the same as Sparse to every printed digit (band 8 at tt and ss, by
 hand; the whole bench at tt, 2234d9f), the bare tanks' AC capacitances within 2e-5 of their
 value; the ends and the saved vectors changed no digit (the same time steps: 2,858 time points
@@ -939,8 +979,8 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   necessary condition only, since the sampling delay and the vc port's capacitance (in parallel
   with C2) take more; the model bench's phase_margin judges the loop. It guards sqc_lpf's C1 and
   C2, ratios of MIM units that move together over the cap corners (b 19.1-19.2 at tt, ss and
-  ff), and it is the row the filter slip is aimed at (section Planted circuit faults): this
-  bench costs under half the model bench's CPU.
+  ff). The filter slip falls under it too (44.9 deg), but the fault is aimed at the model
+  bench's phase_margin (section Planted circuit faults; design review W2).
 - `cpu_s`: CPU seconds of the bench and its ngspice runs.
 
 **Tolerance and CPU** (issue: the sign-off run in three quarters of its CPU). After a change
@@ -1545,19 +1585,23 @@ by a figure (a bench that exits with an error is no catch). Figures from `signof
 signoff/sanquadclock.toml BENCH --corner C` on copies of 1faadb3 (`git archive`, `patch -p1`,
 `make layout`), patched and clean, 2026-12-21.
 
-- tests/faults/lpf_c1_one_unit.patch, row filter_margin_bound (bench pfdcp; until this issue
-  the model bench's row phase_margin): the filter's C1 drawn as one 41.8 um MIM unit,
-  its m=4 left out (fitted c1_pf 3.54 at tt against 14.10). The zero moves from 0.57 MHz to
-  about 2.3 MHz, beside the unity-gain frequency. The pfdcp bench reads C1/C2 4.81 / 4.79 / 4.81
-  and `lpf_pm_bound_deg` 44.92 / 44.88 / 44.95 deg at tt / ss / ff against the row's 50 (clean
-  64.88 / 64.85 / 64.90): caught at every corner, in 80.4 / 77.9 / 83.3 CPU-s (`SQC_CORNER=<c>
-  python3 benches/pfdcp.py` on a patched copy of f14c0f2, `git archive`, `patch -p1`, the
-  worktree's build/extracted; 2026-12-22), where the model bench took 227.5 / 224.6 / 250.0
-  (702 CPU-s, the fault's three reruns in the sign-off run of fcc945c on this machine). The
-  model bench still reads the slip: pm_deg 24.76-26.25 / 28.67-29.74 / 20.85-22.59 deg in that
-  run (clean 55.0 / 55.9 / 52.3), bw_mhz and lock_us still meeting their rows; and by hand on
-  the patched copy of f14c0f2 at tt (`SQC_CORNER=tt python3 benches/model.py`): pm_deg 24.76 /
-  26.25, bw_mhz 1.924 / 2.174, c1_pf 3.540, 238.3 CPU-s.
+- tests/faults/lpf_c1_one_unit.patch, row phase_margin (bench model): the filter's C1 drawn
+  as one 41.8 um MIM unit, its m=4 left out (fitted c1_pf 3.54 at tt against 14.10). The zero
+  moves from 0.57 MHz to about 2.3 MHz, beside the unity-gain frequency, and the loop's margin
+  falls: pm_deg 24.76-26.25 / 28.67-29.74 / 20.85-22.59 deg at tt / ss / ff in the fault's
+  reruns of the sign-off run of fcc945c (clean 55.0 / 55.9 / 52.3), bw_mhz and lock_us still
+  meeting their rows; by hand on a patched copy of 5cb18c3 (`git archive`, `git apply`, the
+  worktree's build/extracted; `SQC_CORNER=<c> python3 benches/model.py`, 2026-12-23): pm_deg
+  24.77-26.26 / 28.67-29.74 / 20.86-22.61 at tt / ss / ff (the lowest and highest local K_VCO),
+  bw_mhz 1.926-2.176 at tt, in 358 / 370 / 419 CPU-s (beside other benches on a shared machine,
+  two ngspice runs at once). signoff reruns the
+  row alone on the patched copy: the model bench at tt, ss and ff (227.5 / 224.6 / 250.0 CPU-s,
+  702 in all, in fcc945c's sign-off run on this machine). From f05379d to 2cdb680 the fault
+  was aimed at the pfdcp bench's row filter_margin_bound instead (C1/C2 4.81 / 4.79 / 4.81,
+  44.92 / 44.88 / 44.95 deg against 50 at tt / ss / ff, 77.9-83.3 CPU-s a corner on a patched
+  copy of f14c0f2) to save the model bench's reruns; design review W2 asks that one of the two
+  circuit faults move a row of the model, so it is the model's row again, and
+  filter_margin_bound stays as a project row.
 - tests/faults/tail_bank_msb_double.patch, row tail_drive (bench ron): the tail bank's bit 3
   drawn with 16 MIM units a side in place of 8, its switch unchanged. At the top tail code (15)
   ctail_p_ff rises from 488 to 607 at ss and the p pair's drive falls: f_ghz 8.33 / 6.51 / 10.59
