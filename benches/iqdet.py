@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# iqdet.py: the I/Q detector's null with ideal sources
+# iqdet.py: the I/Q detector's null with ideal sources, and its offset across the kit's mismatch
 # ==========================================================================
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +18,15 @@ T_DEC = 10e-9        # the decision read: clk rising edge at 10 ns
 TSTOP = 10.6e-9
 SWING = 0.55         # differential peak at the detector inputs
 GRID0, GRID1, STEP = 80.0, 100.0, 0.25
+MM_STEP = 0.125      # the mismatch samples' flips: an offset of half their difference, to 1/16 deg
 COARSE = [80.0, 88.0, 92.0, 100.0]
+# Device groups of sqc_iqdet by instance name, for the designer's study of where the offset after
+# the multiplier comes from (--mm-keep): every device outside the kept groups gets mult=1e12, which
+# the kit's models use only to scale the mismatch draw (sigma / sqrt(w l mult)); the draws are made
+# in the same order, so a seed gives the kept devices the same values as in the full sample.
+GROUPS = {"load": r"XRL", "filter": r"XRF|XCF|XCL", "comp": r"XMC", "pre": r"XMP|XRP",
+          "mult": r"XM[12][a-h]", "quad": r"XM[12][e-h]", "lower": r"XM[12][a-d]", "tail": r"XMT",
+          "chop": r"XMS|XMI", "bias": r"XRb|XCb|XR[iq]|XC[iq]", "latch": r"XMV|XMN"}
 
 
 def deck(hdr, cells, p, order, chop, name):
@@ -57,7 +66,7 @@ class Search:
     def eval(self, p):
         if p in self.dec:
             return self.dec[p]
-        name = f"{self.tag}_o{'lag' if self.order > 0 else 'lead'}_c{self.chop}_p{p:.2f}"
+        name = f"{self.tag}_o{'lag' if self.order > 0 else 'lead'}_c{self.chop}_p{p:.3f}"
         log = env.ngspice(self.d, name + ".sp", deck(self.hdr, self.cells, p, self.order, self.chop, name))
         v = env.values(log)
         for k in ("dec_v", "avg_v", "idd"):
@@ -71,7 +80,7 @@ class Search:
         self.idd.append(v["idd"])
         return self.dec[p]
 
-    def flip(self):
+    def flip(self, step=STEP):
         c = [self.eval(p) for p in COARSE]
         changes = [k for k in range(3) if c[k] != c[k + 1]]
         if len(changes) != 1:
@@ -79,8 +88,8 @@ class Search:
                                "not one flip in the sweep")
         lo, hi = COARSE[changes[0]], COARSE[changes[0] + 1]
         dlo = c[changes[0]]
-        while hi - lo > STEP + 1e-9:
-            mid = lo + STEP * round((hi - lo) / STEP / 2)
+        while hi - lo > step + 1e-9:
+            mid = lo + step * round((hi - lo) / step / 2)
             if self.eval(mid) == dlo:
                 lo = mid
             else:
@@ -88,12 +97,79 @@ class Search:
         return 0.5 * (lo + hi)
 
 
-def run_pair(d, hdr, cells, order, tag):
+def run_pair(d, hdr, cells, order, tag, step=STEP):
     """Both chop phases for one order, two ngspice processes at a time."""
     ss = [Search(d, hdr, cells, order, c, tag) for c in (0, 1)]
     with ThreadPoolExecutor(max_workers=int(os.environ.get("SQC_WORKERS", "2"))) as ex:
-        f = list(ex.map(lambda s: s.flip(), ss))
+        f = list(ex.map(lambda s: s.flip(step), ss))
     return ss, f
+
+
+def keep_only(cells, groups):
+    """A copy of the cells' file in which sqc_iqdet's devices outside `groups` draw no mismatch."""
+    pat = re.compile("|".join(GROUPS[g] for g in groups))
+    out, inside = [], False
+    for line in Path(cells).read_text().splitlines():
+        if re.match(r"\s*\.subckt\s+sqc_iqdet\b", line, re.I):
+            inside = True
+        elif re.match(r"\s*\.ends", line, re.I):
+            inside = False
+        elif inside and re.match(r"X\w+", line) and not pat.match(line.split()[0]):
+            body, _, comment = line.partition(";")
+            body = re.sub(r"\s+mult=\S+", "", body).rstrip()
+            line = f"{body} mult=1e12" + (f" ;{comment}" if comment else "")
+        out.append(line)
+    p = Path(cells).with_name("bench_cells_keep_" + "_".join(groups) + ".spice")
+    p.write_text("\n".join(out) + "\n")
+    return p
+
+
+def stats(offs):
+    """Mean, sample standard deviation and the 3-sigma bound |mean| + 3 sigma of the offsets."""
+    n = len(offs)
+    mean = sum(offs) / n
+    sd = (sum((x - mean) ** 2 for x in offs) / (n - 1)) ** 0.5 if n > 1 else float("nan")
+    return mean, sd, abs(mean) + 3 * sd
+
+
+def arg(name, default=None):
+    return sys.argv[sys.argv.index(name) + 1] if name in sys.argv else default
+
+
+def mismatch(d, cells, out):
+    """The mismatch mode: N samples (seeds first..first+N-1, the kit's mismatch switch on in the
+    corner's own header), Q lagging, the flip in each chop phase to MM_STEP; each sample's null
+    (the midpoint) and its offset after the multiplier (half the flips' difference), then the
+    offsets' mean, sigma and 3-sigma bound. The nominal flips are not run with --mm-alone."""
+    n = int(arg("--mm", "3"))
+    first = int(arg("--mm-first", "1"))
+    keep = arg("--mm-keep")
+    if keep:
+        groups = keep.split(",")
+        bad = [g for g in groups if g not in GROUPS]
+        if bad:
+            raise RuntimeError(f"--mm-keep: no device group {bad}; groups are {sorted(GROUPS)}")
+        cells = keep_only(cells, groups)
+        print(f"# mismatch kept only in: {', '.join(groups)}", file=sys.stderr)
+    worst, offs = 0.0, []
+    for seed in range(first, first + n):
+        hs = env.header(d, seed=seed)
+        ss, f = run_pair(d, hs, cells, 1, f"mm{seed}" + (f"k{keep.replace(',', '')}" if keep else ""), MM_STEP)
+        m = 0.5 * (f[0] + f[1]) - 90
+        out[f"mm{seed}_flip_c0_deg"] = f[0]
+        out[f"mm{seed}_flip_c1_deg"] = f[1]
+        out[f"mm{seed}_mid_err_deg"] = m
+        out[f"mm{seed}_offset_deg"] = 0.5 * (f[0] - f[1])
+        offs.append(0.5 * (f[0] - f[1]))
+        worst = m if abs(m) > abs(worst) else worst
+        print(f"# seed {seed}: flips {f[0]:.3f} / {f[1]:.3f} deg, offset {offs[-1]:+.3f} deg", file=sys.stderr, flush=True)
+    out["mm_mid_err_deg"] = worst
+    out["mm_n"] = n
+    mean, sd, bound = stats(offs)
+    out["mm_offset_mean_deg"] = mean
+    out["mm_offset_sigma_deg"] = sd
+    out["mm_offset_3sigma_deg"] = bound
+    out["mm_offset_max_deg"] = max(offs, key=abs)
 
 
 def full_sweep(d, hdr, cells, workers=4):
@@ -129,6 +205,16 @@ def main():
     cells = env.netlist(d, ["sqc_iqdet"])
     hdr = env.header(d)
     out = {}
+    if "--mm-alone" in sys.argv:
+        try:
+            mismatch(d, cells, out)
+        except RuntimeError as e:
+            env.fail(str(e))
+        for k, v in out.items():
+            print(f"{k} = {v:.4f}")
+        ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+        return
     try:
         flips, mids, offs, powers = {}, {}, {}, []
         gain = None
@@ -151,22 +237,9 @@ def main():
         out["offset_deg"] = max(offs.values(), key=abs)
         out["gain_mv_deg"] = gain
         out["power_mw"] = max(powers)
-        seeds = (1, 2, 3)
-        if "--mm" in sys.argv:
-            seeds = tuple(range(1, int(sys.argv[sys.argv.index("--mm") + 1]) + 1))
         mm_run = (env.corner() == "tt" or "--mm" in sys.argv) and not os.environ.get("SIGNOFF_HEADER")
         if mm_run:
-            worst = 0.0
-            for seed in seeds:
-                hs = env.header(d, seed=seed)
-                ss, f = run_pair(d, hs, cells, 1, f"mm{seed}")
-                m = 0.5 * (f[0] + f[1]) - 90
-                out[f"mm{seed}_flip_c0_deg"] = f[0]
-                out[f"mm{seed}_flip_c1_deg"] = f[1]
-                out[f"mm{seed}_mid_err_deg"] = m
-                out[f"mm{seed}_offset_deg"] = 0.5 * (f[0] - f[1])
-                worst = m if abs(m) > abs(worst) else worst
-            out["mm_mid_err_deg"] = worst
+            mismatch(d, cells, out)
     except RuntimeError as e:
         env.fail(str(e))
     for k, v in out.items():
