@@ -1677,11 +1677,24 @@ The detector alone (benches/iqdet.py) with ideal sources at the buffer output's 
 transient a phase point: amplitude ramped in over 1 ns, decisions at 2 and 10 ns, dec read
 after the second. The flip is found from the decisions at 80, 88, 92 and 100 deg (exactly one
 change required) and a bisection on the 0.25 deg grid inside it; both orders, both chop phases;
-the null is the midpoint of the chop phases' flips (design reviews R3, R4). At tt three
-mismatch samples (seeds 1-3). `--sweep` runs the whole 81-point sweep instead, to check the
-bisection. Prints flip_<order>_c<chop>_deg, mid_<order>_deg, null_err_deg, flip_err_deg,
-offset_deg, gain_mv_deg, power_mw, the mismatch samples' mm<k>_mid_err_deg, mm<k>_offset_deg,
-mm_mid_err_deg, and cpu_s.
+the null is the midpoint of the chop phases' flips (design reviews R3, R4). `--sweep` runs the
+whole 81-point sweep instead, to check the bisection. Prints flip_<order>_c<chop>_deg,
+mid_<order>_deg, null_err_deg, flip_err_deg, offset_deg, gain_mv_deg (at the comparator's input,
+between 88 and 92 deg), power_mw, and cpu_s.
+
+The mismatch mode (design review U8): N samples of the kit's device mismatch, the corner's own
+header with the mismatch switch on and a fixed seed each (seeds 1-3 at tt by default; `--mm N`
+at any corner, `--mm-first K` to start at seed K, `--mm-alone` to leave out the nominal flips),
+Q lagging, each chop phase's flip bisected to 0.125 deg. Each sample prints mm<k>_flip_c0_deg,
+mm<k>_flip_c1_deg, its null error mm<k>_mid_err_deg and its offset after the multiplier
+mm<k>_offset_deg (half the flips' difference, the spread that the trim's reach must hold); then
+mm_mid_err_deg (the worst null), mm_n, mm_offset_mean_deg, mm_offset_sigma_deg (sample standard
+deviation), mm_offset_3sigma_deg (|mean| + 3 sigma, the U8 target is 1 deg) and
+mm_offset_max_deg. `--mm-keep GROUPS` (comma-separated: quad, lower, mult, tail, chop, bias, load,
+filter, pre, comp, latch) keeps the mismatch in those device groups only: the others get
+mult=1e12, which the kit's models use only to divide the mismatch draw, so a seed gives the kept
+devices their full sample's values (design note: the detector's offset after the multiplier).
+A sample takes about 20 decks (about 100 s on two cores).
 
 ### p2
 The oscillator with its loads (benches/p2_dummy.py, loop_lib's deck), band 8, mid-window vc,
