@@ -38,7 +38,7 @@ latch devices), the loads third; the lower pairs act in second order, as the com
 seeds 1 and 3 the comparator's offset happened to oppose the quads' (+10 against -19 mV), which is
 why seeds 1-5 read lower in the decisions than the groups suggest.
 
-**The cut built** (the cell of this commit; reasons beside every device in spice/sqc_iqdet.spice):
+**The cut built** (commit dbf6527; reasons beside every device in spice/sqc_iqdet.spice):
 - quads: nfet_01v8 w=2 l=0.3 (6.2 mV sigma a device, against the lvt w=2 l=0.15's 10 mV), and
   their gates directly on the inputs (DC-coupled at the buffer's common mode, vdd - 0.37 V, close
   to the 0.78 vdd they had from vbh): the whole swing at their gates instead of 0.75 of it. The
@@ -54,12 +54,14 @@ why seeds 1-5 read lower in the decisions than the groups suggest.
 - the second pole's caps cut to 20 fF differential and 40 fF a side (the preamp's 16 kOhm is now
   its resistor), the first pole's differential cap to 25 fF (the preamp's gates add ~45 fF).
 
-Figures of the cut (iqdet bench, `SQC_CORNER=<c> python3 benches/iqdet.py --mm 5`, and
-`--mm-alone --mm 5 --mm-first 6` at tt, on this commit's cell):
+Figures of the cut (iqdet bench on commit dbf6527's cell, `SQC_CORNER=<c> python3
+benches/iqdet.py --mm 5` at tt, ss and ff, and `--mm-alone --mm 5 --mm-first 6` at tt; the ss
+run stopped at seed 4, so its gain and power were read from the logs of its nominal decks). At
+2cdb680 the bench read 4.93 mV/deg and 0.209 mW at tt.
 
 | corner | null, ideal sources (lag / lead midpoint) | gain at the comparator | power | mismatch samples: offset (deg) | mean / sigma / bound (deg) | worst midpoint |
 |---|---|---|---|---|---|---|
-| tt | 89.875 / 90.125 deg | 27.7 mV/deg | 0.297 mW | seeds 1-5: -4.19, -1.56, +2.06, +3.13, +4.13; TT610 | TTSTATS | -0.44 deg (seeds 1-5) |
+| tt | 89.875 / 90.125 deg | 27.7 mV/deg | 0.297 mW | seeds 1-5: -4.19, -1.56, +2.06, +3.13, +4.13; seeds 6-10: +0.63, +1.50, -0.06, -1.88, -0.44 | +0.33 / 2.50 / 7.83 (10 samples; seeds 1-5: +0.71 / 3.48, 6-10: -0.05 / 1.26) | -0.44 deg |
 | ss (1.71 V, 125 C) | 89.875 / 90.125 deg | 17.4 mV/deg | 0.236 mW | seeds 1-3: -6.19, -2.44, +3.31; seed 4 stopped (below) | -1.77 / 4.79 / 16.1 (3 samples) | -0.25 deg |
 | ff (1.89 V, -40 C) | 89.875 / 90.125 deg | 36.3 mV/deg | 0.370 mW | seeds 1-5: -3.31, -1.25, +1.63, +2.44, +3.31 | +0.56 / 2.76 / 8.85 | -0.375 deg |
 
@@ -76,7 +78,10 @@ are estimates from the sizes: about 1.2 and 1.4 ns, against 1.7 and 0.3 ns in th
 the detector is about 30 % slower to settle; the iq bench's search waits two reference cycles
 (16 ns) a step.
 
-The quads alone, seeds 1-10 at tt, as above: sigma 2.33 deg against 3.38 (1.45x; the comparator
+At tt, over seeds 1-10, sigma 2.50 deg against 3.25 before (rms 2.40 against 3.69): about 1.4x,
+which is what the quads' share predicts, far from the target's 0.33. The devices' draws differ
+between the two cells (the seed's sequence follows the cell's devices), so a sample is not the
+same sample before and after. The quads alone, seeds 1-10 at tt, as above: sigma 2.33 deg against 3.38 (1.45x; the comparator
 reading compresses above ~70 mV, so seeds 1 and 5 read somewhat low). Seed 1 by groups (mV at the
 comparator, 27.7-33.6 mV/deg): quads +116, preamp +16, loads +12, lower pairs +8 / +2, the rest +5
 to +7 (these seed-1 parts were read on the 12 kOhm preamp, gain 5.3).
