@@ -1694,7 +1694,7 @@ mm_offset_max_deg. `--mm-keep GROUPS` (comma-separated: quad, lower, mult, tail,
 filter, pre, comp, latch) keeps the mismatch in those device groups only: the others get
 mult=1e12, which the kit's models use only to divide the mismatch draw, so a seed gives the kept
 devices their full sample's values (design note: the detector's offset after the multiplier).
-A sample takes about 20 decks (about 100 s on two cores).
+A sample takes about 20 decks (100-150 s on two cores at commit dbf6527).
 
 ### p2
 The oscillator with its loads (benches/p2_dummy.py, loop_lib's deck), band 8, mid-window vc,
