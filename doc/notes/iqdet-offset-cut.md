@@ -7,7 +7,7 @@ two flips within +-1 deg of their midpoint at 3 sigma, about 0.33 deg of sigma. 
 shows it: the iqdet bench on the cell of commit 2cdb680 at tt gave offsets (half the flips'
 difference) of -0.75, +1.00, +1.63, -3.38 and +0.75 deg for seeds 1-5 of the kit's mismatch
 (`SQC_CORNER=tt python3 benches/iqdet.py --mm 5` at 2cdb680, flips to 0.25 deg) and +5.88, +0.44,
-+2.81, +7.75 and +4.19 deg for seeds 6-10 (this commit's mismatch mode, `--mm 5 --mm-first 6`,
++2.81, +7.75 and +4.19 deg for seeds 6-10 (the mismatch mode of commit 467fcd0, `--mm 5 --mm-first 6`,
 flips to 0.125 deg, run by hand on 2cdb680's cell): over the ten, mean +2.03, sigma 3.25 deg,
 |mean| + 3 sigma 11.8 deg against the target's 1. That cell was not run with mismatch at ss or ff.
 
@@ -35,8 +35,9 @@ its commutation and shifts the DC output by about I_dc times Vos over the swing 
 10 mV of sigma a device and 0.2 V of differential swing at the gates (0.75 of the inputs' through
 the 18 fF coupling), that is 3-5 deg a sample. The comparator comes second (its minimum 1 x 0.15 um
 latch devices), the loads third; the lower pairs act in second order, as the comment says. In
-seeds 1 and 3 the comparator's offset happened to oppose the quads' (+10 against -19 mV), which is
-why seeds 1-5 read lower in the decisions than the groups suggest.
+seeds 1 and 3 the comparator's threshold happened to follow the quads' offset (about +10 mV
+against +19 mV in seed 1, -10 against -24 in seed 3) and so to cancel part of it, which is why
+seeds 1-5 read lower in the decisions than the groups suggest.
 
 **The cut built** (commit dbf6527; reasons beside every device in spice/sqc_iqdet.spice):
 - quads: nfet_01v8 w=2 l=0.3 (6.2 mV sigma a device, against the lvt w=2 l=0.15's 10 mV), and
