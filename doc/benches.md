@@ -99,6 +99,27 @@ band search and the tuning curve both ask for is run once; that memo lives and d
 process. (From 2ab84af to 2cdb680 the benches of one sign-off run shared their points through a
 folder of the run; design review W1 took that out.)
 
+Measured at tt (design review W1): `signoff sim -j 2 --out build/signoff/w1_tt
+signoff/sanquadclock.toml settle pfdcp model --corner tt` at 5cb18c3 (SQC_CORES=2 in a slot
+folder of its own, on the machine the lead's CI of 2cdb680 ran on at the same time, load 10-17
+on 8 cores), against that CI's sign-off run of 2cdb680, in which pfdcp read 3 of its tuning
+points from the model job and settle 14 from the lock job:
+
+| bench (tt) | CPU-s, 2cdb680's CI (points shared) | CPU-s, 5cb18c3 (each bench its own) | printed figures |
+|---|---|---|---|
+| pfdcp | 123.3 | 143.2 | all 39 the same to the last digit |
+| model | not read | 363.3 | jitter 0.8741 ps, bw 1.638-1.941 MHz, pm 54.97-55.01 deg, lock 9.112 us |
+| settle | not read | 412.9 | lock 0.84 us |
+
+The CI's model and settle jobs at tt had not ended by 07:00 (their runs queued behind the lock
+bench's), so those two were not compared with 2cdb680 to the last digit; their row figures read
+the same as the CI rehearsal of 54e8027 to the README's digits (jitter 0.8741, loop bandwidth
+1.638 / 1.941, phase margin 54.97, lock time 9.112, settle time 0.84).
+
+The CPU-s of two runs beside each other under this load compare only roughly (the same work
+read 13,140 and 14,701 CPU-s on this machine on one day: section The sign-off run's CPU on one
+machine); the points a bench now runs itself are some 5 CPU-s each (osc, a tuning point).
+
 ## Floors: which bench imports which
 
 The benches' Python modules stand in floors, and a module imports only from its own floor or
@@ -306,6 +327,22 @@ cycles after 6 ns in the pushing runs, the band-8 detail and the loop benches' c
   0.13-0.14 %, the coarse step 7 -> 8 by 0.03 %, the fine step 32 -> 33 by 0.5 %, D at the
   untrimmed code by 0.003 fF and S by 0.32 fF at every code alike; 239 s of wall for the five
   long runs against 4.5 s.
+  Figures on the coarse segment as drawn (the merge 9b0d4b6 of h-trim's 4bea602, `make layout`,
+  the core and the coarse segment extracted; `SQC_CORNER=ss python3 benches/osc.py` at 4cd5df8,
+  the whole bench; at ff and tt `--bands 7,8,9`, the bands the trim's figures read, at 1110bae,
+  so that range_low, range_high and band_overlap were read at ss alone: 3.353 / 4.140 GHz and
+  57.8 MHz there):
+
+  | corner | trim_reach_pct (lo / hi) | trim_monotonic | fine step, span (% of C_m) | coarse step (% of C_m) | H (fine codes) | sum (band steps) | trim_step_flip (deg) | iq_deg_per_pct |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 2.794 (3.118 / 2.794) | 1.033 | 0.0171, 1.080 | 0.322 | 9.39 | 0.0169 | 0.149 | 8.41 |
+  | ss | 2.938 (3.432 / 2.938) | 1.357 | 0.0171, 1.075 | 0.353 | 10.34 | 0.0125 | 0.247 | 15.37 |
+  | ff | 2.400 (2.657 / 2.400) | 1.038 | 0.0166, 1.043 | 0.268 | 8.08 | 0.0199 | 0.105 | 5.84 |
+
+  The two trim decks took 18,472 and 18,508 Newton iterations over 4,879 time points each at ss
+  (43.9 and 26.3 CPU-s by ngspice's count, the same work under a machine load of 16 on 8 cores).
+  On the first sizing (f6c49a0, tt, the whole bench) the coarse bit 0 stepped 0.22 nominal steps
+  and the carry into bit 3 3.57: trim_monotonic 3.57, failed as it should.
 - By hand only (`osc.py --review`, in `make review`; design figures with no row): rotation sense
   from the kicks (sense_b<k>_<lag|lead>_deg at 14-20 ns, bands 0, 8, 15), and the trim at
   codes 0, 32, 63 (band 8, mean of four 8-cycle windows at 12-24 ns): trim_step_deg,
@@ -1916,6 +1953,11 @@ By bench (the two tables below):
 | rtl | 33 | 32 | 0.97 | none |
 | ron | 20 | 25 | 1.25 | KLU in its osc.sp decks (a few seconds a corner) |
 | faults' reruns | 774 | 256 | 0.33 | the filter slip caught by the pfdcp bench's row filter_margin_bound (three pfdcp runs, not three model runs) |
+
+Two of these cuts were taken out again by the CPU cut's review: the tuning points shared between
+the benches of a run (design review W1; section Tuning points: each bench runs its own) and the
+filter slip aimed at the pfdcp bench (W2; section Planted circuit faults), so the lock, settle,
+model and pfdcp rows and the faults' reruns above stand for 54e8027, not for the repaired head.
 
 **How far one run's CPU moves.** The same work read differently on this machine over the day: the
 baseline fcc945c took 14,701 CPU-s at 20:51 on 2026-12-22 and 13,140 at 01:14 on 2026-12-23 (the
