@@ -17,14 +17,15 @@ for _d in DIRS:
 LIBRARY, BLOCK, LOOP_LIB, LOOP, TOOL = range(5)
 FLOORS = {
     # libraries: run environment, shared helpers, the phase-domain model's arithmetic
-    "sqc_env": LIBRARY, "qvco_lib": LIBRARY, "pfdcp_lib": LIBRARY,
+    "sqc_env": LIBRARY, "qvco_lib": LIBRARY, "pfdcp_lib": LIBRARY, "point_cache": LIBRARY,
     "sqc_measure": LIBRARY, "sqc_pll": LIBRARY, "sqc_jitter": LIBRARY, "sqc_lock": LIBRARY,
     "sqc_vco_noise": LIBRARY, "sqc_plant": LIBRARY,
     # block benches: one block or the oscillator with its loads, the logic, the flow
     "osc": BLOCK, "pfdcp": BLOCK, "divider": BLOCK, "quad": BLOCK, "ron": BLOCK, "iq": BLOCK,
     "p1_sense": BLOCK, "buf": BLOCK, "iqdet": BLOCK, "qsense": BLOCK, "bgr": BLOCK, "bias": BLOCK,
     "idac": BLOCK, "pkdet": BLOCK, "vref": BLOCK, "ledger": BLOCK, "rtl": BLOCK, "flow": BLOCK,
-    "sqc_bringup": BLOCK, "trim_coarse": BLOCK,
+    "trim_coarse": BLOCK,
+    "sqc_bringup": BLOCK,
     # the loop's library, then the loop benches
     "loop_lib": LOOP_LIB,
     "model": LOOP, "lock": LOOP, "settle": LOOP, "p2_dummy": LOOP,
