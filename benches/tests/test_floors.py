@@ -17,7 +17,7 @@ for _d in DIRS:
 LIBRARY, BLOCK, LOOP_LIB, LOOP, TOOL = range(5)
 FLOORS = {
     # libraries: run environment, shared helpers, the phase-domain model's arithmetic
-    "sqc_env": LIBRARY, "qvco_lib": LIBRARY, "pfdcp_lib": LIBRARY, "point_cache": LIBRARY,
+    "sqc_env": LIBRARY, "qvco_lib": LIBRARY, "pfdcp_lib": LIBRARY,
     "sqc_measure": LIBRARY, "sqc_pll": LIBRARY, "sqc_jitter": LIBRARY, "sqc_lock": LIBRARY,
     "sqc_vco_noise": LIBRARY, "sqc_plant": LIBRARY,
     # block benches: one block or the oscillator with its loads, the logic, the flow
