@@ -30,8 +30,13 @@ NWAIT = 2                   # reference cycles a trim step, the same at every co
                             # after the change) left up to 29 % of a 2.6 deg jump to come at ss
                             # and 10-18 % at tt and ff, two cycles 2-7 % at every corner, at
                             # most 0.13 deg (doc/benches.md, section iq)
-RANGE_AT = ("ss",)          # corners where the trim's ends are visited (the plan's check)
-T_RANGE = 6e-9              # at codes 0 and 63: 3.5 ns settling, then a window
+H = 10                      # half a coarse step in fine codes: the coarse trials' fine code is
+                            # 32 + H (rtl/sqc_trim.sv, parameter H)
+DIR = 1                     # the deck's DIR: chop 0 decides 1 below its flip (both segments add
+                            # C to core I's tank as their code rises)
+V_BOTTOM = 2 * DIR - 1      # v = D0 - D1 below both flips: the coarse reference reading v_ref
+                            # the trials assume (read at the search run's end)
+UNTRIMMED = (8, 32)         # the reset and untrimmed code {coarse, fine}, where TRIM_RANGE leaves it
 W_RAW = 8e-9                # untrimmed window (32 cycles), the end of the first step (trial 32)
 W_FIN = 5e-9                # window at the final code (20 cycles), ending where W_RAW ends
 W_STEP = 2.5e-9             # window at the end of each trim step and range end (10 cycles)
@@ -45,9 +50,10 @@ JUMP_SETTLED = 2            # codes: a reading is settled when its code and the 
 FAR = 4                     # codes: a settled reading that puts the crossing this far sends the
                             # walk there, nearer ones go one code on
 STEPS_MAX = 7 + SLACK       # chop 1's decisions at most: its first reading, then the budget
+COARSE_BITS = 4             # the coarse code c3..c0: I's tank carries c units, Q's 15 - c
 RUNS = ("search", "fin")    # a sample's runs: the search (chop 0, then chop 1), the final code
                             # (fin; the search run stands for it where own_fin_run says so)
-NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "vbn", "cp", "cn"]
+NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "ccode", "vbn", "cp", "cn"]
 X_TOL = 1e-3                # codes: the deck's predicted crossing against walk_next's, from the
                             # readings as the deck prints them (6 digits)
 
@@ -79,19 +85,83 @@ def mismatch_coils(cells_file):
 
 
 def final_code(flip0, flip1):
-    """The logic's final code: the midpoint of the two chop phases' flip codes, rounded up at a
-    half (rtl/sqc_trim.sv)."""
+    """The logic's final fine code: the midpoint of the two chop phases' flip codes, rounded up at
+    a half (rtl/sqc_trim.sv)."""
     return (flip0 + flip1 + 1) // 2
 
 
-def own_fin_run(final, do_range):
-    """Whether the final code needs a run of its own. The search run holds code 32 from t = 0 to
+def v_of(d0, d1):
+    """A reading of both chop phases at one code, as the logic forms it: v = D0 - D1, the phase
+    term's sign (+1 or -1), 0 in the dead zone (D0 = D1)."""
+    return int(d0) - int(d1)
+
+
+def coarse_search(read, vref):
+    """The logic's coarse search (rtl/sqc_trim.sv, step 1): read(c) gives (D0, D1) at the trial
+    {c, 32 + H}; for bit = 3..0 the trial is c = t + 2^bit - 1, and v = v_ref there adds 2^bit to
+    t. Returns the coarse code k = t and the trial codes in order."""
+    t, seen = 0, []
+    for b in reversed(range(COARSE_BITS)):
+        c = t + (1 << b) - 1
+        seen.append(c)
+        if v_of(*read(c)) == vref:
+            t += 1 << b
+    return t, seen
+
+
+def coarse_replay(trials, vref):
+    """The coarse search again from the deck's readings: trials, one a trial in order, each the
+    list of (chop phase, coarse code, decision) it read. A trial read in one phase only must be
+    decided by it: v_ref = +1 or -1 and that decision not v_ref's in its phase. Returns k, or
+    raises where the deck's trial codes or readings do not follow the rule."""
+    ref = {1: (1, 0), -1: (0, 1)}.get(vref)
+    codes = [tr[0][1] for tr in trials]
+
+    def read(c):
+        i = len(read.seen)
+        read.seen.append(c)
+        if i >= len(trials) or codes[i] != c:
+            raise RuntimeError(f"coarse trial {i}: the deck read code {codes[i] if i < len(trials) else None}, "
+                               f"the rule gives {c}")
+        d = {ph: dec for ph, cc, dec in trials[i]}
+        if any(cc != c for _, cc, _ in trials[i]):
+            raise RuntimeError(f"coarse trial {i}: readings at more than one code")
+        if len(d) == 2:
+            return d[0], d[1]
+        (ph, dec), = d.items()
+        if ref is None or dec == ref[ph]:
+            raise RuntimeError(f"coarse trial {i}: one chop phase read, which does not decide v")
+        # v cannot equal v_ref whatever the unread decision is: take it equal (v = 0)
+        return dec, dec
+    read.seen = []
+    k, seen = coarse_search(read, vref)
+    if len(seen) != len(trials):
+        raise RuntimeError(f"{len(trials)} coarse trials read, the rule takes {len(seen)}")
+    return k
+
+
+def fine_outcome(flip, end0, end63, below):
+    """One chop phase's outcome as the logic takes it (rtl/sqc_trim.sv, step 2): its decisions
+    at f = 0 and f = 63 (end0, end63), equal: TRIM_RANGE (returns None); else the highest code
+    whose decision equals f = 0's, which the bench's search found as flip (the code read below
+    with the next read above; 63 read below gives 63, 1 read above gives 0). below(dec) tells a
+    decision below this phase's flip. Raises where the ends contradict the search."""
+    if end0 == end63:
+        return None
+    if not below(end0):
+        raise RuntimeError(f"f = 0 reads above and f = 63 below: the decision turns the other way "
+                           f"(the search's flip {flip})")
+    if flip == 63:
+        raise RuntimeError("the search read f = 63 below and the end reading above")
+    return flip
+
+
+def own_fin_run(final):
+    """Whether the final code needs a run of its own. The search run holds {8, 32} from t = 0 to
     its first decision edge, past the end of the final code's window (t_untrimmed), with chop 0,
-    as the final code's run holds its code: where the final code is 32 the search run is that
-    run up to the window's end (the same lag to 2e-4 deg in the sign-off run of e848496), unless
-    the trim's ends are to be visited after the window (do_range), which the search run does not
-    do."""
-    return final != 32 or bool(do_range)
+    as the final code's run holds its code: where the final code is {8, 32} the search run is
+    that run up to the window's end (the same lag to 2e-4 deg in the sign-off run of e848496)."""
+    return tuple(final) != UNTRIMMED
 
 
 def rusage_counts(log):
@@ -204,15 +274,17 @@ def t_untrimmed(nwait):
     return T_SEARCH + nwait * 8e-9 - 0.5e-9
 
 
-def t_stop(run, nwait, do_range):
-    """End of a run (s): the search's transient runs no further than chop 0's six steps, chop 1's
-    first reading and its budget's decisions at most (the deck stops at its last decision
-    edge); the final code's run at the end of its window, then T_RANGE at code 0 and T_RANGE at
-    code 63 where the ends are visited."""
+def t_stop(run, nwait, nread=NREAD):
+    """End of a run (s), an upper bound 1 ns past its last decision edge at most (the deck stops
+    there): the search's untrimmed stretch, four coarse trials of both chop phases, chop 0's six
+    steps, chop 1's first reading and its budget's decisions, the four fine ends and the reference
+    reading of both phases; the final code's run at the end of its window."""
     if run == "search":
-        return T_SEARCH + 6 * nwait * 8e-9 + NREAD * 8e-9 + (STEPS_MAX - 1) * nwait * 8e-9
+        cyc = nwait + COARSE_BITS * (nwait + nread) + 6 * nwait + nread + (STEPS_MAX - 1) * nwait \
+            + 2 * (nwait + nread) + (nwait + nread)
+        return T_SEARCH + cyc * 8e-9 + 1e-9
     if run == "fin":
-        return t_untrimmed(nwait) + 2 * T_RANGE * int(do_range)
+        return t_untrimmed(nwait)
     raise ValueError(f"no run {run}")
 
 
@@ -236,87 +308,28 @@ def out_lag(x):
     return sm.iq_phase(x["time"], x["i"], x["ib"], x["q"], x["qb"])[0]
 
 
-def cycle_readings(folder, nwait=NWAIT):
-    """A search run's readings of x = cp - cn at every clock edge (averaged over the nanosecond
-    before it, as the deck's decisions read it): arrays of the edge time, the code in force and x,
-    and the chop switch's time, from the run's folder (iq.txt and iq.sp.log)."""
-    a = np.loadtxt(Path(folder) / "iq.txt", usecols=(0, 2 * NAMES.index("tcode") + 1,
-                                                      2 * NAMES.index("cp") + 1, 2 * NAMES.index("cn") + 1))
-    t, code, x = a[:, 0], a[:, 1], a[:, 2] - a[:, 3]
-    rows = []
-    tn = T_SEARCH
-    while tn <= t[-1] + 1e-12:
-        m = (t >= tn - 1.5e-9) & (t <= tn - 0.5e-9)
-        rows.append((tn, code[np.searchsorted(t, tn - 1e-9)], np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0])))
-        tn += 8e-9
-    return np.array(rows), T_SEARCH + 6 * nwait * 8e-9
+def parse_steps(log):
+    """The search run's readings as the deck logs them: the coarse trials (a list a trial of
+    (chop phase, coarse code, decision, mid-rail)), the fine steps (tuples of strings as the walk's
+    replay reads them), the fine ends and the reference reading (lists of (chop phase, fine code,
+    decision, mid-rail, time))."""
+    trials = {}
+    for m in re.finditer(r"^cstep (\d+) ph (\d+) cc (\d+) fc (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+)", log, re.M):
+        trials.setdefault(int(m.group(1)), []).append((int(m.group(2)), int(m.group(3)), int(m.group(5)),
+                                                       int(m.group(6)), float(m.group(7))))
+    steps = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+) r (\S+) how (\d+)",
+                       log, re.M)
+    ends = [(int(m.group(2)), int(m.group(4)), int(m.group(5)), int(m.group(6)), float(m.group(7)))
+            for m in re.finditer(r"^estep (\d+) ph (\d+) cc (\d+) fc (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+)",
+                                 log, re.M)]
+    refs = [(int(m.group(2)), 0, int(m.group(3)), int(m.group(4)), float(m.group(5)))
+            for m in re.finditer(r"^rstep (\d+) ph (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+)", log, re.M)]
+    return [trials[j] for j in sorted(trials)], steps, ends, refs
 
 
-def creep_model(g, line, t, steps, t_chop):
-    """x at times t under the creep model: the tanks' phase in codes, phi, follows each code step
-    (time, size) by 1 - A exp(-t/t1) - B exp(-t/t2); x = a0 + s0 (phi - 32) in chop 0 and
-    a1 - s1 (phi - 32) in chop 1, the detector's filter taking x from one line to the other at the
-    chop switch as C exp(-t/tf). g = (A, t1, B, t2, C, tf), times in ns; line = (a0, s0, a1, s1)."""
-    A, t1, B, t2, C, tf = g
-    a0, s0, a1, s1 = line
-
-    def phi(tt):
-        out = np.full(tt.shape, 32.0)
-        for tc, dc in steps:
-            dt = (tt - tc) * 1e9
-            k = dt > 0
-            out[k] += dc * (1 - A * np.exp(-dt[k] / t1) - B * np.exp(-dt[k] / t2))
-        return out
-    p, ps = phi(t), phi(np.array([t_chop]))[0]
-    jump = (a0 + s0 * (ps - 32)) - (a1 - s1 * (ps - 32))
-    after = a1 - s1 * (p - 32) + jump * C * np.exp(-np.clip(t - t_chop, 0, None) * 1e9 / tf)
-    return np.where(t <= t_chop + 1e-12, a0 + s0 * (p - 32), after)
-
-
-def creep_study(folder):
-    """By hand: the creep of the tanks' phase after a trim step, fitted for each corner to the
-    search runs of a sign-off run's iq folder (CORNER_sample_N/sN/search), from the readings at
-    the decision edges; then each sample's chop-1 flip on its settled line against the walk's."""
-    from scipy.optimize import least_squares
-    for corner in ("tt", "ss", "ff"):
-        runs = []
-        for d in sorted(Path(folder).glob(f"{corner}_sample_*/s*/search"), key=lambda q: int(q.parent.name[1:])):
-            rows, t_chop = cycle_readings(d)
-            t, code, x = rows.T
-            steps = [(t[j - 1], code[j] - code[j - 1]) for j in range(1, len(t)) if code[j] != code[j - 1]]
-            # the decision edges: chop 0's every NWAIT cycles from the first, chop 1's NREAD cycles
-            # after the switch and every NWAIT cycles from there
-            n, n_chop = np.round((t - T_SEARCH) / 8e-9).astype(int), 6 * NWAIT
-            dec = ((n >= NWAIT) & (n <= n_chop) & (n % NWAIT == 0)) | \
-                ((n > n_chop) & ((n - n_chop - NREAD) % NWAIT == 0))
-            st = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+)",
-                            (d / "iq.sp.log").read_text(), re.M)
-            rd0 = [(int(q[2]), float(q[6]), q[3] == "1") for q in st if q[1] == "0"]
-            rd1 = [(int(q[2]), float(q[6]), q[3] == "0") for q in st if q[1] == "1"]
-            runs.append((d.parent.parent.name, t[dec], x[dec], steps, t_chop, rd0, rd1))
-        if not runs:
-            continue
-
-        def resid(q):
-            return np.concatenate([1e3 * (creep_model(q[:6], q[6 + 4 * i:10 + 4 * i], t, steps, tc) - x)
-                                   for i, (_, t, x, steps, tc, _, _) in enumerate(runs)])
-        q0 = [0.3, 2.0, 0.3, 20.0, 0.9, 4.0] + [v for r in runs for v in (r[2][0], -1e-3, r[2][0], -1e-3)]
-        lb = [0, 0.3, 0, 3, 0, 0.5] + [-np.inf] * (4 * len(runs))
-        ub = [1, 10, 1, 200, 1, 20] + [np.inf] * (4 * len(runs))
-        fit = least_squares(resid, q0, bounds=(lb, ub))
-        A, t1, B, t2, C, tf = fit.x[:6]
-        left = [A * np.exp(-u / t1) + B * np.exp(-u / t2) for u in (16, 32, 48)]
-        print(f"creep {corner}: A = {A:.3f}, t1 = {t1:.2f} ns, B = {B:.3f}, t2 = {t2:.1f} ns, "
-              f"filter C = {C:.3f}, tf = {tf:.2f} ns; rms {np.sqrt(np.mean(resid(fit.x) ** 2)):.3f} mV over "
-              f"{len(runs)} runs; left after 16, 32, 48 ns: {left[0]:.3f} {left[1]:.3f} {left[2]:.3f}")
-        for i, (name, _, _, _, _, rd0, rd1) in enumerate(runs):
-            a1, s1 = fit.x[8 + 4 * i], fit.x[9 + 4 * i]
-            vth = threshold(rd0)[2]
-            below = [c for c in range(1, 64) if a1 - s1 * (c - 32) < vth]
-            settled = f"{max(below) if below else 0} (the settled line)" if len(rd1) > 1 else \
-                "none on a settled line (chop 1 read once)"
-            print(f"  {name}: chop 1's flip {bracket(rd1)['lo']} (the walk), {settled}, "
-                  f"chop 0's last code {rd0[-1][0]}")
+def below_in(ph):
+    """A decision below the flip in chop phase ph: chop 0 decides DIR below, chop 1 the other."""
+    return (lambda dec: dec == DIR) if ph == 0 else (lambda dec: dec != DIR)
 
 
 def main():
@@ -328,32 +341,31 @@ def main():
                     help="200 steps a cycle instead of 50 (by hand: the step's effect on the figures)")
     ap.add_argument("--nwait", type=int, default=None,
                     help="reference cycles a trim step (by hand: the settling's effect on the search)")
+    ap.add_argument("--nread", type=int, default=None,
+                    help="reference cycles after a chop change at a held code (by hand; --nwait 8 --nread 8 is "
+                         "the logic's own wait, SETTLE in rtl/sqc_trim.sv)")
     ap.add_argument("--start", choices=("lag", "lead"), default=None,
                     help="rotation sense of the start (default: lag for even and nominal seeds, lead for odd)")
-    ap.add_argument("--creep", default=None, metavar="FOLDER",
-                    help="by hand: fit the creep after a trim step to a sign-off run's iq folder, and print "
-                         "each sample's chop-1 flip on its settled line (design note: the iq bench's CPU)")
     a = ap.parse_args()
-    if a.creep:
-        creep_study(a.creep)
-        return
     if a.nwait is None:
         a.nwait = NWAIT
+    if a.nread is None:
+        a.nread = NREAD
     seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else a.seed
     tag = "nominal" if seed is None else f"s{seed}"
     tag += "" if a.start is None else f"_{a.start}"
     tag += "_fine" if a.fine else ""
     tag += "" if a.nwait == NWAIT else f"_w{a.nwait}"
+    tag += "" if a.nread == NREAD else f"_r{a.nread}"
     d = E.subdir(E.run_dir("iq"), tag if a.buf is None else f"{tag}_{Path(a.buf).stem}")
     vdd = E.vdd()
     lmi, lmq = coil_mismatch(seed)
     start = a.start or ("lag" if seed is None or seed % 2 == 0 else "lead")
-    do_range = E.corner() in RANGE_AT
     out = {}
     wall0 = time.time()
     try:
-        # one netlist and header for the sample's two runs (each in a sub-folder of its own):
-        # the same files give the same mismatch draw
+        # one netlist and header for the sample's runs (each in a sub-folder of its own): the same
+        # files give the same mismatch draw
         E.write_includes(d, CELLS, None if os.environ.get("SIGNOFF_HEADER") else seed)
         mismatch_coils(d / "bench_cells.spice")
         if a.buf:
@@ -368,39 +380,71 @@ def main():
                 shutil.copy(d / f, sub[r] / f)
         common = dict(VDD=vdd, IBIAS=E.unit_bias(d), BAND=BAND, TBAND=Q.tail_map()[BAND], AMP=Q.amp_code(),
                       VC=VC, KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
-                      T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, NREAD=NREAD, SLACK=SLACK,
-                      T_RANGE=T_RANGE, RANGE=int(do_range), TSTEP=("1.25p" if a.fine else "5p"))
+                      T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, NREAD=a.nread, SLACK=SLACK, H=H,
+                      DIR=DIR, TSTEP=("1.25p" if a.fine else "5p"))
 
-        def run(r, search, trim0):
-            prep(r)
-            return E.run_deck(sub[r], "iq", SEARCH=search, TRIM0=trim0, TSTOP=t_stop(r, a.nwait, do_range),
-                              timeout=1800, **common)
-        # the search (chop 0, then chop 1 in the same transient), then the final code in a short run
-        # of its own, or the search run's start where that is the final code's run (own_fin_run)
-        log = {"search": run("search", 1, 32)}
+        def run(r, folder, **par):
+            prep(folder)
+            return E.run_deck(sub[folder], "iq", TSTOP=t_stop(r, a.nwait, a.nread),
+                              timeout=1800 if (a.nwait, a.nread) == (NWAIT, NREAD) else 7200, **common, **par)
+        # the search run with the coarse trials on the reference reading assumed (the value below
+        # both flips); where the reading at the run's end differs, the search again on the value
+        # read (it must then read the same). Then the final code in a short run of its own, or the
+        # search run's start where that is the final code's run (own_fin_run).
+        vref_a, searches = V_BOTTOM, 0
+        while True:
+            searches += 1
+            name = "search" if searches == 1 else f"search{searches}"
+            lg = run("search", name, SEARCH=1, CC0=UNTRIMMED[0], TRIM0=UNTRIMMED[1], VREF_A=vref_a)
+            refs = parse_steps(lg)[3]
+            kc_run = E.values(lg).get("kc")
+            if not refs and kc_run is not None and kc_run > 0 and vref_a == V_BOTTOM:
+                # a trial kept on the value below both flips: {0, 0} lies below it and reads the
+                # same (the deck reads v_ref only where no trial was kept, or on a rerun)
+                vref = vref_a
+                break
+            if [r[0] for r in refs].count(0) != 1 or [r[0] for r in refs].count(1) != 1:
+                raise RuntimeError(f"the reference reading: {len(refs)} decisions logged, one a chop phase expected")
+            dref = {r[0]: r[2] for r in refs}
+            vref = v_of(dref[0], dref[1])
+            if vref == vref_a:
+                break
+            if searches > 1:
+                raise RuntimeError(f"the reference reading read {vref} on a search that assumed it")
+            vref_a = vref
+        log = {"search": lg}
         v = {"search": E.values(log["search"])}
-        for k in ("sense_rd", "flip", "flip1", "s0", "vth", "t_end"):
+        for k in ("sense_rd", "kc", "flip", "flip1", "s0", "vth", "t_end"):
             if k not in v["search"]:
                 raise RuntimeError(f"{k} not printed by the deck (run search)")
-        flip0, flip1 = int(v["search"]["flip"]), int(v["search"]["flip1"])
-        final = final_code(flip0, flip1)
-        fin_own = own_fin_run(final, do_range)
+        trials, st, ends, refs = parse_steps(log["search"])
+        kc, flip0, flip1 = int(v["search"]["kc"]), int(v["search"]["flip"]), int(v["search"]["flip1"])
+        # the coarse search replayed on the deck's readings by the logic's rule
+        k_rule = coarse_replay([[(ph, cc, dec) for ph, cc, dec, _, _ in tr] for tr in trials], vref)
+        if k_rule != kc:
+            raise RuntimeError(f"the coarse rule gives {k_rule} on the deck's readings, the deck {kc}")
+        # the fine ends of both chop phases and the logic's outcome in each
+        if sorted((ph, fc) for ph, fc, _, _, _ in ends) != [(0, 0), (0, 63), (1, 0), (1, 63)]:
+            raise RuntimeError(f"the fine ends read: {[(ph, fc) for ph, fc, _, _, _ in ends]}")
+        dend = {(ph, fc): dec for ph, fc, dec, _, _ in ends}
+        got = [fine_outcome(f, dend[(ph, 0)], dend[(ph, 63)], below_in(ph)) for ph, f in ((0, flip0), (1, flip1))]
+        trim_range = any(g is None for g in got)
+        final = UNTRIMMED if trim_range else (kc, final_code(flip0, flip1))
+        fin_own = own_fin_run(final)
         runs = RUNS if fin_own else ("search",)
         if fin_own:
-            log["fin"] = run("fin", 0, final)
+            log["fin"] = run("fin", "fin", SEARCH=0, CC0=final[0], TRIM0=final[1], VREF_A=vref)
             v["fin"] = E.values(log["fin"])
-            for k in ("sense_rd", "t_c0", "t_c63", "t_end"):
+            for k in ("sense_rd", "t_c0", "t_end"):
                 if k not in v["fin"]:
                     raise RuntimeError(f"{k} not printed by the deck (run fin)")
         else:
-            # the search run up to its untrimmed window's end: code 32 since t = 0, chop 0
+            # the search run up to its untrimmed window's end: {8, 32} since t = 0, chop 0
             v["fin"] = {"sense_rd": v["search"]["sense_rd"], "t_c0": t_untrimmed(a.nwait)}
         if len({int(v[r]["sense_rd"]) for r in runs}) != 1:
             raise RuntimeError("the sample's runs read different rotation senses")
         work = {r: rusage_counts(log[r]) for r in runs}
         sim_ns = 1e9 * sum(v[r]["t_end"] for r in runs)
-        st = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+) r (\S+) how (\d+)",
-                        log["search"], re.M)
         steps = [("search",) + x for x in st]
         st0 = [s for s in steps if s[2] == "0"]
         st1 = [s for s in steps if s[2] == "1"]
@@ -435,25 +479,27 @@ def main():
         # A decision read mid-rail (0.2-0.8 vdd, 0.5 ns after its clk edge): the comparator's input
         # was within its resolution of the null and it is still regenerating. The logic reads dec
         # through a two-flop synchroniser (rtl/sqc_trim.sv, u_dec), which resolves such a level to
-        # either value; the stand-in takes it at vdd/2. Each chop phase's search comes that near
-        # the null at one code at most (a code moved the phase 1-3 deg on the first cut, where
-        # this bound was set; 0.06-0.34 deg on the second, where no decision of the 30 samples in
-        # the CI rehearsal of 886b90f read mid-rail): more than one a phase is a detector that
-        # does not decide (design note: a decision read mid-rail).
-        n_amb = [sum(1 for s in steps if s[2] == ph and s[5] != "0") for ph in ("0", "1")]
-        if max(n_amb) > 1:
-            raise RuntimeError(f"{n_amb[0]} and {n_amb[1]} detector decisions mid-rail in the two chop phases: "
-                               "the detector does not decide")
+        # either value; the stand-in takes it at vdd/2. Each chop phase's fine search (its ends
+        # with it) and each phase's coarse readings come that near the null at one code at most:
+        # more than one in either is a detector that does not decide (design note: a decision
+        # read mid-rail).
+        n_amb = [sum(1 for s in steps if s[2] == ph and s[5] != "0")
+                 + sum(1 for e in ends if e[0] == int(ph) and e[3]) for ph in ("0", "1")]
+        n_amb_c = [sum(1 for tr in trials for r in tr if r[0] == ph and r[3]) for ph in (0, 1)]
+        if max(n_amb + n_amb_c) > 1:
+            raise RuntimeError(f"{n_amb} (fine) and {n_amb_c} (coarse) detector decisions mid-rail in the two "
+                               "chop phases: the detector does not decide")
+        n_amb_r = sum(r[3] for r in refs)
         w = {r: sm.read_wrdata(sub[r] / "iq.txt", NAMES) for r in runs}
         if not fin_own:
             w["fin"] = w["search"]
         pre = window(w["search"], T_SENSE - 2e-9, T_SENSE)
         tank_pre = sm.iq_phase(pre["time"], pre["ip"], pre["in"], pre["qp"], pre["qn"])[0]
-        # step 0 tries code 32, the mid code the oscillator started at: its end is untrimmed
+        # the search holds {8, 32} from the start to the end of the untrimmed window
         t_raw = t_untrimmed(a.nwait)
-        if int(steps[0][3]) != 32:
-            raise RuntimeError("the first trial code is not the mid code")
         raw = window(w["search"], t_raw - W_RAW, t_raw)
+        if np.any(np.abs(raw["ccode"] - UNTRIMMED[0]) > 0.01) or np.any(np.abs(raw["tcode"] - UNTRIMMED[1]) > 0.01):
+            raise RuntimeError("the untrimmed window does not hold the code {8, 32}")
         half = [window(w["search"], t_raw - W_RAW, t_raw - W_RAW / 2), window(w["search"], t_raw - W_RAW / 2, t_raw)]
         t_c0 = v["fin"]["t_c0"]
         if abs(t_c0 - t_raw) > 1e-12:
@@ -463,27 +509,24 @@ def main():
         drift = out_lag(half[1]) - out_lag(half[0])
         lag_f = out_lag(fin)
         fin_drift = out_lag(window(w["fin"], t_c0 - W_FIN / 2, t_c0)) - out_lag(window(w["fin"], t_c0 - W_FIN, t_c0 - W_FIN / 2))
-        # the trim's reach: the error at each code visited (end of each step) and at the ends
+        if np.any(np.abs(fin["ccode"] - final[0]) > 0.01) or np.any(np.abs(fin["tcode"] - final[1]) > 0.01):
+            raise RuntimeError(f"the final code's window does not hold the code {{{final[0]}, {final[1]}}}")
+        # the lag at the end of each fine step (both chop phases, all at coarse code kc)
         codes = [int(s[3]) for s in steps]
-        ends = [(s[0], float(s[6])) for s in steps]
-        if do_range:
-            codes += [0, 63]
-            ends += [("fin", v["fin"]["t_c63"]), ("fin", v["fin"]["t_end"])]
-        lags = [out_lag(window(w[r], t1 - 0.5e-9 - W_STEP, t1 - 0.5e-9)) for r, t1 in ends]
-        for c, (r, t1) in zip(codes, ends):
-            got = np.median(window(w[r], t1 - 0.5e-9 - W_STEP, t1 - 0.5e-9)["tcode"])
-            if abs(got - c) > 0.01:
-                raise RuntimeError(f"trim code {got:.2f} in the window where {c} was set")
-        got = np.median(fin["tcode"])
-        if abs(got - final) > 0.01:
-            raise RuntimeError(f"trim code {got:.2f} in the final code's window, {final} set")
-        c = np.array(codes[:len(steps)])
-        e = np.array(lags[:len(steps)])
+        lags = [out_lag(window(w["search"], float(s[6]) - 0.5e-9 - W_STEP, float(s[6]) - 0.5e-9)) for s in steps]
+        for c, s in zip(codes, steps):
+            x = window(w["search"], float(s[6]) - 0.5e-9 - W_STEP, float(s[6]) - 0.5e-9)
+            if abs(np.median(x["tcode"]) - c) > 0.01 or abs(np.median(x["ccode"]) - kc) > 0.01:
+                raise RuntimeError(f"trim code {{{np.median(x['ccode']):.2f}, {np.median(x['tcode']):.2f}}} in the "
+                                   f"window where {{{kc}, {c}}} was set")
+        c = np.array(codes)
+        e = np.array(lags)
         # the local step: the slope over the codes the search visited (both chop phases) within 8
-        # of the final code; where the two chop phases' flips lie far apart (their midpoint, the
-        # final code, far from both), over
-        # the two visited codes nearest it, and the span it took is printed with it
-        dist = np.abs(c - final)
+        # of the midpoint of the flips; where the two chop phases' flips lie far apart (their
+        # midpoint far from both), over the two visited codes nearest it, and the span it took is
+        # printed with it
+        mid = final_code(flip0, flip1)
+        dist = np.abs(c - mid)
         span = 8
         if np.unique(c[dist <= span]).size < 2:
             span = int(np.sort(np.unique(dist))[1]) if np.unique(c).size >= 2 else -1
@@ -511,16 +554,33 @@ def main():
     out["raw_drift_deg"] = drift
     out["duty_i_pct"] = duty_i
     out["duty_q_pct"] = duty_q
+    out["vref"] = vref
+    out["vref_read"] = int(bool(refs))
+    out["search_runs"] = searches
+    out["coarse_trials"] = " ".join(str(tr[0][1]) for tr in trials)
+    out["coarse_code"] = kc
     out["flip_c0"] = flip0
     out["flip_c1"] = flip1
-    out["code"] = final
-    out["trim_end"] = int(any(c in (0, 63) for c in (out["flip_c0"], out["flip_c1"])))
+    out["flip_spread"] = abs(flip0 - flip1)
+    out["flip_halfspread_deg"] = 0.5 * abs(flip0 - flip1) * abs(step_local)
+    for (ph, fc), dec in sorted(dend.items()):
+        out[f"end_c{ph}_f{fc}_below"] = int(below_in(ph)(dec))
+    out["trim_range"] = int(trim_range)
+    out["coarse_final"] = final[0]
+    out["code"] = final[1]
+    out["code_full"] = 64 * final[0] + final[1]
+    out["trim_end"] = int(any(f in (0, 63) for f in (flip0, flip1)))
     out["lag_deg"] = lag_f
-    out["err_signed_deg"] = lag_f - 90.0
-    out["err_deg"] = abs(lag_f - 90.0)
-    out["drift_deg"] = fin_drift
-    out["dec_midrail"] = sum(n_amb)
+    if not trim_range:
+        # the trimmed figures: where the logic stops in TRIM_RANGE the IP never reaches READY and
+        # there is no trimmed code; the rows on err_deg get no value from such a sample (a failed
+        # sample, counted by trim_in_range), never the untrimmed error read as a trimmed one
+        out["err_signed_deg"] = lag_f - 90.0
+        out["err_deg"] = abs(lag_f - 90.0)
+        out["drift_deg"] = fin_drift
+    out["dec_midrail"] = sum(n_amb) + sum(n_amb_c) + n_amb_r
     out["nwait"] = a.nwait
+    out["nread"] = a.nread
     out["fin_run"] = int(fin_own)
     out["sim_ns"] = sim_ns
     out["tran_points"] = sum(x["points"] for x in work.values())
@@ -533,12 +593,14 @@ def main():
     out["x_c1_read_mv"] = 1e3 * rd1[0][1]
     out["trim_step_local_deg"] = step_local
     out["trim_step_local_span"] = span
-    if do_range:
-        out["trim_step_deg"] = (lags[-2] - lags[-1]) / 63
-        out["trim_range_pos_deg"] = lags[-2] - lag_r
-        out["trim_range_neg_deg"] = lags[-1] - lag_r
     for k, x in out.items():
-        print(f"{k} = {x:.4f}" if isinstance(x, float) else f"{k} = {x}")
+        if isinstance(x, str):
+            print(f"# {k}: {x}")
+        else:
+            print(f"{k} = {x:.4f}" if isinstance(x, float) else f"{k} = {x}")
+    if trim_range:
+        print("# TRIM_RANGE: a chop phase reads the same decision at both fine ends; the logic stops there "
+              "with the code {8, 32} and the IP never reaches READY: no err_deg")
     print(f"duty_pct = {duty_i:.4f}")
     print(f"duty_pct = {duty_q:.4f}")
     print(f"cpu_s = {E.cpu_s():.1f}")

@@ -2,13 +2,13 @@
 * iq.sp: I/Q error and duty of one mismatch sample, and its trim search
 * ==========================================================================
 * The oscillator with its real loads, the detector and the sense flip-flop; the control block
-* is the logic's stand-in (sense read, qflip, trim search on the detector's decisions). One
-* sample is two runs of this deck on the same netlist and header (the same mismatch): the
-* search (SEARCH = 1: chop phase 0's binary search, then chop phase 1's walk in the same
-* transient), then the final code held from the start (SEARCH = 0, TRIM0 = the final code;
-* no such run where that code is 32 and the trim's ends are not visited: the search run holds
-* code 32 from the start past that run's window). Each run is one transient. Method and
-* timeline: doc/benches.md, section iq.
+* is the logic's stand-in (sense read, qflip, the trim search of rtl/sqc_trim.sv on the
+* detector's decisions). One sample is two runs of this deck on the same netlist and header
+* (the same mismatch): the search (SEARCH = 1: the coarse search, chop phase 0's fine binary
+* search, chop phase 1's walk, both phases' fine ends and the coarse reference reading, in one
+* transient), then the final code held from the start (SEARCH = 0, CC0 and TRIM0 the final
+* code; no such run where that code is {8, 32}: the search run holds it from the start past
+* that run's window). Each run is one transient. Method and timeline: doc/benches.md, section iq.
 
 .param VDD=1.8  ; supply of the corner (the driver sets it)
 .param BAND=8  ; main band code; the tail code follows the fixed map
@@ -19,8 +19,11 @@
 .param KQ=10m  ; start kick of Q's coil: +10m starts Q lagging I, -10m leading
 .param LMM_I=0  ; coil mismatch of core I's main coil (fraction of L)
 .param LMM_Q=0  ; coil mismatch of core Q's main coil
-.param TRIM0=32  ; trim code from the start: 32 (mid, the untrimmed state) or the final code
-.param SEARCH=1  ; 1: the search run (chop 0, then chop 1); 0: the final code's run
+.param TRIM0=32  ; fine trim code from the start: 32 (the untrimmed state) or the final code's
+.param CC0=8  ; coarse trim code from the start: 8 (the untrimmed state) or the final code's
+.param H=10  ; half a coarse step in fine codes: the coarse trials' fine code is 32 + H (sqc_trim.sv)
+.param VREF_A=1  ; the coarse reference reading v_ref assumed by the trials (read at the run's end)
+.param SEARCH=1  ; 1: the search run; 0: the final code's run
 .param DIR=1  ; 1: the chop-0 decision is 1 below the flip code (trim raises C on I)
 .param TSTEP=5p  ; largest time step: 50 a cycle
 .param T_SENSE=4n  ; the sequencer stand-in reads sense, sets qflip = not sense
@@ -30,8 +33,6 @@
 .param SLACK=5  ; decisions the walk may take beyond the binary search's six after that reading
 .param JUMP_SETTLED=2  ; codes: a reading is settled when its code and the one before lie this near theirs
 .param FAR=4  ; codes: a settled reading that puts the crossing this far sends the walk there
-.param T_RANGE=6n  ; at each end of the trim code (0, 63): settling and a window
-.param RANGE=1  ; final code's run: 1 visits the trim code's ends after its window (the reach)
 .param TSTOP=120n  ; end of the run (the driver sets it from the run's timeline)
 .param C_SER=50f  ; serialiser clock input and its wire, each output (datasheet)
 
@@ -45,8 +46,8 @@
 .csparam jsettled={JUMP_SETTLED}
 .csparam far={FAR}
 .csparam tc0={T_SEARCH+NWAIT*8n-0.5n}
-.csparam trange={T_RANGE}
-.csparam do_range={RANGE}
+.csparam ftrial={32+H}
+.csparam vrefa={VREF_A}
 .csparam dir={DIR}
 
 .include bench_header.spice
@@ -75,8 +76,13 @@ Va1 a1 0 {VDD*(floor(AMP/2)-2*floor(AMP/4))}
 Va2 a2 0 {VDD*(floor(AMP/4)-2*floor(AMP/8))}
 Va3 a3 0 {VDD*(floor(AMP/8)-2*floor(AMP/16))}
 Va4 a4 0 {VDD*(floor(AMP/16)-2*floor(AMP/32))}
-* trim code: one level (the code's value in volts, set by the control block), decoded into
-* the six bits as the logic's register drives them
+* trim code: the coarse and the fine code, each one level (the code's value in volts, set by
+* the control block), decoded into its bits as the logic's register drives them
+Vccode ccode 0 dc {CC0}
+Bc3 c3 0 V = {VDD}*(floor((v(ccode)+0.25)/8) - 2*floor((v(ccode)+0.25)/16))
+Bc2 c2 0 V = {VDD}*(floor((v(ccode)+0.25)/4) - 2*floor((v(ccode)+0.25)/8))
+Bc1 c1 0 V = {VDD}*(floor((v(ccode)+0.25)/2) - 2*floor((v(ccode)+0.25)/4))
+Bc0 c0 0 V = {VDD}*(floor(v(ccode)+0.25) - 2*floor((v(ccode)+0.25)/2))
 Vtcode tcode 0 dc {TRIM0}
 Bt5 t5 0 V = {VDD}*(floor((v(tcode)+0.25)/32) - 2*floor((v(tcode)+0.25)/64))
 Bt4 t4 0 V = {VDD}*(floor((v(tcode)+0.25)/16) - 2*floor((v(tcode)+0.25)/32))
@@ -85,7 +91,7 @@ Bt2 t2 0 V = {VDD}*(floor((v(tcode)+0.25)/4) - 2*floor((v(tcode)+0.25)/8))
 Bt1 t1 0 V = {VDD}*(floor((v(tcode)+0.25)/2) - 2*floor((v(tcode)+0.25)/4))
 Bt0 t0 0 V = {VDD}*(floor(v(tcode)+0.25) - 2*floor((v(tcode)+0.25)/2))
 Vvc vc 0 {VC}
-XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd 0 sqc_qvco
+XQ ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd 0 sqc_qvco
 
 * start: a current through each main coil in the operating point, released at t = 0 (I) and
 * a quarter period later (Q, sign KQ sets the rotation sense); open circuits afterwards
@@ -114,12 +120,15 @@ Vqflip qflip 0 dc 0
 Vchop chop 0 dc 0
 
 * the comparator's input (the detector's filtered product, cp - cn): the walk reads it
-.save v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(sense) v(tcode) v(vbn) v(xdet.cp) v(xdet.cn)
+.save v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(sense) v(tcode) v(ccode) v(vbn) v(xdet.cp) v(xdet.cn)
 .tran {TSTEP} {TSTOP} 0 {TSTEP}
 
 .control
 * --- the logic's stand-in; every step pauses the one transient, sets the logic's outputs
-*     (alter) and resumes it
+*     (alter) and resumes it. A reading is the decision of the clk edge that ends its wait,
+*     read 0.5 ns after it, with the comparator's input x = cp - cn averaged over the
+*     nanosecond before that edge (clk low: the comparator precharges, its input is quiet).
+*     The wait is NWAIT cycles after a code change and NREAD after a chop change at a held code.
 let vdd_v = vddv
 stop when time > $&tsense
 run
@@ -129,17 +138,103 @@ let qflip_v = (1 - sense_rd)*vdd_v
 alter vqflip dc = $&qflip_v
 print sense_rd
 if search > 0.5
-  * --- chop phase 0: the logic's binary search over the 6-bit code from code 0; the decision
-  *     of the last clk edge of each step (read 0.5 ns after it) keeps or drops the trial bit.
-  *     Each reading also averages the comparator's input x = cp - cn over the nanosecond
-  *     before its decision edge (clk low: the comparator precharges, its input is quiet).
+  * the untrimmed window: code {8, 32}, chop 0, up to the decision edge NWAIT cycles after
+  * tsearch; the coarse search starts there
+  let tnext = tsearch + tdec
   delete all
-  stop when time > $&tsearch
+  stop when time > $&tnext
   resume
-  let chop_v = 0
-  alter vchop dc = $&chop_v
-  let tnext = tsearch
   let k = 0
+  let ch = 0
+  let chop_v = 0
+  * --- coarse (sqc_trim.sv step 1): trials c = t + 2^bit - 1 at fine code 32 + H, kept when the
+  *     reading of both chop phases, v = D0 - D1, equals v_ref. v_ref, the reading at the bottom
+  *     end {0, 0}, is read at the run's end (a jump there and back would leave its creep in the
+  *     trials); the trials take the value the driver assumes (VREF_A), and the driver runs the
+  *     search again with the value read where the two differ. Each trial reads the chop phase in
+  *     force first; where v_ref is +1 or -1 and that decision differs from v_ref's in its phase,
+  *     v cannot equal v_ref and the other phase is not read (the logic's outcome is the same).
+  let vra = vrefa
+  let r0 = 0
+  let r1 = 0
+  if vra gt 0.5
+    let r0 = 1
+  end
+  if vra lt -0.5
+    let r1 = 1
+  end
+  let ftr = ftrial
+  alter vtcode dc = $&ftr
+  let tc = 0
+  let cb = 8
+  let j = 0
+  while cb gt 0.5
+    let ctr = tc + cb - 1
+    alter vccode dc = $&ctr
+    let tnext = tnext + tdec
+    let nread = 0
+    let other = 1
+    let dq0 = -1
+    let dq1 = -1
+    while other gt 0.5
+      delete all
+      stop when time > $&tnext
+      resume
+      let dv = v(dec)[length(time)-1]
+      let dd = dv gt vdd_v/2
+      let amb = (dv gt 0.2*vdd_v) and (dv lt 0.8*vdd_v)
+      let ta = tnext - 1.5n
+      let tb = tnext - 0.5n
+      meas tran xcp avg v(xdet.cp) from=$&ta to=$&tb
+      meas tran xcn avg v(xdet.cn) from=$&ta to=$&tb
+      let xr = xcp - xcn
+      echo cstep $&j ph $&ch cc $&ctr fc $&ftr dec $&dd amb $&amb t $&tnext x $&xr
+      let nread = nread + 1
+      if ch gt 0.5
+        let dq1 = dd
+      else
+        let dq0 = dd
+      end
+      let other = 0
+      if nread lt 1.5
+        let other = 1
+        if abs(vra) gt 0.5
+          if (ch lt 0.5) and (dd ne r0)
+            let other = 0
+          end
+          if (ch gt 0.5) and (dd ne r1)
+            let other = 0
+          end
+        end
+      end
+      if other gt 0.5
+        let ch = 1 - ch
+        let chop_v = ch*vdd_v
+        alter vchop dc = $&chop_v
+        let tnext = tnext + tread
+      end
+    end
+    let keep = 0
+    if nread gt 1.5
+      let keep = ((dq0 - dq1) eq vra)
+    end
+    if keep gt 0.5
+      let tc = tc + cb
+    end
+    let cb = cb/2
+    let j = j + 1
+  end
+  let kc = tc
+  print kc
+  * --- fine, chop phase 0 (sqc_trim.sv step 2) at the coarse code kc: the logic's binary search
+  *     over the 6-bit code from code 0; the decision of the last clk edge of each step keeps
+  *     or drops the trial bit. Its fine ends are read after chop phase 1's walk (below).
+  alter vccode dc = $&kc
+  if ch gt 0.5
+    let ch = 0
+    let chop_v = 0
+    alter vchop dc = $&chop_v
+  end
   let code = 0
   let bit = 32
   * sums of the least-squares line x(code) over chop 0's readings: its slope s0
@@ -208,6 +303,7 @@ if search > 0.5
   *     NREAD cycles later; then walk to the flip: the code where x crosses the threshold,
   *     predicted from the readings, until a code c reads below and c + 1 above (code 0 is
   *     never read: 1 read above gives 0; 63 read below gives 63)
+  let ch = 1
   let chop_v = vdd_v
   alter vchop dc = $&chop_v
   let lo = 0
@@ -304,27 +400,107 @@ if search > 0.5
       let tstep1 = tdec
     end
   end
-  * the last decision edge is the end of the run: no resume after it, which would start the
-  * transient again
   let flip1 = lo
   print flip1
-else
-  * the final code, held from the start (TRIM0); its window ends at t_c0, the time the
-  * untrimmed window ends in the search run; then the trim range: the code's ends,
-  * T_RANGE each
-  let t_c0 = tc0
-  let t_c63 = t_c0 + trange
-  if do_range > 0.5
-    delete all
-    stop when time > $&t_c0
-    resume
-    alter vtcode dc = 0
-    delete all
-    stop when time > $&t_c63
-    resume
-    alter vtcode dc = 63
+  * --- both chop phases' fine ends at kc (the logic reads f = 0 and f = 63 in each phase; equal
+  *     decisions: TRIM_RANGE). Read after the walk, from near chop 1's flip: first the end
+  *     nearer a flip (the tank reaches it from the flips' side), in chop 1 and then chop 0 with
+  *     the code held; then the other end, in chop 0 and then chop 1. The other end lies at least
+  *     as far from both flips as the first, and a reading there after the jump of 63 codes has
+  *     a flip at least half the range away (doc/benches.md, section iq).
+  let dist0 = flip + 0.5
+  if flip1 lt flip
+    let dist0 = flip1 + 0.5
   end
-  print t_c0 t_c63
+  let dist63 = 62.5 - flip
+  if flip1 gt flip
+    let dist63 = 62.5 - flip1
+  end
+  let e1 = 63
+  if dist0 le dist63
+    let e1 = 0
+  end
+  let e2 = 63 - e1
+  let nend = 0
+  while nend lt 3.5
+    if nend lt 0.5
+      let fe = e1
+      alter vtcode dc = $&fe
+      let tnext = tnext + tdec
+    end
+    if nend gt 2.5
+      let fe = e2
+    end
+    if (nend gt 0.5) and (nend lt 1.5)
+      let ch = 1 - ch
+      let chop_v = ch*vdd_v
+      alter vchop dc = $&chop_v
+      let tnext = tnext + tread
+    end
+    if (nend gt 1.5) and (nend lt 2.5)
+      let fe = e2
+      alter vtcode dc = $&fe
+      let tnext = tnext + tdec
+    end
+    if nend gt 2.5
+      let ch = 1 - ch
+      let chop_v = ch*vdd_v
+      alter vchop dc = $&chop_v
+      let tnext = tnext + tread
+    end
+    delete all
+    stop when time > $&tnext
+    resume
+    let dv = v(dec)[length(time)-1]
+    let dd = dv gt vdd_v/2
+    let amb = (dv gt 0.2*vdd_v) and (dv lt 0.8*vdd_v)
+    let ta = tnext - 1.5n
+    let tb = tnext - 0.5n
+    meas tran xcp avg v(xdet.cp) from=$&ta to=$&tb
+    meas tran xcn avg v(xdet.cn) from=$&ta to=$&tb
+    let xr = xcp - xcn
+    echo estep $&nend ph $&ch cc $&kc fc $&fe dec $&dd amb $&amb t $&tnext x $&xr
+    let nend = nend + 1
+  end
+  * --- the coarse reference reading v_ref at the bottom end {0, 0}: the chop phase in force,
+  *     then the other with the code held. Where a trial was kept on the value below both flips
+  *     (v_bottom, the one assumed first), {0, 0} lies below that trial in both segments' C and
+  *     reads that value too: v_ref is then known and not read (the logic's outcome is the same)
+  let vbot = 2*dir - 1
+  if (kc lt 0.5) or (vra ne vbot)
+    alter vccode dc = 0
+    alter vtcode dc = 0
+    let tnext = tnext + tdec
+    let nr = 0
+    while nr lt 1.5
+      if nr gt 0.5
+        let ch = 1 - ch
+        let chop_v = ch*vdd_v
+        alter vchop dc = $&chop_v
+        let tnext = tnext + tread
+      end
+      delete all
+      stop when time > $&tnext
+      resume
+      let dv = v(dec)[length(time)-1]
+      let dd = dv gt vdd_v/2
+      let amb = (dv gt 0.2*vdd_v) and (dv lt 0.8*vdd_v)
+      let ta = tnext - 1.5n
+      let tb = tnext - 0.5n
+      meas tran xcp avg v(xdet.cp) from=$&ta to=$&tb
+      meas tran xcn avg v(xdet.cn) from=$&ta to=$&tb
+      let xr = xcp - xcn
+      echo rstep $&nr ph $&ch dec $&dd amb $&amb t $&tnext x $&xr
+      let nr = nr + 1
+    end
+  end
+  * the last decision edge is the end of the run: no resume after it, which would start the
+  * transient again
+else
+  * the final code, held from the start (CC0, TRIM0); its window ends at t_c0, the time the
+  * untrimmed window ends in the search run
+  let t_c0 = tc0
+  print t_c0
   delete all
   resume
 end
@@ -332,6 +508,6 @@ let t_end = time[length(time)-1]
 print t_end
 * the run's load-free work count (time points, Newton iterations) beside its CPU time
 rusage all
-wrdata iq.txt v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(tcode) v(vbn) v(xdet.cp) v(xdet.cn)
+wrdata iq.txt v(i) v(ib) v(q) v(qb) v(ip) v(in) v(qp) v(qn) v(dec) v(tcode) v(ccode) v(vbn) v(xdet.cp) v(xdet.cn)
 .endc
 .end

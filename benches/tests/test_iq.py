@@ -25,15 +25,16 @@ def test_untrimmed_window_ends_at_step_0s_decision_edge():
 
 
 def test_run_lengths():
-    # the search: chop 0's six steps of nwait cycles after T_SEARCH, chop 1's first reading a
-    # cycle later and its budget's steps at most (6 + SLACK; the deck stops at its last decision)
-    assert iq.t_stop("search", 2, False) == pytest.approx((100.5 + 8 + 16 * (6 + iq.SLACK)) * 1e-9)
-    assert iq.t_stop("search", 2, True) == iq.t_stop("search", 2, False)
-    # the final code's run: its window's end, then the trim code's ends where they are visited
-    assert iq.t_stop("fin", 2, False) == pytest.approx(20.0e-9)
-    assert iq.t_stop("fin", 2, True) == pytest.approx(32.0e-9)
+    # the search: the untrimmed stretch to 20.5 ns, four coarse trials of both chop phases (24 ns
+    # each at most), chop 0's six steps, chop 1's first reading and its budget's steps at most
+    # (6 + SLACK), the four fine ends (two code changes, two chop changes) and the reference
+    # reading of both phases, 1 ns past the last decision edge at most
+    assert iq.t_stop("search", 2) == pytest.approx(
+        (20.5 + 4 * 24 + 96 + 8 + 16 * (6 + iq.SLACK) + 48 + 24 + 1) * 1e-9)
+    # the final code's run: its window's end
+    assert iq.t_stop("fin", 2) == pytest.approx(20.0e-9)
     with pytest.raises(ValueError):
-        iq.t_stop("other", 2, False)
+        iq.t_stop("other", 2)
 
 
 # --- chop 1's walk ---------------------------------------------------------------------------
@@ -180,13 +181,12 @@ def test_walk_goes_one_code_on_from_an_unsettled_reading():
     assert how == 1 and code == 12
 
 
-def test_the_search_run_stands_for_the_final_codes_run_at_code_32():
-    # the search run holds code 32 from t = 0 past the end of the final code's window: where the
-    # final code is 32 it is that run, unless the trim's ends are visited after the window (ss)
-    assert not iq.own_fin_run(32, False)
-    assert iq.own_fin_run(32, True)
-    for final in (0, 1, 31, 33, 63):
-        assert iq.own_fin_run(final, False) and iq.own_fin_run(final, True)
+def test_the_search_run_stands_for_the_final_codes_run_at_code_8_32():
+    # the search run holds {8, 32} from t = 0 past the end of the final code's window: where the
+    # final code is {8, 32} it is that run
+    assert not iq.own_fin_run((8, 32))
+    for final in ((8, 0), (8, 31), (8, 33), (7, 32), (9, 32), (0, 32)):
+        assert iq.own_fin_run(final)
     # the search's step 0 (trial 32) decides at T_SEARCH + NWAIT cycles, after the window's end
     assert iq.t_untrimmed(iq.NWAIT) < iq.T_SEARCH + iq.NWAIT * 8e-9
 
@@ -199,32 +199,82 @@ def test_rusage_counts_read_from_the_log():
         iq.rusage_counts("t_end = 2.0e-08\n")
 
 
-def test_creep_model_steps_and_chop_switch():
-    # no creep: x on the chop-0 line at once; with a slow part B, 16 ns after a 10-code step the
-    # phase still lacks B exp(-16 / t2) of it
-    line = (5e-3, -1e-3, 3e-3, -1e-3)
-    t = np.array([10e-9, 36e-9])
-    steps = [(20e-9, 10)]
-    x = iq.creep_model((0, 1, 0, 20, 0, 4), line, t, steps, 1e-6)
-    assert x == pytest.approx([5e-3, 5e-3 - 10e-3])
-    x = iq.creep_model((0, 1, 0.3, 20, 0, 4), line, t, steps, 1e-6)
-    assert x[1] == pytest.approx(5e-3 - 1e-3 * 10 * (1 - 0.3 * np.exp(-16 / 20)))
-    # after the chop switch the filter takes x from chop 0's line to chop 1's
-    x = iq.creep_model((0, 1, 0, 20, 1, 4), line, np.array([100e-9, 108e-9]), [], 100e-9)
-    assert x[0] == pytest.approx(5e-3)
-    assert x[1] == pytest.approx(3e-3 + 2e-3 * np.exp(-2))
+# --- the coarse search and the fine ends (rtl/sqc_trim.sv) --------------------------------------
+# A stand-in of both chop phases on the full code {c, f}: the position p = S c + f in fine codes
+# (S fine codes a coarse step), the phase term e = p - null and the offset o after the multiplier:
+# D0 = [e + o > 0], D1 = [-e + o > 0] (the logic's own notation; e rises with the code here).
+
+def dec_pair(null, o, S=20.0):
+    def read(c, f=32 + iq.H):
+        e = S * c + f - null
+        return int(e + o > 0), int(-e + o > 0)
+    return read
 
 
-def test_cycle_readings_average_the_ns_before_each_edge(tmp_path):
-    # a run's waveform file: x = cp - cn = 1 mV until 20.5 ns, then 2 mV; the code 32, then 48
-    t = np.arange(0, 40.5e-9, 5e-12)
-    cols = {k: np.zeros_like(t) for k in iq.NAMES}
-    cols["cp"] = np.where(t < 20.5e-9, 1e-3, 2e-3)
-    cols["tcode"] = np.where(t < 20.5e-9, 32.0, 48.0)
-    data = np.column_stack([v for k in iq.NAMES for v in (t, cols[k])])
-    np.savetxt(tmp_path / "iq.txt", data)
-    rows, t_chop = iq.cycle_readings(tmp_path)
-    assert rows[:, 0] == pytest.approx([4.5e-9, 12.5e-9, 20.5e-9, 28.5e-9, 36.5e-9])
-    assert list(rows[:, 1]) == [32, 32, 32, 48, 48]
-    assert rows[:, 2] == pytest.approx([1e-3, 1e-3, 1e-3, 2e-3, 2e-3])
-    assert t_chop == pytest.approx(100.5e-9)
+def test_v_is_the_sign_or_the_dead_zone():
+    assert iq.v_of(1, 0) == 1 and iq.v_of(0, 1) == -1
+    assert iq.v_of(1, 1) == 0 and iq.v_of(0, 0) == 0
+
+
+def test_coarse_search_trials_follow_the_rule():
+    # trials c = t + 2^bit - 1, never over 14; v = v_ref adds 2^bit
+    k, seen = iq.coarse_search(lambda c: (0, 1), -1)
+    assert (k, seen) == (15, [7, 11, 13, 14])
+    k, seen = iq.coarse_search(lambda c: (1, 0), -1)
+    assert (k, seen) == (0, [7, 3, 1, 0])
+    # with v_ref = 0 and no trial in the dead zone, k = 0
+    k, _ = iq.coarse_search(lambda c: (1, 0), 0)
+    assert k == 0
+
+
+@pytest.mark.parametrize("null", [0.5 + 7.3 * i for i in range(40)])
+@pytest.mark.parametrize("o", [-9.0, -3.0, 0.0, 4.0, 12.0])
+def test_coarse_code_puts_the_lower_flip_within_half_a_step_of_32(null, o):
+    # below both flips v = -1 (e < -|o|); the coarse code is the count of trials below the
+    # lower flip, null - |o|: at k that flip lies in (32 + H - S, 32 + H] of the fine code
+    S = 2 * iq.H
+    read = dec_pair(null, o, S)
+    vref = iq.v_of(*read(0, 0))
+    k, _ = iq.coarse_search(read, vref)
+    lower = null - abs(o) - S * k
+    if vref == -1 and 0 < k < 15:
+        assert 32 + iq.H - S < lower <= 32 + iq.H
+
+
+def test_coarse_replay_takes_one_phase_where_it_decides():
+    read = dec_pair(170.0, 5.0)
+    vref = -1
+    k, seen = iq.coarse_search(read, vref)
+    ref = {0: 0, 1: 1}
+    trials = []
+    for c in seen:
+        d0, d1 = read(c)
+        trials.append([(0, c, d0)] if d0 != ref[0] else [(0, c, d0), (1, c, d1)])
+    assert iq.coarse_replay(trials, vref) == k
+    # a trial read in one phase that does not decide v is refused, as is a trial off the rule
+    bad = [list(t) for t in trials]
+    i = next(i for i, t in enumerate(trials) if len(t) == 2)
+    bad[i] = bad[i][:1]
+    with pytest.raises(RuntimeError):
+        iq.coarse_replay(bad, vref)
+    off = [list(t) for t in trials]
+    off[0] = [(ph, c + 1, d) for ph, c, d in off[0]]
+    with pytest.raises(RuntimeError):
+        iq.coarse_replay(off, vref)
+
+
+def test_fine_outcome_is_the_logics():
+    below0 = iq.below_in(0)
+    assert below0(iq.DIR) and not iq.below_in(1)(iq.DIR)
+    b, a = iq.DIR, 1 - iq.DIR
+    # a flip inside: f = 0 below, f = 63 above
+    assert iq.fine_outcome(40, b, a, below0) == 40
+    assert iq.fine_outcome(0, b, a, below0) == 0
+    # both ends alike: TRIM_RANGE (the search's 63 or 0 was no flip)
+    assert iq.fine_outcome(63, b, b, below0) is None
+    assert iq.fine_outcome(0, a, a, below0) is None
+    # ends that contradict the search
+    with pytest.raises(RuntimeError):
+        iq.fine_outcome(40, a, b, below0)
+    with pytest.raises(RuntimeError):
+        iq.fine_outcome(63, b, a, below0)
