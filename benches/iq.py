@@ -51,6 +51,9 @@ FAR = 4                     # codes: a settled reading that puts the crossing th
                             # walk there, nearer ones go one code on
 STEPS_MAX = 7 + SLACK       # chop 1's decisions at most: its first reading, then the budget
 COARSE_BITS = 4             # the coarse code c3..c0: I's tank carries c units, Q's 15 - c
+END_MAX = 12                # reference cycles from a jump at most before a fine end's reading (the
+                            # deck waits past NWAIT only where the jump crossed the phase's flip
+                            # and the creep's envelope says it could still carry the reading back)
 RUNS = ("search", "fin")    # a sample's runs: the search (chop 0, then chop 1), the final code
                             # (fin; the search run stands for it where own_fin_run says so)
 NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "ccode", "vbn", "cp", "cn"]
@@ -281,7 +284,7 @@ def t_stop(run, nwait, nread=NREAD):
     reading of both phases; the final code's run at the end of its window."""
     if run == "search":
         cyc = nwait + COARSE_BITS * (nwait + nread) + 6 * nwait + nread + (STEPS_MAX - 1) * nwait \
-            + 2 * (nwait + nread) + (nwait + nread)
+            + 2 * (max(END_MAX, nwait) + nread) + (nwait + nread)
         return T_SEARCH + cyc * 8e-9 + 1e-9
     if run == "fin":
         return t_untrimmed(nwait)
@@ -319,9 +322,10 @@ def parse_steps(log):
                                                        int(m.group(6)), float(m.group(7))))
     steps = re.findall(r"^step (\d+) ph (\d+) trial (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+) r (\S+) how (\d+)",
                        log, re.M)
-    ends = [(int(m.group(2)), int(m.group(4)), int(m.group(5)), int(m.group(6)), float(m.group(7)))
-            for m in re.finditer(r"^estep (\d+) ph (\d+) cc (\d+) fc (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+)",
-                                 log, re.M)]
+    ends = [(int(m.group(2)), int(m.group(4)), int(m.group(5)), int(m.group(6)), float(m.group(7)),
+             int(m.group(9)), float(m.group(10)))
+            for m in re.finditer(r"^estep (\d+) ph (\d+) cc (\d+) fc (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+) "
+                                 r"extra (\d+) left (\S+)", log, re.M)]
     refs = [(int(m.group(2)), 0, int(m.group(3)), int(m.group(4)), float(m.group(5)))
             for m in re.finditer(r"^rstep (\d+) ph (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+)", log, re.M)]
     return [trials[j] for j in sorted(trials)], steps, ends, refs
@@ -381,7 +385,7 @@ def main():
         common = dict(VDD=vdd, IBIAS=E.unit_bias(d), BAND=BAND, TBAND=Q.tail_map()[BAND], AMP=Q.amp_code(),
                       VC=VC, KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
                       T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, NREAD=a.nread, SLACK=SLACK, H=H,
-                      DIR=DIR, TSTEP=("1.25p" if a.fine else "5p"))
+                      DIR=DIR, END_MAX=END_MAX, TSTEP=("1.25p" if a.fine else "5p"))
 
         def run(r, folder, **par):
             prep(folder)
@@ -424,9 +428,9 @@ def main():
         if k_rule != kc:
             raise RuntimeError(f"the coarse rule gives {k_rule} on the deck's readings, the deck {kc}")
         # the fine ends of both chop phases and the logic's outcome in each
-        if sorted((ph, fc) for ph, fc, _, _, _ in ends) != [(0, 0), (0, 63), (1, 0), (1, 63)]:
-            raise RuntimeError(f"the fine ends read: {[(ph, fc) for ph, fc, _, _, _ in ends]}")
-        dend = {(ph, fc): dec for ph, fc, dec, _, _ in ends}
+        if sorted((e[0], e[1]) for e in ends) != [(0, 0), (0, 63), (1, 0), (1, 63)]:
+            raise RuntimeError(f"the fine ends read: {[(e[0], e[1]) for e in ends]}")
+        dend = {(e[0], e[1]): e[2] for e in ends}
         got = [fine_outcome(f, dend[(ph, 0)], dend[(ph, 63)], below_in(ph)) for ph, f in ((0, flip0), (1, flip1))]
         trim_range = any(g is None for g in got)
         final = UNTRIMMED if trim_range else (kc, final_code(flip0, flip1))
@@ -565,6 +569,8 @@ def main():
     out["flip_halfspread_deg"] = 0.5 * abs(flip0 - flip1) * abs(step_local)
     for (ph, fc), dec in sorted(dend.items()):
         out[f"end_c{ph}_f{fc}_below"] = int(below_in(ph)(dec))
+    out["end_extra_cycles"] = sum(e[5] for e in ends)
+    out["end_creep_left_codes"] = max(e[6] for e in ends)
     out["trim_range"] = int(trim_range)
     out["coarse_final"] = final[0]
     out["code"] = final[1]

@@ -26,6 +26,11 @@
 .param SEARCH=1  ; 1: the search run; 0: the final code's run
 .param DIR=1  ; 1: the chop-0 decision is 1 below the flip code (trim raises C on I)
 .param TSTEP=5p  ; largest time step: 50 a cycle
+.param RHO_A=1  ; the creep's envelope after a code step, rho(t) = RHO_A exp(-t/RHO_T1) +
+.param RHO_T1=6.4n  ; RHO_B exp(-t/RHO_T2): the fast part at ss (the ringing) and the slow part,
+.param RHO_B=0.35  ; the largest fitted at tt, ss and ff with the slowest time constant (design
+.param RHO_T2=30n  ; note: the iq bench's CPU, what the search's timeline can give up)
+.param END_MAX=12  ; reference cycles from a jump at most before a fine end's reading
 .param T_SENSE=4n  ; the sequencer stand-in reads sense, sets qflip = not sense
 .param T_SEARCH=4.5n  ; first trim step (just after a decision edge of clk)
 .param NWAIT=2  ; reference cycles a trim step (a decision at the last edge read)
@@ -48,6 +53,11 @@
 .csparam tc0={T_SEARCH+NWAIT*8n-0.5n}
 .csparam ftrial={32+H}
 .csparam vrefa={VREF_A}
+.csparam rhoa={RHO_A}
+.csparam rhot1={RHO_T1}
+.csparam rhob={RHO_B}
+.csparam rhot2={RHO_T2}
+.csparam endmax={END_MAX*8n}
 .csparam dir={DIR}
 
 .include bench_header.spice
@@ -404,10 +414,12 @@ if search > 0.5
   print flip1
   * --- both chop phases' fine ends at kc (the logic reads f = 0 and f = 63 in each phase; equal
   *     decisions: TRIM_RANGE). Read after the walk, from near chop 1's flip: first the end
-  *     nearer a flip (the tank reaches it from the flips' side), in chop 1 and then chop 0 with
-  *     the code held; then the other end, in chop 0 and then chop 1. The other end lies at least
-  *     as far from both flips as the first, and a reading there after the jump of 63 codes has
-  *     a flip at least half the range away (doc/benches.md, section iq).
+  *     nearer a flip, in chop 1 and then chop 0 with the code held; then the other end, in chop 0
+  *     and then chop 1. A reading whose end lies across its phase's flip from the code the tanks
+  *     left (the jump crossed the flip) waits, beyond NWAIT or NREAD, whole cycles until the creep
+  *     left of that jump, at most rho(t) = A exp(-t/T1) + B exp(-t/T2) of it (t from the jump;
+  *     the envelope of the creep fitted at tt, ss and ff), is under half the end's distance from
+  *     the flip; at most END_MAX cycles from the jump (doc/benches.md, section iq)
   let dist0 = flip + 0.5
   if flip1 lt flip
     let dist0 = flip1 + 0.5
@@ -421,15 +433,15 @@ if search > 0.5
     let e1 = 0
   end
   let e2 = 63 - e1
+  let pprev = p
+  let tjump = tnext
   let nend = 0
   while nend lt 3.5
     if nend lt 0.5
       let fe = e1
+      let tjump = tnext
       alter vtcode dc = $&fe
       let tnext = tnext + tdec
-    end
-    if nend gt 2.5
-      let fe = e2
     end
     if (nend gt 0.5) and (nend lt 1.5)
       let ch = 1 - ch
@@ -438,7 +450,9 @@ if search > 0.5
       let tnext = tnext + tread
     end
     if (nend gt 1.5) and (nend lt 2.5)
+      let pprev = e1
       let fe = e2
+      let tjump = tnext
       alter vtcode dc = $&fe
       let tnext = tnext + tdec
     end
@@ -447,6 +461,23 @@ if search > 0.5
       let chop_v = ch*vdd_v
       alter vchop dc = $&chop_v
       let tnext = tnext + tread
+    end
+    * the creep's bound: this phase's flip boundary fb (between its flip code and the next)
+    let fb = flip + 0.5
+    if ch gt 0.5
+      let fb = flip1 + 0.5
+    end
+    let dend = abs(fe - fb)
+    let jcross = 0
+    if (pprev - fb)*(fe - fb) lt 0
+      let jcross = abs(fe - pprev)
+    end
+    let rho = rhoa*exp(-(tnext - tjump)/rhot1) + rhob*exp(-(tnext - tjump)/rhot2)
+    let nxtra = 0
+    while (rho*jcross gt 0.5*dend) and (tnext - tjump lt endmax - 1n)
+      let tnext = tnext + 8n
+      let nxtra = nxtra + 1
+      let rho = rhoa*exp(-(tnext - tjump)/rhot1) + rhob*exp(-(tnext - tjump)/rhot2)
     end
     delete all
     stop when time > $&tnext
@@ -459,7 +490,8 @@ if search > 0.5
     meas tran xcp avg v(xdet.cp) from=$&ta to=$&tb
     meas tran xcn avg v(xdet.cn) from=$&ta to=$&tb
     let xr = xcp - xcn
-    echo estep $&nend ph $&ch cc $&kc fc $&fe dec $&dd amb $&amb t $&tnext x $&xr
+    let rhoj = rho*jcross
+    echo estep $&nend ph $&ch cc $&kc fc $&fe dec $&dd amb $&amb t $&tnext x $&xr extra $&nxtra left $&rhoj
     let nend = nend + 1
   end
   * --- the coarse reference reading v_ref at the bottom end {0, 0}: the chop phase in force,

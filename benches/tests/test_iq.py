@@ -27,10 +27,10 @@ def test_untrimmed_window_ends_at_step_0s_decision_edge():
 def test_run_lengths():
     # the search: the untrimmed stretch to 20.5 ns, four coarse trials of both chop phases (24 ns
     # each at most), chop 0's six steps, chop 1's first reading and its budget's steps at most
-    # (6 + SLACK), the four fine ends (two code changes, two chop changes) and the reference
-    # reading of both phases, 1 ns past the last decision edge at most
+    # (6 + SLACK), the four fine ends (two code changes of up to END_MAX cycles, two chop
+    # changes) and the reference reading of both phases, 1 ns past the last decision edge at most
     assert iq.t_stop("search", 2) == pytest.approx(
-        (20.5 + 4 * 24 + 96 + 8 + 16 * (6 + iq.SLACK) + 48 + 24 + 1) * 1e-9)
+        (20.5 + 4 * 24 + 96 + 8 + 16 * (6 + iq.SLACK) + 2 * 8 * (iq.END_MAX + 1) + 24 + 1) * 1e-9)
     # the final code's run: its window's end
     assert iq.t_stop("fin", 2) == pytest.approx(20.0e-9)
     with pytest.raises(ValueError):
