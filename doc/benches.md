@@ -547,47 +547,93 @@ Q's; sqc_qsense on the tanks; the bias stand-in (the corner's unit current into 
 diode, measured in the same script by an operating point of sqc_bgr into sqc_bias:
 sqc_env.unit_bias; with the bias cell's 1 pF hold capacitor); the detector's clock, 125 MHz with 30 ps edges.
 
-**One sample, two runs** (one where the final code is 32 at tt and ff). The kit's device
-mismatch comes from the header (under `signoff run`,
-$SIGNOFF_HEADER with the sample's seed; by hand `--seed N` writes a header with the kit's
-mismatch and `.option seed=N`). The kit gives coils none, so the driver draws one for each
-main coil: `numpy.random.default_rng(seed).normal(0, 0.003, 2)` (0.3 % sigma on L, the plan),
-core I's first; the parent's two main coils get l = L (1 + LMM_I) and L (1 + LMM_Q). Even
-seeds (and the nominal run) start with Q lagging I at the tanks, odd seeds with Q leading,
-so half the samples switch qflip. A sample is two runs of the deck, each in a sub-folder of
-the sample's folder with a copy of one netlist and one header written once, so each draws the
-same mismatch: the search (run `search`: chop phase 0's binary search, then chop phase 1's
-walk in the same transient), then the final code in a short run (`fin`). Where the final code is
-32 and the trim's ends are not visited (tt and ff) the search run is that short run: it holds code
-32 with chop 0 from t = 0 to its first decision edge (20.5 ns), past the end of the final code's
-window, so the driver reads that window in the search run and runs no `fin` (`fin_run` = 0; the
-same lag to 2e-4 deg, below). Inside a run the
-control block pauses the one transient (`stop when time > t`), sets the logic's outputs with
-`alter` and resumes it; nothing is parsed again and there is no `reset`. Both runs must read
-the same rotation sense. (Up to commit 34b3922 chop phase 1 had a binary search of its own in
-a third run beside the first, the same deck up to 4.5 ns with chop set there; the check that
-the two agreed before the search, `runs_pre_diff_deg`, and that run's untrimmed lag in chop 1,
-`raw_lag_c1_deg`, belonged to that pair of runs and went with it.)
+**One sample, one search run and the final code's run.** The kit's device mismatch comes from
+the header (under `signoff run`, $SIGNOFF_HEADER with the sample's seed; by hand `--seed N`
+writes a header with the kit's mismatch and `.option seed=N`). The kit gives coils none, so the
+driver draws one for each main coil: `numpy.random.default_rng(seed).normal(0, 0.003, 2)` (0.3 %
+sigma on L, the plan), core I's first; the parent's two main coils get l = L (1 + LMM_I) and
+L (1 + LMM_Q). Even seeds (and the nominal run) start with Q lagging I at the tanks, odd seeds
+with Q leading, so half the samples switch qflip. The trim code is {c, f}: the coarse code c
+(c3..c0 of sqc_qvco, sqc_trim_coarse: c units on core I's tank, 15 - c on Q's) and the fine code f
+(t5..t0, the tapped bank in the drawn core); both add C to I's tank as they rise, and the
+untrimmed and reset code is {8, 32}. A sample is two runs of the deck, each in a sub-folder of the
+sample's folder with a copy of one netlist and one header written once, so each draws the same
+mismatch: the search (run `search`: the whole search of rtl/sqc_trim.sv in one transient, below),
+then the final code held from the start in a short run (`fin`). Where the final code is {8, 32},
+or the search ends in TRIM_RANGE (the logic then leaves {8, 32}), the search run is that run: it
+holds {8, 32} with chop 0 from t = 0 past the end of the final code's window, and no `fin` runs
+(`fin_run` = 0). Inside a run the control block pauses the one transient (`stop when time > t`),
+sets the logic's outputs with `alter` and resumes it; nothing is parsed again and there is no
+`reset`. Both runs must read the same rotation sense.
 
-**Timeline** (trap, at most 5 ps a step: 50 a cycle; the KLU solver):
+**The search, as the logic takes it** (rtl/sqc_trim.sv; a reading is the logic's decision at a
+code in a chop phase: D0 in chop 0, D1 in chop 1; v = D0 - D1 is the phase term's sign, or 0 in
+the dead zone of the offset after the multiplier):
+1. Coarse, once a sample, from both chop phases: v_ref, the reading at the trim's bottom end
+   {0, 0}; then four trials at fine code 32 + H (H = 10, half a coarse step): for bit = 3..0
+   the trial c = t + 2^bit - 1, and v = v_ref there adds 2^bit to t. The coarse code is k = t.
+2. Fine, in chop 0 and then chop 1 at {k, f}: the decisions at f = 0 and f = 63 (equal:
+   TRIM_RANGE, the flip past an end) and the flip, the highest f whose decision equals f = 0's.
+3. The final code {k, (flip_c0 + flip_c1 + 1) >> 1}.
+
+The stand-in takes the same decisions in another order, and skips a decision only where the
+others already fix the logic's outcome; the driver replays each step on the readings the deck
+logged (`coarse_replay`, `fine_outcome`, `walk_next` in benches/iq.py, unit-tested in
+benches/tests/test_iq.py) and fails a sample whose deck took another path:
+- *v_ref last.* A jump from {0, 0} to the first trial {7, 42} is about eight coarse steps, and
+  two reference cycles after it 14-21 % of a jump is still to come (design note: the iq bench's
+  CPU, what the search's timeline can give up): the trials would read it. So the trials run
+  first, from {8, 32} where the tanks have sat since the start (a jump of half a coarse step to
+  the first trial), on the value v_ref takes below both flips (v_bottom = +1, chop 0 deciding 1
+  below its flip); a trial kept on that value lies above {0, 0} in both segments' C, so {0, 0}
+  reads v_bottom too and is not read (`vref_read` = 0). Where no trial was kept (k = 0), {0, 0}
+  is read at the run's end; if it reads another value, the search runs again on the value read
+  (`search_runs` = 2), which must then read the same.
+- *One chop phase a trial where it decides.* With v_ref = +1 or -1, a trial's first decision
+  that differs from v_ref's in its phase makes v differ from v_ref whatever the other phase
+  reads; the other phase is then not read. Each trial reads the chop phase in force first (no
+  chop change with the code change); where both are read, the second comes NREAD cycles after
+  the chop change with the code held.
+- *Fine.* Chop 0's binary search from {k, 32} (its first trial half a coarse step from the last
+  coarse trial's code); chop 1's walk from chop 0's threshold (below). Both find the flip as a
+  code c read below with c + 1 read above, the logic's flip where the decisions turn once.
+- *The fine ends after both flips*, at every corner (design review U7): first the end nearer a
+  flip, reached from chop 1's flip, in chop 1 and then in chop 0 with the code held; then the
+  other end, in chop 0 and then chop 1. A reading whose end lies across its phase's flip from
+  the code the tanks left waits, beyond NWAIT or NREAD, whole reference cycles until the creep
+  of that jump J is at most half the end's distance d from the flip: rho(t) J <= d / 2, with
+  rho(t) = exp(-t / 6.4 ns) + 0.35 exp(-t / 30 ns) from the jump (the envelope of the creep
+  fitted at tt, ss and ff), at most 12 cycles (`estep ... extra N left J`; design note: a fine
+  end read across its phase's flip). A reading whose jump stays on one side of its flip is
+  safe at once: the creep holds it further on the side it reads.
+- A phase whose two ends read alike is TRIM_RANGE (`trim_range` = 1, row trim_in_range): the
+  logic stops there with {8, 32} and the IP never reaches READY, so the bench prints no `err_deg`
+  (rows iq_error and iq_error_stretch then have no value for the sample and fail), and its
+  untrimmed figures as always. A phase whose ends contradict its flip (f = 0 read above and
+  f = 63 below, or f = 63 read below in the search and above at the end) fails the sample.
+
+**Timeline** (trap, at most 5 ps a step: 50 a cycle; the KLU solver). Every reading is the
+decision of the clock edge that ends its wait, read 0.5 ns after it, with x = cp - cn averaged
+over the nanosecond before that edge; the wait is NWAIT = 2 reference cycles after a code change
+and NREAD = 1 after a chop change at a held code:
 
 | time | what |
 |---|---|
-| 0 | kick start in the sample's sense (qvco_lib's start), chop 0, trim code 32 (search) or the final code (fin) |
+| 0 | kick start in the sample's sense (qvco_lib's start), chop 0, code {8, 32} (search) or the final code (fin) |
 | 4 ns | sense read; qflip = not sense (outputs then run I, Q, Ib, Qb) |
-| 4.5 ns + 8 ns n k | search, chop 0: trim step k (k = 0..5), n = 2 reference cycles a step at every corner: the trial code is set 0.5 ns after a clock edge, the decision of the n-th edge after it is read 0.5 ns after that edge. A binary search over the 6-bit code from code 0, the trial bit kept while the decision says the code is still below the flip (chop 0: dec = 1); `flip_c0` = the code it ends on. Logged as steps 0-5; the same deck and timeline as the chop-0 run up to 34b3922, to its end at 4.5 ns + 48 ns n (100.5 ns) |
-| 100.5 ns | search, chop 1: chop set, the code held (chop 0's last trial); its first reading one reference cycle later (108.5 ns) |
-| 108.5 ns + 16 ns j | search, chop 1: the walk's step j (below), two reference cycles a decision as in chop 0; `flip_c1` = the code c read below with c + 1 read above (code 1 read above: 0; 63 read below: 63). Logged as steps 6, 7, ...; the run ends at its last decision (at most 6 + 5 steps after the first reading, 284.5 ns) |
-| 20 ns | fin: the end of the window at the final code floor((flip_c0 + flip_c1 + 1) / 2), held from 0; the search's untrimmed window ends at the same time (4.5 ns + 8 ns n - 0.5 ns) |
-| 20 ns | fin, at ss only: code 0 for 6 ns, then code 63 for 6 ns (the trim's reach); fin ends at 20 ns (32 ns at ss) |
-| 15-20 ns | final code 32 at tt and ff: no fin run; its window is the search run's 15-20 ns (code 32 and chop 0 since t = 0) |
+| 12-20 ns | the untrimmed window ({8, 32} since t = 0, chop 0); in fin, the final code's window (15-20 ns) |
+| 20.5 ns | coarse trial 0 at {7, 42}; each trial 16 ns, plus 8 ns where the second phase is read: 64-96 ns for the four (`cstep` lines) |
+| then | fine, chop 0 at {k, 32}: six binary steps of 16 ns (`step` 0-5); chop 1: chop set, the code held, its first reading 8 ns later, the walk's steps of 16 ns (`step` 6, 7, ...; at most 6 + 5 after the first reading) |
+| then | the four fine ends: 16 + 8 + 16 + 8 ns, and whole cycles more where a jump crossed a flip (`estep` lines) |
+| then | v_ref at {0, 0} where no trial was kept: 16 + 8 ns (`rstep` lines); the run ends at its last decision |
 
-Step 0 of the search tries code 32, the code the oscillator started at, so the end of step 0
-(12-20 ns) is the untrimmed window. The final code's window (15-20 ns in fin) is as far from
-the kick as the untrimmed one, at a code held from the start: in the one-run bench before
-(commit e1a8dd2) the final code followed the chop-1 search's last code and its window began
-7 ns after that jump, too soon at ss (below, and design note: the iq bench's CPU and wall
-time).
+**The coarse rule places the lower flip, not the null.** Below both flips v = v_bottom, in the
+dead zone 0: a trial is kept while it lies below both flips, so k puts the lower of the two
+flips within (32 + H - S, 32 + H] of the fine code at k (S the coarse step in fine codes; with
+H = S / 2, within half a coarse step of 32; unit test
+`test_coarse_code_puts_the_lower_flip_within_half_a_step_of_32`), and the upper flip lies the
+two flips' spread above it. Both fit the fine range while the spread is under 63 - (32 + H) =
+21 codes with H = 10 and S = 20.
 
 **Chop phase 1: a walk from chop 0's threshold.** Chop turns the sign of the detector's phase
 term and not the offset after the multiplier (sqc_iqdet's header), so the two phases' flips sit
@@ -641,34 +687,43 @@ detector that does not decide; design note: a decision read mid-rail).
 over whole cycles; duty at the differential crossings of I - Ib and of Q - Qb.
 
 **Prints:** `err_deg` = |lag - 90| at the final code over its last 5 ns (rows iq_error and
-iq_error_stretch), `err_signed_deg` = lag - 90 there, `drift_deg` (lag change between the
-window's halves: a settled window reads ~0); `raw_err_deg` = |lag - 90| in the untrimmed window
-(row iq_error_untrimmed), `raw_err_signed_deg`, `raw_drift_deg`; `duty_pct` twice, the I pair's
-and the Q pair's duty in the untrimmed window (row duty judges both; Ib's and Qb's are 100
-minus these), also as `duty_i_pct`, `duty_q_pct`; `flip_c0`, `flip_c1`, `code`; `trim_end` = 1
-when a chop phase ends at code 0 or 63 (where the logic sets TRIM_RANGE); `trim_step_local_deg`
-(slope of the lag over the codes the search visited in both chop phases within 8 of the final code, 2.5 ns windows at
-each step's end; where fewer than two distinct codes lie that near, as when the two chop phases'
-flips lie far apart, over the codes within the distance of the second-nearest visited code, which
-`trim_step_local_span` prints); at ss `trim_step_deg` = (lag(0) - lag(63)) / 63 and `trim_range_pos_deg`,
-`trim_range_neg_deg` = lag at code 0 and at code 63 minus the untrimmed lag; `tank_lag_pre_deg`
-(tanks, 2-4 ns, before the sense read) and `tank_lag_deg` (tanks, untrimmed window): their
-difference holds the start-up's settling as well as any move at the qflip switch, so the switch
-itself is judged against a run without one (below);
-`lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`, `nwait`; the walk's
-`walk_steps` (chop 1's decisions, its first reading included), `walk_bisect` (those the guard
-bisected), `walk_first_code` (the code it jumped to first), `thr_mv` (the threshold in x),
-`slope_c0_mv` (s0, per code), `x_c1_read_mv` (chop 1's first reading); `fin_run` (1: the final code
-had a run of its own; 0: the search run stood for it); the sample's load-free work count, summed
-over its runs: `sim_ns` (simulated time), `tran_points` (the transient's accepted time points, one
-a line of a run's wrdata file) and `tran_iters` (its Newton iterations), from each run's `rusage
-all`; `cpu_s` (the sample's runs and its unit-bias point), `wall_s` (the sample's wall time).
+iq_error_stretch; not printed where the search ends in TRIM_RANGE), `err_signed_deg` = lag - 90
+there, `drift_deg` (lag change between the window's halves: a settled window reads ~0); `lag_deg`
+(the lag there, printed in every sample: at {8, 32} after TRIM_RANGE); `raw_err_deg` = |lag - 90|
+in the untrimmed window (row iq_error_untrimmed), `raw_err_signed_deg`, `raw_drift_deg`;
+`duty_pct` twice, the I pair's and the Q pair's duty in the untrimmed window (row duty judges
+both; Ib's and Qb's are 100 minus these), also as `duty_i_pct`, `duty_q_pct`; the search's
+`vref` (v_ref), `vref_read` (0: known from a kept trial), `search_runs`, the coarse trials' codes
+(a comment line), `coarse_code` (k), `flip_c0`, `flip_c1`, `flip_spread` (|flip_c0 - flip_c1|,
+codes: twice the offset after the multiplier in fine codes, design review U8) and
+`flip_halfspread_deg` (half of it times `trim_step_local_deg`), `end_cP_fF_below` (each fine
+end's decision: 1 below the flip), `end_extra_cycles`, `end_creep_left_codes`, `trim_range`
+(1: TRIM_RANGE, row trim_in_range), `coarse_final` and `code` (the final code {k, f}, {8, 32}
+after TRIM_RANGE), `code_full` (64 k + f), `trim_end` = 1 when a flip lies at fine code 0 or 63;
+`trim_step_local_deg` (slope of the lag over the fine codes the search visited in both chop
+phases within 8 of the flips' midpoint, 2.5 ns windows at each step's end; where fewer than two
+distinct codes lie that near, over the codes within the distance of the second-nearest visited
+code, which `trim_step_local_span` prints); `tank_lag_pre_deg` (tanks, 2-4 ns, before the sense
+read) and `tank_lag_deg` (tanks, untrimmed window): their difference holds the start-up's
+settling as well as any move at the qflip switch, so the switch itself is judged against a run
+without one (below); `lmm_i_pct`, `lmm_q_pct`, `sense`, `start_lag`, `f_ghz`, `seed`, `nwait`,
+`nread`; the walk's `walk_steps` (chop 1's decisions, its first reading included), `walk_bisect`
+(those the guard bisected), `walk_first_code` (the code it jumped to first), `thr_mv` (the
+threshold in x), `slope_c0_mv` (s0, per code), `x_c1_read_mv` (chop 1's first reading);
+`dec_midrail`; `fin_run` (1: the final code had a run of its own; 0: the search run stood for
+it); the sample's load-free work count, summed over its runs: `sim_ns` (simulated time),
+`tran_points` (the transient's accepted time points, one a line of a run's wrdata file) and
+`tran_iters` (its Newton iterations), from each run's `rusage all`; `cpu_s` (the sample's runs
+and its unit-bias point), `wall_s` (the sample's wall time). The reach at ss (`trim_step_deg`,
+`trim_range_pos_deg`, `trim_range_neg_deg`, from a visit of codes 0 and 63 in the final code's
+run) went with the segmented search: the osc bench's rows judge the trim's reach and steps.
 
 **Tolerance** (benches/values_table.py, TOLERANCE): `raw_err_deg` 0.05 deg and `duty_pct` 0.05
-points, `err_deg` 0.2 deg. The untrimmed window and the duty lie in chop 0's step 0, a deck and
-timeline that a change of the search leaves alone: they must not move (the one-run search read
-them the same to 1e-4 in all 30 samples, below); 0.05 leaves room for a change of solver or
-time points only. The final code may move by one where a chop-1 decision sits at the null and
+points, `err_deg` 0.2 deg. The untrimmed window and the duty lie in the stretch before the
+search's first code change (12-20 ns at {8, 32}), which a change of the search leaves alone: they
+must not move with the search (the one-run search read them the same to 1e-4 in all 30 samples,
+below); 0.05 leaves room for a change of solver or time points only (a change of the cells, as
+the coarse segment's fixed C on both tanks, moves them, and is no change of the bench). The final code may move by one where a chop-1 decision sits at the null and
 depends on the path that reached it (a decision two cycles after a code change still holds part
 of the jump before it, and the walk reaches a code from another side and distance than the
 binary search does); a final code one away moves `err_deg` by at most the trim step there,
@@ -875,12 +930,12 @@ in both, and its decision went the other way in one chop phase, so the final cod
 degree, and a decision at the null by one code.
 
 By hand: `SQC_CORNER=ss python3 benches/iq.py --seed 3` (one sample), `--start lead` (the
-rotation sense of the start), `--nwait N` (reference cycles a trim step), `--fine` (200 steps
-a cycle), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused under
-`signoff run`), `--creep FOLDER` (no run: the creep of the tanks' phase after a trim step, fitted
-for each corner to the search runs in a sign-off run's iq folder, and each sample's chop-1 flip on
-its settled line against the walk's; design note: the iq bench's CPU, what the search's timeline
-can give up and what it cannot).
+rotation sense of the start), `--nwait N` (reference cycles after a code change), `--nread N`
+(after a chop change at a held code; `--nwait 8 --nread 8` is the logic's own SETTLE), `--fine`
+(200 steps a cycle), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused under
+`signoff run`). The by-hand `--creep FOLDER` (a21ed95: the creep fitted to a sign-off run's search
+runs on the one-phase-after-the-other timeline) went with that timeline; its fit stands in the
+design note on the iq bench's CPU and is the envelope the fine ends wait on.
 
 **The Q polarity switch and the tank's load (review L1).** Both select states present the same
 load to the tank: stage 1's two pairs share one always-on tail through two series switches, so
