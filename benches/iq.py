@@ -30,8 +30,10 @@ NWAIT = 2                   # reference cycles a trim step, the same at every co
                             # after the change) left up to 29 % of a 2.6 deg jump to come at ss
                             # and 10-18 % at tt and ff, two cycles 2-7 % at every corner, at
                             # most 0.13 deg (doc/benches.md, section iq)
-H = 10                      # half a coarse step in fine codes: the coarse trials' fine code is
-                            # 32 + H (rtl/sqc_trim.sv, parameter H)
+H = 2                       # the coarse trials' fine code is 32 + H, as the logic's parameter H
+                            # (rtl/sqc_trim.sv; the logic's design note: the coarse trials' dead
+                            # zone lifts the fine window): a trial counts as below the null only
+                            # below both flips, so k places the lower flip in (32 + H - S, 32 + H]
 DIR = 1                     # the deck's DIR: chop 0 decides 1 below its flip (both segments add
                             # C to core I's tank as their code rises)
 V_BOTTOM = 2 * DIR - 1      # v = D0 - D1 below both flips: the coarse reference reading v_ref

@@ -21,7 +21,7 @@
 .param LMM_Q=0  ; coil mismatch of core Q's main coil
 .param TRIM0=32  ; fine trim code from the start: 32 (the untrimmed state) or the final code's
 .param CC0=8  ; coarse trim code from the start: 8 (the untrimmed state) or the final code's
-.param H=10  ; half a coarse step in fine codes: the coarse trials' fine code is 32 + H (sqc_trim.sv)
+.param H=2  ; the coarse trials' fine code is 32 + H (rtl/sqc_trim.sv's parameter H; the driver sets it)
 .param VREF_A=1  ; the coarse reference reading v_ref assumed by the trials (read at the run's end)
 .param SEARCH=1  ; 1: the search run; 0: the final code's run
 .param DIR=1  ; 1: the chop-0 decision is 1 below the flip code (trim raises C on I)

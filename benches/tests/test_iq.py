@@ -227,12 +227,12 @@ def test_coarse_search_trials_follow_the_rule():
     assert k == 0
 
 
-@pytest.mark.parametrize("null", [0.5 + 7.3 * i for i in range(40)])
+@pytest.mark.parametrize("null", [0.37 + 7.3 * i for i in range(40)])
 @pytest.mark.parametrize("o", [-9.0, -3.0, 0.0, 4.0, 12.0])
-def test_coarse_code_puts_the_lower_flip_within_half_a_step_of_32(null, o):
+def test_coarse_code_puts_the_lower_flip_within_a_step_under_32_plus_h(null, o):
     # below both flips v = -1 (e < -|o|); the coarse code is the count of trials below the
     # lower flip, null - |o|: at k that flip lies in (32 + H - S, 32 + H] of the fine code
-    S = 2 * iq.H
+    S = 18
     read = dec_pair(null, o, S)
     vref = iq.v_of(*read(0, 0))
     k, _ = iq.coarse_search(read, vref)
@@ -278,3 +278,15 @@ def test_fine_outcome_is_the_logics():
         iq.fine_outcome(40, a, b, below0)
     with pytest.raises(RuntimeError):
         iq.fine_outcome(63, b, a, below0)
+
+
+def test_h_is_the_logics():
+    # the coarse trials' fine code is the logic's: rtl/sqc_trim.sv's parameter H where the logic
+    # has the segmented search (a coarse output); the search before it had no coarse trials
+    rtl = (Path(__file__).resolve().parents[2] / "rtl" / "sqc_trim.sv").read_text()
+    import re
+    m = re.search(r"parameter\s+int\s+H\s*=\s*(\d+)", rtl)
+    if re.search(r"output\s+logic\s+\[3:0\]\s+coarse", rtl):
+        assert m and int(m.group(1)) == iq.H
+    else:
+        assert m is None and "P_CRS" not in rtl
