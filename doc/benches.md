@@ -570,7 +570,7 @@ sets the logic's outputs with `alter` and resumes it; nothing is parsed again an
 code in a chop phase: D0 in chop 0, D1 in chop 1; v = D0 - D1 is the phase term's sign, or 0 in
 the dead zone of the offset after the multiplier):
 1. Coarse, once a sample, from both chop phases: v_ref, the reading at the trim's bottom end
-   {0, 0}; then four trials at fine code 32 + H (H = 10, half a coarse step): for bit = 3..0
+   {0, 0}; then four trials at fine code 32 + H (H = 2, the logic's parameter): for bit = 3..0
    the trial c = t + 2^bit - 1, and v = v_ref there adds 2^bit to t. The coarse code is k = t.
 2. Fine, in chop 0 and then chop 1 at {k, f}: the decisions at f = 0 and f = 63 (equal:
    TRIM_RANGE, the flip past an end) and the flip, the highest f whose decision equals f = 0's.
@@ -580,11 +580,11 @@ The stand-in takes the same decisions in another order, and skips a decision onl
 others already fix the logic's outcome; the driver replays each step on the readings the deck
 logged (`coarse_replay`, `fine_outcome`, `walk_next` in benches/iq.py, unit-tested in
 benches/tests/test_iq.py) and fails a sample whose deck took another path:
-- *v_ref last.* A jump from {0, 0} to the first trial {7, 42} is about eight coarse steps, and
+- *v_ref last.* A jump from {0, 0} to the first trial {7, 34} is about eight coarse steps, and
   two reference cycles after it 14-21 % of a jump is still to come (design note: the iq bench's
   CPU, what the search's timeline can give up): the trials would read it. So the trials run
-  first, from {8, 32} where the tanks have sat since the start (a jump of half a coarse step to
-  the first trial), on the value v_ref takes below both flips (v_bottom = +1, chop 0 deciding 1
+  first, from {8, 32} where the tanks have sat since the start (a jump of about one coarse step
+  to the first trial), on the value v_ref takes below both flips (v_bottom = +1, chop 0 deciding 1
   below its flip); a trial kept on that value lies above {0, 0} in both segments' C, so {0, 0}
   reads v_bottom too and is not read (`vref_read` = 0). Where no trial was kept (k = 0), {0, 0}
   is read at the run's end; if it reads another value, the search runs again on the value read
@@ -594,8 +594,8 @@ benches/tests/test_iq.py) and fails a sample whose deck took another path:
   reads; the other phase is then not read. Each trial reads the chop phase in force first (no
   chop change with the code change); where both are read, the second comes NREAD cycles after
   the chop change with the code held.
-- *Fine.* Chop 0's binary search from {k, 32} (its first trial half a coarse step from the last
-  coarse trial's code); chop 1's walk from chop 0's threshold (below). Both find the flip as a
+- *Fine.* Chop 0's binary search from {k, 32} (its first trial at most about a coarse step from
+  the last coarse trial's code); chop 1's walk from chop 0's threshold (below). Both find the flip as a
   code c read below with c + 1 read above, the logic's flip where the decisions turn once.
 - *The fine ends after both flips*, at every corner (design review U7): first the end nearer a
   flip, reached from chop 1's flip, in chop 1 and then in chop 0 with the code held; then the
@@ -622,18 +622,19 @@ and NREAD = 1 after a chop change at a held code:
 | 0 | kick start in the sample's sense (qvco_lib's start), chop 0, code {8, 32} (search) or the final code (fin) |
 | 4 ns | sense read; qflip = not sense (outputs then run I, Q, Ib, Qb) |
 | 12-20 ns | the untrimmed window ({8, 32} since t = 0, chop 0); in fin, the final code's window (15-20 ns) |
-| 20.5 ns | coarse trial 0 at {7, 42}; each trial 16 ns, plus 8 ns where the second phase is read: 64-96 ns for the four (`cstep` lines) |
+| 20.5 ns | coarse trial 0 at {7, 34}; each trial 16 ns, plus 8 ns where the second phase is read: 64-96 ns for the four (`cstep` lines) |
 | then | fine, chop 0 at {k, 32}: six binary steps of 16 ns (`step` 0-5); chop 1: chop set, the code held, its first reading 8 ns later, the walk's steps of 16 ns (`step` 6, 7, ...; at most 6 + 5 after the first reading) |
 | then | the four fine ends: 16 + 8 + 16 + 8 ns, and whole cycles more where a jump crossed a flip (`estep` lines) |
 | then | v_ref at {0, 0} where no trial was kept: 16 + 8 ns (`rstep` lines); the run ends at its last decision |
 
 **The coarse rule places the lower flip, not the null.** Below both flips v = v_bottom, in the
 dead zone 0: a trial is kept while it lies below both flips, so k puts the lower of the two
-flips within (32 + H - S, 32 + H] of the fine code at k (S the coarse step in fine codes; with
-H = S / 2, within half a coarse step of 32; unit test
-`test_coarse_code_puts_the_lower_flip_within_half_a_step_of_32`), and the upper flip lies the
-two flips' spread above it. Both fit the fine range while the spread is under 63 - (32 + H) =
-21 codes with H = 10 and S = 20.
+flips within (32 + H - S, 32 + H] of the fine code at k (S the coarse step in fine codes; unit
+test `test_coarse_code_puts_the_lower_flip_within_a_step_under_32_plus_h`), and the upper flip
+lies the two flips' spread above it. With H = 2 and S about 18 (a coarse step of about 0.34 % of
+C_m at tt) both fit the fine range while the spread is under 63 - 34 = 29 codes. H is the
+logic's (its design note: the coarse trials' dead zone lifts the fine window, which set H = 2
+from the first 10); `test_h_is_the_logics` holds the bench's H to rtl/sqc_trim.sv's parameter.
 
 **Chop phase 1: a walk from chop 0's threshold.** Chop turns the sign of the detector's phase
 term and not the offset after the multiplier (sqc_iqdet's header), so the two phases' flips sit
