@@ -732,6 +732,61 @@ binary search does); a final code one away moves `err_deg` by at most the trim s
 final code that moves by more than one is a miss, listed here, never a tuned case; a change of
 `err_deg` past 0.2 deg with a code one away is listed with the trim step that explains it.
 
+**Figures: the segmented search on the first coarse cell** (by hand, `SQC_CORNER=c python3
+benches/iq.py --seed N`, c = tt, ss, ff, N = 2, 3, 10, at 380279d: the coarse cell of h-trim's
+371cdca as a schematic, the core and tail bank extracted, the detector of 2cdb680, before its
+offset cut; two runs at a time beside the other helpers' runs on a machine at a load of 14-20 on
+8 cores). Before: the same samples in the sign-off run of 2b2ca0c / 70dcbaa (the bench of 2cdb680,
+this section's table of the search run as the final code's run at code 32), no coarse segment.
+The untrimmed error moved with the cells: {8, 32} puts 8 coarse units on I's tank and 7 on Q's,
+half a coarse step of I-Q difference (about 0.17 % of C_m), beside the segment's fixed C.
+
+| sample | untrimmed error, deg | k (coarse trials) | flips c0 / c1 (spread) | final code | err_deg | trim_range | ends below: c0 at 0, 63 / c1 at 0, 63 (+ creep cycles) | chop-1 decisions | simulated ns before / after | time points before / after | Newton iterations before / after | cpu_s before / after (load) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 2 | -4.590 | 5 (7 3 5 4) | 63 / 35 (spread 28) | {8, 32} | none | 1 | 11/10 +0 | 12 | 144.5 / 444.5 | 29201 / 89769 | 106928 / 326390 | 88.1 / 1150.9 |
+| tt 3 | -15.405 | 1 (7 3 1 0) | 63 / 34 (spread 29) | {8, 32} | none | 1 | 11/10 +0 | 12 | 128.5 / 428.5 | 25976 / 86542 | 97130 / 315988 | 78.1 / 1089.1 |
+| tt 10 | -1.661 | 8 (7 11 9 8) | 20 / 22 (spread 2) | {8, 21} | 0.0731 | 0 | 10/10 +0 | 3 | 172.5 / 296.5 | 34846 / 59894 | 126138 / 218694 | 101.0 / 754.5 |
+| ss 2 | -8.411 | 6 (7 3 5 6) | 56 / 29 (spread 27) | {6, 43} | 0.1135 | 0 | 10/10 +2 | 6 | 188.5 / 376.5 | 38090 / 76042 | 136022 / 271848 | 116.4 / 895.8 |
+| ss 10 | -3.384 | 7 (7 3 5 6) | 48 / 45 (spread 3) | {7, 47} | 0.7616 | 0 | 10/10 +0 | 3 | 220.5 / 312.5 | 44554 / 63128 | 159073 / 226071 | 135.0 / 781.7 |
+| ff 2 | -3.074 | 4 (7 3 5 4) | 63 / 35 (spread 28) | {8, 32} | none | 1 | 11/10 +0 | 12 | 144.5 / 436.5 | 29201 / 88156 | 110852 / 333362 | 99.7 / 1149.8 |
+| ff 10 | -1.004 | 8 (7 11 9 8) | 23 / 23 (spread 0) | {8, 23} | 0.0539 | 0 | 10/10 +0 | 3 | 172.5 / 296.5 | 34847 / 59893 | 132571 / 225983 | 98.7 / 726.4 |
+
+Before, on the same samples: tt 2 flips 24 / 0, code 12, 0.465 deg; tt 10 1 / 63, code 32, 0.186
+(read as met; the logic would have stopped in TRIM_RANGE, design review U7); ss 2 15 / 0, code 8,
+0.113; ss 10 7 / 57, code 32, 0.344; ff 2 30 / 0, code 15, 0.691; ff 10 0 / 63, code 32, 0.078
+(as tt 10).
+
+- *TRIM_RANGE at tt 2, tt 3 and ff 2.* The coarse code places the lower flip (chop 1's, 34-35)
+  near 32 + H; chop 0's flip lies 28 codes or more above it, past fine code 63 (63 read below in
+  the search and at the end): both chop 0 ends read below, and the logic stops with {8, 32}. The
+  spread is the detector's offset after the multiplier (design review U8), 27-29 codes in these
+  samples; with H = 2 the fine range holds a spread of 29 codes at most (the coarse rule above).
+  ss 2's spread (27) fits: {6, 43}, 0.11 deg. Sample 3 (untrimmed -15.4 deg at tt) is within the
+  coarse reach (k = 1); it ends in TRIM_RANGE on the spread alone. These samples pass once the
+  offset is cut (the detector's work), not by the trim's reach.
+- *Sample 10* reads a spread of 0-3 codes (49-63 before, where both flips sat at the trim's
+  ends: those were no flips); 0.07 / 0.76 / 0.05 deg. ss 10's 0.76 deg is the two-cycle wait's:
+  chop 0's first fine trial came 16 ns after the jump from the last coarse trial ({6, 34} to
+  {7, 32}, about 16 fine codes) and its next (48) 16 ns after a jump of 16 codes, and read x =
+  -0.6 mV against about -7.4 mV settled (the line through its readings at 49 and 50): 48 read
+  below, the settled line puts chop 0's flip near 45 and the final code about 1.5 codes lower.
+  The logic's own wait on this sample: below.
+- *Every fine end* read as the flips say (no contradiction); the creep's wait took 2 extra cycles
+  in ss 2 and none elsewhere. No decision read mid-rail. Where no trial is kept (none here)
+  v_ref is read; no sample needed a second search.
+- *CPU.* The load-free counts grew 1.34-3.1 times (simulated ns; time points and Newton
+  iterations alike): the coarse search takes 72-88 ns (four trials, 5-7 readings), the four fine
+  ends 48-64 ns, the final code's run 20 ns where {8, 32} was the final code before (tt 10, ff
+  10), and chop 1's walk twelve decisions (its budget, four bisected) in tt 2, tt 3 and ff 2, where
+  chop 0's flip lay past 63 and the threshold came from an extrapolation. cpu_s rose 5.6-13
+  times, most of it the machine's load (2.5-3.5 ms a Newton iteration against 0.8 before):
+  the counts are the figure that holds.
+
+Not run in this pass: ss 3 (running at the branch's deadline), ff 3, and the other samples; the
+logic's own wait (`--nwait 8 --nread 8`) on ss 10, started, did not end before the deadline. The
+coarse cell of h-trim's later commits (ca8a293's MIMs by bit, dc915f0's drawing) was merged after
+these runs (76fd0d9) and is not in these figures.
+
 **Figures: one search run against two** (the same 30 samples). Before: the baseline sign-off
 run of fcc945c on this machine (2026-12-22, beside the other helpers' runs), each sample's
 command.log. After: `signoff sim -j 2 --out build/signoff/iq_c signoff/sanquadclock.toml iq

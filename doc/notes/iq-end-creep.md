@@ -17,7 +17,7 @@ other side of its phase's flip from the code the tanks left must wait until the 
 that jump is well under the end's distance from the flip; one whose jump stays on one side is
 safe at once (the creep only holds it further on the side it reads).
 
-**Fix** (the commit after c68261c). Each fine end's reading waits, beyond NWAIT after a code change or
+**Fix** (396c6df). Each fine end's reading waits, beyond NWAIT after a code change or
 NREAD after a chop change, whole reference cycles until rho(t) J <= d / 2: J the jump when it
 crossed that phase's flip (0 when it did not), d the end's distance from the flip boundary,
 rho(t) = exp(-t / 6.4 ns) + 0.35 exp(-t / 30 ns) from the jump, the envelope of the creep
