@@ -35,6 +35,8 @@ TOLERANCE = {
     "ron.f_ghz": (0.0, 5e-3), "ron.startup_gain": (0.0, 5e-3),
     # iq: the final code within one step: the error within the corner's trim step (0.2 deg at ss)
     "iq.err_deg": (0.2, 0.0), "iq.raw_err_deg": (0.05, 0.0), "iq.duty_pct": (0.05, 0.0),
+    # iq: whether the search ends in TRIM_RANGE, exactly
+    "iq.trim_range": (0.0, 0.0),
     # model: bandwidth within 1 %, margin within 0.5 deg, jitter within 2 %, lock time within 2 %
     "model.jitter_ps": (0.0, 0.02), "model.bw_mhz": (0.0, 0.01), "model.pm_deg": (0.5, 0.0),
     "model.lock_us": (0.0, 0.02),

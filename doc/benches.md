@@ -720,7 +720,7 @@ and its unit-bias point), `wall_s` (the sample's wall time). The reach at ss (`t
 run) went with the segmented search: the osc bench's rows judge the trim's reach and steps.
 
 **Tolerance** (benches/values_table.py, TOLERANCE): `raw_err_deg` 0.05 deg and `duty_pct` 0.05
-points, `err_deg` 0.2 deg. The untrimmed window and the duty lie in the stretch before the
+points, `err_deg` 0.2 deg, `trim_range` exactly. The untrimmed window and the duty lie in the stretch before the
 search's first code change (12-20 ns at {8, 32}), which a change of the search leaves alone: they
 must not move with the search (the one-run search read them the same to 1e-4 in all 30 samples,
 below); 0.05 leaves room for a change of solver or time points only (a change of the cells, as
