@@ -747,6 +747,7 @@ half a coarse step of I-Q difference (about 0.17 % of C_m), beside the segment's
 | tt 3 | -15.405 | 1 (7 3 1 0) | 63 / 34 (spread 29) | {8, 32} | none | 1 | 11/10 +0 | 12 | 128.5 / 428.5 | 25976 / 86542 | 97130 / 315988 | 78.1 / 1089.1 |
 | tt 10 | -1.661 | 8 (7 11 9 8) | 20 / 22 (spread 2) | {8, 21} | 0.0731 | 0 | 10/10 +0 | 3 | 172.5 / 296.5 | 34846 / 59894 | 126138 / 218694 | 101.0 / 754.5 |
 | ss 2 | -8.411 | 6 (7 3 5 6) | 56 / 29 (spread 27) | {6, 43} | 0.1135 | 0 | 10/10 +2 | 6 | 188.5 / 376.5 | 38090 / 76042 | 136022 / 271848 | 116.4 / 895.8 |
+| ss 3 | -28.665 | 2 (7 3 1 2) | 63 / 39 (spread 24) | {8, 32} | none | 1 | 11/10 +0 | 12 | 140.5 / 436.5 | 28404 / 88157 | 103073 / 318252 | 88.7 / 1108.5 |
 | ss 10 | -3.384 | 7 (7 3 5 6) | 48 / 45 (spread 3) | {7, 47} | 0.7616 | 0 | 10/10 +0 | 3 | 220.5 / 312.5 | 44554 / 63128 | 159073 / 226071 | 135.0 / 781.7 |
 | ff 2 | -3.074 | 4 (7 3 5 4) | 63 / 35 (spread 28) | {8, 32} | none | 1 | 11/10 +0 | 12 | 144.5 / 436.5 | 29201 / 88156 | 110852 / 333362 | 99.7 / 1149.8 |
 | ff 10 | -1.004 | 8 (7 11 9 8) | 23 / 23 (spread 0) | {8, 23} | 0.0539 | 0 | 10/10 +0 | 3 | 172.5 / 296.5 | 34847 / 59893 | 132571 / 225983 | 98.7 / 726.4 |
@@ -761,8 +762,9 @@ Before, on the same samples: tt 2 flips 24 / 0, code 12, 0.465 deg; tt 10 1 / 63
   the search and at the end): both chop 0 ends read below, and the logic stops with {8, 32}. The
   spread is the detector's offset after the multiplier (design review U8), 27-29 codes in these
   samples; with H = 2 the fine range holds a spread of 29 codes at most (the coarse rule above).
-  ss 2's spread (27) fits: {6, 43}, 0.11 deg. Sample 3 (untrimmed -15.4 deg at tt) is within the
-  coarse reach (k = 1); it ends in TRIM_RANGE on the spread alone. These samples pass once the
+  ss 2's spread (27) fits: {6, 43}, 0.11 deg. Sample 3 (untrimmed -15.4 deg at tt, -28.7 at ss)
+  is within the coarse reach (k = 1 and 2); it ends in TRIM_RANGE on the spread alone (24-29
+  codes; TRIM_RANGE at ss 3 as well). These samples pass once the
   offset is cut (the detector's work), not by the trim's reach.
 - *Sample 10* reads a spread of 0-3 codes (49-63 before, where both flips sat at the trim's
   ends: those were no flips); 0.07 / 0.76 / 0.05 deg. ss 10's 0.76 deg is the two-cycle wait's:
@@ -782,8 +784,11 @@ Before, on the same samples: tt 2 flips 24 / 0, code 12, 0.465 deg; tt 10 1 / 63
   times, most of it the machine's load (2.5-3.5 ms a Newton iteration against 0.8 before):
   the counts are the figure that holds.
 
-Not run in this pass: ss 3 (running at the branch's deadline), ff 3, and the other samples; the
-logic's own wait (`--nwait 8 --nread 8`) on ss 10, started, did not end before the deadline. The
+The logic's own wait on ss 10 (`SQC_CORNER=ss python3 benches/iq.py --seed 10 --nwait 8 --nread
+8`, the same commit; 1,288.5 simulated ns, 929,383 Newton iterations): coarse code 8, flips 16 /
+18, final code {8, 17}, 0.03 deg, against {7, 47} and 0.76 deg at two cycles: the final codes
+differ (design note: the coarse trials at two reference cycles). Not run in this pass: ff 3, the
+other samples, and the logic's wait on any other sample. The
 coarse cell of h-trim's later commits (ca8a293's MIMs by bit, dc915f0's drawing) was merged after
 these runs (76fd0d9) and is not in these figures.
 
