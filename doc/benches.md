@@ -776,10 +776,10 @@ Before, on the same samples: tt 2 flips 24 / 0, code 12, 0.465 deg; tt 10 1 / 63
 - *Every fine end* read as the flips say (no contradiction); the creep's wait took 2 extra cycles
   in ss 2 and none elsewhere. No decision read mid-rail. Where no trial is kept (none here)
   v_ref is read; no sample needed a second search.
-- *CPU.* The load-free counts grew 1.34-3.1 times (simulated ns; time points and Newton
+- *CPU.* The load-free counts grew 1.42-3.33 times (simulated ns; time points and Newton
   iterations alike): the coarse search takes 72-88 ns (four trials, 5-7 readings), the four fine
   ends 48-64 ns, the final code's run 20 ns where {8, 32} was the final code before (tt 10, ff
-  10), and chop 1's walk twelve decisions (its budget, four bisected) in tt 2, tt 3 and ff 2, where
+  10), and chop 1's walk twelve decisions (its budget, four bisected) in tt 2, tt 3, ss 3 and ff 2, where
   chop 0's flip lay past 63 and the threshold came from an extrapolation. cpu_s rose 5.6-13
   times, most of it the machine's load (2.5-3.5 ms a Newton iteration against 0.8 before):
   the counts are the figure that holds.
