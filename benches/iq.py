@@ -30,14 +30,14 @@ NWAIT = 2                   # reference cycles a trim step, the same at every co
                             # after the change) left up to 29 % of a 2.6 deg jump to come at ss
                             # and 10-18 % at tt and ff, two cycles 2-7 % at every corner, at
                             # most 0.13 deg (doc/benches.md, section iq)
-H = 2                       # the coarse trials' fine code is 32 + H, as the logic's parameter H
+H = 0                       # the coarse trials' fine code is 32 + H, as the logic's parameter H
                             # (rtl/sqc_trim.sv; the logic's design note: the coarse trials' dead
                             # zone lifts the fine window): a trial counts as below the null only
                             # below both flips, so k places the lower flip in (32 + H - S, 32 + H]
 DIR = 1                     # the deck's DIR: chop 0 decides 1 below its flip (both segments add
                             # C to core I's tank as their code rises)
-V_BOTTOM = 2 * DIR - 1      # v = D0 - D1 below both flips: the coarse reference reading v_ref
-                            # the trials assume (read at the search run's end)
+V_BOTTOM = 2 * DIR - 1      # v = D0 - D1 below both flips: the coarse reference v_ref, the
+                            # design's sign as the logic's V_BELOW (nothing read at {0, 0})
 UNTRIMMED = (8, 32)         # the reset and untrimmed code {coarse, fine}, where TRIM_RANGE leaves it
 W_RAW = 8e-9                # untrimmed window (32 cycles), the end of the first step (trial 32)
 W_FIN = 5e-9                # window at the final code (20 cycles), ending where W_RAW ends
@@ -317,7 +317,8 @@ def parse_steps(log):
     """The search run's readings as the deck logs them: the coarse trials (a list a trial of
     (chop phase, coarse code, decision, mid-rail)), the fine steps (tuples of strings as the walk's
     replay reads them), the fine ends and the reference reading (lists of (chop phase, fine code,
-    decision, mid-rail, time))."""
+    decision, mid-rail, time)); the logic reads nothing at the trim's bottom end, so neither does
+    the deck (a reference line in its log is an error)."""
     trials = {}
     for m in re.finditer(r"^cstep (\d+) ph (\d+) cc (\d+) fc (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+)", log, re.M):
         trials.setdefault(int(m.group(1)), []).append((int(m.group(2)), int(m.group(3)), int(m.group(5)),
@@ -328,9 +329,9 @@ def parse_steps(log):
              int(m.group(9)), float(m.group(10)))
             for m in re.finditer(r"^estep (\d+) ph (\d+) cc (\d+) fc (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+) "
                                  r"extra (\d+) left (\S+)", log, re.M)]
-    refs = [(int(m.group(2)), 0, int(m.group(3)), int(m.group(4)), float(m.group(5)))
-            for m in re.finditer(r"^rstep (\d+) ph (\d+) dec (\d+) amb (\d+) t (\S+) x (\S+)", log, re.M)]
-    return [trials[j] for j in sorted(trials)], steps, ends, refs
+    if re.search(r"^rstep ", log, re.M):
+        raise RuntimeError("the deck read a coarse reference at the trim's bottom end; the logic takes it from the design")
+    return [trials[j] for j in sorted(trials)], steps, ends
 
 
 def below_in(ph):
@@ -393,37 +394,17 @@ def main():
             prep(folder)
             return E.run_deck(sub[folder], "iq", TSTOP=t_stop(r, a.nwait, a.nread),
                               timeout=1800 if (a.nwait, a.nread) == (NWAIT, NREAD) else 7200, **common, **par)
-        # the search run with the coarse trials on the reference reading assumed (the value below
-        # both flips); where the reading at the run's end differs, the search again on the value
-        # read (it must then read the same). Then the final code in a short run of its own, or the
-        # search run's start where that is the final code's run (own_fin_run).
-        vref_a, searches = V_BOTTOM, 0
-        while True:
-            searches += 1
-            name = "search" if searches == 1 else f"search{searches}"
-            lg = run("search", name, SEARCH=1, CC0=UNTRIMMED[0], TRIM0=UNTRIMMED[1], VREF_A=vref_a)
-            refs = parse_steps(lg)[3]
-            kc_run = E.values(lg).get("kc")
-            if not refs and kc_run is not None and kc_run > 0 and vref_a == V_BOTTOM:
-                # a trial kept on the value below both flips: {0, 0} lies below it and reads the
-                # same (the deck reads v_ref only where no trial was kept, or on a rerun)
-                vref = vref_a
-                break
-            if [r[0] for r in refs].count(0) != 1 or [r[0] for r in refs].count(1) != 1:
-                raise RuntimeError(f"the reference reading: {len(refs)} decisions logged, one a chop phase expected")
-            dref = {r[0]: r[2] for r in refs}
-            vref = v_of(dref[0], dref[1])
-            if vref == vref_a:
-                break
-            if searches > 1:
-                raise RuntimeError(f"the reference reading read {vref} on a search that assumed it")
-            vref_a = vref
+        # the search run, its coarse trials on the design's v_ref (the logic's V_BELOW: nothing
+        # is read at the trim's bottom end), then the final code in a short run of its own, or the
+        # search run's start where that is the final code's run (own_fin_run)
+        vref = V_BOTTOM
+        lg = run("search", "search", SEARCH=1, CC0=UNTRIMMED[0], TRIM0=UNTRIMMED[1], VREF_A=vref)
         log = {"search": lg}
         v = {"search": E.values(log["search"])}
         for k in ("sense_rd", "kc", "flip", "flip1", "s0", "vth", "t_end"):
             if k not in v["search"]:
                 raise RuntimeError(f"{k} not printed by the deck (run search)")
-        trials, st, ends, refs = parse_steps(log["search"])
+        trials, st, ends = parse_steps(log["search"])
         kc, flip0, flip1 = int(v["search"]["kc"]), int(v["search"]["flip"]), int(v["search"]["flip1"])
         # the coarse search replayed on the deck's readings by the logic's rule
         k_rule = coarse_replay([[(ph, cc, dec) for ph, cc, dec, _, _ in tr] for tr in trials], vref)
@@ -495,7 +476,6 @@ def main():
         if max(n_amb + n_amb_c) > 1:
             raise RuntimeError(f"{n_amb} (fine) and {n_amb_c} (coarse) detector decisions mid-rail in the two "
                                "chop phases: the detector does not decide")
-        n_amb_r = sum(r[3] for r in refs)
         w = {r: sm.read_wrdata(sub[r] / "iq.txt", NAMES) for r in runs}
         if not fin_own:
             w["fin"] = w["search"]
@@ -561,8 +541,6 @@ def main():
     out["duty_i_pct"] = duty_i
     out["duty_q_pct"] = duty_q
     out["vref"] = vref
-    out["vref_read"] = int(bool(refs))
-    out["search_runs"] = searches
     out["coarse_trials"] = " ".join(str(tr[0][1]) for tr in trials)
     out["coarse_code"] = kc
     out["flip_c0"] = flip0
@@ -586,7 +564,7 @@ def main():
         out["err_signed_deg"] = lag_f - 90.0
         out["err_deg"] = abs(lag_f - 90.0)
         out["drift_deg"] = fin_drift
-    out["dec_midrail"] = sum(n_amb) + sum(n_amb_c) + n_amb_r
+    out["dec_midrail"] = sum(n_amb) + sum(n_amb_c)
     out["nwait"] = a.nwait
     out["nread"] = a.nread
     out["fin_run"] = int(fin_own)

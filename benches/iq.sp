@@ -21,8 +21,8 @@
 .param LMM_Q=0  ; coil mismatch of core Q's main coil
 .param TRIM0=32  ; fine trim code from the start: 32 (the untrimmed state) or the final code's
 .param CC0=8  ; coarse trim code from the start: 8 (the untrimmed state) or the final code's
-.param H=2  ; the coarse trials' fine code is 32 + H (rtl/sqc_trim.sv's parameter H; the driver sets it)
-.param VREF_A=1  ; the coarse reference reading v_ref assumed by the trials (read at the run's end)
+.param H=0  ; the coarse trials' fine code is 32 + H (rtl/sqc_trim.sv's parameter H; the driver sets it)
+.param VREF_A=1  ; the coarse reference v_ref: the design's v = D0 - D1 below both flips (the logic's V_BELOW)
 .param SEARCH=1  ; 1: the search run; 0: the final code's run
 .param DIR=1  ; 1: the chop-0 decision is 1 below the flip code (trim raises C on I)
 .param TSTEP=5p  ; largest time step: 50 a cycle
@@ -158,12 +158,12 @@ if search > 0.5
   let ch = 0
   let chop_v = 0
   * --- coarse (sqc_trim.sv step 1): trials c = t + 2^bit - 1 at fine code 32 + H, kept when the
-  *     reading of both chop phases, v = D0 - D1, equals v_ref. v_ref, the reading at the bottom
-  *     end {0, 0}, is read at the run's end (a jump there and back would leave its creep in the
-  *     trials); the trials take the value the driver assumes (VREF_A), and the driver runs the
-  *     search again with the value read where the two differ. Each trial reads the chop phase in
-  *     force first; where v_ref is +1 or -1 and that decision differs from v_ref's in its phase,
-  *     v cannot equal v_ref and the other phase is not read (the logic's outcome is the same).
+  *     reading of both chop phases, v = D0 - D1, equals v_ref, the design's sign below both
+  *     flips (the logic's V_BELOW; VREF_A from the driver): nothing is read at the trim's bottom
+  *     end, where the cores slip at ss (design note: the coarse reference from the design).
+  *     Each trial reads the chop phase in force first; where that decision differs from
+  *     v_ref's in its phase, v cannot equal v_ref and the other phase is not read (the
+  *     logic's outcome is the same).
   let vra = vrefa
   let r0 = 0
   let r1 = 0
@@ -493,38 +493,6 @@ if search > 0.5
     let rhoj = rho*jcross
     echo estep $&nend ph $&ch cc $&kc fc $&fe dec $&dd amb $&amb t $&tnext x $&xr extra $&nxtra left $&rhoj
     let nend = nend + 1
-  end
-  * --- the coarse reference reading v_ref at the bottom end {0, 0}: the chop phase in force,
-  *     then the other with the code held. Where a trial was kept on the value below both flips
-  *     (v_bottom, the one assumed first), {0, 0} lies below that trial in both segments' C and
-  *     reads that value too: v_ref is then known and not read (the logic's outcome is the same)
-  let vbot = 2*dir - 1
-  if (kc lt 0.5) or (vra ne vbot)
-    alter vccode dc = 0
-    alter vtcode dc = 0
-    let tnext = tnext + tdec
-    let nr = 0
-    while nr lt 1.5
-      if nr gt 0.5
-        let ch = 1 - ch
-        let chop_v = ch*vdd_v
-        alter vchop dc = $&chop_v
-        let tnext = tnext + tread
-      end
-      delete all
-      stop when time > $&tnext
-      resume
-      let dv = v(dec)[length(time)-1]
-      let dd = dv gt vdd_v/2
-      let amb = (dv gt 0.2*vdd_v) and (dv lt 0.8*vdd_v)
-      let ta = tnext - 1.5n
-      let tb = tnext - 0.5n
-      meas tran xcp avg v(xdet.cp) from=$&ta to=$&tb
-      meas tran xcn avg v(xdet.cn) from=$&ta to=$&tb
-      let xr = xcp - xcn
-      echo rstep $&nr ph $&ch dec $&dd amb $&amb t $&tnext x $&xr
-      let nr = nr + 1
-    end
   end
   * the last decision edge is the end of the run: no resume after it, which would start the
   * transient again

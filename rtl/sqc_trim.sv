@@ -28,11 +28,14 @@
 //    above that trial, t = t + 2^bit. The coarse code k = t counts the trials that read
 //    V_BELOW, those more than the offset o below the null (one in the dead zone reads 0); so
 //    at k the null lies in (32 + H - S + o, 32 + H + o] in fine codes, S the coarse step in
-//    fine codes, and the two flips, o either side of it, in (32 + H - S, 32 + H + 2 o]. H = 2
-//    keeps them in 0..63 with S = 23 (0.40 % of C_m) up to o = 14.5 codes (1.3 deg at ff);
-//    H = 10, half a coarse step, loses the top flip past 63 from o = 10.5 codes (0.95 deg at
-//    ff). A null past the bottom end: no trial reads V_BELOW, k = 0; past the top end: every
-//    trial does, k = 15; the fine part then finds no flip in a chop phase (TRIM_RANGE).
+//    fine codes, and the two flips, o either side of it, in (32 + H - S, 32 + H + 2 o]. H = 0
+//    keeps them in 0..63 for a flip spread 2 o up to 31 codes and a coarse step S up to 32
+//    fine codes (the largest measured, the carry 7 -> 8 at ss, is 31: design note, the coarse
+//    segment's unit); H = 2 held 29 codes of spread, and the iq bench's samples with the
+//    detector's offset spread their flips 24-29 codes apart; H = 10, half a coarse step, loses
+//    the top flip past 63 from o = 10.5 codes (0.95 deg at ff). A null past the bottom end:
+//    no trial reads V_BELOW, k = 0; past the top end: every trial does, k = 15; the fine part
+//    then finds no flip in a chop phase (TRIM_RANGE).
 // 2. Fine, at coarse code k, in chop phase 0 and then 1: the decisions at f = 0 and f = 63
 //    (equal: the flip lies past an end, TRIM_RANGE), then a binary search for the highest f
 //    whose decision equals f = 0's. The flip lies between that code and the next; the fine
@@ -45,7 +48,7 @@
 module sqc_trim #(
     parameter int SETTLE = 8,  // reference cycles after a code or chop change (64 ns; 2-7 % of a jump of the tanks' phase is still to come 15.5 ns after it: design note, the iq bench's CPU and wall time)
     parameter int NDEC   = 8,  // decisions a reading
-    parameter int H      = 2,  // the coarse trials' fine code is 32 + H (0..31): 2, not half a coarse step (10), since a trial in the dead zone counts as past the null and lifts the fine window by the offset (design note: logic, the coarse trials' dead zone)
+    parameter int H      = 0,  // the coarse trials' fine code is 32 + H (0..31): 0, not half a coarse step (10), since a trial in the dead zone counts as past the null and lifts the fine window by the offset (design note: logic, the coarse trials' dead zone)
     // the design's reading of both chop phases below both flips, {D0 & !D1, !D0 & D1}: 2'b10,
     // D0 = 1 and D1 = 0 (the trim adds C to I's tank as it rises; the iq bench's DIR = 1)
     parameter logic [1:0] V_BELOW = 2'b10

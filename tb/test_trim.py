@@ -9,7 +9,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, Timer
 from sqc_tb import A_CTRL, A_OVR, TRIM_E_BUDGET, TRIM_RESET, Checks, Harness, new_plant, val
 
 TRIM_BUDGET = 750  # reference cycles: 6 us (plan: Modes)
-H = 2              # rtl/sqc_trim.sv's default: the coarse trials' fine code is 32 + H
+H = 0              # rtl/sqc_trim.sv's default: the coarse trials' fine code is 32 + H
 V_BELOW = 1        # rtl/sqc_trim.sv's V_BELOW (2'b10): v = D0 - D1 = +1 below both flips
 NDEC = 8           # rtl/sqc_trim.sv's default: decisions a reading
 E_BUDGET = TRIM_E_BUDGET  # deg (tb/sqc_tb.py)

@@ -646,8 +646,9 @@ sets the logic's outputs with `alter` and resumes it; nothing is parsed again an
 **The search, as the logic takes it** (rtl/sqc_trim.sv; a reading is the logic's decision at a
 code in a chop phase: D0 in chop 0, D1 in chop 1; v = D0 - D1 is the phase term's sign, or 0 in
 the dead zone of the offset after the multiplier):
-1. Coarse, once a sample, from both chop phases: v_ref, the reading at the trim's bottom end
-   {0, 0}; then four trials at fine code 32 + H (H = 2, the logic's parameter): for bit = 3..0
+1. Coarse, once a sample, from both chop phases: v_ref, the design's reading below both flips
+   (V_BELOW, nothing read at {0, 0}); four trials at fine code 32 + H (H = 0, the logic's
+   parameter): for bit = 3..0
    the trial c = t + 2^bit - 1, and v = v_ref there adds 2^bit to t. The coarse code is k = t.
 2. Fine, in chop 0 and then chop 1 at {k, f}: the decisions at f = 0 and f = 63 (equal:
    TRIM_RANGE, the flip past an end) and the flip, the highest f whose decision equals f = 0's.
@@ -657,15 +658,12 @@ The stand-in takes the same decisions in another order, and skips a decision onl
 others already fix the logic's outcome; the driver replays each step on the readings the deck
 logged (`coarse_replay`, `fine_outcome`, `walk_next` in benches/iq.py, unit-tested in
 benches/tests/test_iq.py) and fails a sample whose deck took another path:
-- *v_ref last.* A jump from {0, 0} to the first trial {7, 34} is about eight coarse steps, and
-  two reference cycles after it 14-21 % of a jump is still to come (design note: the iq bench's
-  CPU, what the search's timeline can give up): the trials would read it. So the trials run
-  first, from {8, 32} where the tanks have sat since the start (a jump of about one coarse step
-  to the first trial), on the value v_ref takes below both flips (v_bottom = +1, chop 0 deciding 1
-  below its flip); a trial kept on that value lies above {0, 0} in both segments' C, so {0, 0}
-  reads v_bottom too and is not read (`vref_read` = 0). Where no trial was kept (k = 0), {0, 0}
-  is read at the run's end; if it reads another value, the search runs again on the value read
-  (`search_runs` = 2), which must then read the same.
+- *v_ref from the design.* The logic takes v_ref, the reading below both flips, from the
+  design (rtl/sqc_trim.sv's V_BELOW: chop 0 decides 1 below its flip, v_bottom = +1) and reads
+  nothing at the trim's bottom end {0, 0}, where the two cores slip at ss (design notes: the two
+  cores slip at the trim's ends at ss; the coarse reference from the design); so does the
+  stand-in. The trials run from {8, 32}, where the tanks have sat since the start (a jump of
+  about one coarse step to the first trial). A deck log with a reading at {0, 0} is an error.
 - *One chop phase a trial where it decides.* With v_ref = +1 or -1, a trial's first decision
   that differs from v_ref's in its phase makes v differ from v_ref whatever the other phase
   reads; the other phase is then not read. Each trial reads the chop phase in force first (no
@@ -708,10 +706,11 @@ and NREAD = 1 after a chop change at a held code:
 dead zone 0: a trial is kept while it lies below both flips, so k puts the lower of the two
 flips within (32 + H - S, 32 + H] of the fine code at k (S the coarse step in fine codes; unit
 test `test_coarse_code_puts_the_lower_flip_within_a_step_under_32_plus_h`), and the upper flip
-lies the two flips' spread above it. With H = 2 and S about 18 (a coarse step of about 0.34 % of
-C_m at tt) both fit the fine range while the spread is under 63 - 34 = 29 codes. H is the
-logic's (its design note: the coarse trials' dead zone lifts the fine window, which set H = 2
-from the first 10); `test_h_is_the_logics` holds the bench's H to rtl/sqc_trim.sv's parameter.
+lies the two flips' spread above it. With H = 0 and S at most 32 (the carry 7 -> 8 at ss; about
+18 at tt) both fit the fine range while the spread is at most 63 - 32 = 31 codes (29 at H = 2,
+where samples 2 and 3 below ended in TRIM_RANGE). H is the logic's (its design note: the coarse
+trials' dead zone lifts the fine window, which set H = 2 from the first 10, then 0);
+`test_h_is_the_logics` holds the bench's H to rtl/sqc_trim.sv's parameter.
 
 **Chop phase 1: a walk from chop 0's threshold.** Chop turns the sign of the detector's phase
 term and not the offset after the multiplier (sqc_iqdet's header), so the two phases' flips sit
@@ -771,7 +770,7 @@ there, `drift_deg` (lag change between the window's halves: a settled window rea
 in the untrimmed window (row iq_error_untrimmed), `raw_err_signed_deg`, `raw_drift_deg`;
 `duty_pct` twice, the I pair's and the Q pair's duty in the untrimmed window (row duty judges
 both; Ib's and Qb's are 100 minus these), also as `duty_i_pct`, `duty_q_pct`; the search's
-`vref` (v_ref), `vref_read` (0: known from a kept trial), `search_runs`, the coarse trials' codes
+`vref` (v_ref, the design's), the coarse trials' codes
 (a comment line), `coarse_code` (k), `flip_c0`, `flip_c1`, `flip_spread` (|flip_c0 - flip_c1|,
 codes: twice the offset after the multiplier in fine codes, design review U8) and
 `flip_halfspread_deg` (half of it times `trim_step_local_deg`), `end_cP_fF_below` (each fine

@@ -76,3 +76,14 @@ for h in (0, 2, 10):
             row.append(f"{corner} {off:+.1f}: {n}")
     print(f"H {h:2d}: " + ", ".join(row))
 ```
+
+**Then H = 0 (the merge of the trim's second cut, 2026-12-23).** The iq bench's samples on the
+transistors (design note: the iq bench's figures in doc/benches.md, section iq, samples 2 and 3 at
+tt, ss and ff on the first coarse cell) spread their chop flips 24-29 codes apart, the detector's
+offset after the multiplier, and the search at H = 2 places the lower flip up to 32 + H + 1: the
+upper one passed 63 and the logic stopped in TRIM_RANGE. The bound is the upper flip, 32 + H +
+spread <= 63, against the lower one, 32 + H - S > 0 with S the largest coarse step in fine codes
+(32 at ss, the carry 7 -> 8: 0.547 % of C_m over the fine step's 0.0171 %, osc bench trim rows).
+H = 0 is the lowest H that keeps the lower bound (0 < lower flip) and takes two codes more of
+spread (31) than H = 2. `python3 benches/rtl.py trim` at H = 0: 218 checks, no failure (the
+trim bench's cases unchanged).
