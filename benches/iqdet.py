@@ -192,6 +192,14 @@ def full_sweep(d, hdr, cells, workers=4):
     return out
 
 
+
+def report(out):
+    """The bench's figures, one a line, then its CPU time (the decks it ran)."""
+    for k, v in out.items():
+        print(f"{k} = {v:.4f}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+
 def main():
     d = env.run_dir("iqdet")
     if "--sweep" in sys.argv:
@@ -210,10 +218,7 @@ def main():
             mismatch(d, cells, out)
         except RuntimeError as e:
             env.fail(str(e))
-        for k, v in out.items():
-            print(f"{k} = {v:.4f}")
-        ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+        report(out)
         return
     try:
         flips, mids, offs, powers = {}, {}, {}, []
@@ -242,10 +247,7 @@ def main():
             mismatch(d, cells, out)
     except RuntimeError as e:
         env.fail(str(e))
-    for k, v in out.items():
-        print(f"{k} = {v:.4f}")
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+    report(out)
 
 
 if __name__ == "__main__":

@@ -33,6 +33,10 @@ the second cut's schematic (benches/osc.py, quad.py, ron.py at the commits named
 69659b3, design note: the oscillator's second cut, a study of two regimes) unless a sign-off run
 is named; the README's table gives the CI run of the head.
 
+The issue "The I/Q error within 2 deg at every corner" answers U1, U7, U8, V1, V2 and V4 of the
+section "Review of the second cut as built" and W1-W4 of "Review of the CPU cut as built", as read
+on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
+
 .. list-table:: Findings, tests and results
    :header-rows: 1
    :widths: 6 18 28 34 14
@@ -401,3 +405,94 @@ is named; the README's table gives the CI run of the head.
        `SQC_CORNER=ss python3 benches/lock.py --step-ps -600` on 38ae894: 40 cycles, no slip,
        sign right, step_err_pct 14.66 %, 1,043 CPU-s
      - mended
+   * - W1
+     - benches shared results: osc.osc_curve read tuning points that another bench of the run
+       had made (benches/point_cache.py)
+     - point_cache.py and its tests removed; each bench runs its own points (a memo inside one
+       bench's process stays); settle, pfdcp and model rerun at tt beside the baseline
+       (`signoff sim signoff/sanquadclock.toml settle pfdcp model --corner tt` at 5cb18c3)
+     - pfdcp: its 39 printed figures equal to the last digit to the CI of 2cdb680's, 143.2
+       CPU-s against 123.3 (it had read 3 points from the model job); model: jitter 0.8741 ps,
+       bandwidth 1.638-1.941 MHz, margin 54.97-55.01 deg, lock time 9.112 us; settle 0.84 us,
+       412.9 CPU-s (it had read 14 points from the lock job): the rows as in 54e8027's CI; the
+       sign-off run's figures and CPU in the README's run
+     - mended
+   * - W2
+     - no planted fault moved a row of the model: the filter slip failed filter_margin_bound,
+       a pfdcp row
+     - the filter slip (tests/faults/lpf_c1_one_unit.patch) declares spec:phase_margin again; a
+       patched copy of 5cb18c3, `SQC_CORNER=c python3 benches/model.py` at tt, ss, ff
+     - phase_margin 24.77-26.26 / 28.67-29.74 / 20.86-22.61 deg against 50 (tt / ss / ff);
+       filter_margin_bound stays a project row; the fault's rerun in the README's run
+     - mended
+   * - W3
+     - eight held-out draws: five ended with a chop flip at a trim end (the logic would stop in
+       TRIM_RANGE), three of them read as met
+     - the segmented trim (U1, V1), the bench reading both fine ends in each chop phase at every
+       corner (U7) and the row trim_in_range over the 10 samples at tt, ss and ff
+     - the signed-off samples in the README's run (trim_in_range); no held-out draws were run in
+       this issue
+     - open: the held-out rate at the next review
+   * - W4
+     - the tuning, settle and qflip plots were the first cut's; the phase-noise plot's title named
+       another commit's figure
+     - doc/img/tuning_tt.png redrawn by its command with the trim's coarse segment in
+       (`python3 benches/plot_tuning.py` at tt on 4cd5df8), its title naming command, corner,
+       core netlist, commit and date (sqc_env.plot_title)
+     - tuning redrawn; the phase-noise plot follows the bias filter (issue "A centred loop that
+       holds at the crossings"); settle and qflip not redrawn
+     - tuning mended; phase noise open
+   * - U1, V1
+     - the trim reached +-2.9-5.9 deg (+-0.55-0.6 % of C_m) against a 3-sigma tank difference of
+       1.74 % of C_m; sample 3's outer flip lay past the reach
+     - the segmented trim: the 6-bit tapped bank in the core as the fine segment, a 4-bit MIM
+       bank across both tanks as the coarse (sqc_trim_coarse, drawn, DRC and LVS clean,
+       extracted in every bench); compared with a linearised 8-bit tapped bank (design note:
+       the coarse segment against a linearised tapped bank); rows trim_reach and trim_monotonic
+       (osc bench, each tank's large-signal C over 81 codes)
+     - trim_reach 2.794 / 2.938 / 2.400 % of C_m, trim_monotonic 1.033 / 1.357 / 1.038, I+Q
+       within 0.02 band step (osc at 4cd5df8 and 1110bae, tt / ss / ff); the tapped bank adds
+       62 fF a tank and puts range_high at 4.05 / 3.92 GHz (tt / ss); with the coarse segment
+       range_high 4.275 / 4.140 / 4.401 GHz (osc by hand); sample 3 at ss (untrimmed 32.1 deg)
+       ends at {3, 30}, 0.009 deg (SQC_CORNER=ss python3 benches/iq.py --seed 3 at 6a0cec9);
+       the sign-off samples in the README's run
+     - see iq_error in the README's run
+   * - U7
+     - the iq bench read the trim's ends at ss alone: a chop phase with no flip in range read as a
+       flip at code 63
+     - both fine ends read in each chop phase at every corner, as rtl/sqc_trim.sv reads them; a
+       sample ending in TRIM_RANGE prints trim_range 1 and no err_deg (iq_error has no value for
+       it); project row trim_in_range (max 0 over the 10 samples at tt, ss and ff)
+     - by hand on the first coarse cell and 2cdb680's detector (380279d): tt 2, tt 3, ss 3, ff 2
+       ended in TRIM_RANGE (their flips 24-29 codes apart past the fine range at H = 2), tt 10,
+       ss 2, ss 10, ff 10 calibrated (0.05-0.76 deg); sample 10, read as met before, had both
+       flips at the trim's ends; the sign-off samples in the README's run
+     - mended (the bench); the samples in the README's run
+   * - U8
+     - the detector's offset after the multiplier spread the chop flips 23-40 codes apart
+     - benches/iqdet.py's mismatch mode (--mm N: each seeded sample's chop flips and offset);
+       sqc_iqdet resized (quads 2 x 0.3 um on the inputs, loads 2 x 46 um, a static preamp of
+       gain 4.4); design note: the I/Q detector's offset after the multiplier
+     - the quads give the offset (3.38 deg sigma of 3.29 with every device on, tt); the built
+       cell 2.50 / 4.79 / 2.76 deg sigma (tt / ss / ff, 10 / 3 / 5 samples at dbf6527), 3.25 deg
+       at tt before: 1.4 x, against +-1 deg at 3 sigma
+     - open (signoff/pending, plan-iqdet-offset)
+   * - V2
+     - a coarse step of 0.8 of the fine span ends about half the samples in TRIM_RANGE at ff
+     - coarse step 0.322 / 0.353 / 0.268 % of C_m (osc trim rows), 0.547 % at ss's carry 7 -> 8,
+       under 0.8 x (fine span - spread); the coarse code chosen once from both chop phases
+       (rtl/sqc_trim.sv), the trials at fine code 32 + H with H = 0, v_ref from the design's sign
+       (the ends slip at ss: design notes, the two cores slip at the trim's ends at ss, the
+       coarse reference from the design); rtl bench cases: a flip on a coarse boundary, far-apart
+       flips, past the reach at both ends, a reset in each part of the search, slipping ends
+     - `make rtl` at 6a0cec9: trim bench 218 checks, no failure; the plant (93 tank differences,
+       +-1 deg offset) ends none in TRIM_RANGE at H = 0 or 2 (design note: the coarse trials'
+       dead zone); the planted fault caught (60 misses on 56d2940)
+     - mended
+   * - V4
+     - a coarse search in every chop run would add 8,000-9,000 CPU-s
+     - the coarse search runs once a sample, before the two chop phases' fine searches, in the
+       search run; the README's run's CPU table
+     - by hand (eight samples at 380279d) the iq bench's simulated time grew 2.3 x; the sign-off
+       run's CPU in the issue's closing note
+     - open (signoff/pending, cpu-budget)

@@ -49,7 +49,8 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
  ┌──────────────────── sqc_logic (rtl/, reference clock; counters in the tap's and fb's) ────┐
  │ sequencer · amplitude step (DAC code from pk) · band search (÷16 tap counts, handshake) ·  │
  │ sense check (qflip = not sense) ·                                                          │
- │ I/Q trim (flip code per chop phase, midpoint) · lock/LOL (cumulative count, up XOR dn) ·  │
+ │ I/Q trim (coarse code once from both chop phases, then each chop phase's fine flip,        │
+ │ midpoint) · lock/LOL (cumulative count, up XOR dn) ·                                       │
  │ APB registers (overrides, status, codes)                                                  │
  └────────────────────────────────────────────────────────────────────────────────────────────┘
 ```
