@@ -401,8 +401,8 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
      - a late reference step past the 0.6 ns margin (-600 ps at ss) stopped with "transistor run:
        41 reference edges, 42 expected": the run's stop time added max(step, 0)
      - the stop time padded by the step's size (lock.tr_stop_time), unit test
-       benches/tests/test_lock_stop.py (late steps to -1.5 ns, early to +0.9 ns); by hand
-       `SQC_CORNER=ss python3 benches/lock.py --step-ps -600` on 38ae894: 40 cycles, no slip,
+       benches/tests/test_lock_stop.py (late steps to -1.5 ns, early to +0.9 ns)
+     - by hand `SQC_CORNER=ss python3 benches/lock.py --step-ps -600` on 38ae894: 40 cycles, no slip,
        sign right, step_err_pct 14.66 %, 1,043 CPU-s
      - mended
    * - W1
@@ -414,8 +414,8 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
      - pfdcp: its 39 printed figures equal to the last digit to the CI of 2cdb680's, 143.2
        CPU-s against 123.3 (it had read 3 points from the model job); model: jitter 0.8741 ps,
        bandwidth 1.638-1.941 MHz, margin 54.97-55.01 deg, lock time 9.112 us; settle 0.84 us,
-       412.9 CPU-s (it had read 14 points from the lock job): the rows as in 54e8027's CI; the
-       sign-off run's figures and CPU in the README's run
+       412.9 CPU-s (it had read 14 points from the lock job): the rows as in 54e8027's CI; no
+       complete sign-off run of the head in this issue
      - mended
    * - W2
      - no planted fault moved a row of the model: the filter slip failed filter_margin_bound,
@@ -423,14 +423,14 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
      - the filter slip (tests/faults/lpf_c1_one_unit.patch) declares spec:phase_margin again; a
        patched copy of 5cb18c3, `SQC_CORNER=c python3 benches/model.py` at tt, ss, ff
      - phase_margin 24.77-26.26 / 28.67-29.74 / 20.86-22.61 deg against 50 (tt / ss / ff);
-       filter_margin_bound stays a project row; the fault's rerun in the README's run
+       filter_margin_bound stays a project row; the fault's rerun in a sign-off run not made in this issue (the head's CI rehearsal was stopped)
      - mended
    * - W3
      - eight held-out draws: five ended with a chop flip at a trim end (the logic would stop in
        TRIM_RANGE), three of them read as met
      - the segmented trim (U1, V1), the bench reading both fine ends in each chop phase at every
        corner (U7) and the row trim_in_range over the 10 samples at tt, ss and ff
-     - the signed-off samples in the README's run (trim_in_range); no held-out draws were run in
+     - 12 of the 30 samples in the head's stopped CI rehearsal (63af89d): 0 in TRIM_RANGE, tt 1 and 9 with no figure; no held-out draws were run in
        this issue
      - open: the held-out rate at the next review
    * - W4
@@ -455,8 +455,9 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
        62 fF a tank and puts range_high at 4.05 / 3.92 GHz (tt / ss); with the coarse segment
        range_high 4.275 / 4.140 / 4.401 GHz (osc by hand); sample 3 at ss (untrimmed 32.1 deg)
        ends at {3, 30}, 0.009 deg (SQC_CORNER=ss python3 benches/iq.py --seed 3 at 6a0cec9);
-       the sign-off samples in the README's run
-     - see iq_error in the README's run
+       in the stopped CI rehearsal of 63af89d tt 2, 3, 6, 7 within 0.02-0.48 deg, ss 1-6 within
+       0.02-0.61 deg, tt 1 and 9 no figure (a run stopped at its start), ff not reached
+     - open (iq_error on the pending list)
    * - U7
      - the iq bench read the trim's ends at ss alone: a chop phase with no flip in range read as a
        flip at code 63
@@ -466,8 +467,9 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
      - by hand on the first coarse cell and 2cdb680's detector (380279d): tt 2, tt 3, ss 3, ff 2
        ended in TRIM_RANGE (their flips 24-29 codes apart past the fine range at H = 2), tt 10,
        ss 2, ss 10, ff 10 calibrated (0.05-0.76 deg); sample 10, read as met before, had both
-       flips at the trim's ends; the sign-off samples in the README's run
-     - mended (the bench); the samples in the README's run
+       flips at the trim's ends; with H = 0 and the detector's cut, no sample of the stopped CI
+       rehearsal of 63af89d in TRIM_RANGE (12 ran)
+     - mended (the bench); the row open (tt 1 and 9 no figure)
    * - U8
      - the detector's offset after the multiplier spread the chop flips 23-40 codes apart
      - benches/iqdet.py's mismatch mode (--mm N: each seeded sample's chop flips and offset);
@@ -492,7 +494,8 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
    * - V4
      - a coarse search in every chop run would add 8,000-9,000 CPU-s
      - the coarse search runs once a sample, before the two chop phases' fine searches, in the
-       search run; the README's run's CPU table
-     - by hand (eight samples at 380279d) the iq bench's simulated time grew 2.3 x; the sign-off
-       run's CPU in the issue's closing note
+       search run
+     - by hand (eight samples at 380279d) the iq bench's simulated time grew 2.3 x; in the stopped
+       CI rehearsal of 63af89d a sample took 644-896 CPU-s (117-132 before), and the coarse
+       segment's extraction about doubled each oscillator transient's CPU
      - open (signoff/pending, cpu-budget)

@@ -57,6 +57,52 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
 
 ## Results
 
+### The head: the trim's second cut (no complete sign-off run yet)
+
+The head carries the I/Q trim's second cut (a 4-bit MIM coarse segment, sqc_trim_coarse, drawn,
+beside the core's 6-bit fine bank; the coarse code chosen once from both chop phases), the
+detector's offset cut and the CPU cut's review repairs. It has no complete sign-off run: its CI
+rehearsal on a clean clone of 63af89d (2026-12-23) was stopped after 62 minutes, with the osc and
+ron benches and 12 of the iq bench's 30 samples done, so that the session could end within its
+time; the benches it had not reached ran by hand on bc8569a (its benches as 63af89d's but for the iqdet review bench; `signoff sim -j 8 --out
+build/signoff/final_sims signoff/sanquadclock.toml lock settle model pfdcp quad p1`, the same
+circuits). What those runs gave, against the table of 54e8027 below:
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| range_low | <= 3.9 GHz | 3.489 | 3.353 | 3.641 | rehearsal of 63af89d |
+| range_high | >= 4.1 GHz | 4.275 | 4.140 | 4.401 | rehearsal of 63af89d |
+| band_overlap | >= 1 MHz | 100.1 | 57.8 | 125.1 | rehearsal of 63af89d |
+| trim_reach (project) | >= 2.3 % of C_m | 2.794 | 2.938 | 2.400 | rehearsal of 63af89d |
+| trim_monotonic (project) | <= 2 | 1.033 | 1.357 | 1.038 | rehearsal of 63af89d |
+| trim_step_flip | <= 0.5 deg | 0.149 | 0.247 | 0.105 | rehearsal of 63af89d |
+| iq_per_pct_tank_c | <= 3 deg | 8.41 | 15.37 | 5.84 | rehearsal of 63af89d |
+| device_stress_margin | <= 1.90 V | 1.843 | 1.774 | 1.918 | rehearsal of 63af89d |
+| drift_after_calibration | >= 0 MHz | 22.8 | 7.5 | 27.1 | rehearsal of 63af89d |
+| amplitude_code_largest | >= 1 | 0 | 0 | 0 | rehearsal of 63af89d |
+| startup_gain | >= 2 | 3.41 | 3.03 | 3.32 | rehearsal of 63af89d |
+| iq_error | <= 2 deg, 10 samples | 0.48 (samples 2, 3, 6, 7; 1 and 9 no figure) | 0.61 (samples 1-6) | not reached | rehearsal of 63af89d |
+| trim_in_range (project) | <= 0, 10 samples | 0 (4 samples; 2 no figure) | 0 (6 samples) | not reached | rehearsal of 63af89d |
+| ref_spur | <= -40 dBc | -80.8 | -91.3 | -86.3 | final_sims, bc8569a |
+| loop_bandwidth | 1.5 to 4.5 MHz | 1.62-1.92 | 1.66-1.89 | 1.66-2.02 | final_sims, bc8569a |
+| phase_margin | >= 50 deg | 55.5 | 54.1 | 52.3 | final_sims, bc8569a |
+| jitter | <= 1.5 ps | 0.851 | 0.802 | 0.845 | final_sims, bc8569a |
+| lock_time | <= 20 us | 9.12 | 9.36 | 8.99 | final_sims, bc8569a |
+| settle_time (project) | <= 10 us | 0.816 | not ended | not ended | final_sims, bc8569a |
+
+The lock, quad and p1 benches and the faults' reruns had not ended when the session stopped:
+their rows on the head are not established.
+
+Limits now: iq_error, trim_in_range and duty have no figure for tt samples 1 and 9 (their runs
+stopped at the start, 'timestep too small' after a singular matrix at the detector's nodes), and
+amplitude_code_largest fails at every corner (the corner's amplitude code no longer sits on the
+peak detector's flip with the coarse segment's fixed C): signoff/pending. The coarse segment
+roughly doubles each oscillator transient's CPU (osc band runs 51-66 s against 22-42 s at tt),
+and the iq bench's samples took 644-896 CPU-s against 117-132: the sign-off run's CPU is far over
+the issue's budget (signoff/pending, cpu-budget).
+
+### The table of 54e8027 (before the trim's second cut)
+
 Figures of the sign-off run inside `.ci/run` on a clean clone of commit 54e8027, 2026-12-23 (the
 CI rehearsal of the issue "The sign-off run in three quarters of its CPU"; CI wall time 1321 s on
 8 cores, the sign-off run's CPU 9,289 CPU-s against 13,140 for fcc945c run right before it on the
