@@ -90,8 +90,18 @@ circuits). What those runs gave, against the table of 54e8027 below:
 | lock_time | <= 20 us | 9.12 | 9.36 | 8.99 | final_sims, bc8569a |
 | settle_time (project) | <= 10 us | 0.816 | not ended | not ended | final_sims, bc8569a |
 
-The lock, quad and p1 benches and the faults' reruns had not ended when the session stopped:
-their rows on the head are not established.
+| quadrature_from_inphase | <= 5 deg | 2.03 | 7.53 | not ended | final_quad, 2a10339 |
+| tail_window | <= 5 deg | 3.82 | 13.96 | not ended | final_quad, 2a10339 |
+| current_window | <= 5 deg | 5.64 | 15.80 | not ended | final_quad, 2a10339 |
+| rotation_sense | >= 1 | 1 | 0 (6.12 deg) | not ended | final_quad, 2a10339 |
+| step_agreement | <= 20 % | 20.51 | 12.28 | not ended | final_sims, bc8569a |
+| lock_frequency | <= 100 ppm | 0.559 | 1.995 | not ended | final_sims, bc8569a |
+| lock_phase | <= 100 ps | 24.07 | 2.93 | not ended | final_sims, bc8569a |
+| power | <= 40 mW | 20.92 | - | - | final_sims, bc8569a |
+
+The runs at ff of lock, quad and p1, settle at ss and ff, and the faults' reruns had not ended
+when the session stopped: those rows on the head are not established. The quad and p1 rows
+start from the untrimmed code {8, 32}, which carries half a coarse step of tank difference.
 
 Limits now: iq_error, trim_in_range and duty have no figure for tt samples 1 and 9 (their runs
 stopped at the start, 'timestep too small' after a singular matrix at the detector's nodes), and
