@@ -1,16 +1,27 @@
-# iq: two samples stop at the start of a run
+# iq: samples stop at the start of the final code's run
 
 **What failed.** In the CI rehearsal on a clean clone of 63af89d (2026-12-23) tt samples 1 and 9
 stopped with "Timestep too small; time = 2e-14 (4e-14), trouble with node bt0#branch", after
 "Warning: singular matrix: check node m.xdet.xm2h...#drain" and dynamic gmin stepping at the
 operating point (sample 9 in its final code's run, `fin/iq.sp.log`). iq_error, trim_in_range and
-duty then have no figure at tt. A by-hand run of tt sample 2 outside signoff timed out at 1800 s
-(`SQC_CORNER=tt python3 benches/iq.py --seed 2` on 6a0cec9).
+duty then have no figure at tt. The CI of 20dc25a on the project's CI machine reported 13 of the
+30 samples with no figure, tt sample 1 named first with the same message (its log lists only the
+first).
 
-**Cause (not established).** The singular matrix names the offset-cut detector's quad devices,
-whose gates now sit on the buffer outputs directly; the same deck with 2cdb680's detector swapped
-in also reported a singular matrix (at its AC-coupled input node) and stopped at its first time
-point, but that swap broke the sample's per-device mismatch draw, so the test does not decide.
+**Where it stops.** Run by hand on tt sample 1's own deck (`signoff sim -j 2 --out
+build/signoff/m_iq signoff/sanquadclock.toml iq --corner tt --samples 2` at 20dc25a, then the
+deck copied with SEARCH = 0): the search run ends, with a singular operating point, the
+coarse code 7 and flips 32 / 41; the final code's run, {7, 37} held from t = 0, stops at its
+first time point. ngspice then starts the transient again on the `resume` and reaches the end,
+but the bench rightly counts the aborted run as a failed run. The same deck with the
+untrimmed code {8, 32} held from the start runs through.
 
-**Fix (open).** Find the floating or ill-conditioned node at the operating point (the detector's
-internal nodes, the code decoders' B sources), give it a DC path, and rerun the 30 samples.
+**Cause.** An operating point that is singular without gmin (ngspice names the internal drain
+node of the detector's quad device XM2h; with chop = 0 the crossed pairs' tails are off, and the
+nodes between them are held by off devices alone), found by gmin stepping and then given up at
+the first time step with the start kicks' 2 ps edges.
+
+**Fix.** `.options rshunt=1e12` in iq.sp: 1 TOhm from every node to ground, 1 pA a volt, as
+pfdcp_cp.sp already has. The same final-code deck then gives no singular matrix and runs to its
+end (21 ns) on its first start. The 30 samples' figures with it are those of the CI run that the
+README names.
