@@ -387,17 +387,26 @@ def main():
     args = ap.parse_args()
     d = E.run_dir("model")
     try:
-        v, iu, idn, lo, hi = pump(d)
-        vmid = 0.5 * (lo + hi)
-        band, other, f_bands = OSC.band_search(d, vmid)
+        # the runs in three stages, each stage's runs side by side (every ngspice run takes a
+        # machine-wide slot, sqc_env.cpu_slot): the blocks that need no lock point (the pump and
+        # the band's curve, the divider, the bias cell), then those at the lock point, then those
+        # on the oscillator's and the bias cell's figures. No run reads another's output files.
+        def curve():
+            v, iu, idn, lo, hi = pump(d)
+            vmid = 0.5 * (lo + hi)
+            band, other, f_bands = OSC.band_search(d, vmid)
+            return (v, iu, idn, lo, hi, vmid, band, other, f_bands) + tuple(OSC.tuning(d, band, lo, hi, N_CURVE))
+        first, div, bn = Q.run_parallel([curve, lambda: divider_jitter(d), lambda: bias_noise(d)], 3)
+        v, iu, idn, lo, hi, vmid, band, other, f_bands, vcs, fc, kc, vc_lock, k_lock = first
         band_step, n_search = abs(f_bands[band] - f_bands[other]), len(f_bands)
-        vcs, fc, kc, vc_lock, k_lock = OSC.tuning(d, band, lo, hi, N_CURVE)
-        r1, c1, c2_lpf, _ = PL.filter_rc(d, vc_lock)
         # the oscillator's vc port (varactor channels and wiring) sits in parallel with C2; the
         # same run gives the running oscillator's gain, 10-12 % under the slope of the curve's
         # fresh starts (design note: the step agreement: the running oscillator and its drift):
         # the loop's gains are the curve's, scaled by the ratio at the lock point
-        port = loop_lib.vc_port(d, band, vc_lock)
+        rc, port, pfdm, cpn, osc = Q.run_parallel(
+            [lambda: PL.filter_rc(d, vc_lock), lambda: loop_lib.vc_port(d, band, vc_lock),
+             lambda: pfd(d, vc_lock), lambda: cp_noise(d, vc_lock), lambda: oscillator(d, band, vc_lock, F_OUT)], 5)
+        r1, c1, c2_lpf, _ = rc
         c_port = port["c_port"]
         c2 = c2_lpf + c_port
         k_ratio = port["k_run"] / k_lock
@@ -406,14 +415,9 @@ def main():
         k_lock_curve, kc_curve = k_lock, kc
         k_lock, kc = port["k_run"], kc * k_ratio
         fc = F_OUT + k_ratio * (fc - F_OUT)      # the curve scaled about the lock point (4.0 GHz)
-        div = divider_jitter(d)
         t_div = div["t_div"]
-        pfdm = pfd(d, vc_lock)
-        cpn = cp_noise(d, vc_lock)
-        osc = oscillator(d, band, vc_lock, F_OUT)
-        buf = buffer_jitter(d, osc["tank_cm"], osc["tank_amp"])
-        bn = bias_noise(d)
-        push = pushing(d, band, vc_lock, bn["i_core"])
+        buf, push = Q.run_parallel([lambda: buffer_jitter(d, osc["tank_cm"], osc["tank_amp"]),
+                                    lambda: pushing(d, band, vc_lock, bn["i_core"])], 2)
     except (RuntimeError, ValueError, OSError) as e:
         E.fail(f"model: {e}")
     icp = float(np.interp(vc_lock, v, 0.5 * (iu + idn)))

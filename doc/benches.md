@@ -1448,6 +1448,16 @@ benches/model_*.sp). It measures the blocks at its corner through $SIGNOFF_HEADE
 $SIGNOFF_NETLIST, then runs the phase-domain model (model/sqc_pll.py, sqc_vco_noise.py,
 sqc_lock.py). Every noise figure is an estimate.
 
+The runs go side by side in three stages (qvco_lib.run_parallel; every ngspice run still takes a
+machine-wide slot): the pump and the band's curve, the divider and the bias cell; then, at the
+lock point, the filter, the vc port, the PFD, the pump's noise and the oscillator's noise; then
+the buffer (on the oscillator's tank swing) and the pushing (on the bias cell's core current).
+No run reads another's files. At tt every printed figure is the same to the last digit as with
+the runs one after the other (`signoff sim -j 6 --out build/signoff/m_model
+signoff/sanquadclock.toml model --corner tt` against the same command's run on bc8569a's tree,
+whose benches and cells are 20dc25a's; 564 against 709 CPU-s, on a machine whose speed varied
+that day). Design note: the segmented search's simulation cost, and the CI that ran out of time.
+
 Blocks measured:
 - pump: up and down current against vc (pfdcp_lib.cp_currents, 20 mV steps), its 2 %-match window
   (`window_lo_v`, `window_hi_v`) and I_cp at the lock point (`icp_ua`);
