@@ -389,8 +389,9 @@ def main():
     try:
         # the runs in three stages, each stage's runs side by side (every ngspice run takes a
         # machine-wide slot, sqc_env.cpu_slot): the blocks that need no lock point (the pump and
-        # the band's curve, the divider, the bias cell), then those at the lock point, then those
-        # on the oscillator's and the bias cell's figures. No run reads another's output files.
+        # the band's curve, the divider, the bias cell), then those at the lock point (the
+        # pushing on the bias cell's core current among them), then the buffer on the
+        # oscillator's tank swing. No run reads another's output files.
         def curve():
             v, iu, idn, lo, hi = pump(d)
             vmid = 0.5 * (lo + hi)
@@ -403,9 +404,10 @@ def main():
         # same run gives the running oscillator's gain, 10-12 % under the slope of the curve's
         # fresh starts (design note: the step agreement: the running oscillator and its drift):
         # the loop's gains are the curve's, scaled by the ratio at the lock point
-        rc, port, pfdm, cpn, osc = Q.run_parallel(
+        rc, port, pfdm, cpn, osc, push = Q.run_parallel(
             [lambda: PL.filter_rc(d, vc_lock), lambda: loop_lib.vc_port(d, band, vc_lock),
-             lambda: pfd(d, vc_lock), lambda: cp_noise(d, vc_lock), lambda: oscillator(d, band, vc_lock, F_OUT)], 5)
+             lambda: pfd(d, vc_lock), lambda: cp_noise(d, vc_lock), lambda: oscillator(d, band, vc_lock, F_OUT),
+             lambda: pushing(d, band, vc_lock, bn["i_core"])], 6)
         r1, c1, c2_lpf, _ = rc
         c_port = port["c_port"]
         c2 = c2_lpf + c_port
@@ -416,8 +418,7 @@ def main():
         k_lock, kc = port["k_run"], kc * k_ratio
         fc = F_OUT + k_ratio * (fc - F_OUT)      # the curve scaled about the lock point (4.0 GHz)
         t_div = div["t_div"]
-        buf, push = Q.run_parallel([lambda: buffer_jitter(d, osc["tank_cm"], osc["tank_amp"]),
-                                    lambda: pushing(d, band, vc_lock, bn["i_core"])], 2)
+        buf = buffer_jitter(d, osc["tank_cm"], osc["tank_amp"])
     except (RuntimeError, ValueError, OSError) as e:
         E.fail(f"model: {e}")
     icp = float(np.interp(vc_lock, v, 0.5 * (iu + idn)))

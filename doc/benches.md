@@ -1085,6 +1085,44 @@ step". Small-signal, benches/buf.py prints the tank-side input admittance at 4 G
 (`cin_sel0_ff`, `cin_sel1_ff`, `gin_sel0_us`, `gin_sel1_us`) and its largest change between the
 states over eight mismatch samples (`cin_step_mm_ff`, `gin_step_mm_us`).
 
+
+**The 30 samples in the CI rehearsal on a clean clone of 8d4cdd9 (2026-12-23)**, from each sample's
+command.log (untrimmed error, coarse code, the two chop flips, the final fine code, err_deg, simulated ns
+of the search and final-code runs, cpu_s on a machine 2.5 times slower that day than 2cdb680's CI's). No sample ended in TRIM_RANGE.
+
+| sample | untrimmed deg | coarse | flips c0 / c1 | fine | err_deg | simulated ns | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt 1 | 2.1237 | 7 | 32 / 41 | 37 | 0.0764 | 320.5005 | 780.9 |
+| tt 2 | 4.4559 | 6 | 48 / 31 | 40 | 0.4807 | 328.5005 | 806.3 |
+| tt 3 | 17.1296 | 3 | 19 / 18 | 19 | 0.0228 | 288.5005 | 709.0 |
+| tt 4 | 1.1832 | 7 | 32 / 41 | 37 | 0.3676 | 320.5005 | 780.1 |
+| tt 5 | 3.9029 | 7 | 23 / 19 | 21 | 0.0946 | 312.5005 | 764.7 |
+| tt 6 | 0.8219 | 8 | 31 / 20 | 26 | 0.0736 | 320.5005 | 732.7 |
+| tt 7 | 1.1929 | 8 | 28 / 17 | 23 | 0.1136 | 320.5005 | 762.9 |
+| tt 8 | 2.2136 | 7 | 28 / 38 | 33 | 0.2122 | 320.5005 | 765.9 |
+| tt 9 | 0.5123 | 9 | 15 / 20 | 18 | 0.1351 | 336.5005 | 802.4 |
+| tt 10 | 1.9494 | 7 | 48 / 33 | 41 | 0.3308 | 336.5005 | 762.2 |
+| ss 1 | 4.6191 | 7 | 41 / 48 | 45 | 0.0717 | 328.5005 | 737.6 |
+| ss 2 | 8.9532 | 6 | 48 / 33 | 41 | 0.6128 | 360.5005 | 773.8 |
+| ss 3 | 33.7545 | 3 | 31 / 28 | 30 | 0.0345 | 312.5005 | 677.5 |
+| ss 4 | 3.0089 | 7 | 39 / 48 | 44 | 0.1583 | 328.5005 | 698.1 |
+| ss 5 | 7.7841 | 7 | 27 / 25 | 26 | 0.0482 | 320.5005 | 685.5 |
+| ss 6 | 2.4547 | 7 | 57 / 45 | 51 | 0.2390 | 376.5005 | 797.7 |
+| ss 7 | 3.2938 | 7 | 49 / 41 | 45 | 0.0083 | 352.5005 | 763.8 |
+| ss 8 | 4.7204 | 7 | 35 / 43 | 39 | 0.3161 | 336.5005 | 731.2 |
+| ss 9 | 0.4241 | 8 | 28 / 34 | 31 | 0.1468 | 304.5005 | 677.1 |
+| ss 10 | 4.7566 | 7 | 50 / 40 | 45 | 0.2169 | 368.5005 | 799.0 |
+| ff 1 | 1.4507 | 7 | 28 / 39 | 34 | 0.0056 | 320.5005 | 714.3 |
+| ff 2 | 2.9208 | 6 | 48 / 25 | 37 | 0.3554 | 328.5005 | 735.4 |
+| ff 3 | 11.7535 | 2 | 21 / 21 | 21 | 0.0343 | 280.5005 | 616.8 |
+| ff 4 | 0.6931 | 7 | 30 / 38 | 34 | 0.3883 | 320.5005 | 748.2 |
+| ff 5 | 2.5766 | 7 | 22 / 16 | 19 | 0.0788 | 312.5005 | 712.5 |
+| ff 6 | 0.4313 | 8 | 33 / 21 | 27 | 0.1096 | 304.5005 | 690.5 |
+| ff 7 | 0.6131 | 8 | 31 / 20 | 26 | 0.0023 | 352.5005 | 847.0 |
+| ff 8 | 1.4557 | 7 | 23 / 37 | 30 | 0.2062 | 312.5005 | 752.3 |
+| ff 9 | 0.6129 | 9 | 19 / 25 | 22 | 0.1105 | 320.5005 | 794.3 |
+| ff 10 | 1.1432 | 7 | 45 / 30 | 38 | 0.0239 | 320.5005 | 783.7 |
+
 ## pfdcp
 
 Holds sqc_pfd, sqc_cp and sqc_lpf, and the oscillator's leaves for its gain; every step at the
@@ -1450,13 +1488,15 @@ sqc_lock.py). Every noise figure is an estimate.
 
 The runs go side by side in three stages (qvco_lib.run_parallel; every ngspice run still takes a
 machine-wide slot): the pump and the band's curve, the divider and the bias cell; then, at the
-lock point, the filter, the vc port, the PFD, the pump's noise and the oscillator's noise; then
-the buffer (on the oscillator's tank swing) and the pushing (on the bias cell's core current).
+lock point, the filter, the vc port, the PFD, the pump's noise, the oscillator's noise and the
+pushing (on the bias cell's core current); then the buffer (on the oscillator's tank swing).
 No run reads another's files. At tt every printed figure is the same to the last digit as with
 the runs one after the other (`signoff sim -j 6 --out build/signoff/m_model
 signoff/sanquadclock.toml model --corner tt` against the same command's run on bc8569a's tree,
 whose benches and cells are 20dc25a's; 564 against 709 CPU-s, on a machine whose speed varied
-that day). Design note: the segmented search's simulation cost, and the CI that ran out of time.
+that day; the pushing then ran in the third stage), and at ff the same against the model job of
+the CI rehearsal of 8d4cdd9 (`signoff sim -j 6 --out build/signoff/m_model2 ... --corner ff`,
+the pushing in the second stage). Design note: the segmented search's simulation cost, and the CI that ran out of time.
 
 Blocks measured:
 - pump: up and down current against vc (pfdcp_lib.cp_currents, 20 mV steps), its 2 %-match window
