@@ -423,15 +423,16 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
      - the filter slip (tests/faults/lpf_c1_one_unit.patch) declares spec:phase_margin again; a
        patched copy of 5cb18c3, `SQC_CORNER=c python3 benches/model.py` at tt, ss, ff
      - phase_margin 24.77-26.26 / 28.67-29.74 / 20.86-22.61 deg against 50 (tt / ss / ff);
-       filter_margin_bound stays a project row; the fault's rerun in a sign-off run not made in this issue (the head's CI rehearsal was stopped)
+       filter_margin_bound stays a project row; in the CI rehearsal on a clean clone of 8d4cdd9 (2026-12-23) the fault's rerun failed phase_margin
+       at 25.11-26.65 / 28.16-29.12 / 20.88-22.67 deg and the fault was caught (faults 3 of 3)
      - mended
    * - W3
      - eight held-out draws: five ended with a chop flip at a trim end (the logic would stop in
        TRIM_RANGE), three of them read as met
      - the segmented trim (U1, V1), the bench reading both fine ends in each chop phase at every
        corner (U7) and the row trim_in_range over the 10 samples at tt, ss and ff
-     - 12 of the 30 samples in the head's stopped CI rehearsal (63af89d): 0 in TRIM_RANGE, tt 1 and 9 with no figure; no held-out draws were run in
-       this issue
+     - the CI rehearsal on a clean clone of 8d4cdd9 (2026-12-23): none of the 30 samples in TRIM_RANGE, iq_error 0.002-0.61 deg; no held-out draws
+       were run in this issue
      - open: the held-out rate at the next review
    * - W4
      - the tuning, settle and qflip plots were the first cut's; the phase-noise plot's title named
@@ -456,8 +457,11 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
        range_high 4.275 / 4.140 / 4.401 GHz (osc by hand); sample 3 at ss (untrimmed 32.1 deg)
        ends at {3, 30}, 0.009 deg (SQC_CORNER=ss python3 benches/iq.py --seed 3 at 6a0cec9);
        in the stopped CI rehearsal of 63af89d tt 2, 3, 6, 7 within 0.02-0.48 deg, ss 1-6 within
-       0.02-0.61 deg, tt 1 and 9 no figure (a run stopped at its start), ff not reached
-     - open (iq_error on the pending list)
+       0.02-0.61 deg, tt 1 and 9 no figure (a run stopped at its start), ff not reached; in
+       the CI rehearsal on a clean clone of 8d4cdd9 (2026-12-23) iq_error 0.48 / 0.61 / 0.39 deg at worst over the 10 samples (tt / ss / ff),
+       sample 3 0.023 / 0.035 / 0.034 deg, with the deck's rshunt (design note: iq samples stop
+       at the start of the final code's run)
+     - mended (iq_error met and off the pending list)
    * - U7
      - the iq bench read the trim's ends at ss alone: a chop phase with no flip in range read as a
        flip at code 63
@@ -469,7 +473,7 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
        ss 2, ss 10, ff 10 calibrated (0.05-0.76 deg); sample 10, read as met before, had both
        flips at the trim's ends; with H = 0 and the detector's cut, no sample of the stopped CI
        rehearsal of 63af89d in TRIM_RANGE (12 ran)
-     - mended (the bench); the row open (tt 1 and 9 no figure)
+     - mended: trim_in_range 0 at tt, ss and ff in the CI rehearsal on a clean clone of 8d4cdd9 (2026-12-23)
    * - U8
      - the detector's offset after the multiplier spread the chop flips 23-40 codes apart
      - benches/iqdet.py's mismatch mode (--mm N: each seeded sample's chop flips and offset);
@@ -477,7 +481,9 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
        gain 4.4); design note: the I/Q detector's offset after the multiplier
      - the quads give the offset (3.38 deg sigma of 3.29 with every device on, tt); the built
        cell 2.50 / 4.79 / 2.76 deg sigma (tt / ss / ff, 10 / 3 / 5 samples at dbf6527), 3.25 deg
-       at tt before: 1.4 x, against +-1 deg at 3 sigma
+       at tt before: 1.4 x, against +-1 deg at 3 sigma; over the 30 samples of the CI rehearsal
+       of 8d4cdd9 the chop flips lie 0-23 codes apart (23-40 before), half the spread at most
+       1.01 / 1.57 / 0.73 deg (tt / ss / ff)
      - open (signoff/pending, plan-iqdet-offset)
    * - V2
      - a coarse step of 0.8 of the fine span ends about half the samples in TRIM_RANGE at ff
@@ -497,5 +503,7 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
        search run
      - by hand (eight samples at 380279d) the iq bench's simulated time grew 2.3 x; in the stopped
        CI rehearsal of 63af89d a sample took 644-896 CPU-s (117-132 before), and the coarse
-       segment's extraction about doubled each oscillator transient's CPU
+       segment's extraction about doubled each oscillator transient's CPU; side by side on one
+       machine tt sample 2 took 2.97 x 2cdb680's CPU (2.27 x the simulated time, 1.32 x a Newton
+       iteration); the CI rehearsal on a clean clone of 8d4cdd9 (2026-12-23): iq 22,403 of 46,605 CPU-s, CI wall 6519 s
      - open (signoff/pending, cpu-budget)

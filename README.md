@@ -57,59 +57,80 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
 
 ## Results
 
-### The head: the trim's second cut (no complete sign-off run yet)
+### The head: the trim's second cut
 
-The head carries the I/Q trim's second cut (a 4-bit MIM coarse segment, sqc_trim_coarse, drawn,
-beside the core's 6-bit fine bank; the coarse code chosen once from both chop phases), the
-detector's offset cut and the CPU cut's review repairs. It has no complete sign-off run: its CI
-rehearsal on a clean clone of 63af89d (2026-12-23) was stopped after 62 minutes, with the osc and
-ron benches and 12 of the iq bench's 30 samples done, so that the session could end within its
-time; the benches it had not reached ran by hand on bc8569a (its benches as 63af89d's but for the iqdet review bench; `signoff sim -j 8 --out
-build/signoff/final_sims signoff/sanquadclock.toml lock settle model pfdcp quad p1`, the same
-circuits). What those runs gave, against the table of 54e8027 below:
+Figures of the sign-off run inside `.ci/run` on a clean clone of commit 8d4cdd9, 2026-12-23 (CI
+wall time 6519 s on 8 cores of a machine that ran about 2.5 times slower that day than the one
+that ran 54e8027's CI; the sign-off run's CPU 46,605 CPU-s by benches/cpu_table.py). The head
+differs from 8d4cdd9 in documents, signoff/pending and the model bench's run order (the pushing
+run moved into the second stage: every model figure the same at ff, doc/benches.md, model). That
+run's last line was SIGNOFF FAIL for one reason only: three pending rows (iq_error,
+trim_in_range, duty) had nothing failing under them any more, and signoff asks for them to be
+removed; they are removed at the head. Every other failed row was on the pending list, the
+planted faults were caught (3 of 3; 1 of 1 in the core's run) and the core's configuration ended
+SIGNOFF PASS. SIGNOFF OPEN is not a sign-off; only a last line of SIGNOFF PASS is.
 
-| row | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| range_low | <= 3.9 GHz | 3.489 | 3.353 | 3.641 | rehearsal of 63af89d |
-| range_high | >= 4.1 GHz | 4.275 | 4.140 | 4.401 | rehearsal of 63af89d |
-| band_overlap | >= 1 MHz | 100.1 | 57.8 | 125.1 | rehearsal of 63af89d |
-| trim_reach (project) | >= 2.3 % of C_m | 2.794 | 2.938 | 2.400 | rehearsal of 63af89d |
-| trim_monotonic (project) | <= 2 | 1.033 | 1.357 | 1.038 | rehearsal of 63af89d |
-| trim_step_flip | <= 0.5 deg | 0.149 | 0.247 | 0.105 | rehearsal of 63af89d |
-| iq_per_pct_tank_c | <= 3 deg | 8.41 | 15.37 | 5.84 | rehearsal of 63af89d |
-| device_stress_margin | <= 1.90 V | 1.843 | 1.774 | 1.918 | rehearsal of 63af89d |
-| drift_after_calibration | >= 0 MHz | 22.8 | 7.5 | 27.1 | rehearsal of 63af89d |
-| amplitude_code_largest | >= 1 | 0 | 0 | 0 | rehearsal of 63af89d |
-| startup_gain | >= 2 | 3.41 | 3.03 | 3.32 | rehearsal of 63af89d |
-| iq_error | <= 2 deg, 10 samples | 0.48 (samples 2, 3, 6, 7; 1 and 9 no figure) | 0.61 (samples 1-6) | not reached | rehearsal of 63af89d |
-| trim_in_range (project) | <= 0, 10 samples | 0 (4 samples; 2 no figure) | 0 (6 samples) | not reached | rehearsal of 63af89d |
-| ref_spur | <= -40 dBc | -80.8 | -91.3 | -86.3 | final_sims, bc8569a |
-| loop_bandwidth | 1.5 to 4.5 MHz | 1.62-1.92 | 1.66-1.89 | 1.66-2.02 | final_sims, bc8569a |
-| phase_margin | >= 50 deg | 55.5 | 54.1 | 52.3 | final_sims, bc8569a |
-| jitter | <= 1.5 ps | 0.851 | 0.802 | 0.845 | final_sims, bc8569a |
-| lock_time | <= 20 us | 9.12 | 9.36 | 8.99 | final_sims, bc8569a |
-| settle_time (project) | <= 10 us | 0.816 | not ended | not ended | final_sims, bc8569a |
+The I/Q error is met at every corner over the 10 mismatch samples with the segmented trim: worst
+0.48 / 0.61 / 0.39 deg at tt / ss / ff (7.63 / 11.93 / 5.90 deg in 2cdb680's sign-off run);
+sample 3, untrimmed 17.1 / 33.8 / 11.8 deg, ends at 0.023 / 0.035 / 0.034 deg; every sample
+ends inside the trim (trim_in_range 0), its two chop flips 0-23 codes apart. What fails is on
+signoff/pending: the untrimmed code {8, 32} carries half a coarse step of tank difference (the
+quad and p1 rows at ss, current_window at tt), the core's coupling (iq_per_pct_tank_c), the
+amplitude table with the coarse segment's fixed C (amplitude_code_largest), the stress margin at
+ff and step_agreement at tt.
 
-| quadrature_from_inphase | <= 5 deg | 2.03 | 7.53 | not ended | final_quad, 2a10339 |
-| tail_window | <= 5 deg | 3.82 | 13.96 | not ended | final_quad, 2a10339 |
-| current_window | <= 5 deg | 5.64 | 15.80 | not ended | final_quad, 2a10339 |
-| rotation_sense | >= 1 | 1 | 0 (6.12 deg) | not ended | final_quad, 2a10339 |
-| step_agreement | <= 20 % | 20.51 | 12.28 | not ended | final_sims, bc8569a |
-| lock_frequency | <= 100 ppm | 0.559 | 1.995 | not ended | final_sims, bc8569a |
-| lock_phase | <= 100 ps | 24.07 | 2.93 | not ended | final_sims, bc8569a |
-| power | <= 40 mW | 20.92 | - | - | final_sims, bc8569a |
+| row | limit | tt | ss | ff | holds | source |
+|---|---|---|---|---|---|---|
+| range_low | <= 3.9 GHz | 3.489 | 3.353 | 3.641 | yes | core extracted |
+| range_high | >= 4.1 GHz | 4.275 | 4.14 | 4.401 | yes | core extracted |
+| band_overlap | >= 1 MHz | 100.1 | 57.77 | 125.1 | yes | core extracted |
+| tail_drive | >= 8 GHz | 10.07 | 8.098 | 12.48 | yes | core extracted |
+| iq_error | <= 2 deg, 10 samples | 0.4807 | 0.6128 | 0.3883 | yes | core extracted |
+| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 0.4807 | 0.6128 | 0.3883 | yes (stretch) | core extracted |
+| iq_error_untrimmed | reported deg, 10 samples (stretch) | 17.13 | 33.75 | 11.75 | yes (stretch) | core extracted |
+| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.61-50.49 | 49.64-50.46 | 49.6-50.47 | yes | core extracted |
+| jitter | <= 1.5 ps | 0.8515 | 0.8022 | 0.845 | yes | model |
+| jitter_stretch | <= 1 ps (stretch) | 0.8515 | 0.8022 | 0.845 | yes (stretch) | model |
+| loop_bandwidth_low | >= 1.5 MHz | 1.619 | 1.659 | 1.66 | yes | model |
+| loop_bandwidth_high | <= 4.5 MHz | 1.919 | 1.891 | 2.023 | yes | model |
+| phase_margin | >= 50 deg | 55.49 | 54.06 | 52.32 | yes | model |
+| lock_time | <= 20 us | 9.12 | 9.36 | 8.992 | yes | model |
+| step_agreement | <= 20 % | 20.51 | 12.28 | 6.71 | no (tt) | core extracted |
+| ref_spur | <= -40 dBc | -80.76 | -91.34 | -86.32 | yes | core extracted |
+| lock_typical | <= 100 ppm | 0.559 | - | - | yes | core extracted |
+| lock_frequency | <= 100 ppm | 0.559 | 1.995 | 0.022 | yes | core extracted |
+| lock_phase | <= 100 ps | 24.07 | 2.93 | 30.28 | yes | core extracted |
+| lock_transistor_count | <= 0 | 0 | 0 | 0 | yes | core extracted |
+| lock_transistor_sign | >= 1 | 1 | 1 | 1 | yes | core extracted |
+| power | <= 40 mW | 20.92 | - | - | yes | core extracted |
+| logic_bench | <= 0 | 0 | - | - | yes | RTL |
+| logic_coverage | >= 5 | 6 | - | - | yes | RTL |
+| flow_setup | >= 0 ns | 0.1376 | - | - | yes | routed logic |
+| flow_hold | >= 0 ns | 0.0933 | - | - | yes | routed logic |
+| flow_violations | <= 0 | 0 | - | - | yes | routed logic |
+| filter_margin_bound | >= 50 deg | 64.88 | 64.86 | 64.9 | yes | core extracted |
+| device_stress | <= 1.95 V | 1.843 | 1.774 | 1.918 | yes | core extracted |
+| device_stress_rated | >= 0 V | 1.405 | 1.45 | 1.404 | yes | core extracted |
+| core_source_saturated | >= 0 V | 0.2433 | 0.1105 | 0.3791 | yes | core extracted |
+| core_power | <= 14 mW | 4.784 | 5.164 | 4.646 | yes | core extracted |
+| supply_spur | <= -40 dBc | -70.1 | -82.72 | -64.23 | yes | core extracted |
+| drift_after_calibration | >= 0 MHz | - | 7.508 | - | yes | core extracted |
+| settle_time | <= 10 us | 0.816 | 1.008 | 0.688 | yes | core extracted |
+| trim_in_range | <= 0, 10 samples | 0 | 0 | 0 | yes | core extracted |
+| rotation_sense | >= 1 | 1 | 0 | 1 | no (ss) | core extracted |
+| quadrature_from_inphase | <= 5 deg | 2.035 | 7.53 | 1.042 | no (ss) | core extracted |
+| iq_per_pct_tank_c | <= 3 deg | 8.406 | 15.37 | 5.842 | no (tt, ss, ff) | core extracted |
+| fo_over_fbare | <= 0.66 (stretch) | 0.9881 | 0.9811 | 0.9943 | no (tt, ss, ff) (stretch) | core extracted |
+| trim_step_flip | <= 0.5 deg | 0.1488 | 0.2468 | 0.1049 | yes | core extracted |
+| trim_reach | >= 2.3 % | 2.794 | 2.938 | 2.4 | yes | core extracted |
+| trim_monotonic | <= 2 | 1.033 | 1.357 | 1.038 | yes | core extracted |
+| device_stress_margin | <= 1.9 V | 1.843 | 1.774 | 1.918 | no (ff) | core extracted |
+| amplitude_code_largest | >= 1 | 0 | 0 | 0 | no (tt, ss, ff) | core extracted |
+| tail_window | <= 5 deg | 3.819 | 13.96 | 1.624 | no (ss) | core extracted |
+| current_window | <= 5 deg | 5.643 | 15.8 | 1.79 | no (tt, ss) | core extracted |
+| startup_gain | >= 2 | 3.407 | 3.034 | 3.317 | yes | core extracted |
 
-The runs at ff of lock, quad and p1, settle at ss and ff, and the faults' reruns had not ended
-when the session stopped: those rows on the head are not established. The quad and p1 rows
-start from the untrimmed code {8, 32}, which carries half a coarse step of tank difference.
-
-Limits now: iq_error, trim_in_range and duty have no figure for tt samples 1 and 9 (their runs
-stopped at the start, 'timestep too small' after a singular matrix at the detector's nodes), and
-amplitude_code_largest fails at every corner (the corner's amplitude code no longer sits on the
-peak detector's flip with the coarse segment's fixed C): signoff/pending. The coarse segment
-roughly doubles each oscillator transient's CPU (osc band runs 51-66 s against 22-42 s at tt),
-and the iq bench's samples took 644-896 CPU-s against 117-132: the sign-off run's CPU is far over
-the issue's budget (signoff/pending, cpu-budget).
+Generated by benches/results_table.py from the values of the CI rehearsal of 8d4cdd9; a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
 
 ### The table of 54e8027 (before the trim's second cut)
 
