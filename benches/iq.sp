@@ -67,8 +67,8 @@
 .options rshunt=1e12  ; 1 TOhm from every node to ground (1 pA a volt, as pfdcp_cp.sp): without it
 * the operating point was singular at the detector (ngspice named the drain of sqc_iqdet's XM2h),
 * gmin stepping found one, and the final code's run then stopped at 2e-14 s (tt samples 1 and 9
-* by hand; 13 of the 30 samples gave no figure in 20dc25a's CI; design note: two iq samples
-* stopped at a run's start)
+* by hand; 13 of the 30 samples gave no figure in 20dc25a's CI; design note: iq samples stop at
+* the start of the final code's run)
 
 Vdd vdd 0 {VDD}
 * stand-in for sqc_bias: its unit current at the corner (IBIAS, the driver's sqc_env.unit_bias)

@@ -28,7 +28,7 @@ signoff/sanquadclock.toml osc --corner tt` at 20dc25a, the same day), against 57
 
 **Fix (in part).** The iq bench's search stays as the logic's (its cost is the simulated time of
 the readings the logic makes); the model bench's runs go side by side in three stages (the
-curve, the divider and the bias cell; then the five runs at the lock point; then the buffer and
-the pushing), so the planted filter fault's three model reruns, which run after every other
+curve, the divider and the bias cell; then the six runs at the lock point, the pushing among
+them; then the buffer), so the planted filter fault's three model reruns, which run after every other
 bench, take less wall time. The budget stays open (signoff/pending, cpu-budget) with the sign-off
 run's CPU beside 2cdb680's.
