@@ -23,7 +23,9 @@ import sqc_env
 out, prio, hold = sys.argv[2], int(sys.argv[3]), sys.argv[4]
 with sqc_env.cpu_slot(prio, what="test holder") as slot:
     t0 = time.time()
-    subprocess.run(["sleep", hold], check=True, pass_fds=slot.fds)
+    run = subprocess.Popen(["sleep", hold], pass_fds=slot.fds)
+    open(out + ".running", "w").write(f"{time.time()!r}\\n")   # the sleep holds the slot too now
+    assert run.wait() == 0
     t1 = time.time()
 open(out, "w").write(f"{t0!r} {t1!r}\\n")
 """
@@ -153,11 +155,17 @@ def test_the_run_keeps_its_slot_after_its_bench_dies(tmp_path):
     """The slot's lock is passed to the process that runs: a bench killed alone leaves its run
     going, and the slot stays taken until the run ends too."""
     env = _env(tmp_path, 1)
-    orphan, _ = _start(tmp_path, env, "orphan", 0, 1.5)
-    _holding(tmp_path, 1)
-    t_hold = time.time()
+    orphan, out_orphan = _start(tmp_path, env, "orphan", 0, 1.5)
+    running = Path(str(out_orphan) + ".running")
+    for _ in range(1000):                        # the sleep started (not only the slot taken):
+        if running.is_file() and running.read_text().endswith("\n"):   # killing the holder
+            break                                # before it forks would free the slot rightly
+        time.sleep(0.01)
+    else:
+        raise AssertionError("the holder's run never started")
+    t_run = float(running.read_text())
     os.kill(orphan.pid, signal.SIGKILL)          # the holder alone; its sleep goes on
     orphan.wait()
     after, out = _start(tmp_path, env, "after", 0, 0.1)
     assert after.wait(timeout=20) == 0, after.stderr.read()
-    assert _times(out)[0] - t_hold > 1.0
+    assert _times(out)[0] - t_run > 1.4          # not before the 1.5 s sleep has ended
