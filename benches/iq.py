@@ -59,6 +59,8 @@ END_MAX = 12                # reference cycles from a jump at most before a fine
 RUNS = ("search", "fin")    # a sample's runs: the search (chop 0, then chop 1), the final code
                             # (fin; the search run stands for it where own_fin_run says so)
 NAMES = ["i", "ib", "q", "qb", "ip", "in", "qp", "qn", "dec", "tcode", "ccode", "vbn", "cp", "cn"]
+TSTEP = "8p"                # largest time step, 31 a 4 GHz cycle: 0.68 of 5 ps's CPU, the figures within
+                            # a trim code of 1.25 ps's (doc/benches.md, section iq, time step)
 X_TOL = 1e-3                # codes: the deck's predicted crossing against walk_next's, from the
                             # readings as the deck prints them (6 digits)
 
@@ -345,7 +347,9 @@ def main():
     ap.add_argument("--buf", default=None, help="a buffer netlist to use instead of spice/sqc_buf.spice "
                     "(by hand only: the qflip comparison of doc/benches.md)")
     ap.add_argument("--fine", action="store_true",
-                    help="200 steps a cycle instead of 50 (by hand: the step's effect on the figures)")
+                    help="200 steps a cycle instead of 31 (by hand: the step's effect on the figures)")
+    ap.add_argument("--tstep", type=float, default=None,
+                    help="largest time step in ps (by hand: the step's effect on the figures and the CPU)")
     ap.add_argument("--nwait", type=int, default=None,
                     help="reference cycles a trim step (by hand: the settling's effect on the search)")
     ap.add_argument("--nread", type=int, default=None,
@@ -362,6 +366,7 @@ def main():
     tag = "nominal" if seed is None else f"s{seed}"
     tag += "" if a.start is None else f"_{a.start}"
     tag += "_fine" if a.fine else ""
+    tag += "" if a.tstep is None else f"_t{a.tstep:g}"
     tag += "" if a.nwait == NWAIT else f"_w{a.nwait}"
     tag += "" if a.nread == NREAD else f"_r{a.nread}"
     d = E.subdir(E.run_dir("iq"), tag if a.buf is None else f"{tag}_{Path(a.buf).stem}")
@@ -388,7 +393,7 @@ def main():
         common = dict(VDD=vdd, IBIAS=E.unit_bias(d), BAND=BAND, TBAND=Q.tail_map()[BAND], AMP=Q.amp_code(),
                       VC=VC, KQ=("10m" if start == "lag" else "-10m"), LMM_I=lmi, LMM_Q=lmq,
                       T_SENSE=T_SENSE, T_SEARCH=T_SEARCH, NWAIT=a.nwait, NREAD=a.nread, SLACK=SLACK, H=H,
-                      DIR=DIR, END_MAX=END_MAX, TSTEP=("1.25p" if a.fine else "5p"))
+                      DIR=DIR, END_MAX=END_MAX, TSTEP=(f"{a.tstep:g}p" if a.tstep else "1.25p" if a.fine else TSTEP))
 
         def run(r, folder, **par):
             prep(folder)

@@ -25,7 +25,8 @@
 .param VREF_A=1  ; the coarse reference v_ref: the design's v = D0 - D1 below both flips (the logic's V_BELOW)
 .param SEARCH=1  ; 1: the search run; 0: the final code's run
 .param DIR=1  ; 1: the chop-0 decision is 1 below the flip code (trim raises C on I)
-.param TSTEP=5p  ; largest time step: 50 a cycle
+.param TSTEP=8p  ; largest time step: 31 a 4 GHz cycle (tt sample 2 against 1.25 ps: the same final
+*                   code and flips, its lag 0.016 deg and the untrimmed 0.06 deg off; doc/benches.md, iq)
 .param RHO_A=1  ; the creep's envelope after a code step, rho(t) = RHO_A exp(-t/RHO_T1) +
 .param RHO_T1=6.4n  ; RHO_B exp(-t/RHO_T2): the fast part at ss (the ringing) and the slow part,
 .param RHO_B=0.35  ; the largest fitted at tt, ss and ff with the slowest time constant (design

@@ -687,7 +687,7 @@ benches/tests/test_iq.py) and fails a sample whose deck took another path:
   untrimmed figures as always. A phase whose ends contradict its flip (f = 0 read above and
   f = 63 below, or f = 63 read below in the search and above at the end) fails the sample.
 
-**Timeline** (trap, at most 5 ps a step: 50 a cycle; the KLU solver). Every reading is the
+**Timeline** (trap, at most 8 ps a step: 31 a 4 GHz cycle, below; the KLU solver). Every reading is the
 decision of the clock edge that ends its wait, read 0.5 ns after it, with x = cp - cn averaged
 over the nanosecond before that edge; the wait is NWAIT = 2 reference cycles after a code change
 and NREAD = 1 after a chop change at a held code:
@@ -1060,7 +1060,31 @@ On the first cut, at ss the trim moves 1.00-1.47 deg a code on average over 0-63
 the phase has not settled 3.5 ns after a jump to code 0 or 63 (in sample 2 it was still moving
 10 deg a nanosecond at code 63), so these three are lower bounds.
 
-Time step: at tt, nominal devices, 200 steps a cycle (`--fine`, 595 CPU-s) read the untrimmed
+Time step: 8 ps at most (31 steps a 4 GHz cycle) since issue 27's CPU work; 5 ps before. Trap's
+phase error grows as the step squared and is the same in both cores, so the I/Q lag moves little.
+By hand on one machine, 2026-12-23, at 2674b99's tree with the by-hand `--tstep` option (`SQC_CORNER=c python3 benches/iq.py --seed N
+--tstep T`; by-hand samples, not the sign-off run's draws):
+
+| corner, seed | step (ps) | untrimmed lag (deg) | flips (chop 0 / 1) | final code | lag at it (deg) | CPU-s |
+|---|---|---|---|---|---|---|
+| tt, 2 | 1.25 | 85.355 | 48 / 31 | {6, 40} | 89.512 | 862.7 |
+| tt, 2 | 5 | 85.324 | 48 / 30 | {6, 39} | 89.634 | 249.9 |
+| tt, 2 | 8 | 85.292 | 48 / 31 | {6, 40} | 89.496 | 170.0 |
+| tt, 2 | 10 | 85.097 | 48 / 31 | {6, 40} | 89.444 | 147.9 |
+| ss, 3 | 5 | 57.878 | 31 / 28 | {3, 30} | 89.983 | 255.1 |
+| ss, 3 | 8 | 58.840 | 30 / 29 | {3, 30} | 90.000 | 173.5 |
+| ff, 10 | 5 | 89.048 | 46 / 29 | {7, 38} | 89.939 | 270.6 |
+| ff, 10 | 8 | 88.992 | 44 / 30 | {7, 37} | 90.029 | 202.7 |
+
+Against 1.25 ps at tt, 8 ps reads the same flips and final code and the lag there 0.016 deg low
+(10 ps: 0.068 deg, and the untrimmed lag 0.26 deg low); 5 ps took one code less, the chop-1 flip a
+code lower at a decision near the null. At ss and ff the flips move by one or two codes between 5
+and 8 ps and the final lag by less than a code's step (0.02 and 0.09 deg); at ss the untrimmed
+lag, 32 deg from quadrature on that sample where the cores' coupling holds the phase loosely,
+moves by 0.96 deg (3 %; row iq_error_untrimmed is reported, with no limit). 8 ps takes 0.68 of 5
+ps's CPU (0.63-0.75 over the three corners). The four runs of each corner ran at once on 8 cores.
+
+Earlier, on the first cut: at tt, nominal devices, 200 steps a cycle (`--fine`, 595 CPU-s) read the untrimmed
 error -3.12 deg against -3.16 deg at the bench's 50; the lag at code 29 sat within 0.1 deg of 90
 in both, and its decision went the other way in one chop phase, so the final code was 29
 (+0.14 deg) instead of 28 (+1.29 deg): the step moves the phases by a few hundredths of a
@@ -1069,7 +1093,7 @@ degree, and a decision at the null by one code.
 By hand: `SQC_CORNER=ss python3 benches/iq.py --seed 3` (one sample), `--start lead` (the
 rotation sense of the start), `--nwait N` (reference cycles after a code change), `--nread N`
 (after a chop change at a held code; `--nwait 8 --nread 8` is the logic's own SETTLE), `--fine`
-(200 steps a cycle), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused under
+(200 steps a cycle), `--tstep PS` (the largest step in ps), `--buf FILE` (another sqc_buf netlist, for a comparison only; refused under
 `signoff run`). The by-hand `--creep FOLDER` (a21ed95: the creep fitted to a sign-off run's search
 runs on the one-phase-after-the-other timeline) went with that timeline; its fit stands in the
 design note on the iq bench's CPU and is the envelope the fine ends wait on.
