@@ -32,3 +32,40 @@ curve, the divider and the bias cell; then the six runs at the lock point, the p
 them; then the buffer), so the planted filter fault's three model reruns, which run after every other
 bench, take less wall time. The budget stays open (signoff/pending, cpu-budget) with the sign-off
 run's CPU beside 2cdb680's.
+
+**Second attempt: the iq bench's time step, 8 ps instead of 5 ps (eca82aa).** The iq bench's
+transient took its largest step almost everywhere (tt sample 2: 66,362 accepted points over
+328.5 simulated ns, 4.95 ps on average), so the step set the cost. Trap's phase error grows as the
+step squared and is the same in both cores; by hand against 1.25 ps at tt sample 2, 8 ps read the
+same flips and final code, the lag there 0.016 deg low (table in doc/benches.md, section iq, time
+step). The iq bench took 0.68 of its CPU (0.63-0.75 over tt, ss and ff by hand).
+
+**Measured, one machine, one run after the other (2026-12-23):** `.ci/run` on a clean clone of
+eca82aa, then on a clean clone of 2cdb680 (while two helpers' short benches shared the cores in
+the second run and in part of the first; both runs take their cores through the same slots):
+
+| bench | 2cdb680 (CPU-s) | eca82aa (CPU-s) | ratio |
+|---|---|---|---|
+| iq | 3,128 | 5,891 | 1.88 |
+| lock | 2,395 | 3,392 | 1.42 |
+| osc | 1,165 | 1,997 | 1.71 |
+| model | 525 | 1,023 | 1.95 |
+| settle | 469 | 902 | 1.92 |
+| quad | 503 | 768 | 1.53 |
+| p1 | 363 | 450 | 1.24 |
+| pfdcp | 132 | 283 | 2.14 |
+| flow, rtl, ron | 322 | 400 | 1.24 |
+| faults' reruns | 249 | 933 | 3.75 |
+| **sign-off run** | **9,252** | **16,038** | **1.73** |
+| CI wall (s) | 1,668 | 2,434 | 1.46 |
+
+So the head's CI takes 41 minutes on this machine, within the issue's 45, but its sign-off run's
+CPU is 1.73 times 2cdb680's against the budget's 1.15. The growth is not the iq bench's alone:
+every bench that holds the oscillator grew by 1.4-2.1 times, which is the coarse segment's
+extraction in each transient (1.32 times an iteration's cost, above) and item 0's repairs (each
+bench runs its own tuning points: model, settle and pfdcp no longer read the model bench's), and
+the planted filter fault now reruns the model bench at three corners (design review W2).
+
+**Still open.** The coarse segment's plate biases on fewer kit resistors (the callgrind count above:
+ideal resistors in their place cut an iteration's instructions by 16 %, most of it in the
+operating point), and the chop-0 search seeded from the coarse trials' readings.
