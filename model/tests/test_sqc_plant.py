@@ -228,3 +228,60 @@ def test_pk_noise_own_generator():
     ea = [e for _ in range(20) for e in a.cycle(**ctl) if e[1] != "pk"]
     eb = [e for _ in range(20) for e in b.cycle(**ctl) if e[1] != "pk"]
     assert ea == eb
+
+
+# ---- the pulse-width cell's stand-in (tb/sqc_pwdet.py) on the plant's up and dn -------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent / "tb"))
+from sqc_pwdet import PwdetCell  # noqa: E402
+
+
+def _pulse(cell, t_up, t_dn, t_rst, t_end):
+    """One PFD cycle: up at t_up, dn at t_dn, both cleared t_rst after the later."""
+    t_x = max(t_up, t_dn) + t_rst
+    ev = [(t_up, "up", 1), (t_dn, "dn", 1), (t_x, "up", 0), (t_x, "dn", 0), (0.0, "ref", 1)]
+    return cell.feed(ev, t_end)
+
+
+def test_pwdet_window_edges():
+    """A pulse over the window toggles wtog once, at rise + window; one under it or exactly
+    the window never does; the reset clearing up and dn at once is no pulse; other edges pass."""
+    for w, lvl in ((50.0, 0), (150.0, 1)):
+        c = PwdetCell(w, level=lvl)
+        out = _pulse(c, 0.0, (w - 1) * 1e-12, 150e-12, 8e-9)
+        assert [e for e in out if e[1] == "wtog"] == [] and ("ref" in [e[1] for e in out])
+        out = _pulse(c, 8e-9, 8e-9 + w * 1e-12, 150e-12, 16e-9)
+        assert [e for e in out if e[1] == "wtog"] == []
+        out = _pulse(c, 16e-9 + (w + 1) * 1e-12, 16e-9, 150e-12, 24e-9)  # dn first
+        tog = [e for e in out if e[1] == "wtog"]
+        assert len(tog) == 1 and tog[0][2] == 1 - lvl
+        assert tog[0][0] == pytest.approx(16e-9 + w * 1e-12)
+        assert c.widths[-1] == pytest.approx((w + 1) * 1e-12)
+
+
+def test_pwdet_pulse_across_periods():
+    """up high at a period's end with no dn yet (fb late): judged at the window, in whichever
+    period it ends, and held (one toggle) until x falls."""
+    c = PwdetCell(50.0)
+    out = c.feed([(8e-9 - 20e-12, "up", 1)], 8e-9)
+    assert [e for e in out if e[1] == "wtog"] == []
+    out = c.feed([(9e-9, "dn", 1), (9.1e-9, "up", 0), (9.1e-9, "dn", 0)], 16e-9)
+    tog = [e for e in out if e[1] == "wtog"]
+    assert len(tog) == 1 and tog[0][0] == pytest.approx(8e-9 + 30e-12)
+
+
+def test_pwdet_on_the_locked_plant():
+    """The plant locked with a static offset: no toggle when the offset is under the window,
+    one a reference cycle when it is over it."""
+    ctl = dict(band=8, force=1, cp_en=0, trim=TRIM_RESET, chop=0, qflip=0)
+    for off, w, want in ((30.0, 50.0, 0), (150.0, 50.0, 50), (50.0, 150.0, 0)):
+        p = Plant("tt", seed=4, offset_ps=off)
+        _edges(p, 20, ctl)
+        ctl_on = dict(ctl, force=0, cp_en=1)
+        _edges(p, 1500, ctl_on)
+        c = PwdetCell(w)
+        n = 0
+        for _ in range(50):
+            out = c.feed(p.cycle(**ctl_on), p.k * p.T)
+            n += sum(1 for e in out if e[1] == "wtog")
+        assert n == want
