@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sanquadclock.toml
 CORE_CONFIG := signoff/sqc_qvco_core.toml
 PYTHON ?= python3
-BENCHES := osc quad ron lock settle model pfdcp pwdet
+BENCHES := osc quad ron lock settle model pfdcp
 
 .PHONY: loop test unit signoff $(BENCHES) review crossings plots bringup fw-test gds layout datasheet rtl flow cpu-table
 
@@ -22,10 +22,6 @@ loop: layout
 # One bench at one corner, as the sign-off run has it (make osc CORNER=ss), on the drawn core's
 # extraction (make layout draws, checks and extracts it first).
 osc quad ron settle model pfdcp: layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
-
-# The lock window (sqc_pwdet beside the PFD): no drawn cell in it, so no layout first.
-pwdet:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:

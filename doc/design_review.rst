@@ -37,12 +37,6 @@ The issue "The I/Q error within 2 deg at every corner" answers U1, U7, U8, V1, V
 section "Review of the second cut as built" and W1-W4 of "Review of the CPU cut as built", as read
 on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
 
-The issue "A checked start and a lock detector that works in silicon" answers U3 and V3 of the
-section "Review of the second cut as built" and Y1 of "Review of the CPU cut as built", as read on
-2026-12-23 at its start. So far Y1 is built and U3 in part (the bandgap's start); the
-rest of U3 and V3 (the bias cell's start, the DAC filter's bypass, bias-good into the sequencer,
-the start bench) stays open in signoff/pending (plan-bias-wait).
-
 .. list-table:: Findings, tests and results
    :header-rows: 1
    :widths: 6 18 28 34 14
@@ -513,38 +507,3 @@ the start bench) stays open in signoff/pending (plan-bias-wait).
        machine tt sample 2 took 2.97 x 2cdb680's CPU (2.27 x the simulated time, 1.32 x a Newton
        iteration); the CI rehearsal on a clean clone of 8d4cdd9 (2026-12-23): iq 22,403 of 46,605 CPU-s, CI wall 6519 s
      - open (signoff/pending, cpu-budget)
-   * - Y1
-     - the lock detector's phase check existed in simulation alone (the delay a wire in the
-       netlist, its data pin false-pathed): with fb 0.3 % off LOCKED asserted after 128 cycles
-     - the window as a transistor cell beside the PFD, sqc_pwdet (a ramp started by up XOR dn,
-       discharged by four unit currents on vbn, clocks a toggle flop when it trips), chosen over
-       a chain of the kit's cells kept whole by the flow (buf_1 171 ps at ss_100C_1v60 against
-       69-72 ps at ff_n40C_1v95, a 2.4-2.5 x spread for a 3 x window span with nothing left for
-       the flop and placement); the logic reads its toggle wtog through a synchroniser; bench
-       pwdet at tt, ss and ff (window by bisection, 16 cycles at 0.7 and 1.3 windows, R6's 0.3 %
-       and 0.05 % slips on transistors); the rtl bench's R6 cases at windows of 50 and 150 ps
-     - by hand (signoff sim pwdet at 54e75ff's tree): window 93.8 / 107.8 / 78.5 ps (tt / ss /
-       ff), no toggle at 0.7 windows, a toggle every cycle at 1.3, the first toggle 5 and 25
-       cycles after the start of a 0.3 % and 0.05 % slip at tt; `python3 benches/rtl.py`: fb
-       0.3 % and 0.05 % off never LOCKED (LOCK_TIMEOUT) at 50 and 150 ps, a 30 ps static offset
-       locks at both; with the window taken away the same cases reach READY (design note: the
-       lock window was a wire outside simulation)
-     - mended
-   * - U3
-     - the bias and the DAC need up to about 20 us after the supply; the sequencer waits 1 us
-     - in part: sqc_bgr's start-up (a kick held by a follower, its output filter charged by a
-       replica branch through switches released 0.56-1.15 us after the ramp); benches/bgr.py
-       at tt, ss, ff and the four crossings
-     - vbg within 1 % of final 0.31-0.48 us after a 100 ns ramp at every corner and crossing
-       (2.66-4.66 us before), vbg, noise and supply range unchanged (by hand on eca82aa's tree;
-       design note: the bandgap's start within 2 us); the bias cell then starts 3.35 / 5.48 /
-       8.55 us after the ramp (ff / tt / ss, benches/bias.py)
-     - open (signoff/pending, plan-bias-wait)
-   * - V3
-     - vbn rises on the bias cell's own start before the bandgap exists, so vbn against a share
-       of vbg reads good with no reference
-     - not built yet: bias-good from a bandgap-valid signal independent of vbg
-       (sqc_bgr's release node dl rises only after vbg has settled and could serve) and a
-       unit-current check
-     - none yet
-     - open (signoff/pending, plan-bias-wait)

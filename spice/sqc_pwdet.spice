@@ -12,7 +12,7 @@
 * narrower pulse gives no edge at all (design note: the lock window as a transistor cell).
 * Window ~ C_r (vdd - V_trip) / (6 I_unit) + the gate delays' difference (small: the ramp starts
 * and stops two matched stages after its edges). I_unit moves as 1/R (res_high_po); C_r is mostly
-* a thin-oxide gate (about -3.5 % at ss, +3.7 % at ff, the other way from R; a MIM capacitor
+* a thin-oxide gate (about -3.5 % at ss, +3.6 % at ff, the other way from R; a MIM capacitor
 * would add its own +-11.5 % in R's direction), and vdd - V_trip rises with vdd: the three
 * partly cancel. Measured (`SQC_CORNER=<c> python3 benches/pwdet.py`, fb late / fb early):
 * 93.8 / 98.4 ps at tt, 107.8 / 111.3 at ss, 78.5 / 85.0 at ff.

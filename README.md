@@ -46,7 +46,6 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
       sqc_bgr: bandgap (pnp) ─► vbg ─► sqc_bias: vbg over a replica of the CML loads ─► vbn, vbp
       to every CML tail, sqc_vref's taps and sqc_idac, the core-current DAC (amplitude code a4..a0)
       sqc_pkdet: the tanks' peak against a target that keeps device stress ─► pk (amplitude step)
-      sqc_pwdet: up XOR dn against a ramp on vbn, beside the PFD ─► wtog (lock window, 78-111 ps)
  ┌──────────────────── sqc_logic (rtl/, reference clock; counters in the tap's and fb's) ────┐
  │ sequencer · amplitude step (DAC code from pk) · band search (÷16 tap counts, handshake) ·  │
  │ sense check (qflip = not sense) ·                                                          │
@@ -289,7 +288,7 @@ make loop            # the whole transistor loop at the lock point with a phase 
 make test            # C tests, bring-up, unit tests, the drawn core, both sign-off runs, the datasheet (what CI runs)
 ```
 
-Other targets: `make osc|quad|ron|settle|model|pfdcp|pwdet CORNER=..` (one bench at one corner, as
+Other targets: `make osc|quad|ron|settle|model|pfdcp CORNER=..` (one bench at one corner, as
 the sign-off run has it; `make model CORNER=ff` runs the phase-domain model from the blocks
 measured at ff), `make rtl` (the logic: tail-map check, Verilator lint, Yosys synthesis, its
 cocotb benches), `make flow` (the logic through OpenROAD-flow-scripts, sky130hd, slow and fast

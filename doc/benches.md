@@ -1215,59 +1215,6 @@ four new ones aside. The sign-off run of fcc945c: 80.6 / 80.3 / 84.2 CPU-s. `sig
 signoff/sanquadclock.toml pfdcp --corner tt` at e5b8492 reads the new row: filter_margin_bound
 64.8788 deg, met (ref_spur -92.9292 dBc, met), 79.1 CPU-s.
 
-## pwdet
-
-The lock detector's window on transistors (design review Y1, R6; design note: the lock window as
-a transistor cell): benches/pwdet.py writes its plain decks itself, one a step, at the corner of
-$SIGNOFF_CORNER or $SQC_CORNER. Cells sqc_pfd, sqc_pwdet, sqc_cp, and sqc_bgr with sqc_bias for the
-bias stand-in's unit current (sqc_env.unit_bias).
-
-- **A copy** is the PFD with the pump as its load (sqc_cp on, code 4, its output held at the
-  force point 0.472 VDD: the PFD's outputs see the top's gates), and sqc_pwdet on up and dn, on a
-  supply source of its own. ref and fb are 125 MHz pulses (50 ps edges) through 50 Ohm into a
-  transistor inverter, one a copy; vbn is the stand-in (the corner's unit current into the unit
-  nfet) with sqc_bias's 4 pF on it. fb comes `offset` after ref (fb early: offset < 0), or runs
-  off frequency from aligned edges. wtog is read half a period after each reference edge (a level
-  within 30 % of vdd from mid-rail is an error); the first edge of every run only settles the
-  PFD from its operating point and never counts. Trap, largest step 20 ps (10 ps gives the same
-  windows within 0.5 ps at tt; 40 ps moved the fb-early window 4.6 ps).
-- **Window.** Offsets 0 (must not toggle) and +-300 ps (must toggle every counted cycle), then 9
-  bisection steps on each side at once (two copies a deck, three cycles, two counted; a side's
-  offset counts as wide when wtog toggles on both): 0.6 ps. Prints `lock_window_late_ps`,
-  `lock_window_early_ps` and the smaller, `lock_window_ps` (row lock_window_ps, 50-150 ps).
-- **Both sides of it.** One deck of seven copies over 17 cycles (16 counted): 0.7 and 1.3 times
-  each side's window, +-30 ps and 0 ps. `narrow_toggles` (toggles at 0.7, both sides; row
-  lock_window_narrow, 0), `wide_misses` (cycles without one at 1.3; row lock_window_wide, 0),
-  `static30_toggles`.
-- **R6's slips.** fb 0.3 % and 0.05 % slow and fast from aligned edges (the phase slides 24 and
-  4 ps a cycle), one deck a rate, for as many cycles as the slide needs to reach 1.3 windows plus
-  3 (at most 128): `first_toggle_0p3_cycle`, `first_toggle_0p05_cycle` (the later sign; rows
-  lock_window_slip and lock_window_slow_slip, at most 127: wtog changes before the logic's 128
-  steady cycles) and the offsets then, `first_toggle_*_offset_ps`. A side that never toggles is an
-  error.
-- **Power.** The cell's supply, mean over the 16 cycles: `power_uw` at 1.3 windows (a toggle every
-  cycle, its worst), `power_lock_uw` at 0 ps; `static_ua`, its current over the last half period
-  but 0.5 ns of a run (the largest copy). `cpu_s`.
-
-Measured on c5aaa5e's tree (the cell's comments aside), 2026-12-23, by hand (`SQC_CORNER=<c>
-python3 benches/pwdet.py`) and by `signoff sim -j 1 signoff/sanquadclock.toml pwdet --corner
-<c>`, the same figures both ways:
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| lock_window_late_ps | 93.8 | 107.8 | 78.5 |
-| lock_window_early_ps | 98.4 | 111.3 | 85.0 |
-| narrow_toggles, wide_misses, static30_toggles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| first_toggle_0p3_cycle (offset) | 5 (120 ps) | 5 (120 ps) | 4 (96 ps) |
-| first_toggle_0p05_cycle (offset) | 25 (100 ps) | 28 (112 ps) | 21 (84 ps) |
-| power_uw / power_lock_uw | 44.47 / 24.30 | 40.89 / 22.76 | 48.97 / 26.83 |
-| static_ua | 0.0022 | 0.0451 | 0.0008 |
-| cpu_s (signoff sim; by hand) | 230.4; 219.5 | 235.7; 216.8 | 231.4; 248.9 |
-
-The window's spread over the corners (1.42 x, widest over narrowest) is about the unit
-current's (42.7 / 50.3 / 59.1 uA at ss / tt / ff, 1.38 x); the same cell with a MIM capacitor in
-the gate's place gave 131.8 / 134.8 ps at ss and 75.0 / 84.4 at ff (1.80 x; by hand, not kept).
-
 ## lock
 
 The whole loop after a reference phase step, in the specification's two-run form, with the
