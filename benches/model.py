@@ -54,7 +54,7 @@ DSCALE = 0.05
 # pushing runs, `vnbot_v`); its current hardly moves with it (saturated).
 VNBOT = 0.5
 T_PUSH, NCYC_PUSH = 10e-9, 32
-LOCK_DELAY = 100e-12                    # lock window: sqc_pwdet's middle (50-150 ps over corners)
+LOCK_DELAY = 100e-12                    # lock detector: up XOR dn narrower than this
 F_LO, F_HI = 10e3, 40e6                 # jitter integration band
 
 

@@ -92,7 +92,7 @@ def run(only, d):
     build = d / "sim_build"
     try:
         runner.build(sources=sources(), hdl_toplevel="sqc_logic", build_dir=build,
-                     timescale=("1ns", "1ps"), always=True,
+                     defines={"SQC_SIM": 1}, timescale=("1ns", "1ps"), always=True,
                      log_file=d / "build.log")
     except Exception as e:  # a build that fails is a bench that cannot run
         fail(f"Icarus build failed ({e}); see {d / 'build.log'}")

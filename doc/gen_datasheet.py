@@ -660,7 +660,6 @@ TOP_PINS = {
     "near_lo": ("out", "vc near the window's low end"), "near_hi": ("out", "vc near the window's high end"),
     "d16": ("out", "divide-by-16 tap (band-search counter)"), "fb": ("out", "feedback, divide by 32"),
     "vc": ("node", "control voltage (observation)"),
-    "wtog": ("out", "lock window: toggles on each up XOR dn pulse wider than the window (~100 ps; sqc_pwdet)"),
     "vdd": ("supply", "1.8 V +-5 %"), "vss": ("supply", "ground"),
 }
 
@@ -671,8 +670,7 @@ LOGIC_TO_TOP = {"band": "b", "tband": "tb", "trim": ("c", "t"), "icp": "ic", "fo
 LOGIC_PINS = {
     "clk_ref": "the 125 MHz reference; also APB's pclk", "rst_n": "reset, active low (APB's presetn)",
     "d16": "divide-by-16 tap: the band search counts it", "fb": "feedback: the lock detector counts it",
-    "wtog": "pulse-width cell's toggle (sqc_pwdet beside the PFD): a change for each up XOR dn pulse "
-            "wider than its lock window",
+    "up": "PFD up (lock detector's up XOR dn)", "dn": "PFD down",
     "sense": "rotation sense", "dec": "I/Q detector's decision", "near_lo": "vc near its low end",
     "near_hi": "vc near its high end", "psel": "APB select", "penable": "APB enable",
     "pwrite": "APB write", "paddr": "APB byte address", "pwdata": "APB write data",
@@ -695,8 +693,7 @@ STATES = {
                     "rtl: band (search within 6 us; BAND cases)"),
     "LOOP_ACQ": ("pump on, force off; the lock detector armed; no lock within LOCK_TMO cycles: LOCK_TIMEOUT",
                  "lock <= 10 us from reset", "model: lock_time (section 4); rtl: lock (LOCK_TIMEOUT case)"),
-    "LOCKED": ("fb - ref count unchanged and no change of wtog (an up XOR dn pulse wider than the "
-               "pulse-width cell's lock window) for STEADY cycles",
+    "LOCKED": ("fb - ref count unchanged and no up XOR dn pulse wider than DELAY_PS for STEADY cycles",
                "-", "rtl: lock (jitter, offset and loss-of-lock cases)"),
     "IQ_TRIM": ("the coarse code once, from both chop phases (a 4-trial binary search at fine code 32 + H, "
                 "each trial judged against the design's polarity below the null); then the fine flip code "
@@ -907,8 +904,7 @@ def generate(args):
     w(table(("port", "direction", "width", "function", "sqc_top port"), rows))
     w("")
     w("'-': a port of the IP itself (reference clock, reset, APB, ready). 'not a port of sqc_top': a "
-      "signal the transistor top does not bring out (the detector's power, and wtog where sqc_top has "
-      "no such port).")
+      "signal the transistor top keeps inside (the PFD's up and dn, the detector's power).")
     w("")
     regs = parse_regs(read(ROOT / "rtl/sqc_regs.sv", "register block"))
     w("### 3.3 Registers")
@@ -998,9 +994,8 @@ def generate(args):
       f"{p['sqc_band_search']['WIN']} cycles a count, TARGET {p['sqc_band_search']['TARGET']}, TOL "
       f"{p['sqc_band_search']['TOL']} counts, SETTLE {p['sqc_band_search']['SETTLE']} cycles; trim SETTLE "
       f"{p['sqc_trim']['SETTLE']} cycles, NDEC {p['sqc_trim']['NDEC']} decisions a reading and H {p['sqc_trim']['H']}; lock STEADY "
-      f"{p['sqc_lock_det']['STEADY']} cycles and TRIP {p['sqc_lock_det']['TRIP']}, the phase judged by the "
-      "pulse-width cell beside the PFD (its lock window 50-150 ps over corners; the logic reads its toggle "
-      "wtog through a synchroniser). The budgets are the plan's (architecture, modes: bias 1 us, band "
+      f"{p['sqc_lock_det']['STEADY']} cycles, TRIP {p['sqc_lock_det']['TRIP']}, DELAY_PS "
+      f"{p['sqc_lock_det']['DELAY_PS']} ps. The budgets are the plan's (architecture, modes: bias 1 us, band "
       "search and trim 6 us each, lock 10 us and ready 16 us from reset, against lock_time's 20 us), the "
       "sense's 10 cycles the model's count; the last column names the rtl bench's cases (tb/) and the "
       "rows that check each state.")

@@ -14,6 +14,11 @@ create_clock -name d16 -period 3.368 [get_ports d16]
 # The feedback divider's output clocks the lock detector's counter: 4.75 GHz / 32 = 148.4 MHz.
 create_clock -name fb -period 6.736 [get_ports fb]
 
+# The pulse-width detector (sqc_pwdet) clocks one flip-flop by up XOR dn through sqc_dly, a
+# wire until the delay chain is drawn; up and dn carry the PFD's pulses, one each a reference
+# cycle. Declared as a clock of its own so that its tree is built and its crossings bounded.
+create_clock -name pfd -period $ref_period [get_ports {up dn}]
+
 # Jitter and margin on every clock: 0.2 ns against setup, 0.05 ns against hold.
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -24,7 +29,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ---- crossings -----------------------------------------------------------------------------
-# Every crossing between clk_ref and d16 or fb passes a two-flop synchroniser on a level,
+# Every crossing between clk_ref and d16, fb or pfd passes a two-flop synchroniser on a level,
 # a Gray word (fb's count, sampled on clk_ref's falling edge) or a word held still under a
 # four-phase handshake (the tap's count) (sqc_logic.sv, header). No clock is related to
 # another, so no hold check holds across; the data path of each crossing is bounded by the
@@ -38,11 +43,16 @@ proc sqc_bound_crossing {a b bound} {
 }
 sqc_bound_crossing clk_ref d16 3.368
 sqc_bound_crossing clk_ref fb  6.736
+sqc_bound_crossing clk_ref pfd $ref_period
+
+# The detector's flip-flop samples up XOR dn with that same XOR, delayed, as its clock: the
+# delay it compares against is sqc_dly's chain, judged on transistors, not a path for the timer.
+set_false_path -to [all_registers -clock pfd -data_pins]
 
 # ---- ports ---------------------------------------------------------------------------------
 set apb_in  [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_out [get_ports {prdata[*] pready pslverr}]
-set ana_in  [get_ports {sense dec near_lo near_hi pk wtog}]
+set ana_in  [get_ports {sense dec near_lo near_hi pk}]
 set ana_out [get_ports {band[*] tband[*] trim[*] qflip force_vc cp_en icp[*] chop det_en amp_code[*] ready}]
 
 # The APB master runs on clk_ref: its clock-to-output and wiring take up to 30 % of the period
@@ -65,8 +75,7 @@ set apb_read [get_ports {prdata[*] pslverr}]
 set_multicycle_path -setup 2 -from $apb_addr -to $apb_read
 set_multicycle_path -hold 1 -from $apb_addr -to $apb_read
 
-# The analog inputs are comparator levels and the pulse-width cell's toggle (wtog: the lock
-# window is that cell's, beside the PFD), each read through a synchroniser: half the period
+# The analog inputs are comparator levels, each read through a synchroniser: half the period
 # for their wiring. The analog outputs set switches and codes that settle over reference
 # cycles: half the period for their wiring into the analog top.
 set_input_delay  -clock clk_ref -max [expr {0.50 * $ref_period}] $ana_in

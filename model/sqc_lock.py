@@ -16,8 +16,7 @@ handshake; LOOP_ACQ releases vc from mid-window with the pump on and runs the ch
 (sqc_pll.simulate: tri-state PFD, the pump's measured currents, the oscillator's measured curve)
 from the worst frequency residue a band search leaves; LOCKED comes at the first reference edge
 after which, for 128 cycles running, the cumulative fb - ref edge count has not changed and no
-up XOR dn pulse (the edge offset) was as wide as the lock window (delay_s: the window of the
-pulse-width cell sqc_pwdet beside the PFD, whose toggle the logic reads).  Counts as the
+up XOR dn pulse (the edge offset) was as wide as the lock detector's delay.  Counts as the
 logic's sequencer, band search and lock detector have them (rtl/).
 """
 
@@ -33,7 +32,7 @@ N_STEPS = 5             # 4 binary-search steps and the last compare
 N_SETTLE = 8            # reference cycles after a band change
 N_COUNT = 128           # reference cycles a count window
 N_SYNC = 6              # two-flop synchronisers into and out of the counted clock, handshake
-N_STEADY = 128          # lock: count steady and no up XOR dn over the window, this many cycles
+N_STEADY = 128          # lock: count steady and no wide up XOR dn over this many cycles
 LOCK_TMO = 1024         # reference cycles from pump on to lock, else LOCK_TIMEOUT
 COUNT_TARGET = 256      # divide-by-16 tap counts at 4.0 GHz in N_COUNT cycles
 

@@ -36,7 +36,6 @@ module sqc_freq_cnt #(
   logic win, ack_s, ack_d;
   logic trst_n, win_s, win_d, ack;  // tap domain
   logic [CW-1:0] cnt;               // tap domain
-  logic c_lo;                       // tap domain: the low nibble reads 15 and counting goes on
 
   assign busy = (state != S_IDLE);
 
@@ -101,29 +100,18 @@ module sqc_freq_cnt #(
       .q(win_s)
   );
 
-  // The count in two parts with the carry between them registered: the low nibble counts, and
-  // c_lo, set on the edge that takes it to 15, lets the upper bits step on the edge that wraps
-  // it to 0. The word is the same as a plain counter's on every edge; the longest path is the
-  // upper six bits' increment, not the whole ten-bit carry chain (at the tap's 3.368 ns that
-  // chain missed by 0.0145 ns at the slow corner once the lock detector's pulse-width flop left
-  // the netlist and placement moved; design note: the lock window was a wire outside simulation).
   always_ff @(posedge tap or negedge trst_n) begin
     if (!trst_n) begin
       win_d <= 1'b0;
       cnt   <= '0;
-      c_lo  <= 1'b0;
       ack   <= 1'b0;
     end else begin
       win_d <= win_s;
       if (win_s && !win_d) begin
-        cnt  <= CW'(1);  // the first tap edge inside the window
-        c_lo <= 1'b0;
-        ack  <= 1'b0;
-      end else if (win_s) begin
-        cnt[3:0] <= cnt[3:0] + 1'b1;
-        if (c_lo) cnt[CW-1:4] <= cnt[CW-1:4] + 1'b1;
-        c_lo <= (cnt[3:0] == 4'd14);
-      end else if (win_d) ack <= 1'b1;  // window closed: count held until the next one
+        cnt <= CW'(1);  // the first tap edge inside the window
+        ack <= 1'b0;
+      end else if (win_s) cnt <= cnt + 1'b1;
+      else if (win_d) ack <= 1'b1;  // window closed: count held until the next one
     end
   end
 endmodule

@@ -7,12 +7,7 @@
 // on its falling edge, half a reference period from the edges (in lock fb's edges sit on ref's
 // rising edges), then again on the rising edge: a two-flop synchroniser whose first stage sits
 // where no fb edge is in lock. d = fb count - ref count is constant in lock.
-//   Lock: d unchanged and no wide phase pulse, for STEADY cycles running. The phase is judged
-//   in the analog cell sqc_pwdet beside the PFD (spice/): in lock up and dn both carry the
-//   PFD's reset pulse, their XOR is as wide as the phase error alone (design review R6), and
-//   the cell toggles wtog on every XOR pulse wider than its lock window (50-150 ps over
-//   corners). A toggle crosses into the reference domain cleanly through a synchroniser; each
-//   change of the synchronised level is one wide pulse.
+//   Lock: d unchanged and no up XOR dn pulse wider than the delay, for STEADY cycles running.
 //   Loss of lock: once locked, d is held as the base and never cleared; d - base reaching +-TRIP
 //   (a cycle slipped either way, or two counts drifted) drops locked and pulses lol. With fb
 //   0.75 % off, a 32-cycle window differs by 0 or 1 and never trips (design review R6); the
@@ -21,12 +16,14 @@
 module sqc_lock_det #(
     parameter int STEADY   = 128,  // reference cycles (plan: Modes)
     parameter int TRIP     = 2,
+    parameter int DELAY_PS = 100,
     parameter int CW       = 8
 ) (
     input  logic          clk,      // reference
     input  logic          rst_n,
     input  logic          fb,
-    input  logic          wtog,     // sqc_pwdet: toggles on each wide up XOR dn pulse
+    input  logic          up,
+    input  logic          dn,
     input  logic          arm,      // loop on: judge lock; low clears everything
     output logic          locked,
     output logic          lol,      // pulse
@@ -39,8 +36,7 @@ module sqc_lock_det #(
   logic [CW-1:0] g_neg, g_pos;    // reference domain: falling, then rising edge
   logic [CW-1:0] fsync, rcnt, d, base;
   logic [SW-1:0] st;
-  logic wide_s, wide_d, wide_ev;
-  logic [2:0] wide_v;  // history valid: ones shift in from reset release
+  logic wide_tog, wide_s, wide_d, wide_ev;
   logic [CW-1:0] dd;  // d - base (two's complement)
   logic trip;         // |d - base| >= TRIP
 
@@ -94,25 +90,21 @@ module sqc_lock_det #(
   // |dd| >= TRIP without a negation: dd >= TRIP, or dd <= -TRIP in two's complement
   assign trip = dd[CW-1] ? (dd <= CW'(-TRIP)) : (dd >= CW'(TRIP));
 
-  // wtog has no reset: its level at power-up and after a reset is either, while u_wide's flops
-  // and wide_d reset to 0. u_wide holds wtog from the second edge after release and wide_d from
-  // the third; compared earlier, a level of 1 would read as a wide pulse that never was. So a
-  // change counts only once wide_v has filled: the history is then wtog as synchronised after
-  // release, never a reset value, and no level makes a wide event. The cost is a toggle of wtog
-  // before the first edge after release, taken as its starting level: one check at most, and
-  // that long before the sequencer arms the detector (BIAS_WAIT and the band search come first).
+  sqc_pwdet #(
+      .DELAY_PS(DELAY_PS)
+  ) u_pw (
+      .up(up),
+      .dn(dn),
+      .rst_n(rst_n),
+      .wide_tog(wide_tog)
+  );
   sqc_sync u_wide (
       .clk(clk),
       .rst_n(rst_n),
-      .d(wtog),
+      .d(wide_tog),
       .q(wide_s)
   );
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) wide_v <= '0;
-    else wide_v <= {wide_v[1:0], 1'b1};
-  end
-  assign wide_ev = wide_v[2] & (wide_s ^ wide_d);
+  assign wide_ev = wide_s ^ wide_d;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

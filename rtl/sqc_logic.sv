@@ -6,9 +6,7 @@
 // Clocks: clk_ref (the 125 MHz reference; also APB's pclk), d16 (the divide-by-16 tap, band
 // search counter), fb (the feedback divider's output, lock detector's counter). Every crossing
 // is a two-flop synchroniser on a level, a Gray word, or a handshaken word. The analog inputs
-// (sense, dec, near_lo, near_hi, pk, wtog) are levels, synchronised where they are read; wtog
-// is the toggle of the pulse-width cell sqc_pwdet beside the PFD, one change for each up XOR
-// dn pulse wider than its lock window (the phase check of sqc_lock_det).
+// (sense, dec, near_lo, near_hi, pk) are levels, synchronised where they are read.
 // The controls go to sqc_top's ports of the same names (force is force_vc here; the pump
 // current code icp is ic2..ic0 there; det_en powers the detector; amp_code sets the
 // core-current DAC and pk is the peak detector's decision, 1 when the tanks' swing is above
@@ -18,7 +16,8 @@ module sqc_logic (
     input  logic        rst_n,
     input  logic        d16,
     input  logic        fb,
-    input  logic        wtog,
+    input  logic        up,
+    input  logic        dn,
     input  logic        sense,
     input  logic        dec,
     input  logic        near_lo,
@@ -200,7 +199,8 @@ module sqc_logic (
       .clk(clk_ref),
       .rst_n(arst_n),
       .fb(fb),
-      .wtog(wtog),
+      .up(up),
+      .dn(dn),
       .arm(arm),
       .locked(locked),
       .lol(lol),

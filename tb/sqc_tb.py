@@ -14,8 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 from sqc_plant import F_REF, Plant  # noqa: E402
 
-from sqc_pwdet import PwdetCell  # noqa: E402
-
 # sequencer states and failure codes (rtl/sqc_seq.sv, STATUS register)
 # (by code: AMP_CAL, code 9, runs between BIAS_WAIT and SENSE)
 STATES = ["RESET", "BIAS_WAIT", "SENSE", "BAND_SEARCH", "LOOP_ACQ", "LOCKED", "IQ_TRIM",
@@ -30,9 +28,6 @@ TRIM_RESET = (8 << 6) | 32  # the full trim code {coarse, fine} from reset: {8, 
 # cut). The gate before the segmented trim was one step of the old plant, 0.30-0.46 deg; one fine
 # step now (0.09-0.19 deg) is under the comparator noise's reach (0.17 deg a decision)
 TRIM_E_BUDGET = 0.25
-# the pulse-width cell's lock window, ps: the middle of its specified 50-150 ps over corners for
-# the benches that do not judge the window; the lock bench runs both ends
-WINDOW_PS = 100.0
 
 
 class Checks:
@@ -62,26 +57,22 @@ def val(sig):
 
 
 class Harness:
-    """The DUT's clocks and analog inputs, from a Plant stepped once a reference period; the
-    PFD's up and dn reach the logic as the pulse-width cell's wtog (tb/sqc_pwdet.py), with
-    the cell's window (ps) and its power-up level wtog0."""
+    """The DUT's clocks and analog inputs, from a Plant stepped once a reference period."""
 
-    def __init__(self, dut, plant, window_ps=WINDOW_PS, wtog0=0):
+    def __init__(self, dut, plant):
         self.dut = dut
         self.plant = plant
-        self.cell = PwdetCell(window_ps, level=wtog0)
         self.hooks = []      # called once a period, after its edges, with (harness, k)
         self.k = 0
         self.task = None
-        self.carry = []      # edges the plant gave past the end of their period (fb
+        self.carry = []      # edges the plant gave past the end of their period (fb and dn
                              # delayed by a static offset or jitter), driven in the next
 
     def _init_inputs(self):
         d = self.dut
-        for s in ("clk_ref", "d16", "fb", "sense", "dec", "near_lo", "near_hi", "pk",
+        for s in ("clk_ref", "d16", "fb", "up", "dn", "sense", "dec", "near_lo", "near_hi", "pk",
                   "psel", "penable", "pwrite"):
             getattr(d, s).value = 0
-        d.wtog.value = self.cell.level
         d.paddr.value = 0
         d.pwdata.value = 0
 
@@ -107,7 +98,7 @@ class Harness:
 
     async def _loop(self):
         d = self.dut
-        sig = {n: getattr(d, n) for n in ("clk_ref", "d16", "fb", "wtog", "sense", "dec",
+        sig = {n: getattr(d, n) for n in ("clk_ref", "d16", "fb", "up", "dn", "sense", "dec",
                                           "near_lo", "near_hi", "pk")}
         sig["ref"] = d.clk_ref
         while True:
@@ -115,8 +106,7 @@ class Harness:
             # later is carried into the next period, so that the next reference edge is never
             # driven late (design note: logic, the plant's late edges held the reference back)
             t_end = self.t_base + round((self.k + 1) / F_REF * 1e12)
-            new = self.cell.feed(self.plant.cycle(**self.controls()), (self.k + 1) / F_REF)
-            ev = sorted(self.carry + new, key=lambda e: e[0])
+            ev = sorted(self.carry + self.plant.cycle(**self.controls()), key=lambda e: e[0])
             self.carry = []
             for t, name, v in ev:
                 t_ps = self.t_base + round(t * 1e12)

@@ -4,8 +4,7 @@
 import sys
 
 import cocotb
-from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
-from cocotb.utils import get_sim_time
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from sqc_tb import (A_AMP, A_CODES, A_CTRL, A_OVR, A_STATUS, A_TRIMF, AMP_RESET, OUTPUTS, ROOT,
                     TRIM_RESET, Checks, Harness, new_plant, val)
@@ -55,106 +54,6 @@ async def reset_outputs_known(dut):
     chk("reset values of the trim search's registers: coarse 8, flips 0, code {8, 32}",
         tg == dict(coarse=8, flip_q=0, flip_qb=0, trim=TRIM_RESET), tg)
     h.task.cancel()
-
-
-class WideTrace:
-    """The lock detector's wide events and lock, counted from the last reset's release."""
-
-    def __init__(self, h):
-        self.ev = []          # periods (from release) of each wide event
-        self.locked_at = None
-        self.k0 = None        # the period of the last release
-        h.hooks.append(self)
-
-    def __call__(self, h, k):
-        d = h.dut
-        if not d.rst_n.value:
-            self.k0, self.ev, self.locked_at = None, [], None
-            return
-        if self.k0 is None:
-            self.k0 = k
-        if val(d.u_lock.wide_ev):
-            self.ev.append(k - self.k0)
-        if self.locked_at is None and val(d.u_lock.locked):
-            self.locked_at = k - self.k0
-
-
-async def reset_in_wide_pulse(h, level, hold=4, limit=3000):
-    """Assert reset inside an up XOR dn pulse that the cell will find wide, half its window
-    after the pulse's rise (before its toggle), with wtog at level; hold it hold periods and
-    release it on a falling edge. True if such a pulse came within limit periods."""
-    d = h.dut
-    w = h.cell.window
-    for _ in range(limit):
-        await RisingEdge(d.clk_ref)
-        now = get_sim_time("ps")
-        t_now = (now - h.t_base) * 1e-12
-        # the cell has taken this whole period's edges: its next toggle is known ahead
-        nxt = [t for t in h.cell.toggles if t > t_now]
-        if not nxt or val(d.wtog) != level:
-            continue
-        t_rst = h.t_base + round((nxt[0] - w / 2) * 1e12)
-        if t_rst <= now or nxt[0] - t_now > 4e-9:
-            continue
-        await Timer(t_rst - now, unit="ps")
-        d.rst_n.value = 0
-        await ClockCycles(d.clk_ref, hold)
-        await FallingEdge(d.clk_ref)
-        d.rst_n.value = 1
-        return True
-    return False
-
-
-@cocotb.test()
-async def reset_and_wtog(dut):
-    """The pulse-width cell's toggle wtog has no reset and an arbitrary level: at power-up
-    (each level, the cell never toggling) the detector sees no wide pulse and locks on the count;
-    a reset asserted in the middle of a wide pulse (wtog at either level) leaves every output
-    known with its reset value, then a loop with a 30 ps offset against the 50 ps window locks
-    and one with 150 ps never does."""
-    chk = Checks("regs", dut)
-    for level in (0, 1):
-        h = Harness(dut, new_plant(corner="tt", seed=205), window_ps=1e9, wtog0=level)
-        tr = WideTrace(h)
-        await h.start()
-        await h.cycles(300)
-        chk(f"wtog held at {level} from power-up: no wide event in 300 cycles, history {level}",
-            not tr.ev and val(dut.u_lock.wide_d) == level and val(dut.u_lock.wide_s) == level,
-            f"events at {tr.ev}, synchronised {val(dut.u_lock.wide_s)}, history {val(dut.u_lock.wide_d)}")
-        await h.until(lambda: h.state() in ("READY", "FAIL"), 2500)
-        st = await h.status()
-        chk(f"wtog held at {level}: ready, no wide event", st["ready"] and not tr.ev,
-            f"state {st['state']}, failure {st['fail']}, events at {tr.ev}")
-        h.task.cancel()
-    for off, locks in ((30.0, True), (150.0, False)):
-        for level in (0, 1):
-            tag = f"reset in a wide pulse, wtog {level}, offset {off:.0f} ps, window 50 ps"
-            h = Harness(dut, new_plant(corner="tt", seed=206 + level, offset_ps=off, jitter_ps=5.0),
-                        window_ps=50.0, wtog0=level)
-            tr = WideTrace(h)
-            await h.start()
-            await h.until(lambda: h.state() == "LOOP_ACQ", 2500)
-            n_before = len(h.cell.toggles)
-            hit = await reset_in_wide_pulse(h, level)
-            chk(f"{tag}: reset asserted inside the pulse", hit and len(h.cell.toggles) > n_before,
-                f"found {hit}; the cell toggled {len(h.cell.toggles) - n_before} times meanwhile")
-            await ReadOnly()
-            bad = unknown(dut)
-            got = {n: val(getattr(dut, n)) for n in ("ready", "force_vc", "cp_en") if not bad}
-            chk(f"{tag}: outputs known and at reset after release", not bad and
-                got == dict(ready=0, force_vc=1, cp_en=0) and val(dut.u_lock.locked) == 0,
-                bad or got)
-            await FallingEdge(dut.clk_ref)
-            await h.until(lambda: h.state() in ("READY", "FAIL"), 2500)
-            st = await h.status()
-            if locks:
-                ok, want = st["ready"] and st["locked"], "locked, ready"
-            else:
-                ok = st["fail"] == "LOCK_TIMEOUT" and tr.locked_at is None
-                want = "never locked, LOCK_TIMEOUT"
-            chk(f"{tag}: {want}", ok, f"state {st['state']}, failure {st['fail']}, locked at "
-                f"{tr.locked_at}; wide events {len(tr.ev)} after release")
-            h.task.cancel()
 
 
 @cocotb.test()

@@ -50,7 +50,7 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
  │ sequencer · amplitude step (DAC code from pk) · band search (÷16 tap counts, handshake) ·  │
  │ sense check (qflip = not sense) ·                                                          │
  │ I/Q trim (coarse code once from both chop phases, then each chop phase's fine flip,        │
- │ midpoint) · lock/LOL (cumulative count, wtog of sqc_pwdet) ·                               │
+ │ midpoint) · lock/LOL (cumulative count, up XOR dn) ·                                       │
  │ APB registers (overrides, status, codes)                                                  │
  └────────────────────────────────────────────────────────────────────────────────────────────┘
 ```

@@ -1172,8 +1172,7 @@ bench's corner, in one script (benches/pfdcp.py and its plain decks benches/pfdc
   both through 50 Ohm into a kit inverter (real edges, a real source impedance), fb off_k after
   the reference. pfdcp_lock.sp holds three at 0, 50 and 150 ps: the up XOR dn high time in the
   last of 3.5 reference periods at the three static offsets of design review R6 (`xor_0_ps`,
-  `xor_50_ps`, `xor_150_ps`, which the pulse-width cell beside the PFD judges against its lock
-  window), and the
+  `xor_50_ps`, `xor_150_ps`, which the logic's lock detector judges against its delay), and the
   charge into the filter over the last period at 0 and 50 ps, whose line gives the offset of zero
   net charge. The charge is the change of what the filter holds, C2 vc + C1 vz (C1, C2 from the
   filter's admittance fit, pfdcp_lib.filter_rc), from half a nanosecond before one reference edge to the same
@@ -1623,8 +1622,7 @@ Model and figures:
   leaves (half a band step plus one count, 15.6 MHz) of either sign and two reference phases,
   until the lock detector would declare lock: for 128 cycles running, the cumulative fb - ref
   count (sampled half a reference period after each reference edge) unchanged and no up XOR dn
-  pulse (the edge offset) as wide as the lock window (100 ps, the middle of the pulse-width cell's
-  50-150 ps over corners); past 1024 cycles the logic
+  pulse (the edge offset) as wide as the detector's 100 ps delay; past 1024 cycles the logic
   stops with LOCK_TIMEOUT, the cold start never locks and the bench exits with an error after
   printing its other figures. `lock_*_us` give the parts; `lock_worst_residue_mhz` the residue
   and `fine_up_mhz`, `fine_down_mhz` the band's tuning from mid-window to the window's ends.
@@ -1721,10 +1719,6 @@ at 1 ps resolution and reads the DUT's controls back for the next period:
 - the PFD (up set by ref, dn by fb, both reset by the corner's reset pulse), the pump and a
   type-II filter (I_cp R1 from the pfdcp bench, C1 from the plan's f_c, C2 = C1/20), with an
   optional static offset (a pump mismatch: the loop settles with up XOR dn that wide);
-- the pulse-width cell beside the PFD (tb/sqc_pwdet.py, in the testbench only): up and dn reach
-  the logic as the cell's toggle wtog, which changes once for every up XOR dn pulse still high a
-  window W after its rise (50 and 150 ps in the lock bench, the cell's specified ends; 100 ps in
-  the others), with its power-up level given (the cell has no reset);
 - the detector: dec = (-s p e + o + n > 0) over the segmented trim's 10-bit code {c, f}:
   e = k (m + s_c (c - 8) + s_f (f - 32)), the I/Q coupling k (row iq_per_pct_tank_c: 6.887 /
   10.79 / 5.178 deg per % at tt / ss / ff) times the tanks' difference, m the main tanks'
@@ -1781,29 +1775,19 @@ run of b460b66, or a plan value). model/tests/test_sqc_plant.py checks it on kno
   then code, chop, coarse code, flips and the search's state at reset at once, TRIMF at reset
   once released, then a whole start to READY; detector off and the trim overridden ({3, 17}): no
   search, ready with the code given.
-- lock (every case that judges the phase at the cell's window of 50 ps and of 150 ps): R6 at tt,
-  ss, ff: in lock with 10 ps rms jitter on every divider edge for 3000 / 1500 / 1500 cycles,
-  never flagged; fb 0.3, 1 and 2 % off either way (vc railed) once ready: the flag within
-  2 / eps + 16 cycles, ready dropped, BAND_SEARCH again, ready again with the flag kept. R6 and
-  design review Y1: fb 0.3 and 0.05 % off either way from the start (the phase slides 24 and
-  4 ps a cycle; the cumulative count moves once in 333 and 2000 cycles): never locked,
-  LOCK_TIMEOUT. Static offsets at the ss and ff reset pulses (181, 111 ps), 5 ps rms jitter (a
-  30 ps offset 4 sigma under the 50 ps window): 0 and 30 ps lock at both windows, 50 ps at
-  150 ps; 150 ps against 50 and 250 ps against 150 never lock (LOCK_TIMEOUT); an offset within a
-  few sigma of the window has no defined outcome and is no case. A band forced two steps away
-  locks near a window end: the warning is set.
+- lock: R6 at tt, ss, ff: in lock with 10 ps rms jitter on every divider edge for 3000 / 1500 /
+  1500 cycles, never flagged; fb 0.3, 1 and 2 % off either way (vc railed): the flag within
+  2 / eps + 16 cycles, ready dropped, BAND_SEARCH again, ready again with the flag kept. Static
+  offsets of 0, 50 and 150 ps at the ss and ff reset pulses (181, 111 ps): locked below the
+  100 ps delay, LOCK_TIMEOUT at 150 ps. A band forced two steps away locks near a window end:
+  the warning is set.
 - regs: every output known (no X or Z) from the assertion of reset, through it and for 300
   cycles after; reset values (the trim search's coarse code 8, flips 0 and code {8, 32}, and
   TRIMF's); read-back of CTRL, OVR and AMP; CODES and TRIMF read-only; PSLVERR on
   unmapped addresses; band override over all 16 bands with the tail code of
   spice/sqc_tail_map.txt, tail-map bypass, trim (full codes {0, 0} to {15, 63}), qflip and
   pump-code overrides, detector off;
-  a failure's code in STATUS, restart, and the sticky loss-of-lock flag with its write-1 clear;
-  wtog (no reset, arbitrary level): held at 0 and at 1 from power-up, no wide event in 300
-  cycles (the detector's history is wtog as synchronised after release) and ready; reset
-  asserted inside a wide up XOR dn pulse (half the 50 ps window after its rise, wtog at 0 and
-  at 1): outputs known and at their reset values after release, then ready with a 30 ps offset
-  and never locked (LOCK_TIMEOUT) with 150 ps.
+  a failure's code in STATUS, restart, and the sticky loss-of-lock flag with its write-1 clear.
 
 **What it prints.** `lint_warnings` and `synth_problems`, then `checks_<bench>` and
 `failures_<bench>` for each bench, one `miss:` line for each failed check (a case that fails
@@ -1962,11 +1946,11 @@ existing build/flow/ (by hand; `make flow` runs the script, then the bench with 
 
 **Constraints** (flow/sqc_logic.sdc, each with its reason beside it): clk_ref 8 ns; d16 3.368 ns
 (4.75 GHz / 16, above the top band's 4.589 GHz at ff, tighter than the issue's 250 MHz x 1.05);
-fb 6.736 ns (4.75 GHz / 32). Uncertainty 0.2 ns (setup) and 0.05 ns (hold); derates 0.95 early
-and 1.05 late on cells and nets. The crossings between clk_ref and d16 or fb carry no hold check;
-each data path across is bounded (set_max_delay -ignore_clock_latency) by the faster clock's
-period. The lock window is no path of the logic: it is the pulse-width cell's beside the PFD,
-whose toggle wtog is one of the analog inputs.
+fb 6.736 ns (4.75 GHz / 32); pfd, up and dn as the sources of the pulse-width detector's own
+clock. Uncertainty 0.2 ns (setup) and 0.05 ns (hold); derates 0.95 early and 1.05 late on cells
+and nets. The crossings between clk_ref and d16, fb or pfd carry no hold check; each data path
+across is bounded (set_max_delay -ignore_clock_latency) by the faster clock's period. The
+detector's flip-flop, which samples up XOR dn with its own delayed copy, has no timed data path.
 APB inputs and rst_n arrive up to 30 % of the reference period after its edge (at least 5 %),
 APB outputs are needed 30 % before the next; the analog ports 50 % both ways; paddr, psel and
 pwrite reach prdata and pslverr in two periods (APB's setup and access phases). Inputs driven by

@@ -60,7 +60,7 @@ The blocks and their signals, as the README draws them:
  │ sequencer · amplitude step (DAC code from pk) · band search (÷16 tap counts, handshake) ·  │
  │ sense check (qflip = not sense) ·                                                          │
  │ I/Q trim (coarse code once from both chop phases, then each chop phase's fine flip,        │
- │ midpoint) · lock/LOL (cumulative count, wtog of sqc_pwdet) ·                               │
+ │ midpoint) · lock/LOL (cumulative count, up XOR dn) ·                                       │
  │ APB registers (overrides, status, codes)                                                  │
  └────────────────────────────────────────────────────────────────────────────────────────────┘
 ```
@@ -109,7 +109,8 @@ The ports of the logic's top, rtl/sqc_logic.sv, and the sqc_top port each one me
 | rst_n | input | 1 | reset, active low (APB's presetn) | - |
 | d16 | input | 1 | divide-by-16 tap: the band search counts it | d16 |
 | fb | input | 1 | feedback: the lock detector counts it | fb |
-| wtog | input | 1 | pulse-width cell's toggle (sqc_pwdet beside the PFD): a change for each up XOR dn pulse wider than its lock window | not a port of sqc_top |
+| up | input | 1 | PFD up (lock detector's up XOR dn) | not a port of sqc_top |
+| dn | input | 1 | PFD down | not a port of sqc_top |
 | sense | input | 1 | rotation sense | sense |
 | dec | input | 1 | I/Q detector's decision | dec |
 | near_lo | input | 1 | vc near its low end | near_lo |
@@ -135,7 +136,7 @@ The ports of the logic's top, rtl/sqc_logic.sv, and the sqc_top port each one me
 | amp_code | output | 5 | core-current DAC code (amplitude step, or override) | not a port of sqc_top |
 | ready | output | 1 | calibrated and locked | - |
 
-'-': a port of the IP itself (reference clock, reset, APB, ready). 'not a port of sqc_top': a signal the transistor top does not bring out (the detector's power, and wtog where sqc_top has no such port).
+'-': a port of the IP itself (reference clock, reset, APB, ready). 'not a port of sqc_top': a signal the transistor top keeps inside (the PFD's up and dn, the detector's power).
 
 ### 3.3 Registers
 
@@ -269,7 +270,7 @@ The figures above rest on these stated conditions outside the IP; each is read f
 
 ## 6 Calibration sequence
 
-From reset the sequencer (rtl/sqc_seq.sv) runs the states below; STATUS[7:4] reads the state's code. Its counts, from the RTL's parameters: BIAS_CYC 125 and LOCK_TMO 1024 reference cycles; GAP 8 cycles between sense reads; band search WIN 128 cycles a count, TARGET 256, TOL 4 counts, SETTLE 8 cycles; trim SETTLE 8 cycles, NDEC 8 decisions a reading and H 0; lock STEADY 128 cycles and TRIP 2, the phase judged by the pulse-width cell beside the PFD (its lock window 50-150 ps over corners; the logic reads its toggle wtog through a synchroniser). The budgets are the plan's (architecture, modes: bias 1 us, band search and trim 6 us each, lock 10 us and ready 16 us from reset, against lock_time's 20 us), the sense's 10 cycles the model's count; the last column names the rtl bench's cases (tb/) and the rows that check each state.
+From reset the sequencer (rtl/sqc_seq.sv) runs the states below; STATUS[7:4] reads the state's code. Its counts, from the RTL's parameters: BIAS_CYC 125 and LOCK_TMO 1024 reference cycles; GAP 8 cycles between sense reads; band search WIN 128 cycles a count, TARGET 256, TOL 4 counts, SETTLE 8 cycles; trim SETTLE 8 cycles, NDEC 8 decisions a reading and H 0; lock STEADY 128 cycles, TRIP 2, DELAY_PS 100 ps. The budgets are the plan's (architecture, modes: bias 1 us, band search and trim 6 us each, lock 10 us and ready 16 us from reset, against lock_time's 20 us), the sense's 10 cycles the model's count; the last column names the rtl bench's cases (tb/) and the rows that check each state.
 
 | code | state | what it does | budget | checked by |
 |---|---|---|---|---|
@@ -278,7 +279,7 @@ From reset the sequencer (rtl/sqc_seq.sv) runs the states below; STATUS[7:4] rea
 | 2 | SENSE | rotation sense read twice, GAP cycles apart; must agree (else SENSE); qflip = not sense | 10 cycles (model) | rtl: seq (both senses; reads that disagree end in SENSE) |
 | 3 | BAND_SEARCH | vc forced, pump off; binary search over 16 bands, then the nearer of the last two; each step: SETTLE cycles, a count of the divide-by-16 tap over WIN cycles (TARGET at 4.0 GHz), the sense read again; no band within TOL counts: BAND | <= 6 us | rtl: band (search within 6 us; BAND cases) |
 | 4 | LOOP_ACQ | pump on, force off; the lock detector armed; no lock within LOCK_TMO cycles: LOCK_TIMEOUT | lock <= 10 us from reset | model: lock_time (section 4); rtl: lock (LOCK_TIMEOUT case) |
-| 5 | LOCKED | fb - ref count unchanged and no change of wtog (an up XOR dn pulse wider than the pulse-width cell's lock window) for STEADY cycles | - | rtl: lock (jitter, offset and loss-of-lock cases) |
+| 5 | LOCKED | fb - ref count unchanged and no up XOR dn pulse wider than DELAY_PS for STEADY cycles | - | rtl: lock (jitter, offset and loss-of-lock cases) |
 | 6 | IQ_TRIM | the coarse code once, from both chop phases (a 4-trial binary search at fine code 32 + H, each trial judged against the design's polarity below the null); then the fine flip code in each chop phase at that coarse code (fine codes 0 and 63 read, then a binary search); NDEC decisions after SETTLE cycles a reading; the fine midpoint kept; no flip: TRIM_RANGE; the sense read again | <= 6 us | rtl: trim (within 6 us; TRIM_RANGE past the range) |
 | 7 | READY | ready high; loss of lock (the count moved by TRIP) drops it and searches again from BAND_SEARCH | ready <= 16 us from reset | rtl: seq (ready within 16 us), lock (loss of lock) |
 | 8 | FAIL | stopped with a failure code in STATUS[10:8] until a restart | - | rtl: regs (a failure's code in STATUS, restart) |
