@@ -71,7 +71,7 @@ Xrdrv refb 0 0 vddr vddr ref sky130_fd_sc_hd__inv_4 ; drives the PFD and the det
 * past its first stage and without the PFD, which reach nothing of the oscillator's then
 * (doc/benches.md, lock)
 Xtop ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 qflip force cp_en
-+ ic2 ic1 ic0 chop dec sense pk nlo nhi d16 fb vc wtog vdd 0 sqc_top
++ ic2 ic1 ic0 chop dec sense pk nlo nhi d16 fb vc vdd 0 sqc_top
 Cser_i i 0 50f ; serialiser clock input and its wire (datasheet assumption)
 Cser_ib ib 0 50f
 Cser_q q 0 50f

@@ -27,7 +27,7 @@ N_DIV = 32
 LEAVES = ["sqc_qvco_core", "sqc_vref", "sqc_varactor", "sqc_tail_bank", "sqc_trim_coarse", "sqc_idac", "sqc_coil",
           "sqc_buf", "sqc_iqdet", "sqc_qsense",
           "sqc_div2_cml", "sqc_cml2cmos", "sqc_div8_tspc",
-          "sqc_pfd", "sqc_pwdet", "sqc_cp", "sqc_lpf", "sqc_bgr", "sqc_bias", "sqc_pkdet"]
+          "sqc_pfd", "sqc_cp", "sqc_lpf", "sqc_bgr", "sqc_bias", "sqc_pkdet"]
 TOP_CELLS = LEAVES + ["sqc_qvco", "sqc_divider", "sqc_top"]
 LOOP_CELLS = ["sqc_pfd", "sqc_cp", "sqc_lpf"]
 STEP = 5e-12            # 50 steps a 4 GHz cycle

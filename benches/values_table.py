@@ -55,9 +55,6 @@ TOLERANCE = {
     "p1.ok": (0.0, 0.0),
     # quad: degrees within 0.5 deg (a start from seeded noise)
     "quad.amp_lo_err_deg": (0.5, 0.0), "quad.near_quad_err_deg": (0.5, 0.0), "quad.tail_pts_err_deg": (0.5, 0.0),
-    # pwdet: the window within 1 ps (the bisection's 0.6 ps step and a time point); counts exactly
-    "pwdet.lock_window_ps": (1.0, 0.0), "pwdet.narrow_toggles": (0.0, 0.0), "pwdet.wide_misses": (0.0, 0.0),
-    "pwdet.first_toggle_0p3_cycle": (0.0, 0.0), "pwdet.first_toggle_0p05_cycle": (0.0, 0.0),
     # the logic and its flow: no SPICE in them, exactly
     "rtl.failures": (0.0, 0.0), "rtl.benches": (0.0, 0.0), "flow.setup_slack_ns": (0.0, 0.0),
     "flow.hold_slack_ns": (0.0, 0.0), "flow.violations": (0.0, 0.0),

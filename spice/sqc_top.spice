@@ -4,10 +4,9 @@
 *   a4..a0 the oscillator's amplitude code (core-current DAC),
 *   qflip (Q polarity: qflip = not sense), force (vc to mid-window, pump off during band search),
 *   cp_en, ic2..ic0 (pump current code), chop (detector's Q/Qb swap); observed: dec, sense, pk,
-*   near_lo, near_hi, d16 (divide-by-16 tap for the band-search counter), fb, vc, wtog (the lock window:
-*   it toggles on each up XOR dn pulse wider than the window, sqc_pwdet beside the PFD).
+*   near_lo, near_hi, d16 (divide-by-16 tap for the band-search counter), fb, vc.
 .subckt sqc_top ref i ib q qb b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 qflip force cp_en
-+ ic2 ic1 ic0 chop dec sense pk near_lo near_hi d16 fb vc wtog vdd vss
++ ic2 ic1 ic0 chop dec sense pk near_lo near_hi d16 fb vc vdd vss
 * bias: the bandgap (vbg) and the constant-swing bias (vbg over a replica of the CML loads): vbn/vbp
 * to every CML tail and the oscillator's current source
 Xbgr vbg vdd vss sqc_bgr
@@ -29,8 +28,6 @@ Xpk tip tin tqp tqn pk vbn vdd vss sqc_pkdet
 Xdet i ib q qb chop ref dec vbn vdd vss sqc_iqdet
 * loop: PFD, pump, filter
 Xpfd ref fb up upb dn dnb vdd vss sqc_pfd
-* the lock detector's window beside the PFD: wtog toggles on each up XOR dn pulse wider than ~100 ps
-Xpw up dn wtog vbn vdd vss sqc_pwdet
 Xcp up upb dn dnb vc cp_en ic2 ic1 ic0 vdd vss sqc_cp
 Xlpf vc force near_lo near_hi vdd vss sqc_lpf
 .ends sqc_top

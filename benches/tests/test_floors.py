@@ -24,7 +24,7 @@ FLOORS = {
     "osc": BLOCK, "pfdcp": BLOCK, "divider": BLOCK, "quad": BLOCK, "ron": BLOCK, "iq": BLOCK,
     "p1_sense": BLOCK, "buf": BLOCK, "iqdet": BLOCK, "qsense": BLOCK, "bgr": BLOCK, "bias": BLOCK,
     "idac": BLOCK, "pkdet": BLOCK, "vref": BLOCK, "ledger": BLOCK, "rtl": BLOCK, "flow": BLOCK,
-    "sqc_bringup": BLOCK, "trim_coarse": BLOCK, "pwdet": BLOCK,
+    "sqc_bringup": BLOCK, "trim_coarse": BLOCK,
     # the loop's library, then the loop benches
     "loop_lib": LOOP_LIB,
     "model": LOOP, "lock": LOOP, "settle": LOOP, "p2_dummy": LOOP,
