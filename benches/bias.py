@@ -32,9 +32,8 @@ import sqc_env  # noqa: E402
 
 CELLS = ["sqc_bgr", "sqc_bias"]
 TSTOP = 12e-6
-# The bandgap and the bias start 3.35-8.55 us after a 100 ns supply ramp at tt, ss and ff (this
-# bench's start_ns with the bandgap's start-up of issue 28, eca82aa's tree with it; design note: the
-# bandgap's start within 2 us; 4.59-9.34 us before it, 4.6-9.3 us over the crossings at 472ecb3); the
+# The bandgap and the bias start 4.6-9.3 us after a 100 ns supply ramp over tt, ss, ff and the four
+# crossings (this bench at 472ecb3, after the output branch's noise cut; 2.7-6.4 us before it); the
 # core-current DAC's gate filter then settles 7.1-10.2 us after vbn (benches/idac.py at 7bade5d,
 # design note: the core-current DAC's headroom at ss); the sequencer's BIAS_WAIT is 1 us from reset:
 # the top assumes reset held this long after the supply is within its range (datasheet).

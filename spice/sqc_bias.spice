@@ -22,9 +22,7 @@
 * Measured (`SQC_CORNER=<c> python3 benches/bias.py` at tt, ss, ff and the four crossings, commit
 * 472ecb3): I*R_load 0.976-1.026 of tt on sqc_div2_cml's, sqc_buf's, sqc_iqdet's and sqc_qsense's
 * loads; unit current 50.3 uA at tt, 42.7-59.1 uA over them; 0.73-1.13 mW; with sqc_bgr, started
-* 4.6-9.3 us after a 100 ns supply ramp (2.9-6.4 us before the output branch's RC, commit 60bc986);
-* with the bandgap's faster start-up (design note: the bandgap's start within 2 us) 3.35 / 8.55 / 5.48 us at
-* ff / ss / tt, set now by this cell's own start-up and the output branch's RC.
+* 4.6-9.3 us after a 100 ns supply ramp (2.9-6.4 us before the output branch's RC, commit 60bc986).
 .subckt sqc_bias vbg vbn vbp vdd vss
 * --- V/R: the unit pfet over the replica, held at vbg
 XPr x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ; the unit pfet: its gate is vbp
