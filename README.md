@@ -70,6 +70,19 @@ removed; they are removed at the head. Every other failed row was on the pending
 planted faults were caught (3 of 3; 1 of 1 in the core's run) and the core's configuration ended
 SIGNOFF PASS. SIGNOFF OPEN is not a sign-off; only a last line of SIGNOFF PASS is.
 
+The head's circuits and benches are those of eca82aa, which differs from 8d4cdd9 in the iq bench's
+largest time step (8 ps instead of 5 ps; doc/benches.md, iq, time step) and a unit test. The CI
+rehearsal on a clean clone of eca82aa (2026-12-23, `.ci/run`) ended SIGNOFF OPEN (the core's run
+SIGNOFF PASS, faults 3 of 3) in 2434 s of CI wall on 8 cores, its sign-off run 16,038 CPU-s
+(2cdb680's 9,252 on the same machine, one run after the other; design note: the segmented
+search's simulation cost). Its log gives iq_error_stretch at 0.621 deg at worst (ss sample 2), the
+untrimmed error 0.398-32.33 deg and trim_in_range 0 in every sample; the rows that log prints
+(step_agreement 20.51 %, quadrature_from_inphase 7.5304 deg, iq_per_pct_tank_c 15.3716 deg,
+device_stress_margin 1.91777 V, tail_window 13.9557 deg, current_window 15.8015 deg, jitter
+0.851457 ps) equal the table's. That run's folder was not kept, so the table below and the
+datasheet stay 8d4cdd9's; the iq rows of the head's own CI run will differ from them within the
+time step's effect.
+
 The I/Q error is met at every corner over the 10 mismatch samples with the segmented trim: worst
 0.48 / 0.61 / 0.39 deg at tt / ss / ff (7.63 / 11.93 / 5.90 deg in 2cdb680's sign-off run);
 sample 3, untrimmed 17.1 / 33.8 / 11.8 deg, ends at 0.023 / 0.035 / 0.034 deg; every sample
