@@ -19,11 +19,17 @@ minutes; the whole ff lock bench had taken 1,176 CPU-s in the rehearsal of eca82
 lock benches ended (1,486 and 1,476 CPU-s), and a by-hand lock run at tt with both circuits in
 moved step_agreement from 20.51 to 23.5 % (a pending row already failing at tt).
 
-**Cause.** Not isolated: both circuits enter the lock deck's top (the bandgap in sqc_top, the
-cell on the PFD's outputs), and neither was run alone in the lock deck at ff.
+**Cause, in part.** The stalled run's own deck and netlist, rerun by hand with ngspice alone
+(2026-12-23): as it was, its operating point failed through gmin and source stepping ("source
+stepping failed"), ngspice fell back to its transient operating point ("Transient op started")
+and was still there when stopped at 300 s; with eca82aa's sqc_bgr in place of the new one, or with
+the sqc_pwdet instance taken out, the operating point was found by source stepping and the whole
+run ended in 41 s. So the two circuits together leave the top at ff without an operating point
+that the solver's stepping reaches; which node holds it was not found.
 
 **Fix.** Both reverted (4e913d0, aab402d, 872f7cf, 61d6010), so the head's circuits and benches
-are those of eca82aa, whose CI rehearsal passed (SIGNOFF OPEN, 2434 s). Next: the ff lock deck run
-with each circuit alone (the open-loop run at band 7 is enough to tell), the stall's cause
-mended, then both back by reverting the reverts; signoff/pending rows lock-window-delay and
+are those of eca82aa, whose CI rehearsal passed (SIGNOFF OPEN, 2434 s). Next: the operating point
+of the ff lock deck with both circuits found (a defined start for the cell's ramp and flop, or
+nodesets on the bandgap's start-up nodes, checked by the open-loop run at band 7 alone), then
+both back by reverting the reverts; signoff/pending rows lock-window-delay and
 plan-bias-wait hold the figures until then.
