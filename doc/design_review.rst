@@ -37,6 +37,13 @@ The issue "The I/Q error within 2 deg at every corner" answers U1, U7, U8, V1, V
 section "Review of the second cut as built" and W1-W4 of "Review of the CPU cut as built", as read
 on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
 
+The issue "A checked start and a lock detector that works in silicon" answers U3 and V3 of the
+section "Review of the second cut as built" and Y1 of "Review of the CPU cut as built", as read on
+2026-12-23 at its start. Its first circuits (the lock-window cell and the bandgap's start-up) were
+built and then reverted when the lock bench's operating point failed at ff with both in (design
+note: the lock bench stalled at ff with the lock-window cell and the bandgap's start-up); the rows
+Y1, U3 and V3 below give what was run.
+
 .. list-table:: Findings, tests and results
    :header-rows: 1
    :widths: 6 18 28 34 14
@@ -507,3 +514,31 @@ on 2026-12-23 at its start; Y1 is listed in signoff/pending for the next issue.
        machine tt sample 2 took 2.97 x 2cdb680's CPU (2.27 x the simulated time, 1.32 x a Newton
        iteration); the CI rehearsal on a clean clone of 8d4cdd9 (2026-12-23): iq 22,403 of 46,605 CPU-s, CI wall 6519 s
      - open (signoff/pending, cpu-budget)
+   * - Y1
+     - the lock detector's phase check exists in simulation alone (rtl/sqc_dly.sv a wire in the
+       netlist, the check's data pin false-pathed): with fb 0.3 % off LOCKED asserts after 128
+       cycles
+     - built and reverted: sqc_pwdet, a transistor cell beside the PFD (c5aaa5e, the logic's side
+       in 54e75ff; reverted by aab402d and 872f7cf), chosen over a chain of the kit's cells (buf_1
+       171 ps at ss_100C_1v60 against 69-72 ps at ff_n40C_1v95 from the Liberty tables); its
+       bench pwdet at tt, ss and ff by hand (signoff sim pwdet), the rtl bench's R6 cases at
+       windows of 50 and 150 ps
+     - window 93.8 / 107.8 / 78.5 ps (tt / ss / ff), no toggle at 0.7 windows, one every cycle at
+       1.3, R6's 0.3 % and 0.05 % slips toggling within 5 and 28 cycles; the rtl bench passed;
+       reverted when the lock bench at ff found no operating point with it and the bandgap's new
+       start-up in (either alone: the run ends in 41 s)
+     - open (signoff/pending, lock-window-delay)
+   * - U3
+     - the bias and the DAC need up to about 20 us after the supply; the sequencer waits 1 us
+     - in part, built and reverted: sqc_bgr's start-up (efb352b, reverted by 4e913d0);
+       `SQC_CORNER=<c> python3 benches/bgr.py` at tt, ss, ff and the four crossings, by hand
+     - vbg within 1 % of final 0.31-0.48 us after a 100 ns ramp (2.66-4.66 us before), vbg,
+       noise and supply range unchanged; the bias cell then 3.35 / 5.48 / 8.55 us (ff / tt / ss)
+     - open (signoff/pending, plan-bias-wait)
+   * - V3
+     - vbn rises on the bias cell's own start before the bandgap exists, so vbn against a share
+       of vbg reads good with no reference
+     - not built: bias-good from a bandgap-valid signal independent of vbg and a unit-current
+       check
+     - none yet
+     - open (signoff/pending, plan-bias-wait)
