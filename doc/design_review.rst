@@ -542,3 +542,8 @@ Y1, U3 and V3 below give what was run.
        check
      - none yet
      - open (signoff/pending, plan-bias-wait)
+   * - Z1
+     - lock_time counts from reset; amplitude step's codes and reset code
+     - issue 34's runs on the whole top
+     - from the supply 20 us more; step ends 1-4 codes low; code 16 over 1.95 V
+     - open (signoff/pending)

@@ -28,6 +28,9 @@ import zlib
 from datetime import datetime
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import row_notes  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 
@@ -266,7 +269,13 @@ def char_rows(specs, run, benches, drawn, tag):
             else:
                 cells[c] = Cell(figure_text(s, xs, n), reason(item, status, c) if len(xs) < n else None)
         check_worst(s, t, every, run)
-        out.append({"name": name, "about": about, "limit": limit_text(s),
+        pick = min if "min" in s and "max" not in s else max
+        figs = [pick(vals[(name, c)]) for c in corners if vals.get((name, c))]
+        try:
+            note = row_notes.note(name, s.get("max"), figs)
+        except row_notes.NoteError as e:
+            raise SheetError(str(e))
+        out.append({"name": name, "about": about, "note": note, "limit": limit_text(s),
                     "stretch": bool(s.get("stretch")), "status": status, "cells": cells,
                     "source": source(s, benches, drawn, run),
                     "bench": s["figure"].split(".")[0], "run": tag})
@@ -309,7 +318,8 @@ def char_table(rows, notes):
             notes[x.why].append(name)
         return f"{x.text} [{list(notes).index(x.why) + 1}]"
     return table(("row", "parameter", "limit", "tt", "ss", "ff", "holds", "source", "bench, run"),
-                 [(r["name"] + (" (stretch)" if r["stretch"] else ""), r["about"], r["limit"],
+                 [(r["name"] + (" (stretch)" if r["stretch"] else ""),
+                   r["about"] + (f". {r['note']}" if r.get("note") else ""), r["limit"],
                    *(cell(r["cells"][c], r["name"]) for c in CORNERS), r["status"], r["source"],
                    f"{r['bench']}, {r['run']}") for r in rows])
 
@@ -628,9 +638,13 @@ Q, Ib and Qb at 4.0 GHz for four 16 Gb/s quarter-rate transmitters.
   of a 4-bit MIM bank in each main tank, the tail banks following by a fixed map, MOS varactors
   for the fine tuning, a differential 6-bit trim bank across the two main tanks for the I/Q
   error. Both cores run on VDD with their current from a 5-bit core-current DAC, which the
-  logic's amplitude step sets at start-up from a peak detector on the tanks to the largest
-  current whose swing keeps the device-stress margin. The core (switching pairs, main banks,
-  trim bank) and the tail tanks' bank are drawn; their extraction stands in for their
+  logic's amplitude step sets at start-up: a binary search for the largest code whose swing
+  keeps the peak detector on the tanks at pk = 0, its target set for the device-stress margin.
+  On transistors at the AMP register's default wait (8 cycles) the step can end below that
+  code, because the tanks' swing and the detector's held peak are still falling from the trial
+  before; that case fails. From reset to the end of the step's first trial the core runs at
+  code 16, whose stress is above 1.95 V at tt and ff (failing). The core (switching pairs, main
+  banks, trim bank) and the tail tanks' bank are drawn; their extraction stands in for their
   schematics in every transistor bench that holds them.
 - Bias: a bandgap on the kit's pnp; the CML tails' unit current is the bandgap voltage over a
   replica of the CML loads, so every CML swing I R_load holds over corners; the varactor taps
@@ -705,8 +719,10 @@ STATES = {
     "FAIL": ("stopped with a failure code in STATUS[10:8] until a restart", "-",
              "rtl: regs (a failure's code in STATUS, restart)"),
     "AMP_CAL": ("after BIAS_WAIT, before SENSE: band at mid code; binary search of the core-current DAC's "
-                "code, the largest whose swing keeps the peak detector's pk at 0 (pk read after the AMP "
-                "register's wait and a synchroniser); even code 0 above the target: AMP_RANGE; code 31 "
+                "code for the largest whose swing keeps the peak detector's pk at 0 (pk read after the AMP "
+                "register's wait and a synchroniser); on transistors at the default wait it can end below "
+                "that code, the swing and the detector's hold still falling from the trial before (failing); "
+                "even code 0 above the target: AMP_RANGE; code 31 "
                 "below it: a warning (STATUS[13]), not a failure", "<= 2 us",
                 "rtl: amp (tt, ss, ff tables; AMP_RANGE; warning; override; wait 31 within 2 us)"),
 }
@@ -1010,9 +1026,20 @@ def generate(args):
     w("")
     lt = [r for r in rows4 if r["name"] == "lock_time"]
     if lt:
-        fig = lambda x: "not run (section 4)" if x.text == "not run" else f"{x.text} us"
-        w("Cold start to lock through this sequence (model, row lock_time, run 1): "
-          + ", ".join(f"{fig(lt[0]['cells'][c])} at {c}" for c in CORNERS) + ".")
+        cells = [lt[0]["cells"][c] for c in CORNERS]
+        figs = [float(x.text) for x in cells if x.text not in ("not run", "-")]
+        lim = next((s.get("max") for s in specs if s["name"] == "lock_time"), None)
+        try:
+            hold = row_notes.reset_hold_us()
+            ok = row_notes.holds_from_supply("lock_time", lim, figs)
+        except row_notes.NoteError as e:
+            raise SheetError(str(e))
+        w("Reset to lock through this sequence (model, row lock_time, run 1): "
+          + " / ".join("not run (section 4)" if x.text == "not run" else x.text for x in cells)
+          + f" us at {' / '.join(CORNERS)}. From a cold start, counted from the supply, lock takes the "
+          f"{hold:g} us reset hold more"
+          + ("" if ok is None else " and fails the specification's" if not ok else " and meets the specification's")
+          + (f" {lim:g} us." if ok is not None else "."))
         w("")
 
     # 7

@@ -1,7 +1,8 @@
 # ==========================================================================
-# sqc_lock.py: cold start to lock through the logic's sequence
+# sqc_lock.py: reset to lock through the logic's sequence
 # ==========================================================================
-"""Cold-start lock time (the plan, section Modes):
+"""Lock time from reset (the plan, section Modes); a cold start adds the reset hold after the
+supply (benches/bias.py RESET_AFTER_SUPPLY_US), which this model does not count:
 
     t_lock = t_bias + t_amp + t_sense + n_steps (N_settle + N_count + N_sync) T_ref + t_acq
 
@@ -80,7 +81,7 @@ def acquisition(loop, vc0, residue_hz, delay_s, max_cycles=LOCK_TMO, phase_shift
 
 
 def cold_start(loop, vc0, band_step_hz, delay_s):
-    """Cold start to lock (s), worst over both signs of the worst residue and two reference
+    """Reset to lock (s), worst over both signs of the worst residue and two reference
     phases; returns (t_lock, parts dict)."""
     T = loop.t_ref
     r = worst_residue(band_step_hz, loop.n * loop.f_ref)

@@ -5,8 +5,12 @@
 
 // The core-current DAC (5 bits, current rising with the code) sets the tanks' swing; the peak
 // detector compares the tanks' differential peak against a bandgap-derived target and gives
-// pk = 1 when the swing is above it. The step finds the largest code whose swing keeps the
-// target: pk reads 0 at that code and 1 one code above.
+// pk = 1 when the swing is above it. The step searches for the largest code whose swing keeps
+// pk at 0: pk reads 0 at that code and 1 one code above. On transistors at the default wait
+// (8 cycles) it can end below that code, because after a trial over the target the tanks' swing
+// and the detector's held peak are still falling when the next trial is read, so a trial whose
+// settled swing is under the target can read 1 and its bit is dropped; that case fails (no
+// bench of the project closes this loop on transistors: signoff/pending amp-loop-transistors).
 // Binary search, not a walk down from the top: five trials (six when the answer is code 0)
 // of WAIT + 3 cycles each, 0.53 us at the default 8-cycle wait and 1.63 us at the field's
 // largest (31), within the 2 us the plan leaves the step; a walk down takes up to 32 trials
@@ -22,13 +26,17 @@
 //   current, and the step keeps code 31 and raises low (a warning, not a failure).
 // A trial: the code is set, WAIT cycles for the detector to settle (a register field), two
 // for pk's synchroniser, then one read. One read, not a majority: the comparator's noise (a
-// few mV in the plant) is small against a code's step (about 55 mV at tt), so a misread can
-// only happen at the code next to the target and moves the result by that one code.
+// few mV in the plant) is small against a code's step (about 55 mV at tt), so in the plant,
+// whose swing settles within the wait, a misread can only happen at the code next to the
+// target and moves the result by that one code; the swing still falling from the trial
+// before, as above, is no noise and moves it by more.
 // The step runs once, at start-up (sqc_seq: AMP_CAL); a loss of lock does not run it again,
 // since the swing does not depend on the band search's band or the loop.
 module sqc_amp_cal #(
     parameter logic [4:0] RESET_CODE = 5'd16  // code from reset until the first search: the
-                                              // search's first trial, mid current, starts the core
+                                              // search's first trial, mid current, starts the core;
+                                              // held to the end of that trial, its stress is above
+                                              // 1.95 V at tt and ff (failing)
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -21,7 +21,9 @@
 //                   [19:16] the coarse code the search chose  [29:20] trim, the full code as
 //                   driven {coarse [29:26], fine [25:20]}
 //   0x14 AMP    rw  [4:0] amplitude override code (reset 16)  [12:8] the amplitude step's
-//                   settling wait a code, reference cycles (reset 8: 64 ns)
+//                   settling wait a code, reference cycles (reset 8: 64 ns; on transistors at 8
+//                   the step can end below the largest code that keeps pk at 0, the swing and
+//                   the detector's hold still falling from the trial before: failing)
 // Any other address answers with PSLVERR and reads 0.
 // (The trim's second cut widened the trim to 10 bits: OVR's qflip moved from [16] to [20] and
 // its pump code from [22:20] to [26:24]; the trim in force moved from CODES [13:8], which now

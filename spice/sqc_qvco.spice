@@ -4,10 +4,13 @@
 * Main tanks: core I on ip/in, core Q on qp/qn, each with a 4.4 nH coil and a varactor set.
 * Tail tanks: n tails cm1-cm2 and p tails cm3-cm4, centre-tapped, each with a differential 4-bit
 * bank (one code map). The p centre tap goes to vdd through 1.0 nH; the n centre tap through
-* 0.33 nH to the core-current DAC (sqc_idac, amplitude code a4..a0), bypassed to vss. The logic
-* sets the largest code at which sqc_pkdet reads the tank's swing below its threshold, which keeps
-* the device-stress row (design notes: The oscillator's second cut, a study of two regimes; The
-* amplitude step on transistors).
+* 0.33 nH to the core-current DAC (sqc_idac, amplitude code a4..a0), bypassed to vss. The logic's
+* amplitude step searches for the largest code at which sqc_pkdet reads the tank's swing below its
+* threshold (pk 0), the threshold set for the device-stress row; on transistors at the default
+* wait it can end below that code, the swing and the detector's hold still falling from the trial
+* before (failing). From reset to the end of its first trial the core runs at code 16, above
+* 1.95 V at tt and ff (failing). (Design notes: The oscillator's second cut, a study of two
+* regimes; The amplitude step on transistors.)
 * sqc_vref gives the varactor, bank-plate and tail-plate biases.
 .subckt sqc_qvco ip in qp qn vc b3 b2 b1 b0 tb3 tb2 tb1 tb0 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 a4 a3 a2 a1 a0 vbn vdd vss
 Xcore ip in qp qn cm1 cm2 cm3 cm4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 vg1 vdd vss sqc_qvco_core   ; off plates and trim nodes on vg1

@@ -97,6 +97,26 @@ def test_rows_figures_samples_and_not_run():
     assert f["cells"]["ss"].text == "-" and f["stretch"] and f["source"] == "no bench"
 
 
+def test_rows_lock_time_note_counts_from_the_supply():
+    # the model's lock time counts from reset: the note adds the bias bench's reset hold
+    rows, _ = rows_of_case()
+    hold = g.row_notes.reset_hold_us()
+    n = rows["lock_time"]["note"]
+    assert n.startswith("The figure counts from reset.")
+    assert f"the {hold:g} us reset hold plus 8.408-8.896 us" in n
+    assert n.endswith("from the supply the row fails." if hold + 8.896 > 20 else "from the supply the row holds.")
+    assert rows["range_low"]["note"] is None
+    assert g.row_notes.holds_from_supply("lock_time", 20.0, [5.0]) == (hold + 5.0 <= 20.0)
+    assert g.row_notes.holds_from_supply("range_low", 3.9, [3.5]) is None
+
+
+def test_row_notes_stress_names_the_amplitude_codes():
+    codes = g.row_notes.amp_codes()
+    assert {"tt", "ss", "ff"} <= set(codes)
+    n = g.row_notes.note("device_stress", 1.95, [1.8])
+    assert n.startswith("At the amplitude step's code") and f"tt {codes['tt']}," in n and n.endswith("not from reset.")
+
+
 def test_rows_sources():
     rows, _ = rows_of_case()
     # the case run read no layout (no GDS among its inputs): its benches ran on schematics

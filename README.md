@@ -3,7 +3,7 @@
 sanquadclock is a 4.0 GHz quadrature clock generator for the forwarded clock of a die-to-die
 chiplet link, on SKY130 (1.8 V +-5 %, -40 to 125 C). From a 125 MHz reference it makes I, Q,
 Ib and Qb at 4.0 GHz for four 16 Gb/s quarter-rate transmitters: an integer-N charge-pump PLL
-(divide by 32, loop bandwidth near 2.6 MHz) around an energy-circulating quadrature LC VCO, two
+(divide by 32, loop bandwidth 1.62-2.02 MHz in the model) around an energy-circulating quadrature LC VCO, two
 complementary cross-coupled cores joined at their tail nodes by tail tanks at 8 GHz (after Yao
 and Willson, "A Phase-Noise Reduction Technique for Quadrature LC-VCO with Phase-to-Amplitude
 Noise Conversion", ISSCC 2006, paper 11.3). It calibrates itself: band search, rotation sense,
@@ -11,10 +11,14 @@ I/Q trim, lock and loss-of-lock detection, in SystemVerilog logic with an APB re
 Every analog block is a hand-written SPICE subcircuit on the kit's devices; the loop's jitter,
 bandwidth, margin and lock time come from a phase-domain model fed by the transistor blocks.
 The oscillator is the second cut: both cores on VDD with their current from a 5-bit core-current
-DAC that the logic's amplitude step sets at start-up, from a peak detector on the tanks, to the
-largest current whose swing keeps the device-stress margin (a regulated core supply was studied
+DAC that the logic's amplitude step sets at start-up: a binary search for the largest code whose
+swing keeps the peak detector on the tanks at pk = 0, its target set for the device-stress
+margin. On transistors at the AMP register's default wait (8 cycles) the step can end below that
+code, because the tanks' swing and the detector's held peak are still falling from the trial
+before; that case fails. From reset to the end of the step's first trial the core runs at code
+16, whose stress is above 1.95 V at tt and ff (failing). (A regulated core supply was studied
 and has no level that starts, holds stress and keeps its dropout at once: design note, the
-oscillator's second cut, a study of two regimes). A bandgap on the kit's pnp feeds a bias whose
+oscillator's second cut, a study of two regimes.) A bandgap on the kit's pnp feeds a bias whose
 unit current is the bandgap voltage over a replica of the CML loads (every CML swing I R_load
 holds over corners and crossings) and the varactor taps. The oscillator core (switching pairs,
 main banks, the trim's fine bank), the tail tanks' bank and the trim's coarse segment
@@ -323,7 +327,7 @@ bgr, bias, vref, pkdet, buf, divider, iqdet, qsense.
 | spice/ | one subcircuit a file: the leaf cells listed in signoff, the parents sqc_qvco, sqc_divider, sqc_top, and the tail-code map (read by the benches and the logic) |
 | benches/ | plain ngspice decks (`*.sp`) and their thin Python drivers; doc/benches.md says how each measures |
 | layout/ | the Magic scripts of the drawn core and tail bank (with their shared helpers), their checks, the wiring report and the picture's script |
-| model/ | the phase-domain model (loop, oscillator noise, cold-start lock), the behavioural plant of the logic's benches, the measuring code, the bring-up's ctypes binding, and their tests |
+| model/ | the phase-domain model (loop, oscillator noise, lock time from reset), the behavioural plant of the logic's benches, the measuring code, the bring-up's ctypes binding, and their tests |
 | rtl/, tb/ | the calibration logic (SystemVerilog, one module a file) and its cocotb benches (with the bring-up's) |
 | flow/ | the logic's OpenROAD flow: config, constraints, run script |
 | fw/ | the bring-up in C (`sqc_bringup()`) and its unit tests |

@@ -1613,7 +1613,8 @@ Model and figures:
   10 log(P/1 mW) at df = 2 MHz, the normalisation of the reference design's comparison table (A
   Phase-Noise Reduction Technique for Quadrature LC-VCO with Phase-to-Amplitude Noise Conversion,
   Figure 11.3.6).
-- `lock_us`: cold start to lock through the logic's sequence (its counts as rtl/ has them):
+- `lock_us`: reset to lock through the logic's sequence (its counts as rtl/ has them; a cold start
+  adds the reset hold after the supply, RESET_AFTER_SUPPLY_US, which this figure does not count):
   BIAS_WAIT 1 us, two sense reads 8 reference cycles apart (10 cycles), five search steps (8
   cycles of settling after the band change, 128 of counting and 6 of synchronisers and
   handshake each), then the acquisition: the cycle-by-cycle loop
