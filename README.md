@@ -3,10 +3,10 @@
 sanquadclock is a 4.0 GHz quadrature clock generator for the forwarded clock of a die-to-die
 chiplet link, on SKY130 (1.8 V +-5 %, -40 to 125 C). From a 125 MHz reference it makes I, Q,
 Ib and Qb at 4.0 GHz for four 16 Gb/s quarter-rate transmitters: an integer-N charge-pump PLL
-(divide by 32, loop bandwidth 1.62-2.02 MHz in the model) around an energy-circulating quadrature LC VCO, two
-complementary cross-coupled cores joined at their tail nodes by tail tanks at 8 GHz (after Yao
-and Willson, "A Phase-Noise Reduction Technique for Quadrature LC-VCO with Phase-to-Amplitude
-Noise Conversion", ISSCC 2006, paper 11.3). It calibrates itself: band search, rotation sense,
+(divide by 32, loop bandwidth 1.62-2.02 MHz in the model) around an energy-circulating
+quadrature LC VCO, two complementary cross-coupled cores joined at their tail nodes by tail
+tanks at 8 GHz (after Yao and Willson, "A Phase-Noise Reduction Technique for Quadrature LC-VCO
+with Phase-to-Amplitude Noise Conversion", ISSCC 2006, paper 11.3). It calibrates itself: band search, rotation sense,
 I/Q trim, lock and loss-of-lock detection, in SystemVerilog logic with an APB register block.
 Every analog block is a hand-written SPICE subcircuit on the kit's devices; the loop's jitter,
 bandwidth, margin and lock time come from a phase-domain model fed by the transistor blocks.
@@ -61,40 +61,24 @@ generated from the last sign-off run. What is not met is listed in signoff/pendi
 
 ## Results
 
-### The head: the trim's second cut
+Figures of the sign-off run inside `.ci/run` on a clean clone of commit 20607da, 2026-12-24: CI
+wall time 6266 s on 8 cores of an Intel Xeon at 2.00 GHz, the sign-off run's CPU 43,873 CPU-s
+(benches/cpu_table.py), exit 0. The head differs from 20607da in this README and the datasheet,
+generated from that run. The drawn core's configuration ended SIGNOFF PASS (planted fault 1 of
+1 caught); the whole IP's ended SIGNOFF OPEN: every row that failed is on signoff/pending and
+the planted faults were caught (3 of 3). SIGNOFF OPEN is not a sign-off; only a last line of
+SIGNOFF PASS is.
 
-Figures of the sign-off run inside `.ci/run` on a clean clone of commit 8d4cdd9, 2026-12-23 (CI
-wall time 6519 s on 8 cores of a machine that ran about 2.5 times slower that day than the one
-that ran 54e8027's CI; the sign-off run's CPU 46,605 CPU-s by benches/cpu_table.py). The head
-differs from 8d4cdd9 in documents, signoff/pending and the model bench's run order (the pushing
-run moved into the second stage: every model figure the same at ff, doc/benches.md, model). That
-run's last line was SIGNOFF FAIL for one reason only: three pending rows (iq_error,
-trim_in_range, duty) had nothing failing under them any more, and signoff asks for them to be
-removed; they are removed at the head. Every other failed row was on the pending list, the
-planted faults were caught (3 of 3; 1 of 1 in the core's run) and the core's configuration ended
-SIGNOFF PASS. SIGNOFF OPEN is not a sign-off; only a last line of SIGNOFF PASS is.
-
-The head's circuits and benches are those of eca82aa, which differs from 8d4cdd9 in the iq bench's
-largest time step (8 ps instead of 5 ps; doc/benches.md, iq, time step) and a unit test. The CI
-rehearsal on a clean clone of eca82aa (2026-12-23, `.ci/run`) ended SIGNOFF OPEN (the core's run
-SIGNOFF PASS, faults 3 of 3) in 2434 s of CI wall on 8 cores, its sign-off run 16,038 CPU-s
-(2cdb680's 9,252 on the same machine, one run after the other; design note: the segmented
-search's simulation cost). Its log gives iq_error_stretch at 0.621 deg at worst (ss sample 2), the
-untrimmed error 0.398-32.33 deg and trim_in_range 0 in every sample; the rows that log prints
-(step_agreement 20.51 %, quadrature_from_inphase 7.5304 deg, iq_per_pct_tank_c 15.3716 deg,
-device_stress_margin 1.91777 V, tail_window 13.9557 deg, current_window 15.8015 deg, jitter
-0.851457 ps) equal the table's. That run's folder was not kept, so the table below and the
-datasheet stay 8d4cdd9's; the iq rows of the head's own CI run will differ from them within the
-time step's effect.
-
-The I/Q error is met at every corner over the 10 mismatch samples with the segmented trim: worst
-0.48 / 0.61 / 0.39 deg at tt / ss / ff (7.63 / 11.93 / 5.90 deg in 2cdb680's sign-off run);
-sample 3, untrimmed 17.1 / 33.8 / 11.8 deg, ends at 0.023 / 0.035 / 0.034 deg; every sample
-ends inside the trim (trim_in_range 0), its two chop flips 0-23 codes apart. What fails is on
-signoff/pending: the untrimmed code {8, 32} carries half a coarse step of tank difference (the
-quad and p1 rows at ss, current_window at tt), the core's coupling (iq_per_pct_tank_c), the
-amplitude table with the coarse segment's fixed C (amplitude_code_largest), the stress margin at
-ff and step_agreement at tt.
+The I/Q error is met at every corner over the 10 mismatch samples with the segmented trim (worst
+0.48 / 0.62 / 0.37 deg at tt / ss / ff, from up to 17.3 / 32.3 / 12.1 deg untrimmed), every
+sample ending inside the trim (trim_in_range 0). What fails, each on signoff/pending: the
+untrimmed code {8, 32} carries half a coarse step of tank difference (rotation_sense,
+quadrature_from_inphase and tail_window at ss, current_window at tt and ss), the core's coupling
+(iq_per_pct_tank_c), the amplitude table with the coarse segment's fixed C
+(amplitude_code_largest), the stress margin at ff, step_agreement at tt, and, from the supply,
+lock_time (note 1 under the table). The amplitude step itself is described in the opening
+paragraphs: on transistors it can end below its code, and its reset code 16 is above 1.95 V at
+tt and ff.
 
 | row | limit | tt | ss | ff | holds | source |
 |---|---|---|---|---|---|---|
@@ -102,16 +86,16 @@ ff and step_agreement at tt.
 | range_high | >= 4.1 GHz | 4.275 | 4.14 | 4.401 | yes | core extracted |
 | band_overlap | >= 1 MHz | 100.1 | 57.77 | 125.1 | yes | core extracted |
 | tail_drive | >= 8 GHz | 10.07 | 8.098 | 12.48 | yes | core extracted |
-| iq_error | <= 2 deg, 10 samples | 0.4807 | 0.6128 | 0.3883 | yes | core extracted |
-| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 0.4807 | 0.6128 | 0.3883 | yes (stretch) | core extracted |
-| iq_error_untrimmed | reported deg, 10 samples (stretch) | 17.13 | 33.75 | 11.75 | yes (stretch) | core extracted |
-| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.61-50.49 | 49.64-50.46 | 49.6-50.47 | yes | core extracted |
+| iq_error | <= 2 deg, 10 samples | 0.4839 | 0.621 | 0.3709 | yes | core extracted |
+| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 0.4839 | 0.621 | 0.3709 | yes (stretch) | core extracted |
+| iq_error_untrimmed | reported deg, 10 samples (stretch) | 17.3 | 32.33 | 12.07 | yes (stretch) | core extracted |
+| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.61-50.49 | 49.64-50.46 | 49.58-50.48 | yes | core extracted |
 | jitter | <= 1.5 ps | 0.8515 | 0.8022 | 0.845 | yes | model |
 | jitter_stretch | <= 1 ps (stretch) | 0.8515 | 0.8022 | 0.845 | yes (stretch) | model |
 | loop_bandwidth_low | >= 1.5 MHz | 1.619 | 1.659 | 1.66 | yes | model |
 | loop_bandwidth_high | <= 4.5 MHz | 1.919 | 1.891 | 2.023 | yes | model |
 | phase_margin | >= 50 deg | 55.49 | 54.06 | 52.32 | yes | model |
-| lock_time | <= 20 us | 9.12 | 9.36 | 8.992 | yes | model |
+| lock_time [1] | <= 20 us | 9.12 | 9.36 | 8.992 | yes from reset; no from the supply | model |
 | step_agreement | <= 20 % | 20.51 | 12.28 | 6.71 | no (tt) | core extracted |
 | ref_spur | <= -40 dBc | -80.76 | -91.34 | -86.32 | yes | core extracted |
 | lock_typical | <= 100 ppm | 0.559 | - | - | yes | core extracted |
@@ -126,7 +110,7 @@ ff and step_agreement at tt.
 | flow_hold | >= 0 ns | 0.0933 | - | - | yes | routed logic |
 | flow_violations | <= 0 | 0 | - | - | yes | routed logic |
 | filter_margin_bound | >= 50 deg | 64.88 | 64.86 | 64.9 | yes | core extracted |
-| device_stress | <= 1.95 V | 1.843 | 1.774 | 1.918 | yes | core extracted |
+| device_stress [2] | <= 1.95 V | 1.843 | 1.774 | 1.918 | yes | core extracted |
 | device_stress_rated | >= 0 V | 1.405 | 1.45 | 1.404 | yes | core extracted |
 | core_source_saturated | >= 0 V | 0.2433 | 0.1105 | 0.3791 | yes | core extracted |
 | core_power | <= 14 mW | 4.784 | 5.164 | 4.646 | yes | core extracted |
@@ -141,108 +125,29 @@ ff and step_agreement at tt.
 | trim_step_flip | <= 0.5 deg | 0.1488 | 0.2468 | 0.1049 | yes | core extracted |
 | trim_reach | >= 2.3 % | 2.794 | 2.938 | 2.4 | yes | core extracted |
 | trim_monotonic | <= 2 | 1.033 | 1.357 | 1.038 | yes | core extracted |
-| device_stress_margin | <= 1.9 V | 1.843 | 1.774 | 1.918 | no (ff) | core extracted |
+| device_stress_margin [2] | <= 1.9 V | 1.843 | 1.774 | 1.918 | no (ff) | core extracted |
 | amplitude_code_largest | >= 1 | 0 | 0 | 0 | no (tt, ss, ff) | core extracted |
 | tail_window | <= 5 deg | 3.819 | 13.96 | 1.624 | no (ss) | core extracted |
 | current_window | <= 5 deg | 5.643 | 15.8 | 1.79 | no (tt, ss) | core extracted |
 | startup_gain | >= 2 | 3.407 | 3.034 | 3.317 | yes | core extracted |
 
-Generated by benches/results_table.py from the values of the CI rehearsal of 8d4cdd9; a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
+- [1] The figure counts from reset. A cold start begins at the supply, and reset is held 20 us after vdd is within its range, so from a cold start lock takes the 20 us reset hold plus 8.992-9.36 us from reset (28.99-29.36 us): from the supply the row fails.
+- [2] At the amplitude step's code (benches/qvco_lib.py AMP_CODE: tt 9, ss 17, ff 4), not from reset.
 
-### The table of 54e8027 (before the trim's second cut)
+Generated by benches/results_table.py from the values of the CI run on a clean clone of 20607da (2026-12-24); a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
 
-Figures of the sign-off run inside `.ci/run` on a clean clone of commit 54e8027, 2026-12-23 (the
-CI rehearsal of the issue "The sign-off run in three quarters of its CPU"; CI wall time 1321 s on
-8 cores, the sign-off run's CPU 9,289 CPU-s against 13,140 for fcc945c run right before it on the
-same machine, 0.707, doc/benches.md, section "The sign-off run's CPU on one machine"), with the drawn
-core's and tail bank's capacitance-only extraction in every bench that holds them. Every row got
-its value in that run. The core configuration's last line was SIGNOFF PASS; the whole IP's was
-SIGNOFF OPEN (38 of 41 specification items passed): every row that failed is on the pending list
-(signoff/pending), and the planted faults were caught (faults: 3 of 3 in the whole IP's run, 1 of
-1 in the core's). The last column is the baseline fcc945c's sign-off run on the same machine: every
-figure within its bench's stated tolerance (263 of 263; the new row filter_margin_bound has no
-figure there).
-SIGNOFF OPEN is not a sign-off; only a last line of SIGNOFF PASS is.
-
-| row | limit | tt | ss | ff | holds | source | the sign-off run of fcc945c (tt / ss / ff) |
-|---|---|---|---|---|---|---|---|
-| range_low | <= 3.9 GHz | 3.571 | 3.44 | 3.716 | yes | core extracted | 3.571 / 3.44 / 3.717 |
-| range_high | >= 4.1 GHz | 4.409 | 4.289 | 4.52 | yes | core extracted | 4.409 / 4.288 / 4.521 |
-| band_overlap | >= 1 MHz | 104.8 | 59.8 | 130.3 | yes | core extracted | 105.2 / 60.02 / 130.6 |
-| tail_drive | >= 8 GHz | 10.07 | 8.093 | 12.46 | yes | core extracted | 10.07 / 8.093 / 12.46 |
-| iq_error | <= 2 deg, 10 samples | 7.63 | 11.93 | 5.904 | no (tt, ss, ff) | core extracted | 7.63 / 11.93 / 5.904 |
-| iq_error_stretch | <= 1 deg, 10 samples (stretch) | 7.63 | 11.93 | 5.904 | no (tt, ss, ff) (stretch) | core extracted | 7.63 / 11.93 / 5.904 |
-| iq_error_untrimmed | reported deg, 10 samples (stretch) | 11.95 | 18.69 | 9.018 | yes (stretch) | core extracted | 11.95 / 18.69 / 9.018 |
-| duty | >= 47.5 and <= 52.5 %, 10 samples | 49.54-50.5 | 49.53-50.63 | 49.54-50.41 | yes | core extracted | 49.54-50.5 / 49.53-50.63 / 49.54-50.41 |
-| jitter | <= 1.5 ps | 0.8741 | 0.924 | 0.9023 | yes | model | 0.8747 / 0.924 / 0.9038 |
-| jitter_stretch | <= 1 ps (stretch) | 0.8741 | 0.924 | 0.9023 | yes (stretch) | model | 0.8747 / 0.924 / 0.9038 |
-| loop_bandwidth_low | >= 1.5 MHz | 1.638 | 1.57 | 1.676 | yes | model | 1.636 / 1.57 / 1.672 |
-| loop_bandwidth_high | <= 4.5 MHz | 1.941 | 1.786 | 2.038 | yes | model | 1.939 / 1.786 / 2.034 |
-| phase_margin | >= 50 deg | 54.97 | 55.87 | 52.29 | yes | model | 54.97 / 55.87 / 52.27 |
-| lock_time | <= 20 us | 9.112 | 9.376 | 8.976 | yes | model | 9.112 / 9.376 / 8.984 |
-| step_agreement | <= 20 % | 11.38 | 15.5 | 7.08 | yes | core extracted | 11.34 / 15.6 / 7.07 |
-| ref_spur | <= -40 dBc | -92.93 | -80.82 | -86.86 | yes | core extracted | -92.93 / -80.82 / -86.86 |
-| lock_typical | <= 100 ppm | 0.289 | - | - | yes | core extracted | 0.289 / - / - |
-| lock_frequency | <= 100 ppm | 0.289 | 1.332 | 7.276 | yes | core extracted | 0.289 / 1.332 / 1.693 |
-| lock_phase | <= 100 ps | 1.15 | 1.97 | 32.69 | yes | core extracted | 1.15 / 1.97 / 32.7 |
-| lock_transistor_count | <= 0 | 0 | 0 | 0 | yes | core extracted | 0 / 0 / 0 |
-| lock_transistor_sign | >= 1 | 1 | 1 | 1 | yes | core extracted | 1 / 1 / 1 |
-| power | <= 40 mW | 20.82 | - | - | yes | core extracted | 20.82 / - / - |
-| logic_bench | <= 0 | 0 | - | - | yes | RTL | 0 / - / - |
-| logic_coverage | >= 5 | 6 | - | - | yes | RTL | 6 / - / - |
-| flow_setup | >= 0 ns | 0.0537 | - | - | yes | routed logic | 0.0537 / - / - |
-| flow_hold | >= 0 ns | 0.0748 | - | - | yes | routed logic | 0.0748 / - / - |
-| flow_violations | <= 0 | 0 | - | - | yes | routed logic | 0 / - / - |
-| filter_margin_bound | >= 50 deg | 64.88 | 64.85 | 64.9 | yes | core extracted | no figure / no figure / no figure |
-| device_stress | <= 1.95 V | 1.865 | 1.836 | 1.933 | yes | core extracted | 1.865 / 1.836 / 1.933 |
-| device_stress_rated | >= 0 V | 1.387 | 1.427 | 1.392 | yes | core extracted | 1.387 / 1.427 / 1.392 |
-| core_source_saturated | >= 0 V | 0.2052 | 0.07293 | 0.3516 | yes | core extracted | 0.2052 / 0.07293 / 0.3516 |
-| core_power | <= 14 mW | 4.724 | 5.064 | 4.602 | yes | core extracted | 4.724 / 5.064 / 4.602 |
-| supply_spur | <= -40 dBc | -69.11 | -75.56 | -63.07 | yes | core extracted | -69.11 / -75.56 / -63.07 |
-| drift_after_calibration | >= 0 MHz | - | 5.103 | - | yes | core extracted | - / 4.86 / - |
-| settle_time | <= 10 us | 0.84 | 0.968 | 0.704 | yes | core extracted | 0.84 / 0.968 / 0.704 |
-| rotation_sense | >= 1 | 1 | 1 | 1 | yes | core extracted | 1 / 1 / 1 |
-| quadrature_from_inphase | <= 5 deg | 0.21 | 0.4133 | 0.1405 | yes | core extracted | 0.2219 / 0.4133 / 0.1405 |
-| iq_per_pct_tank_c | <= 3 deg | 6.887 | 10.79 | 5.178 | no (tt, ss, ff) | core extracted | 6.887 / 10.79 / 5.178 |
-| fo_over_fbare | <= 0.66 (stretch) | 0.9854 | 0.9778 | 0.9919 | no (tt, ss, ff) (stretch) | core extracted | 0.9854 / 0.9778 / 0.9919 |
-| trim_step_flip | <= 0.5 deg | 0.1264 | 0.1881 | 0.0929 | yes | core extracted | 0.1264 / 0.1881 / 0.0929 |
-| device_stress_margin | <= 1.9 V | 1.865 | 1.836 | 1.933 | no (ff) | core extracted | 1.865 / 1.836 / 1.933 |
-| amplitude_code_largest | >= 1 | 1 | 1 | 1 | yes | core extracted | 1 / 1 / 1 |
-| tail_window | <= 5 deg | 0.3619 | 0.6725 | 0.2191 | yes | core extracted | 0.3619 / 0.6725 / 0.2191 |
-| current_window | <= 5 deg | 0.4704 | 0.7093 | 0.2502 | yes | core extracted | 0.4704 / 0.7093 / 0.2502 |
-| startup_gain | >= 2 | 3.519 | 3.179 | 3.387 | yes | core extracted | 3.519 / 3.179 / 3.387 |
-
-Generated by benches/results_table.py from the values of CI rehearsal on a clean clone of 54e8027 (2026-12-23), beside those of the sign-off run of fcc945c; a corner's figure is its worst sample or printed value against the limit (a range where the row has two limits); source: the model, the RTL, or transistor benches with the drawn core's extraction (the blocks not drawn yet as schematics; signoff labels such a run 'schematic' until every block it holds is drawn). * the bench's own log in the same run, for a row that signoff gave no value.
-
-The oscillator is the second cut (design notes: the oscillator's second cut, a study of two
-regimes; the amplitude step on transistors; the tail window at the amplitude step's codes): the
-core on VDD takes its current from the reworked DAC at the code that the logic's amplitude step
-reaches on sqc_pkdet's readings of the tanks (tt 9, ss 17, ff 4), the tails sit 1.31 x the first
-cut's with the n centre tap at 0.33 nH, and the I/Q coupling is 5-11 deg per 1 % of tank
-capacitance (iq_per_pct_tank_c; the first cut 19-26, the plan 3). Quadrature holds from a
-balanced start, in the tail window and 10 % under the code's current at every corner; the trim
-steps 0.09-0.19 deg a code; nine of ten mismatch samples trim to within 0.7 deg at every corner
-(the iq bench now waits two reference cycles a trim step at every corner, design review T5),
-and sample 3, whose main coils differ by 1.38 %, lies past the trim's reach (iq_error). The
-lock bench's model meets the phase step from the transistor run's own start, fed the drift that
-the oscillator shows beside it with vc held (8.8 / 2.1 / 12.8 MHz over the run at tt / ss / ff),
-on the running oscillator's gain, 10-14 % under the slope of the fresh-start tuning curves
-(design note: the step agreement: the running oscillator and its drift); the model bench's loop
-gains are scaled the same way, which lowered its bandwidth by about 10 %. The rows read from the
-fresh-start curves themselves are on the pending list's item osc-running-curve. The first cut's
-table (its CI rehearsal of 84990b3) read: tail_drive 8.09 GHz at ss, iq_error 1.90 / 17.28 /
-0.71 deg, jitter 0.30-0.37 ps (with no bias or bandgap noise), step_agreement 43.6 / 18.0 /
-50.4 %, drift_after_calibration -13.4 MHz at ss, power 18.28 mW. Jitter is the model's estimate with a stated reference source
-(-130 dBc/Hz at 10 kHz, -150 dBc/Hz from 1 MHz at 125 MHz), with the bandgap, the bias cell and
-the core-current DAC as sources of their own and the divider's and buffers' jitter from their own
-devices' noise; supply_spur assumes 10 mV of 125 MHz ripple on vdd. Plots (each names its run,
-command, corner, core netlist and commit in its title): doc/img/phase_noise_tt.png
-(benches/model.py --plot at tt, the second cut's bias); doc/img/layout_qvco_core.png,
-layout_tail_bank.png and layout_trim_coarse.png (the drawn cells); doc/img/lock_tt.png (benches/lock.py --plot at tt on
-c99e398, the model as the row judges it); doc/img/tuning_tt.png, settle_tt.png and
-qflip_step_tt.png are the first cut's, not redrawn; doc/img/logic_routed.png, the
-logic routed by the flow. The design-review runs and their figures are in doc/design_review.rst,
-the crossings in doc/crossings.md and the second cut's design notes.
+Jitter is the model's estimate with a stated reference source (-130 dBc/Hz at 10 kHz, -150
+dBc/Hz from 1 MHz at 125 MHz), with the bandgap, the bias cell and the core-current DAC as sources
+of their own and the divider's and buffers' jitter from their own devices' noise; the loop gains
+of the lock and model benches are scaled to the running oscillator's gain, 10-14 % under the
+slope of the fresh-start tuning curves (pending, osc-running-curve). supply_spur assumes 10 mV of
+125 MHz ripple on vdd. Plots (each names its run, command, corner, core netlist and commit in its
+title): doc/img/phase_noise_tt.png (benches/model.py --plot at tt); doc/img/layout_qvco_core.png,
+layout_tail_bank.png and layout_trim_coarse.png (the drawn cells); doc/img/lock_tt.png
+(benches/lock.py --plot at tt on c99e398, the model as the row judges it); doc/img/tuning_tt.png,
+settle_tt.png and qflip_step_tt.png are the first cut's, not redrawn; doc/img/logic_routed.png,
+the logic routed by the flow. The design-review runs and their figures are in
+doc/design_review.rst, the crossings in doc/crossings.md and the design notes in doc/notes/.
 
 ## The drawn core
 
