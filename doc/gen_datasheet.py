@@ -793,9 +793,7 @@ def assumptions():
     iq = read(ROOT / "benches/iq.py", "iq bench")
     sl = re.search(r"^SIGMA_L\s*=\s*([\d.e+-]+)", iq, re.M)
     need(sl, "benches/iq.py: SIGMA_L not found")
-    bi = read(ROOT / "benches/bias.py", "bias bench")
-    rs = re.search(r"^RESET_AFTER_SUPPLY_US\s*=\s*([\d.e+-]+)", bi, re.M)
-    need(rs, "benches/bias.py: RESET_AFTER_SUPPLY_US not found")
+    hold = _reset_hold()
     qv = read(ROOT / "spice/sqc_qvco.spice", "sqc_qvco")
     coils = re.findall(r"^(X\w+)\s.*\bsqc_coil\b.*\bl=([\d.]+n)\s+q=([\d.]+)\s+fq=(\w+)", qv, re.M)
     need(coils, "spice/sqc_qvco.spice: no sqc_coil instance with l, q and fq")
@@ -815,11 +813,19 @@ def assumptions():
         ("coil mismatch", f"{float(sl.group(1)) * 100:g} % sigma on each main coil's L, drawn from the sample's seed "
          "(the kit gives coils none)", "iq_error, iq_error_untrimmed, duty (10 samples a corner)",
          "benches/iq.py SIGMA_L; architecture, quadrature"),
-        ("reset after power-up", f"reset held at least {float(rs.group(1)):g} us after vdd is within its range "
+        ("reset after power-up", f"reset held at least {hold:g} us after vdd is within its range "
          "(the bandgap and the bias start in up to 9.3 us from a supply ramp; the sequencer's BIAS_WAIT is 1 us "
          "from reset)", "the amplitude step, the band search and the lock time (the model counts BIAS_WAIT from reset)",
          "benches/bias.py RESET_AFTER_SUPPLY_US; signoff/pending plan-bias-wait"),
     ]
+
+
+def _reset_hold():
+    """The reset hold after the supply (benches/bias.py RESET_AFTER_SUPPLY_US, via row_notes)."""
+    try:
+        return row_notes.reset_hold_us()
+    except row_notes.NoteError as e:
+        raise SheetError(str(e))
 
 
 def _hz(f):
@@ -1029,11 +1035,8 @@ def generate(args):
         cells = [lt[0]["cells"][c] for c in CORNERS]
         figs = [float(x.text) for x in cells if x.text not in ("not run", "-")]
         lim = next((s.get("max") for s in specs if s["name"] == "lock_time"), None)
-        try:
-            hold = row_notes.reset_hold_us()
-            ok = row_notes.holds_from_supply("lock_time", lim, figs)
-        except row_notes.NoteError as e:
-            raise SheetError(str(e))
+        hold = _reset_hold()
+        ok = row_notes.holds_from_supply("lock_time", lim, figs)
         w("Reset to lock through this sequence (model, row lock_time, run 1): "
           + " / ".join("not run (section 4)" if x.text == "not run" else x.text for x in cells)
           + f" us at {' / '.join(CORNERS)}. From a cold start, counted from the supply, lock takes the "
